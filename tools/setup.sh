@@ -1,0 +1,19 @@
+#!/usr/bin/env bash
+# Installs and checks what ALPCAP uses. The EDA tools (ngspice 45 with XSPICE and ivlng, Icarus
+# Verilog, signoff) and the ASAP7 kit come with this kind of machine; Debian packages that the
+# build needs are installed when missing. A missing tool fails here, never later as a silent skip.
+set -euo pipefail
+need_apt=()
+for pair in make:make g++:g++ python3:python3 stdbuf:coreutils patch:patch; do
+  command -v "${pair%%:*}" >/dev/null 2>&1 || need_apt+=("${pair#*:}")
+done
+if ((${#need_apt[@]})); then
+  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${need_apt[@]}"
+fi
+missing=0
+for tool in ngspice iverilog vvp signoff; do
+  command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not installed on this machine" >&2; missing=1; }
+done
+[ -f "${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" ] || { echo "setup: the ASAP7 kit is missing under PDK_ROOT" >&2; missing=1; }
+[ -f /usr/local/lib/ngspice/ivlng.so ] || { echo "setup: ngspice's ivlng (d_cosim with Icarus) is missing" >&2; missing=1; }
+exit $missing
