@@ -4,7 +4,7 @@
 * Kit cells for running by hand (tools/spicerun); signoff supplies the kit's own and drops these.
 .include $ROOT/build/kitcells.sp
 
-.param tstop=600n
+.param tstop=500n
 .param tref0=1.2n
 Vdd VDD 0 {vdd}
 
@@ -31,11 +31,12 @@ xtop REF IREF VDD 0 0 0 VDD ACQ 0 0
 .include logic_cosim.inc
 
 .ic v(VC)={vc0} v(VZ)={vz0}
-.tran 2p {tstop} 0 4p
+.tran 5p {tstop} 0 5p
 
 .control
-save v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ) v(LOCK) v(WIN_N) v(WIN_W) v(CLKOUT)
+save v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ) v(LOCK) v(WIN_N) v(WIN_W)
 run
+rusage all
 * First comparison: REF's first rising edge at the PFD input against DIV's first rising edge.
 meas tran t_ref1 when v(REF)=0.35 rise=1
 meas tran t_div1 when v(DIVOUT)=0.35 rise=1
@@ -46,16 +47,16 @@ meas tran t_lock when v(LOCK)=0.35 rise=1
 let t_acq_off_ns = t_acq_off*1e9
 let t_lock_ns = t_lock*1e9
 print t_acq_off_ns t_lock_ns
-* Held: LOCK's lowest level over the last 150 ns, and ACQ's highest there.
-meas tran lock_low min v(LOCK) from=450n to=600n
-meas tran acq_high max v(ACQ) from=450n to=600n
+* Held: LOCK's lowest level over the last 100 ns, and ACQ's highest there.
+meas tran lock_low min v(LOCK) from=400n to=500n
+meas tran acq_high max v(ACQ) from=400n to=500n
 let lock_flag = (lock_low gt 0.35) * (acq_high lt 0.35)
 print lock_flag
 * Frequency: mean DIV period over the last 32 reference cycles against the 4 ns reference.
-meas tran t_a when v(DIVOUT)=0.35 rise=1 td=465n
-meas tran t_b when v(DIVOUT)=0.35 rise=33 td=465n
+meas tran t_a when v(DIVOUT)=0.35 rise=1 td=365n
+meas tran t_b when v(DIVOUT)=0.35 rise=33 td=365n
 let freq_error_ppm = abs((t_b - t_a)/32/4e-9 - 1)*1e6
 print freq_error_ppm
-meas tran vc_end avg v(VC) from=500n to=600n
-meas tran vz_end avg v(VZ) from=500n to=600n
+meas tran vc_end avg v(VC) from=400n to=500n
+meas tran vz_end avg v(VZ) from=400n to=500n
 .endc

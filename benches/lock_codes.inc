@@ -1,0 +1,33 @@
+* Preset codes for the typical-corner loop run, tied to the rails (no logic drives them in this run).
+* Band 25 (B4..B0 = 11001): its f(VMID) is 4.049 GHz, the nearest to 4 GHz at tt (benches/osc_tt.sp).
+Vb0 B0 0 {vdd}
+Vb1 B1 0 0
+Vb2 B2 0 0
+Vb3 B3 0 {vdd}
+Vb4 B4 0 {vdd}
+* Ip code 16 (P4..P0 = 10000), the plan's code for 20 uA (the first-cut bias holds Ip at 20 uA
+* whatever the code); pump-3 trims at mid-code 0x80 (TS7 = TZ7 = 1): 18 uA = 0.9 Ip.
+Vp0 P0 0 0
+Vp1 P1 0 0
+Vp2 P2 0 0
+Vp3 P3 0 0
+Vp4 P4 0 {vdd}
+Vts0 TS0 0 0
+Vts1 TS1 0 0
+Vts2 TS2 0 0
+Vts3 TS3 0 0
+Vts4 TS4 0 0
+Vts5 TS5 0 0
+Vts6 TS6 0 0
+Vts7 TS7 0 {vdd}
+Vtz0 TZ0 0 0
+Vtz1 TZ1 0 0
+Vtz2 TZ2 0 0
+Vtz3 TZ3 0 0
+Vtz4 TZ4 0 0
+Vtz5 TZ5 0 0
+Vtz6 TZ6 0 0
+Vtz7 TZ7 0 {vdd}
+* VC and VZ at the start: where band 25 gives 4.000 GHz at tt (osc_tt's table, corrected by its
+* local slope: about 0.344 V).
+.param vc0=0.344 vz0=0.344

@@ -1,0 +1,11 @@
+# osc_tt: "timestep too small" at a 2 ps maximum step
+
+What failed: with the buffer and the divider stand-in on the outputs, many 3 ns points of
+benches/osc_tt.sp stopped with "Timestep too small ... trouble with node xvco.ra1" (125 of 161 runs
+at tran 2p), so their frequency was not measured. The same vco without the stand-in loads ran
+through. Switching the stand-in from rvt to lvt devices or to method=gear made a single point pass but
+did not fix the sweep (gear failed on a four-point test too); loosening gmin/abstol did not help.
+Cause: not found. It shows only with the output loads, and only at the 2 ps step.
+Fix (workaround): tran 1p, which ran the same four-point test with no failure; the bench marks any
+point whose measurement fails with f_ghz < 0 (a failed meas would otherwise keep its old value).
+Open: the whole-loop deck must use a step of 1 ps or less near the oscillator, or this returns.
