@@ -1,0 +1,40 @@
+# Builds the logic's simulation images with Icarus Verilog, and the kit-cell include for benches.
+# Run from the repository root:  make -f rtl/Makefile        (or: make -C rtl, same result)
+# Outputs: build/rtl/*.vvp, build/kitcells.sp
+ROOT     := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+OUT      := $(ROOT)/build/rtl
+IVERILOG ?= iverilog
+IVFLAGS  := -g2012 -Wall
+PDK_ROOT ?= /opt/pdk
+KITNET   := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
+KITCELLS := HB1xp67_ASAP7_75t_R BUFx2_ASAP7_75t_R INVx1_ASAP7_75t_R
+
+CORE  := $(ROOT)/rtl/lockdet.sv $(ROOT)/rtl/mash111.sv
+TESTS := $(notdir $(basename $(wildcard $(ROOT)/tests/rtl/tb_*.sv)))
+
+.PHONY: all tests kitcells clean
+all: $(OUT)/alpcap_cosim.vvp $(ROOT)/build/kitcells.sp
+tests: $(TESTS:%=$(OUT)/%.vvp)
+kitcells: $(ROOT)/build/kitcells.sp
+
+# The d_cosim top: alpcap_cosim must be the only root module (ivlng takes the first).
+$(OUT)/alpcap_cosim.vvp: $(ROOT)/rtl/alpcap_cosim.sv $(CORE)
+	@mkdir -p $(OUT)
+	$(IVERILOG) $(IVFLAGS) -s alpcap_cosim -o $@ $^
+
+$(OUT)/tb_alpcap_cosim.vvp: $(ROOT)/tests/rtl/tb_alpcap_cosim.sv $(ROOT)/rtl/alpcap_cosim.sv $(CORE)
+	@mkdir -p $(OUT)
+	$(IVERILOG) $(IVFLAGS) -s tb_alpcap_cosim -o $@ $^
+
+$(OUT)/tb_%.vvp: $(ROOT)/tests/rtl/tb_%.sv $(CORE)
+	@mkdir -p $(OUT)
+	$(IVERILOG) $(IVFLAGS) -s tb_$* -o $@ $^
+
+# Only the named cells (and their PM_<cell>% parasitic subcircuits) from the kit netlist,
+# M devices renamed N (OSDI BSIM-CMG instances), W= and the $-comments dropped.
+$(ROOT)/build/kitcells.sp: $(ROOT)/tools/kitcells.sh $(KITNET)
+	@mkdir -p $(dir $@)
+	$(ROOT)/tools/kitcells.sh $(KITNET) $@ $(KITCELLS)
+
+clean:
+	rm -rf $(OUT) $(ROOT)/build/kitcells.sp

@@ -8,5 +8,5 @@ only passes a pulse long enough to swing it, so the tap's threshold is the stage
 pulse-width loss, well above the sum of small-signal delays estimated from the ring figure.
 
 **Fix.** Capacitors swept against the measured edges (benches/sizing/wdet_taps_*.sp, then the bench):
-0.5 fF per narrow stage and 2.6 fF per wide stage give edges at 19.5 ps and about 103 ps at tt.
+0.5 fF per narrow stage and 2.8 fF per wide stage put the edges at 21 ps and 106 ps at tt.
 The filtering itself is harmless: a pulse that dies in the line is a pulse inside the window.
