@@ -1,19 +1,34 @@
 * The logic that acts during a loop run, in Icarus through d_cosim (rtl/alpcap_cosim.sv, built by
 * make into build/rtl/alpcap_cosim.vvp): the lock detector on REF and the MASH 1-1-1 on DIV.
 * Its reset comes from the SoC's power-on reset (released at 2 ns); its inputs are read through
-* adc_bridges with 1 ps delays; each output reaches the analog nets through a kit buffer cell (HB1xp67:
-* the kit's BUFx2, BUFx3 and BUFx4 netlists give ngspice no operating point, see
+* adc_bridges with 1 ps delays; each output reaches the analog nets through 100 ohm and a kit buffer
+* cell, HB1xp67 (the kit's BUFx2, BUFx3 and BUFx4 give ngspice no operating point here, see
 * docs/failures/kit-bufx-op.md).
-* din[5:0] = {rst_n, ref, div, win_n, win_w, early}, dout[6:0] = {acq, lock, m4..m0}: the first
-* node of a d_cosim vector is the most significant bit.
+* din[5:0] = {rst_n, ref, div, win_n, win_w, early}; dout[6:0] = {acqb, lock, m4b, m3, m2, m1, m0}:
+* the first node of a d_cosim vector is its most significant bit. d_cosim holds its outputs at 0
+* through the operating point, so ACQ and M4 leave it inverted (all zeros = ACQ on, LOCK off, M = 16)
+* and two 1 ps XSPICE inverters turn them back (docs/failures/rtl-cosim-initial-zero.md).
+* Solver settings that go with this hookup (docs/failures/rtl-cosim-smoke.md): d_cosim delay and
+* bridge edges of 20 ps, no less than the run's largest step of 5 ps; abstol 1e-10.
+.options abstol=1e-10
 Vrstn RST_N 0 PWL(0 0 2n 0 2.02n {vdd})
 .model lg_adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12)
 Alg_adc [RST_N REF DIVOUT WIN_N WIN_W EARLY] [lg_rst lg_ref lg_div lg_wn lg_ww lg_e] lg_adc
-.model lg_logic d_cosim(simulation="ivlng" delay=1e-12
+.model lg_logic d_cosim(simulation="ivlng" delay=20e-12
 + sim_args=["$ROOT/build/rtl/alpcap_cosim.vvp" "+nint=16" "+nfrac=0"])
-Alg [lg_rst lg_ref lg_div lg_wn lg_ww lg_e] [lg_acq lg_lock lg_m4 lg_m3 lg_m2 lg_m1 lg_m0] lg_logic
-.model lg_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=10e-12 t_fall=10e-12)
-Alg_dac [lg_acq lg_lock lg_m4 lg_m3 lg_m2 lg_m1 lg_m0] [acq_d lock_d m4_d m3_d m2_d m1_d m0_d] lg_dac
+Alg [lg_rst lg_ref lg_div lg_wn lg_ww lg_e] [lg_acqb lg_lock lg_m4b lg_m3 lg_m2 lg_m1 lg_m0] lg_logic
+.model lg_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+Alg_iacq lg_acqb lg_acq lg_inv
+Alg_im4 lg_m4b lg_m4 lg_inv
+.model lg_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=20e-12 t_fall=20e-12)
+Alg_dac [lg_acq lg_lock lg_m4 lg_m3 lg_m2 lg_m1 lg_m0] [acq_s lock_s m4_s m3_s m2_s m1_s m0_s] lg_dac
+Racq  acq_s  acq_d  100
+Rlock lock_s lock_d 100
+Rm4   m4_s   m4_d   100
+Rm3   m3_s   m3_d   100
+Rm2   m2_s   m2_d   100
+Rm1   m1_s   m1_d   100
+Rm0   m0_s   m0_d   100
 xb_acq  0 VDD acq_d  ACQ  HB1xp67_ASAP7_75t_R
 xb_lock 0 VDD lock_d LOCK HB1xp67_ASAP7_75t_R
 xb_m4   0 VDD m4_d   M4   HB1xp67_ASAP7_75t_R

@@ -31,6 +31,11 @@ xtop REF IREF VDD 0 0 0 VDD ACQ 0 0
 .include logic_cosim.inc
 
 .ic v(VC)={vc0} v(VZ)={vz0}
+* Starting guesses for the operating point of the bias mirrors and pump 3's two replica loops
+* (the values that benches/pump_tt.sp solves to at tt); the solver moves on from them.
+.nodeset v(IREF)=0.3 v(xtop.xbias.nr)=0.28 v(xtop.xbias.pr)=0.4
+.nodeset v(xtop.VBP)=0.39 v(xtop.VBN)=0.29 v(xtop.VBPC)=0.34 v(xtop.VBNC)=0.34 v(xtop.VBP3)=0.39 v(xtop.VBN3)=0.29
+.nodeset v(xtop.xcp3.gn)=0.23 v(xtop.xcp3.gp)=0.44 v(xtop.xcp3.xa)=0.35 v(xtop.xcp3.xb)=0.35
 .tran 5p {tstop} 0 5p
 
 .control
@@ -59,4 +64,6 @@ let freq_error_ppm = abs((t_b - t_a)/32/4e-9 - 1)*1e6
 print freq_error_ppm
 meas tran vc_end avg v(VC) from=400n to=500n
 meas tran vz_end avg v(VZ) from=400n to=500n
+* Waveforms for the lock-transient plot (tools/plot_lock.py), in the run folder only.
+wrdata lock_wave.txt v(VC) v(VZ) v(ACQ) v(LOCK) v(WIN_N)
 .endc

@@ -1,0 +1,26 @@
+#!/usr/bin/env bash
+# Runs the logic's self-checking Icarus benches. Exits non-zero on any failure, on a missing tool,
+# or when a bench does not print its closing 'N passed, N failed' line.
+set -u
+root=$(cd "$(dirname "$0")/../.." && pwd)
+cd "$root"
+for tool in iverilog vvp make; do
+  command -v "$tool" >/dev/null || { echo "run.sh: $tool not found: FAIL"; exit 2; }
+done
+make -s -f rtl/Makefile tests all || { echo "run.sh: build failed: FAIL"; exit 1; }
+declare -A args=( [tb_alpcap_cosim]="+nint=16 +nfrac=0 +nint2=16 +nfrac2=131072" )
+bad=0; total_p=0; total_f=0
+for tb in tb_mash111 tb_lockdet tb_alpcap_cosim; do
+  img=build/rtl/$tb.vvp
+  [ -f "$img" ] || { echo "$tb: image missing: FAIL"; bad=1; continue; }
+  out=$(vvp -N "$img" ${args[$tb]:-} 2>&1); rc=$?
+  echo "$out" | grep -E '^(FAIL|NINT=)' || true
+  line=$(echo "$out" | grep -E '^[0-9]+ passed, [0-9]+ failed$' | tail -1)
+  if [ -z "$line" ]; then echo "$tb: no closing line (exit $rc): FAIL"; echo "$out" | tail -5; bad=1; continue; fi
+  echo "$tb: $line"
+  p=${line%% passed*}; f=${line#*, }; f=${f%% failed}
+  total_p=$((total_p + p)); total_f=$((total_f + f))
+  [ "$rc" -eq 0 ] && [ "$f" -eq 0 ] || bad=1
+done
+echo "all benches: $total_p passed, $total_f failed"
+exit $bad
