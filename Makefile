@@ -6,25 +6,19 @@ SHELL := /bin/bash
 ROOT  := $(CURDIR)
 BUILD := $(ROOT)/build
 
-.PHONY: all build rtl kitcells setup loop test own-tests signoff pending behav-loop plots clean
+.PHONY: all build setup loop test own-tests signoff pending behav-loop plots clean
 
 all: build
 
 setup:
 	bash tools/setup.sh
 
-build: rtl kitcells
+# The logic's Icarus images (build/rtl/*.vvp) and the few kit cells that the decks name, copied
+# from the kit at build time (never committed) for running decks by hand; signoff supplies its own.
+build:
+	$(MAKE) -C rtl all tests
 
-rtl:
-	$(MAKE) -C rtl
-
-# The few kit cells that the decks name, copied at build time (never committed) for running decks
-# by hand; signoff supplies its own.
-kitcells: $(BUILD)/kitcells.sp
-$(BUILD)/kitcells.sp: tools/kitcells.sh
-	mkdir -p $(BUILD) && bash tools/kitcells.sh > $@.tmp && mv $@.tmp $@
-
-loop: build
+loop: setup build
 	signoff sim signoff/alpcap.toml lock_tt --corner tt
 
 own-tests: build
@@ -37,7 +31,7 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-test: build
+test: setup build
 	@set -o pipefail; status=0; \
 	bash tests/rtl/run.sh || status=1; \
 	signoff run signoff/alpcap.toml 2>&1 | tee $(BUILD)/signoff.log || status=1; \
@@ -45,9 +39,16 @@ test: build
 	tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	exit $$status
 
+# The tuning curves come from a run of benches/osc_tt.sp (about 20 minutes), the lock transient from
+# the lock_tt run that signoff leaves in build/signoff/.
 plots:
-	python3 tools/plot_tuning.py
-	python3 tools/plot_lock.py
+	tools/spicerun benches/osc_tt.sp tt $(BUILD)/run/osc_tt > /dev/null
+	python3 tools/plot_tuning.py $(BUILD)/run/osc_tt/run.log plots/tuning_tt.png
+	python3 tools/plot_lock.py $(BUILD)/signoff/alpcap/spec/lock_tt/tt/lock_wave.txt plots/lock_tt.png
+
+behav-loop: build
+	tools/loopdeck.sh $(BUILD)/lock_behav.sp pfd cp1 cp2 cp3 lf vco div bias buf wdet
+	tools/spicerun $(BUILD)/lock_behav.sp tt $(BUILD)/run/lock_behav
 
 clean:
 	rm -rf build

@@ -8,9 +8,9 @@
 * REF comes from a 250 MHz source with 30 ps edges through 100 ohm, IREF from a source through
 * 1 Mohm, and CLKOUT drives the 20 fF clock spine.
 * Start: VC and VZ preset near lock (.ic), N = 16 (NINT = 16, NFRAC = 0), and REF's first edge
-* placed so that the phase error at the first comparison is over 200 ps (printed as phase0_ps).
-* Prints: lock_flag (LOCK rose and stayed high to the end), freq_error_ppm (mean DIV period of the
-* last 32 reference cycles against 4 ns), t_acq_off_ns, t_lock_ns, phase0_ps.
+* placed (3.4 ns) so that the phase error at the first comparison is over 200 ps (phase0_ps).
+* Prints: lock_flag (LOCK high and ACQ low over the last 80 ns), freq_error_ppm (mean DIV period of the
+* last 24 reference cycles against 4 ns), t_acq_off and t_lock (s), phase0_ps.
 
 .include ../spice/pfd.sp
 .include ../spice/cp1.sp

@@ -15,7 +15,7 @@ Vrstn RST_N 0 PWL(0 0 2n 0 2.02n {vdd})
 .model lg_adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12)
 Alg_adc [RST_N REF DIVOUT WIN_N WIN_W EARLY] [lg_rst lg_ref lg_div lg_wn lg_ww lg_e] lg_adc
 .model lg_logic d_cosim(simulation="ivlng" delay=20e-12
-+ sim_args=["$ROOT/build/rtl/alpcap_cosim.vvp" "+nint=16" "+nfrac=0"])
++ sim_args=["$ROOT/build/rtl/alpcap_cosim.vvp" "+nint=16" "+nfrac=0" "+progress=25"])
 Alg [lg_rst lg_ref lg_div lg_wn lg_ww lg_e] [lg_acqb lg_lock lg_m4b lg_m3 lg_m2 lg_m1 lg_m0] lg_logic
 .model lg_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)
 Alg_iacq lg_acqb lg_acq lg_inv

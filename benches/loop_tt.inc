@@ -4,8 +4,8 @@
 * Kit cells for running by hand (tools/spicerun); signoff supplies the kit's own and drops these.
 .include $ROOT/build/kitcells.sp
 
-.param tstop=500n
-.param tref0=1.2n
+.param tstop=400n
+.param tref0=3.4n
 Vdd VDD 0 {vdd}
 
 * Reference: 250 MHz, 30 ps edges, through 100 ohm of source impedance into the PFD's buffer.
@@ -31,39 +31,37 @@ xtop REF IREF VDD 0 0 0 VDD ACQ 0 0
 .include logic_cosim.inc
 
 .ic v(VC)={vc0} v(VZ)={vz0}
-* Starting guesses for the operating point of the bias mirrors and pump 3's two replica loops
-* (the values that benches/pump_tt.sp solves to at tt); the solver moves on from them.
-.nodeset v(IREF)=0.3 v(xtop.xbias.nr)=0.28 v(xtop.xbias.pr)=0.4
-.nodeset v(xtop.VBP)=0.39 v(xtop.VBN)=0.29 v(xtop.VBPC)=0.34 v(xtop.VBNC)=0.34 v(xtop.VBP3)=0.39 v(xtop.VBN3)=0.29
-.nodeset v(xtop.xcp3.gn)=0.23 v(xtop.xcp3.gp)=0.44 v(xtop.xcp3.xa)=0.35 v(xtop.xcp3.xb)=0.35
-.tran 5p {tstop} 0 5p
+* The run starts from power-up (uic): every node at 0 V but VC and VZ, which start at their presets.
+* The whole loop's operating point does not solve in ngspice (the filter's off switches and the
+* detector's state nodes; see docs/failures/loop-op.md), and a power-up start is what the SoC gives.
+.tran 5p {tstop} 0 5p uic
 
 .control
 save v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ) v(LOCK) v(WIN_N) v(WIN_W)
 run
 rusage all
-* First comparison: REF's first rising edge at the PFD input against DIV's first rising edge.
+* First comparison: REF's first rising edge at the PFD input against DIV's first rising edge after
+* the power-up glitch of the first nanosecond.
 meas tran t_ref1 when v(REF)=0.35 rise=1
-meas tran t_div1 when v(DIVOUT)=0.35 rise=1
+meas tran t_div1 when v(DIVOUT)=0.35 rise=1 td=1n
 let phase0_ps = (t_div1 - t_ref1)*1e12
 print phase0_ps
+* When ACQ went off and LOCK rose (s); either may be absent in a run that doesn't lock, and nothing
+* else rests on them (the bench lists them under may_fail).
 meas tran t_acq_off when v(ACQ)=0.35 fall=1
 meas tran t_lock when v(LOCK)=0.35 rise=1
-let t_acq_off_ns = t_acq_off*1e9
-let t_lock_ns = t_lock*1e9
-print t_acq_off_ns t_lock_ns
-* Held: LOCK's lowest level over the last 100 ns, and ACQ's highest there.
-meas tran lock_low min v(LOCK) from=400n to=500n
-meas tran acq_high max v(ACQ) from=400n to=500n
+* Held: LOCK's lowest level over the last 80 ns, and ACQ's highest there.
+meas tran lock_low min v(LOCK) from=320n to=400n
+meas tran acq_high max v(ACQ) from=320n to=400n
 let lock_flag = (lock_low gt 0.35) * (acq_high lt 0.35)
 print lock_flag
-* Frequency: mean DIV period over the last 32 reference cycles against the 4 ns reference.
-meas tran t_a when v(DIVOUT)=0.35 rise=1 td=365n
-meas tran t_b when v(DIVOUT)=0.35 rise=33 td=365n
-let freq_error_ppm = abs((t_b - t_a)/32/4e-9 - 1)*1e6
+* Frequency: mean DIV period over the last 24 reference cycles against the 4 ns reference.
+meas tran t_a when v(DIVOUT)=0.35 rise=1 td=300n
+meas tran t_b when v(DIVOUT)=0.35 rise=25 td=300n
+let freq_error_ppm = abs((t_b - t_a)/24/4e-9 - 1)*1e6
 print freq_error_ppm
-meas tran vc_end avg v(VC) from=400n to=500n
-meas tran vz_end avg v(VZ) from=400n to=500n
+meas tran vc_end avg v(VC) from=320n to=400n
+meas tran vz_end avg v(VZ) from=320n to=400n
 * Waveforms for the lock-transient plot (tools/plot_lock.py), in the run folder only.
 wrdata lock_wave.txt v(VC) v(VZ) v(ACQ) v(LOCK) v(WIN_N)
 .endc

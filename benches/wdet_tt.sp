@@ -7,7 +7,9 @@ wdet_tt: window detector bench (spice/wdet.sp driven by spice/pfd.sp), by tools/
 * Prints per cycle: offset, WIN_N, WIN_W, EARLY (1 = high); then win_n_ps, win_w_ps (each window's
 * edge: midpoint between the largest offset read inside and the smallest read outside, for each
 * sign: _pos, _neg), early_ok (EARLY high for every positive and low for every negative offset),
-* and t_end_ns.
+* held_ok (each output read again 1.2 ns after that rising edge, after the next pulse and before
+* REF falls, still has the same value: results change only on REF's falling edge), pls_width_ps
+* (the output latches' opening pulse after REF's fall), and t_end_ns.
 .include ../spice/pfd.sp
 .include ../spice/wdet.sp
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15e-15
@@ -66,14 +68,23 @@ Cle early 0 {0.3f*cscale}
 run
 let t_end_ns = time[length(time)-1]*1e9
 echo t_end_ns = $&t_end_ns
+* width of the output latches' opening pulse after REF's fall at 2.52 ns
+meas tran plsw TRIG v(xwdet.pls) val=$&vh td=2.4n rise=1 TARG v(xwdet.pls) val=$&vh td=2.4n fall=1
+let pls_width_ps = plsw*1e12
+echo pls_width_ps = $&pls_width_ps
 let offs = vector(42)
 compose offs values (0) (0) (2) (4) (6) (10) (15) (18) (21) (24) (27) (30) (40) (50) (80) (90) (95) (100) (105) (110) (115) (120) (130) (200) (0) (-2) (-4) (-6) (-10) (-15) (-18) (-21) (-24) (-27) (-30) (-50) (-90) (-100) (-110) (-120) (-130) (-200)
 let wn = vector(42)
 let ww = vector(42)
 let we = vector(42)
 let k = 0
+let held_ok = 1
 while k < 42
   let tr = (1 + 4*(k+1))*1e-9 - 5e-12
+  let th = tr + 1.2e-9
+  meas tran hn find v(win_n) at=$&th
+  meas tran hw find v(win_w) at=$&th
+  meas tran he find v(early) at=$&th
   meas tran vn find v(win_n) at=$&tr
   meas tran vw find v(win_w) at=$&tr
   meas tran ve find v(early) at=$&tr
@@ -81,6 +92,15 @@ while k < 42
   let b = vw/(2*$&vh)
   let c = ve/(2*$&vh)
   let o = offs[k]
+  if abs(hn/(2*$&vh) - a) > 0.5
+    let held_ok = 0
+  end
+  if abs(hw/(2*$&vh) - b) > 0.5
+    let held_ok = 0
+  end
+  if abs(he/(2*$&vh) - c) > 0.5
+    let held_ok = 0
+  end
   let wn[k] = a
   let ww[k] = b
   let we[k] = c
@@ -166,6 +186,7 @@ let win_w_ps = (win_w_ps_pos + win_w_ps_neg)/2
 echo win_n_ps = $&win_n_ps
 echo win_w_ps = $&win_w_ps
 echo early_ok = $&early_ok
+echo held_ok = $&held_ok
 .endc
 .end
 

@@ -94,4 +94,12 @@ module alpcap_cosim (
     m_o    = $isunknown(m) ? 5'((releases >= 2) ? nint2 : nint) : m;
     dout   = {~acq_o, lock_o, m_o ^ 5'b10000};     // M4 inverted
   end
+  // Progress for long loop runs: with +progress=K, a line every K reference cycles (simulation only).
+  int progress = 0, ref_count = 0;
+  initial void'($value$plusargs("progress=%d", progress));
+  always @(posedge ref_clk) begin
+    ref_count <= ref_count + 1;
+    if (progress > 0 && ref_count % progress == 0)
+      $display("alpcap_cosim: t=%0t ps ref=%0d acq=%b lock=%b m=%0d", $time, ref_count, acq, lock, m);
+  end
 endmodule

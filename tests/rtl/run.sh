@@ -22,5 +22,5 @@ for tb in tb_mash111 tb_lockdet tb_alpcap_cosim; do
   total_p=$((total_p + p)); total_f=$((total_f + f))
   [ "$rc" -eq 0 ] && [ "$f" -eq 0 ] || bad=1
 done
-echo "all benches: $total_p passed, $total_f failed"
+echo "rtl: $total_p passed, $total_f failed"
 exit $bad
