@@ -23,6 +23,7 @@ loop: setup build
 
 own-tests: build
 	bash tests/rtl/run.sh
+	bash tests/cosim/run.sh
 
 signoff: build
 	signoff run signoff/alpcap.toml
@@ -34,6 +35,7 @@ pending:
 test: setup build
 	@set -o pipefail; status=0; \
 	bash tests/rtl/run.sh || status=1; \
+	bash tests/cosim/run.sh || status=1; \
 	signoff run signoff/alpcap.toml 2>&1 | tee $(BUILD)/signoff.log || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \

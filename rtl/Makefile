@@ -32,7 +32,7 @@ $(OUT)/tb_%.vvp: $(ROOT)/tests/rtl/tb_%.sv $(CORE)
 
 # Only the named cells (and their PM_<cell>% parasitic subcircuits) from the kit netlist,
 # M devices renamed N (OSDI BSIM-CMG instances), W= and the $-comments dropped.
-$(ROOT)/build/kitcells.sp: $(ROOT)/tools/kitcells.sh $(KITNET)
+$(ROOT)/build/kitcells.sp: $(ROOT)/tools/kitcells.sh $(KITNET) $(ROOT)/rtl/Makefile
 	@mkdir -p $(dir $@)
 	$(ROOT)/tools/kitcells.sh $(KITNET) $@ $(KITCELLS)
 

@@ -51,10 +51,13 @@ module alpcap_cosim (
   end
 
   // Power-on reset: one clean falling edge at 1 ps, when every process is waiting.
-  logic por_n = 1'b1;
-  initial begin #1 por_n = 1'b0; #1 por_n = 1'b1; end
+  // The pin is not looked at until the pulse is over (armed): with RST_N already low at time 0, rst_n
+  // would otherwise start low and never fall, and no register would be reset
+  // (docs/failures/rtl-por-masked.md).
+  logic por_n = 1'b1, armed = 1'b0;
+  initial begin #1 por_n = 1'b0; #1 begin por_n = 1'b1; armed = 1'b1; end end
   logic rst_n;
-  assign rst_n = por_n & (rst_n_in !== 1'b0);   // X on the pin counts as released
+  assign rst_n = por_n & (!armed | (rst_n_in !== 1'b0));   // X on the pin counts as released
 
   // Which N: the first release of RST_N takes (nint, nfrac), later ones (nint2, nfrac2).
   int releases = 0;

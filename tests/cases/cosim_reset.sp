@@ -1,0 +1,19 @@
+* cosim_reset: the logic through d_cosim, RST_N low from time 0 to 2 ns and REF's first edge at 3.4 ns (as in
+* the loop deck), WIN_N always high: ACQ must go off on the 48th REF edge and LOCK rise on the 64th
+* (docs/failures/rtl-por-masked.md). Run by tests/cosim/run.sh.
+.param vdd=0.7
+.include $ROOT/build/kitcells.sp
+Vdd VDD 0 {vdd}
+Vref REF 0 PULSE(0 {vdd} 3.4n 30p 30p 1.97n 4n)
+Vdiv DIVOUT 0 PULSE(0 {vdd} 3.5n 30p 30p 1.97n 4n)
+Vwn WIN_N 0 {vdd}
+Vww WIN_W 0 {vdd}
+Vea EARLY 0 0
+.include ../../benches/logic_cosim.inc
+.tran 5p 300n 0 5p uic
+.control
+run
+meas tran t_acq_off when v(ACQ)=0.35 fall=1
+meas tran t_lock when v(LOCK)=0.35 rise=1
+.endc
+.end

@@ -58,7 +58,47 @@ signoff/pending, the list of what is not met or not built yet, which `make test`
 Figures and the runs that made them. "transistors" means the schematic netlists of spice/ simulated in
 ngspice (there is no layout: ASAP7 has no analog layout here), at the corner named.
 
-RESULTS_TABLE
+Rows of the specification (signoff/alpcap.limits.toml); every other row is in signoff/pending with its
+reason.
+
+| row | limit | figure | source | run |
+|---|---|---|---|---|
+| lock_tt_flag: whole loop reaches and holds lock | 1 | LOCKFLAG | transistors, tt | `signoff sim signoff/alpcap.toml lock_tt --corner tt` (benches/lock_tt.sp), RUNDATE |
+| lock_tt_ppm: frequency error, last 24 reference cycles | <= 100 ppm | LOCKPPM ppm | transistors, tt | same run |
+| the time ACQ went off / LOCK rose | (printed) | TACQ / TLOCK ns | transistors, tt | same run |
+| phase error at the first comparison | >= 200 ps (issue) | PHASE0 ps | transistors, tt | same run |
+
+Block figures (not rows yet; each from its own bench at tt, run by hand with tools/spicerun):
+
+| figure | value | source | bench |
+|---|---|---|---|
+| oscillator range, band 0 at VC = 0.15 V to band 31 at 0.55 V | 2.07 to 5.73 GHz | transistors, tt | benches/osc_tt.sp |
+| least band span / least overlap of adjacent bands | 32.0 % / 32.9 % | transistors, tt | benches/osc_tt.sp |
+| band nearest 4 GHz at VMID; KVCO there | 25 (4.049 GHz); 4.6 GHz/V | transistors, tt | benches/osc_tt.sp |
+| oscillator / buffer power near 4 GHz | 0.22 / 0.06 mW | transistors, tt | benches/osc_tt.sp |
+| divider ratios 7, 16, 24 at 4 GHz; 24 and 7 at 6 GHz; 16 -> 17 -> 15 | exact | transistors, tt | benches/div_tt.sp |
+| divider power at 4 GHz, N = 16; CKP to DIVOUT | 0.0096 mW; 38.4 ps | transistors, tt | benches/div_tt.sp |
+| PFD reset width t_rst; UP to UP3 skew | 24.7 ps; under 0.001 ps | transistors, tt | benches/pfd_tt.sp |
+| net pulse at +-5 ps offset (no dead zone) | +7.5 / -8.6 ps | transistors, tt | benches/pfd_tt.sp |
+| window detector narrow / wide window | 19.5 / 103.8 ps | transistors, tt | benches/wdet_tt.sp |
+| Iup1 - Idn3, Idn1 - Iup3 over VC 0.15..0.55 V (R1) | 2.04..2.21, 2.16..2.24 uA | transistors, tt | benches/pump_tt.sp |
+| off leakage into VC and VZ | 0.09 nA | transistors, tt | benches/pump_tt.sp |
+| bias power | 0.099 mW | transistors, tt | benches/pump_tt.sp |
+| logic: lock detector and MASH benches | 78 passed, 0 failed | Icarus | tests/rtl/run.sh |
+
+The loop was closed first on behavioural stand-ins (spice/behav/) and the blocks were then swapped in
+for their transistors (tools/loopdeck.sh), each step run at tt for 400 to 500 ns:
+
+SWAP_TABLE
+
+Not run yet: any corner but tt for the loop and the blocks (the pump bench had one ss run), mismatch,
+noise, the model. Noise figures are not given at all: ngspice's devices are silent in transient, and no
+jitter estimate exists yet.
+
+![lock transient](plots/lock_tt.png)
+
+![tuning curves](plots/tuning_tt.png)
+
 
 ## CI time table (review R8)
 
@@ -68,7 +108,7 @@ CI_TIME_TABLE
 
 | block | file | devices | first-cut state |
 |---|---|---|---|
-| pfd | spice/pfd.sp | PFD_N | reference and divider buffers, two flip-flops with a NOR reset, gated latch buffers for pumps 1/2 and pump 3; FUP, FDN, EN3 (benches/pfd_tt.sp) |
+| pfd | spice/pfd.sp | 72 | matched REF and DIV buffers, two flip-flops with a NOR reset and keepers, one gate and a complementary pair for each output pair (pumps 1/2 and pump 3); FUP, FDN, EN3 |
 | cp1 | spice/cp1.sp | 18 | cascoded steering legs, small leg 20 uA, large leg 70 uA in acquisition, off by removing its bias |
 | cp2 | spice/cp2.sp | 12 | 27 uA into Cz in acquisition only, off by removing its bias |
 | cp3 | spice/cp3.sp | 34 | 18 uA against Cz; two replicas of pump 1's legs held at VZ by small amplifiers (R1); EN3 |
@@ -77,7 +117,7 @@ CI_TIME_TABLE
 | div | spice/div.sp | 184 | 2/3-cell chain with range extension, static flip-flops, 7..24, modulus taken in the same output cycle |
 | bias | spice/bias.sp | 45 | IREF mirrors, cascode biases, VMID +- 50 mV; Ip DAC not built, pump-3 trims with their top three bits only |
 | buf | spice/buf.sp | 8 | inverter chain into the 20 fF spine, balanced dummy on OUTN |
-| wdet | spice/wdet.sp | WDET_N | delay-line windows (integer class, about 21 and 106 ps at tt), EARLY by a mutex, results latched on REF's fall (benches/wdet_tt.sp) |
+| wdet | spice/wdet.sp | 76 | UP or DN against a three-stage delay line (integer class only: about 20 and 104 ps at tt), EARLY by a mutex, results latched on REF's fall |
 
 ## Layout of the repository
 
