@@ -31,7 +31,7 @@ Vearly early 0 0
 
 * ---- the logic ----
 * Input thresholds 0.45..0.55 VDD; 1 ps bridge delays (XSPICE defaults are 1 ns).
-.model adc_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12)
+.model adc_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)
 * din[5:0] = {rst_n, ref, div, win_n, win_w, early}: the first node is the MSB.
 Aadc [rst_n ref div win_n win_w early] [d_rst d_ref d_div d_winn d_winw d_early] adc_in
 * d_cosim delay 20 ps (a kit flop's clock-to-output, roughly): at least the largest time step, so

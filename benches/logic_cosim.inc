@@ -1,7 +1,8 @@
 * The logic that acts during a loop run, in Icarus through d_cosim (rtl/alpcap_cosim.sv, built by
 * make into build/rtl/alpcap_cosim.vvp): the lock detector on REF and the MASH 1-1-1 on DIV.
 * Its reset comes from the SoC's power-on reset (released at 2 ns); its inputs are read through
-* adc_bridges with 1 ps delays; each output reaches the analog nets through 100 ohm and a kit buffer
+* adc_bridges with 1 ps delays and one threshold at VDD/2 (a band between two thresholds reads as X,
+* and 0 -> X -> 1 is two rising edges to the logic: docs/failures/cosim-double-edge.md); each output reaches the analog nets through 100 ohm and a kit buffer
 * cell, HB1xp67 (the kit's BUFx2, BUFx3 and BUFx4 give ngspice no operating point here, see
 * docs/failures/kit-bufx-op.md).
 * din[5:0] = {rst_n, ref, div, win_n, win_w, early}; dout[6:0] = {acqb, lock, m4b, m3, m2, m1, m0}:
@@ -12,7 +13,7 @@
 * bridge edges of 20 ps, no less than the run's largest step of 5 ps; abstol 1e-10.
 .options abstol=1e-10
 Vrstn RST_N 0 PWL(0 0 2n 0 2.02n {vdd})
-.model lg_adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12)
+.model lg_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)
 Alg_adc [RST_N REF DIVOUT WIN_N WIN_W EARLY] [lg_rst lg_ref lg_div lg_wn lg_ww lg_e] lg_adc
 .model lg_logic d_cosim(simulation="ivlng" delay=20e-12
 + sim_args=["$ROOT/build/rtl/alpcap_cosim.vvp" "+nint=16" "+nfrac=0" "+progress=25"])
