@@ -63,10 +63,15 @@ reason.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| lock_tt_flag: whole loop reaches and holds lock | 1 | LOCKFLAG | transistors, tt | `signoff sim signoff/alpcap.toml lock_tt --corner tt` (benches/lock_tt.sp), RUNDATE |
-| lock_tt_ppm: frequency error, last 24 reference cycles | <= 100 ppm | LOCKPPM ppm | transistors, tt | same run |
-| the time ACQ went off / LOCK rose | (printed) | TACQ / TLOCK ns | transistors, tt | same run |
-| phase error at the first comparison | >= 200 ps (issue) | PHASE0 ps | transistors, tt | same run |
+| lock_tt_flag: whole loop reaches and holds lock | 1 | **0: not met** (pending, attempt 1) | transistors, tt | `signoff sim signoff/alpcap.toml lock_tt --corner tt` (benches/lock_tt.sp), 2026-12-20; the same figures in CI's `signoff run` of that day |
+| lock_tt_ppm: frequency error, last 24 reference cycles | <= 100 ppm | **172 ppm: not met** (pending, attempt 1) | transistors, tt | same run |
+| the time ACQ went off / LOCK rose | (printed) | 259.5 ns / never | transistors, tt | same run |
+| phase error at the first comparison | >= 200 ps (issue) | 637 ps | transistors, tt | same run |
+
+The whole transistor loop acquires and the capacitance scaling switches (ACQ off after 48 cycles in
+the 20 ps window), but it does not yet hold the narrow window in lock mode: a current drawn out of VZ,
+growing after power-up, needs a lock-mode phase error of 28 ps and more (docs/failures/
+loop-lock-mode-vz-drift.md). Both lock_tt rows stand in signoff/pending as attempt 1.
 
 Block figures (not rows yet; each from its own bench at tt, run by hand with tools/spicerun):
 
@@ -89,7 +94,19 @@ Block figures (not rows yet; each from its own bench at tt, run by hand with too
 The loop was closed first on behavioural stand-ins (spice/behav/) and the blocks were then swapped in
 for their transistors (tools/loopdeck.sh), each step run at tt for 400 to 500 ns:
 
-SWAP_TABLE
+| step | transistor blocks (the rest behavioural) | ACQ off | LOCK | freq. error | wall time |
+|---|---|---|---|---|---|
+| 0 | none (logic through d_cosim) | 281.3 ns | 313.3 ns | 0 ppm | 229 s |
+| 1 | vco, buf | 205.3 ns | 237.3 ns | 27 ppm | 576 s |
+| 2 | vco, buf, div | 289.3 ns | 321.3 ns | 7 ppm | 1667 s |
+| 9 | all ten (lock_tt) | 259.5 ns | none | 172 ppm | 2279 s in CI |
+
+Steps 0 to 2 ran 500 ns from an operating point with REF's first edge at 1.2 ns and the logic's
+inputs read between two thresholds, a hookup later found to clock the logic twice on some REF edges
+(docs/failures/cosim-double-edge.md); their LOCK times (32 ns after ACQ off instead of 64) show it.
+They were not rerun with the mended hookup. Steps with the pumps, bias and filter but a behavioural
+PFD and window detector, and with only the window detector behavioural, were started with the mended
+hookup and had not ended when this was written.
 
 Not run yet: any corner but tt for the loop and the blocks (the pump bench had one ss run), mismatch,
 noise, the model. Noise figures are not given at all: ngspice's devices are silent in transient, and no
@@ -102,7 +119,22 @@ jitter estimate exists yet.
 
 ## CI time table (review R8)
 
-CI_TIME_TABLE
+Measured on this machine (8 cores; one ngspice thread a run). The whole transistor deck
+(benches/lock_tt.sp: the ten blocks, 496 BSIM-CMG devices, and 30 more in the logic's eight kit cells) ran
+400 ns of simulated time in 2279 s: **5.7 wall seconds per simulated ns** (CI's `signoff run`,
+2026-12-20; the same deck by `signoff sim` took 40 minutes beside three other runs).
+
+| step of `make test` | minutes in CI |
+|---|---|
+| set-up and build (tools/setup.sh, Icarus images, kit cells) | under 0.5 |
+| tests/rtl/run.sh (Icarus benches) | under 0.5 |
+| tests/cosim/run.sh (the logic's reset through d_cosim, 300 ns) | 1.2 |
+| signoff run signoff/alpcap.toml: lock_tt, the only bench so far | 38 |
+| whole of .ci/run | about 40 |
+
+This is over the 30-minute aim of the plan (review R8) and well inside CI's 120 minutes. Longer runs
+(the oscillator's tuning sweep, about 20 minutes; the block benches) are run by hand or by make
+targets, not in CI.
 
 ## Blocks
 

@@ -13,8 +13,8 @@ Second-review cases (C1..C6) follow the first table.
 | R4 | Open-loop trims null DC current, not charge | spe after the fine trim; logic bench's drifting-offset case | none yet | open (stage 2: trim logic and spe bench) |
 | R5 | Trim DACs can't reach the mismatch | spe prints codes per seed; a DAC bench on every seed | none yet | open (stage 2). First cut: the trim DACs have only their three top bits built (6..27 uA in 3 uA steps; bits 4..0 present as ports, unused) and the Ip DAC is not built (Ip is 20 uA whatever P4..P0) |
 | R6 | Acquisition phase margin at the fast corner | the model's margins and bandwidths at every corner | none yet | open (stage 2: model) |
-| R7 | The switch to lock mode can leave work for the integral path | the model's lock-time run; a logic-bench case that a mode switch doesn't toggle | lock_tt shows ACQ off and LOCK held at tt (transistors); tests/rtl lockdet cases | partly covered: the model's run at every corner is open (stage 2) |
-| R8 | The whole-transistor runs may not fit CI | the CI time table in the README, measured | see "CI time table" in the README | covered |
+| R7 | The switch to lock mode can leave work for the integral path | the model's lock-time run; a logic-bench case that a mode switch doesn't toggle | lock_tt (transistors, tt, 2026-12-20): ACQ off at 259.5 ns, then the lock-mode phase error leaves the 20 ps window and LOCK does not rise (docs/failures/loop-lock-mode-vz-drift.md); tests/rtl/tb_lockdet.sv: a burst of misses after the mode switch gives one switch, no toggling (passing) | open: the whole loop shows the finding itself; the model's run at every corner is stage 2 |
+| R8 | The whole-transistor runs may not fit CI | the CI time table in the README, measured | whole transistor deck 5.7 wall s per simulated ns; lock_tt 38 min, .ci/run about 40 min (CI's signoff run, 2026-12-20) | covered by measurement; over the 30-minute aim, inside 120 |
 | R9 | "Bandwidth" has two meanings | the model prints both, with a test on a known loop | none yet | open (stage 2: model) |
 
 ## First-cut departures from the plan
