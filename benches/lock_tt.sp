@@ -9,7 +9,7 @@
 * 1 Mohm, and CLKOUT drives the 20 fF clock spine.
 * Start: VC and VZ preset near lock (.ic), N = 16 (NINT = 16, NFRAC = 0), and REF's first edge
 * placed (3.4 ns) so that the phase error at the first comparison is over 200 ps (phase0_ps).
-* Prints: lock_flag (LOCK high and ACQ low over the last 80 ns), freq_error_ppm (mean DIV period of the
+* Prints: lock_flag (LOCK high and ACQ low over the last 60 ns), freq_error_ppm (mean DIV period of the
 * last 24 reference cycles against 4 ns), t_acq_off and t_lock (s), phase0_ps.
 
 .include ../spice/pfd.sp

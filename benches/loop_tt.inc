@@ -50,9 +50,10 @@ print phase0_ps
 * else rests on them (the bench lists them under may_fail).
 meas tran t_acq_off when v(ACQ)=0.35 fall=1
 meas tran t_lock when v(LOCK)=0.35 rise=1
-* Held: LOCK's lowest level over the last 80 ns, and ACQ's highest there.
-meas tran lock_low min v(LOCK) from=320n to=400n
-meas tran acq_high max v(ACQ) from=320n to=400n
+* Held: LOCK's lowest level over the last 60 ns, and ACQ's highest there (LOCK rises 64 reference
+* cycles after the first in-window cycle, ACQ off 48 cycles after it).
+meas tran lock_low min v(LOCK) from=340n to=400n
+meas tran acq_high max v(ACQ) from=340n to=400n
 let lock_flag = (lock_low gt 0.35) * (acq_high lt 0.35)
 print lock_flag
 * Frequency: mean DIV period over the last 24 reference cycles against the 4 ns reference.
