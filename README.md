@@ -63,15 +63,19 @@ reason.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| lock_tt_flag: whole loop reaches and holds lock | 1 | **0: not met** (pending, attempt 1) | transistors, tt | `signoff sim signoff/alpcap.toml lock_tt --corner tt` (benches/lock_tt.sp), 2026-12-20; the same figures in CI's `signoff run` of that day |
-| lock_tt_ppm: frequency error, last 24 reference cycles | <= 100 ppm | **172 ppm: not met** (pending, attempt 1) | transistors, tt | same run |
-| the time ACQ went off / LOCK rose | (printed) | 259.5 ns / never | transistors, tt | same run |
+| lock_tt_flag: whole loop reaches and holds lock | 1 | 1 (met) | transistors, tt | `signoff run signoff/alpcap.toml` in a clean clone's .ci/run, bench lock_tt (benches/lock_tt.sp), 2026-12-20 |
+| lock_tt_ppm: frequency error, last 24 reference cycles | <= 100 ppm | 17.7 ppm (met) | transistors, tt | same run |
+| the time ACQ went off / LOCK rose | (printed) | 263.5 ns / 327.5 ns, held to the end (400 ns) | transistors, tt | same run |
 | phase error at the first comparison | >= 200 ps (issue) | 637 ps | transistors, tt | same run |
 
-The whole transistor loop acquires and the capacitance scaling switches (ACQ off after 48 cycles in
-the 20 ps window), but it does not yet hold the narrow window in lock mode: a current drawn out of VZ,
-growing after power-up, needs a lock-mode phase error of 28 ps and more (docs/failures/
-loop-lock-mode-vz-drift.md). Both lock_tt rows stand in signoff/pending as attempt 1.
+The whole transistor loop acquires, the capacitance scaling switches (ACQ off after 48 cycles in the
+20 ps window) and the loop holds the window in lock mode, LOCK rising 16 cycles later. It does so with
+the pump-3 sink trim preset at 0x40 (12 uA), which stands in for the fine trim not built yet: at the
+mid-code the pumps' switching leaves a net 61 nA drawn from the filter at zero phase error, 110 ps of
+static error in lock, and the first run (attempt 1) never raised LOCK (docs/failures/
+loop-lock-mode-vz-drift.md). The price of the preset: for UP errors Cz is scaled about 2.5 times in
+lock, not 10 (DN errors keep 10 times) until the pumps' switching charge is mended or the plan's finer
+trims exist.
 
 Block figures (not rows yet; each from its own bench at tt, run by hand with tools/spicerun):
 
@@ -88,6 +92,7 @@ Block figures (not rows yet; each from its own bench at tt, run by hand with too
 | window detector narrow / wide window | 19.5 / 103.8 ps | transistors, tt | benches/wdet_tt.sp |
 | Iup1 - Idn3, Idn1 - Iup3 over VC 0.15..0.55 V (R1) | 2.04..2.21, 2.16..2.24 uA | transistors, tt | benches/pump_tt.sp |
 | off leakage into VC and VZ | 0.09 nA | transistors, tt | benches/pump_tt.sp |
+| pumps' net current into the filter at zero phase error, lock mode (acquisition) | -61 nA (-340 nA) at sink trim 0x80; -21 nA (-298 nA) at 0x40 | transistors, tt | benches/charge_tt.sp |
 | bias power | 0.099 mW | transistors, tt | benches/pump_tt.sp |
 | logic: lock detector and MASH benches | 78 passed, 0 failed | Icarus | tests/rtl/run.sh |
 
@@ -99,7 +104,8 @@ for their transistors (tools/loopdeck.sh), each step run at tt for 400 to 500 ns
 | 0 | none (logic through d_cosim) | 281.3 ns | 313.3 ns | 0 ppm | 229 s |
 | 1 | vco, buf | 205.3 ns | 237.3 ns | 27 ppm | 576 s |
 | 2 | vco, buf, div | 289.3 ns | 321.3 ns | 7 ppm | 1667 s |
-| 9 | all ten (lock_tt) | 259.5 ns | none | 172 ppm | 2279 s in CI |
+| 9 | all ten (lock_tt), sink trim at mid-code (attempt 1) | 259.5 ns | none | 172 ppm | 2279 s in CI |
+| 9 | all ten (lock_tt), sink trim preset 0x40 | 263.5 ns | 327.5 ns | 17.7 ppm | about 40 min in CI |
 
 Steps 0 to 2 ran 500 ns from an operating point with REF's first edge at 1.2 ns and the logic's
 inputs read between two thresholds, a hookup later found to clock the logic twice on some REF edges
