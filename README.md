@@ -127,16 +127,16 @@ jitter estimate exists yet.
 
 Measured on this machine (8 cores; one ngspice thread a run). The whole transistor deck
 (benches/lock_tt.sp: the ten blocks, 496 BSIM-CMG devices, and 30 more in the logic's eight kit cells) ran
-400 ns of simulated time in 2279 s: **5.7 wall seconds per simulated ns** (CI's `signoff run`,
-2026-12-20; the same deck by `signoff sim` took 40 minutes beside three other runs).
+400 ns of simulated time in 2279 to 2386 s: **5.7 to 6.0 wall seconds per simulated ns** (the
+`signoff run` of clean clones' .ci/run, 2026-12-20, one alone and three side by side).
 
 | step of `make test` | minutes in CI |
 |---|---|
 | set-up and build (tools/setup.sh, Icarus images, kit cells) | under 0.5 |
 | tests/rtl/run.sh (Icarus benches) | under 0.5 |
 | tests/cosim/run.sh (the logic's reset through d_cosim, 300 ns) | 1.2 |
-| signoff run signoff/alpcap.toml: lock_tt, the only bench so far | 38 |
-| whole of .ci/run | about 40 |
+| signoff run signoff/alpcap.toml: lock_tt, the only bench so far | 38 to 40 |
+| whole of .ci/run | about 41 |
 
 This is over the 30-minute aim of the plan (review R8) and well inside CI's 120 minutes. Longer runs
 (the oscillator's tuning sweep, about 20 minutes; the block benches) are run by hand or by make
