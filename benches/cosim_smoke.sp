@@ -46,7 +46,7 @@ Alogic [d_rst d_ref d_div d_winn d_winw d_early] [d_acqb d_lock d_m4b d_m3 d_m2 
 Ainv_acq d_acqb d_acq inv_1p
 Ainv_m4 d_m4b d_m4 inv_1p
 * 0 / VDD levels (VDD = 0.7 at tt), 20 ps edges; 100 ohm out of each bridge (a real source
-* impedance; a bridge straight onto a kit cell's input failed the operating point, docs/failures).
+* impedance; a bridge straight onto a kit cell's input failed the operating point, doc/failures).
 .model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15
 + t_rise=20e-12 t_fall=20e-12)
 Adac [d_acq d_lock d_m4 d_m3 d_m2 d_m1 d_m0] [acq_s lock_s m4_s m3_s m2_s m1_s m0_s] dac_out
@@ -83,10 +83,10 @@ Cw_m0 m0 VSS {cwire}
 
 
 * abstol 100 pA: at the 1 pA default a kit BUFx2 whose output sits low holds the step near 0.5 ps
-* (docs/failures/rtl-cosim-smoke.md); these are logic-level nodes, no current is measured.
+* (doc/failures/rtl-cosim-smoke.md); these are logic-level nodes, no current is measured.
 .options method=trap abstol=1e-10
 .control
-* largest step 5 ps: at 10 ps the dac_bridge edges end in 'timestep too small' (docs/failures)
+* largest step 5 ps: at 10 ps the dac_bridge edges end in 'timestep too small' (doc/failures)
 tran 2p 460n 0 5p
 let tend = time[length(time)-1]
 echo "t_end_ns = $&tend"

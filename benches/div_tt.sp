@@ -6,7 +6,7 @@ div_tt: multi-modulus divider at 4 and 6 GHz: moduli 7, 24, 16 and a 16 -> 17 ->
 * set after a DIVOUT rise sets the interval to the next rise).
 * 4 GHz (X4): 24 | 7 7 7 | 16 16 | 17 | 15 | 16.   6 GHz (X6): 24 | 7 7 7.
 * Both start at 24 (all four cells active): the divider has no reset, and a top cell frozen since
-* power-up by a start at 7 re-enters wrongly once (docs/failures/div-frozen-top-cell.md).
+* power-up by a start at 7 re-enters wrongly once (doc/failures/div-frozen-top-cell.md).
 .include ../spice/div.sp
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15e-15
 .param t4=250p t6={1/6e9} tr=25p te=20p

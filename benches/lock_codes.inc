@@ -10,7 +10,7 @@ Vb4 B4 0 {vdd}
 * at 0x40 (TZ6 = 1): 12 uA. The fine trim is not built yet; this preset stands in for it. At mid-code
 * the pumps draw a net 61 nA from the filter at zero phase error in lock mode (benches/charge_tt.sp,
 * tt: pump 1 -58 nA, pump 2 +26 nA, pump 3 -29 nA; in acquisition -340 nA), which in lock needs a
-* static phase error of about 110 ps, past the 20 ps window (docs/failures/loop-lock-mode-vz-drift.md).
+* static phase error of about 110 ps, past the 20 ps window (doc/failures/loop-lock-mode-vz-drift.md).
 * Taking 6 uA off the sink leg, which fires for t_rst (about 25 ps) each cycle, adds 40 nA (charge_tt
 * at 0x40: net -21 nA in lock, -298 nA in acquisition): a static error of about 10 ps in lock and 11 ps
 * in acquisition, so the mode switch moves it little. Its price: in lock, Iup1 - Idn3 is 8 uA, not 2, so for UP errors Cz is scaled by 1/0.4

@@ -2,14 +2,14 @@
 * make into build/rtl/alpcap_cosim.vvp): the lock detector on REF and the MASH 1-1-1 on DIV.
 * Its reset comes from the SoC's power-on reset (released at 2 ns); its inputs are read through
 * adc_bridges with 1 ps delays and one threshold at VDD/2 (a band between two thresholds reads as X,
-* and 0 -> X -> 1 is two rising edges to the logic: docs/failures/cosim-double-edge.md); each output reaches the analog nets through 100 ohm and a kit buffer
+* and 0 -> X -> 1 is two rising edges to the logic: doc/failures/cosim-double-edge.md); each output reaches the analog nets through 100 ohm and a kit buffer
 * cell, HB1xp67 (the kit's BUFx2, BUFx3 and BUFx4 give ngspice no operating point here, see
-* docs/failures/kit-bufx-op.md).
+* doc/failures/kit-bufx-op.md).
 * din[5:0] = {rst_n, ref, div, win_n, win_w, early}; dout[6:0] = {acqb, lock, m4b, m3, m2, m1, m0}:
 * the first node of a d_cosim vector is its most significant bit. d_cosim holds its outputs at 0
 * through the operating point, so ACQ and M4 leave it inverted (all zeros = ACQ on, LOCK off, M = 16)
-* and two 1 ps XSPICE inverters turn them back (docs/failures/rtl-cosim-initial-zero.md).
-* Solver settings that go with this hookup (docs/failures/rtl-cosim-smoke.md): d_cosim delay and
+* and two 1 ps XSPICE inverters turn them back (doc/failures/rtl-cosim-initial-zero.md).
+* Solver settings that go with this hookup (doc/failures/rtl-cosim-smoke.md): d_cosim delay and
 * bridge edges of 20 ps, no less than the run's largest step of 5 ps; abstol 1e-10.
 .options abstol=1e-10
 Vrstn RST_N 0 PWL(0 0 2n 0 2.02n {vdd})

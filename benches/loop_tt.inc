@@ -33,7 +33,7 @@ xtop REF IREF VDD 0 0 0 VDD ACQ 0 0
 .ic v(VC)={vc0} v(VZ)={vz0}
 * The run starts from power-up (uic): every node at 0 V but VC and VZ, which start at their presets.
 * The whole loop's operating point does not solve in ngspice (the filter's off switches and the
-* detector's state nodes; see docs/failures/loop-op.md), and a power-up start is what the SoC gives.
+* detector's state nodes; see doc/failures/loop-op.md), and a power-up start is what the SoC gives.
 .tran 5p {tstop} 0 5p uic
 
 .control

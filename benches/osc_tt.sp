@@ -2,12 +2,12 @@
 *
 * The vco drives the output buffer (20 fF clock spine on CLKOUT) and, on OUTP and OUTN, a
 * divider-input-like load. Until spice/div.sp exists, that load is a stand-in: one inverter of the
-* kit's INVx1_ASAP7_75t_R size (3 + 3 fins, L = 20 nm; lvt, see docs/failures/vco-rvt-load-timestep.md)
+* kit's INVx1_ASAP7_75t_R size (3 + 3 fins, L = 20 nm; lvt, see doc/failures/vco-rvt-load-timestep.md)
 * on each output, each driving a second
 * one; it is written here as a bench-local subcircuit (osc_tt_divload) so that the deck also runs
 * by hand through tools/spicerun, which does not bring in the kit's cell netlists.
 * Every (VC, band) point is a 3 ns transient from the operating point (the ring starts by itself),
-* at a 1 ps maximum step (2 ps stopped some runs with 'timestep too small': docs/failures/vco-*.md);
+* at a 1 ps maximum step (2 ps stopped some runs with 'timestep too small': doc/failures/vco-*.md);
 * the frequency is taken from OUTP's rising edges after 1.5 ns; a point that fails prints f_ghz < 0.
 * Prints, as name = number:
 *   f_low_ghz       band 0 at VC = 0.15 V        f_high_ghz     band 31 at VC = 0.55 V

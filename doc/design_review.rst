@@ -4,7 +4,7 @@ ALPCAP: cases from the second review of the plan
 Six cases found by reading the plan and the specification (nothing was simulated in that review).
 Each held for the plan as it was written. Below, each case in brief, what this project does about
 it, and where it stands. The project's review table of the first review (R1..R9) is in
-docs/review.md.
+doc/review.md.
 
 C1. Warming after the start-up trim can reverse the integral path
 -----------------------------------------------------------------

@@ -53,7 +53,7 @@ module alpcap_cosim (
   // Power-on reset: one clean falling edge at 1 ps, when every process is waiting.
   // The pin is not looked at until the pulse is over (armed): with RST_N already low at time 0, rst_n
   // would otherwise start low and never fall, and no register would be reset
-  // (docs/failures/rtl-por-masked.md).
+  // (doc/failures/rtl-por-masked.md).
   logic por_n = 1'b1, armed = 1'b0;
   initial begin #1 por_n = 1'b0; #1 begin por_n = 1'b1; armed = 1'b1; end end
   logic rst_n;

@@ -17,7 +17,7 @@ Nn3 OUT o2 VSS VSS nmos_lvt l=20n nfin=48
 Np3 OUT o2 VDD VDD pmos_lvt l=20n nfin=48
 Cw_o1 o1 VSS {cwire}
 Cw_od od VSS {cwire}
-Cl_od od VSS {1f*cscale}  $ stands for the 14-fin gate that o1 drives: with 0.15 fF alone the dummy's output edge was so fast that ngspice stopped (docs/failures/buf-dummy-node-timestep.md)
+Cl_od od VSS {1f*cscale}  $ stands for the 14-fin gate that o1 drives: with 0.15 fF alone the dummy's output edge was so fast that ngspice stopped (doc/failures/buf-dummy-node-timestep.md)
 Cw_o2 o2 VSS {cwire}
 Cw_OUT OUT VSS {cwire}
 .ends buf

@@ -4,16 +4,16 @@
 *   A_i <= NOT(A_i + C_i*p_i)       divide by 2, by 3 once a cycle when C_i and p_i are high
 *   C_i <= MI_i*A_i + e_i           the cell's mod output; MI_i = C_(i+1), MI_3 = 1
 * Range extension: an unused top cell has its C forced high through its own flip-flop (e3 = NOT M4,
-* e2 = NOT(M3 + M4)), so it re-enters the cycle in step (docs/failures/div-extension-phase.md).
+* e2 = NOT(M3 + M4)), so it re-enters the cycle in step (doc/failures/div-extension-phase.md).
 * N = 2^n + sum(p_i 2^i) with n active cells and p_i = M_i, so N is M4..M0 in binary.
 * Modulus timing: M4..M0 are read straight from the pins, no modulus register. DIVOUT is C1, which
 * rises two flip-flop delays after a CKP rise at every modulus. In a cycle model of this logic every
 * bit may change anywhere from the CKP rise that launches C1 to just before the second CKP rise after
 * it (each bit on its own), and the value then set governs the interval that ends at the next DIVOUT
-* rise: latency zero (docs/failures/div-modulus-window.md). The MASH changes M 50..200 ps after
+* rise: latency zero (doc/failures/div-modulus-window.md). The MASH changes M 50..200 ps after
 * DIVOUT, which at 5.5 GHz is within 1.3 periods of that CKP rise.
 * Flip-flops: static transmission-gate master-slave with clocked feedback (each A_i is a static
-* inverter output, so the next cell's clock has no spurious edges: docs/failures/div-tspc-clock-
+* inverter output, so the next cell's clock has no spurious edges: doc/failures/div-tspc-clock-
 * ripple.md; no node is dynamic, so nothing leaks away at 2.5 GHz and 125 C: div-tspc-leakage.md).
 * CKN sees a matched dummy gate load.
 

@@ -6,14 +6,14 @@
 * before they end (no dead zone) and fast enough for t_rst under 30 ps (benches/pfd_tt.sp).
 * At rest (REF = DIV = 0) a plain .op converges (dynamic gmin stepping) but, as before, to a
 * half state (both QB near 0.3 V, UP and DN high): one start-up pulse
-* (docs/failures/pfd-op-half-state.md).
+* (doc/failures/pfd-op-half-state.md).
 * Each Q = not QB feeds one output pair per pump (pfd_pair): g = not((Q or F) and E), F = FUP or
 * FDN (force), E = EN3 for pump 3's pair and VDD for pump 1/2's pair (forcing in the flip-flop
-* instead left the pulse on after F fell: docs/failures/pfd-force-in-flipflop.md),
+* instead left the pulse on after F fell: doc/failures/pfd-force-in-flipflop.md),
 * then OUT = not g and OUTB = g through an always-on pass gate
 * (the pass gate stands for the inverter's delay, so OUT and OUTB cross together). Both pairs of
 * a side see the same gate and the same load: UP and UP3 are aligned by construction.
-* Senses (docs/conventions.md): UP high = pump 1 sources into VC; DN high = sinks; UP3, DN3 are
+* Senses (doc/conventions.md): UP high = pump 1 sources into VC; DN high = sinks; UP3, DN3 are
 * UP, DN gated by EN3; FUP (FDN) high forces UP (DN) on (and UP3 (DN3) when EN3 is high).
 * Devices: 72 BSIM-CMG (buffers 8, flip-flops 12, reset NOR 4, Q inverters 4, keepers 4,
 * output pairs 4 x 10).
@@ -33,7 +33,7 @@ Ndb2p ckd db1 VDD VDD pmos_lvt l=20n nfin=3
 xffu ckr rst qbu VDD VSS pfd_ff
 xffd ckd rst qbd VDD VSS pfd_ff
 * --- reset: NOR of the two QB nodes (both low = both pulses on) drives RST directly (a delayed
-* reset only widened the pulse: docs/failures/pfd-reset-delay.md).
+* reset only widened the pulse: doc/failures/pfd-reset-delay.md).
 Nrsn1 rst qbu VSS VSS nmos_lvt l=20n nfin=2     $ NOR2: parallel n
 Nrsn2 rst qbd VSS VSS nmos_lvt l=20n nfin=2
 Nrsp1 rsm qbu VDD VDD pmos_lvt l=20n nfin=3     $ series p, 3 fins: drives both flip-flops' reset gates (8 fins)
@@ -45,7 +45,7 @@ Nqdn qd qbd VSS VSS nmos_lvt l=20n nfin=2
 Nqdp qd qbd VDD VDD pmos_lvt l=20n nfin=2
 * --- weak keepers Q -> QB (1 fin, 2L, rvt): QB is otherwise floating between the clock edge and the
 * reset and after REF falls (no operating point; leakage drift at 125 C); the flip-flop's stacks
-* override them (docs/failures/pfd-floating-qb.md)
+* override them (doc/failures/pfd-floating-qb.md)
 Nkun qbu qu VSS VSS nmos_rvt l=40n nfin=1
 Nkup qbu qu VDD VDD pmos_rvt l=40n nfin=1
 Nkdn qbd qd VSS VSS nmos_rvt l=40n nfin=1

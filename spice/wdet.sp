@@ -15,7 +15,7 @@
 * rising edge).
 * Tap delays (drawn capacitors on minimum inverters, subcircuit parameters cn cw1 cw2) put the
 * window edges at about 20 ps and 100 ps of net pulse at tt (win_n_ps, win_w_ps of
-* benches/wdet_tt.sp; docs/failures/wdet-single-stage-tap.md). A pulse shorter than a tap never
+* benches/wdet_tt.sp; doc/failures/wdet-single-stage-tap.md). A pulse shorter than a tap never
 * gets there: that reads as inside, which is the right answer.
 * Window class: this first cut implements the integer class only (W1 W0 = 00). W0 and W1 are
 * accepted and not yet used: the fractional class (narrow ~500 ps, wide ~1.6 ns) is left for later.
@@ -96,7 +96,7 @@ Cw_EARLY EARLY VSS {cwire}
 
 * Window latch: a pass gate x = D (the inverted tap) while P is high, OUT = not x, and a clocked
 * feedback inverter OUT -> x while P is low (off while the pass gate is on: no ratio to hold, see
-* docs/failures/wdet-register-keeper.md). OUT = not D at P's fall = "the pulse had reached the tap".
+* doc/failures/wdet-register-keeper.md). OUT = not D at P's fall = "the pulse had reached the tap".
 * Minimum devices. 8 devices.
 .subckt wdet_win D P PB OUT VDD VSS
 Ntn x P D VSS nmos_lvt l=20n nfin=1           $ pass gate, on while P high

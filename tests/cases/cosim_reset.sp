@@ -1,6 +1,6 @@
 * cosim_reset: the logic through d_cosim, RST_N low from time 0 to 2 ns and REF's first edge at 3.4 ns (as in
 * the loop deck), WIN_N always high: ACQ must go off on the 48th REF edge and LOCK rise on the 64th
-* (docs/failures/rtl-por-masked.md). Run by tests/cosim/run.sh.
+* (doc/failures/rtl-por-masked.md). Run by tests/cosim/run.sh.
 .param vdd=0.7
 .include $ROOT/build/kitcells.sp
 Vdd VDD 0 {vdd}

@@ -72,7 +72,7 @@ The whole transistor loop acquires, the capacitance scaling switches (ACQ off af
 20 ps window) and the loop holds the window in lock mode, LOCK rising 16 cycles later. It does so with
 the pump-3 sink trim preset at 0x40 (12 uA), which stands in for the fine trim not built yet: at the
 mid-code the pumps' switching leaves a net 61 nA drawn from the filter at zero phase error, 110 ps of
-static error in lock, and the first run (attempt 1) never raised LOCK (docs/failures/
+static error in lock, and the first run (attempt 1) never raised LOCK (doc/failures/
 loop-lock-mode-vz-drift.md). The price of the preset: for UP errors Cz is scaled about 2.5 times in
 lock, not 10 (DN errors keep 10 times) until the pumps' switching charge is mended or the plan's finer
 trims exist.
@@ -109,7 +109,7 @@ for their transistors (tools/loopdeck.sh), each step run at tt for 400 to 500 ns
 
 Steps 0 to 2 ran 500 ns from an operating point with REF's first edge at 1.2 ns and the logic's
 inputs read between two thresholds, a hookup later found to clock the logic twice on some REF edges
-(docs/failures/cosim-double-edge.md); their LOCK times (32 ns after ACQ off instead of 64) show it.
+(doc/failures/cosim-double-edge.md); their LOCK times (32 ns after ACQ off instead of 64) show it.
 They were not rerun with the mended hookup. Steps with the pumps, bias and filter but a behavioural
 PFD and window detector, and with only the window detector behavioural, were started with the mended
 hookup and had not ended when this was written.
@@ -167,6 +167,6 @@ targets, not in CI.
 - signoff/: configuration, locked limits, pending list
 - tools/: spicerun (runs a deck by hand as signoff would), loopdeck.sh (loop deck with stand-ins),
   kitcells.sh, plots, setup
-- docs/: conventions, review table (R1..R9), design failures (docs/failures/); doc/: cases of the
+- doc/: conventions, review table (R1..R9), design failures (doc/failures/); doc/: cases of the
   second review of the plan
 - plots/: tuning curves and lock transient (small PNGs, each made by a tool named in its caption)

@@ -11,7 +11,7 @@ lvt. Cells 2 and 3 are clocked at f/4 and f/8, so a dynamic node must hold for u
 
 Fix: rvt alone was not enough (and not at 125 C). The divider now has no dynamic node: every latch
 is held by a clocked feedback inverter (spice/div.sp, div_ff), and the modulus latches are gone
-(docs/failures/div-modulus-window.md). A side effect: the .op now converges (dynamic gmin stepping),
+(doc/failures/div-modulus-window.md). A side effect: the .op now converges (dynamic gmin stepping),
 so the benches run without uic. Not yet run at ss/125 C or ff/-40 C.
 
 A first static cut used weak always-on keepers (rvt, l = 40n, one fin) to save four devices a

@@ -13,7 +13,7 @@ Second-review cases (C1..C6) follow the first table.
 | R4 | Open-loop trims null DC current, not charge | spe after the fine trim; logic bench's drifting-offset case | none yet | open (stage 2: trim logic and spe bench) |
 | R5 | Trim DACs can't reach the mismatch | spe prints codes per seed; a DAC bench on every seed | none yet | open (stage 2). First cut: the trim DACs have only their three top bits built (6..27 uA in 3 uA steps; bits 4..0 present as ports, unused) and the Ip DAC is not built (Ip is 20 uA whatever P4..P0) |
 | R6 | Acquisition phase margin at the fast corner | the model's margins and bandwidths at every corner | none yet | open (stage 2: model) |
-| R7 | The switch to lock mode can leave work for the integral path | the model's lock-time run; a logic-bench case that a mode switch doesn't toggle | lock_tt (transistors, tt, clean clone's CI, 2026-12-20): with the sink trim at mid-code the lock-mode phase error left the 20 ps window after ACQ went off and LOCK never rose (the finding itself: the pumps' 61 nA at zero phase error, benches/charge_tt.sp); with the preset 0x40, ACQ off at 263.5 ns, LOCK at 327.5 ns and held, 17.7 ppm (docs/failures/loop-lock-mode-vz-drift.md); tests/rtl/tb_lockdet.sv: a burst of misses after the mode switch gives one switch, no toggling (passing) | partly covered: at tt, on transistors; the model's run at every corner is stage 2 |
+| R7 | The switch to lock mode can leave work for the integral path | the model's lock-time run; a logic-bench case that a mode switch doesn't toggle | lock_tt (transistors, tt, clean clone's CI, 2026-12-20): with the sink trim at mid-code the lock-mode phase error left the 20 ps window after ACQ went off and LOCK never rose (the finding itself: the pumps' 61 nA at zero phase error, benches/charge_tt.sp); with the preset 0x40, ACQ off at 263.5 ns, LOCK at 327.5 ns and held, 17.7 ppm (doc/failures/loop-lock-mode-vz-drift.md); tests/rtl/tb_lockdet.sv: a burst of misses after the mode switch gives one switch, no toggling (passing) | partly covered: at tt, on transistors; the model's run at every corner is stage 2 |
 | R8 | The whole-transistor runs may not fit CI | the CI time table in the README, measured | whole transistor deck 5.7 wall s per simulated ns; lock_tt 38 min, .ci/run about 40 min (CI's signoff run, 2026-12-20) | covered by measurement; over the 30-minute aim, inside 120 |
 | R9 | "Bandwidth" has two meanings | the model prints both, with a test on a known loop | none yet | open (stage 2: model) |
 
@@ -29,4 +29,4 @@ Second-review cases (C1..C6) follow the first table.
   at mid-code the pumps' switching charge needs 110 ps of static error in lock (benches/charge_tt.sp).
   For UP errors Cz is then scaled about 2.5 times in lock, not 10.
 - Pump legs: the two differences meet R1's +-0.2 uA at tt, the single legs do not meet +-1 %;
-  at ss, Idn1 - Iup3 reaches 7.5 uA near VC = 0.55 V (docs/failures/cp-ss-high-vc.md, open).
+  at ss, Idn1 - Iup3 reaches 7.5 uA near VC = 0.55 V (doc/failures/cp-ss-high-vc.md, open).

@@ -10,4 +10,4 @@ widened the pulse.
 
 **Fix.** The NOR drives RST directly (its series p devices 3 fins). t_rst = 19.2 ps at tt and
 27.6 ps at ss; net pulse at +-5 ps offset is +6.3 / -6.5 ps: no dead zone.
-(Later, the keepers of docs/failures/pfd-floating-qb.md raised t_rst to 24.3 ps at tt.)
+(Later, the keepers of doc/failures/pfd-floating-qb.md raised t_rst to 24.3 ps at tt.)

@@ -11,6 +11,6 @@ point whose measurement fails with f_ghz < 0 (a failed meas would otherwise keep
 Open: the whole-loop deck must use a step of 1 ps or less near the oscillator, or this returns.
 
 Later: the cause was the buffer's dummy inverter, whose output carried only its 0.15 fF wire load
-(docs/failures/buf-dummy-node-timestep.md). With 1 fF there, the oscillator with its buffer and the
+(doc/failures/buf-dummy-node-timestep.md). With 1 fF there, the oscillator with its buffer and the
 divider ran at a 5 ps maximum step (a 10 ns run with VC ramped, tt), and so do the loop decks.
 benches/osc_tt.sp still runs at 1 ps; it was not rerun with the fixed buffer.

@@ -16,4 +16,4 @@ VCO period of a cycle, when no cell reads its bits). The model then follows any 
 moduli 7..24 with a fixed one-cycle latency for arrivals 1 to 6 VCO periods after DIVOUT.
 
 Later: the modulus latches were removed again; DIVOUT is now C1, which leaves one window for all
-bits (docs/failures/div-modulus-window.md).
+bits (doc/failures/div-modulus-window.md).
