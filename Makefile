@@ -6,7 +6,7 @@ SHELL := /bin/bash
 ROOT  := $(CURDIR)
 BUILD := $(ROOT)/build
 
-.PHONY: all build setup loop test own-tests signoff pending behav-loop plots clean
+.PHONY: all build setup loop test own-tests signoff pending plots clean
 
 all: build
 
@@ -41,16 +41,15 @@ test: setup build
 	tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	exit $$status
 
-# The tuning curves come from a run of benches/osc_tt.sp (about 20 minutes), the lock transient from
-# the lock_tt run that signoff leaves in build/signoff/.
-plots:
-	tools/spicerun benches/osc_tt.sp tt $(BUILD)/run/osc_tt > /dev/null
-	python3 tools/plot_tuning.py $(BUILD)/run/osc_tt/run.log plots/tuning_tt.png
-	python3 tools/plot_lock.py $(BUILD)/signoff/alpcap/spec/lock_tt/tt/lock_wave.txt plots/lock_tt.png
+# One bench at one corner, while designing: make sim-BENCH-CORNER (for example make sim-div-ss,
+# make sim-osc-ff); each is `signoff sim signoff/alpcap.toml BENCH --corner CORNER`, whose deck and log
+# land in build/signoff/alpcap.sim.BENCH/. The benches are the [[bench]] entries of signoff/alpcap.toml.
+sim-%: build
+	@b='$*'; signoff sim signoff/alpcap.toml "$${b%-*}" --corner "$${b##*-}"
 
-behav-loop: build
-	tools/loopdeck.sh $(BUILD)/lock_behav.sp pfd cp1 cp2 cp3 lf vco div bias buf wdet
-	tools/spicerun $(BUILD)/lock_behav.sp tt $(BUILD)/run/lock_behav
+# The lock transient from the lock_tt run that `make loop` (or `make test`) leaves in build/signoff/.
+plots:
+	/usr/bin/python3 tools/plot_lock.py $(BUILD)/signoff/alpcap.sim.lock_tt/spec/lock_tt/tt/lock_wave.txt plots/lock_tt.png
 
 clean:
 	rm -rf build

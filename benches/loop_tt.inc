@@ -1,8 +1,8 @@
 * Body of the typical-corner loop decks (lock_tt and the behavioural stand-in decks): sources,
 * presets, the logic through d_cosim, the run and its measures. Included after the blocks and the top.
 
-* Kit cells for running by hand (tools/spicerun); signoff supplies the kit's own and drops these.
-.include $ROOT/build/kitcells.sp
+
+* (the kit cells, HB1xp67 and INVx1, come with signoff)
 
 .param tstop=400n
 .param tref0=3.4n

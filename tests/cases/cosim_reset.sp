@@ -1,8 +1,8 @@
 * cosim_reset: the logic through d_cosim, RST_N low from time 0 to 2 ns and REF's first edge at 3.4 ns (as in
 * the loop deck), WIN_N always high: ACQ must go off on the 48th REF edge and LOCK rise on the 64th
-* (doc/failures/rtl-por-masked.md). Run by tests/cosim/run.sh.
+* (doc/failures/rtl-por-masked.md). Bench cosim_reset of signoff/alpcap.toml, judged by tests/cosim/run.sh.
 .param vdd=0.7
-.include $ROOT/build/kitcells.sp
+* (the kit cells come with signoff)
 Vdd VDD 0 {vdd}
 Vref REF 0 PULSE(0 {vdd} 3.4n 30p 30p 1.97n 4n)
 Vdiv DIVOUT 0 PULSE(0 {vdd} 3.5n 30p 30p 1.97n 4n)
