@@ -54,3 +54,24 @@ behav-loop: build
 
 clean:
 	rm -rf build
+
+# Sizing tables (benches/sizing/sizing.sp, bench `sizing`): the three corners, tt at 125 C (leakage),
+# ss at -40 C (the kit is slower cold at 0.665 V) and ff at 125 C (the most leakage), one run at a
+# time (they share signoff's run folder); each run's log, headed by its corner, commit and date, is kept
+# in build/sizing/, and tools/sizing_table.py writes doc/sizing/tables.md. About 20 s a run, one core.
+SIZING_RUNS := tt:--corner,tt ss:--corner,ss ff:--corner,ff tt_125c:--corner,tt,--at,temp=125 \
+               ss_m40c:--corner,ss,--at,temp=-40 ff_125c:--corner,ff,--at,temp=125
+.PHONY: sizing
+sizing:
+	@mkdir -p $(BUILD)/sizing doc/sizing
+	@set -e; logs=; for run in $(SIZING_RUNS); do \
+	  name=$${run%%:*}; args=$$(echo $${run#*:} | tr ',' ' '); \
+	  echo "signoff sim signoff/alpcap.toml sizing $$args"; \
+	  signoff sim signoff/alpcap.toml sizing $$args > $(BUILD)/sizing/$$name.out; \
+	  src=$$(ls -d $(BUILD)/signoff/alpcap.sim.sizing/spec/sizing/*/); \
+	  { head -n 1 $$src/run.sp; \
+	    echo "* commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches/sizing || echo ' (benches/sizing has uncommitted changes)')"; \
+	    echo "* date $$(date -u +%Y-%m-%dT%H:%MZ)"; cat $$src/run.log; } > $(BUILD)/sizing/$$name.log; \
+	  logs="$$logs $(BUILD)/sizing/$$name.log"; \
+	done; python3 tools/sizing_table.py $$logs > $(BUILD)/sizing/tables.md
+	mv $(BUILD)/sizing/tables.md doc/sizing/tables.md
