@@ -316,11 +316,12 @@ foreach dev nlvt_l20 nlvt_l40 nrvt_l20 nrvt_l40 nslvt_l20 nslvt_l40 plvt_l20 plv
   meas dc m_idh find idh at=$&vddv
   let idh_max = m_idh
   let idl_max = m_idlin
-  let gmid_h = deriv(idh)/idh
-* gds by difference over 10 mV of Vds; 1e-21 A keeps the division defined where a deep-off device
-* (rvt, 40n, Vgs = 0) gives the same current at both Vds (it is 1e-9 of the least gds read here).
+* gds by difference over 10 mV of Vds. The 1e-21 terms keep each division defined where a deep-off
+* device (rvt, 40n, Vgs = 0, cold) reads no current or the same current at both Vds; they are 1e-15
+* of the least current read here, and only points at 1 uA and more are read.
+  let gmid_h = deriv(idh)/(idh+1e-21)
   let gmgds_h = deriv(idh)/((idh2-idh+1e-21)/10m)
-  let gmid_l = deriv(idl)/idl
+  let gmid_l = deriv(idl)/(idl+1e-21)
   let gmgds_l = deriv(idl)/((idl2-idl+1e-21)/10m)
   foreach ic 1 2 5 10
     let itar = $ic*1e-6
