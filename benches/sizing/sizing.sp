@@ -348,6 +348,10 @@ foreach dev nlvt_l20 nlvt_l40 nrvt_l20 nrvt_l40 nslvt_l20 nslvt_l40 plvt_l20 plv
   end
 end
 * --- Delays ---
+* A 1e15 ohm shunt on every node (0.7 fA at most, after the DC tables are read) lets the operating
+* point of the chains solve at ss, -40 C, where every off device is so far off that Newton finds no
+* path for some nodes (doc/failures/sizing-cold-op.md).
+option rshunt=1e15
 tran 0.25p 600p 0 0.5p
 let vh = v(vdd)[0]/2
 foreach c lvt_l20_f1 lvt_l20_f4 lvt_l40_f1 lvt_l40_f4 rvt_l20_f1 rvt_l20_f4 rvt_l40_f1 rvt_l40_f4 slvt_l20_f1 slvt_l20_f4 slvt_l40_f1 slvt_l40_f4
