@@ -25,7 +25,7 @@ xpfd REF DIV 0 0 VDD UP UPB DN DNB UP3 UP3B DN3 DN3B VDD 0 pfd
 xcp1 UP UPB DN DNB ACQ VBP VBN VBPC VBNC VBPL VBNL o1 VDD 0 cp1
 xcp2 UP UPB DN DNB ACQ VBP2 VBN2 o2 VDD 0 cp2
 xcp3 UP3 UP3B DN3 DN3B VDD VBP3 VBN3 VBPC VBNC o3 VDD 0 cp3
-xlf VC ol 0 VMID 0 lf
+xlf VC ol 0 0 VMID 0 lf
 * Codes: EN = 1, Ip code 16, TS = 0x80, TZ = tz7 tz6 0 0 0 0 0 0 (default 0x40, the lock_tt preset).
 .param tz7=0 tz6=1
 Vtz7 TZ7 0 {tz7*vdd}

@@ -4,7 +4,7 @@
 * The logic that acts during the run (lock detector in the REF domain, MASH 1-1-1 in the DIV domain)
 * runs in Icarus through d_cosim; each of its outputs reaches the analog nets through a kit buffer
 * cell. Codes that no logic drives in this run are tied to the rails at their presets: the band
-* found by the oscillator bench, Ip = 20 uA, pump-3 trims at mid-code, EN3 on, PRE released.
+* found by the oscillator bench, Ip = 20 uA, pump-3 trims at mid-code, EN3 on, PREC and PREZ released.
 * REF comes from a 250 MHz source with 30 ps edges through 100 ohm, IREF from a source through
 * 1 Mohm, and CLKOUT drives the 20 fF clock spine.
 * Start: VC and VZ preset near lock (.ic), N = 16 (NINT = 16, NFRAC = 0), and REF's first edge

@@ -19,10 +19,10 @@ Cspine CLKOUT 0 {20f*cscale}
 
 * Presets tied to the rails (no logic drives them in this run).
 * Band: the band whose f(VMID) lies nearest 4 GHz at tt (oscillator bench); Ip code for 20 uA;
-* pump-3 trims at their preset codes; EN on, PRE low (released), FUP = FDN = 0, EN3 on, W = 00.
+* pump-3 trims at their preset codes; EN on, PREC and PREZ low (released), FUP = FDN = 0, EN3 on, W = 00.
 .include lock_codes.inc
 
-xtop REF IREF VDD 0 0 0 VDD ACQ 0 0
+xtop REF IREF VDD 0 0 0 0 VDD ACQ 0 0
 + B0 B1 B2 B3 B4 P0 P1 P2 P3 P4
 + TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TZ0 TZ1 TZ2 TZ3 TZ4 TZ5 TZ6 TZ7
 + M0 M1 M2 M3 M4 CLKOUT DIVOUT WIN_N WIN_W EARLY VC VZ VDD 0 alpcap

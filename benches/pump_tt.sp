@@ -51,11 +51,11 @@ Vm3u o3u vsw 0
 Vm3d o3d vsw 0
 Vm3o o3o vsw 0
 Vm3s o3s vsw 0
-* lf with PRE low
+* lf with PREC and PREZ low
 * (lf's VMID from a bench source: the floating stack nodes of the off switches stall the DC sweep when
 * they hang on the bias block's divider)
 VMIDL vmidl 0 {vdd/2}
-XL olc olz 0 vmidl 0 lf
+XL olc olz 0 0 vmidl 0 lf
 Vmlc olc vsw 0
 Vmlz olz vsw 0
 * cp1 idle with pulses off but small legs on (lock, between pulses): steering leakage
