@@ -75,3 +75,15 @@ sizing:
 	  logs="$$logs $(BUILD)/sizing/$$name.log"; \
 	done; python3 tools/sizing_table.py $$logs > $(BUILD)/sizing/tables.md
 	mv $(BUILD)/sizing/tables.md doc/sizing/tables.md
+
+# The filter's preset switches (spice/lf.sp): leakage (bench lf) at ss and at tt and ff at 125 C, and
+# settling (bench lf_settle) at tt, ss and ff; one run at a time, logs in build/lf/. Under a minute.
+.PHONY: lf
+lf:
+	@mkdir -p $(BUILD)/lf
+	@set -e; for run in lf:ss:--corner,ss lf:tt_125c:--corner,tt,--at,temp=125 lf:ff_125c:--corner,ff,--at,temp=125 \
+	    lf_settle:tt:--corner,tt lf_settle:ss:--corner,ss lf_settle:ff:--corner,ff; do \
+	  bench=$${run%%:*}; rest=$${run#*:}; name=$${rest%%:*}; args=$$(echo $${rest#*:} | tr ',' ' '); \
+	  echo "signoff sim signoff/alpcap.toml $$bench $$args"; \
+	  signoff sim signoff/alpcap.toml $$bench $$args | tee $(BUILD)/lf/$$bench.$$name.out | head -n 1; \
+	done
