@@ -36,10 +36,13 @@ another and into the top, spice/alpcap.sp.
   1 Mohm.
 
 ## Benches
-- A bench is a plain ngspice deck: a title line, no model includes, no .temp; `.include` the block
-  files by a path relative to the bench; default `.param` values for running by hand; figures printed
-  as `name = number` by meas, print or echo.
-- `tools/spicerun DECK [tt|ss|ff] [RUNDIR]` runs a deck by hand as signoff would: models, temperature,
-  and the corner's vdd, rscale, cscale, cwire. One run folder a worker; one thread a run.
+- A bench is a [[bench]] of signoff/alpcap.toml: a plain ngspice deck (a title line, no model
+  includes, no .temp, figures printed as `name = number` by meas, print or echo), or a command bench
+  whose script writes its own decks around $SIGNOFF_HEADER and $SIGNOFF_NETLIST. signoff supplies the
+  models, temperature, the corner's vdd, rscale, cscale and cwire, and the cells (kit cells too).
+- One bench at one corner while designing: `make sim-BENCH-CORNER`, which is
+  `signoff sim signoff/alpcap.toml BENCH --corner CORNER` (`--at temp=-40` for a temperature end,
+  `--at cwire=0.3e-15` for doubled wires). There is no other deck runner. One run folder a worker
+  (signoff gives each run its own); one thread a run.
 - Clocks and data enter through a real source impedance with real edges; each block is loaded by its
   next stage.
