@@ -1,17 +1,27 @@
-// alpcap_logic: the ALPCAP logic's top (synthesisable SystemVerilog).
-// FIRST CUT: ports final as agreed (plus the added ports marked "added"); the sequencer, band search
-// and trims are not in yet: this version holds the calibration codes at their presets, runs lockdet
-// and the MASH, and keeps the loop in PRE while START is low. The full logic replaces it.
+// alpcap_logic: the ALPCAP logic's top (synthesisable SystemVerilog). rtl/README.md describes the
+// sequence, every state and count, and what each output does in each state.
 //
-// Clocks: REF (ref_clk, rising edge) for all but the MASH and the DIV counter, which run on DIVOUT.
-// Reset: rst_n asserts asynchronously, releases through a two-flop synchroniser in each domain.
+// Blocks (one a file): seq (sequencer), bandsearch, trim (gain, sink and source codes, loop open),
+// finetrim (in lock, from EARLY), lockdet (ACQ, LOCK), fcount (REF side of the DIV counter),
+// divcnt and mash111 (DIV domain), sync2 and rstsync (crossings).
+// Clocks: REF (ref_clk, rising edge) for all but divcnt and mash111, which run on DIVOUT. The DIV
+// domain reaches REF only through synchronisers: the edge count as Gray code (fcount), the MASH's
+// HELD through sync2. NINT/NFRAC reach the DIV domain only while the MASH is held (seq).
+// Reset: rst_n asserts asynchronously and releases through rstsync in each domain.
 //
-// Ports added to the agreed list (a control input of 0 selects the default written beside it):
-//   cal_skip, coarse_set, band_set, ip_set, ts_set, tz_set, fine_set   manual codes (no calibration)
-//   span        half-span of a band around f(VMID), in 1/256 (0 -> 26, 10.2 %)
-//   ramp_cnt    REF cycles of the sink trim's short forced-UP ramp (0 -> 16); the long ramps are 10x
-//   relock_tmo  time without LOCK before a new search, in units of 16 REF cycles (0 -> 256)
-//   fine_lim    output: the fine trim sits at an end stop (C4: no CAL_FAIL for that)
+// Ports added to the agreed list (a control input of 0 selects the default written beside it;
+// the register block of a later stage drives them):
+//   cal_skip, coarse_set, band_set, ip_set, ts_set, tz_set, fine_set
+//               manual codes: with CAL_SKIP high, PRE goes straight to LOAD with these codes (no band
+//               search, no trims); the fine trim starts from FINE_SET and still runs in lock.
+//   span        half-span of a band around f(VMID), in 1/256 (0 -> 26, 10.2 %): the band search
+//               fails when the target lies outside it, and a frequency change stays in the band
+//               when the new target lies inside it.
+//   ramp_cnt    L, REF cycles of the sink trim's short forced-UP ramp (0 -> 16); the long ramps
+//               are 10 L.
+//   relock_tmo  REF cycles / 16 without LOCK in TRACK before a new search (0 -> 256: 16.4 us).
+//   fine_lim    output: the fine trim sits at an end stop (C4: no CAL_FAIL for that).
+// TMO_CNT of 0 selects 512.
 `timescale 1ps/1ps
 module alpcap_logic (
   input  logic        ref_clk,      // REF, 250 MHz, rising edge
@@ -55,45 +65,96 @@ module alpcap_logic (
   output logic [3:0]  state,
   output logic        fine_lim      // added
 );
-  // Reset release synchronised in each domain.
-  logic rr1, rst_ref_n, dr1, rst_div_n;
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) {rst_ref_n, rr1} <= 2'b00; else {rst_ref_n, rr1} <= {rr1, 1'b1};
-  always_ff @(posedge div_clk or negedge rst_n)
-    if (!rst_n) {rst_div_n, dr1} <= 2'b00; else {rst_div_n, dr1} <= {dr1, 1'b1};
+  // ---- resets -------------------------------------------------------------------------------
+  logic rst_ref_n, rst_div_n;
+  rstsync u_rs_ref (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
+  rstsync u_rs_div (.clk(div_clk), .rst_n(rst_n), .rst_sync_n(rst_div_n));
 
-  // First cut: START high runs the loop at once with the manual codes.
-  logic run, held, sw;
-  always_ff @(posedge ref_clk or negedge rst_ref_n)
-    if (!rst_ref_n) run <= 1'b0; else run <= start;
+  // ---- defaults of the added controls -----------------------------------------------------------
+  logic [7:0]  span_r, ramp_r;
+  logic [11:0] relock_r;
+  assign span_r   = (span == 8'd0) ? 8'd26 : span;
+  assign ramp_r   = (ramp_cnt == 8'd0) ? 8'd16 : ramp_cnt;
+  assign relock_r = (relock_tmo == 12'd0) ? 12'd256 : relock_tmo;
 
+  // ---- DIV domain ---------------------------------------------------------------------------
+  logic [15:0] gray_div;
+  logic        mash_hold, held_div, held;
+  logic [4:0]  mash_nint;
+  logic [17:0] mash_nfrac;
+  divcnt u_divcnt (.clk(div_clk), .rst_n(rst_div_n), .gray(gray_div));
+  mash111 u_mash (.clk(div_clk), .rst_n(rst_div_n), .hold(mash_hold), .nint(mash_nint),
+                  .nfrac(mash_nfrac), .m(m), .held(held_div));
+
+  // ---- crossings into REF -------------------------------------------------------------------
+  sync2 #(.RST(1'b1)) u_sync_held (.clk(ref_clk), .rst_n(rst_ref_n), .d(held_div), .q(held));
+  logic        cnt_go, cnt_done;
+  logic [15:0] cnt_val;
+  logic [2:0]  ndiv;
+  fcount u_fcount (.clk(ref_clk), .rst_n(rst_ref_n), .gray_div(gray_div), .go(cnt_go),
+                   .cnt_win(cnt_win), .ndiv(ndiv), .done(cnt_done), .val(cnt_val));
+
+  // ---- REF domain ---------------------------------------------------------------------------
+  logic        ld_en, ld_acq, ld_sw, ld_slip;
   lockdet u_lockdet (
-    .clk(ref_clk), .rst_n(rst_ref_n), .en(run), .win_n(win_n), .win_w(win_w),
+    .clk(ref_clk), .rst_n(rst_ref_n), .en(ld_en), .win_n(win_n), .win_w(win_w), .ndiv(ndiv),
     .acq_cnt(acq_cnt), .lock_cnt(lock_cnt), .loss_cnt(loss_cnt), .hold_cnt(hold_cnt),
-    .acq(acq), .lock(lock), .sw(sw));
+    .tmo_cnt(tmo_cnt), .acq(ld_acq), .lock(lock), .sw(ld_sw), .slip(ld_slip));
 
-  mash111 u_mash (
-    .clk(div_clk), .rst_n(rst_div_n), .hold(!run), .nint(nint), .nfrac(nfrac), .m(m), .held(held));
+  logic        bs_go, bs_clr, bs_cnt_go, bs_busy, bs_done, bs_fail;
+  logic [1:0]  bs_coarse;
+  logic [4:0]  bs_band;
+  logic [20:0] bs_fmid;
+  logic [4:0]  tnint;
+  logic [17:0] tnfrac;
+  bandsearch u_bs (
+    .clk(ref_clk), .rst_n(rst_ref_n), .clr(bs_clr), .go(bs_go), .nint(tnint), .nfrac(tnfrac),
+    .cnt_win(cnt_win), .span(span_r), .cnt_go(bs_cnt_go), .cnt_done(cnt_done), .cnt_val(cnt_val),
+    .coarse(bs_coarse), .band(bs_band), .fmid(bs_fmid), .busy(bs_busy), .done(bs_done),
+    .fail(bs_fail));
 
-  assign en       = run;
-  assign prec     = !run;
-  assign prez     = !run;
-  assign fup      = 1'b0;
-  assign fdn      = 1'b0;
-  assign en3      = run;
-  assign w        = (nfrac != '0) ? 2'b01 : 2'b00;
-  assign coarse   = coarse_set;
-  assign band     = band_set;
-  assign ip       = ip_set;
-  assign ts       = ts_set;
-  assign tz       = tz_set;
-  assign fine     = fine_set;
-  assign cal_fail = 1'b0;
-  assign state    = run ? 4'd8 : 4'd0;
-  assign fine_lim = 1'b0;
+  logic        tr_go, tr_clr, tr_cnt_go, tr_prec, tr_prez, tr_fup, tr_fdn, tr_en3;
+  logic        tr_busy, tr_done, tr_fail;
+  logic [1:0]  tr_msel, tr_phase, tr_why;
+  logic [4:0]  tr_ip;
+  logic [7:0]  tr_ts, tr_tz;
+  trim u_trim (
+    .clk(ref_clk), .rst_n(rst_ref_n), .clr(tr_clr), .go(tr_go), .nint(tnint), .nfrac(tnfrac),
+    .gain_target(gain_target), .ramp(ramp_r), .cnt_go(tr_cnt_go), .cnt_done(cnt_done),
+    .cnt_val(cnt_val), .prec(tr_prec), .prez(tr_prez), .fup(tr_fup), .fdn(tr_fdn), .en3(tr_en3),
+    .msel(tr_msel), .ip(tr_ip), .ts(tr_ts), .tz(tr_tz), .phase(tr_phase), .busy(tr_busy),
+    .done(tr_done), .fail(tr_fail), .why(tr_why));
+  assign cnt_go = bs_cnt_go | tr_cnt_go;
 
-  // Inputs the first cut does not use yet.
+  logic        ft_run, ft_load;
+  logic [8:0]  ft_init;
+  finetrim u_fine (.clk(ref_clk), .rst_n(rst_ref_n), .run(ft_run), .load(ft_load),
+                   .init(ft_init), .early(early), .fine(fine), .lim(fine_lim));
+
+  logic acq_ok;
+  seq u_seq (
+    .clk(ref_clk), .rst_n(rst_ref_n), .start(start), .nint(nint), .nfrac(nfrac), .chg(chg),
+    .cal_skip(cal_skip), .coarse_set(coarse_set), .band_set(band_set), .ip_set(ip_set),
+    .ts_set(ts_set), .tz_set(tz_set), .fine_set(fine_set), .span(span_r), .relock(relock_r),
+    .cnt_win(cnt_win), .ndiv(ndiv), .held(held), .ld_lock(lock),
+    .bs_go(bs_go), .bs_clr(bs_clr), .bs_done(bs_done), .bs_fail(bs_fail), .bs_coarse(bs_coarse),
+    .bs_band(bs_band), .bs_fmid(bs_fmid),
+    .tr_go(tr_go), .tr_clr(tr_clr), .tr_done(tr_done), .tr_fail(tr_fail), .tr_prec(tr_prec),
+    .tr_prez(tr_prez), .tr_fup(tr_fup), .tr_fdn(tr_fdn), .tr_en3(tr_en3), .tr_msel(tr_msel),
+    .tr_ip(tr_ip), .tr_ts(tr_ts), .tr_tz(tr_tz), .tr_phase(tr_phase),
+    .ft_run(ft_run), .ft_load(ft_load), .ft_init(ft_init), .ld_en(ld_en),
+    .mash_hold(mash_hold), .mash_nint(mash_nint), .mash_nfrac(mash_nfrac),
+    .tnint(tnint), .tnfrac(tnfrac),
+    .en(en), .prec(prec), .prez(prez), .fup(fup), .fdn(fdn), .en3(en3), .acq_ok(acq_ok),
+    .w(w), .coarse(coarse), .band(band), .ip(ip), .ts(ts), .tz(tz), .cal_fail(cal_fail),
+    .state(state));
+
+  // ACQ: the lock detector's, allowed by the sequencer (off while calibrating: pump 1's large leg
+  // and pump 2 stay off with the loop open). Both are flip-flops; they never change on one edge
+  // in opposite senses (ACQ_OK rises in LOAD, where the lock detector is cleared and holds ACQ high).
+  assign acq = ld_acq & acq_ok;
+
+  // Observed by the benches only (hierarchical names), unused here.
   logic unused;
-  assign unused = ^{early, chg, tmo_cnt, cnt_win, gain_target, cal_skip, span, ramp_cnt,
-                    relock_tmo, held, sw};
+  assign unused = ^{ld_sw, ld_slip, bs_busy, tr_busy, tr_why};
 endmodule

@@ -1,0 +1,204 @@
+// trim: the open-loop trims after the band search: gain (Ip DAC), pump-3 sink and source codes.
+// Clock domain: REF. Every figure is a count of DIV over CNT_WIN REF cycles (fcount); pump 1's
+// large leg and pump 2 stay off (ACQ low, the sequencer's job), so pump 1 means its small leg Ip.
+//
+// While a forced UP runs, the PFD's DN side still pulses from REF against DIV; the modulus is set
+// to 24 (MSEL = 1) so that DIV is slower than REF and each DN pulse lasts only t_rst. While a
+// forced DN runs the modulus is 7 (MSEL = 2) for the same reason. The MASH is held throughout.
+//
+// Measurements (controls as the outputs below; SETTLE = 8, PRESET = 32 REF cycles):
+//   BASE  VC, VZ preset to VMID (PREC = PREZ = 1), nothing forced              -> C0
+//   KICK  VZ held (PREZ = 1), VC free, FUP: VC = VMID + Ip Rz, a steady kick      -> C1
+//   ramp kinds: PRESET cycles with both presets on, then both released and a forced ramp,
+//     then a HOLD with FUP = FDN = 1 and EN3 = 0 (pump 1's two legs cancel: VC and VZ keep the
+//     ramp's charge, less pump 1's own UP/DN mismatch, which is the same for every ramp and cancels
+//     in each comparison below), SETTLE, then the count:
+//       H  no ramp                                                              -> CH
+//       A  FUP with EN3 on, 10 L cycles  (charge (Iup1 - Isink3) * 10 L T)        -> CA
+//       B  FUP with EN3 off, L cycles    (charge Iup1 * L T)                      -> CB
+//       C  FDN with EN3 on, 10 L cycles  (charge -(Idn1 - Isrc3) * 10 L T)        -> CC
+//     L = RAMP_CNT (resolved non-zero).
+// Steps:
+//   1. Gain (R6, C3): C0, then binary over the Ip code P4..P0: keep a bit while
+//      (C1 - C0) * 24 <= GAIN_TARGET * N (both in VCO cycles a window: C1 - C0 is counted at
+//      M = 24, GAIN_TARGET is the count difference at M = N). So Ip Rz KVCO / N is held.
+//   2. Sink (TZ): CH, CB, then binary over TZ (more sink, lower CA): keep a bit while CA >= CB,
+//      i.e. Iup1 - Isink3 = Iup1 / 10 (0.1 Ip, the lever's difference).
+//   3. Source (TS): CA at the chosen TZ, then binary over TS (more source, higher CC): keep a bit
+//      while CC <= 2 CH - CA, i.e. Idn1 - Isrc3 = Iup1 - Isink3.
+// End stops (R5, F7): after each binary search the chosen code is measured again; a code at 0 or
+// at full scale whose figure still lies beyond the target by more than a tolerance (gain: 1/32
+// of the target; sink and source: 1/16 of CB - CH, about 1.3 code steps) fails the calibration,
+// and so does a forced UP that moves nothing (CB <= CH). FAIL comes with DONE; WHY names the step.
+`timescale 1ps/1ps
+module trim (
+  input  logic        clk,       // REF
+  input  logic        rst_n,
+  input  logic        clr,       // high: abandon any run (the sequencer left the state)
+  input  logic        go,        // one cycle: start (inputs below stable until DONE)
+  input  logic [4:0]  nint,
+  input  logic [17:0] nfrac,
+  input  logic [15:0] gain_target,
+  input  logic [7:0]  ramp,      // L, resolved (non-zero)
+  output logic        cnt_go,    // to fcount
+  input  logic        cnt_done,
+  input  logic [15:0] cnt_val,
+  output logic        prec, prez, fup, fdn, en3,
+  output logic [1:0]  msel,      // modulus wanted: 0 = NINT, 1 = 24, 2 = 7
+  output logic [4:0]  ip,
+  output logic [7:0]  ts, tz,
+  output logic [1:0]  phase,     // 0 gain, 1 sink, 2 source (for the sequencer's STATE)
+  output logic        busy,
+  output logic        done,      // one cycle
+  output logic        fail,      // with DONE, held until the next GO
+  output logic [1:0]  why        // 1 gain, 2 sink, 3 source
+);
+  localparam logic [11:0] SETTLE = 12'd8;
+  localparam logic [11:0] PRESET = 12'd32;
+
+  typedef enum logic [3:0] {T_IDLE, G_BASE, G_TRY, G_FIN, S_H, S_B, S_TRY, S_FIN, R_TRY, R_FIN} step_t;
+  typedef enum logic [2:0] {K_BASE, K_KICK, K_H, K_A, K_B, K_C} kind_t;
+  typedef enum logic [1:0] {MP_PRE, MP_RAMP, MP_SET, MP_CNT} mp_t;
+
+  step_t step;
+  kind_t mk;
+  mp_t   mp;
+  logic [11:0] tmr;
+  logic [2:0]  j;
+  logic [4:0]  ip_q;
+  logic [7:0]  ts_q, tz_q;
+  logic signed [17:0] c0, ch, cb, ca;
+
+  // Trial codes.
+  logic [4:0] ip_try;
+  logic [7:0] tz_try, ts_try;
+  assign ip_try = ip_q | (5'd1 << j);
+  assign tz_try = tz_q | (8'd1 << j);
+  assign ts_try = ts_q | (8'd1 << j);
+  always_comb begin
+    ip = ip_q; tz = tz_q; ts = ts_q;
+    if (step == G_TRY) ip = ip_try;
+    if (step == S_TRY) tz = tz_try;
+    if (step == R_TRY) ts = ts_try;
+  end
+
+  // Controls of the measurement under way.
+  always_comb begin
+    prec = 1'b0; prez = 1'b0; fup = 1'b0; fdn = 1'b0; en3 = 1'b0; msel = 2'd1;
+    if (step != T_IDLE)
+      case (mk)
+        K_BASE: begin prec = 1'b1; prez = 1'b1; end
+        K_KICK: begin prez = 1'b1; fup = 1'b1; end
+        default:
+          case (mp)
+            MP_PRE:  begin prec = 1'b1; prez = 1'b1; msel = (mk == K_C) ? 2'd2 : 2'd1; end
+            MP_RAMP: begin
+              fup  = (mk != K_C);
+              fdn  = (mk == K_C);
+              en3  = (mk != K_B);
+              msel = (mk == K_C) ? 2'd2 : 2'd1;
+            end
+            default: begin fup = 1'b1; fdn = 1'b1; end   // HOLD
+          endcase
+      endcase
+  end
+
+  // Figures of the count just made.
+  logic signed [17:0] c, dl, tgt_c, tol_s;
+  logic [21:0] dl24;            // (C1 - C0) * 24, 0 when negative
+  logic [38:0] gprod;
+  logic [20:0] gt, tol_g;
+  assign c     = $signed({2'b00, cnt_val});
+  assign dl    = c - c0;
+  assign dl24  = dl[17] ? 22'd0 : 22'(dl[16:0]) * 22'd24;
+  assign gprod = gain_target * {nint, nfrac};
+  assign gt    = 21'(gprod >> 18);
+  assign tol_g = gt >> 5;
+  assign tgt_c = (ch <<< 1) - ca;
+  assign tol_s = ((cb - ch) >>> 4) > 18'sd1 ? ((cb - ch) >>> 4) : 18'sd1;
+
+  logic [11:0] ramp_len;        // ramp of the kind under way, in REF cycles
+  assign ramp_len = (mk == K_B) ? {4'd0, ramp} : 12'(ramp) * 12'd10;
+
+  assign busy  = (step != T_IDLE);
+  assign phase = (step == G_BASE || step == G_TRY || step == G_FIN) ? 2'd0 :
+                 (step == S_H || step == S_B || step == S_TRY || step == S_FIN) ? 2'd1 : 2'd2;
+
+  // Start a measurement of kind k (next cycle on).
+  task automatic meas(input kind_t k);
+    mk <= k;
+    if (k == K_BASE || k == K_KICK) begin mp <= MP_SET; tmr <= SETTLE - 12'd1; end
+    else                            begin mp <= MP_PRE; tmr <= PRESET - 12'd1; end
+  endtask
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      step <= T_IDLE; mk <= K_BASE; mp <= MP_SET; tmr <= '0; j <= '0;
+      ip_q <= 5'd16; ts_q <= 8'h80; tz_q <= 8'h80;
+      c0 <= '0; ch <= '0; cb <= '0; ca <= '0;
+      cnt_go <= 1'b0; done <= 1'b0; fail <= 1'b0; why <= '0;
+    end else begin
+      cnt_go <= 1'b0; done <= 1'b0;
+      if (go) begin
+        step <= G_BASE; ip_q <= 5'd16; ts_q <= 8'h80; tz_q <= 8'h80; fail <= 1'b0; why <= '0;
+        meas(K_BASE);
+      end else if (clr) begin
+        step <= T_IDLE;
+      end else if (step != T_IDLE) begin
+        case (mp)
+          MP_PRE:  if (tmr != 12'd0) tmr <= tmr - 12'd1;
+                   else if (mk == K_H) begin mp <= MP_SET; tmr <= SETTLE - 12'd1; end
+                   else begin mp <= MP_RAMP; tmr <= ramp_len - 12'd1; end
+          MP_RAMP: if (tmr != 12'd0) tmr <= tmr - 12'd1;
+                   else begin mp <= MP_SET; tmr <= SETTLE - 12'd1; end
+          MP_SET:  if (tmr != 12'd0) tmr <= tmr - 12'd1;
+                   else begin mp <= MP_CNT; cnt_go <= 1'b1; end
+          default: if (cnt_done) begin
+            case (step)
+              G_BASE: begin c0 <= c; step <= G_TRY; j <= 3'd4; ip_q <= 5'd0; meas(K_KICK); end
+              G_TRY: begin
+                if (dl24 <= 22'(gt)) ip_q <= ip_try;
+                if (j == 3'd0) step <= G_FIN; else j <= j - 3'd1;
+                meas(K_KICK);
+              end
+              G_FIN: begin
+                if ((ip_q == 5'd31 && dl24 + 22'(tol_g) < 22'(gt)) ||
+                    (ip_q == 5'd0  && dl24 > 22'(gt) + 22'(tol_g))) begin
+                  fail <= 1'b1; why <= 2'd1; done <= 1'b1; step <= T_IDLE;
+                end else begin step <= S_H; meas(K_H); end
+              end
+              S_H: begin ch <= c; step <= S_B; meas(K_B); end
+              S_B: begin
+                cb <= c;
+                if (c <= ch) begin fail <= 1'b1; why <= 2'd2; done <= 1'b1; step <= T_IDLE; end
+                else begin step <= S_TRY; j <= 3'd7; tz_q <= 8'd0; meas(K_A); end
+              end
+              S_TRY: begin
+                if (c >= cb) tz_q <= tz_try;
+                if (j == 3'd0) step <= S_FIN; else j <= j - 3'd1;
+                meas(K_A);
+              end
+              S_FIN: begin
+                ca <= c;
+                if ((tz_q == 8'hff && c > cb + tol_s) || (tz_q == 8'h00 && c + tol_s < cb)) begin
+                  fail <= 1'b1; why <= 2'd2; done <= 1'b1; step <= T_IDLE;
+                end else begin step <= R_TRY; j <= 3'd7; ts_q <= 8'd0; meas(K_C); end
+              end
+              R_TRY: begin
+                if (c <= tgt_c) ts_q <= ts_try;
+                if (j == 3'd0) step <= R_FIN; else j <= j - 3'd1;
+                meas(K_C);
+              end
+              R_FIN: begin
+                if ((ts_q == 8'hff && c + tol_s < tgt_c) || (ts_q == 8'h00 && c > tgt_c + tol_s)) begin
+                  fail <= 1'b1; why <= 2'd3;
+                end
+                done <= 1'b1; step <= T_IDLE;
+              end
+              default: step <= T_IDLE;
+            endcase
+          end
+        endcase
+      end
+    end
+endmodule
