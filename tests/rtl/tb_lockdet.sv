@@ -5,19 +5,26 @@
 // either count; loss after 4 in a row outside the wide window (3 do nothing); no loss within 256
 // cycles of a mode switch, a run that outlasts the hold-off acts at its end; a burst of misses
 // just after the switch does not toggle the mode (R7); EN low returns to acquisition; other counts.
+// F11: 4 wide misses within the hold-off drop LOCK alone (ACQ stays off), and LOCK comes back
+// after LOCK_CNT hits; no LOCK TMO_CNT cycles after the switch turns ACQ on (on that cycle; 0 selects
+// 512). C2: the running count of DIV against REF: one edge a cycle, or a jitter of +-1, keeps lock;
+// two extra or two missing DIV edges lose it (past the hold-off) or drop LOCK alone (within it).
+// C5: EN low for one cycle in lock clears LOCK and the counts and turns ACQ on; the next switch
+// needs ACQ_CNT hits again and starts a new hold-off.
 // Closes with 'N passed, N failed'; exits non-zero on a failure.
 `timescale 1ps/1ps
 module tb_lockdet;
   logic clk = 1'b0, rst_n = 1'b1, en = 1'b1, win_n = 1'b0, win_w = 1'b0;
   logic [7:0] acq_cnt = 8'd48, lock_cnt = 8'd16;
   logic [3:0] loss_cnt = 4'd4;
-  logic [9:0] hold_cnt = 10'd256;
-  logic acq, lock, sw;
+  logic [9:0] hold_cnt = 10'd256, tmo_cnt = 10'd600;
+  logic [2:0] ndiv = 3'd1;
+  logic acq, lock, sw, slip;
   int passed = 0, failed = 0, switches = 0;
 
   lockdet dut (.clk(clk), .rst_n(rst_n), .en(en), .win_n(win_n), .win_w(win_w),
                .acq_cnt(acq_cnt), .lock_cnt(lock_cnt), .loss_cnt(loss_cnt), .hold_cnt(hold_cnt),
-               .acq(acq), .lock(lock), .sw(sw));
+               .tmo_cnt(tmo_cnt), .ndiv(ndiv), .acq(acq), .lock(lock), .sw(sw), .slip(slip));
 
   always #2000 clk = ~clk;    // 250 MHz REF
   always @(posedge clk) #1 if (sw) switches++;
@@ -57,7 +64,7 @@ module tb_lockdet;
     check(k == 16 && !acq && lock, $sformatf("%s: LOCK on 16 hits later (got %0d)", tag, k));
   endtask
 
-  int k, sw0;
+  int k, k2, sw0;
   initial begin
     #1 rst_n = 1'b0;           // a real falling edge
     #1;
@@ -135,6 +142,74 @@ module tb_lockdet;
     repeat (10) cyc(1, 1);
     until_change(0, 0, 20, k);
     check(k == 2 && acq && !lock, $sformatf("LOSS_CNT = 2 (got %0d)", k));
+
+
+    // F11 (a): LOCK rises within the hold-off; 4 wide misses there drop LOCK alone.
+    acq_cnt = 8'd48; lock_cnt = 8'd16; loss_cnt = 4'd4; hold_cnt = 10'd256;
+    reset_dut;
+    to_lock("f11a");
+    repeat (10) cyc(1, 1);
+    repeat (3) cyc(0, 0);
+    check(lock && !acq, "f11a: 3 wide misses in the hold-off: still locked");
+    cyc(0, 0);
+    check(!lock && !acq, "f11a: the 4th wide miss in the hold-off drops LOCK, ACQ stays off");
+    until_change(1, 1, 100, k);
+    check(lock && !acq && k == 16, $sformatf("f11a: LOCK again 16 hits later (got %0d)", k));
+
+    // F11 (b): inside the wide window, outside the narrow one after the switch: no LOCK, and
+    // ACQ turns on again on the TMO_CNT-th cycle after the switch.
+    tmo_cnt = 10'd300;
+    reset_dut;
+    until_change(1, 1, 200, k);
+    check(!acq && k == 48, "f11b: switch");
+    until_change(0, 1, 1000, k);
+    check(acq && !lock && k == 300, $sformatf("f11b: time-out: ACQ on %0d cycles after the switch (expected 300)", k));
+    until_change(1, 1, 200, k);
+    check(!acq && k == 48, $sformatf("f11b: a new switch after 48 hits (got %0d)", k));
+    tmo_cnt = 10'd0;
+    reset_dut;
+    until_change(1, 1, 200, k);
+    until_change(0, 1, 1000, k);
+    check(acq && k == 512, $sformatf("f11b: TMO_CNT = 0 selects 512 (got %0d)", k));
+    tmo_cnt = 10'd600;
+
+    // C2: running count of DIV against REF.
+    reset_dut;
+    to_lock("c2");
+    repeat (300) cyc(1, 1);
+    for (int i = 0; i < 200; i++) begin ndiv = (i % 2) ? 3'd0 : 3'd2; cyc(1, 1); end
+    ndiv = 3'd1;
+    check(lock && !acq && !slip, "c2: a DIV edge jittering across the sample (0, 2, 0, 2 ...) keeps lock");
+    ndiv = 3'd2; cyc(1, 1); ndiv = 3'd1; repeat (20) cyc(1, 1);
+    check(lock && !acq, "c2: one extra DIV edge (a single slip): still locked");
+    ndiv = 3'd2; cyc(1, 1); ndiv = 3'd1;
+    check(!lock && acq, "c2: a second extra DIV edge with both windows hit: LOCK off, ACQ on");
+    reset_dut;
+    to_lock("c2b");
+    repeat (300) cyc(1, 1);
+    ndiv = 3'd0; cyc(1, 1); cyc(1, 1); ndiv = 3'd1;
+    check(!lock && acq, "c2: two missing DIV edges: LOCK off, ACQ on");
+    reset_dut;
+    to_lock("c2c");
+    ndiv = 3'd0; cyc(1, 1); cyc(1, 1); ndiv = 3'd1;
+    check(!lock && !acq && slip, "c2: a wrong count within the hold-off drops LOCK alone");
+    until_change(1, 1, 400, k);
+    check(acq && !lock && k == 256 - 16 - 2, $sformatf("c2: the wrong count still stands at the hold-off's end: ACQ on there (after %0d more)", k));
+
+    // C5: EN low for one cycle in lock.
+    reset_dut;
+    to_lock("c5");
+    repeat (20) cyc(1, 1);
+    @(negedge clk) en = 1'b0;
+    @(posedge clk); #1;
+    check(acq && !lock, "c5: EN low: LOCK off, ACQ on at once");
+    @(negedge clk) begin en = 1'b1; win_n = 1'b0; win_w = 1'b0; end
+    to_lock("c5 relock");
+    repeat (100) cyc(1, 1);
+    until_change(0, 0, 400, k);
+    check(!acq && !lock && k == 4, "c5: misses within the new hold-off drop LOCK alone");
+    until_change(0, 0, 400, k2);
+    check(acq && k + k2 == 256 - 16 - 100, $sformatf("c5: the hold-off runs from the new switch (ACQ on %0d cycles after the misses began)", k + k2));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "tb_lockdet failed");

@@ -3,6 +3,10 @@
 // (error <= 4 / 2^16) at several NFRAC and NINT; every output within NINT-3 .. NINT+4 and 7..24;
 // a constant modulus at NFRAC = 0; a new N clears the accumulators and delays (the fractional to
 // integer change gives NINT from the first cycle; reloading the same N repeats the sequence).
+// The modulus and the first accumulator change only at DIV's rising edge, never between edges
+// (a modulator clocked on the falling edge passed every other check: design review, "Smaller";
+// tests/rtl/planted/mash_negedge.patch is such a copy, and tests/rtl/planted.sh shows this check
+// failing on it).
 // Closes with 'N passed, N failed'; exits non-zero on a failure.
 `timescale 1ps/1ps
 module tb_mash111;
@@ -18,6 +22,18 @@ module tb_mash111;
   mash111 dut (.clk(clk), .rst_n(rst_n), .hold(hold), .nint(nint), .nfrac(nfrac), .m(m), .held(held));
 
   always #2000 clk = ~clk;    // 250 MHz DIV
+
+  // Rising-edge rule: every change of M or ACC1 out of reset lands on a rising edge of DIV.
+  realtime t_rise = -1.0;
+  int off_edge = 0, changes = 0;
+  always @(posedge clk) t_rise = $realtime;
+  always @(m or dut.acc1) if (rst_n) begin
+    changes++;
+    if ($realtime != t_rise) begin
+      off_edge++;
+      if (off_edge <= 3) $display("modulus or accumulator changed at %0t, not on a rising edge of DIV", $time);
+    end
+  end
 
   task automatic check(input bit ok, input string what);
     if (ok) passed++;
@@ -113,6 +129,8 @@ module tb_mash111;
     check(m == 5'd11, "new NINT taken while held");
     hold = 1'b0;
 
+    check(changes > 1000 && off_edge == 0,
+          $sformatf("M and ACC1 change only on DIV's rising edge (%0d of %0d changes elsewhere)", off_edge, changes));
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "tb_mash111 failed");
     $finish;
