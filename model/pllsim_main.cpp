@@ -1,15 +1,20 @@
 // pllsim: the ALPCAP loop model's command line.
-//   pllsim loop FILE     reads a loop written as plain text (model/looptext.hpp) and prints, for
-//                        each mode, its crossover, closed-loop -3 dB bandwidth and phase margin
-#include <cmath>
+//   pllsim loop FILE              reads a loop written as plain text (model/looptext.hpp) and
+//                                 prints, for each mode, its crossover, closed-loop -3 dB bandwidth
+//                                 and phase margin
+//   pllsim model PARAMS [WAVEDIR] the bench `model`: searched lock, linear figures after the gain
+//                                 trim, lock time of 10 % steps (rows lock_time, bw_*, pm_*)
+//   pllsim logic PARAMS [WAVEDIR] the bench `logic`: the logic's self-checking cases around the model
+// PARAMS is the parameter file that benches/model/measure.py writes (model/params.hpp).
 #include <cstdio>
 #include <fstream>
-#include <iostream>
 #include <stdexcept>
 #include <string>
 
+#include "bench.hpp"
 #include "loop.hpp"
 #include "looptext.hpp"
+#include "params.hpp"
 
 using namespace pllsim;
 
@@ -31,13 +36,26 @@ static int cmd_loop(const std::string& file) {
   return 0;
 }
 
+static Params load(const std::string& file) {
+  std::ifstream in(file);
+  if (!in) throw std::runtime_error("cannot read " + file);
+  return read_params(in, file);
+}
+
 static void usage() {
-  std::fprintf(stderr, "usage: pllsim loop FILE\n");
+  std::fprintf(stderr, "usage: pllsim loop FILE | pllsim model PARAMS [WAVEDIR] | pllsim logic PARAMS [WAVEDIR]\n");
 }
 
 int main(int argc, char** argv) {
   try {
-    if (argc == 3 && std::string(argv[1]) == "loop") return cmd_loop(argv[2]);
+    const std::string cmd = argc > 1 ? argv[1] : "";
+    if (argc == 3 && cmd == "loop") return cmd_loop(argv[2]);
+    if ((argc == 3 || argc == 4) && (cmd == "model" || cmd == "logic")) {
+      BenchOpts o;
+      if (argc == 4) o.wave_dir = argv[3];
+      const Params p = load(argv[2]);
+      return cmd == "model" ? model_bench(p, o) : logic_bench(p, o);
+    }
     usage();
     return 2;
   } catch (const std::exception& e) {
