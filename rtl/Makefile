@@ -9,10 +9,14 @@ PDK_ROOT ?= /opt/pdk
 KITNET   := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
 KITCELLS := HB1xp67_ASAP7_75t_R BUFx2_ASAP7_75t_R INVx1_ASAP7_75t_R
 
-CORE  := $(ROOT)/rtl/lockdet.sv $(ROOT)/rtl/mash111.sv
+# The synthesisable logic, top first (rtl/README.md describes it).
+CORE  := $(addprefix $(ROOT)/rtl/,alpcap_logic.sv seq.sv bandsearch.sv trim.sv finetrim.sv \
+           lockdet.sv fcount.sv divcnt.sv mash111.sv sync2.sv rstsync.sv)
+PLANT := $(ROOT)/tests/rtl/plant.sv
 TESTS := $(notdir $(basename $(wildcard $(ROOT)/tests/rtl/tb_*.sv)))
+VERILATOR ?= verilator
 
-.PHONY: all tests kitcells clean
+.PHONY: all tests lint kitcells clean
 all: $(OUT)/alpcap_cosim.vvp $(ROOT)/build/kitcells.sp
 tests: $(TESTS:%=$(OUT)/%.vvp)
 kitcells: $(ROOT)/build/kitcells.sp
@@ -26,9 +30,14 @@ $(OUT)/tb_alpcap_cosim.vvp: $(ROOT)/tests/rtl/tb_alpcap_cosim.sv $(ROOT)/rtl/alp
 	@mkdir -p $(OUT)
 	$(IVERILOG) $(IVFLAGS) -s tb_alpcap_cosim -o $@ $^
 
-$(OUT)/tb_%.vvp: $(ROOT)/tests/rtl/tb_%.sv $(CORE)
+# Benches of single blocks and of the whole logic (the plant is a test-only stand-in for the loop).
+$(OUT)/tb_%.vvp: $(ROOT)/tests/rtl/tb_%.sv $(PLANT) $(CORE)
 	@mkdir -p $(OUT)
 	$(IVERILOG) $(IVFLAGS) -s tb_$* -o $@ $^
+
+# Verilator's lint with every warning, on the synthesisable logic (the model Verilates the same top).
+lint: $(CORE)
+	$(VERILATOR) --lint-only -Wall --top-module alpcap_logic $(CORE)
 
 # Only the named cells (and their PM_<cell>% parasitic subcircuits) from the kit netlist,
 # M devices renamed N (OSDI BSIM-CMG instances), W= and the $-comments dropped.

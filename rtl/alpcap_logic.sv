@@ -20,6 +20,9 @@
 //   ramp_cnt    L, REF cycles of the sink trim's short forced-UP ramp (0 -> 16); the long ramps
 //               are 10 L.
 //   relock_tmo  REF cycles / 16 without LOCK in TRACK before a new search (0 -> 256: 16.4 us).
+//   warm        with CAL_SKIP: START goes straight to the closed loop (CHANGE loads the MASH, then
+//               TRACK): no bias wait, no PRE, for an analog side that is already up and near lock
+//               (a restart after the logic's clock was gated; the transistor decks start so).
 //   fine_lim    output: the fine trim sits at an end stop (C4: no CAL_FAIL for that).
 // TMO_CNT of 0 selects 512.
 `timescale 1ps/1ps
@@ -49,6 +52,7 @@ module alpcap_logic (
   input  logic [7:0]  span,         // added (0 -> 26)
   input  logic [7:0]  ramp_cnt,     // added (0 -> 16)
   input  logic [11:0] relock_tmo,   // added (0 -> 256, x16 REF cycles)
+  input  logic        warm,         // added: with cal_skip, START closes the loop at once
   output logic        en,
   output logic        prec, prez,
   output logic        fup, fdn,
@@ -134,7 +138,7 @@ module alpcap_logic (
   logic acq_ok;
   seq u_seq (
     .clk(ref_clk), .rst_n(rst_ref_n), .start(start), .nint(nint), .nfrac(nfrac), .chg(chg),
-    .cal_skip(cal_skip), .coarse_set(coarse_set), .band_set(band_set), .ip_set(ip_set),
+    .cal_skip(cal_skip), .warm(warm), .coarse_set(coarse_set), .band_set(band_set), .ip_set(ip_set),
     .ts_set(ts_set), .tz_set(tz_set), .fine_set(fine_set), .span(span_r), .relock(relock_r),
     .cnt_win(cnt_win), .ndiv(ndiv), .held(held), .ld_lock(lock),
     .bs_go(bs_go), .bs_clr(bs_clr), .bs_done(bs_done), .bs_fail(bs_fail), .bs_coarse(bs_coarse),

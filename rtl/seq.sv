@@ -14,7 +14,9 @@
 //  10 CHANGE  a new N in the chosen band (C5): lockdet cleared (LOCK off, ACQ on, counts and
 //             hold-off cleared), the MASH held, loaded and released, then TRACK.
 //  11 FAIL    CAL_FAIL: the loop parked in PRE (bias on, presets on, MASH held).
-// Transitions: START low -> OFF from anywhere. OFF -> BIAS on START (the target N is taken).
+// Transitions: START low -> OFF from anywhere. OFF -> BIAS on START (the target N is taken);
+// with WARM and CAL_SKIP, OFF -> CHANGE instead (manual codes, loop closed at once, no bias wait
+// and no PRE: the analog side is already up and near lock).
 // BIAS -> PRE. PRE -> BAND (or LOAD with CAL_SKIP: the *_SET codes, no search and no trims;
 // FAIL if the target N is out of range). BAND -> GAIN (FAIL if no band reaches the target).
 // SOURCE -> LOAD (FAIL at a trim's end stop). LOAD -> TRACK. TRACK <-> LOCKED with LOCK.
@@ -34,6 +36,7 @@ module seq (
   input  logic [17:0] nfrac,
   input  logic        chg,
   input  logic        cal_skip,
+  input  logic        warm,         // with CAL_SKIP: START goes straight to the closed loop
   input  logic [1:0]  coarse_set,
   input  logic [4:0]  band_set, ip_set,
   input  logic [7:0]  ts_set, tz_set,
@@ -152,7 +155,17 @@ module seq (
       end else case (st)
         ST_OFF: begin
           tnint <= nint; tnfrac <= nfrac; retries <= '0;
-          st <= ST_BIAS; tmr <= BIAS_WAIT;
+          if (warm && cal_skip) begin
+            // Warm start: the analog side is biased and near lock already; manual codes, the
+            // loop closed at once (CHANGE loads the MASH, then TRACK). FAIL on a bad N (CHANGE
+            // checks it below once the target is in).
+            coarse_q <= coarse_set; band_q <= band_set; ip_q <= ip_set;
+            ts_q <= ts_set; tz_q <= tz_set; fmid_q <= '0;
+            ft_load <= 1'b1; ft_init <= fine_set;
+            st <= ST_CHANGE; sub <= 2'd0; mash_hold <= 1'b1;
+          end else begin
+            st <= ST_BIAS; tmr <= BIAS_WAIT;
+          end
         end
         ST_BIAS: begin
           if (chg) begin tnint <= nint; tnfrac <= nfrac; end

@@ -1,16 +1,19 @@
 #!/usr/bin/env bash
-# Runs the logic's self-checking Icarus benches. Exits non-zero on any failure, on a missing tool,
-# or when a bench does not print its closing 'N passed, N failed' line.
+# Runs the logic's checks: Verilator's lint (-Wall) of the synthesisable logic, the self-checking
+# Icarus benches, and the planted bugs (tests/rtl/planted.sh). Exits non-zero on any failure, on a
+# missing tool, or when a bench does not print its closing 'N passed, N failed' line.
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 cd "$root"
-for tool in iverilog vvp make; do
+for tool in iverilog vvp make verilator patch; do
   command -v "$tool" >/dev/null || { echo "run.sh: $tool not found: FAIL"; exit 2; }
 done
-make -s -f rtl/Makefile tests all || { echo "run.sh: build failed: FAIL"; exit 1; }
-declare -A args=( [tb_alpcap_cosim]="+nint=16 +nfrac=0 +nint2=16 +nfrac2=131072" )
 bad=0; total_p=0; total_f=0
-for tb in tb_mash111 tb_lockdet tb_alpcap_cosim; do
+if make -s -f rtl/Makefile lint; then echo "lint: verilator -Wall clean"; total_p=$((total_p + 1))
+else echo "lint: verilator -Wall: FAIL"; bad=1; total_f=$((total_f + 1)); fi
+make -s -f rtl/Makefile tests all || { echo "run.sh: build failed: FAIL"; exit 1; }
+declare -A args=( [tb_alpcap_cosim]="+nint=16 +nfrac=0 +nint2=16 +nfrac2=131072 +coarse=2 +band=15 +ip=17 +ts=130 +tz=120 +fine=260" )
+for tb in tb_mash111 tb_lockdet tb_alpcap_cosim tb_reset tb_alpcap_logic; do
   img=build/rtl/$tb.vvp
   [ -f "$img" ] || { echo "$tb: image missing: FAIL"; bad=1; continue; }
   out=$(vvp -N "$img" ${args[$tb]:-} 2>&1); rc=$?
@@ -22,5 +25,10 @@ for tb in tb_mash111 tb_lockdet tb_alpcap_cosim; do
   total_p=$((total_p + p)); total_f=$((total_f + f))
   [ "$rc" -eq 0 ] && [ "$f" -eq 0 ] || bad=1
 done
+if bash tests/rtl/planted.sh > build/rtl/planted.log 2>&1; then
+  tail -1 build/rtl/planted.log; total_p=$((total_p + 1))
+else
+  cat build/rtl/planted.log; echo "planted: FAIL"; bad=1; total_f=$((total_f + 1))
+fi
 echo "rtl: $total_p passed, $total_f failed"
 exit $bad

@@ -18,6 +18,7 @@
 //   cal_trim     pump 3's sink 70 % of Ip too strong: the sink trim's end stop: CAL_FAIL
 //   cal_gain     the plant's pump current at 0.3: the Ip code's end stop: CAL_FAIL
 //   skip         CAL_SKIP: the manual codes on the pins, no search, lock
+//   warm         WARM with CAL_SKIP: the loop closed within a few cycles of START, no preset
 //   bad_n        NINT = 21: CAL_FAIL
 //   off          START low: bias off, presets on, LOCK low
 // Throughout: no X on an output after reset; FUP/FDN never high with the loop closed; the MASH's
@@ -39,6 +40,7 @@ module tb_alpcap_logic;
   logic [7:0]  ts_set = 8'h81, tz_set = 8'h7e, span = 8'd0, ramp_cnt = 8'd0;
   logic [8:0]  fine_set = 9'd250;
   logic [11:0] relock_tmo = 12'd0;
+  logic        warm = 1'b0;
   logic en, prec, prez, fup, fdn, en3, acq, lock, cal_fail, fine_lim;
   logic [1:0] w, coarse;
   logic [4:0] band, ip, m;
@@ -56,7 +58,7 @@ module tb_alpcap_logic;
     .lock_cnt(lock_cnt), .loss_cnt(loss_cnt), .hold_cnt(hold_cnt), .tmo_cnt(tmo_cnt),
     .cnt_win(cnt_win), .gain_target(gain_target), .cal_skip(cal_skip), .coarse_set(coarse_set),
     .band_set(band_set), .ip_set(ip_set), .ts_set(ts_set), .tz_set(tz_set), .fine_set(fine_set),
-    .span(span), .ramp_cnt(ramp_cnt), .relock_tmo(relock_tmo),
+    .span(span), .ramp_cnt(ramp_cnt), .relock_tmo(relock_tmo), .warm(warm),
     .en(en), .prec(prec), .prez(prez), .fup(fup), .fdn(fdn), .en3(en3), .acq(acq), .w(w),
     .coarse(coarse), .band(band), .ip(ip), .ts(ts), .tz(tz), .fine(fine), .m(m), .lock(lock),
     .cal_fail(cal_fail), .state(state), .fine_lim(fine_lim));
@@ -277,7 +279,21 @@ module tb_alpcap_logic;
     coarse_set = 2'd2; band_set = 5'd15; start = 1'b1;
     wait_lock(20000, k);
     check(lock, $sformatf("skip: locks on manual codes (%0d cycles)", k));
-    cal_skip = 1'b0;
+
+    // ---------------------------------------------------------------- warm start
+    reset_all;
+    warm = 1'b1; nint = 5'd16; nfrac = 18'd65536; start = 1'b1;
+    begin
+      int pre_on; pre_on = 0; k = 0;
+      @(posedge ref_clk); #1;
+      @(posedge ref_clk); #1;     // the outputs leave their reset values one cycle after the state
+      while (state != 4'd8 && k < 100) begin @(posedge ref_clk); #1; k++; if (prec || prez || !en) pre_on++; end
+      check(state == 8 && pre_on == 0 && acq && en3, $sformatf("warm: TRACK %0d cycles after START, bias on and presets off all along", k + 2));
+    end
+    check(w == 2'b01 && coarse == coarse_set && band == band_set && fine == fine_set, "warm: manual codes, fractional class");
+    wait_lock(20000, k);
+    check(lock, $sformatf("warm: locks at 16.25 (%0d cycles)", k));
+    warm = 1'b0; cal_skip = 1'b0; nfrac = '0;
 
     // ---------------------------------------------------------------- out-of-range N
     reset_all;

@@ -47,7 +47,7 @@ module tb_reset;
     .cal_skip(xin ? 1'bx : cal_skip), .coarse_set(xin ? 2'bx : 2'd2), .band_set(xin ? 5'bx : 5'd15),
     .ip_set(xin ? 5'bx : 5'd16), .ts_set(xin ? 8'bx : 8'h80), .tz_set(xin ? 8'bx : 8'h80),
     .fine_set(xin ? 9'bx : 9'd256), .span(xin ? 8'bx : 8'd0), .ramp_cnt(xin ? 8'bx : 8'd0),
-    .relock_tmo(xin ? 12'bx : 12'd0),
+    .relock_tmo(xin ? 12'bx : 12'd0), .warm(xin ? 1'bx : 1'b0),
     .en(en), .prec(prec), .prez(prez), .fup(fup), .fdn(fdn), .en3(en3), .acq(acq), .w(w),
     .coarse(coarse), .band(band), .ip(ip), .ts(ts), .tz(tz), .fine(fine), .m(m), .lock(lock),
     .cal_fail(cal_fail), .state(state), .fine_lim(fine_lim));
