@@ -54,3 +54,13 @@ behav-loop: build
 
 clean:
 	rm -rf build
+
+# The logic (rtl/): Verilator lint, Icarus benches and planted bugs; the reset bench through signoff
+# (no corner bears on it: judged at tt).
+.PHONY: rtl-lint rtl-test rtl-reset
+rtl-lint:
+	$(MAKE) -f rtl/Makefile lint
+rtl-test:
+	bash tests/rtl/run.sh
+rtl-reset:
+	signoff sim signoff/alpcap.toml reset --corner tt

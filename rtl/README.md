@@ -1,0 +1,132 @@
+# ALPCAP logic (rtl/)
+
+Synthesisable SystemVerilog, one block a file; `rtl/alpcap_logic.sv` is the top. What was run on
+it: `bash tests/rtl/run.sh` (Verilator `--lint-only -Wall`, the Icarus benches in tests/rtl/, the
+planted bugs), and bench `reset` through `signoff sim signoff/alpcap.toml reset --corner tt`. No
+synthesis or flow has been run yet (stage 4).
+
+| file | block | clock |
+|---|---|---|
+| alpcap_logic.sv | top: resets, crossings, the blocks below, ACQ = lockdet's ACQ and the sequencer's ACQ_OK | both |
+| seq.sv | sequencer: states, targets, the MASH's N, output registers | REF |
+| bandsearch.sv | coarse code and band by DIV counts at VMID | REF |
+| trim.sv | open-loop trims: Ip code (gain), pump-3 sink (TZ) and source (TS) codes | REF |
+| finetrim.sv | fine trim into VZ from EARLY, in lock | REF |
+| lockdet.sv | ACQ and LOCK from the windows; F11, C2, C5 | REF |
+| fcount.sv | REF side of the DIV counter: Gray sample on REF's fall, NDIV a cycle, count windows | REF (fall + rise) |
+| divcnt.sv | Gray-coded count of DIV edges | DIV |
+| mash111.sv | MASH 1-1-1, 18 bits, -3..+4, hold protocol | DIV |
+| sync2.sv, rstsync.sv | bit synchroniser, reset synchroniser | either |
+| alpcap_cosim.sv | d_cosim wrapper for the transistor decks (simulation only) | - |
+
+Crossings: DIV to REF only through synchronisers (the edge count as Gray code, the MASH's HELD
+through sync2); NINT/NFRAC reach the DIV domain only while the MASH is held: the sequencer writes
+its N registers only while HELD (seen in REF) is high, and releases HOLD only after 3 DIV edges
+have passed with the new N in place.
+
+## Ports
+
+The agreed list, plus these (a control input of 0 selects the default in brackets):
+
+| port | meaning |
+|---|---|
+| cal_skip, coarse_set, band_set, ip_set, ts_set, tz_set, fine_set | manual codes: with CAL_SKIP, PRE goes to LOAD with these codes, no search and no trims; the fine trim starts at FINE_SET |
+| warm | with CAL_SKIP: START goes from OFF straight to CHANGE (MASH loaded) and TRACK, no bias wait, no PRE (analog already up and near lock; the transistor decks start so) |
+| span [7:0] | half-span of a band around f(VMID), in 1/256 [26 = 10.2 %] |
+| ramp_cnt [7:0] | L, the short ramp of the sink trim, REF cycles [16]; long ramps are 10 L |
+| relock_tmo [11:0] | TRACK without LOCK before a new search, in 16 REF cycles [256 = 4096 cycles, 16.4 us] |
+| fine_lim (out) | the fine code is at 0 or 511 |
+
+TMO_CNT = 0 selects 512. ACQ_CNT, LOCK_CNT, LOSS_CNT = 0 behave as 1.
+
+## Sequence and states (STATE)
+
+| # | state | what happens | leaves when |
+|---|---|---|---|
+| 0 | OFF | START low (from any state). Codes kept. | START high: target N taken from NINT/NFRAC; to BIAS (to CHANGE with WARM and CAL_SKIP) |
+| 1 | BIAS | bias on; 128 REF cycles (512 ns) | to PRE |
+| 2 | PRE | VC = VZ = VMID; MASH held, loaded with M = NINT; 64 cycles (256 ns) and the MASH hand-shake | FAIL if N is out of range (NINT outside 10..20, or 20 with NFRAC); LOAD with CAL_SKIP; else BAND (fine code back to 256) |
+| 3 | BAND | band search (below) | FAIL if no band reaches the target, else GAIN |
+| 4 | GAIN | Ip code (below) | SINK, or FAIL at an end stop |
+| 5 | SINK | TZ code (below) | SOURCE, or FAIL |
+| 6 | SOURCE | TS code (below) | LOAD, or FAIL |
+| 7 | LOAD | presets on 32 cycles (VC, VZ back to VMID), pump 3 on, ACQ on; MASH loaded with the target N and released | TRACK when the MASH is released |
+| 8 | TRACK | loop closed, lockdet runs | LOCKED with LOCK; after RELOCK_TMO x 16 cycles without LOCK: PRE (a new search, codes trimmed afresh), or FAIL on the 3rd time-out in a row |
+| 9 | LOCKED | LOCK high; fine trim runs | TRACK when LOCK falls |
+| 10 | CHANGE | a new N (CHG in TRACK/LOCKED): lockdet cleared (LOCK off, ACQ on, counts and hold-off cleared, C5); same-band test; MASH held, loaded, released | TRACK; PRE if the new target is outside the band's span (a new search); FAIL if N is out of range |
+| 11 | FAIL | CAL_FAIL: parked in PRE (bias on, presets on, MASH held); the searched band stays on the pins | CHG (a new target): PRE; START low: OFF |
+
+CHG in BIAS takes the new target for the coming PRE; in PRE..LOAD it restarts at PRE with it.
+The MASH hand-shake (PRE, LOAD, CHANGE): HOLD high; wait until HELD (2 DIV + 2 REF edges); write
+N; wait 4 REF cycles and 3 DIV edges; HOLD low; wait until HELD falls. Each wait gives up after 255
+REF cycles (no DIV: the oscillator is dead; the band search then fails on its counts).
+Same-band test: |CNT_WIN x N - FMID| <= SPAN/256 x FMID, FMID = the chosen band's count at VMID
+times its M (VCO cycles a window); with manual codes there is no FMID and every change stays.
+
+## Outputs in each state (registered: one REF cycle after the state)
+
+| state | EN | PREC | PREZ | FUP | FDN | EN3 | ACQ | M (MASH) | codes on the pins |
+|---|---|---|---|---|---|---|---|---|---|
+| OFF | 0 | 1 | 1 | 0 | 0 | 0 | 0 | held, last N | kept |
+| BIAS, PRE, FAIL | 1 | 1 | 1 | 0 | 0 | 0 | 0 | held, NINT | kept / searched |
+| BAND | 1 | 1 | 1 | 0 | 0 | 0 | 0 | held, NINT | trial coarse and band |
+| GAIN..SOURCE | 1 | trim | trim | trim | trim | trim | 0 | held, 24 or 7 (below) | trial Ip, TZ, TS |
+| LOAD | 1 | 1 | 1 | 0 | 0 | 1 | 1 | held, then the target N | final |
+| TRACK, LOCKED | 1 | 0 | 0 | 0 | 0 | 1 | lockdet | running | final; FINE steps in LOCKED |
+| CHANGE | 1 | 0 | 0 | 0 | 0 | 1 | 1 | held, then the new N | final |
+
+LOCK is lockdet's (low outside TRACK and LOCKED). W = 01 when the MASH's NFRAC is non-zero, else
+00. CAL_FAIL only in FAIL. Reset: every output at its OFF value, coarse 0, band 16, Ip 16,
+TS = TZ = 0x80, fine 256, M = 16, W = 00.
+
+## Counts and measurements
+
+Every frequency figure is a count of DIV edges over CNT_WIN REF cycles (fcount), started after
+8 REF cycles of settling (the count lags the pins by about 3 cycles).
+
+**Band search** (MASH held at M = NINT, presets on). E = C x NINT x 2^18 - CNT_WIN x (NINT x 2^18
++ NFRAC): E > 0 means f(VMID) above the target. Coarse code: binary over K1..K0 at band 16 (keep
+a bit while E <= 0), then the nearer of K and K + 1; band: binary over B4..B0 in that coarse code,
+then the nearer of B and B + 1: 11 counts. FAIL when |E| > SPAN/256 x FMID.
+
+**Trims** (loop open, ACQ low: pump 1's small leg only, pump 2 and the large leg off). While a
+forced UP runs the MASH holds M = 24 (DIV slower than REF, so the PFD's DN side pulses only t_rst);
+during a forced DN, M = 7. Measurements (SETTLE 8, PRESET 32 REF cycles):
+
+| kind | controls | figure |
+|---|---|---|
+| BASE | PREC = PREZ = 1, M = 24 | C0 |
+| KICK | PREZ = 1, PREC = 0, FUP, M = 24: VC = VMID + Iup1 Rz | C1 |
+| ramp H, A, B, C | PRESET cycles of presets; presets open and a ramp: A = FUP with EN3 for 10 L cycles, B = FUP without EN3 for L, C = FDN with EN3 for 10 L (M = 7), H = none; then HOLD: FUP = FDN = 1, EN3 = 0, M = 24, SETTLE, count | CH, CA, CB, CC |
+
+- Gain: C0, then binary over P4..P0 (5 counts): keep a bit while (C1 - C0) x 24 <= GAIN_TARGET x N
+  (GAIN_TARGET is the count difference at M = N, so Ip Rz KVCO / N is held); then the chosen code
+  once more (end-stop check, tolerance 1/32 of the target).
+- Sink: CH, CB, then binary over TZ (8 counts of A): keep a bit while CA >= CB
+  (Iup1 - Isink3 = Iup1 / 10); then A once more (end stop, tolerance (CB - CH) / 16; CB <= CH fails).
+- Source: binary over TS (8 counts of C): keep a bit while CC <= 2 CH - CA (Idn1 - Isrc3 =
+  Iup1 - Isink3); then C once more (end stop).
+The HOLD leaves pump 1's own UP/DN mismatch acting on VZ for the count; it is the same in every
+ramp measurement and cancels in each comparison. At CNT_WIN = 1024 the whole calibration takes
+about 35 000 REF cycles (140 us) in the Icarus plant.
+
+**Lock detector** (each REF edge, WIN_N/WIN_W of the last cycle): ACQ_CNT narrow hits in a row
+turn ACQ off (a mode switch); LOCK_CNT more raise LOCK. A loss event is LOSS_CNT wide misses in a
+row, or a wrong running count: D += NDIV - 1 each cycle while ACQ is off (NDIV = DIV edges in the
+last REF cycle, sampled at REF's fall, so exactly 1 in lock), |D| >= 2 (C2; in both window
+classes). A loss HOLD_CNT or more cycles after the switch drops LOCK and turns ACQ on; within
+HOLD_CNT it drops LOCK alone (F11), and a loss still standing at the hold-off's end acts then.
+TMO_CNT cycles after the switch without LOCK, ACQ turns on again (F11). EN low (outside TRACK and
+LOCKED, and for all of CHANGE) clears everything: ACQ on, LOCK off (C5).
+
+**Fine trim** (LOCKED only): blocks of 512 REF cycles; E = cycles with EARLY high; E > 288: FINE + 1,
+E < 224: FINE - 1; saturates at 0 and 511 (FINE_LIM) without CAL_FAIL (C4). FINE above 256 is
+taken to source current into VZ (raise the frequency): EARLY high (REF before DIV) asks for more.
+
+## Assumptions about the analog blocks (to be confirmed by their owners)
+
+- While FUP (FDN) is high the PFD still pulses its other side from REF and DIV (spice/pfd.sp ORs
+  the force into the output pair); the trims rely on M = 24 / 7 to keep those pulses at t_rst.
+- FUP = FDN = 1 turns both of pump 1's legs on (and pump 3's with EN3; the HOLD keeps EN3 low).
+- FINE above 256 sources current into VZ; TZ higher = more pump-3 sink, TS higher = more source.
+- The oscillator's frequency rises with the coarse code and the band code.
