@@ -54,7 +54,6 @@ plots:
 clean:
 	rm -rf build
 
-<<<<<<< HEAD
 # Sizing tables (benches/sizing/sizing.sp, bench `sizing`): the three corners, tt at 125 C (leakage),
 # ss at -40 C (the kit is slower cold at 0.665 V) and ff at 125 C (the most leakage), one run at a
 # time (they share signoff's run folder); each run's log, headed by its corner, commit and date, is kept
@@ -87,7 +86,7 @@ lf:
 	  echo "signoff sim signoff/alpcap.toml $$bench $$args"; \
 	  signoff sim signoff/alpcap.toml $$bench $$args | tee $(BUILD)/lf/$$bench.$$name.out | head -n 1; \
 	done
-=======
+
 # The logic (rtl/): Verilator lint, Icarus benches and planted bugs; the reset bench through signoff
 # (no corner bears on it: judged at tt).
 .PHONY: rtl-lint rtl-test rtl-reset
@@ -97,4 +96,3 @@ rtl-test:
 	bash tests/rtl/run.sh
 rtl-reset:
 	signoff sim signoff/alpcap.toml reset --corner tt
->>>>>>> h/lm

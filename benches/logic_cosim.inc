@@ -1,23 +1,31 @@
-* The logic that acts during a loop run, in Icarus through d_cosim (rtl/alpcap_cosim.sv, built by
-* make into build/rtl/alpcap_cosim.vvp): the lock detector on REF and the MASH 1-1-1 on DIV.
+* The logic that acts during a loop run, in Icarus through d_cosim (rtl/alpcap_cosim.sv around
+* rtl/alpcap_logic.sv, built by make into build/rtl/alpcap_cosim.vvp): the whole logic, warm-started
+* with the manual codes of the deck (+cal_skip=1 +warm=1: the loop closed at once, as the decks start
+* near lock). The model line lg_logic, with the run's N and codes as run arguments, comes from the
+* deck (benches/lock_codes.inc), so that the codes the logic holds are the codes tied to the blocks.
 * Its reset comes from the SoC's power-on reset (released at 2 ns); its inputs are read through
 * adc_bridges with 1 ps delays and one threshold at VDD/2 (a band between two thresholds reads as X,
-* and 0 -> X -> 1 is two rising edges to the logic: doc/failures/cosim-double-edge.md); each output reaches the analog nets through 100 ohm and a kit buffer
-* cell, HB1xp67 (the kit's BUFx2, BUFx3 and BUFx4 give ngspice no operating point here, see
-* doc/failures/kit-bufx-op.md).
-* din[5:0] = {rst_n, ref, div, win_n, win_w, early}; dout[6:0] = {acqb, lock, m4b, m3, m2, m1, m0}:
-* the first node of a d_cosim vector is its most significant bit. d_cosim holds its outputs at 0
-* through the operating point, so ACQ and M4 leave it inverted (all zeros = ACQ on, LOCK off, M = 16)
-* and two 1 ps XSPICE inverters turn them back (doc/failures/rtl-cosim-initial-zero.md).
+* and 0 -> X -> 1 is two rising edges to the logic: doc/failures/cosim-double-edge.md).
+* din[5:0] = {rst_n, ref, div, win_n, win_w, early}; dout[15:0] as rtl/alpcap_cosim.sv lists it
+* (the first node of a d_cosim vector is its most significant bit; bits marked b leave inverted,
+* because d_cosim holds every output at 0 through the operating point: doc/failures/rtl-cosim-initial-zero.md).
+* Outputs that move during a loop run reach the analog nets through 100 ohm and a kit buffer cell,
+* HB1xp67 (the kit's BUFx2, BUFx3 and BUFx4 give ngspice no operating point here, see
+* doc/failures/kit-bufx-op.md): ACQ, LOCK and M4..M0. EN, PREC, PREZ, FUP, FDN, EN3 and W hold their
+* warm-start values for the whole of a run this short (bias on, presets off, no force, pump 3 on) and
+* are left unloaded; the deck ties those block pins to the rails. The coarse code, band, Ip, trims and
+* fine code are not on the vector (ivlng carries at most 32 output bits); the logic holds the manual
+* codes of its run arguments (the fine trim steps once in 512 locked cycles), and the deck ties the
+* same codes to the blocks.
 * Solver settings that go with this hookup (doc/failures/rtl-cosim-smoke.md): d_cosim delay and
 * bridge edges of 20 ps, no less than the run's largest step of 5 ps; abstol 1e-10.
 .options abstol=1e-10
 Vrstn RST_N 0 PWL(0 0 2n 0 2.02n {vdd})
 .model lg_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)
 Alg_adc [RST_N REF DIVOUT WIN_N WIN_W EARLY] [lg_rst lg_ref lg_div lg_wn lg_ww lg_e] lg_adc
-.model lg_logic d_cosim(simulation="ivlng" delay=20e-12
-+ sim_args=["$ROOT/build/rtl/alpcap_cosim.vvp" "+nint=16" "+nfrac=0" "+progress=25"])
-Alg [lg_rst lg_ref lg_div lg_wn lg_ww lg_e] [lg_acqb lg_lock lg_m4b lg_m3 lg_m2 lg_m1 lg_m0] lg_logic
+Alg [lg_rst lg_ref lg_div lg_wn lg_ww lg_e]
++ [lg_lock lg_fail lg_enb lg_prec lg_prez lg_fup lg_fdn lg_en3b lg_acqb lg_w1 lg_w0
++  lg_m4b lg_m3 lg_m2 lg_m1 lg_m0] lg_logic
 .model lg_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)
 Alg_iacq lg_acqb lg_acq lg_inv
 Alg_im4 lg_m4b lg_m4 lg_inv

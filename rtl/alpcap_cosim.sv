@@ -4,19 +4,19 @@
 // One input vector and one output vector (d_cosim rule). ivlng maps the FIRST node of each
 // d_cosim vector to the MOST significant bit.
 //   din [5:0]  = {rst_n, ref, div, win_n, win_w, early}            (unchanged from the first cut)
-//   dout[52:0] = {lock, cal_fail, enb, prec, prez, fup, fdn, en3b, acqb, w1, w0, k1, k0,
-//                 b4b, b3, b2, b1, b0, p4b, p3, p2, p1, p0,
-//                 ts7b, ts6, ts5, ts4, ts3, ts2, ts1, ts0, tz7b, tz6, tz5, tz4, tz3, tz2, tz1, tz0,
-//                 f8b, f7, f6, f5, f4, f3, f2, f1, f0, m4b, m3, m2, m1, m0}
-//     dout[52] lock, [51] cal_fail, [50] enb, [49] prec, [48] prez, [47] fup, [46] fdn,
-//     [45] en3b, [44] acqb, [43:42] w, [41:40] coarse K1..K0, [39:35] band B4..B0 (B4 inverted),
-//     [34:30] Ip P4..P0 (P4 inverted), [29:22] TS7..TS0 (TS7 inverted), [21:14] TZ7..TZ0 (TZ7
-//     inverted), [13:5] fine F8..F0 (F8 inverted), [4:0] M4..M0 (M4 inverted).
+//   dout[15:0] = {lock, cal_fail, enb, prec, prez, fup, fdn, en3b, acqb, w1, w0, m4b, m3, m2, m1, m0}
+//     dout[15] lock, [14] cal_fail, [13] enb, [12] prec, [11] prez, [10] fup, [9] fdn, [8] en3b,
+//     [7] acqb, [6:5] w, [4:0] M4..M0 (M4 inverted).
+//   The coarse code, band, Ip, trim and fine codes are not on the vector: ivlng's d_cosim carries at
+//   most 32 output bits (a 33-bit vector hung ngspice, a 53-bit one gave wrong upper bits:
+//   doc/failures/rtl-cosim-wide-vector.md). A deck ties those block pins to the rails with the same
+//   manual codes it gives the logic (+coarse= ... +fine=), which the logic holds for a run as short
+//   as a deck's (the fine trim steps once in 512 locked cycles).
 //   The bits marked b leave inverted; the deck turns them back with XSPICE inverters, which take
 //   ONE at the operating point. d_cosim holds every output at ZERO through the operating point and
 //   until the Verilog's first output arrives (doc/failures/rtl-cosim-initial-zero.md), so ZERO on
 //   every node must be a safe running state: bias on, presets off, pump 3 on, ACQ on, LOCK and
-//   CAL_FAIL off, W = 00, coarse 0, band 16, Ip 16, TS = TZ = 0x80, fine 256, M = 16.
+//   CAL_FAIL off, W = 00, M = 16.
 //
 // Run arguments (plusargs after the .vvp in d_cosim's sim_args; defaults in brackets):
 //   +nint= [16] +nfrac= [0]         N for the run (NFRAC in units of 2^-18)
@@ -39,7 +39,7 @@
 `timescale 1ps/1ps
 module alpcap_cosim (
   input  logic [5:0]  din,
-  output logic [52:0] dout = 53'b0   // d_cosim's own start value; never X, not even in a delta
+  output logic [15:0] dout = 16'b0   // d_cosim's own start value; never X, not even in a delta
 );
   logic rst_n_in, ref_clk, div_clk, win_n, win_w, early;
   assign {rst_n_in, ref_clk, div_clk, win_n, win_w, early} = din;
@@ -142,31 +142,21 @@ module alpcap_cosim (
   // so that no delta cycle at time 0 shows an X.
   always_comb begin : outputs
     logic       o_en, o_prec, o_prez, o_fup, o_fdn, o_en3, o_acq, o_lock, o_fail;
-    logic [1:0] o_w, o_k;
-    logic [4:0] o_b, o_p, o_m;
-    logic [7:0] o_ts, o_tz;
-    logic [8:0] o_f;
+    logic [1:0] o_w;
+    logic [4:0] o_m;
     if ((warm != 0 && cal_skip != 0 && !warm_done) || $isunknown(state)) begin
       o_en = 1'b1; o_prec = 1'b0; o_prez = 1'b0; o_fup = 1'b0; o_fdn = 1'b0; o_en3 = 1'b1;
       o_acq = 1'b1; o_lock = 1'b0; o_fail = 1'b0;
       o_w = (nfrac_now != 0) ? 2'b01 : 2'b00;
-      o_k = 2'(coarse_a); o_b = 5'(band_a); o_p = 5'(ip_a); o_ts = 8'(ts_a); o_tz = 8'(tz_a);
-      o_f = 9'(fine_a); o_m = 5'(nint_now);
+      o_m = 5'(nint_now);
     end else begin
       o_en = (en === 1'b1); o_prec = (prec !== 1'b0); o_prez = (prez !== 1'b0);
       o_fup = (fup === 1'b1); o_fdn = (fdn === 1'b1); o_en3 = (en3 === 1'b1);
       o_acq = (acq === 1'b1); o_lock = (lock === 1'b1); o_fail = (cal_fail === 1'b1);
       o_w  = $isunknown(w) ? 2'b00 : w;
-      o_k  = $isunknown(coarse) ? 2'(coarse_a) : coarse;
-      o_b  = $isunknown(band) ? 5'(band_a) : band;
-      o_p  = $isunknown(ip) ? 5'(ip_a) : ip;
-      o_ts = $isunknown(ts) ? 8'(ts_a) : ts;
-      o_tz = $isunknown(tz) ? 8'(tz_a) : tz;
-      o_f  = $isunknown(fine) ? 9'(fine_a) : fine;
       o_m  = $isunknown(m) ? 5'(nint_now) : m;
     end
-    dout = {o_lock, o_fail, ~o_en, o_prec, o_prez, o_fup, o_fdn, ~o_en3, ~o_acq, o_w, o_k,
-            o_b ^ 5'b10000, o_p ^ 5'b10000, o_ts ^ 8'h80, o_tz ^ 8'h80, o_f ^ 9'h100, o_m ^ 5'b10000};
+    dout = {o_lock, o_fail, ~o_en, o_prec, o_prez, o_fup, o_fdn, ~o_en3, ~o_acq, o_w, o_m ^ 5'b10000};
   end
 
   // Progress for long loop runs (simulation only).

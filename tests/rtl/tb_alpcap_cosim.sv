@@ -1,7 +1,8 @@
 // tb_alpcap_cosim: the d_cosim top on its own (Icarus, -g2012), as the decks run it (warm start).
 // Run with +nint=16 +nfrac=0 +nint2=16 +nfrac2=131072 +coarse=2 +band=15 +ip=17 +ts=130 +tz=120 +fine=260.
 // Checks: no X or Z on the output vector at any time, from time 0 (RST_N held X for a while);
-// all zeros decode as the safe running state; the manual codes and M = NINT from the first output;
+// all zeros decode as the safe running state; M = NINT from the first output and the manual codes
+// held by the logic (read inside the wrapper: the codes are not on the 16-bit vector);
 // bias on, presets off and ACQ on all through the warm start; ACQ off on the 48th hit after the
 // logic reaches TRACK and LOCK on the 16th after that; M = NINT at NFRAC = 0 and a mean of
 // NINT + 1/2 at NFRAC = 2^17 after a second reset (the +nint2/+nfrac2 path).
@@ -9,7 +10,7 @@
 `timescale 1ps/1ps
 module tb_alpcap_cosim;
   logic rst_n = 1'bx, ref_clk = 1'b0, div_clk = 1'b0, win_n = 1'b0, win_w = 1'b1, early = 1'b0;
-  logic [52:0] dout;
+  logic [15:0] dout;
   int passed = 0, failed = 0, xseen = 0;
 
   alpcap_cosim dut (.din({rst_n, ref_clk, div_clk, win_n, win_w, early}), .dout(dout));
@@ -17,14 +18,18 @@ module tb_alpcap_cosim;
   // Decoded (the deck's inverters). ZERO_VEC decodes an all-zeros vector instead (what d_cosim
   // shows through the operating point, before the Verilog's first output).
   logic zero_vec = 1'b0;
-  wire [52:0] v = zero_vec ? 53'b0 : dout;
-  wire lock = v[52], cal_fail = v[51], en = ~v[50], prec = v[49], prez = v[48];
-  wire fup = v[47], fdn = v[46], en3 = ~v[45], acq = ~v[44];
-  wire [1:0] w = v[43:42], coarse = v[41:40];
-  wire [4:0] band = v[39:35] ^ 5'b10000, ip = v[34:30] ^ 5'b10000;
-  wire [7:0] ts = v[29:22] ^ 8'h80, tz = v[21:14] ^ 8'h80;
-  wire [8:0] fine = v[13:5] ^ 9'h100;
+  wire [15:0] v = zero_vec ? 16'b0 : dout;
+  wire lock = v[15], cal_fail = v[14], en = ~v[13], prec = v[12], prez = v[11];
+  wire fup = v[10], fdn = v[9], en3 = ~v[8], acq = ~v[7];
+  wire [1:0] w = v[6:5];
   wire [4:0] m = v[4:0] ^ 5'b10000;
+  // The codes: the logic's own outputs inside the wrapper (the deck ties the same codes to the
+  // blocks); before the logic leaves reset they read its reset codes, so they are checked once
+  // the warm start has shown the manual codes' state.
+  wire [1:0] coarse = dut.coarse;
+  wire [4:0] band = dut.band, ip = dut.ip;
+  wire [7:0] ts = dut.ts, tz = dut.tz;
+  wire [8:0] fine = dut.fine;
 
   always #2000 ref_clk = ~ref_clk;
   initial #1000 forever #2000 div_clk = ~div_clk;
@@ -41,14 +46,12 @@ module tb_alpcap_cosim;
     check(!$isunknown(dout), "no X at time 0");
     zero_vec = 1'b1;
     #1;
-    check(en && !prec && !prez && en3 && acq && !lock && !cal_fail && w == 2'b00 && coarse == 2'd0 &&
-          band == 5'd16 && ip == 5'd16 && ts == 8'h80 && tz == 8'h80 && fine == 9'd256 && m == 5'd16,
+    check(en && !prec && !prez && en3 && acq && !lock && !cal_fail && w == 2'b00 && m == 5'd16,
           "all zeros decode as the safe running state");
     zero_vec = 1'b0;
     #499;
-    check(en && !prec && !prez && acq && !lock && coarse == 2'd2 && band == 5'd15 && ip == 5'd17 &&
-          ts == 8'd130 && tz == 8'd120 && fine == 9'd260 && m == 5'd16,
-          "warm start: manual codes, M = NINT, bias on, presets off, ACQ on before any reset");
+    check(en && !prec && !prez && acq && !lock && m == 5'd16,
+          "warm start: M = NINT, bias on, presets off, ACQ on before any reset");
     #20000 rst_n = 1'b0;
     #5000 rst_n = 1'b1;
     // WIN_N high from here on (changes on REF's falling edge).
@@ -61,6 +64,8 @@ module tb_alpcap_cosim;
     check(bad == 0, "warm start: bias on, presets off, ACQ on, LOCK off until TRACK");
     $display("TRACK %0d REF edges after the reset's release", k);
     check(k <= 20, $sformatf("warm start: TRACK within 20 REF cycles (%0d)", k));
+    check(coarse == 2'd2 && band == 5'd15 && ip == 5'd17 && ts == 8'd130 && tz == 8'd120 && fine == 9'd260,
+          "the logic holds the manual codes in TRACK");
     k0 = k; k = 0;
     while (acq && k < 200) begin @(posedge ref_clk); #1 k++; end
     // The lock detector runs from the sequencer's TRACK, one REF cycle before the registered STATE
