@@ -40,3 +40,7 @@ Vtz7 TZ7 0 0
 * VC and VZ at the start: where band 25 gives 4.000 GHz at tt (osc_tt's table, corrected by its
 * local slope: about 0.344 V).
 .param vc0=0.344 vz0=0.344
+* The logic with the same N and codes (its run arguments), warm-started near lock (benches/logic_cosim.inc).
+.model lg_logic d_cosim(simulation="ivlng" delay=20e-12
++ sim_args=["$ROOT/build/rtl/alpcap_cosim.vvp" "+nint=16" "+nfrac=0" "+coarse=0" "+band=25" "+ip=16"
++ "+ts=128" "+tz=64" "+fine=256" "+progress=25"])
