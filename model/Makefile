@@ -44,8 +44,8 @@ $(VLIB): $(RTL) $(ROOT)/model/Makefile
 $(OUT)/logic_verilated.o: $(ROOT)/model/logic_verilated.cpp $(ROOT)/model/logic.hpp $(VLIB)
 	$(CXX) $(CXXFLAGS) -I$(VOBJ) -I$(VROOT)/include -I$(VROOT)/include/vltstd -c $< -o $@
 
-$(OUT)/pllsim: $(OUT)/pllsim_main.o $(OUT)/bench.o $(OUT)/logic_verilated.o $(CORE_O) $(VLIB)
-	$(CXX) $(CXXFLAGS) $(OUT)/pllsim_main.o $(OUT)/bench.o $(OUT)/logic_verilated.o $(CORE_O) \
+$(OUT)/pllsim: $(OUT)/pllsim_main.o $(OUT)/bench.o $(OUT)/logicbench.o $(OUT)/logic_verilated.o $(CORE_O) $(VLIB)
+	$(CXX) $(CXXFLAGS) $(OUT)/pllsim_main.o $(OUT)/bench.o $(OUT)/logicbench.o $(OUT)/logic_verilated.o $(CORE_O) \
 	  $(VLIB) $(VOBJ)/libverilated.a -pthread -o $@
 
 clean:

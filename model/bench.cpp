@@ -56,17 +56,8 @@ Loop linear_loop(const Params& p, const LogicOut& o, double vc, double vz, doubl
   return lp;
 }
 
-namespace {
-
-constexpr double kMaxBringUp = 600e-6;  // s: calibration with 2048-cycle counts takes ~0.2 ms
-constexpr double kHeld = 2e-6;          // s: LOCK held this long ends a bring-up
-
-struct BringUp {
-  bool locked = false, cal_fail = false;
-  double t_start = 0, t_lock = 0;
-  LogicOut codes;
-  double vc = 0, vz = 0;
-};
+static constexpr double kMaxBringUp = 600e-6;  // s: calibration with 2048-cycle counts takes ~0.2 ms
+static constexpr double kHeld = 2e-6;          // s: LOCK held this long ends a bring-up
 
 BringUp bring_up(Engine& e, double period) {
   BringUp b;
@@ -115,6 +106,8 @@ void write_wave(const std::string& dir, const std::string& name, const std::vect
   }
 }
 
+namespace {
+
 struct NValue {
   int nint;
   uint32_t nfrac;
@@ -138,18 +131,35 @@ struct StepResult {
   BringUp b;
 };
 
-StepResult run_step(const Params& p, const StepCase& c, const BenchOpts& o) {
+// The band whose f(VMID) lies nearest f (coarse code 0): the manual codes' band.
+int nearest_band(const Params& p, double f) {
+  int best = 0;
+  for (int k = 1; k < 32; ++k)
+    if (std::fabs(p.osc.freq(p.filt.vmid, k, 0) - f) < std::fabs(p.osc.freq(p.filt.vmid, best, 0) - f)) best = k;
+  return best;
+}
+
+StepResult run_step(const Params& p, const StepCase& c, const BenchOpts& o, bool manual) {
   StepResult r;
   auto logic = make_verilated_logic();
   Engine e(p, *logic);
   const double T = 1.0 / p.fref;
   const NValue a = n_of(c.n0), b = n_of(c.n1);
   e.in = bench_inputs(p, a.nint, a.nfrac);
+  if (manual) {  // CAL_SKIP with lock_tt's preset codes (benches/lock_codes.inc): the band nearest
+    e.in.cal_skip = true;  // the start at VMID, Ip code 16, source trim 0x80, sink trim 0x40
+    e.in.band_set = nearest_band(p, c.n0 * p.fref);
+    e.in.coarse_set = 0;
+    e.in.ip_set = 16;
+    e.in.ts_set = 0x80;
+    e.in.tz_set = 0x40;
+    e.in.fine_set = 256;
+  }
   r.b = bring_up(e, T);
   if (!r.b.locked) {
     r.why = r.b.cal_fail ? "calibration failed (CAL_FAIL) at the start frequency"
                          : "no lock within the bring-up's time";
-    write_wave(o.wave_dir, "step_" + c.name, e.rec, 0);
+    write_wave(o.wave_dir, std::string(manual ? "manual_" : "step_") + c.name, e.rec, 0);
     return r;
   }
   const double t_step = e.now();
@@ -159,7 +169,7 @@ StepResult run_step(const Params& p, const StepCase& c, const BenchOpts& o) {
   e.run_until(t_step + T);
   e.in.chg = false;
   e.run_until(t_step + 6e-6);
-  write_wave(o.wave_dir, "step_" + c.name, e.rec, t_step - 2e-6);
+  write_wave(o.wave_dir, std::string(manual ? "manual_" : "step_") + c.name, e.rec, t_step - 2e-6);
   // The frequency error: the oscillator's mean over 64 REF cycles (256 ns) centred on each cycle,
   // against the new target. A shorter mean reads the MASH's cycle-to-cycle modulation of the
   // oscillator (about 0.2 % a cycle through the proportional path) as frequency error.
@@ -184,73 +194,84 @@ StepResult run_step(const Params& p, const StepCase& c, const BenchOpts& o) {
   return r;
 }
 
-void print_loop(const char* row, const char* mode, const char* side, const Loop& lp, std::vector<double>& bw,
-                std::vector<double>& pm) {
+void print_loop(const std::string& row, const std::string& mode, const char* side, const Loop& lp,
+                const std::string& sfx) {
   const auto f = analyse(lp);
-  std::printf("loop %s, %s side: N %.4f, KVCO %.4g GHz/V, i1 %.4g uA, i2 %.4g uA, i3 %.4g uA, 1 + A - B = %.4f; "
+  std::printf("loop %s%s, %s side: N %.4f, KVCO %.4g GHz/V, i1 %.4g uA, i2 %.4g uA, i3 %.4g uA, 1 + A - B = %.4f; "
               "crossover %.4g MHz, -3 dB %.4g MHz, margin %.2f deg (sampling delay on)%s\n",
-              mode, side, lp.n, lp.kvco / 1e9, lp.i1 * 1e6, lp.i2 * 1e6, lp.i3 * 1e6, 1 + (lp.i2 - lp.i3) / lp.i1,
+              mode.c_str(), sfx.c_str(), side, lp.n, lp.kvco / 1e9, lp.i1 * 1e6, lp.i2 * 1e6, lp.i3 * 1e6, 1 + (lp.i2 - lp.i3) / lp.i1,
               f.crossover_hz / 1e6, f.bw3db_hz / 1e6, f.pm_deg, f.integral_reversed ? " INTEGRAL PATH REVERSED" : "");
   // both meanings of the bandwidth under the row's name (R9)
-  std::printf("%s_mhz = %.6g\n%s_mhz = %.6g\n", row, f.crossover_hz / 1e6, row, f.bw3db_hz / 1e6);
-  std::printf("pm_%s_deg = %.6g\n", mode, f.pm_deg);
-  bw.push_back(f.crossover_hz / 1e6);
-  bw.push_back(f.bw3db_hz / 1e6);
-  pm.push_back(f.pm_deg);
+  std::printf("%s%s_mhz = %.6g\n%s%s_mhz = %.6g\n", row.c_str(), sfx.c_str(), f.crossover_hz / 1e6, row.c_str(),
+              sfx.c_str(), f.bw3db_hz / 1e6);
+  std::printf("pm_%s%s_deg = %.6g\n", mode.c_str(), sfx.c_str(), f.pm_deg);
 }
 
 }  // namespace
 
-int model_bench(const Params& p, const BenchOpts& o) {
-  std::printf("pllsim model bench, corner %s: VDD %.3f V, Rz %.4g ohm, Cz %.4g pF, Cp %.4g pF, t_rst %.2f ps, "
-              "windows %.1f / %.1f ps, EARLY offset %.2f ps\n",
-              p.corner.c_str(), p.vdd, p.filt.rz, p.filt.cz * 1e12, p.filt.cp * 1e12, p.t_rst * 1e12,
-              p.win_narrow[0] * 1e12, p.win_wide[0] * 1e12, p.early_offset * 1e12);
-  for (const auto& d : p.defaults) std::printf("plan default (not measured): %s: %s\n", d.first.c_str(), d.second.c_str());
-  // Steps of 10 % within one band from a searched lock (R2, R7): up and down from 4.0 GHz.
+// One pass over the step cases: with the logic's calibration (the rows' figures, sfx "") or with
+// the manual codes (diagnostic figures, sfx "_manual"). Returns false when a case gave no figure.
+static bool step_cases(const Params& p, const BenchOpts& o, bool manual, std::vector<std::string>& failed) {
   const std::vector<StepCase> cases = {{"16_to_17.6", 16.0, 17.6}, {"16_to_14.4", 16.0, 14.4}};
+  const std::string sfx = manual ? "_manual" : "";
   std::vector<double> times;
-  std::vector<double> bw_lock, pm_lock, bw_acq, pm_acq;
-  bool any_fail = false;
+  bool ok = true;
   for (const auto& c : cases) {
-    const auto r = run_step(p, c, o);
+    const auto r = run_step(p, c, o, manual);
     const double f0 = c.n0 * p.fref, f1 = c.n1 * p.fref;
-    std::printf("step %s: start %.4f GHz (N %.4f), band %d, coarse %d, Ip code %d, TS 0x%02X, TZ 0x%02X, fine %d; "
-                "searched lock at %.3f us after START, VC %.4f V, VZ %.4f V; to %.4f GHz (N %.4f)\n",
-                c.name.c_str(), f0 / 1e9, c.n0, r.b.codes.band, r.b.codes.coarse, r.b.codes.ip, r.b.codes.ts,
-                r.b.codes.tz, r.b.codes.fine, (r.b.t_lock - r.b.t_start) * 1e6, r.b.vc, r.b.vz, f1 / 1e9, c.n1);
+    const std::string name = c.name + sfx;
+    std::printf("step %s: start %.4f GHz (N %.4f), band %d, coarse %d, Ip code %d, TS 0x%02X, TZ 0x%02X, fine %d, "
+                "%s; VC %.4f V, VZ %.4f V; to %.4f GHz (N %.4f)\n",
+                name.c_str(), f0 / 1e9, c.n0, r.b.codes.band, r.b.codes.coarse, r.b.codes.ip, r.b.codes.ts,
+                r.b.codes.tz, r.b.codes.fine, manual ? "lock_tt's preset codes (CAL_SKIP)" : "searched lock",
+                r.b.vc, r.b.vz, f1 / 1e9, c.n1);
     if (!r.b.locked) {
-      std::printf("step %s: NO LOCK: %s\n", c.name.c_str(), r.why.c_str());
-      any_fail = true;
+      std::printf("step %s: NO LOCK: %s\n", name.c_str(), r.why.c_str());
+      failed.push_back(name + ": " + r.why);
+      ok = false;
       continue;
     }
-    // the loop after the gain trim, at the searched lock's operating point
+    std::printf("step %s: LOCK %.2f us after START\n", name.c_str(), (r.b.t_lock - r.b.t_start) * 1e6);
+    // the loop at the lock's operating point, with the codes the logic holds (after the gain trim)
     for (int side : {+1, -1}) {
       const char* sd = side > 0 ? "UP" : "DN";
-      print_loop("bw_lock", "lock", sd, linear_loop(p, r.b.codes, r.b.vc, r.b.vz, c.n0, false, side), bw_lock, pm_lock);
-      print_loop("bw_acq", "acq", sd, linear_loop(p, r.b.codes, r.b.vc, r.b.vz, c.n0, true, side), bw_acq, pm_acq);
+      print_loop("bw_lock", "lock", sd, linear_loop(p, r.b.codes, r.b.vc, r.b.vz, c.n0, false, side), sfx);
+      print_loop("bw_acq", "acq", sd, linear_loop(p, r.b.codes, r.b.vc, r.b.vz, c.n0, true, side), sfx);
     }
     if (!r.ok) {
-      std::printf("step %s: lock time not found: %s\n", c.name.c_str(), r.why.c_str());
-      any_fail = true;
+      std::printf("step %s: lock time not found: %s\n", name.c_str(), r.why.c_str());
+      failed.push_back(name + ": " + r.why);
+      ok = false;
       continue;
     }
-    std::printf("step %s: lock time %.4f us (to LOCK held and within 100 ppm, 64-cycle centred mean)\n", c.name.c_str(), r.lock_time * 1e6);
+    std::printf("step %s: lock time %.4f us (to LOCK held and within 100 ppm, 64-cycle centred mean)\n",
+                name.c_str(), r.lock_time * 1e6);
     times.push_back(r.lock_time);
   }
-  if (any_fail) {
-    // a case without a lock time: the row can't be judged, and the bench says so and fails
-    std::printf("lock_time: not every case gave a lock time (see above)\n");
-    return 3;
+  if (ok) {
+    const auto w = worst_of(times);
+    std::printf("lock_time%s: worst case %s\n", sfx.c_str(), cases[w.index].name.c_str());
+    std::printf("lock_time%s_us = %.6g\n", sfx.c_str(), w.value * 1e6);
   }
-  const auto w = worst_of(times);
-  std::printf("lock_time: worst case %s\n", cases[w.index].name.c_str());
-  std::printf("lock_time_us = %.6g\n", w.value * 1e6);
-  return 0;
+  return ok;
 }
 
-int logic_bench(const Params&, const BenchOpts&) {
-  throw std::runtime_error("logic bench: not built yet");
+int model_bench(const Params& p, const BenchOpts& o) {
+  std::printf("pllsim model bench, corner %s: VDD %.3f V, Rz %.4g ohm, Cz %.4g pF, Cp %.4g pF, Rprec %.4g ohm, "
+              "Rprez %.4g ohm, t_rst %.2f ps, windows %.1f / %.1f ps, EARLY offset %.2f ps\n",
+              p.corner.c_str(), p.vdd, p.filt.rz, p.filt.cz * 1e12, p.filt.cp * 1e12, p.filt.r_prec, p.filt.r_prez,
+              p.t_rst * 1e12, p.win_narrow[0] * 1e12, p.win_wide[0] * 1e12, p.early_offset * 1e12);
+  for (const auto& d : p.defaults) std::printf("plan default (not measured): %s: %s\n", d.first.c_str(), d.second.c_str());
+  // Steps of 10 % within one band from a searched lock (R2, R7): up and down from 4.0 GHz.
+  std::vector<std::string> failed;
+  if (step_cases(p, o, false, failed)) return 0;
+  // The rows have no figure (the bench prints none, so signoff fails them). For the designers, the
+  // same steps with lock_tt's preset codes (no search, no trims), under names no row reads.
+  std::printf("rows lock_time, bw_lock, pm_lock, pm_acq, bw_acq: NO FIGURE (the searched lock failed); "
+              "diagnostic run with the manual codes follows\n");
+  step_cases(p, o, true, failed);
+  for (const auto& f : failed) std::printf("failed: %s\n", f.c_str());
+  return 0;
 }
 
 }  // namespace pllsim

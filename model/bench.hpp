@@ -2,6 +2,7 @@
 // `logic` (the logic's self-checking bench around the model).
 #pragma once
 #include <string>
+#include <vector>
 
 #include "engine.hpp"
 #include "loop.hpp"
@@ -19,6 +20,16 @@ LogicIn bench_inputs(const Params& p, int nint, uint32_t nfrac);
 // The linear loop at an operating point of the event model: pump currents from the tables at VC
 // and VZ with the codes the logic holds, KVCO from the oscillator table. side: +1 UP, -1 DN.
 Loop linear_loop(const Params& p, const LogicOut& o, double vc, double vz, double n, bool acq, int side);
+
+struct BringUp {
+  bool locked = false, cal_fail = false;
+  double t_start = 0, t_lock = 0;  // s: START, and LOCK's last rise
+  LogicOut codes;
+  double vc = 0, vz = 0;           // V: the operating point at the end (64-cycle mean)
+};
+// Reset (8 cycles), START, then run until LOCK has held 2 us, CAL_FAIL, or 600 us.
+BringUp bring_up(Engine& e, double period);
+void write_wave(const std::string& dir, const std::string& name, const std::vector<Record>& rec, double t_from);
 
 int model_bench(const Params& p, const BenchOpts& o);
 int logic_bench(const Params& p, const BenchOpts& o);

@@ -74,7 +74,7 @@ Engine::Currents Engine::currents(double vc, double vz) const {
     if (u) c.ivz -= q.sink3.at(vz) * s * ks;
     if (d) c.ivz += q.src3.at(vz) * s * kr;
   }
-  c.ivc += q.leak_vc.at(vc);
+  c.ivc += q.leak_vc.at(vc) + dist.ivc;
   c.ivz += q.leak_vz.at(vz) + q.fine_current(lo_.fine) + dist.ivz;
   c.active = u || d;
   return c;
@@ -117,6 +117,7 @@ bool Engine::advance(double t_target) {
     t_ += tau;
     // the modulus register takes the logic's M for the next count; DIV reaches the PFD t_div later
     next_div_at_ += std::max(1, lo_.m);
+    if (log_div) div_log.push_back({t_, lo_.m});
     div_pending_.push_back(t_ + p_.t_div);
     return true;
   }

@@ -35,6 +35,7 @@ struct Record {            // one a REF cycle, taken at its rising edge
 
 struct Disturb {           // what a logic-bench case changes on the way
   double ivz = 0;          // A into VZ (a drifting offset, R4)
+  double ivc = 0;          // A into VC
   double sink3 = 1, src3 = 1;  // scale of pump 3's legs (warming after the trim, C1)
   double osc = 1;          // scale of the oscillator's frequency
 };
@@ -51,6 +52,8 @@ class Engine {
   const Filter& filter() const { return f_; }
   std::vector<Record> rec;
   long div_edges() const { return ndiv_; }
+  bool log_div = false;                      // keep each divider count's time and modulus
+  std::vector<std::pair<double, int>> div_log;
 
  private:
   struct Currents { double ivc, ivz; bool active; };

@@ -423,15 +423,19 @@ def measure_osc(r):
 # pfd: t_rst, skew, the pumps' charge, the windows and EARLY's offset
 # ---------------------------------------------------------------------------------------------
 T_REF = 4e-9
-# cycle plan: 0..4 ACQ on, aligned; ACQ off at cycle 5; 5..10 aligned (lock); ACQ on at 11; 11..14
-# aligned; then the offset ladder in lock mode (ps, positive = DIV after REF, UP the wider pulse)
-LADDER_INT = [-3, -2, -1, 1, 2, 3, 6, 10, 14, 17, 20, 23, 26, 30, 35, 45, 60, 75, 90, 105, 120, 140, 170,
-              -20, -105]
+# cycle plan, all aligned (offset 0): 0, 1 settle and 2, 3 steady with ACQ on; ACQ off at cycle 4;
+# 4..6 the switch, 7, 8 steady in lock mode; ACQ on at cycle 9; 9..11 the switch back. Then the offset
+# ladder in lock mode (ps, positive = DIV after REF, UP the wider pulse): EARLY's sign near zero, the
+# narrow window (integer class: <= 30 ps), the wide one (>= 5 x narrow), and one check of each on the
+# negative side (the detector measures UP XOR DN, so the windows are symmetric by construction).
+N_ALIGNED = 12
+ACQ_OFF_CYCLE, ACQ_ON_CYCLE = 4, 9
+LADDER_INT = [-2, -1, 1, 2, 6, 10, 14, 17, 20, 23, 26, 30, 35, 45, 60, 75, 90, 105, 120, 140, 170, -20, -105]
 
 
 def measure_pfd(r):
     nl, vdd = r.netlist, r.vdd
-    n_al = 15
+    n_al = N_ALIGNED
     offs = [0.0] * n_al + [x * 1e-12 for x in LADDER_INT]
     ncyc = len(offs) + 1
     t0 = 1e-9
@@ -444,8 +448,9 @@ def measure_pfd(r):
         td = tr + (offs[k] if k < len(offs) else 0)
         div += [f"{td:.6e}", "0", f"{td + 20e-12:.6e}", str(vdd), f"{td + T_REF / 2:.6e}", str(vdd),
                 f"{td + T_REF / 2 + 20e-12:.6e}", "0"]
-    t_acq_off = t0 + 5 * T_REF + 30e-12
-    t_acq_on = t0 + 11 * T_REF + 30e-12
+    # ACQ from the logic: a flip-flop and a kit buffer after REF's edge, through 200 ohm
+    t_acq_off = t0 + ACQ_OFF_CYCLE * T_REF + 30e-12
+    t_acq_on = t0 + ACQ_ON_CYCLE * T_REF + 30e-12
     t_end = t0 + ncyc * T_REF
     vm = vdd / 2
     lines = [
@@ -474,7 +479,8 @@ def measure_pfd(r):
         lines.append("Vm4 o4 vz 0")
     if not nl.has_port("bias", "VZ"):
         lines = [l for l in lines]
-    lines.append(f".tran 1p {t_end:.6e} 0 2p")
+    # 4 ps largest step: 10 ps stopped at REF's first edge ('timestep too small'); 2 ps took twice as long
+    lines.append(f".tran 1p {t_end:.6e} 0 4p")
     vec = "i(Vm1) i(Vm2) i(Vm3) v(up) v(dn) v(up3) v(dn3) v(win_n) v(win_w) v(early) v(acq)"
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata pfd.txt {vec}",
             "echo pfd_done", ".endc"]
@@ -500,27 +506,28 @@ def measure_pfd(r):
         return t0 + k * T_REF - 0.5e-9  # a cycle window starts half a ns before its REF edge
 
     ivz = [a + b for a, b in zip(i2, i3)]
-    # net charge a cycle at zero phase error: acquisition (cycles 3, 4), lock (8..10)
-    q_acq_vc = integ(i1, cyc(3), cyc(5)) / 2
-    q_acq_vz = integ(ivz, cyc(3), cyc(5)) / 2
-    q_lock_vc = integ(i1, cyc(8), cyc(11)) / 3
-    q_lock_vz = integ(ivz, cyc(8), cyc(11)) / 3
-    # what each pump leaves at a mode change beyond its steady charge a cycle
-    dq_off_vc = integ(i1, cyc(5), cyc(8)) - 3 * q_lock_vc
-    dq_off_vz = integ(ivz, cyc(5), cyc(8)) - 3 * q_lock_vz
-    dq_on_vc = integ(i1, cyc(11), cyc(14)) - 3 * q_acq_vc
-    dq_on_vz = integ(ivz, cyc(11), cyc(14)) - 3 * q_acq_vz
-    # t_rst and skews in cycle 9 (lock, aligned)
+    # net charge a cycle at zero phase error: acquisition (cycles 2, 3), lock (7, 8)
+    a, b = ACQ_OFF_CYCLE, ACQ_ON_CYCLE
+    q_acq_vc = integ(i1, cyc(a - 2), cyc(a)) / 2
+    q_acq_vz = integ(ivz, cyc(a - 2), cyc(a)) / 2
+    q_lock_vc = integ(i1, cyc(b - 2), cyc(b)) / 2
+    q_lock_vz = integ(ivz, cyc(b - 2), cyc(b)) / 2
+    # what each pump leaves at a mode change beyond its steady charge a cycle (three cycles)
+    dq_off_vc = integ(i1, cyc(a), cyc(a + 3)) - 3 * q_lock_vc
+    dq_off_vz = integ(ivz, cyc(a), cyc(a + 3)) - 3 * q_lock_vz
+    dq_on_vc = integ(i1, cyc(b), cyc(b + 3)) - 3 * q_acq_vc
+    dq_on_vz = integ(ivz, cyc(b), cyc(b + 3)) - 3 * q_acq_vz
+    # t_rst and skews in cycle 8 (lock, aligned)
     def width(v, k):
         a = [x for x in crossings(t, v, h, True) if cyc(k) <= x < cyc(k + 1)]
         b = [x for x in crossings(t, v, h, False) if cyc(k) <= x < cyc(k + 1)]
         if not a or not b:
             fail(f"pfd: no pulse in cycle {k}")
         return a[0], b[0]
-    ur, uf = width(up, 9)
-    dr, df = width(dn, 9)
-    u3r, u3f = width(up3, 9)
-    d3r, d3f = width(dn3, 9)
+    ur, uf = width(up, b - 1)
+    dr, df = width(dn, b - 1)
+    u3r, u3f = width(up3, b - 1)
+    d3r, d3f = width(dn3, b - 1)
     t_rst = ((uf - ur) + (df - dr)) / 2
     skew_up = ((u3r - ur) + (u3f - uf)) / 2
     skew_dn = ((d3r - dr) + (d3f - df)) / 2
@@ -534,28 +541,31 @@ def measure_pfd(r):
         idx = min(range(len(t)), key=lambda i: abs(t[i] - tr))
         res.append((o, wn[idx] > h, ww[idx] > h, ea[idx] > h))
 
-    def edge(sel, inside_pred):
+    def edge(sel, inside_pred, what):
         ins = [abs(o) for o, *r_ in res if sel(o) and inside_pred(r_)]
         outs = [abs(o) for o, *r_ in res if sel(o) and not inside_pred(r_)]
         if not ins or not outs:
-            fail(f"pfd: a window edge lies outside the ladder ({res})")
-        a = max(ins)
-        b = min([x for x in outs if x > a] or [math.inf])
-        if b == math.inf or any(x > a for x in outs if x < b) or min(outs) < a:
-            pass
-        return (a + b) / 2 * 1e-12
-    narrow = edge(lambda o: o > 0, lambda r_: r_[0])
-    wide = edge(lambda o: o > 0, lambda r_: r_[1])
+            fail(f"pfd: the {what} window's edge lies outside the ladder ({res})")
+        if max(ins) > min(outs):
+            fail(f"pfd: the {what} window is not monotonic in the offset ({res})")
+        return (max(ins) + min(outs)) / 2 * 1e-12
+
+    narrow = edge(lambda o: o > 2, lambda r_: r_[0], "narrow")
+    wide = edge(lambda o: o > 2, lambda r_: r_[1], "wide")
     # EARLY's offset: the net pulse at which EARLY changes, from the small offsets
-    small = sorted((o, e) for o, n_, w_, e in res if abs(o) <= 6)
+    small = sorted((o, e) for o, n_, w_, e in res if abs(o) <= 2)
     lo = [o for o, e in small if not e]
     hi = [o for o, e in small if e]
     if not lo or not hi:
-        fail(f"pfd: EARLY does not change sign within +-6 ps ({small})")
+        fail(f"pfd: EARLY does not change sign within +-2 ps ({small})")
     early_off = (max(lo) + min(hi)) / 2 * 1e-12 if max(lo) < min(hi) else math.nan
     if math.isnan(early_off):
         fail(f"pfd: EARLY is not monotonic in the offset ({small})")
-    checks = {"narrow_neg": [x for x in res if x[0] == -20], "wide_neg": [x for x in res if x[0] == -105]}
+    # the negative side: what the positive side's windows predict, printed where it differs
+    checks = []
+    for o, n_, w_, e_ in res:
+        if o < -2 and ((abs(o) * 1e-12 < narrow) != n_ or (abs(o) * 1e-12 < wide) != w_):
+            checks.append(f"offset {o} ps reads WIN_N {int(n_)} WIN_W {int(w_)}, not as the positive side's windows")
     return {
         "t_rst_s": t_rst, "skew_up3_s": skew_up, "skew_dn3_s": skew_dn, "w_up3_s": w_up3, "w_dn3_s": w_dn3,
         "q_acq_vc_c": q_acq_vc, "q_acq_vz_c": q_acq_vz, "q_lock_vc_c": q_lock_vc, "q_lock_vz_c": q_lock_vz,
@@ -644,6 +654,8 @@ def main():
     pumps = measure_pumps(r)
     osc = measure_osc(r)
     pfd = measure_pfd(r)
+    for note in pfd[2]:
+        print(f"note: pfd: {note}")
     params = os.path.join(r.dir, "params.txt")
     write_params(params, r, lf, pumps, osc, pfd)
     for k, t in r.times.items():
