@@ -64,3 +64,18 @@ rtl-test:
 	bash tests/rtl/run.sh
 rtl-reset:
 	signoff sim signoff/alpcap.toml reset --corner tt
+
+# The loop model (model/, pllsim): build, GoogleTest tests, the loop-text check, and the benches
+# model (one target a corner) and logic through signoff. The model bench measures the blocks at the
+# corner first (about 4 core-minutes at tt).
+.PHONY: model model-test model-loop model-tt model-ss model-ff model-logic
+model:
+	$(MAKE) -f model/Makefile pllsim
+model-test:
+	$(MAKE) -f model/Makefile check
+model-loop: model
+	build/model/pllsim loop tests/cases/loop_plan_n16.txt
+model-tt model-ss model-ff: model-%: model
+	signoff sim signoff/alpcap.toml model --corner $*
+model-logic: model
+	signoff sim signoff/alpcap.toml logic --corner tt

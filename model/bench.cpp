@@ -212,7 +212,10 @@ void print_loop(const std::string& row, const std::string& mode, const char* sid
 // One pass over the step cases: with the logic's calibration (the rows' figures, sfx "") or with
 // the manual codes (diagnostic figures, sfx "_manual"). Returns false when a case gave no figure.
 static bool step_cases(const Params& p, const BenchOpts& o, bool manual, std::vector<std::string>& failed) {
-  const std::vector<StepCase> cases = {{"16_to_17.6", 16.0, 17.6}, {"16_to_14.4", 16.0, 14.4}};
+  // 10 % steps within one band from a searched lock: up and down from 4.0 GHz (fractional targets),
+  // and at the range's ends with integer N (2.5 -> 2.75 GHz, 5.0 -> 4.5 GHz)
+  const std::vector<StepCase> cases = {
+      {"16_to_17.6", 16.0, 17.6}, {"16_to_14.4", 16.0, 14.4}, {"10_to_11", 10.0, 11.0}, {"20_to_18", 20.0, 18.0}};
   const std::string sfx = manual ? "_manual" : "";
   std::vector<double> times;
   bool ok = true;
@@ -262,7 +265,7 @@ int model_bench(const Params& p, const BenchOpts& o) {
               p.corner.c_str(), p.vdd, p.filt.rz, p.filt.cz * 1e12, p.filt.cp * 1e12, p.filt.r_prec, p.filt.r_prez,
               p.t_rst * 1e12, p.win_narrow[0] * 1e12, p.win_wide[0] * 1e12, p.early_offset * 1e12);
   for (const auto& d : p.defaults) std::printf("plan default (not measured): %s: %s\n", d.first.c_str(), d.second.c_str());
-  // Steps of 10 % within one band from a searched lock (R2, R7): up and down from 4.0 GHz.
+  // Steps of 10 % within one band from a searched lock (R2, R7).
   std::vector<std::string> failed;
   if (step_cases(p, o, false, failed)) return 0;
   // The rows have no figure (the bench prints none, so signoff fails them). For the designers, the

@@ -4,14 +4,17 @@
 # build needs are installed when missing. A missing tool fails here, never later as a silent skip.
 set -euo pipefail
 need_apt=()
-for pair in make:make g++:g++ python3:python3 stdbuf:coreutils patch:patch; do
+for pair in make:make g++:g++ python3:python3 stdbuf:coreutils patch:patch flock:util-linux; do
   command -v "${pair%%:*}" >/dev/null 2>&1 || need_apt+=("${pair#*:}")
 done
+# the loop model (model/): GoogleTest for its tests, Eigen for its filter
+[ -f /usr/include/gtest/gtest.h ] || need_apt+=(libgtest-dev)
+[ -f /usr/include/eigen3/Eigen/Dense ] || need_apt+=(libeigen3-dev)
 if ((${#need_apt[@]})); then
   apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${need_apt[@]}"
 fi
 missing=0
-for tool in ngspice iverilog vvp signoff; do
+for tool in ngspice iverilog vvp verilator signoff; do
   command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not installed on this machine" >&2; missing=1; }
 done
 [ -f "${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" ] || { echo "setup: the ASAP7 kit is missing under PDK_ROOT" >&2; missing=1; }
