@@ -88,4 +88,28 @@ LoopFigures analyse(const Loop& lp) {
   return r;
 }
 
+double vco_jitter_s(const Loop& lp, double l1mhz_dbc, double f0, double f_lo, double f_hi) {
+  if (!(f_lo > 0 && f_hi > f_lo && f0 > 0)) throw std::runtime_error("jitter: bad frequency range");
+  const int per_dec = 400;
+  const int n = int(std::ceil(std::log10(f_hi / f_lo) * per_dec));
+  const double s1 = std::pow(10.0, l1mhz_dbc / 10);
+  auto g = [&](double f) {  // integrand times f (for trapezoids in ln f)
+    const auto l = open_loop(lp, f);
+    const double hp = std::norm(1.0 / (1.0 + l));
+    return s1 * (1e6 / f) * (1e6 / f) * hp * f;
+  };
+  const double dl = std::log(f_hi / f_lo) / n;
+  double sum = 0, prev = g(f_lo);
+  for (int i = 1; i <= n; ++i) {
+    const double cur = g(f_lo * std::exp(i * dl));
+    sum += (prev + cur) / 2 * dl;
+    prev = cur;
+  }
+  return std::sqrt(2 * sum) / (2 * kPi * f0);
+}
+
+double ring_l1mhz_dbc(double fom_dbc, double f0, double p_w) {
+  return fom_dbc + 20 * std::log10(f0 / 1e6) - 10 * std::log10(p_w / 1e-3);
+}
+
 }  // namespace pllsim

@@ -43,4 +43,13 @@ double open_loop_phase_deg(const Loop& lp, double f_hz);
 // or a closed loop that never falls 3 dB below fref/2).
 LoopFigures analyse(const Loop& lp);
 
+// First jitter estimate of a free-running oscillator's noise seen through the loop (F12): the
+// oscillator's phase noise L(f) = l1mhz_dbc + 20 log10(1 MHz / f) (its 1/f^2 region, single
+// sideband) high-passed by 1/(1 + L(jf)), integrated from f_lo to f_hi (both sidebands):
+//   sigma_t = sqrt(2 * integral 10^(L(f)/10) |1/(1+L)|^2 df) / (2 pi f0).
+// Numerical on a log grid (400 points a decade, trapezoids in log f).
+double vco_jitter_s(const Loop& lp, double l1mhz_dbc, double f0, double f_lo, double f_hi);
+// A ring's 1 MHz phase noise from its figure of merit: FoM = L(df) - 20 log(f0/df) + 10 log(P/1 mW).
+double ring_l1mhz_dbc(double fom_dbc, double f0, double p_w);
+
 }  // namespace pllsim

@@ -2,6 +2,7 @@
 //   pllsim loop FILE              reads a loop written as plain text (model/looptext.hpp) and
 //                                 prints, for each mode, its crossover, closed-loop -3 dB bandwidth
 //                                 and phase margin
+//   pllsim ring FILE              the ring oscillator's power for a first jitter estimate (F12)
 //   pllsim model PARAMS [WAVEDIR] the bench `model`: searched lock, linear figures after the gain
 //                                 trim, lock time of 10 % steps (rows lock_time, bw_*, pm_*)
 //   pllsim logic PARAMS [WAVEDIR] the bench `logic`: the logic's self-checking cases around the model
@@ -36,6 +37,28 @@ static int cmd_loop(const std::string& file) {
   return 0;
 }
 
+// The ring's power for a first jitter estimate (F12): for each mode of the loop text, the
+// oscillator's share of the integrated jitter (10 kHz to 125 MHz) at a ring figure of merit of
+// -155 and -160 dBc/Hz, and the power that keeps it at the 2 ps budget.
+static int cmd_ring(const std::string& file) {
+  std::ifstream in(file);
+  if (!in) throw std::runtime_error("cannot read " + file);
+  const auto t = read_loop_text(in, file);
+  for (const auto& m : t.modes) {
+    const double f0 = m.second.n * m.second.fref;
+    for (double fom : {-155.0, -160.0}) {
+      const double p1 = 1e-3;
+      const double j1 = vco_jitter_s(m.second, ring_l1mhz_dbc(fom, f0, p1), f0, 1e4, 125e6);
+      const double p2ps = p1 * (j1 / 2e-12) * (j1 / 2e-12);  // jitter^2 goes as 1/P
+      std::printf("%s: f0 %.4g GHz, FoM %.0f dBc/Hz: %.3f ps at 1 mW, %.3f ps at 0.22 mW, %.3f ps at 3.5 mW; "
+                  "2 ps needs %.3f mW (estimate: 1/f^2 region only, no flicker)\n",
+                  m.first.c_str(), f0 / 1e9, fom, j1 * 1e12, j1 * 1e12 * std::sqrt(1e-3 / 0.22e-3),
+                  j1 * 1e12 * std::sqrt(1e-3 / 3.5e-3), p2ps * 1e3);
+    }
+  }
+  return 0;
+}
+
 static Params load(const std::string& file) {
   std::ifstream in(file);
   if (!in) throw std::runtime_error("cannot read " + file);
@@ -43,13 +66,14 @@ static Params load(const std::string& file) {
 }
 
 static void usage() {
-  std::fprintf(stderr, "usage: pllsim loop FILE | pllsim model PARAMS [WAVEDIR] | pllsim logic PARAMS [WAVEDIR]\n");
+  std::fprintf(stderr, "usage: pllsim loop FILE | pllsim ring FILE | pllsim model PARAMS [WAVEDIR] | pllsim logic PARAMS [WAVEDIR]\n");
 }
 
 int main(int argc, char** argv) {
   try {
     const std::string cmd = argc > 1 ? argv[1] : "";
     if (argc == 3 && cmd == "loop") return cmd_loop(argv[2]);
+    if (argc == 3 && cmd == "ring") return cmd_ring(argv[2]);
     if ((argc == 3 || argc == 4) && (cmd == "model" || cmd == "logic")) {
       BenchOpts o;
       if (argc == 4) o.wave_dir = argv[3];

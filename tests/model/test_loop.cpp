@@ -141,3 +141,27 @@ TEST(LoopText, RefusesBrokenInput) {
   fails(good + "mode acq 90e-6 27e-6\n");                           // short mode line
   fails(good.substr(0, good.find("sampling_delay")) + "sampling_delay yes\nmode lock 20e-6 0 18e-6\n");
 }
+
+// The jitter integral against its closed form where the loop doesn't act (crossover far below the
+// band): sigma^2 = 2 S1 (1 MHz)^2 (1/f_lo - 1/f_hi) / (2 pi f0)^2.
+TEST(Jitter, FreeRunningOscillatorClosedForm) {
+  Loop lp = locked_no_cp();
+  lp.i1 = 1e-12; lp.i3 = 0.9e-12;  // a loop with (almost) no gain
+  const double l1 = -90, f0 = 4e9, lo = 10e6, hi = 125e6;
+  const double want = std::sqrt(2 * std::pow(10.0, l1 / 10) * 1e12 * (1 / lo - 1 / hi)) / (2 * kPi * f0);
+  EXPECT_NEAR(vco_jitter_s(lp, l1, f0, lo, hi), want, 1e-3 * want);
+}
+
+TEST(Jitter, LoopRemovesNoiseBelowItsBandwidth) {
+  Loop lp;  // the plan's locked loop
+  const double open_f = vco_jitter_s([] { Loop z; z.i1 = 1e-12; z.i3 = 0.9e-12; return z; }(), -80, 4e9, 1e4, 125e6);
+  const double closed = vco_jitter_s(lp, -80, 4e9, 1e4, 125e6);
+  EXPECT_LT(closed, 0.5 * open_f);
+  // 6 dB more noise is twice the jitter
+  EXPECT_NEAR(vco_jitter_s(lp, -80 + 20 * std::log10(2.0), 4e9, 1e4, 125e6) / closed, 2.0, 1e-9);
+}
+
+TEST(Jitter, RingFigureOfMerit) {
+  // FoM -155 dBc/Hz, 4 GHz, 0.22 mW: L(1 MHz) = -155 + 72.04 + 6.58 = -76.4 dBc/Hz (review F12)
+  EXPECT_NEAR(ring_l1mhz_dbc(-155, 4e9, 0.22e-3), -76.38, 0.01);
+}
