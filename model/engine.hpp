@@ -46,6 +46,7 @@ class Engine {
   LogicIn in;              // the bench's inputs to the logic, applied at each REF edge
   Disturb dist;
   void run_until(double t_end);
+  void set_filter(double vc, double vz) { f_.vc = vc; f_.vz = vz; }
   double now() const { return t_; }
   const LogicOut& out() const { return lo_; }
   double target_hz() const;
