@@ -274,6 +274,34 @@ int model_bench(const Params& p, const BenchOpts& o) {
               "diagnostic run with the manual codes follows\n");
   step_cases(p, o, true, failed);
   for (const auto& f : failed) std::printf("failed: %s\n", f.c_str());
+  // The linear loop at the plan's preset codes (Ip code 16, TS = TZ = 0x80), in the band nearest
+  // each start at VMID, at the VC where that band's table gives the target: what the blocks give
+  // whatever the logic does (figures named *_preset, no row reads them).
+  for (double n : {10.0, 16.0, 20.0}) {
+    LogicOut c;
+    c.band = nearest_band(p, n * p.fref);
+    c.coarse = 0;
+    c.ip = 16;
+    c.ts = c.tz = 0x80;
+    c.en3 = true;
+    double lo = 0, hi = p.vdd;
+    for (int i = 0; i < 60; ++i) {
+      const double mid = (lo + hi) / 2;
+      (p.osc.freq(mid, c.band, 0) < n * p.fref ? lo : hi) = mid;
+    }
+    const double vc = (lo + hi) / 2;
+    if (vc < 0.01 || vc > p.vdd - 0.01) {
+      std::printf("preset loop at N %.0f: band %d does not reach %.3f GHz at any VC (no figures)\n", n, c.band,
+                  n * p.fref / 1e9);
+      continue;
+    }
+    std::printf("preset loop at N %.0f: band %d, VC %.4f V\n", n, c.band, vc);
+    for (int side : {+1, -1}) {
+      const char* sd = side > 0 ? "UP" : "DN";
+      print_loop("bw_lock", "lock", sd, linear_loop(p, c, vc, vc, n, false, side), "_preset");
+      print_loop("bw_acq", "acq", sd, linear_loop(p, c, vc, vc, n, true, side), "_preset");
+    }
+  }
   return 0;
 }
 

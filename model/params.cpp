@@ -190,6 +190,13 @@ Params read_params(std::istream& in, const std::string& name) {
     dst[i]->x = pump_v;
     dst[i]->y = it->second;
   }
+  // A leg's current falls to zero with its output at the rail it draws from: the source legs
+  // (UP of pumps 1 and 2, pump 3's source) at VDD, the sink legs at VSS. Past the measured grid
+  // the tables run linearly to that point, so that no pump drives VC or VZ beyond a rail.
+  for (Table1* t : {&p.pump.up1s, &p.pump.up1l, &p.pump.up2, &p.pump.src3})
+    if (!t->x.empty() && t->x.back() < p.vdd) { t->x.push_back(p.vdd); t->y.push_back(0); }
+  for (Table1* t : {&p.pump.dn1s, &p.pump.dn1l, &p.pump.dn2, &p.pump.sink3})
+    if (!t->x.empty() && t->x.front() > 0) { t->x.insert(t->x.begin(), 0.0); t->y.insert(t->y.begin(), 0.0); }
   for (const char* k : {"rz_ohm", "cz_f", "cp_f", "t_rst_s", "vdd_v"})
     if (!seen.count(k)) throw std::runtime_error(name + ": " + k + " missing");
   return p;

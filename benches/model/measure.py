@@ -104,6 +104,8 @@ def bias_nets(ip, ts, tz, fine, en="vdd", vmid="vmid", fz="fz"):
 
 
 BIAS_BUS_KEYS = ("P", "TS", "TZ", "F")
+# the bias block's outputs as the benches name them (the pfd deck starts its operating point there)
+BIAS_NETS = ["vbp", "vbn", "vbpc", "vbnc", "vbpl", "vbnl", "vbp2", "vbn2", "vbp3", "vbn3"]
 
 
 def fix_bus(nets):
@@ -287,19 +289,32 @@ def measure_pumps(r):
         ("off3", "cp3", cp3_nets("0", "0", "vdd", "o_off3")),
         ("lfvc", "lf", lf_nets("o_lfvc", "o_lfvz", "0", "0", "vmidl")),
     ]
-    # One DC sweep of the output voltage at the nominal codes (Ip code 16, trims 0x80, fine trim
-    # none); then one transient at VMID in which the code bits step every T_CODE (each from the
-    # last settled state: an operating point from scratch fails at some codes), read at the end of
-    # each step. The codes' effect at VMID scales the swept tables in pllsim.
+    # One transient from power-up (uic: an operating point from nothing fails at ff, and at some
+    # codes anywhere: doc/failures/model-pumps-deck-op.md): VDD ramps up and everything settles for
+    # T_SETTLE at the nominal codes (Ip code 16, trims 0x80, fine trim none) with the outputs at
+    # VMID; then the outputs step through VLO..VHI (T_LEVEL each); then, at VMID, the code bits step
+    # through the code sets (T_CODE each). Each point is read over the last 5 ns of its step.
     sets = [(16, 0x80, 0x80, 256)] + [(ip, 0x80, 0x80, 256) for ip in IP_CODES if ip != 16]
     sets += [(16, c, c, 256) for c in TRIM_CODES if c != 0x80]
     if has_fine:
         sets += [(16, 0x80, 0x80, f) for f in FINE_CODES if f != 256]
-    t_code = 60e-9
+    t_settle, t_level, t_code = 100e-9, 20e-9, 40e-9
+    vlo = 0.05
+    npts = int(round((vdd - 0.1) / 0.05)) + 1
+    vsws = [round(vlo + 0.05 * i, 4) for i in range(npts)]
+    t_codes0 = t_settle + npts * t_level
+    t_end = t_codes0 + len(sets) * t_code
+    vm = vdd / 2
+    sw = [f"0 {vm}", f"{t_settle:.4e} {vm}"]
+    for i, v in enumerate(vsws):
+        sw += [f"{t_settle + i * t_level + 2e-9:.4e} {v}", f"{t_settle + (i + 1) * t_level:.4e} {v}"]
+    sw += [f"{t_codes0 + 2e-9:.4e} {vm}"]
     code_ports = [p for p in nl.ports["bias"] if re.fullmatch(r"(P|TS|TZ|F)\d+", p.upper())]
-    lines = [f"Vdd vdd 0 {{vdd}}", "Virs irs 0 10.3", "Riref irs iref 1meg",
-             "Cpin iref 0 {50f*cscale}  $ the IREF pin's capacitance",
-             f"Vmidl vmidl 0 {vdd / 2}", "Vsw vsw 0 0.35",
+    # power-up as in lock_tt: supplies at their values from t = 0, every node at 0 V (uic)
+    lines = ["Vdd vdd 0 {vdd}", "Virs irs 0 10.3", "Riref irs iref 1meg",
+             "* the IREF pin: 50 fF",
+             "Cpin iref 0 {50f*cscale}",
+             f"Vmidl vmidl 0 {vm}", f"Vsw vsw 0 PWL({' '.join(sw)})",
              "* gear: this transient only settles DC points (trap stopped on a code step with 'timestep too small')",
              ".option itl2=1000 method=gear",
              "* code bits: a PWL source (10 ns edges) a bit through the code sets, one every %g ns" % (t_code * 1e9)]
@@ -309,7 +324,8 @@ def measure_pumps(r):
         for k, st in enumerate(sets):
             val = {"P": st[0], "TS": st[1], "TZ": st[2], "F": st[3]}[m.group(1)]
             v = vdd if (val >> int(m.group(2))) & 1 else 0
-            pts += [f"{k * t_code + (10e-9 if k else 0):.4e}", str(v), f"{(k + 1) * t_code:.4e}", str(v)]
+            t1 = 0 if k == 0 else t_codes0 + k * t_code + 10e-9
+            pts += [f"{t1:.4e}", str(v), f"{t_codes0 + (k + 1) * t_code:.4e}", str(v)]
         lines.append(f"Vc_{p.lower()} c_{p.lower()} 0 PWL({' '.join(pts)})")
     bn = bias_nets(0, 0, 0, 0)
     for p in code_ports:
@@ -327,27 +343,31 @@ def measure_pumps(r):
         meters.append(name)
     lines.append("Vm_lfvz o_lfvz vsw 0")
     meters.append("lfvz")
-    vlo, vhi = 0.05, vdd - 0.05
-    npts = int(round((vhi - vlo) / 0.05))
-    vhi = vlo + npts * 0.05
+    # 0.1 ns largest step: 0.5 ns stopped near the start with 'timestep too small' at IREF
+    lines.append(f".tran 0.1n {t_end:.4e} 0 0.1n uic")
     vecs = " ".join(f"i(Vm_{m})" for m in meters) + (" i(Vmfz)" if bias_has_vz else "")
-    ctrl = [".control", "set wr_singlescale", "set wr_vecnames",
-            f"dc Vsw {vlo} {vhi} 0.05", f"wrdata pumps_sweep.txt {vecs}",
-            f"alter Vsw dc = {vdd / 2}", f"tran 0.5n {len(sets) * t_code:.4e} 0 0.5n",
-            f"wrdata pumps_codes.txt {vecs}", "echo pumps_done", ".endc"]
+    bvecs = " ".join(f"v({n})" for n in BIAS_NETS)
+    ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run",
+            f"wrdata pumps_tran.txt {vecs} {bvecs}", "echo pumps_done", ".endc"]
     r.run("pumps", "\n".join(lines + ctrl))
     ncols = len(meters) + (1 if bias_has_vz else 0)
     names = meters + (["fz"] if bias_has_vz else [])
-    rows = wrdata_read(os.path.join(r.dir, "pumps_sweep.txt"), ncols)
-    sweep = ([row[0] for row in rows], {m: [row[1 + j] for row in rows] for j, m in enumerate(names)})
-    rows = wrdata_read(os.path.join(r.dir, "pumps_codes.txt"), ncols)
+    rows = wrdata_read(os.path.join(r.dir, "pumps_tran.txt"), ncols + len(BIAS_NETS))
+
+    def at_end(tb):
+        sel = [row for row in rows if tb - 5e-9 <= row[0] <= tb]
+        if not sel:
+            fail(f"pumps: no samples before {tb * 1e9:.1f} ns")
+        return [sum(row[j] for row in sel) / len(sel) for j in range(1, len(rows[0]))]
+
+    settled = at_end(t_settle)
+    r.bias_v = dict(zip(BIAS_NETS, settled[ncols:]))
+    sweep_rows = [at_end(t_settle + (i + 1) * t_level) for i in range(npts)]
+    sweep = (vsws, {m: [row[j] for row in sweep_rows] for j, m in enumerate(names)})
     codes = []
     for k, st in enumerate(sets):
-        ta, tb = (k + 1) * t_code - 5e-9, (k + 1) * t_code
-        sel = [row for row in rows if ta <= row[0] <= tb]
-        if not sel:
-            fail(f"pumps: no samples at the end of code step {k}")
-        codes.append((st, {m: sum(row[1 + j] for row in sel) / len(sel) for j, m in enumerate(names)}))
+        vals = at_end(t_codes0 + (k + 1) * t_code)
+        codes.append((st, {m: vals[j] for j, m in enumerate(names)}))
     tables = (sweep, codes)
     return tables, has_fine, bias_has_vz
 
@@ -390,7 +410,9 @@ def measure_osc(r):
                 m = re.fullmatch(r"([BK])(\d+)", p.upper())
                 val = b if m.group(1) == "B" else k
                 ctrl.append(f"alter Vc_{p.lower()} dc = {vdd if (val >> int(m.group(2))) & 1 else 0}")
-            ctrl.append(f"tran 2p {t_end:.4e} 0 2p")
+            # from power-up (uic): the ring starts by itself (F13) and the divider's operating point
+            # does not solve from nothing at ff
+            ctrl.append(f"tran 2p {t_end:.4e} 0 2p uic")
             ctrl.append(f"wrdata osc_{k}_{b}.txt v(outp) v(divout)")
             runs.append((k, b))
     ctrl += ["echo osc_done", ".endc"]
@@ -430,17 +452,18 @@ T_REF = 4e-9
 # negative side (the detector measures UP XOR DN, so the windows are symmetric by construction).
 N_ALIGNED = 12
 ACQ_OFF_CYCLE, ACQ_ON_CYCLE = 4, 9
-LADDER_INT = [-2, -1, 1, 2, 6, 10, 14, 17, 20, 23, 26, 30, 35, 45, 60, 75, 90, 105, 120, 140, 170, -20, -105]
+LADDER_INT = [-2, -1, 1, 2, 6, 10, 14, 17, 20, 23, 26, 30, 35, 40, 45, 52, 60, 75, 90, 105, 120, 140, 170, 200,
+              250, 320, -25]
 
 
-def measure_pfd(r):
+def pfd_deck(r, name, offs, t0):
+    """Detector, the three pumps with their bias, and the window detector, REF against DIV at the
+    given offsets (one a cycle), ACQ switching off and on again among the first cycles. (Decks that
+    leave pumps unbiased, or pump 3 off by EN3, as the window ladder's load stopped ff with
+    'timestep too small': one deck does both jobs.)"""
     nl, vdd = r.netlist, r.vdd
-    n_al = N_ALIGNED
-    offs = [0.0] * n_al + [x * 1e-12 for x in LADDER_INT]
     ncyc = len(offs) + 1
-    t0 = 1e-9
-    ref = ["0", "0"]
-    div = ["0", "0"]
+    ref, div = [], []
     for k in range(ncyc):
         tr = t0 + k * T_REF
         ref += [f"{tr:.6e}", "0", f"{tr + 20e-12:.6e}", str(vdd), f"{tr + T_REF / 2:.6e}", str(vdd),
@@ -453,21 +476,20 @@ def measure_pfd(r):
     t_acq_on = t0 + ACQ_ON_CYCLE * T_REF + 30e-12
     t_end = t0 + ncyc * T_REF
     vm = vdd / 2
+    acq = (f"PWL(0 {vdd} {t_acq_off:.6e} {vdd} {t_acq_off + 20e-12:.6e} 0 {t_acq_on:.6e} 0 "
+           f"{t_acq_on + 20e-12:.6e} {vdd})")
     lines = [
         "Vdd vdd 0 {vdd}",
-        f"Vrefs refs 0 PWL({' '.join(ref[2:])})",
+        f"Vrefs refs 0 PWL({' '.join(ref)})",
         "Rref refs ref {100*rscale}",
-        f"Vdivs divs 0 PWL({' '.join(div[2:])})",
+        f"Vdivs divs 0 PWL({' '.join(div)})",
         "Rdiv divs div {100*rscale}",
-        f"Vacqs acqs 0 PWL(0 {vdd} {t_acq_off:.6e} {vdd} {t_acq_off + 20e-12:.6e} 0 {t_acq_on:.6e} 0 "
-        f"{t_acq_on + 20e-12:.6e} {vdd})",
+        f"Vacqs acqs 0 {acq}",
         "Racq acqs acq {200*rscale}",
-        "Virs irs 0 10.3", "Riref irs iref 1meg", "Cpin iref 0 {50f*cscale}",
         nl.inst("Xpfd", "pfd", pfd_nets()),
         nl.inst("Xcp1", "cp1", {**cp1_nets("up", "dn", "acq", "o1"), "UPB": "upb", "DNB": "dnb"}),
         nl.inst("Xcp2", "cp2", {**cp2_nets("up", "dn", "acq", "o2"), "UPB": "upb", "DNB": "dnb"}),
         nl.inst("Xcp3", "cp3", {**cp3_nets("up3", "dn3", "vdd", "o3"), "UP3B": "up3b", "DN3B": "dn3b"}),
-        nl.inst("Xb", "bias", {k: v for k, v in bias_nets(16, 0x80, 0x80, 256, vmid="vmidb", fz="o4").items()}),
         nl.inst("Xw", "wdet", wdet_nets(0)),
         "* the logic's inputs: kit-cell gates",
         "Cln win_n 0 {0.3f*cscale}", "Clw win_w 0 {0.3f*cscale}", "Cle early 0 {0.3f*cscale}",
@@ -475,21 +497,30 @@ def measure_pfd(r):
         f"Vvc vc 0 {vm}", f"Vvz vz 0 {vm}",
         "Vm1 o1 vc 0", "Vm2 o2 vz 0", "Vm3 o3 vz 0",
     ]
+    lines += ["Virs irs 0 10.3", "Riref irs iref 1meg", "* the IREF pin: 50 fF", "Cpin iref 0 {50f*cscale}",
+              nl.inst("Xb", "bias", bias_nets(16, 0x80, 0x80, 256, vmid="vmidb", fz="o4"))]
     if nl.has_port("bias", "VZ"):
         lines.append("Vm4 o4 vz 0")
-    if not nl.has_port("bias", "VZ"):
-        lines = [l for l in lines]
+    # from power-up (uic), as lock_tt: ff's operating point does not solve from nothing
+    # (doc/failures/model-pumps-deck-op.md); VC and VZ are held by their sources
     # 4 ps largest step: 10 ps stopped at REF's first edge ('timestep too small'); 2 ps took twice as long
-    lines.append(f".tran 1p {t_end:.6e} 0 4p")
+    lines.append(f".tran 1p {t_end:.6e} 0 4p uic")
     vec = "i(Vm1) i(Vm2) i(Vm3) v(up) v(dn) v(up3) v(dn3) v(win_n) v(win_w) v(early) v(acq)"
-    ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata pfd.txt {vec}",
-            "echo pfd_done", ".endc"]
-    r.run("pfd", "\n".join(lines + ctrl))
-    rows = wrdata_read(os.path.join(r.dir, "pfd.txt"), 11)
+    ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt {vec}",
+            f"echo {name}_done", ".endc"]
+    r.run(name, "\n".join(lines + ctrl))
+    return wrdata_read(os.path.join(r.dir, f"{name}.txt"), 11)
+
+
+def measure_pfd(r):
+    vdd = r.vdd
+    # aligned edges, then the offset ladder; the bias settles in about 20 ns from power-up
+    t0 = 25e-9
+    rows = pfd_deck(r, "pfd", [0.0] * N_ALIGNED + [x * 1e-12 for x in LADDER_INT], t0)
     t = [x[0] for x in rows]
     col = lambda j: [x[j] for x in rows]
     i1, i2, i3 = col(1), col(2), col(3)
-    up, dn, up3, dn3, wn, ww, ea = col(4), col(5), col(6), col(7), col(8), col(9), col(10)
+    up, dn, up3, dn3 = col(4), col(5), col(6), col(7)
     h = vdd / 2
 
     def integ(y, ta, tb):
@@ -533,21 +564,28 @@ def measure_pfd(r):
     skew_dn = ((d3r - dr) + (d3f - df)) / 2
     w_up3 = (u3f - u3r) - (uf - ur)  # pump 3's UP pulse against pump 1's (F9)
     w_dn3 = (d3f - d3r) - (df - dr)
-    # ladder: results of cycle k read just before REF's rise of cycle k + 1
+    # the ladder (lock mode): results of cycle k read just before REF's rise of cycle k + 1
+    tw = t
+    wn, ww, ea = col(8), col(9), col(10)
     res = []
     for j, o in enumerate(LADDER_INT):
-        k = n_al + j
+        k = N_ALIGNED + j
         tr = t0 + (k + 1) * T_REF - 5e-12
-        idx = min(range(len(t)), key=lambda i: abs(t[i] - tr))
+        idx = min(range(len(tw)), key=lambda i: abs(tw[i] - tr))
         res.append((o, wn[idx] > h, ww[idx] > h, ea[idx] > h))
+    notes = []
 
     def edge(sel, inside_pred, what):
         ins = [abs(o) for o, *r_ in res if sel(o) and inside_pred(r_)]
         outs = [abs(o) for o, *r_ in res if sel(o) and not inside_pred(r_)]
-        if not ins or not outs:
-            fail(f"pfd: the {what} window's edge lies outside the ladder ({res})")
+        if not ins:  # shut: no offset reads inside (F5 at ff)
+            notes.append(f"the {what} window is shut: no offset of the ladder reads inside; pllsim takes 0")
+            return 0.0
+        if not outs:
+            notes.append(f"the {what} window is wider than the ladder: pllsim takes its largest offset, {max(ins)} ps")
+            return max(ins) * 1e-12
         if max(ins) > min(outs):
-            fail(f"pfd: the {what} window is not monotonic in the offset ({res})")
+            fail(f"wdet: the {what} window is not monotonic in the offset ({res})")
         return (max(ins) + min(outs)) / 2 * 1e-12
 
     narrow = edge(lambda o: o > 2, lambda r_: r_[0], "narrow")
@@ -557,12 +595,12 @@ def measure_pfd(r):
     lo = [o for o, e in small if not e]
     hi = [o for o, e in small if e]
     if not lo or not hi:
-        fail(f"pfd: EARLY does not change sign within +-2 ps ({small})")
+        fail(f"wdet: EARLY does not change sign within +-2 ps ({small})")
     early_off = (max(lo) + min(hi)) / 2 * 1e-12 if max(lo) < min(hi) else math.nan
     if math.isnan(early_off):
-        fail(f"pfd: EARLY is not monotonic in the offset ({small})")
+        fail(f"wdet: EARLY is not monotonic in the offset ({small})")
     # the negative side: what the positive side's windows predict, printed where it differs
-    checks = []
+    checks = notes
     for o, n_, w_, e_ in res:
         if o < -2 and ((abs(o) * 1e-12 < narrow) != n_ or (abs(o) * 1e-12 < wide) != w_):
             checks.append(f"offset {o} ps reads WIN_N {int(n_)} WIN_W {int(w_)}, not as the positive side's windows")

@@ -1,0 +1,46 @@
+# pllsim: the ALPCAP loop model
+
+An event-driven C++17 model of the whole loop that wraps the Verilated logic (rtl/alpcap_logic.sv)
+and takes its parameters from block benches at the corner (plan: architecture, "Model and benches").
+Built from source by `make model` (model/Makefile: g++ -O2, no -march=native; Verilator for the logic;
+Eigen for the filter); tested by `make model-test` (GoogleTest).
+
+## Commands
+
+    build/model/pllsim loop FILE          a loop written as plain text: crossover, closed-loop -3 dB
+                                          bandwidth and phase margin of each mode (tests/cases/loop_plan_n16.txt)
+    build/model/pllsim ring FILE          the ring's power for a first jitter estimate (F12)
+    build/model/pllsim model PARAMS [DIR] the bench `model` (rows lock_time, bw_lock, pm_lock, pm_acq, bw_acq)
+    build/model/pllsim logic PARAMS [DIR] the bench `logic` (rows logic_failures, logic_cases)
+
+PARAMS is the parameter file that benches/model/measure.py writes at a corner (format in
+model/params.hpp; tests/cases/params_plan.txt is the plan's loop written by hand). DIR receives
+waveforms (one line a reference cycle), never committed.
+
+## What it models (files)
+
+| file | what |
+|---|---|
+| loop.cpp | the linear loop: Z(s) = (s Cz Rz + 1 + A - B) / (s (s Cp Cz Rz + Cp + Cz)), L(s) = i1 Z KVCO / (N s) e^(-sT/2); crossover, margin, closed-loop -3 dB (both meanings, R9); the oscillator's jitter through the loop |
+| looptext.cpp | the loop's text form |
+| rc.cpp | the filter (Rz, Cz, Cp, the preset switches' resistance to VMID) solved exactly for constant currents: x(t) = x0 + t phi1(At)(A x0 + b) |
+| params.cpp | the measured blocks: f(VC, band, coarse) (monotone cubic in VC, period linear in the band code between measured bands), each pump leg against its output voltage, the codes' effect at VMID, t_rst, pump 3's pulse-width difference, windows, EARLY's offset, the pumps' net charge a cycle at zero phase error in each mode, the charge each pump leaves at a mode change |
+| engine.cpp | events: REF's edges, the divider's counts (where the oscillator's phase reaches the modulus), DIV's arrival at the PFD t_div later, the PFD's reset t_rst after its second input; pump currents held between events (re-read every 25 ps while a pump conducts); the window detector's result latched on REF's fall and read by the logic on REF's rise |
+| logic_verilated.cpp | the logic's ports (the agreed list and its additions) |
+| locktimer.cpp | the lock time: from the step to where LOCK stays high and the frequency stays within 100 ppm to the end; truncated or garbled input fails |
+| bench.cpp | the bench `model`: a searched lock (reset, bias, presets, band search, trims, lock), the linear loop at its operating point with the codes the logic chose, four 10 % steps within the band (16 -> 17.6, 16 -> 14.4, 10 -> 11, 20 -> 18) and the worst lock time; if the searched lock fails the rows get no figure, and the same steps run with lock_tt's preset codes as a diagnostic (figures named *_manual) |
+| logicbench.cpp | the bench `logic`: 13 cases (reset, band search, trim, lock, C5 change in band, R7 mode switch, loss of lock, failed calibration, R4 drift, F11 a and b, C1 warming, C6 fractional to integer), PASS/FAIL per check |
+
+## What it leaves out (so far)
+
+Noise (every jitter figure is an estimate, and only `pllsim ring` gives one); the divider's own
+timing beyond a fixed delay; pump 3's skew as a time (only its width difference is charge); the
+fractional window class is the plan's (500 ps, 1.6 ns) until the window detector has one; the fine
+trim's step is the plan's 0.5 nA until the bias has it. The parameter file lists each such default
+and pllsim prints it.
+
+## The frequency error
+
+The lock timer's frequency error is the oscillator's mean over 64 reference cycles centred on each
+cycle (doc/failures/model-ppm-window.md): shorter means read the MASH's cycle-to-cycle modulation of
+the oscillator as frequency error.
