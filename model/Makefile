@@ -42,7 +42,7 @@ $(VLIB): $(RTL) $(ROOT)/model/Makefile
 	  -Mdir $(VOBJ) -CFLAGS "-O2" $(RTL) > $(VOBJ)/verilator.log 2>&1 || { tail -30 $(VOBJ)/verilator.log; exit 1; }
 
 $(OUT)/logic_verilated.o: $(ROOT)/model/logic_verilated.cpp $(ROOT)/model/logic.hpp $(VLIB)
-	$(CXX) $(CXXFLAGS) -I$(VOBJ) -I$(VROOT)/include -I$(VROOT)/include/vltstd -c $< -o $@
+	$(CXX) $(CXXFLAGS) -isystem $(VOBJ) -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd -c $< -o $@
 
 $(OUT)/pllsim: $(OUT)/pllsim_main.o $(OUT)/bench.o $(OUT)/logicbench.o $(OUT)/logic_verilated.o $(CORE_O) $(VLIB)
 	$(CXX) $(CXXFLAGS) $(OUT)/pllsim_main.o $(OUT)/bench.o $(OUT)/logicbench.o $(OUT)/logic_verilated.o $(CORE_O) \

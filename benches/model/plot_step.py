@@ -7,6 +7,7 @@ line a reference cycle) and writes a small PNG captioned with what made it.
 Usage: benches/model/plot_step.py WAVE.txt OUT.png "caption (bench, corner, date, commit; model)"
 """
 import sys
+import textwrap
 
 import matplotlib
 matplotlib.use("Agg")
@@ -47,7 +48,7 @@ def main():
     ax[2].set_yticks([])
     ax[2].legend(fontsize=7, loc="right")
     ax[2].set_xlabel("time from the step (us)")
-    fig.suptitle(sys.argv[3], fontsize=8)
+    fig.suptitle("\n".join(textwrap.wrap(sys.argv[3], 95)), fontsize=8)
     fig.tight_layout()
     fig.savefig(sys.argv[2], dpi=90)
 
