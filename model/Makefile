@@ -1,7 +1,8 @@
 # pllsim: the ALPCAP loop model (C++17), its GoogleTest tests, and the Verilated logic it wraps.
 # Run from the repository root:  make -f model/Makefile [pllsim|tests|check]
 #   build/model/pllsim        the simulator and the loop-text command (pllsim loop FILE)
-#   build/model/model_tests   GoogleTest: loop figures, filter, lock timer
+#   build/model/model_tests   GoogleTest: loop figures, filter, lock timer, engine
+#   check                     runs them, and the Python tests of the bench's measurements
 # g++ with -O2 and no -march=native (kit-and-tools: gcc 12 miscompiles under it on some hosts).
 ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 OUT    := $(ROOT)/build/model
@@ -24,6 +25,7 @@ pllsim: $(OUT)/pllsim
 tests: $(OUT)/model_tests
 check: $(OUT)/model_tests
 	$(OUT)/model_tests
+	python3 -m unittest discover -s $(ROOT)/tests/model -p 'test_*.py'
 
 $(OUT)/%.o: $(ROOT)/model/%.cpp $(wildcard $(ROOT)/model/*.hpp)
 	@mkdir -p $(OUT)

@@ -67,7 +67,8 @@ def subckt_ports(netlist_text):
 class Netlist:
     def __init__(self, path):
         self.path = path
-        self.ports = subckt_ports(open(path).read())
+        with open(path) as fh:
+            self.ports = subckt_ports(fh.read())
 
     def has_port(self, cell, port):
         return port.upper() in [p.upper() for p in self.ports.get(cell, [])]
@@ -192,7 +193,9 @@ class Runner:
 def wrdata_read(path, ncols):
     """wrdata with wr_singlescale: a scale column then one column for each vector."""
     rows = []
-    for line in open(path):
+    with open(path) as fh:
+        lines = fh.readlines()
+    for line in lines:
         w = line.split()
         if not w or not re.match(r"[-+0-9.]", w[0]):
             continue
@@ -211,6 +214,72 @@ def crossings(t, v, level, rising=True):
         if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
             out.append(t[i - 1] + (t[i] - t[i - 1]) * (-a) / (b - a))
     return out
+
+
+def integ(t, y, ta, tb):
+    """Integral of the piecewise-linear y(t) from ta to tb (trapezoids, cut at ta and tb)."""
+    if not t or tb <= ta or ta < t[0] or tb > t[-1]:
+        fail(f"integ: the window {ta:.4g}..{tb:.4g} s does not lie inside the waveform")
+    s = 0.0
+    for k in range(1, len(t)):
+        a, b = max(t[k - 1], ta), min(t[k], tb)
+        if b > a:
+            ya = y[k - 1] + (y[k] - y[k - 1]) * (a - t[k - 1]) / (t[k] - t[k - 1])
+            yb = y[k - 1] + (y[k] - y[k - 1]) * (b - t[k - 1]) / (t[k] - t[k - 1])
+            s += (ya + yb) / 2 * (b - a)
+    return s
+
+
+def pulse(t, v, level, ta, tb, what):
+    """The first rising and then falling crossing of level in [ta, tb)."""
+    a = [x for x in crossings(t, v, level, True) if ta <= x < tb]
+    if not a:
+        fail(f"{what}: no pulse between {ta * 1e9:.2f} and {tb * 1e9:.2f} ns")
+    b = [x for x in crossings(t, v, level, False) if a[0] < x < tb]
+    if not b:
+        fail(f"{what}: a pulse that does not end before {tb * 1e9:.2f} ns")
+    return a[0], b[0]
+
+
+def freq_from_edges(edges, ta, tb, what):
+    """Mean frequency from the rising edges inside [ta, tb]: (n - 1) periods over their span."""
+    e = [x for x in edges if ta <= x <= tb]
+    if len(e) < 2:
+        fail(f"{what}: fewer than two edges in {(tb - ta) * 1e9:.2f} ns")
+    return (len(e) - 1) / (e[-1] - e[0])
+
+
+def window_edge(res, col, what, notes):
+    """A window's edge from the ladder's reads res = [(offset_ps, win_n, win_w, early), ...] on its
+    positive side (offsets above 2 ps): midway between the largest offset read inside and the
+    smallest read outside, in s. A window that reads outside everywhere is shut (0); one that
+    reads inside everywhere is given as the ladder's largest offset; a non-monotonic one fails."""
+    ins = [o for o, *r_ in res if o > 2 and r_[col]]
+    outs = [o for o, *r_ in res if o > 2 and not r_[col]]
+    if not ins and not outs:
+        fail(f"wdet: no positive offsets in the ladder ({res})")
+    if not ins:  # shut: no offset reads inside (F5 at ff)
+        notes.append(f"the {what} window is shut: no offset of the ladder reads inside; pllsim takes 0")
+        return 0.0
+    if not outs:
+        notes.append(f"the {what} window is wider than the ladder: pllsim takes its largest offset, {max(ins)} ps")
+        return max(ins) * 1e-12
+    if max(ins) > min(outs):
+        fail(f"wdet: the {what} window is not monotonic in the offset ({res})")
+    return (max(ins) + min(outs)) / 2 * 1e-12
+
+
+def early_offset(res):
+    """EARLY's offset in s: the offset where EARLY changes from low (DIV first) to high (REF first),
+    from the ladder's offsets within +-2 ps."""
+    small = sorted((o, e) for o, n_, w_, e in res if abs(o) <= 2)
+    lo = [o for o, e in small if not e]
+    hi = [o for o, e in small if e]
+    if not lo or not hi:
+        fail(f"wdet: EARLY does not change sign within +-2 ps ({small})")
+    if max(lo) > min(hi):
+        fail(f"wdet: EARLY is not monotonic in the offset ({small})")
+    return (max(lo) + min(hi)) / 2 * 1e-12
 
 
 # ---------------------------------------------------------------------------------------------
@@ -426,10 +495,7 @@ def measure_osc(r):
         fs = []
         for i, v in enumerate(vcs):
             t1 = t_first + (i + 1) * t_level
-            e = [x for x in ro if t1 - t_meas <= x <= t1]
-            if len(e) < 2:
-                fail(f"osc: coarse {k} band {b} VC {v}: fewer than two edges in {t_meas * 1e9} ns")
-            fs.append((len(e) - 1) / (e[-1] - e[0]))
+            fs.append(freq_from_edges(ro, t1 - t_meas, t1, f"osc: coarse {k} band {b} VC {v}"))
         table[(k, b)] = fs
         # divider (its own bench judges its counts): the delay from OUTP's edge to DIVOUT's
         for a in rd:
@@ -523,38 +589,24 @@ def measure_pfd(r):
     up, dn, up3, dn3 = col(4), col(5), col(6), col(7)
     h = vdd / 2
 
-    def integ(y, ta, tb):
-        s = 0.0
-        for k in range(1, len(t)):
-            a, b = max(t[k - 1], ta), min(t[k], tb)
-            if b > a:
-                ya = y[k - 1] + (y[k] - y[k - 1]) * (a - t[k - 1]) / (t[k] - t[k - 1])
-                yb = y[k - 1] + (y[k] - y[k - 1]) * (b - t[k - 1]) / (t[k] - t[k - 1])
-                s += (ya + yb) / 2 * (b - a)
-        return s
-
     def cyc(k):
         return t0 + k * T_REF - 0.5e-9  # a cycle window starts half a ns before its REF edge
 
     ivz = [a + b for a, b in zip(i2, i3)]
     # net charge a cycle at zero phase error: acquisition (cycles 2, 3), lock (7, 8)
     a, b = ACQ_OFF_CYCLE, ACQ_ON_CYCLE
-    q_acq_vc = integ(i1, cyc(a - 2), cyc(a)) / 2
-    q_acq_vz = integ(ivz, cyc(a - 2), cyc(a)) / 2
-    q_lock_vc = integ(i1, cyc(b - 2), cyc(b)) / 2
-    q_lock_vz = integ(ivz, cyc(b - 2), cyc(b)) / 2
+    q_acq_vc = integ(t, i1, cyc(a - 2), cyc(a)) / 2
+    q_acq_vz = integ(t, ivz, cyc(a - 2), cyc(a)) / 2
+    q_lock_vc = integ(t, i1, cyc(b - 2), cyc(b)) / 2
+    q_lock_vz = integ(t, ivz, cyc(b - 2), cyc(b)) / 2
     # what each pump leaves at a mode change beyond its steady charge a cycle (three cycles)
-    dq_off_vc = integ(i1, cyc(a), cyc(a + 3)) - 3 * q_lock_vc
-    dq_off_vz = integ(ivz, cyc(a), cyc(a + 3)) - 3 * q_lock_vz
-    dq_on_vc = integ(i1, cyc(b), cyc(b + 3)) - 3 * q_acq_vc
-    dq_on_vz = integ(ivz, cyc(b), cyc(b + 3)) - 3 * q_acq_vz
+    dq_off_vc = integ(t, i1, cyc(a), cyc(a + 3)) - 3 * q_lock_vc
+    dq_off_vz = integ(t, ivz, cyc(a), cyc(a + 3)) - 3 * q_lock_vz
+    dq_on_vc = integ(t, i1, cyc(b), cyc(b + 3)) - 3 * q_acq_vc
+    dq_on_vz = integ(t, ivz, cyc(b), cyc(b + 3)) - 3 * q_acq_vz
     # t_rst and skews in cycle 8 (lock, aligned)
     def width(v, k):
-        a = [x for x in crossings(t, v, h, True) if cyc(k) <= x < cyc(k + 1)]
-        b = [x for x in crossings(t, v, h, False) if cyc(k) <= x < cyc(k + 1)]
-        if not a or not b:
-            fail(f"pfd: no pulse in cycle {k}")
-        return a[0], b[0]
+        return pulse(t, v, h, cyc(k), cyc(k + 1), f"pfd: cycle {k}")
     ur, uf = width(up, b - 1)
     dr, df = width(dn, b - 1)
     u3r, u3f = width(up3, b - 1)
@@ -575,30 +627,9 @@ def measure_pfd(r):
         res.append((o, wn[idx] > h, ww[idx] > h, ea[idx] > h))
     notes = []
 
-    def edge(sel, inside_pred, what):
-        ins = [abs(o) for o, *r_ in res if sel(o) and inside_pred(r_)]
-        outs = [abs(o) for o, *r_ in res if sel(o) and not inside_pred(r_)]
-        if not ins:  # shut: no offset reads inside (F5 at ff)
-            notes.append(f"the {what} window is shut: no offset of the ladder reads inside; pllsim takes 0")
-            return 0.0
-        if not outs:
-            notes.append(f"the {what} window is wider than the ladder: pllsim takes its largest offset, {max(ins)} ps")
-            return max(ins) * 1e-12
-        if max(ins) > min(outs):
-            fail(f"wdet: the {what} window is not monotonic in the offset ({res})")
-        return (max(ins) + min(outs)) / 2 * 1e-12
-
-    narrow = edge(lambda o: o > 2, lambda r_: r_[0], "narrow")
-    wide = edge(lambda o: o > 2, lambda r_: r_[1], "wide")
-    # EARLY's offset: the net pulse at which EARLY changes, from the small offsets
-    small = sorted((o, e) for o, n_, w_, e in res if abs(o) <= 2)
-    lo = [o for o, e in small if not e]
-    hi = [o for o, e in small if e]
-    if not lo or not hi:
-        fail(f"wdet: EARLY does not change sign within +-2 ps ({small})")
-    early_off = (max(lo) + min(hi)) / 2 * 1e-12 if max(lo) < min(hi) else math.nan
-    if math.isnan(early_off):
-        fail(f"wdet: EARLY is not monotonic in the offset ({small})")
+    narrow = window_edge(res, 0, "narrow", notes)
+    wide = window_edge(res, 1, "wide", notes)
+    early_off = early_offset(res)
     # the negative side: what the positive side's windows predict, printed where it differs
     checks = notes
     for o, n_, w_, e_ in res:

@@ -3,7 +3,8 @@
 An event-driven C++17 model of the whole loop that wraps the Verilated logic (rtl/alpcap_logic.sv)
 and takes its parameters from block benches at the corner (plan: architecture, "Model and benches").
 Built from source by `make model` (model/Makefile: g++ -O2, no -march=native; Verilator for the logic;
-Eigen for the filter); tested by `make model-test` (GoogleTest).
+Eigen for the filter); tested by `make model-test` (GoogleTest: tests/model/test_*.cpp; and the
+bench's measurements in benches/model/measure.py by Python's unittest: tests/model/test_measure.py).
 
 ## Commands
 
@@ -44,3 +45,11 @@ and pllsim prints it.
 The lock timer's frequency error is the oscillator's mean over 64 reference cycles centred on each
 cycle (doc/failures/model-ppm-window.md): shorter means read the MASH's cycle-to-cycle modulation of
 the oscillator as frequency error.
+
+## Cost of the bench `model`
+
+Measured on this machine, 2026-12-20 (one ngspice thread, other workers running): 256 s at ff,
+279 s at ss, 312 to 326 s at tt, about 14 core-minutes for the three corners. The detector deck
+(about 40 reference cycles of pfd, three pumps, bias and wdet) takes half to two thirds of it, the
+oscillator deck (three bands, five VC levels, with buf and div as loads) most of the rest; pllsim
+itself takes seconds.
