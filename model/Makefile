@@ -1,7 +1,8 @@
 # pllsim: the ALPCAP loop model (C++17), its GoogleTest tests, and the Verilated logic it wraps.
 # Run from the repository root:  make -f model/Makefile [pllsim|tests|check]
 #   build/model/pllsim        the simulator and the loop-text command (pllsim loop FILE)
-#   build/model/model_tests   GoogleTest: loop figures, filter, lock timer
+#   build/model/model_tests   GoogleTest: loop figures, filter, lock timer, engine
+#   check                     runs them, and the Python tests of the bench's measurements
 # g++ with -O2 and no -march=native (kit-and-tools: gcc 12 miscompiles under it on some hosts).
 ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 OUT    := $(ROOT)/build/model
@@ -24,6 +25,7 @@ pllsim: $(OUT)/pllsim
 tests: $(OUT)/model_tests
 check: $(OUT)/model_tests
 	$(OUT)/model_tests
+	python3 -m unittest discover -s $(ROOT)/tests/model -p 'test_*.py'
 
 $(OUT)/%.o: $(ROOT)/model/%.cpp $(wildcard $(ROOT)/model/*.hpp)
 	@mkdir -p $(OUT)
@@ -42,10 +44,10 @@ $(VLIB): $(RTL) $(ROOT)/model/Makefile
 	  -Mdir $(VOBJ) -CFLAGS "-O2" $(RTL) > $(VOBJ)/verilator.log 2>&1 || { tail -30 $(VOBJ)/verilator.log; exit 1; }
 
 $(OUT)/logic_verilated.o: $(ROOT)/model/logic_verilated.cpp $(ROOT)/model/logic.hpp $(VLIB)
-	$(CXX) $(CXXFLAGS) -I$(VOBJ) -I$(VROOT)/include -I$(VROOT)/include/vltstd -c $< -o $@
+	$(CXX) $(CXXFLAGS) -isystem $(VOBJ) -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd -c $< -o $@
 
-$(OUT)/pllsim: $(OUT)/pllsim_main.o $(OUT)/bench.o $(OUT)/logic_verilated.o $(CORE_O) $(VLIB)
-	$(CXX) $(CXXFLAGS) $(OUT)/pllsim_main.o $(OUT)/bench.o $(OUT)/logic_verilated.o $(CORE_O) \
+$(OUT)/pllsim: $(OUT)/pllsim_main.o $(OUT)/bench.o $(OUT)/logicbench.o $(OUT)/logic_verilated.o $(CORE_O) $(VLIB)
+	$(CXX) $(CXXFLAGS) $(OUT)/pllsim_main.o $(OUT)/bench.o $(OUT)/logicbench.o $(OUT)/logic_verilated.o $(CORE_O) \
 	  $(VLIB) $(VOBJ)/libverilated.a -pthread -o $@
 
 clean:

@@ -35,6 +35,7 @@ struct Record {            // one a REF cycle, taken at its rising edge
 
 struct Disturb {           // what a logic-bench case changes on the way
   double ivz = 0;          // A into VZ (a drifting offset, R4)
+  double ivc = 0;          // A into VC
   double sink3 = 1, src3 = 1;  // scale of pump 3's legs (warming after the trim, C1)
   double osc = 1;          // scale of the oscillator's frequency
 };
@@ -45,12 +46,15 @@ class Engine {
   LogicIn in;              // the bench's inputs to the logic, applied at each REF edge
   Disturb dist;
   void run_until(double t_end);
+  void set_filter(double vc, double vz) { f_.vc = vc; f_.vz = vz; }
   double now() const { return t_; }
   const LogicOut& out() const { return lo_; }
   double target_hz() const;
   const Filter& filter() const { return f_; }
   std::vector<Record> rec;
   long div_edges() const { return ndiv_; }
+  bool log_div = false;                      // keep each divider count's time and modulus
+  std::vector<std::pair<double, int>> div_log;
 
  private:
   struct Currents { double ivc, ivz; bool active; };

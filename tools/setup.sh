@@ -5,7 +5,7 @@
 # here, never later as a silent skip.
 set -euo pipefail
 need_apt=()
-for pair in make:make g++:g++ python3:python3 stdbuf:coreutils patch:patch; do
+for pair in make:make g++:g++ python3:python3 stdbuf:coreutils patch:patch flock:util-linux; do
   command -v "${pair%%:*}" >/dev/null 2>&1 || need_apt+=("${pair#*:}")
 done
 # Libraries and Python packages, checked by a file they install (Debian's names).
