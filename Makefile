@@ -111,3 +111,8 @@ model-tt model-ss model-ff: model-%: model
 	signoff sim signoff/alpcap.toml model --corner $*
 model-logic: model
 	signoff sim signoff/alpcap.toml logic --corner tt
+
+# The bench agree (model against the whole transistor deck's phase step), one target a corner.
+.PHONY: agree-tt agree-ss agree-ff
+agree-tt agree-ss agree-ff: agree-%: model
+	signoff sim signoff/alpcap.toml agree --corner $*

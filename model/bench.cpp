@@ -29,6 +29,18 @@ LogicIn bench_inputs(const Params& p, int nint, uint32_t nfrac) {
   in.cnt_win = kCntWin;
   // the count difference at M = N over CNT_WIN cycles that the gain trim aims for (R6)
   in.gain_target = int(std::lround(kGainHz * kCntWin / p.fref));
+  // pump 3's retrim in lock (rtl/retrim.sv): a probe of K fine steps reaches the narrow window's
+  // edge W_N when the pulsed difference is D = K LSB T / W_N; K for D = 0.07 and 0.13 of Ip (code
+  // 16). A shut narrow window gives no probe: the retrim is switched off.
+  const double lsb = std::fabs(p.pump.fine_current(257) - p.pump.fine_current(256));
+  const double ip16 = p.pump.up1s.at(p.filt.vmid) * p.pump.ip(16);
+  const double wn = p.win_narrow[0], T = 1.0 / p.fref;
+  if (wn > 0 && lsb > 0 && ip16 > 0) {
+    in.retrim_klo = std::clamp(int(std::lround(wn * 0.07 * ip16 / (T * lsb))), 1, 255);
+    in.retrim_khi = std::clamp(int(std::lround(wn * 0.13 * ip16 / (T * lsb))), 1, 255);
+  } else {
+    in.retrim_off = true;
+  }
   return in;
 }
 
@@ -56,7 +68,7 @@ Loop linear_loop(const Params& p, const LogicOut& o, double vc, double vz, doubl
   return lp;
 }
 
-static constexpr double kMaxBringUp = 600e-6;  // s: calibration with 2048-cycle counts takes ~0.2 ms
+static constexpr double kMaxBringUp = 1.2e-3;  // s: calibration with 2048-cycle counts takes ~0.5 ms
 static constexpr double kHeld = 2e-6;          // s: LOCK held this long ends a bring-up
 
 BringUp bring_up(Engine& e, double period) {
@@ -302,6 +314,88 @@ int model_bench(const Params& p, const BenchOpts& o) {
       print_loop("bw_acq", "acq", sd, linear_loop(p, c, vc, vc, n, true, side), "_preset");
     }
   }
+  return 0;
+}
+
+}  // namespace pllsim
+
+namespace pllsim {
+
+// The bench `agree`, model side (benches/model/measure.py runs the transistor side and compares).
+// agree_codes: the codes both sides use: a searched lock at N = 16 on the measured blocks (as the
+//   bench `model`), or, if it fails, the preset codes (the band nearest 4 GHz at VMID, Ip 16,
+//   TS = TZ = 0x80, fine 256) with VC = VZ where that band gives 4 GHz. Prints "agree_codes ...".
+// agree_run: the model's run from the deck's state at one REF edge (time 0 here): the codes, VC,
+//   VZ and the phase error there; the logic warm-started as rtl/alpcap_cosim.sv shows it to the
+//   deck (bias on, presets off, ACQ on; the retrim off); REF steps by `step` s from its edge
+//   `k_step` on; `t_end` in all. The phase error of each REF edge (DIV's arrival at the detector
+//   less REF's) goes to DIR/agree_model.txt, one line an edge: index, time, phase error (s).
+int agree_codes(const Params& p) {
+  const double T = 1.0 / p.fref;
+  LogicOut c;
+  double vc0 = 0, vz0 = 0;
+  bool searched = false;
+  {
+    auto logic = make_verilated_logic();
+    Engine e(p, *logic);
+    e.in = bench_inputs(p, 16, 0);
+    const auto b = bring_up(e, T);
+    if (b.locked) {
+      c = b.codes;
+      vc0 = b.vc;
+      vz0 = b.vz;
+      searched = true;
+    }
+  }
+  if (!searched) {
+    c = LogicOut{};
+    c.band = nearest_band(p, 16 * p.fref);
+    c.coarse = 0;
+    c.ip = 16;
+    c.ts = c.tz = 0x80;
+    c.fine = 256;
+    double lo = 0, hi = p.vdd;
+    for (int i = 0; i < 60; ++i) {
+      const double mid = (lo + hi) / 2;
+      (p.osc.freq(mid, c.band, 0) < 16 * p.fref ? lo : hi) = mid;
+    }
+    vc0 = vz0 = (lo + hi) / 2;
+  }
+  std::printf("agree_codes band %d coarse %d ip %d ts %d tz %d fine %d vc %.5f vz %.5f %s\n", c.band, c.coarse, c.ip,
+              c.ts, c.tz, c.fine, vc0, vz0, searched ? "searched" : "preset");
+  return 0;
+}
+
+int agree_run(const Params& p, const std::string& dir, const AgreeStart& a) {
+  auto logic = make_verilated_logic();
+  Engine e(p, *logic);
+  e.in = bench_inputs(p, 16, 0);
+  e.in.cal_skip = true;
+  e.in.warm = true;
+  e.in.retrim_off = true;
+  e.in.coarse_set = a.coarse;
+  e.in.band_set = a.band;
+  e.in.ip_set = a.ip;
+  e.in.ts_set = a.ts;
+  e.in.tz_set = a.tz;
+  e.in.fine_set = a.fine;
+  e.in.rst_n = true;
+  e.in.start = true;
+  e.warm_mask = true;
+  e.ref_step_from = a.k_step;
+  e.ref_step = a.step;
+  e.start_state(a.vc, a.vz, a.pe0);
+  e.run_until(a.t_end);
+  std::ofstream f(dir + "/agree_model.txt");
+  if (!f) throw std::runtime_error("cannot write " + dir + "/agree_model.txt");
+  f << "# pllsim agree: REF edge index, its time (s), phase error DIV - REF at the detector (s)\n";
+  // the record at REF edge k carries the phase error of the cycle that edge k - 1 began
+  for (std::size_t k = 1; k < e.rec.size(); ++k) {
+    char line[128];
+    std::snprintf(line, sizeof line, "%zu %.6e %.6e\n", k - 1, e.rec[k - 1].t, e.rec[k].phase_err);
+    f << line;
+  }
+  write_wave(dir, "agree_model_wave", e.rec, 0);
   return 0;
 }
 

@@ -33,5 +33,14 @@ void write_wave(const std::string& dir, const std::string& name, const std::vect
 
 int model_bench(const Params& p, const BenchOpts& o);
 int logic_bench(const Params& p, const BenchOpts& o);
+// The bench `agree`, model side (model/bench.cpp).
+struct AgreeStart {
+  int band = 16, coarse = 0, ip = 16, ts = 0x80, tz = 0x80, fine = 256;
+  double vc = 0.35, vz = 0.35, pe0 = 0;  // the deck's state at its REF edge taken as t = 0
+  double step = 100e-12, t_end = 100e-9;
+  long k_step = 5;
+};
+int agree_codes(const Params& p);
+int agree_run(const Params& p, const std::string& dir, const AgreeStart& a);
 
 }  // namespace pllsim

@@ -28,7 +28,41 @@ Engine::Engine(const Params& p, Logic& logic) : p_(p), logic_(logic), f_(p.filt)
   }
   logic_.set(in);
   logic_.settle();
-  lo_ = logic_.out();
+  lo_ = read_logic();
+}
+
+LogicOut Engine::read_logic() {
+  LogicOut o = logic_.out();
+  if (warm_mask) {
+    if (o.state == 8 || o.state == 9) {
+      warm_mask = false;
+    } else {
+      o.en = true; o.prec = o.prez = o.fup = o.fdn = false; o.en3 = true; o.acq = true; o.lock = false;
+      o.cal_fail = false; o.w = in.nfrac ? 1 : 0; o.m = in.nint;
+      o.coarse = in.coarse_set; o.band = in.band_set; o.ip = in.ip_set; o.ts = in.ts_set; o.tz = in.tz_set;
+      o.fine = in.fine_set;
+    }
+  }
+  return o;
+}
+
+void Engine::start_state(double vc, double vz, double pe0) {
+  f_.vc = vc;
+  f_.vz = vz;
+  lo_ = read_logic();
+  build_curve();
+  const double f = fosc(vc);
+  const int m = std::max(1, lo_.m);
+  const double tc = pe0 - p_.t_div;  // when the divider's count for REF's edge 0 ends
+  osc_total_ = 0;
+  if (tc >= 0) {
+    next_div_at_ = std::max(1e-6, f * tc);
+  } else {
+    // that count is past: its DIV is on its way (0 < pe0) or has set the detector's DN (pe0 <= 0)
+    if (pe0 > 0) div_pending_.push_back(pe0);
+    else { q_dn_ = true; t_dn_rise_ = pe0; first_ = -1; }
+    next_div_at_ = std::max(1e-6, m - f * (-tc));
+  }
 }
 
 double Engine::target_hz() const { return (in.nint + in.nfrac / 262144.0) * p_.fref; }
@@ -148,7 +182,7 @@ void Engine::div_arrival() {
   div_pending_.pop_front();
   ++ndiv_;
   logic_.div_clk(true);
-  lo_ = logic_.out();
+  lo_ = read_logic();
   logic_.div_clk(false);
   if (!q_dn_) {
     q_dn_ = true;
@@ -182,7 +216,7 @@ void Engine::ref_rise() {
   logic_.set(li);
   const bool acq_before = lo_.acq;
   logic_.ref_clk(true);
-  lo_ = logic_.out();
+  lo_ = read_logic();
   if (lo_.en && lo_.acq != acq_before) {
     if (lo_.acq) f_.add_charge(p_.dq_on_vc, p_.dq_on_vz);
     else f_.add_charge(p_.dq_off_vc, p_.dq_off_vz);
@@ -220,13 +254,13 @@ void Engine::ref_fall() {
   both_ = false;
   logic_.set([&] { LogicIn li = in; li.win_n = win_n_; li.win_w = win_w_; li.early = early_; return li; }());
   logic_.ref_clk(false);
-  lo_ = logic_.out();
+  lo_ = read_logic();
 }
 
 void Engine::run_until(double t_end) {
   while (t_ < t_end) {
-    const double t_rise = k_ref_ * period_;
-    const double t_fall = (k_ref_ - 1) * period_ + period_ / 2;
+    const double t_rise = k_ref_ * period_ + ref_shift(k_ref_);
+    const double t_fall = (k_ref_ - 1) * period_ + period_ / 2 + ref_shift(k_ref_ - 1);
     double t_next = ref_level_ ? t_fall : t_rise;
     int ev = ref_level_ ? 1 : 0;  // 0 rise, 1 fall, 2 reset, 3 DIV
     if (t_reset_ < t_next) { t_next = t_reset_; ev = 2; }

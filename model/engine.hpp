@@ -53,6 +53,17 @@ class Engine {
   const Filter& filter() const { return f_; }
   std::vector<Record> rec;
   long div_edges() const { return ndiv_; }
+  // A phase step of the reference (the bench `agree`): REF's edges from index ref_step_from on
+  // come ref_step seconds later.
+  long ref_step_from = -1;
+  double ref_step = 0;
+  // A warm start as rtl/alpcap_cosim.sv shows it to the transistor decks: until the logic first
+  // reaches TRACK, its outputs read as the running state it then enters (bias on, presets off,
+  // pump 3 on, ACQ on, the manual codes, M = NINT). Set before the first edge.
+  bool warm_mask = false;
+  // Starts the run (at t = 0, before the first edge) from another simulator's state: VC, VZ and
+  // the phase error pe0 of REF's edge at t = 0 (DIV's arrival at the detector less REF's).
+  void start_state(double vc, double vz, double pe0);
   bool log_div = false;                      // keep each divider count's time and modulus
   std::vector<std::pair<double, int>> div_log;
 
@@ -68,6 +79,8 @@ class Engine {
   void pfd_reset();
   void div_arrival();
   void pulse_residual();
+  LogicOut read_logic();
+  double ref_shift(long k) const { return (ref_step_from >= 0 && k >= ref_step_from) ? ref_step : 0.0; }
   bool up() const { return q_up_ || lo_.fup; }
   bool dn() const { return q_dn_ || lo_.fdn; }
 

@@ -20,6 +20,9 @@ struct LogicIn {
   bool cal_skip = false;
   int coarse_set = 0, band_set = 16, ip_set = 16, ts_set = 0x80, tz_set = 0x80, fine_set = 256;
   int span = 0, ramp_cnt = 0, relock_tmo = 0;
+  bool warm = false;                     // with cal_skip: START closes the loop at once
+  bool retrim_off = false;
+  int retrim_klo = 0, retrim_khi = 0;    // pump 3's retrim in lock: probe sizes in fine steps
 };
 
 struct LogicOut {
@@ -27,7 +30,7 @@ struct LogicOut {
   int w = 0, coarse = 0, band = 0, ip = 16, ts = 0x80, tz = 0x80, fine = 256, m = 16;
   bool lock = false, cal_fail = false;
   int state = 0;
-  bool fine_lim = false;
+  bool fine_lim = false, trim_lim = false;
 };
 
 class Logic {

@@ -44,6 +44,10 @@ class VerilatedLogic : public Logic {
     t.span = in.span;
     t.ramp_cnt = in.ramp_cnt;
     t.relock_tmo = in.relock_tmo;
+    t.warm = in.warm;
+    t.retrim_off = in.retrim_off;
+    t.retrim_klo = in.retrim_klo;
+    t.retrim_khi = in.retrim_khi;
   }
   void ref_clk(bool level) override { top_->ref_clk = level; top_->eval(); }
   void div_clk(bool level) override { top_->div_clk = level; top_->eval(); }
@@ -54,7 +58,7 @@ class VerilatedLogic : public Logic {
     o.en = t.en; o.prec = t.prec; o.prez = t.prez; o.fup = t.fup; o.fdn = t.fdn; o.en3 = t.en3;
     o.acq = t.acq; o.w = t.w; o.coarse = t.coarse; o.band = t.band; o.ip = t.ip; o.ts = t.ts;
     o.tz = t.tz; o.fine = t.fine; o.m = t.m; o.lock = t.lock; o.cal_fail = t.cal_fail;
-    o.state = t.state; o.fine_lim = t.fine_lim;
+    o.state = t.state; o.fine_lim = t.fine_lim; o.trim_lim = t.trim_lim;
     return o;
   }
 

@@ -180,11 +180,11 @@ int logic_bench(const Params& p, const BenchOpts& o) {
     const double s = p.pump.ip(b.codes.ip);
     const double ipa = s * (p.pump.up1s.at(p.filt.vmid) + p.pump.dn1s.at(p.filt.vmid)) / 2;
     const double kv = p.osc.kvco(p.filt.vmid, b.codes.band, std::min(b.codes.coarse, std::max(0, p.osc.ncoarse() - 1)));
-    // what the trim can measure: the kick through Rz and the VZ preset switch (C3)
-    const double g = ipa * (p.filt.rz + p.filt.r_prez) * kv / 16;
+    // the loop gain the trim holds (R6): Ip Rz KVCO / N (the kick at the null code: rtl/trim.sv)
+    const double g = ipa * p.filt.rz * kv / 16;
     const double gt = bench_inputs(p, 16, 0).gain_target * p.fref / 2048;
     t.check(std::fabs(g / gt - 1) <= 0.06,
-            fmt("Ip code %g: Ip (Rz + Rprez) KVCO / N = %.3f MHz against the target %.3f MHz", b.codes.ip, g / 1e6, gt / 1e6));
+            fmt("Ip code %g: Ip Rz KVCO / N = %.3f MHz against the target %.3f MHz", b.codes.ip, g / 1e6, gt / 1e6));
     double dup, ddn;
     differences(p, b.codes, Disturb{}, p.filt.vmid, p.filt.vmid, dup, ddn);
     t.check(dup >= 0.08 && dup <= 0.12, fmt("sink code %.0f: Iup1 - Isink3 = %.4f Iup1 (aim 0.10)", b.codes.tz, dup));
@@ -328,6 +328,39 @@ int logic_bench(const Params& p, const BenchOpts& o) {
             fmt("ACQ off at +%.2f us, on again %.0f cycles later without LOCK (time-out 512, hold-off 256)",
                 toff > 0 ? (toff - tc2) * 1e6 : -1, (toff > 0 && ton > 0) ? (ton - toff) / T : -1));
     write_wave(o.wave_dir, "logic_f11b", s.e->rec, tc2 - 1e-6);
+  }
+
+  // ---- the presets' holding impedance -----------------------------------------------------------
+  {
+    // The first-cut filter's switches (21 kohm PREC, 10.7 kohm PREZ, the model's lf deck at tt) and
+    // the bias's VMID ladder (17.5 kohm): the band search must count at VMID (pump 1 held, FUP =
+    // FDN = 1) and the gain trim must read Ip Rz, not Ip (Rz + Rprez + Rvmid) (C3).
+    Params q = p;
+    q.filt.r_prec = 21e3;
+    q.filt.r_prez = 10.7e3;
+    q.filt.r_vmid = 17.5e3;
+    t.begin("holding impedance: band search and gain trim through 21 / 10.7 kohm switches and a 17.5 kohm VMID");
+    Rig r(q, 16);
+    const auto b = bring_up(*r.e, T);
+    write_wave(o.wave_dir, "logic_held", r.e->rec, 0);
+    const double ft = 16 * q.fref;
+    double best = 1e99;
+    int nb = 0;
+    for (int k = 0; k < 32; ++k) {
+      const double d = std::fabs(band_fmid(q, k, 0) / ft - 1);
+      if (d < best) { best = d; nb = k; }
+    }
+    const double fm = band_fmid(q, b.codes.band, b.codes.coarse);
+    t.check(std::abs(b.codes.band - nb) <= 1 && std::fabs(fm / ft - 1) <= best + 0.02,
+            fmt("nearest band %g, chosen %g, %.2f %% from the target", nb, b.codes.band, (fm / ft - 1) * 100));
+    const double s = q.pump.ip(b.codes.ip);
+    const double ipa = s * (q.pump.up1s.at(q.filt.vmid) + q.pump.dn1s.at(q.filt.vmid)) / 2;
+    const double kv = q.osc.kvco(q.filt.vmid, b.codes.band, std::min(b.codes.coarse, std::max(0, q.osc.ncoarse() - 1)));
+    const double g = ipa * q.filt.rz * kv / 16;
+    const double gt = bench_inputs(q, 16, 0).gain_target * q.fref / 2048;
+    t.check(!b.cal_fail && std::fabs(g / gt - 1) <= 0.06,
+            fmt("Ip code %g: Ip Rz KVCO / N = %.3f MHz against the target %.3f MHz", b.codes.ip, g / 1e6, gt / 1e6));
+    t.check(b.locked, fmt("locked (%.1f us after START)", (b.t_lock - b.t_start) * 1e6));
   }
 
   // ---- C1: warming after the trim ------------------------------------------------------------

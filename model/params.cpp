@@ -152,6 +152,7 @@ Params read_params(std::istream& in, const std::string& name) {
     else if (k == "cp_f") p.filt.cp = one();
     else if (k == "r_prec_ohm") p.filt.r_prec = one();
     else if (k == "r_prez_ohm") p.filt.r_prez = one();
+    else if (k == "r_vmid_ohm") p.filt.r_vmid = one();
     else if (k == "vmid_v") p.filt.vmid = one();
     else if (k == "t_rst_s") p.t_rst = one();
     else if (k == "skew_up3_s") p.skew_up3 = one();

@@ -6,6 +6,8 @@
 //   pllsim model PARAMS [WAVEDIR] the bench `model`: searched lock, linear figures after the gain
 //                                 trim, lock time of 10 % steps (rows lock_time, bw_*, pm_*)
 //   pllsim logic PARAMS [WAVEDIR] the bench `logic`: the logic's self-checking cases around the model
+//   pllsim agree-codes PARAMS     the bench `agree`: the codes (a searched lock at N = 16)
+//   pllsim agree-run PARAMS DIR START   the bench `agree`: the model's phase step from the deck's state
 // PARAMS is the parameter file that benches/model/measure.py writes (model/params.hpp).
 #include <cstdio>
 #include <fstream>
@@ -66,7 +68,7 @@ static Params load(const std::string& file) {
 }
 
 static void usage() {
-  std::fprintf(stderr, "usage: pllsim loop FILE | pllsim ring FILE | pllsim model PARAMS [WAVEDIR] | pllsim logic PARAMS [WAVEDIR]\n");
+  std::fprintf(stderr, "usage: pllsim loop FILE | pllsim ring FILE | pllsim model PARAMS [WAVEDIR] | pllsim logic PARAMS [WAVEDIR] | pllsim agree-codes PARAMS | pllsim agree-run PARAMS DIR START\n");
 }
 
 int main(int argc, char** argv) {
@@ -74,6 +76,28 @@ int main(int argc, char** argv) {
     const std::string cmd = argc > 1 ? argv[1] : "";
     if (argc == 3 && cmd == "loop") return cmd_loop(argv[2]);
     if (argc == 3 && cmd == "ring") return cmd_ring(argv[2]);
+    if (argc == 3 && cmd == "agree-codes") return agree_codes(load(argv[2]));
+    if (argc == 5 && cmd == "agree-run") {
+      // START: "key value" lines: band coarse ip ts tz fine vc vz pe0 step k_step t_end
+      std::ifstream in(argv[4]);
+      if (!in) throw std::runtime_error(std::string("cannot read ") + argv[4]);
+      AgreeStart a;
+      std::string k;
+      double v;
+      int n = 0;
+      while (in >> k >> v) {
+        ++n;
+        if (k == "band") a.band = int(v); else if (k == "coarse") a.coarse = int(v);
+        else if (k == "ip") a.ip = int(v); else if (k == "ts") a.ts = int(v);
+        else if (k == "tz") a.tz = int(v); else if (k == "fine") a.fine = int(v);
+        else if (k == "vc") a.vc = v; else if (k == "vz") a.vz = v; else if (k == "pe0") a.pe0 = v;
+        else if (k == "step") a.step = v; else if (k == "k_step") a.k_step = long(v);
+        else if (k == "t_end") a.t_end = v;
+        else throw std::runtime_error("agree-run: unknown key " + k);
+      }
+      if (n != 12) throw std::runtime_error("agree-run: START needs 12 keys, read " + std::to_string(n));
+      return agree_run(load(argv[2]), argv[3], a);
+    }
     if ((argc == 3 || argc == 4) && (cmd == "model" || cmd == "logic")) {
       BenchOpts o;
       if (argc == 4) o.wave_dir = argv[3];

@@ -11,7 +11,7 @@ static double phi1(double z) {
 }
 
 Filter::Filter(const FilterValues& v) : v_(v) {
-  if (!(v.rz > 0 && v.cz > 0 && v.cp > 0 && v.r_prec > 0 && v.r_prez > 0))
+  if (!(v.rz > 0 && v.cz > 0 && v.cp > 0 && v.r_prec > 0 && v.r_prez > 0 && v.r_vmid >= 0))
     throw std::runtime_error("filter: Rz, Cz, Cp and the switches' resistance must be positive");
   vc = vz = v.vmid;
   for (int m = 0; m < 4; ++m) {
@@ -19,7 +19,21 @@ Filter::Filter(const FilterValues& v) : v_(v) {
     const double gz = (m & 2) ? 1.0 / v.r_prez : 0.0;
     const double g = 1.0 / v.rz;
     Mode& md = modes_[m];
-    md.a << -(g + gc) / v.cp, g / v.cp, g / v.cz, -(g + gz) / v.cz;
+    // the star (gC, gZ, gM) seen from VC and VZ: G x - s vmid is the current out of (VC, VZ)
+    Eigen::Matrix2d gs = Eigen::Matrix2d::Zero();
+    Eigen::Vector2d s(0, 0);
+    if (gc + gz > 0) {
+      if (v.r_vmid == 0) {
+        gs << gc, 0, 0, gz;
+        s << gc, gz;
+      } else {
+        const double gm = 1.0 / v.r_vmid, sum = gc + gz + gm;
+        gs << gc - gc * gc / sum, -gc * gz / sum, -gc * gz / sum, gz - gz * gz / sum;
+        s << gc * gm / sum, gz * gm / sum;
+      }
+    }
+    md.a << -(g + gs(0, 0)) / v.cp, (g - gs(0, 1)) / v.cp, (g - gs(1, 0)) / v.cz, -(g + gs(1, 1)) / v.cz;
+    md.src << s(0) * v.vmid / v.cp, s(1) * v.vmid / v.cz;
     // eigenvalues of a 2x2 with a12 a21 > 0: real and distinct
     const double tr = md.a.trace(), det = md.a.determinant();
     const double disc = std::sqrt(std::max(0.0, tr * tr / 4 - det));
@@ -32,8 +46,7 @@ Filter::Filter(const FilterValues& v) : v_(v) {
 Eigen::Vector2d Filter::at(double dt, double ivc, double ivz, bool prec, bool prez) const {
   const Mode& md = mode(prec, prez);
   const Eigen::Vector2d x0(vc, vz);
-  Eigen::Vector2d b((ivc + (prec ? v_.vmid / v_.r_prec : 0.0)) / v_.cp,
-                    (ivz + (prez ? v_.vmid / v_.r_prez : 0.0)) / v_.cz);
+  const Eigen::Vector2d b = Eigen::Vector2d(ivc / v_.cp, ivz / v_.cz) + md.src;
   const Eigen::Vector2d y = md.inv * (md.a * x0 + b);
   const Eigen::Vector2d p(phi1(md.lambda(0) * dt) * y(0), phi1(md.lambda(1) * dt) * y(1));
   return x0 + dt * (md.vec * p);

@@ -10,7 +10,7 @@ KITNET   := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
 KITCELLS := HB1xp67_ASAP7_75t_R BUFx2_ASAP7_75t_R INVx1_ASAP7_75t_R
 
 # The synthesisable logic, top first (rtl/README.md describes it).
-CORE  := $(addprefix $(ROOT)/rtl/,alpcap_logic.sv seq.sv bandsearch.sv trim.sv finetrim.sv \
+CORE  := $(addprefix $(ROOT)/rtl/,alpcap_logic.sv seq.sv bandsearch.sv trim.sv finetrim.sv retrim.sv \
            lockdet.sv fcount.sv divcnt.sv mash111.sv sync2.sv rstsync.sv)
 PLANT := $(ROOT)/tests/rtl/plant.sv
 TESTS := $(notdir $(basename $(wildcard $(ROOT)/tests/rtl/tb_*.sv)))

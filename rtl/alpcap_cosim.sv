@@ -28,6 +28,7 @@
 //   +cnt_win= [256] +gain_target= [0] +span= [0] +ramp_cnt= [0] +relock_tmo= [0]
 //   +chg_at= [0]  if > 0: a frequency change (CHG) on that REF cycle to +nint_chg= +nfrac_chg=
 //   +progress= [0] a line every that many REF cycles
+//   +retrim_off= [0] +retrim_klo= [0] +retrim_khi= [0]   the retrim of pump 3's codes in lock
 // Warm start (+warm=1 +cal_skip=1): until the logic first reaches TRACK (about 12 REF cycles
 // after RST_N's release: reset synchroniser, CHANGE loading the MASH), the outputs show the state
 // the logic then enters: bias on, presets off, pump 3 on, ACQ on, the manual codes, M = NINT.
@@ -50,6 +51,7 @@ module alpcap_cosim (
   int acq_cnt = 48, lock_cnt = 16, loss_cnt = 4, hold_cnt = 256, tmo_cnt = 600;
   int cnt_win = 256, gain_target = 0, span = 0, ramp_cnt = 0, relock_tmo = 0;
   int chg_at = 0, nint_chg = 16, nfrac_chg = 0, progress = 0;
+  int retrim_off = 0, retrim_klo = 0, retrim_khi = 0;
   initial begin
     void'($value$plusargs("nint=%d", nint));
     void'($value$plusargs("nfrac=%d", nfrac));
@@ -79,6 +81,9 @@ module alpcap_cosim (
     void'($value$plusargs("nint_chg=%d", nint_chg));
     void'($value$plusargs("nfrac_chg=%d", nfrac_chg));
     void'($value$plusargs("progress=%d", progress));
+    void'($value$plusargs("retrim_off=%d", retrim_off));
+    void'($value$plusargs("retrim_klo=%d", retrim_klo));
+    void'($value$plusargs("retrim_khi=%d", retrim_khi));
     if (nint < 10 || nint > 20 || nfrac < 0 || nfrac >= (1 << 18) || (nint == 20 && nfrac != 0) ||
         nint2 < 10 || nint2 > 20 || nfrac2 < 0 || nfrac2 >= (1 << 18) || (nint2 == 20 && nfrac2 != 0))
       $display("alpcap_cosim: ERROR: N out of range (nint=%0d nfrac=%0d nint2=%0d nfrac2=%0d)",
@@ -114,7 +119,7 @@ module alpcap_cosim (
   assign nint_sel  = 5'(nint_now);
   assign nfrac_sel = 18'(nfrac_now);
 
-  logic en, prec, prez, fup, fdn, en3, acq, lock, cal_fail, fine_lim;
+  logic en, prec, prez, fup, fdn, en3, acq, lock, cal_fail, fine_lim, trim_lim;
   logic [1:0] w, coarse;
   logic [4:0] band, ip, m;
   logic [7:0] ts, tz;
@@ -129,10 +134,11 @@ module alpcap_cosim (
     .gain_target(16'(gain_target)), .cal_skip(cal_skip != 0), .coarse_set(2'(coarse_a)),
     .band_set(5'(band_a)), .ip_set(5'(ip_a)), .ts_set(8'(ts_a)), .tz_set(8'(tz_a)),
     .fine_set(9'(fine_a)), .span(8'(span)), .ramp_cnt(8'(ramp_cnt)),
-    .relock_tmo(12'(relock_tmo)), .warm(warm != 0),
+    .relock_tmo(12'(relock_tmo)), .warm(warm != 0), .retrim_off(retrim_off != 0),
+    .retrim_klo(8'(retrim_klo)), .retrim_khi(8'(retrim_khi)),
     .en(en), .prec(prec), .prez(prez), .fup(fup), .fdn(fdn), .en3(en3), .acq(acq), .w(w),
     .coarse(coarse), .band(band), .ip(ip), .ts(ts), .tz(tz), .fine(fine), .m(m), .lock(lock),
-    .cal_fail(cal_fail), .state(state), .fine_lim(fine_lim));
+    .cal_fail(cal_fail), .state(state), .fine_lim(fine_lim), .trim_lim(trim_lim));
 
   // Warm start: the logic's outputs are shown only once it has reached TRACK the first time.
   logic warm_done = 1'b0;

@@ -2,7 +2,7 @@
 // sequence, every state and count, and what each output does in each state.
 //
 // Blocks (one a file): seq (sequencer), bandsearch, trim (gain, sink and source codes, loop open),
-// finetrim (in lock, from EARLY), lockdet (ACQ, LOCK), fcount (REF side of the DIV counter),
+// finetrim (in lock, from EARLY), retrim (pump 3's codes in lock), lockdet (ACQ, LOCK), fcount (REF side of the DIV counter),
 // divcnt and mash111 (DIV domain), sync2 and rstsync (crossings).
 // Clocks: REF (ref_clk, rising edge) for all but divcnt and mash111, which run on DIVOUT. The DIV
 // domain reaches REF only through synchronisers: the edge count as Gray code (fcount), the MASH's
@@ -24,6 +24,11 @@
 //               TRACK): no bias wait, no PRE, for an analog side that is already up and near lock
 //               (a restart after the logic's clock was gated; the transistor decks start so).
 //   fine_lim    output: the fine trim sits at an end stop (C4: no CAL_FAIL for that).
+//   retrim_off  1 stops the retrim of pump 3's codes in lock (retrim.sv, C1); 0 runs it.
+//   retrim_klo, retrim_khi  probe sizes in fine-trim steps (0 -> 23 and 43: the plan's 20 ps
+//               narrow window, LSB = Ip/65536, T = 4 ns, D = 0.07 and 0.13 Ip; set with the model
+//               from the measured window and fine step).
+//   trim_lim    output: the retrim's last correction reached a code's end stop.
 // TMO_CNT of 0 selects 512.
 `timescale 1ps/1ps
 module alpcap_logic (
@@ -53,6 +58,9 @@ module alpcap_logic (
   input  logic [7:0]  ramp_cnt,     // added (0 -> 16)
   input  logic [11:0] relock_tmo,   // added (0 -> 256, x16 REF cycles)
   input  logic        warm,         // added: with cal_skip, START closes the loop at once
+  input  logic        retrim_off,   // added: 1 = no retrim of pump 3's codes in lock
+  input  logic [7:0]  retrim_klo,   // added (0 -> 23)
+  input  logic [7:0]  retrim_khi,   // added (0 -> 43)
   output logic        en,
   output logic        prec, prez,
   output logic        fup, fdn,
@@ -67,7 +75,8 @@ module alpcap_logic (
   output logic [4:0]  m,
   output logic        lock, cal_fail,
   output logic [3:0]  state,
-  output logic        fine_lim      // added
+  output logic        fine_lim,     // added
+  output logic        trim_lim      // added
 );
   // ---- resets -------------------------------------------------------------------------------
   logic rst_ref_n, rst_div_n;
@@ -80,6 +89,9 @@ module alpcap_logic (
   assign span_r   = (span == 8'd0) ? 8'd26 : span;
   assign ramp_r   = (ramp_cnt == 8'd0) ? 8'd16 : ramp_cnt;
   assign relock_r = (relock_tmo == 12'd0) ? 12'd256 : relock_tmo;
+  logic [7:0]  klo_r, khi_r;
+  assign klo_r    = (retrim_klo == 8'd0) ? 8'd23 : retrim_klo;
+  assign khi_r    = (retrim_khi == 8'd0) ? 8'd43 : retrim_khi;
 
   // ---- DIV domain ---------------------------------------------------------------------------
   logic [15:0] gray_div;
@@ -130,10 +142,16 @@ module alpcap_logic (
     .done(tr_done), .fail(tr_fail), .why(tr_why));
   assign cnt_go = bs_cnt_go | tr_cnt_go;
 
-  logic        ft_run, ft_load;
-  logic [8:0]  ft_init;
-  finetrim u_fine (.clk(ref_clk), .rst_n(rst_ref_n), .run(ft_run), .load(ft_load),
-                   .init(ft_init), .early(early), .fine(fine), .lim(fine_lim));
+  logic        ft_run, ft_load, rt_busy, rt_tz_wr, rt_ts_wr;
+  logic [8:0]  ft_init, fine_base;
+  logic [7:0]  rt_tz, rt_ts;
+  finetrim u_fine (.clk(ref_clk), .rst_n(rst_ref_n), .run(ft_run && !rt_busy), .load(ft_load),
+                   .init(ft_init), .early(early), .fine(fine_base), .lim(fine_lim));
+  // pump 3's codes in lock (C1): probes of the fine code in the integer class
+  retrim u_retrim (.clk(ref_clk), .rst_n(rst_ref_n), .run(ft_run && (w == 2'b00) && !retrim_off),
+                   .win_n(win_n), .k_lo(klo_r), .k_hi(khi_r), .fine_in(fine_base), .tz_in(tz),
+                   .ts_in(ts), .fine_out(fine), .busy(rt_busy), .tz_wr(rt_tz_wr), .ts_wr(rt_ts_wr),
+                   .tz_new(rt_tz), .ts_new(rt_ts), .lim(trim_lim));
 
   logic acq_ok;
   seq u_seq (
@@ -141,6 +159,7 @@ module alpcap_logic (
     .cal_skip(cal_skip), .warm(warm), .coarse_set(coarse_set), .band_set(band_set), .ip_set(ip_set),
     .ts_set(ts_set), .tz_set(tz_set), .fine_set(fine_set), .span(span_r), .relock(relock_r),
     .cnt_win(cnt_win), .ndiv(ndiv), .held(held), .ld_lock(lock),
+    .rt_tz_wr(rt_tz_wr), .rt_ts_wr(rt_ts_wr), .rt_tz(rt_tz), .rt_ts(rt_ts),
     .bs_go(bs_go), .bs_clr(bs_clr), .bs_done(bs_done), .bs_fail(bs_fail), .bs_coarse(bs_coarse),
     .bs_band(bs_band), .bs_fmid(bs_fmid),
     .tr_go(tr_go), .tr_clr(tr_clr), .tr_done(tr_done), .tr_fail(tr_fail), .tr_prec(tr_prec),

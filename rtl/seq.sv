@@ -10,7 +10,7 @@
 //   7 LOAD    filter preset again (PRESET_WAIT cycles), pump 3 on, ACQ on; the MASH loaded with
 //             the target N, then released; then the presets open.
 //   8 TRACK   loop closed; lockdet runs (ACQ, LOCK); a relock time-out starts a new search.
-//   9 LOCKED  LOCK high; the fine trim runs (finetrim).
+//   9 LOCKED  LOCK high; the fine trim runs (finetrim), and pump 3's codes are retrimmed (retrim).
 //  10 CHANGE  a new N in the chosen band (C5): lockdet cleared (LOCK off, ACQ on, counts and
 //             hold-off cleared), the MASH held, loaded and released, then TRACK.
 //  11 FAIL    CAL_FAIL: the loop parked in PRE (bias on, presets on, MASH held).
@@ -47,6 +47,9 @@ module seq (
   input  logic [2:0]  ndiv,         // DIV edges in the last REF cycle (fcount)
   input  logic        held,         // the MASH is held (synchronised to REF)
   input  logic        ld_lock,
+  // pump 3's codes retrimmed in lock (retrim, C1)
+  input  logic        rt_tz_wr, rt_ts_wr,
+  input  logic [7:0]  rt_tz, rt_ts,
   // band search
   output logic        bs_go, bs_clr,
   input  logic        bs_done, bs_fail,
@@ -80,8 +83,11 @@ module seq (
   output logic [3:0]  state
 );
   localparam logic [15:0] BIAS_WAIT   = 16'd128;  // 512 ns: bias and VMID settle
-  localparam logic [15:0] PRE_WAIT    = 16'd64;   // 256 ns: VC, VZ to VMID through the presets
-  localparam logic [15:0] PRESET_WAIT = 16'd32;   // 128 ns: back to VMID after the trims' ramps
+  // VC and VZ reach VMID through the preset switches and VMID's source: Cz (13.2 pF) through
+  // 10.7 + 17.5 kohm is a 0.38 us time constant at tt, and the filter's settling bench (lf_settle)
+  // gives 2.7 us at ss; 64 and 32 cycles left Cz 0.13 V away (pllsim, doc/failures/rtl-preset-wait.md).
+  localparam logic [15:0] PRE_WAIT    = 16'd1024; // 4.1 us: VC, VZ to VMID through the presets
+  localparam logic [15:0] PRESET_WAIT = 16'd1024; // 4.1 us: back to VMID after the trims' ramps
   localparam logic [7:0]  HS_TMO      = 8'd255;   // MASH hand-shake time-out (DIV absent)
   localparam logic [1:0]  RETRIES     = 2'd3;     // relock time-outs in a row before FAIL
 
@@ -150,6 +156,10 @@ module seq (
     end else begin
       bs_go <= 1'b0; tr_go <= 1'b0; ft_load <= 1'b0;
       hto <= hs_to ? hto : hto + 8'd1;
+      // In LOCKED the retrim steps pump 3's codes (it runs only there; the states below that
+      // load codes never see a write).
+      if (rt_tz_wr) tz_q <= rt_tz;
+      if (rt_ts_wr) ts_q <= rt_ts;
       if (!start) begin
         st <= ST_OFF; mash_hold <= 1'b1;
       end else case (st)
@@ -270,12 +280,18 @@ module seq (
   always_comb begin
     o_en = 1'b1; o_prec = 1'b1; o_prez = 1'b1; o_fup = 1'b0; o_fdn = 1'b0; o_en3 = 1'b0;
     o_acq = 1'b0; o_fail = 1'b0;
+    // Wherever the presets hold VC and VZ with nothing to measure (BIAS, PRE, BAND, LOAD, FAIL),
+    // FUP = FDN = 1 holds each pump's two legs on against each other: the detector's own pulses
+    // (the loop is open, so one side is wide every cycle) would otherwise drive Ip through the
+    // switches' resistance and move VC off VMID while the band search counts
+    // (doc/failures/model-band-search-pumps-on.md). The window detector then sees no net pulse.
     case (st)
       ST_OFF:  o_en = 1'b0;
       ST_TRIM: begin o_prec = tr_prec; o_prez = tr_prez; o_fup = tr_fup; o_fdn = tr_fdn; o_en3 = tr_en3; end
-      ST_LOAD: begin o_en3 = 1'b1; o_acq = 1'b1; end
+      ST_LOAD: begin o_en3 = 1'b1; o_acq = 1'b1; o_fup = 1'b1; o_fdn = 1'b1; end
+      ST_BIAS, ST_PRE, ST_BAND: begin o_fup = 1'b1; o_fdn = 1'b1; end
       ST_TRACK, ST_LOCKED, ST_CHANGE: begin o_prec = 1'b0; o_prez = 1'b0; o_en3 = 1'b1; o_acq = 1'b1; end
-      ST_FAIL: o_fail = 1'b1;
+      ST_FAIL: begin o_fail = 1'b1; o_fup = 1'b1; o_fdn = 1'b1; end
       default: ;
     endcase
   end

@@ -6,10 +6,16 @@
 // to 24 (MSEL = 1) so that DIV is slower than REF and each DN pulse lasts only t_rst. While a
 // forced DN runs the modulus is 7 (MSEL = 2) for the same reason. The MASH is held throughout.
 //
-// Measurements (controls as the outputs below; SETTLE = 8, PRESET = 32 REF cycles):
-//   BASE  VC, VZ preset to VMID (PREC = PREZ = 1), nothing forced              -> C0
-//   KICK  VZ held (PREZ = 1), VC free, FUP: VC = VMID + Ip Rz, a steady kick      -> C1
-//   ramp kinds: PRESET cycles with both presets on, then both released and a forced ramp,
+// Measurements (controls as the outputs below; SETTLE = 8, PRESET = 1024 REF cycles). Wherever the
+// presets hold VC or VZ and nothing is forced, pump 1's two legs are held on against each other
+// (FUP = FDN = 1, EN3 = 0: the HOLD), so the detector's own pulses can't pull the held nodes away
+// from VMID through the switches' resistance (doc/failures/model-band-search-pumps-on.md):
+//   BASE  VC, VZ preset to VMID (PREC = PREZ = 1), HOLD                              -> C0
+//   KICK  VZ held (PREZ = 1), VC free, FUP with EN3 at the null code TZ0 (below):
+//         pump 1 sources Iup1 into VC, pump 3 draws Isink3 = Iup1 out of VZ, so the current in
+//         the VZ switch and VMID's source is Iup1 - Isink3 = 0 and VC = VMID + Iup1 Rz exactly:
+//         the holding impedance drops out (doc/failures/model-gain-kick-through-prez.md)  -> C1
+//   ramp kinds: PRESET cycles with both presets on (HOLD), then both released and a forced ramp,
 //     then a HOLD with FUP = FDN = 1 and EN3 = 0 (pump 1's two legs cancel: VC and VZ keep the
 //     ramp's charge, less pump 1's own UP/DN mismatch, which is the same for every ramp and cancels
 //     in each comparison below), SETTLE, then the count:
@@ -19,7 +25,10 @@
 //       C  FDN with EN3 on, 10 L cycles  (charge -(Idn1 - Isrc3) * 10 L T)        -> CC
 //     L = RAMP_CNT (resolved non-zero).
 // Steps:
-//   1. Gain (R6, C3): C0, then binary over the Ip code P4..P0: keep a bit while
+//   0. Null code (for the kick): CH, then binary over TZ (more sink, lower CA): keep a bit while
+//      CA >= CH, i.e. Isink3 = Iup1 (pump 3's sink DAC reaches 1.35 Ip; every pump leg follows
+//      the Ip code from one reference, spice/bias.sp, so TZ0 holds at every Ip code tried).
+//   1. Gain (R6, C3): C0, then binary over the Ip code P4..P0 with TZ = TZ0: keep a bit while
 //      (C1 - C0) * 24 <= GAIN_TARGET * N (both in VCO cycles a window: C1 - C0 is counted at
 //      M = 24, GAIN_TARGET is the count difference at M = N). So Ip Rz KVCO / N is held.
 //   2. Sink (TZ): CH, CB, then binary over TZ (more sink, lower CA): keep a bit while CA >= CB,
@@ -29,7 +38,8 @@
 // End stops (R5, F7): after each binary search the chosen code is measured again; a code at 0 or
 // at full scale whose figure still lies beyond the target by more than a tolerance (gain: 1/32
 // of the target; sink and source: 1/16 of CB - CH, about 1.3 code steps) fails the calibration,
-// and so does a forced UP that moves nothing (CB <= CH). FAIL comes with DONE; WHY names the step.
+// and so does a forced UP that moves nothing (CB <= CH), or a null code at 0 or 255 (WHY = gain).
+// FAIL comes with DONE; WHY names the step.
 `timescale 1ps/1ps
 module trim (
   input  logic        clk,       // REF
@@ -54,9 +64,9 @@ module trim (
   output logic [1:0]  why        // 1 gain, 2 sink, 3 source
 );
   localparam logic [11:0] SETTLE = 12'd8;
-  localparam logic [11:0] PRESET = 12'd32;
+  localparam logic [11:0] PRESET = 12'd1024;  // 4.1 us: Cz back to VMID through the switches (seq.sv)
 
-  typedef enum logic [3:0] {T_IDLE, G_BASE, G_TRY, G_FIN, S_H, S_B, S_TRY, S_FIN, R_TRY, R_FIN} step_t;
+  typedef enum logic [3:0] {T_IDLE, N_H, N_TRY, G_BASE, G_TRY, G_FIN, S_H, S_B, S_TRY, S_FIN, R_TRY, R_FIN} step_t;
   typedef enum logic [2:0] {K_BASE, K_KICK, K_H, K_A, K_B, K_C} kind_t;
   typedef enum logic [1:0] {MP_PRE, MP_RAMP, MP_SET, MP_CNT} mp_t;
 
@@ -66,7 +76,7 @@ module trim (
   logic [11:0] tmr;
   logic [2:0]  j;
   logic [4:0]  ip_q;
-  logic [7:0]  ts_q, tz_q;
+  logic [7:0]  ts_q, tz_q, tz0;   // tz0: the null code of the kick (step 0)
   logic signed [17:0] c0, ch, cb, ca;
 
   // Trial codes.
@@ -78,7 +88,8 @@ module trim (
   always_comb begin
     ip = ip_q; tz = tz_q; ts = ts_q;
     if (step == G_TRY) ip = ip_try;
-    if (step == S_TRY) tz = tz_try;
+    if (step == N_TRY || step == S_TRY) tz = tz_try;
+    if (step == G_BASE || step == G_TRY || step == G_FIN) tz = tz0;
     if (step == R_TRY) ts = ts_try;
   end
 
@@ -87,11 +98,11 @@ module trim (
     prec = 1'b0; prez = 1'b0; fup = 1'b0; fdn = 1'b0; en3 = 1'b0; msel = 2'd1;
     if (step != T_IDLE)
       case (mk)
-        K_BASE: begin prec = 1'b1; prez = 1'b1; end
-        K_KICK: begin prez = 1'b1; fup = 1'b1; end
+        K_BASE: begin prec = 1'b1; prez = 1'b1; fup = 1'b1; fdn = 1'b1; end   // HOLD at VMID
+        K_KICK: begin prez = 1'b1; fup = 1'b1; en3 = 1'b1; end                // pump 3 at TZ0
         default:
           case (mp)
-            MP_PRE:  begin prec = 1'b1; prez = 1'b1; msel = (mk == K_C) ? 2'd2 : 2'd1; end
+            MP_PRE:  begin prec = 1'b1; prez = 1'b1; fup = 1'b1; fdn = 1'b1; msel = (mk == K_C) ? 2'd2 : 2'd1; end
             MP_RAMP: begin
               fup  = (mk != K_C);
               fdn  = (mk == K_C);
@@ -121,7 +132,7 @@ module trim (
   assign ramp_len = (mk == K_B) ? {4'd0, ramp} : 12'(ramp) * 12'd10;
 
   assign busy  = (step != T_IDLE);
-  assign phase = (step == G_BASE || step == G_TRY || step == G_FIN) ? 2'd0 :
+  assign phase = (step == N_H || step == N_TRY || step == G_BASE || step == G_TRY || step == G_FIN) ? 2'd0 :
                  (step == S_H || step == S_B || step == S_TRY || step == S_FIN) ? 2'd1 : 2'd2;
 
   // Start a measurement of kind k (next cycle on).
@@ -134,14 +145,14 @@ module trim (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       step <= T_IDLE; mk <= K_BASE; mp <= MP_SET; tmr <= '0; j <= '0;
-      ip_q <= 5'd16; ts_q <= 8'h80; tz_q <= 8'h80;
+      ip_q <= 5'd16; ts_q <= 8'h80; tz_q <= 8'h80; tz0 <= 8'h80;
       c0 <= '0; ch <= '0; cb <= '0; ca <= '0;
       cnt_go <= 1'b0; done <= 1'b0; fail <= 1'b0; why <= '0;
     end else begin
       cnt_go <= 1'b0; done <= 1'b0;
       if (go) begin
-        step <= G_BASE; ip_q <= 5'd16; ts_q <= 8'h80; tz_q <= 8'h80; fail <= 1'b0; why <= '0;
-        meas(K_BASE);
+        step <= N_H; ip_q <= 5'd16; ts_q <= 8'h80; tz_q <= 8'h80; tz0 <= 8'h80; fail <= 1'b0; why <= '0;
+        meas(K_H);
       end else if (clr) begin
         step <= T_IDLE;
       end else if (step != T_IDLE) begin
@@ -155,6 +166,17 @@ module trim (
                    else begin mp <= MP_CNT; cnt_go <= 1'b1; end
           default: if (cnt_done) begin
             case (step)
+              N_H: begin ch <= c; step <= N_TRY; j <= 3'd7; tz_q <= 8'd0; meas(K_A); end
+              N_TRY: begin
+                if (c >= ch) tz_q <= tz_try;
+                if (j == 3'd0) begin
+                  // the null code; every trial kept (or none) means no code reaches Isink3 = Iup1
+                  tz0 <= (c >= ch) ? tz_try : tz_q;
+                  if (((c >= ch) ? tz_try : tz_q) == 8'hff || ((c >= ch) ? tz_try : tz_q) == 8'h00) begin
+                    fail <= 1'b1; why <= 2'd1; done <= 1'b1; step <= T_IDLE;
+                  end else begin step <= G_BASE; meas(K_BASE); end
+                end else begin j <= j - 3'd1; meas(K_A); end
+              end
               G_BASE: begin c0 <= c; step <= G_TRY; j <= 3'd4; ip_q <= 5'd0; meas(K_KICK); end
               G_TRY: begin
                 if (dl24 <= 22'(gt)) ip_q <= ip_try;

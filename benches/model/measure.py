@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Bench `model` (and, later, `agree`): measures the blocks at the corner, then runs pllsim.
+"""Benches `model` and `agree`: measures the blocks at the corner, then runs pllsim.
+
+`measure.py` (bench model) prints the rows' figures from pllsim's model bench; `measure.py agree`
+(bench agree) goes on to the corner's whole transistor deck's phase step and prints step_error_pct
+(its definition: above agree_main, "agree: the whole transistor deck's phase step").
 
 Runs under signoff as a command bench (signoff sim signoff/alpcap.toml model --corner ss): it
 writes short plain ngspice decks into $SIGNOFF_DIR that include $SIGNOFF_HEADER (models,
@@ -11,7 +15,7 @@ The decks (each block is loaded by its next stage; REF, DIV and control inputs c
 source impedance with real edges; VC and VZ are held by meters where a current is measured):
   lf      Rz, Cz, Cp (.op and .ac at the ports), the preset switches' on-resistance
   pumps   every pump leg and leakage against its output voltage (DC), at several Ip and trim codes
-          (bias feeding cp1, cp2, cp3 and lf)
+          (bias feeding cp1, cp2, cp3 and lf); VMID's source resistance and open-circuit voltage
   osc     the oscillator with its loads (buf on the 20 fF spine, div at M = 16): a VC staircase a
           band, at a few bands (and each coarse code): f(VC, band, coarse), div's count and delay
   pfd     detector, three pumps, bias and window detector at aligned edges and then at a ladder of
@@ -403,6 +407,14 @@ def measure_pumps(r):
     if bias_has_vz:
         lines.append("Vmfz o_fz vsw 0")
         bn["VZ"] = "o_fz"
+    # VMID's source resistance (the presets' switches reach VMID through it): the bias's VMID pin
+    # held at VDD/2 through a meter while everything settles, then 20 mV higher during the output
+    # sweep: r_vmid = 20 mV / (I0 - I1), its open-circuit voltage VDD/2 + I0 r_vmid
+    t_vm = t_settle + 2e-9
+    lines.append(f"Vvmid vmidsrc 0 PWL(0 {vm} {t_settle:.4e} {vm} {t_vm:.4e} {vm + 0.02} "
+                 f"{t_codes0:.4e} {vm + 0.02} {t_codes0 + 2e-9:.4e} {vm})")
+    lines.append("Vmvmid vmid vmidsrc 0")
+    bn["VMID"] = "vmid"
     lines.append(nl.inst("XB", "bias", bn))
     lines.append("* pump instances, each with one leg on, output held at vsw through a 0 V meter")
     meters = []
@@ -415,13 +427,13 @@ def measure_pumps(r):
     # 0.1 ns largest step: 0.5 ns stopped near the start with 'timestep too small' at IREF
     lines.append(f".tran 0.1n {t_end:.4e} 0 0.1n uic")
     vecs = " ".join(f"i(Vm_{m})" for m in meters) + (" i(Vmfz)" if bias_has_vz else "")
-    bvecs = " ".join(f"v({n})" for n in BIAS_NETS)
+    bvecs = " ".join(f"v({n})" for n in BIAS_NETS) + " i(Vmvmid)"
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata pumps_tran.txt {vecs} {bvecs}", "echo pumps_done", ".endc"]
     r.run("pumps", "\n".join(lines + ctrl))
     ncols = len(meters) + (1 if bias_has_vz else 0)
     names = meters + (["fz"] if bias_has_vz else [])
-    rows = wrdata_read(os.path.join(r.dir, "pumps_tran.txt"), ncols + len(BIAS_NETS))
+    rows = wrdata_read(os.path.join(r.dir, "pumps_tran.txt"), ncols + len(BIAS_NETS) + 1)
 
     def at_end(tb):
         sel = [row for row in rows if tb - 5e-9 <= row[0] <= tb]
@@ -430,7 +442,12 @@ def measure_pumps(r):
         return [sum(row[j] for row in sel) / len(sel) for j in range(1, len(rows[0]))]
 
     settled = at_end(t_settle)
-    r.bias_v = dict(zip(BIAS_NETS, settled[ncols:]))
+    r.bias_v = dict(zip(BIAS_NETS, settled[ncols:ncols + len(BIAS_NETS)]))
+    i0, i1 = settled[-1], at_end(t_settle + t_level)[-1]
+    if not i0 - i1 > 0:
+        fail(f"pumps: VMID's source does not load: {i0:.4g} A at VDD/2, {i1:.4g} A 20 mV above")
+    r.r_vmid = 0.02 / (i0 - i1)
+    r.vmid_oc = vm + i0 * r.r_vmid
     sweep_rows = [at_end(t_settle + (i + 1) * t_level) for i in range(npts)]
     sweep = (vsws, {m: [row[j] for row in sweep_rows] for j, m in enumerate(names)})
     codes = []
@@ -658,8 +675,10 @@ def write_params(path, r, lf, pumps, osc, pfd):
            f"# written {time.strftime('%Y-%m-%d %H:%M:%S')}; each value from the deck named beside it",
            f"corner {r.corner}", f"vdd_v {fmt(r.vdd)}", "fref_hz 250e6"]
     out += ["# lf deck: .op and .ac at the filter's ports"]
-    for k in ("rz_ohm", "cz_f", "cp_f", "r_prec_ohm", "r_prez_ohm", "vmid_v"):
+    for k in ("rz_ohm", "cz_f", "cp_f", "r_prec_ohm", "r_prez_ohm"):
         out.append(f"{k} {fmt(lf[k])}")
+    out += ["# pumps deck: the bias's VMID pin, its source resistance and open-circuit voltage",
+            f"r_vmid_ohm {fmt(r.r_vmid)}", f"vmid_v {fmt(r.vmid_oc)}"]
     out += ["# osc deck: vco with buf (20 fF spine) and div (M = 16) as loads, a VC staircase a band",
             "osc_vc " + " ".join(fmt(x) for x in vcs)]
     for (k, b), fs in sorted(table.items()):
@@ -710,10 +729,169 @@ def write_params(path, r, lf, pumps, osc, pfd):
         f.write("\n".join(out) + "\n")
 
 
+# ---------------------------------------------------------------------------------------------
+# agree: the whole transistor deck's phase step from lock against pllsim's
+# ---------------------------------------------------------------------------------------------
+# Definition (row agreement, agree.step_error_pct, max 20): both simulators run the loop at N = 16
+# in acquisition mode (the first 48 in-window cycles; the run is shorter) with the same codes; REF
+# steps 100 ps later from its edge K_STEP on. pllsim starts from the deck's own state at REF's edge
+# K0 (VC, VZ and the phase error there), so both follow the same trajectory from there. For each
+# REF edge from K_STEP to the end, e = the deck's phase error less pllsim's (DIV's arrival at the
+# detector less REF's); step_error_pct = max |e| over those edges, in % of the step. A figure of 0
+# means the model follows the transistors to the picosecond; the row allows 20 ps of a 100 ps step.
+AGREE_STEP = 100e-12
+AGREE_TREF0 = 3.4e-9        # REF's first edge (as lock_tt)
+AGREE_K0 = 8                # REF edge whose state starts pllsim (bias settled: about 20 ns at tt)
+AGREE_K_STEP = 15           # first delayed REF edge (63.4 ns)
+AGREE_TSTOP = 150e-9        # the brief's limit for the whole deck
+
+
+def agree_codes(pllsim, params):
+    out = subprocess.run([pllsim, "agree-codes", params], capture_output=True, text=True)
+    if out.returncode != 0:
+        fail(f"pllsim agree-codes exited with {out.returncode}: {out.stderr.strip()}")
+    m = re.search(r"agree_codes band (\d+) coarse (\d+) ip (\d+) ts (\d+) tz (\d+) fine (\d+) vc (\S+) vz (\S+) (\w+)",
+                  out.stdout)
+    if not m:
+        fail(f"pllsim agree-codes: no codes in its output ({out.stdout.strip()[-200:]})")
+    g = m.groups()
+    return {"band": int(g[0]), "coarse": int(g[1]), "ip": int(g[2]), "ts": int(g[3]), "tz": int(g[4]),
+            "fine": int(g[5]), "vc": float(g[6]), "vz": float(g[7]), "how": g[8]}
+
+
+def top_ports(netlist_path):
+    with open(os.path.join(ROOT, "spice", "alpcap.sp")) as fh:
+        ports = subckt_ports(fh.read()).get("alpcap")
+    if not ports:
+        fail("spice/alpcap.sp has no .subckt alpcap")
+    return ports
+
+
+def agree_deck(r, c):
+    """The whole transistor deck (spice/alpcap.sp with every block, the logic through d_cosim as
+    benches/logic_cosim.inc hooks it up), from power-up (uic), VC and VZ at the codes' operating
+    point, REF stepping AGREE_STEP later from edge AGREE_K_STEP on."""
+    vdd = r.vdd
+    ports = top_ports(r.netlist.path)
+    code = {"B": c["band"], "K": c["coarse"], "P": c["ip"], "TS": c["ts"], "TZ": c["tz"], "F": c["fine"]}
+    fixed = {"REF": "REF", "IREF": "IREF", "EN": "VDD", "PREC": "0", "PREZ": "0", "FUP": "0", "FDN": "0",
+             "EN3": "VDD", "ACQ": "ACQ", "W0": "0", "W1": "0", "CLKOUT": "CLKOUT", "DIVOUT": "DIVOUT",
+             "WIN_N": "WIN_N", "WIN_W": "WIN_W", "EARLY": "EARLY", "VC": "VC", "VZ": "VZ", "VDD": "VDD",
+             "VSS": "0"}
+    nets = []
+    for p in ports:
+        u = p.upper()
+        if u in fixed:
+            nets.append(fixed[u])
+            continue
+        m = re.fullmatch(r"(B|K|P|TS|TZ|F|M)(\d+)", u)
+        if not m:
+            fail(f"agree: top port {p} has no net in benches/model/measure.py (agree_deck)")
+        if m.group(1) == "M":
+            nets.append(u)        # from the logic (logic_cosim.inc)
+        else:
+            nets.append("VDD" if (code[m.group(1)] >> int(m.group(2))) & 1 else "0")
+    # REF: 30 ps edges through 100 ohm, edges from AGREE_TREF0, AGREE_STEP later from AGREE_K_STEP on
+    pts, t = ["0", "0"], 0.0
+    k = 0
+    while True:
+        tr = AGREE_TREF0 + k * T_REF + (AGREE_STEP if k >= AGREE_K_STEP else 0)
+        if tr > AGREE_TSTOP:
+            break
+        pts += [f"{tr:.6e}", "0", f"{tr + 30e-12:.6e}", str(vdd), f"{tr + 2e-9:.6e}", str(vdd),
+                f"{tr + 2e-9 + 30e-12:.6e}", "0"]
+        k += 1
+    vvp = os.path.join(ROOT, "build", "rtl", "alpcap_cosim.vvp")
+    kit = os.path.join(ROOT, "build", "kitcells.sp")
+    for f in (vvp, kit):
+        if not os.path.exists(f):
+            fail(f"{f} is missing (make -f rtl/Makefile)")
+    args = [vvp, "+nint=16", "+nfrac=0", f"+coarse={c['coarse']}", f"+band={c['band']}", f"+ip={c['ip']}",
+            f"+ts={c['ts']}", f"+tz={c['tz']}", f"+fine={c['fine']}", "+retrim_off=1", "+progress=10"]
+    lines = [f".include {kit}", f".include {os.path.join(ROOT, 'spice', 'alpcap.sp')}",
+             "Vdd VDD 0 {vdd}",
+             f"Vrefs refs 0 PWL({' '.join(pts)})", "Rref refs REF 100",
+             "Virefs irefs 0 10.3", "Riref irefs IREF 1meg", "Cspine CLKOUT 0 {20f*cscale}",
+             "xtop " + " ".join(nets) + " alpcap",
+             ".model lg_logic d_cosim(simulation=\"ivlng\" delay=20e-12",
+             "+ sim_args=[" + " ".join(f'"{a}"' for a in args) + "])",
+             f".include {os.path.join(ROOT, 'benches', 'logic_cosim.inc')}",
+             f".ic v(VC)={c['vc']:.5f} v(VZ)={c['vz']:.5f}",
+             "* from power-up (uic), as lock_tt; 5 ps largest step (doc/failures/rtl-cosim-smoke.md)",
+             f".tran 5p {AGREE_TSTOP:.4e} 0 5p uic"]
+    ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
+            "wrdata agree_deck.txt v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ)", "echo agree_done", ".endc"]
+    r.run("agree", "\n".join(lines + ctrl))
+    rows = wrdata_read(os.path.join(r.dir, "agree_deck.txt"), 5)
+    if rows[-1][0] < AGREE_TSTOP * 0.999:
+        fail(f"agree: the deck stopped at {rows[-1][0] * 1e9:.2f} ns, before {AGREE_TSTOP * 1e9:.0f} ns")
+    return rows
+
+
+def phase_errors(t, ref, div, vdd):
+    """Each REF rising edge's phase error: the nearest DIV rising edge within half a period, less
+    REF's edge (s); None where there is none."""
+    re_ = crossings(t, ref, vdd / 2)
+    de = crossings(t, div, vdd / 2)
+    out = []
+    for tr in re_:
+        near = [d for d in de if abs(d - tr) < T_REF / 2]
+        out.append((tr, min(near, key=lambda d: abs(d - tr)) - tr if near else None))
+    return out
+
+
+def agree_main(r, params, pllsim):
+    c = agree_codes(pllsim, params)
+    print(f"agree: codes band {c['band']} coarse {c['coarse']} Ip {c['ip']} TS {c['ts']} TZ {c['tz']} "
+          f"fine {c['fine']}, VC {c['vc']:.4f} V, VZ {c['vz']:.4f} V ({c['how']})")
+    rows = agree_deck(r, c)
+    t = [x[0] for x in rows]
+    pe = phase_errors(t, [x[1] for x in rows], [x[2] for x in rows], r.vdd)
+    if len(pe) <= AGREE_K_STEP + 5:
+        fail(f"agree: only {len(pe)} REF edges in the deck")
+    tr0, pe0 = pe[AGREE_K0]
+    if pe0 is None:
+        fail(f"agree: no DIV edge near REF's edge {AGREE_K0} in the deck")
+    i0 = min(range(len(t)), key=lambda i: abs(t[i] - tr0))
+    start = os.path.join(r.dir, "agree_start.txt")
+    with open(start, "w") as f:
+        for k in ("band", "coarse", "ip", "ts", "tz", "fine"):
+            f.write(f"{k} {c[k]}\n")
+        f.write(f"vc {rows[i0][3]:.6g}\nvz {rows[i0][4]:.6g}\npe0 {pe0:.6g}\nstep {AGREE_STEP:.6g}\n"
+                f"k_step {AGREE_K_STEP - AGREE_K0}\nt_end {AGREE_TSTOP - tr0:.6g}\n")
+    rc = subprocess.call([pllsim, "agree-run", params, r.dir, start])
+    if rc != 0:
+        fail(f"pllsim agree-run exited with {rc}")
+    model = {}
+    with open(os.path.join(r.dir, "agree_model.txt")) as fh:
+        for line in fh:
+            if line.startswith("#"):
+                continue
+            k, _, e = line.split()
+            model[int(k) + AGREE_K0] = float(e)
+    worst, n = 0.0, 0
+    print("agree: REF edge, deck phase error (ps), model (ps), difference (ps)")
+    for k in range(AGREE_K0, len(pe)):
+        d_pe = pe[k][1]
+        if k not in model or d_pe is None:
+            if k >= AGREE_K_STEP and pe[k][0] < AGREE_TSTOP - 2e-9:
+                fail(f"agree: REF edge {k} has no phase error in the {'model' if k not in model else 'deck'}")
+            continue
+        diff = d_pe - model[k]
+        print(f"agree: {k:3d} {d_pe * 1e12:9.2f} {model[k] * 1e12:9.2f} {diff * 1e12:9.2f}{'  (step)' if k == AGREE_K_STEP else ''}")
+        if k >= AGREE_K_STEP:
+            worst = max(worst, abs(diff))
+            n += 1
+    if n < 10:
+        fail(f"agree: only {n} REF edges after the step to compare")
+    print(f"agree: {n} REF edges compared from the step on; deck {r.times['agree']:.0f} s")
+    print(f"step_error_pct = {worst / AGREE_STEP * 100:.6g}")
+
+
 def main():
     r = Runner()
     which = sys.argv[1:]
-    if which and which[0] != "model":
+    if which and which[0] not in ("model", "agree"):
         for w in which:
             res = {"lf": measure_lf, "pumps": measure_pumps, "osc": measure_osc, "pfd": measure_pfd}[w](r)
             print(w, res if w != "pumps" else res[0][1])
@@ -734,6 +912,9 @@ def main():
     if not os.access(pllsim, os.X_OK):
         fail(f"{pllsim} is not built (make -f model/Makefile pllsim)")
     sys.stdout.flush()
+    if which and which[0] == "agree":
+        agree_main(r, params, pllsim)
+        return
     rc = subprocess.call([pllsim, "model", params, r.dir])
     if rc != 0:
         fail(f"pllsim exited with {rc}")

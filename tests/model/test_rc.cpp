@@ -49,3 +49,29 @@ TEST(Filter, PresetsPullBothNodesToVmid) {
   g.advance(5e-6, 10e-6, 0, false, true);
   EXPECT_NEAR(g.vc - v.vmid, 10e-6 * (v.rz + v.r_prez), 1e-6);
 }
+
+// VMID's source resistance (r_vmid) in series with the switches: a known steady state each way.
+TEST(Filter, VmidSourceResistance) {
+  FilterValues v;
+  v.r_prec = 21e3; v.r_prez = 10.7e3; v.r_vmid = 17.5e3;
+  // VZ held by PREZ, 10 uA into VC: all of it through Rz, PREZ's switch and VMID's source
+  Filter g(v);
+  g.advance(20e-6, 10e-6, 0, false, true);
+  EXPECT_NEAR(g.vc - v.vmid, 10e-6 * (v.rz + v.r_prez + v.r_vmid), 1e-6);
+  // the same with pump 3 drawing the same current out of VZ: nothing flows in the switch, VZ sits
+  // at VMID and VC at VMID + I Rz (the gain trim's kick at the null code, rtl/trim.sv)
+  Filter h(v);
+  h.advance(20e-6, 10e-6, -10e-6, false, true);
+  EXPECT_NEAR(h.vz, v.vmid, 1e-6);
+  EXPECT_NEAR(h.vc - v.vmid, 10e-6 * v.rz, 1e-6);
+  // both presets on, 10 uA into VC only: VC - VMID = I (Rprec || (Rz + Rprez) + Rvmid)
+  Filter k(v);
+  k.advance(20e-6, 10e-6, 0, true, true);
+  const double par = 1.0 / (1.0 / v.r_prec + 1.0 / (v.rz + v.r_prez));
+  EXPECT_NEAR(k.vc - v.vmid, 10e-6 * (par + v.r_vmid), 1e-6);
+  // an ideal VMID (r_vmid = 0) leaves the old behaviour
+  FilterValues w;
+  Filter z(w);
+  z.advance(20e-6, 10e-6, 0, false, true);
+  EXPECT_NEAR(z.vc - w.vmid, 10e-6 * (w.rz + w.r_prez), 1e-6);
+}

@@ -4,15 +4,22 @@
 // bench sets by hierarchical name.
 //   Oscillator: f = F0 * RB^band * RK^coarse * (1 + KV (VC - 0.35)), VC clipped to 0.1..0.6 V.
 //   Open loop (a preset on or a force on): one filter node VZ on C = 13.5 pF; VC = VZ + Rz I1
-//     (pump 1's current through Rz); presets tie VZ (PREZ) and VC (PREC) to 0.35 V. Pump 1:
+//     (pump 1's current through Rz); presets tie VZ (PREZ) and VC (PREC) to 0.35 V through the
+//     holding impedance of the switch and VMID's source (RHZ, RHC: the first-cut filter's 10.7 and
+//     21 kohm switches and the bias's 17.5 kohm VMID ladder), so a current into a held node moves
+//     it. With nothing forced and the bias on, the detector's own pulses drive pump 1 (and pump 3
+//     with EN3): UP all the time while DIV is slower than REF, else DN. Pump 1:
 //     Iup1 = Ip (1 + MU1), Idn1 = Ip (1 + MD1), Ip = 20 uA * 1.045^(ip - 16) * GIP; pump 3 on EN3:
 //     sink (on UP) Ip (0.9 + MS3 + 0.0047 (tz - 128)), source (on DN) Ip (0.9 + MR3 + 0.0047 (ts - 128)).
-//     The PFD's own pulses are not modelled in open loop (the trims' modulus choice keeps them to
-//     t_rst, rtl/trim.sv).
+//     With a force on, the detector's other side is not modelled (the trims' modulus choice keeps
+//     it to t_rst, rtl/trim.sv).
 //   Closed loop (no preset, no force): the k-th DIV edge is paired with the k-th REF edge (a PFD
 //     that never loses count); E = t_div - t_ref, and a type-II update each REF cycle moves VZ
 //     (clipped to 0.15..0.55 V, the usable range). The window detector sees E + TST, where
-//     TST = TST0 - FSTEP * (fine - 256) is the static error that the fine trim cancels.
+//     TST = (TST0 - FSTEP * (fine - 256)) x 0.1 / D is the static error that the fine trim cancels:
+//     a charge error is balanced by the pulsed difference D of the side it leans to (D_UP =
+//     (Iup1 - Isink3) / Ip for TST > 0, D_DN = (Idn1 - Isrc3) / Ip below; at least 0.005), so
+//     FSTEP is the error a fine step makes at D = 0.1 (C1: a weak difference magnifies it).
 //     Windows: integer class 25 / 125 ps, fractional 600 / 1600 ps; EARLY = (E + TST > 0).
 //   KICK_PS: the bench adds a phase error (ps) to the DIV edges from that time on (loss of lock).
 `timescale 1ps/1ps
@@ -31,6 +38,7 @@ module plant (
   real TST0 = 20.0, FSTEP = 0.8;          // ps, ps per fine step
   real KP = 6.25e7, KI = 1.2e6;            // V per s of E (proportional), V per s of E per cycle
   real KICK_PS = 0.0;
+  real RHZ = 28.2e3, RHC = 38.5e3;         // holding impedance of VZ and VC to VMID, ohm
   bit  DIV_DEAD = 0;                       // the bench stops the divider
 
   localparam real DT = 125e-12;            // s
@@ -68,13 +76,20 @@ module plant (
       closed = now_closed;
 
       if (!closed) begin
-        i1 = (fup ? ipv * (1.0 + MU1) : 0.0) - (fdn ? ipv * (1.0 + MD1) : 0.0);
+        bit up_on, dn_on;
+        up_on = fup; dn_on = fdn;
+        if (!fup && !fdn) begin     // the detector's own pulses, loop open
+          if (f / real'((m < 5'd7) ? 5'd7 : m) < 250e6) up_on = 1'b1; else dn_on = 1'b1;
+        end
+        if (!en) begin up_on = 1'b0; dn_on = 1'b0; end
+        i1 = (up_on ? ipv * (1.0 + MU1) : 0.0) - (dn_on ? ipv * (1.0 + MD1) : 0.0);
         i3 = 0.0;
-        if (en3) i3 = (fdn ? ipv * (0.9 + MR3 + 0.0047 * (real'(ts) - 128.0)) : 0.0)
-                    - (fup ? ipv * (0.9 + MS3 + 0.0047 * (real'(tz) - 128.0)) : 0.0);
-        if (prez) vz = 0.35;
-        else      vz = vz + (i1 + i3) * DT / C;
-        vc = prec ? 0.35 : vz + RZ * i1;
+        if (en3) i3 = (dn_on ? ipv * (0.9 + MR3 + 0.0047 * (real'(ts) - 128.0)) : 0.0)
+                    - (up_on ? ipv * (0.9 + MS3 + 0.0047 * (real'(tz) - 128.0)) : 0.0);
+        if (prec && prez) begin vz = 0.35 + RHZ * i3; vc = 0.35 + RHC * i1; end
+        else if (prez)    begin vz = 0.35 + RHZ * (i1 + i3); vc = vz + RZ * i1; end
+        else if (prec)    begin vc = 0.35 + RHC * (i1 + i3); vz = vc; end
+        else              begin vz = vz + (i1 + i3) * DT / C; vc = vz + RZ * i1; end
         vint = vz;
       end else begin
         vc = vz;
@@ -107,7 +122,15 @@ module plant (
         e_last = te;
         begin
           real tobs, nw, ww, ec;
-          tobs = te * 1e12 + TST0 - FSTEP * (real'(fine) - 256.0);    // ps
+          begin
+            real u, dup, ddn;
+            u   = TST0 - FSTEP * (real'(fine) - 256.0);
+            dup = (1.0 + MU1) - (0.9 + MS3 + 0.0047 * (real'(tz) - 128.0));
+            ddn = (1.0 + MD1) - (0.9 + MR3 + 0.0047 * (real'(ts) - 128.0));
+            if (dup < 0.005) dup = 0.005;
+            if (ddn < 0.005) ddn = 0.005;
+            tobs = te * 1e12 + u * 0.1 / ((u > 0.0) ? dup : ddn);   // ps
+          end
           nw = (w == 2'b01) ? 600.0 : 25.0;
           ww = (w == 2'b01) ? 1600.0 : 125.0;
           win_n = (tobs < nw) && (tobs > -nw);

@@ -37,11 +37,15 @@ module tb_alpcap_logic;
   logic [15:0] gain_target;
   logic [1:0]  coarse_set = 2'd1;
   logic [4:0]  band_set = 5'd20, ip_set = 5'd17;
-  logic [7:0]  ts_set = 8'h81, tz_set = 8'h7e, span = 8'd0, ramp_cnt = 8'd0;
+  logic [7:0]  ts_set = 8'h83, tz_set = 8'h77, span = 8'd0, ramp_cnt = 8'd0;
   logic [8:0]  fine_set = 9'd250;
   logic [11:0] relock_tmo = 12'd0;
   logic        warm = 1'b0;
-  logic en, prec, prez, fup, fdn, en3, acq, lock, cal_fail, fine_lim;
+  // retrim probes for the plant: narrow window 25 ps, 0.8 ps a fine step at D = 0.1 Ip, so a
+  // probe of K steps reaches the window at D = 0.1 x 0.8 K / 25: K = 22 <-> 0.07, 41 <-> 0.13
+  logic        retrim_off = 1'b0;
+  logic [7:0]  retrim_klo = 8'd22, retrim_khi = 8'd41;
+  logic en, prec, prez, fup, fdn, en3, acq, lock, cal_fail, fine_lim, trim_lim;
   logic [1:0] w, coarse;
   logic [4:0] band, ip, m;
   logic [7:0] ts, tz;
@@ -59,11 +63,13 @@ module tb_alpcap_logic;
     .cnt_win(cnt_win), .gain_target(gain_target), .cal_skip(cal_skip), .coarse_set(coarse_set),
     .band_set(band_set), .ip_set(ip_set), .ts_set(ts_set), .tz_set(tz_set), .fine_set(fine_set),
     .span(span), .ramp_cnt(ramp_cnt), .relock_tmo(relock_tmo), .warm(warm),
+    .retrim_off(retrim_off), .retrim_klo(retrim_klo), .retrim_khi(retrim_khi),
     .en(en), .prec(prec), .prez(prez), .fup(fup), .fdn(fdn), .en3(en3), .acq(acq), .w(w),
     .coarse(coarse), .band(band), .ip(ip), .ts(ts), .tz(tz), .fine(fine), .m(m), .lock(lock),
-    .cal_fail(cal_fail), .state(state), .fine_lim(fine_lim));
+    .cal_fail(cal_fail), .state(state), .fine_lim(fine_lim), .trim_lim(trim_lim));
 
-  int passed = 0, failed = 0, xs = 0, force_closed = 0, mash_unheld = 0;
+  int passed = 0, failed = 0, xs = 0, force_closed = 0, mash_unheld = 0, hold_missing = 0;
+  int lock_drops = 0;
   bit watch = 0;
   task automatic check(input bit ok, input string what);
     if (ok) passed++;
@@ -76,6 +82,18 @@ module tb_alpcap_logic;
   always @(posedge ref_clk) if (watch) begin
     if ($isunknown(outs)) begin xs++; if (xs < 5) $display("X on outputs %b at %0t", outs, $time); end
     if ((state == 4'd8 || state == 4'd9) && (fup || fdn) && dut.u_seq.state == state) force_closed++;
+    // Presets on with nothing to measure: pump 1's legs held against each other (FUP = FDN = 1),
+    // in BIAS, PRE, BAND, LOAD, FAIL and in the trims' BASE and preset phases.
+    if (en && prec && prez && !(fup && fdn) &&
+        (state == 4'd1 || state == 4'd2 || state == 4'd3 || state == 4'd7 || state == 4'd11 ||
+         state == 4'd4 || state == 4'd5 || state == 4'd6)) begin
+      hold_missing++; if (hold_missing < 3) $display("presets on without the hold at %0t (state %0d)", $time, state);
+    end
+  end
+  always @(negedge lock) if (watch) begin
+    lock_drops++;
+    $display("LOCK fell at %0t ps (state %0d, retrim phase %0d side %0d, fine %0d)", $time, state,
+             dut.u_retrim.ph, dut.u_retrim.side, fine);
   end
   // The MASH's N (REF registers) may change only while the DIV domain holds the modulator.
   always @(dut.mash_nint or dut.mash_nfrac)
@@ -167,14 +185,14 @@ module tb_alpcap_logic;
     check(lock && state == 9 && !acq, $sformatf("bringup: LOCK (%0d cycles after TRACK), ACQ off", k));
     // Fine trim: static error 20 ps, 0.8 ps a step.
     cycles(512 * 36);
-    tobs = pl.TST0 - pl.FSTEP * (real'(fine) - 256.0);
+    tobs = pl.TST0 - pl.FSTEP * (real'(dut.fine_base) - 256.0);
     $display("bringup: fine %0d, static error left %.2f ps", fine, tobs);
     check($abs(tobs) <= 2.0 * pl.FSTEP && lock, "bringup: fine trim cancels the static error to 2 steps, lock held");
 
     // ---------------------------------------------------------------- R4: drifting offset
     for (int i = 0; i < 10; i++) begin pl.TST0 = pl.TST0 + 1.0; cycles(1024); end
     cycles(512 * 6);
-    tobs = pl.TST0 - pl.FSTEP * (real'(fine) - 256.0);
+    tobs = pl.TST0 - pl.FSTEP * (real'(dut.fine_base) - 256.0);
     $display("drift: static error 30 ps before trim, fine %0d, left %.2f ps", fine, tobs);
     check($abs(tobs) <= 2.0 * pl.FSTEP && lock, "drift: the fine trim follows a 10 ps drift, lock held");
 
@@ -204,7 +222,7 @@ module tb_alpcap_logic;
 
     // ---------------------------------------------------------------- change out of the band
     pulse_chg(19, 78643);                      // 19.3: +20.6 %
-    wait_state(3, 200, k);
+    wait_state(3, 1400, k);    // PRE lasts 1024 cycles (rtl/seq.sv)
     check(state == 3, "chg_out: outside the band's span: a new search");
     wait_state(8, 120000, k);
     check_band("chg_out", 19.3 * 250e6);
@@ -245,13 +263,51 @@ module tb_alpcap_logic;
     wait_state(11, 60000, k);
     check(state == 11 && cal_fail, $sformatf("cal_band: N = 10 below every band: CAL_FAIL (%0d cycles)", k));
     cycles(10);
-    check(en && prec && prez && !fup && !fdn && !lock && !acq, "cal_band: parked in PRE, bias on");
+    check(en && prec && prez && fup && fdn && !lock && !acq, "cal_band: parked in PRE, bias on, pump 1 held");
     check(band == 5'd0 && coarse == 2'd0, "cal_band: the search ended at the lowest band");
     pulse_chg(13, 0);
     cycles(4);
     check(!cal_fail, "cal_band: a new target clears CAL_FAIL");
     wait_lock(150000, k);
     check(lock, "cal_band: the new target (3.25 GHz) locks");
+    // ---------------------------------------------------------------- C1: warming after the trim
+    // Pump 3's legs gain 9 % of Ip against pump 1's: both differences fall to about 0.01 Ip. The
+    // retrim (rtl/retrim.sv) must bring both back into 0.05 .. 0.15 Ip in lock, LOCK held.
+    // The fine trim first settles (warming is slow against it), then pump 3 warms in 9 steps.
+    cycles(30000);
+    $display("c1: fine %0d before the warming", dut.fine_base);
+    k2 = lock_drops;
+    for (int i = 0; i < 9; i++) begin pl.MS3 = pl.MS3 + 0.01; pl.MR3 = pl.MR3 + 0.01; cycles(500); end
+    ipv = 20e-6 * (1.045 ** (real'(ip) - 16.0)) * pl.GIP;
+    $display("c1: before: D_UP %.4f, D_DN %.4f of Ip (tz 0x%0h, ts 0x%0h)",
+             (1.0 + pl.MU1) - (0.9 + pl.MS3 + 0.0047 * (real'(tz) - 128.0)),
+             (1.0 + pl.MD1) - (0.9 + pl.MR3 + 0.0047 * (real'(ts) - 128.0)), tz, ts);
+    cycles(60000);
+    begin
+      real dup, ddn;
+      dup = (1.0 + pl.MU1) - (0.9 + pl.MS3 + 0.0047 * (real'(tz) - 128.0));
+      ddn = (1.0 + pl.MD1) - (0.9 + pl.MR3 + 0.0047 * (real'(ts) - 128.0));
+      $display("c1: after 60000 cycles: D_UP %.4f, D_DN %.4f of Ip (tz 0x%0h, ts 0x%0h), lock drops %0d",
+               dup, ddn, tz, ts, lock_drops - k2);
+      check(dup >= 0.05 && dup <= 0.15 && ddn >= 0.05 && ddn <= 0.15,
+            "c1: retrim in lock brings both differences into 0.05 .. 0.15 Ip");
+      check(lock && lock_drops == k2 && state == 9, "c1: LOCK held through the retrim");
+    end
+    // and a difference too strong (the codes carried from hot to cold): both at about 0.19 Ip
+    pl.MS3 = pl.MS3 - 0.14; pl.MR3 = pl.MR3 - 0.14;
+    k2 = lock_drops;
+    cycles(60000);
+    begin
+      real dup, ddn;
+      dup = (1.0 + pl.MU1) - (0.9 + pl.MS3 + 0.0047 * (real'(tz) - 128.0));
+      ddn = (1.0 + pl.MD1) - (0.9 + pl.MR3 + 0.0047 * (real'(ts) - 128.0));
+      $display("c1: strong: D_UP %.4f, D_DN %.4f of Ip, lock drops %0d", dup, ddn, lock_drops - k2);
+      check(dup >= 0.05 && dup <= 0.15 && ddn >= 0.05 && ddn <= 0.15,
+            "c1: retrim in lock brings too strong differences back into 0.05 .. 0.15 Ip");
+      check(lock && lock_drops == k2, "c1: LOCK held through the retrim (strong)");
+    end
+    pl.MS3 = 0.05; pl.MR3 = -0.03;
+
     pl.F0 = 1.9e9;
 
     // ---------------------------------------------------------------- CAL_FAIL: trim end stop
@@ -271,7 +327,7 @@ module tb_alpcap_logic;
     // ---------------------------------------------------------------- manual codes
     reset_all;
     cal_skip = 1'b1; start = 1'b1;
-    wait_state(8, 2000, k);
+    wait_state(8, 4000, k);    // PRE and LOAD, 1024 cycles each
     check(state == 8 && coarse == coarse_set && band == band_set && ip == ip_set && ts == ts_set &&
           tz == tz_set && fine == fine_set, "skip: the manual codes on the pins, TRACK without a search");
     // Band 20 of coarse 1 is 3.5 GHz against the 4.0 GHz target: outside the band; use a reachable set.
@@ -310,6 +366,7 @@ module tb_alpcap_logic;
     check(xs == 0, $sformatf("no X on any output after reset (%0d)", xs));
     check(force_closed == 0, $sformatf("FUP/FDN never high with the loop closed (%0d)", force_closed));
     check(mash_unheld == 0, $sformatf("MASH N changed only while held (%0d)", mash_unheld));
+    check(hold_missing == 0, $sformatf("presets never on without FUP = FDN = 1 while the bias is on (%0d)", hold_missing));
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "tb_alpcap_logic failed");
     $finish;

@@ -12,6 +12,7 @@ synthesis or flow has been run yet (stage 4).
 | bandsearch.sv | coarse code and band by DIV counts at VMID | REF |
 | trim.sv | open-loop trims: Ip code (gain), pump-3 sink (TZ) and source (TS) codes | REF |
 | finetrim.sv | fine trim into VZ from EARLY, in lock | REF |
+| retrim.sv | pump 3's codes retrimmed in lock by probes of the fine code (C1, C4) | REF |
 | lockdet.sv | ACQ and LOCK from the windows; F11, C2, C5 | REF |
 | fcount.sv | REF side of the DIV counter: Gray sample on REF's fall, NDIV a cycle, count windows | REF (fall + rise) |
 | divcnt.sv | Gray-coded count of DIV edges | DIV |
@@ -36,6 +37,9 @@ The agreed list, plus these (a control input of 0 selects the default in bracket
 | ramp_cnt [7:0] | L, the short ramp of the sink trim, REF cycles [16]; long ramps are 10 L |
 | relock_tmo [11:0] | TRACK without LOCK before a new search, in 16 REF cycles [256 = 4096 cycles, 16.4 us] |
 | fine_lim (out) | the fine code is at 0 or 511 |
+| retrim_off | 1 stops the retrim of pump 3's codes in lock [0: runs] |
+| retrim_klo, retrim_khi [7:0] | probe sizes in fine steps for D = 0.07 and 0.13 Ip [23, 43: the plan's 20 ps narrow window, LSB = Ip/65536, T = 4 ns]; set with the model from the measured window and fine step |
+| trim_lim (out) | the retrim's last correction reached a code's end stop |
 
 TMO_CNT = 0 selects 512. ACQ_CNT, LOCK_CNT, LOSS_CNT = 0 behave as 1.
 
@@ -45,14 +49,14 @@ TMO_CNT = 0 selects 512. ACQ_CNT, LOCK_CNT, LOSS_CNT = 0 behave as 1.
 |---|---|---|---|
 | 0 | OFF | START low (from any state). Codes kept. | START high: target N taken from NINT/NFRAC; to BIAS (to CHANGE with WARM and CAL_SKIP) |
 | 1 | BIAS | bias on; 128 REF cycles (512 ns) | to PRE |
-| 2 | PRE | VC = VZ = VMID; MASH held, loaded with M = NINT; 64 cycles (256 ns) and the MASH hand-shake | FAIL if N is out of range (NINT outside 10..20, or 20 with NFRAC); LOAD with CAL_SKIP; else BAND (fine code back to 256) |
+| 2 | PRE | VC = VZ = VMID; MASH held, loaded with M = NINT; 1024 cycles (4.1 us: Cz through the switches and VMID's source, doc/failures/rtl-preset-wait.md) and the MASH hand-shake | FAIL if N is out of range (NINT outside 10..20, or 20 with NFRAC); LOAD with CAL_SKIP; else BAND (fine code back to 256) |
 | 3 | BAND | band search (below) | FAIL if no band reaches the target, else GAIN |
 | 4 | GAIN | Ip code (below) | SINK, or FAIL at an end stop |
 | 5 | SINK | TZ code (below) | SOURCE, or FAIL |
 | 6 | SOURCE | TS code (below) | LOAD, or FAIL |
-| 7 | LOAD | presets on 32 cycles (VC, VZ back to VMID), pump 3 on, ACQ on; MASH loaded with the target N and released | TRACK when the MASH is released |
+| 7 | LOAD | presets on 1024 cycles (VC, VZ back to VMID), pump 3 on, ACQ on; MASH loaded with the target N and released | TRACK when the MASH is released |
 | 8 | TRACK | loop closed, lockdet runs | LOCKED with LOCK; after RELOCK_TMO x 16 cycles without LOCK: PRE (a new search, codes trimmed afresh), or FAIL on the 3rd time-out in a row |
-| 9 | LOCKED | LOCK high; fine trim runs | TRACK when LOCK falls |
+| 9 | LOCKED | LOCK high; fine trim runs; pump 3's codes retrimmed (integer class) | TRACK when LOCK falls |
 | 10 | CHANGE | a new N (CHG in TRACK/LOCKED): lockdet cleared (LOCK off, ACQ on, counts and hold-off cleared, C5); same-band test; MASH held, loaded, released | TRACK; PRE if the new target is outside the band's span (a new search); FAIL if N is out of range |
 | 11 | FAIL | CAL_FAIL: parked in PRE (bias on, presets on, MASH held); the searched band stays on the pins | CHG (a new target): PRE; START low: OFF |
 
@@ -68,14 +72,16 @@ times its M (VCO cycles a window); with manual codes there is no FMID and every 
 | state | EN | PREC | PREZ | FUP | FDN | EN3 | ACQ | M (MASH) | codes on the pins |
 |---|---|---|---|---|---|---|---|---|---|
 | OFF | 0 | 1 | 1 | 0 | 0 | 0 | 0 | held, last N | kept |
-| BIAS, PRE, FAIL | 1 | 1 | 1 | 0 | 0 | 0 | 0 | held, NINT | kept / searched |
-| BAND | 1 | 1 | 1 | 0 | 0 | 0 | 0 | held, NINT | trial coarse and band |
+| BIAS, PRE, FAIL | 1 | 1 | 1 | 1 | 1 | 0 | 0 | held, NINT | kept / searched |
+| BAND | 1 | 1 | 1 | 1 | 1 | 0 | 0 | held, NINT | trial coarse and band |
 | GAIN..SOURCE | 1 | trim | trim | trim | trim | trim | 0 | held, 24 or 7 (below) | trial Ip, TZ, TS |
-| LOAD | 1 | 1 | 1 | 0 | 0 | 1 | 1 | held, then the target N | final |
-| TRACK, LOCKED | 1 | 0 | 0 | 0 | 0 | 1 | lockdet | running | final; FINE steps in LOCKED |
+| LOAD | 1 | 1 | 1 | 1 | 1 | 1 | 1 | held, then the target N | final |
+| TRACK, LOCKED | 1 | 0 | 0 | 0 | 0 | 1 | lockdet | running | final; FINE steps in LOCKED, TZ and TS may step there (retrim) |
 | CHANGE | 1 | 0 | 0 | 0 | 0 | 1 | 1 | held, then the new N | final |
 
-LOCK is lockdet's (low outside TRACK and LOCKED). W = 01 when the MASH's NFRAC is non-zero, else
+FUP = FDN = 1 with the presets on is the hold: pump 1's two legs on against each other, so the
+detector's own pulses can't pull the held nodes off VMID through the switches
+(doc/failures/model-band-search-pumps-on.md). LOCK is lockdet's (low outside TRACK and LOCKED). W = 01 when the MASH's NFRAC is non-zero, else
 00. CAL_FAIL only in FAIL. Reset: every output at its OFF value, coarse 0, band 16, Ip 16,
 TS = TZ = 0x80, fine 256, M = 16, W = 00.
 
@@ -91,24 +97,37 @@ then the nearer of B and B + 1: 11 counts. FAIL when |E| > SPAN/256 x FMID.
 
 **Trims** (loop open, ACQ low: pump 1's small leg only, pump 2 and the large leg off). While a
 forced UP runs the MASH holds M = 24 (DIV slower than REF, so the PFD's DN side pulses only t_rst);
-during a forced DN, M = 7. Measurements (SETTLE 8, PRESET 32 REF cycles):
+during a forced DN, M = 7. Measurements (SETTLE 8, PRESET 1024 REF cycles):
 
 | kind | controls | figure |
 |---|---|---|
-| BASE | PREC = PREZ = 1, M = 24 | C0 |
-| KICK | PREZ = 1, PREC = 0, FUP, M = 24: VC = VMID + Iup1 Rz | C1 |
-| ramp H, A, B, C | PRESET cycles of presets; presets open and a ramp: A = FUP with EN3 for 10 L cycles, B = FUP without EN3 for L, C = FDN with EN3 for 10 L (M = 7), H = none; then HOLD: FUP = FDN = 1, EN3 = 0, M = 24, SETTLE, count | CH, CA, CB, CC |
+| BASE | PREC = PREZ = 1, HOLD (FUP = FDN = 1), M = 24 | C0 |
+| KICK | PREZ = 1, PREC = 0, FUP, EN3 at the null code TZ0, M = 24: pump 3 draws from VZ what pump 1 puts into VC, so nothing flows in the VZ switch and VMID's source: VC = VMID + Iup1 Rz | C1 |
+| ramp H, A, B, C | PRESET cycles of presets with the HOLD; presets open and a ramp: A = FUP with EN3 for 10 L cycles, B = FUP without EN3 for L, C = FDN with EN3 for 10 L (M = 7), H = none; then HOLD: FUP = FDN = 1, EN3 = 0, M = 24, SETTLE, count | CH, CA, CB, CC |
 
-- Gain: C0, then binary over P4..P0 (5 counts): keep a bit while (C1 - C0) x 24 <= GAIN_TARGET x N
-  (GAIN_TARGET is the count difference at M = N, so Ip Rz KVCO / N is held); then the chosen code
-  once more (end-stop check, tolerance 1/32 of the target).
+- Null code of the kick (at Ip code 16): CH, then binary over TZ (8 counts of A): keep a bit while
+  CA >= CH (Isink3 = Iup1). TZ0 at 0 or 255 fails (WHY = gain). Every pump leg follows the Ip code
+  from one reference (spice/bias.sp on h/pump), so TZ0 holds over the Ip codes tried.
+- Gain: C0, then binary over P4..P0 (5 counts) with TZ = TZ0: keep a bit while (C1 - C0) x 24 <=
+  GAIN_TARGET x N (GAIN_TARGET is the count difference at M = N, so Ip Rz KVCO / N is held); then
+  the chosen code once more (end-stop check, tolerance 1/32 of the target). The holding impedance
+  (PREZ's switch and VMID's source) drops out: doc/failures/model-gain-kick-through-prez.md.
 - Sink: CH, CB, then binary over TZ (8 counts of A): keep a bit while CA >= CB
   (Iup1 - Isink3 = Iup1 / 10); then A once more (end stop, tolerance (CB - CH) / 16; CB <= CH fails).
 - Source: binary over TS (8 counts of C): keep a bit while CC <= 2 CH - CA (Idn1 - Isrc3 =
   Iup1 - Isink3); then C once more (end stop).
 The HOLD leaves pump 1's own UP/DN mismatch acting on VZ for the count; it is the same in every
-ramp measurement and cancels in each comparison. At CNT_WIN = 1024 the whole calibration takes
-about 35 000 REF cycles (140 us) in the Icarus plant.
+ramp measurement and cancels in each comparison. With CNT_WIN = 2048 (pllsim's benches) the whole
+calibration takes about 0.5 ms of loop time.
+
+**Retrim in lock** (retrim.sv; LOCKED, integer class, RETRIM_OFF low; C1, C4): a steady current dI
+into VZ is balanced by the pulsed difference D of the side it pushes the phase to, D t_e = dI T,
+so a probe of K fine steps reaches the narrow window only when D < K LSB T / W_N. After 2048 cycles
+in which the fine code stayed within a step, a round probes UP (FINE - K: D_UP = Iup1 - Isink3)
+then DN (FINE + K: D_DN = Idn1 - Isrc3): first K_LO (D = 0.07 Ip); a narrow miss means D is below
+the band: TZ - 8 (UP) or TS - 8 (DN); else K_HI (D = 0.13 Ip); no miss means D is above: TZ + 8
+or TS + 8. A probe lasts up to 1024 cycles and ends at its first narrow miss; 1024 cycles of
+recovery follow each. The fine trim holds during probes. Codes saturate (TRIM_LIM), no CAL_FAIL.
 
 **Lock detector** (each REF edge, WIN_N/WIN_W of the last cycle): ACQ_CNT narrow hits in a row
 turn ACQ off (a mode switch); LOCK_CNT more raise LOCK. A loss event is LOSS_CNT wide misses in a
@@ -127,6 +146,9 @@ taken to source current into VZ (raise the frequency): EARLY high (REF before DI
 
 - While FUP (FDN) is high the PFD still pulses its other side from REF and DIV (spice/pfd.sp ORs
   the force into the output pair); the trims rely on M = 24 / 7 to keep those pulses at t_rst.
-- FUP = FDN = 1 turns both of pump 1's legs on (and pump 3's with EN3; the HOLD keeps EN3 low).
+- FUP = FDN = 1 turns both of pump 1's legs on (and pump 3's with EN3, pump 2's and the large leg's
+  with ACQ: LOAD); the presets then see only the legs' mismatch.
+- The fine trim's step is a fixed fraction of Ip (spice/bias.sp: Ip/65536), so the retrim's probe
+  sizes hold at every Ip code; pump 3's sink DAC reaches Iup1 (the kick's null code).
 - FINE above 256 sources current into VZ; TZ higher = more pump-3 sink, TS higher = more source.
 - The oscillator's frequency rises with the coarse code and the band code.

@@ -10,7 +10,16 @@ Rz's, so the trim no longer cancels Rz's spread.
 Cause: the filter's preset switches are sized for a slow preset of Cz (spice/lf.sp), not as a low
 resistance in series with Rz.
 
-Fix (for the filter): a VZ switch well below Rz (a few hundred ohm), or a gain target that includes the
-switch (then its spread stays in the loop gain). Open. Today the trim also can't act at all: the Ip
-DAC is not built (the pumps deck reads the same current at codes 0, 8, 16, 24, 31), so the binary
-search ends at code 0 and CAL_FAIL stops the calibration.
+Fix (rtl/trim.sv, second pass: a measurement the holding impedance doesn't corrupt): the kick runs
+with pump 3 on at a null code TZ0 where its sink equals pump 1's source (Isink3 = Iup1), so the
+current into the held VZ is Iup1 - Isink3 = 0: VZ stays at VMID and VC = VMID + Iup1 Rz whatever
+the switch and VMID's source. TZ0 comes first, from the same charge measurement as the sink trim
+(a ramp of FUP with pump 3 for 10 L cycles, then a HOLD and a count, against a HOLD with no ramp:
+keep a bit while the ramp's count is not below the hold's); pump 3's sink DAC reaches 1.35 Ip
+(spice/bias.sp on h/pump), and every pump leg follows the Ip code from one reference, so TZ0 holds
+over the Ip codes the gain trim tries. Residue: half a TZ step (0.17 % of Ip) through Rprez + Rvmid
+(28 kohm) is 1.1 % of Ip Rz. In pllsim (model/rc.hpp now carries VMID's source resistance, which
+benches/model/measure.py measures on the bias) the logic bench case "holding impedance" picks the
+same Ip code (15) through 10.7 + 17.5 kohm as through an ideal VMID. The presets also needed
+longer waits (doc/failures/rtl-preset-wait.md). Still open: the Ip DAC is on h/pump, not yet on
+main; with the first-cut bias every code gives 20.6 uA and the search ends at an end stop.
