@@ -468,7 +468,9 @@ def measure_osc(r):
     nl, vdd = r.netlist, r.vdd
     kbits = sorted(int(p[1:]) for p in nl.ports["vco"] if re.fullmatch(r"K\d+", p.upper()))
     ncoarse = 1 << len(kbits) if kbits else 1
-    vcs = [round(0.10 + i * (vdd - 0.20) / 4, 4) for i in range(5)]
+    # four VC levels (five before: the bench's cost, brief lm2 c); pllsim's curve is a monotone
+    # cubic through them
+    vcs = [round(0.10 + i * (vdd - 0.20) / 3, 4) for i in range(4)]
     t_first, t_level, t_meas = 1.0e-9, 2.0e-9, 1.5e-9  # start-up, each level, measured tail of each
     pwl, t = ["0", str(vcs[0])], t_first + t_level
     for v in vcs[1:]:
@@ -535,8 +537,9 @@ T_REF = 4e-9
 # negative side (the detector measures UP XOR DN, so the windows are symmetric by construction).
 N_ALIGNED = 12
 ACQ_OFF_CYCLE, ACQ_ON_CYCLE = 4, 9
-LADDER_INT = [-2, -1, 1, 2, 6, 10, 14, 17, 20, 23, 26, 30, 35, 40, 45, 52, 60, 75, 90, 105, 120, 140, 170, 200,
-              250, 320, -25]
+# 21 offsets (27 before: the bench's cost, brief lm2 c): 4 ps steps over the narrow window's range
+# (10 to 30 ps at the corners), then about 25 % steps over the wide window's.
+LADDER_INT = [-2, -1, 1, 2, 6, 10, 14, 18, 22, 26, 30, 36, 44, 55, 70, 90, 115, 145, 190, 250, -25]
 
 
 def pfd_deck(r, name, offs, t0):

@@ -41,7 +41,7 @@ patch --quiet -o "$copy" rtl/finetrim.sv tests/rtl/planted/fine_noreset.patch \
   || { echo "fine_noreset: patch does not apply: FAIL"; exit 1; }
 cmp -s "$copy" rtl/finetrim.sv && { echo "fine_noreset: the copy equals the product: FAIL"; exit 1; }
 rtl="rtl/alpcap_logic.sv rtl/seq.sv rtl/bandsearch.sv rtl/trim.sv $copy rtl/lockdet.sv
-     rtl/fcount.sv rtl/divcnt.sv rtl/mash111.sv rtl/sync2.sv rtl/rstsync.sv"
+     rtl/retrim.sv rtl/fcount.sv rtl/divcnt.sv rtl/mash111.sv rtl/sync2.sv rtl/rstsync.sv"
 iverilog -g2012 -s tb_reset -o "$out/tb_reset_noreset.vvp" tests/rtl/tb_reset.sv tests/rtl/plant.sv $rtl \
   || { echo "fine_noreset: build failed: FAIL"; exit 1; }
 log=$(vvp -N "$out/tb_reset_noreset.vvp" 2>&1)

@@ -11,7 +11,7 @@ mkdir -p "$dir"
 for tool in iverilog vvp; do
   command -v "$tool" >/dev/null || { echo "reset.sh: $tool not found" >&2; exit 2; }
 done
-rtl="rtl/alpcap_logic.sv rtl/seq.sv rtl/bandsearch.sv rtl/trim.sv rtl/finetrim.sv rtl/lockdet.sv
+rtl="rtl/alpcap_logic.sv rtl/seq.sv rtl/bandsearch.sv rtl/trim.sv rtl/finetrim.sv rtl/retrim.sv rtl/lockdet.sv
      rtl/fcount.sv rtl/divcnt.sv rtl/mash111.sv rtl/sync2.sv rtl/rstsync.sv"
 iverilog -g2012 -Wall -s tb_reset -o "$dir/tb_reset.vvp" tests/rtl/tb_reset.sv tests/rtl/plant.sv $rtl \
   > "$dir/build.log" 2>&1 || { cat "$dir/build.log" >&2; echo "reset.sh: build failed" >&2; exit 1; }

@@ -13,6 +13,9 @@ bench's measurements in benches/model/measure.py by Python's unittest: tests/mod
     build/model/pllsim ring FILE          the ring's power for a first jitter estimate (F12)
     build/model/pllsim model PARAMS [DIR] the bench `model` (rows lock_time, bw_lock, pm_lock, pm_acq, bw_acq)
     build/model/pllsim logic PARAMS [DIR] the bench `logic` (rows logic_failures, logic_cases)
+    build/model/pllsim agree-codes PARAMS the bench `agree`: the codes of a searched lock at N = 16
+    build/model/pllsim agree-run PARAMS DIR START   the bench `agree`: the model's REF phase step
+                                          from the deck's state (START: key-value lines)
 
 PARAMS is the parameter file that benches/model/measure.py writes at a corner (format in
 model/params.hpp; tests/cases/params_plan.txt is the plan's loop written by hand). DIR receives
@@ -24,13 +27,14 @@ waveforms (one line a reference cycle), never committed.
 |---|---|
 | loop.cpp | the linear loop: Z(s) = (s Cz Rz + 1 + A - B) / (s (s Cp Cz Rz + Cp + Cz)), L(s) = i1 Z KVCO / (N s) e^(-sT/2); crossover, margin, closed-loop -3 dB (both meanings, R9); the oscillator's jitter through the loop |
 | looptext.cpp | the loop's text form |
-| rc.cpp | the filter (Rz, Cz, Cp, the preset switches' resistance to VMID) solved exactly for constant currents: x(t) = x0 + t phi1(At)(A x0 + b) |
+| rc.cpp | the filter (Rz, Cz, Cp, the preset switches' resistance to the VMID node and VMID's own source resistance, a star) solved exactly for constant currents: x(t) = x0 + t phi1(At)(A x0 + b) |
 | params.cpp | the measured blocks: f(VC, band, coarse) (monotone cubic in VC, period linear in the band code between measured bands), each pump leg against its output voltage, the codes' effect at VMID, t_rst, pump 3's pulse-width difference, windows, EARLY's offset, the pumps' net charge a cycle at zero phase error in each mode, the charge each pump leaves at a mode change |
 | engine.cpp | events: REF's edges, the divider's counts (where the oscillator's phase reaches the modulus), DIV's arrival at the PFD t_div later, the PFD's reset t_rst after its second input; pump currents held between events (re-read every 25 ps while a pump conducts); the window detector's result latched on REF's fall and read by the logic on REF's rise |
 | logic_verilated.cpp | the logic's ports (the agreed list and its additions) |
 | locktimer.cpp | the lock time: from the step to where LOCK stays high and the frequency stays within 100 ppm to the end; truncated or garbled input fails |
 | bench.cpp | the bench `model`: a searched lock (reset, bias, presets, band search, trims, lock), the linear loop at its operating point with the codes the logic chose, four 10 % steps within the band (16 -> 17.6, 16 -> 14.4, 10 -> 11, 20 -> 18) and the worst lock time; if the searched lock fails the rows get no figure, and the same steps run with lock_tt's preset codes as a diagnostic (figures named *_manual) |
-| logicbench.cpp | the bench `logic`: 13 cases (reset, band search, trim, lock, C5 change in band, R7 mode switch, loss of lock, failed calibration, R4 drift, F11 a and b, C1 warming, C6 fractional to integer), PASS/FAIL per check |
+| logicbench.cpp | the bench `logic`: 14 cases (reset, band search, trim, lock, C5 change in band, R7 mode switch, loss of lock, failed calibration, R4 drift, F11 a and b, the presets' holding impedance, C1 warming, C6 fractional to integer), PASS/FAIL per check |
+| bench.cpp (agree) | the bench `agree`, model side: the codes (agree-codes), then the run from the transistor deck's state at one REF edge with the same REF phase step (agree-run); the engine's warm mask shows the logic as rtl/alpcap_cosim.sv shows it to the deck |
 
 ## What it leaves out (so far)
 
