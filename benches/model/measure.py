@@ -471,7 +471,9 @@ def measure_osc(r):
     # four VC levels (five before: the bench's cost, brief lm2 c); pllsim's curve is a monotone
     # cubic through them
     vcs = [round(0.10 + i * (vdd - 0.20) / 3, 4) for i in range(4)]
-    t_first, t_level, t_meas = 1.0e-9, 2.0e-9, 1.5e-9  # start-up, each level, measured tail of each
+    # start-up, each level, measured tail of each (2.0 and 1.5 ns before: the bench's cost; 1.4 ns
+    # holds two rising edges or more down to 1.45 GHz, as 1.5 ns did to 1.35 GHz)
+    t_first, t_level, t_meas = 1.0e-9, 1.6e-9, 1.4e-9
     pwl, t = ["0", str(vcs[0])], t_first + t_level
     for v in vcs[1:]:
         pwl += [f"{t:.4e}", str(pwl[-1]), f"{t + 20e-12:.4e}", str(v)]
@@ -873,6 +875,7 @@ def agree_main(r, params, pllsim):
             k, _, e = line.split()
             model[int(k) + AGREE_K0] = float(e)
     worst, n = 0.0, 0
+    cmp_lines = ["# bench agree: REF edge, its time in the deck (s), deck's phase error, model's (s)"]
     print("agree: REF edge, deck phase error (ps), model (ps), difference (ps)")
     for k in range(AGREE_K0, len(pe)):
         d_pe = pe[k][1]
@@ -881,10 +884,13 @@ def agree_main(r, params, pllsim):
                 fail(f"agree: REF edge {k} has no phase error in the {'model' if k not in model else 'deck'}")
             continue
         diff = d_pe - model[k]
+        cmp_lines.append(f"{k} {pe[k][0]:.6e} {d_pe:.6e} {model[k]:.6e}")
         print(f"agree: {k:3d} {d_pe * 1e12:9.2f} {model[k] * 1e12:9.2f} {diff * 1e12:9.2f}{'  (step)' if k == AGREE_K_STEP else ''}")
         if k >= AGREE_K_STEP:
             worst = max(worst, abs(diff))
             n += 1
+    with open(os.path.join(r.dir, "agree_compare.txt"), "w") as f:
+        f.write("\n".join(cmp_lines) + "\n")
     if n < 10:
         fail(f"agree: only {n} REF edges after the step to compare")
     print(f"agree: {n} REF edges compared from the step on; deck {r.times['agree']:.0f} s")

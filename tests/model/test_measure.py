@@ -153,3 +153,33 @@ class Files(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TestAgreePhaseErrors(unittest.TestCase):
+    """The bench agree's phase error of each REF edge: DIV's nearest edge within half a period."""
+
+    def test_known_offsets_both_signs(self):
+        # REF at 250 MHz; DIV 30 ps late for 5 edges, then 70 ps early: a swapped sign or a factor
+        # of 2 shows
+        dt, vdd = 1e-12, 0.7
+        tr, vr = square(250e6, 40e-9, dt=dt, delay=1e-9, vdd=vdd)
+        td, vd = [], []
+        for i, x in enumerate(tr):
+            k = int((x - 1e-9) // 4e-9)
+            off = 30e-12 if k < 5 else -70e-12
+            td.append(x)
+            j = int(round((x - off) / dt))
+            vd.append(vr[j] if 0 <= j < len(vr) else 0.0)
+        pe = m.phase_errors(tr, vr, vd, vdd)
+        self.assertGreaterEqual(len(pe), 8)
+        for k, (t_ref, e) in enumerate(pe[:8]):
+            if k in (4, 5):  # the edge where the offset changes
+                continue
+            want = 30e-12 if k < 5 else -70e-12
+            self.assertIsNotNone(e)
+            self.assertAlmostEqual(e, want, delta=1.5e-12, msg=f"edge {k}")
+
+    def test_missing_div_gives_none(self):
+        tr, vr = square(250e6, 20e-9, delay=1e-9)
+        pe = m.phase_errors(tr, vr, [0.0] * len(tr), 0.7)
+        self.assertTrue(pe and all(e is None for _, e in pe))

@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""Plot of the bench agree: the phase error of each REF edge in the whole transistor deck and in
+pllsim, and their difference, around the 100 ps REF step.
+
+Reads agree_compare.txt, which benches/model/measure.py writes into the bench's run folder (one
+line a REF edge: index, time, deck's phase error, model's, both in s), and writes a small PNG
+captioned with what made it.
+Usage: benches/model/plot_agree.py RUN_DIR/agree_compare.txt OUT.png "caption (bench, corner, date, commit)"
+"""
+import sys
+import textwrap
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+
+def main():
+    if len(sys.argv) != 4:
+        sys.exit(__doc__)
+    k, t, d, m = [], [], [], []
+    for line in open(sys.argv[1]):
+        if line.startswith("#") or not line.strip():
+            continue
+        w = line.split()
+        if len(w) != 4:
+            sys.exit(f"plot_agree: a line with {len(w)} fields in {sys.argv[1]}")
+        k.append(int(w[0])); t.append(float(w[1]) * 1e9); d.append(float(w[2]) * 1e12); m.append(float(w[3]) * 1e12)
+    if len(k) < 10:
+        sys.exit(f"plot_agree: {sys.argv[1]} has {len(k)} edges")
+    fig, ax = plt.subplots(2, 1, figsize=(6.0, 4.2), sharex=True, gridspec_kw={"height_ratios": [2, 1]})
+    ax[0].plot(t, d, "o-", ms=3, label="transistor deck")
+    ax[0].plot(t, m, "s--", ms=3, label="pllsim")
+    ax[0].set_ylabel("phase error (ps)")
+    ax[0].legend(fontsize=8)
+    ax[0].grid(alpha=0.3)
+    ax[1].plot(t, [a - b for a, b in zip(d, m)], "k.-", ms=3)
+    ax[1].set_ylabel("deck - model (ps)")
+    ax[1].set_xlabel("time (ns)")
+    ax[1].grid(alpha=0.3)
+    fig.suptitle("\n".join(textwrap.wrap(sys.argv[3], 90)), fontsize=7)
+    fig.tight_layout()
+    fig.savefig(sys.argv[2], dpi=90)
+
+
+if __name__ == "__main__":
+    main()
