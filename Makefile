@@ -13,16 +13,18 @@ all: build
 setup:
 	bash tools/setup.sh
 
-# The logic's Icarus images (build/rtl/*.vvp) and the few kit cells that the decks name, copied
-# from the kit at build time (never committed) for running decks by hand; signoff supplies its own.
+# The logic's Icarus images (build/rtl/*.vvp) and the loop model pllsim with the Verilated logic
+# (build/model/), from source.
 build:
 	$(MAKE) -C rtl all tests
+	$(MAKE) -f model/Makefile pllsim
 
 loop: setup build
 	signoff sim signoff/alpcap.toml lock_tt --corner tt
 
 own-tests: build
 	bash tests/rtl/run.sh
+	$(MAKE) -f model/Makefile check
 	bash tests/cosim/run.sh
 
 signoff: build
@@ -35,6 +37,7 @@ pending:
 test: setup build
 	@set -o pipefail; status=0; \
 	bash tests/rtl/run.sh || status=1; \
+	$(MAKE) -f model/Makefile check || status=1; \
 	bash tests/cosim/run.sh || status=1; \
 	signoff run signoff/alpcap.toml 2>&1 | tee $(BUILD)/signoff.log || status=1; \
 	$(MAKE) --no-print-directory pending; \
