@@ -54,3 +54,13 @@ behav-loop: build
 
 clean:
 	rm -rf build
+
+# Divider (spice/div.sp), block bench benches/div.sp at each corner: every extension transition at
+# the corner's top frequency (6.6 / 8 / 9.5 GHz at ss / tt / ff) and at 2 GHz, power and delay at
+# 4 GHz, N = 16. About 10 core-minutes a corner. div-leak-CORNER: off current a fin and FO4 delay.
+.PHONY: div div-tt div-ss div-ff div-leak-tt div-leak-ss div-leak-ff
+div: div-tt div-ss div-ff
+div-tt div-ss div-ff:
+	signoff sim signoff/alpcap.toml div --corner $(@:div-%=%)
+div-leak-tt div-leak-ss div-leak-ff:
+	signoff sim signoff/alpcap.toml div_leak --corner $(@:div-leak-%=%)

@@ -1,51 +1,67 @@
-* div: multi-modulus divider, 7..24 (ALPCAP)
-* A chain of four 2/3 cells (after Vaucher's 2/3-cell chain, with range extension). Cell i is clocked
-* by CK_i (CKP for cell 0, A_(i-1) for the others) and holds two static flip-flops:
-*   A_i <= NOT(A_i + C_i*p_i)       divide by 2, by 3 once a cycle when C_i and p_i are high
-*   C_i <= MI_i*A_i + e_i           the cell's mod output; MI_i = C_(i+1), MI_3 = 1
-* Range extension: an unused top cell has its C forced high through its own flip-flop (e3 = NOT M4,
-* e2 = NOT(M3 + M4)), so it re-enters the cycle in step (doc/failures/div-extension-phase.md).
-* N = 2^n + sum(p_i 2^i) with n active cells and p_i = M_i, so N is M4..M0 in binary.
-* Modulus timing: M4..M0 are read straight from the pins, no modulus register. DIVOUT is C1, which
-* rises two flip-flop delays after a CKP rise at every modulus. In a cycle model of this logic every
-* bit may change anywhere from the CKP rise that launches C1 to just before the second CKP rise after
-* it (each bit on its own), and the value then set governs the interval that ends at the next DIVOUT
-* rise: latency zero (doc/failures/div-modulus-window.md). The MASH changes M 50..200 ps after
-* DIVOUT, which at 5.5 GHz is within 1.3 periods of that CKP rise.
-* Flip-flops: static transmission-gate master-slave with clocked feedback (each A_i is a static
-* inverter output, so the next cell's clock has no spurious edges: doc/failures/div-tspc-clock-
-* ripple.md; no node is dynamic, so nothing leaks away at 2.5 GHz and 125 C: div-tspc-leakage.md).
-* CKN sees a matched dummy gate load.
+* div: multi-modulus divider 7..24 of ALPCAP (ports CKP CKN M0..M4 DIVOUT VDD VSS; architecture,
+* section "Blocks"). M4..M0 is the modulus in binary; DIVOUT gives one rising edge per division.
+*
+* Chain: four 2/3 cells (after Vaucher's 2/3-cell chain, with range extension). Cell i is clocked by
+* CK_i (CKP for cell 0, A_(i-1) for the others) and holds two flip-flops:
+*   A_i <= NOT(A_i + C_i*P_i)     divide by 2, by 3 once a cycle when C_i and P_i are high
+*   C_i <= C_(i+1)*A_i + e_i      the cell's mod output; C_4 = 1
+* P_i and the range bits e2 = NOT(R3 + R4), e3 = NOT R4 come from the modulus register R4..R0.
+* An unused top cell has its C forced high through its own flip-flop, so it re-enters in step
+* (doc/failures/div-extension-phase.md). N = 2^n + sum(P_i 2^i) for n active cells: N = R4..R0.
+* DIVOUT is C1 through an inverter: C1 rises two flip-flop delays after a CKP rise at every modulus.
+*
+* Modulus register (review F6, doc/failures/div-modulus-register.md): five flip-flops clocked by
+* RCK, which is C1 through one inverter like DIVOUT, so the register loads M4..M0 at DIVOUT's rising
+* edge. Window: M4..M0 may change from 40 ps after a DIVOUT rise until 40 ps before the next DIVOUT
+* rise (at the pins' mid-swing; benches/div.sp changes them at both ends at every corner). The value
+* set after DIVOUT rise k sets the interval from rise k+1 to rise k+2: a latency of one output cycle.
+* The MASH's change 50..200 ps after DIVOUT lies inside the window at every modulus up to 9.5 GHz
+* (7 periods = 737 ps). The register's outputs must settle before the second CKP rise after C1's
+* launching edge (a cycle model: one period later every sequence fails); their path, CKP -> A0 ->
+* C1 -> RCK -> R -> cell 0's first stage, has two input periods for about five gate delays.
+*
+* Cell 0 is TSPC: it runs at the oscillator's rate (6.6 GHz at ss, 9.5 GHz at ff, down to 2 GHz), has
+* a single clock phase (no local CKB inverter; CKN only sees a dummy load), and its logic sits in the
+* flip-flops' first stages: 26 devices at the input rate against 46 in the first cut's static cell.
+* Its dynamic nodes hold for at most half an input period (250 ps at 2 GHz). Off current at ss and
+* 125 C is at most 6.2 nA a fin (pmos lvt; 2.2 nA nmos lvt; benches/sizing/div_leak.sp), which on
+* 0.3 fF is 21 mV/ns: under 6 mV in 250 ps (the first cut's leakage note read 0.5 V/ns for 140 pA on
+* 0.3 fF; it is 0.5 mV/ns).
+* Cells 1..3 and the register are static where a node must hold for long: their flip-flops
+* (div_ff) have a static slave (clocked keeper) and a dynamic master. A master holds only while its
+* clock is high: A0 high lasts one input period, A1 at most 3, A2 at most 7, RCK (C1) at most 3
+* (3.5 ns at 2 GHz: about 80 mV at 8 nA a TG on 0.35 fF, ss, 125 C). A clock of these cells can stop
+* only low (at N = 7 cell 2 swallows forever and A2 stays low), where the static slaves hold.
+* Rippled clocks: each A_i that clocks the next cell is a static inverter's output
+* (doc/failures/div-tspc-clock-ripple.md); A0 is the TSPC flip-flop's node through an inverter.
+*
+* Power-up: no reset. Started at 7, a frozen cell 3 may re-enter wrongly once
+* (doc/failures/div-frozen-top-cell.md); any state reached by dividing re-enters right.
+* Devices: 206 BSIM-CMG (cell 0: 26, CKN dummy 2, cells 1..3: 36, 40, 36, DIVOUT 2, register 64).
 
+* Flip-flop, positive edge: master (TG, inverter) open while CK is low, dynamic while CK is high;
+* slave open while CK is high, held by a clocked keeper while CK is low (no ratio to size).
+* Q = D, QB = NOT D. nf sizes the data path, nq the output inverter (2 fins where Q clocks a cell).
 .subckt div_ff CK CKB D Q QB VDD VSS nf=1 nq=1
-* Positive-edge flip-flop: master open while CK is low, slave open while CK is high; Q = D, QB = NOT D.
-* Each latch is held by a clocked feedback inverter, off while its TG writes (no ratio to size).
 N1  m  CKB D   VSS nmos_lvt l=20n nfin={nf}    $ master TG
 N2  m  CK  D   VDD pmos_lvt l=20n nfin={nf}
 N3  mb m   VDD VDD pmos_lvt l=20n nfin={nf}    $ drives the slave TG
 N4  mb m   VSS VSS nmos_lvt l=20n nfin={nf}
-N5  k1 mb  VDD VDD pmos_rvt l=20n nfin=1       $ master keeper, on while CK is high: holds only, min size
-N6  m  CKB k1  VDD pmos_rvt l=20n nfin=1
-N7  m  CK  k2  VSS nmos_rvt l=20n nfin=1
-N8  k2 mb  VSS VSS nmos_rvt l=20n nfin=1
-N9  QB CK  mb  VSS nmos_lvt l=20n nfin={nf}    $ slave TG
-N10 QB CKB mb  VDD pmos_lvt l=20n nfin={nf}
-N11 Q  QB  VDD VDD pmos_lvt l=20n nfin={nq}    $ output: the next cell's clock (nq=2) or local logic
-N12 Q  QB  VSS VSS nmos_lvt l=20n nfin={nq}
-N13 k3 Q   VDD VDD pmos_rvt l=20n nfin=1       $ slave keeper, on while CK is low
-N14 QB CK  k3  VDD pmos_rvt l=20n nfin=1
-N15 QB CKB k4  VSS nmos_rvt l=20n nfin=1
-N16 k4 Q   VSS VSS nmos_rvt l=20n nfin=1
+N5  QB CK  mb  VSS nmos_lvt l=20n nfin={nf}    $ slave TG
+N6  QB CKB mb  VDD pmos_lvt l=20n nfin={nf}
+N7  Q  QB  VDD VDD pmos_lvt l=20n nfin={nq}    $ output: the next cell's clock (nq=2) or logic
+N8  Q  QB  VSS VSS nmos_lvt l=20n nfin={nq}
+N9  k3 Q   VDD VDD pmos_rvt l=20n nfin=1       $ slave keeper, on while CK is low: holds only, rvt, min size
+N10 QB CK  k3  VDD pmos_rvt l=20n nfin=1
+N11 QB CKB k4  VSS nmos_rvt l=20n nfin=1
+N12 k4 Q   VSS VSS nmos_rvt l=20n nfin=1
 Cw_m m VSS {cwire}
 Cw_mb mb VSS {cwire}
-Cw_k1 k1 VSS {cwire}
-Cw_k2 k2 VSS {cwire}
 Cw_k3 k3 VSS {cwire}
 Cw_k4 k4 VSS {cwire}
 .ends div_ff
-
 .subckt div_aoi21 A B C Y VDD VSS
-* Y = NOT(A + B*C); one fin: it drives one TG and one keeper.
+* Y = NOT(A + B*C); one fin: it drives one master TG (1 fin).
 N1 n1 A VDD VDD pmos_lvt l=20n nfin=1
 N2 Y  B n1  VDD pmos_lvt l=20n nfin=1
 N3 Y  C n1  VDD pmos_lvt l=20n nfin=1
@@ -55,7 +71,6 @@ N6 n2 C VSS VSS nmos_lvt l=20n nfin=1
 Cw_n1 n1 VSS {cwire}
 Cw_n2 n2 VSS {cwire}
 .ends div_aoi21
-
 .subckt div_nor2 A B Y VDD VSS
 * Y = NOT(A + B)
 N1 n1 A VDD VDD pmos_lvt l=20n nfin=1
@@ -64,7 +79,6 @@ N3 Y  A VSS VSS nmos_lvt l=20n nfin=1
 N4 Y  B VSS VSS nmos_lvt l=20n nfin=1
 Cw_n1 n1 VSS {cwire}
 .ends div_nor2
-
 .subckt div_nand2 A B Y VDD VSS
 * Y = NOT(A*B)
 N1 Y  A VDD VDD pmos_lvt l=20n nfin=1
@@ -73,7 +87,6 @@ N3 Y  A n1  VSS nmos_lvt l=20n nfin=1
 N4 n1 B VSS VSS nmos_lvt l=20n nfin=1
 Cw_n1 n1 VSS {cwire}
 .ends div_nand2
-
 .subckt div_oai22 A B C D Y VDD VSS
 * Y = NOT((A + B)*(C + D))
 N1 n1 A VDD VDD pmos_lvt l=20n nfin=1
@@ -88,68 +101,118 @@ Cw_n1 n1 VSS {cwire}
 Cw_n2 n2 VSS {cwire}
 Cw_n3 n3 VSS {cwire}
 .ends div_oai22
-
 .subckt div_inv A Y VDD VSS nf=1
 N1 Y A VDD VDD pmos_lvt l=20n nfin={nf}
 N2 Y A VSS VSS nmos_lvt l=20n nfin={nf}
 .ends div_inv
 
+* TSPC flip-flop of cell 0's A0 with its logic in the first stage. After a CK rise Z = NOT A0,
+* with A0 <= NOT(A0 + C0*P0): the first stage pulls X = A0 + C0*P0 (that is NOT(Z*(C0B + P0B)))
+* while CK is low; the second stage precharges Y while CK is low and discharges it on the rise if X
+* is high; the third sets Z = NOT Y while CK is high and floats while it is low.
+.subckt div_tsa CK C0B P0B Z VDD VSS
+N1  X  Z   s   VSS nmos_lvt l=20n nfin=2   $ first stage: X falls while CK is high too, within a period
+N2  s  C0B VSS VSS nmos_lvt l=20n nfin=2
+N3  s  P0B VSS VSS nmos_lvt l=20n nfin=2
+Np1 u  Z   VDD VDD pmos_lvt l=20n nfin=2   $ X rises only while CK is low: the swallow path is three
+Np2 t  P0B VDD VDD pmos_lvt l=20n nfin=2   $ high (CK, C0B, P0B) and has half a period, 53 ps at ff
+Np3 u  C0B t   VDD pmos_lvt l=20n nfin=2   $ 9.5 GHz; P0B (static) at the rail end
+Np4 X  CK  u   VDD pmos_lvt l=20n nfin=2   $ CK next to X: u does not share charge with a floating X
+Np5 Y  CK  VDD VDD pmos_lvt l=20n nfin=2   $ precharge
+N4  Y  X   v   VSS nmos_lvt l=20n nfin=3   $ 3 fins: Y falls before the third stage pulls Z down, which
+N5  v  CK  VSS VSS nmos_lvt l=20n nfin=3   $ keeps Z's dip (a false clock edge for cell 1) small
+Np6 Z  Y   VDD VDD pmos_lvt l=20n nfin=2   $ Z drives A0's inverter (3 fins) and two first-stage gates
+N6  Z  Y   w   VSS nmos_lvt l=20n nfin=2
+N7  w  CK  VSS VSS nmos_lvt l=20n nfin=2
+.ends div_tsa
+* TSPC flip-flop of cell 0's C0: after a CK rise Z = C0B = NOT(C1*A0). Z feeds A0's first stage
+* directly (no inverter).
+.subckt div_tsc CK C1 A0 Z VDD VSS
+N1  X  C1  s   VSS nmos_lvt l=20n nfin=1   $ 1 fin: X falls within a period once C1 rises, yet slowly
+N2  s  A0  VSS VSS nmos_lvt l=20n nfin=1   $ when A0 rises just after the edge with C1 still high
+Np1 u  C1  VDD VDD pmos_lvt l=20n nfin=2
+Np2 u  A0  VDD VDD pmos_lvt l=20n nfin=2
+Np3 X  CK  u   VDD pmos_lvt l=20n nfin=2   $ CK next to X, as in div_tsa
+Np4 Y  CK  VDD VDD pmos_lvt l=20n nfin=2
+N3  Y  X   v   VSS nmos_lvt l=20n nfin=3   $ as in div_tsa
+N4  v  CK  VSS VSS nmos_lvt l=20n nfin=3
+Np5 Z  Y   VDD VDD pmos_lvt l=20n nfin=2
+N5  Z  Y   w   VSS nmos_lvt l=20n nfin=2
+N6  w  CK  VSS VSS nmos_lvt l=20n nfin=2
+.ends div_tsc
+
 .subckt div CKP CKN M0 M1 M2 M3 M4 DIVOUT VDD VSS
-* --- cell 0, clocked by CKP (2.5 to 6 GHz)
-XK0 CKP CKB0 VDD VSS div_inv nf=2                 $ local CKB for two flip-flops (4 gates of 2 fins)
-XG0 A0 C0 M0 DA0 VDD VSS div_aoi21
-XA0 CKP CKB0 DA0 A0 A0B VDD VSS div_ff nf=2 nq=2  $ A0 clocks cell 1: 2 fins
-XH0 C1B A0B DC0 VDD VSS div_nor2                  $ C0 <= C1*A0
-XC0 CKP CKB0 DC0 C0 C0B VDD VSS div_ff nf=2 nq=1
-* --- CKN dummy: CKP's gate load (inverter 2+2 fins, 4 TG gates of 2 fins) as MOS capacitors
-ND1 VDD CKN VDD VDD pmos_lvt l=20n nfin=6
-ND2 VSS CKN VSS VSS nmos_lvt l=20n nfin=6
-* --- cell 1, clocked by A0 (f/2 .. f/3)
-XK1 A0 CKB1 VDD VSS div_inv nf=1
-XG1 A1 C1 M1 DA1 VDD VSS div_aoi21
-XA1 A0 CKB1 DA1 A1 A1B VDD VSS div_ff nf=1 nq=2
-XH1 C2B A1B DC1 VDD VSS div_nor2                  $ C1 <= C2*A1
-XC1 A0 CKB1 DC1 C1 C1B VDD VSS div_ff nf=1 nq=1
-XO  C1B DIVOUT VDD VSS div_inv nf=3               $ DIVOUT = C1: drives the PFD (~1 fF + a kit gate)
-* --- cell 2, clocked by A1; C2 forced high when M3 = M4 = 0 (N < 8)
+* --- cell 0, TSPC, clocked by CKP (2 to 9.5 GHz)
+XTA CKP C0B R0B A0B VDD VSS div_tsa
+XTC CKP C1 A0 C0B VDD VSS div_tsc
+XA0 A0B A0 VDD VSS div_inv nf=3                    $ A0 clocks cell 1 (8 fins of TG and keeper gates,
+*                                                     4 of its CKB inverter) and C0's first stage (3)
+* --- CKN dummy: CKP's gate load (8 fins of pmos, 10 of nmos) as MOS capacitors
+ND1 VDD CKN VDD VDD pmos_lvt l=20n nfin=8
+ND2 VSS CKN VSS VSS nmos_lvt l=20n nfin=10
+* --- cell 1, clocked by A0 (up to 4.75 GHz)
+XK1 A0 CKB1 VDD VSS div_inv nf=2                   $ local CKB: 8 fins of TG and keeper gates
+XG1 A1 C1 R1 DA1 VDD VSS div_aoi21
+XA1 A0 CKB1 DA1 A1 A1B VDD VSS div_ff nf=1 nq=2    $ A1 clocks cell 2: 2 fins
+XH1 C2B A1B DC1 VDD VSS div_nor2                   $ C1 <= C2*A1
+XC1 A0 CKB1 DC1 C1 C1B VDD VSS div_ff nf=2 nq=2    $ 2 fins: C1 reaches C0's first stage within one
+*                                                    input period of the edge that launched A0
+XO  C1B DIVOUT VDD VSS div_inv nf=2                $ DIVOUT: the PFD's DIV buffer (2 fins) and wire
+* --- cell 2, clocked by A1; C2 forced high when R3 = R4 = 0 (N < 8)
 XK2 A1 CKB2 VDD VSS div_inv nf=1
-XG2 A2 C2 M2 DA2 VDD VSS div_aoi21
+XG2 A2 C2 R2 DA2 VDD VSS div_aoi21
 XA2 A1 CKB2 DA2 A2 A2B VDD VSS div_ff nf=1 nq=2
-XH2 M3 M4 C3B A2B DC2 VDD VSS div_oai22           $ C2 <= C3*A2 + NOT(M3 + M4)
+XH2 R3 R4 C3B A2B DC2 VDD VSS div_oai22           $ C2 <= C3*A2 + NOT(R3 + R4)
 XC2 A1 CKB2 DC2 C2 C2B VDD VSS div_ff nf=1 nq=1
-* --- cell 3, clocked by A2, MI = 1; C3 forced high when M4 = 0 (N < 16)
+* --- cell 3, clocked by A2, C_4 = 1; C3 forced high when R4 = 0 (N < 16)
 XK3 A2 CKB3 VDD VSS div_inv nf=1
-XG3 A3 C3 M3 DA3 VDD VSS div_aoi21
+XG3 A3 C3 R3 DA3 VDD VSS div_aoi21
 XA3 A2 CKB3 DA3 A3 A3B VDD VSS div_ff nf=1 nq=1
-XH3 A3B M4 DC3 VDD VSS div_nand2                  $ C3 <= A3 + NOT M4
+XH3 A3B R4 DC3 VDD VSS div_nand2                  $ C3 <= A3 + NOT R4
 XC3 A2 CKB3 DC3 C3 C3B VDD VSS div_ff nf=1 nq=1
-Cw_CKB0 CKB0 VSS {cwire}
+* --- modulus register, loaded at C1's rise (DIVOUT's rise); R0B feeds cell 0, R1..R4 the others
+XRK C1B RCK VDD VSS div_inv nf=2                   $ RCK, RCKB: 15 fins of TG and keeper gates each
+XRB RCK RCKB VDD VSS div_inv nf=2
+XR0 RCK RCKB M0 R0 R0B VDD VSS div_ff nf=1 nq=1
+XR1 RCK RCKB M1 R1 R1B VDD VSS div_ff nf=1 nq=1
+XR2 RCK RCKB M2 R2 R2B VDD VSS div_ff nf=1 nq=1
+XR3 RCK RCKB M3 R3 R3B VDD VSS div_ff nf=1 nq=1
+XR4 RCK RCKB M4 R4 R4B VDD VSS div_ff nf=1 nq=1
+Cw_A0 A0 VSS {cwire}
+Cw_A0B A0B VSS {cwire}
+Cw_C0B C0B VSS {cwire}
 Cw_CKB1 CKB1 VSS {cwire}
 Cw_CKB2 CKB2 VSS {cwire}
 Cw_CKB3 CKB3 VSS {cwire}
-Cw_A0 A0 VSS {cwire}
 Cw_A1 A1 VSS {cwire}
 Cw_A2 A2 VSS {cwire}
 Cw_A3 A3 VSS {cwire}
-Cw_A0B A0B VSS {cwire}
 Cw_A1B A1B VSS {cwire}
 Cw_A2B A2B VSS {cwire}
 Cw_A3B A3B VSS {cwire}
-Cw_C0 C0 VSS {cwire}
 Cw_C1 C1 VSS {cwire}
 Cw_C2 C2 VSS {cwire}
 Cw_C3 C3 VSS {cwire}
-Cw_C0B C0B VSS {cwire}
 Cw_C1B C1B VSS {cwire}
 Cw_C2B C2B VSS {cwire}
 Cw_C3B C3B VSS {cwire}
-Cw_DA0 DA0 VSS {cwire}
 Cw_DA1 DA1 VSS {cwire}
 Cw_DA2 DA2 VSS {cwire}
 Cw_DA3 DA3 VSS {cwire}
-Cw_DC0 DC0 VSS {cwire}
 Cw_DC1 DC1 VSS {cwire}
 Cw_DC2 DC2 VSS {cwire}
 Cw_DC3 DC3 VSS {cwire}
+Cw_RCK RCK VSS {cwire}
+Cw_RCKB RCKB VSS {cwire}
+Cw_R0 R0 VSS {cwire}
+Cw_R1 R1 VSS {cwire}
+Cw_R2 R2 VSS {cwire}
+Cw_R3 R3 VSS {cwire}
+Cw_R4 R4 VSS {cwire}
+Cw_R0B R0B VSS {cwire}
+Cw_R1B R1B VSS {cwire}
+Cw_R2B R2B VSS {cwire}
+Cw_R3B R3B VSS {cwire}
+Cw_R4B R4B VSS {cwire}
 Cw_DIVOUT DIVOUT VSS {cwire}
 .ends div

@@ -21,3 +21,7 @@ and the value set then governs the interval that ends at the next DIVOUT rise: z
 arriving at the third CKP rise or later fails. The MASH's 50..200 ps after DIVOUT lands within 1.3
 periods of the launching edge at 5.5 GHz (t_ck_div about 42 ps at tt). The latches and the window
 gate (56 devices) are gone. benches/div_tt.sp changes M 100 ps after DIVOUT at 4 and 6 GHz (tt).
+
+Later (F6 in the design review): at ss, 5.5 GHz, the MASH's changes arrived after that window, and
+the divider now holds M4..M0 in a register loaded at DIVOUT's rise
+(doc/failures/div-modulus-register.md). benches/div_tt.sp was replaced by benches/div.sp.

@@ -14,3 +14,6 @@ feedback; each A_i is the output of a static inverter (two fins where it clocks 
 each cell makes its own CKB with a local inverter. The same bench (tt, 4 GHz, N = 16) then gives
 DIVOUT periods of exactly 16 input periods, and benches/div_tt.sp divides 7, 16, 24 and the
 16 -> 17 -> 15 sequence at 4 GHz and 24, 7 at 6 GHz (tt).
+
+Later: cell 0 is TSPC again, and its A0, which clocks cell 1, is the TSPC node through a static
+inverter; cells 1..3 stay static. benches/div_tt.sp was replaced by benches/div.sp.

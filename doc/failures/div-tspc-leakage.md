@@ -17,3 +17,9 @@ so the benches run without uic. Not yet run at ss/125 C or ff/-40 C.
 A first static cut used weak always-on keepers (rvt, l = 40n, one fin) to save four devices a
 flip-flop; the one-fin AOI21 and TG could not write through them (the master node stopped at
 0.27 V, DA0 at 0.36 V, tt), so the keepers are clocked: no ratio to size, at 16 devices a flip-flop.
+
+Later: the figure above is off by a factor of 1000: 140 pA on 0.3 fF is 0.47 mV/ns, and even at ss
+and 125 C (6.2 nA a fin, pmos lvt, benches/sizing/div_leak.sp) it is 21 mV/ns. So off current did
+not make the droop seen in that cut (its cause was not found). Cell 0 is TSPC again (its nodes hold
+for half an input period), and cells 1..3 keep static slaves with dynamic masters that hold for at
+most seven input periods (spice/div.sp); benches/div.sp checks 2 GHz at ss, 125 C.
