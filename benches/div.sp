@@ -7,20 +7,22 @@ div: multi-modulus divider 7..24 - every extension transition at the corner's to
 * at the window's earliest point (hh after a DIVOUT rise) or at its latest point (ss_ before the
 * next rise), alternately, measured at the pins' mid-swing. The divider has a latency of one output
 * cycle: the value set after DIVOUT rise j sets the interval between rises j+1 and j+2.
-* Three runs, each its own transient from the operating point:
+* Three runs, each its own transient from zero (supply ramp, uic):
 *   run 1, 4 GHz, N = 16 held: supply power of the divider (its own VDD source) over 2 output
 *          cycles and the delay from a CKP rise to the DIVOUT rise it launches (p_div_mw, t_ck_div_ps);
 *   run 2, the corner's top frequency (6.6 GHz at ss, 8 GHz at tt, 9.5 GHz at ff, chosen by the
 *          supply: 0.665, 0.70, 0.735 V), and run 3, 2 GHz: the sequence below.
-* Each sequence run starts at 24 (all four cells active: doc/failures/div-frozen-top-cell.md), is
-* run once to find the third DIVOUT rise (pass A), then again with the modulus changes placed from
+* Each sequence run starts at 16 (all four cells active: doc/failures/div-frozen-top-cell.md), is
+* run once to find the second DIVOUT rise (pass A), then again with the modulus changes placed from
 * that rise on (pass B; the same transient up to the first change). Every interval between
-* consecutive DIVOUT rises is then counted in input periods and compared with the modulus that set
-* it; errors counts the intervals that differ (or that are not a whole number of input periods
-* within 0.2), and a run that stops before its end time counts as 1000 errors.
-* Sequence (after 24): 7 <-> 24 and 15 <-> 16 both ways at both window ends; the MASH's -3..+4
-* around N = 10 (7..14: 7 to and from every other value, both ends of the swing) and N = 20
-* (17..24: 17 to and from every other value).
+* consecutive DIVOUT rises is then counted in input periods (its length over the period) and
+* compared with the modulus that set it; errors counts the intervals that differ by more than 0.2
+* of a period, and a run that stops before its end time counts as 1000 errors.
+* Sequence (seq below, 24 intervals after the warm-up): 16 <-> 15 and 24 <-> 7 both ways at both
+* window ends (all five bits change); the MASH's -3..+4 around N = 10: 7 <-> 14 both ways, 14 -> 8,
+* 8 -> 7, then 7, 9, 13, 11, 12, 10; around N = 20: 17 <-> 24 both ways and 20, 21.
+* Cost: about 10 minutes of one core a corner (two thirds in the 2 GHz run, whose maximum step
+* is 4 ps: doc/failures/div-bench-timestep.md).
 .include ../spice/div.sp
 .include ../spice/pfd.sp
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15e-15

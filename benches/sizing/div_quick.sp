@@ -7,6 +7,7 @@ div quick check: one modulus, one clock frequency (sizing runs by hand; writes d
 .param m3={floor(nmod/8)-2*floor(nmod/16)} m4={floor(nmod/16)}
 VDD VDD 0 {vdd}
 VSS VSS 0 0
+VPER vper 0 {tck}
 * REF: 250 MHz through 1 kohm with 50 ps edges (the PFD held at REF = 0 stopped the transient)
 VREF rf 0 PULSE(0 {vdd} 1.3n 50p 50p 1.95n 4n)
 RREF rf REF {1k*rscale}
@@ -39,12 +40,13 @@ CDN3B DN3B VSS {1f*cscale}
 .tran 1p {tstop} 0 4p uic
 .control
 run
+let tk = @VPER[dc]
 meas tran t1 when v(DIVOUT)=0.35 rise=2
 meas tran t2 when v(DIVOUT)=0.35 rise=3
 meas tran t3 when v(DIVOUT)=0.35 rise=4
-let r1 = (t2-t1)/{tck}
-let r2 = (t3-t2)/{tck}
+let r1 = (t2-t1)/tk
+let r2 = (t3-t2)/tk
 print r1 r2
-wrdata div_quick.txt v(DIVOUT) v(x1.a0) v(x1.a1) v(x1.a2) v(x1.a3) v(x1.c0b) v(x1.c1) v(x1.c2) v(x1.c3) v(CKP) v(x1.rck) v(x1.r4) v(x1.xta.x) v(x1.xta.y) v(x1.a0b)
+wrdata div_quick.txt v(DIVOUT) v(x1.a0) v(x1.a1) v(x1.a2) v(x1.a3) v(x1.c1) v(x1.c2) v(x1.c3) v(CKP)
 .endc
 .end
