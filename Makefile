@@ -6,7 +6,7 @@ SHELL := /bin/bash
 ROOT  := $(CURDIR)
 BUILD := $(ROOT)/build
 
-.PHONY: all build setup loop test own-tests signoff pending plots clean
+.PHONY: all build setup loop test own-tests signoff pending plots results clean
 
 all: build
 
@@ -49,6 +49,11 @@ test: setup build
 # land in build/signoff/alpcap.sim.BENCH/. The benches are the [[bench]] entries of signoff/alpcap.toml.
 sim-%: build
 	@b='$*'; signoff sim signoff/alpcap.toml "$${b%-*}" --corner "$${b##*-}"
+
+# doc/results.md from the last whole run (`make signoff` or `make test`): tools/results.py copies
+# signoff's own spec/table.md and spec/values.csv under a header naming the run's commit and date.
+results:
+	python3 tools/results.py $(BUILD)/signoff/alpcap/spec "$$(git rev-parse --short HEAD)" "$$(date -u -r $(BUILD)/signoff/alpcap/spec/values.csv +%Y-%m-%d)" > doc/results.md
 
 # The lock transient from the lock_tt run that `make loop` (or `make test`) leaves in build/signoff/.
 plots:
