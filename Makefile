@@ -6,23 +6,25 @@ SHELL := /bin/bash
 ROOT  := $(CURDIR)
 BUILD := $(ROOT)/build
 
-.PHONY: all build setup loop test own-tests signoff pending plots clean
+.PHONY: all build setup loop test own-tests signoff pending plots results clean
 
 all: build
 
 setup:
 	bash tools/setup.sh
 
-# The logic's Icarus images (build/rtl/*.vvp) and the few kit cells that the decks name, copied
-# from the kit at build time (never committed) for running decks by hand; signoff supplies its own.
+# The logic's Icarus images (build/rtl/*.vvp) and the loop model pllsim with the Verilated logic
+# (build/model/), from source.
 build:
 	$(MAKE) -C rtl all tests
+	$(MAKE) -f model/Makefile pllsim
 
 loop: setup build
 	signoff sim signoff/alpcap.toml lock_tt --corner tt
 
 own-tests: build
 	bash tests/rtl/run.sh
+	$(MAKE) -f model/Makefile check
 	bash tests/cosim/run.sh
 
 signoff: build
@@ -35,6 +37,7 @@ pending:
 test: setup build
 	@set -o pipefail; status=0; \
 	bash tests/rtl/run.sh || status=1; \
+	$(MAKE) -f model/Makefile check || status=1; \
 	bash tests/cosim/run.sh || status=1; \
 	signoff run signoff/alpcap.toml 2>&1 | tee $(BUILD)/signoff.log || status=1; \
 	$(MAKE) --no-print-directory pending; \
@@ -46,6 +49,11 @@ test: setup build
 # land in build/signoff/alpcap.sim.BENCH/. The benches are the [[bench]] entries of signoff/alpcap.toml.
 sim-%: build
 	@b='$*'; signoff sim signoff/alpcap.toml "$${b%-*}" --corner "$${b##*-}"
+
+# doc/results.md from the last whole run (`make signoff` or `make test`): tools/results.py copies
+# signoff's own spec/table.md and spec/values.csv under a header naming the run's commit and date.
+results:
+	python3 tools/results.py $(BUILD)/signoff/alpcap/spec "$$(git rev-parse --short HEAD)" "$$(date -u -r $(BUILD)/signoff/alpcap/spec/values.csv +%Y-%m-%d)" > doc/results.md
 
 # The lock transient from the lock_tt run that `make loop` (or `make test`) leaves in build/signoff/.
 plots:
@@ -111,6 +119,16 @@ model-tt model-ss model-ff: model-%: model
 	signoff sim signoff/alpcap.toml model --corner $*
 model-logic: model
 	signoff sim signoff/alpcap.toml logic --corner tt
+
+# Divider (spice/div.sp), block bench benches/div.sp at each corner: every extension transition at
+# the corner's top frequency (6.6 / 8 / 9.5 GHz at ss / tt / ff) and at 2 GHz, power and delay at
+# 4 GHz, N = 16. About 10 core-minutes a corner. div-leak-CORNER: off current a fin and FO4 delay.
+.PHONY: div div-tt div-ss div-ff div-leak-tt div-leak-ss div-leak-ff
+div: div-tt div-ss div-ff
+div-tt div-ss div-ff:
+	signoff sim signoff/alpcap.toml div --corner $(@:div-%=%)
+div-leak-tt div-leak-ss div-leak-ff:
+	signoff sim signoff/alpcap.toml div_leak --corner $(@:div-leak-%=%)
 
 # The bench agree (model against the whole transistor deck's phase step), one target a corner.
 .PHONY: agree-tt agree-ss agree-ff
