@@ -328,8 +328,9 @@ namespace pllsim {
 // agree_run: the model's run from the deck's state at one REF edge (time 0 here): the codes, VC,
 //   VZ and the phase error there; the logic warm-started as rtl/alpcap_cosim.sv shows it to the
 //   deck (bias on, presets off, ACQ on; the retrim off); REF steps by `step` s from its edge
-//   `k_step` on; `t_end` in all. The phase error of each REF edge (DIV's arrival at the detector
-//   less REF's) goes to DIR/agree_model.txt, one line an edge: index, time, phase error (s).
+//   `k_step` on; `t_end` in all; and the same run without the step. The phase error of each REF
+//   edge (DIV's arrival at the detector less REF's) goes to DIR/agree_model.txt, one line an edge:
+//   index, time, phase error with the step, without it (s).
 int agree_codes(const Params& p) {
   const double T = 1.0 / p.fref;
   LogicOut c;
@@ -366,7 +367,7 @@ int agree_codes(const Params& p) {
   return 0;
 }
 
-int agree_run(const Params& p, const std::string& dir, const AgreeStart& a) {
+static std::vector<Record> agree_once(const Params& p, const AgreeStart& a, bool with_step) {
   auto logic = make_verilated_logic();
   Engine e(p, *logic);
   e.in = bench_inputs(p, 16, 0);
@@ -382,20 +383,30 @@ int agree_run(const Params& p, const std::string& dir, const AgreeStart& a) {
   e.in.rst_n = true;
   e.in.start = true;
   e.warm_mask = true;
-  e.ref_step_from = a.k_step;
-  e.ref_step = a.step;
+  if (with_step) {
+    e.ref_step_from = a.k_step;
+    e.ref_step = a.step;
+  }
   e.start_state(a.vc, a.vz, a.pe0);
   e.run_until(a.t_end);
+  return e.rec;
+}
+
+int agree_run(const Params& p, const std::string& dir, const AgreeStart& a) {
+  // the same start twice, with and without the step: their difference is the model's response to
+  // the step alone (the model's own drift from the deck's state, if any, drops out)
+  const auto rs = agree_once(p, a, true), rn = agree_once(p, a, false);
   std::ofstream f(dir + "/agree_model.txt");
   if (!f) throw std::runtime_error("cannot write " + dir + "/agree_model.txt");
-  f << "# pllsim agree: REF edge index, its time (s), phase error DIV - REF at the detector (s)\n";
+  f << "# pllsim agree: REF edge index, its time (s), phase error DIV - REF at the detector with the step and "
+       "without it (s)\n";
   // the record at REF edge k carries the phase error of the cycle that edge k - 1 began
-  for (std::size_t k = 1; k < e.rec.size(); ++k) {
-    char line[128];
-    std::snprintf(line, sizeof line, "%zu %.6e %.6e\n", k - 1, e.rec[k - 1].t, e.rec[k].phase_err);
+  for (std::size_t k = 1; k < std::min(rs.size(), rn.size()); ++k) {
+    char line[160];
+    std::snprintf(line, sizeof line, "%zu %.6e %.6e %.6e\n", k - 1, rs[k - 1].t, rs[k].phase_err, rn[k].phase_err);
     f << line;
   }
-  write_wave(dir, "agree_model_wave", e.rec, 0);
+  write_wave(dir, "agree_model_wave", rs, 0);
   return 0;
 }
 

@@ -737,17 +737,19 @@ def write_params(path, r, lf, pumps, osc, pfd):
 # ---------------------------------------------------------------------------------------------
 # agree: the whole transistor deck's phase step from lock against pllsim's
 # ---------------------------------------------------------------------------------------------
-# Definition (row agreement, agree.step_error_pct, max 20): both simulators run the loop at N = 16
-# in acquisition mode (the first 48 in-window cycles; the run is shorter) with the same codes; REF
-# steps 100 ps later from its edge K_STEP on. pllsim starts from the deck's own state at REF's edge
-# K0 (VC, VZ and the phase error there), so both follow the same trajectory from there. For each
-# REF edge from K_STEP to the end, e = the deck's phase error less pllsim's (DIV's arrival at the
-# detector less REF's); step_error_pct = max |e| over those edges, in % of the step. A figure of 0
-# means the model follows the transistors to the picosecond; the row allows 20 ps of a 100 ps step.
+# Definition (row agreement, agree.step_error_pct, max 20): the loop at N = 16 in acquisition mode
+# (the first 48 in-window cycles; the run is shorter) with the same codes in both simulators; REF
+# steps 100 ps later from its edge K_STEP on. The deck's response to the step is its phase error
+# (DIV's arrival at the detector less REF's) at each REF edge from K_STEP on, less its phase error
+# at edge K_STEP - 1 (the deck has settled from power-up by then). pllsim runs twice from the
+# deck's state at edge K0 (VC, VZ, the phase error), with and without the step; its response is
+# the difference, so that the model's own drift from the deck's state drops out.
+# step_error_pct = the largest difference of the two responses over the edges from K_STEP to the
+# end of the run, in % of the step.
 AGREE_STEP = 100e-12
 AGREE_TREF0 = 3.4e-9        # REF's first edge (as lock_tt)
 AGREE_K0 = 8                # REF edge whose state starts pllsim (bias settled: about 20 ns at tt)
-AGREE_K_STEP = 15           # first delayed REF edge (63.4 ns)
+AGREE_K_STEP = 20           # first delayed REF edge (83.4 ns; the deck still settles until about 75 ns at tt)
 AGREE_TSTOP = 150e-9        # the brief's limit for the whole deck
 
 
@@ -863,7 +865,7 @@ def agree_main(r, params, pllsim):
         for k in ("band", "coarse", "ip", "ts", "tz", "fine"):
             f.write(f"{k} {c[k]}\n")
         f.write(f"vc {rows[i0][3]:.6g}\nvz {rows[i0][4]:.6g}\npe0 {pe0:.6g}\nstep {AGREE_STEP:.6g}\n"
-                f"k_step {AGREE_K_STEP - AGREE_K0}\nt_end {AGREE_TSTOP - tr0:.6g}\n")
+                f"k_step {AGREE_K_STEP - AGREE_K0}\nt_end {AGREE_TSTOP - tr0 + 2 * T_REF:.6g}\n")
     rc = subprocess.call([pllsim, "agree-run", params, r.dir, start])
     if rc != 0:
         fail(f"pllsim agree-run exited with {rc}")
@@ -872,23 +874,25 @@ def agree_main(r, params, pllsim):
         for line in fh:
             if line.startswith("#"):
                 continue
-            k, _, e = line.split()
-            model[int(k) + AGREE_K0] = float(e)
+            k, _, e_step, e_none = line.split()
+            model[int(k) + AGREE_K0] = float(e_step) - float(e_none)
+    base = pe[AGREE_K_STEP - 1][1]
+    if base is None:
+        fail(f"agree: no DIV edge near REF's edge {AGREE_K_STEP - 1} in the deck")
     worst, n = 0.0, 0
-    cmp_lines = ["# bench agree: REF edge, its time in the deck (s), deck's phase error, model's (s)"]
-    print("agree: REF edge, deck phase error (ps), model (ps), difference (ps)")
-    for k in range(AGREE_K0, len(pe)):
-        d_pe = pe[k][1]
-        if k not in model or d_pe is None:
-            if k >= AGREE_K_STEP and pe[k][0] < AGREE_TSTOP - 2e-9:
-                fail(f"agree: REF edge {k} has no phase error in the {'model' if k not in model else 'deck'}")
-            continue
-        diff = d_pe - model[k]
-        cmp_lines.append(f"{k} {pe[k][0]:.6e} {d_pe:.6e} {model[k]:.6e}")
-        print(f"agree: {k:3d} {d_pe * 1e12:9.2f} {model[k] * 1e12:9.2f} {diff * 1e12:9.2f}{'  (step)' if k == AGREE_K_STEP else ''}")
-        if k >= AGREE_K_STEP:
-            worst = max(worst, abs(diff))
-            n += 1
+    cmp_lines = ["# bench agree: REF edge, its time in the deck (s), the deck's response to the step, the model's (s)"]
+    print("agree: REF edge, deck phase error (ps), deck's response, model's response, difference (ps)")
+    for k in range(AGREE_K_STEP, len(pe)):
+        if pe[k][0] > AGREE_TSTOP - 2e-9:
+            break
+        if k not in model or pe[k][1] is None:
+            fail(f"agree: REF edge {k} has no phase error in the {'model' if k not in model else 'deck'}")
+        h = pe[k][1] - base
+        diff = h - model[k]
+        cmp_lines.append(f"{k} {pe[k][0]:.6e} {h:.6e} {model[k]:.6e}")
+        print(f"agree: {k:3d} {pe[k][1] * 1e12:9.2f} {h * 1e12:9.2f} {model[k] * 1e12:9.2f} {diff * 1e12:9.2f}")
+        worst = max(worst, abs(diff))
+        n += 1
     with open(os.path.join(r.dir, "agree_compare.txt"), "w") as f:
         f.write("\n".join(cmp_lines) + "\n")
     if n < 10:
