@@ -816,7 +816,10 @@ def agree_deck(r, c):
     args = [vvp, "+nint=16", "+nfrac=0", f"+coarse={c['coarse']}", f"+band={c['band']}", f"+ip={c['ip']}",
             f"+ts={c['ts']}", f"+tz={c['tz']}", f"+fine={c['fine']}", "+retrim_off=1", "+progress=10"]
     lines = [f".include {kit}", f".include {os.path.join(ROOT, 'spice', 'alpcap.sp')}",
-             "Vdd VDD 0 {vdd}",
+             "* the supply ramps in 50 ps from 0, and the largest step is 4 ps: with VDD at its value from 0 and",
+             "* 5 ps the deck stopped at 0.11 ns with main's new divider ('timestep too small', as in",
+             "* doc/failures/div-bench-timestep.md); d_cosim's 20 ps delay stays above the step",
+             "Vdd VDD 0 PWL(0 0 50p {vdd})",
              f"Vrefs refs 0 PWL({' '.join(pts)})", "Rref refs REF 100",
              "Virefs irefs 0 10.3", "Riref irefs IREF 1meg", "Cspine CLKOUT 0 {20f*cscale}",
              "xtop " + " ".join(nets) + " alpcap",
@@ -824,8 +827,8 @@ def agree_deck(r, c):
              "+ sim_args=[" + " ".join(f'"{a}"' for a in args) + "])",
              f".include {os.path.join(ROOT, 'benches', 'logic_cosim.inc')}",
              f".ic v(VC)={c['vc']:.5f} v(VZ)={c['vz']:.5f}",
-             "* from power-up (uic), as lock_tt; 5 ps largest step (doc/failures/rtl-cosim-smoke.md)",
-             f".tran 5p {AGREE_TSTOP:.4e} 0 5p uic"]
+             "* from power-up (uic), as lock_tt",
+             f".tran 4p {AGREE_TSTOP:.4e} 0 4p uic"]
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
             "wrdata agree_deck.txt v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ)", "echo agree_done", ".endc"]
     r.run("agree", "\n".join(lines + ctrl))
