@@ -1,0 +1,14 @@
+# Bench agree: the whole deck stopped at 0.11 ns with main's new divider
+
+What failed: `signoff sim signoff/alpcap.toml agree --corner tt` after merging main at 9a05c50 (the
+TSPC divider): ngspice stopped the whole transistor deck at 0.106 ns, "Timestep too small ...
+cause unrecorded". The same deck with the first-cut divider had run its 150 ns (708 s).
+
+Cause: not found beyond what doc/failures/div-bench-timestep.md records for the divider's own bench
+(steps larger than about 4 ps fail at a clock edge); the deck kept lock_tt's settings (VDD at its
+value from t = 0, 5 ps largest step).
+
+Fix: the supply ramps from 0 in 50 ps and the largest step is 4 ps (d_cosim's 20 ps delay stays
+above it, doc/failures/rtl-cosim-smoke.md). A 3 ns try of the same deck so ran through the start
+(16.7 s); lock_tt keeps its settings and is not mine to change: the lead may want to check it with
+the new divider.
