@@ -464,10 +464,12 @@ def measure_pumps(r):
 OSC_BANDS = [0, 16, 31]  # pllsim takes the period linear in the band code between them
 
 
-def measure_osc(r):
+def measure_osc(r, only=None, name="osc"):
+    """only: a list of (coarse, band) to measure instead of every coarse code at OSC_BANDS."""
     nl, vdd = r.netlist, r.vdd
     kbits = sorted(int(p[1:]) for p in nl.ports["vco"] if re.fullmatch(r"K\d+", p.upper()))
     ncoarse = 1 << len(kbits) if kbits else 1
+    pairs = only if only is not None else [(k, b) for k in range(ncoarse) for b in OSC_BANDS]
     # four VC levels (five before: the bench's cost, brief lm2 c); pllsim's curve is a monotone
     # cubic through them
     vcs = [round(0.10 + i * (vdd - 0.20) / 3, 4) for i in range(4)]
@@ -494,19 +496,18 @@ def measure_osc(r):
                                           "DIVOUT": "divout", "VDD": "vdd", "VSS": "0"}))
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames"]
     runs = []
-    for k in range(ncoarse):
-        for b in OSC_BANDS:
-            for p in ports_b:
-                m = re.fullmatch(r"([BK])(\d+)", p.upper())
-                val = b if m.group(1) == "B" else k
-                ctrl.append(f"alter Vc_{p.lower()} dc = {vdd if (val >> int(m.group(2))) & 1 else 0}")
-            # from power-up (uic): the ring starts by itself (F13) and the divider's operating point
-            # does not solve from nothing at ff
-            ctrl.append(f"tran 2p {t_end:.4e} 0 2p uic")
-            ctrl.append(f"wrdata osc_{k}_{b}.txt v(outp) v(divout)")
-            runs.append((k, b))
-    ctrl += ["echo osc_done", ".endc"]
-    r.run("osc", "\n".join(lines + ctrl))
+    for k, b in pairs:
+        for p in ports_b:
+            m = re.fullmatch(r"([BK])(\d+)", p.upper())
+            val = b if m.group(1) == "B" else k
+            ctrl.append(f"alter Vc_{p.lower()} dc = {vdd if (val >> int(m.group(2))) & 1 else 0}")
+        # from power-up (uic): the ring starts by itself (F13) and the divider's operating point
+        # does not solve from nothing at ff
+        ctrl.append(f"tran 2p {t_end:.4e} 0 2p uic")
+        ctrl.append(f"wrdata osc_{k}_{b}.txt v(outp) v(divout)")
+        runs.append((k, b))
+    ctrl += [f"echo {name}_done", ".endc"]
+    r.run(name, "\n".join(lines + ctrl))
     table, div_delay, div_ok = {}, [], True
     for k, b in runs:
         rows = wrdata_read(os.path.join(r.dir, f"osc_{k}_{b}.txt"), 2)
@@ -854,6 +855,21 @@ def agree_main(r, params, pllsim):
     c = agree_codes(pllsim, params)
     print(f"agree: codes band {c['band']} coarse {c['coarse']} Ip {c['ip']} TS {c['ts']} TZ {c['tz']} "
           f"fine {c['fine']}, VC {c['vc']:.4f} V, VZ {c['vz']:.4f} V ({c['how']})")
+    # the chosen band's own tuning curve (the osc deck measures bands 0, 16 and 31, and pllsim
+    # interpolates between them: at tt, band 25's interpolated curve ran 0.5 % fast at the deck's
+    # VC): measured and added to the parameters the model's run reads
+    if c["band"] not in OSC_BANDS:
+        nk = len([p for p in r.netlist.ports["vco"] if re.fullmatch(r"K\d+", p.upper())])
+        kq = min(c["coarse"], (1 << nk) - 1)   # no coarse code on the vco: pllsim reads coarse 0
+        vcs, _, tab, _, _ = measure_osc(r, only=[(kq, c["band"])], name="osc_agree")
+        with open(params) as fh:
+            text = fh.read()
+        if not text.rstrip().endswith("end"):
+            fail(f"{params} does not end with 'end'")
+        extra = "".join(f"# osc_agree deck: the chosen band\nosc {k} {b} " + " ".join(fmt(x) for x in fs) + "\n"
+                        for (k, b), fs in tab.items())
+        with open(params, "w") as fh:
+            fh.write(text.rstrip()[:-3] + extra + "end\n")
     rows = agree_deck(r, c)
     t = [x[0] for x in rows]
     pe = phase_errors(t, [x[1] for x in rows], [x[2] for x in rows], r.vdd)
