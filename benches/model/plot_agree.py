@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Plot of the bench agree: the phase error of each REF edge in the whole transistor deck and in
-pllsim, and their difference, around the 100 ps REF step.
+"""Plot of the bench agree: each REF edge's response to the 100 ps REF step in the whole transistor
+deck and in pllsim (the change of the phase error that the step makes), and their difference.
 
 Reads agree_compare.txt, which benches/model/measure.py writes into the bench's run folder (one
-line a REF edge: index, time, deck's phase error, model's, both in s), and writes a small PNG
+line a REF edge: index, time, the deck's response, the model's, in s), and writes a small PNG
 captioned with what made it.
 Usage: benches/model/plot_agree.py RUN_DIR/agree_compare.txt OUT.png "caption (bench, corner, date, commit)"
 """
@@ -31,7 +31,7 @@ def main():
     fig, ax = plt.subplots(2, 1, figsize=(6.0, 4.2), sharex=True, gridspec_kw={"height_ratios": [2, 1]})
     ax[0].plot(t, d, "o-", ms=3, label="transistor deck")
     ax[0].plot(t, m, "s--", ms=3, label="pllsim")
-    ax[0].set_ylabel("phase error (ps)")
+    ax[0].set_ylabel("response to the step (ps)")
     ax[0].legend(fontsize=8)
     ax[0].grid(alpha=0.3)
     ax[1].plot(t, [a - b for a, b in zip(d, m)], "k.-", ms=3)
