@@ -473,9 +473,9 @@ def measure_osc(r, only=None, name="osc"):
     # four VC levels (five before: the bench's cost, brief lm2 c); pllsim's curve is a monotone
     # cubic through them
     vcs = [round(0.10 + i * (vdd - 0.20) / 3, 4) for i in range(4)]
-    # start-up, each level, measured tail of each (2.0 and 1.5 ns before: the bench's cost; 1.4 ns
-    # holds two rising edges or more down to 1.45 GHz, as 1.5 ns did to 1.35 GHz)
-    t_first, t_level, t_meas = 1.0e-9, 1.6e-9, 1.4e-9
+    # start-up, each level, measured tail of each: 1.5 ns holds two rising edges or more down to
+    # 1.35 GHz (band 0 at VC = 0.1 V at ss is below 1.43 GHz: 1.6 and 1.4 ns failed there)
+    t_first, t_level, t_meas = 1.0e-9, 2.0e-9, 1.5e-9
     pwl, t = ["0", str(vcs[0])], t_first + t_level
     for v in vcs[1:]:
         pwl += [f"{t:.4e}", str(pwl[-1]), f"{t + 20e-12:.4e}", str(v)]
