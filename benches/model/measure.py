@@ -124,15 +124,18 @@ def cp1_nets(up, dn, acq, out):
             "VC": out, "VDD": "vdd", "VSS": "0"}
 
 
-def cp2_nets(up, dn, acq, out):
+def cp2_nets(up, dn, acq, out, dz="dzh"):
+    # DZ (h/pump's pumps): the dump node that pump 3's buffer holds at VZ; a lone cp2 gets it from
+    # the held net dzh (at the output's voltage, outside the output's meter)
     return {"UP": up, "UPB": inv(up), "DN": dn, "DNB": inv(dn), "ACQ": acq, "VBP2": "vbp2",
-            "VBN2": "vbn2", "VZ": out, "VDD": "vdd", "VSS": "0"}
+            "VBN2": "vbn2", "VZ": out, "DZ": dz, "VDD": "vdd", "VSS": "0"}
 
 
-def cp3_nets(up3, dn3, en3, out):
+def cp3_nets(up3, dn3, en3, out, dz=None):
+    # DZ: pump 3's buffer drives it; a lone cp3 drives a net of its own
     return {"UP3": up3, "UP3B": inv(up3), "DN3": dn3, "DN3B": inv(dn3), "EN3": en3,
             "VBP3": "vbp3", "VBN3": "vbn3", "VBPC": "vbpc", "VBNC": "vbnc", "VZ": out,
-            "VDD": "vdd", "VSS": "0"}
+            "DZ": dz or f"dz_{out}", "VDD": "vdd", "VSS": "0"}
 
 
 def lf_nets(vc, vz, prec, prez, vmid):
@@ -424,6 +427,9 @@ def measure_pumps(r):
         meters.append(name)
     lines.append("Vm_lfvz o_lfvz vsw 0")
     meters.append("lfvz")
+    if nl.has_port("cp2", "DZ"):
+        lines.append("* the lone pump 2's dump node, held at the output's voltage outside its meter")
+        lines.append("Vdzh dzh vsw 0")
     # 0.1 ns largest step: 0.5 ns stopped near the start with 'timestep too small' at IREF
     lines.append(f".tran 0.1n {t_end:.4e} 0 0.1n uic")
     vecs = " ".join(f"i(Vm_{m})" for m in meters) + (" i(Vmfz)" if bias_has_vz else "")
@@ -577,8 +583,9 @@ def pfd_deck(r, name, offs, t0):
         "Racq acqs acq {200*rscale}",
         nl.inst("Xpfd", "pfd", pfd_nets()),
         nl.inst("Xcp1", "cp1", {**cp1_nets("up", "dn", "acq", "o1"), "UPB": "upb", "DNB": "dnb"}),
-        nl.inst("Xcp2", "cp2", {**cp2_nets("up", "dn", "acq", "o2"), "UPB": "upb", "DNB": "dnb"}),
-        nl.inst("Xcp3", "cp3", {**cp3_nets("up3", "dn3", "vdd", "o3"), "UP3B": "up3b", "DN3B": "dn3b"}),
+        nl.inst("Xcp2", "cp2", {**cp2_nets("up", "dn", "acq", "o2", dz="dz"), "UPB": "upb", "DNB": "dnb"}),
+        nl.inst("Xcp3", "cp3", {**cp3_nets("up3", "dn3", "vdd", "o3", dz="dz"), "UP3B": "up3b", "DN3B": "dn3b"}),
+        "Cw_dz dz 0 {cwire}",
         nl.inst("Xw", "wdet", wdet_nets(0)),
         "* the logic's inputs: kit-cell gates",
         "Cln win_n 0 {0.3f*cscale}", "Clw win_w 0 {0.3f*cscale}", "Cle early 0 {0.3f*cscale}",
