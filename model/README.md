@@ -50,10 +50,20 @@ The lock timer's frequency error is the oscillator's mean over 64 reference cycl
 cycle (doc/failures/model-ppm-window.md): shorter means read the MASH's cycle-to-cycle modulation of
 the oscillator as frequency error.
 
-## Cost of the bench `model`
+## Cost of the benches `model` and `agree`
 
-Measured on this machine, 2026-12-20 (one ngspice thread, other workers running): 256 s at ff,
-279 s at ss, 312 to 326 s at tt, about 14 core-minutes for the three corners. The detector deck
-(about 40 reference cycles of pfd, three pumps, bias and wdet) takes half to two thirds of it, the
-oscillator deck (three bands, five VC levels, with buf and div as loads) most of the rest; pllsim
-itself takes seconds.
+Measured on this machine, 2026-12-20 (one ngspice thread, other workers running), second pass
+(21 ladder offsets instead of 27, four VC levels instead of five; the calibration in pllsim is
+longer: null code, 1024-cycle presets):
+
+| run | lf | pumps | osc | pfd | pllsim | total |
+|---|---|---|---|---|---|---|
+| model tt (commit 1961db1) | 0.9 s | 24.5 s | 70.8 s | 209.3 s | about 16 s | 322 s |
+| model ss (ad6b1d2) | 0.0 s | 33.5 s | 70.4 s | 128.3 s | about 15 s | about 250 s |
+| model ff (ad6b1d2) | 0.7 s | 28.8 s | 88.9 s | 116.2 s | about 15 s | about 250 s |
+| agree tt (26cb484) | 0.7 s | 36.6 s | 76.6 s | 198.6 s | whole deck 838 s (150 ns) | about 1180 s |
+
+The first pass measured 256 s (ff), 279 s (ss), 312 to 326 s (tt). The detector deck (about 33
+reference cycles of pfd, three pumps, bias and wdet at a 4 ps largest step) still takes half to two
+thirds of the bench, and more at tt than at the other corners. The whole deck runs at 5.6 s a
+simulated ns at tt with the TSPC divider and a 4 ps largest step.
