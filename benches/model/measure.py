@@ -433,13 +433,14 @@ def measure_pumps(r):
     # 0.1 ns largest step: 0.5 ns stopped near the start with 'timestep too small' at IREF
     lines.append(f".tran 0.1n {t_end:.4e} 0 0.1n uic")
     vecs = " ".join(f"i(Vm_{m})" for m in meters) + (" i(Vmfz)" if bias_has_vz else "")
-    bvecs = " ".join(f"v({n})" for n in BIAS_NETS) + " i(Vmvmid)"
+    bnets = [n for n in BIAS_NETS if nl.has_port("bias", n)]   # h/pump's bias has no VBPL, VBNL
+    bvecs = " ".join(f"v({n})" for n in bnets) + " i(Vmvmid)"
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata pumps_tran.txt {vecs} {bvecs}", "echo pumps_done", ".endc"]
     r.run("pumps", "\n".join(lines + ctrl))
     ncols = len(meters) + (1 if bias_has_vz else 0)
     names = meters + (["fz"] if bias_has_vz else [])
-    rows = wrdata_read(os.path.join(r.dir, "pumps_tran.txt"), ncols + len(BIAS_NETS) + 1)
+    rows = wrdata_read(os.path.join(r.dir, "pumps_tran.txt"), ncols + len(bnets) + 1)
 
     def at_end(tb):
         sel = [row for row in rows if tb - 5e-9 <= row[0] <= tb]
@@ -448,7 +449,7 @@ def measure_pumps(r):
         return [sum(row[j] for row in sel) / len(sel) for j in range(1, len(rows[0]))]
 
     settled = at_end(t_settle)
-    r.bias_v = dict(zip(BIAS_NETS, settled[ncols:ncols + len(BIAS_NETS)]))
+    r.bias_v = dict(zip(bnets, settled[ncols:ncols + len(bnets)]))
     i0, i1 = settled[-1], at_end(t_settle + t_level)[-1]
     if not i0 - i1 > 0:
         fail(f"pumps: VMID's source does not load: {i0:.4g} A at VDD/2, {i1:.4g} A 20 mV above")
