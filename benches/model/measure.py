@@ -817,6 +817,7 @@ def agree_deck(r, c):
         pts += [f"{tr:.6e}", "0", f"{tr + 30e-12:.6e}", str(vdd), f"{tr + 2e-9:.6e}", str(vdd),
                 f"{tr + 2e-9 + 30e-12:.6e}", "0"]
         k += 1
+    tmax = "2p" if r.corner == "ff" else "4p"
     vvp = os.path.join(ROOT, "build", "rtl", "alpcap_cosim.vvp")
     kit = os.path.join(ROOT, "build", "kitcells.sp")
     for f in (vvp, kit):
@@ -836,8 +837,9 @@ def agree_deck(r, c):
              "+ sim_args=[" + " ".join(f'"{a}"' for a in args) + "])",
              f".include {os.path.join(ROOT, 'benches', 'logic_cosim.inc')}",
              f".ic v(VC)={c['vc']:.5f} v(VZ)={c['vz']:.5f}",
-             "* from power-up (uic), as lock_tt",
-             f".tran 4p {AGREE_TSTOP:.4e} 0 4p uic"]
+             "* from power-up (uic), as lock_tt; at ff 4 ps stopped at 0.34 ns and 2 ps ran",
+             "* (doc/failures/model-agree-timestep.md)",
+             f".tran {tmax} {AGREE_TSTOP:.4e} 0 {tmax} uic"]
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
             "wrdata agree_deck.txt v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ)", "echo agree_done", ".endc"]
     r.run("agree", "\n".join(lines + ctrl))

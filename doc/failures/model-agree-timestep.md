@@ -12,3 +12,8 @@ Fix: the supply ramps from 0 in 50 ps and the largest step is 4 ps (d_cosim's 20
 above it, doc/failures/rtl-cosim-smoke.md). A 3 ns try of the same deck so ran through the start
 (16.7 s); lock_tt keeps its settings and is not mine to change: the lead may want to check it with
 the new divider.
+
+At ff the same deck with the ramp and 4 ps stopped at 0.34 ns ("Timestep too small ... cause
+unrecorded", `signoff sim ... agree --corner ff`, 2026-12-20, commit 150d921); a 2 ns try with a
+2 ps largest step ran through (19 s). The deck now takes 2 ps at ff and 4 ps elsewhere; at ff it
+then costs about 9.5 s a simulated ns.
