@@ -1,72 +1,181 @@
-* bias: pump biases from IREF (10 uA into the pin), pump-3 trim DACs, VMID and VMID +- 50 mV.
-* Every pump bias is a diode built as a copy of the leg it drives (same device, same density, and
-* a cascode where the leg has one), fed from a mirror of IREF at 1 uA a fin (NMOS, master nr) or
-* 1 uA a fin (PMOS, master pr).
-* FIRST CUT, stated plainly:
-*  - Ip DAC: P4..P0 are present but unused; Ip = 2 IREF = 20 uA whatever the code. The lead ties
-*    P4..P0 = 10000 (code 16, the planned exponential DAC's nearest code to 20 uA: 10 uA x 1.045^16).
-*  - Trim DACs: only the three upper bits of each 8-bit code are built (TZ7..TZ5, TS7..TS5);
-*    TZ4..TZ0 and TS4..TS0 are present but unused. Trim current I = 6 uA + code x 3/32 uA
-*    (code = TZ7..TZ0 as an 8-bit number; 3/32 uA = 0.47 % of Ip once all bits are built):
-*    code 0x80 (TZ7 = 1 only) gives 18 uA = 0.9 Ip, the nominal preset for both TZ and TS;
-*    the first cut spans 6..27 uA in 3 uA steps.
-*  - TZ sets pump 3's sink leg (through VBP3 and cp3's replica A), TS its source leg (VBN3, replica B).
-*  - VBPL, VBNL are set for the large leg from their own diodes (70 uA in cp1's 56-fin legs).
-* EN high = on; EN low opens IREF's path and grounds the NMOS master, so every mirror turns off.
+* bias: pump biases from IREF (10 uA into the pin), the Ip DAC, the pump-3 trim DACs, the fine trim into
+* VZ, VMID and VMID +- 50 mV (architecture: "bias"; review R3, R5, F2, F4, F7).
+*  Ip DAC (P4..P0): Ip = 20 uA x 1.045^(code - 16), nominally, from 9.9 to 39 uA. It is a chain of five
+*   mirrors; bit k switches extra fins into stage k's output, which multiplies the current by
+*   r_k = 23/22, 12/11, 19/16, 17/12, 2 (1.045^(2^k) to within 0.6 %). Every step is then 4.1 to 4.6 %
+*   (the worst, code 15 -> 16, is 2/1.954 = 2.3 %; 3 -> 4 is 4.1 %, 7 -> 8 is 4.6 %). The chain's output
+*   I5 = Ip/2 feeds every pump master, so every leg of pumps 1, 2 and 3 follows the code.
+*  Masters: VBP and VBN (pump 1's references) and VBP3, VBN3 (pump 3's) are regulated-cascode diodes
+*   built as the references in cp1 and cp3 (one slvt amplifier holds the source's drain), so a reference
+*   copies its master at the same drain voltage at every VC.
+*  Trim DACs (TZ7..TZ0 -> VBP3, pump 3's sink leg; TS7..TS0 -> VBN3, its source leg): the master carries
+*   I5 x (0.5 + code/256); the reference in cp3 has 9 of the master's 10 fins and the leg twice the
+*   reference, so the leg is 0.9 Ip x (0.5 + code/256): mid-code 128 gives 0.9 Ip, the range is
+*   +-50 % of 0.9 Ip (R5), the step 0.9 Ip/256 = 0.35 % of Ip. Segmented: the two upper bits are
+*   thermometer (three equal segments of 64 LSB, decoded here), bits 5..3 binary units of the same
+*   density, bits 2..0 binary units at one eighth of it; the base (128 LSB) is always on.
+*  Fine trim (F8..F0 -> VZ, offset binary, code 256 = no current): F8 = 1 sources F7..F0 x LSB into VZ;
+*   F8 = 0 also sinks 256 LSB from VZ, so the current is (code - 256) x LSB, LSB = Ip/65536 (0.31 nA at
+*   20 uA: 0.6 ps of static error through the 2 uA lever; full scale -78 .. +78 nA at Ip = 20 uA). Each bit is a
+*   PMOS source whose drain reaches VZ through an NMOS pass: an off bit's drain floats up to VDD and its
+*   pass sits at Vgs = -VZ, so code 256 leaves only that off leakage in VZ (R3). It never touches the
+*   pulsed pump legs (F4).
+*  EN low opens IREF's path and grounds the NMOS master, so every mirror and every leg turns off.
 .subckt bias IREF EN P0 P1 P2 P3 P4 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TZ0 TZ1 TZ2 TZ3 TZ4 TZ5 TZ6 TZ7
-+ VBP VBN VBPC VBNC VBPL VBNL VBP2 VBN2 VBP3 VBN3 VMID VMIDP VMIDN VDD VSS
-* --- enable and masters ---
-NEN   nr   EN   IREF VSS nmos_lvt l=20n nfin=4   $ series switch, 10 uA at a few mV
-NENP  nr   ENB  VSS  VSS nmos_lvt l=20n nfin=1   $ grounds the master while EN is low
-NEIP  ENB  EN   VDD  VDD pmos_lvt l=20n nfin=1   $ local inverter
-NEIN  ENB  EN   VSS  VSS nmos_lvt l=20n nfin=1
-NREF  nr   nr   VSS  VSS nmos_lvt l=40n nfin=10  $ NMOS master, 1 uA a fin
-NMPR  pr   nr   VSS  VSS nmos_lvt l=40n nfin=10  $ 10 uA into the PMOS master
-NPREF pr   pr   VDD  VDD pmos_lvt l=40n nfin=10  $ PMOS master, 1 uA a fin
-* --- cascode biases: a diode at 4x the cascodes' density puts the sources ~0.1 V from the rail ---
-NMC   VBPC nr   VSS  VSS nmos_lvt l=40n nfin=10  $ 10 uA
-NDPC  VBPC VBPC VDD  VDD pmos_lvt l=20n nfin=2   $ 5 uA/fin against the cascodes' 1 uA/fin
-NPC   VBNC pr   VDD  VDD pmos_lvt l=40n nfin=10  $ 10 uA
-NDNC  VBNC VBNC VSS  VSS nmos_lvt l=20n nfin=2   $ 5 uA/fin against 1 uA/fin
-* --- pump 1 small leg: cascoded diodes, half the leg's fins at 10 uA -> 20 uA in cp1 ---
-NMP   VBP  nr   VSS  VSS nmos_lvt l=40n nfin=10  $ 10 uA
-NDPS  xp   VBP  VDD  VDD pmos_lvt l=40n nfin=10  $ half of cp1 NPS
-NDPK  VBP  VBPC xp   VDD pmos_lvt l=20n nfin=10  $ half of cp1 NPCS
-NPN   VBN  pr   VDD  VDD pmos_lvt l=40n nfin=10  $ 10 uA
-NDNS  xn   VBN  VSS  VSS nmos_lvt l=40n nfin=10  $ half of cp1 NNS
-NDNK  VBN  VBNC xn   VSS nmos_lvt l=20n nfin=10  $ half of cp1 NNCS
-* --- pump 1 large leg: the same at 10 uA against 56 fins -> 70 uA ---
-NMPL  VBPL nr   VSS  VSS nmos_lvt l=40n nfin=10  $ 10 uA
-NDLS  xpl  VBPL VDD  VDD pmos_lvt l=40n nfin=10  $ 10 of cp1 NPL's 70 fins
-NDLK  VBPL VBPC xpl  VDD pmos_lvt l=20n nfin=10
-NPNL  VBNL pr   VDD  VDD pmos_lvt l=40n nfin=10  $ 10 uA
-NDLN  xnl  VBNL VSS  VSS nmos_lvt l=40n nfin=10  $ 10 of cp1 NNL's 70 fins
-NDLM  VBNL VBNC xnl  VSS nmos_lvt l=20n nfin=10
-* --- pump 2: plain diodes, 10 uA in 8 fins -> 27.5 uA in cp2's 22 fins ---
-NMP2  VBP2 nr   VSS  VSS nmos_lvt l=40n nfin=10  $ 10 uA
-NDP2  VBP2 VBP2 VDD  VDD pmos_lvt l=40n nfin=8
-NPN2  VBN2 pr   VDD  VDD pmos_lvt l=40n nfin=10  $ 10 uA
-NDN2  VBN2 VBN2 VSS  VSS nmos_lvt l=40n nfin=8
-* --- sink trim (TZ): I_TZ into a full copy of pump 1's UP leg source and cascode -> VBP3 ---
-NDZS  xz   VBP3 VDD  VDD pmos_lvt l=40n nfin=18  $ = cp3's replica A source (0.9 of cp1 NPS), which then carries I_TZ
-NDZK  VBP3 VBPC xz   VDD pmos_lvt l=20n nfin=18  $ = its cascode
-NZB   VBP3 nr   VSS  VSS nmos_lvt l=40n nfin=6   $ base 6 uA
-NZ7   z7   nr   VSS  VSS nmos_lvt l=40n nfin=12  $ TZ7: 12 uA (128 LSB)
-NZ6   z6   nr   VSS  VSS nmos_lvt l=40n nfin=6   $ TZ6: 6 uA (64 LSB)
-NZ5   z5   nr   VSS  VSS nmos_lvt l=40n nfin=3   $ TZ5: 3 uA (32 LSB)
-NSZ7  VBP3 TZ7  z7   VSS nmos_lvt l=20n nfin=4   $ bit switches: a few mV at 12 uA
-NSZ6  VBP3 TZ6  z6   VSS nmos_lvt l=20n nfin=4
-NSZ5  VBP3 TZ5  z5   VSS nmos_lvt l=20n nfin=4
-* --- source trim (TS): I_TS into a full copy of pump 1's DN leg source and cascode -> VBN3 ---
-NDSS  xs   VBN3 VSS  VSS nmos_lvt l=40n nfin=18  $ = cp3's replica B source (0.9 of cp1 NNS), which then carries I_TS
-NDSK  VBN3 VBNC xs   VSS nmos_lvt l=20n nfin=18  $ = its cascode
-NSB   VBN3 pr   VDD  VDD pmos_lvt l=40n nfin=6   $ base 6 uA
-NS7   s7   pr   VDD  VDD pmos_lvt l=40n nfin=12  $ TS7: 12 uA
-NS6   s6   pr   VDD  VDD pmos_lvt l=40n nfin=6   $ TS6: 6 uA
-NS5   s5   pr   VDD  VDD pmos_lvt l=40n nfin=3   $ TS5: 3 uA
-NSS7  s7   TS7  VBN3 VSS nmos_lvt l=20n nfin=4   $ NMOS bit switches: VBN3 ~0.3 V leaves 0.4 V of drive
-NSS6  s6   TS6  VBN3 VSS nmos_lvt l=20n nfin=4
-NSS5  s5   TS5  VBN3 VSS nmos_lvt l=20n nfin=4
++ F0 F1 F2 F3 F4 F5 F6 F7 F8 VBP VBN VBPC VBNC VBP2 VBN2 VBP3 VBN3 VMID VMIDP VMIDN VZ VDD VSS
+* --- enable and the IREF master ---
+NEN   nr   EN   IREF VSS nmos_lvt  l=20n nfin=4   $ series switch, 10 uA at a few mV
+NENP  nr   ENB  VSS  VSS nmos_lvt  l=20n nfin=1   $ grounds the master while EN is low
+NEIP  ENB  EN   VDD  VDD pmos_lvt  l=20n nfin=1   $ local inverter
+NEIN  ENB  EN   VSS  VSS nmos_lvt  l=20n nfin=1
+NREF  nr   nr   VSS  VSS nmos_lvt  l=40n nfin=10  $ NMOS master, 1 uA a fin
+* --- regulation amplifiers' loads (0.25 uA each, from IREF: they don't follow Ip) ---
+NMC   VBPC nr   VSS  VSS nmos_lvt  l=40n nfin=1   $ 1 uA
+NDPC  VBPC VBPC VDD  VDD pmos_lvt  l=40n nfin=4   $ PMOS loads of 1 fin carry 0.25 uA
+NMCP  pc   nr   VSS  VSS nmos_lvt  l=40n nfin=1   $ 1 uA
+NDCP  pc   pc   VDD  VDD pmos_lvt  l=40n nfin=1
+NPC   VBNC pc   VDD  VDD pmos_lvt  l=40n nfin=1   $ 1 uA
+NDNC  VBNC VBNC VSS  VSS nmos_lvt  l=40n nfin=4   $ NMOS loads of 1 fin carry 0.25 uA
+* --- Ip DAC: stage 0 (NMOS, r0 = 23/22, P0): IREF/2 = 5 uA in ---
+NI0   d0   nr   VSS  VSS nmos_lvt  l=40n nfin=4   $ 4 uA: the chain's input (each of the six mirror steps gains about 5 % from its output's larger Vds; 4 uA and ND4's 9 fins put code 16 at 20 uA)
+ND0   d0   d0   VDD  VDD pmos_lvt  l=40n nfin=22  $ stage-0 diode
+NO0   d1   d0   VDD  VDD pmos_lvt  l=40n nfin=22  $ output 1:1
+NX0   x0   d0   VDD  VDD pmos_lvt  l=40n nfin=1   $ P0's extra fin: x 23/22
+NS0   d1   P0   x0   VSS nmos_lvt  l=20n nfin=2   $ P0 switch (drain side; d1 sits near 0.25 V)
+* stage 1 (NMOS diode, r1 = 12/11, P1)
+ND1   d1   d1   VSS  VSS nmos_lvt  l=40n nfin=11
+NO1   d2   d1   VSS  VSS nmos_lvt  l=40n nfin=11
+NX1   x1   d1   VSS  VSS nmos_lvt  l=40n nfin=1   $ x 12/11
+NS1   x1   P1B  d2   VDD pmos_lvt  l=20n nfin=2   $ P1 switch (d2 sits near 0.45 V: PMOS pass)
+* stage 2 (PMOS diode, r2 = 19/16, P2)
+ND2   d2   d2   VDD  VDD pmos_lvt  l=40n nfin=16
+NO2   d3   d2   VDD  VDD pmos_lvt  l=40n nfin=16
+NX2   x2   d2   VDD  VDD pmos_lvt  l=40n nfin=3   $ x 19/16
+NS2   d3   P2   x2   VSS nmos_lvt  l=20n nfin=2   $ P2 switch
+* stage 3 (NMOS diode, r3 = 17/12, P3)
+ND3   d3   d3   VSS  VSS nmos_lvt  l=40n nfin=12
+NO3   d4   d3   VSS  VSS nmos_lvt  l=40n nfin=12
+NX3   x3   d3   VSS  VSS nmos_lvt  l=40n nfin=5   $ x 17/12
+NS3   x3   P3B  d4   VDD pmos_lvt  l=20n nfin=2   $ P3 switch
+* stage 4 (PMOS diode, r4 = 2, P4)
+ND4   d4   d4   VDD  VDD pmos_lvt  l=40n nfin=9   $ 8/9 base ratio (see NI0)
+NO4   nip  d4   VDD  VDD pmos_lvt  l=40n nfin=8
+NX4   x4   d4   VDD  VDD pmos_lvt  l=40n nfin=8   $ x 2
+NS4   nip  P4   x4   VSS nmos_lvt  l=20n nfin=2   $ P4 switch
+NPBI1 P1B  P1   VDD  VDD pmos_lvt  l=20n nfin=1   $ inverters for the two PMOS-pass bits
+NPBI2 P1B  P1   VSS  VSS nmos_lvt  l=20n nfin=1
+NPBI3 P3B  P3   VDD  VDD pmos_lvt  l=20n nfin=1
+NPBI4 P3B  P3   VSS  VSS nmos_lvt  l=20n nfin=1
+* chain output I5 = Ip/2 into NMOS diode nip; PMOS copy pip
+NDIP  nip  nip  VSS  VSS nmos_lvt  l=40n nfin=32  $ Ip/2 in 32 fins: Ip/64 a fin, the trim DACs' 8-LSB unit
+NMIP  pip  nip  VSS  VSS nmos_lvt  l=40n nfin=32
+NDPP  pip  pip  VDD  VDD pmos_lvt  l=40n nfin=32  $ PMOS copy of Ip/2, Ip/64 a fin
+* --- pump 1 masters (regulated-cascode diodes, as cp1's references: 4 fins at Ip/2) ---
+NIP   VBP  nip  VSS  VSS nmos_lvt  l=40n nfin=32  $ Ip/2 out of VBP
+NMPS  xp   VBP  VDD  VDD pmos_lvt  l=40n nfin=4
+NMPC  VBP  GMP  xp   VDD pmos_slvt l=20n nfin=4
+NMPA  GMP  xp   VDD  VDD pmos_slvt l=40n nfin=2   $ holds xp at VDD - one slvt Vsg, as in cp1
+NMPB  GMP  VBNC VSS  VSS nmos_lvt  l=40n nfin=1
+NIN   VBN  pip  VDD  VDD pmos_lvt  l=40n nfin=32  $ Ip/2 into VBN
+NMNS  xn   VBN  VSS  VSS nmos_lvt  l=40n nfin=4
+NMNC  VBN  GMN  xn   VSS nmos_slvt l=20n nfin=4
+NMNA  GMN  xn   VSS  VSS nmos_slvt l=40n nfin=2
+NMNB  GMN  VBPC VDD  VDD pmos_lvt  l=40n nfin=1
+* --- pump 2: plain rvt diodes at Ip/2 in 4 fins -> 27.5 uA in cp2's 11-fin legs ---
+NIP2  VBP2 nip  VSS  VSS nmos_lvt  l=40n nfin=32
+NDP2  VBP2 VBP2 VDD  VDD pmos_rvt  l=40n nfin=4
+NIN2  VBN2 pip  VDD  VDD pmos_lvt  l=40n nfin=32
+NDN2  VBN2 VBN2 VSS  VSS nmos_rvt  l=40n nfin=4
+* --- trim DAC unit gates: nip and pip are at 8 LSB a fin (Ip/64); ndl, pdl at 1 LSB a fin (Ip/512) ---
+NUE   ndl  pip  VDD  VDD pmos_lvt  l=40n nfin=1   $ Ip/64
+NUF   ndl  ndl  VSS  VSS nmos_lvt  l=40n nfin=8   $ ndl: Ip/512 a fin
+NUG   pdl  nip  VSS  VSS nmos_lvt  l=40n nfin=1   $ Ip/64
+NUH   pdl  pdl  VDD  VDD pmos_lvt  l=40n nfin=8   $ pdl: Ip/512 a fin
+* --- TZ DAC: NMOS units drawn from the VBP3 master (LSB = Ip/512 = I5/256) ---
+NZB   VBP3 nip  VSS  VSS nmos_lvt  l=40n nfin=16  $ base, 128 LSB, always on (units at nip: Ip/64 a fin = 8 LSB)
+NZT1  z1   nip  VSS  VSS nmos_lvt  l=40n nfin=8   $ thermometer segments, 64 LSB each
+NZT2  z2   nip  VSS  VSS nmos_lvt  l=40n nfin=8
+NZT3  z3   nip  VSS  VSS nmos_lvt  l=40n nfin=8
+NZ5   z5   nip  VSS  VSS nmos_lvt  l=40n nfin=4   $ 32 LSB
+NZ4   z4   nip  VSS  VSS nmos_lvt  l=40n nfin=2   $ 16 LSB
+NZ3   zz3  nip  VSS  VSS nmos_lvt  l=40n nfin=1   $ 8 LSB
+NZ2   zz2  ndl  VSS  VSS nmos_lvt  l=40n nfin=4   $ 4 LSB
+NZ1   zz1  ndl  VSS  VSS nmos_lvt  l=40n nfin=2   $ 2 LSB
+NZ0   zz0  ndl  VSS  VSS nmos_lvt  l=40n nfin=1   $ 1 LSB
+NSZT1 VBP3 ZT1  z1   VSS nmos_lvt  l=20n nfin=2   $ unit switches on the drain side
+NSZT2 VBP3 TZ7  z2   VSS nmos_lvt  l=20n nfin=2
+NSZT3 VBP3 ZT3  z3   VSS nmos_lvt  l=20n nfin=2
+NSZ5  VBP3 TZ5  z5   VSS nmos_lvt  l=20n nfin=2
+NSZ4  VBP3 TZ4  z4   VSS nmos_lvt  l=20n nfin=2
+NSZ3  VBP3 TZ3  zz3  VSS nmos_lvt  l=20n nfin=2
+NSZ2  VBP3 TZ2  zz2  VSS nmos_lvt  l=20n nfin=2
+NSZ1  VBP3 TZ1  zz1  VSS nmos_lvt  l=20n nfin=2
+NSZ0  VBP3 TZ0  zz0  VSS nmos_lvt  l=20n nfin=2
+XZD1  TZ7 TZ6 ZT1B VDD VSS bias_nor2            $ ZT1 = TZ7 or TZ6
+XZD2  ZT1B ZT1 VDD VSS bias_inv
+XZD3  TZ7 TZ6 ZT3B VDD VSS bias_nand2           $ ZT3 = TZ7 and TZ6 (ZT2 = TZ7)
+XZD4  ZT3B ZT3 VDD VSS bias_inv
+* TZ master (PMOS regulated diode, 10 fins: cp3's 9-fin reference copies 0.9 of it)
+NTPS  xp3  VBP3 VDD  VDD pmos_lvt  l=40n nfin=10
+NTPC  VBP3 GTP  xp3  VDD pmos_slvt l=20n nfin=10
+NTPA  GTP  xp3  VDD  VDD pmos_slvt l=40n nfin=2
+NTPB  GTP  VBNC VSS  VSS nmos_lvt  l=40n nfin=1
+* --- TS DAC: PMOS units pushed into the VBN3 master ---
+NWB   VBN3 pip  VDD  VDD pmos_lvt  l=40n nfin=16  $ base, 128 LSB
+NWT1  s1   pip  VDD  VDD pmos_lvt  l=40n nfin=8   $ thermometer segments
+NWT2  s2   pip  VDD  VDD pmos_lvt  l=40n nfin=8
+NWT3  s3   pip  VDD  VDD pmos_lvt  l=40n nfin=8
+NW5   s5   pip  VDD  VDD pmos_lvt  l=40n nfin=4
+NW4   s4   pip  VDD  VDD pmos_lvt  l=40n nfin=2
+NW3   ss3  pip  VDD  VDD pmos_lvt  l=40n nfin=1
+NW2   ss2  pdl  VDD  VDD pmos_lvt  l=40n nfin=4
+NW1   ss1  pdl  VDD  VDD pmos_lvt  l=40n nfin=2
+NW0   ss0  pdl  VDD  VDD pmos_lvt  l=40n nfin=1
+NSST1 s1   ST1  VBN3 VSS nmos_lvt  l=20n nfin=2   $ NMOS passes: VBN3 sits near 0.3 V
+NSST2 s2   TS7  VBN3 VSS nmos_lvt  l=20n nfin=2
+NSST3 s3   ST3  VBN3 VSS nmos_lvt  l=20n nfin=2
+NSS5  s5   TS5  VBN3 VSS nmos_lvt  l=20n nfin=2
+NSS4  s4   TS4  VBN3 VSS nmos_lvt  l=20n nfin=2
+NSS3  ss3  TS3  VBN3 VSS nmos_lvt  l=20n nfin=2
+NSS2  ss2  TS2  VBN3 VSS nmos_lvt  l=20n nfin=2
+NSS1  ss1  TS1  VBN3 VSS nmos_lvt  l=20n nfin=2
+NSS0  ss0  TS0  VBN3 VSS nmos_lvt  l=20n nfin=2
+XSD1  TS7 TS6 ST1B VDD VSS bias_nor2
+XSD2  ST1B ST1 VDD VSS bias_inv
+XSD3  TS7 TS6 ST3B VDD VSS bias_nand2
+XSD4  ST3B ST3 VDD VSS bias_inv
+* TS master (NMOS regulated diode, 10 fins)
+NTNS  xn3  VBN3 VSS  VSS nmos_lvt  l=40n nfin=10
+NTNC  VBN3 GTN  xn3  VSS nmos_slvt l=20n nfin=10
+NTNA  GTN  xn3  VSS  VSS nmos_slvt l=40n nfin=2
+NTNB  GTN  VBPC VDD  VDD pmos_lvt  l=40n nfin=1
+* --- fine trim into VZ: LSB = Ip/65536 (0.31 nA at Ip = 20 uA) ---
+NF1   f1   pip  VDD  VDD pmos_lvt  l=40n nfin=1   $ Ip/64
+NF2   f1   f1   VSS  VSS nmos_lvt  l=40n nfin=4   $ Ip/256 a fin = 256 LSB
+NF3   pfh  f1   VSS  VSS nmos_lvt  l=40n nfin=1   $ 256 LSB
+NF4   pfh  pfh  VDD  VDD pmos_lvt  l=40n nfin=16  $ 16 LSB a fin
+NF5   f2   pfh  VDD  VDD pmos_lvt  l=40n nfin=1   $ 16 LSB
+NF6   f2   f2   VSS  VSS nmos_lvt  l=40n nfin=1
+NF7   pfl  f2   VSS  VSS nmos_lvt  l=40n nfin=1   $ 16 LSB
+NF8   pfl  pfl  VDD  VDD pmos_lvt  l=40n nfin=16  $ 1 LSB a fin
+NFB7  q7   pfh  VDD  VDD pmos_lvt  l=40n nfin=8   $ F7: 128 LSB
+NFB6  q6   pfh  VDD  VDD pmos_lvt  l=40n nfin=4
+NFB5  q5   pfh  VDD  VDD pmos_lvt  l=40n nfin=2
+NFB4  q4   pfh  VDD  VDD pmos_lvt  l=40n nfin=1
+NFB3  q3   pfl  VDD  VDD pmos_lvt  l=40n nfin=8   $ F3: 8 LSB
+NFB2  q2   pfl  VDD  VDD pmos_lvt  l=40n nfin=4
+NFB1  q1   pfl  VDD  VDD pmos_lvt  l=40n nfin=2
+NFB0  q0   pfl  VDD  VDD pmos_lvt  l=40n nfin=1
+NFP7  q7   F7   VZ   VSS nmos_rvt  l=20n nfin=1   $ passes into VZ: rvt, off at Vgs = -VZ
+NFP6  q6   F6   VZ   VSS nmos_rvt  l=20n nfin=1
+NFP5  q5   F5   VZ   VSS nmos_rvt  l=20n nfin=1
+NFP4  q4   F4   VZ   VSS nmos_rvt  l=20n nfin=1
+NFP3  q3   F3   VZ   VSS nmos_rvt  l=20n nfin=1
+NFP2  q2   F2   VZ   VSS nmos_rvt  l=20n nfin=1
+NFP1  q1   F1   VZ   VSS nmos_rvt  l=20n nfin=1
+NFP0  q0   F0   VZ   VSS nmos_rvt  l=20n nfin=1
+NFSK  qs   f1   VSS  VSS nmos_lvt  l=40n nfin=1   $ the 256-LSB sink, on while F8 is low
+NFPS  VZ   F8   qs   VDD pmos_rvt  l=20n nfin=1   $ its pass: on at F8 = 0 (Vsg = VZ), off at Vsg = VZ - VDD
 * --- VMID = VDD/2 and +- 50 mV: 70 kohm, 10 uA; 17.5 kohm at VMID to precharge the filter ---
 RM1 VDD   VMIDP {30k*rscale}
 RM2 VMIDP VMID  {5k*rscale}
@@ -74,25 +183,74 @@ RM3 VMID  VMIDN {5k*rscale}
 RM4 VMIDN VSS   {30k*rscale}
 Cw_nr   nr   VSS {cwire}
 Cw_ENB  ENB  VSS {cwire}
-Cw_pr   pr   VSS {cwire}
+Cw_pc   pc   VSS {cwire}
+Cw_d0   d0   VSS {cwire}
+Cw_x0   x0   VSS {cwire}
+Cw_d1   d1   VSS {cwire}
+Cw_x1   x1   VSS {cwire}
+Cw_d2   d2   VSS {cwire}
+Cw_x2   x2   VSS {cwire}
+Cw_d3   d3   VSS {cwire}
+Cw_x3   x3   VSS {cwire}
+Cw_d4   d4   VSS {cwire}
+Cw_x4   x4   VSS {cwire}
+Cw_P1B  P1B  VSS {cwire}
+Cw_P3B  P3B  VSS {cwire}
+Cw_nip  nip  VSS {cwire}
+Cw_pip  pip  VSS {cwire}
 Cw_xp   xp   VSS {cwire}
+Cw_GMP  GMP  VSS {cwire}
 Cw_xn   xn   VSS {cwire}
-Cw_xpl  xpl  VSS {cwire}
-Cw_xnl  xnl  VSS {cwire}
-Cw_xz   xz   VSS {cwire}
-Cw_xs   xs   VSS {cwire}
-Cw_z7   z7   VSS {cwire}
-Cw_z6   z6   VSS {cwire}
+Cw_GMN  GMN  VSS {cwire}
+Cw_ndl  ndl  VSS {cwire}
+Cw_pdl  pdl  VSS {cwire}
+Cw_z1   z1   VSS {cwire}
+Cw_z2   z2   VSS {cwire}
+Cw_z3   z3   VSS {cwire}
 Cw_z5   z5   VSS {cwire}
-Cw_s7   s7   VSS {cwire}
-Cw_s6   s6   VSS {cwire}
+Cw_z4   z4   VSS {cwire}
+Cw_zz3  zz3  VSS {cwire}
+Cw_zz2  zz2  VSS {cwire}
+Cw_zz1  zz1  VSS {cwire}
+Cw_zz0  zz0  VSS {cwire}
+Cw_ZT1  ZT1  VSS {cwire}
+Cw_ZT1B ZT1B VSS {cwire}
+Cw_ZT3  ZT3  VSS {cwire}
+Cw_ZT3B ZT3B VSS {cwire}
+Cw_xp3  xp3  VSS {cwire}
+Cw_GTP  GTP  VSS {cwire}
+Cw_s1   s1   VSS {cwire}
+Cw_s2   s2   VSS {cwire}
+Cw_s3   s3   VSS {cwire}
 Cw_s5   s5   VSS {cwire}
+Cw_s4   s4   VSS {cwire}
+Cw_ss3  ss3  VSS {cwire}
+Cw_ss2  ss2  VSS {cwire}
+Cw_ss1  ss1  VSS {cwire}
+Cw_ss0  ss0  VSS {cwire}
+Cw_ST1  ST1  VSS {cwire}
+Cw_ST1B ST1B VSS {cwire}
+Cw_ST3  ST3  VSS {cwire}
+Cw_ST3B ST3B VSS {cwire}
+Cw_xn3  xn3  VSS {cwire}
+Cw_GTN  GTN  VSS {cwire}
+Cw_f1   f1   VSS {cwire}
+Cw_pfh  pfh  VSS {cwire}
+Cw_f2   f2   VSS {cwire}
+Cw_pfl  pfl  VSS {cwire}
+Cw_q7   q7   VSS {cwire}
+Cw_q6   q6   VSS {cwire}
+Cw_q5   q5   VSS {cwire}
+Cw_q4   q4   VSS {cwire}
+Cw_q3   q3   VSS {cwire}
+Cw_q2   q2   VSS {cwire}
+Cw_q1   q1   VSS {cwire}
+Cw_q0   q0   VSS {cwire}
+Cw_qs   qs   VSS {cwire}
 Cw_VBP  VBP  VSS {cwire}
 Cw_VBN  VBN  VSS {cwire}
 Cw_VBPC VBPC VSS {cwire}
 Cw_VBNC VBNC VSS {cwire}
-Cw_VBPL VBPL VSS {cwire}
-Cw_VBNL VBNL VSS {cwire}
 Cw_VBP2 VBP2 VSS {cwire}
 Cw_VBN2 VBN2 VSS {cwire}
 Cw_VBP3 VBP3 VSS {cwire}
@@ -101,3 +259,24 @@ Cw_VMID  VMID  VSS {cwire}
 Cw_VMIDP VMIDP VSS {cwire}
 Cw_VMIDN VMIDN VSS {cwire}
 .ends bias
+
+* bias_inv, bias_nor2, bias_nand2: the trim DACs' thermometer decode (static: codes change only in
+* calibration), one fin a device.
+.subckt bias_inv A Y VDD VSS
+NP Y A VDD VDD pmos_lvt l=20n nfin=1
+NN Y A VSS VSS nmos_lvt l=20n nfin=1
+.ends bias_inv
+.subckt bias_nor2 A B Y VDD VSS
+NP1 x A VDD VDD pmos_lvt l=20n nfin=1
+NP2 Y B x   VDD pmos_lvt l=20n nfin=1
+NN1 Y A VSS VSS nmos_lvt l=20n nfin=1
+NN2 Y B VSS VSS nmos_lvt l=20n nfin=1
+Cw_x x VSS {cwire}
+.ends bias_nor2
+.subckt bias_nand2 A B Y VDD VSS
+NP1 Y A VDD VDD pmos_lvt l=20n nfin=1
+NP2 Y B VDD VDD pmos_lvt l=20n nfin=1
+NN1 Y A x   VSS nmos_lvt l=20n nfin=1
+NN2 x B VSS VSS nmos_lvt l=20n nfin=1
+Cw_x x VSS {cwire}
+.ends bias_nand2
