@@ -54,3 +54,13 @@ behav-loop: build
 
 clean:
 	rm -rf build
+
+# Pump and bias block benches (signoff benches, no row): one target per bench and corner, each in its
+# own run folder (build/signoff/pump_BENCH_CORNER); PUMP_AT adds --at (for example temp=125).
+PUMP_BENCHES := pump charge dac
+PUMP_CORNERS := tt ss ff
+pump-benches: $(foreach b,$(PUMP_BENCHES),$(foreach c,$(PUMP_CORNERS),pump-$(b)-$(c)))
+pump-%:
+	@b=$$(echo $* | sed 's/-[a-z]*$$//'); c=$$(echo $* | sed 's/.*-//'); \
+	signoff sim signoff/alpcap.toml $$b --corner $$c --out $(BUILD)/signoff/pump_$${b}_$$c $(if $(PUMP_AT),--at $(PUMP_AT))
+.PHONY: pump-benches

@@ -5,17 +5,12 @@ Vb1 B1 0 0
 Vb2 B2 0 0
 Vb3 B3 0 {vdd}
 Vb4 B4 0 {vdd}
-* Ip code 16 (P4..P0 = 10000), the plan's code for 20 uA (the first-cut bias holds Ip at 20 uA
-* whatever the code). Pump-3 source trim at mid-code 0x80 (TS7 = 1): 18 uA = 0.9 Ip. Pump-3 sink trim
-* at 0x40 (TZ6 = 1): 12 uA. The fine trim is not built yet; this preset stands in for it. At mid-code
-* the pumps draw a net 61 nA from the filter at zero phase error in lock mode (benches/charge_tt.sp,
-* tt: pump 1 -58 nA, pump 2 +26 nA, pump 3 -29 nA; in acquisition -340 nA), which in lock needs a
-* static phase error of about 110 ps, past the 20 ps window (doc/failures/loop-lock-mode-vz-drift.md).
-* Taking 6 uA off the sink leg, which fires for t_rst (about 25 ps) each cycle, adds 40 nA (charge_tt
-* at 0x40: net -21 nA in lock, -298 nA in acquisition): a static error of about 10 ps in lock and 11 ps
-* in acquisition, so the mode switch moves it little. Its price: in lock, Iup1 - Idn3 is 8 uA, not 2, so for UP errors Cz is scaled by 1/0.4
-* rather than 1/0.1 (DN errors keep 1/0.1); the plan's 8-bit trims and the fine trim in lock are to
-* restore the tenfold scaling (review R4, R5; second-review cases C1 and C4).
+* Ip code 16 (P4..P0 = 10000): 20 uA (spice/bias.sp's exponential DAC, benches/dac.sp). Pump-3 trims
+* at the design's mid-code 0x80 (TS7 = TZ7 = 1): 0.9 Ip each. Fine trim F8..F0 = 63 (F8 = 0, F5..F0 = 1):
+* (63 - 256) x Ip/65536 = -59 nA drawn from VZ, standing in for the logic's fine trim (not built yet):
+* benches/charge.sp at tt, lock mode, VC = VZ = 0.35 V puts a net +60 nA into the filter at zero phase
+* error with these codes (doc/failures/cp-net-charge-pump1.md). The loop (lock_tt) has not been rerun
+* with the rebuilt pumps and bias.
 Vp0 P0 0 0
 Vp1 P1 0 0
 Vp2 P2 0 0
@@ -35,8 +30,17 @@ Vtz2 TZ2 0 0
 Vtz3 TZ3 0 0
 Vtz4 TZ4 0 0
 Vtz5 TZ5 0 0
-Vtz6 TZ6 0 {vdd}
-Vtz7 TZ7 0 0
+Vtz6 TZ6 0 0
+Vtz7 TZ7 0 {vdd}
+Vf0 F0 0 {vdd}
+Vf1 F1 0 {vdd}
+Vf2 F2 0 {vdd}
+Vf3 F3 0 {vdd}
+Vf4 F4 0 {vdd}
+Vf5 F5 0 {vdd}
+Vf6 F6 0 0
+Vf7 F7 0 0
+Vf8 F8 0 0
 * VC and VZ at the start: where band 25 gives 4.000 GHz at tt (osc_tt's table, corrected by its
 * local slope: about 0.344 V).
 .param vc0=0.344 vz0=0.344

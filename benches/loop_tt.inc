@@ -25,6 +25,7 @@ Cspine CLKOUT 0 {20f*cscale}
 xtop REF IREF VDD 0 0 0 VDD ACQ 0 0
 + B0 B1 B2 B3 B4 P0 P1 P2 P3 P4
 + TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TZ0 TZ1 TZ2 TZ3 TZ4 TZ5 TZ6 TZ7
++ F0 F1 F2 F3 F4 F5 F6 F7 F8
 + M0 M1 M2 M3 M4 CLKOUT DIVOUT WIN_N WIN_W EARLY VC VZ VDD 0 alpcap
 
 * Logic: lock detector (REF domain) and MASH 1-1-1 (DIV domain) in Icarus, through d_cosim.

@@ -1,0 +1,26 @@
+# cp1/cp3: legs not flat over VC at ss, and the regulated-cascode legs that did not fix it (R1, F8)
+
+What failed: the first cut's cascoded legs moved 5 to 9 % over VC at tt, and at ss Idn1 - Iup3 reached
+7.5 uA at VC = 0.55 V (doc/failures/cp-ss-high-vc.md). R1 asks each leg within +-1 % of Ip and each
+difference within +-0.2 uA over VC = 0.2 V .. VDD - 0.2 V at every corner.
+
+Attempt 1 (2026-12-21, scratch decks, not committed): regulated-cascode legs (source, cascode, one
+slvt amplifier holding the source's drain at one threshold from the rail; master in bias built the
+same way). Cause of failure: at ss the slvt amplifier holds the source at only 94 mV, so the source ran
+in triode (its master's gate fell to 0.11 V and starved the mirror that fed it: 17 of 20 uA), and at
+VC = 0.5 V (tt) the cascode ran out of gate drive with 37 mV across it (17 of 19.8 uA). The stack
+source + cascode + switch does not fit in 0.2 V at ss.
+
+Attempt 2 (committed): each leg is one plain source (no cascode) whose gate is servoed so that a
+replica of it (half the fins, with a copy of the on switch, drain held at VC by an amplifier) carries
+a regulated-cascode reference current (flat to 0.1 % down to 0.2 V); the steered node is held at VC by
+the buffered dump, so leg and replica see the same Vds. With 4-fin switches the switch drop at ss,
+VC = 0.465 V was 67 mV and the UP leg fell 3 %; with 8-fin switches (2.5 uA a fin) it is 35 mV.
+Result (benches/pump.sp, transistors): tt every leg within 0.2 % and both differences within
+0.05 uA; ss: pump 1's UP leg 2.5 % and pump 3's source leg 1.7 % low at VC = VDD - 0.2 V (PMOS legs:
+the leg's Vsd is 0.17 V there, in the knee at 125 C), differences within 0.57 / 0.21 uA. ff: not run
+(operating point, doc/failures/bias-ff-op.md).
+
+Still open at ss (PMOS legs near the top of VC). Next step: PMOS sources at half the density (16 fins,
+Vov about 30 mV lower) or the usable top at ss set at VDD - 0.22 V; the amplifiers' systematic offset
+(about 13 mV at the ends, cp1_amp's two halves) also moves the replica's Vds.
