@@ -6,7 +6,7 @@ SHELL := /bin/bash
 ROOT  := $(CURDIR)
 BUILD := $(ROOT)/build
 
-.PHONY: all build setup loop test own-tests signoff pending behav-loop plots clean
+.PHONY: all build setup loop test own-tests signoff pending plots clean
 
 all: build
 
@@ -41,19 +41,61 @@ test: setup build
 	tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	exit $$status
 
-# The tuning curves come from a run of benches/osc_tt.sp (about 20 minutes), the lock transient from
-# the lock_tt run that signoff leaves in build/signoff/.
-plots:
-	tools/spicerun benches/osc_tt.sp tt $(BUILD)/run/osc_tt > /dev/null
-	python3 tools/plot_tuning.py $(BUILD)/run/osc_tt/run.log plots/tuning_tt.png
-	python3 tools/plot_lock.py $(BUILD)/signoff/alpcap/spec/lock_tt/tt/lock_wave.txt plots/lock_tt.png
+# One bench at one corner, while designing: make sim-BENCH-CORNER (for example make sim-div-ss,
+# make sim-osc-ff); each is `signoff sim signoff/alpcap.toml BENCH --corner CORNER`, whose deck and log
+# land in build/signoff/alpcap.sim.BENCH/. The benches are the [[bench]] entries of signoff/alpcap.toml.
+sim-%: build
+	@b='$*'; signoff sim signoff/alpcap.toml "$${b%-*}" --corner "$${b##*-}"
 
-behav-loop: build
-	tools/loopdeck.sh $(BUILD)/lock_behav.sp pfd cp1 cp2 cp3 lf vco div bias buf wdet
-	tools/spicerun $(BUILD)/lock_behav.sp tt $(BUILD)/run/lock_behav
+# The lock transient from the lock_tt run that `make loop` (or `make test`) leaves in build/signoff/.
+plots:
+	/usr/bin/python3 tools/plot_lock.py $(BUILD)/signoff/alpcap.sim.lock_tt/spec/lock_tt/tt/lock_wave.txt plots/lock_tt.png
 
 clean:
 	rm -rf build
+
+# Sizing tables (benches/sizing/sizing.sp, bench `sizing`): the three corners, tt at 125 C (leakage),
+# ss at -40 C (the kit is slower cold at 0.665 V) and ff at 125 C (the most leakage), one run at a
+# time (they share signoff's run folder); each run's log, headed by its corner, commit and date, is kept
+# in build/sizing/, and tools/sizing_table.py writes doc/sizing/tables.md. About 20 s a run, one core.
+SIZING_RUNS := tt:--corner,tt ss:--corner,ss ff:--corner,ff tt_125c:--corner,tt,--at,temp=125 \
+               ss_m40c:--corner,ss,--at,temp=-40 ff_125c:--corner,ff,--at,temp=125
+.PHONY: sizing
+sizing:
+	@mkdir -p $(BUILD)/sizing doc/sizing
+	@set -e; logs=; for run in $(SIZING_RUNS); do \
+	  name=$${run%%:*}; args=$$(echo $${run#*:} | tr ',' ' '); \
+	  echo "signoff sim signoff/alpcap.toml sizing $$args"; \
+	  signoff sim signoff/alpcap.toml sizing $$args > $(BUILD)/sizing/$$name.out; \
+	  src=$$(ls -d $(BUILD)/signoff/alpcap.sim.sizing/spec/sizing/*/); \
+	  { head -n 1 $$src/run.sp; \
+	    echo "* commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches/sizing || echo ' (benches/sizing has uncommitted changes)')"; \
+	    echo "* date $$(date -u +%Y-%m-%dT%H:%MZ)"; cat $$src/run.log; } > $(BUILD)/sizing/$$name.log; \
+	  logs="$$logs $(BUILD)/sizing/$$name.log"; \
+	done; python3 tools/sizing_table.py $$logs > $(BUILD)/sizing/tables.md
+	mv $(BUILD)/sizing/tables.md doc/sizing/tables.md
+
+# The filter's preset switches (spice/lf.sp): leakage (bench lf) at ss and at tt and ff at 125 C, and
+# settling (bench lf_settle) at tt, ss and ff; one run at a time, logs in build/lf/. Under a minute.
+.PHONY: lf
+lf:
+	@mkdir -p $(BUILD)/lf
+	@set -e; for run in lf:ss:--corner,ss lf:tt_125c:--corner,tt,--at,temp=125 lf:ff_125c:--corner,ff,--at,temp=125 \
+	    lf_settle:tt:--corner,tt lf_settle:ss:--corner,ss lf_settle:ff:--corner,ff; do \
+	  bench=$${run%%:*}; rest=$${run#*:}; name=$${rest%%:*}; args=$$(echo $${rest#*:} | tr ',' ' '); \
+	  echo "signoff sim signoff/alpcap.toml $$bench $$args"; \
+	  signoff sim signoff/alpcap.toml $$bench $$args | tee $(BUILD)/lf/$$bench.$$name.out | head -n 1; \
+	done
+
+# The logic (rtl/): Verilator lint, Icarus benches and planted bugs; the reset bench through signoff
+# (no corner bears on it: judged at tt).
+.PHONY: rtl-lint rtl-test rtl-reset
+rtl-lint:
+	$(MAKE) -f rtl/Makefile lint
+rtl-test:
+	bash tests/rtl/run.sh
+rtl-reset:
+	signoff sim signoff/alpcap.toml reset --corner tt
 
 # Pump and bias block benches (signoff benches, no row): one target per bench and corner, each in its
 # own run folder (build/signoff/pump_BENCH_CORNER); PUMP_AT adds --at (for example temp=125).

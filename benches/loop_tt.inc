@@ -1,8 +1,8 @@
 * Body of the typical-corner loop decks (lock_tt and the behavioural stand-in decks): sources,
 * presets, the logic through d_cosim, the run and its measures. Included after the blocks and the top.
 
-* Kit cells for running by hand (tools/spicerun); signoff supplies the kit's own and drops these.
-.include $ROOT/build/kitcells.sp
+
+* (the kit cells, HB1xp67 and INVx1, come with signoff)
 
 .param tstop=400n
 .param tref0=3.4n
@@ -19,10 +19,10 @@ Cspine CLKOUT 0 {20f*cscale}
 
 * Presets tied to the rails (no logic drives them in this run).
 * Band: the band whose f(VMID) lies nearest 4 GHz at tt (oscillator bench); Ip code for 20 uA;
-* pump-3 trims at their preset codes; EN on, PRE low (released), FUP = FDN = 0, EN3 on, W = 00.
+* pump-3 trims at their preset codes; EN on, PREC and PREZ low (released), FUP = FDN = 0, EN3 on, W = 00.
 .include lock_codes.inc
 
-xtop REF IREF VDD 0 0 0 VDD ACQ 0 0
+xtop REF IREF VDD 0 0 0 0 VDD ACQ 0 0
 + B0 B1 B2 B3 B4 P0 P1 P2 P3 P4
 + TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TZ0 TZ1 TZ2 TZ3 TZ4 TZ5 TZ6 TZ7
 + F0 F1 F2 F3 F4 F5 F6 F7 F8
