@@ -149,33 +149,49 @@ NTNS  xn3  VBN3 VSS  VSS nmos_lvt  l=40n nfin=10
 NTNC  VBN3 GTN  xn3  VSS nmos_slvt l=20n nfin=10
 NTNA  GTN  xn3  VSS  VSS nmos_slvt l=40n nfin=2
 NTNB  GTN  VBPC VDD  VDD pmos_lvt  l=40n nfin=1
-* --- fine trim into VZ: LSB = Ip/65536 (0.31 nA at Ip = 20 uA) ---
-NF1   f1   pip  VDD  VDD pmos_lvt  l=40n nfin=1   $ Ip/64
-NF2   f1   f1   VSS  VSS nmos_lvt  l=40n nfin=4   $ Ip/256 a fin = 256 LSB
-NF3   pfh  f1   VSS  VSS nmos_lvt  l=40n nfin=1   $ 256 LSB
-NF4   pfh  pfh  VDD  VDD pmos_lvt  l=40n nfin=16  $ 16 LSB a fin
-NF5   f2   pfh  VDD  VDD pmos_lvt  l=40n nfin=1   $ 16 LSB
-NF6   f2   f2   VSS  VSS nmos_lvt  l=40n nfin=1
-NF7   pfl  f2   VSS  VSS nmos_lvt  l=40n nfin=1   $ 16 LSB
-NF8   pfl  pfl  VDD  VDD pmos_lvt  l=40n nfin=16  $ 1 LSB a fin
-NFB7  q7   pfh  VDD  VDD pmos_lvt  l=40n nfin=8   $ F7: 128 LSB
-NFB6  q6   pfh  VDD  VDD pmos_lvt  l=40n nfin=4
-NFB5  q5   pfh  VDD  VDD pmos_lvt  l=40n nfin=2
-NFB4  q4   pfh  VDD  VDD pmos_lvt  l=40n nfin=1
-NFB3  q3   pfl  VDD  VDD pmos_lvt  l=40n nfin=8   $ F3: 8 LSB
-NFB2  q2   pfl  VDD  VDD pmos_lvt  l=40n nfin=4
-NFB1  q1   pfl  VDD  VDD pmos_lvt  l=40n nfin=2
-NFB0  q0   pfl  VDD  VDD pmos_lvt  l=40n nfin=1
-NFP7  q7   F7   VZ   VSS nmos_rvt  l=20n nfin=1   $ passes into VZ: rvt, off at Vgs = -VZ
-NFP6  q6   F6   VZ   VSS nmos_rvt  l=20n nfin=1
-NFP5  q5   F5   VZ   VSS nmos_rvt  l=20n nfin=1
-NFP4  q4   F4   VZ   VSS nmos_rvt  l=20n nfin=1
-NFP3  q3   F3   VZ   VSS nmos_rvt  l=20n nfin=1
-NFP2  q2   F2   VZ   VSS nmos_rvt  l=20n nfin=1
-NFP1  q1   F1   VZ   VSS nmos_rvt  l=20n nfin=1
-NFP0  q0   F0   VZ   VSS nmos_rvt  l=20n nfin=1
-NFSK  qs   f1   VSS  VSS nmos_lvt  l=40n nfin=1   $ the 256-LSB sink, on while F8 is low
-NFPS  VZ   F8   qs   VDD pmos_rvt  l=20n nfin=1   $ its pass: on at F8 = 0 (Vsg = VZ), off at Vsg = VZ - VDD
+* --- fine trim into VZ: sign and magnitude by steering, LSB = Ip/65536 (0.31 nA at Ip = 20 uA) ---
+* Every unit always carries its current; bit k steers it to bus PB (F_k = 1) or NB (F_k = 0). F8 = 1:
+* PB feeds VZ (+(code - 256) LSB) and NB is dumped; F8 = 0: NB (with the extra LSB: 256 - code LSB)
+* feeds a 1:1 NMOS mirror that draws it from VZ, and PB is dumped. Code 256 passes nothing: only the
+* off devices' leakage reaches VZ (R3). Sign and magnitude share the units, so the step through the zero
+* code is monotonic whatever the units' scale (at 125 C the 1-LSB diode sits at a few tens of mV and the
+* units run up to twice their tt current: the step is measured by benches/dac.sp).
+NFA   pfl  ndl  VSS  VSS nmos_lvt  l=40n nfin=1   $ 128 LSB (Ip/512) into the unit diode
+NFD   pfl  pfl  VDD  VDD pmos_rvt  l=40n nfin=128 $ unit diode: 1 LSB a fin; rvt: 125 C off current stays below the LSB's
+NU7   q7   pfl  VDD  VDD pmos_rvt  l=40n nfin=128 $ F7: 128 LSB
+NU6   q6   pfl  VDD  VDD pmos_rvt  l=40n nfin=64
+NU5   q5   pfl  VDD  VDD pmos_rvt  l=40n nfin=32
+NU4   q4   pfl  VDD  VDD pmos_rvt  l=40n nfin=16
+NU3   q3   pfl  VDD  VDD pmos_rvt  l=40n nfin=8
+NU2   q2   pfl  VDD  VDD pmos_rvt  l=40n nfin=4
+NU1   q1   pfl  VDD  VDD pmos_rvt  l=40n nfin=2
+NU0   q0   pfl  VDD  VDD pmos_rvt  l=40n nfin=1
+NUX   NB   pfl  VDD  VDD pmos_rvt  l=40n nfin=1   $ the extra LSB on NB: 256 - code on the negative side
+NSP7  q7   F7   PB   VSS nmos_lvt  l=20n nfin=2   $ to PB while F7 (40 nA at Vgs = VDD - VZ >= 0.2 V)
+NSN7  q7   F7   NB   VDD pmos_lvt  l=20n nfin=2   $ to NB while not F7
+NSP6  q6   F6   PB   VSS nmos_lvt  l=20n nfin=1
+NSN6  q6   F6   NB   VDD pmos_lvt  l=20n nfin=1
+NSP5  q5   F5   PB   VSS nmos_lvt  l=20n nfin=1
+NSN5  q5   F5   NB   VDD pmos_lvt  l=20n nfin=1
+NSP4  q4   F4   PB   VSS nmos_lvt  l=20n nfin=1
+NSN4  q4   F4   NB   VDD pmos_lvt  l=20n nfin=1
+NSP3  q3   F3   PB   VSS nmos_lvt  l=20n nfin=1
+NSN3  q3   F3   NB   VDD pmos_lvt  l=20n nfin=1
+NSP2  q2   F2   PB   VSS nmos_lvt  l=20n nfin=1
+NSN2  q2   F2   NB   VDD pmos_lvt  l=20n nfin=1
+NSP1  q1   F1   PB   VSS nmos_lvt  l=20n nfin=1
+NSN1  q1   F1   NB   VDD pmos_lvt  l=20n nfin=1
+NSP0  q0   F0   PB   VSS nmos_lvt  l=20n nfin=1
+NSN0  q0   F0   NB   VDD pmos_lvt  l=20n nfin=1
+NBV   PB   F8   VZ   VSS nmos_rvt  l=20n nfin=2   $ PB into VZ while F8; rvt: off, it leaks little into VZ (R3)
+NBD   PB   F8B  VSS  VSS nmos_rvt  l=40n nfin=1   $ PB dumped while not F8; rvt, L = 40n: 0.3 nA at most off (125 C), across VZ
+NNV   NB   F8   md   VDD pmos_lvt  l=20n nfin=2   $ NB into the mirror while not F8
+NND   NB   F8   VSS  VSS nmos_lvt  l=20n nfin=1   $ NB dumped while F8
+NMD   md   md   VSS  VSS nmos_rvt  l=40n nfin=1   $ mirror diode, up to 256 LSB (80 nA)
+NMO   VZ   md   VSS  VSS nmos_rvt  l=40n nfin=1   $ draws NB's current from VZ; off (gate held at 0), 0.3 nA at most (125 C)
+NMK   md   F8   VSS  VSS nmos_lvt  l=20n nfin=1   $ holds the mirror off while F8 (no floating gate)
+NF8P  F8B  F8   VDD  VDD pmos_lvt  l=20n nfin=1
+NF8N  F8B  F8   VSS  VSS nmos_lvt  l=20n nfin=1
 * --- VMID = VDD/2 and +- 50 mV: 70 kohm, 10 uA; 17.5 kohm at VMID to precharge the filter ---
 RM1 VDD   VMIDP {30k*rscale}
 RM2 VMIDP VMID  {5k*rscale}
@@ -234,9 +250,6 @@ Cw_ST3  ST3  VSS {cwire}
 Cw_ST3B ST3B VSS {cwire}
 Cw_xn3  xn3  VSS {cwire}
 Cw_GTN  GTN  VSS {cwire}
-Cw_f1   f1   VSS {cwire}
-Cw_pfh  pfh  VSS {cwire}
-Cw_f2   f2   VSS {cwire}
 Cw_pfl  pfl  VSS {cwire}
 Cw_q7   q7   VSS {cwire}
 Cw_q6   q6   VSS {cwire}
@@ -246,7 +259,10 @@ Cw_q3   q3   VSS {cwire}
 Cw_q2   q2   VSS {cwire}
 Cw_q1   q1   VSS {cwire}
 Cw_q0   q0   VSS {cwire}
-Cw_qs   qs   VSS {cwire}
+Cw_PB   PB   VSS {cwire}
+Cw_NB   NB   VSS {cwire}
+Cw_md   md   VSS {cwire}
+Cw_F8B  F8B  VSS {cwire}
 Cw_VBP  VBP  VSS {cwire}
 Cw_VBN  VBN  VSS {cwire}
 Cw_VBPC VBPC VSS {cwire}

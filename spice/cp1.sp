@@ -24,8 +24,8 @@ NPS  pn   GU   VDD  VDD pmos_lvt  l=40n nfin=8  $ small source: 20 uA at 2.5 uA 
 NPU  VC   UPB  pn   VDD pmos_slvt l=20n nfin=8  $ output switch, 2.5 uA a fin: about 35 mV of drop at ss, VC = 0.465 V (4 fins gave 67 mV and a 3 % droop); copied by NRW
 NPD  DMP  UP   pn   VDD pmos_slvt l=20n nfin=8  $ dump switch, equal to NPU: pn doesn't move when steered
 NPLS pln  GUL  VDD  VDD pmos_lvt  l=40n nfin=28 $ large source: 3.5 x the small one at the same density and gate
-NPLU VC   UPB  pln  VDD pmos_slvt l=20n nfin=28  $ its own output switch, 3.5 x
-NPLD DMP  UP   pln  VDD pmos_slvt l=20n nfin=28  $ its own dump switch
+NPLU VC   LPU  pln  VDD pmos_slvt l=20n nfin=28  $ its own output switch, 3.5 x; gate NAND(UP, ACQ): open while ACQ is low
+NPLD DMP  LPD  pln  VDD pmos_slvt l=20n nfin=28  $ its own dump switch; gate NOR(UPB, ACQB): closed while ACQ is low, so pln sits at DMP
 NPLP GUL  ACQB GU   VDD pmos_lvt  l=20n nfin=1  $ gate pass while ACQ
 NPLO GUL  ACQ  VDD  VDD pmos_lvt  l=20n nfin=1  $ off while ACQ is low: gate to VDD (bias removed)
 * UP servo: replica at XU = VC against the reference sink
@@ -42,8 +42,8 @@ NNS  nn   GD   VSS  VSS nmos_lvt  l=40n nfin=8  $ small source: 20 uA at 2.5 uA 
 NNU  VC   DN   nn   VSS nmos_slvt l=20n nfin=8  $ output switch
 NND  DMP  DNB  nn   VSS nmos_slvt l=20n nfin=8  $ dump switch, equal to NNU
 NNLS nln  GDL  VSS  VSS nmos_lvt  l=40n nfin=28 $ large source, 3.5 x
-NNLU VC   DN   nln  VSS nmos_slvt l=20n nfin=28  $ its own output switch
-NNLD DMP  DNB  nln  VSS nmos_slvt l=20n nfin=28  $ its own dump switch
+NNLU VC   LNU  nln  VSS nmos_slvt l=20n nfin=28  $ its own output switch; gate NOR(DNB, ACQB)
+NNLD DMP  LND  nln  VSS nmos_slvt l=20n nfin=28  $ its own dump switch; gate NAND(DN, ACQ)
 NNLP GDL  ACQ  GD   VSS nmos_lvt  l=20n nfin=1  $ gate pass while ACQ
 NNLO GDL  ACQB VSS  VSS nmos_lvt  l=20n nfin=1  $ off while ACQ is low: gate to VSS
 * DN servo: replica at XD = VC against the reference source
@@ -55,8 +55,16 @@ NGA  GGD  sd   VDD  VDD pmos_slvt l=40n nfin=2  $ regulation amplifier
 NGB  GGD  VBNC VSS  VSS nmos_lvt  l=40n nfin=1  $ its 0.25 uA load
 XAD  XD   VC   GD   VDD VSS cp1_amp              $ GD rises while XD sits above VC (replica too weak)
 CGD  GD   VSS  {50f*cscale}                      $ as CGU
+* --- large-leg switch gates: the large leg's pair steers only while ACQ; while ACQ is low it stays
+* still, output switch open and dump switch closed (review F3: a 28-fin pair toggling in lock kicks VC
+* every cycle; a node between off devices alone has no operating point at ff, -40 C). One gate's delay
+* on the large leg's pulses: acquisition only, where it moves the charge by well under 1 %.
+XLG1 UP  ACQ  LPU VDD VSS cp1_nand
+XLG2 UPB ACQB LPD VDD VSS cp1_nor
+XLG3 DNB ACQB LNU VDD VSS cp1_nor
+XLG4 DN  ACQ  LND VDD VSS cp1_nand
 * --- local ACQ inverter ---
-NAIP ACQB ACQ  VDD  VDD pmos_lvt  l=20n nfin=1  $ drives two gates only
+NAIP ACQB ACQ  VDD  VDD pmos_lvt  l=20n nfin=1  $ drives four gates
 NAIN ACQB ACQ  VSS  VSS nmos_lvt  l=20n nfin=1
 * --- dump buffer: DMP follows VC ---
 XBUF VC   DMP  DMP  VDD VSS cp1_amp
@@ -78,6 +86,10 @@ Cw_XD   XD   VSS {cwire}
 Cw_sd   sd   VSS {cwire}
 Cw_GGD  GGD  VSS {cwire}
 Cw_ACQB ACQB VSS {cwire}
+Cw_LPU  LPU  VSS {cwire}
+Cw_LPD  LPD  VSS {cwire}
+Cw_LNU  LNU  VSS {cwire}
+Cw_LND  LND  VSS {cwire}
 Cw_DMP  DMP  VSS {cwire}
 Cw_VC   VC   VSS {cwire}
 .ends cp1
@@ -103,3 +115,22 @@ Cw_bp bp  VSS {cwire}
 Cw_tp tp  VSS {cwire}
 Cw_OUT OUT VSS {cwire}
 .ends cp1_amp
+
+* cp1_nand, cp1_nor: two-input gates for the large leg's switches; 4 fins a device drive one 28-fin
+* switch (about 20 fF) with edges near the PFD's own.
+.subckt cp1_nand A B Y VDD VSS
+NP1 Y  A VDD VDD pmos_lvt l=20n nfin=4
+NP2 Y  B VDD VDD pmos_lvt l=20n nfin=4
+NN1 Y  A x   VSS nmos_lvt l=20n nfin=4
+NN2 x  B VSS VSS nmos_lvt l=20n nfin=4
+Cw_x x VSS {cwire}
+Cw_Y Y VSS {cwire}
+.ends cp1_nand
+.subckt cp1_nor A B Y VDD VSS
+NP1 x  A VDD VDD pmos_lvt l=20n nfin=4
+NP2 Y  B x   VDD pmos_lvt l=20n nfin=4
+NN1 Y  A VSS VSS nmos_lvt l=20n nfin=4
+NN2 Y  B VSS VSS nmos_lvt l=20n nfin=4
+Cw_x x VSS {cwire}
+Cw_Y Y VSS {cwire}
+.ends cp1_nor

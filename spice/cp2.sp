@@ -1,7 +1,8 @@
 * cp2: pump 2, 1.35 Ip (27 uA at Ip = 20 uA) into VZ on UP, out of VZ on DN, only while ACQ is high.
 * ACQ low removes the bias (source gates cut from VBP2/VBN2 and pulled to the rails: each rail-to-VZ path
-* is a source at Vgs = 0 stacked with an open switch) and opens both switches of each pair (review F3:
-* the first cut's switches kept toggling in lock and left 26 nA in VZ). The switch gates come from
+* is a source at Vgs = 0 stacked with an open switch), opens both output switches and closes both dump
+* switches, which stay still (review F3: the first cut's switches kept toggling in lock and left 26 nA
+* in VZ). The switch gates come from
 * NAND/NOR gates with ACQ, so the pulses reach pump 2 one gate later than pumps 1 and 3: harmless, it
 * fires only in acquisition, where its few ps shift the zero's charge by well under 1 %.
 * Plain legs (no cascode): pump 2 only shapes the acquisition zero (1 + A - B = 1.10), where a few %
@@ -18,12 +19,16 @@ NPLP GP   ACQB VBP2 VDD pmos_lvt  l=20n nfin=1   $ bias pass while ACQ
 NPLU GP   ACQ  VDD  VDD pmos_lvt  l=20n nfin=1   $ pull-up (off) while ACQ is low
 NNLP GN   ACQ  VBN2 VSS nmos_lvt  l=20n nfin=1   $ bias pass while ACQ
 NNLD GN   ACQB VSS  VSS nmos_lvt  l=20n nfin=1   $ pull-down (off) while ACQ is low
-* switch gates: SPU = NAND(UP, ACQ), SPD = NAND(UPB, ACQ); SNU = NOR(DNB, ACQB), SND = NOR(DN, ACQB)
-* (2-fin gates: each drives one 3-fin switch, so its edge stays near the PFD's own)
+* switch gates: SPU = NAND(UP, ACQ), SPD = NOR(UPB, ACQB); SNU = NOR(DNB, ACQB), SND = NAND(DN, ACQ):
+* while ACQ the pairs steer as UP and DN say; while ACQ is low both output switches are open and both
+* dump switches closed, so pn and nn sit at DZ (= VZ): the output switches have no voltage across them
+* (no leakage into VZ, R3) and the off sources leak into DZ; no node is left floating (a node between
+* off devices alone gave no operating point at ff, -40 C: doc/failures/bias-ff-op.md).
+* (2-fin gates: each drives one 6-fin switch, so its edge stays near the PFD's own)
 XG1 UP  ACQ  SPU VDD VSS cp2_nand
-XG2 UPB ACQ  SPD VDD VSS cp2_nand
+XG2 UPB ACQB SPD VDD VSS cp2_nor
 XG3 DNB ACQB SNU VDD VSS cp2_nor
-XG4 DN  ACQB SND VDD VSS cp2_nor
+XG4 DN  ACQ  SND VDD VSS cp2_nand
 NAIP ACQB ACQ  VDD  VDD pmos_lvt  l=20n nfin=1   $ local ACQ inverter, four gates
 NAIN ACQB ACQ  VSS  VSS nmos_lvt  l=20n nfin=1
 Cw_pn   pn   VSS {cwire}
