@@ -116,28 +116,53 @@ echo "ts_code255_ua = $&d"
 echo "ts_step_max_pct_ip = $&e"
 echo "ts_step_min_pct_ip = $&f"
 echo "ts_monotonic = $&g"
-* --- fine trim: 0..511, current into VZ ---
-dc Vcf 0.5 511.5 1
-let fi = i(Vmf)*1e9
-let sf = vector(511)
-let c = 0
-while c < 511
-  let sf[c] = fi[c+1] - fi[c]
-  let c = c + 1
+* --- fine trim: 0..511, current into VZ; four sweeps of 128 codes, each from its own operating
+* point (one sweep over the 512 codes lost convergence between codes at tt: its figures were void) ---
+* (vectors live in their sweep's plot: what carries over is held in variables)
+set fmax = -1e9
+set fmin = 1e9
+set flast = 0
+foreach k 0 1 2 3
+  let c0 = 128*$k + 0.5
+  let c1 = 128*$k + 127.5
+  dc Vcf $&c0 $&c1 1
+  let fi = i(Vmf)*1e9
+  let fst_max = $fmax
+  let fst_min = $fmin
+  if $k > 0
+    let d = fi[0] - $flast
+    let fst_max = (d gt fst_max) ? d : fst_max
+    let fst_min = (d lt fst_min) ? d : fst_min
+  end
+  let c = 0
+  while c < 127
+    let d = fi[c+1] - fi[c]
+    let fst_max = (d gt fst_max) ? d : fst_max
+    let fst_min = (d lt fst_min) ? d : fst_min
+    let c = c + 1
+  end
+  set fmax = "$&fst_max"
+  set fmin = "$&fst_min"
+  let fl = fi[127]
+  set flast = "$&fl"
+  let ff = fi[0]
+  if $k = 0
+    set f0 = "$&ff"
+  end
+  if $k = 2
+    set f256 = "$&ff"
+  end
 end
 let ipn = $ipn
-let a = fi[0]
-let b = fi[256]
-let d = fi[511]
-let e = vecmax(sf)
-let f = vecmin(sf)
-let g = vecmin(sf) gt 0
-let h = vecmax(sf)*40/ipn
-echo "fine_code0_na = $&a"
-echo "fine_code256_na = $&b"
-echo "fine_code511_na = $&d"
-echo "fine_step_max_na = $&e"
-echo "fine_step_min_na = $&f"
+let fst_max = $fmax
+let fst_min = $fmin
+let g = fst_min gt 0
+let h = fst_max*40/ipn
+echo "fine_code0_na = $f0"
+echo "fine_code256_na = $f256"
+echo "fine_code511_na = $flast"
+echo "fine_step_max_na = $&fst_max"
+echo "fine_step_min_na = $&fst_min"
 echo "fine_monotonic = $&g"
 echo "fine_step_max_ps = $&h"
 .endc

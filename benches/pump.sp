@@ -101,6 +101,16 @@ foreach fig d_up d_dn
 end
 meas dc lvc max alc from=0.2 to=$&vhi
 meas dc lvz max alz from=0.2 to=$&vhi
+* the parts into VZ at the same sweep (their largest magnitudes over the usable range)
+let a2 = abs(i(Vm2o))*1e9
+let a3 = abs(i(Vm3o))*1e9
+let af = abs(i(Vmf0))*1e9
+meas dc l2 max a2 from=0.2 to=$&vhi
+meas dc l3 max a3 from=0.2 to=$&vhi
+meas dc lf max af from=0.2 to=$&vhi
+echo "leak_vz_cp2_na = $&l2"
+echo "leak_vz_cp3_na = $&l3"
+echo "leak_vz_fine_na = $&lf"
 let ltot = lvc + lvz
 echo "leak_vc_na = $&lvc"
 echo "leak_vz_na = $&lvz"

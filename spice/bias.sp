@@ -71,12 +71,12 @@ NDIP  nip  nip  VSS  VSS nmos_lvt  l=40n nfin=32  $ Ip/2 in 32 fins: Ip/64 a fin
 NMIP  pip  nip  VSS  VSS nmos_lvt  l=40n nfin=32
 NDPP  pip  pip  VDD  VDD pmos_lvt  l=40n nfin=32  $ PMOS copy of Ip/2, Ip/64 a fin
 * --- pump 1 masters (regulated-cascode diodes, as cp1's references: 4 fins at Ip/2) ---
-NIP   VBP  nip  VSS  VSS nmos_lvt  l=40n nfin=32  $ Ip/2 out of VBP
-NMPS  xp   VBP  VDD  VDD pmos_lvt  l=40n nfin=4
-NMPC  VBP  GMP  xp   VDD pmos_slvt l=20n nfin=4
+NIP   VBP  nip  VSS  VSS nmos_lvt  l=40n nfin=30  $ Ip/2 out of VBP; 30 of nip's 32 fins: the systematic gain of the steps (benches/pump.sp over tt, ss, ff; doc/failures/cp-midcode-differences.md)
+NMPS  xp   VBP  VDD  VDD pmos_lvt  l=40n nfin=8   $ 1.25 uA a fin: VBP (NIP's drain) nearer pip's level at ss (4 fins put it at 0.23 V)
+NMPC  VBP  GMP  xp   VDD pmos_slvt l=20n nfin=8
 NMPA  GMP  xp   VDD  VDD pmos_slvt l=40n nfin=2   $ holds xp at VDD - one slvt Vsg, as in cp1
 NMPB  GMP  VBNC VSS  VSS nmos_lvt  l=40n nfin=1
-NIN   VBN  pip  VDD  VDD pmos_lvt  l=40n nfin=32  $ Ip/2 into VBN
+NIN   VBN  pip  VDD  VDD pmos_lvt  l=40n nfin=28  $ Ip/2 into VBN; 28 of pip's 32 fins: pip's copy (NMIP) and NIN each gain a few % (drains above their diodes')
 NMNS  xn   VBN  VSS  VSS nmos_lvt  l=40n nfin=4
 NMNC  VBN  GMN  xn   VSS nmos_slvt l=20n nfin=4
 NMNA  GMN  xn   VSS  VSS nmos_slvt l=40n nfin=2
@@ -88,7 +88,7 @@ NIN2  VBN2 pip  VDD  VDD pmos_lvt  l=40n nfin=32
 NDN2  VBN2 VBN2 VSS  VSS nmos_rvt  l=40n nfin=4
 * --- trim DAC unit gates: nip and pip are at 8 LSB a fin (Ip/64); ndl, pdl at 1 LSB a fin (Ip/512) ---
 NUE   ndl  pip  VDD  VDD pmos_lvt  l=40n nfin=1   $ Ip/64
-NUF   ndl  ndl  VSS  VSS nmos_lvt  l=40n nfin=8   $ ndl: Ip/512 a fin
+NUF   ndl  ndl  VSS  VSS nmos_lvt  l=40n nfin=9   $ ndl: Ip/576 a fin nominally; its units' drains sit higher than the diode's and gain about 12 %, so 9 fins put TZ's 1-LSB units at Ip/512 (8 fins: TZ2..TZ0 outgrew TZ3, a -0.2 % step)
 NUG   pdl  nip  VSS  VSS nmos_lvt  l=40n nfin=1   $ Ip/64
 NUH   pdl  pdl  VDD  VDD pmos_lvt  l=40n nfin=8   $ pdl: Ip/512 a fin
 * --- TZ DAC: NMOS units drawn from the VBP3 master (LSB = Ip/512 = I5/256) ---
@@ -116,8 +116,8 @@ XZD2  ZT1B ZT1 VDD VSS bias_inv
 XZD3  TZ7 TZ6 ZT3B VDD VSS bias_nand2           $ ZT3 = TZ7 and TZ6 (ZT2 = TZ7)
 XZD4  ZT3B ZT3 VDD VSS bias_inv
 * TZ master (PMOS regulated diode, 10 fins: cp3's 9-fin reference copies 0.9 of it)
-NTPS  xp3  VBP3 VDD  VDD pmos_lvt  l=40n nfin=10
-NTPC  VBP3 GTP  xp3  VDD pmos_slvt l=20n nfin=10
+NTPS  xp3  VBP3 VDD  VDD pmos_lvt  l=40n nfin=17  $ cp3's 14-fin reference copies 14/17 of it (0.9 x the step gain's correction)
+NTPC  VBP3 GTP  xp3  VDD pmos_slvt l=20n nfin=17
 NTPA  GTP  xp3  VDD  VDD pmos_slvt l=40n nfin=2
 NTPB  GTP  VBNC VSS  VSS nmos_lvt  l=40n nfin=1
 * --- TS DAC: PMOS units pushed into the VBN3 master ---
@@ -145,8 +145,8 @@ XSD2  ST1B ST1 VDD VSS bias_inv
 XSD3  TS7 TS6 ST3B VDD VSS bias_nand2
 XSD4  ST3B ST3 VDD VSS bias_inv
 * TS master (NMOS regulated diode, 10 fins)
-NTNS  xn3  VBN3 VSS  VSS nmos_lvt  l=40n nfin=10
-NTNC  VBN3 GTN  xn3  VSS nmos_slvt l=20n nfin=10
+NTNS  xn3  VBN3 VSS  VSS nmos_lvt  l=40n nfin=23  $ cp3's 18-fin reference copies 18/23 of it
+NTNC  VBN3 GTN  xn3  VSS nmos_slvt l=20n nfin=23
 NTNA  GTN  xn3  VSS  VSS nmos_slvt l=40n nfin=2
 NTNB  GTN  VBPC VDD  VDD pmos_lvt  l=40n nfin=1
 * --- fine trim into VZ: sign and magnitude by steering, LSB = Ip/65536 (0.31 nA at Ip = 20 uA) ---
@@ -157,7 +157,7 @@ NTNB  GTN  VBPC VDD  VDD pmos_lvt  l=40n nfin=1
 * code is monotonic whatever the units' scale (at 125 C the 1-LSB diode sits at a few tens of mV and the
 * units run up to twice their tt current: the step is measured by benches/dac.sp).
 NFA   pfl  ndl  VSS  VSS nmos_lvt  l=40n nfin=1   $ 128 LSB (Ip/512) into the unit diode
-NFD   pfl  pfl  VDD  VDD pmos_rvt  l=40n nfin=128 $ unit diode: 1 LSB a fin; rvt: 125 C off current stays below the LSB's
+NFD   pfl  pfl  VDD  VDD pmos_rvt  l=40n nfin=200 $ unit diode; rvt: 125 C off current stays below the LSB's. Deep in weak inversion the units (drains 0.2 .. 0.5 V) carry about 1.6 x the diode's density (DIBL), so 200 fins for 128 put the LSB near Ip/65536 at tt
 NU7   q7   pfl  VDD  VDD pmos_rvt  l=40n nfin=128 $ F7: 128 LSB
 NU6   q6   pfl  VDD  VDD pmos_rvt  l=40n nfin=64
 NU5   q5   pfl  VDD  VDD pmos_rvt  l=40n nfin=32
@@ -167,21 +167,21 @@ NU2   q2   pfl  VDD  VDD pmos_rvt  l=40n nfin=4
 NU1   q1   pfl  VDD  VDD pmos_rvt  l=40n nfin=2
 NU0   q0   pfl  VDD  VDD pmos_rvt  l=40n nfin=1
 NUX   NB   pfl  VDD  VDD pmos_rvt  l=40n nfin=1   $ the extra LSB on NB: 256 - code on the negative side
-NSP7  q7   F7   PB   VSS nmos_lvt  l=20n nfin=2   $ to PB while F7 (40 nA at Vgs = VDD - VZ >= 0.2 V)
+NSP7  q7   F7   PB   VSS nmos_rvt  l=20n nfin=2   $ to PB while F7 (40 nA at Vgs = VDD - VZ >= 0.2 V); rvt: eight of these face PB = VZ at code 256 (lvt leaked 5.5 nA at ss, 125 C)
 NSN7  q7   F7   NB   VDD pmos_lvt  l=20n nfin=2   $ to NB while not F7
-NSP6  q6   F6   PB   VSS nmos_lvt  l=20n nfin=1
+NSP6  q6   F6   PB   VSS nmos_rvt  l=20n nfin=1
 NSN6  q6   F6   NB   VDD pmos_lvt  l=20n nfin=1
-NSP5  q5   F5   PB   VSS nmos_lvt  l=20n nfin=1
+NSP5  q5   F5   PB   VSS nmos_rvt  l=20n nfin=1
 NSN5  q5   F5   NB   VDD pmos_lvt  l=20n nfin=1
-NSP4  q4   F4   PB   VSS nmos_lvt  l=20n nfin=1
+NSP4  q4   F4   PB   VSS nmos_rvt  l=20n nfin=1
 NSN4  q4   F4   NB   VDD pmos_lvt  l=20n nfin=1
-NSP3  q3   F3   PB   VSS nmos_lvt  l=20n nfin=1
+NSP3  q3   F3   PB   VSS nmos_rvt  l=20n nfin=1
 NSN3  q3   F3   NB   VDD pmos_lvt  l=20n nfin=1
-NSP2  q2   F2   PB   VSS nmos_lvt  l=20n nfin=1
+NSP2  q2   F2   PB   VSS nmos_rvt  l=20n nfin=1
 NSN2  q2   F2   NB   VDD pmos_lvt  l=20n nfin=1
-NSP1  q1   F1   PB   VSS nmos_lvt  l=20n nfin=1
+NSP1  q1   F1   PB   VSS nmos_rvt  l=20n nfin=1
 NSN1  q1   F1   NB   VDD pmos_lvt  l=20n nfin=1
-NSP0  q0   F0   PB   VSS nmos_lvt  l=20n nfin=1
+NSP0  q0   F0   PB   VSS nmos_rvt  l=20n nfin=1
 NSN0  q0   F0   NB   VDD pmos_lvt  l=20n nfin=1
 NBV   PB   F8   VZ   VSS nmos_rvt  l=20n nfin=2   $ PB into VZ while F8; rvt: off, it leaks little into VZ (R3)
 NBD   PB   F8B  VSS  VSS nmos_rvt  l=40n nfin=1   $ PB dumped while not F8; rvt, L = 40n: 0.3 nA at most off (125 C), across VZ
@@ -288,6 +288,7 @@ NP2 Y B x   VDD pmos_lvt l=20n nfin=1
 NN1 Y A VSS VSS nmos_lvt l=20n nfin=1
 NN2 Y B VSS VSS nmos_lvt l=20n nfin=1
 Cw_x x VSS {cwire}
+Rbx x VDD {100meg*rscale}   $ bleed: both inputs high leave x between two off devices (no operating point cold)
 .ends bias_nor2
 .subckt bias_nand2 A B Y VDD VSS
 NP1 Y A VDD VDD pmos_lvt l=20n nfin=1
@@ -295,4 +296,5 @@ NP2 Y B VDD VDD pmos_lvt l=20n nfin=1
 NN1 Y A x   VSS nmos_lvt l=20n nfin=1
 NN2 x B VSS VSS nmos_lvt l=20n nfin=1
 Cw_x x VSS {cwire}
+Rbx x VSS {100meg*rscale}   $ bleed: both inputs low leave x between two off devices
 .ends bias_nand2

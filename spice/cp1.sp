@@ -49,8 +49,8 @@ NNLO GDL  ACQB VSS  VSS nmos_lvt  l=20n nfin=1  $ off while ACQ is low: gate to 
 * DN servo: replica at XD = VC against the reference source
 NRD  rd   GD   VSS  VSS nmos_lvt  l=40n nfin=4  $ replica of NNS at half its fins
 NRX  XD   VDD  rd   VSS nmos_slvt l=20n nfin=4  $ copy of the on switch NNU (held on)
-NGS  sd   VBP  VDD  VDD pmos_lvt  l=40n nfin=4  $ reference source, 10 uA, a copy of bias's master
-NGC  XD   GGD  sd   VDD pmos_slvt l=20n nfin=4  $ its cascode
+NGS  sd   VBP  VDD  VDD pmos_lvt  l=40n nfin=8  $ reference source, 10 uA, a copy of bias's 8-fin master
+NGC  XD   GGD  sd   VDD pmos_slvt l=20n nfin=8  $ its cascode
 NGA  GGD  sd   VDD  VDD pmos_slvt l=40n nfin=2  $ regulation amplifier
 NGB  GGD  VBNC VSS  VSS nmos_lvt  l=40n nfin=1  $ its 0.25 uA load
 XAD  XD   VC   GD   VDD VSS cp1_amp              $ GD rises while XD sits above VC (replica too weak)
@@ -125,6 +125,7 @@ NN1 Y  A x   VSS nmos_lvt l=20n nfin=4
 NN2 x  B VSS VSS nmos_lvt l=20n nfin=4
 Cw_x x VSS {cwire}
 Cw_Y Y VSS {cwire}
+Rbx x VSS {100meg*rscale}                 $ bleed: with both inputs low x sits between two off devices and has no operating point at ss, -40 C
 .ends cp1_nand
 .subckt cp1_nor A B Y VDD VSS
 NP1 x  A VDD VDD pmos_lvt l=20n nfin=4
@@ -133,4 +134,5 @@ NN1 Y  A VSS VSS nmos_lvt l=20n nfin=4
 NN2 Y  B VSS VSS nmos_lvt l=20n nfin=4
 Cw_x x VSS {cwire}
 Cw_Y Y VSS {cwire}
+Rbx x VDD {100meg*rscale}                 $ bleed: with both inputs high x sits between two off devices
 .ends cp1_nor

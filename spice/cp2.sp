@@ -51,6 +51,7 @@ NN1 Y  A x   VSS nmos_lvt l=20n nfin=2
 NN2 x  B VSS VSS nmos_lvt l=20n nfin=2
 Cw_x x VSS {cwire}
 Cw_Y Y VSS {cwire}
+Rbx x VSS {100meg*rscale}                 $ bleed: with both inputs low x sits between two off devices and has no operating point at ss, -40 C
 .ends cp2_nand
 .subckt cp2_nor A B Y VDD VSS
 NP1 x  A VDD VDD pmos_lvt l=20n nfin=2
@@ -59,4 +60,5 @@ NN1 Y  A VSS VSS nmos_lvt l=20n nfin=2
 NN2 Y  B VSS VSS nmos_lvt l=20n nfin=2
 Cw_x x VSS {cwire}
 Cw_Y Y VSS {cwire}
+Rbx x VDD {100meg*rscale}                 $ bleed: with both inputs high x sits between two off devices
 .ends cp2_nor

@@ -18,8 +18,8 @@ NNP  GNL  EN3  GN   VSS nmos_lvt  l=20n nfin=1  $ gate pass while EN3
 NNO  GNL  EN3B VSS  VSS nmos_lvt  l=20n nfin=1  $ off while EN3 is low: gate to VSS
 NRN  rn   GN   VSS  VSS nmos_lvt  l=40n nfin=4  $ replica of NNS at half its fins
 NRX  XA   VDD  rn   VSS nmos_slvt l=20n nfin=4  $ copy of the on switch NNU (held on)
-NGS  sa   VBP3 VDD  VDD pmos_lvt  l=40n nfin=9  $ reference source: 9 fins against the 10-fin TZ master in bias (x 0.9)
-NGC  XA   GGA  sa   VDD pmos_slvt l=20n nfin=9  $ its cascode
+NGS  sa   VBP3 VDD  VDD pmos_lvt  l=40n nfin=14 $ reference source: 14 fins against the 17-fin TZ master in bias (0.9 x the pump-1 path's step gain)
+NGC  XA   GGA  sa   VDD pmos_slvt l=20n nfin=14 $ its cascode
 NGA  GGA  sa   VDD  VDD pmos_slvt l=40n nfin=2  $ regulation amplifier (as in the master)
 NGB  GGA  VBNC VSS  VSS nmos_lvt  l=40n nfin=1  $ its 0.25 uA load
 XAA  XA   VZ   GN   VDD VSS cp3_amp              $ GN rises while XA sits above VZ (replica too weak)
@@ -32,8 +32,8 @@ NPP  GPL  EN3B GP   VDD pmos_lvt  l=20n nfin=1  $ gate pass while EN3
 NPO  GPL  EN3  VDD  VDD pmos_lvt  l=20n nfin=1  $ off while EN3 is low: gate to VDD
 NRP  rp   GP   VDD  VDD pmos_lvt  l=40n nfin=4  $ replica of NPS at half its fins
 NRW  XB   VSS  rp   VDD pmos_slvt l=20n nfin=4  $ copy of the on switch NPU (held on)
-NFS  fb   VBN3 VSS  VSS nmos_lvt  l=40n nfin=9  $ reference sink: 9 fins against the 10-fin TS master (x 0.9)
-NFC  XB   GFB  fb   VSS nmos_slvt l=20n nfin=9  $ its cascode
+NFS  fb   VBN3 VSS  VSS nmos_lvt  l=40n nfin=18 $ reference sink: 18 fins against the 23-fin TS master
+NFC  XB   GFB  fb   VSS nmos_slvt l=20n nfin=18 $ its cascode
 NFA  GFB  fb   VSS  VSS nmos_slvt l=40n nfin=2  $ regulation amplifier
 NFB  GFB  VBPC VDD  VDD pmos_lvt  l=40n nfin=1  $ its 0.25 uA load
 XAB  XB   VZ   GP   VDD VSS cp3_amp              $ GP rises while XB sits above VZ (replica too strong)
