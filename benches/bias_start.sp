@@ -1,10 +1,10 @@
 * bias_start: the bias block and the three pumps from power-up (uic: every node at 0 V, VDD applied at
-* time 0), as the loop decks start them; the figure is each pump-1 and pump-3 leg's current at 40 ns
+* time 0), as the loop decks start them; the figure is each pump-1 and pump-3 leg's current at 200 ns
 * against the operating point's (benches/pump.sp), so that a bias that does not start shows as a leg far
 * from its value or a failed run. IREF 10 uA through 1 Mohm; Ip code 16, trims at mid-code 0x80, fine
 * trim at its zero code 256; VC = VZ = VDD/2 held through 0 V meters; pump 2 at ACQ = 1 into VZ.
-* Figures (uA): iup1_ua, idn1_ua, idn3_ua, iup3_ua, iup2_ua at 40 ns; t_start_ns, when pump 1's UP leg
-* first reaches 95 % of its 40 ns value.
+* Figures (uA): iup1_ua, idn1_ua, idn3_ua, iup3_ua, iup2_ua at 200 ns, and each leg's move from 100 to
+* 200 ns in % (mv_*_pct: a started, settled bias moves little; compare the legs with benches/pump.sp).
 .include ../spice/bias.sp
 .include ../spice/cp1.sp
 .include ../spice/cp2.sp
@@ -29,7 +29,7 @@ Vm3d o3d vm 0
 * cp2 UP leg in acquisition, dumping into the sink-leg instance's DZ
 X2u vdd 0 0 vdd vdd vbp2 vbn2 o2u dz3u vdd 0 cp2
 Vm2u o2u vm 0
-.tran 5p 40n 0 20p uic
+.tran 5p 200n 0 10p uic
 .control
 run
 let iup1 = i(Vm1u)*1e6
@@ -37,14 +37,12 @@ let idn1 = -i(Vm1d)*1e6
 let idn3 = -i(Vm3u)*1e6
 let iup3 = i(Vm3d)*1e6
 let iup2 = i(Vm2u)*1e6
-meas tran iup1_ua find iup1 at=40n
-meas tran idn1_ua find idn1 at=40n
-meas tran idn3_ua find idn3 at=40n
-meas tran iup3_ua find iup3 at=40n
-meas tran iup2_ua find iup2 at=40n
-let th = 0.95*iup1_ua
-meas tran t_s when iup1=$&th rise=1
-let t_start_ns = t_s*1e9
-print t_start_ns
+foreach fig iup1 idn1 idn3 iup3 iup2
+  meas tran x1 find $fig at=100n
+  meas tran x2 find $fig at=200n
+  let mv = 100*(x2 - x1)/x2
+  echo "{$fig}_ua = $&x2"
+  echo "mv_{$fig}_pct = $&mv"
+end
 .endc
 .end

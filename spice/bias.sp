@@ -14,12 +14,9 @@
 *   +-50 % of 0.9 Ip (R5), the step 0.9 Ip/256 = 0.35 % of Ip. Segmented: the two upper bits are
 *   thermometer (three equal segments of 64 LSB, decoded here), bits 5..3 binary units of the same
 *   density, bits 2..0 binary units at one eighth of it; the base (128 LSB) is always on.
-*  Fine trim (F8..F0 -> VZ, offset binary, code 256 = no current): F8 = 1 sources F7..F0 x LSB into VZ;
-*   F8 = 0 also sinks 256 LSB from VZ, so the current is (code - 256) x LSB, LSB = Ip/65536 (0.31 nA at
-*   20 uA: 0.6 ps of static error through the 2 uA lever; full scale -78 .. +78 nA at Ip = 20 uA). Each bit is a
-*   PMOS source whose drain reaches VZ through an NMOS pass: an off bit's drain floats up to VDD and its
-*   pass sits at Vgs = -VZ, so code 256 leaves only that off leakage in VZ (R3). It never touches the
-*   pulsed pump legs (F4).
+*  Fine trim (F8..F0 -> VZ, offset binary, code 256 = no current): (code - 256) x LSB, LSB = Ip/65536
+*   (0.3 nA at 20 uA: about 0.6 ps of static error through the 2 uA lever), by sign and magnitude on
+*   shared, always-on units (section "fine trim" below). It never touches the pulsed pump legs (F4).
 *  EN low opens IREF's path and grounds the NMOS master, so every mirror and every leg turns off.
 .subckt bias IREF EN P0 P1 P2 P3 P4 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TZ0 TZ1 TZ2 TZ3 TZ4 TZ5 TZ6 TZ7
 + F0 F1 F2 F3 F4 F5 F6 F7 F8 VBP VBN VBPC VBNC VBP2 VBN2 VBP3 VBN3 VMID VMIDP VMIDN VZ VDD VSS

@@ -15,3 +15,20 @@ What failed:
   tried: the ff operating point still failed and the trims' top codes compressed (TZ 255 gave 25.5 uA),
   so that change was taken back.
 Fix: open (doc/failures/bias-ff-op.md has the ff operating point).
+
+Attempt 3 (2026-12-21, this pass, benches/dac.sp, schematic):
+- TZ: ndl's diode 9 fins (was 8): TZ2..TZ0's units no longer outgrow TZ3. tt: monotonic, steps 0.11 to
+  0.37 % of Ip, 8.81 .. 17.42 (code 128) .. 25.96 uA. TS at tt: monotonic, steps 0.13 to 0.38 %, 8.91 ..
+  17.69 .. 26.38 uA. ss: the trim sweep stopped at code 225 ("timestep too small", node iref): the top
+  codes (master near 1.5 x at 125 C, 0.665 V) have no operating point; the ss trim figures are void.
+- Ip DAC: unchanged this pass: tt code 16 = 19.44 uA, steps 3.8 to 6.8 % (ss 21.09 uA, 3.3 to 7.1 %):
+  missed (<= 5 %). Cause as before (each mirror step's gain differs between plain and switched fins).
+  Next: the chain's switched fins as drain-side units at the same drain voltage as the plain ones
+  (a dump to the output's level), or one binary-weighted DAC of units at one density.
+- Fine trim: rebuilt by steering (doc/failures/bias-ff-op.md); its sweep runs in four parts of 128
+  codes. ss: -170 nA (code 0) .. -0.99 (256) .. +166 nA (511), largest step 1.85 nA (3.5 ps), one step of
+  -0.36 nA: not monotonic, and the step exceeds 1 ps. tt: the run with gmin stepping at every code took
+  over 20 minutes and was stopped (figures not obtained in this pass). The units run deep in weak
+  inversion (0.3 nA a fin), where DIBL makes the units' scale follow their drains' voltage: PB (at VZ)
+  and NB (at the mirror diode or a rail) give different unit scales, so the two signs disagree.
+  Next: the units at a higher density with a current divider, and both buses at VZ's level.

@@ -13,3 +13,15 @@ the switches' gate-drain capacitance.
 
 Fix: not made. Next: split pump 1's figure by leg (UP alone, DN alone), add half-size dummy switches
 on VC, and balance Iup1 and Idn1 at mid-code (bias: the masters' feeds differ by one mirror flip).
+
+Attempt 3 (2026-12-21, this pass): pump 1's large leg and pump 2 had switches that kept toggling in
+lock (the large leg's pair on UP/DN whatever ACQ; pump 2 opened but its dumps floated). Both now stay
+still while ACQ is low (large leg: output switch open, dump switch closed, gates NAND/NOR with ACQ);
+the masters were re-ratioed (doc/failures/cp-midcode-differences.md), which brings Iup1 and Idn1 within
+1.5 % at tt. Result (benches/charge.sp, lock, VC = VZ = 0.35 V, schematic): net -25.0 nA at tt (pump 1
+-16.7, pump 2 -0.003, pump 3 with the fine trim's residue -8.3), -22.4 nA at ss (-14.3, -0.0006, -8.1);
+ff did not run (the PFD's input stopped at REF's first edge, 3.42 ns, "timestep too small"; spice/pfd.sp
+is being resized by another helper). From the legs' DC differences alone the pulses leave -1.8 nA
+(pump 1) and +1.7 nA (pump 3): the rest is switching charge, now of the other sign.
+Still open (+-5 nA not met). Next: dummy switches (half size, gates on the complements) on VC and VZ,
+and a stronger dump buffer (the buffer carries the UP and DN legs' difference while one pulse is on).
