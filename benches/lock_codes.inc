@@ -5,12 +5,12 @@ Vb1 B1 0 0
 Vb2 B2 0 0
 Vb3 B3 0 {vdd}
 Vb4 B4 0 {vdd}
-* Ip code 16 (P4..P0 = 10000): 20 uA (spice/bias.sp's exponential DAC, benches/dac.sp). Pump-3 trims
-* at the design's mid-code 0x80 (TS7 = TZ7 = 1): 0.9 Ip each. Fine trim F8..F0 = 63 (F8 = 0, F5..F0 = 1):
-* (63 - 256) x Ip/65536 = -59 nA drawn from VZ, standing in for the logic's fine trim (not built yet):
-* benches/charge.sp at tt, lock mode, VC = VZ = 0.35 V puts a net +60 nA into the filter at zero phase
-* error with these codes (doc/failures/cp-net-charge-pump1.md). The loop (lock_tt) has not been rerun
-* with the rebuilt pumps and bias.
+* Ip code 16 (P4..P0 = 10000): 19.4 uA at tt (spice/bias.sp's exponential DAC, benches/dac.sp). Pump-3
+* trims at the design's mid-code 0x80 (TS7 = TZ7 = 1): Iup1 - Idn3 = 2.01 uA, Idn1 - Iup3 = 2.04 uA at tt
+* (benches/pump.sp). Fine trim F8..F0 = 256 (F8 = 1): its zero code, as the logic's warm start holds it;
+* benches/charge.sp puts -25 nA into the filter at zero phase error at tt, lock, VC = VZ = 0.35 V
+* (doc/failures/cp-net-charge-pump1.md), which the logic's fine trim is to take out in lock. The loop
+* (lock_tt) has not been rerun with these pumps and bias.
 Vp0 P0 0 0
 Vp1 P1 0 0
 Vp2 P2 0 0
@@ -32,15 +32,15 @@ Vtz4 TZ4 0 0
 Vtz5 TZ5 0 0
 Vtz6 TZ6 0 0
 Vtz7 TZ7 0 {vdd}
-Vf0 F0 0 {vdd}
-Vf1 F1 0 {vdd}
-Vf2 F2 0 {vdd}
-Vf3 F3 0 {vdd}
-Vf4 F4 0 {vdd}
-Vf5 F5 0 {vdd}
+Vf0 F0 0 0
+Vf1 F1 0 0
+Vf2 F2 0 0
+Vf3 F3 0 0
+Vf4 F4 0 0
+Vf5 F5 0 0
 Vf6 F6 0 0
 Vf7 F7 0 0
-Vf8 F8 0 0
+Vf8 F8 0 {vdd}
 * VC and VZ at the start: where band 25 gives 4.000 GHz at tt (osc_tt's table, corrected by its
 * local slope: about 0.344 V).
 .param vc0=0.344 vz0=0.344
