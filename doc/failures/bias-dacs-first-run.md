@@ -16,7 +16,7 @@ What failed:
   so that change was taken back.
 Fix: open (doc/failures/bias-ff-op.md has the ff operating point).
 
-Attempt 3 (2026-12-21, this pass, benches/dac.sp, schematic):
+Attempt 3 (2026-12-20, this pass, benches/dac.sp, schematic):
 - TZ: ndl's diode 9 fins (was 8): TZ2..TZ0's units no longer outgrow TZ3. tt: monotonic, steps 0.11 to
   0.37 % of Ip, 8.81 .. 17.42 (code 128) .. 25.96 uA. TS at tt: monotonic, steps 0.13 to 0.38 %, 8.91 ..
   17.69 .. 26.38 uA. ss: the trim sweep stopped at code 225 ("timestep too small", node iref): the top

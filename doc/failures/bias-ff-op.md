@@ -1,4 +1,4 @@
-# bias and pumps: no operating point at ff (-40 C) and ss (-40 C) (fixed 2026-12-21)
+# bias and pumps: no operating point at ff (-40 C) and ss (-40 C) (fixed 2026-12-20)
 
 What failed: `signoff sim signoff/alpcap.toml pump --corner ff` stopped at "Transient op failed, timestep
 too small", every bias node NaN; tt and ss solved. The lead's lf_settle at ss, -40 C stopped at 87 ps

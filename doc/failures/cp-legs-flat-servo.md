@@ -25,7 +25,7 @@ Still open at ss (PMOS legs near the top of VC). Next step: PMOS sources at half
 Vov about 30 mV lower) or the usable top at ss set at VDD - 0.22 V; the amplifiers' systematic offset
 (about 13 mV at the ends, cp1_amp's two halves) also moves the replica's Vds.
 
-Attempt 3 (2026-12-21, this pass, benches/pump.sp, schematic): with the masters re-ratioed (VBP's master
+Attempt 3 (2026-12-20, this pass, benches/pump.sp, schematic): with the masters re-ratioed (VBP's master
 at 1.25 uA a fin) and the pump-3 references re-sized, over VC = 0.2 .. VDD - 0.2 V: tt: every leg within
 0.17 %, differences within 0.04 uA; ff: legs within 0.21 %, differences within 0.04 uA; ss, -40 C: legs
 within 0.41 %, differences within 0.07 uA; ss (125 C): Iup1 1.35 %, Iup3 0.81 %, Idn1 0.35 %, Idn3 0.16 %,

@@ -14,9 +14,11 @@ Attempt 3 (this pass; attempts 1 and 2 were the first pass's re-centring of the 
 re-ratioed from the measured step gains at tt, ss and ff (NIP 30 of 32 fins, NIN 28 of 32, TZ master 17
 fins against cp3's 14-fin reference, TS master 23 against 18), and VBP's master at 1.25 uA a fin (8 fins)
 so that NIP's drain sits nearer pip's level at ss. Result (benches/pump.sp, schematic, VC = 0.35 V):
-d_up / d_dn = 2.01 / 2.04 uA at tt (Ip 19.4..19.7), 2.35 / 1.77 at ss (Ip 21.1), 2.24 / 2.43 at ff
-(Ip 20.4..20.6), 1.21 / 2.06 at ss, -40 C (Ip 15.2..15.9). Within +-0.45 uA of 0.1 Ip at the three
-corners; the cold slow end is 0.3 / 0.5 uA off (the ratio of the step gains moves with temperature).
+d_up / d_dn = 2.01 / 2.04 uA at tt (Ip 19.4..19.7), 2.35 / 1.77 at ss (Ip 21.1), 2.24 / 2.01 at ff
+(Ip 20.4..20.6), 1.21 / 2.06 at ss, -40 C (Ip 15.2..15.9), 3.74 / 1.60 at ff, 125 C (Ip 27.0..27.8).
+Within +-0.35 uA of 0.1 Ip at tt, ss and ff; the temperature ends are 0.3 / 0.5 uA (ss, -40 C) and
+1.0 / 1.1 uA (ff, 125 C) off: the ratio of the step gains moves with temperature, which a fin ratio
+can't follow.
 
 Open: a fin ratio corrects the steps only where their gain is what it was measured to be. The fix
 that removes it: pair each difference in one branch by KCL (pump 1's replica and pump 3's opposite

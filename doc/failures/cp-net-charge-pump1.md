@@ -14,7 +14,7 @@ the switches' gate-drain capacitance.
 Fix: not made. Next: split pump 1's figure by leg (UP alone, DN alone), add half-size dummy switches
 on VC, and balance Iup1 and Idn1 at mid-code (bias: the masters' feeds differ by one mirror flip).
 
-Attempt 3 (2026-12-21, this pass): pump 1's large leg and pump 2 had switches that kept toggling in
+Attempt 3 (2026-12-20, this pass): pump 1's large leg and pump 2 had switches that kept toggling in
 lock (the large leg's pair on UP/DN whatever ACQ; pump 2 opened but its dumps floated). Both now stay
 still while ACQ is low (large leg: output switch open, dump switch closed, gates NAND/NOR with ACQ);
 the masters were re-ratioed (doc/failures/cp-midcode-differences.md), which brings Iup1 and Idn1 within
