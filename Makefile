@@ -99,7 +99,7 @@ rtl-reset:
 
 # Pump and bias block benches (signoff benches, no row): one target per bench and corner, each in its
 # own run folder (build/signoff/pump_BENCH_CORNER); PUMP_AT adds --at (for example temp=125).
-PUMP_BENCHES := pump charge dac
+PUMP_BENCHES := pump charge dac bias_start
 PUMP_CORNERS := tt ss ff
 pump-benches: $(foreach b,$(PUMP_BENCHES),$(foreach c,$(PUMP_CORNERS),pump-$(b)-$(c)))
 pump-%:
