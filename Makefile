@@ -129,3 +129,13 @@ div-tt div-ss div-ff:
 	signoff sim signoff/alpcap.toml div --corner $(@:div-%=%)
 div-leak-tt div-leak-ss div-leak-ff:
 	signoff sim signoff/alpcap.toml div_leak --corner $(@:div-leak-%=%)
+
+# Pump and bias block benches (signoff benches, no row): one target per bench and corner, each in its
+# own run folder (build/signoff/pump_BENCH_CORNER); PUMP_AT adds --at (for example temp=125).
+PUMP_BENCHES := pump charge dac bias_start
+PUMP_CORNERS := tt ss ff
+pump-benches: $(foreach b,$(PUMP_BENCHES),$(foreach c,$(PUMP_CORNERS),pump-$(b)-$(c)))
+pump-%:
+	@b=$$(echo $* | sed 's/-[a-z]*$$//'); c=$$(echo $* | sed 's/.*-//'); \
+	signoff sim signoff/alpcap.toml $$b --corner $$c --out $(BUILD)/signoff/pump_$${b}_$$c $(if $(PUMP_AT),--at $(PUMP_AT))
+.PHONY: pump-benches
