@@ -20,8 +20,9 @@ Vdd VDD 0 {vdd}
 * --- Settling: four cases, each with its own bias block for VMID ---
 Vpre pres 0 PULSE(0 {vdd} 5n 30p 30p 1 2)
 .subckt lf_case VC VZ PRECON PREZON VMID IREF VDD
-xb IREF VDD 0 0 0 0 VDD 0 0 0 0 0 0 0 VDD 0 0 0 0 0 0 0 VDD
-+ vbp vbn vbpc vbnc vbpl vbnl vbp2 vbn2 vbp3 vbn3 VMID vmidp vmidn VDD 0 bias
+* bias codes: Ip 16, TS = TZ = 0x80, fine 256 (its zero); its fine-trim output on the filter's VZ
+xb IREF VDD 0 0 0 0 VDD 0 0 0 0 0 0 0 VDD 0 0 0 0 0 0 0 VDD 0 0 0 0 0 0 0 0 VDD
++ vbp vbn vbpc vbnc vbp2 vbn2 vbp3 vbn3 VMID vmidp vmidn VZ VDD 0 bias
 xf VC VZ PRECON PREZON VMID 0 lf
 .ends lf_case
 Rp pres pre 100

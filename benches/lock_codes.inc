@@ -47,4 +47,4 @@ Vf8 F8 0 {vdd}
 * The logic with the same N and codes (its run arguments), warm-started near lock (benches/logic_cosim.inc).
 .model lg_logic d_cosim(simulation="ivlng" delay=20e-12
 + sim_args=["$ROOT/build/rtl/alpcap_cosim.vvp" "+nint=16" "+nfrac=0" "+coarse=0" "+band=25" "+ip=16"
-+ "+ts=128" "+tz=64" "+fine=256" "+progress=25"])
++ "+ts=128" "+tz=128" "+fine=256" "+progress=25"])
