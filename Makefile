@@ -54,3 +54,25 @@ behav-loop: build
 
 clean:
 	rm -rf build
+
+# vco: the oscillator bench at one corner and its three temperatures (make osc-tt, osc-ss, osc-ff; the
+# figures in build/signoff/osc-<corner>/spec/values.csv), and the whole tuning sweep (bench osc_tuning:
+# benches/osc.sp with full = 1, every band of every coarse code at five VC points) at tt, ss and ff with
+# its plots plots/tuning_<corner>.png, captioned with bench, corner, date and commit. Not part of CI: the
+# sweep takes about 17 minutes a corner, two corners at a time.
+.PHONY: osc-tt osc-ss osc-ff osc-datasheet tuning
+osc-tt osc-ss osc-ff: osc-%:
+	signoff sim signoff/alpcap.toml osc --corner $* --at temp=-40,25,125 -j 2 --out $(BUILD)/signoff/osc-$*
+
+# All nine corner-temperature runs of osc, and doc/vco-datasheet.md generated from them.
+osc-datasheet:
+	signoff sim signoff/alpcap.toml osc --corner tt,ss,ff --at temp=-40,25,125 -j 2 --out $(BUILD)/signoff/osc-all
+	python3 tools/osc_datasheet.py $(BUILD)/signoff/osc-all doc/vco-datasheet.md \
+	  --run "signoff sim signoff/alpcap.toml osc --corner tt,ss,ff --at temp=-40,25,125, $$(date +%F), commit $$(git rev-parse --short HEAD)"
+
+tuning:
+	signoff sim signoff/alpcap.toml osc_tuning --corner tt,ss,ff -j 2 --out $(BUILD)/signoff/tuning
+	set -e; for c in tt ss ff; do \
+	  python3 tools/plot_tuning.py $(BUILD)/signoff/tuning/spec/osc_tuning/$$c/run.log plots/tuning_$$c.png \
+	    --caption "bench osc_tuning (benches/osc.sp, full = 1), $$c, $$(date +%F), commit $$(git rev-parse --short HEAD)"; \
+	done

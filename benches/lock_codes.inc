@@ -1,10 +1,14 @@
 * Preset codes for the typical-corner loop run, tied to the rails (no logic drives them in this run).
-* Band 25 (B4..B0 = 11001): its f(VMID) is 4.049 GHz, the nearest to 4 GHz at tt (benches/osc_tt.sp).
+* Oscillator: coarse 1 (K1 K0 = 01), band 21 (B4..B0 = 10101): the band nearest 4 GHz at mid-VC in the
+* coarse code whose band 16 lies nearest 4 GHz, at tt (benches/osc.sp, bench osc at tt, 25 C: 4.00 GHz
+* at VC = 0.352 V, KVCO 5.7 GHz/V there).
 Vb0 B0 0 {vdd}
 Vb1 B1 0 0
-Vb2 B2 0 0
-Vb3 B3 0 {vdd}
+Vb2 B2 0 {vdd}
+Vb3 B3 0 0
 Vb4 B4 0 {vdd}
+Vk0 K0 0 {vdd}
+Vk1 K1 0 0
 * Ip code 16 (P4..P0 = 10000), the plan's code for 20 uA (the first-cut bias holds Ip at 20 uA
 * whatever the code). Pump-3 source trim at mid-code 0x80 (TS7 = 1): 18 uA = 0.9 Ip. Pump-3 sink trim
 * at 0x40 (TZ6 = 1): 12 uA. The fine trim is not built yet; this preset stands in for it. At mid-code
@@ -37,6 +41,6 @@ Vtz4 TZ4 0 0
 Vtz5 TZ5 0 0
 Vtz6 TZ6 0 {vdd}
 Vtz7 TZ7 0 0
-* VC and VZ at the start: where band 25 gives 4.000 GHz at tt (osc_tt's table, corrected by its
-* local slope: about 0.344 V).
-.param vc0=0.344 vz0=0.344
+* VC and VZ at the start: where coarse 1, band 21 gives 4.000 GHz at tt (bench osc at tt, 25 C:
+* vc_4g = 0.352 V).
+.param vc0=0.352 vz0=0.352

@@ -7,12 +7,12 @@
 *  REF        250 MHz reference, from the SoC through its source impedance
 *  IREF       the SoC's 10 uA reference current (into the pin)
 *  EN PRE FUP FDN EN3 ACQ W0 W1    controls (sequencer and lock detector)
-*  B0..B4     band code;  P0..P4 Ip code;  TS0..TS7 TZ0..TZ7 pump-3 source and sink trims
+*  B0..B4 K0 K1  band and coarse code of the oscillator;  P0..P4 Ip code;  TS0..TS7 TZ0..TZ7 pump-3 source and sink trims
 *  M0..M4     divider modulus (from the MASH)
 *  CLKOUT     the output, on the 20 fF clock spine (the deck puts the spine's load on it)
 *  DIVOUT WIN_N WIN_W EARLY   to the logic;  VC VZ   filter nodes, brought out for probing
 .subckt alpcap REF IREF EN PRE FUP FDN EN3 ACQ W0 W1
-+ B0 B1 B2 B3 B4 P0 P1 P2 P3 P4
++ B0 B1 B2 B3 B4 K0 K1 P0 P1 P2 P3 P4
 + TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TZ0 TZ1 TZ2 TZ3 TZ4 TZ5 TZ6 TZ7
 + M0 M1 M2 M3 M4 CLKOUT DIVOUT WIN_N WIN_W EARLY VC VZ VDD VSS
 xpfd  REF DIVOUT FUP FDN EN3 UP UPB DN DNB UP3 UP3B DN3 DN3B VDD VSS pfd
@@ -20,7 +20,7 @@ xcp1  UP UPB DN DNB ACQ VBP VBN VBPC VBNC VBPL VBNL VC VDD VSS cp1
 xcp2  UP UPB DN DNB ACQ VBP2 VBN2 VZ VDD VSS cp2
 xcp3  UP3 UP3B DN3 DN3B EN3 VBP3 VBN3 VBPC VBNC VZ VDD VSS cp3
 xlf   VC VZ PRE VMID VSS lf
-xvco  VC B0 B1 B2 B3 B4 OUTP OUTN VDD VSS vco
+xvco  VC B0 B1 B2 B3 B4 K0 K1 OUTP OUTN VDD VSS vco
 xbuf  OUTP OUTN CLKOUT VDD VSS buf
 xdiv  OUTP OUTN M0 M1 M2 M3 M4 DIVOUT VDD VSS div
 xbias IREF EN P0 P1 P2 P3 P4 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TZ0 TZ1 TZ2 TZ3 TZ4 TZ5 TZ6 TZ7
