@@ -206,7 +206,7 @@ let vlo = 0.2
 let vhi = vd - 0.2
 let vmi = vd/2
 let tr = 20e-12
-let tsettle = 0.3e-9
+let tsettle = 0.4e-9
 * a coarse-code change settles the header segment's gate through its pass device: more time
 let tcoarse = 0.7e-9
 * windows for 1.6 periods at the slowest corner (ss), by coarse code: bands 0, 16, 31
@@ -492,9 +492,9 @@ while i < np
   let c1 = -1
   let c3 = -1
   let c5 = -1
-  meas tran c1 WHEN v(OUTP)=$&vh CROSS=1 TD=$&ta
-  meas tran c3 WHEN v(OUTP)=$&vh CROSS=3 TD=$&ta
-  meas tran c5 WHEN v(OUTP)=$&vh CROSS=5 TD=$&ta
+  meas tran c1 WHEN v(OUTN)=$&vh CROSS=1 TD=$&ta
+  meas tran c3 WHEN v(OUTN)=$&vh CROSS=3 TD=$&ta
+  meas tran c5 WHEN v(OUTN)=$&vh CROSS=5 TD=$&ta
   if c3 > 0
     if c3 <= tb
       let fA[i] = 1e-9/(c3 - c1)
@@ -961,9 +961,9 @@ while pass < 2
     let c1 = -1
     let c3 = -1
     let c5 = -1
-    meas tran c1 WHEN v(OUTP)=$&vh CROSS=1 TD=$&ta
-    meas tran c3 WHEN v(OUTP)=$&vh CROSS=3 TD=$&ta
-    meas tran c5 WHEN v(OUTP)=$&vh CROSS=5 TD=$&ta
+    meas tran c1 WHEN v(OUTN)=$&vh CROSS=1 TD=$&ta
+    meas tran c3 WHEN v(OUTN)=$&vh CROSS=3 TD=$&ta
+    meas tran c5 WHEN v(OUTN)=$&vh CROSS=5 TD=$&ta
     if c3 > 0
       if c3 <= tb
         let fB[i] = 1e-9/(c3 - c1)

@@ -7,9 +7,11 @@
 * 200 ohm with 20 ps edges. Every run starts from a supply ramp (0 to vdd in 100 ps).
 *
 * Two transients in one ngspice process, each a sequence of dwells (code and VC held; VC steps of
-* 20 ps); the frequency of a dwell is taken from OUTP's crossings of vdd/2 (two or four half-periods
-* after 0.3 ns of settling; a dwell without enough crossings prints f = -1). Dwell lengths are sized
-* for the slow corner (ss) and are the same at every corner.
+* 20 ps); the frequency of a dwell is taken from OUTN's crossings of vdd/2 (one or two whole periods,
+* between same-direction crossings, after 0.4 ns of settling; a dwell without enough crossings prints
+* f = -1). OUTN, not OUTP: OUTP drives the divider's first cell, whose input load changes with its
+* state, so OUTP's period alternates by about +-0.5 ps at ss (0.3 %), while OUTN's (a fixed dummy
+* load) holds within 0.05 ps. Dwell lengths are sized for the slow corner (ss), the same everywhere.
 *  A: ramp at coarse 0, band 0, VC = 0.2 V (start-up 1, and range_low), then for each coarse code
 *     k = 0..3: bands 0 and 31 at VC = 0.2, vdd/2, vdd - 0.2 V, band 16 at 0.2 V and vdd/2, bands 15
 *     and 30 at vdd - 0.2 V. These decide the rows: the range ends (k0 b0 at 0.2 V, k3 b31 at

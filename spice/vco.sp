@@ -20,7 +20,8 @@
 *   in the ring's current path, so the header keeps its headroom at ss (VT <= 0.44 V of 0.665).
 *   Weights 1 : 0.75 : 2 give currents 1, 1.75, 3, 3.75 for codes 0..3: steps of about 1.45 in f
 *   (the ring's f grows as I/VT, VT rising with I), so that the bands of adjacent codes overlap
-*   widely and the code tracks the process corner (ss runs at 0.45 of ff for one code).
+*   widely and the code tracks the process corner (ss runs at 0.45 of ff for one code). At 4 GHz the
+*   band search lands on code 3 at ss, 1 at tt, 0 at ff (osc); vco power there 1.4..2.3 mW.
 * - Ring: each side a 3-inverter ring supplied from VT, stages held in antiphase by cross-coupled
 *   inverters (latch/main = 0.4). The ring's swing is 0..VT (0.22..0.45 V over corners and codes):
 *   large slvt devices keep VT low, so the header stays in saturation and f follows I closely.
@@ -39,12 +40,12 @@ Nmn  X VC VSS VSS nmos_slvt l=80n nfin=3   $ main rising slope; 3:7 against Nmp 
 Nmn3 X VC VSS VSS nmos_rvt  l=80n nfin=6   $ turns on above about 0.35 V: holds the slope at the top
 Nmp  X VC VDD VDD pmos_slvt l=80n nfin=7   $ falling current = rising slope at the low end of VC
 Nmp3 X VC VDD VDD pmos_rvt  l=80n nfin=4   $ holds the slope at the bottom of VC
-Nfix X VDD VSS VSS nmos_slvt l=40n nfin=6  $ fixed part: sets the band span (ss 27..35 %, ff-40 47..64 %)
+Nfix X VDD VSS VSS nmos_slvt l=40n nfin=6  $ fixed part, tracks the devices: sets the band span (osc: least 26 % at ss 125 C, 60 % at ff -40 C)
 Nd   X X VDD VDD pmos_lvt l=40n nfin=80    $ mirror input, 1..3 uA a fin: X near 0.3..0.4 V keeps Nmn saturated
 * --- header and coarse code: mirror ratios 460/80, 345/80, 920/80 (about 5.8 : 4.3 : 11.5)
-Nh0  VT X  VDD VDD pmos_lvt l=40n nfin=460 $ code 0 alone: lowest band reaches 1.6..2.0 GHz at ff (<= 2.27)
+Nh0  VT X  VDD VDD pmos_lvt l=40n nfin=460 $ code 0 alone: band 0 at VC = 0.2 V gives 1.68..1.98 GHz at ff (osc; plan <= 2.27)
 Nh1  VT g1 VDD VDD pmos_lvt l=40n nfin=345 $ K0: +0.75
-Nh2  VT g2 VDD VDD pmos_lvt l=40n nfin=920 $ K1: +2.0; code 3 band 31 reaches 6.6 GHz at ss 125 C (>= 5.5)
+Nh2  VT g2 VDD VDD pmos_lvt l=40n nfin=920 $ K1: +2.0; code 3 band 31 at vdd - 0.2 V gives 6.9 GHz at ss 125 C (osc; plan >= 5.5)
 Npg1 g1 K0 X VSS nmos_lvt l=20n nfin=24    $ ties Nh1's gate to X; 24 fins: settled within 0.5 ns of a code change
 Npu1 g1 K0 VDD VDD pmos_lvt l=20n nfin=2   $ holds Nh1 off while K0 is low
 Npg2 g2 K1 X VSS nmos_lvt l=20n nfin=24
@@ -87,8 +88,9 @@ C0a2 ra2 VSS {70f*cscale}
 C0b2 rb2 VSS {70f*cscale}
 C0a3 ra3 VSS {70f*cscale}
 C0b3 rb3 VSS {70f*cscale}
-* --- bands: cu = 22 fF gives band 31 / band 0 about 2.6 at mid-VC; switch fins in proportion to the
-*     cap (58 fins a cu: about 10 ps of RC, a twentieth of a period at 5 GHz)
+* --- bands: cu = 22 fF gives band 31 / band 0 about 2.5 at mid-VC (steps of 1.5..7 %, overlaps of
+*     adjacent bands 22 % or more in osc); switch fins in proportion to the cap (58 fins a cu: about
+*     10 ps of RC, a twentieth of a period at 5 GHz)
 Nsw4a1 x4a1 B4 VDD VDD pmos_lvt l=20n nfin=232
 Nsw4b1 x4b1 B4 VDD VDD pmos_lvt l=20n nfin=232
 C4a1 ra1 x4a1 {176f*cscale}
