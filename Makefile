@@ -61,6 +61,8 @@ clean:
 # its plots plots/tuning_<corner>.png, captioned with bench, corner, date and commit. Not part of CI: the
 # sweep takes about 17 minutes a corner, two corners at a time.
 .PHONY: osc-tt osc-ss osc-ff osc-datasheet tuning
+# the plots use Debian's matplotlib (python3-matplotlib, installed by tools/setup.sh) for the system python
+PLOT_PY ?= /usr/bin/python3
 osc-tt osc-ss osc-ff: osc-%:
 	signoff sim signoff/alpcap.toml osc --corner $* --at temp=-40,25,125 -j 2 --out $(BUILD)/signoff/osc-$*
 
@@ -73,6 +75,6 @@ osc-datasheet:
 tuning:
 	signoff sim signoff/alpcap.toml osc_tuning --corner tt,ss,ff -j 2 --out $(BUILD)/signoff/tuning
 	set -e; for c in tt ss ff; do \
-	  python3 tools/plot_tuning.py $(BUILD)/signoff/tuning/spec/osc_tuning/$$c/run.log plots/tuning_$$c.png \
+	  $(PLOT_PY) tools/plot_tuning.py $(BUILD)/signoff/tuning/spec/osc_tuning/$$c/run.log plots/tuning_$$c.png \
 	    --caption "bench osc_tuning (benches/osc.sp, full = 1), $$c, $$(date +%F), commit $$(git rev-parse --short HEAD)"; \
 	done

@@ -10,6 +10,10 @@ done
 if ((${#need_apt[@]})); then
   apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${need_apt[@]}"
 fi
+# tools/plot_tuning.py (make tuning) draws with Debian's matplotlib, for the system's python3
+if ! /usr/bin/python3 -c "import matplotlib" >/dev/null 2>&1; then
+  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-matplotlib
+fi
 missing=0
 for tool in ngspice iverilog vvp signoff; do
   command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not installed on this machine" >&2; missing=1; }
