@@ -9,7 +9,9 @@ the PMOS leaving saturation at low VC), and the span spread 2.2:1 between ss and
 resistor does not track the devices. (2) Nfix, a device, for the fixed current (tracks the devices:
 span spread 1.6:1) and 80 nm channels: still concave at ff -40 C. (3) rvt devices beside the slvt ones
 in both halves, which turn on near the ends of the range and hold the slope there.
-Fix: attempt 3 (spice/vco.sp, Nmn/Nmn3/Nmp/Nmp3/Nfix). In benches/osc.sp the KVCO spread over the usable
-VC of a band is within +-3 % at tt and within +-12 % for the bands in use at every corner and
-temperature end, except where the report says otherwise (ff -40 C, high coarse codes: the ring's f grows
-as I/VT and VT rises with I, so a wide span bends).
+Fix: attempt 3 (spice/vco.sp, Nmn/Nmn3/Nmp/Nmp3/Nfix). Bench osc (commit f03d533, 2026-12-20, every
+corner at -40/25/125 C): KVCO spread over the usable VC within +-7.2 % for the measured bands in use
+(f(vdd/2) within 2.27..5.5 GHz). Whole tuning sweep (bench osc_tuning, same commit, every band and
+coarse code at five VC points, nominal temperatures): worst band in use +-6.4 % at tt, +-11.0 % at ss,
++-12.5 % at ff (-40 C, coarse 1 band 17, where the span is widest: the ring's f grows as I/VT and VT
+rises with I). Met (limit +-15 %); closed.

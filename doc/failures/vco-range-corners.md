@@ -9,5 +9,7 @@ devices' drive fully, so the corner spread was not absorbed anywhere.
 Fix (second cut, spice/vco.sp): the ring is fed with a current (a PMOS header mirrored from a
 VC-to-current linearizer), and a 2-bit coarse code adds header segments (currents 1, 1.75, 3, 3.75), so
 the band search can pick a stronger code at ss and a weaker one at ff. Bands span about 2.6:1 inside a
-code; adjacent codes overlap by more than 100 %. Result: benches/osc.sp at every corner and temperature
-end (see the report's table; range_low 1.2..2.0 GHz, range_high above 6.5 GHz).
+code; adjacent codes overlap by more than 100 %. Result (bench osc, commit f03d533, every corner at
+-40/25/125 C, doc/vco-datasheet.md): band 0 of code 0 at VC = 0.2 V gives 0.82..1.98 GHz (worst ff
+125 C, plan <= 2.27), band 31 of code 3 at vdd - 0.2 V gives 6.92..15.2 GHz (worst ss 125 C, plan
+>= 5.5), adjacent bands overlap by 23 % or more. Closed.
