@@ -1,9 +1,11 @@
 * lf: loop filter. Rz VC..VZ, Cz VZ..VSS, Cp VC..VSS (x rscale, cscale), with two preset switches:
 * PREC high ties VC to VMID, PREZ high ties VZ to VMID, each on its own (second review C3: the gain
 * trim holds VZ at VMID with VC free; start-up and band search raise both).
-* Rz, Cz, Cp are parameters at the plan's values for KVCO = 2.6 GHz/V (architecture, loop budget);
-* the lead rescales them once for the measured KVCO, keeping Rz*KVCO ~ 11 kohm*GHz/V, Rz*Cz ~ 57 ns
-* and Cz/Cp ~ 38 (review F2), for KVCO = 4.6 GHz/V: `xlf VC VZ PREC PREZ VMID VSS lf rz=2.4k cz=23.8p cp=0.63p`.
+* Rz, Cz, Cp (parameters) are the plan's loop (architecture, loop budget: Rz 4.3 kohm, Cz 13.2 pF,
+* Cp 0.345 pF for KVCO = 2.6 GHz/V) rescaled to the oscillator's measured gain (review F2), keeping
+* Rz*KVCO ~ 11 kohm*GHz/V, Rz*Cz ~ 57 ns and Cz/Cp ~ 38: KVCO at 4 GHz is 5.78 GHz/V at tt (bench osc,
+* tt, 25 C; 4.62 to 7.64 GHz/V over the corners and temperature ends, which the gain trim takes up with
+* the Ip code), so Rz = 11/5.78 = 1.90 kohm, Cz = 57 ns / 1.90 kohm = 30 pF, Cp = 30 pF / 38 = 0.79 pF.
 * Switches: PREC, PREZ drive the NMOS gates directly from the logic, so with the source at VMID
 * there is VDD/2 of drive. Each switch is two lvt devices in series; the stack's floating middle node
 * takes the off devices' Vgs below zero, so the channel leaks next to nothing and what reaches VC and
@@ -12,7 +14,7 @@
 * the on resistance at VDD/2 of drive: 30 against 78 kohm a fin at ss (doc/sizing/tables.md,
 * ronh_nlvt_l20_kohm, ronh_nrvt_l20_kohm), which took the settling from VDD to within 1 mV of VMID
 * at ss from 3.69 to 2.73 us (benches/lf_settle.sp); what is left is mostly VMID's own 17.5 kohm.
-.subckt lf VC VZ PREC PREZ VMID VSS rz=4.3k cz=13.2p cp=0.345p
+.subckt lf VC VZ PREC PREZ VMID VSS rz=1.9k cz=30p cp=0.79p
 RZ  VC VZ  {rz*rscale}
 CZ  VZ VSS {cz*cscale}
 CP  VC VSS {cp*cscale}
