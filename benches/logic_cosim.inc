@@ -18,7 +18,7 @@
 * codes of its run arguments (the fine trim steps once in 512 locked cycles), and the deck ties the
 * same codes to the blocks.
 * Solver settings that go with this hookup (doc/failures/rtl-cosim-smoke.md): d_cosim delay and
-* bridge edges of 20 ps, no less than the run's largest step of 5 ps; abstol 1e-10.
+* bridge edges of 20 ps, no less than the run's largest step (4 or 5 ps); abstol 1e-10.
 .options abstol=1e-10
 Vrstn RST_N 0 PWL(0 0 2n 0 2.02n {vdd})
 .model lg_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)

@@ -35,7 +35,9 @@ xtop REF IREF VDD 0 0 0 0 VDD ACQ 0 0
 * The run starts from power-up (uic): every node at 0 V but VC and VZ, which start at their presets.
 * The whole loop's operating point does not solve in ngspice (the filter's off switches and the
 * detector's state nodes; see doc/failures/loop-op.md), and a power-up start is what the SoC gives.
-.tran 5p {tstop} 0 5p uic
+* Largest step 4 ps: with 5 ps the run stops with "timestep too small" where the divider's TSPC cell
+* switches (doc/failures/loop-tspc-timestep.md).
+.tran 5p {tstop} 0 4p uic
 
 .control
 save v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ) v(LOCK) v(WIN_N) v(WIN_W)
