@@ -374,7 +374,9 @@ def measure_pumps(r):
     sets += [(16, c, c, 256) for c in TRIM_CODES if c != 0x80]
     if has_fine:
         sets += [(16, 0x80, 0x80, f) for f in FINE_CODES if f != 256]
-    t_settle, t_level, t_code = 100e-9, 20e-9, 40e-9
+    # 200 ns to settle: the rebuilt bias's legs still move between 100 and 200 ns from power-up
+    # (doc/failures/bias-start-settling.md)
+    t_settle, t_level, t_code = 200e-9, 20e-9, 40e-9
     vlo = 0.05
     npts = int(round((vdd - 0.1) / 0.05)) + 1
     vsws = [round(vlo + 0.05 * i, 4) for i in range(npts)]
@@ -430,8 +432,9 @@ def measure_pumps(r):
     if nl.has_port("cp2", "DZ"):
         lines.append("* the lone pump 2's dump node, held at the output's voltage outside its meter")
         lines.append("Vdzh dzh vsw 0")
-    # 0.1 ns largest step: 0.5 ns stopped near the start with 'timestep too small' at IREF
-    lines.append(f".tran 0.1n {t_end:.4e} 0 0.1n uic")
+    # 10 ps largest step: the rebuilt bias stopped at 1.8 ns with 0.1 ns ('timestep too small', node
+    # iref; its own start bench runs at 10 ps, doc/failures/bias-start-settling.md)
+    lines.append(f".tran 10p {t_end:.4e} 0 10p uic")
     vecs = " ".join(f"i(Vm_{m})" for m in meters) + (" i(Vmfz)" if bias_has_vz else "")
     bnets = [n for n in BIAS_NETS if nl.has_port("bias", n)]   # h/pump's bias has no VBPL, VBNL
     bvecs = " ".join(f"v({n})" for n in bnets) + " i(Vmvmid)"
@@ -511,7 +514,7 @@ def measure_osc(r, only=None, name="osc"):
         # from power-up (uic): the ring starts by itself (F13) and the divider's operating point
         # does not solve from nothing at ff
         ctrl.append(f"tran 2p {t_end:.4e} 0 2p uic")
-        ctrl.append(f"wrdata osc_{k}_{b}.txt v(outp) v(divout)")
+        ctrl.append(f"wrdata osc_{k}_{b}.txt v(outn) v(divout)")
         runs.append((k, b))
     ctrl += [f"echo {name}_done", ".endc"]
     r.run(name, "\n".join(lines + ctrl))
@@ -519,6 +522,7 @@ def measure_osc(r, only=None, name="osc"):
     for k, b in runs:
         rows = wrdata_read(os.path.join(r.dir, f"osc_{k}_{b}.txt"), 2)
         t = [x[0] for x in rows]
+        # OUTN: OUTP's period follows the divider's state (the vco helper's osc bench reads OUTN)
         ro = crossings(t, [x[1] for x in rows], vdd / 2)
         rd = crossings(t, [x[2] for x in rows], vdd / 2)
         fs = []
