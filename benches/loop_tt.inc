@@ -1,11 +1,10 @@
-* Body of the typical-corner loop decks (lock_tt and the behavioural stand-in decks): sources,
-* presets, the logic through d_cosim, the run and its measures. Included after the blocks and the top.
+* Body of the typical-corner loop deck (lock_tt): sources, presets, the logic through d_cosim, the run
+* and its measures. Included after the blocks and the top. The kit cells (HB1xp67, INVx1) come with signoff.
 
-
-* (the kit cells, HB1xp67 and INVx1, come with signoff)
-
-.param tstop=400n
+.param tstop=440n
 .param tref0=3.4n
+.csparam tstop_c={tstop}
+.csparam tref0_c={tref0}
 Vdd VDD 0 {vdd}
 
 * Reference: 250 MHz, 30 ps edges, through 100 ohm of source impedance into the PFD's buffer.
@@ -53,19 +52,40 @@ print phase0_ps
 * else rests on them (the bench lists them under may_fail).
 meas tran t_acq_off when v(ACQ)=0.35 fall=1
 meas tran t_lock when v(LOCK)=0.35 rise=1
-* Held: LOCK's lowest level over the last 60 ns, and ACQ's highest there (LOCK rises 64 reference
-* cycles after the first in-window cycle, ACQ off 48 cycles after it).
-meas tran lock_low min v(LOCK) from=340n to=400n
-meas tran acq_high max v(ACQ) from=340n to=400n
-let lock_flag = (lock_low gt 0.35) * (acq_high lt 0.35)
+* The last 10 reference cycles (40 ns before tstop): LOCK's lowest level and ACQ's highest there.
+let t_hold = tstop_c - 40e-9
+meas tran lock_low min v(LOCK) from=$&t_hold to=$&tstop_c
+meas tran acq_high max v(ACQ) from=$&t_hold to=$&tstop_c
+* The measured phase error of each of the last 10 cycles (review F10): DIV's rising edge at the PFD's
+* input less REF's, each the first rise after 2 ns before that cycle's REF edge (positive: DIV late).
+let nref = floor((tstop_c - tref0_c)/4e-9) + 1
+let pe = vector(10)
+let kk = 0
+dowhile kk < 10
+  let tw = tref0_c + (nref - 11 + kk)*4e-9 - 2e-9
+  meas tran tr_k when v(REF)=0.35 rise=1 td=$&tw
+  meas tran td_k when v(DIVOUT)=0.35 rise=1 td=$&tw
+  let pe[kk] = (td_k - tr_k)*1e12
+  let kk = kk + 1
+end
+print pe
+* Its mean over the last 8 cycles and its drift (mean of the last 4 less mean of the 4 before).
+let pe_last_ps = mean(pe[2,9])
+let pe_drift_ps = mean(pe[6,9]) - mean(pe[2,5])
+print pe_last_ps pe_drift_ps
+* Held: LOCK high and ACQ low over the last 10 cycles, and the phase error there inside 20 ps (the
+* integer narrow window is 20 to 30 ps: benches/wdet.sp) and not drifting (under 2 ps between the two
+* halves of the last 8 cycles, 16 ns apart).
+let lock_flag = (lock_low gt 0.35) * (acq_high lt 0.35) * (abs(pe_last_ps) lt 20) * (abs(pe_drift_ps) lt 2)
 print lock_flag
 * Frequency: mean DIV period over the last 24 reference cycles against the 4 ns reference.
-meas tran t_a when v(DIVOUT)=0.35 rise=1 td=300n
-meas tran t_b when v(DIVOUT)=0.35 rise=25 td=300n
+let t_f = tstop_c - 100e-9
+meas tran t_a when v(DIVOUT)=0.35 rise=1 td=$&t_f
+meas tran t_b when v(DIVOUT)=0.35 rise=25 td=$&t_f
 let freq_error_ppm = abs((t_b - t_a)/24/4e-9 - 1)*1e6
 print freq_error_ppm
-meas tran vc_end avg v(VC) from=320n to=400n
-meas tran vz_end avg v(VZ) from=320n to=400n
+meas tran vc_end avg v(VC) from=$&t_hold to=$&tstop_c
+meas tran vz_end avg v(VZ) from=$&t_hold to=$&tstop_c
 * Waveforms for the lock-transient plot (tools/plot_lock.py), in the run folder only.
 wrdata lock_wave.txt v(VC) v(VZ) v(ACQ) v(LOCK) v(WIN_N)
 .endc
