@@ -54,3 +54,14 @@ behav-loop: build
 
 clean:
 	rm -rf build
+
+# pfd and wdet: the block benches (signoff benches, no row uses them; the loop model reads their
+# figures) at each corner, and their sizing sweeps. Each leaves its deck and log under
+# build/signoff/alpcap.sim.BENCH/.
+.PHONY: pfd-tt pfd-ss pfd-ff wdet-tt wdet-ss wdet-ff pfd-gatecap wdet-ramp
+pfd-tt pfd-ss pfd-ff:
+	signoff sim signoff/alpcap.toml pfd --corner $(subst pfd-,,$@)
+wdet-tt wdet-ss wdet-ff:
+	signoff sim signoff/alpcap.toml wdet --corner $(subst wdet-,,$@)
+pfd-gatecap wdet-ramp:
+	for c in tt ss ff; do signoff sim signoff/alpcap.toml $(subst -,_,$@) --corner $$c || exit 1; done

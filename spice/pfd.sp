@@ -1,60 +1,111 @@
 * pfd: phase-frequency detector of ALPCAP (architecture, section "Blocks").
 *
-* REF and DIV each pass a two-inverter buffer (same sizes, so both paths match), clock a dynamic
-* reset flip-flop (pfd_ff: precharged node A, output QB low = pulse on), and a NOR of the two QB
-* nodes is the reset; the loop (NOR, A, QB) is slow enough that both pulses reach full height
-* before they end (no dead zone) and fast enough for t_rst under 30 ps (benches/pfd_tt.sp).
-* At rest (REF = DIV = 0) a plain .op converges (dynamic gmin stepping) but, as before, to a
-* half state (both QB near 0.3 V, UP and DN high): one start-up pulse
-* (doc/failures/pfd-op-half-state.md).
-* Each Q = not QB feeds one output pair per pump (pfd_pair): g = not((Q or F) and E), F = FUP or
-* FDN (force), E = EN3 for pump 3's pair and VDD for pump 1/2's pair (forcing in the flip-flop
-* instead left the pulse on after F fell: doc/failures/pfd-force-in-flipflop.md),
-* then OUT = not g and OUTB = g through an always-on pass gate
-* (the pass gate stands for the inverter's delay, so OUT and OUTB cross together). Both pairs of
-* a side see the same gate and the same load: UP and UP3 are aligned by construction.
+* REF and DIV each pass a two-inverter buffer (same sizes, so both paths match) and clock a dynamic
+* reset flip-flop (pfd_ff: precharged node A, output QB low = pulse on). The reset is the NOR of the
+* two QB nodes, straight into both flip-flops: the loop NOR -> A -> QB sets the pulse width t_rst,
+* sized (the NOR's series p devices) so that every output reaches the rail before the reset ends the
+* pulse (no dead zone) and t_rst stays well under 30 ps (benches/pfd.sp: t_rst_ps, height_min).
+* Each QB feeds two identical output pairs (pfd_pair): pump 1/2's (EB = VSS) and pump 3's
+* (EB = not EN3). A pair is one AOI21 stage, h = (Q or F) and E with F = FUP (FDN) forcing, then
+* OUT = h and OUTB = not h through one identical final inverter each (pfd_pair's own comments).
+* Pump 1's and pump 3's pulses agree because both pairs are the same circuit on the same QB and see
+* the same load (F9): every output carries its pump's real switches plus dummy devices standing for
+* the other pump's (and the window detector's input on UP3, DN3), below. The dummies follow the
+* switch sizes of spice/cp1.sp, cp2.sp, cp3.sp and the input of spice/wdet.sp: keep them in step
+* with any change there, and rerun benches/pfd.sp at tt, ss and ff (skew_max_ps). Their sources and
+* drains sit on vmd, about VDD/2, where the pumps' switch nodes sit (VC, VZ, the steered nodes), so
+* that their gate charge per fin is near that of the real switches (benches/sizing/pfd_gatecap.sp:
+* 21 to 24 aF a fin at mid-swing with the channel near VDD/2, against 39 to 61 aF with it at a rail).
+* The first cut's pass gate from one inverter's input to UPB (12 fin-gates through one fin, against
+* UP3's 4) is gone (F9).
+* A plain .op may land in a half state with both QB low (doc/failures/pfd-op-half-state.md), and
+* the keepers add more solutions: benches start from a supply ramp (uic) and find pulses by time.
 * Senses (doc/conventions.md): UP high = pump 1 sources into VC; DN high = sinks; UP3, DN3 are
 * UP, DN gated by EN3; FUP (FDN) high forces UP (DN) on (and UP3 (DN3) when EN3 is high).
-* Devices: 72 BSIM-CMG (buffers 8, flip-flops 12, reset NOR 4, Q inverters 4, keepers 4,
-* output pairs 4 x 10).
+* Devices: 131 BSIM-CMG (buffers 8, flip-flops 2 x 13, reset NOR 4, Q inverters 4, force and enable
+* inverters 6, output pairs 4 x 14, dummy loads 25, vmd 2).
 .subckt pfd REF DIV FUP FDN EN3 UP UPB DN DNB UP3 UP3B DN3 DN3B VDD VSS
-* --- input buffers: REF comes from off-block with slow edges; the first inverter is small
-* (2 fins: light load on the source impedance), the second (3 fins) drives the two clock gates
-* of a flip-flop (4 fins of gate) with ~5 ps edges. DIV gets the same buffer so the paths match.
+* --- input buffers: REF comes from off-block with slow edges (30 ps); the first inverter is small
+* (light load on the source impedance), the second drives one flip-flop's clock gates (8 fins).
+* DIV gets the same buffer, so the paths match.
 Nrb1n rb1 REF VSS VSS nmos_lvt l=20n nfin=2   $ small: input load on REF's source impedance
 Nrb1p rb1 REF VDD VDD pmos_lvt l=20n nfin=2
-Nrb2n ckr rb1 VSS VSS nmos_lvt l=20n nfin=3   $ drives 4 fins of clock gate, fanout ~1.3
-Nrb2p ckr rb1 VDD VDD pmos_lvt l=20n nfin=3
+Nrb2n ckr rb1 VSS VSS nmos_lvt l=20n nfin=4   $ 8 fins of clock gate plus wire, fanout ~1: a sharp clock edge
+Nrb2p ckr rb1 VDD VDD pmos_lvt l=20n nfin=4
 Ndb1n db1 DIV VSS VSS nmos_lvt l=20n nfin=2   $ same as REF's buffer (matched paths)
 Ndb1p db1 DIV VDD VDD pmos_lvt l=20n nfin=2
-Ndb2n ckd db1 VSS VSS nmos_lvt l=20n nfin=3
-Ndb2p ckd db1 VDD VDD pmos_lvt l=20n nfin=3
+Ndb2n ckd db1 VSS VSS nmos_lvt l=20n nfin=4
+Ndb2p ckd db1 VDD VDD pmos_lvt l=20n nfin=4
 * --- flip-flops
-xffu ckr rst qbu VDD VSS pfd_ff
-xffd ckd rst qbd VDD VSS pfd_ff
+xffu ckr rst qbu qu VDD VSS pfd_ff
+xffd ckd rst qbd qd VDD VSS pfd_ff
 * --- reset: NOR of the two QB nodes (both low = both pulses on) drives RST directly (a delayed
-* reset only widened the pulse: doc/failures/pfd-reset-delay.md).
-Nrsn1 rst qbu VSS VSS nmos_lvt l=20n nfin=2     $ NOR2: parallel n
+* reset only widened the pulse: doc/failures/pfd-reset-delay.md). RST's rise is the loop's first step.
+Nrsn1 rst qbu VSS VSS nmos_lvt l=20n nfin=2   $ NOR2: parallel n, they only end the reset
 Nrsn2 rst qbd VSS VSS nmos_lvt l=20n nfin=2
-Nrsp1 rsm qbu VDD VDD pmos_lvt l=20n nfin=3     $ series p, 3 fins: drives both flip-flops' reset gates (8 fins)
+Nrsp1 rsm qbu VDD VDD pmos_lvt l=20n nfin=3   $ series p, 3 fins: RST rises into 10 fins of reset gate late enough for full-height outputs
 Nrsp2 rst qbd rsm VDD pmos_lvt l=20n nfin=3
-* --- Q = not QB
-Nqun qu qbu VSS VSS nmos_lvt l=20n nfin=2       $ drives two OAI21 inputs (6 fins of n, 6 of p)
-Nqup qu qbu VDD VDD pmos_lvt l=20n nfin=2
-Nqdn qd qbd VSS VSS nmos_lvt l=20n nfin=2
-Nqdp qd qbd VDD VDD pmos_lvt l=20n nfin=2
-* --- weak keepers Q -> QB (1 fin, 2L, rvt): QB is otherwise floating between the clock edge and the
-* reset and after REF falls (no operating point; leakage drift at 125 C); the flip-flop's stacks
-* override them (doc/failures/pfd-floating-qb.md)
-Nkun qbu qu VSS VSS nmos_rvt l=40n nfin=1
-Nkup qbu qu VDD VDD pmos_rvt l=40n nfin=1
-Nkdn qbd qd VSS VSS nmos_rvt l=40n nfin=1
-Nkdp qbd qd VDD VDD pmos_rvt l=40n nfin=1
-* --- output pairs: pump 1/2's pair (E = VDD) and pump 3's pair (E = EN3), same circuit
-xou  qu FUP VDD UP  UPB  VDD VSS pfd_pair
-xou3 qu FUP EN3 UP3 UP3B VDD VSS pfd_pair
-xod  qd FDN VDD DN  DNB  VDD VSS pfd_pair
-xod3 qd FDN EN3 DN3 DN3B VDD VSS pfd_pair
+* --- Q = not QB: the flip-flops' keeper gates only (2 fins each)
+Nqun qu qbu VSS VSS nmos_lvt l=20n nfin=1     $ keeper gates only: the outputs take QB itself
+Nqup qu qbu VDD VDD pmos_lvt l=20n nfin=1
+Nqdn qd qbd VSS VSS nmos_lvt l=20n nfin=1
+Nqdp qd qbd VDD VDD pmos_lvt l=20n nfin=1
+* --- force and enable complements (static, outside the pulse path)
+Nfun fub FUP VSS VSS nmos_lvt l=20n nfin=1
+Nfup fub FUP VDD VDD pmos_lvt l=20n nfin=1
+Nfdn fdb FDN VSS VSS nmos_lvt l=20n nfin=1
+Nfdp fdb FDN VDD VDD pmos_lvt l=20n nfin=1
+Nenn en3b EN3 VSS VSS nmos_lvt l=20n nfin=1
+Nenp en3b EN3 VDD VDD pmos_lvt l=20n nfin=1
+* --- output pairs on QB: pump 1/2's pair (EB = VSS, always on) and pump 3's pair (EB = not EN3),
+* one circuit
+xou  qbu fub VSS  UP  UPB  VDD VSS pfd_pair
+xou3 qbu fub en3b UP3 UP3B VDD VSS pfd_pair
+xod  qbd fdb VSS  DN  DNB  VDD VSS pfd_pair
+xod3 qbd fdb en3b DN3 DN3B VDD VSS pfd_pair
+* --- vmd: a self-biased inverter (input on output) sits at its threshold, about VDD/2, for the
+* dummies' sources and drains; 1 fin 2L rvt: under 1 uA through it; the capacitor takes the
+* dummies' gate kicks (complementary edges mostly cancel)
+Nvmn vmd vmd VSS VSS nmos_rvt l=40n nfin=1
+Nvmp vmd vmd VDD VDD pmos_rvt l=40n nfin=1
+Cvmd vmd VSS {20f*cscale}
+* --- dummy loads (F9). Real loads, from spice/cp1.sp, cp2.sp, cp3.sp (ports as in spice/alpcap.sp)
+* and spice/wdet.sp:
+*   UP   cp1 NPD p4 + cp2 NPD p2 + wdet input (inverter n1 p1)   UP3  cp3 NU3 n4
+*   UPB  cp1 NPU p8 + cp2 NPU p4                                 UP3B cp3 ND3 n4
+*   DN   cp1 NNU n8 + cp2 NNU n4 + wdet input (inverter n1 p1)   DN3  cp3 NPD3 p4
+*   DNB  cp1 NND n4 + cp2 NND n2                                 DN3B cp3 NPU3 p4
+* Each output also carries a stand-in for its partner's load (sources and drains on vmd) and
+* fill-in, about 18 fins in all. The stand-ins are not exact copies: a real switch's source and
+* drain move as it switches, so the last fins were trimmed on benches/pfd.sp (1 ps steps) at tt, ss
+* and ff until every one of the eight skews sat within +-0.25 ps; an n device with source and drain
+* on VSS ("edge trim") holds its charge in the upper half of the swing, so it delays a fall more
+* than a rise and trims the two edges apart.
+Nd_up_a  vmd UP   vmd VSS nmos_lvt l=20n nfin=4   $ UP: stands for cp3 NU3 (n4)
+Nd_up_b  vmd UP   vmd VDD pmos_lvt l=20n nfin=6   $ UP: fill-in (8 real + 4 + 6)
+Nd_up3_a vmd UP3  vmd VDD pmos_lvt l=20n nfin=6   $ UP3: stands for cp1 NPD + cp2 NPD (p4 + p2)
+Nd_up3_b vmd UP3  vmd VDD pmos_lvt l=20n nfin=4   $ UP3: fill-in, trimmed (UP3 later than UP by 0.2 ps at 6)
+Nd_up3_n dwu UP3  VSS VSS nmos_lvt l=20n nfin=1   $ UP3: copy of wdet's input inverter on UP
+Nd_up3_p dwu UP3  VDD VDD pmos_lvt l=20n nfin=1
+Nd_upb_a vmd UPB  vmd VSS nmos_lvt l=20n nfin=4   $ UPB: stands for cp3 ND3 (n4)
+Nd_upb_b vmd UPB  vmd VSS nmos_lvt l=20n nfin=2   $ UPB: fill-in (12 real + 4 + 2)
+Nd_up3b_a vmd UP3B vmd VDD pmos_lvt l=20n nfin=7  $ UP3B: stands for cp1 NPU + cp2 NPU (p8 + p4), trimmed to 7 (at 12 UP3B rose 0.5 ps late)
+Nd_up3b_b vmd UP3B vmd VSS nmos_lvt l=20n nfin=4  $ UP3B: fill-in
+Nd_dn_a  vmd DN   vmd VDD pmos_lvt l=20n nfin=4   $ DN: stands for cp3 NPD3 (p4)
+Nd_dn3_a vmd DN3  vmd VSS nmos_lvt l=20n nfin=16  $ DN3: stands for cp1 NNU + cp2 NNU (n8 + n4), trimmed up to 16 (at 12 DN3 led by 0.6 ps)
+Nd_dn3_f vmd DN3  vmd VDD pmos_lvt l=20n nfin=1   $ DN3: fill-in
+Nd_dn3_n dwd DN3  VSS VSS nmos_lvt l=20n nfin=1   $ DN3: copy of wdet's input inverter on DN
+Nd_dn3_p dwd DN3  VDD VDD pmos_lvt l=20n nfin=1
+Nd_dnb_a vmd DNB  vmd VDD pmos_lvt l=20n nfin=4   $ DNB: stands for cp3 NPU3 (p4)
+Nd_dnb_b vmd DNB  vmd VSS nmos_lvt l=20n nfin=8   $ DNB: fill-in (6 real + 4 + 8)
+Nd_dn3b_a vmd DN3B vmd VSS nmos_lvt l=20n nfin=6   $ DN3B: stands for cp1 NND + cp2 NND (n4 + n2)
+Nd_dn3b_b vmd DN3B vmd VSS nmos_lvt l=20n nfin=6  $ DN3B: fill-in, trimmed
+Nd_dn3b_c vmd DN3B vmd VDD pmos_lvt l=20n nfin=2  $ DN3B: fill-in
+Nd_up_e  VSS UP   VSS VSS nmos_lvt l=20n nfin=1   $ edge trim: n device on VSS holds its charge in the upper half of the swing (delays a fall more than a rise)
+Nd_up3b_e VSS UP3B VSS VSS nmos_lvt l=20n nfin=1  $ edge trim, as Nd_up_e
+Nd_dn3_e VSS DN3  VSS VSS nmos_lvt l=20n nfin=2   $ edge trim, as Nd_up_e
+Nd_wu    vmd dwu  vmd VSS nmos_lvt l=20n nfin=2   $ the copied inverters' outputs carry what wdet's carry (2 fins)
+Nd_wd    vmd dwd  vmd VSS nmos_lvt l=20n nfin=2
 * --- wire load on every local net and output
 Cw_rb1 rb1 VSS {cwire}
 Cw_ckr ckr VSS {cwire}
@@ -66,6 +117,12 @@ Cw_rsm rsm VSS {cwire}
 Cw_rst rst VSS {cwire}
 Cw_qu qu VSS {cwire}
 Cw_qd qd VSS {cwire}
+Cw_fub fub VSS {cwire}
+Cw_fdb fdb VSS {cwire}
+Cw_en3b en3b VSS {cwire}
+Cw_vmd vmd VSS {cwire}
+Cw_dwu dwu VSS {cwire}
+Cw_dwd dwd VSS {cwire}
 Cw_UP UP VSS {cwire}
 Cw_UPB UPB VSS {cwire}
 Cw_DN DN VSS {cwire}
@@ -76,38 +133,63 @@ Cw_DN3 DN3 VSS {cwire}
 Cw_DN3B DN3B VSS {cwire}
 .ends pfd
 
-* Reset flip-flop (D = 1): stage 1 precharges A through two p devices while CK and RST are low;
-* RST discharges A. Stage 2 pulls QB low when CK rises with A high; A low (reset) pulls QB high.
-* rvt on the stored nodes for lower leakage; 2 fins everywhere: the reset loop's speed sets t_rst.
-.subckt pfd_ff CK RST QB VDD VSS
-Np1 a1 RST VDD VDD pmos_rvt l=20n nfin=2   $ precharge path, series with Np2
-Np2 A CK a1 VDD pmos_rvt l=20n nfin=2
-Nn1 A RST VSS VSS nmos_rvt l=20n nfin=2    $ reset discharges A (the loop's first step)
-Np3 QB A VDD VDD pmos_rvt l=20n nfin=2     $ reset pulls QB high (the loop's second step)
-Nn2 QB CK b1 VSS nmos_rvt l=20n nfin=2     $ clock edge pulls QB low (the pulse's start)
-Nn3 b1 A VSS VSS nmos_rvt l=20n nfin=2
+* Reset flip-flop (D = 1). Stage 1: A is precharged through Np1, Np2 while CK and RST are low, and
+* discharged by RST. Stage 2: QB falls when CK rises with A high (pulse on); A low pulls QB high
+* (pulse off). lvt throughout the loop for speed (t_rst at ss); the keepers hold the two nodes that
+* would otherwise float at 125 C (doc/failures/pfd-floating-qb.md):
+*  - QB: Q = not QB drives a weak inverter back onto QB. Its pull-down is in series with a device
+*    on A, so the reset's pull-up (Np3) never fights it; its pull-up only slows the pulse's start,
+*    equally on both sides.
+*  - A: a weak half latch (inverter A -> ab, devices back onto A) holds A low after the reset while
+*    CK is still high (up to 2 ns) and high during a long pulse; the precharge and the reset devices
+*    are 2 to 3 fins of lvt against 1 fin of 2L rvt.
+* 13 devices (Q's inverter is in the parent).
+.subckt pfd_ff CK RST QB Q VDD VSS
+Np1 a1 RST VDD VDD pmos_lvt l=20n nfin=2   $ precharge path, series with Np2; 2 ns to work in
+Np2 A CK a1 VDD pmos_lvt l=20n nfin=2
+Nn1 A RST VSS VSS nmos_lvt l=20n nfin=3    $ reset discharges A (the loop's second step): A carries ~14 fins of gate
+Np3 QB A VDD VDD pmos_lvt l=20n nfin=6     $ reset pulls QB high (the loop's third step): QB carries ~24 fins (two AOI21 inputs, NOR, Q)
+Nn2 QB CK b1 VSS nmos_lvt l=20n nfin=6     $ clock edge pulls QB low (the pulse's start): a stack of two, 6 fins, as fast as Np3
+Nn3 b1 A VSS VSS nmos_lvt l=20n nfin=6
+Nkp QB Q VDD VDD pmos_rvt l=40n nfin=1     $ QB keeper, weak: 1 fin 2L rvt
+Nkn QB Q kn VSS nmos_rvt l=40n nfin=1
+Nka kn A VSS VSS nmos_rvt l=40n nfin=1     $ releases QB's keeper pull-down as soon as A falls
+Nabn ab A VSS VSS nmos_rvt l=40n nfin=1    $ A's half latch: its inverter
+Nabp ab A VDD VDD pmos_rvt l=40n nfin=1
+Nakn A ab VSS VSS nmos_rvt l=40n nfin=1    $ holds A low (after reset, CK high)
+Nakp A ab VDD VDD pmos_rvt l=40n nfin=1    $ holds A high (long pulse, CK high)
 Cw_a1 a1 VSS {cwire}
 Cw_A A VSS {cwire}
 Cw_b1 b1 VSS {cwire}
-Cw_QB QB VSS {cwire}
+Cw_kn kn VSS {cwire}
+Cw_ab ab VSS {cwire}
 .ends pfd_ff
 
-* Output pair: OAI21 g = not((Q or F) and E); OUT = not g (inverter), OUTB = g through an
-* always-on pass gate that stands for the inverter's delay (1 fin: OUT to OUTB crossings within
-* 2 ps at tt; 2 fins led by 4 ps). OAI n 3 fins (series pair), p 3 fins on the series Q-F stack;
-* output inverter 2 fins: a pump switch gate (~0.3 fF) plus wire in ~5 ps. 10 devices.
-.subckt pfd_pair Q F E OUT OUTB VDD VSS
-Ngn1 g Q gm VSS nmos_lvt l=20n nfin=3
-Ngn2 g F gm VSS nmos_lvt l=20n nfin=3
-Ngn3 gm E VSS VSS nmos_lvt l=20n nfin=3
-Ngp1 gs Q VDD VDD pmos_lvt l=20n nfin=3
-Ngp2 g F gs VDD pmos_lvt l=20n nfin=3
-Ngp3 g E VDD VDD pmos_lvt l=20n nfin=2     $ with E = VDD it is off: kept for equal load on both pairs
-Non OUT g VSS VSS nmos_lvt l=20n nfin=2    $ output inverter
-Nop OUT g VDD VDD pmos_lvt l=20n nfin=2
-Ntn OUTB VDD g VSS nmos_lvt l=20n nfin=1   $ always-on pass gate: OUTB = g, delay like the inverter's
-Ntp OUTB VSS g VDD pmos_lvt l=20n nfin=1
-Cw_g g VSS {cwire}
-Cw_gm gm VSS {cwire}
-Cw_gs gs VSS {cwire}
+* Output pair: AOI21 h = not(QB and FB or EB) = (Q or F) and E, one stage from the flip-flop's QB;
+* OUT = h through two inverters (x = not h, then the final one); OUTB = not h through an always-on
+* pass gate (y = h) and the final one. The pass gate stands for x's inverter, so OUT and OUTB each
+* leave h through one stage and one final inverter and cross together (skew_up_upb_ps of
+* benches/pfd.sp). The final inverters are 5 fins: 18 fins of switch gate plus wire (~0.6 fF)
+* with edges of a few ps, so that what is left of the dummies' mismatch is a small part of a small
+* delay. 14 devices.
+.subckt pfd_pair QB FB EB OUT OUTB VDD VSS
+Nhn1 hh QB hm VSS nmos_lvt l=20n nfin=4     $ AOI21 signal pull-down, series with FB's: 4 fins into ~0.45 fF
+Nhn2 hm FB VSS VSS nmos_lvt l=20n nfin=4
+Nhn3 hh EB VSS VSS nmos_lvt l=20n nfin=1    $ EB high (enable off) holds h low; static, 1 fin
+Nhp1 hh QB hs VDD pmos_lvt l=20n nfin=4     $ signal pull-up, series with EB's
+Nhp2 hs EB VDD VDD pmos_lvt l=20n nfin=4
+Nhp3 hh FB hs VDD pmos_lvt l=20n nfin=1     $ FB low (force) pulls h high; static, 1 fin
+Nxn x hh VSS VSS nmos_lvt l=20n nfin=3      $ x = not h: drives one final inverter (10 fins)
+Nxp x hh VDD VDD pmos_lvt l=20n nfin=3
+Ntn y VDD hh VSS nmos_lvt l=20n nfin=3      $ pass gate y = h: as x's inverter in delay (skew_up_upb_ps)
+Ntp y VSS hh VDD pmos_lvt l=20n nfin=3
+Non OUT x VSS VSS nmos_lvt l=20n nfin=5    $ final inverters: 18 fins of gate plus wire
+Nop OUT x VDD VDD pmos_lvt l=20n nfin=5
+Nbn OUTB y VSS VSS nmos_lvt l=20n nfin=5
+Nbp OUTB y VDD VDD pmos_lvt l=20n nfin=5
+Cw_hh hh VSS {cwire}
+Cw_hm hm VSS {cwire}
+Cw_hs hs VSS {cwire}
+Cw_x x VSS {cwire}
+Cw_y y VSS {cwire}
 .ends pfd_pair
