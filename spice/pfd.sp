@@ -104,7 +104,7 @@ Nd_dn3b_c vmd DN3B vmd VDD pmos_lvt l=20n nfin=2  $ DN3B: fill-in
 Nd_up_e  VSS UP   VSS VSS nmos_lvt l=20n nfin=1   $ edge trim: n device on VSS holds its charge in the upper half of the swing (delays a fall more than a rise)
 Nd_up3b_e VSS UP3B VSS VSS nmos_lvt l=20n nfin=1  $ edge trim, as Nd_up_e
 Nd_dn3_e VSS DN3  VSS VSS nmos_lvt l=20n nfin=2   $ edge trim, as Nd_up_e
-Nd_wu    vmd dwu  vmd VSS nmos_lvt l=20n nfin=2   $ the copied inverters' outputs carry what wdet's carry (2 fins)
+Nd_wu    vmd dwu  vmd VSS nmos_lvt l=20n nfin=2   $ the copied inverters' outputs: 2 fins (wdet's carry 4; it reaches UP3 only through a 1-fin gate-drain charge)
 Nd_wd    vmd dwd  vmd VSS nmos_lvt l=20n nfin=2
 * --- wire load on every local net and output
 Cw_rb1 rb1 VSS {cwire}

@@ -28,9 +28,9 @@ another and into the top, spice/alpcap.sp.
   and VZ to VMID.
 - Band code B4..B0: 0 is the lowest band (all loads in), 31 the highest.
 - Divider modulus: M4..M0 is the modulus in binary, 7 to 24. DIVOUT gives one rising edge per division.
-- WIN_N (WIN_W) high: the net UP-DN pulse of the last reference cycle lay inside the narrow (wide)
+- WIN_N (WIN_W) high: the net pulse (UP xor DN) of the last reference cycle lay inside the narrow (wide)
   window. EARLY high: in that cycle UP was the wider pulse (REF's edge came before DIV's). W1 W0 = 00
-  selects the integer class; the results are latched on REF's falling edge, half a period after the
+  selects the integer class, W1 W0 = 01 the fractional class (W1 is reserved: tie it low); the results are latched on REF's falling edge, half a period after the
   pulses, and hold until the next falling edge, so the logic reads them on REF's rising edge.
 - IREF: the SoC's reference current, 10 uA flowing into the pin; benches feed it from a source through
   1 Mohm.
