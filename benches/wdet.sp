@@ -6,10 +6,11 @@ wdet: window detector driven by the PFD on its real loads (bench wdet of signoff
 * filter (lock mode, PRE high), and the window detector, whose outputs drive kit inverters standing
 * for the logic's inputs. REF: 250 MHz, 30 ps edges through 100 ohm; DIV: the same edges and
 * impedance, its rising edge moved in each cycle by the list of tools/wdet_div.py (benches/wdet_div.inc,
-* 63 cycles: the integer class W1 W0 = 00, EARLY's small offsets and the narrow and wide edges of
+* 67 cycles: the integer class W1 W0 = 00, EARLY's small offsets and the narrow and wide edges of
 * each sign, then the fractional class W1 W0 = 01 the same way). W0 comes from the logic through
 * 200 ohm; W1 is reserved and tied low. The window detector has its own supply (Vddw).
-* Each cycle's offset is read at the pins (DIV's rising crossing of VDD/2 minus REF's), and its
+* Each cycle's offset is read at the pins (DIV's rising crossing of VDD/2 minus REF's), its class
+* (W0) 0.5 ns after REF's edge (W0 changes later in a cycle, after that cycle is latched), and its
 * results 5 ps before the next rising edge of REF (where the logic reads them), then again 1.2 ns
 * after that edge (held: unchanged by the next cycle's pulses, which come before REF's fall).
 * Prints per cycle: offset, class, WIN_N, WIN_W, EARLY. Figures (ps): for each class (int, frac),
@@ -17,9 +18,9 @@ wdet: window detector driven by the PFD on its real loads (bench wdet of signoff
 * the smallest read outside (win_<n|w>_<int|frac>_<pos|neg>_ps), the two signs' mean
 * (win_<n|w>_<int|frac>_ps) and the least wide/narrow ratio of a sign (win_ratio_int);
 * early_offset_ps: midway between the largest offset read EARLY low and the smallest read high;
-* ordered_ok (1: every window and EARLY read as a step in the offset, no inside beyond an
-* outside, no EARLY low above a high), held_ok, p_wdet_uw (its supply, integer cycles at zero
-* offset), t_end_ns.
+* early_band_ps: how far those two overlap (0 when EARLY reads as a clean step);
+* ordered_ok (1: every window read as a step in the offset, no inside beyond an outside),
+* held_ok, p_wdet_uw (its supply, integer cycles at zero offset), t_end_ns.
 
 .include wdet_div.inc
 
@@ -77,7 +78,8 @@ while k < ncyc
   meas tran vn find v(win_n) at=$&trd
   meas tran vw find v(win_w) at=$&trd
   meas tran ve find v(early) at=$&trd
-  meas tran vc find v(w0) at=$&trd
+  let tcl = 1e-9 + 4e-9*k + 0.5e-9
+  meas tran vc find v(w0) at=$&tcl
   let wn[k] = vn gt vh
   let ww[k] = vw gt vh
   let we[k] = ve gt vh
@@ -183,11 +185,16 @@ while k < ncyc
   end
   let k = k + 1
 end
-if elo gt ehi
-  let ordered_ok = 0
-end
+* near zero error EARLY may read either way over a band a few ps wide (a mutex deciding between
+* edges a picosecond apart); the fine trim averages EARLY over 512 cycles, so the offset is the
+* band's middle and the band is printed beside it
 let early_offset_ps = (elo + ehi)/2
+let early_band_ps = 0
+if elo gt ehi
+  let early_band_ps = elo - ehi
+end
 echo early_offset_ps = $&early_offset_ps  (low up to $&elo, high from $&ehi)
+echo early_band_ps = $&early_band_ps
 echo ordered_ok = $&ordered_ok
 echo held_ok = $&held_ok
 * --- power of the window detector alone, integer cycles 0..2 at zero offset

@@ -10,8 +10,9 @@
 * high = the window has run out while X is still high); when X falls a p device fills c again at
 * once, so each cycle starts from the rail. A resistor on a device capacitor spreads less over the
 * corners than a drawn capacitor (x cscale) or an inverter chain: the device's capacitance falls
-* where the devices are slow (benches/sizing/wdet_ramp.sp: delay ss/ff 1.15 to 1.5 with a device
-* capacitor, against 2.2 for a drawn one and 1.6 for an inverter chain).
+* where the devices are slow (benches/sizing/wdet_ramp.sp, rising ramps: delay ss/ff 1.15 to 1.5
+* with a device capacitor, against 2.2 for a drawn one and 1.6 for an inverter chain; the falling
+* ramp here is its mirror, and benches/wdet.sp prints the windows it gives at each corner).
 * Four ramps, one a window and class: integer narrow and wide (W1 W0 = 00), fractional narrow and
 * wide (W1 W0 = 01); W1 is reserved (not used; tie it low). W0 enables one class's ramps and holds
 * the other's at VDD. X and D together set a window latch (set-reset, NAND): high = "outside", the
@@ -35,7 +36,7 @@
 * Devices: 149 BSIM-CMG and 4 resistors (inputs 8, X 20, W0 inverter 2, mutex 8 and its latch 8
 * with 3 for equal loads, REF pulses 18, ramps 4 x 6, set gates 4 x 4, window latches 2 x 10,
 * output latches 3 x 8).
-.subckt wdet UP DN REF W0 W1 WIN_N WIN_W EARLY VDD VSS rin=8k riw=60k rfn=240k rfw=760k
+.subckt wdet UP DN REF W0 W1 WIN_N WIN_W EARLY VDD VSS rin=2k riw=60k rfn=240k rfw=760k
 * --- inputs: one minimum inverter on each (the PFD's dummy copies it), then a second one
 Nibun upb UP VSS VSS nmos_lvt l=20n nfin=1     $ input load on UP: 2 fins, copied on UP3 in the PFD
 Nibup upb UP VDD VDD pmos_lvt l=20n nfin=1
@@ -68,7 +69,7 @@ Nxp1 xm o VDD VDD pmos_lvt l=20n nfin=6
 Nxp2 X an xm VDD pmos_lvt l=20n nfin=6
 * --- ramps (integer narrow, integer wide, fractional narrow, fractional wide); the class's enable
 * holds the other class's ramps precharged
-xrin X w0b din VDD VSS wdet_ramp rv={rin} nc=6 nsw=4
+xrin X w0b din VDD VSS wdet_ramp rv={rin} nc=4 nsw=4
 xriw X w0b diw VDD VSS wdet_ramp rv={riw} nc=40 nsw=2
 xrfn X W0  dfn VDD VSS wdet_ramp rv={rfn} nc=40
 xrfw X W0  dfw VDD VSS wdet_ramp rv={rfw} nc=40
@@ -98,17 +99,19 @@ Ndq1 eq pls ear VSS nmos_lvt l=20n nfin=1      $ ear carries a copy of earb's ou
 Ndq2 eq plsb ear VDD pmos_lvt l=20n nfin=1     $ near zero error resolves by the mutex, not by unequal loads
 Ndq3 VSS eq VSS VSS nmos_lvt l=20n nfin=2      $ and the copy's far side carries what the latch's y carries
 * --- REF's fall: r1, r2, r3 = REF inverted, delayed (three minimum inverters, r1 and r2 on drawn
-* capacitors). pls = nor(REF, r1): high from REF's fall until r1 rises (~30 ps at tt); clr =
-* nor(r2, r3): high from r2's fall until r3 rises, after pls has closed the output latches.
+* capacitors). pls = nor(REF, r1): high from REF's fall until r1 rises; clr = nor(r2, r3): high
+* from r2's fall until r3 rises, after pls has closed the output latches. With 1.5, 1 and 1 fF, clr
+* reached only 0.39 V (clrb) at ff and the window latches stopped clearing (doc/failures/
+* wdet-short-clear-ff.md): 3, 2, 3 fF.
 Nr1n r1 REF VSS VSS nmos_lvt l=20n nfin=1        $ minimum inverter on a drawn capacitor: pls's width
 Nr1p r1 REF VDD VDD pmos_lvt l=20n nfin=1
-Cr1 r1 VSS {1.5f*cscale}
+Cr1 r1 VSS {3f*cscale}
 Nr2n r2 r1 VSS VSS nmos_lvt l=20n nfin=1         $ the gap between pls's end and clr's start
 Nr2p r2 r1 VDD VDD pmos_lvt l=20n nfin=1
-Cr2 r2 VSS {1f*cscale}
+Cr2 r2 VSS {2f*cscale}
 Nr3n r3 r2 VSS VSS nmos_lvt l=20n nfin=1         $ clr's width
 Nr3p r3 r2 VDD VDD pmos_lvt l=20n nfin=1
-Cr3 r3 VSS {1f*cscale}
+Cr3 r3 VSS {3f*cscale}
 Npln pls REF VSS VSS nmos_lvt l=20n nfin=1      $ NOR2; pls drives 3 pass gates, 3 clocked stages, one inverter
 Npl2 pls r1 VSS VSS nmos_lvt l=20n nfin=1
 Nplp plm REF VDD VDD pmos_lvt l=20n nfin=3      $ series p, 3 fins: a clean edge into ~8 fins of gate
