@@ -6,7 +6,7 @@ wdet: window detector driven by the PFD on its real loads (bench wdet of signoff
 * filter (lock mode, PRE high), and the window detector, whose outputs drive kit inverters standing
 * for the logic's inputs. REF: 250 MHz, 30 ps edges through 100 ohm; DIV: the same edges and
 * impedance, its rising edge moved in each cycle by the list of tools/wdet_div.py (benches/wdet_div.inc,
-* 67 cycles: the integer class W1 W0 = 00, EARLY's small offsets and the narrow and wide edges of
+* 73 cycles: the integer class W1 W0 = 00, EARLY's small offsets and the narrow and wide edges of
 * each sign, then the fractional class W1 W0 = 01 the same way). W0 comes from the logic through
 * 200 ohm; W1 is reserved and tied low. The window detector has its own supply (Vddw).
 * Each cycle's offset is read at the pins (DIV's rising crossing of VDD/2 minus REF's), its class
@@ -53,7 +53,9 @@ xiw 0 vdd win_w win_w_l INVx1_ASAP7_75t_R
 xie 0 vdd early early_l INVx1_ASAP7_75t_R
 
 .options abstol=1e-10
-.tran 1p {1n + ncyc*4n} 0 3p uic
+* step limit: 3 ps, and 1 ps at ff (vdd 0.735 V), where 3 ps runs stopped at one of REF's edges
+* ("timestep too small", doc/failures/pfd-bench-timestep.md)
+.tran 1p {1n + ncyc*4n} 0 {vdd > 0.72 ? 1p : 3p} uic
 .control
 save v(ref) v(div) v(w0) v(win_n) v(win_w) v(early) i(vddw) v(vddw)
 run

@@ -69,7 +69,7 @@ Nxp1 xm o VDD VDD pmos_lvt l=20n nfin=6
 Nxp2 X an xm VDD pmos_lvt l=20n nfin=6
 * --- ramps (integer narrow, integer wide, fractional narrow, fractional wide); the class's enable
 * holds the other class's ramps precharged
-xrin X w0b din VDD VSS wdet_ramp rv={rin} nc=4 nsw=4
+xrin X w0b din VDD VSS wdet_ramp rv={rin} nc=1 nsw=4 nd=2
 xriw X w0b diw VDD VSS wdet_ramp rv={riw} nc=40 nsw=2
 xrfn X W0  dfn VDD VSS wdet_ramp rv={rfn} nc=40
 xrfw X W0  dfw VDD VSS wdet_ramp rv={rfw} nc=40
@@ -179,14 +179,14 @@ Cw_EARLY EARLY VSS {cwire}
 * p device fills c again at once. One minimum inverter squares the crossing: D high = c has fallen
 * past its threshold. R sets the window; the rest (X's own delay, the inverter, the set gate and
 * the latch) is the fixed part. 6 devices, 1 resistor.
-.subckt wdet_ramp X EN D VDD VSS rv=10k nc=20 nsw=1
+.subckt wdet_ramp X EN D VDD VSS rv=10k nc=20 nsw=1 nd=1
 Nrp c X VDD VDD pmos_lvt l=20n nfin=1       $ fills c while X is low (before the next pulse)
 Rr c c1 {rv*rscale}
 Nrn c1 X c2 VSS nmos_lvt l=20n nfin={nsw}   $ starts the ramp as X rises, in series with R (nsw fins: small against R)
 Nre c2 EN VSS VSS nmos_lvt l=20n nfin={nsw}   $ class enable, in series
 Ncap VSS c VSS VSS nmos_lvt l=20n nfin={nc}   $ the ramp's capacitor
-Ntn D c VSS VSS nmos_lvt l=20n nfin=1       $ threshold inverter: D drives one set-gate input
-Ntp D c VDD VDD pmos_lvt l=20n nfin=1
+Ntn D c VSS VSS nmos_lvt l=20n nfin={nd}   $ threshold inverter: D drives one set-gate input (nd fins)
+Ntp D c VDD VDD pmos_lvt l=20n nfin={nd}
 Cw_c c VSS {cwire}
 Cw_c1 c1 VSS {cwire}
 Cw_c2 c2 VSS {cwire}
@@ -194,8 +194,8 @@ Cw_c2 c2 VSS {cwire}
 
 * NAND2 (a set gate: X and D). 4 devices.
 .subckt wdet_nand2 A B Y VDD VSS
-Nn1 Y A n1 VSS nmos_lvt l=20n nfin=2        $ series n, 2 fins: sets the latch within a few ps
-Nn2 n1 B VSS VSS nmos_lvt l=20n nfin=2
+Nn1 Y A n1 VSS nmos_lvt l=20n nfin=3        $ series n, 3 fins: sets the latch within a few ps
+Nn2 n1 B VSS VSS nmos_lvt l=20n nfin=3
 Np1 Y A VDD VDD pmos_lvt l=20n nfin=1
 Np2 Y B VDD VDD pmos_lvt l=20n nfin=1
 Cw_n1 n1 VSS {cwire}

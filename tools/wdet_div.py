@@ -11,7 +11,7 @@ Run: python3 tools/wdet_div.py > benches/wdet_div.inc
 
 # integer class: settle, EARLY's offset, narrow and wide edges, each sign
 EARLY = [0, 1, -1, 2, -2, 3, -3, 5, -5]
-NARROW = list(range(14, 39, 3))            # 14 .. 38 ps
+NARROW = list(range(14, 37, 2))            # 14 .. 36 ps
 WIDE = list(range(100, 250, 30))           # 100 .. 220 ps
 # fractional class: narrow and wide edges, each sign
 FNARROW = list(range(350, 875, 75))        # 350 .. 800 ps
