@@ -53,9 +53,9 @@ xiw 0 vdd win_w win_w_l INVx1_ASAP7_75t_R
 xie 0 vdd early early_l INVx1_ASAP7_75t_R
 
 .options abstol=1e-10
-* step limit: 3 ps, and 1 ps at ff (vdd 0.735 V), where 3 ps runs stopped at one of REF's edges
+* step limit: 3 ps, and 2 ps at ff (vdd 0.735 V), where 3 ps runs stopped at one of REF's edges
 * ("timestep too small", doc/failures/pfd-bench-timestep.md)
-.tran 1p {1n + ncyc*4n} 0 {vdd > 0.72 ? 1p : 3p} uic
+.tran 1p {1n + ncyc*4n} 0 {vdd > 0.72 ? 2p : 3p} uic
 .control
 save v(ref) v(div) v(w0) v(win_n) v(win_w) v(early) i(vddw) v(vddw)
 run

@@ -14,5 +14,7 @@ curvature.
 
 **Fix.** The benches tie codes and modes to the rails in the instance lines (no 0 V sources),
 set abstol = 1e-10 (as the loop decks do), ramp the supplies from zero (uic), and limit the step
-to 1 ps in benches/pfd.sp (the skews) and 4 ps in benches/wdet.sp (windows judged to 2 ps or
-coarser). Open: the loop decks run at 5 ps; at ff they may meet the same stop.
+to 1 ps in benches/pfd.sp (the skews). benches/wdet.sp (windows judged to 2 ps or coarser) runs
+at 3 ps, which at ff also stopped at one of REF's edges (216.7 ns); at ff it takes 1 ps, which ran
+past the bench's 30 minutes, then 2 ps. Open: the loop decks run at 5 ps; at ff they may meet the
+same stop.
