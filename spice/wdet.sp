@@ -17,10 +17,11 @@
 * wide (W1 W0 = 01); W1 is reserved (not used; tie it low). W0 enables one class's ramps and holds
 * the other's at VDD. X and D together set a window latch (set-reset, NAND): high = "outside", the
 * net pulse outlasted the window.
-* Window sizes (ramp resistors, parameters rin riw rfn rfw): integer narrow about 20 to 26 ps and
-* wide about 160 to 180 ps (at least 5 x narrow); fractional narrow about 0.5 to 0.6 ns (over the
-* MASH's excursion of about two oscillator periods, 0.4 to 0.8 ns) and wide about 1.6 ns (well
-* inside the 4 ns period, review C2): benches/wdet.sp prints each at tt, ss and ff.
+* Window sizes (ramp resistors, parameters rin riw rfn rfw), benches/wdet.sp at ff / tt / ss:
+* integer narrow 15.0 / 19.0 / 21.0 to 25.1 ps (UP-first to DN-first), wide between 160 and 190 ps
+* at all three (at least 5 x narrow); fractional narrow between 500 and 575 ps (over the MASH's
+* excursion of about two oscillator periods, 0.4 to 0.8 ns) and wide between 1600 and 1750 ps
+* (about 1.6 ns, well inside the 4 ns period, review C2).
 * EARLY: a NAND mutex on u and d (whichever rises first wins) held in a set-reset latch; UP first
 * (REF's edge before DIV's) = EARLY high. The mutex and its latch are the same circuit on both
 * sides, their outputs equally loaded, and u and d see equal loads (each stacked gate is two half

@@ -8,7 +8,8 @@
 - attempt 2, R = 2 kohm on 4 fins (and the longer clear pulse): ss 24.5 ps (UP first) and 30.6 ps
   (DN first: inside at 29.1, outside from 32.1 ps); ff 18.5 ps both signs.
 - attempt 3, R = 2 kohm on 1 fin, a 2-fin threshold inverter and 3-fin set gates, the bench's
-  narrow offsets in 2 ps steps: ss 21.0 / 25.1 ps (UP / DN first), tt 19.0 / 19.1 ps.
+  narrow offsets in 2 ps steps: ss 21.0 / 25.1 ps (UP / DN first), tt 19.0 / 19.1 ps, ff 15.0 /
+  15.1 ps.
 
 **Cause.** The window is mostly the fixed part of the set path (X's own rise, the ramp's switch,
 the threshold inverter, the set gate, the latch's flip), not the resistor: 6 kohm less took about
@@ -16,5 +17,5 @@ the threshold inverter, the set gate, the latch's flip), not the resistor: 6 koh
 later (short) pulse is UP; the cause of that asymmetry is not found yet (the X logic, the mutex and
 the PFD's UP and DN loads are symmetric by construction; the PFD's t_rst differs by 0.8 ps).
 
-**Fix.** Attempt 3 shortened the fixed part: met at ss and tt (ff: see the report). The ss
-asymmetry between signs (about 4 ps) is still open.
+**Fix.** Attempt 3 shortened the fixed part: at most 30 ps at every corner (ff sits at the lower
+end of the 15 to 30 ps aim). The ss asymmetry between signs (about 4 ps) is still open.
