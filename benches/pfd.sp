@@ -69,12 +69,12 @@ Ren3 en3s en3 {200*rscale}
 Xpfd ref div fup fdn en3 up upb dn dnb up3 up3b dn3 dn3b vddp 0 pfd
 
 * --- its real loads (ports as in spice/alpcap.sp)
-xcp1 up upb dn dnb 0 vbp vbn vbpc vbnc vbpl vbnl vc vdd 0 cp1
-xcp2 up upb dn dnb 0 vbp2 vbn2 vz vdd 0 cp2
-xcp3 up3 up3b dn3 dn3b en3 vbp3 vbn3 vbpc vbnc vz vdd 0 cp3
-xlf vc vz vdd vmid 0 lf
-xbias iref vdd 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd
-+ vbp vbn vbpc vbnc vbpl vbnl vbp2 vbn2 vbp3 vbn3 vmid vmidp vmidn vdd 0 bias
+xcp1 up upb dn dnb 0 vbp vbn vbpc vbnc vc vdd 0 cp1
+xcp2 up upb dn dnb 0 vbp2 vbn2 vz dz vdd 0 cp2
+xcp3 up3 up3b dn3 dn3b en3 vbp3 vbn3 vbpc vbnc vz dz vdd 0 cp3
+xlf vc vz vdd vdd vmid 0 lf
+xbias iref vdd 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 vdd
++ vbp vbn vbpc vbnc vbp2 vbn2 vbp3 vbn3 vmid vmidp vmidn vz vdd 0 bias
 xwdet up dn ref 0 0 win_n win_w early vdd 0 wdet
 xin 0 vdd win_n win_n_l INVx1_ASAP7_75t_R
 xiw 0 vdd win_w win_w_l INVx1_ASAP7_75t_R
@@ -82,7 +82,7 @@ xie 0 vdd early early_l INVx1_ASAP7_75t_R
 Virefs irefs 0 10.3
 Riref irefs iref 1meg
 * codes and modes as the logic would hold them, tied to the rails in the instance lines above: ACQ
-* low, PRE high, W1 W0 = 00, Ip code 16 (P4), pump-3 source and sink trims at mid-code 0x80 (TS7,
+* low, PREC and PREZ high, W1 W0 = 00, Ip code 16 (P4), pump-3 source and sink trims at mid-code 0x80 (TS7,
 * TZ7); 0 V tie sources in their place stopped the ff run (doc/failures/pfd-bench-timestep.md)
 
 .options abstol=1e-10

@@ -37,12 +37,12 @@ Rw0 w0s w0 {200*rscale}
 
 * --- the PFD and its loads
 Xpfd ref div 0 0 vdd up upb dn dnb up3 up3b dn3 dn3b vddp 0 pfd
-xcp1 up upb dn dnb 0 vbp vbn vbpc vbnc vbpl vbnl vc vdd 0 cp1
-xcp2 up upb dn dnb 0 vbp2 vbn2 vz vdd 0 cp2
-xcp3 up3 up3b dn3 dn3b vdd vbp3 vbn3 vbpc vbnc vz vdd 0 cp3
-xlf vc vz vdd vmid 0 lf
-xbias iref vdd 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd
-+ vbp vbn vbpc vbnc vbpl vbnl vbp2 vbn2 vbp3 vbn3 vmid vmidp vmidn vdd 0 bias
+xcp1 up upb dn dnb 0 vbp vbn vbpc vbnc vc vdd 0 cp1
+xcp2 up upb dn dnb 0 vbp2 vbn2 vz dz vdd 0 cp2
+xcp3 up3 up3b dn3 dn3b vdd vbp3 vbn3 vbpc vbnc vz dz vdd 0 cp3
+xlf vc vz vdd vdd vmid 0 lf
+xbias iref vdd 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 vdd
++ vbp vbn vbpc vbnc vbp2 vbn2 vbp3 vbn3 vmid vmidp vmidn vz vdd 0 bias
 Virefs irefs 0 10.3
 Riref irefs iref 1meg
 
