@@ -111,3 +111,20 @@ model-tt model-ss model-ff: model-%: model
 	signoff sim signoff/alpcap.toml model --corner $*
 model-logic: model
 	signoff sim signoff/alpcap.toml logic --corner tt
+
+# The loop at every corner (part D). Bench settle (benches/settle/settle.py): the settling run with
+# the oscillator and divider as one behavioural phase model fitted at the corner (benches/settle/
+# phase_cosim.sv, built here with the whole logic), every other block transistors, an integer and a
+# fractional case. Bench cycles (benches/cycles/cycles.py): ten reference cycles of the whole
+# transistor deck started in lock. One target a bench and corner: make settle-tt, make cycles-ss ...
+.PHONY: settle-build settle-tt settle-ss settle-ff cycles-tt cycles-ss cycles-ff
+SETTLE_VVP := $(BUILD)/settle/phase_cosim.vvp
+settle-build: $(SETTLE_VVP)
+	$(MAKE) -s -C rtl all
+$(SETTLE_VVP): benches/settle/phase_cosim.sv $(wildcard rtl/*.sv)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s phase_cosim -o $@ benches/settle/phase_cosim.sv $(wildcard rtl/*.sv)
+settle-tt settle-ss settle-ff: settle-%: settle-build
+	signoff sim signoff/alpcap.toml settle --corner $*
+cycles-tt cycles-ss cycles-ff: cycles-%: build
+	signoff sim signoff/alpcap.toml cycles --corner $*

@@ -4,11 +4,15 @@
 //   din [6:0] = {rst_n, ref, osc, win_n, win_w, early, 1'b0}
 //   dout[2:0] = {lock, acqb, div}
 // osc is the digital clock of an XSPICE d_osc whose frequency follows VC through the oscillator's
-// table measured at the corner. This counter stands for the transistor divider: DIV rises on the M-th
-// rising edge of osc after the last DIV rise and falls half way; M is taken from the MASH at the
-// half-way edge (one fixed point of the output cycle, as the transistor divider's modulus register),
-// so a new M from the MASH, which changes it just after DIV rises, governs the next division.
-// d_cosim's delay stands for the transistor divider's delay from its clock to DIVOUT at the corner.
+// table measured at the corner (benches/settle/settle.py). This counter stands for the transistor
+// divider: DIV rises on the M-th rising edge of osc after the last DIV rise and falls half way; M is
+// taken from the MASH at the half-way edge (one fixed point of the output cycle, as the transistor
+// divider's modulus register), so a new M from the MASH, which changes it just after DIV rises,
+// governs the next division. d_cosim's delay stands for the transistor divider's delay from its
+// clock to DIVOUT at the corner (measured by the bench's oscillator deck).
+// While rst_n is low the counter is held at zero and DIV low: the bench lets the bias settle from
+// power-up with the detector idle, and the first division starts at rst_n's release, so that the
+// bench can place REF's first edge against DIV's first edge (the phase error at the start).
 `timescale 1ps/1fs
 module phase_cosim (
   input  logic [6:0] din,
@@ -28,13 +32,19 @@ module phase_cosim (
   logic [4:0] m_now;
   assign m_now = lg[4:0] ^ 5'b10000;
   always @(posedge osc) begin
-    cnt = cnt + 1;
-    if (cnt >= m_cur) begin
+    if (rst_n !== 1'b1) begin
       cnt = 0;
-      div = 1'b1;
-    end else if (cnt == m_cur / 2) begin
       div = 1'b0;
-      m_cur = (m_now >= 5'd7 && m_now <= 5'd24) ? int'(m_now) : nint0;
+      m_cur = nint0;
+    end else begin
+      cnt = cnt + 1;
+      if (cnt >= m_cur) begin
+        cnt = 0;
+        div = 1'b1;
+      end else if (cnt == m_cur / 2) begin
+        div = 1'b0;
+        m_cur = (m_now >= 5'd7 && m_now <= 5'd24) ? int'(m_now) : nint0;
+      end
     end
   end
   always_comb dout = {lg[15], lg[7], div};

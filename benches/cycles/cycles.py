@@ -1,0 +1,265 @@
+#!/usr/bin/env python3
+"""Bench `cycles`: ten reference cycles of the whole transistor loop, started in lock (specification,
+"The check"; review F10). A command bench of signoff/alpcap.toml (signoff sim ... cycles --corner ss).
+
+The run is the whole deck: spice/alpcap.sp with every analog block as transistors, the logic in Icarus
+through d_cosim hooked up by benches/logic_cosim.inc (as benches/loop_tt.inc does), warm-started with
+preset codes at N = 16. "Started in lock" means: the oscillator's tuning voltage VC (and VZ) where the
+chosen band runs at 16 x 250 MHz at this corner, the bias and pumps at rest at their settled levels,
+and REF's first edge placed a small PHASE0 before DIV's first edge (DIV late: the detector's UP is the
+wider pulse, and the correction must raise VC). Steps, each an ngspice deck in $SIGNOFF_DIR through
+benches/model/measure.py's Runner (ports by name through its maps; the top's own ports are read from
+spice/alpcap.sp):
+ 1. the band: the logic's search rules on f(VMID) (benches/settle/settle.py, Osc.search);
+ 2. VC0: the oscillator with its loads (buf on the spine, div at M = 16) at constant VC from power-up,
+    secant steps until f is within VC0_TOL of 4 GHz; the last of these runs also gives DIV's first
+    rises from power-up, which the whole deck repeats (the same ring and divider from the same start);
+ 3. rest: the top without vco, buf and div (detector, pumps, filter, bias, window detector) from
+    power-up with REF and DIV low and VC, VZ held at VC0 for T_REST: every node's last value becomes the
+    whole deck's .ic, so that the bias and the pumps start settled;
+ 4. the whole deck from there (uic), ten reference cycles after REF's first edge.
+
+Figures:
+  count_error      sum over the DIV periods of the run of |OUTP rises in the period - M|, M read from the
+                   divider's modulus pins M4..M0 (the MASH's output through the logic's buffers) at the
+                   period's middle; 0 when the divider divided by the MASH's modulus in every period
+  correction_sign  1 when the correction reduces the phase error: VC rose over the first reference cycle
+                   (DIV late at the first comparison), and the phase error of the last three comparisons
+                   is smaller in size than the first's; else 0
+  and: the phase error at each comparison (ps), VC's step over the first cycle, the frequency error at the
+  start, the wall time and simulated ns of the whole deck.
+"""
+import os
+import re
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, os.path.join(ROOT, "benches", "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches", "settle"))
+import measure as mb  # noqa: E402  (the model bench's library: ports, runner, readers)
+import settle as st  # noqa: E402   (the oscillator's search and constant-VC runs)
+
+FREF = 250e6
+TREF = 1 / FREF
+NINT = 16
+NCYC = 10
+PHASE0 = float(os.environ.get("CYCLES_PHASE0", "40e-12"))  # DIV late by this at the first comparison
+VC0_TOL = 300e-6     # relative frequency error accepted at VC0 (300 ppm: 1.2 ps of phase a cycle)
+T_REST = 30e-9       # the bias's settling from power-up (model bench: about 20 ns at tt)
+TOP = os.path.join(ROOT, "spice", "alpcap.sp")
+MOVING = ("xvco", "xbuf", "xdiv")   # instances left out of the rest deck (they start from power-up)
+
+
+def fail(msg):
+    print(f"cycles: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def top_nets(codes, rest=False):
+    """The top's ports by name: codes tied to the rails, the logic's outputs on their nets."""
+    coarse, band, ip, ts, tz, fine = codes
+    nets = {"REF": "ref", "IREF": "iref", "EN": "vdd", "PREC": "0", "PREZ": "0", "FUP": "0", "FDN": "0",
+            "EN3": "vdd", "ACQ": "acq", "W0": "0", "W1": "0",
+            "B": mb.bits("B", band), "K": mb.bits("K", coarse), "P": mb.bits("P", ip),
+            "TS": mb.bits("TS", ts), "TZ": mb.bits("TZ", tz), "F": mb.bits("F", fine or 0),
+            "CLKOUT": "clkout", "DIVOUT": "divout", "WIN_N": "win_n", "WIN_W": "win_w", "EARLY": "early",
+            "VC": "vc", "VZ": "vz", "VDD": "vdd", "VSS": "0"}
+    for k in range(5):
+        nets[f"M{k}"] = f"m{k}"
+    return mb.fix_bus(nets)
+
+
+def rest_top(path_out):
+    """spice/alpcap.sp without the oscillator, its buffer and the divider, as subcircuit alpcap_rest
+    with the same ports, so that its nodes carry the whole deck's names."""
+    text = open(TOP).read()
+    lines, out, skip = text.splitlines(), [], False
+    for ln in lines:
+        low = ln.strip().lower()
+        if low.startswith("+"):
+            if not skip:
+                out.append(ln)
+            continue
+        skip = low.split()[0] in MOVING if low else False
+        if skip:
+            continue
+        out.append(re.sub(r"(?i)^(\s*\.(?:subckt|ends))\s+alpcap\b", r"\1 alpcap_rest", ln))
+    with open(path_out, "w") as f:
+        f.write("* alpcap_rest: spice/alpcap.sp without " + ", ".join(MOVING) +
+                " (written by benches/cycles/cycles.py for its rest deck)\n" + "\n".join(out) + "\n")
+
+
+def read_ascii_raw_last(path):
+    """The last point of every vector of an ngspice ascii raw file: {name: value}."""
+    names, vals, nvar = [], [], 0
+    with open(path) as fh:
+        lines = fh.read().splitlines()
+    i = 0
+    while i < len(lines):
+        ln = lines[i]
+        if ln.startswith("No. Variables:"):
+            nvar = int(ln.split(":")[1])
+        elif ln.startswith("Variables:"):
+            for k in range(nvar):
+                names.append(lines[i + 1 + k].split()[1])
+            i += nvar
+        elif ln.startswith("Values:"):
+            block = lines[i + 1:]
+            pts = []
+            cur = []
+            for b in block:
+                w = b.split()
+                if not w:
+                    continue
+                if len(w) == 2:          # "index value": a new point
+                    if cur:
+                        pts.append(cur)
+                    cur = [float(w[1])]
+                else:
+                    cur.append(float(w[0]))
+            if cur:
+                pts.append(cur)
+            vals = pts[-1] if pts else []
+            break
+        i += 1
+    if not names or len(vals) != len(names):
+        fail(f"{path}: could not read the raw file ({len(names)} names, {len(vals)} values)")
+    return dict(zip(names, vals))
+
+
+def main():
+    r = mb.Runner()
+    t_all = time.time()
+    vdd, h = r.vdd, r.vdd / 2
+    target = NINT * FREF
+    osc = st.Osc(r)
+    coarse, band = osc.search(target)
+    # VC0 by secant steps from VMID and the search's f(VMID)
+    v0, f0 = vdd / 2, osc.f_mid(coarse, band)
+    v1 = v0 + (0.04 if f0 < target else -0.04)
+    f1, rd, ro = osc.point(coarse, band, v1)
+    for _ in range(4):
+        if abs(f1 / target - 1) <= VC0_TOL:
+            break
+        v0, f0, v1 = v1, f1, v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+        f1, rd, ro = osc.point(coarse, band, v1)
+    if abs(f1 / target - 1) > VC0_TOL:
+        fail(f"no VC within {VC0_TOL * 1e6:.0f} ppm of 4 GHz in band {band} (last {v1:.4f} V: {f1 / 1e9:.5f} GHz)")
+    vc0 = v1
+    div_first = [x for x in rd if x > 1.0e-9]
+    if not div_first:
+        fail("the divider gave no rise after 1 ns in the constant-VC run")
+    print(f"band: coarse {coarse}, band {band}; VC0 = {vc0:.4f} V: {f1 / 1e9:.6f} GHz "
+          f"({(f1 / target - 1) * 1e6:+.0f} ppm); DIV's rises from power-up: "
+          + ", ".join(f"{x * 1e9:.3f}" for x in rd[:3]) + " ns")
+    codes = (coarse, band, 16, 0x80, 0x80, None)
+    fine_bits = [p for p in r.netlist.ports["bias"] if re.fullmatch(r"F\d+", p.upper())]
+    fine = (1 << (len(fine_bits) - 1)) if fine_bits else None
+    codes = (coarse, band, 16, 0x80, 0x80, fine)
+
+    # the rest deck: everything but vco, buf, div, at rest, for the whole deck's .ic
+    rest_sp = os.path.join(r.dir, "alpcap_rest.sp")
+    rest_top(rest_sp)
+    topnl = mb.Netlist(TOP)
+    topnl.ports["alpcap_rest"] = topnl.ports["alpcap"]
+    common = [f".include {os.path.join(ROOT, 'build', 'kitcells.sp')}",
+              "Vdd vdd 0 {vdd}", "Virefs irefs 0 10.3", "Riref irefs iref 1meg",
+              "* the IREF pin: 50 fF (without it the rest deck stopped at IREF: 'timestep too small')",
+              "Cpin iref 0 {50f*cscale}",
+              "Cspine clkout 0 {20f*cscale}  $ the 20 fF clock spine"]
+    rest = [f".include {rest_sp}"] + common + [
+        "Vref ref 0 0", "Vdivo divout 0 0", f"Vacq acq 0 {{vdd}}",
+        "* VC and VZ held at VC0; the modulus pins at 16",
+        f"Vvc vc 0 {vc0:.6f}", f"Vvz vz 0 {vc0:.6f}",
+        "Vm4 m4 0 {vdd}", "Vm3 m3 0 0", "Vm2 m2 0 0", "Vm1 m1 0 0", "Vm0 m0 0 0",
+        topnl.inst("xtop", "alpcap_rest", top_nets(codes, rest=True), hi="vdd", lo="0"),
+        "* abstol and chgtol as the loop decks (without them: 'timestep too small' at IREF at 19 ps)",
+        ".options abstol=1e-10 chgtol=1e-16",
+        f".tran 10p {T_REST:.4e} 0 0.1n uic",
+        ".control", "run", "set filetype=ascii", "write rest.raw", "echo rest_done", ".endc"]
+    r.run("rest", "\n".join(rest))
+    last = read_ascii_raw_last(os.path.join(r.dir, "rest.raw"))
+    ics = []
+    for name, v in last.items():
+        m = re.fullmatch(r"v\((xtop\.[^)]+)\)", name.lower()) or (re.fullmatch(r"(xtop\.\S+)", name.lower()))
+        if m and not re.search(r"#|outp|outn|xvco|xbuf|xdiv", m.group(1)):
+            ics.append(f"v({m.group(1)})={v:.6g}")
+    if len(ics) < 20:
+        fail(f"rest deck: only {len(ics)} nodes read for the .ic")
+
+    # the whole deck
+    t_div1 = div_first[0]
+    t_ref1 = t_div1 - PHASE0 - 15e-12   # REF's source edge: its crossing comes about 15 ps later
+    t_stop = t_ref1 + NCYC * TREF + 0.5e-9
+    vvp = os.path.join(ROOT, "build", "rtl", "alpcap_cosim.vvp")
+    deck = [f".include {TOP}"] + common + [
+        f"Vrefs refs 0 PULSE(0 {{vdd}} {t_ref1:.6e} 30p 30p {TREF / 2 - 30e-12:.6e} {TREF:.6e})",
+        "Rref refs ref 100",
+        topnl.inst("xtop", "alpcap", top_nets(codes), hi="vdd", lo="0"),
+        "* the logic, warm-started with the same codes (benches/logic_cosim.inc hooks it up)",
+        ".model lg_logic d_cosim(simulation=\"ivlng\" delay=20e-12",
+        f"+ sim_args=[\"{vvp}\" \"+nint={NINT}\" \"+nfrac=0\" \"+coarse={coarse}\" \"+band={band}\" \"+ip=16\"",
+        f"+ \"+ts=128\" \"+tz=128\" \"+fine={fine if fine is not None else 256}\" \"+progress=0\"])",
+        f".include {os.path.join(ROOT, 'benches', 'logic_cosim.inc')}",
+        "* started in lock: the rest deck's last values, VC and VZ at VC0",
+        f".ic v(vc)={vc0:.6f} v(vz)={vc0:.6f}",
+    ]
+    for k in range(0, len(ics), 6):
+        deck.append(".ic " + " ".join(ics[k:k + 6]))
+    deck += [f".tran 5p {t_stop:.6e} 0 5p uic",
+             ".control", "set wr_singlescale", "run", "rusage time",
+             "wrdata cycles_wave.txt v(ref) v(divout) v(vc) v(vz) v(xtop.outp) v(m4) v(m3) v(m2) v(m1) v(m0)",
+             "echo cycles_done", ".endc"]
+    t0 = time.time()
+    r.run("cycles", "\n".join(deck))
+    wall = time.time() - t0
+
+    rows = mb.wrdata_read(os.path.join(r.dir, "cycles_wave.txt"), 10)
+    t = [x[0] for x in rows]
+    col = lambda j: [x[j] for x in rows]
+    ref_e = [x for x in mb.crossings(t, col(1), h) if x > t_ref1]
+    div_e = [x for x in mb.crossings(t, col(2), h) if x > 1.0e-9]
+    osc_e = mb.crossings(t, col(5), h)
+    vc = col(3)
+    if len(ref_e) < NCYC or len(div_e) < 3:
+        fail(f"too few edges: REF {len(ref_e)}, DIV {len(div_e)}")
+    # the divider's count in each DIV period against the modulus pins at the period's middle
+    count_error, counts = 0, []
+    for a, b in zip(div_e, div_e[1:]):
+        n = sum(1 for x in osc_e if a < x <= b)
+        tm = (a + b) / 2
+        i = min(range(len(t)), key=lambda k: abs(t[k] - tm))
+        m = sum((1 << (4 - j)) for j in range(5) if rows[i][6 + j] > h)
+        counts.append((n, m))
+        count_error += abs(n - m)
+    # phase error at each comparison: DIV's rise nearest each REF rise
+    pe = []
+    for tr in ref_e[:NCYC]:
+        d = min(div_e, key=lambda x: abs(x - tr))
+        pe.append(d - tr)
+
+    def v_at(x):
+        i = min(range(len(t)), key=lambda k: abs(t[k] - x))
+        return vc[i]
+    dvc1 = v_at(ref_e[0] + TREF - 0.1e-9) - v_at(ref_e[0] - 0.1e-9)
+    last3 = sum(abs(x) for x in pe[-3:]) / 3
+    sign_ok = (dvc1 > 0) == (pe[0] > 0) and last3 < abs(pe[0])
+    print("DIV counts (OUTP rises, M): " + " ".join(f"{n}/{m}" for n, m in counts))
+    print("phase error at each comparison (ps): " + ", ".join(f"{x * 1e12:.1f}" for x in pe))
+    print(f"count_error = {count_error}")
+    print(f"correction_sign = {int(sign_ok)}")
+    print(f"phase_first_ps = {pe[0] * 1e12:.2f}")
+    print(f"phase_last3_ps = {last3 * 1e12:.2f}")
+    print(f"vc_step_first_mv = {dvc1 * 1e3:.3f}")
+    print(f"start_freq_error_ppm = {(f1 / target - 1) * 1e6:.1f}")
+    print(f"cycles_sim_ns = {t_stop * 1e9:.2f}")
+    print(f"cycles_wall_s = {wall:.1f}")
+    for k, tt in r.times.items():
+        print(f"deck {k}: {tt:.1f} s")
+    print(f"bench_wall_s = {time.time() - t_all:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,507 @@
+#!/usr/bin/env python3
+"""Bench `settle`: the settling run of the loop at the corner (review F10; specification, "The check").
+
+A command bench of signoff/alpcap.toml (signoff sim signoff/alpcap.toml settle --corner ss). The
+oscillator and the divider are one behavioural phase model fitted to their transistor benches at
+this corner; every other block is transistors (pfd, cp1, cp2, cp3, lf, bias, wdet); the logic is
+the whole of rtl/ in Icarus through d_cosim, warm-started with preset codes. Two cases a corner:
+  int   N = 16, the oscillator started 1.5 % above the target, REF's first edge before DIV's
+  frac  N = 16 + 78643/2^18 (16.3), started 1.5 % below the target, REF's first edge after DIV's
+Each case runs until the locked loop's integral tail has had TAIL_TAUS time constants
+(tau = Rz x 10 Cz as measured at the corner) after LOCK's expected rise.
+
+Steps, each an ngspice deck in $SIGNOFF_DIR that includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, run one
+at a time (benches/model/measure.py's Runner; block ports through its port maps, so that a block whose
+ports change needs a line there and nothing here):
+ 1. osc probes: vco with its loads (buf on the 20 fF spine, div at M = 16) at VC = VMID from power-up;
+    the coarse code and the band chosen by the logic's own search rules (rtl/README.md, "Band search":
+    coarse code binary at band 16, then the band binary in that coarse code, each then the nearer of
+    the code and the code + 1), so that f(VMID) is nearest the target.
+ 2. osc table: the chosen band's f(VC) over a VC staircase, the divider's delay from its clock to
+    DIVOUT, and the tuning input's capacitance (charge at each VC step).
+ 3. lf: Rz and Cz at the corner (measure.py's filter deck) for tau.
+ 4. codes: Ip at its nominal code 16, the pump-3 trims at mid-code 0x80 (no trim measurement is run:
+    the trims' open-loop measurement needs the oscillator, and the plan's trims start from mid-code),
+    the fine code where the pumps' net charge at zero phase error puts it, when the bias has the fine
+    trim (ports F*): from a short detector-and-pump deck at aligned edges; else none (printed).
+ 5. the loop decks, one a case; the phase model is an XSPICE d_osc (cntl_array/freq_array = step 2's
+    table) into benches/settle/phase_cosim.sv (the logic and a counter that stands for the divider;
+    d_cosim's delay = the divider's delay).
+
+Figures (name = number; lock_flag and freq_error_ppm are printed once a case, and signoff judges each):
+  lock_flag       1 when, over the last JUDGE_CYCLES reference cycles: LOCK high and ACQ low all through;
+                  WIN_N high at every REF edge there (the detector's own narrow window); the mean
+                  REF-to-DIV phase error plus its drift carried over one more tau
+                  (|mean| + |slope| x tau) inside the class's narrow window (integer: 30 ps, the plan's
+                  bound; fractional: 500 ps, the plan's window for the MASH's excursion); else 0
+  freq_error_ppm  |f / (N fref) - 1|, f = the phase model's own frequency f(VC) from the d_osc table,
+                  averaged over the last JUDGE_CYCLES cycles (exact for the model; a DIV-period figure over
+                  a short window would carry the MASH's excursion)
+  and, per case (prefixed int_ / frac_): the DIV-period frequency error (integer case), the phase
+  error's mean, last values and drift, t_acq_off, t_lock, the first comparison's phase error, the run's
+  wall time and simulated ns.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, os.path.join(ROOT, "benches", "model"))
+import measure as mb  # noqa: E402  (the model bench's measurement library: ports, runner, readers)
+
+FREF = 250e6
+TREF = 1 / FREF
+NFRAC_BITS = 18
+CASES = [  # name, NINT, NFRAC, frequency offset at the start, phase error at the first comparison (s; + = DIV late)
+    ("int", 16, 0, +0.015, +300e-12),
+    ("frac", 16, 78643, -0.015, -300e-12),
+]
+ACQ_CNT, LOCK_CNT = 48, 16        # the logic's reset values (rtl/README.md): hits to ACQ off, then to LOCK
+JUDGE_CYCLES = 32                 # the last cycles judged
+TAIL_TAUS = float(os.environ.get("SETTLE_TAIL_TAUS", "1.0"))  # time constants of the locked tail after LOCK
+T_START = 20e-9                   # bias settles from power-up with the detector idle; then RST_N and the count
+NARROW_INT, NARROW_FRAC = 30e-12, 500e-12
+OSC_DT = 2e-12                    # oscillator decks: 50 steps an oscillator period and more (kit notes)
+
+
+def fail(msg):
+    print(f"settle: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+# ---------------------------------------------------------------------------------------------
+# 1, 2: the oscillator with its loads at the corner
+# ---------------------------------------------------------------------------------------------
+def osc_deck_lines(r, coarse, band, vc_src):
+    nl = r.netlist
+    vn = {k: v for k, v in mb.vco_nets(band, coarse).items()}
+    return [
+        "Vdd vdd 0 {vdd}",
+        vc_src,
+        nl.inst("Xvco", "vco", vn),
+        nl.inst("Xbuf", "buf", {"INP": "outp", "INN": "outn", "OUT": "clkout", "VDD": "vdd", "VSS": "0"}),
+        "Cspine clkout 0 {20f*cscale}  $ the 20 fF clock spine",
+        nl.inst("Xdiv", "div", {"CKP": "outp", "CKN": "outn", "M": mb.bits("M", 16),
+                                "DIVOUT": "divout", "VDD": "vdd", "VSS": "0"}),
+        "* the divider's next stage: the detector's DIV input and the logic's, about 1 fF",
+        "Cdl divout 0 {1f*cscale}",
+    ]
+
+
+class Osc:
+    def __init__(self, r):
+        self.r = r
+        self.kbits = sorted(int(p[1:]) for p in r.netlist.ports["vco"] if re.fullmatch(r"K\d+", p.upper()))
+        self.bbits = sorted(int(p[1:]) for p in r.netlist.ports["vco"] if re.fullmatch(r"B\d+", p.upper()))
+        self.cache = {}
+
+    def f_mid(self, coarse, band):
+        """f(VMID) of (coarse, band): a 3 ns transient from power-up, the last 1.8 ns counted."""
+        key = (coarse, band)
+        if key in self.cache:
+            return self.cache[key]
+        r, vm = self.r, self.r.vdd / 2
+        name = f"probe_k{coarse}_b{band}"
+        lines = osc_deck_lines(r, coarse, band, f"Vvc vc 0 {vm}")
+        lines += [f".tran {OSC_DT} 3n 0 {OSC_DT} uic", ".control", "set wr_singlescale", "run",
+                  f"wrdata {name}.txt v(outp)", f"echo {name}_done", ".endc"]
+        r.run(name, "\n".join(lines))
+        rows = mb.wrdata_read(os.path.join(r.dir, f"{name}.txt"), 1)
+        t = [x[0] for x in rows]
+        ro = mb.crossings(t, [x[1] for x in rows], r.vdd / 2)
+        f = mb.freq_from_edges(ro, 1.2e-9, 3e-9, f"osc probe coarse {coarse} band {band}")
+        self.cache[key] = f
+        print(f"osc probe: coarse {coarse} band {band}: f(VMID) = {f / 1e9:.4f} GHz")
+        return f
+
+    def point(self, coarse, band, vc, t_end=6e-9, name=None):
+        """f at a constant VC from power-up (the last t_end - 1.2 ns counted) and DIVOUT's rises."""
+        r = self.r
+        name = name or f"point_k{coarse}_b{band}_{vc:.4f}".replace(".", "p")
+        lines = osc_deck_lines(r, coarse, band, f"Vvc vc 0 {vc:.6f}")
+        lines += [f".tran {OSC_DT} {t_end:.4e} 0 {OSC_DT} uic", ".control", "set wr_singlescale", "run",
+                  f"wrdata {name}.txt v(outp) v(divout)", f"echo {name}_done", ".endc"]
+        r.run(name, "\n".join(lines))
+        rows = mb.wrdata_read(os.path.join(r.dir, f"{name}.txt"), 2)
+        t = [x[0] for x in rows]
+        ro = mb.crossings(t, [x[1] for x in rows], r.vdd / 2)
+        rd = mb.crossings(t, [x[2] for x in rows], r.vdd / 2)
+        return mb.freq_from_edges(ro, 1.2e-9, t_end, f"osc point {name}"), rd, ro
+
+    def search(self, target):
+        """The logic's search rules (rtl/README.md): coarse code binary over K at band 16 (keep a bit
+        while f(VMID) <= target), then the nearer of K and K + 1; the band binary over B in that code,
+        then the nearer of B and B + 1."""
+        def binary(nbits, f_of):
+            code = 0
+            for b in reversed(range(nbits)):
+                trial = code | (1 << b)
+                if f_of(trial) <= target:
+                    code = trial
+            if code + 1 < (1 << nbits) and abs(f_of(code + 1) - target) < abs(f_of(code) - target):
+                code += 1
+            return code
+        coarse = binary(len(self.kbits), lambda k: self.f_mid(k, 16)) if self.kbits else 0
+        band = binary(len(self.bbits), lambda b: self.f_mid(coarse, b))
+        return coarse, band
+
+    def table(self, coarse, band):
+        """f(VC) over a VC staircase (0.1 V to VDD - 0.1 V, 8 levels, 1.6 ns each, the last 1.2 ns
+        counted), the divider's delay (OUTP's rise to DIVOUT's rise, M = 16) and the tuning input's
+        capacitance (charge into VC at each 20 ps step over the step)."""
+        r, vdd = self.r, self.r.vdd
+        n = 8
+        vcs = [round(0.10 + i * (vdd - 0.20) / (n - 1), 4) for i in range(n)]
+        t_first, t_level, t_meas = 1.0e-9, 1.6e-9, 1.2e-9
+        pwl, t = ["0", str(vcs[0])], t_first + t_level
+        steps = []
+        for v in vcs[1:]:
+            pwl += [f"{t:.4e}", pwl[-1], f"{t + 20e-12:.4e}", str(v)]
+            steps.append(t)
+            t += t_level
+        t_end = t
+        name = f"table_k{coarse}_b{band}"
+        lines = osc_deck_lines(r, coarse, band, f"Vvc vc 0 PWL({' '.join(pwl)})")
+        lines += [f".tran {OSC_DT} {t_end:.4e} 0 {OSC_DT} uic", ".control", "set wr_singlescale", "run",
+                  f"wrdata {name}.txt v(outp) v(divout) i(Vvc)", f"echo {name}_done", ".endc"]
+        r.run(name, "\n".join(lines))
+        rows = mb.wrdata_read(os.path.join(r.dir, f"{name}.txt"), 3)
+        t = [x[0] for x in rows]
+        ro = mb.crossings(t, [x[1] for x in rows], vdd / 2)
+        rd = mb.crossings(t, [x[2] for x in rows], vdd / 2)
+        ivc = [x[3] for x in rows]
+        fs = []
+        for i, v in enumerate(vcs):
+            t1 = t_first + (i + 1) * t_level
+            fs.append(mb.freq_from_edges(ro, t1 - t_meas, t1, f"osc table: coarse {coarse} band {band} VC {v}"))
+        delays = []
+        for a in rd:
+            prev = [x for x in ro if x < a]
+            if a > t_first and prev:
+                delays.append(a - prev[-1])
+        if not delays:
+            fail("osc table: no divider edges")
+        # the tuning input: charge drawn at each step over the step's 100 ps, less the level's mean current
+        caps = []
+        for k, ts in enumerate(steps):
+            base = [iv for tt, iv in zip(t, ivc) if ts - 0.3e-9 <= tt < ts]
+            i0 = sum(base) / len(base) if base else 0.0
+            q = mb.integ(t, [iv - i0 for iv in ivc], ts, ts + 100e-12)
+            caps.append(abs(q / (vcs[k + 1] - vcs[k])))
+        if any(b <= a for a, b in zip(fs, fs[1:])):
+            fail(f"osc table: f(VC) is not rising in coarse {coarse} band {band}: {fs}")
+        return vcs, fs, sum(delays) / len(delays), max(caps)
+
+
+def f_of_vc(vcs, fs, v):
+    """The d_osc's table: linear between the points, the end segments carried on beyond them."""
+    if v <= vcs[0]:
+        i = 0
+    elif v >= vcs[-1]:
+        i = len(vcs) - 2
+    else:
+        i = max(k for k in range(len(vcs) - 1) if vcs[k] <= v)
+    return fs[i] + (fs[i + 1] - fs[i]) * (v - vcs[i]) / (vcs[i + 1] - vcs[i])
+
+
+def vc_of_f(vcs, fs, f):
+    lo, hi = vcs[0] - 0.2, vcs[-1] + 0.2
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        if f_of_vc(vcs, fs, mid) < f:
+            lo = mid
+        else:
+            hi = mid
+    return (lo + hi) / 2
+
+
+# ---------------------------------------------------------------------------------------------
+# 4: the fine code (when the bias has the fine trim)
+# ---------------------------------------------------------------------------------------------
+def fine_code(r):
+    fine_bits = sorted(int(p[1:]) for p in r.netlist.ports["bias"] if re.fullmatch(r"F\d+", p.upper()))
+    if not fine_bits or not r.netlist.has_port("bias", "VZ"):
+        return None, "the bias has no fine trim into VZ (no F ports): no fine code"
+    nmax = (1 << len(fine_bits)) - 1
+    mid = (nmax + 1) // 2
+    # aligned edges, lock mode from cycle ACQ_OFF_CYCLE: measure.pfd_deck, the model bench's detector deck
+    rows = mb.pfd_deck(r, "charge", [0.0] * (mb.ACQ_ON_CYCLE + 1), 25e-9)
+    t = [x[0] for x in rows]
+    ivc = [x[1] for x in rows]
+    ivz = [x[2] + x[3] for x in rows]
+    cyc = lambda k: 25e-9 + k * mb.T_REF - 0.5e-9
+    b = mb.ACQ_ON_CYCLE
+    q = (mb.integ(t, ivc, cyc(b - 2), cyc(b)) + mb.integ(t, ivz, cyc(b - 2), cyc(b))) / 2
+    # the fine trim's step: the bias alone with VZ held at VMID, the fine code at mid and at the top
+    step = fine_step(r, mid, nmax)
+    code = int(round(mid - (q / mb.T_REF) / step))
+    code = max(0, min(nmax, code))
+    return code, (f"pumps' net charge at zero phase error in lock mode {q * 1e15:.3f} fC a cycle "
+                  f"({q / mb.T_REF * 1e9:.2f} nA); fine step {step * 1e9:.3f} nA a code")
+
+
+def fine_step(r, mid, top):
+    nl, vm = r.netlist, r.vdd / 2
+    lines = ["Vdd vdd 0 {vdd}", "Virs irs 0 10.3", "Riref irs iref 1meg", "Cpin iref 0 {50f*cscale}",
+             f"Vz fz 0 {vm}"]
+    ports = [p for p in nl.ports["bias"] if re.fullmatch(r"F\d+", p.upper())]
+    for p in ports:
+        k = int(p[1:])
+        a = r.vdd if (mid >> k) & 1 else 0
+        b = r.vdd if (top >> k) & 1 else 0
+        lines.append(f"Vf_{p.lower()} c_{p.lower()} 0 PWL(0 {a} 40n {a} 40.5n {b})")
+    bn = mb.bias_nets(16, 0x80, 0x80, 0, fz="fz")
+    bn = {k: v for k, v in bn.items() if not (isinstance(v, tuple) and v[1] == "F")}
+    for p in ports:
+        bn[p.upper()] = f"c_{p.lower()}"
+    lines.append(nl.inst("XB", "bias", bn))
+    lines += [".tran 0.1n 70n 0 0.1n uic", ".control", "run",
+              "meas tran i_mid avg i(Vz) from=35n to=40n", "meas tran i_top avg i(Vz) from=65n to=70n",
+              "echo finestep $&i_mid $&i_top", "echo finestep_done", ".endc"]
+    text = r.run("finestep", "\n".join(lines))
+    m = re.search(r"finestep (\S+) (\S+)", text)
+    if not m:
+        fail("fine step: figures not found")
+    # current into VZ = -i(Vz) (the source's current flows from + through it)
+    i_mid, i_top = -float(m.group(1)), -float(m.group(2))
+    if abs(i_top - i_mid) < 1e-12:
+        fail("fine step: the fine code moves no current into VZ")
+    return (i_top - i_mid) / (top - mid)
+
+
+# ---------------------------------------------------------------------------------------------
+# 5: the loop deck
+# ---------------------------------------------------------------------------------------------
+def loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel):
+    nl, vdd = r.netlist, r.vdd
+    name, nint, nfrac = case[0], case[1], case[2]
+    coarse, band, ip, ts, tz, fine = codes
+    vcs, fs, t_div, c_vc = model
+    wclass = 1 if nfrac else 0
+    vvp = os.path.join(ROOT, "build", "settle", "phase_cosim.vvp")
+    if not os.path.exists(vvp):
+        fail(f"{vvp} is not built (make settle-build)")
+    bn = mb.bias_nets(ip, ts, tz, fine if fine is not None else 0, fz="vz")
+    lines = [
+        f"* case {name}: N = {nint} + {nfrac}/2^18, band {band}, coarse {coarse}, Ip {ip}, TS {ts:#04x}, "
+        f"TZ {tz:#04x}, fine {fine}",
+        "* the kit cells that carry the logic's outputs (copied from the kit by make: rtl/Makefile)",
+        f".include {os.path.join(ROOT, 'build', 'kitcells.sp')}",
+        "Vdd vdd 0 {vdd}",
+        "* REF: 250 MHz, 30 ps edges, through 100 ohm of source impedance",
+        f"Vrefs refs 0 PULSE(0 {{vdd}} {t_ref1:.6e} 30p 30p {TREF / 2 - 30e-12:.6e} {TREF:.6e})",
+        "Rref refs ref 100",
+        "* IREF: 10 uA through 1 Mohm from the SoC side; the pin's 50 fF",
+        "Virs irs 0 10.3", "Riref irs iref 1meg", "Cpin iref 0 {50f*cscale}",
+        "* transistor blocks; codes tied to the rails: Ip, trims, fine (the logic holds the same codes)",
+        nl.inst("Xpfd", "pfd", mb.pfd_nets()),
+        nl.inst("Xcp1", "cp1", {**mb.cp1_nets("up", "dn", "acq", "vc"), "UPB": "upb", "DNB": "dnb"}),
+        nl.inst("Xcp2", "cp2", {**mb.cp2_nets("up", "dn", "acq", "vz"), "UPB": "upb", "DNB": "dnb"}),
+        nl.inst("Xcp3", "cp3", {**mb.cp3_nets("up3", "dn3", "vdd", "vz"), "UP3B": "up3b", "DN3B": "dn3b"}),
+        nl.inst("Xlf", "lf", mb.lf_nets("vc", "vz", "0", "0", "vmid")),
+        nl.inst("Xb", "bias", bn),
+        nl.inst("Xw", "wdet", mb.wdet_nets(wclass)),
+        f"* the oscillator's tuning input: its capacitance measured by the oscillator table deck",
+        f"Cvcin vc 0 {max(c_vc, 0.05e-15):.4e}",
+        "* the phase model: d_osc on the corner's table f(VC) of the chosen band, into the counter",
+        f".model ph_osc d_osc(cntl_array=[{' '.join('%.5g' % v for v in vcs)}]",
+        f"+ freq_array=[{' '.join('%.7g' % f for f in fs)}]",
+        "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13)",
+        "Aosc vc osc ph_osc",
+        "* the logic and the divider's counter (benches/settle/phase_cosim.sv); d_cosim's delay = the",
+        "* divider's clock-to-DIVOUT delay at the corner",
+        f"Vrstn rst_n 0 PWL(0 0 {t_rel - 10e-12:.6e} 0 {t_rel + 10e-12:.6e} {{vdd}})",
+        f".model lg_adc adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1e-12 fall_delay=1e-12)",
+        "Alg_adc [rst_n ref win_n win_w early] [lg_rst lg_ref lg_wn lg_ww lg_e] lg_adc",
+        ".model lg_zero d_pulldown",
+        "Azero lg_z lg_zero",
+        f".model ph_logic d_cosim(simulation=\"ivlng\" delay={t_div:.4e}",
+        f"+ sim_args=[\"{vvp}\" \"+nint={nint}\" \"+nfrac={nfrac}\" \"+coarse={coarse}\" \"+band={band}\"",
+        f"+ \"+ip={ip}\" \"+ts={ts}\" \"+tz={tz}\" \"+fine={fine if fine is not None else 256}\" \"+progress=0\"])",
+        "Alg [lg_rst lg_ref osc lg_wn lg_ww lg_e lg_z] [lg_lock lg_acqb lg_div] ph_logic",
+        ".model lg_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+        "Alg_iacq lg_acqb lg_acq lg_inv",
+        ".model lg_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 "
+        "t_rise=20e-12 t_fall=20e-12)",
+        "Alg_dac [lg_acq lg_lock lg_div] [acq_s lock_s div_s] lg_dac",
+        "* DIV leaves the phase model through 100 ohm (the divider's output stage); ACQ and LOCK through",
+        "* 100 ohm and a kit buffer cell, as the logic's outputs in the transistor decks",
+        "Rdiv div_s div 100",
+        "Racq acq_s acq_d 100", "Rlock lock_s lock_d 100",
+        "xb_acq 0 vdd acq_d acq HB1xp67_ASAP7_75t_R",
+        "xb_lock 0 vdd lock_d lock HB1xp67_ASAP7_75t_R",
+        "xl_lock 0 vdd lock lock_l INVx1_ASAP7_75t_R",
+        f".ic v(vc)={vc0:.5f} v(vz)={vc0:.5f}",
+        "* solver settings: doc/failures/settle-timestep.md",
+        ".options abstol=1e-10 chgtol=1e-16 xtrtol=3",
+        f".tran 5p {t_stop:.4e} 0 {MAXSTEP} uic",
+        ".control", "set wr_singlescale", "run", "rusage time",
+        f"wrdata {name}_wave.txt v(ref) v(div) v(vc) v(vz) v(acq) v(lock) v(win_n) v(early)",
+        "* the phase model's own oscillator edges (event times, fs), for its frequency",
+        f"eprvcd osc > {name}_osc.vcd",
+        f"echo {name}_done", ".endc",
+    ]
+    return lines
+
+
+MAXSTEP = os.environ.get("SETTLE_MAXSTEP", "100p")
+
+
+def vcd_rises(path, signal):
+    """Rising edges (s) of a one-bit signal in ngspice's eprvcd output."""
+    if not os.path.exists(path):
+        fail(f"{path} is missing")
+    code, scale, t, out = None, 1e-15, 0.0, []
+    units = {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+    with open(path) as fh:
+        for ln in fh:
+            w = ln.split()
+            if not w:
+                continue
+            if w[0] == "$timescale":
+                scale = float(w[1]) * units[w[2]]
+            elif w[0] == "$var" and w[4] == signal:
+                code = w[3]
+            elif w[0].startswith("#"):
+                t = int(w[0][1:]) * scale
+            elif code and w[0] == "1" + code:
+                out.append(t)
+    if code is None:
+        fail(f"{path}: no signal {signal}")
+    return out
+
+
+def judge(r, case, model, tau, wave, t_stop):
+    name, nint, nfrac = case[0], case[1], case[2]
+    vcs, fs, _, _ = model
+    vdd = r.vdd
+    h = vdd / 2
+    rows = mb.wrdata_read(wave, 8)
+    t = [x[0] for x in rows]
+    col = lambda j: [x[j] for x in rows]
+    ref_e = mb.crossings(t, col(1), h)
+    div_e = mb.crossings(t, col(2), h)
+    vc, acq, lock, win_n = col(3), col(5), col(6), col(7)
+    n_tot = nint + nfrac / 2 ** NFRAC_BITS
+    f_tgt = n_tot * FREF
+    if len(ref_e) < JUDGE_CYCLES + 2 or len(div_e) < 2:
+        fail(f"{name}: too few edges (REF {len(ref_e)}, DIV {len(div_e)})")
+    # phase error a cycle: DIV's rise nearest each REF rise (+ = DIV late, UP the wider pulse)
+    pe = []
+    for tr in ref_e:
+        d = min(div_e, key=lambda x: abs(x - tr))
+        if abs(d - tr) < TREF / 2:
+            pe.append((tr, d - tr))
+    t_win = ref_e[-JUDGE_CYCLES - 1]
+    last = [p for tr, p in pe if tr >= t_win]
+    if len(last) < JUDGE_CYCLES // 2:
+        fail(f"{name}: DIV does not follow REF over the last cycles")
+    tl = [tr for tr, p in pe if tr >= t_win]
+    n = len(last)
+    mt, mp = sum(tl) / n, sum(last) / n
+    sxx = sum((a - mt) ** 2 for a in tl)
+    slope = sum((a - mt) * (b - mp) for a, b in zip(tl, last)) / sxx  # s of phase a s
+    # levels over the judged window
+    sel = [i for i, x in enumerate(t) if x >= t_win]
+    lock_low = min(lock[i] for i in sel)
+    acq_high = max(acq[i] for i in sel)
+    # WIN_N at each REF edge of the window (the detector's result of the cycle before, latched)
+    wn_at = []
+    for tr in ref_e:
+        if tr >= t_win:
+            i = min(range(len(t)), key=lambda k: abs(t[k] - (tr - 20e-12)))
+            wn_at.append(win_n[i] > h)
+    narrow = NARROW_FRAC if nfrac else NARROW_INT
+    held = abs(mp) + abs(slope) * tau
+    flag = int(lock_low > h and acq_high < h and all(wn_at) and held <= narrow)
+    # the model's own frequency: its oscillator's rising edges over the window (d_osc's event times,
+    # exact for the model; f(VC) from the table averaged over the window's time points differed from
+    # them by 68 ppm in an active stretch: d_osc does not integrate VC's pulses as a trapezoid does)
+    osc_e = vcd_rises(wave.replace("_wave.txt", "_osc.vcd"), "osc")
+    e = [x for x in osc_e if x >= t_win]
+    if len(e) < JUDGE_CYCLES * nint // 2:
+        fail(f"{name}: too few oscillator edges in the judged window ({len(e)})")
+    f_mean = (len(e) - 1) / (e[-1] - e[0])
+    ppm = abs(f_mean / f_tgt - 1) * 1e6
+    out = {"lock_flag": flag, "freq_error_ppm": ppm}
+    pre = name + "_"
+    if not nfrac:
+        k = JUDGE_CYCLES
+        dv = [x for x in div_e if x >= t_win]
+        if len(dv) > k:
+            out[pre + "div_period_ppm"] = abs((dv[k] - dv[0]) / k / (nint / f_tgt * FREF) / TREF - 1) * 1e6
+    out[pre + "phase_mean_ps"] = mp * 1e12
+    out[pre + "phase_drift_ps_per_us"] = slope * 1e12 * 1e-6
+    out[pre + "phase_held_ps"] = held * 1e12
+    out[pre + "win_n_hits_last"] = sum(wn_at)
+    out[pre + "phase0_ps"] = pe[0][1] * 1e12 if pe else float("nan")
+    acq_off = [t[i] for i in range(1, len(t)) if acq[i - 1] > h >= acq[i]]
+    lock_on = [t[i] for i in range(1, len(t)) if lock[i - 1] < h <= lock[i]]
+    out[pre + "t_acq_off_ns"] = acq_off[0] * 1e9 if acq_off else -1
+    out[pre + "t_lock_ns"] = lock_on[0] * 1e9 if lock_on else -1
+    last8 = ", ".join("%.1f" % (p * 1e12) for p in last[-8:])
+    print(f"{name}: phase error over the last 8 cycles (ps): {last8}")
+    return out, pe
+
+
+def main():
+    r = mb.Runner()
+    t_all = time.time()
+    osc = Osc(r)
+    results = []
+    lf = mb.measure_lf(r)
+    tau = lf["rz_ohm"] * 10 * lf["cz_f"]
+    print(f"lf: Rz {lf['rz_ohm']:.1f} ohm, Cz {lf['cz_f'] * 1e12:.3f} pF: tau = Rz x 10 Cz = {tau * 1e9:.1f} ns")
+    fine, why = fine_code(r)
+    print(f"codes: Ip 16 (nominal), TS 0x80, TZ 0x80 (mid-code), fine {fine}: {why}")
+    only = os.environ.get("SETTLE_CASES")
+    for case in CASES:
+        name, nint, nfrac, dfrac, ph0 = case
+        if only and name not in only.split(","):
+            continue
+        n_tot = nint + nfrac / 2 ** NFRAC_BITS
+        f_tgt = n_tot * FREF
+        coarse, band = osc.search(f_tgt)
+        vcs, fs, t_div, c_vc = osc.table(coarse, band)
+        model = (vcs, fs, t_div, c_vc)
+        print(f"{name}: target {f_tgt / 1e9:.6f} GHz: coarse {coarse}, band {band}; table "
+              + " ".join(f"{v:.3f}:{f / 1e9:.4f}" for v, f in zip(vcs, fs))
+              + f" (V:GHz); divider delay {t_div * 1e12:.1f} ps; tuning input {c_vc * 1e15:.3f} fF")
+        f0 = f_tgt * (1 + dfrac)
+        vc0 = vc_of_f(vcs, fs, f0)
+        if not (vcs[0] <= vc0 <= vcs[-1]):
+            fail(f"{name}: the start frequency {f0 / 1e9:.4f} GHz is outside band {band}'s table")
+        # RST_N's release half an osc period before an osc rise (d_osc with init_phase 0 rises at
+        # (k + 1/2) / f0 while VC stays at VC0); DIV's first rise M rises later, plus the divider's
+        # delay; REF's first edge placed so that the first comparison has the case's phase error
+        t_rel = math.floor(T_START * f0) / f0
+        t_div1 = t_rel + (nint - 0.5) / f0 + t_div
+        t_ref1 = t_div1 - ph0
+        t_lock_exp = t_ref1 + (ACQ_CNT + LOCK_CNT + 40) * TREF
+        t_stop = t_lock_exp + TAIL_TAUS * tau + JUDGE_CYCLES * TREF
+        t_stop = float(os.environ.get("SETTLE_TSTOP", t_stop))  # a shorter run while designing (s)
+        codes = (coarse, band, 16, 0x80, 0x80, fine)
+        lines = loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel)
+        t0 = time.time()
+        r.run(f"{name}", "\n".join(lines))
+        wall = time.time() - t0
+        out, pe = judge(r, case, model, tau, os.path.join(r.dir, f"{name}_wave.txt"), t_stop)
+        print(f"{name}: start {f0 / 1e9:.6f} GHz ({dfrac * 100:+.1f} %), VC0 = VZ0 = {vc0:.4f} V, REF's first "
+              f"edge {t_ref1 * 1e9:.3f} ns; ran {t_stop * 1e9:.0f} ns in {wall:.0f} s")
+        out[f"{name}_sim_ns"] = t_stop * 1e9
+        out[f"{name}_wall_s"] = wall
+        results.append(out)
+    for out in results:
+        for k, v in out.items():
+            print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    for k, t in r.times.items():
+        print(f"deck {k}: {t:.1f} s")
+    print(f"settle_wall_s = {time.time() - t_all:.1f}")
+
+
+if __name__ == "__main__":
+    main()
