@@ -48,6 +48,7 @@ NCYC = 10
 PHASE0 = float(os.environ.get("CYCLES_PHASE0", "40e-12"))  # DIV late by this at the first comparison
 VC0_TOL = 300e-6     # relative frequency error accepted at VC0 (300 ppm: 1.2 ps of phase a cycle)
 T_REST = 30e-9       # the bias's settling from power-up (model bench: about 20 ns at tt)
+T_POINT = 5.5e-9     # constant-VC runs: long enough for DIV's first rise (about 4.1 ns at 4 GHz)
 TOP = os.path.join(ROOT, "spice", "alpcap.sp")
 MOVING = ("xvco", "xbuf", "xdiv")   # instances left out of the rest deck (they start from power-up)
 
@@ -137,14 +138,15 @@ def main():
     osc = st.Osc(r)
     coarse, band = osc.search(target)
     # VC0 by secant steps from VMID and the search's f(VMID)
+    # (the first step takes a gain of 1.5 f per volt, about the bands' KVCO / f near VMID at tt)
     v0, f0 = vdd / 2, osc.f_mid(coarse, band)
-    v1 = v0 + (0.04 if f0 < target else -0.04)
-    f1, rd, ro = osc.point(coarse, band, v1)
+    v1 = v0 + max(-0.08, min(0.08, (target - f0) / (1.5 * f0)))
+    f1, rd, ro = osc.point(coarse, band, v1, T_POINT)
     for _ in range(4):
         if abs(f1 / target - 1) <= VC0_TOL:
             break
         v0, f0, v1 = v1, f1, v1 + (target - f1) * (v1 - v0) / (f1 - f0)
-        f1, rd, ro = osc.point(coarse, band, v1)
+        f1, rd, ro = osc.point(coarse, band, v1, T_POINT)
     if abs(f1 / target - 1) > VC0_TOL:
         fail(f"no VC within {VC0_TOL * 1e6:.0f} ppm of 4 GHz in band {band} (last {v1:.4f} V: {f1 / 1e9:.5f} GHz)")
     vc0 = v1

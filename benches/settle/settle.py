@@ -34,9 +34,10 @@ Figures (name = number; lock_flag and freq_error_ppm are printed once a case, an
                   REF-to-DIV phase error plus its drift carried over one more tau
                   (|mean| + |slope| x tau) inside the class's narrow window (integer: 30 ps, the plan's
                   bound; fractional: 500 ps, the plan's window for the MASH's excursion); else 0
-  freq_error_ppm  |f / (N fref) - 1|, f = the phase model's own frequency f(VC) from the d_osc table,
-                  averaged over the last JUDGE_CYCLES cycles (exact for the model; a DIV-period figure over
-                  a short window would carry the MASH's excursion)
+  freq_error_ppm  |f / (N fref) - 1|, f = the phase model's own oscillator frequency over the last
+                  JUDGE_CYCLES cycles, from its rising edges (d_osc's event times, written by eprvcd):
+                  exact for the model; a DIV-period figure over a short window would carry the MASH's
+                  excursion (doc/failures/settle-model-frequency.md)
   and, per case (prefixed int_ / frac_): the DIV-period frequency error (integer case), the phase
   error's mean, last values and drift, t_acq_off, t_lock, the first comparison's phase error, the run's
   wall time and simulated ns.
@@ -266,8 +267,8 @@ def fine_step(r, mid, top):
     m = re.search(r"finestep (\S+) (\S+)", text)
     if not m:
         fail("fine step: figures not found")
-    # current into VZ = -i(Vz) (the source's current flows from + through it)
-    i_mid, i_top = -float(m.group(1)), -float(m.group(2))
+    # current from the bias into VZ = i(Vz): it enters the holding source at its + node
+    i_mid, i_top = float(m.group(1)), float(m.group(2))
     if abs(i_top - i_mid) < 1e-12:
         fail("fine step: the fine code moves no current into VZ")
     return (i_top - i_mid) / (top - mid)

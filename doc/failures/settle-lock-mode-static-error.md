@@ -1,0 +1,20 @@
+# settle: ACQ goes off but LOCK never rises at tt (integer case)
+
+What failed (bench settle, case int, tt, blocks as on main at 665c7c1, commit 5377967 of h/loop,
+2026-12-20; schematic: pfd, cp1, cp2, cp3, lf, bias, wdet transistors, oscillator and divider the phase
+model): N = 16, started 1.5 % high with DIV 288 ps late. ACQ went off at 299.6 ns (48 narrow hits); LOCK
+never rose in the 1135 ns run. Over the last 32 cycles the REF-to-DIV phase error sat at 97 ps (DIV
+late) and drifted by +61 ps/us, WIN_N was low at every edge; frequency error 59 ppm from DIV's periods.
+lock_flag = 0.
+
+Cause: the codes are the plan's: Ip 16, both pump-3 trims at mid-code 0x80, no fine code (the first-cut
+bias has no fine trim). At mid-code the pumps leave a net -61 nA at zero phase error in lock mode
+(benches/charge_tt.sp; model bench: about -62 nA), which in lock, where the pumped difference is 0.1 Ip,
+needs about 110 ps of static phase error: far outside the 20 ps narrow window, so the lock detector's
+16 hits never come after the mode switch (the same as lock_tt's attempt 1,
+loop-lock-mode-vz-drift.md). lock_tt passes only with the sink trim preset at 0x40.
+
+Fix: the fine trim into VZ (bias F0..F8, the pump helper's redesign, F3/F4 of the review) and the
+switching-charge repairs; the bench then presets the fine code where the pumps' measured net charge at
+zero phase error puts it (benches/settle/settle.py, fine_code). Open until those blocks land in main.
+The bench is not given the 0x40 preset: that would stand in for a trim the design doesn't have.
