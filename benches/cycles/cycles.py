@@ -142,10 +142,15 @@ def main():
     v0, f0 = vdd / 2, osc.f_mid(coarse, band)
     v1 = v0 + max(-0.08, min(0.08, (target - f0) / (1.5 * f0)))
     f1, rd, ro = osc.point(coarse, band, v1, T_POINT)
+    vlo, vhi = 0.10, vdd - 0.10   # the usable VC (plan: 0.2 V from the rails; the osc tables' span)
     for _ in range(4):
         if abs(f1 / target - 1) <= VC0_TOL:
             break
-        v0, f0, v1 = v1, f1, v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+        v2 = min(vhi, max(vlo, v1 + (target - f1) * (v1 - v0) / (f1 - f0)))
+        if v2 == v1:
+            fail(f"no band reaches {target / 1e9:.3f} GHz at this corner: the search's band {band} "
+                 f"(coarse {coarse}) gives {f1 / 1e9:.4f} GHz at VC = {v1:.3f} V, the end of the usable VC")
+        v0, f0, v1 = v1, f1, v2
         f1, rd, ro = osc.point(coarse, band, v1, T_POINT)
     if abs(f1 / target - 1) > VC0_TOL:
         fail(f"no VC within {VC0_TOL * 1e6:.0f} ppm of 4 GHz in band {band} (last {v1:.4f} V: {f1 / 1e9:.5f} GHz)")

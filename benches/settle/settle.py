@@ -277,7 +277,7 @@ def fine_step(r, mid, top):
 # ---------------------------------------------------------------------------------------------
 # 5: the loop deck
 # ---------------------------------------------------------------------------------------------
-def loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel):
+def loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel, maxstep):
     nl, vdd = r.netlist, r.vdd
     name, nint, nfrac = case[0], case[1], case[2]
     coarse, band, ip, ts, tz, fine = codes
@@ -339,7 +339,7 @@ def loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel):
         f".ic v(vc)={vc0:.5f} v(vz)={vc0:.5f}",
         "* solver settings: doc/failures/settle-timestep.md",
         ".options abstol=1e-10 chgtol=1e-16 xtrtol=3",
-        f".tran 5p {t_stop:.4e} 0 {MAXSTEP} uic",
+        f".tran 5p {t_stop:.4e} 0 {maxstep} uic",
         ".control", "set wr_singlescale", "run", "rusage time",
         f"wrdata {name}_wave.txt v(ref) v(div) v(vc) v(vz) v(acq) v(lock) v(win_n) v(early)",
         "* the phase model's own oscillator edges (event times, fs), for its frequency",
@@ -349,7 +349,7 @@ def loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel):
     return lines
 
 
-MAXSTEP = os.environ.get("SETTLE_MAXSTEP", "100p")
+MAXSTEPS = ["100p", "97p", "94p"]
 
 
 def vcd_rises(path, signal):
@@ -473,6 +473,10 @@ def main():
               + " ".join(f"{v:.3f}:{f / 1e9:.4f}" for v, f in zip(vcs, fs))
               + f" (V:GHz); divider delay {t_div * 1e12:.1f} ps; tuning input {c_vc * 1e15:.3f} fF")
         f0 = f_tgt * (1 + dfrac)
+        if not (fs[0] <= f_tgt <= fs[-1]):
+            fail(f"{name}: no band reaches {f_tgt / 1e9:.4f} GHz at this corner: the search's band {band} "
+                 f"(coarse {coarse}) spans {fs[0] / 1e9:.4f} to {fs[-1] / 1e9:.4f} GHz over VC "
+                 f"{vcs[0]:.2f} to {vcs[-1]:.2f} V")
         vc0 = vc_of_f(vcs, fs, f0)
         if not (vcs[0] <= vc0 <= vcs[-1]):
             fail(f"{name}: the start frequency {f0 / 1e9:.4f} GHz is outside band {band}'s table")
@@ -486,15 +490,31 @@ def main():
         t_stop = t_lock_exp + TAIL_TAUS * tau + JUDGE_CYCLES * TREF
         t_stop = float(os.environ.get("SETTLE_TSTOP", t_stop))  # a shorter run while designing (s)
         codes = (coarse, band, 16, 0x80, 0x80, fine)
-        lines = loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel)
-        t0 = time.time()
-        r.run(f"{name}", "\n".join(lines))
+        # d_osc's random stop (doc/failures/settle-dosc-rounding-stop.md): "Timestep too small ...
+        # cause unrecorded" when an oscillator edge is queued a rounding error after the current
+        # time. The run is repeated with the largest step 3 % and 6 % shorter, which moves the time
+        # points; any other failure, or a third stop, fails the bench.
+        t0, retries = time.time(), 0
+        for maxstep in MAXSTEPS:
+            lines = loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel, maxstep)
+            try:
+                r.run(f"{name}", "\n".join(lines))
+                break
+            except SystemExit:
+                log = open(os.path.join(r.dir, f"{name}.log")).read()
+                if "cause unrecorded" not in log or maxstep == MAXSTEPS[-1]:
+                    raise
+                m = re.search(r"Timestep too small; time = (\S+)", log)
+                print(f"{name}: d_osc's rounding stop at {m.group(1) if m else '?'} s with a {maxstep} largest "
+                      f"step; repeated with {MAXSTEPS[retries + 1]}")
+                retries += 1
         wall = time.time() - t0
         out, pe = judge(r, case, model, tau, os.path.join(r.dir, f"{name}_wave.txt"), t_stop)
         print(f"{name}: start {f0 / 1e9:.6f} GHz ({dfrac * 100:+.1f} %), VC0 = VZ0 = {vc0:.4f} V, REF's first "
               f"edge {t_ref1 * 1e9:.3f} ns; ran {t_stop * 1e9:.0f} ns in {wall:.0f} s")
         out[f"{name}_sim_ns"] = t_stop * 1e9
         out[f"{name}_wall_s"] = wall
+        out[f"{name}_retries"] = retries
         results.append(out)
     for out in results:
         for k, v in out.items():
