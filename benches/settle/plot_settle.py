@@ -49,7 +49,7 @@ def main():
         ax.plot([p[0] for p in pe], [p[1] for p in pe], ".", ms=2)
         ax.axhline(0, color="k", lw=0.5)
         ax.set_ylabel("DIV - REF (ps)")
-        ax.set_ylim(-400, 400)
+        ax.set_ylim(-400, 400) if c == "int" else ax.set_ylim(-1200, 1200)
         ax = axes[2][j]
         ax.plot(t, [x[5] for x in rows], lw=0.8, label="ACQ")
         ax.plot(t, [x[6] for x in rows], lw=0.8, label="LOCK")
