@@ -215,7 +215,10 @@ def main():
     ]
     for k in range(0, len(ics), 6):
         deck.append(".ic " + " ".join(ics[k:k + 6]))
-    deck += [f".tran 5p {t_stop:.6e} 0 5p uic",
+    deck += ["* chgtol as the settle deck (without it: 'timestep too small ... cause unrecorded' at REF's",
+             "* first edge at ff: doc/failures/cycles-ff-first-edge.md); the 5 ps step of lock_tt",
+             ".options chgtol=1e-16",
+             f".tran 5p {t_stop:.6e} 0 5p uic",
              ".control", "set wr_singlescale", "run", "rusage time",
              "wrdata cycles_wave.txt v(ref) v(divout) v(vc) v(vz) v(xtop.outp) v(m4) v(m3) v(m2) v(m1) v(m0)",
              "echo cycles_done", ".endc"]

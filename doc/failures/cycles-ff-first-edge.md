@@ -1,0 +1,14 @@
+# cycles: the whole deck stopped at REF's first edge at ff
+
+What failed: bench cycles at ff (commit a890571, 2026-12-20, first-cut blocks as on main at 665c7c1):
+the whole transistor deck (lock_tt's settings: trap, 5 ps largest step, abstol 1e-10 from
+benches/logic_cosim.inc) stopped at 3.804 ns, at REF's first edge (DIV's first rise at 3.836 ns), with
+"Timestep too small; time = 3.80398e-09, timestep = 6.25e-24: cause unrecorded", after 29 s.
+
+Cause: not pinned down. "cause unrecorded" means no node was named for the failed steps; the stop comes
+where REF's edge reaches both the detector's transistors and the logic's adc_bridge (an event into
+d_cosim), as the settle deck's stops and the lead's first loop decks' stops near the first edges did.
+
+Fix: `.options chgtol=1e-16` (as the settle deck): the same deck then ran past the edge to 5 ns (a
+5 ns trial in a copy of the run folder). Whether it holds at every corner is checked by the bench's own
+runs, which fail on any stop.
