@@ -5,7 +5,7 @@ of 1135 ns, after 398 s, with "Timestep too small; time = 7.88068e-07, timestep 
 unrecorded", in the middle of a DN pulse (VC falling about 0.3 mV a ps). The integer case of the same
 run and the earlier integer run (same settings) ran their 1135 ns to the end.
 
-Cause: not proven. The likeliest, read from ngspice's d_osc code model ( src/xspice/icm/digital/d_osc/cfunc.mod of the imr/ngspice
+Cause: not proven. The likeliest, read from ngspice's d_osc code model (src/xspice/icm/digital/d_osc/cfunc.mod of the imr/ngspice
 repository): at each analog time point the d_osc recomputes its next edge as T(1) + (1 - dphase) / f,
 with f taken from VC at the new time point, and queues an event there when that is after the current
 time. When a time point lands on an edge that was queued at the previous point, the recomputed edge
