@@ -215,15 +215,26 @@ def main():
     ]
     for k in range(0, len(ics), 6):
         deck.append(".ic " + " ".join(ics[k:k + 6]))
-    deck += ["* chgtol as the settle deck (without it: 'timestep too small ... cause unrecorded' at REF's",
-             "* first edge at ff: doc/failures/cycles-ff-first-edge.md); the 5 ps step of lock_tt",
-             ".options chgtol=1e-16",
+    deck += ["* lock_tt's settings (trap, 5 ps largest step, abstol 1e-10); CHGTOL_LINE",
              f".tran 5p {t_stop:.6e} 0 5p uic",
              ".control", "set wr_singlescale", "run", "rusage time",
              "wrdata cycles_wave.txt v(ref) v(divout) v(vc) v(vz) v(xtop.outp) v(m4) v(m3) v(m2) v(m1) v(m0)",
              "echo cycles_done", ".endc"]
-    t0 = time.time()
-    r.run("cycles", "\n".join(deck))
+    # A stop "Timestep too small ... cause unrecorded" (at ff at REF's first edge:
+    # doc/failures/cycles-ff-first-edge.md) repeats the run with chgtol=1e-16, which passes it but
+    # takes about twice the time points; any other failure, or a second stop, fails the bench.
+    t0, retries = time.time(), 0
+    text = "\n".join(deck)
+    try:
+        r.run("cycles", text.replace("CHGTOL_LINE", "chgtol at its default"))
+    except SystemExit:
+        log = open(os.path.join(r.dir, "cycles.log")).read()
+        if "cause unrecorded" not in log:
+            raise
+        m = re.search(r"Timestep too small; time = (\S+)", log)
+        print(f"cycles: stopped ('cause unrecorded') at {m.group(1) if m else '?'} s; repeated with chgtol=1e-16")
+        retries = 1
+        r.run("cycles", text.replace("CHGTOL_LINE", "chgtol 1e-16 (a repeat)\n.options chgtol=1e-16"))
     wall = time.time() - t0
 
     rows = mb.wrdata_read(os.path.join(r.dir, "cycles_wave.txt"), 10)
@@ -266,6 +277,7 @@ def main():
     print(f"start_freq_error_ppm = {(f1 / target - 1) * 1e6:.1f}")
     print(f"cycles_sim_ns = {t_stop * 1e9:.2f}")
     print(f"cycles_wall_s = {wall:.1f}")
+    print(f"cycles_retries = {retries}")
     for k, tt in r.times.items():
         print(f"deck {k}: {tt:.1f} s")
     print(f"bench_wall_s = {time.time() - t_all:.1f}")

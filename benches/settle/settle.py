@@ -277,7 +277,7 @@ def fine_step(r, mid, top):
 # ---------------------------------------------------------------------------------------------
 # 5: the loop deck
 # ---------------------------------------------------------------------------------------------
-def loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel, maxstep):
+def loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel, maxstep, xtrtol):
     nl, vdd = r.netlist, r.vdd
     name, nint, nfrac = case[0], case[1], case[2]
     coarse, band, ip, ts, tz, fine = codes
@@ -338,7 +338,7 @@ def loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel, maxstep):
         "xl_lock 0 vdd lock lock_l INVx1_ASAP7_75t_R",
         f".ic v(vc)={vc0:.5f} v(vz)={vc0:.5f}",
         "* solver settings: doc/failures/settle-timestep.md",
-        ".options abstol=1e-10 chgtol=1e-16 xtrtol=3",
+        f".options abstol=1e-10 chgtol=1e-16 xtrtol={xtrtol}",
         f".tran 5p {t_stop:.4e} 0 {maxstep} uic",
         ".control", "set wr_singlescale", "run", "rusage time",
         f"wrdata {name}_wave.txt v(ref) v(div) v(vc) v(vz) v(acq) v(lock) v(win_n) v(early)",
@@ -349,7 +349,9 @@ def loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel, maxstep):
     return lines
 
 
-MAXSTEPS = ["100p", "97p", "94p"]
+# solver settings tried in turn (doc/failures/settle-timestep.md): trtol 2 for the XSPICE deck (1.3 times
+# faster than XSPICE's own 1 at tt; 3 stopped at ff from power-up), then 1, then 1 with a shorter step
+SOLVER = [(2, "100p"), (1, "100p"), (1, "97p")]
 
 
 def vcd_rises(path, signal):
@@ -490,23 +492,22 @@ def main():
         t_stop = t_lock_exp + TAIL_TAUS * tau + JUDGE_CYCLES * TREF
         t_stop = float(os.environ.get("SETTLE_TSTOP", t_stop))  # a shorter run while designing (s)
         codes = (coarse, band, 16, 0x80, 0x80, fine)
-        # d_osc's random stop (doc/failures/settle-dosc-rounding-stop.md): "Timestep too small ...
-        # cause unrecorded" when an oscillator edge is queued a rounding error after the current
-        # time. The run is repeated with the largest step 3 % and 6 % shorter, which moves the time
-        # points; any other failure, or a third stop, fails the bench.
+        # The random stop "Timestep too small ... cause unrecorded" (doc/failures/settle-dosc-rounding-stop.md):
+        # the run is repeated with XSPICE's own trtol of 1, then with the largest step 3 % shorter;
+        # any other failure, or a third stop, fails the bench.
         t0, retries = time.time(), 0
-        for maxstep in MAXSTEPS:
-            lines = loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel, maxstep)
+        for k, (xtrtol, maxstep) in enumerate(SOLVER):
+            lines = loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel, maxstep, xtrtol)
             try:
                 r.run(f"{name}", "\n".join(lines))
                 break
             except SystemExit:
                 log = open(os.path.join(r.dir, f"{name}.log")).read()
-                if "cause unrecorded" not in log or maxstep == MAXSTEPS[-1]:
+                if "cause unrecorded" not in log or k == len(SOLVER) - 1:
                     raise
                 m = re.search(r"Timestep too small; time = (\S+)", log)
-                print(f"{name}: d_osc's rounding stop at {m.group(1) if m else '?'} s with a {maxstep} largest "
-                      f"step; repeated with {MAXSTEPS[retries + 1]}")
+                print(f"{name}: stopped ('cause unrecorded') at {m.group(1) if m else '?'} s with xtrtol {xtrtol}, "
+                      f"largest step {maxstep}; repeated with xtrtol {SOLVER[k + 1][0]}, {SOLVER[k + 1][1]}")
                 retries += 1
         wall = time.time() - t0
         out, pe = judge(r, case, model, tau, os.path.join(r.dir, f"{name}_wave.txt"), t_stop)

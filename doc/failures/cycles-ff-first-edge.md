@@ -12,3 +12,7 @@ d_cosim), as the settle deck's stops and the lead's first loop decks' stops near
 Fix: `.options chgtol=1e-16` (as the settle deck): the same deck then ran past the edge to 5 ns (a
 5 ns trial in a copy of the run folder). Whether it holds at every corner is checked by the bench's own
 runs, which fail on any stop.
+
+Price: chgtol=1e-16 doubled the whole deck's time points at tt (22017 against 10527 for the same
+44.5 ns; 475 s against 212 s). The bench therefore runs lock_tt's settings first and repeats the run
+with chgtol=1e-16 only after a "cause unrecorded" stop (printed as cycles_retries).

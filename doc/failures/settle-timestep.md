@@ -16,3 +16,12 @@ Fix: `.options xtrtol=3` (with the lead's chgtol=1e-16 and abstol=1e-10), 100 ps
 16.9 s for the same 60 ns (1943 points), DIV's edges within 0.35 ps and VC within 0.05 mV of the
 xtrtol=1 run; xtrtol=2 gave 24.5 s (0.29 ps), xtrtol=5 17.0 s (1.0 ps), reltol=2e-3 alone 21.5 s
 (0.31 ps). Open: whether xtrtol=3 holds at ss and ff (the bench fails, never passes, if it stops).
+
+Later (same day): xtrtol=3 stopped the fractional case at tt at 788 ns (settle-dosc-rounding-stop.md)
+and every ff start at 0.994 ns, during power-up, with "cause unrecorded"; the ff stop stayed with the
+window detector's outputs off the logic's bridges, with the d_osc fed a fixed VC and with the d_osc
+removed, so it is the transistor blocks' power-up under the looser error control. At ff the first 40 ns
+ran with xtrtol=1 (17.1 s, 1689 points), with xtrtol=3 and a 20 ps largest step (19.9 s), and with
+xtrtol=2 (13.9 s, 1370 points). The bench now runs xtrtol=2 (100 ps largest step) and repeats a run
+that stops with "cause unrecorded" with xtrtol=1, then with xtrtol=1 and 97 ps; it prints the repeats
+(CASE_retries). Cost at tt: xtrtol=2 took 24.5 s for the 60 ns trial, 1.45 times xtrtol=3.
