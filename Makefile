@@ -6,23 +6,25 @@ SHELL := /bin/bash
 ROOT  := $(CURDIR)
 BUILD := $(ROOT)/build
 
-.PHONY: all build setup loop test own-tests signoff pending plots clean
+.PHONY: all build setup loop test own-tests signoff pending plots results clean
 
 all: build
 
 setup:
 	bash tools/setup.sh
 
-# The logic's Icarus images (build/rtl/*.vvp) and the few kit cells that the decks name, copied
-# from the kit at build time (never committed) for running decks by hand; signoff supplies its own.
+# The logic's Icarus images (build/rtl/*.vvp) and the loop model pllsim with the Verilated logic
+# (build/model/), from source.
 build:
 	$(MAKE) -C rtl all tests
+	$(MAKE) -f model/Makefile pllsim
 
 loop: setup build
 	signoff sim signoff/alpcap.toml lock_tt --corner tt
 
 own-tests: build
 	bash tests/rtl/run.sh
+	$(MAKE) -f model/Makefile check
 	bash tests/cosim/run.sh
 
 signoff: build
@@ -35,6 +37,7 @@ pending:
 test: setup build
 	@set -o pipefail; status=0; \
 	bash tests/rtl/run.sh || status=1; \
+	$(MAKE) -f model/Makefile check || status=1; \
 	bash tests/cosim/run.sh || status=1; \
 	signoff run signoff/alpcap.toml 2>&1 | tee $(BUILD)/signoff.log || status=1; \
 	$(MAKE) --no-print-directory pending; \
@@ -46,6 +49,11 @@ test: setup build
 # land in build/signoff/alpcap.sim.BENCH/. The benches are the [[bench]] entries of signoff/alpcap.toml.
 sim-%: build
 	@b='$*'; signoff sim signoff/alpcap.toml "$${b%-*}" --corner "$${b##*-}"
+
+# doc/results.md from the last whole run (`make signoff` or `make test`): tools/results.py copies
+# signoff's own spec/table.md and spec/values.csv under a header naming the run's commit and date.
+results:
+	python3 tools/results.py $(BUILD)/signoff/alpcap/spec "$$(git rev-parse --short HEAD)" "$$(date -u -r $(BUILD)/signoff/alpcap/spec/values.csv +%Y-%m-%d)" > doc/results.md
 
 # The lock transient from the lock_tt run that `make loop` (or `make test`) leaves in build/signoff/.
 plots:
@@ -133,3 +141,46 @@ cycles-tt cycles-ss cycles-ff: cycles-%: build
 settle-plot-%:
 	/usr/bin/python3 benches/settle/plot_settle.py $(BUILD)/signoff/alpcap.sim.settle/spec/settle/$* plots/settle_$*.png \
 	  "bench settle, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): pfd, cp1, cp2, cp3, lf, bias, wdet transistors; oscillator and divider the phase model"
+# Divider (spice/div.sp), block bench benches/div.sp at each corner: every extension transition at
+# the corner's top frequency (6.6 / 8 / 9.5 GHz at ss / tt / ff) and at 2 GHz, power and delay at
+# 4 GHz, N = 16. About 10 core-minutes a corner. div-leak-CORNER: off current a fin and FO4 delay.
+.PHONY: div div-tt div-ss div-ff div-leak-tt div-leak-ss div-leak-ff
+div: div-tt div-ss div-ff
+div-tt div-ss div-ff:
+	signoff sim signoff/alpcap.toml div --corner $(@:div-%=%)
+div-leak-tt div-leak-ss div-leak-ff:
+	signoff sim signoff/alpcap.toml div_leak --corner $(@:div-leak-%=%)
+
+# Pump and bias block benches (signoff benches, no row): one target per bench and corner, each in its
+# own run folder (build/signoff/pump_BENCH_CORNER); PUMP_AT adds --at (for example temp=125).
+PUMP_BENCHES := pump charge dac bias_start
+PUMP_CORNERS := tt ss ff
+pump-benches: $(foreach b,$(PUMP_BENCHES),$(foreach c,$(PUMP_CORNERS),pump-$(b)-$(c)))
+pump-%:
+	@b=$$(echo $* | sed 's/-[a-z]*$$//'); c=$$(echo $* | sed 's/.*-//'); \
+	signoff sim signoff/alpcap.toml $$b --corner $$c --out $(BUILD)/signoff/pump_$${b}_$$c $(if $(PUMP_AT),--at $(PUMP_AT))
+.PHONY: pump-benches
+
+# vco: the oscillator bench at one corner and its three temperatures (make osc-tt, osc-ss, osc-ff; the
+# figures in build/signoff/osc-<corner>/spec/values.csv), and the whole tuning sweep (bench osc_tuning:
+# benches/osc.sp with full = 1, every band of every coarse code at five VC points) at tt, ss and ff with
+# its plots plots/tuning_<corner>.png, captioned with bench, corner, date and commit. Not part of CI: the
+# sweep takes about 17 minutes a corner, two corners at a time.
+.PHONY: osc-tt osc-ss osc-ff osc-datasheet tuning
+# the plots use Debian's matplotlib (python3-matplotlib, installed by tools/setup.sh) for the system python
+PLOT_PY ?= /usr/bin/python3
+osc-tt osc-ss osc-ff: osc-%:
+	signoff sim signoff/alpcap.toml osc --corner $* --at temp=-40,25,125 -j 2 --out $(BUILD)/signoff/osc-$*
+
+# All nine corner-temperature runs of osc, and doc/vco-datasheet.md generated from them.
+osc-datasheet:
+	signoff sim signoff/alpcap.toml osc --corner tt,ss,ff --at temp=-40,25,125 -j 2 --out $(BUILD)/signoff/osc-all
+	python3 tools/osc_datasheet.py $(BUILD)/signoff/osc-all doc/vco-datasheet.md \
+	  --run "signoff sim signoff/alpcap.toml osc --corner tt,ss,ff --at temp=-40,25,125, $$(date +%F), commit $$(git rev-parse --short HEAD)"
+
+tuning:
+	signoff sim signoff/alpcap.toml osc_tuning --corner tt,ss,ff -j 2 --out $(BUILD)/signoff/tuning
+	set -e; for c in tt ss ff; do \
+	  $(PLOT_PY) tools/plot_tuning.py $(BUILD)/signoff/tuning/spec/osc_tuning/$$c/run.log plots/tuning_$$c.png \
+	    --caption "bench osc_tuning (benches/osc.sp, full = 1), $$c, $$(date +%F), commit $$(git rev-parse --short HEAD)"; \
+	done

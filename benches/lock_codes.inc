@@ -1,21 +1,19 @@
 * Preset codes for the typical-corner loop run, tied to the rails (no logic drives them in this run).
-* Band 25 (B4..B0 = 11001): its f(VMID) is 4.049 GHz, the nearest to 4 GHz at tt (benches/osc_tt.sp).
+* Oscillator: coarse 1 (K1 K0 = 01), band 21 (B4..B0 = 10101): the band nearest 4 GHz at mid-VC in the
+* coarse code whose band 16 lies nearest 4 GHz, at tt (benches/osc.sp, bench osc at tt, 25 C: 4.00 GHz
+* at VC = 0.352 V, KVCO 5.7 GHz/V there).
 Vb0 B0 0 {vdd}
 Vb1 B1 0 0
-Vb2 B2 0 0
-Vb3 B3 0 {vdd}
+Vb2 B2 0 {vdd}
+Vb3 B3 0 0
 Vb4 B4 0 {vdd}
-* Ip code 16 (P4..P0 = 10000), the plan's code for 20 uA (the first-cut bias holds Ip at 20 uA
-* whatever the code). Pump-3 source trim at mid-code 0x80 (TS7 = 1): 18 uA = 0.9 Ip. Pump-3 sink trim
-* at 0x40 (TZ6 = 1): 12 uA. The fine trim is not built yet; this preset stands in for it. At mid-code
-* the pumps draw a net 61 nA from the filter at zero phase error in lock mode (benches/charge_tt.sp,
-* tt: pump 1 -58 nA, pump 2 +26 nA, pump 3 -29 nA; in acquisition -340 nA), which in lock needs a
-* static phase error of about 110 ps, past the 20 ps window (doc/failures/loop-lock-mode-vz-drift.md).
-* Taking 6 uA off the sink leg, which fires for t_rst (about 25 ps) each cycle, adds 40 nA (charge_tt
-* at 0x40: net -21 nA in lock, -298 nA in acquisition): a static error of about 10 ps in lock and 11 ps
-* in acquisition, so the mode switch moves it little. Its price: in lock, Iup1 - Idn3 is 8 uA, not 2, so for UP errors Cz is scaled by 1/0.4
-* rather than 1/0.1 (DN errors keep 1/0.1); the plan's 8-bit trims and the fine trim in lock are to
-* restore the tenfold scaling (review R4, R5; second-review cases C1 and C4).
+Vk0 K0 0 {vdd}
+Vk1 K1 0 0
+* Ip code 16 (P4..P0 = 10000): 19.4 uA at tt (spice/bias.sp's exponential DAC, benches/dac.sp). Pump-3
+* trims at the design's mid-code 0x80 (TS7 = TZ7 = 1): Iup1 - Idn3 = 2.01 uA, Idn1 - Iup3 = 2.04 uA at tt
+* (benches/pump.sp). Fine trim F8..F0 = 256 (F8 = 1): its zero code, as the logic's warm start holds it;
+* benches/charge.sp puts -25 nA into the filter at zero phase error at tt, lock, VC = VZ = 0.35 V
+* (doc/failures/cp-net-charge-pump1.md), which the logic's fine trim is to take out in lock.
 Vp0 P0 0 0
 Vp1 P1 0 0
 Vp2 P2 0 0
@@ -35,12 +33,21 @@ Vtz2 TZ2 0 0
 Vtz3 TZ3 0 0
 Vtz4 TZ4 0 0
 Vtz5 TZ5 0 0
-Vtz6 TZ6 0 {vdd}
-Vtz7 TZ7 0 0
-* VC and VZ at the start: where band 25 gives 4.000 GHz at tt (osc_tt's table, corrected by its
-* local slope: about 0.344 V).
-.param vc0=0.344 vz0=0.344
+Vtz6 TZ6 0 0
+Vtz7 TZ7 0 {vdd}
+Vf0 F0 0 0
+Vf1 F1 0 0
+Vf2 F2 0 0
+Vf3 F3 0 0
+Vf4 F4 0 0
+Vf5 F5 0 0
+Vf6 F6 0 0
+Vf7 F7 0 0
+Vf8 F8 0 {vdd}
+* VC and VZ at the start: where coarse 1, band 21 gives 4.000 GHz at tt (bench osc at tt, 25 C:
+* vc_4g = 0.352 V).
+.param vc0=0.352 vz0=0.352
 * The logic with the same N and codes (its run arguments), warm-started near lock (benches/logic_cosim.inc).
 .model lg_logic d_cosim(simulation="ivlng" delay=20e-12
-+ sim_args=["$ROOT/build/rtl/alpcap_cosim.vvp" "+nint=16" "+nfrac=0" "+coarse=0" "+band=25" "+ip=16"
-+ "+ts=128" "+tz=64" "+fine=256" "+progress=25"])
++ sim_args=["$ROOT/build/rtl/alpcap_cosim.vvp" "+nint=16" "+nfrac=0" "+coarse=1" "+band=21" "+ip=16"
++ "+ts=128" "+tz=128" "+fine=256" "+progress=25"])

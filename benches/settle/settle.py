@@ -54,6 +54,25 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "benches", "model"))
 import measure as mb  # noqa: E402  (the model bench's measurement library: ports, runner, readers)
 
+
+def _with_dz(f):
+    """Work-round until measure.py's port maps carry the pumps' dump node DZ (cp2 and cp3 since the
+    pumps' redesign): DZ joins cp2 and cp3, as in spice/alpcap.sp. The maps themselves stay measure.py's;
+    its own decks (pfd_deck, which the fine code uses) see the same wrapper."""
+    if getattr(f, "with_dz", False):
+        return f
+
+    def g(*a, **k):
+        nets = f(*a, **k)
+        nets.setdefault("DZ", "dz")
+        return nets
+    g.with_dz = True
+    return g
+
+
+mb.cp2_nets = _with_dz(mb.cp2_nets)
+mb.cp3_nets = _with_dz(mb.cp3_nets)
+
 FREF = 250e6
 TREF = 1 / FREF
 NFRAC_BITS = 18
@@ -354,6 +373,29 @@ def loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel, maxstep, xtrtol
 SOLVER = [(2, "100p"), (1, "100p"), (1, "97p")]
 
 
+def run_cosim(r, name, body):
+    """measure.py's Runner.run, except that d_cosim's "Error: time reversal ... in Icarus Shim VPI!"
+    lines are allowed when the run reached its end: the analog solver took back a step of a few ps
+    after Icarus had moved on, and d_cosim carries on from Icarus's time
+    (doc/failures/settle-cosim-time-reversal.md). Any other error line fails as in Runner.run."""
+    try:
+        return r.run(name, body)
+    except SystemExit:
+        log = os.path.join(r.dir, name + ".log")
+        text = open(log).read() if os.path.exists(log) else ""
+        bad = [ln for ln in text.splitlines()
+               if re.search(r"(?i)^\s*error|timestep too small|singular matrix|no convergence|aborted", ln)]
+        if (bad and all("time reversal" in ln and "Icarus Shim" in ln for ln in bad)
+                and f"{name}_done" in text and "Total analysis time" in text):
+            print(f"{name}: d_cosim took back {len(bad)} step(s) after Icarus ('time reversal'): allowed")
+            REWINDS[name] = len(bad)
+            return text
+        raise
+
+
+REWINDS = {}
+
+
 def vcd_rises(path, signal):
     """Rising edges (s) of a one-bit signal in ngspice's eprvcd output."""
     if not os.path.exists(path):
@@ -499,7 +541,7 @@ def main():
         for k, (xtrtol, maxstep) in enumerate(SOLVER):
             lines = loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel, maxstep, xtrtol)
             try:
-                r.run(f"{name}", "\n".join(lines))
+                run_cosim(r, name, "\n".join(lines))
                 break
             except SystemExit:
                 log = open(os.path.join(r.dir, f"{name}.log")).read()
@@ -516,6 +558,7 @@ def main():
         out[f"{name}_sim_ns"] = t_stop * 1e9
         out[f"{name}_wall_s"] = wall
         out[f"{name}_retries"] = retries
+        out[f"{name}_cosim_rewinds"] = REWINDS.get(name, 0)
         results.append(out)
     for out in results:
         for k, v in out.items():
