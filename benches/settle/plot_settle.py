@@ -9,6 +9,7 @@ Usage: /usr/bin/python3 benches/settle/plot_settle.py RUN_DIR OUT.png "caption"
 """
 import os
 import sys
+import textwrap
 
 import matplotlib
 matplotlib.use("Agg")
@@ -56,7 +57,7 @@ def main():
         ax.set_ylabel("V")
         ax.set_xlabel("time (ns)")
         ax.legend(fontsize=7)
-    fig.suptitle(caption, fontsize=8)
+    fig.suptitle("\n".join(textwrap.wrap(caption, 60 * len(cases))), fontsize=7)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
 
