@@ -18,3 +18,11 @@ Fix: the fine trim into VZ (bias F0..F8, the pump helper's redesign, F3/F4 of th
 switching-charge repairs; the bench then presets the fine code where the pumps' measured net charge at
 zero phase error puts it (benches/settle/settle.py, fine_code). Open until those blocks land in main.
 The bench is not given the 0x40 preset: that would stand in for a trim the design doesn't have.
+
+Later (same day, h/loop c420c56 with main 322dad2 merged: pumps and bias with the Ip DAC, segmented
+trims and the fine trim into VZ, second-cut oscillator, TSPC divider, filter rescaled): the bench
+measured the pumps' net charge at zero phase error in lock mode, -30.45 nA (-0.122 fC a cycle), and the
+fine trim's step, 0.247 nA a code, and preset the fine code at 379. Case int at tt then locked: ACQ off
+at 335.6 ns, LOCK at 399.6 ns and held, phase error over the last 32 cycles -1.2 ps with a drift of
+0.07 ps/us, frequency error 0.88 ppm; lock_flag = 1 (run 977 s for 1137.5 ns). Met at tt for the
+integer case; the fractional case and ss, ff were not run on these blocks before this note.

@@ -25,3 +25,6 @@ ran with xtrtol=1 (17.1 s, 1689 points), with xtrtol=3 and a 20 ps largest step 
 xtrtol=2 (13.9 s, 1370 points). The bench now runs xtrtol=2 (100 ps largest step) and repeats a run
 that stops with "cause unrecorded" with xtrtol=1, then with xtrtol=1 and 97 ps; it prints the repeats
 (CASE_retries). Cost at tt: xtrtol=2 took 24.5 s for the 60 ns trial, 1.45 times xtrtol=3.
+
+On the merged blocks (c420c56) the integer case at tt ran 1137.5 ns in 977 s (48097 points, xtrtol=2,
+no repeat), 0.86 s a simulated ns, with 13 d_cosim time reversals (settle-cosim-time-reversal.md).
