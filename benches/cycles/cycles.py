@@ -182,8 +182,9 @@ def main():
         f"Vvc vc 0 {vc0:.6f}", f"Vvz vz 0 {vc0:.6f}",
         "Vm4 m4 0 {vdd}", "Vm3 m3 0 0", "Vm2 m2 0 0", "Vm1 m1 0 0", "Vm0 m0 0 0",
         topnl.inst("xtop", "alpcap_rest", top_nets(codes, rest=True), hi="vdd", lo="0"),
-        "* abstol and chgtol as the loop decks (without them: 'timestep too small' at IREF at 19 ps)",
-        ".options abstol=1e-10 chgtol=1e-16",
+        "* abstol and chgtol as the loop decks (without them: 'timestep too small' at IREF at 19 ps); gear,",
+        "* as the model bench's pump deck, for this DC settling run (trap stopped at IREF at ff at 1.5 ns)",
+        ".options abstol=1e-10 chgtol=1e-16 method=gear",
         f".tran 10p {T_REST:.4e} 0 0.1n uic",
         ".control", "run", "set filetype=ascii", "write rest.raw", "echo rest_done", ".endc"]
     r.run("rest", "\n".join(rest))
