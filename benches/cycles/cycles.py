@@ -216,8 +216,9 @@ def main():
     ]
     for k in range(0, len(ics), 6):
         deck.append(".ic " + " ".join(ics[k:k + 6]))
-    deck += ["* lock_tt's settings (trap, 5 ps largest step, abstol 1e-10); CHGTOL_LINE",
-             f".tran 5p {t_stop:.6e} 0 5p uic",
+    deck += ["* lock_tt's settings (trap, 4 ps largest step: doc/failures/loop-tspc-timestep.md, abstol 1e-10);",
+             "* CHGTOL_LINE",
+             f".tran 4p {t_stop:.6e} 0 4p uic",
              ".control", "set wr_singlescale", "run", "rusage time",
              "wrdata cycles_wave.txt v(ref) v(divout) v(vc) v(vz) v(xtop.outp) v(m4) v(m3) v(m2) v(m1) v(m0)",
              "echo cycles_done", ".endc"]

@@ -16,3 +16,8 @@ runs, which fail on any stop.
 Price: chgtol=1e-16 doubled the whole deck's time points at tt (22017 against 10527 for the same
 44.5 ns; 475 s against 212 s). The bench therefore runs lock_tt's settings first and repeats the run
 with chgtol=1e-16 only after a "cause unrecorded" stop (printed as cycles_retries).
+
+Later: on the merged blocks the whole deck stopped at tt at 0.49 ns (5 ps, no chgtol), and the repeat
+with chgtol=1e-16 took 792 s for 44.2 ns (17.9 s a ns). The lead found the stops at the TSPC divider's
+first cell and a 4 ps largest step to pass them at 5.5 s a ns (loop-tspc-timestep.md); the bench now
+runs 4 ps first and keeps chgtol=1e-16 as the repeat.
