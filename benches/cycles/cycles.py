@@ -266,7 +266,11 @@ def main():
     def v_at(x):
         i = min(range(len(t)), key=lambda k: abs(t[k] - x))
         return vc[i]
-    dvc1 = v_at(ref_e[0] + TREF - 0.1e-9) - v_at(ref_e[0] - 0.1e-9)
+    # VC over the first comparison: from just before its first edge (REF's or DIV's, whichever came
+    # first) to just before the second comparison's first edge (doc/failures/cycles-sign-window.md)
+    d0 = min(div_e, key=lambda x: abs(x - ref_e[0]))
+    d1 = min(div_e, key=lambda x: abs(x - ref_e[1]))
+    dvc1 = v_at(min(ref_e[1], d1) - 0.1e-9) - v_at(min(ref_e[0], d0) - 0.1e-9)
     last3 = sum(abs(x) for x in pe[-3:]) / 3
     sign_ok = (dvc1 > 0) == (pe[0] > 0) and last3 < abs(pe[0])
     print("DIV counts (OUTP rises, M): " + " ".join(f"{n}/{m}" for n, m in counts))
