@@ -184,3 +184,8 @@ tuning:
 	  $(PLOT_PY) tools/plot_tuning.py $(BUILD)/signoff/tuning/spec/osc_tuning/$$c/run.log plots/tuning_$$c.png \
 	    --caption "bench osc_tuning (benches/osc.sp, full = 1), $$c, $$(date +%F), commit $$(git rev-parse --short HEAD)"; \
 	done
+
+# The bench agree (model against the whole transistor deck's phase step), one target a corner.
+.PHONY: agree-tt agree-ss agree-ff
+agree-tt agree-ss agree-ff: agree-%: model
+	signoff sim signoff/alpcap.toml agree --corner $*

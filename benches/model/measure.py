@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Bench `model` (and, later, `agree`): measures the blocks at the corner, then runs pllsim.
+"""Benches `model` and `agree`: measures the blocks at the corner, then runs pllsim.
+
+`measure.py` (bench model) prints the rows' figures from pllsim's model bench; `measure.py agree`
+(bench agree) goes on to the corner's whole transistor deck's phase step and prints step_error_pct
+(its definition: above agree_main, "agree: the whole transistor deck's phase step").
 
 Runs under signoff as a command bench (signoff sim signoff/alpcap.toml model --corner ss): it
 writes short plain ngspice decks into $SIGNOFF_DIR that include $SIGNOFF_HEADER (models,
@@ -11,7 +15,7 @@ The decks (each block is loaded by its next stage; REF, DIV and control inputs c
 source impedance with real edges; VC and VZ are held by meters where a current is measured):
   lf      Rz, Cz, Cp (.op and .ac at the ports), the preset switches' on-resistance
   pumps   every pump leg and leakage against its output voltage (DC), at several Ip and trim codes
-          (bias feeding cp1, cp2, cp3 and lf)
+          (bias feeding cp1, cp2, cp3 and lf); VMID's source resistance and open-circuit voltage
   osc     the oscillator with its loads (buf on the 20 fF spine, div at M = 16): a VC staircase a
           band, at a few bands (and each coarse code): f(VC, band, coarse), div's count and delay
   pfd     detector, three pumps, bias and window detector at aligned edges and then at a ladder of
@@ -120,15 +124,18 @@ def cp1_nets(up, dn, acq, out):
             "VC": out, "VDD": "vdd", "VSS": "0"}
 
 
-def cp2_nets(up, dn, acq, out):
+def cp2_nets(up, dn, acq, out, dz="dzh"):
+    # DZ (h/pump's pumps): the dump node that pump 3's buffer holds at VZ; a lone cp2 gets it from
+    # the held net dzh (at the output's voltage, outside the output's meter)
     return {"UP": up, "UPB": inv(up), "DN": dn, "DNB": inv(dn), "ACQ": acq, "VBP2": "vbp2",
-            "VBN2": "vbn2", "VZ": out, "VDD": "vdd", "VSS": "0"}
+            "VBN2": "vbn2", "VZ": out, "DZ": dz, "VDD": "vdd", "VSS": "0"}
 
 
-def cp3_nets(up3, dn3, en3, out):
+def cp3_nets(up3, dn3, en3, out, dz=None):
+    # DZ: pump 3's buffer drives it; a lone cp3 drives a net of its own
     return {"UP3": up3, "UP3B": inv(up3), "DN3": dn3, "DN3B": inv(dn3), "EN3": en3,
             "VBP3": "vbp3", "VBN3": "vbn3", "VBPC": "vbpc", "VBNC": "vbnc", "VZ": out,
-            "VDD": "vdd", "VSS": "0"}
+            "DZ": dz or f"dz_{out}", "VDD": "vdd", "VSS": "0"}
 
 
 def lf_nets(vc, vz, prec, prez, vmid):
@@ -367,7 +374,9 @@ def measure_pumps(r):
     sets += [(16, c, c, 256) for c in TRIM_CODES if c != 0x80]
     if has_fine:
         sets += [(16, 0x80, 0x80, f) for f in FINE_CODES if f != 256]
-    t_settle, t_level, t_code = 100e-9, 20e-9, 40e-9
+    # 200 ns to settle: the rebuilt bias's legs still move between 100 and 200 ns from power-up
+    # (doc/failures/bias-start-settling.md)
+    t_settle, t_level, t_code = 200e-9, 20e-9, 40e-9
     vlo = 0.05
     npts = int(round((vdd - 0.1) / 0.05)) + 1
     vsws = [round(vlo + 0.05 * i, 4) for i in range(npts)]
@@ -403,6 +412,14 @@ def measure_pumps(r):
     if bias_has_vz:
         lines.append("Vmfz o_fz vsw 0")
         bn["VZ"] = "o_fz"
+    # VMID's source resistance (the presets' switches reach VMID through it): the bias's VMID pin
+    # held at VDD/2 through a meter while everything settles, then 20 mV higher during the output
+    # sweep: r_vmid = 20 mV / (I0 - I1), its open-circuit voltage VDD/2 + I0 r_vmid
+    t_vm = t_settle + 2e-9
+    lines.append(f"Vvmid vmidsrc 0 PWL(0 {vm} {t_settle:.4e} {vm} {t_vm:.4e} {vm + 0.02} "
+                 f"{t_codes0:.4e} {vm + 0.02} {t_codes0 + 2e-9:.4e} {vm})")
+    lines.append("Vmvmid vmid vmidsrc 0")
+    bn["VMID"] = "vmid"
     lines.append(nl.inst("XB", "bias", bn))
     lines.append("* pump instances, each with one leg on, output held at vsw through a 0 V meter")
     meters = []
@@ -412,16 +429,21 @@ def measure_pumps(r):
         meters.append(name)
     lines.append("Vm_lfvz o_lfvz vsw 0")
     meters.append("lfvz")
-    # 0.1 ns largest step: 0.5 ns stopped near the start with 'timestep too small' at IREF
-    lines.append(f".tran 0.1n {t_end:.4e} 0 0.1n uic")
+    if nl.has_port("cp2", "DZ"):
+        lines.append("* the lone pump 2's dump node, held at the output's voltage outside its meter")
+        lines.append("Vdzh dzh vsw 0")
+    # 10 ps largest step: the rebuilt bias stopped at 1.8 ns with 0.1 ns ('timestep too small', node
+    # iref; its own start bench runs at 10 ps, doc/failures/bias-start-settling.md)
+    lines.append(f".tran 10p {t_end:.4e} 0 10p uic")
     vecs = " ".join(f"i(Vm_{m})" for m in meters) + (" i(Vmfz)" if bias_has_vz else "")
-    bvecs = " ".join(f"v({n})" for n in BIAS_NETS)
+    bnets = [n for n in BIAS_NETS if nl.has_port("bias", n)]   # h/pump's bias has no VBPL, VBNL
+    bvecs = " ".join(f"v({n})" for n in bnets) + " i(Vmvmid)"
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata pumps_tran.txt {vecs} {bvecs}", "echo pumps_done", ".endc"]
     r.run("pumps", "\n".join(lines + ctrl))
     ncols = len(meters) + (1 if bias_has_vz else 0)
     names = meters + (["fz"] if bias_has_vz else [])
-    rows = wrdata_read(os.path.join(r.dir, "pumps_tran.txt"), ncols + len(BIAS_NETS))
+    rows = wrdata_read(os.path.join(r.dir, "pumps_tran.txt"), ncols + len(bnets) + 1)
 
     def at_end(tb):
         sel = [row for row in rows if tb - 5e-9 <= row[0] <= tb]
@@ -430,7 +452,12 @@ def measure_pumps(r):
         return [sum(row[j] for row in sel) / len(sel) for j in range(1, len(rows[0]))]
 
     settled = at_end(t_settle)
-    r.bias_v = dict(zip(BIAS_NETS, settled[ncols:]))
+    r.bias_v = dict(zip(bnets, settled[ncols:ncols + len(bnets)]))
+    i0, i1 = settled[-1], at_end(t_settle + t_level)[-1]
+    if not i0 - i1 > 0:
+        fail(f"pumps: VMID's source does not load: {i0:.4g} A at VDD/2, {i1:.4g} A 20 mV above")
+    r.r_vmid = 0.02 / (i0 - i1)
+    r.vmid_oc = vm + i0 * r.r_vmid
     sweep_rows = [at_end(t_settle + (i + 1) * t_level) for i in range(npts)]
     sweep = (vsws, {m: [row[j] for row in sweep_rows] for j, m in enumerate(names)})
     codes = []
@@ -447,12 +474,18 @@ def measure_pumps(r):
 OSC_BANDS = [0, 16, 31]  # pllsim takes the period linear in the band code between them
 
 
-def measure_osc(r):
+def measure_osc(r, only=None, name="osc"):
+    """only: a list of (coarse, band) to measure instead of every coarse code at OSC_BANDS."""
     nl, vdd = r.netlist, r.vdd
     kbits = sorted(int(p[1:]) for p in nl.ports["vco"] if re.fullmatch(r"K\d+", p.upper()))
     ncoarse = 1 << len(kbits) if kbits else 1
-    vcs = [round(0.10 + i * (vdd - 0.20) / 4, 4) for i in range(5)]
-    t_first, t_level, t_meas = 1.0e-9, 2.0e-9, 1.5e-9  # start-up, each level, measured tail of each
+    pairs = only if only is not None else [(k, b) for k in range(ncoarse) for b in OSC_BANDS]
+    # four VC levels (five before: the bench's cost, brief lm2 c); pllsim's curve is a monotone
+    # cubic through them
+    vcs = [round(0.10 + i * (vdd - 0.20) / 3, 4) for i in range(4)]
+    # start-up, each level, measured tail of each: 1.5 ns holds two rising edges or more down to
+    # 1.35 GHz (band 0 at VC = 0.1 V at ss is below 1.43 GHz: 1.6 and 1.4 ns failed there)
+    t_first, t_level, t_meas = 1.0e-9, 2.0e-9, 1.5e-9
     pwl, t = ["0", str(vcs[0])], t_first + t_level
     for v in vcs[1:]:
         pwl += [f"{t:.4e}", str(pwl[-1]), f"{t + 20e-12:.4e}", str(v)]
@@ -473,23 +506,23 @@ def measure_osc(r):
                                           "DIVOUT": "divout", "VDD": "vdd", "VSS": "0"}))
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames"]
     runs = []
-    for k in range(ncoarse):
-        for b in OSC_BANDS:
-            for p in ports_b:
-                m = re.fullmatch(r"([BK])(\d+)", p.upper())
-                val = b if m.group(1) == "B" else k
-                ctrl.append(f"alter Vc_{p.lower()} dc = {vdd if (val >> int(m.group(2))) & 1 else 0}")
-            # from power-up (uic): the ring starts by itself (F13) and the divider's operating point
-            # does not solve from nothing at ff
-            ctrl.append(f"tran 2p {t_end:.4e} 0 2p uic")
-            ctrl.append(f"wrdata osc_{k}_{b}.txt v(outp) v(divout)")
-            runs.append((k, b))
-    ctrl += ["echo osc_done", ".endc"]
-    r.run("osc", "\n".join(lines + ctrl))
+    for k, b in pairs:
+        for p in ports_b:
+            m = re.fullmatch(r"([BK])(\d+)", p.upper())
+            val = b if m.group(1) == "B" else k
+            ctrl.append(f"alter Vc_{p.lower()} dc = {vdd if (val >> int(m.group(2))) & 1 else 0}")
+        # from power-up (uic): the ring starts by itself (F13) and the divider's operating point
+        # does not solve from nothing at ff
+        ctrl.append(f"tran 2p {t_end:.4e} 0 2p uic")
+        ctrl.append(f"wrdata osc_{k}_{b}.txt v(outn) v(divout)")
+        runs.append((k, b))
+    ctrl += [f"echo {name}_done", ".endc"]
+    r.run(name, "\n".join(lines + ctrl))
     table, div_delay, div_ok = {}, [], True
     for k, b in runs:
         rows = wrdata_read(os.path.join(r.dir, f"osc_{k}_{b}.txt"), 2)
         t = [x[0] for x in rows]
+        # OUTN: OUTP's period follows the divider's state (the vco helper's osc bench reads OUTN)
         ro = crossings(t, [x[1] for x in rows], vdd / 2)
         rd = crossings(t, [x[2] for x in rows], vdd / 2)
         fs = []
@@ -518,8 +551,9 @@ T_REF = 4e-9
 # negative side (the detector measures UP XOR DN, so the windows are symmetric by construction).
 N_ALIGNED = 12
 ACQ_OFF_CYCLE, ACQ_ON_CYCLE = 4, 9
-LADDER_INT = [-2, -1, 1, 2, 6, 10, 14, 17, 20, 23, 26, 30, 35, 40, 45, 52, 60, 75, 90, 105, 120, 140, 170, 200,
-              250, 320, -25]
+# 21 offsets (27 before: the bench's cost, brief lm2 c): 4 ps steps over the narrow window's range
+# (10 to 30 ps at the corners), then about 25 % steps over the wide window's.
+LADDER_INT = [-2, -1, 1, 2, 6, 10, 14, 18, 22, 26, 30, 36, 44, 55, 70, 90, 115, 145, 190, 250, -25]
 
 
 def pfd_deck(r, name, offs, t0):
@@ -554,8 +588,9 @@ def pfd_deck(r, name, offs, t0):
         "Racq acqs acq {200*rscale}",
         nl.inst("Xpfd", "pfd", pfd_nets()),
         nl.inst("Xcp1", "cp1", {**cp1_nets("up", "dn", "acq", "o1"), "UPB": "upb", "DNB": "dnb"}),
-        nl.inst("Xcp2", "cp2", {**cp2_nets("up", "dn", "acq", "o2"), "UPB": "upb", "DNB": "dnb"}),
-        nl.inst("Xcp3", "cp3", {**cp3_nets("up3", "dn3", "vdd", "o3"), "UP3B": "up3b", "DN3B": "dn3b"}),
+        nl.inst("Xcp2", "cp2", {**cp2_nets("up", "dn", "acq", "o2", dz="dz"), "UPB": "upb", "DNB": "dnb"}),
+        nl.inst("Xcp3", "cp3", {**cp3_nets("up3", "dn3", "vdd", "o3", dz="dz"), "UP3B": "up3b", "DN3B": "dn3b"}),
+        "Cw_dz dz 0 {cwire}",
         nl.inst("Xw", "wdet", wdet_nets(0)),
         "* the logic's inputs: kit-cell gates",
         "Cln win_n 0 {0.3f*cscale}", "Clw win_w 0 {0.3f*cscale}", "Cle early 0 {0.3f*cscale}",
@@ -658,8 +693,10 @@ def write_params(path, r, lf, pumps, osc, pfd):
            f"# written {time.strftime('%Y-%m-%d %H:%M:%S')}; each value from the deck named beside it",
            f"corner {r.corner}", f"vdd_v {fmt(r.vdd)}", "fref_hz 250e6"]
     out += ["# lf deck: .op and .ac at the filter's ports"]
-    for k in ("rz_ohm", "cz_f", "cp_f", "r_prec_ohm", "r_prez_ohm", "vmid_v"):
+    for k in ("rz_ohm", "cz_f", "cp_f", "r_prec_ohm", "r_prez_ohm"):
         out.append(f"{k} {fmt(lf[k])}")
+    out += ["# pumps deck: the bias's VMID pin, its source resistance and open-circuit voltage",
+            f"r_vmid_ohm {fmt(r.r_vmid)}", f"vmid_v {fmt(r.vmid_oc)}"]
     out += ["# osc deck: vco with buf (20 fF spine) and div (M = 16) as loads, a VC staircase a band",
             "osc_vc " + " ".join(fmt(x) for x in vcs)]
     for (k, b), fs in sorted(table.items()):
@@ -710,10 +747,197 @@ def write_params(path, r, lf, pumps, osc, pfd):
         f.write("\n".join(out) + "\n")
 
 
+# ---------------------------------------------------------------------------------------------
+# agree: the whole transistor deck's phase step from lock against pllsim's
+# ---------------------------------------------------------------------------------------------
+# Definition (row agreement, agree.step_error_pct, max 20): the loop at N = 16 in acquisition mode
+# (the first 48 in-window cycles; the run is shorter) with the same codes in both simulators; REF
+# steps 100 ps later from its edge K_STEP on. The deck's response to the step is its phase error
+# (DIV's arrival at the detector less REF's) at each REF edge from K_STEP on, less its phase error
+# at edge K_STEP - 1 (the deck has settled from power-up by then). pllsim runs twice from the
+# deck's state at edge K0 (VC, VZ, the phase error), with and without the step; its response is
+# the difference, so that the model's own drift from the deck's state drops out.
+# step_error_pct = the largest difference of the two responses over the edges from K_STEP to the
+# end of the run, in % of the step.
+AGREE_STEP = 100e-12
+AGREE_TREF0 = 3.4e-9        # REF's first edge (as lock_tt)
+AGREE_K0 = 8                # REF edge whose state starts pllsim (bias settled: about 20 ns at tt)
+AGREE_K_STEP = 20           # first delayed REF edge (83.4 ns; the deck still settles until about 75 ns at tt)
+AGREE_TSTOP = 150e-9        # the brief's limit for the whole deck
+
+
+def agree_codes(pllsim, params):
+    out = subprocess.run([pllsim, "agree-codes", params], capture_output=True, text=True)
+    if out.returncode != 0:
+        fail(f"pllsim agree-codes exited with {out.returncode}: {out.stderr.strip()}")
+    m = re.search(r"agree_codes band (\d+) coarse (\d+) ip (\d+) ts (\d+) tz (\d+) fine (\d+) vc (\S+) vz (\S+) (\w+)",
+                  out.stdout)
+    if not m:
+        fail(f"pllsim agree-codes: no codes in its output ({out.stdout.strip()[-200:]})")
+    g = m.groups()
+    return {"band": int(g[0]), "coarse": int(g[1]), "ip": int(g[2]), "ts": int(g[3]), "tz": int(g[4]),
+            "fine": int(g[5]), "vc": float(g[6]), "vz": float(g[7]), "how": g[8]}
+
+
+def top_ports(netlist_path):
+    with open(os.path.join(ROOT, "spice", "alpcap.sp")) as fh:
+        ports = subckt_ports(fh.read()).get("alpcap")
+    if not ports:
+        fail("spice/alpcap.sp has no .subckt alpcap")
+    return ports
+
+
+def agree_deck(r, c):
+    """The whole transistor deck (spice/alpcap.sp with every block, the logic through d_cosim as
+    benches/logic_cosim.inc hooks it up), from power-up (uic), VC and VZ at the codes' operating
+    point, REF stepping AGREE_STEP later from edge AGREE_K_STEP on."""
+    vdd = r.vdd
+    ports = top_ports(r.netlist.path)
+    code = {"B": c["band"], "K": c["coarse"], "P": c["ip"], "TS": c["ts"], "TZ": c["tz"], "F": c["fine"]}
+    fixed = {"REF": "REF", "IREF": "IREF", "EN": "VDD", "PREC": "0", "PREZ": "0", "FUP": "0", "FDN": "0",
+             "EN3": "VDD", "ACQ": "ACQ", "W0": "0", "W1": "0", "CLKOUT": "CLKOUT", "DIVOUT": "DIVOUT",
+             "WIN_N": "WIN_N", "WIN_W": "WIN_W", "EARLY": "EARLY", "VC": "VC", "VZ": "VZ", "VDD": "VDD",
+             "VSS": "0"}
+    nets = []
+    for p in ports:
+        u = p.upper()
+        if u in fixed:
+            nets.append(fixed[u])
+            continue
+        m = re.fullmatch(r"(B|K|P|TS|TZ|F|M)(\d+)", u)
+        if not m:
+            fail(f"agree: top port {p} has no net in benches/model/measure.py (agree_deck)")
+        if m.group(1) == "M":
+            nets.append(u)        # from the logic (logic_cosim.inc)
+        else:
+            nets.append("VDD" if (code[m.group(1)] >> int(m.group(2))) & 1 else "0")
+    # REF: 30 ps edges through 100 ohm, edges from AGREE_TREF0, AGREE_STEP later from AGREE_K_STEP on
+    pts, t = ["0", "0"], 0.0
+    k = 0
+    while True:
+        tr = AGREE_TREF0 + k * T_REF + (AGREE_STEP if k >= AGREE_K_STEP else 0)
+        if tr > AGREE_TSTOP:
+            break
+        pts += [f"{tr:.6e}", "0", f"{tr + 30e-12:.6e}", str(vdd), f"{tr + 2e-9:.6e}", str(vdd),
+                f"{tr + 2e-9 + 30e-12:.6e}", "0"]
+        k += 1
+    tmax = "2p" if r.corner == "ff" else "4p"
+    vvp = os.path.join(ROOT, "build", "rtl", "alpcap_cosim.vvp")
+    kit = os.path.join(ROOT, "build", "kitcells.sp")
+    for f in (vvp, kit):
+        if not os.path.exists(f):
+            fail(f"{f} is missing (make -f rtl/Makefile)")
+    args = [vvp, "+nint=16", "+nfrac=0", f"+coarse={c['coarse']}", f"+band={c['band']}", f"+ip={c['ip']}",
+            f"+ts={c['ts']}", f"+tz={c['tz']}", f"+fine={c['fine']}", "+retrim_off=1", "+progress=10"]
+    lines = [f".include {kit}", f".include {os.path.join(ROOT, 'spice', 'alpcap.sp')}",
+             "* the supply ramps in 50 ps from 0, and the largest step is 4 ps: with VDD at its value from 0 and",
+             "* 5 ps the deck stopped at 0.11 ns with main's new divider ('timestep too small', as in",
+             "* doc/failures/div-bench-timestep.md); d_cosim's 20 ps delay stays above the step",
+             "Vdd VDD 0 PWL(0 0 50p {vdd})",
+             f"Vrefs refs 0 PWL({' '.join(pts)})", "Rref refs REF 100",
+             "Virefs irefs 0 10.3", "Riref irefs IREF 1meg", "Cspine CLKOUT 0 {20f*cscale}",
+             "xtop " + " ".join(nets) + " alpcap",
+             ".model lg_logic d_cosim(simulation=\"ivlng\" delay=20e-12",
+             "+ sim_args=[" + " ".join(f'"{a}"' for a in args) + "])",
+             f".include {os.path.join(ROOT, 'benches', 'logic_cosim.inc')}",
+             f".ic v(VC)={c['vc']:.5f} v(VZ)={c['vz']:.5f}",
+             "* from power-up (uic), as lock_tt; at ff 4 ps stopped at 0.34 ns and 2 ps ran",
+             "* (doc/failures/model-agree-timestep.md)",
+             f".tran {tmax} {AGREE_TSTOP:.4e} 0 {tmax} uic"]
+    ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
+            "wrdata agree_deck.txt v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ)", "echo agree_done", ".endc"]
+    r.run("agree", "\n".join(lines + ctrl))
+    rows = wrdata_read(os.path.join(r.dir, "agree_deck.txt"), 5)
+    if rows[-1][0] < AGREE_TSTOP * 0.999:
+        fail(f"agree: the deck stopped at {rows[-1][0] * 1e9:.2f} ns, before {AGREE_TSTOP * 1e9:.0f} ns")
+    return rows
+
+
+def phase_errors(t, ref, div, vdd):
+    """Each REF rising edge's phase error: the nearest DIV rising edge within half a period, less
+    REF's edge (s); None where there is none."""
+    re_ = crossings(t, ref, vdd / 2)
+    de = crossings(t, div, vdd / 2)
+    out = []
+    for tr in re_:
+        near = [d for d in de if abs(d - tr) < T_REF / 2]
+        out.append((tr, min(near, key=lambda d: abs(d - tr)) - tr if near else None))
+    return out
+
+
+def agree_main(r, params, pllsim):
+    c = agree_codes(pllsim, params)
+    print(f"agree: codes band {c['band']} coarse {c['coarse']} Ip {c['ip']} TS {c['ts']} TZ {c['tz']} "
+          f"fine {c['fine']}, VC {c['vc']:.4f} V, VZ {c['vz']:.4f} V ({c['how']})")
+    # the chosen band's own tuning curve (the osc deck measures bands 0, 16 and 31, and pllsim
+    # interpolates between them: at tt, band 25's interpolated curve ran 0.5 % fast at the deck's
+    # VC): measured and added to the parameters the model's run reads
+    if c["band"] not in OSC_BANDS:
+        nk = len([p for p in r.netlist.ports["vco"] if re.fullmatch(r"K\d+", p.upper())])
+        kq = min(c["coarse"], (1 << nk) - 1)   # no coarse code on the vco: pllsim reads coarse 0
+        vcs, _, tab, _, _ = measure_osc(r, only=[(kq, c["band"])], name="osc_agree")
+        with open(params) as fh:
+            text = fh.read()
+        if not text.rstrip().endswith("end"):
+            fail(f"{params} does not end with 'end'")
+        extra = "".join(f"# osc_agree deck: the chosen band\nosc {k} {b} " + " ".join(fmt(x) for x in fs) + "\n"
+                        for (k, b), fs in tab.items())
+        with open(params, "w") as fh:
+            fh.write(text.rstrip()[:-3] + extra + "end\n")
+    rows = agree_deck(r, c)
+    t = [x[0] for x in rows]
+    pe = phase_errors(t, [x[1] for x in rows], [x[2] for x in rows], r.vdd)
+    if len(pe) <= AGREE_K_STEP + 5:
+        fail(f"agree: only {len(pe)} REF edges in the deck")
+    tr0, pe0 = pe[AGREE_K0]
+    if pe0 is None:
+        fail(f"agree: no DIV edge near REF's edge {AGREE_K0} in the deck")
+    i0 = min(range(len(t)), key=lambda i: abs(t[i] - tr0))
+    start = os.path.join(r.dir, "agree_start.txt")
+    with open(start, "w") as f:
+        for k in ("band", "coarse", "ip", "ts", "tz", "fine"):
+            f.write(f"{k} {c[k]}\n")
+        f.write(f"vc {rows[i0][3]:.6g}\nvz {rows[i0][4]:.6g}\npe0 {pe0:.6g}\nstep {AGREE_STEP:.6g}\n"
+                f"k_step {AGREE_K_STEP - AGREE_K0}\nt_end {AGREE_TSTOP - tr0 + 2 * T_REF:.6g}\n")
+    rc = subprocess.call([pllsim, "agree-run", params, r.dir, start])
+    if rc != 0:
+        fail(f"pllsim agree-run exited with {rc}")
+    model = {}
+    with open(os.path.join(r.dir, "agree_model.txt")) as fh:
+        for line in fh:
+            if line.startswith("#"):
+                continue
+            k, _, e_step, e_none = line.split()
+            model[int(k) + AGREE_K0] = float(e_step) - float(e_none)
+    base = pe[AGREE_K_STEP - 1][1]
+    if base is None:
+        fail(f"agree: no DIV edge near REF's edge {AGREE_K_STEP - 1} in the deck")
+    worst, n = 0.0, 0
+    cmp_lines = ["# bench agree: REF edge, its time in the deck (s), the deck's response to the step, the model's (s)"]
+    print("agree: REF edge, deck phase error (ps), deck's response, model's response, difference (ps)")
+    for k in range(AGREE_K_STEP, len(pe)):
+        if pe[k][0] > AGREE_TSTOP - 2e-9:
+            break
+        if k not in model or pe[k][1] is None:
+            fail(f"agree: REF edge {k} has no phase error in the {'model' if k not in model else 'deck'}")
+        h = pe[k][1] - base
+        diff = h - model[k]
+        cmp_lines.append(f"{k} {pe[k][0]:.6e} {h:.6e} {model[k]:.6e}")
+        print(f"agree: {k:3d} {pe[k][1] * 1e12:9.2f} {h * 1e12:9.2f} {model[k] * 1e12:9.2f} {diff * 1e12:9.2f}")
+        worst = max(worst, abs(diff))
+        n += 1
+    with open(os.path.join(r.dir, "agree_compare.txt"), "w") as f:
+        f.write("\n".join(cmp_lines) + "\n")
+    if n < 10:
+        fail(f"agree: only {n} REF edges after the step to compare")
+    print(f"agree: {n} REF edges compared from the step on; deck {r.times['agree']:.0f} s")
+    print(f"step_error_pct = {worst / AGREE_STEP * 100:.6g}")
+
+
 def main():
     r = Runner()
     which = sys.argv[1:]
-    if which and which[0] != "model":
+    if which and which[0] not in ("model", "agree"):
         for w in which:
             res = {"lf": measure_lf, "pumps": measure_pumps, "osc": measure_osc, "pfd": measure_pfd}[w](r)
             print(w, res if w != "pumps" else res[0][1])
@@ -734,6 +958,9 @@ def main():
     if not os.access(pllsim, os.X_OK):
         fail(f"{pllsim} is not built (make -f model/Makefile pllsim)")
     sys.stdout.flush()
+    if which and which[0] == "agree":
+        agree_main(r, params, pllsim)
+        return
     rc = subprocess.call([pllsim, "model", params, r.dir])
     if rc != 0:
         fail(f"pllsim exited with {rc}")

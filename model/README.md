@@ -13,6 +13,9 @@ bench's measurements in benches/model/measure.py by Python's unittest: tests/mod
     build/model/pllsim ring FILE          the ring's power for a first jitter estimate (F12)
     build/model/pllsim model PARAMS [DIR] the bench `model` (rows lock_time, bw_lock, pm_lock, pm_acq, bw_acq)
     build/model/pllsim logic PARAMS [DIR] the bench `logic` (rows logic_failures, logic_cases)
+    build/model/pllsim agree-codes PARAMS the bench `agree`: the codes of a searched lock at N = 16
+    build/model/pllsim agree-run PARAMS DIR START   the bench `agree`: the model's REF phase step
+                                          from the deck's state (START: key-value lines)
 
 PARAMS is the parameter file that benches/model/measure.py writes at a corner (format in
 model/params.hpp; tests/cases/params_plan.txt is the plan's loop written by hand). DIR receives
@@ -24,13 +27,14 @@ waveforms (one line a reference cycle), never committed.
 |---|---|
 | loop.cpp | the linear loop: Z(s) = (s Cz Rz + 1 + A - B) / (s (s Cp Cz Rz + Cp + Cz)), L(s) = i1 Z KVCO / (N s) e^(-sT/2); crossover, margin, closed-loop -3 dB (both meanings, R9); the oscillator's jitter through the loop |
 | looptext.cpp | the loop's text form |
-| rc.cpp | the filter (Rz, Cz, Cp, the preset switches' resistance to VMID) solved exactly for constant currents: x(t) = x0 + t phi1(At)(A x0 + b) |
+| rc.cpp | the filter (Rz, Cz, Cp, the preset switches' resistance to the VMID node and VMID's own source resistance, a star) solved exactly for constant currents: x(t) = x0 + t phi1(At)(A x0 + b) |
 | params.cpp | the measured blocks: f(VC, band, coarse) (monotone cubic in VC, period linear in the band code between measured bands), each pump leg against its output voltage, the codes' effect at VMID, t_rst, pump 3's pulse-width difference, windows, EARLY's offset, the pumps' net charge a cycle at zero phase error in each mode, the charge each pump leaves at a mode change |
 | engine.cpp | events: REF's edges, the divider's counts (where the oscillator's phase reaches the modulus), DIV's arrival at the PFD t_div later, the PFD's reset t_rst after its second input; pump currents held between events (re-read every 25 ps while a pump conducts); the window detector's result latched on REF's fall and read by the logic on REF's rise |
 | logic_verilated.cpp | the logic's ports (the agreed list and its additions) |
 | locktimer.cpp | the lock time: from the step to where LOCK stays high and the frequency stays within 100 ppm to the end; truncated or garbled input fails |
 | bench.cpp | the bench `model`: a searched lock (reset, bias, presets, band search, trims, lock), the linear loop at its operating point with the codes the logic chose, four 10 % steps within the band (16 -> 17.6, 16 -> 14.4, 10 -> 11, 20 -> 18) and the worst lock time; if the searched lock fails the rows get no figure, and the same steps run with lock_tt's preset codes as a diagnostic (figures named *_manual) |
-| logicbench.cpp | the bench `logic`: 13 cases (reset, band search, trim, lock, C5 change in band, R7 mode switch, loss of lock, failed calibration, R4 drift, F11 a and b, C1 warming, C6 fractional to integer), PASS/FAIL per check |
+| logicbench.cpp | the bench `logic`: 14 cases (reset, band search, trim, lock, C5 change in band, R7 mode switch, loss of lock, failed calibration, R4 drift, F11 a and b, the presets' holding impedance, C1 warming, C6 fractional to integer), PASS/FAIL per check |
+| bench.cpp (agree) | the bench `agree`, model side: the codes (agree-codes), then the run from the transistor deck's state at one REF edge with the same REF phase step (agree-run); the engine's warm mask shows the logic as rtl/alpcap_cosim.sv shows it to the deck |
 
 ## What it leaves out (so far)
 
@@ -46,10 +50,20 @@ The lock timer's frequency error is the oscillator's mean over 64 reference cycl
 cycle (doc/failures/model-ppm-window.md): shorter means read the MASH's cycle-to-cycle modulation of
 the oscillator as frequency error.
 
-## Cost of the bench `model`
+## Cost of the benches `model` and `agree`
 
-Measured on this machine, 2026-12-20 (one ngspice thread, other workers running): 256 s at ff,
-279 s at ss, 312 to 326 s at tt, about 14 core-minutes for the three corners. The detector deck
-(about 40 reference cycles of pfd, three pumps, bias and wdet) takes half to two thirds of it, the
-oscillator deck (three bands, five VC levels, with buf and div as loads) most of the rest; pllsim
-itself takes seconds.
+Measured on this machine, 2026-12-20 (one ngspice thread, other workers running), second pass
+(21 ladder offsets instead of 27, four VC levels instead of five; the calibration in pllsim is
+longer: null code, 1024-cycle presets):
+
+| run | lf | pumps | osc | pfd | pllsim | total |
+|---|---|---|---|---|---|---|
+| model tt (commit 1961db1) | 0.9 s | 24.5 s | 70.8 s | 209.3 s | about 16 s | 322 s |
+| model ss (ad6b1d2) | 0.0 s | 33.5 s | 70.4 s | 128.3 s | about 15 s | about 250 s |
+| model ff (ad6b1d2) | 0.7 s | 28.8 s | 88.9 s | 116.2 s | about 15 s | about 250 s |
+| agree tt (26cb484) | 0.7 s | 36.6 s | 76.6 s | 198.6 s | whole deck 838 s (150 ns) | about 1180 s |
+
+The first pass measured 256 s (ff), 279 s (ss), 312 to 326 s (tt). The detector deck (about 33
+reference cycles of pfd, three pumps, bias and wdet at a 4 ps largest step) still takes half to two
+thirds of the bench, and more at tt than at the other corners. The whole deck runs at 5.6 s a
+simulated ns at tt with the TSPC divider and a 4 ps largest step.
