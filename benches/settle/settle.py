@@ -55,24 +55,6 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "model"))
 import measure as mb  # noqa: E402  (the model bench's measurement library: ports, runner, readers)
 
 
-def _with_dz(f):
-    """Work-round until measure.py's port maps carry the pumps' dump node DZ (cp2 and cp3 since the
-    pumps' redesign): DZ joins cp2 and cp3, as in spice/alpcap.sp. The maps themselves stay measure.py's;
-    its own decks (pfd_deck, which the fine code uses) see the same wrapper."""
-    if getattr(f, "with_dz", False):
-        return f
-
-    def g(*a, **k):
-        nets = f(*a, **k)
-        nets.setdefault("DZ", "dz")
-        return nets
-    g.with_dz = True
-    return g
-
-
-mb.cp2_nets = _with_dz(mb.cp2_nets)
-mb.cp3_nets = _with_dz(mb.cp3_nets)
-
 FREF = 250e6
 TREF = 1 / FREF
 NFRAC_BITS = 18
@@ -320,8 +302,10 @@ def loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel, maxstep, xtrtol
         "* transistor blocks; codes tied to the rails: Ip, trims, fine (the logic holds the same codes)",
         nl.inst("Xpfd", "pfd", mb.pfd_nets()),
         nl.inst("Xcp1", "cp1", {**mb.cp1_nets("up", "dn", "acq", "vc"), "UPB": "upb", "DNB": "dnb"}),
-        nl.inst("Xcp2", "cp2", {**mb.cp2_nets("up", "dn", "acq", "vz"), "UPB": "upb", "DNB": "dnb"}),
-        nl.inst("Xcp3", "cp3", {**mb.cp3_nets("up3", "dn3", "vdd", "vz"), "UP3B": "up3b", "DN3B": "dn3b"}),
+        "* cp2 dumps into DZ, which pump 3's buffer holds at VZ (as in spice/alpcap.sp)",
+        nl.inst("Xcp2", "cp2", {**mb.cp2_nets("up", "dn", "acq", "vz", dz="dz"), "UPB": "upb", "DNB": "dnb"}),
+        nl.inst("Xcp3", "cp3", {**mb.cp3_nets("up3", "dn3", "vdd", "vz", dz="dz"), "UP3B": "up3b",
+                                "DN3B": "dn3b"}),
         nl.inst("Xlf", "lf", mb.lf_nets("vc", "vz", "0", "0", "vmid")),
         nl.inst("Xb", "bias", bn),
         nl.inst("Xw", "wdet", mb.wdet_nets(wclass)),
