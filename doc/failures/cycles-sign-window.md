@@ -17,4 +17,5 @@ before the second comparison's (benches/cycles/cycles.py); on the saved waveform
 -1.71 mV, the sign that reduces the error (and the last three errors, 34.3 ps, are smaller
 than the first), so the bench would print 1. Open: placing REF against the whole deck's own first DIV edge
 (a divider that starts as the constant-VC run's does, or REF's phase set from a first pass of the whole
-deck) — a rerun of cycles at ff is needed for the bench's own figure.
+deck) — the rerun of cycles at ff (4c19f37, logic rebuilt from main 594974c) printed correction_sign = 1,
+count_error = 0, VC step -1.71 mV, 44.58 ns in 850 s after a chgtol repeat (bench 923 s).
