@@ -10,15 +10,20 @@
 * (doc/failures/div-extension-phase.md). N = 2^n + sum(P_i 2^i) for n active cells: N = R4..R0.
 * DIVOUT is C1 through an inverter: C1 rises two flip-flop delays after a CKP rise at every modulus.
 *
-* Modulus register (review F6, doc/failures/div-modulus-register.md): five flip-flops clocked by
-* RCK, which is C1 through one inverter like DIVOUT, so the register loads M4..M0 at DIVOUT's rising
-* edge. Window: M4..M0 may change from 40 ps after a DIVOUT rise until 40 ps before the next DIVOUT
-* rise (at the pins' mid-swing; benches/div.sp changes them at both ends at every corner). The value
-* set after DIVOUT rise k sets the interval from rise k+1 to rise k+2: a latency of one output cycle.
-* The MASH's change 50..200 ps after DIVOUT lies inside the window at every modulus up to 9.5 GHz
-* (7 periods = 737 ps). The register's outputs must settle before the second CKP rise after C1's
-* launching edge (a cycle model: one period later every sequence fails); their path, CKP -> A0 ->
-* C1 -> RCK -> R -> cell 0's first stage, has two input periods for about five gate delays.
+* Modulus register (review F6, doc/failures/div-modulus-register.md), loaded at C1's rise (RCK is C1
+* through C1B and one inverter, like DIVOUT), so at DIVOUT's rising edge. Window: M4..M0 may change
+* from 40 ps after a DIVOUT rise until 40 ps before the next DIVOUT rise (at the pins' mid-swing;
+* benches/div.sp changes them at both ends at every corner). The value set after DIVOUT rise k sets
+* the interval from rise k+1 to rise k+2: a latency of one output cycle. The MASH's change 50..200 ps
+* after DIVOUT lies inside the window at every modulus up to 9.5 GHz (7 periods = 737 ps).
+* Cells 0 and 1 read P0 and P1 only while C1 is high (the first two or three input periods after
+* DIVOUT's rise); cells 2 and 3 read P2, P3 and the range bits late in the interval. So R0 and R1 are
+* latches, open while RCK is low and holding only while it is high, and R2..R4 are master-slave
+* (doc/failures/div-lean-register.md; a cycle model of the chain, every triple of 7..24 and random
+* sequences, divides every interval right with this register, as with five flip-flops). The
+* register's outputs must settle before the second CKP rise after C1's launching edge (one period
+* later every sequence fails); their path, CKP -> A0 -> C1 -> RCK -> R -> cell 0's first stage, has
+* two input periods for about five gate delays.
 *
 * Cell 0 is TSPC: it runs at the oscillator's rate (6.6 GHz at ss, 9.5 GHz at ff, down to 2 GHz), has
 * a single clock phase (no local CKB inverter; CKN only sees a dummy load), and its logic sits in the
@@ -27,17 +32,22 @@
 * 125 C is at most 6.2 nA a fin (pmos lvt; 2.2 nA nmos lvt; benches/sizing/div_leak.sp), which on
 * 0.3 fF is 21 mV/ns: under 6 mV in 250 ps (the first cut's leakage note read 0.5 V/ns for 140 pA on
 * 0.3 fF; it is 0.5 mV/ns).
-* Cells 1..3 and the register are static where a node must hold for long: their flip-flops
-* (div_ff) have a static slave (clocked keeper) and a dynamic master. A master holds only while its
-* clock is high: A0 high lasts one input period, A1 at most 3, A2 at most 7, RCK (C1) at most 3
-* (3.5 ns at 2 GHz: about 80 mV at 8 nA a TG on 0.35 fF, ss, 125 C). A clock of these cells can stop
-* only low (at N = 7 cell 2 swallows forever and A2 stays low), where the static slaves hold.
+* Cells 1 and 2 have dynamic flip-flops (div_ffd: master and slave each a transmission gate into an
+* inverter): their clocks never stop (A0 and A1 toggle at every modulus), and a node holds for at
+* most one phase of its clock: A0's low phase at most 2 input periods, A1's at most 6 (3 ns at 2 GHz;
+* 8.4 nA a one-fin lvt gate at ss, 125 C on about 0.6 fF is 14 mV/ns, under 45 mV). Cell 3 keeps
+* static slaves (div_ff, clocked keeper): at N = 7 cell 2 swallows forever and A2 stops low, and the
+* state cell 3 holds then (A3 = 0, C3 = 1) decides the next range change (a cycle model with cell 3's
+* state drifting at N = 7 misdivides). The register's storage nodes are rvt gates: R2..R4's slave
+* holds a whole output cycle (12 ns at 2 GHz, N = 24): 1.4 nA a one-fin rvt gate at ss, 125 C on
+* about 0.3 fF is under 60 mV (doc/sizing/tables.md, ioff at ss).
 * Rippled clocks: each A_i that clocks the next cell is a static inverter's output
 * (doc/failures/div-tspc-clock-ripple.md); A0 is the TSPC flip-flop's node through an inverter.
 *
 * Power-up: no reset. Started at 7, a frozen cell 3 may re-enter wrongly once
 * (doc/failures/div-frozen-top-cell.md); any state reached by dividing re-enters right.
-* Devices: 206 BSIM-CMG (cell 0: 26, CKN dummy 2, cells 1..3: 36, 40, 36, DIVOUT 2, register 64).
+* Devices: 164 BSIM-CMG (cell 0: 26, CKN dummy 2, cells 1..3: 28, 32, 36, DIVOUT 2, register 38);
+* the first TSPC cut had 206.
 
 * Flip-flop, positive edge: master (TG, inverter) open while CK is low, dynamic while CK is high;
 * slave open while CK is high, held by a clocked keeper while CK is low (no ratio to size).
@@ -60,6 +70,45 @@ Cw_mb mb VSS {cwire}
 Cw_k3 k3 VSS {cwire}
 Cw_k4 k4 VSS {cwire}
 .ends div_ff
+* Dynamic flip-flop, positive edge, for clocks that never stop (cells 1 and 2): master (TG,
+* inverter) open while CK is low, slave (TG, inverter) open while CK is high; each storage node
+* holds for one phase of the clock at most. Q = D, QB = NOT D (QB is the slave's storage node).
+.subckt div_ffd CK CKB D Q QB VDD VSS nf=1 nq=1
+N1  m  CKB D   VSS nmos_lvt l=20n nfin={nf}    $ master TG
+N2  m  CK  D   VDD pmos_lvt l=20n nfin={nf}
+N3  mb m   VDD VDD pmos_lvt l=20n nfin={nf}    $ drives the slave TG
+N4  mb m   VSS VSS nmos_lvt l=20n nfin={nf}
+N5  QB CK  mb  VSS nmos_lvt l=20n nfin={nf}    $ slave TG
+N6  QB CKB mb  VDD pmos_lvt l=20n nfin={nf}
+N7  Q  QB  VDD VDD pmos_lvt l=20n nfin={nq}    $ output: the next cell's clock (nq=2) or logic
+N8  Q  QB  VSS VSS nmos_lvt l=20n nfin={nq}
+Cw_m m VSS {cwire}
+Cw_mb mb VSS {cwire}
+.ends div_ffd
+* Register bits, rvt (they run at the output rate and hold up to a whole output cycle).
+* div_lat: latch open while CK is low (CKB high), holding while CK is high; QB = NOT D.
+.subckt div_lat CK CKB D QB VDD VSS
+N1  m  CKB D   VSS nmos_rvt l=20n nfin=1       $ TG, rvt: holds while RCK is high (3 input periods)
+N2  m  CK  D   VDD pmos_rvt l=20n nfin=1
+N3  QB m   VDD VDD pmos_lvt l=20n nfin=1       $ drives cell 0's first stage (4 fins of gate)
+N4  QB m   VSS VSS nmos_lvt l=20n nfin=1
+Cw_m m VSS {cwire}
+.ends div_lat
+* div_ms: master-slave, loaded at CK's rise; Q = D. The slave's node s holds while CK is low, a
+* whole output cycle: rvt gates, and an inverter so that the logic's gates hang on a driven node.
+.subckt div_ms CK CKB D Q VDD VSS
+N1  m  CKB D   VSS nmos_rvt l=20n nfin=1       $ master TG, open while CK is low
+N2  m  CK  D   VDD pmos_rvt l=20n nfin=1
+N3  mb m   VDD VDD pmos_rvt l=20n nfin=1
+N4  mb m   VSS VSS nmos_rvt l=20n nfin=1
+N5  s  CK  mb  VSS nmos_rvt l=20n nfin=1       $ slave TG, open while CK is high
+N6  s  CKB mb  VDD pmos_rvt l=20n nfin=1
+N7  Q  s   VDD VDD pmos_lvt l=20n nfin=1       $ output: up to 3 logic gates (6 fins)
+N8  Q  s   VSS VSS nmos_lvt l=20n nfin=1
+Cw_m m VSS {cwire}
+Cw_mb mb VSS {cwire}
+Cw_s s VSS {cwire}
+.ends div_ms
 .subckt div_aoi21 A B C Y VDD VSS
 * Y = NOT(A + B*C); one fin: it drives one master TG (1 fin).
 N1 n1 A VDD VDD pmos_lvt l=20n nfin=1
@@ -124,6 +173,13 @@ N5  v  CK  VSS VSS nmos_lvt l=20n nfin=3   $ keeps Z's dip (a false clock edge f
 Np6 Z  Y   VDD VDD pmos_lvt l=20n nfin=2   $ Z drives A0's inverter (3 fins) and two first-stage gates
 N6  Z  Y   w   VSS nmos_lvt l=20n nfin=2
 N7  w  CK  VSS VSS nmos_lvt l=20n nfin=2
+Cw_X X VSS {cwire}
+Cw_s s VSS {cwire}
+Cw_u u VSS {cwire}
+Cw_t t VSS {cwire}
+Cw_Y Y VSS {cwire}
+Cw_v v VSS {cwire}
+Cw_w w VSS {cwire}
 .ends div_tsa
 * TSPC flip-flop of cell 0's C0: after a CK rise Z = C0B = NOT(C1*A0). Z feeds A0's first stage
 * directly (no inverter).
@@ -139,6 +195,12 @@ N4  v  CK  VSS VSS nmos_lvt l=20n nfin=3
 Np5 Z  Y   VDD VDD pmos_lvt l=20n nfin=2
 N5  Z  Y   w   VSS nmos_lvt l=20n nfin=2
 N6  w  CK  VSS VSS nmos_lvt l=20n nfin=2
+Cw_X X VSS {cwire}
+Cw_s s VSS {cwire}
+Cw_u u VSS {cwire}
+Cw_Y Y VSS {cwire}
+Cw_v v VSS {cwire}
+Cw_w w VSS {cwire}
 .ends div_tsc
 
 .subckt div CKP CKN M0 M1 M2 M3 M4 DIVOUT VDD VSS
@@ -151,19 +213,19 @@ XA0 A0B A0 VDD VSS div_inv nf=3                    $ A0 clocks cell 1 (8 fins of
 ND1 VDD CKN VDD VDD pmos_lvt l=20n nfin=8
 ND2 VSS CKN VSS VSS nmos_lvt l=20n nfin=10
 * --- cell 1, clocked by A0 (up to 4.75 GHz)
-XK1 A0 CKB1 VDD VSS div_inv nf=2                   $ local CKB: 8 fins of TG and keeper gates
+XK1 A0 CKB1 VDD VSS div_inv nf=2                   $ local CKB: 6 fins of TG gates
 XG1 A1 C1 R1 DA1 VDD VSS div_aoi21
-XA1 A0 CKB1 DA1 A1 A1B VDD VSS div_ff nf=1 nq=2    $ A1 clocks cell 2: 2 fins
+XA1 A0 CKB1 DA1 A1 A1B VDD VSS div_ffd nf=1 nq=2    $ A1 clocks cell 2: 2 fins
 XH1 C2B A1B DC1 VDD VSS div_nor2                   $ C1 <= C2*A1
-XC1 A0 CKB1 DC1 C1 C1B VDD VSS div_ff nf=2 nq=2    $ 2 fins: C1 reaches C0's first stage within one
+XC1 A0 CKB1 DC1 C1 C1B VDD VSS div_ffd nf=2 nq=2    $ 2 fins: C1 reaches C0's first stage within one
 *                                                    input period of the edge that launched A0
 XO  C1B DIVOUT VDD VSS div_inv nf=2                $ DIVOUT: the PFD's DIV buffer (2 fins) and wire
 * --- cell 2, clocked by A1; C2 forced high when R3 = R4 = 0 (N < 8)
 XK2 A1 CKB2 VDD VSS div_inv nf=1
 XG2 A2 C2 R2 DA2 VDD VSS div_aoi21
-XA2 A1 CKB2 DA2 A2 A2B VDD VSS div_ff nf=1 nq=2
+XA2 A1 CKB2 DA2 A2 A2B VDD VSS div_ffd nf=1 nq=2
 XH2 R3 R4 C3B A2B DC2 VDD VSS div_oai22           $ C2 <= C3*A2 + NOT(R3 + R4)
-XC2 A1 CKB2 DC2 C2 C2B VDD VSS div_ff nf=1 nq=1
+XC2 A1 CKB2 DC2 C2 C2B VDD VSS div_ffd nf=1 nq=1
 * --- cell 3, clocked by A2, C_4 = 1; C3 forced high when R4 = 0 (N < 16)
 XK3 A2 CKB3 VDD VSS div_inv nf=1
 XG3 A3 C3 R3 DA3 VDD VSS div_aoi21
@@ -171,13 +233,14 @@ XA3 A2 CKB3 DA3 A3 A3B VDD VSS div_ff nf=1 nq=1
 XH3 A3B R4 DC3 VDD VSS div_nand2                  $ C3 <= A3 + NOT R4
 XC3 A2 CKB3 DC3 C3 C3B VDD VSS div_ff nf=1 nq=1
 * --- modulus register, loaded at C1's rise (DIVOUT's rise); R0B feeds cell 0, R1..R4 the others
-XRK C1B RCK VDD VSS div_inv nf=2                   $ RCK, RCKB: 15 fins of TG and keeper gates each
-XRB RCK RCKB VDD VSS div_inv nf=2
-XR0 RCK RCKB M0 R0 R0B VDD VSS div_ff nf=1 nq=1
-XR1 RCK RCKB M1 R1 R1B VDD VSS div_ff nf=1 nq=1
-XR2 RCK RCKB M2 R2 R2B VDD VSS div_ff nf=1 nq=1
-XR3 RCK RCKB M3 R3 R3B VDD VSS div_ff nf=1 nq=1
-XR4 RCK RCKB M4 R4 R4B VDD VSS div_ff nf=1 nq=1
+XRK C1B RCK VDD VSS div_inv nf=1                   $ RCK, RCKB: 8 fins of rvt TG gates each
+XRB RCK RCKB VDD VSS div_inv nf=1
+XR0 RCK RCKB M0 R0B VDD VSS div_lat                $ P0 is read only while C1 is high: a latch
+XR1 RCK RCKB M1 R1B VDD VSS div_lat                $ P1 likewise
+XR1I R1B R1 VDD VSS div_inv nf=1
+XR2 RCK RCKB M2 R2 VDD VSS div_ms                  $ P2, P3, R4 are read late in the interval
+XR3 RCK RCKB M3 R3 VDD VSS div_ms
+XR4 RCK RCKB M4 R4 VDD VSS div_ms
 Cw_A0 A0 VSS {cwire}
 Cw_A0B A0B VSS {cwire}
 Cw_C0B C0B VSS {cwire}
@@ -204,15 +267,11 @@ Cw_DC2 DC2 VSS {cwire}
 Cw_DC3 DC3 VSS {cwire}
 Cw_RCK RCK VSS {cwire}
 Cw_RCKB RCKB VSS {cwire}
-Cw_R0 R0 VSS {cwire}
 Cw_R1 R1 VSS {cwire}
 Cw_R2 R2 VSS {cwire}
 Cw_R3 R3 VSS {cwire}
 Cw_R4 R4 VSS {cwire}
 Cw_R0B R0B VSS {cwire}
 Cw_R1B R1B VSS {cwire}
-Cw_R2B R2B VSS {cwire}
-Cw_R3B R3B VSS {cwire}
-Cw_R4B R4B VSS {cwire}
 Cw_DIVOUT DIVOUT VSS {cwire}
 .ends div
