@@ -18,12 +18,12 @@
 * after DIVOUT lies inside the window at every modulus up to 9.5 GHz (7 periods = 737 ps).
 * Cells 0 and 1 read P0 and P1 only while C1 is high (the first two or three input periods after
 * DIVOUT's rise); cells 2 and 3 read P2, P3 and the range bits late in the interval. So R0 and R1 are
-* latches, open while RCK is low and holding only while it is high, and R2..R4 are master-slave
-* (doc/failures/div-lean-register.md; a cycle model of the chain, every triple of 7..24 and random
-* sequences, divides every interval right with this register, as with five flip-flops). The
-* register's outputs must settle before the second CKP rise after C1's launching edge (one period
-* later every sequence fails); their path, CKP -> A0 -> C1 -> RCK -> R -> cell 0's first stage, has
-* two input periods for about five gate delays.
+* latches (R1 a bare transmission gate), open while RCK is low and holding only while it is high,
+* and R2..R4 are master-slave (doc/failures/div-lean-register.md; a cycle model of the chain, every
+* triple of 7..24 and random sequences, divides every interval right with this register, as with
+* five flip-flops). The register's outputs must settle before the second CKP rise after C1's
+* launching edge (one period later every sequence fails); their path, CKP -> A0 -> C1 -> RCK -> R ->
+* cell 0's first stage, has two input periods for about five gate delays.
 *
 * Cell 0 is TSPC: it runs at the oscillator's rate (6.6 GHz at ss, 9.5 GHz at ff, down to 2 GHz), has
 * a single clock phase (no local CKB inverter; CKN only sees a dummy load), and its logic sits in the
@@ -35,7 +35,8 @@
 * Cells 1 and 2 have dynamic flip-flops (div_ffd: master and slave each a transmission gate into an
 * inverter): their clocks never stop (A0 and A1 toggle at every modulus), and a node holds for at
 * most one phase of its clock: A0's low phase at most 2 input periods, A1's at most 6 (3 ns at 2 GHz;
-* 8.4 nA a one-fin lvt gate at ss, 125 C on about 0.6 fF is 14 mV/ns, under 45 mV). Cell 3 keeps
+* 8.4 nA a one-fin lvt gate at ss, 125 C on about 0.6 fF is 14 mV/ns, under 45 mV). C1B, the node
+* that DIVOUT and RCK hang on, is such a slave node: it holds for A0's low phase only. Cell 3 keeps
 * static slaves (div_ff, clocked keeper): at N = 7 cell 2 swallows forever and A2 stops low, and the
 * state cell 3 holds then (A3 = 0, C3 = 1) decides the next range change (a cycle model with cell 3's
 * state drifting at N = 7 misdivides). The register's storage nodes are rvt gates: R2..R4's slave
@@ -45,8 +46,11 @@
 * (doc/failures/div-tspc-clock-ripple.md); A0 is the TSPC flip-flop's node through an inverter.
 *
 * Power-up: no reset. Started at 7, a frozen cell 3 may re-enter wrongly once
-* (doc/failures/div-frozen-top-cell.md); any state reached by dividing re-enters right.
-* Devices: 164 BSIM-CMG (cell 0: 26, CKN dummy 2, cells 1..3: 28, 32, 36, DIVOUT 2, register 38);
+* (doc/failures/div-frozen-top-cell.md); any state reached by dividing re-enters right. From the loop
+* deck's start (every node at 0 V, uic) the first DIVOUT intervals are short (3, 4, 8 periods, then
+* 16 from 4.4 ns, lock_tt at tt): the keeper-less register loads the pins' 0 V at the start-up
+* glitch of C1 (doc/failures/div-lean-register.md).
+* Devices: 160 BSIM-CMG (cell 0: 26, CKN dummy 2, cells 1..3: 28, 32, 36, DIVOUT 2, register 34);
 * the first TSPC cut had 206.
 
 * Flip-flop, positive edge: master (TG, inverter) open while CK is low, dynamic while CK is high;
@@ -236,8 +240,8 @@ XC3 A2 CKB3 DC3 C3 C3B VDD VSS div_ff nf=1 nq=1
 XRK C1B RCK VDD VSS div_inv nf=1                   $ RCK, RCKB: 8 fins of rvt TG gates each
 XRB RCK RCKB VDD VSS div_inv nf=1
 XR0 RCK RCKB M0 R0B VDD VSS div_lat                $ P0 is read only while C1 is high: a latch
-XR1 RCK RCKB M1 R1B VDD VSS div_lat                $ P1 likewise
-XR1I R1B R1 VDD VSS div_inv nf=1
+NR1N R1 RCKB M1 VSS nmos_rvt l=20n nfin=1         $ P1 likewise; the latch is a bare TG: its node R1
+NR1P R1 RCK  M1 VDD pmos_rvt l=20n nfin=1         $ holds on cell 1's AOI gate (2 fins) for 3 periods
 XR2 RCK RCKB M2 R2 VDD VSS div_ms                  $ P2, P3, R4 are read late in the interval
 XR3 RCK RCKB M3 R3 VDD VSS div_ms
 XR4 RCK RCKB M4 R4 VDD VSS div_ms
@@ -272,6 +276,5 @@ Cw_R2 R2 VSS {cwire}
 Cw_R3 R3 VSS {cwire}
 Cw_R4 R4 VSS {cwire}
 Cw_R0B R0B VSS {cwire}
-Cw_R1B R1B VSS {cwire}
 Cw_DIVOUT DIVOUT VSS {cwire}
 .ends div
