@@ -47,9 +47,9 @@
 *
 * Power-up: no reset. Started at 7, a frozen cell 3 may re-enter wrongly once
 * (doc/failures/div-frozen-top-cell.md); any state reached by dividing re-enters right. From the loop
-* deck's start (every node at 0 V, uic) the first DIVOUT intervals are short (3, 4, 8 periods, then
-* 16 from 4.4 ns, lock_tt at tt): the keeper-less register loads the pins' 0 V at the start-up
-* glitch of C1 (doc/failures/div-lean-register.md).
+* deck's start (every node at 0 V, uic) the register settles at 00000 within 0.1 ns, the first DIVOUT
+* intervals are short (3 and 4 periods, N = 4 range) until C1's first rise loads the pins' 16 at
+* 1.0 ns, then 8 and 16 from 4.4 ns on (lock_tt at tt; the 206-device cut powered up at 15, then 16).
 * Devices: 160 BSIM-CMG (cell 0: 26, CKN dummy 2, cells 1..3: 28, 32, 36, DIVOUT 2, register 34);
 * the first TSPC cut had 206.
 
