@@ -39,4 +39,8 @@ PFD's edges set about 320 points a ns.
 Fix: none in the divider can buy a larger step that pays. The deck keeps its 4 ps (benches/loop_tt.inc
 unchanged); what the divider can give is fewer devices, which cut the cost of every time point
 (device evaluation is about 85 % of it): doc/failures/div-lean-register.md and spice/div.sp.
-The TSPC cells now carry their wire loads (house rule; they had none).
+The TSPC cells now carry their wire loads (house rule; they had none). Measured side by side
+(`signoff sim signoff/alpcap.toml lock_tt --corner tt --at tstop=20n`, both runs at once on the shared
+machine, 2026-12-20): the 206-device divider (commit f5c80f3) 105.0 s, 6147 time points, 23265
+iterations, 92.4 s load time; the 160-device divider (commit 628a972) 90.3 s, 6009 points, 21480
+iterations, 78.8 s load time: 14 % less wall time, 7.6 % less load time an iteration.
