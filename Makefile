@@ -163,3 +163,9 @@ tuning:
 	  $(PLOT_PY) tools/plot_tuning.py $(BUILD)/signoff/tuning/spec/osc_tuning/$$c/run.log plots/tuning_$$c.png \
 	    --caption "bench osc_tuning (benches/osc.sp, full = 1), $$c, $$(date +%F), commit $$(git rev-parse --short HEAD)"; \
 	done
+
+# Divider at the leakage end: bench div at ff, 125 C (dynamic nodes hold longest at 2 GHz); about 8
+# core-minutes, own run folder.
+.PHONY: div-ff-125
+div-ff-125:
+	signoff sim signoff/alpcap.toml div --corner ff --at temp=125 --out $(BUILD)/signoff/div-ff-125
