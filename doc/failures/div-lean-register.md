@@ -31,7 +31,9 @@ Transistor runs (bench div, `signoff sim signoff/alpcap.toml div --corner tt,ss`
 2026-12-20, netlist of commit fefe683): errors = 0 at every corner, at the top frequency (8, 6.6,
 9.5 GHz) and at 2 GHz, 50 intervals each; p_div_mw 0.0078 (tt), 0.0071 (ss), 0.0093 (ff) and
 t_ck_div_ps 26.8, 33.5, 22.0 at 4 GHz, N = 16 (the 206-device divider, same bench at tt, commit
-f5c80f3: 0.0075 mW, 29.7 ps).
+f5c80f3: 0.0075 mW, 29.7 ps). At ff and 125 C, where off current is largest (11.7 nA a fin, pmos lvt,
+doc/sizing/tables.md ff_125c), `--corner ff --at temp=125` (make div-ff-125, commit 628a972): errors = 0
+at 9.5 and 2 GHz, 0.0111 mW, 23.7 ps.
 
 Side effect, open for the loop bench: from lock_tt's start (every node at 0 V, uic) the keeper-less
 register settles at 00000 within 0.1 ns, so the first DIVOUT intervals are 3 and 4 periods until C1's
