@@ -44,3 +44,9 @@ The TSPC cells now carry their wire loads (house rule; they had none). Measured 
 machine, 2026-12-20): the 206-device divider (commit f5c80f3) 105.0 s, 6147 time points, 23265
 iterations, 92.4 s load time; the 160-device divider (commit 628a972) 90.3 s, 6009 points, 21480
 iterations, 78.8 s load time: 14 % less wall time, 7.6 % less load time an iteration.
+
+With the 160-device divider (wire loads on the TSPC nodes; /tmp copies as above): 5 ps ran 20 ns
+(5293 points against 6009 at 4 ps) and 100 ns (27588 points, 658 s with another run beside it);
+8 ps stopped at 3.21 ns, again at the TSPC cell's stack nodes (xtc.w 0.28 V and xtc.v 0.26 V in the
+last step). So the wire loads move the divider's limit from 4 to 5 ps; 8 ps would need the TSPC cell's
+edges slowed, which would make it weaker, and 10 ps stops in other blocks anyway.
