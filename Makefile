@@ -200,3 +200,9 @@ wdet-tt wdet-ss wdet-ff:
 	signoff sim signoff/alpcap.toml wdet --corner $(subst wdet-,,$@)
 pfd-gatecap wdet-ramp:
 	for c in tt ss ff; do signoff sim signoff/alpcap.toml $(subst -,_,$@) --corner $$c || exit 1; done
+
+# Divider at the leakage end: bench div at ff, 125 C (dynamic nodes hold longest at 2 GHz); about 8
+# core-minutes, own run folder.
+.PHONY: div-ff-125
+div-ff-125:
+	signoff sim signoff/alpcap.toml div --corner ff --at temp=125 --out $(BUILD)/signoff/div-ff-125
