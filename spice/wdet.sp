@@ -233,8 +233,7 @@ Nbn QB RN bm VSS nmos_lvt l=20n nfin=1
 Nbm bm Q VSS VSS nmos_lvt l=20n nfin=1
 Nbp QB RN VDD VDD pmos_lvt l=20n nfin=1
 Nbq QB Q VDD VDD pmos_lvt l=20n nfin=1
-Cw_am1 am1 VSS {cwire}
-Cw_am2 am2 VSS {cwire}
+Cw_am am VSS {cwire}
 Cw_QB QB VSS {cwire}
 Cw_bm bm VSS {cwire}
 .ends wdet_sr
