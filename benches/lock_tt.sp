@@ -7,7 +7,7 @@
 * REF comes from a 250 MHz source with 30 ps edges through 100 ohm, IREF from a source through
 * 1 Mohm, and CLKOUT drives the 20 fF clock spine.
 * Start: from power-up (uic), VC and VZ preset (.ic) with a frequency offset from the lock point, N = 16
-* (NINT = 16, NFRAC = 0), and REF's first edge placed (3.4 ns) so that the phase error at the first
+* (NINT = 16, NFRAC = 0), and REF's first edge placed (4.3 ns) so that the phase error at the first
 * comparison is over 200 ps (phase0_ps).
 * Prints: lock_flag (LOCK high and ACQ low over the last 10 reference cycles, and the measured REF-to-DIV
 * phase error there inside 20 ps and not drifting: review F10), freq_error_ppm (mean DIV period of the

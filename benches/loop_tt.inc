@@ -2,7 +2,7 @@
 * and its measures. Included after the blocks and the top. The kit cells (HB1xp67, INVx1) come with signoff.
 
 .param tstop=440n
-.param tref0=3.4n
+.param tref0=4.3n
 .csparam tstop_c={tstop}
 .csparam tref0_c={tref0}
 Vdd VDD 0 {vdd}
@@ -34,18 +34,23 @@ xtop REF IREF VDD 0 0 0 0 VDD ACQ 0 0
 * The run starts from power-up (uic): every node at 0 V but VC and VZ, which start at their presets.
 * The whole loop's operating point does not solve in ngspice (the filter's off switches and the
 * detector's state nodes; see doc/failures/loop-op.md), and a power-up start is what the SoC gives.
-* Largest step 4 ps: with 5 ps the run stops with "timestep too small" where the divider's TSPC cell
-* switches (doc/failures/loop-tspc-timestep.md).
-.tran 5p {tstop} 0 4p uic
+* Largest step 5 ps and reltol 2e-3 (doc/failures/loop-deck-speed.md): with the 160-device divider's wire
+* loads the TSPC cell holds at 5 ps (at 4 ps before them: doc/failures/loop-tspc-timestep.md); 30 ns
+* from power-up took 257 s at 4 ps and default reltol, 199 s so. Gear stopped at 77 ps with 8 and 10 ps.
+.options reltol=2e-3
+.tran 5p {tstop} 0 5p uic
 
 .control
 save v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ) v(LOCK) v(WIN_N) v(WIN_W)
 run
 rusage all
 * First comparison: REF's first rising edge at the PFD input against DIV's first rising edge after
-* the power-up glitch of the first nanosecond.
+* 1 ns before it. From power-up the divider's register starts at 00000 and DIV rises at 0, 1.0 and
+* 2.2 ns before the moduli loaded at C1's first rise take over; its next rises come at 4.6 and 9.4 ns
+* (tt, 2026-12-20, the oscillator still starting), so REF's first edge at 4.3 ns leaves about +300 ps.
 meas tran t_ref1 when v(REF)=0.35 rise=1
-meas tran t_div1 when v(DIVOUT)=0.35 rise=1 td=1n
+let td_div1 = tref0_c - 1e-9
+meas tran t_div1 when v(DIVOUT)=0.35 rise=1 td=$&td_div1
 let phase0_ps = (t_div1 - t_ref1)*1e12
 print phase0_ps
 * When ACQ went off and LOCK rose (s); either may be absent in a run that doesn't lock, and nothing
