@@ -15,7 +15,7 @@ with the wdet_sr fix, 2026-12-20):
 |---|---|---|---|---|---|---|
 | A | trap | 4 ps | 1e-3 | 257 | 9028 | 32637 |
 | B | trap | 5 ps | 1e-3 | 249 | 8065 | 30638 |
-| C | gear | 5 ps | 1e-3 | slower than A (not finished when the others were) | | |
+| C | gear | 5 ps | 1e-3 | 303 | 10233 | 38234 |
 | D | gear | 8 ps | 1e-3 | stopped at 77 ps: timestep too small | | |
 | E | trap | 5 ps | 2e-3 | 199 | 7101 | 26669 |
 | F | gear | 10 ps | 1e-3 | stopped at 77 ps: timestep too small | | |
