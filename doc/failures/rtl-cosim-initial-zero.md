@@ -15,3 +15,5 @@ acq_at_0_v, lock_at_0_v and m_at_0. In the Verilog, `dout` also has a declaratio
 is written by one always_comb from 2-state run arguments, because a first cut with continuous
 assignments showed an X on m4b in a delta cycle at time 0 (tests/rtl/tb_alpcap_cosim.sv counts
 every X on dout).
+
+Later: benches/cosim_smoke.sp and tools/spicerun were removed (design review, "Smaller": nothing ran the deck, and the script repeated how signoff assembles a deck); the logic's reset through d_cosim is the signoff bench cosim_reset (tests/cases/cosim_reset.sp), run by tests/cosim/run.sh.

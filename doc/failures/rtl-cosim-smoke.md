@@ -25,3 +25,5 @@ one after the other by cutting the deck down (runs under /tmp, not kept).
    bridge edges of 20 ps, largest step 5 ps, d_cosim delay 20 ps (never below the largest step);
    the full 460 ns deck then ran to its end in 3.6 minutes. The cause inside XSPICE was not found;
    the whole-loop deck should keep these three settings and check that its run reached the end.
+
+Later: benches/cosim_smoke.sp and tools/spicerun were removed (design review, "Smaller": nothing ran the deck, and the script repeated how signoff assembles a deck); the logic's reset through d_cosim is the signoff bench cosim_reset (tests/cases/cosim_reset.sp), run by tests/cosim/run.sh.
