@@ -52,8 +52,12 @@ sim-%: build
 
 # doc/results.md from the last whole run (`make signoff` or `make test`): tools/results.py copies
 # signoff's own spec/table.md and spec/values.csv under a header naming the run's commit and date.
+# doc/ci-time.md, the CI time table (review R8), from the same run's folders (tools/ci_table.py).
 results:
-	python3 tools/results.py $(BUILD)/signoff/alpcap/spec "$$(git rev-parse --short HEAD)" "$$(date -u -r $(BUILD)/signoff/alpcap/spec/values.csv +%Y-%m-%d)" > doc/results.md
+	python3 tools/results.py $(BUILD)/signoff/alpcap/spec "$$(git rev-parse --short HEAD)" "$$(date -u -r $(BUILD)/signoff/alpcap/spec/values.csv +%Y-%m-%d)" > doc/results.md.new
+	mv doc/results.md.new doc/results.md
+	python3 tools/ci_table.py $(BUILD)/signoff/alpcap/spec "$$(git rev-parse --short HEAD)" "$$(date -u -r $(BUILD)/signoff/alpcap/spec/values.csv +%Y-%m-%d)" > doc/ci-time.md.new
+	mv doc/ci-time.md.new doc/ci-time.md
 
 # The lock transient from the lock_tt run that `make loop` (or `make test`) leaves in build/signoff/.
 plots:
