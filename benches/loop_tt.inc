@@ -41,6 +41,10 @@ xtop REF IREF VDD 0 0 0 0 VDD ACQ 0 0
 .tran 5p {tstop} 0 5p uic
 
 .control
+* ngspice sets trtol to 1 in any deck with XSPICE 'A' devices (the d_cosim logic and its bridges) unless
+* xtrtol is set; 7 is its default for analog decks. 14 ns from power-up: 2858 time points against 3303,
+* DIV's edges within 1.1 ps (doc/failures/loop-deck-speed.md).
+set xtrtol=7
 save v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ) v(LOCK) v(WIN_N) v(WIN_W)
 run
 rusage all

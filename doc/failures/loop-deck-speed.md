@@ -25,3 +25,20 @@ divider (160 devices, doc/failures/div-lean-register.md) is in all six. The firs
 with that divider's power-up (DIV rises at 0, 1.0, 2.2, 4.6, 9.4 ns at tt): REF's first edge at
 4.3 ns instead of 3.4 ns, phase0 measured against DIV's first rise after 1 ns before REF's edge.
 Still open: fewer devices in the deck (bias 145, wdet 149, pfd 131, divider 160).
+
+Second finding (same day): every run logged "Reducing trtol to 1 for xspice 'A' devices". ngspice lowers
+the truncation-error tolerance from 7 to 1 in any deck with XSPICE devices (here the d_cosim logic and
+its bridges) unless `set xtrtol=N` is given in the control section. Runs of 14 ns from power-up (tt,
+/tmp copies of commit c104ce4, trap, reltol 2e-3):
+
+| run | xtrtol | largest step | wall s | points | iterations | DIV rises at 4.6 / 9.4 ns |
+|---|---|---|---|---|---|---|
+| E2 | (1) | 5 ps | 101.7 | 3303 | 12269 | 4.606136 / 9.421785 ns |
+| G | 7 | 5 ps | 81.9 | 2858 | 10823 | 4.607160 / 9.421860 ns |
+| L | 7 | 6 ps | stopped at 9.50 ns (timestep too small, at a DIV edge) | | | |
+| H, I | 7 | 8, 10 ps | stopped at 79 and 43 ps | | | |
+| J, K | 7 | 8, 10 ps, VDD ramped over 200 ps | stopped at 228 and 183 ps | | | |
+
+Fix: `set xtrtol=7` in benches/loop_tt.inc (20 % less wall time than E2); the largest step stays 5 ps.
+With xtrtol = 7 the points are nearly at the 5 ps floor (200 a ns): a larger step is what would pay
+next, and the divider's TSPC cell and the power-up stop it (open).
