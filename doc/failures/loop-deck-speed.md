@@ -42,3 +42,9 @@ its bridges) unless `set xtrtol=N` is given in the control section. Runs of 14 n
 Fix: `set xtrtol=7` in benches/loop_tt.inc (20 % less wall time than E2); the largest step stays 5 ps.
 With xtrtol = 7 the points are nearly at the 5 ps floor (200 a ns): a larger step is what would pay
 next, and the divider's TSPC cell and the power-up stop it (open).
+
+Third finding: the whole lock_tt at 5 ps (trap, reltol 2e-3, trtol 1 as ngspice sets it; run lt2,
+commit 92b0c8a, tt, 2026-12-20) stopped at 208.37 ns, still acquiring (REF edge 51), with "timestep too
+small" (cause unrecorded by ngspice), after 1396 s (6.7 wall s per simulated ns, 49798 points).
+Three full runs of commit af06317 follow to pick a setting that holds for the whole 440 ns: trap at
+4 ps, gear at 5 ps, trap at 5 ps, each with reltol 2e-3 and xtrtol 7 (runs lt3a, lt3b, lt3c).
