@@ -21,10 +21,50 @@ Cspine CLKOUT 0 {20f*cscale}
 * pump-3 trims at their preset codes; EN on, PREC and PREZ low (released), FUP = FDN = 0, EN3 on, W = 00.
 .include lock_codes.inc
 
+* Each code bit reaches its pin through 2 kohm, about a kit x1 cell's output resistance (the logic's
+* registers drive these pins in the product). Driven straight from a source, a pin's source branch
+* stopped a run at 32 ns with "trouble with node vf8#branch" (doc/failures/loop-deck-speed.md).
+Rc_b0 B0 cB0 2k
+Rc_b1 B1 cB1 2k
+Rc_b2 B2 cB2 2k
+Rc_b3 B3 cB3 2k
+Rc_b4 B4 cB4 2k
+Rc_k0 K0 cK0 2k
+Rc_k1 K1 cK1 2k
+Rc_p0 P0 cP0 2k
+Rc_p1 P1 cP1 2k
+Rc_p2 P2 cP2 2k
+Rc_p3 P3 cP3 2k
+Rc_p4 P4 cP4 2k
+Rc_ts0 TS0 cTS0 2k
+Rc_ts1 TS1 cTS1 2k
+Rc_ts2 TS2 cTS2 2k
+Rc_ts3 TS3 cTS3 2k
+Rc_ts4 TS4 cTS4 2k
+Rc_ts5 TS5 cTS5 2k
+Rc_ts6 TS6 cTS6 2k
+Rc_ts7 TS7 cTS7 2k
+Rc_tz0 TZ0 cTZ0 2k
+Rc_tz1 TZ1 cTZ1 2k
+Rc_tz2 TZ2 cTZ2 2k
+Rc_tz3 TZ3 cTZ3 2k
+Rc_tz4 TZ4 cTZ4 2k
+Rc_tz5 TZ5 cTZ5 2k
+Rc_tz6 TZ6 cTZ6 2k
+Rc_tz7 TZ7 cTZ7 2k
+Rc_f0 F0 cF0 2k
+Rc_f1 F1 cF1 2k
+Rc_f2 F2 cF2 2k
+Rc_f3 F3 cF3 2k
+Rc_f4 F4 cF4 2k
+Rc_f5 F5 cF5 2k
+Rc_f6 F6 cF6 2k
+Rc_f7 F7 cF7 2k
+Rc_f8 F8 cF8 2k
 xtop REF IREF VDD 0 0 0 0 VDD ACQ 0 0
-+ B0 B1 B2 B3 B4 K0 K1 P0 P1 P2 P3 P4
-+ TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TZ0 TZ1 TZ2 TZ3 TZ4 TZ5 TZ6 TZ7
-+ F0 F1 F2 F3 F4 F5 F6 F7 F8
++ cB0 cB1 cB2 cB3 cB4 cK0 cK1 cP0 cP1 cP2 cP3 cP4
++ cTS0 cTS1 cTS2 cTS3 cTS4 cTS5 cTS6 cTS7 cTZ0 cTZ1 cTZ2 cTZ3 cTZ4 cTZ5 cTZ6 cTZ7
++ cF0 cF1 cF2 cF3 cF4 cF5 cF6 cF7 cF8
 + M0 M1 M2 M3 M4 CLKOUT DIVOUT WIN_N WIN_W EARLY VC VZ VDD 0 alpcap
 
 * Logic: lock detector (REF domain) and MASH 1-1-1 (DIV domain) in Icarus, through d_cosim.

@@ -48,3 +48,9 @@ commit 92b0c8a, tt, 2026-12-20) stopped at 208.37 ns, still acquiring (REF edge 
 small" (cause unrecorded by ngspice), after 1396 s (6.7 wall s per simulated ns, 49798 points).
 Three full runs of commit af06317 follow to pick a setting that holds for the whole 440 ns: trap at
 4 ps, gear at 5 ps, trap at 5 ps, each with reltol 2e-3 and xtrtol 7 (runs lt3a, lt3b, lt3c).
+
+Fourth finding: lt3a (trap, 4 ps) stopped at 32.3 ns with "trouble with node vf8#branch": the source
+that held the fine trim's bit F8 at VDD, straight on the bias's switch gates (a source branch whose
+current is only gate charge and gate tunnelling, pA, fails the Newton test when the gates kick).
+Fix: every code bit reaches its pin through 2 kohm (benches/loop_tt.inc), about a kit x1 cell's output
+resistance, as the logic's registers drive these pins in the product.
