@@ -1,32 +1,52 @@
 # ALPCAP review table
 
-The faults found in the design review of the plan (R1..R9), each with the test or run that covers it
-in this project, its latest figure and the run that made it, or 'open' with the stage that will
-cover it. Figures say whether they come from transistors (schematic), or from the model.
-Second-review cases (C1..C6) follow the first table.
+Every finding of the design reviews, with the test or run that covers it in this project, its latest
+figure and the run that made it, and its state. R1..R9: the review of the plan; F1..F13: the review
+of the first cut (transistors at tt, with short runs at ss and ff); C1..C6: the second review of the
+plan (doc/design_review.rst has each case in full). "Schematic" means the transistor netlists of
+spice/ in ngspice through `signoff sim` or `signoff run`; "model" means pllsim with parameters
+measured at the corner. The whole sign-off run's figures are in doc/results.md (generated); where a
+line below names that run, its figure is there. Rows not met stand in signoff/pending.
+
+## Review of the plan (R1..R9)
 
 | | finding | test or run that covers it | latest figure and run | state |
 |---|---|---|---|---|
-| R1 | Pump legs drift with VC; the tenfold lever removes the integral path | benches/pump_tt.sp: each leg and both differences over VC 0.15..0.55 V, typical corner | Iup1 - Idn3 = 2.10 / 2.21 / 2.04 uA and Idn1 - Iup3 = 2.16 / 2.24 / 2.23 uA at VC = 0.15 / 0.35 / 0.55 V (spreads 0.19 and 0.09 uA, within +-0.2); single legs move 0.9 to 1.8 uA (5 to 9 %, not within +-1 %); transistors, tt, pump_tt run by tools/spicerun | partly covered: typical corner only; every corner, and spe at both VC ends, are open (stage 2) |
-| R2 | A 14 % band can't hold a 10 % move | benches/osc_tt.sp prints each band's span | least band span 32.0 %, least overlap 32.9 %, least room either side of f(VMID) 13.0 % (R2 needs 10); transistors, tt, osc_tt run by tools/spicerun | partly covered: typical corner only; temperature ends and the model's searched-lock case are open (stage 2) |
-| R3 | Leakage into VC and VZ is amplified tenfold | pump bench's leakage figure (to be run at 125 °C), spe at the lowest Ip | off leakage into VC + VZ 0.09 nA at tt; 2.9 nA at ss (125 °C) at VC = 0.55 V, from one ss run of pump_tt (within 5 nA); transistors | open (stage 2: 125 °C and spe) |
-| R4 | Open-loop trims null DC current, not charge | spe after the fine trim; logic bench's drifting-offset case | none yet | open (stage 2: trim logic and spe bench) |
-| R5 | Trim DACs can't reach the mismatch | spe prints codes per seed; a DAC bench on every seed | none yet | open (stage 2). First cut: the trim DACs have only their three top bits built (6..27 uA in 3 uA steps; bits 4..0 present as ports, unused) and the Ip DAC is not built (Ip is 20 uA whatever P4..P0) |
-| R6 | Acquisition phase margin at the fast corner | the model's margins and bandwidths at every corner | none yet | open (stage 2: model) |
-| R7 | The switch to lock mode can leave work for the integral path | the model's lock-time run; a logic-bench case that a mode switch doesn't toggle | lock_tt (transistors, tt, clean clone's CI, 2026-12-20): with the sink trim at mid-code the lock-mode phase error left the 20 ps window after ACQ went off and LOCK never rose (the finding itself: the pumps' 61 nA at zero phase error, benches/charge_tt.sp); with the preset 0x40, ACQ off at 263.5 ns, LOCK at 327.5 ns and held, 17.7 ppm (doc/failures/loop-lock-mode-vz-drift.md); tests/rtl/tb_lockdet.sv: a burst of misses after the mode switch gives one switch, no toggling (passing) | partly covered: at tt, on transistors; the model's run at every corner is stage 2 |
-| R8 | The whole-transistor runs may not fit CI | the CI time table in the README, measured | whole transistor deck 5.7 wall s per simulated ns; lock_tt 38 min, .ci/run about 40 min (CI's signoff run, 2026-12-20) | covered by measurement; over the 30-minute aim, inside 120 |
-| R9 | "Bandwidth" has two meanings | the model prints both, with a test on a known loop | none yet | open (stage 2: model) |
+| R1 | Pump legs drift with VC; the tenfold lever removes the integral path | bench pump (benches/pump.sp): each leg and both differences over VC 0.2..VDD-0.2 V | tt: legs within 0.17 %, differences within 0.04 uA; ff: 0.21 %, 0.04 uA; ss at -40 C: 0.41 %, 0.07 uA; ss (125 C): Iup1 1.35 % low at VC = 0.465 V, d_up within 0.27 uA (schematic, `signoff sim ... pump`, 2026-12-20, doc/failures/cp-legs-flat-servo.md attempt 3) | met at tt, ff, ss -40 C; missed at the top of VC at ss 125 C after three attempts (pending) |
+| R2 | A 14 % band can't hold a 10 % move | bench osc prints each band's span at every corner and temperature end; the model's lock time of a 10 % step | least overlap of adjacent bands 23 % or more at every corner and end (schematic, bench osc, doc/vco-datasheet.md); lock_time: see the model line in doc/results.md | covered; lock_time per doc/results.md |
+| R3 | Leakage into VC and VZ is amplified tenfold | bench lf (presets off, 125 C); bench pump's off leakage | filter switches 0.068 nA at most (bench lf); pumps' off leakage 2.9 nA at ss, 125 C, VC = 0.55 V on the first cut; the rebuilt pumps' leakage at the lowest Ip is for the spe bench (next stage) | partly covered (spe: next stage) |
+| R4 | Open-loop trims null DC current, not charge | the fine trim into VZ from EARLY in lock (rtl/finetrim.sv); logic bench case "drifting offset (R4)" | logic bench: the fine trim follows 0 -> 15 nA into VZ over 40 us (model, `pllsim logic`, case passes) | covered in the model; spe (next stage) |
+| R5 | Trim DACs can't reach the mismatch | bench dac (both 8-bit trims, Ip DAC); spe per seed (next stage) | TS, TZ monotonic at tt, range 0.5..1.5 x 0.9 Ip, steps 0.11..0.38 % of Ip (schematic, bench dac, tt, doc/failures/bias-dacs-first-run.md attempt 3); ss sweep stopped at code 225 | partly covered: seeds are the spe bench's (next stage) |
+| R6 | Acquisition phase margin at the fast corner | bench model at tt, ss, ff: pm_acq | see doc/results.md (pm_acq at every corner) | per doc/results.md |
+| R7 | The switch to lock mode can leave work for the integral path | bench model: lock time of a 10 % step; logic bench case "mode switch (R7)" | logic bench: one switch, no toggling, LOCK 16 cycles after it (model, case passes); lock_time: doc/results.md | covered |
+| R8 | The whole-transistor runs may not fit CI | doc/ci-time.md (generated from the whole run's folders); doc/failures/loop-deck-speed.md | see doc/ci-time.md | per doc/ci-time.md |
+| R9 | "Bandwidth" has two meanings | pllsim prints crossover and -3 dB bandwidth, both phase margins with the sampling delay; `pllsim loop FILE` for a loop written by hand; tests/model/test_loop.cpp on a known loop | bw_lock is the -3 dB bandwidth of the closed loop, the crossover printed beside it (bench model's log) | covered |
 
-## First-cut departures from the plan
+## Review of the first cut (F1..F13)
 
-- Bias: the Ip DAC is not built (Ip = 20 uA for every code); the pump-3 trim DACs have their top three
-  bits only (spice/bias.sp says so). Review R5 stays open until the 8-bit segmented DACs exist.
-- Oscillator gain: about 4.6 GHz/V near 4 GHz at tt (benches/osc_tt.sp), not the plan's 2.6 GHz/V,
-  and curved (flat below 0.25 V). With Ip fixed at 20 uA the loop runs at about 1.8 times the planned
-  gain; the model (stage 2) must size the loop from the measured table.
-- Window detector: the integer class only (about 21 and 106 ps at tt); W0 and W1 are not used yet.
-- Pump-3 sink trim: the lock_tt preset is 0x40 (12 uA), not mid-code, standing in for the fine trim;
-  at mid-code the pumps' switching charge needs 110 ps of static error in lock (benches/charge_tt.sp).
-  For UP errors Cz is then scaled about 2.5 times in lock, not 10.
-- Pump legs: the two differences meet R1's +-0.2 uA at tt, the single legs do not meet +-1 %;
-  at ss, Idn1 - Iup3 reaches 7.5 uA near VC = 0.55 V (doc/failures/cp-ss-high-vc.md, open).
+| | finding | test or run that covers it | latest figure and run | state |
+|---|---|---|---|---|
+| F1 | The oscillator can't reach 5.0 GHz at ss; 5.4:1 needed | bench osc at tt, ss, ff and -40/125 C (rows range_low, range_high, band_overlap) | lowest band <= 1.98 GHz, highest >= 6.92 GHz, overlap >= 23 % over all nine corner and temperature runs (schematic, bench osc, commit f03d533, doc/vco-datasheet.md); the whole run's figures in doc/results.md | met |
+| F2 | The loop runs at 1.8 times its planned gain; the gain is curved | bench osc prints KVCO's least and greatest over the usable VC of each band; filter rescaled (Rz 1.9 kohm, Cz 30 pF, Cp 0.79 pF); Ip DAC; model rows after the gain trim | KVCO within +-7.2 % over a band's usable VC at every corner (bench osc); bw_lock, bw_acq after the gain trim: doc/results.md | KVCO met; Ip DAC steps up to 7.1 % (limit 5 %, pending) |
+| F3 | The pumps' switching leaves a net current that swings with VC | bench charge (benches/charge.sp): net current at zero phase error, lock and acquisition | -25.0 nA at tt, -22.4 nA at ss (lock, VC = VZ = 0.35 V; schematic, bench charge, doc/failures/cp-net-charge-pump1.md attempt 3); ff not run | missed (+-5 nA) after three attempts; the fine trim into VZ takes it out in lock (pending) |
+| F4 | Pulsed trims can't cancel a DC error; the preset made the integral path lopsided | fine trim F8..F0 into VZ (spice/bias.sp), stepped in lock from EARLY (rtl/finetrim.sv); lock_tt at the design's mid-codes | fine trim at ss: -170 .. +166 nA over 512 codes, largest step 1.85 nA (3.5 ps), one step of -0.36 nA (schematic, bench dac, attempt 3); lock_tt runs at TS = TZ = 0x80, fine 256 | built; fine trim not monotonic at ss (pending) |
+| F5 | The window detector's narrow window shuts at ff | bench wdet at tt, ss, ff: both windows, both classes, EARLY's offset | narrow 19.0 (ff) / 21..25.1 (ss) / 15.0 ps; wide 160..190 ps; fractional 500..575 ps / 1600..1750 ps (schematic, bench wdet, 2026-12-20, doc/failures/wdet-narrow-window-ss.md) | met |
+| F6 | The divider misdivides at ss when the range extension changes | bench div at tt, ss, ff up to the top band + 10 %, every extension transition | errors = 0 at 8, 6.6, 9.5 GHz and 2 GHz, and at ff 125 C (schematic, bench div, commits fefe683 and 628a972, doc/failures/div-lean-register.md) | met |
+| F7 | The trims can't reach the mismatch | matched devices at higher density; trims switching replica and leg segments together (spice/bias.sp); spe with 8 seeds (next stage) | segmented trims built, range +-50 % of 0.9 Ip (bench dac); seeds not run | open: spe is the next stage |
+| F8 | The pumps lose headroom at ss near the top of VC | bench pump at every corner over the usable VC | see R1: at ss 125 C Iup1 is 1.35 % low at VC = 0.465 V | partly met (pending with R1) |
+| F9 | Pump 1's and pump 3's pulses are aligned only on the bench's equal loads | bench pfd at tt, ss, ff on the real loads (cp1, cp2, cp3, wdet, bias, lf) | (filled from the pfd runs below) | (below) |
+| F10 | lock_tt can't fail "holds lock" and stops before settling | lock_tt judges holding by the measured REF-to-DIV phase error of the last cycles (inside 20 ps, drift under 2 ps) with LOCK and ACQ, from a frequency offset and a phase error; bench settle at every corner, one case fractional | lock_tt and settle figures: doc/results.md | per doc/results.md |
+| F11 | LOCK can rise while loss of lock is blind; lock mode can stall | logic bench cases "F11 (a)" and "F11 (b)" | both pass (model, `pllsim logic`) | met |
+| F12 | The ring's 0.22 mW can't meet the jitter row | ring scaled: 1.62 mW at 4 GHz, tt (bench osc); jitter estimate (next stage) | 1.62 mW at 4 GHz, tt (schematic, bench osc) | power moved; jitter row: next stage |
+| F13 | A start-up resistor sits in the ring | no start-up resistor (spice/vco.sp); bench osc prints start-up from a supply ramp at both VC ends | start-up at most 3.89 ns over every corner, temperature end and VC end (schematic, bench osc, doc/vco-datasheet.md) | met |
+
+## Second review of the plan (C1..C6)
+
+| | finding | test or run that covers it | latest figure and run | state |
+|---|---|---|---|---|
+| C1 | Warming after the start-up trim can reverse the integral path | pump 3's codes retrimmed in lock by probes of the fine code (rtl/retrim.sv); logic bench case "warming after the trim (C1)"; spe from -40 to 125 C (next stage) | logic bench: the differences end at 0.015 and 0.020 of pump 1's current (limit 0.05..0.15): the case fails (model, `pllsim logic tests/cases/params_plan.txt`, 2026-12-20) | missed: listed in pending under logic_failures |
+| C2 | In fractional mode the wide window can reach a whole reference period | fractional class (W0 = 1) in wdet; LOCK also drops on a wrong DIV count (rtl/lockdet.sv) | fractional wide window 1600..1750 ps (schematic, bench wdet); logic bench cases pass | met |
+| C3 | The gain trim can't measure the kick with one preset switch | separate PREC and PREZ (spice/lf.sp); gain measured with VZ held and VC free (rtl/trim.sv) | logic bench case "trim" passes (model); filter leakage 0.068 nA (bench lf) | met |
+| C4 | The fine trim can cancel leakage by removing the integral path for DN errors | rtl/retrim.sv keeps Idn1 - Iup3 within 0.05..0.15 Ip; spe (next stage) | see C1: the same case ends outside 0.05..0.15 | open with C1 |
+| C5 | A frequency change within the band doesn't clear LOCK | rtl/seq.sv: a new N clears LOCK and the counts, turns ACQ on, cancels the hold-off; logic bench case "frequency change in the band (C5)" | passes (model) | met |
+| C6 | After fractional to integer N the MASH keeps moving the divider | logic bench case "fractional to integer (C6)" | 0 of 728 counts after the change are not 16 (model) | met |
