@@ -69,43 +69,44 @@ xod3 qbd fdb en3b DN3 DN3B VDD VSS pfd_pair
 Nvmn vmd vmd VSS VSS nmos_rvt l=40n nfin=1
 Nvmp vmd vmd VDD VDD pmos_rvt l=40n nfin=1
 Cvmd vmd VSS {20f*cscale}
-* --- dummy loads (F9). Real loads, from spice/cp1.sp, cp2.sp, cp3.sp (ports as in spice/alpcap.sp)
-* and spice/wdet.sp:
-*   UP   cp1 NPD p4 + cp2 NPD p2 + wdet input (inverter n1 p1)   UP3  cp3 NU3 n4
-*   UPB  cp1 NPU p8 + cp2 NPU p4                                 UP3B cp3 ND3 n4
-*   DN   cp1 NNU n8 + cp2 NNU n4 + wdet input (inverter n1 p1)   DN3  cp3 NPD3 p4
-*   DNB  cp1 NND n4 + cp2 NND n2                                 DN3B cp3 NPU3 p4
-* Each output also carries a stand-in for its partner's load (sources and drains on vmd) and
-* fill-in, about 18 fins in all. The stand-ins are not exact copies: a real switch's source and
-* drain move as it switches, so the last fins were trimmed on benches/pfd.sp (1 ps steps) at tt, ss
-* and ff until every one of the eight skews sat within +-0.25 ps; an n device with source and drain
-* on VSS ("edge trim") holds its charge in the upper half of the swing, so it delays a fall more
-* than a rise and trims the two edges apart.
-Nd_up_a  vmd UP   vmd VSS nmos_lvt l=20n nfin=4   $ UP: stands for cp3 NU3 (n4)
-Nd_up_b  vmd UP   vmd VDD pmos_lvt l=20n nfin=6   $ UP: fill-in (8 real + 4 + 6)
-Nd_up3_a vmd UP3  vmd VDD pmos_lvt l=20n nfin=6   $ UP3: stands for cp1 NPD + cp2 NPD (p4 + p2)
-Nd_up3_b vmd UP3  vmd VDD pmos_lvt l=20n nfin=4   $ UP3: fill-in, trimmed (UP3 later than UP by 0.2 ps at 6)
-Nd_up3_n dwu UP3  VSS VSS nmos_lvt l=20n nfin=1   $ UP3: copy of wdet's input inverter on UP
-Nd_up3_p dwu UP3  VDD VDD pmos_lvt l=20n nfin=1
-Nd_upb_a vmd UPB  vmd VSS nmos_lvt l=20n nfin=4   $ UPB: stands for cp3 ND3 (n4)
-Nd_upb_b vmd UPB  vmd VSS nmos_lvt l=20n nfin=2   $ UPB: fill-in (12 real + 4 + 2)
-Nd_up3b_a vmd UP3B vmd VDD pmos_lvt l=20n nfin=7  $ UP3B: stands for cp1 NPU + cp2 NPU (p8 + p4), trimmed to 7 (at 12 UP3B rose 0.5 ps late)
-Nd_up3b_b vmd UP3B vmd VSS nmos_lvt l=20n nfin=4  $ UP3B: fill-in
-Nd_dn_a  vmd DN   vmd VDD pmos_lvt l=20n nfin=4   $ DN: stands for cp3 NPD3 (p4)
-Nd_dn3_a vmd DN3  vmd VSS nmos_lvt l=20n nfin=16  $ DN3: stands for cp1 NNU + cp2 NNU (n8 + n4), trimmed up to 16 (at 12 DN3 led by 0.6 ps)
-Nd_dn3_f vmd DN3  vmd VDD pmos_lvt l=20n nfin=1   $ DN3: fill-in
-Nd_dn3_n dwd DN3  VSS VSS nmos_lvt l=20n nfin=1   $ DN3: copy of wdet's input inverter on DN
-Nd_dn3_p dwd DN3  VDD VDD pmos_lvt l=20n nfin=1
-Nd_dnb_a vmd DNB  vmd VDD pmos_lvt l=20n nfin=4   $ DNB: stands for cp3 NPU3 (p4)
-Nd_dnb_b vmd DNB  vmd VSS nmos_lvt l=20n nfin=8   $ DNB: fill-in (6 real + 4 + 8)
-Nd_dn3b_a vmd DN3B vmd VSS nmos_lvt l=20n nfin=6   $ DN3B: stands for cp1 NND + cp2 NND (n4 + n2)
-Nd_dn3b_b vmd DN3B vmd VSS nmos_lvt l=20n nfin=6  $ DN3B: fill-in, trimmed
-Nd_dn3b_c vmd DN3B vmd VDD pmos_lvt l=20n nfin=2  $ DN3B: fill-in
-Nd_up_e  VSS UP   VSS VSS nmos_lvt l=20n nfin=1   $ edge trim: n device on VSS holds its charge in the upper half of the swing (delays a fall more than a rise)
-Nd_up3b_e VSS UP3B VSS VSS nmos_lvt l=20n nfin=1  $ edge trim, as Nd_up_e
-Nd_dn3_e VSS DN3  VSS VSS nmos_lvt l=20n nfin=2   $ edge trim, as Nd_up_e
-Nd_wu    vmd dwu  vmd VSS nmos_lvt l=20n nfin=2   $ the copied inverters' outputs: 2 fins (wdet's carry 4; it reaches UP3 only through a 1-fin gate-drain charge)
-Nd_wd    vmd dwd  vmd VSS nmos_lvt l=20n nfin=2
+* --- dummy loads (F9). Real loads in lock (ACQ low, EN3 high), from spice/cp1.sp, cp2.sp, cp3.sp
+* (ports as in spice/alpcap.sp) and spice/wdet.sp:
+*   UP   cp1 NPD p8s; cp1, cp2 NAND inputs (p4 + p2, n4 + n2); wdet input (n1 p1)   UP3  cp3 NNU n8s
+*   UPB  cp1 NPU p8s; cp1, cp2 NOR inputs (p4 + p2, n4 + n2)                        UP3B cp3 NND n8s
+*   DN   cp1 NNU n8s; cp1, cp2 NAND inputs (p4 + p2, n4 + n2); wdet input (n1 p1)   DN3  cp3 NPD p8s
+*   DNB  cp1 NND n8s; cp1, cp2 NOR inputs (p4 + p2, n4 + n2)                        DN3B cp3 NPU p8s
+* (p8s: 8 fins of pmos_slvt, l = 20n; gate inputs lvt.) Each output carries its partner's load as
+* stand-ins, so both see the same fins of the same types in the same bias:
+*  - a switch's stand-in is the same device with source and drain on vmd (about VDD/2, where VC,
+*    VZ and the steered nodes sit): 21 to 24 aF a fin there, against 39 to 61 aF with the channel
+*    at a rail (benches/sizing/pfd_gatecap.sp);
+*  - a NAND or NOR input's stand-in is its device type with source and drain where the real one's
+*    sit while ACQ is low: NAND p and NOR p at VDD (output held high, stack top at VDD), NOR n at
+*    VSS (output held low), NAND n at VDD (drain on the high output, source on the top of an off
+*    stack); wdet's input inverter as n on VSS and p on VDD;
+*  - devices of one type in one bias are merged into one instance (nfin adds): every instance is
+*    paid in every whole-deck run.
+* The stand-ins are not exact copies (a real switch's source and drain move as it switches, a
+* real gate's output moves a little): the last fins are trimmed on benches/sizing/pfd_skew.sp and
+* checked on benches/pfd.sp at tt, ss and ff (doc/failures/pfd-pair-skew-real-loads.md).
+Nd_up_s   vmd UP   vmd VSS nmos_slvt l=20n nfin=8  $ UP: stands for cp3 NNU
+Nd_up3_s  vmd UP3  vmd VDD pmos_slvt l=20n nfin=8  $ UP3: stands for cp1 NPD
+Nd_up3_p  VDD UP3  VDD VDD pmos_lvt  l=20n nfin=7  $ UP3: NAND inputs' p (4 + 2) and wdet's p (1)
+Nd_up3_n  VDD UP3  VDD VSS nmos_lvt  l=20n nfin=6  $ UP3: NAND inputs' n (4 + 2)
+Nd_up3_w  VSS UP3  VSS VSS nmos_lvt  l=20n nfin=1  $ UP3: wdet's n
+Nd_upb_s  vmd UPB  vmd VSS nmos_slvt l=20n nfin=8  $ UPB: stands for cp3 NND
+Nd_up3b_s vmd UP3B vmd VDD pmos_slvt l=20n nfin=8  $ UP3B: stands for cp1 NPU
+Nd_up3b_p VDD UP3B VDD VDD pmos_lvt  l=20n nfin=6  $ UP3B: NOR inputs' p
+Nd_up3b_n VSS UP3B VSS VSS nmos_lvt  l=20n nfin=6  $ UP3B: NOR inputs' n
+Nd_dn_s   vmd DN   vmd VDD pmos_slvt l=20n nfin=8  $ DN: stands for cp3 NPD
+Nd_dn3_s  vmd DN3  vmd VSS nmos_slvt l=20n nfin=8  $ DN3: stands for cp1 NNU
+Nd_dn3_p  VDD DN3  VDD VDD pmos_lvt  l=20n nfin=7  $ DN3: NAND inputs' p and wdet's p
+Nd_dn3_n  VDD DN3  VDD VSS nmos_lvt  l=20n nfin=6  $ DN3: NAND inputs' n
+Nd_dn3_w  VSS DN3  VSS VSS nmos_lvt  l=20n nfin=1  $ DN3: wdet's n
+Nd_dnb_s  vmd DNB  vmd VDD pmos_slvt l=20n nfin=8  $ DNB: stands for cp3 NPU
+Nd_dn3b_s vmd DN3B vmd VSS nmos_slvt l=20n nfin=8  $ DN3B: stands for cp1 NND
+Nd_dn3b_p VDD DN3B VDD VDD pmos_lvt  l=20n nfin=6  $ DN3B: NOR inputs' p
+Nd_dn3b_n VSS DN3B VSS VSS nmos_lvt  l=20n nfin=6  $ DN3B: NOR inputs' n
 * --- wire load on every local net and output
 Cw_rb1 rb1 VSS {cwire}
 Cw_ckr ckr VSS {cwire}
@@ -121,8 +122,6 @@ Cw_fub fub VSS {cwire}
 Cw_fdb fdb VSS {cwire}
 Cw_en3b en3b VSS {cwire}
 Cw_vmd vmd VSS {cwire}
-Cw_dwu dwu VSS {cwire}
-Cw_dwd dwd VSS {cwire}
 Cw_UP UP VSS {cwire}
 Cw_UPB UPB VSS {cwire}
 Cw_DN DN VSS {cwire}
@@ -173,20 +172,20 @@ Cw_ab ab VSS {cwire}
 * with edges of a few ps, so that what is left of the dummies' mismatch is a small part of a small
 * delay. 14 devices.
 .subckt pfd_pair QB FB EB OUT OUTB VDD VSS
-Nhn1 hh QB hm VSS nmos_lvt l=20n nfin=4     $ AOI21 signal pull-down, series with FB's: 4 fins into ~0.45 fF
-Nhn2 hm FB VSS VSS nmos_lvt l=20n nfin=4
+Nhn1 hh QB hm VSS nmos_lvt l=20n nfin=6     $ AOI21 signal pull-down, series with FB's: 4 fins into ~0.45 fF
+Nhn2 hm FB VSS VSS nmos_lvt l=20n nfin=6
 Nhn3 hh EB VSS VSS nmos_lvt l=20n nfin=1    $ EB high (enable off) holds h low; static, 1 fin
-Nhp1 hh QB hs VDD pmos_lvt l=20n nfin=4     $ signal pull-up, series with EB's
-Nhp2 hs EB VDD VDD pmos_lvt l=20n nfin=4
+Nhp1 hh QB hs VDD pmos_lvt l=20n nfin=6     $ signal pull-up, series with EB's
+Nhp2 hs EB VDD VDD pmos_lvt l=20n nfin=6
 Nhp3 hh FB hs VDD pmos_lvt l=20n nfin=1     $ FB low (force) pulls h high; static, 1 fin
-Nxn x hh VSS VSS nmos_lvt l=20n nfin=3      $ x = not h: drives one final inverter (10 fins)
-Nxp x hh VDD VDD pmos_lvt l=20n nfin=3
-Ntn y VDD hh VSS nmos_lvt l=20n nfin=3      $ pass gate y = h: as x's inverter in delay (skew_up_upb_ps)
-Ntp y VSS hh VDD pmos_lvt l=20n nfin=3
-Non OUT x VSS VSS nmos_lvt l=20n nfin=5    $ final inverters: 18 fins of gate plus wire
-Nop OUT x VDD VDD pmos_lvt l=20n nfin=5
-Nbn OUTB y VSS VSS nmos_lvt l=20n nfin=5
-Nbp OUTB y VDD VDD pmos_lvt l=20n nfin=5
+Nxn x hh VSS VSS nmos_lvt l=20n nfin=5      $ x = not h: drives one final inverter (10 fins)
+Nxp x hh VDD VDD pmos_lvt l=20n nfin=5
+Ntn y VDD hh VSS nmos_lvt l=20n nfin=5      $ pass gate y = h: as x's inverter in delay (skew_up_upb_ps)
+Ntp y VSS hh VDD pmos_lvt l=20n nfin=5
+Non OUT x VSS VSS nmos_lvt l=20n nfin=10    $ final inverters: 18 fins of gate plus wire
+Nop OUT x VDD VDD pmos_lvt l=20n nfin=10
+Nbn OUTB y VSS VSS nmos_lvt l=20n nfin=10
+Nbp OUTB y VDD VDD pmos_lvt l=20n nfin=10
 Cw_hh hh VSS {cwire}
 Cw_hm hm VSS {cwire}
 Cw_hs hs VSS {cwire}

@@ -3,10 +3,12 @@ pfd_skew: the pfd bench's first three cycles only, to trim the PFD's dummy loads
 * Stimulus, loads and step are benches/pfd.sp's, cut at 9.4 ns: the same circuit gives the same
 * pair skews at k = 2 (REF at 9 ns) in about a seventh of the time. k = 1 (REF at 5 ns, also at
 * zero offset) is printed too: a difference between the two cycles would show a start-up not yet
-* settled. No row uses it; the figures that count come from benches/pfd.sp.
+* settled. VC = VZ at a set point (vce, below) in the usable range, where the pumps' switch channels
+* sit in the loop. No row uses it; the figures that count come from benches/pfd.sp.
 * Prints t_rst_ps, t_rst_dn_ps, height_min, the eight skew_<a>_<b>_<edge>_ps of benches/pfd.sp and
 * skew_up_upb_ps, skew_dn_dnb_ps at k = 2; skew_max_ps (k = 2); k1_skew_max_ps, the largest of the
-* eight at k = 1; t_end_ns (must be 9.4).
+* eight at k = 1; v_vmd, v_vc, v_vz, v_dz (V, at 8.99 ns: where the stand-ins' and the switches'
+* channels sit); t_end_ns (must be 9.4).
 
 * --- supplies: PFD alone on Vddp, the loads on Vdd; both ramp up over the first 200 ps and the run
 * starts from zero (uic): the PFD's keepers and reset loop give ngspice's operating point more than
@@ -51,7 +53,13 @@ Xpfd ref div fup fdn en3 up upb dn dnb up3 up3b dn3 dn3b vddp 0 pfd
 xcp1 up upb dn dnb 0 vbp vbn vbpc vbnc vc vdd 0 cp1
 xcp2 up upb dn dnb 0 vbp2 vbn2 vz dz vdd 0 cp2
 xcp3 up3 up3b dn3 dn3b en3 vbp3 vbn3 vbpc vbnc vz dz vdd 0 cp3
-xlf vc vz vdd vdd vmid 0 lf
+xlf vc vz 0 0 vmid 0 lf
+* VC and VZ start at the point under test (.ic with uic) and the presets stay open (PREC, PREZ low),
+* so that the filter holds them there: Cp alone moves 1.3 mV a uA-ns, and the pumps fire equal
+* pulses. vce = 0, 0.5, 1 puts VC = VZ at 0.2 V, VDD/2, VDD - 0.2 V, the usable range's ends
+* (architecture: "Frequency plan"); run with --at vce=0 (or 1); default VDD/2.
+.param vce=0.5
+.ic v(vc)={0.2+vce*(vdd-0.4)} v(vz)={0.2+vce*(vdd-0.4)}
 xbias iref vdd 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 vdd
 + vbp vbn vbpc vbnc vbp2 vbn2 vbp3 vbn3 vmid vmidp vmidn vz vdd 0 bias
 xwdet up dn ref 0 0 win_n win_w early vdd 0 wdet
@@ -61,7 +69,7 @@ xie 0 vdd early early_l INVx1_ASAP7_75t_R
 Virefs irefs 0 10.3
 Riref irefs iref 1meg
 * codes and modes as the logic would hold them, tied to the rails in the instance lines above: ACQ
-* low, PREC and PREZ high, W1 W0 = 00, Ip code 16 (P4), pump-3 source and sink trims at mid-code 0x80 (TS7,
+* low, PREC and PREZ low (here), W1 W0 = 00, Ip code 16 (P4), pump-3 source and sink trims at mid-code 0x80 (TS7,
 * TZ7); 0 V tie sources in their place stopped the ff run (doc/failures/pfd-bench-timestep.md)
 
 .options abstol=1e-10
@@ -156,5 +164,14 @@ let skew_up_upb_ps = c1*1e12
 let skew_dn_dnb_ps = c2*1e12
 echo skew_up_upb_ps = $&skew_up_upb_ps
 echo skew_dn_dnb_ps = $&skew_dn_dnb_ps
+* --- where the stand-ins' and the switches' channels sit, at REF's edge of k = 2 (V)
+meas tran v_vmd find v(xpfd.vmd) at=8.99n
+meas tran v_vc find v(vc) at=8.99n
+meas tran v_vz find v(vz) at=8.99n
+meas tran v_dz find v(dz) at=8.99n
+echo v_vmd = $&v_vmd
+echo v_vc = $&v_vc
+echo v_vz = $&v_vz
+echo v_dz = $&v_dz
 .endc
 .end
