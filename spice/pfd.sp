@@ -22,8 +22,8 @@
 * the keepers add more solutions: benches start from a supply ramp (uic) and find pulses by time.
 * Senses (doc/conventions.md): UP high = pump 1 sources into VC; DN high = sinks; UP3, DN3 are
 * UP, DN gated by EN3; FUP (FDN) high forces UP (DN) on (and UP3 (DN3) when EN3 is high).
-* Devices: 131 BSIM-CMG (buffers 8, flip-flops 2 x 13, reset NOR 4, Q inverters 4, force and enable
-* inverters 6, output pairs 4 x 14, dummy loads 25, vmd 2).
+* Devices: 124 BSIM-CMG (buffers 8, flip-flops 2 x 13, reset NOR 4, Q inverters 4, force and enable
+* inverters 6, output pairs 4 x 14, dummy loads 18, vmd 2).
 .subckt pfd REF DIV FUP FDN EN3 UP UPB DN DNB UP3 UP3B DN3 DN3B VDD VSS
 * --- input buffers: REF comes from off-block with slow edges (30 ps); the first inverter is small
 * (light load on the source impedance), the second drives one flip-flop's clock gates (8 fins).
@@ -168,21 +168,23 @@ Cw_ab ab VSS {cwire}
 * OUT = h through two inverters (x = not h, then the final one); OUTB = not h through an always-on
 * pass gate (y = h) and the final one. The pass gate stands for x's inverter, so OUT and OUTB each
 * leave h through one stage and one final inverter and cross together (skew_up_upb_ps of
-* benches/pfd.sp). The final inverters are 5 fins: 18 fins of switch gate plus wire (~0.6 fF)
-* with edges of a few ps, so that what is left of the dummies' mismatch is a small part of a small
-* delay. 14 devices.
+* benches/pfd.sp). Every output carries about 30 fins of gate (its pump's 8-fin slvt switch, the
+* large leg's NAND or NOR inputs of cp1 and cp2, 12 fins, and the stand-ins for its partner's) plus
+* wire; the final inverters are 10 fins (fanout about 1.5), so that edges stay at a few ps and what
+* is left of the stand-ins' mismatch is a small part of a small delay (at 5 fins the same dummies
+* left 0.17 ps against 0.11 at tt: doc/failures/pfd-pair-skew-real-loads.md). 14 devices.
 .subckt pfd_pair QB FB EB OUT OUTB VDD VSS
-Nhn1 hh QB hm VSS nmos_lvt l=20n nfin=6     $ AOI21 signal pull-down, series with FB's: 4 fins into ~0.45 fF
+Nhn1 hh QB hm VSS nmos_lvt l=20n nfin=6     $ AOI21 signal pull-down, series with FB's: 6 fins into x's and y's 20 fins
 Nhn2 hm FB VSS VSS nmos_lvt l=20n nfin=6
 Nhn3 hh EB VSS VSS nmos_lvt l=20n nfin=1    $ EB high (enable off) holds h low; static, 1 fin
 Nhp1 hh QB hs VDD pmos_lvt l=20n nfin=6     $ signal pull-up, series with EB's
 Nhp2 hs EB VDD VDD pmos_lvt l=20n nfin=6
 Nhp3 hh FB hs VDD pmos_lvt l=20n nfin=1     $ FB low (force) pulls h high; static, 1 fin
-Nxn x hh VSS VSS nmos_lvt l=20n nfin=5      $ x = not h: drives one final inverter (10 fins)
+Nxn x hh VSS VSS nmos_lvt l=20n nfin=5      $ x = not h: drives one final inverter (20 fins), fanout 2
 Nxp x hh VDD VDD pmos_lvt l=20n nfin=5
 Ntn y VDD hh VSS nmos_lvt l=20n nfin=5      $ pass gate y = h: as x's inverter in delay (skew_up_upb_ps)
 Ntp y VSS hh VDD pmos_lvt l=20n nfin=5
-Non OUT x VSS VSS nmos_lvt l=20n nfin=10    $ final inverters: 18 fins of gate plus wire
+Non OUT x VSS VSS nmos_lvt l=20n nfin=10    $ final inverters: ~30 fins of gate plus wire, fanout 1.5
 Nop OUT x VDD VDD pmos_lvt l=20n nfin=10
 Nbn OUTB y VSS VSS nmos_lvt l=20n nfin=10
 Nbp OUTB y VDD VDD pmos_lvt l=20n nfin=10
