@@ -206,3 +206,12 @@ pfd-gatecap wdet-ramp:
 .PHONY: div-ff-125
 div-ff-125:
 	signoff sim signoff/alpcap.toml div --corner ff --at temp=125 --out $(BUILD)/signoff/div-ff-125
+
+# pfd: the dummy-load sizing bench (benches/sizing/pfd_skew.sp, no row uses it) at each corner with
+# VC = VZ = VDD/2, and at the usable range's ends (vce = 0: 0.2 V, vce = 1: VDD - 0.2 V).
+.PHONY: pfd-skew-tt pfd-skew-ss pfd-skew-ff pfd-skew-ends
+pfd-skew-tt pfd-skew-ss pfd-skew-ff:
+	signoff sim signoff/alpcap.toml pfd_skew --corner $(subst pfd-skew-,,$@)
+pfd-skew-ends:
+	for c in tt ss ff; do for e in 0 1; do \
+	  signoff sim signoff/alpcap.toml pfd_skew --corner $$c --at vce=$$e || exit 1; done; done

@@ -5,9 +5,13 @@ pfd: phase-frequency detector on its real loads (bench pfd of signoff/alpcap.tom
 * Loads, as in spice/alpcap.sp: pump 1 (cp1), pump 2 (cp2), pump 3 (cp3) with their bias (bias.sp,
 * IREF 10 uA through 1 Mohm, Ip code 16, pump-3 trims at mid-code 0x80), the filter (lf) and the window
 * detector (wdet, W1 W0 = 00, its outputs on kit inverters standing for the logic's inputs). Lock
-* mode (ACQ low), where pump 1's and pump 3's pulses must agree. PRE is held high so that the filter's
-* own switches keep VC and VZ near VMID through the +-1 ns cycles (the switch gates are the pumps'
-* real loads either way). The PFD has its own supply (Vddp) so that its power is read alone.
+* mode (ACQ low), where pump 1's and pump 3's pulses must agree. VC and VZ start at a set point in
+* the usable range (.ic with uic, vce below; default VDD/2) and the presets stay open (PREC, PREZ
+* low), so that the pumps' switch channels sit where they sit in the loop: with PRE high the filter's
+* switches tied VC and VZ to VMID, which the bias had not yet raised at k = 2 (VC 13 mV at 9 ns, tt),
+* and the skews were read with the switches' channels at VSS (doc/failures/pfd-pair-skew-real-loads.md).
+* The +-1 ns cycles move VC by at most about 30 mV (Cp: 1.3 mV a uA-ns; v_vc_end). The PFD has its own supply (Vddp)
+* so that its power is read alone.
 * REF: 250 MHz from the SoC, 30 ps edges through 100 ohm (as in the loop decks). DIV: the same edges
 * and impedance, so that zero offset at the sources is zero offset at the pins. DIV's rising edge takes a set offset in each reference cycle (positive = DIV
 * after REF: UP is the wider pulse); REF rises at 1 ns + k * 4 ns:
@@ -27,6 +31,8 @@ pfd: phase-frequency detector on its real loads (bench pfd of signoff/alpcap.tom
 *   p_pfd_uw                   the PFD's own supply power at zero offset (uW)
 *   force_ok, en3_ok           1 when FUP/FDN hold UP/UP3 (DN/DN3) high and EN3 low holds UP3, DN3
 *                              low while UP, DN still pulse
+*   v_vc, v_vz                 VC and VZ at REF's edge of k = 2 (V): where the skews were read
+*   v_vc_end, v_vz_end         VC and VZ at 63.9 ns (V): still in the usable range
 *   t_end_ns                   the run's last time point (must be 64)
 
 * --- supplies: PFD alone on Vddp, the loads on Vdd; both ramp up over the first 200 ps and the run
@@ -72,7 +78,11 @@ Xpfd ref div fup fdn en3 up upb dn dnb up3 up3b dn3 dn3b vddp 0 pfd
 xcp1 up upb dn dnb 0 vbp vbn vbpc vbnc vc vdd 0 cp1
 xcp2 up upb dn dnb 0 vbp2 vbn2 vz dz vdd 0 cp2
 xcp3 up3 up3b dn3 dn3b en3 vbp3 vbn3 vbpc vbnc vz dz vdd 0 cp3
-xlf vc vz vdd vdd vmid 0 lf
+xlf vc vz 0 0 vmid 0 lf
+* vce = 0, 0.5, 1 puts VC = VZ at 0.2 V, VDD/2, VDD - 0.2 V, the usable range's ends (architecture:
+* "Frequency plan"); `--at vce=0` (or 1) for an end.
+.param vce=0.5
+.ic v(vc)={0.2+vce*(vdd-0.4)} v(vz)={0.2+vce*(vdd-0.4)}
 xbias iref vdd 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 vdd
 + vbp vbn vbpc vbnc vbp2 vbn2 vbp3 vbn3 vmid vmidp vmidn vz vdd 0 bias
 xwdet up dn ref 0 0 win_n win_w early vdd 0 wdet
@@ -82,7 +92,7 @@ xie 0 vdd early early_l INVx1_ASAP7_75t_R
 Virefs irefs 0 10.3
 Riref irefs iref 1meg
 * codes and modes as the logic would hold them, tied to the rails in the instance lines above: ACQ
-* low, PREC and PREZ high, W1 W0 = 00, Ip code 16 (P4), pump-3 source and sink trims at mid-code 0x80 (TS7,
+* low, PREC and PREZ low, W1 W0 = 00, Ip code 16 (P4), pump-3 source and sink trims at mid-code 0x80 (TS7,
 * TZ7); 0 V tie sources in their place stopped the ff run (doc/failures/pfd-bench-timestep.md)
 
 .options abstol=1e-10
@@ -157,6 +167,14 @@ let skew_up_upb_ps = c1*1e12
 let skew_dn_dnb_ps = c2*1e12
 echo skew_up_upb_ps = $&skew_up_upb_ps
 echo skew_dn_dnb_ps = $&skew_dn_dnb_ps
+meas tran v_vc find v(vc) at=8.99n
+meas tran v_vz find v(vz) at=8.99n
+echo v_vc = $&v_vc
+echo v_vz = $&v_vz
+meas tran v_vc_end find v(vc) at=63.9n
+meas tran v_vz_end find v(vz) at=63.9n
+echo v_vc_end = $&v_vc_end
+echo v_vz_end = $&v_vz_end
 * --- net pulse (UP width minus DN width) at each offset
 meas tran u3 TRIG v(up) val=$&vh td=12.8n rise=1 TARG v(up) val=$&vh td=12.8n fall=1
 meas tran d3 TRIG v(dn) val=$&vh td=12.8n rise=1 TARG v(dn) val=$&vh td=12.8n fall=1
