@@ -215,3 +215,6 @@ pfd-skew-tt pfd-skew-ss pfd-skew-ff:
 pfd-skew-ends:
 	for c in tt ss ff; do for e in 0 1; do \
 	  signoff sim signoff/alpcap.toml pfd_skew --corner $$c --at vce=$$e || exit 1; done; done
+.PHONY: pfd-skew-late-tt pfd-skew-late-ss pfd-skew-late-ff
+pfd-skew-late-tt pfd-skew-late-ss pfd-skew-late-ff:
+	signoff sim signoff/alpcap.toml pfd_skew_late --corner $(subst pfd-skew-late-,,$@)

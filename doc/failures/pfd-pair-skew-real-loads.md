@@ -1,4 +1,6 @@
-# pfd: pump 1's and pump 3's pulses apart by 3 to 4 ps on their real loads (F9)
+# pfd: pump 1's and pump 3's pulses apart on their real loads (F9)
+
+## First cut (first-cut pumps)
 
 **What failed.** benches/pfd.sp (the PFD loaded by cp1, cp2, cp3 with bias and lf, and wdet), run
 on the first-cut PFD (72 devices): UP against UP3 2.4 ps at tt, 3.2 ps at ss; DN against DN3
@@ -12,10 +14,44 @@ detector, DN3 4 p fins. At 9 ps of static phase error per ps (F9) this is 20 to 
 **Fix.** Every output now carries its own pump's switches plus dummy devices standing for the
 other pump's (and the window detector's input on UP3, DN3), sources and drains on a mid-supply
 node vmd, and each pair is driven through one AOI21 stage and two equal final inverters (no pass
-gate to a heavy load). Stand-ins at vmd are not exact copies of switches whose sources and drains
-move: with plain fin-for-fin stand-ins the skews were 0.4 to 0.6 ps (tt, ss); a stronger final
-inverter (5 to 7 fins) moved them by under 0.1 ps, so the last fins were trimmed instead, with
-n devices on VSS (charge in the upper half of the swing: they delay a fall more than a rise) to
-trim the two edges apart. All eight skews then sit within +-0.25 ps at tt, ss and ff (1 ps
-steps; figures in the report and spice/pfd.sp's comments). The dummies follow the pumps' switch
-sizes: a change in cp1, cp2 or cp3 needs benches/pfd.sp rerun at each corner and the trims redone.
+gate to a heavy load). With the first-cut pumps all eight skews sat within +-0.25 ps at tt, ss
+and ff after trimming the last fins.
+
+## Second pass: the rebuilt pumps
+
+**What failed.** After the pumps and bias were rebuilt (8-fin slvt switches, a large leg whose
+switches are driven by NAND and NOR gates in cp1 and cp2), benches/pfd.sp at tt (main, 2026-12-20)
+read skews up to 2.4 ps (skew_dnb_dn3b_fall_ps -2.41): the dummies still stood for the first-cut
+switches (lvt, 4 to 12 fins, no gate inputs).
+
+**Attempts** (all schematic, signoff sim; sizing bench benches/sizing/pfd_skew.sp = pfd.sp's first
+three cycles; 2026-12-20, branch h/pfd3):
+
+1. Dummies redone for the rebuilt loads (spice/pfd.sp's table): each switch's stand-in the same
+   device (8 fins slvt) with its channel on vmd; the NAND and NOR inputs of cp1 and cp2 (12 fins a
+   net) and wdet's input stood for by their own device types with sources and drains where the real
+   ones sit in lock mode (ACQ low); devices of one type in one bias merged. 25 dummies became 18:
+   124 devices in all (131 before). With the old output pair (5-fin final inverters), pfd_skew at
+   tt, VC = VZ = VDD/2: skew_max_ps 0.167 (merge 64a93e2 with the pair's sizes set back to the
+   first cut's by hand, not committed).
+2. Output pair stronger: AOI21 6 fins, x inverter and pass gate 5, final inverters 10 (each
+   output carries about 30 fins of gate: fanout 1.5). pfd_skew at VC = VZ = VDD/2: skew_max_ps
+   0.113 (tt), 0.174 (ss), 0.089 (ff); t_rst 15.9 / 20.1 / 12.9 ps.
+3. benches/pfd.sp itself on attempt 2 (tt, commit a1ea99e) read 0.430 ps (skew_upb_up3b_rise_ps),
+   four times pfd_skew's. **Cause:** the bench held PRE high, so the filter's switches tied VC and
+   VZ to VMID, and the bias had not yet raised VMID at k = 2 (VMID 24 mV, VC 13 mV, VZ 5 mV at
+   8.99 ns, tt: the same circuit run through pfd_skew with PRE high). The real switches' channels
+   sat at VSS while the stand-ins' sat on vmd (0.35 V): an n switch with its channel low carries
+   more gate charge, a p switch less, so UP3 and UP3B (n switches of pump 3 and p stand-ins) ran
+   late and DN3, DN3B early. The loop never puts VC there (usable range 0.2 V to VDD - 0.2 V).
+   **Fix:** benches/pfd.sp holds VC and VZ at a set point in the usable range (presets open, .ic,
+   parameter vce as in pfd_skew; default VDD/2) and prints v_vc, v_vz at k = 2 and at the end.
+
+**What is left.** The stand-ins' channels sit on vmd, a fixed VDD/2, while the real switches'
+follow VC and VZ; the skews move with VC by about 0.2 ps a 0.15 V, the same sign on both sides (n
+and p charge move the opposite way, so their errors add). pfd_skew at the usable range's ends
+(vce = 0: 0.2 V; vce = 1: VDD - 0.2 V): 0.27 / 0.28 ps (tt), 0.37 / 0.40 ps (ss), 0.23 / 0.26 ps
+(ff), within F9's 0.5 ps. A closer match would need the stand-ins' channels on a node that follows
+VC (a PFD port, and gate kicks into the filter) or a still stronger final stage; neither is needed
+for F9 now. The skews were read with the bias still starting (doc/failures/bias-start-settling.md):
+benches/sizing/pfd_skew_late.sp reads them at k = 25 instead.
