@@ -39,19 +39,24 @@ three cycles; 2026-12-20, branch h/pfd3):
    0.113 (tt), 0.174 (ss), 0.089 (ff); t_rst 15.9 / 20.1 / 12.9 ps.
 3. benches/pfd.sp itself on attempt 2 (tt, commit a1ea99e) read 0.430 ps (skew_upb_up3b_rise_ps),
    four times pfd_skew's. **Cause:** the bench held PRE high, so the filter's switches tied VC and
-   VZ to VMID, and the bias had not yet raised VMID at k = 2 (VMID 24 mV, VC 13 mV, VZ 5 mV at
-   8.99 ns, tt: the same circuit run through pfd_skew with PRE high). The real switches' channels
-   sat at VSS while the stand-ins' sat on vmd (0.35 V): an n switch with its channel low carries
-   more gate charge, a p switch less, so UP3 and UP3B (n switches of pump 3 and p stand-ins) ran
-   late and DN3, DN3B early. The loop never puts VC there (usable range 0.2 V to VDD - 0.2 V).
+   VZ to VMID, and VMID was still low at k = 2 (the bias starting from the supply ramp, with the
+   filter's capacitors on VMID through those switches): VMID 24 mV, VC 13 mV, VZ 5 mV at 8.99 ns,
+   tt (the same circuit run through pfd_skew with PRE high, not committed). The real switches'
+   channels sat near VSS while the stand-ins' sat on vmd (0.35 V): an n switch with its channel
+   low carries more gate charge, a p switch less, so UP3 and UP3B (n switches of pump 3 and p
+   stand-ins) ran late and DN3, DN3B early. The loop never puts VC there (usable range 0.2 V to VDD - 0.2 V).
    **Fix:** benches/pfd.sp holds VC and VZ at a set point in the usable range (presets open, .ic,
    parameter vce as in pfd_skew; default VDD/2) and prints v_vc, v_vz at k = 2 and at the end.
 
 **What is left.** The stand-ins' channels sit on vmd, a fixed VDD/2, while the real switches'
-follow VC and VZ; the skews move with VC by about 0.2 ps a 0.15 V, the same sign on both sides (n
-and p charge move the opposite way, so their errors add). pfd_skew at the usable range's ends
+follow VC and VZ; the skews move with VC by about 0.2 ps a 0.15 V (each output carries a real
+switch of one type and a stand-in of the other, and a lower VC makes n switches heavier and p
+switches lighter, so the two errors add). pfd_skew at the usable range's ends
 (vce = 0: 0.2 V; vce = 1: VDD - 0.2 V): 0.27 / 0.28 ps (tt), 0.37 / 0.40 ps (ss), 0.23 / 0.26 ps
 (ff), within F9's 0.5 ps. A closer match would need the stand-ins' channels on a node that follows
 VC (a PFD port, and gate kicks into the filter) or a still stronger final stage; neither is needed
-for F9 now. The skews were read with the bias still starting (doc/failures/bias-start-settling.md):
-benches/sizing/pfd_skew_late.sp reads them at k = 25 instead.
+for F9 now. At k = 2 the bias is still starting from the supply ramp
+(doc/failures/bias-start-settling.md); whether the legs are at their currents there was not
+measured (benches/pfd.sp's VC ends its 64 ns within 0.1 mV of its start). benches/sizing/
+pfd_skew_late.sp reads the skews at k = 25 instead, VMID at 0.350 V: skew_max_ps 0.113 at tt
+(commit 95efd80), as at k = 2.
