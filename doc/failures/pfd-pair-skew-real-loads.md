@@ -44,7 +44,8 @@ three cycles; 2026-12-20, branch h/pfd3):
    tt (the same circuit run through pfd_skew with PRE high, not committed). The real switches'
    channels sat near VSS while the stand-ins' sat on vmd (0.35 V): an n switch with its channel
    low carries more gate charge, a p switch less, so UP3 and UP3B (n switches of pump 3 and p
-   stand-ins) ran late and DN3, DN3B early. The loop never puts VC there (usable range 0.2 V to VDD - 0.2 V).
+   stand-ins) ran late and DN3, DN3B early. The loop never puts VC there (usable range 0.2 V to
+   VDD - 0.2 V).
    **Fix:** benches/pfd.sp holds VC and VZ at a set point in the usable range (presets open, .ic,
    parameter vce as in pfd_skew; default VDD/2) and prints v_vc, v_vz at k = 2 and at the end.
 
@@ -58,5 +59,5 @@ VC (a PFD port, and gate kicks into the filter) or a still stronger final stage;
 for F9 now. At k = 2 the bias is still starting from the supply ramp
 (doc/failures/bias-start-settling.md); whether the legs are at their currents there was not
 measured (benches/pfd.sp's VC ends its 64 ns within 0.1 mV of its start). benches/sizing/
-pfd_skew_late.sp reads the skews at k = 25 instead, VMID at 0.350 V: skew_max_ps 0.113 at tt
-(commit 95efd80), as at k = 2.
+pfd_skew_late.sp reads the skews at k = 25 instead (VMID at 0.350 V at tt, 0.332 V at ss):
+skew_max_ps 0.113 at tt, 0.174 at ss (commit 95efd80), as at k = 2 to 0.001 ps. Not run at ff.
