@@ -34,7 +34,7 @@ line below names that run, its figure is there. Rows not met stand in signoff/pe
 | F6 | The divider misdivides at ss when the range extension changes | bench div at tt, ss, ff up to the top band + 10 %, every extension transition | errors = 0 at 8, 6.6, 9.5 GHz and 2 GHz, and at ff 125 C (schematic, bench div, commits fefe683 and 628a972, doc/failures/div-lean-register.md) | met |
 | F7 | The trims can't reach the mismatch | matched devices at higher density; trims switching replica and leg segments together (spice/bias.sp); spe with 8 seeds (next stage) | segmented trims built, range +-50 % of 0.9 Ip (bench dac); seeds not run | open: spe is the next stage |
 | F8 | The pumps lose headroom at ss near the top of VC | bench pump at every corner over the usable VC | see R1: at ss 125 C Iup1 is 1.35 % low at VC = 0.465 V | partly met (pending with R1) |
-| F9 | Pump 1's and pump 3's pulses are aligned only on the bench's equal loads | bench pfd at tt, ss, ff on the real loads (cp1, cp2, cp3, wdet, bias, lf) | (filled from the pfd runs below) | (below) |
+| F9 | Pump 1's and pump 3's pulses are aligned only on the bench's equal loads | bench pfd (benches/pfd.sp) at tt, ss, ff on the real loads (cp1, cp2, cp3, bias, lf, wdet) with VC = VZ = VDD/2; benches/sizing/pfd_skew.sp at the usable VC ends | largest of the eight skews 0.113 / 0.174 / 0.089 ps, t_rst 15.9 / 20.1 / 12.9 ps at tt / ss / ff (schematic, bench pfd, commit 6267ef3, 2026-12-20); at VC = 0.2 V and VDD - 0.2 V at most 0.40 ps (pfd_skew, ss); doc/failures/pfd-pair-skew-real-loads.md | met |
 | F10 | lock_tt can't fail "holds lock" and stops before settling | lock_tt judges holding by the measured REF-to-DIV phase error of the last cycles (inside 20 ps, drift under 2 ps) with LOCK and ACQ, from a frequency offset and a phase error; bench settle at every corner, one case fractional | lock_tt and settle figures: doc/results.md | per doc/results.md |
 | F11 | LOCK can rise while loss of lock is blind; lock mode can stall | logic bench cases "F11 (a)" and "F11 (b)" | both pass (model, `pllsim logic`) | met |
 | F12 | The ring's 0.22 mW can't meet the jitter row | ring scaled: 1.62 mW at 4 GHz, tt (bench osc); jitter estimate (next stage) | 1.62 mW at 4 GHz, tt (schematic, bench osc) | power moved; jitter row: next stage |
