@@ -1,7 +1,7 @@
 * Body of the typical-corner loop deck (lock_tt): sources, presets, the logic through d_cosim, the run
 * and its measures. Included after the blocks and the top. The kit cells (HB1xp67, INVx1) come with signoff.
 
-.param tstop=440n
+.param tstop=490n
 .param tref0=4.3n
 .csparam tstop_c={tstop}
 .csparam tref0_c={tref0}

@@ -54,3 +54,16 @@ that held the fine trim's bit F8 at VDD, straight on the bias's switch gates (a 
 current is only gate charge and gate tunnelling, pA, fails the Newton test when the gates kick).
 Fix: every code bit reaches its pin through 2 kohm (benches/loop_tt.inc), about a kit x1 cell's output
 resistance, as the logic's registers drive these pins in the product.
+
+Fifth finding: lt3c (trap, 5 ps, reltol 2e-3, xtrtol 7, commit af06317 with the 206 -> 160-device
+divider and the first rebuilt PFD) ran the whole 440 ns in 2631 s (6.0 wall s per simulated ns with
+eight runs on the machine) and locked: ACQ off at 368.4 ns, LOCK at 432.4 ns, phase error of the last
+8 cycles 2.2 ps with 0.27 ps of drift, 14.6 ppm; lock_flag 0 only because LOCK rose 8 ns before the
+end. lt3b (gear, 5 ps) stopped at 172.4 ns and lt2 (trap, 5 ps, xtrtol 1) at 208.4 ns, each about
+0.1 ns after a REF edge, cause unrecorded. The later lock than lt1's (ACQ off 283.5 ns) comes from the
+power-up: the divider's register starts at 00000, its edges at 0, 1.0 and 2.2 ns hold DN on before
+REF's first edge, and VC falls from 0.352 to about 0.20 V in 10 ns (lock_wave.txt of lt3c); VZ takes
+about 200 ns to come back. lock_tt now runs 490 ns (about 49 wall minutes at lt3c's rate, over the
+45-minute budget for the whole run: open). Ways to shorten it: a divider that powers up loading its
+modulus, or a bench that starts as the product does (presets held while the bias settles and the
+divider runs, then released).
