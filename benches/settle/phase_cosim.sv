@@ -4,8 +4,10 @@
 //   din [6:0] = {rst_n, ref, osc, win_n, win_w, early, 1'b0}
 //   dout[2:0] = {lock, acqb, div}
 // osc is the digital clock of an XSPICE d_osc whose frequency follows VC through the oscillator's
-// table measured at the corner (benches/settle/settle.py). This counter stands for the transistor
-// divider: DIV rises on the M-th rising edge of osc after the last DIV rise and falls half way; M is
+// table measured at the corner, halved (benches/settle/settle.py): each of its edges, rising or
+// falling, stands for one rising edge of the oscillator, so that the deck carries one event an
+// oscillator period, not two (every event is an analog time point). This counter stands for the
+// transistor divider: DIV rises on the M-th oscillator edge after the last DIV rise and falls half way; M is
 // taken from the MASH at the half-way edge (one fixed point of the output cycle, as the transistor
 // divider's modulus register), so a new M from the MASH, which changes it just after DIV rises,
 // governs the next division. d_cosim's delay stands for the transistor divider's delay from its
@@ -31,7 +33,7 @@ module phase_cosim (
   initial m_cur = nint0;
   logic [4:0] m_now;
   assign m_now = lg[4:0] ^ 5'b10000;
-  always @(posedge osc) begin
+  always @(posedge osc or negedge osc) begin
     if (rst_n !== 1'b1) begin
       cnt = 0;
       div = 1'b0;

@@ -65,7 +65,7 @@ CASES = [  # name, NINT, NFRAC, frequency offset at the start, phase error at th
 ACQ_CNT, LOCK_CNT = 48, 16        # the logic's reset values (rtl/README.md): hits to ACQ off, then to LOCK
 JUDGE_CYCLES = 32                 # the last cycles judged
 TAIL_TAUS = float(os.environ.get("SETTLE_TAIL_TAUS", "1.0"))  # time constants of the locked tail after LOCK
-T_START = 20e-9                   # bias settles from power-up with the detector idle; then RST_N and the count
+T_START = 1e-9                    # RST_N's release: the blocks start settled from the rest deck's .ic
 NARROW_INT, NARROW_FRAC = 30e-12, 500e-12
 OSC_DT = 2e-12                    # oscillator decks: 50 steps an oscillator period and more (kit notes)
 
@@ -222,28 +222,160 @@ def vc_of_f(vcs, fs, f):
 
 
 # ---------------------------------------------------------------------------------------------
-# 4: the fine code (when the bias has the fine trim)
+# 4, 5: the transistor blocks at rest (the loop deck's .ic), their net charge, the fine code
 # ---------------------------------------------------------------------------------------------
-def fine_code(r):
+def block_lines(r, codes, wclass):
+    """The transistor part of the loop deck (pfd, cp1, cp2, cp3, lf, bias, wdet, the logic's output
+    buffers), the same in the rest, charge and loop decks so that the node names match."""
+    nl = r.netlist
+    coarse, band, ip, ts, tz, fine = codes
+    bn = mb.bias_nets(ip, ts, tz, fine if fine is not None else 256, fz="vz")
+    return [
+        "* the kit cells that carry the logic's outputs (copied from the kit by make: rtl/Makefile)",
+        f".include {os.path.join(ROOT, 'build', 'kitcells.sp')}",
+        "Vdd vdd 0 {vdd}",
+        "* REF through 100 ohm of source impedance",
+        "Rref refs ref 100",
+        "* IREF: 10 uA through 1 Mohm from the SoC side; the pin's 50 fF",
+        "Virs irs 0 10.3", "Riref irs iref 1meg", "Cpin iref 0 {50f*cscale}",
+        "* transistor blocks; codes tied to the rails: Ip, trims, fine (the logic holds the same codes)",
+        nl.inst("Xpfd", "pfd", mb.pfd_nets()),
+        nl.inst("Xcp1", "cp1", {**mb.cp1_nets("up", "dn", "acq", "vc"), "UPB": "upb", "DNB": "dnb"}),
+        "* cp2 dumps into DZ, which pump 3's buffer holds at VZ (as in spice/alpcap.sp)",
+        nl.inst("Xcp2", "cp2", {**mb.cp2_nets("up", "dn", "acq", "vz", dz="dz"), "UPB": "upb", "DNB": "dnb"}),
+        nl.inst("Xcp3", "cp3", {**mb.cp3_nets("up3", "dn3", "vdd", "vz", dz="dz"), "UP3B": "up3b",
+                                "DN3B": "dn3b"}),
+        nl.inst("Xlf", "lf", mb.lf_nets("vc", "vz", "0", "0", "vmid")),
+        nl.inst("Xb", "bias", bn),
+        nl.inst("Xw", "wdet", mb.wdet_nets(wclass)),
+        "* DIV reaches the detector through 100 ohm (the divider's output stage); ACQ and LOCK through",
+        "* 100 ohm and a kit buffer cell, as the logic's outputs in the transistor decks",
+        "Rdiv div_s div 100",
+        "Racq acq_s acq_d 100", "Rlock lock_s lock_d 100",
+        "xb_acq 0 vdd acq_d acq HB1xp67_ASAP7_75t_R",
+        "xb_lock 0 vdd lock_d lock HB1xp67_ASAP7_75t_R",
+        "xl_lock 0 vdd lock lock_l INVx1_ASAP7_75t_R",
+    ]
+
+
+# nets the loop deck drives from sources or bridges: no .ic for them
+DRIVEN = {"vdd", "refs", "irs", "div_s", "acq_s", "lock_s", "rst_n"}
+T_REST = 30e-9   # the bias from power-up (about 20 ns at tt, model bench); the rest deck is cheap
+
+
+def rest_deck(r, name, codes, wclass, vc):
+    """The blocks from power-up with REF and DIV low, ACQ high, LOCK low and VC, VZ held at vc, for
+    T_REST: every node's last value is the .ic the next deck starts from (uic), so that the bias, the
+    pumps' servos and the detector start settled and the loop deck skips power-up (where looser
+    solver settings stopped: doc/failures/settle-timestep.md). Gear, abstol and chgtol as bench
+    cycles' rest deck (doc/failures/cycles-rest-iref.md)."""
+    lines = block_lines(r, codes, wclass) + [
+        "Vrefs refs 0 0", "Vdivs div_s 0 0", "Vacqs acq_s 0 {vdd}", "Vlocks lock_s 0 0",
+        f"Vvc vc 0 {vc:.6f}", f"Vvz vz 0 {vc:.6f}",
+        ".options abstol=1e-10 chgtol=1e-16 method=gear",
+        f".tran 10p {T_REST:.4e} 0 0.1n uic",
+        ".control", "run", "set filetype=ascii", f"write {name}.raw", f"echo {name}_done", ".endc"]
+    r.run(name, "\n".join(lines))
+    last = read_raw_last(os.path.join(r.dir, f"{name}.raw"))
+    ics = {}
+    for key, v in last.items():
+        m = re.fullmatch(r"v\(([^)]+)\)", key.lower())
+        node = m.group(1) if m else key.lower()
+        if "#" in node or node.startswith("i(") or node in DRIVEN or node == "time":
+            continue
+        ics[node] = v
+    if len(ics) < 50:
+        fail(f"{name}: only {len(ics)} nodes read for the .ic")
+    return ics
+
+
+def ic_lines(ics, vc):
+    out = [f".ic v(vc)={vc:.6f} v(vz)={vc:.6f}"]
+    items = [f"v({k})={v:.6g}" for k, v in sorted(ics.items()) if k not in ("vc", "vz")]
+    for k in range(0, len(items), 6):
+        out.append(".ic " + " ".join(items[k:k + 6]))
+    return out
+
+
+def read_raw_last(path):
+    """The last point of every vector of an ngspice ascii raw file: {name: value}."""
+    if not os.path.exists(path):
+        fail(f"{path} is missing")
+    names, nvar, pts = [], 0, []
+    with open(path) as fh:
+        lines = fh.read().splitlines()
+    for i, ln in enumerate(lines):
+        if ln.startswith("No. Variables:"):
+            nvar = int(ln.split(":")[1])
+        elif ln.startswith("Variables:"):
+            names = [lines[i + 1 + k].split()[1] for k in range(nvar)]
+        elif ln.startswith("Values:"):
+            cur = []
+            for b in lines[i + 1:]:
+                w = b.split()
+                if len(w) == 2:
+                    if cur:
+                        pts.append(cur)
+                    cur = [float(w[1])]
+                elif len(w) == 1:
+                    cur.append(float(w[0]))
+            if cur:
+                pts.append(cur)
+            break
+    if not names or not pts or len(pts[-1]) != len(names):
+        fail(f"{path}: could not read the raw file ({len(names)} names)")
+    return dict(zip(names, pts[-1]))
+
+
+N_CHARGE = 8     # aligned cycles in the charge deck; the last two are measured
+
+
+def fine_code(r, ics, vm):
+    """The fine code where the pumps' net charge at zero phase error in lock mode puts it (where the
+    logic's fine trim would settle). Charge deck: from the rest deck at VMID (fine code 256: no fine
+    current), ACQ falls at 0.5 ns (lock mode), then N_CHARGE cycles of REF and DIV with equal edges
+    through equal source impedances, VC and VZ held at VMID by sources; the charge that the pumps and
+    the bias put into VC and VZ over the last two cycles. The band search puts the lock's VC near
+    VMID in every case (f(VMID) nearest the target), so one measurement at VMID serves both cases."""
     fine_bits = sorted(int(p[1:]) for p in r.netlist.ports["bias"] if re.fullmatch(r"F\d+", p.upper()))
     if not fine_bits or not r.netlist.has_port("bias", "VZ"):
         return None, "the bias has no fine trim into VZ (no F ports): no fine code"
     nmax = (1 << len(fine_bits)) - 1
     mid = (nmax + 1) // 2
-    # aligned edges, lock mode from cycle ACQ_OFF_CYCLE: measure.pfd_deck, the model bench's detector deck
-    rows = mb.pfd_deck(r, "charge", [0.0] * (mb.ACQ_ON_CYCLE + 1), 25e-9)
-    t = [x[0] for x in rows]
-    ivc = [x[1] for x in rows]
-    ivz = [x[2] + x[3] for x in rows]
-    cyc = lambda k: 25e-9 + k * mb.T_REF - 0.5e-9
-    b = mb.ACQ_ON_CYCLE
-    q = (mb.integ(t, ivc, cyc(b - 2), cyc(b)) + mb.integ(t, ivz, cyc(b - 2), cyc(b))) / 2
-    # the fine trim's step: the bias alone with VZ held at VMID, the fine code at mid and at the top
+    t1 = 1e-9
+    ta, tb = t1 + (N_CHARGE - 2) * TREF - 0.5e-9, t1 + N_CHARGE * TREF - 0.5e-9
+    codes = (0, 16, 16, 0x80, 0x80, mid)
+    lines = block_lines(r, codes, 0) + [
+        f"Vrefs refs 0 PULSE(0 {{vdd}} {t1:.4e} 30p 30p {TREF / 2 - 30e-12:.6e} {TREF:.6e})",
+        f"Vdivs div_s 0 PULSE(0 {{vdd}} {t1:.4e} 30p 30p {TREF / 2 - 30e-12:.6e} {TREF:.6e})",
+        "Vacqs acq_s 0 PWL(0 {vdd} 0.5n {vdd} 0.52n 0)", "Vlocks lock_s 0 0",
+        "* VC and VZ held at VMID: i(V) is the current the blocks put into the node",
+        f"Vvc vc 0 {vm:.6f}", f"Vvz vz 0 {vm:.6f}",
+    ] + ic_lines(ics, vm) + [
+        f".options abstol=1e-10 chgtol=1e-16 {os.environ.get('SETTLE_CHARGE_OPTS', '')}",
+        f".tran 1p {tb + 0.1e-9:.4e} 0 {os.environ.get('SETTLE_CHARGE_STEP', '4p')} uic",
+        ".control", "run",
+        f"meas tran q_vc integ i(Vvc) from={ta:.5e} to={tb:.5e}",
+        f"meas tran q_vz integ i(Vvz) from={ta:.5e} to={tb:.5e}",
+        "echo charge_q $&q_vc $&q_vz"]
+    for k in range(N_CHARGE):   # each cycle's charge, printed
+        a_, b_ = t1 + k * TREF - 0.5e-9, t1 + (k + 1) * TREF - 0.5e-9
+        lines += [f"meas tran c{k}_vc integ i(Vvc) from={max(a_, 0.6e-9):.5e} to={b_:.5e}",
+                  f"meas tran c{k}_vz integ i(Vvz) from={max(a_, 0.6e-9):.5e} to={b_:.5e}",
+                  f"echo charge_cycle {k} $&c{k}_vc $&c{k}_vz"]
+    lines += ["echo charge_done", ".endc"]
+    text = r.run("charge", "\n".join(lines))
+    m = re.search(r"charge_q (\S+) (\S+)", text)
+    if not m:
+        fail("charge: figures not found")
+    q = (float(m.group(1)) + float(m.group(2))) / 2   # a cycle, into VC and VZ together
+    for k, a_, b_ in re.findall(r"charge_cycle (\d+) (\S+) (\S+)", text):
+        print(f"charge: cycle {k}: VC {float(a_) * 1e15:+.4f} fC, VZ {float(b_) * 1e15:+.4f} fC")
     step = fine_step(r, mid, nmax)
-    code = int(round(mid - (q / mb.T_REF) / step))
-    code = max(0, min(nmax, code))
+    code = max(0, min(nmax, int(round(mid - (q / TREF) / step))))
     return code, (f"pumps' net charge at zero phase error in lock mode {q * 1e15:.3f} fC a cycle "
-                  f"({q / mb.T_REF * 1e9:.2f} nA); fine step {step * 1e9:.3f} nA a code")
+                  f"(VC {float(m.group(1)) / 2 * 1e15:.3f}, VZ {float(m.group(2)) / 2 * 1e15:.3f}; "
+                  f"{q / TREF * 1e9:.2f} nA); fine step {step * 1e9:.3f} nA a code")
 
 
 def fine_step(r, mid, top):
@@ -276,10 +408,9 @@ def fine_step(r, mid, top):
 
 
 # ---------------------------------------------------------------------------------------------
-# 5: the loop deck
+# 6: the loop deck
 # ---------------------------------------------------------------------------------------------
-def loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel, maxstep, xtrtol):
-    nl, vdd = r.netlist, r.vdd
+def loop_deck(r, case, codes, model, ics, t_stop, t_ref1, vc0, t_rel, solver):
     name, nint, nfrac = case[0], case[1], case[2]
     coarse, band, ip, ts, tz, fine = codes
     vcs, fs, t_div, c_vc = model
@@ -287,33 +418,18 @@ def loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel, maxstep, xtrtol
     vvp = os.path.join(ROOT, "build", "settle", "phase_cosim.vvp")
     if not os.path.exists(vvp):
         fail(f"{vvp} is not built (make settle-build)")
-    bn = mb.bias_nets(ip, ts, tz, fine if fine is not None else 0, fz="vz")
     lines = [
         f"* case {name}: N = {nint} + {nfrac}/2^18, band {band}, coarse {coarse}, Ip {ip}, TS {ts:#04x}, "
-        f"TZ {tz:#04x}, fine {fine}",
-        "* the kit cells that carry the logic's outputs (copied from the kit by make: rtl/Makefile)",
-        f".include {os.path.join(ROOT, 'build', 'kitcells.sp')}",
-        "Vdd vdd 0 {vdd}",
-        "* REF: 250 MHz, 30 ps edges, through 100 ohm of source impedance",
+        f"TZ {tz:#04x}, fine {fine}, window class {wclass}",
+    ] + block_lines(r, codes, wclass) + [
+        "* REF: 250 MHz, 30 ps edges",
         f"Vrefs refs 0 PULSE(0 {{vdd}} {t_ref1:.6e} 30p 30p {TREF / 2 - 30e-12:.6e} {TREF:.6e})",
-        "Rref refs ref 100",
-        "* IREF: 10 uA through 1 Mohm from the SoC side; the pin's 50 fF",
-        "Virs irs 0 10.3", "Riref irs iref 1meg", "Cpin iref 0 {50f*cscale}",
-        "* transistor blocks; codes tied to the rails: Ip, trims, fine (the logic holds the same codes)",
-        nl.inst("Xpfd", "pfd", mb.pfd_nets()),
-        nl.inst("Xcp1", "cp1", {**mb.cp1_nets("up", "dn", "acq", "vc"), "UPB": "upb", "DNB": "dnb"}),
-        "* cp2 dumps into DZ, which pump 3's buffer holds at VZ (as in spice/alpcap.sp)",
-        nl.inst("Xcp2", "cp2", {**mb.cp2_nets("up", "dn", "acq", "vz", dz="dz"), "UPB": "upb", "DNB": "dnb"}),
-        nl.inst("Xcp3", "cp3", {**mb.cp3_nets("up3", "dn3", "vdd", "vz", dz="dz"), "UP3B": "up3b",
-                                "DN3B": "dn3b"}),
-        nl.inst("Xlf", "lf", mb.lf_nets("vc", "vz", "0", "0", "vmid")),
-        nl.inst("Xb", "bias", bn),
-        nl.inst("Xw", "wdet", mb.wdet_nets(wclass)),
         f"* the oscillator's tuning input: its capacitance measured by the oscillator table deck",
         f"Cvcin vc 0 {max(c_vc, 0.05e-15):.4e}",
         "* the phase model: d_osc on the corner's table f(VC) of the chosen band, into the counter",
+        "* (at half the table's frequency: each of its edges is one oscillator rise to the counter)",
         f".model ph_osc d_osc(cntl_array=[{' '.join('%.5g' % v for v in vcs)}]",
-        f"+ freq_array=[{' '.join('%.7g' % f for f in fs)}]",
+        f"+ freq_array=[{' '.join('%.7g' % (f / 2) for f in fs)}]",
         "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13)",
         "Aosc vc osc ph_osc",
         "* the logic and the divider's counter (benches/settle/phase_cosim.sv); d_cosim's delay = the",
@@ -332,29 +448,18 @@ def loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel, maxstep, xtrtol
         ".model lg_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 "
         "t_rise=20e-12 t_fall=20e-12)",
         "Alg_dac [lg_acq lg_lock lg_div] [acq_s lock_s div_s] lg_dac",
-        "* DIV leaves the phase model through 100 ohm (the divider's output stage); ACQ and LOCK through",
-        "* 100 ohm and a kit buffer cell, as the logic's outputs in the transistor decks",
-        "Rdiv div_s div 100",
-        "Racq acq_s acq_d 100", "Rlock lock_s lock_d 100",
-        "xb_acq 0 vdd acq_d acq HB1xp67_ASAP7_75t_R",
-        "xb_lock 0 vdd lock_d lock HB1xp67_ASAP7_75t_R",
-        "xl_lock 0 vdd lock lock_l INVx1_ASAP7_75t_R",
-        f".ic v(vc)={vc0:.5f} v(vz)={vc0:.5f}",
+        "* started from the rest deck's last values (the blocks settled, VC and VZ at VC0)",
+    ] + ic_lines(ics, vc0) + [
         "* solver settings: doc/failures/settle-timestep.md",
-        f".options abstol=1e-10 chgtol=1e-16 xtrtol={xtrtol}",
-        f".tran 5p {t_stop:.4e} 0 {maxstep} uic",
-        ".control", "set wr_singlescale", "run", "rusage time",
+        f".options abstol=1e-10 {solver['opts']}",
+        f".tran 5p {t_stop:.4e} 0 {solver['maxstep']} uic",
+        ".control", "set wr_singlescale", "run", "rusage all",
         f"wrdata {name}_wave.txt v(ref) v(div) v(vc) v(vz) v(acq) v(lock) v(win_n) v(early)",
         "* the phase model's own oscillator edges (event times, fs), for its frequency",
         f"eprvcd osc > {name}_osc.vcd",
         f"echo {name}_done", ".endc",
     ]
     return lines
-
-
-# solver settings tried in turn (doc/failures/settle-timestep.md): trtol 2 for the XSPICE deck (1.3 times
-# faster than XSPICE's own 1 at tt; 3 stopped at ff from power-up), then 1, then 1 with a shorter step
-SOLVER = [(2, "100p"), (1, "100p"), (1, "97p")]
 
 
 def run_cosim(r, name, body):
@@ -380,8 +485,8 @@ def run_cosim(r, name, body):
 REWINDS = {}
 
 
-def vcd_rises(path, signal):
-    """Rising edges (s) of a one-bit signal in ngspice's eprvcd output."""
+def vcd_edges(path, signal):
+    """Edges (s), rising and falling, of a one-bit signal in ngspice's eprvcd output."""
     if not os.path.exists(path):
         fail(f"{path} is missing")
     code, scale, t, out = None, 1e-15, 0.0, []
@@ -397,7 +502,7 @@ def vcd_rises(path, signal):
                 code = w[3]
             elif w[0].startswith("#"):
                 t = int(w[0][1:]) * scale
-            elif code and w[0] == "1" + code:
+            elif code and w[0] in ("1" + code, "0" + code):
                 out.append(t)
     if code is None:
         fail(f"{path}: no signal {signal}")
@@ -450,7 +555,8 @@ def judge(r, case, model, tau, wave, t_stop):
     # the model's own frequency: its oscillator's rising edges over the window (d_osc's event times,
     # exact for the model; f(VC) from the table averaged over the window's time points differed from
     # them by 68 ppm in an active stretch: d_osc does not integrate VC's pulses as a trapezoid does)
-    osc_e = vcd_rises(wave.replace("_wave.txt", "_osc.vcd"), "osc")
+    # (the d_osc runs at half the oscillator's frequency: each of its edges is one oscillator period)
+    osc_e = vcd_edges(wave.replace("_wave.txt", "_osc.vcd"), "osc")
     e = [x for x in osc_e if x >= t_win]
     if len(e) < JUDGE_CYCLES * nint // 2:
         fail(f"{name}: too few oscillator edges in the judged window ({len(e)})")
@@ -477,6 +583,17 @@ def judge(r, case, model, tau, wave, t_stop):
     return out, pe
 
 
+# Solver settings tried in turn (doc/failures/settle-timestep.md); a run that stops with "cause
+# unrecorded" is repeated with the next. SETTLE_SOLVER="opts|maxstep" sets a single one (designing).
+SOLVER = [
+    {"opts": "chgtol=1e-16 xtrtol=2", "maxstep": "100p"},
+    {"opts": "chgtol=1e-16 xtrtol=1", "maxstep": "100p"},
+    {"opts": "chgtol=1e-16 xtrtol=1", "maxstep": "97p"},
+]
+if os.environ.get("SETTLE_SOLVER"):
+    SOLVER = [dict(zip(("opts", "maxstep"), x.split("|"))) for x in os.environ["SETTLE_SOLVER"].split(";")]
+
+
 def main():
     r = mb.Runner()
     t_all = time.time()
@@ -484,14 +601,21 @@ def main():
     results = []
     lf = mb.measure_lf(r)
     tau = lf["rz_ohm"] * 10 * lf["cz_f"]
+    vm = r.vdd / 2
     print(f"lf: Rz {lf['rz_ohm']:.1f} ohm, Cz {lf['cz_f'] * 1e12:.3f} pF: tau = Rz x 10 Cz = {tau * 1e9:.1f} ns")
-    fine, why = fine_code(r)
-    print(f"codes: Ip 16 (nominal), TS 0x80, TZ 0x80 (mid-code), fine {fine}: {why}")
     only = os.environ.get("SETTLE_CASES")
-    for case in CASES:
+    cases = [c for c in CASES if not only or c[0] in only.split(",")]
+    # the fine code: the blocks at rest at VMID, then the charge deck from there
+    fine_bits = [p for p in r.netlist.ports["bias"] if re.fullmatch(r"F\d+", p.upper())]
+    mid = 1 << (len(fine_bits) - 1) if fine_bits else None
+    if os.environ.get("SETTLE_FINE"):
+        fine, why = int(os.environ["SETTLE_FINE"]), "given by SETTLE_FINE (designing only)"
+    else:
+        ics_mid = rest_deck(r, "rest_mid", (0, 16, 16, 0x80, 0x80, mid), 0, vm)
+        fine, why = fine_code(r, ics_mid, vm)
+    print(f"codes: Ip 16 (nominal), TS 0x80, TZ 0x80 (mid-code), fine {fine}: {why}")
+    for case in cases:
         name, nint, nfrac, dfrac, ph0 = case
-        if only and name not in only.split(","):
-            continue
         n_tot = nint + nfrac / 2 ** NFRAC_BITS
         f_tgt = n_tot * FREF
         coarse, band = osc.search(f_tgt)
@@ -508,22 +632,24 @@ def main():
         vc0 = vc_of_f(vcs, fs, f0)
         if not (vcs[0] <= vc0 <= vcs[-1]):
             fail(f"{name}: the start frequency {f0 / 1e9:.4f} GHz is outside band {band}'s table")
-        # RST_N's release half an osc period before an osc rise (d_osc with init_phase 0 rises at
-        # (k + 1/2) / f0 while VC stays at VC0); DIV's first rise M rises later, plus the divider's
-        # delay; REF's first edge placed so that the first comparison has the case's phase error
-        t_rel = math.floor(T_START * f0) / f0
+        codes = (coarse, band, 16, 0x80, 0x80, fine)
+        ics = rest_deck(r, f"rest_{name}", codes, 1 if nfrac else 0, vc0)
+        # RST_N's release half an osc period before an oscillator edge (the half-rate d_osc with
+        # init_phase 0 has an edge at each k / f0 while VC stays at VC0); DIV's first rise M edges
+        # later, plus the divider's delay; REF's first edge placed so that the first comparison has
+        # the case's phase error
+        t_rel = (math.floor(T_START * f0) + 0.5) / f0
         t_div1 = t_rel + (nint - 0.5) / f0 + t_div
         t_ref1 = t_div1 - ph0
         t_lock_exp = t_ref1 + (ACQ_CNT + LOCK_CNT + 40) * TREF
         t_stop = t_lock_exp + TAIL_TAUS * tau + JUDGE_CYCLES * TREF
         t_stop = float(os.environ.get("SETTLE_TSTOP", t_stop))  # a shorter run while designing (s)
-        codes = (coarse, band, 16, 0x80, 0x80, fine)
         # The random stop "Timestep too small ... cause unrecorded" (doc/failures/settle-dosc-rounding-stop.md):
-        # the run is repeated with XSPICE's own trtol of 1, then with the largest step 3 % shorter;
-        # any other failure, or a third stop, fails the bench.
+        # the run is repeated with the next solver setting; any other failure, or the last one's stop,
+        # fails the bench.
         t0, retries = time.time(), 0
-        for k, (xtrtol, maxstep) in enumerate(SOLVER):
-            lines = loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel, maxstep, xtrtol)
+        for k, solver in enumerate(SOLVER):
+            lines = loop_deck(r, case, codes, model, ics, t_stop, t_ref1, vc0, t_rel, solver)
             try:
                 run_cosim(r, name, "\n".join(lines))
                 break
@@ -532,13 +658,16 @@ def main():
                 if "cause unrecorded" not in log or k == len(SOLVER) - 1:
                     raise
                 m = re.search(r"Timestep too small; time = (\S+)", log)
-                print(f"{name}: stopped ('cause unrecorded') at {m.group(1) if m else '?'} s with xtrtol {xtrtol}, "
-                      f"largest step {maxstep}; repeated with xtrtol {SOLVER[k + 1][0]}, {SOLVER[k + 1][1]}")
+                print(f"{name}: stopped ('cause unrecorded') at {m.group(1) if m else '?'} s with "
+                      f"{solver['opts']}, largest step {solver['maxstep']}; repeated with "
+                      f"{SOLVER[k + 1]['opts']}, {SOLVER[k + 1]['maxstep']}")
                 retries += 1
         wall = time.time() - t0
+        npts = re.search(r"No. of Data Rows : (\d+)", open(os.path.join(r.dir, f"{name}.log")).read())
         out, pe = judge(r, case, model, tau, os.path.join(r.dir, f"{name}_wave.txt"), t_stop)
         print(f"{name}: start {f0 / 1e9:.6f} GHz ({dfrac * 100:+.1f} %), VC0 = VZ0 = {vc0:.4f} V, REF's first "
-              f"edge {t_ref1 * 1e9:.3f} ns; ran {t_stop * 1e9:.0f} ns in {wall:.0f} s")
+              f"edge {t_ref1 * 1e9:.3f} ns; ran {t_stop * 1e9:.0f} ns in {wall:.0f} s "
+              f"({npts.group(1) if npts else '?'} time points)")
         out[f"{name}_sim_ns"] = t_stop * 1e9
         out[f"{name}_wall_s"] = wall
         out[f"{name}_retries"] = retries
