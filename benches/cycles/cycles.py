@@ -12,12 +12,14 @@ benches/model/measure.py's Runner (ports by name through its maps; the top's own
 spice/alpcap.sp):
  1. the band: the logic's search rules on f(VMID) (benches/settle/settle.py, Osc.search);
  2. VC0: the oscillator with its loads (buf on the spine, div at M = 16) at constant VC from power-up,
-    secant steps until f is within VC0_TOL of 4 GHz; the last of these runs also gives DIV's first
-    rises from power-up, which the whole deck repeats (the same ring and divider from the same start);
+    secant steps until f is within VC0_TOL of 4 GHz; the last of these runs gives DIV's first rise,
+    and a snapshot deck (the same run to one divider period later, LEAD before the next rise) gives
+    every node of the oscillator, buffer and divider running in step;
  3. rest: the top without vco, buf and div (detector, pumps, filter, bias, window detector) from
     power-up with REF and DIV low and VC, VZ held at VC0 for T_REST: every node's last value becomes the
     whole deck's .ic, so that the bias and the pumps start settled;
- 4. the whole deck from there (uic), ten reference cycles after REF's first edge.
+ 4. the whole deck from there (uic: the rest deck's nodes and the snapshot's), DIV's first rise LEAD
+    after the start, ten reference cycles after REF's first edge.
 
 Figures:
   count_error      sum over the DIV periods of the run of |OUTP rises in the period - M|, M read from the
@@ -49,6 +51,9 @@ PHASE0 = float(os.environ.get("CYCLES_PHASE0", "40e-12"))  # DIV late by this at
 VC0_TOL = 300e-6     # relative frequency error accepted at VC0 (300 ppm: 1.2 ps of phase a cycle)
 T_REST = 30e-9       # the bias's settling from power-up (model bench: about 20 ns at tt)
 T_POINT = 5.5e-9     # constant-VC runs: long enough for DIV's first rise (about 4.1 ns at 4 GHz)
+STEP = os.environ.get("CYCLES_STEP", "4p")   # the whole deck's largest step (loop_tt.inc's)
+OPTS = os.environ.get("CYCLES_OPTS", "")      # further solver options of the whole deck (designing)
+LEAD = 0.5e-9        # the whole deck starts this long before a DIV rise of the running divider
 TOP = os.path.join(ROOT, "spice", "alpcap.sp")
 MOVING = ("xvco", "xbuf", "xdiv")   # instances left out of the rest deck (they start from power-up)
 
@@ -56,6 +61,10 @@ MOVING = ("xvco", "xbuf", "xdiv")   # instances left out of the rest deck (they 
 def fail(msg):
     print(f"cycles: {msg}", file=sys.stderr)
     sys.exit(1)
+
+
+def osc_deck_lines_vc(r, coarse, band, vc):
+    return st.osc_deck_lines(r, coarse, band, f"Vvc vc 0 {vc:.6f}")
 
 
 def top_nets(codes, rest=False):
@@ -161,6 +170,27 @@ def main():
     print(f"band: coarse {coarse}, band {band}; VC0 = {vc0:.4f} V: {f1 / 1e9:.6f} GHz "
           f"({(f1 / target - 1) * 1e6:+.0f} ppm); DIV's rises from power-up: "
           + ", ".join(f"{x * 1e9:.3f}" for x in rd[:3]) + " ns")
+    # the oscillator, its buffer and the divider running: a snapshot of the constant-VC run at VC0 one
+    # divider period after its first rise, LEAD before the next (the divider then counts in step;
+    # from power-up the whole deck's divider gave periods of 4 and 8: doc/failures/cycles-divider-start.md)
+    rd0 = div_first[0]
+    t_cap = rd0 + NINT / f1 - LEAD
+    snap = osc_deck_lines_vc(r, coarse, band, vc0) + [
+        f".tran {st.OSC_DT} {t_cap:.6e} {t_cap - 10 * st.OSC_DT:.6e} {st.OSC_DT} uic",
+        ".control", "run", "set filetype=ascii", "write snap.raw", "echo snap_done", ".endc"]
+    r.run("snap", "\n".join(snap))
+    osc_ics = []
+    for name, v in st.read_raw_last(os.path.join(r.dir, "snap.raw")).items():
+        m = re.fullmatch(r"v\(([^)]+)\)", name.lower())
+        node = m.group(1) if m else name.lower()
+        if "#" in node or node.startswith("i("):
+            continue
+        if re.match(r"(xvco|xbuf|xdiv)\.", node) or node in ("outp", "outn"):
+            osc_ics.append(f"v(xtop.{node})={v:.6g}")
+        elif node in ("clkout", "divout"):
+            osc_ics.append(f"v({node})={v:.6g}")
+    if len(osc_ics) < 20:
+        fail(f"snap deck: only {len(osc_ics)} nodes of the oscillator, buffer and divider read")
     codes = (coarse, band, 16, 0x80, 0x80, None)
     fine_bits = [p for p in r.netlist.ports["bias"] if re.fullmatch(r"F\d+", p.upper())]
     fine = (1 << (len(fine_bits) - 1)) if fine_bits else None
@@ -198,9 +228,9 @@ def main():
         fail(f"rest deck: only {len(ics)} nodes read for the .ic")
 
     # the whole deck
-    t_div1 = div_first[0]
+    t_div1 = rd0 + NINT / f1 - t_cap    # LEAD: the running divider's next rise
     t_ref1 = t_div1 - PHASE0 - 15e-12   # REF's source edge: its crossing comes about 15 ps later
-    t_stop = t_ref1 + NCYC * TREF + 0.5e-9
+    t_stop = t_ref1 + NCYC * TREF + 0.2e-9
     vvp = os.path.join(ROOT, "build", "rtl", "alpcap_cosim.vvp")
     deck = [f".include {TOP}"] + common + [
         f"Vrefs refs 0 PULSE(0 {{vdd}} {t_ref1:.6e} 30p 30p {TREF / 2 - 30e-12:.6e} {TREF:.6e})",
@@ -211,14 +241,17 @@ def main():
         f"+ sim_args=[\"{vvp}\" \"+nint={NINT}\" \"+nfrac=0\" \"+coarse={coarse}\" \"+band={band}\" \"+ip=16\"",
         f"+ \"+ts=128\" \"+tz=128\" \"+fine={fine if fine is not None else 256}\" \"+progress=0\"])",
         f".include {os.path.join(ROOT, 'benches', 'logic_cosim.inc')}",
-        "* started in lock: the rest deck's last values, VC and VZ at VC0",
+        "* started in lock: the rest deck's last values, VC and VZ at VC0; the oscillator, buffer and divider",
+        "* from the constant-VC run's snapshot LEAD before a DIV rise",
         f".ic v(vc)={vc0:.6f} v(vz)={vc0:.6f}",
     ]
+    ics += osc_ics
     for k in range(0, len(ics), 6):
         deck.append(".ic " + " ".join(ics[k:k + 6]))
     deck += ["* lock_tt's settings (trap, 4 ps largest step: doc/failures/loop-tspc-timestep.md, abstol 1e-10);",
              "* CHGTOL_LINE",
-             f".tran 4p {t_stop:.6e} 0 4p uic",
+             f".options {OPTS}" if OPTS else "* no further options",
+             f".tran {STEP} {t_stop:.6e} 0 {STEP} uic",
              ".control", "set wr_singlescale", "run", "rusage time",
              "wrdata cycles_wave.txt v(ref) v(divout) v(vc) v(vz) v(xtop.outp) v(m4) v(m3) v(m2) v(m1) v(m0)",
              "echo cycles_done", ".endc"]
@@ -243,7 +276,7 @@ def main():
     t = [x[0] for x in rows]
     col = lambda j: [x[j] for x in rows]
     ref_e = [x for x in mb.crossings(t, col(1), h) if x > t_ref1]
-    div_e = [x for x in mb.crossings(t, col(2), h) if x > 1.0e-9]
+    div_e = mb.crossings(t, col(2), h)
     osc_e = mb.crossings(t, col(5), h)
     vc = col(3)
     if len(ref_e) < NCYC or len(div_e) < 3:

@@ -8,7 +8,9 @@ the whole of rtl/ in Icarus through d_cosim, warm-started with preset codes. Two
   int   N = 16, the oscillator started 1.5 % above the target, REF's first edge before DIV's
   frac  N = 16 + 78643/2^18 (16.3), started 1.5 % below the target, REF's first edge after DIV's
 Each case runs until the locked loop's integral tail has had TAIL_TAUS time constants
-(tau = Rz x 10 Cz as measured at the corner) after LOCK's expected rise.
+(tau = Rz x 10 Cz as measured at the corner) after LOCK's rise, and JUDGE_CYCLES more: the deck
+pauses where LOCK rises (ngspice's `stop when`) and sets its end from there, so that no margin for
+a late LOCK is simulated when LOCK comes early (the .tran's end only caps a run whose LOCK is late).
 
 Steps, each an ngspice deck in $SIGNOFF_DIR that includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, run one
 at a time (benches/model/measure.py's Runner; block ports through its port maps, so that a block whose
@@ -20,13 +22,18 @@ ports change needs a line there and nothing here):
  2. osc table: the chosen band's f(VC) over a VC staircase, the divider's delay from its clock to
     DIVOUT, and the tuning input's capacitance (charge at each VC step).
  3. lf: Rz and Cz at the corner (measure.py's filter deck) for tau.
- 4. codes: Ip at its nominal code 16, the pump-3 trims at mid-code 0x80 (no trim measurement is run:
+ 4. rest: the transistor blocks of the loop deck (pfd, cp1, cp2, cp3, lf, bias, wdet and the logic's
+    output buffers) from power-up with REF and DIV low, ACQ high and VC, VZ held, for T_REST; every
+    node's last value is the next deck's .ic (uic), so that no loop deck simulates power-up.
+ 5. codes: Ip at its nominal code 16, the pump-3 trims at mid-code 0x80 (no trim measurement is run:
     the trims' open-loop measurement needs the oscillator, and the plan's trims start from mid-code),
     the fine code where the pumps' net charge at zero phase error puts it, when the bias has the fine
-    trim (ports F*): from a short detector-and-pump deck at aligned edges; else none (printed).
- 5. the loop decks, one a case; the phase model is an XSPICE d_osc (cntl_array/freq_array = step 2's
-    table) into benches/settle/phase_cosim.sv (the logic and a counter that stands for the divider;
-    d_cosim's delay = the divider's delay).
+    trim (ports F*): a charge deck from the rest state at VMID, aligned REF and DIV in lock mode,
+    and the fine trim's step from a bias deck; else none (printed).
+ 6. the loop decks, one a case, from their rest decks' state at VC0; the phase model is an XSPICE
+    d_osc (cntl_array = step 2's VCs, freq_array = half its frequencies: each edge of the d_osc is one
+    oscillator period, which halves the deck's events) into benches/settle/phase_cosim.sv (the logic
+    and a counter that stands for the divider; d_cosim's delay = the divider's delay).
 
 Figures (name = number; lock_flag and freq_error_ppm are printed once a case, and signoff judges each):
   lock_flag       1 when, over the last JUDGE_CYCLES reference cycles: LOCK high and ACQ low all through;
@@ -40,7 +47,9 @@ Figures (name = number; lock_flag and freq_error_ppm are printed once a case, an
                   excursion (doc/failures/settle-model-frequency.md)
   and, per case (prefixed int_ / frac_): the DIV-period frequency error (integer case), the phase
   error's mean, last values and drift, t_acq_off, t_lock, the first comparison's phase error, the run's
-  wall time and simulated ns.
+  wall time and simulated ns; early_*: the same judgement over the JUDGE_CYCLES cycles right after
+  LOCK's rise (what a run stopped there would give: the drift carried over one tau bounds what is
+  left of a single-pole tail, |e_inf + x'| <= |e_inf + x| + |x| for |x'| <= |x|).
 """
 import math
 import os
@@ -410,7 +419,7 @@ def fine_step(r, mid, top):
 # ---------------------------------------------------------------------------------------------
 # 6: the loop deck
 # ---------------------------------------------------------------------------------------------
-def loop_deck(r, case, codes, model, ics, t_stop, t_ref1, vc0, t_rel, solver):
+def loop_deck(r, case, codes, model, ics, t_stop, t_ref1, vc0, t_rel, solver, t_after):
     name, nint, nfrac = case[0], case[1], case[2]
     coarse, band, ip, ts, tz, fine = codes
     vcs, fs, t_div, c_vc = model
@@ -453,7 +462,22 @@ def loop_deck(r, case, codes, model, ics, t_stop, t_ref1, vc0, t_rel, solver):
         "* solver settings: doc/failures/settle-timestep.md",
         f".options abstol=1e-10 {solver['opts']}",
         f".tran 5p {t_stop:.4e} 0 {solver['maxstep']} uic",
-        ".control", "set wr_singlescale", "run", "rusage all",
+        "* the run pauses where LOCK rises and goes on for t_after (the tail and the judged cycles) from",
+        "* there; t_stop only caps a run whose LOCK comes late or never",
+        ".control", "set wr_singlescale",
+        "stop when v(lock) > {:.4f}".format(r.vdd / 2),
+        "run",
+        "let t_lk = time[length(time) - 1]",
+        "echo lock_pause $&t_lk",
+        f"if t_lk < {t_stop - 1e-12:.6e}",
+        f"  let t_end = t_lk + {t_after:.6e}",
+        "  delete all",
+        "  stop when time > $&t_end",
+        "  resume",
+        "end",
+        "let t_last = time[length(time) - 1]",
+        "echo run_end $&t_last",
+        "rusage all",
         f"wrdata {name}_wave.txt v(ref) v(div) v(vc) v(vz) v(acq) v(lock) v(win_n) v(early)",
         "* the phase model's own oscillator edges (event times, fs), for its frequency",
         f"eprvcd osc > {name}_osc.vcd",
@@ -530,38 +554,46 @@ def judge(r, case, model, tau, wave, t_stop):
         d = min(div_e, key=lambda x: abs(x - tr))
         if abs(d - tr) < TREF / 2:
             pe.append((tr, d - tr))
-    t_win = ref_e[-JUDGE_CYCLES - 1]
-    last = [p for tr, p in pe if tr >= t_win]
-    if len(last) < JUDGE_CYCLES // 2:
-        fail(f"{name}: DIV does not follow REF over the last cycles")
-    tl = [tr for tr, p in pe if tr >= t_win]
-    n = len(last)
-    mt, mp = sum(tl) / n, sum(last) / n
-    sxx = sum((a - mt) ** 2 for a in tl)
-    slope = sum((a - mt) * (b - mp) for a, b in zip(tl, last)) / sxx  # s of phase a s
-    # levels over the judged window
-    sel = [i for i, x in enumerate(t) if x >= t_win]
-    lock_low = min(lock[i] for i in sel)
-    acq_high = max(acq[i] for i in sel)
-    # WIN_N at each REF edge of the window (the detector's result of the cycle before, latched)
-    wn_at = []
-    for tr in ref_e:
-        if tr >= t_win:
-            i = min(range(len(t)), key=lambda k: abs(t[k] - (tr - 20e-12)))
-            wn_at.append(win_n[i] > h)
     narrow = NARROW_FRAC if nfrac else NARROW_INT
-    held = abs(mp) + abs(slope) * tau
-    flag = int(lock_low > h and acq_high < h and all(wn_at) and held <= narrow)
-    # the model's own frequency: its oscillator's rising edges over the window (d_osc's event times,
-    # exact for the model; f(VC) from the table averaged over the window's time points differed from
-    # them by 68 ppm in an active stretch: d_osc does not integrate VC's pulses as a trapezoid does)
-    # (the d_osc runs at half the oscillator's frequency: each of its edges is one oscillator period)
     osc_e = vcd_edges(wave.replace("_wave.txt", "_osc.vcd"), "osc")
-    e = [x for x in osc_e if x >= t_win]
-    if len(e) < JUDGE_CYCLES * nint // 2:
-        fail(f"{name}: too few oscillator edges in the judged window ({len(e)})")
-    f_mean = (len(e) - 1) / (e[-1] - e[0])
-    ppm = abs(f_mean / f_tgt - 1) * 1e6
+
+    def window(k0):
+        """The figures over JUDGE_CYCLES reference cycles from REF edge k0."""
+        t_win = ref_e[k0]
+        t_hi = ref_e[k0 + JUDGE_CYCLES] if k0 + JUDGE_CYCLES < len(ref_e) else t[-1]
+        tl = [tr for tr, p in pe if t_win <= tr <= t_hi]
+        last = [p for tr, p in pe if t_win <= tr <= t_hi]
+        if len(last) < JUDGE_CYCLES // 2:
+            fail(f"{name}: DIV does not follow REF over the judged cycles")
+        n = len(last)
+        mt, mp = sum(tl) / n, sum(last) / n
+        sxx = sum((a - mt) ** 2 for a in tl)
+        slope = sum((a - mt) * (b - mp) for a, b in zip(tl, last)) / sxx  # s of phase a s
+        # levels over the judged window
+        sel = [i for i, x in enumerate(t) if t_win <= x <= t_hi]
+        lock_low = min(lock[i] for i in sel)
+        acq_high = max(acq[i] for i in sel)
+        # WIN_N at each REF edge of the window (the detector's result of the cycle before, latched)
+        wn_at = []
+        for tr in ref_e:
+            if t_win <= tr <= t_hi:
+                i = min(sel, key=lambda k: abs(t[k] - (tr - 20e-12)))
+                wn_at.append(win_n[i] > h)
+        held = abs(mp) + abs(slope) * tau
+        flag = int(lock_low > h and acq_high < h and all(wn_at) and held <= narrow)
+        # the model's own frequency: its oscillator's edges over the window (d_osc's event times,
+        # exact for the model; f(VC) from the table averaged over the window's time points differed
+        # from them by 68 ppm in an active stretch: d_osc does not integrate VC's pulses as a
+        # trapezoid does); the d_osc runs at half the oscillator's frequency: each of its edges,
+        # rising or falling, is one oscillator period
+        e = [x for x in osc_e if t_win <= x <= t_hi]
+        if len(e) < JUDGE_CYCLES * nint // 2:
+            fail(f"{name}: too few oscillator edges in the judged window ({len(e)})")
+        f_mean = (len(e) - 1) / (e[-1] - e[0])
+        ppm = abs(f_mean / f_tgt - 1) * 1e6
+        return flag, ppm, mp, slope, held, wn_at, last, t_win
+
+    flag, ppm, mp, slope, held, wn_at, last, t_win = window(len(ref_e) - JUDGE_CYCLES - 1)
     out = {"lock_flag": flag, "freq_error_ppm": ppm}
     pre = name + "_"
     if not nfrac:
@@ -578,6 +610,18 @@ def judge(r, case, model, tau, wave, t_stop):
     lock_on = [t[i] for i in range(1, len(t)) if lock[i - 1] < h <= lock[i]]
     out[pre + "t_acq_off_ns"] = acq_off[0] * 1e9 if acq_off else -1
     out[pre + "t_lock_ns"] = lock_on[0] * 1e9 if lock_on else -1
+    # the same figures over the JUDGE_CYCLES cycles that follow LOCK's rise: what a run stopped there
+    # would judge (the drift carried over one tau bounds the tail's remaining excursion)
+    if lock_on:
+        k0 = next((k for k, x in enumerate(ref_e) if x >= lock_on[0]), None)
+        if k0 is not None and k0 + JUDGE_CYCLES < len(ref_e):
+            ef, eppm, emp, eslope, eheld, ewn, _, _ = window(k0)
+            out[pre + "early_lock_flag"] = ef
+            out[pre + "early_freq_error_ppm"] = eppm
+            out[pre + "early_phase_mean_ps"] = emp * 1e12
+            out[pre + "early_phase_drift_ps_per_us"] = eslope * 1e12 * 1e-6
+            out[pre + "early_phase_held_ps"] = eheld * 1e12
+            out[pre + "early_window_end_ns"] = ref_e[k0 + JUDGE_CYCLES] * 1e9
     last8 = ", ".join("%.1f" % (p * 1e12) for p in last[-8:])
     print(f"{name}: phase error over the last 8 cycles (ps): {last8}")
     return out, pe
@@ -641,15 +685,18 @@ def main():
         t_rel = (math.floor(T_START * f0) + 0.5) / f0
         t_div1 = t_rel + (nint - 0.5) / f0 + t_div
         t_ref1 = t_div1 - ph0
-        t_lock_exp = t_ref1 + (ACQ_CNT + LOCK_CNT + 40) * TREF
-        t_stop = t_lock_exp + TAIL_TAUS * tau + JUDGE_CYCLES * TREF
+        # the run pauses at LOCK's rise and runs t_after more: the tail and the judged cycles; t_stop
+        # caps it for a LOCK that comes late (ACQ_CNT + LOCK_CNT hits after 80 cycles of acquisition)
+        t_after = TAIL_TAUS * tau + (JUDGE_CYCLES + 1) * TREF
+        t_lock_exp = t_ref1 + (ACQ_CNT + LOCK_CNT + 80) * TREF
+        t_stop = t_lock_exp + t_after
         t_stop = float(os.environ.get("SETTLE_TSTOP", t_stop))  # a shorter run while designing (s)
         # The random stop "Timestep too small ... cause unrecorded" (doc/failures/settle-dosc-rounding-stop.md):
         # the run is repeated with the next solver setting; any other failure, or the last one's stop,
         # fails the bench.
         t0, retries = time.time(), 0
         for k, solver in enumerate(SOLVER):
-            lines = loop_deck(r, case, codes, model, ics, t_stop, t_ref1, vc0, t_rel, solver)
+            lines = loop_deck(r, case, codes, model, ics, t_stop, t_ref1, vc0, t_rel, solver, t_after)
             try:
                 run_cosim(r, name, "\n".join(lines))
                 break
@@ -664,11 +711,16 @@ def main():
                 retries += 1
         wall = time.time() - t0
         npts = re.search(r"No. of Data Rows : (\d+)", open(os.path.join(r.dir, f"{name}.log")).read())
-        out, pe = judge(r, case, model, tau, os.path.join(r.dir, f"{name}_wave.txt"), t_stop)
+        log = open(os.path.join(r.dir, f"{name}.log")).read()
+        m_end = re.search(r"run_end (\S+)", log)
+        if not m_end:
+            fail(f"{name}: the run's end time is not in its log")
+        t_end = float(m_end.group(1))
+        out, pe = judge(r, case, model, tau, os.path.join(r.dir, f"{name}_wave.txt"), t_end)
         print(f"{name}: start {f0 / 1e9:.6f} GHz ({dfrac * 100:+.1f} %), VC0 = VZ0 = {vc0:.4f} V, REF's first "
-              f"edge {t_ref1 * 1e9:.3f} ns; ran {t_stop * 1e9:.0f} ns in {wall:.0f} s "
+              f"edge {t_ref1 * 1e9:.3f} ns; ran {t_end * 1e9:.0f} ns (cap {t_stop * 1e9:.0f}) in {wall:.0f} s "
               f"({npts.group(1) if npts else '?'} time points)")
-        out[f"{name}_sim_ns"] = t_stop * 1e9
+        out[f"{name}_sim_ns"] = t_end * 1e9
         out[f"{name}_wall_s"] = wall
         out[f"{name}_retries"] = retries
         out[f"{name}_cosim_rewinds"] = REWINDS.get(name, 0)
