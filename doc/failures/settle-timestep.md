@@ -28,3 +28,21 @@ that stops with "cause unrecorded" with xtrtol=1, then with xtrtol=1 and 97 ps; 
 
 On the merged blocks (c420c56) the integer case at tt ran 1137.5 ns in 977 s (48097 points, xtrtol=2,
 no repeat), 0.86 s a simulated ns, with 13 d_cosim time reversals (settle-cosim-time-reversal.md).
+
+Third pass (h/loop2, blocks of main 5f1cb70: rebuilt PFD and window detector, 2026-12-20): the loop deck
+now starts from the rest deck's .ic (no power-up) with the d_osc at half rate. A 60 ns copy of case
+int's deck at tt (run folder of `signoff sim signoff/alpcap.toml settle --corner tt` with
+SETTLE_TSTOP=60e-9, copied under /tmp, not kept; one other run beside it):
+| options (abstol 1e-10 chgtol 1e-16 in all) | largest step | result | points (acc./rej.) | wall |
+|---|---|---|---|---|
+| xtrtol=2 (the bench's) | 100 ps | 60 ns | 4245 / 1728 | 114 s |
+| xtrtol=2, method=gear | 100 ps | 60 ns | 5416 / 1988 | 110 s |
+| xtrtol=7 (XSPICE's default), reltol=2e-3 | 100 ps | stopped at 0.75 ns, cause unrecorded | - | - |
+| same, method=gear | 100 ps | stopped at 0.87 ns | - | - |
+| xtrtol=2, reltol=2e-3 | 100 ps | stopped at 2.19 ns | - | - |
+So the start from rest did not make the looser settings hold: they stop at the first edges, not at
+power-up. The deck spends about 300 time points a reference cycle while acquiring (about 140 around
+REF's rise, where the detector and pumps switch, 100 around its fall, where the window detector's
+latches switch, one every 60 ps between), at about 19 ms a point: 1.9 s a simulated ns (the previous
+blocks: 250 a cycle). The bench keeps xtrtol=2 at 100 ps; what it can still cut is simulated time
+(the pause at LOCK: settle.py's docstring).
