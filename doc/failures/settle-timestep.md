@@ -38,8 +38,8 @@ SETTLE_TSTOP=60e-9, copied under /tmp, not kept; one other run beside it):
 | xtrtol=2 (the bench's) | 100 ps | 60 ns | 4245 / 1728 | 114 s |
 | xtrtol=2, method=gear | 100 ps | 60 ns | 5416 / 1988 | 110 s |
 | xtrtol=7 (XSPICE's default), reltol=2e-3 | 100 ps | stopped at 0.75 ns, cause unrecorded | - | - |
-| same, method=gear | 100 ps | stopped at 0.87 ns | - | - |
-| xtrtol=2, reltol=2e-3 | 100 ps | stopped at 2.19 ns | - | - |
+| same, method=gear | 100 ps | stopped at 0.71 ns | - | - |
+| xtrtol=2, reltol=2e-3 | 100 ps | stopped at 4.89 ns | - | - |
 So the start from rest did not make the looser settings hold: they stop at the first edges, not at
 power-up. The deck spends about 300 time points a reference cycle while acquiring (about 140 around
 REF's rise, where the detector and pumps switch, 100 around its fall, where the window detector's
