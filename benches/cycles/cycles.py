@@ -53,7 +53,8 @@ T_REST = 30e-9       # the bias's settling from power-up (model bench: about 20 
 T_POINT = 5.5e-9     # constant-VC runs: long enough for DIV's first rise (about 4.1 ns at 4 GHz)
 STEP = os.environ.get("CYCLES_STEP", "4p")   # the whole deck's largest step (loop_tt.inc's)
 OPTS = os.environ.get("CYCLES_OPTS", "")      # further solver options of the whole deck (designing)
-LEAD = 0.5e-9        # the whole deck starts this long before a DIV rise of the running divider
+LEAD = 2.0e-9        # the whole deck starts this long before a DIV rise of the running divider (0.5 ns
+                     # left VC relaxing from the start into the first comparison: cycles-divider-start.md)
 TOP = os.path.join(ROOT, "spice", "alpcap.sp")
 MOVING = ("xvco", "xbuf", "xdiv")   # instances left out of the rest deck (they start from power-up)
 
