@@ -469,6 +469,7 @@ def loop_deck(r, case, codes, model, ics, t_stop, t_ref1, vc0, t_rel, solver, t_
         "run",
         "let t_lk = time[length(time) - 1]",
         "echo lock_pause $&t_lk",
+        "rusage all",
         f"if t_lk < {t_stop - 1e-12:.6e}",
         f"  let t_end = t_lk + {t_after:.6e}",
         "  delete all",
@@ -710,7 +711,12 @@ def main():
                       f"{SOLVER[k + 1]['opts']}, {SOLVER[k + 1]['maxstep']}")
                 retries += 1
         wall = time.time() - t0
-        npts = re.search(r"No. of Data Rows : (\d+)", open(os.path.join(r.dir, f"{name}.log")).read())
+        npts = re.findall(r"No. of Data Rows : (\d+)", log)
+        npts = re.match(r"(\d+)", npts[-1]) if npts else None
+        # the wall time at LOCK's pause: what a run stopped at LOCK plus the judged cycles would cost
+        m_el = re.findall(r"(?i)elapsed time[^=\n]*=\s*(\S+)", log)
+        if m_el and len(m_el) > 1:
+            print(f"{name}: ngspice's elapsed time at LOCK's pause {float(m_el[0]):.0f} s, at the end {float(m_el[-1]):.0f} s")
         log = open(os.path.join(r.dir, f"{name}.log")).read()
         m_end = re.search(r"run_end (\S+)", log)
         if not m_end:
