@@ -1,0 +1,41 @@
+# settle and cycles: over the stage's budget (10 and 4 core-minutes a corner)
+
+What failed: the budget of brief loop3 (R8): settle about 10 core-minutes a corner for both cases,
+cycles about 4. Measured on h/loop2 (blocks of main 5f1cb70, 2026-12-20, one ngspice thread a run,
+two runs side by side on the shared machine; schematic, settle's oscillator and divider the phase
+model):
+| bench, corner | run (simulated ns, wall s) | bench wall |
+|---|---|---|
+| settle tt, int + frac (commit 81d8cc9) | int 1090.7 ns in 1230 s; frac 1059.4 ns in 1458 s | 2916 s |
+| settle ss, int only (81d8cc9) | 1377.6 ns in 1166 s | 1353 s |
+| cycles tt (eff9d6d) | 42.15 ns in 359.4 s | 438 s |
+| cycles ss (eff9d6d) | 42.15 ns in 338.9 s | 454 s |
+Overheads of settle at tt: charge deck 108 s, six band probes 45 s, a table 23 to 32 s a case, rest,
+filter and fine-step decks 13 s; of cycles: probes 45 to 58 s, constant-VC and snapshot decks 28 to 50 s.
+
+Cause: the transistor blocks' edges. The settle deck takes about 300 time points a reference cycle
+while acquiring and 160 in lock (140 around REF's rise, where the detector and pumps switch; 100 around
+its fall, where the window detector's latches switch), at about 19 ms a point (600 transistors, device
+evaluation most of it): 1.9 s a simulated ns while acquiring, about 0.9 in lock. The logic needs 48
+narrow hits before ACQ goes off and 16 more before LOCK rises (rtl/README.md; R7's dwell), so LOCK
+comes 360 to 425 ns after the start (tt, ss) whatever the start, and reaching it alone costs about
+600 to 700 s a case at tt. The cycles deck (820 transistors with oscillator, buffer and divider, 4 ps
+largest step) runs at about 8.2 s a simulated ns; ten reference cycles are 40 ns.
+
+Attempts:
+1. (predecessor, kept) the loop deck starts from a rest deck's .ic (no power-up: 20 ns less a case)
+   and the d_osc runs at half rate (half the oscillator events); cycles starts its oscillator, buffer
+   and divider from a running snapshot (3.8 ns less than from power-up, cycles-divider-start.md).
+2. solver settings on a 60 ns copy of the int deck at tt: gear 110 s against 114 s; xtrtol 7 with
+   reltol 2e-3 (trap or gear), and reltol 2e-3 alone, stopped at the first edges (settle-timestep.md).
+3. the run pauses where LOCK rises (ngspice `stop when`) and sets its end from there: no margin for a
+   late LOCK is simulated (int at tt ran 1091 ns against the 1283 ns the schedule would have taken).
+   The early_* figures judge the 32 cycles right after LOCK as a run stopped there would: at tt int
+   lock_flag 1 with 9.0 ps held (full run: mean -6.6 ps), frac 1 with 42.9 ps (full run 73.8 ps held,
+   mean -3.2), ss int 1 with 5.0 ps (full run -2.0 ps); such a run would cost about half the loop deck
+   (time points to that window: 49 % at tt int, 46 % frac, 43 % ss int).
+
+Open: even stopped at LOCK plus 32 cycles, settle needs about 12 to 15 core-minutes a case at tt; the
+budget would need the fractional case at one corner and a shorter tail, or more of the stage's 140
+core-minutes. Not changed in the bench: the tail (TAIL_TAUS = 1, the issue's "long enough for the
+locked loop's integral tail") and the cases at every corner; both are the lead's call.
