@@ -711,13 +711,18 @@ def main():
                       f"{SOLVER[k + 1]['opts']}, {SOLVER[k + 1]['maxstep']}")
                 retries += 1
         wall = time.time() - t0
-        npts = re.findall(r"No. of Data Rows : (\d+)", log)
-        npts = re.match(r"(\d+)", npts[-1]) if npts else None
-        # the wall time at LOCK's pause: what a run stopped at LOCK plus the judged cycles would cost
-        m_el = re.findall(r"(?i)elapsed time[^=\n]*=\s*(\S+)", log)
-        if m_el and len(m_el) > 1:
-            print(f"{name}: ngspice's elapsed time at LOCK's pause {float(m_el[0]):.0f} s, at the end {float(m_el[-1]):.0f} s")
         log = open(os.path.join(r.dir, f"{name}.log")).read()
+        acc = [int(x) for x in re.findall(r"Accepted timepoints = (\d+)", log)]
+        npts = re.match(r"(\d+)", str(max(acc))) if acc else None
+        # the wall time at LOCK's pause (rusage there and at the end): what a run stopped at LOCK
+        # plus the judged cycles would cost
+        m_el = [float(x) for x in re.findall(r"Total elapsed time \(seconds\) = (\S+)", log)]
+        if len(m_el) > 1:
+            print(f"{name}: ngspice's elapsed time at LOCK's pause {m_el[0]:.0f} s ({acc[0]} time points), "
+                  f"at the end {m_el[-1]:.0f} s ({acc[-1]})")
+            out_pause = m_el[0]
+        else:
+            out_pause = None
         m_end = re.search(r"run_end (\S+)", log)
         if not m_end:
             fail(f"{name}: the run's end time is not in its log")
@@ -728,6 +733,8 @@ def main():
               f"({npts.group(1) if npts else '?'} time points)")
         out[f"{name}_sim_ns"] = t_end * 1e9
         out[f"{name}_wall_s"] = wall
+        if out_pause is not None:
+            out[f"{name}_wall_at_lock_s"] = out_pause
         out[f"{name}_retries"] = retries
         out[f"{name}_cosim_rewinds"] = REWINDS.get(name, 0)
         results.append(out)
