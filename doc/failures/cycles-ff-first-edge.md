@@ -21,3 +21,9 @@ Later: on the merged blocks the whole deck stopped at tt at 0.49 ns (5 ps, no ch
 with chgtol=1e-16 took 792 s for 44.2 ns (17.9 s a ns). The lead found the stops at the TSPC divider's
 first cell and a 4 ps largest step to pass them at 5.5 s a ns (loop-tspc-timestep.md); the bench now
 runs 4 ps first and keeps chgtol=1e-16 as the repeat.
+
+Third pass (h/loop2 eff9d6d, 160-device divider, the whole deck started from the rest deck and the
+running snapshot, 4 ps, 2026-12-20): at ff the whole deck stopped at 22.0 ns ("cause unrecorded",
+mid-run, in the sixth reference cycle, not at power-up); the chgtol = 1e-16 repeat ran the 42.15 ns in
+1079.2 s (bench 1164.7 s against 438 and 454 s at tt and ss, which ran without a stop):
+count_error = 0, correction_sign = 1. The stop's node was not traced (no time left in the pass).
