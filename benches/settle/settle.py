@@ -336,7 +336,9 @@ def read_raw_last(path):
     return dict(zip(names, pts[-1]))
 
 
-N_CHARGE = 8     # aligned cycles in the charge deck; the last two are measured
+N_CHARGE = 24    # aligned cycles in the charge deck; the last N_MEAS are averaged
+N_MEAS = 16      # at ff the per-cycle charge wanders with a period of about 8 cycles (+-0.3 fC): the
+                 # last two of 8 cycles put the fine code 150 codes off (settle-ff-fine-code.md)
 
 
 def fine_code(r, ics, vm):
@@ -344,7 +346,7 @@ def fine_code(r, ics, vm):
     logic's fine trim would settle). Charge deck: from the rest deck at VMID (fine code 256: no fine
     current), ACQ falls at 0.5 ns (lock mode), then N_CHARGE cycles of REF and DIV with equal edges
     through equal source impedances, VC and VZ held at VMID by sources; the charge that the pumps and
-    the bias put into VC and VZ over the last two cycles. The band search puts the lock's VC near
+    the bias put into VC and VZ, averaged over the last N_MEAS cycles. The band search puts the lock's VC near
     VMID in every case (f(VMID) nearest the target), so one measurement at VMID serves both cases."""
     fine_bits = sorted(int(p[1:]) for p in r.netlist.ports["bias"] if re.fullmatch(r"F\d+", p.upper()))
     if not fine_bits or not r.netlist.has_port("bias", "VZ"):
@@ -352,7 +354,7 @@ def fine_code(r, ics, vm):
     nmax = (1 << len(fine_bits)) - 1
     mid = (nmax + 1) // 2
     t1 = 1e-9
-    ta, tb = t1 + (N_CHARGE - 2) * TREF - 0.5e-9, t1 + N_CHARGE * TREF - 0.5e-9
+    ta, tb = t1 + (N_CHARGE - N_MEAS) * TREF - 0.5e-9, t1 + N_CHARGE * TREF - 0.5e-9
     codes = (0, 16, 16, 0x80, 0x80, mid)
     lines = block_lines(r, codes, 0) + [
         f"Vrefs refs 0 PULSE(0 {{vdd}} {t1:.4e} 30p 30p {TREF / 2 - 30e-12:.6e} {TREF:.6e})",
@@ -377,13 +379,13 @@ def fine_code(r, ics, vm):
     m = re.search(r"charge_q (\S+) (\S+)", text)
     if not m:
         fail("charge: figures not found")
-    q = (float(m.group(1)) + float(m.group(2))) / 2   # a cycle, into VC and VZ together
+    q = (float(m.group(1)) + float(m.group(2))) / N_MEAS   # a cycle, into VC and VZ together
     for k, a_, b_ in re.findall(r"charge_cycle (\d+) (\S+) (\S+)", text):
         print(f"charge: cycle {k}: VC {float(a_) * 1e15:+.4f} fC, VZ {float(b_) * 1e15:+.4f} fC")
     step = fine_step(r, mid, nmax)
     code = max(0, min(nmax, int(round(mid - (q / TREF) / step))))
     return code, (f"pumps' net charge at zero phase error in lock mode {q * 1e15:.3f} fC a cycle "
-                  f"(VC {float(m.group(1)) / 2 * 1e15:.3f}, VZ {float(m.group(2)) / 2 * 1e15:.3f}; "
+                  f"(VC {float(m.group(1)) / N_MEAS * 1e15:.3f}, VZ {float(m.group(2)) / N_MEAS * 1e15:.3f}; "
                   f"{q / TREF * 1e9:.2f} nA); fine step {step * 1e9:.3f} nA a code")
 
 

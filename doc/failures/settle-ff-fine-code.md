@@ -22,3 +22,13 @@ Fix: open (one attempt recorded: this run). What the bench needs is a fine code 
 a few cycles of held-source current: the charge deck run until its per-cycle figure settles (a 24-cycle
 copy at ff: see below), or the fine code from the loop's own lock-mode phase error, as the logic's fine
 trim would find it. Not given SETTLE_FINE by hand: that would stand in for the measurement.
+
+The 24-cycle copy of the ff charge deck (the run folder's charge.sp with 24 cycles, /tmp, not kept;
+379 s): the per-cycle charges keep wandering with a period of about 8 cycles (VC -0.34 ... +0.37 fC,
+VZ -0.26 ... +0.30 fC); their mean over cycles 8 to 23 is -0.032 fC a cycle (-7.9 nA: fine code about
+286, not 440). 154 codes are 40 nA, about 80 ps of static error in lock: the -74 ps the loop showed.
+Bench change (h/loop2 after 5bef02c): the charge deck runs 24 cycles and averages the last 16
+(N_CHARGE, N_MEAS); not yet rerun in the loop at any corner (the deck costs about three times the
+8-cycle one: 379 s at ff against 89 to 108 s). The wander itself (a period of about 8 reference
+cycles, +-0.3 fC, with VC and VZ held) is for the pump and bias owners to read: a servo in cp1..cp3
+or the bias ringing at ff would look like this.
