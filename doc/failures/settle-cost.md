@@ -10,6 +10,8 @@ model):
 | settle ss, int only (81d8cc9) | 1377.6 ns in 1166 s | 1353 s |
 | cycles tt (eff9d6d) | 42.15 ns in 359.4 s | 438 s |
 | cycles ss (eff9d6d) | 42.15 ns in 338.9 s | 454 s |
+| cycles ff (eff9d6d) | 42.15 ns in 1079.2 s (a stop at 22.0 ns, then the chgtol repeat) | 1165 s |
+| settle ff, int only (5bef02c) | 849.5 ns in 2756 s (a stop at 4.86 ns, then xtrtol 1; 1061 s to LOCK) | 2989 s |
 Overheads of settle at tt: charge deck 108 s, six band probes 45 s, a table 23 to 32 s a case, rest,
 filter and fine-step decks 13 s; of cycles: probes 45 to 58 s, constant-VC and snapshot decks 28 to 50 s.
 
@@ -34,6 +36,11 @@ Attempts:
    lock_flag 1 with 9.0 ps held (full run: mean -6.6 ps), frac 1 with 42.9 ps (full run 73.8 ps held,
    mean -3.2), ss int 1 with 5.0 ps (full run -2.0 ps); such a run would cost about half the loop deck
    (time points to that window: 49 % at tt int, 46 % frac, 43 % ss int).
+
+4. cycles with a 5 ps largest step (the divider's note div-loop-step.md ran 100 ns of lock_tt at 5 ps):
+   at tt the whole deck stopped at 38.0 ns ("cause unrecorded"; h/loop2 after 5bef02c, 2026-12-20), so
+   its chgtol repeat would double the run; the repeat was stopped by hand and cycles keeps 4 ps. At
+   ff the 4 ps deck itself stopped at 22.0 ns and its repeat took 1079 s (cycles-ff-first-edge.md).
 
 Open: even stopped at LOCK plus 32 cycles, settle needs about 12 to 15 core-minutes a case at tt; the
 budget would need the fractional case at one corner and a shorter tail, or more of the stage's 140
