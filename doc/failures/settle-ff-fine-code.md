@@ -32,3 +32,6 @@ Bench change (h/loop2 after 5bef02c): the charge deck runs 24 cycles and average
 8-cycle one: 379 s at ff against 89 to 108 s). The wander itself (a period of about 8 reference
 cycles, +-0.3 fC, with VC and VZ held) is for the pump and bias owners to read: a servo in cp1..cp3
 or the bias ringing at ff would look like this.
+Check of the changed deck at tt (`signoff sim ... settle --corner tt` with no case, h/loop2 2d4af06, 2026-12-20):
+fine code 307 (-0.050 fC a cycle, -12.6 nA), against 297 from the 8-cycle deck that locked at tt;
+the charge deck took 310 s (108 s before).
