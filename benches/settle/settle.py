@@ -8,7 +8,9 @@ the whole of rtl/ in Icarus through d_cosim, warm-started with preset codes. Two
   int   N = 16, the oscillator started 1.5 % above the target, REF's first edge before DIV's
   frac  N = 16 + 78643/2^18 (16.3), started 1.5 % below the target, REF's first edge after DIV's
 Each case runs until the locked loop's integral tail has had TAIL_TAUS time constants
-(tau = Rz x 10 Cz as measured at the corner) after LOCK's expected rise.
+(tau = Rz x 10 Cz as measured at the corner) after LOCK's rise, and JUDGE_CYCLES more: the deck
+pauses where LOCK rises (ngspice's `stop when`) and sets its end from there, so that no margin for
+a late LOCK is simulated when LOCK comes early (the .tran's end only caps a run whose LOCK is late).
 
 Steps, each an ngspice deck in $SIGNOFF_DIR that includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, run one
 at a time (benches/model/measure.py's Runner; block ports through its port maps, so that a block whose
@@ -20,13 +22,18 @@ ports change needs a line there and nothing here):
  2. osc table: the chosen band's f(VC) over a VC staircase, the divider's delay from its clock to
     DIVOUT, and the tuning input's capacitance (charge at each VC step).
  3. lf: Rz and Cz at the corner (measure.py's filter deck) for tau.
- 4. codes: Ip at its nominal code 16, the pump-3 trims at mid-code 0x80 (no trim measurement is run:
+ 4. rest: the transistor blocks of the loop deck (pfd, cp1, cp2, cp3, lf, bias, wdet and the logic's
+    output buffers) from power-up with REF and DIV low, ACQ high and VC, VZ held, for T_REST; every
+    node's last value is the next deck's .ic (uic), so that no loop deck simulates power-up.
+ 5. codes: Ip at its nominal code 16, the pump-3 trims at mid-code 0x80 (no trim measurement is run:
     the trims' open-loop measurement needs the oscillator, and the plan's trims start from mid-code),
     the fine code where the pumps' net charge at zero phase error puts it, when the bias has the fine
-    trim (ports F*): from a short detector-and-pump deck at aligned edges; else none (printed).
- 5. the loop decks, one a case; the phase model is an XSPICE d_osc (cntl_array/freq_array = step 2's
-    table) into benches/settle/phase_cosim.sv (the logic and a counter that stands for the divider;
-    d_cosim's delay = the divider's delay).
+    trim (ports F*): a charge deck from the rest state at VMID, aligned REF and DIV in lock mode,
+    and the fine trim's step from a bias deck; else none (printed).
+ 6. the loop decks, one a case, from their rest decks' state at VC0; the phase model is an XSPICE
+    d_osc (cntl_array = step 2's VCs, freq_array = half its frequencies: each edge of the d_osc is one
+    oscillator period, which halves the deck's events) into benches/settle/phase_cosim.sv (the logic
+    and a counter that stands for the divider; d_cosim's delay = the divider's delay).
 
 Figures (name = number; lock_flag and freq_error_ppm are printed once a case, and signoff judges each):
   lock_flag       1 when, over the last JUDGE_CYCLES reference cycles: LOCK high and ACQ low all through;
@@ -40,7 +47,9 @@ Figures (name = number; lock_flag and freq_error_ppm are printed once a case, an
                   excursion (doc/failures/settle-model-frequency.md)
   and, per case (prefixed int_ / frac_): the DIV-period frequency error (integer case), the phase
   error's mean, last values and drift, t_acq_off, t_lock, the first comparison's phase error, the run's
-  wall time and simulated ns.
+  wall time and simulated ns; early_*: the same judgement over the JUDGE_CYCLES cycles right after
+  LOCK's rise (what a run stopped there would give: the drift carried over one tau bounds what is
+  left of a single-pole tail, |e_inf + x'| <= |e_inf + x| + |x| for |x'| <= |x|).
 """
 import math
 import os
@@ -65,7 +74,7 @@ CASES = [  # name, NINT, NFRAC, frequency offset at the start, phase error at th
 ACQ_CNT, LOCK_CNT = 48, 16        # the logic's reset values (rtl/README.md): hits to ACQ off, then to LOCK
 JUDGE_CYCLES = 32                 # the last cycles judged
 TAIL_TAUS = float(os.environ.get("SETTLE_TAIL_TAUS", "1.0"))  # time constants of the locked tail after LOCK
-T_START = 20e-9                   # bias settles from power-up with the detector idle; then RST_N and the count
+T_START = 1e-9                    # RST_N's release: the blocks start settled from the rest deck's .ic
 NARROW_INT, NARROW_FRAC = 30e-12, 500e-12
 OSC_DT = 2e-12                    # oscillator decks: 50 steps an oscillator period and more (kit notes)
 
@@ -222,28 +231,162 @@ def vc_of_f(vcs, fs, f):
 
 
 # ---------------------------------------------------------------------------------------------
-# 4: the fine code (when the bias has the fine trim)
+# 4, 5: the transistor blocks at rest (the loop deck's .ic), their net charge, the fine code
 # ---------------------------------------------------------------------------------------------
-def fine_code(r):
+def block_lines(r, codes, wclass):
+    """The transistor part of the loop deck (pfd, cp1, cp2, cp3, lf, bias, wdet, the logic's output
+    buffers), the same in the rest, charge and loop decks so that the node names match."""
+    nl = r.netlist
+    coarse, band, ip, ts, tz, fine = codes
+    bn = mb.bias_nets(ip, ts, tz, fine if fine is not None else 256, fz="vz")
+    return [
+        "* the kit cells that carry the logic's outputs (copied from the kit by make: rtl/Makefile)",
+        f".include {os.path.join(ROOT, 'build', 'kitcells.sp')}",
+        "Vdd vdd 0 {vdd}",
+        "* REF through 100 ohm of source impedance",
+        "Rref refs ref 100",
+        "* IREF: 10 uA through 1 Mohm from the SoC side; the pin's 50 fF",
+        "Virs irs 0 10.3", "Riref irs iref 1meg", "Cpin iref 0 {50f*cscale}",
+        "* transistor blocks; codes tied to the rails: Ip, trims, fine (the logic holds the same codes)",
+        nl.inst("Xpfd", "pfd", mb.pfd_nets()),
+        nl.inst("Xcp1", "cp1", {**mb.cp1_nets("up", "dn", "acq", "vc"), "UPB": "upb", "DNB": "dnb"}),
+        "* cp2 dumps into DZ, which pump 3's buffer holds at VZ (as in spice/alpcap.sp)",
+        nl.inst("Xcp2", "cp2", {**mb.cp2_nets("up", "dn", "acq", "vz", dz="dz"), "UPB": "upb", "DNB": "dnb"}),
+        nl.inst("Xcp3", "cp3", {**mb.cp3_nets("up3", "dn3", "vdd", "vz", dz="dz"), "UP3B": "up3b",
+                                "DN3B": "dn3b"}),
+        nl.inst("Xlf", "lf", mb.lf_nets("vc", "vz", "0", "0", "vmid")),
+        nl.inst("Xb", "bias", bn),
+        nl.inst("Xw", "wdet", mb.wdet_nets(wclass)),
+        "* DIV reaches the detector through 100 ohm (the divider's output stage); ACQ and LOCK through",
+        "* 100 ohm and a kit buffer cell, as the logic's outputs in the transistor decks",
+        "Rdiv div_s div 100",
+        "Racq acq_s acq_d 100", "Rlock lock_s lock_d 100",
+        "xb_acq 0 vdd acq_d acq HB1xp67_ASAP7_75t_R",
+        "xb_lock 0 vdd lock_d lock HB1xp67_ASAP7_75t_R",
+        "xl_lock 0 vdd lock lock_l INVx1_ASAP7_75t_R",
+    ]
+
+
+# nets the loop deck drives from sources or bridges: no .ic for them
+DRIVEN = {"vdd", "refs", "irs", "div_s", "acq_s", "lock_s", "rst_n"}
+T_REST = 30e-9   # the bias from power-up (about 20 ns at tt, model bench); the rest deck is cheap
+
+
+def rest_deck(r, name, codes, wclass, vc):
+    """The blocks from power-up with REF and DIV low, ACQ high, LOCK low and VC, VZ held at vc, for
+    T_REST: every node's last value is the .ic the next deck starts from (uic), so that the bias, the
+    pumps' servos and the detector start settled and the loop deck skips power-up (where looser
+    solver settings stopped: doc/failures/settle-timestep.md). Gear, abstol and chgtol as bench
+    cycles' rest deck (doc/failures/cycles-rest-iref.md)."""
+    lines = block_lines(r, codes, wclass) + [
+        "Vrefs refs 0 0", "Vdivs div_s 0 0", "Vacqs acq_s 0 {vdd}", "Vlocks lock_s 0 0",
+        f"Vvc vc 0 {vc:.6f}", f"Vvz vz 0 {vc:.6f}",
+        ".options abstol=1e-10 chgtol=1e-16 method=gear",
+        f".tran 10p {T_REST:.4e} 0 0.1n uic",
+        ".control", "run", "set filetype=ascii", f"write {name}.raw", f"echo {name}_done", ".endc"]
+    r.run(name, "\n".join(lines))
+    last = read_raw_last(os.path.join(r.dir, f"{name}.raw"))
+    ics = {}
+    for key, v in last.items():
+        m = re.fullmatch(r"v\(([^)]+)\)", key.lower())
+        node = m.group(1) if m else key.lower()
+        if "#" in node or node.startswith("i(") or node in DRIVEN or node == "time":
+            continue
+        ics[node] = v
+    if len(ics) < 50:
+        fail(f"{name}: only {len(ics)} nodes read for the .ic")
+    return ics
+
+
+def ic_lines(ics, vc):
+    out = [f".ic v(vc)={vc:.6f} v(vz)={vc:.6f}"]
+    items = [f"v({k})={v:.6g}" for k, v in sorted(ics.items()) if k not in ("vc", "vz")]
+    for k in range(0, len(items), 6):
+        out.append(".ic " + " ".join(items[k:k + 6]))
+    return out
+
+
+def read_raw_last(path):
+    """The last point of every vector of an ngspice ascii raw file: {name: value}."""
+    if not os.path.exists(path):
+        fail(f"{path} is missing")
+    names, nvar, pts = [], 0, []
+    with open(path) as fh:
+        lines = fh.read().splitlines()
+    for i, ln in enumerate(lines):
+        if ln.startswith("No. Variables:"):
+            nvar = int(ln.split(":")[1])
+        elif ln.startswith("Variables:"):
+            names = [lines[i + 1 + k].split()[1] for k in range(nvar)]
+        elif ln.startswith("Values:"):
+            cur = []
+            for b in lines[i + 1:]:
+                w = b.split()
+                if len(w) == 2:
+                    if cur:
+                        pts.append(cur)
+                    cur = [float(w[1])]
+                elif len(w) == 1:
+                    cur.append(float(w[0]))
+            if cur:
+                pts.append(cur)
+            break
+    if not names or not pts or len(pts[-1]) != len(names):
+        fail(f"{path}: could not read the raw file ({len(names)} names)")
+    return dict(zip(names, pts[-1]))
+
+
+N_CHARGE = 24    # aligned cycles in the charge deck; the last N_MEAS are averaged
+N_MEAS = 16      # at ff the per-cycle charge wanders with a period of about 8 cycles (+-0.3 fC): the
+                 # last two of 8 cycles put the fine code 150 codes off (settle-ff-fine-code.md)
+
+
+def fine_code(r, ics, vm):
+    """The fine code where the pumps' net charge at zero phase error in lock mode puts it (where the
+    logic's fine trim would settle). Charge deck: from the rest deck at VMID (fine code 256: no fine
+    current), ACQ falls at 0.5 ns (lock mode), then N_CHARGE cycles of REF and DIV with equal edges
+    through equal source impedances, VC and VZ held at VMID by sources; the charge that the pumps and
+    the bias put into VC and VZ, averaged over the last N_MEAS cycles. The band search puts the lock's VC near
+    VMID in every case (f(VMID) nearest the target), so one measurement at VMID serves both cases."""
     fine_bits = sorted(int(p[1:]) for p in r.netlist.ports["bias"] if re.fullmatch(r"F\d+", p.upper()))
     if not fine_bits or not r.netlist.has_port("bias", "VZ"):
         return None, "the bias has no fine trim into VZ (no F ports): no fine code"
     nmax = (1 << len(fine_bits)) - 1
     mid = (nmax + 1) // 2
-    # aligned edges, lock mode from cycle ACQ_OFF_CYCLE: measure.pfd_deck, the model bench's detector deck
-    rows = mb.pfd_deck(r, "charge", [0.0] * (mb.ACQ_ON_CYCLE + 1), 25e-9)
-    t = [x[0] for x in rows]
-    ivc = [x[1] for x in rows]
-    ivz = [x[2] + x[3] for x in rows]
-    cyc = lambda k: 25e-9 + k * mb.T_REF - 0.5e-9
-    b = mb.ACQ_ON_CYCLE
-    q = (mb.integ(t, ivc, cyc(b - 2), cyc(b)) + mb.integ(t, ivz, cyc(b - 2), cyc(b))) / 2
-    # the fine trim's step: the bias alone with VZ held at VMID, the fine code at mid and at the top
+    t1 = 1e-9
+    ta, tb = t1 + (N_CHARGE - N_MEAS) * TREF - 0.5e-9, t1 + N_CHARGE * TREF - 0.5e-9
+    codes = (0, 16, 16, 0x80, 0x80, mid)
+    lines = block_lines(r, codes, 0) + [
+        f"Vrefs refs 0 PULSE(0 {{vdd}} {t1:.4e} 30p 30p {TREF / 2 - 30e-12:.6e} {TREF:.6e})",
+        f"Vdivs div_s 0 PULSE(0 {{vdd}} {t1:.4e} 30p 30p {TREF / 2 - 30e-12:.6e} {TREF:.6e})",
+        "Vacqs acq_s 0 PWL(0 {vdd} 0.5n {vdd} 0.52n 0)", "Vlocks lock_s 0 0",
+        "* VC and VZ held at VMID: i(V) is the current the blocks put into the node",
+        f"Vvc vc 0 {vm:.6f}", f"Vvz vz 0 {vm:.6f}",
+    ] + ic_lines(ics, vm) + [
+        f".options abstol=1e-10 chgtol=1e-16 {os.environ.get('SETTLE_CHARGE_OPTS', '')}",
+        f".tran 1p {tb + 0.1e-9:.4e} 0 {os.environ.get('SETTLE_CHARGE_STEP', '4p')} uic",
+        ".control", "run",
+        f"meas tran q_vc integ i(Vvc) from={ta:.5e} to={tb:.5e}",
+        f"meas tran q_vz integ i(Vvz) from={ta:.5e} to={tb:.5e}",
+        "echo charge_q $&q_vc $&q_vz"]
+    for k in range(N_CHARGE):   # each cycle's charge, printed
+        a_, b_ = t1 + k * TREF - 0.5e-9, t1 + (k + 1) * TREF - 0.5e-9
+        lines += [f"meas tran c{k}_vc integ i(Vvc) from={max(a_, 0.6e-9):.5e} to={b_:.5e}",
+                  f"meas tran c{k}_vz integ i(Vvz) from={max(a_, 0.6e-9):.5e} to={b_:.5e}",
+                  f"echo charge_cycle {k} $&c{k}_vc $&c{k}_vz"]
+    lines += ["echo charge_done", ".endc"]
+    text = r.run("charge", "\n".join(lines))
+    m = re.search(r"charge_q (\S+) (\S+)", text)
+    if not m:
+        fail("charge: figures not found")
+    q = (float(m.group(1)) + float(m.group(2))) / N_MEAS   # a cycle, into VC and VZ together
+    for k, a_, b_ in re.findall(r"charge_cycle (\d+) (\S+) (\S+)", text):
+        print(f"charge: cycle {k}: VC {float(a_) * 1e15:+.4f} fC, VZ {float(b_) * 1e15:+.4f} fC")
     step = fine_step(r, mid, nmax)
-    code = int(round(mid - (q / mb.T_REF) / step))
-    code = max(0, min(nmax, code))
+    code = max(0, min(nmax, int(round(mid - (q / TREF) / step))))
     return code, (f"pumps' net charge at zero phase error in lock mode {q * 1e15:.3f} fC a cycle "
-                  f"({q / mb.T_REF * 1e9:.2f} nA); fine step {step * 1e9:.3f} nA a code")
+                  f"(VC {float(m.group(1)) / N_MEAS * 1e15:.3f}, VZ {float(m.group(2)) / N_MEAS * 1e15:.3f}; "
+                  f"{q / TREF * 1e9:.2f} nA); fine step {step * 1e9:.3f} nA a code")
 
 
 def fine_step(r, mid, top):
@@ -276,10 +419,9 @@ def fine_step(r, mid, top):
 
 
 # ---------------------------------------------------------------------------------------------
-# 5: the loop deck
+# 6: the loop deck
 # ---------------------------------------------------------------------------------------------
-def loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel, maxstep, xtrtol):
-    nl, vdd = r.netlist, r.vdd
+def loop_deck(r, case, codes, model, ics, t_stop, t_ref1, vc0, t_rel, solver, t_after):
     name, nint, nfrac = case[0], case[1], case[2]
     coarse, band, ip, ts, tz, fine = codes
     vcs, fs, t_div, c_vc = model
@@ -287,33 +429,18 @@ def loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel, maxstep, xtrtol
     vvp = os.path.join(ROOT, "build", "settle", "phase_cosim.vvp")
     if not os.path.exists(vvp):
         fail(f"{vvp} is not built (make settle-build)")
-    bn = mb.bias_nets(ip, ts, tz, fine if fine is not None else 0, fz="vz")
     lines = [
         f"* case {name}: N = {nint} + {nfrac}/2^18, band {band}, coarse {coarse}, Ip {ip}, TS {ts:#04x}, "
-        f"TZ {tz:#04x}, fine {fine}",
-        "* the kit cells that carry the logic's outputs (copied from the kit by make: rtl/Makefile)",
-        f".include {os.path.join(ROOT, 'build', 'kitcells.sp')}",
-        "Vdd vdd 0 {vdd}",
-        "* REF: 250 MHz, 30 ps edges, through 100 ohm of source impedance",
+        f"TZ {tz:#04x}, fine {fine}, window class {wclass}",
+    ] + block_lines(r, codes, wclass) + [
+        "* REF: 250 MHz, 30 ps edges",
         f"Vrefs refs 0 PULSE(0 {{vdd}} {t_ref1:.6e} 30p 30p {TREF / 2 - 30e-12:.6e} {TREF:.6e})",
-        "Rref refs ref 100",
-        "* IREF: 10 uA through 1 Mohm from the SoC side; the pin's 50 fF",
-        "Virs irs 0 10.3", "Riref irs iref 1meg", "Cpin iref 0 {50f*cscale}",
-        "* transistor blocks; codes tied to the rails: Ip, trims, fine (the logic holds the same codes)",
-        nl.inst("Xpfd", "pfd", mb.pfd_nets()),
-        nl.inst("Xcp1", "cp1", {**mb.cp1_nets("up", "dn", "acq", "vc"), "UPB": "upb", "DNB": "dnb"}),
-        "* cp2 dumps into DZ, which pump 3's buffer holds at VZ (as in spice/alpcap.sp)",
-        nl.inst("Xcp2", "cp2", {**mb.cp2_nets("up", "dn", "acq", "vz", dz="dz"), "UPB": "upb", "DNB": "dnb"}),
-        nl.inst("Xcp3", "cp3", {**mb.cp3_nets("up3", "dn3", "vdd", "vz", dz="dz"), "UP3B": "up3b",
-                                "DN3B": "dn3b"}),
-        nl.inst("Xlf", "lf", mb.lf_nets("vc", "vz", "0", "0", "vmid")),
-        nl.inst("Xb", "bias", bn),
-        nl.inst("Xw", "wdet", mb.wdet_nets(wclass)),
         f"* the oscillator's tuning input: its capacitance measured by the oscillator table deck",
         f"Cvcin vc 0 {max(c_vc, 0.05e-15):.4e}",
         "* the phase model: d_osc on the corner's table f(VC) of the chosen band, into the counter",
+        "* (at half the table's frequency: each of its edges is one oscillator rise to the counter)",
         f".model ph_osc d_osc(cntl_array=[{' '.join('%.5g' % v for v in vcs)}]",
-        f"+ freq_array=[{' '.join('%.7g' % f for f in fs)}]",
+        f"+ freq_array=[{' '.join('%.7g' % (f / 2) for f in fs)}]",
         "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13)",
         "Aosc vc osc ph_osc",
         "* the logic and the divider's counter (benches/settle/phase_cosim.sv); d_cosim's delay = the",
@@ -332,29 +459,34 @@ def loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel, maxstep, xtrtol
         ".model lg_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 "
         "t_rise=20e-12 t_fall=20e-12)",
         "Alg_dac [lg_acq lg_lock lg_div] [acq_s lock_s div_s] lg_dac",
-        "* DIV leaves the phase model through 100 ohm (the divider's output stage); ACQ and LOCK through",
-        "* 100 ohm and a kit buffer cell, as the logic's outputs in the transistor decks",
-        "Rdiv div_s div 100",
-        "Racq acq_s acq_d 100", "Rlock lock_s lock_d 100",
-        "xb_acq 0 vdd acq_d acq HB1xp67_ASAP7_75t_R",
-        "xb_lock 0 vdd lock_d lock HB1xp67_ASAP7_75t_R",
-        "xl_lock 0 vdd lock lock_l INVx1_ASAP7_75t_R",
-        f".ic v(vc)={vc0:.5f} v(vz)={vc0:.5f}",
+        "* started from the rest deck's last values (the blocks settled, VC and VZ at VC0)",
+    ] + ic_lines(ics, vc0) + [
         "* solver settings: doc/failures/settle-timestep.md",
-        f".options abstol=1e-10 chgtol=1e-16 xtrtol={xtrtol}",
-        f".tran 5p {t_stop:.4e} 0 {maxstep} uic",
-        ".control", "set wr_singlescale", "run", "rusage time",
+        f".options abstol=1e-10 {solver['opts']}",
+        f".tran 5p {t_stop:.4e} 0 {solver['maxstep']} uic",
+        "* the run pauses where LOCK rises and goes on for t_after (the tail and the judged cycles) from",
+        "* there; t_stop only caps a run whose LOCK comes late or never",
+        ".control", "set wr_singlescale",
+        "stop when v(lock) > {:.4f}".format(r.vdd / 2),
+        "run",
+        "let t_lk = time[length(time) - 1]",
+        "echo lock_pause $&t_lk",
+        "rusage all",
+        f"if t_lk < {t_stop - 1e-12:.6e}",
+        f"  let t_end = t_lk + {t_after:.6e}",
+        "  delete all",
+        "  stop when time > $&t_end",
+        "  resume",
+        "end",
+        "let t_last = time[length(time) - 1]",
+        "echo run_end $&t_last",
+        "rusage all",
         f"wrdata {name}_wave.txt v(ref) v(div) v(vc) v(vz) v(acq) v(lock) v(win_n) v(early)",
         "* the phase model's own oscillator edges (event times, fs), for its frequency",
         f"eprvcd osc > {name}_osc.vcd",
         f"echo {name}_done", ".endc",
     ]
     return lines
-
-
-# solver settings tried in turn (doc/failures/settle-timestep.md): trtol 2 for the XSPICE deck (1.3 times
-# faster than XSPICE's own 1 at tt; 3 stopped at ff from power-up), then 1, then 1 with a shorter step
-SOLVER = [(2, "100p"), (1, "100p"), (1, "97p")]
 
 
 def run_cosim(r, name, body):
@@ -380,8 +512,8 @@ def run_cosim(r, name, body):
 REWINDS = {}
 
 
-def vcd_rises(path, signal):
-    """Rising edges (s) of a one-bit signal in ngspice's eprvcd output."""
+def vcd_edges(path, signal):
+    """Edges (s), rising and falling, of a one-bit signal in ngspice's eprvcd output."""
     if not os.path.exists(path):
         fail(f"{path} is missing")
     code, scale, t, out = None, 1e-15, 0.0, []
@@ -397,7 +529,7 @@ def vcd_rises(path, signal):
                 code = w[3]
             elif w[0].startswith("#"):
                 t = int(w[0][1:]) * scale
-            elif code and w[0] == "1" + code:
+            elif code and w[0] in ("1" + code, "0" + code):
                 out.append(t)
     if code is None:
         fail(f"{path}: no signal {signal}")
@@ -425,37 +557,46 @@ def judge(r, case, model, tau, wave, t_stop):
         d = min(div_e, key=lambda x: abs(x - tr))
         if abs(d - tr) < TREF / 2:
             pe.append((tr, d - tr))
-    t_win = ref_e[-JUDGE_CYCLES - 1]
-    last = [p for tr, p in pe if tr >= t_win]
-    if len(last) < JUDGE_CYCLES // 2:
-        fail(f"{name}: DIV does not follow REF over the last cycles")
-    tl = [tr for tr, p in pe if tr >= t_win]
-    n = len(last)
-    mt, mp = sum(tl) / n, sum(last) / n
-    sxx = sum((a - mt) ** 2 for a in tl)
-    slope = sum((a - mt) * (b - mp) for a, b in zip(tl, last)) / sxx  # s of phase a s
-    # levels over the judged window
-    sel = [i for i, x in enumerate(t) if x >= t_win]
-    lock_low = min(lock[i] for i in sel)
-    acq_high = max(acq[i] for i in sel)
-    # WIN_N at each REF edge of the window (the detector's result of the cycle before, latched)
-    wn_at = []
-    for tr in ref_e:
-        if tr >= t_win:
-            i = min(range(len(t)), key=lambda k: abs(t[k] - (tr - 20e-12)))
-            wn_at.append(win_n[i] > h)
     narrow = NARROW_FRAC if nfrac else NARROW_INT
-    held = abs(mp) + abs(slope) * tau
-    flag = int(lock_low > h and acq_high < h and all(wn_at) and held <= narrow)
-    # the model's own frequency: its oscillator's rising edges over the window (d_osc's event times,
-    # exact for the model; f(VC) from the table averaged over the window's time points differed from
-    # them by 68 ppm in an active stretch: d_osc does not integrate VC's pulses as a trapezoid does)
-    osc_e = vcd_rises(wave.replace("_wave.txt", "_osc.vcd"), "osc")
-    e = [x for x in osc_e if x >= t_win]
-    if len(e) < JUDGE_CYCLES * nint // 2:
-        fail(f"{name}: too few oscillator edges in the judged window ({len(e)})")
-    f_mean = (len(e) - 1) / (e[-1] - e[0])
-    ppm = abs(f_mean / f_tgt - 1) * 1e6
+    osc_e = vcd_edges(wave.replace("_wave.txt", "_osc.vcd"), "osc")
+
+    def window(k0):
+        """The figures over JUDGE_CYCLES reference cycles from REF edge k0."""
+        t_win = ref_e[k0]
+        t_hi = ref_e[k0 + JUDGE_CYCLES] if k0 + JUDGE_CYCLES < len(ref_e) else t[-1]
+        tl = [tr for tr, p in pe if t_win <= tr <= t_hi]
+        last = [p for tr, p in pe if t_win <= tr <= t_hi]
+        if len(last) < JUDGE_CYCLES // 2:
+            fail(f"{name}: DIV does not follow REF over the judged cycles")
+        n = len(last)
+        mt, mp = sum(tl) / n, sum(last) / n
+        sxx = sum((a - mt) ** 2 for a in tl)
+        slope = sum((a - mt) * (b - mp) for a, b in zip(tl, last)) / sxx  # s of phase a s
+        # levels over the judged window
+        sel = [i for i, x in enumerate(t) if t_win <= x <= t_hi]
+        lock_low = min(lock[i] for i in sel)
+        acq_high = max(acq[i] for i in sel)
+        # WIN_N at each REF edge of the window (the detector's result of the cycle before, latched)
+        wn_at = []
+        for tr in ref_e:
+            if t_win <= tr <= t_hi:
+                i = min(sel, key=lambda k: abs(t[k] - (tr - 20e-12)))
+                wn_at.append(win_n[i] > h)
+        held = abs(mp) + abs(slope) * tau
+        flag = int(lock_low > h and acq_high < h and all(wn_at) and held <= narrow)
+        # the model's own frequency: its oscillator's edges over the window (d_osc's event times,
+        # exact for the model; f(VC) from the table averaged over the window's time points differed
+        # from them by 68 ppm in an active stretch: d_osc does not integrate VC's pulses as a
+        # trapezoid does); the d_osc runs at half the oscillator's frequency: each of its edges,
+        # rising or falling, is one oscillator period
+        e = [x for x in osc_e if t_win <= x <= t_hi]
+        if len(e) < JUDGE_CYCLES * nint // 2:
+            fail(f"{name}: too few oscillator edges in the judged window ({len(e)})")
+        f_mean = (len(e) - 1) / (e[-1] - e[0])
+        ppm = abs(f_mean / f_tgt - 1) * 1e6
+        return flag, ppm, mp, slope, held, wn_at, last, t_win
+
+    flag, ppm, mp, slope, held, wn_at, last, t_win = window(len(ref_e) - JUDGE_CYCLES - 1)
     out = {"lock_flag": flag, "freq_error_ppm": ppm}
     pre = name + "_"
     if not nfrac:
@@ -472,9 +613,32 @@ def judge(r, case, model, tau, wave, t_stop):
     lock_on = [t[i] for i in range(1, len(t)) if lock[i - 1] < h <= lock[i]]
     out[pre + "t_acq_off_ns"] = acq_off[0] * 1e9 if acq_off else -1
     out[pre + "t_lock_ns"] = lock_on[0] * 1e9 if lock_on else -1
+    # the same figures over the JUDGE_CYCLES cycles that follow LOCK's rise: what a run stopped there
+    # would judge (the drift carried over one tau bounds the tail's remaining excursion)
+    if lock_on:
+        k0 = next((k for k, x in enumerate(ref_e) if x >= lock_on[0]), None)
+        if k0 is not None and k0 + JUDGE_CYCLES < len(ref_e):
+            ef, eppm, emp, eslope, eheld, ewn, _, _ = window(k0)
+            out[pre + "early_lock_flag"] = ef
+            out[pre + "early_freq_error_ppm"] = eppm
+            out[pre + "early_phase_mean_ps"] = emp * 1e12
+            out[pre + "early_phase_drift_ps_per_us"] = eslope * 1e12 * 1e-6
+            out[pre + "early_phase_held_ps"] = eheld * 1e12
+            out[pre + "early_window_end_ns"] = ref_e[k0 + JUDGE_CYCLES] * 1e9
     last8 = ", ".join("%.1f" % (p * 1e12) for p in last[-8:])
     print(f"{name}: phase error over the last 8 cycles (ps): {last8}")
     return out, pe
+
+
+# Solver settings tried in turn (doc/failures/settle-timestep.md); a run that stops with "cause
+# unrecorded" is repeated with the next. SETTLE_SOLVER="opts|maxstep" sets a single one (designing).
+SOLVER = [
+    {"opts": "chgtol=1e-16 xtrtol=2", "maxstep": "100p"},
+    {"opts": "chgtol=1e-16 xtrtol=1", "maxstep": "100p"},
+    {"opts": "chgtol=1e-16 xtrtol=1", "maxstep": "97p"},
+]
+if os.environ.get("SETTLE_SOLVER"):
+    SOLVER = [dict(zip(("opts", "maxstep"), x.split("|"))) for x in os.environ["SETTLE_SOLVER"].split(";")]
 
 
 def main():
@@ -484,14 +648,21 @@ def main():
     results = []
     lf = mb.measure_lf(r)
     tau = lf["rz_ohm"] * 10 * lf["cz_f"]
+    vm = r.vdd / 2
     print(f"lf: Rz {lf['rz_ohm']:.1f} ohm, Cz {lf['cz_f'] * 1e12:.3f} pF: tau = Rz x 10 Cz = {tau * 1e9:.1f} ns")
-    fine, why = fine_code(r)
-    print(f"codes: Ip 16 (nominal), TS 0x80, TZ 0x80 (mid-code), fine {fine}: {why}")
     only = os.environ.get("SETTLE_CASES")
-    for case in CASES:
+    cases = [c for c in CASES if not only or c[0] in only.split(",")]
+    # the fine code: the blocks at rest at VMID, then the charge deck from there
+    fine_bits = [p for p in r.netlist.ports["bias"] if re.fullmatch(r"F\d+", p.upper())]
+    mid = 1 << (len(fine_bits) - 1) if fine_bits else None
+    if os.environ.get("SETTLE_FINE"):
+        fine, why = int(os.environ["SETTLE_FINE"]), "given by SETTLE_FINE (designing only)"
+    else:
+        ics_mid = rest_deck(r, "rest_mid", (0, 16, 16, 0x80, 0x80, mid), 0, vm)
+        fine, why = fine_code(r, ics_mid, vm)
+    print(f"codes: Ip 16 (nominal), TS 0x80, TZ 0x80 (mid-code), fine {fine}: {why}")
+    for case in cases:
         name, nint, nfrac, dfrac, ph0 = case
-        if only and name not in only.split(","):
-            continue
         n_tot = nint + nfrac / 2 ** NFRAC_BITS
         f_tgt = n_tot * FREF
         coarse, band = osc.search(f_tgt)
@@ -508,22 +679,27 @@ def main():
         vc0 = vc_of_f(vcs, fs, f0)
         if not (vcs[0] <= vc0 <= vcs[-1]):
             fail(f"{name}: the start frequency {f0 / 1e9:.4f} GHz is outside band {band}'s table")
-        # RST_N's release half an osc period before an osc rise (d_osc with init_phase 0 rises at
-        # (k + 1/2) / f0 while VC stays at VC0); DIV's first rise M rises later, plus the divider's
-        # delay; REF's first edge placed so that the first comparison has the case's phase error
-        t_rel = math.floor(T_START * f0) / f0
+        codes = (coarse, band, 16, 0x80, 0x80, fine)
+        ics = rest_deck(r, f"rest_{name}", codes, 1 if nfrac else 0, vc0)
+        # RST_N's release half an osc period before an oscillator edge (the half-rate d_osc with
+        # init_phase 0 has an edge at each k / f0 while VC stays at VC0); DIV's first rise M edges
+        # later, plus the divider's delay; REF's first edge placed so that the first comparison has
+        # the case's phase error
+        t_rel = (math.floor(T_START * f0) + 0.5) / f0
         t_div1 = t_rel + (nint - 0.5) / f0 + t_div
         t_ref1 = t_div1 - ph0
-        t_lock_exp = t_ref1 + (ACQ_CNT + LOCK_CNT + 40) * TREF
-        t_stop = t_lock_exp + TAIL_TAUS * tau + JUDGE_CYCLES * TREF
+        # the run pauses at LOCK's rise and runs t_after more: the tail and the judged cycles; t_stop
+        # caps it for a LOCK that comes late (ACQ_CNT + LOCK_CNT hits after 80 cycles of acquisition)
+        t_after = TAIL_TAUS * tau + (JUDGE_CYCLES + 1) * TREF
+        t_lock_exp = t_ref1 + (ACQ_CNT + LOCK_CNT + 80) * TREF
+        t_stop = t_lock_exp + t_after
         t_stop = float(os.environ.get("SETTLE_TSTOP", t_stop))  # a shorter run while designing (s)
-        codes = (coarse, band, 16, 0x80, 0x80, fine)
         # The random stop "Timestep too small ... cause unrecorded" (doc/failures/settle-dosc-rounding-stop.md):
-        # the run is repeated with XSPICE's own trtol of 1, then with the largest step 3 % shorter;
-        # any other failure, or a third stop, fails the bench.
+        # the run is repeated with the next solver setting; any other failure, or the last one's stop,
+        # fails the bench.
         t0, retries = time.time(), 0
-        for k, (xtrtol, maxstep) in enumerate(SOLVER):
-            lines = loop_deck(r, case, codes, model, t_stop, t_ref1, vc0, t_rel, maxstep, xtrtol)
+        for k, solver in enumerate(SOLVER):
+            lines = loop_deck(r, case, codes, model, ics, t_stop, t_ref1, vc0, t_rel, solver, t_after)
             try:
                 run_cosim(r, name, "\n".join(lines))
                 break
@@ -532,15 +708,35 @@ def main():
                 if "cause unrecorded" not in log or k == len(SOLVER) - 1:
                     raise
                 m = re.search(r"Timestep too small; time = (\S+)", log)
-                print(f"{name}: stopped ('cause unrecorded') at {m.group(1) if m else '?'} s with xtrtol {xtrtol}, "
-                      f"largest step {maxstep}; repeated with xtrtol {SOLVER[k + 1][0]}, {SOLVER[k + 1][1]}")
+                print(f"{name}: stopped ('cause unrecorded') at {m.group(1) if m else '?'} s with "
+                      f"{solver['opts']}, largest step {solver['maxstep']}; repeated with "
+                      f"{SOLVER[k + 1]['opts']}, {SOLVER[k + 1]['maxstep']}")
                 retries += 1
         wall = time.time() - t0
-        out, pe = judge(r, case, model, tau, os.path.join(r.dir, f"{name}_wave.txt"), t_stop)
+        log = open(os.path.join(r.dir, f"{name}.log")).read()
+        acc = [int(x) for x in re.findall(r"Accepted timepoints = (\d+)", log)]
+        npts = re.match(r"(\d+)", str(max(acc))) if acc else None
+        # the wall time at LOCK's pause (rusage there and at the end): what a run stopped at LOCK
+        # plus the judged cycles would cost
+        m_el = [float(x) for x in re.findall(r"Total elapsed time \(seconds\) = (\S+)", log)]
+        if len(m_el) > 1:
+            print(f"{name}: ngspice's elapsed time at LOCK's pause {m_el[0]:.0f} s ({acc[0]} time points), "
+                  f"at the end {m_el[-1]:.0f} s ({acc[-1]})")
+            out_pause = m_el[0]
+        else:
+            out_pause = None
+        m_end = re.search(r"run_end (\S+)", log)
+        if not m_end:
+            fail(f"{name}: the run's end time is not in its log")
+        t_end = float(m_end.group(1))
+        out, pe = judge(r, case, model, tau, os.path.join(r.dir, f"{name}_wave.txt"), t_end)
         print(f"{name}: start {f0 / 1e9:.6f} GHz ({dfrac * 100:+.1f} %), VC0 = VZ0 = {vc0:.4f} V, REF's first "
-              f"edge {t_ref1 * 1e9:.3f} ns; ran {t_stop * 1e9:.0f} ns in {wall:.0f} s")
-        out[f"{name}_sim_ns"] = t_stop * 1e9
+              f"edge {t_ref1 * 1e9:.3f} ns; ran {t_end * 1e9:.0f} ns (cap {t_stop * 1e9:.0f}) in {wall:.0f} s "
+              f"({npts.group(1) if npts else '?'} time points)")
+        out[f"{name}_sim_ns"] = t_end * 1e9
         out[f"{name}_wall_s"] = wall
+        if out_pause is not None:
+            out[f"{name}_wall_at_lock_s"] = out_pause
         out[f"{name}_retries"] = retries
         out[f"{name}_cosim_rewinds"] = REWINDS.get(name, 0)
         results.append(out)
