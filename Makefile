@@ -168,3 +168,11 @@ tuning:
 .PHONY: agree-tt agree-ss agree-ff
 agree-tt agree-ss agree-ff: agree-%: model
 	signoff sim signoff/alpcap.toml agree --corner $*
+
+# lock_tt's start (benches/lock_codes.inc, generated; its header names the run, commit and date): the
+# model bench's measurements at tt and pllsim's calibration of the logic, then the loop in lock until
+# the fine trim settles (bench lock_codes, benches/model/measure.py lockcodes); about 5 core-minutes.
+.PHONY: lock-codes
+lock-codes: model
+	signoff sim signoff/alpcap.toml lock_codes --corner tt --out $(BUILD)/signoff/lock_codes
+	cp $(BUILD)/signoff/lock_codes/spec/lock_codes/tt/lock_codes.inc benches/lock_codes.inc

@@ -151,6 +151,46 @@ int nearest_band(const Params& p, double f) {
   return best;
 }
 
+// The sequencer's states (rtl/README.md) by number, for the calibration trace.
+static const char* state_name(int s) {
+  static const char* names[] = {"OFF", "BIAS", "PRE", "BAND", "GAIN", "SINK", "SOURCE", "LOAD",
+                                "TRACK", "LOCKED", "CHANGE", "FAIL"};
+  return (s >= 0 && s < 12) ? names[s] : "?";
+}
+
+// Why a searched lock failed: the calibration as the logic ran it, one line each time the state or a
+// code on the pins changed (the logic's counts are made over CNT_WIN cycles with these codes on the
+// pins), with the oscillator's mean frequency and VC, VZ over the stretch that ended there, and the
+// state the logic left for FAIL.
+static void print_cal_trace(const std::string& name, const std::vector<Record>& rec) {
+  if (rec.empty()) return;
+  std::size_t from = 0;
+  int last_state = -1;
+  auto same = [](const Record& a, const Record& b) {
+    return a.state == b.state && a.band == b.band && a.coarse == b.coarse && a.ip == b.ip && a.ts == b.ts &&
+           a.tz == b.tz;
+  };
+  int lines = 0;
+  for (std::size_t i = 1; i <= rec.size(); ++i) {
+    if (i < rec.size() && same(rec[i], rec[from])) continue;
+    const auto& a = rec[from];
+    double f = 0, vc = 0, vz = 0;
+    for (std::size_t j = from; j < i; ++j) { f += rec[j].f_cycle; vc += rec[j].vc; vz += rec[j].vz; }
+    const double n = double(i - from);
+    if (a.state >= 1 && lines < 400) {
+      std::printf("cal %s: %8.3f us %-6s %5zu cycles, coarse %d band %2d Ip %2d TS 0x%02X TZ 0x%02X; f %.4f GHz, "
+                  "VC %.4f V, VZ %.4f V\n",
+                  name.c_str(), a.t * 1e6, state_name(a.state), i - from, a.coarse, a.band, a.ip, a.ts, a.tz,
+                  f / n / 1e9, vc / n, vz / n);
+      ++lines;
+    }
+    if (i < rec.size() && rec[i].state == 11 && a.state != 11) last_state = a.state;
+    from = i;
+  }
+  if (last_state >= 0)
+    std::printf("cal %s: CAL_FAIL raised from state %s (%d)\n", name.c_str(), state_name(last_state), last_state);
+}
+
 StepResult run_step(const Params& p, const StepCase& c, const BenchOpts& o, bool manual) {
   StepResult r;
   auto logic = make_verilated_logic();
@@ -171,6 +211,7 @@ StepResult run_step(const Params& p, const StepCase& c, const BenchOpts& o, bool
   if (!r.b.locked) {
     r.why = r.b.cal_fail ? "calibration failed (CAL_FAIL) at the start frequency"
                          : "no lock within the bring-up's time";
+    print_cal_trace(std::string(manual ? "manual_" : "") + c.name, e.rec);
     write_wave(o.wave_dir, std::string(manual ? "manual_" : "step_") + c.name, e.rec, 0);
     return r;
   }
@@ -364,6 +405,51 @@ int agree_codes(const Params& p) {
   }
   std::printf("agree_codes band %d coarse %d ip %d ts %d tz %d fine %d vc %.5f vz %.5f %s\n", c.band, c.coarse, c.ip,
               c.ts, c.tz, c.fine, vc0, vz0, searched ? "searched" : "preset");
+  return 0;
+}
+
+// lock_codes: the codes that the logic's calibration gives at N = 16 (make lock-codes writes them into
+//   benches/lock_codes.inc, lock_tt's start): a searched lock as the bench `model` runs it (reset,
+//   band search, gain, sink and source trims, LOAD, lock), then the loop left in lock until the fine
+//   trim settles: no change of the fine code for kSettledBlocks blocks of 512 REF cycles in a row,
+//   and no change of TS or TZ (the logic's retrim in lock) meanwhile; at most kMaxSettle of loop time.
+//   Prints one line "lock_codes ..." with the codes, VC and VZ (means over the last 64 cycles), the
+//   time it took and whether it settled; exits 1 if the searched lock failed.
+static constexpr int kSettledBlocks = 8;
+static constexpr double kMaxSettle = 400e-6;
+
+int lock_codes(const Params& p) {
+  const double T = 1.0 / p.fref;
+  auto logic = make_verilated_logic();
+  Engine e(p, *logic);
+  e.in = bench_inputs(p, 16, 0);
+  const auto b = bring_up(e, T);
+  if (!b.locked) {
+    std::printf("lock_codes: the searched lock failed (%s)\n", b.cal_fail ? "CAL_FAIL" : "no lock");
+    print_cal_trace("lock_codes", e.rec);
+    return 1;
+  }
+  const double t_lock = e.now();
+  int quiet = 0;
+  LogicOut last = e.out();
+  while (e.now() < t_lock + kMaxSettle && quiet < kSettledBlocks) {
+    e.run_until(e.now() + 512 * T);
+    const auto o = e.out();
+    quiet = (o.fine == last.fine && o.ts == last.ts && o.tz == last.tz && o.lock) ? quiet + 1 : 0;
+    last = o;
+  }
+  const auto o = e.out();
+  const std::size_t n = std::min<std::size_t>(64, e.rec.size());
+  double vc = 0, vz = 0, pe = 0;
+  for (std::size_t i = e.rec.size() - n; i < e.rec.size(); ++i) {
+    vc += e.rec[i].vc;
+    vz += e.rec[i].vz;
+    pe += e.rec[i].phase_err;
+  }
+  std::printf("lock_codes coarse %d band %d ip %d ts %d tz %d fine %d vc %.5f vz %.5f lock %d settled %d "
+              "t_lock_us %.3f t_settle_us %.3f pe_ps %.2f\n",
+              o.coarse, o.band, o.ip, o.ts, o.tz, o.fine, vc / n, vz / n, o.lock, quiet >= kSettledBlocks,
+              (b.t_lock - b.t_start) * 1e6, (e.now() - t_lock) * 1e6, pe / n * 1e12);
   return 0;
 }
 

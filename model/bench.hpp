@@ -41,6 +41,7 @@ struct AgreeStart {
   long k_step = 5;
 };
 int agree_codes(const Params& p);
+int lock_codes(const Params& p);  // make lock-codes: the codes of a searched lock at N = 16, fine trim settled
 int agree_run(const Params& p, const std::string& dir, const AgreeStart& a);
 
 }  // namespace pllsim

@@ -7,6 +7,8 @@
 //                                 trim, lock time of 10 % steps (rows lock_time, bw_*, pm_*)
 //   pllsim logic PARAMS [WAVEDIR] the bench `logic`: the logic's self-checking cases around the model
 //   pllsim agree-codes PARAMS     the bench `agree`: the codes (a searched lock at N = 16)
+//   pllsim lock-codes PARAMS      make lock-codes: the codes of a searched lock at N = 16 after the fine
+//                                 trim settles in lock (benches/lock_codes.inc)
 //   pllsim agree-run PARAMS DIR START   the bench `agree`: the model's phase step from the deck's state
 // PARAMS is the parameter file that benches/model/measure.py writes (model/params.hpp).
 #include <cstdio>
@@ -68,7 +70,7 @@ static Params load(const std::string& file) {
 }
 
 static void usage() {
-  std::fprintf(stderr, "usage: pllsim loop FILE | pllsim ring FILE | pllsim model PARAMS [WAVEDIR] | pllsim logic PARAMS [WAVEDIR] | pllsim agree-codes PARAMS | pllsim agree-run PARAMS DIR START\n");
+  std::fprintf(stderr, "usage: pllsim loop FILE | pllsim ring FILE | pllsim model PARAMS [WAVEDIR] | pllsim logic PARAMS [WAVEDIR] | pllsim agree-codes PARAMS | pllsim lock-codes PARAMS | pllsim agree-run PARAMS DIR START\n");
 }
 
 int main(int argc, char** argv) {
@@ -77,6 +79,7 @@ int main(int argc, char** argv) {
     if (argc == 3 && cmd == "loop") return cmd_loop(argv[2]);
     if (argc == 3 && cmd == "ring") return cmd_ring(argv[2]);
     if (argc == 3 && cmd == "agree-codes") return agree_codes(load(argv[2]));
+    if (argc == 3 && cmd == "lock-codes") return lock_codes(load(argv[2]));
     if (argc == 5 && cmd == "agree-run") {
       // START: "key value" lines: band coarse ip ts tz fine vc vz pe0 step k_step t_end
       std::ifstream in(argv[4]);

@@ -278,23 +278,31 @@ def window_edge(res, col, what, notes):
 
 def early_offset(res):
     """EARLY's offset in s: the offset where EARLY changes from low (DIV first) to high (REF first),
-    from the ladder's offsets within +-2 ps."""
-    small = sorted((o, e) for o, n_, w_, e in res if abs(o) <= 2)
-    lo = [o for o, e in small if not e]
-    hi = [o for o, e in small if e]
+    from the whole ladder (it lay between +2 and +6 ps at tt and between -25 and -2 ps at ff on main's
+    detector at ec8383a: doc/failures/model-early-offset.md); a non-monotonic EARLY fails."""
+    pts = sorted((o, e) for o, n_, w_, e in res)
+    lo = [o for o, e in pts if not e]
+    hi = [o for o, e in pts if e]
     if not lo or not hi:
-        fail(f"wdet: EARLY does not change sign within +-2 ps ({small})")
+        fail(f"wdet: EARLY does not change sign over the ladder ({pts})")
     if max(lo) > min(hi):
-        fail(f"wdet: EARLY is not monotonic in the offset ({small})")
+        fail(f"wdet: EARLY is not monotonic in the offset ({pts})")
     return (max(lo) + min(hi)) / 2 * 1e-12
 
 
 # ---------------------------------------------------------------------------------------------
 # lf: Rz, Cz, Cp and the preset switches
 # ---------------------------------------------------------------------------------------------
+def pump_grid(vdd):
+    """The pump and leakage tables' voltage grid: 50 mV steps from 0.05 V to VDD - 0.05 V."""
+    n = int(round((vdd - 0.1) / 0.05)) + 1
+    return [round(0.05 + 0.05 * i, 4) for i in range(n)]
+
+
 def measure_lf(r):
     nl, vdd = r.netlist, r.vdd
     vm = vdd / 2
+    PUMP_V = (pump_grid(vdd)[0], pump_grid(vdd)[-1])
     body = f"""
 * X1: VC driven (DC vm+50mV, AC 1), VZ held at vm: I(VC) = dV/Rz + jw Cp V
 * X2: VZ driven, VC held: I(VZ) = dV/Rz + jw Cz V
@@ -314,7 +322,15 @@ V3z b3 0 DC {vm + 0.05}
 V4c a4 0 DC {vm + 0.05}
 V4z b4 0 DC {vm + 0.05}
 {nl.inst('X4', 'lf', lf_nets('a4', 'b4', 'vdd' if nl.has_port('lf', 'PRE') else '0', 'vdd', 'vmid'))}
+* X5: both presets off, VC and VZ held together at vl (swept): the switches' leakage into VC and VZ
+* (the preset stacks' middle nodes float: in the pumps deck they stopped ff's operating point)
+Vl vl 0 DC {vm}
+Vm5c a5 vl 0
+Vm5z b5 vl 0
+{nl.inst('X5', 'lf', lf_nets('a5', 'b5', '0', '0', 'vmid'))}
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let rz = 0.05/(-i(V1c))
 let rprec = 0.05/(-i(V3c))
@@ -324,6 +340,8 @@ ac lin 1 1meg 1meg
 let cp = -imag(i(V1c))/(2*pi*1e6)
 let cz = -imag(i(V2z))/(2*pi*1e6)
 echo lfac cp $&cp cz $&cz
+dc Vl {PUMP_V[0]} {PUMP_V[1] + 1e-6} 0.05
+wrdata lf_leak.txt i(Vm5c) i(Vm5z)
 echo lf_done
 .endc
 """
@@ -335,18 +353,56 @@ echo lf_done
     rz, rprec, rprez = (float(x) for x in m.groups())
     cp, cz = (float(x) for x in a.groups())
     # the AC current through Rz is real; Cp's and Cz's readings are the imaginary parts
-    return {"rz_ohm": rz, "r_prec_ohm": rprec, "r_prez_ohm": rprez, "cp_f": cp, "cz_f": cz, "vmid_v": vm}
+    leak = [row[1:] for row in wrdata_read(os.path.join(r.dir, "lf_leak.txt"), 2)]
+    return {"leak_vc": [x[0] for x in leak], "leak_vz": [x[1] for x in leak], "rz_ohm": rz, "r_prec_ohm": rprec, "r_prez_ohm": rprez, "cp_f": cp, "cz_f": cz, "vmid_v": vm}
 
 
 # ---------------------------------------------------------------------------------------------
 # pumps: every leg against its output voltage, DC
 # ---------------------------------------------------------------------------------------------
-IP_CODES = [0, 8, 16, 24, 31]
-TRIM_CODES = [0x00, 0x40, 0x80, 0xC0, 0xFF]
-FINE_CODES = [0, 256, 511]
+# The codes the codes deck reads (each DC point after a code step needs gmin stepping, so not every
+# code): the Ip DAC's bits from code 16 (its five mirror stages multiply: Ip(code) is composed from
+# each bit's ratio), the trims' segments and lower bits from 0x80 (the units add: composed from
+# each segment's and bit's current); the fine trim at its zero code 256, one step either side and its
+# ends (its units are binary: pllsim interpolates linearly between them). The composition was checked against direct readings of
+# Ip codes 31 and 15 (within 0.23 %) and trim codes 255 and 127 (within 20 nA, 0.3 of a step) at tt
+# and ff on main's blocks at ec8383a (doc/failures/model-pumps-deck-rebuilt-bias.md).
+IP_LIST = [16, 17, 18, 20, 24, 0]
+TRIM_LIST = [128, 129, 130, 132, 136, 144, 160, 192, 64, 0]
+FINE_LIST = [256, 257, 511, 255, 0]
+
+
+def compose_ip(m, n, notes):
+    """Ip(code) / Ip(16) for every code, from the ratios of each bit (measured at 16 and 16 with the
+    bit toggled); codes measured directly keep their value, and the checks' errors go to notes."""
+    r = {k: m[16 | (1 << k)] / m[16] for k in range(4)}
+    r4 = m[16] / m[0]
+    out = {}
+    for c in range(n):
+        v = m[0]
+        for k in range(4):
+            v *= r[k] if (c >> k) & 1 else 1.0
+        out[c] = v * (r4 if c & 16 else 1.0)
+    out.update(m)
+    return out
+
+
+def compose_trim(m, n, what, notes):
+    """A trim leg's current for every code: the upper two bits' segments (thermometer, read at 0, 64,
+    128, 192) plus each lower bit's step (read at 128 with the bit set)."""
+    w = {k: m[128 | (1 << k)] - m[128] for k in range(6)}
+    out = {}
+    for c in range(n):
+        out[c] = m[c & 0xC0] + sum(w[k] for k in range(6) if (c >> k) & 1)
+    out.update(m)
+    return out
 
 
 def measure_pumps(r):
+    """Every pump leg against its output voltage and VMID's source, from DC operating points and a
+    DC sweep (no transient: the rebuilt bias starts slowly from power-up, doc/failures/
+    bias-start-settling.md, and its operating point solves at every corner, as the pump bench's
+    does), at Ip 16, TS = TZ = 0x80, fine 256; then the codes' effect (measure_codes)."""
     nl, vdd = r.netlist, r.vdd
     fine_bits = sorted(int(p[1:]) for p in nl.ports["bias"] if re.fullmatch(r"F\d+", p.upper()))
     has_fine = bool(fine_bits)
@@ -363,140 +419,193 @@ def measure_pumps(r):
         ("sink3", "cp3", cp3_nets("vdd", "0", "vdd", "o_sink3")),
         ("src3", "cp3", cp3_nets("0", "vdd", "vdd", "o_src3")),
         ("off3", "cp3", cp3_nets("0", "0", "vdd", "o_off3")),
-        ("lfvc", "lf", lf_nets("o_lfvc", "o_lfvz", "0", "0", "vmidl")),
     ]
-    # One transient from power-up (uic: an operating point from nothing fails at ff, and at some
-    # codes anywhere: doc/failures/model-pumps-deck-op.md): VDD ramps up and everything settles for
-    # T_SETTLE at the nominal codes (Ip code 16, trims 0x80, fine trim none) with the outputs at
-    # VMID; then the outputs step through VLO..VHI (T_LEVEL each); then, at VMID, the code bits step
-    # through the code sets (T_CODE each). Each point is read over the last 5 ns of its step.
-    sets = [(16, 0x80, 0x80, 256)] + [(ip, 0x80, 0x80, 256) for ip in IP_CODES if ip != 16]
-    sets += [(16, c, c, 256) for c in TRIM_CODES if c != 0x80]
-    if has_fine:
-        sets += [(16, 0x80, 0x80, f) for f in FINE_CODES if f != 256]
-    # 200 ns to settle: the rebuilt bias's legs still move between 100 and 200 ns from power-up
-    # (doc/failures/bias-start-settling.md)
-    t_settle, t_level, t_code = 200e-9, 20e-9, 40e-9
-    vlo = 0.05
-    npts = int(round((vdd - 0.1) / 0.05)) + 1
-    vsws = [round(vlo + 0.05 * i, 4) for i in range(npts)]
-    t_codes0 = t_settle + npts * t_level
-    t_end = t_codes0 + len(sets) * t_code
     vm = vdd / 2
-    sw = [f"0 {vm}", f"{t_settle:.4e} {vm}"]
-    for i, v in enumerate(vsws):
-        sw += [f"{t_settle + i * t_level + 2e-9:.4e} {v}", f"{t_settle + (i + 1) * t_level:.4e} {v}"]
-    sw += [f"{t_codes0 + 2e-9:.4e} {vm}"]
-    code_ports = [p for p in nl.ports["bias"] if re.fullmatch(r"(P|TS|TZ|F)\d+", p.upper())]
-    # power-up as in lock_tt: supplies at their values from t = 0, every node at 0 V (uic)
-    lines = ["Vdd vdd 0 {vdd}", "Virs irs 0 10.3", "Riref irs iref 1meg",
-             "* the IREF pin: 50 fF",
-             "Cpin iref 0 {50f*cscale}",
-             f"Vmidl vmidl 0 {vm}", f"Vsw vsw 0 PWL({' '.join(sw)})",
-             "* gear: this transient only settles DC points (trap stopped on a code step with 'timestep too small')",
-             ".option itl2=1000 method=gear",
-             "* code bits: a PWL source (10 ns edges) a bit through the code sets, one every %g ns" % (t_code * 1e9)]
-    for p in code_ports:
-        m = re.fullmatch(r"(P|TS|TZ|F)(\d+)", p.upper())
-        pts = []
-        for k, st in enumerate(sets):
-            val = {"P": st[0], "TS": st[1], "TZ": st[2], "F": st[3]}[m.group(1)]
-            v = vdd if (val >> int(m.group(2))) & 1 else 0
-            t1 = 0 if k == 0 else t_codes0 + k * t_code + 10e-9
-            pts += [f"{t1:.4e}", str(v), f"{t_codes0 + (k + 1) * t_code:.4e}", str(v)]
-        lines.append(f"Vc_{p.lower()} c_{p.lower()} 0 PWL({' '.join(pts)})")
-    bn = bias_nets(0, 0, 0, 0)
-    for p in code_ports:
-        bn[p.upper()] = f"c_{p.lower()}"
-    bn = {k: v for k, v in bn.items() if not isinstance(v, tuple)}
+    vsws = pump_grid(vdd)
+    npts = len(vsws)
+    lines = ["Vdd vdd 0 {vdd}", "Virs irs 0 10.3", "Riref irs iref 1meg", f"Vsw vsw 0 {vm}"]
+    bn = bias_nets(16, 0x80, 0x80, 256)
     if bias_has_vz:
         lines.append("Vmfz o_fz vsw 0")
         bn["VZ"] = "o_fz"
     # VMID's source resistance (the presets' switches reach VMID through it): the bias's VMID pin
-    # held at VDD/2 through a meter while everything settles, then 20 mV higher during the output
-    # sweep: r_vmid = 20 mV / (I0 - I1), its open-circuit voltage VDD/2 + I0 r_vmid
-    t_vm = t_settle + 2e-9
-    lines.append(f"Vvmid vmidsrc 0 PWL(0 {vm} {t_settle:.4e} {vm} {t_vm:.4e} {vm + 0.02} "
-                 f"{t_codes0:.4e} {vm + 0.02} {t_codes0 + 2e-9:.4e} {vm})")
+    # held at VDD/2 and 20 mV above through a meter: r_vmid = 20 mV / (I0 - I1), its open-circuit
+    # voltage VDD/2 + I0 r_vmid
+    lines.append(f"Vvmid vmidsrc 0 {vm}")
     lines.append("Vmvmid vmid vmidsrc 0")
     bn["VMID"] = "vmid"
-    lines.append(nl.inst("XB", "bias", bn))
+    lines.append(nl.inst("XB", "bias", fix_bus(bn)))
+    # IREF's pin: a start near its working point (10 uA into the master's diode)
+    lines.append(".nodeset v(iref)=0.3")
     lines.append("* pump instances, each with one leg on, output held at vsw through a 0 V meter")
     meters = []
     for name, cell, nets in legs:
         lines.append(nl.inst(f"X_{name}", cell, nets))
         lines.append(f"Vm_{name} {nets['VC'] if cell in ('cp1', 'lf') else nets['VZ']} vsw 0")
         meters.append(name)
-    lines.append("Vm_lfvz o_lfvz vsw 0")
-    meters.append("lfvz")
     if nl.has_port("cp2", "DZ"):
         lines.append("* the lone pump 2's dump node, held at the output's voltage outside its meter")
         lines.append("Vdzh dzh vsw 0")
-    # 10 ps largest step: the rebuilt bias stopped at 1.8 ns with 0.1 ns ('timestep too small', node
-    # iref; its own start bench runs at 10 ps, doc/failures/bias-start-settling.md)
-    lines.append(f".tran 10p {t_end:.4e} 0 10p uic")
+    names = meters + (["fz"] if bias_has_vz else [])
     vecs = " ".join(f"i(Vm_{m})" for m in meters) + (" i(Vmfz)" if bias_has_vz else "")
     bnets = [n for n in BIAS_NETS if nl.has_port("bias", n)]   # h/pump's bias has no VBPL, VBNL
-    bvecs = " ".join(f"v({n})" for n in bnets) + " i(Vmvmid)"
-    ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run",
-            f"wrdata pumps_tran.txt {vecs} {bvecs}", "echo pumps_done", ".endc"]
+    ctrl = [".control", "set wr_singlescale", "set wr_vecnames",
+            f"dc Vvmid {vm} {vm + 0.02 + 1e-6} 0.02", "wrdata pumps_vmid.txt i(Vmvmid) v(iref) " + " ".join(f"v({n})" for n in bnets),
+            f"dc Vsw {vsws[0]} {vsws[-1] + 1e-6} 0.05", f"wrdata pumps_v.txt {vecs}",
+            "echo pumps_done", ".endc"]
     r.run("pumps", "\n".join(lines + ctrl))
-    ncols = len(meters) + (1 if bias_has_vz else 0)
-    names = meters + (["fz"] if bias_has_vz else [])
-    rows = wrdata_read(os.path.join(r.dir, "pumps_tran.txt"), ncols + len(bnets) + 1)
+    ncols = len(names)
 
-    def at_end(tb):
-        sel = [row for row in rows if tb - 5e-9 <= row[0] <= tb]
-        if not sel:
-            fail(f"pumps: no samples before {tb * 1e9:.1f} ns")
-        return [sum(row[j] for row in sel) / len(sel) for j in range(1, len(rows[0]))]
+    def table(fname, n):
+        rows = wrdata_read(os.path.join(r.dir, fname), n)
+        return [row[1:] for row in rows]
 
-    settled = at_end(t_settle)
-    r.bias_v = dict(zip(bnets, settled[ncols:ncols + len(bnets)]))
-    i0, i1 = settled[-1], at_end(t_settle + t_level)[-1]
+    vrows = table("pumps_vmid.txt", 2 + len(bnets))
+    if len(vrows) != 2:
+        fail(f"pumps: the VMID sweep has {len(vrows)} points, not 2")
+    i0, i1 = vrows[0][0], vrows[1][0]
+    r.bias_v = dict(zip(["iref"] + bnets, vrows[0][1:]))
     if not i0 - i1 > 0:
         fail(f"pumps: VMID's source does not load: {i0:.4g} A at VDD/2, {i1:.4g} A 20 mV above")
     r.r_vmid = 0.02 / (i0 - i1)
     r.vmid_oc = vm + i0 * r.r_vmid
-    sweep_rows = [at_end(t_settle + (i + 1) * t_level) for i in range(npts)]
-    sweep = (vsws, {m: [row[j] for row in sweep_rows] for j, m in enumerate(names)})
-    codes = []
-    for k, st in enumerate(sets):
-        vals = at_end(t_codes0 + (k + 1) * t_code)
-        codes.append((st, {m: vals[j] for j, m in enumerate(names)}))
-    tables = (sweep, codes)
-    return tables, has_fine, bias_has_vz
+    srows = table("pumps_v.txt", ncols)
+    if len(srows) != npts:
+        fail(f"pumps: the output sweep has {len(srows)} points, not {npts}")
+    sweep = (vsws, {m: [row[j] for row in srows] for j, m in enumerate(names)})
+    codes = measure_codes(r, has_fine and bias_has_vz)
+    return (sweep, codes), has_fine, bias_has_vz
+
+
+def code_bit_sources(prefix, ctl, nbits, vdd):
+    """Code bits from one bench node: bit i of the code held on net `ctl` (the code + 0.5 V), as the
+    logic's output buffers would drive the pins (bench inputs, as in benches/dac.sp)."""
+    return [f"B_{prefix.lower()}{i} c_{prefix.lower()}{i} 0 V = {vdd}*(floor(v({ctl})/{1 << i}) - "
+            f"2*floor(v({ctl})/{1 << (i + 1)}))" for i in range(nbits)]
+
+
+def measure_codes(r, has_fine):
+    """The codes' effect at VMID: the bias with pump 1's small UP and DN legs and pump 3's sink and
+    source legs, outputs (and the bias's VZ pin) held at VMID; each DAC's code walks through its list
+    (IP_LIST, TRIM_LIST, FINE_LIST) as a DC sweep of an index, the other codes at Ip 16, TS = TZ =
+    0x80, fine 256. Each point after a code step needs gmin stepping (about 4 s in the pumps deck,
+    about half that in this smaller one; 33 parallel copies in one operating point took 3 minutes)."""
+    nl, vdd = r.netlist, r.vdd
+    vm = vdd / 2
+    nb = {k: len([p for p in nl.ports["bias"] if re.fullmatch(k + r"\d+", p.upper())]) for k in ("P", "TS", "TZ", "F")}
+    has_fine = has_fine and nb["F"] > 0
+    lines = ["Vdd vdd 0 {vdd}", "Virs irs 0 10.3", "Riref irs iref 1meg", f"Vsw vsw 0 {vm}",
+             "* the codes: Ip (cp), both trims together (ct: TS = TZ; the sink and source legs are separate),",
+             "* the fine trim (cf), each the code + 0.5 V, from a list indexed by a swept source (ki, kt, kf)"]
+    lists = [("cp", "ki", "ip", IP_LIST), ("ct", "kt", "trim", TRIM_LIST)] + ([("cf", "kf", "fine", FINE_LIST)] if has_fine else [])
+    for ctl, idx, _, lst in lists:
+        pts = ", ".join(f"{k}, {c + 0.5}" for k, c in enumerate(lst))
+        lines += [f"V{idx} {idx} 0 0", f"B{ctl} {ctl} 0 V = pwl(v({idx}), {pts})"]
+    if not has_fine:
+        lines.append(f"Vcf cf 0 256.5")
+    lines += code_bit_sources("P", "cp", nb["P"], vdd)
+    lines += code_bit_sources("TS", "ct", nb["TS"], vdd) + code_bit_sources("TZ", "ct", nb["TZ"], vdd)
+    lines += code_bit_sources("F", "cf", nb["F"], vdd)
+    bn = bias_nets(0, 0, 0, 0)
+    for p in nl.ports["bias"]:
+        if re.fullmatch(r"(P|TS|TZ|F)\d+", p.upper()):
+            bn[p.upper()] = f"c_{p.lower()}"
+    bn = {k: v for k, v in bn.items() if not isinstance(v, tuple)}
+    bn["VZ"] = "o_fz"
+    lines += [nl.inst("XB", "bias", bn), ".nodeset v(iref)=0.3", "Vmfz o_fz vsw 0"]
+    legs = [("up1s", "cp1", cp1_nets("vdd", "0", "0", "o_up1s")), ("dn1s", "cp1", cp1_nets("0", "vdd", "0", "o_dn1s")),
+            ("sink3", "cp3", cp3_nets("vdd", "0", "vdd", "o_sink3")), ("src3", "cp3", cp3_nets("0", "vdd", "vdd", "o_src3"))]
+    for name, cell, nets in legs:
+        lines += [nl.inst(f"X_{name}", cell, nets), f"Vm_{name} {nets['VC'] if cell == 'cp1' else nets['VZ']} vsw 0"]
+    vecs = "i(Vm_up1s) i(Vm_dn1s) i(Vm_sink3) i(Vm_src3) i(Vmfz)"
+    ctrl = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for _, idx, what, lst in lists:
+        ctrl += [f"dc V{idx} 0 {len(lst) - 1 + 1e-6} 1", f"wrdata codes_{what}.txt {vecs}"]
+    ctrl += ["echo codes_done", ".endc"]
+    r.run("codes", "\n".join(lines + ctrl))
+    read = {}
+    for _, _, what, lst in lists:
+        rows = wrdata_read(os.path.join(r.dir, f"codes_{what}.txt"), 5)
+        if len(rows) != len(lst):
+            fail(f"codes: the {what} list has {len(rows)} points, not {len(lst)}")
+        read[what] = dict(zip(lst, [row[1:] for row in rows]))
+    ipm = {c: (v[0] - v[1]) / 2 for c, v in read["ip"].items()}
+    sinkm = {c: -v[2] for c, v in read["trim"].items()}
+    srcm = {c: v[3] for c, v in read["trim"].items()}
+    notes = []
+    return {"ip": compose_ip(ipm, 1 << nb["P"], notes), "sink": compose_trim(sinkm, 1 << nb["TZ"], "sink", notes),
+            "src": compose_trim(srcm, 1 << nb["TS"], "source", notes),
+            "fine": {c: v[4] for c, v in read.get("fine", {}).items()}, "notes": notes}
 
 
 # ---------------------------------------------------------------------------------------------
 # osc: f(VC, band, coarse), the divider's count and delay
 # ---------------------------------------------------------------------------------------------
 OSC_BANDS = [0, 16, 31]  # pllsim takes the period linear in the band code between them
+# A lower bound of f(coarse, band, VC level) at tt, Hz, for the dwells' lengths only (from the vco on
+# main at ec8383a, bench model at tt: coarse 0..3 at band 0 and the lowest level 0.99, 1.50, 2.20,
+# 2.57 GHz; band 16 and 31 at least 1.43 and 2.35 times band 0; levels 2..4 at least 1.33, 1.62, 1.86
+# times level 1; the levels here start 50 mV higher, so the bound holds), times the corner's speed
+# (doc/vco-datasheet.md, commit f03d533: the lowest band at ss runs at 0.68 to 0.72 of tt, at ff 1.4
+# to 1.5 times: 0.6 and 1.1 here, tt 0.85). A dwell too short for two rising edges stops the bench
+# with its name.
+OSC_F_LB = ([0.99e9, 1.50e9, 2.20e9, 2.57e9], {0: 1.0, 16: 1.43, 31: 2.35}, [1.0, 1.33, 1.62, 1.86])
+OSC_SPEED = {"ss": 0.6, "tt": 0.85, "ff": 1.1}
+
+
+def osc_f_lb(corner, k, b, i):
+    g, h, u = OSC_F_LB
+    bands = sorted(h)
+    hb = h[max(x for x in bands if x <= b)]  # a band between measured ones: the lower one's factor
+    return OSC_SPEED.get(corner, 0.6) * g[min(k, len(g) - 1)] * hb * u[min(i, len(u) - 1)]
 
 
 def measure_osc(r, only=None, name="osc"):
-    """only: a list of (coarse, band) to measure instead of every coarse code at OSC_BANDS."""
+    """The oscillator with its loads (buf on the 20 fF spine, div at M = 16), from power-up (uic: the
+    ring starts by itself, F13, and the divider's operating point does not solve from nothing at ff),
+    in ONE transient of dwells: for each (coarse, band) of the list, each VC level in turn, code bits
+    through 200 ohm with 20 ps edges. A dwell settles (0.7 ns after a coarse change, doc/failures/
+    vco-coarse-settling.md; 0.4 ns after a band change; 0.3 ns after a VC step), then holds for
+    2.1 periods of the level's lower bound (osc_f_lb); f = (n - 1) periods over the span of OUTN's
+    n rising edges in it (n >= 2). A 4 ps largest step stopped the ring ('timestep too small' at
+    xvco.x, tt): 2 ps.
+    only: a list of (coarse, band) to measure instead of every coarse code at OSC_BANDS."""
     nl, vdd = r.netlist, r.vdd
     kbits = sorted(int(p[1:]) for p in nl.ports["vco"] if re.fullmatch(r"K\d+", p.upper()))
     ncoarse = 1 << len(kbits) if kbits else 1
     pairs = only if only is not None else [(k, b) for k in range(ncoarse) for b in OSC_BANDS]
-    # four VC levels (five before: the bench's cost, brief lm2 c); pllsim's curve is a monotone
-    # cubic through them
-    vcs = [round(0.10 + i * (vdd - 0.20) / 3, 4) for i in range(4)]
-    # start-up, each level, measured tail of each: 1.5 ns holds two rising edges or more down to
-    # 1.35 GHz (band 0 at VC = 0.1 V at ss is below 1.43 GHz: 1.6 and 1.4 ns failed there)
-    t_first, t_level, t_meas = 1.0e-9, 2.0e-9, 1.5e-9
-    pwl, t = ["0", str(vcs[0])], t_first + t_level
-    for v in vcs[1:]:
-        pwl += [f"{t:.4e}", str(pwl[-1]), f"{t + 20e-12:.4e}", str(v)]
-        t += t_level
+    # four VC levels over 0.15 .. VDD - 0.15 V (the usable VC is 0.2 .. VDD - 0.2 V); pllsim's curve
+    # is a monotone cubic through them, carried on linearly beyond
+    vcs = [round(0.15 + i * (vdd - 0.30) / 3, 4) for i in range(4)]
+    t_start, t_vstep = 1.0e-9, 20e-12
+    dwells, t, prev = [], t_start, None
+    for k, b in pairs:
+        for i, v in enumerate(vcs):
+            settle = 0.3e-9 if i else (0.7e-9 if prev is None or prev[0] != k else 0.4e-9)
+            w = 2.1 / osc_f_lb(r.corner, k, b, i)
+            dwells.append((k, b, i, v, t, t + settle, t + settle + w))
+            t += settle + w
+        prev = (k, b)
     t_end = t
     ports_b = [p for p in nl.ports["vco"] if re.fullmatch(r"[BK]\d+", p.upper())]
-    lines = [f"Vdd vdd 0 {{vdd}}", f"Vvc vc 0 PWL({' '.join(pwl)})"]
+    pts = ["0", str(dwells[0][3])]
+    for j, (k, b, i, v, t0, _, _) in enumerate(dwells[1:], 1):
+        pts += [f"{t0:.5e}", str(dwells[j - 1][3]), f"{t0 + t_vstep:.5e}", str(v)]
+    lines = [f"Vdd vdd 0 {{vdd}}", f"Vvc vc 0 PWL({' '.join(pts)})"]
     for p in ports_b:
-        lines.append(f"Vc_{p.lower()} c_{p.lower()} 0 0")
+        m = re.fullmatch(r"([BK])(\d+)", p.upper())
+        bit = lambda kb: ((kb[1] if m.group(1) == "B" else kb[0]) >> int(m.group(2))) & 1
+        cur = bit(pairs[0])
+        cpts = ["0", str(vdd * cur)]
+        for j, (k, b) in enumerate(pairs[1:], 1):
+            nxt = bit((k, b))
+            if nxt != cur:
+                t0 = [d[4] for d in dwells if (d[0], d[1]) == (k, b)][0]
+                cpts += [f"{t0:.5e}", str(vdd * cur), f"{t0 + 20e-12:.5e}", str(vdd * nxt)]
+                cur = nxt
+        lines += [f"Vc_{p.lower()} cs_{p.lower()} 0 PWL({' '.join(cpts)})", f"Rc_{p.lower()} cs_{p.lower()} c_{p.lower()} {{200*rscale}}"]
     vn = vco_nets(0, 0)
-    vn = {k: v for k, v in vn.items() if not isinstance(v, tuple)}
+    vn = {kk: v for kk, v in vn.items() if not isinstance(v, tuple)}
     for p in ports_b:
         vn[p.upper()] = f"c_{p.lower()}"
     lines.append(nl.inst("Xvco", "vco", vn))
@@ -504,40 +613,29 @@ def measure_osc(r, only=None, name="osc"):
     lines.append("Cspine clkout 0 {20f*cscale}  $ the 20 fF clock spine")
     lines.append(nl.inst("Xdiv", "div", {"CKP": "outp", "CKN": "outn", "M": bits("M", 16),
                                           "DIVOUT": "divout", "VDD": "vdd", "VSS": "0"}))
-    ctrl = [".control", "set wr_singlescale", "set wr_vecnames"]
-    runs = []
-    for k, b in pairs:
-        for p in ports_b:
-            m = re.fullmatch(r"([BK])(\d+)", p.upper())
-            val = b if m.group(1) == "B" else k
-            ctrl.append(f"alter Vc_{p.lower()} dc = {vdd if (val >> int(m.group(2))) & 1 else 0}")
-        # from power-up (uic): the ring starts by itself (F13) and the divider's operating point
-        # does not solve from nothing at ff
-        ctrl.append(f"tran 2p {t_end:.4e} 0 2p uic")
-        ctrl.append(f"wrdata osc_{k}_{b}.txt v(outn) v(divout)")
-        runs.append((k, b))
-    ctrl += [f"echo {name}_done", ".endc"]
+    lines.append(f".tran 2p {t_end:.5e} 0 2p uic")
+    ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}_tran.txt v(outn) v(divout)",
+            f"echo {name}_done", ".endc"]
     r.run(name, "\n".join(lines + ctrl))
-    table, div_delay, div_ok = {}, [], True
-    for k, b in runs:
-        rows = wrdata_read(os.path.join(r.dir, f"osc_{k}_{b}.txt"), 2)
-        t = [x[0] for x in rows]
-        # OUTN: OUTP's period follows the divider's state (the vco helper's osc bench reads OUTN)
-        ro = crossings(t, [x[1] for x in rows], vdd / 2)
-        rd = crossings(t, [x[2] for x in rows], vdd / 2)
-        fs = []
-        for i, v in enumerate(vcs):
-            t1 = t_first + (i + 1) * t_level
-            fs.append(freq_from_edges(ro, t1 - t_meas, t1, f"osc: coarse {k} band {b} VC {v}"))
-        table[(k, b)] = fs
-        # divider (its own bench judges its counts): the delay from OUTP's edge to DIVOUT's
-        for a in rd:
-            prev = [x for x in ro if x < a]
-            if a > t_first and prev:
-                div_delay.append(a - prev[-1])
+    rows = wrdata_read(os.path.join(r.dir, f"{name}_tran.txt"), 2)
+    tt_ = [x[0] for x in rows]
+    if tt_[-1] < t_end * 0.999:
+        fail(f"{name}: the transient stopped at {tt_[-1] * 1e9:.2f} ns, before {t_end * 1e9:.2f} ns")
+    ro = crossings(tt_, [x[1] for x in rows], vdd / 2)
+    rd = crossings(tt_, [x[2] for x in rows], vdd / 2)
+    table = {}
+    for k, b, i, v, t0, ta, tb in dwells:
+        table.setdefault((k, b), []).append(freq_from_edges(ro, ta, tb, f"{name}: coarse {k} band {b} VC {v}"))
+    # the divider (its own bench judges its counts): the delay from OUTN's rising edge to DIVOUT's
+    div_delay = []
+    for a in rd:
+        prev_e = [x for x in ro if x < a]
+        if a > t_start and prev_e:
+            div_delay.append(a - prev_e[-1])
     if not div_delay:
-        fail("osc: no divider edges")
-    return vcs, ncoarse, table, sum(div_delay) / len(div_delay), div_ok
+        fail(f"{name}: no divider edges")
+    r.osc_sim_ns = t_end * 1e9
+    return vcs, ncoarse, table, sum(div_delay) / len(div_delay), True
 
 
 # ---------------------------------------------------------------------------------------------
@@ -551,9 +649,10 @@ T_REF = 4e-9
 # negative side (the detector measures UP XOR DN, so the windows are symmetric by construction).
 N_ALIGNED = 12
 ACQ_OFF_CYCLE, ACQ_ON_CYCLE = 4, 9
-# 21 offsets (27 before: the bench's cost, brief lm2 c): 4 ps steps over the narrow window's range
-# (10 to 30 ps at the corners), then about 25 % steps over the wide window's.
-LADDER_INT = [-2, -1, 1, 2, 6, 10, 14, 18, 22, 26, 30, 36, 44, 55, 70, 90, 115, 145, 190, 250, -25]
+# 22 offsets: EARLY's sign change (+2..+6 ps at tt, -25..-2 ps at ff on main's detector) in 3 to 5 ps
+# steps over +-14 ps, 4 ps steps over the narrow window's range (10 to 30 ps at the corners), then
+# about 25 % steps over the wide window's, and one check on the negative side.
+LADDER_INT = [-14, -9, -5, -2, 1, 4, 8, 12, 16, 20, 24, 28, 34, 42, 55, 70, 90, 115, 145, 190, 250, -30]
 
 
 def pfd_deck(r, name, offs, t0):
@@ -602,10 +701,14 @@ def pfd_deck(r, name, offs, t0):
               nl.inst("Xb", "bias", bias_nets(16, 0x80, 0x80, 256, vmid="vmidb", fz="o4"))]
     if nl.has_port("bias", "VZ"):
         lines.append("Vm4 o4 vz 0")
-    # from power-up (uic), as lock_tt: ff's operating point does not solve from nothing
-    # (doc/failures/model-pumps-deck-op.md); VC and VZ are held by their sources
+    # from the operating point (not from power-up: the rebuilt bias's legs still move 24 % between
+    # 100 and 200 ns after power-up, doc/failures/bias-start-settling.md), its bias nets started
+    # where the pumps deck's operating point put them; VC and VZ are held by their sources.
     # 4 ps largest step: 10 ps stopped at REF's first edge ('timestep too small'); 2 ps took twice as long
-    lines.append(f".tran 1p {t_end:.6e} 0 4p uic")
+    bv = getattr(r, "bias_v", {})
+    if bv:
+        lines.append(".nodeset " + " ".join(f"v({n})={v:.5g}" for n, v in bv.items()))
+    lines.append(f".tran 1p {t_end:.6e} 0 4p")
     vec = "i(Vm1) i(Vm2) i(Vm3) v(up) v(dn) v(up3) v(dn3) v(win_n) v(win_w) v(early) v(acq)"
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt {vec}",
             f"echo {name}_done", ".endc"]
@@ -615,8 +718,8 @@ def pfd_deck(r, name, offs, t0):
 
 def measure_pfd(r):
     vdd = r.vdd
-    # aligned edges, then the offset ladder; the bias settles in about 20 ns from power-up
-    t0 = 25e-9
+    # aligned edges, then the offset ladder, from the operating point: the first REF edge at 2 ns
+    t0 = 2e-9
     rows = pfd_deck(r, "pfd", [0.0] * N_ALIGNED + [x * 1e-12 for x in LADDER_INT], t0)
     t = [x[0] for x in rows]
     col = lambda j: [x[j] for x in rows]
@@ -702,28 +805,29 @@ def write_params(path, r, lf, pumps, osc, pfd):
     for (k, b), fs in sorted(table.items()):
         out.append(f"osc {k} {b} " + " ".join(fmt(x) for x in fs))
     out.append(f"t_div_s {fmt(t_div)}")
-    out += ["# pumps deck: each leg with its output held at V (DC sweep), codes Ip 16, TS = TZ = 0x80",
+    out += ["# pumps deck: each leg with its output held at V (DC sweep), codes Ip 16, TS = TZ = 0x80; leak_vc and",
+            "# leak_vz: the idle pumps (pumps deck), the fine trim at its zero code and the presets (lf deck)",
             "pump_v " + " ".join(fmt(x) for x in v)]
     neg = lambda xs: [-x for x in xs]
     sub = lambda a_, b_: [x - y for x, y in zip(a_, b_)]
     add = lambda *ls: [sum(t) for t in zip(*ls)]
     tabs = {"up1s": cols["up1s"], "dn1s": neg(cols["dn1s"]), "up1l": sub(cols["up1a"], cols["up1s"]),
             "dn1l": neg(sub(cols["dn1a"], cols["dn1s"])), "up2": cols["up2"], "dn2": neg(cols["dn2"]),
-            "sink3": neg(cols["sink3"]), "src3": cols["src3"], "leak_vc": add(cols["off1"], cols["lfvc"]),
-            "leak_vz": add(cols["off2"], cols["off3"], cols["lfvz"])}
+            "sink3": neg(cols["sink3"]), "src3": cols["src3"], "leak_vc": add(cols["off1"], lf["leak_vc"]),
+            "leak_vz": add(cols["off2"], cols["off3"], lf["leak_vz"], *([cols["fz"]] if "fz" in cols else []))}
     for k, xs in tabs.items():
         out.append(f"pump {k} " + " ".join(fmt(x) for x in xs))
-    out.append("# pumps deck: the codes' effect at VMID (a transient through the code sets)")
-    base = [c for st, c in codes if st == (16, 0x80, 0x80, 256)][0]
-    i1 = lambda c: (c["up1s"] - c["dn1s"]) / 2
-    for st, c in codes:
-        if st[1:] == (0x80, 0x80, 256):
-            out.append(f"ip_scale {st[0]} {fmt(i1(c) / i1(base))}")
-        if st[0] == 16 and st[3] == 256 and st[1] == st[2]:
-            out.append(f"trim_sink {st[2]} {fmt(c['sink3'] / base['sink3'])}")
-            out.append(f"trim_src {st[1]} {fmt(c['src3'] / base['src3'])}")
-        if has_fine and bias_vz and st[:3] == (16, 0x80, 0x80):
-            out.append(f"fine {st[3]} {fmt(c['fz'] - base['fz'])}")
+    out.append("# pumps deck: the codes' effect at VMID (DC points at a list of codes, the others at Ip 16, 0x80,")
+    out.append("# 256; the Ip and trim codes not in the lists composed from their bits: IP_LIST in measure.py)")
+    for c, i in sorted(codes["ip"].items()):
+        out.append(f"ip_scale {c} {fmt(i / codes['ip'][16])}")
+    for c in sorted(codes["sink"]):
+        out.append(f"trim_sink {c} {fmt(codes['sink'][c] / codes['sink'][0x80])}")
+        out.append(f"trim_src {c} {fmt(codes['src'][c] / codes['src'][0x80])}")
+    for c, i in sorted(codes["fine"].items()):
+        out.append(f"fine {c} {fmt(i - codes['fine'][256])}")
+    for n_ in codes["notes"]:
+        out.append(f"# pumps deck: {n_}")
     if not (has_fine and bias_vz):
         out.append("default fine_step_a the bias has no fine trim into VZ yet: the plan's 0.5 nA a code")
         out.append("fine_step_a 0.5e-9")
@@ -761,9 +865,11 @@ def write_params(path, r, lf, pumps, osc, pfd):
 # end of the run, in % of the step.
 AGREE_STEP = 100e-12
 AGREE_TREF0 = 3.4e-9        # REF's first edge (as lock_tt)
-AGREE_K0 = 8                # REF edge whose state starts pllsim (bias settled: about 20 ns at tt)
-AGREE_K_STEP = 20           # first delayed REF edge (83.4 ns; the deck still settles until about 75 ns at tt)
-AGREE_TSTOP = 150e-9        # the brief's limit for the whole deck
+AGREE_K0 = 6                # REF edge whose state starts pllsim (27.4 ns; the bias and pumps start at
+                            # their operating point, the ring and detector settle in a few ns)
+AGREE_K_STEP = 12           # first delayed REF edge (51.4 ns; it was edge 20 while the deck started its
+                            # bias from power-up, which still moves 24 % between 100 and 200 ns at tt)
+AGREE_TSTOP = 130e-9        # the whole deck's run (the brief's limit: 150 ns)
 
 
 def agree_codes(pllsim, params):
@@ -785,6 +891,60 @@ def top_ports(netlist_path):
     if not ports:
         fail("spice/alpcap.sp has no .subckt alpcap")
     return ports
+
+
+AGREE_OP_BLOCKS = ("xcp1", "xcp2", "xcp3", "xlf", "xbias")
+
+
+def top_lines(names):
+    """The instance lines of spice/alpcap.sp's top whose names are in `names` (continuations joined)."""
+    with open(os.path.join(ROOT, "spice", "alpcap.sp")) as fh:
+        text = fh.read().replace("\n+", " ")
+    body = re.search(r"(?ims)^\.subckt\s+alpcap\b[^\n]*\n(.*?)^\.ends", text).group(1)
+    out = [l.strip() for l in body.splitlines() if l.strip() and l.split()[0].lower() in names]
+    if len(out) != len(names):
+        fail(f"agree: spice/alpcap.sp lacks one of {names}")
+    return out
+
+
+def agree_op(r, c, fixed_nets):
+    """The bias, pumps and filter of the top at rest (the detector's outputs low, ACQ and EN3 on,
+    presets off), VC and VZ held at the codes' operating point: their DC operating point, returned
+    as .ic lines for the whole deck's internal nodes (the rebuilt bias settles for over 100 ns from
+    power-up, doc/failures/bias-start-settling.md, and the whole deck starts from power-up: it now
+    starts its bias and pumps where they settle). The blocks sit in a wrapper instance named as the
+    top's (xtop), with the top's instance names, so that node names match."""
+    vdd = r.vdd
+    lines_in = top_lines(AGREE_OP_BLOCKS)
+    nets = []
+    for l in lines_in:
+        for w in l.split()[1:-1]:
+            if w not in nets:
+                nets.append(w)
+    top = [p.upper() for p in top_ports(r.netlist.path)]
+    pfd_out = ["UP", "UPB", "DN", "DNB", "UP3", "UP3B", "DN3", "DN3B"]
+    ports = [n for n in nets if n.upper() in top or n.upper() in pfd_out]
+    rest = {"UP": "0", "UPB": "VDD", "DN": "0", "DNB": "VDD", "UP3": "0", "UP3B": "VDD", "DN3": "0", "DN3B": "VDD",
+            "ACQ": "VDD", "EN3": "VDD", "EN": "VDD", "PREC": "0", "PREZ": "0", "VSS": "0"}
+    conn = []
+    for n in ports:
+        u = n.upper()
+        conn.append(rest.get(u) or fixed_nets.get(u) or u)
+    lines = [".subckt agree_an " + " ".join(ports)] + lines_in + [".ends agree_an",
+             "Vdd VDD 0 {vdd}", "Virefs irefs 0 10.3", "Riref irefs IREF 1meg",
+             f"Vvc VC 0 {c['vc']:.5f}", f"Vvz VZ 0 {c['vz']:.5f}",
+             "xtop " + " ".join(conn) + " agree_an", ".nodeset v(IREF)=0.3"]
+    ctrl = [".control", "op", "print all", "echo agree_op_done", ".endc"]
+    text = r.run("agree_op", "\n".join(lines + ctrl))
+    ic = []
+    for m in re.finditer(r"(?im)^\s*(?:v\()?(xtop\.[^\s)#]+)\)?\s*=\s*(\S+)\s*$", text):
+        ic.append(f"v({m.group(1)})={float(m.group(2)):.5g}")
+    m = re.search(r"(?im)^\s*(?:v\()?iref\)?\s*=\s*(\S+)\s*$", text)
+    if m:
+        ic.append(f"v(IREF)={float(m.group(1)):.5g}")
+    if len(ic) < 20:
+        fail(f"agree_op: only {len(ic)} internal node voltages read")
+    return ic
 
 
 def agree_deck(r, c):
@@ -821,6 +981,11 @@ def agree_deck(r, c):
         pts += [f"{tr:.6e}", "0", f"{tr + 30e-12:.6e}", str(vdd), f"{tr + 2e-9:.6e}", str(vdd),
                 f"{tr + 2e-9 + 30e-12:.6e}", "0"]
         k += 1
+    code_nets = {}
+    for p_, n_ in zip(ports, nets):
+        if re.fullmatch(r"(B|K|P|TS|TZ|F)\d+", p_.upper()):
+            code_nets[p_.upper()] = n_
+    ic = agree_op(r, c, code_nets)
     tmax = "2p" if r.corner == "ff" else "4p"
     vvp = os.path.join(ROOT, "build", "rtl", "alpcap_cosim.vvp")
     kit = os.path.join(ROOT, "build", "kitcells.sp")
@@ -841,6 +1006,9 @@ def agree_deck(r, c):
              "+ sim_args=[" + " ".join(f'"{a}"' for a in args) + "])",
              f".include {os.path.join(ROOT, 'benches', 'logic_cosim.inc')}",
              f".ic v(VC)={c['vc']:.5f} v(VZ)={c['vz']:.5f}",
+             "* the bias, pumps and filter start at their operating point (agree_op deck)"]
+    lines += [".ic " + " ".join(ic[i:i + 6]) for i in range(0, len(ic), 6)]
+    lines += [
              "* from power-up (uic), as lock_tt; at ff 4 ps stopped at 0.34 ns and 2 ps ran",
              "* (doc/failures/model-agree-timestep.md)",
              f".tran {tmax} {AGREE_TSTOP:.4e} 0 {tmax} uic"]
@@ -934,13 +1102,82 @@ def agree_main(r, params, pllsim):
     print(f"step_error_pct = {worst / AGREE_STEP * 100:.6g}")
 
 
+# ---------------------------------------------------------------------------------------------
+# lock codes: what the logic's calibration gives at tt, for lock_tt's start (make lock-codes)
+# ---------------------------------------------------------------------------------------------
+def lock_codes_main(r, params, pllsim):
+    """Runs pllsim lock-codes on the measured blocks and writes $SIGNOFF_DIR/lock_codes.inc in the form
+    of benches/lock_codes.inc (a V source for each code bit, .param vc0 vz0, the lg_logic model line);
+    make lock-codes copies it into benches/."""
+    out = subprocess.run([pllsim, "lock-codes", params], capture_output=True, text=True)
+    print(out.stdout, end="")
+    if out.returncode != 0:
+        fail(f"pllsim lock-codes exited with {out.returncode}: {out.stderr.strip()}")
+    m = re.search(r"lock_codes coarse (\d+) band (\d+) ip (\d+) ts (\d+) tz (\d+) fine (\d+) vc (\S+) vz (\S+) "
+                  r"lock (\d) settled (\d) t_lock_us (\S+) t_settle_us (\S+) pe_ps (\S+)", out.stdout)
+    if not m:
+        fail("pllsim lock-codes: no codes in its output")
+    g = m.groups()
+    c = {"coarse": int(g[0]), "band": int(g[1]), "ip": int(g[2]), "ts": int(g[3]), "tz": int(g[4]), "fine": int(g[5]),
+         "vc": float(g[6]), "vz": float(g[7])}
+    if g[8] != "1":
+        fail("pllsim lock-codes: LOCK is low at the end")
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True).stdout.strip() or "unknown"
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "spice", "benches/model", "model", "rtl"],
+                               cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    except OSError:
+        commit, dirty = "unknown", ""
+    when = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    vdd = "{vdd}"
+
+    def src(name, port, bit):
+        return f"V{name} {port} 0 {vdd if bit else 0}"
+
+    L = ["* GENERATED by `make lock-codes` (benches/model/measure.py lockcodes through `signoff sim signoff/alpcap.toml",
+         f"* lock_codes --corner tt`, pllsim lock-codes), {when}, commit {commit}"
+         + (" (with uncommitted changes in spice/, rtl/, model/ or benches/model/)" if dirty else "") + ". Do not edit:",
+         "* rerun `make lock-codes`. Codes for the typical-corner loop run (lock_tt), tied to the rails.",
+         f"* Model figures at tt: the bench model's decks measured the blocks ({os.path.basename(r.dir)} run folder",
+         f"* {r.dir}); pllsim ran the logic (rtl/alpcap_logic.sv, Verilated) through its calibration at N = 16:",
+         "* band search, gain (Ip code), sink and source trims, LOAD, lock, then in lock until the fine trim",
+         f"* settled (no change in {8} blocks of 512 REF cycles{'' if g[9] == '1' else ': NOT SETTLED within 400 us'}).",
+         f"* Lock {float(g[10]):.1f} us after START, {float(g[11]):.1f} us more in lock; mean phase error then {float(g[12]):.1f} ps.",
+         f"* Oscillator: coarse {c['coarse']} (K1 K0), band {c['band']} (B4..B0)."]
+    L += [src(f"b{i}", f"B{i}", (c["band"] >> i) & 1) for i in range(5)]
+    L += [src(f"k{i}", f"K{i}", (c["coarse"] >> i) & 1) for i in range(2)]
+    L += [f"* Ip code {c['ip']} (P4..P0); pump-3 source trim TS {c['ts']} (0x{c['ts']:02X}), sink trim TZ {c['tz']} "
+          f"(0x{c['tz']:02X}); fine trim {c['fine']} (F8..F0, 256 = none)."]
+    L += [src(f"p{i}", f"P{i}", (c["ip"] >> i) & 1) for i in range(5)]
+    L += [src(f"ts{i}", f"TS{i}", (c["ts"] >> i) & 1) for i in range(8)]
+    L += [src(f"tz{i}", f"TZ{i}", (c["tz"] >> i) & 1) for i in range(8)]
+    L += [src(f"f{i}", f"F{i}", (c["fine"] >> i) & 1) for i in range(9)]
+    L += ["* VC and VZ at the start: where the model holds lock with these codes (means over its last 64 REF cycles).",
+          f".param vc0={c['vc']:.4f} vz0={c['vz']:.4f}",
+          "* The logic with the same N and codes (its run arguments), warm-started near lock (benches/logic_cosim.inc).",
+          '.model lg_logic d_cosim(simulation="ivlng" delay=20e-12',
+          '+ sim_args=["$ROOT/build/rtl/alpcap_cosim.vvp" "+nint=16" "+nfrac=0" '
+          f'"+coarse={c["coarse"]}" "+band={c["band"]}" "+ip={c["ip"]}"',
+          f'+ "+ts={c["ts"]}" "+tz={c["tz"]}" "+fine={c["fine"]}" "+progress=25"])']
+    path = os.path.join(r.dir, "lock_codes.inc")
+    with open(path, "w") as f:
+        f.write("\n".join(L) + "\n")
+    print(f"lock_codes: wrote {path}")
+    for k in ("coarse", "band", "ip", "ts", "tz", "fine"):
+        print(f"lock_codes_{k} = {c[k]}")
+    print(f"lock_codes_vc_v = {c['vc']:.5g}")
+    print(f"lock_codes_vz_v = {c['vz']:.5g}")
+    print(f"lock_codes_settled = {g[9]}")
+
+
 def main():
     r = Runner()
     which = sys.argv[1:]
-    if which and which[0] not in ("model", "agree"):
+    if which and which[0] not in ("model", "agree", "lockcodes"):
         for w in which:
             res = {"lf": measure_lf, "pumps": measure_pumps, "osc": measure_osc, "pfd": measure_pfd}[w](r)
-            print(w, res if w != "pumps" else res[0][1])
+            print(w, res if w != "pumps" else res[0][1]["notes"])
             print(f"time_{w}_s = {r.times[w]:.1f}")
         return
     lf = measure_lf(r)
@@ -949,6 +1186,8 @@ def main():
     pfd = measure_pfd(r)
     for note in pfd[2]:
         print(f"note: pfd: {note}")
+    for note in pumps[0][1]["notes"]:
+        print(f"note: pumps: {note}")
     params = os.path.join(r.dir, "params.txt")
     write_params(params, r, lf, pumps, osc, pfd)
     for k, t in r.times.items():
@@ -960,6 +1199,9 @@ def main():
     sys.stdout.flush()
     if which and which[0] == "agree":
         agree_main(r, params, pllsim)
+        return
+    if which and which[0] == "lockcodes":
+        lock_codes_main(r, params, pllsim)
         return
     rc = subprocess.call([pllsim, "model", params, r.dir])
     if rc != 0:

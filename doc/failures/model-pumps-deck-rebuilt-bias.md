@@ -1,4 +1,4 @@
-# Model bench: the pump deck on the rebuilt pumps and bias (open)
+# Model bench: the pump deck on the rebuilt pumps and bias
 
 What failed: (1) a try of the bench model at tt on h/pump's blocks (835151f, in a copy outside the
 worktree, 2026-12-20): the pump deck stopped at 1.8 ns, "Timestep too small ... trouble with node
@@ -13,8 +13,21 @@ Cause: the rebuilt bias starts slowly from power-up and needs a 10 ps step there
 (doc/failures/bias-start-settling.md); at 10 ps the pump deck's whole microsecond costs far more
 than the bench's budget.
 
-Fix: DZ is wired (cp2 held at the output's voltage, cp3 its own), and the deck writes only the bias
-nets the bias has. Open: the pump deck needs its start in a short 10 ps transient and the rest at a
-larger step (two transients, the second started from the first's state), or its tables from the
-pump helper's own benches (pump, charge, dac) run inside this script. The rows have no figure on
-main's rebuilt blocks until then.
+Fix (third pass, 2026-12-20, measured with `signoff sim build/probe.toml m_pumps`, a scratch copy of
+the bench running only this deck): no transient. The pump deck takes its tables from DC operating
+points (the pump bench's operating point solves at every corner): VMID's source from two points, the
+legs from a DC sweep of the output voltage (15 to 20 s). Three things on the way:
+- At ff the first operating point failed (gmin and source stepping, then "trouble with node iref"):
+  the filter instance that the deck carried for the presets' leakage has stacked off switches whose
+  middle nodes only leakage defines at -40 C. Its leakage is now read in the lf deck (a DC sweep with
+  both presets off), and the pump deck starts IREF at 0.3 V (.nodeset).
+- The codes as DC sweeps through every code: each point after a code step needs gmin stepping
+  (about 4 s a point in the pump deck: 256 trim codes would take 17 minutes). 33 parallel copies
+  (one bias a code) in one operating point took 3 minutes. Kept: a smaller codes deck (bias, pump 1's
+  small legs, pump 3's legs) walking short code lists (6 Ip, 10 trim, 5 fine codes) as DC sweeps of
+  an index, about 40 s; the Ip DAC's codes are composed from each bit's ratio (its mirror stages
+  multiply) and the trims' from their segments and bits (units add). Checked against direct readings
+  at tt and ff: Ip codes 31 and 15 within 0.23 %, trim codes 255 and 127 within 20 nA (0.3 of a
+  step).
+- The fine trim's zero-code residue now counts in leak_vz (it was left out).
+Still open: the bench's whole cost (the oscillator and detector decks), see model/README.md.
