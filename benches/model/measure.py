@@ -642,17 +642,30 @@ def measure_osc(r, only=None, name="osc"):
 # pfd: t_rst, skew, the pumps' charge, the windows and EARLY's offset
 # ---------------------------------------------------------------------------------------------
 T_REF = 4e-9
-# cycle plan, all aligned (offset 0): 0, 1 settle and 2, 3 steady with ACQ on; ACQ off at cycle 4;
-# 4..6 the switch, 7, 8 steady in lock mode; ACQ on at cycle 9; 9..11 the switch back. Then the offset
-# ladder in lock mode (ps, positive = DIV after REF, UP the wider pulse): EARLY's sign near zero, the
-# narrow window (integer class: <= 30 ps), the wide one (>= 5 x narrow), and one check of each on the
-# negative side (the detector measures UP XOR DN, so the windows are symmetric by construction).
-N_ALIGNED = 12
-ACQ_OFF_CYCLE, ACQ_ON_CYCLE = 4, 9
+T_LADDER = 2e-9
+# cycle plan, all aligned (offset 0), REF at 250 MHz: 0 settles (from the operating point), 1 and 2
+# steady with ACQ on; ACQ off at cycle 3; 3..5 the switch, 6, 7 steady in lock mode; ACQ on at cycle
+# 8; 8..10 the switch back. Then the offset ladder (ps, positive = DIV after REF, UP the wider
+# pulse) with ACQ on, one offset a cycle of T_LADDER = 2 ns (the windows and EARLY are latched on
+# REF's fall, 1 ns after pulses of at most 0.3 ns, and read on its rise: the period bears on no
+# figure read there, and the ladder costs half as much): EARLY's sign, the narrow window (integer
+# class: <= 30 ps), the wide one (>= 5 x narrow), and checks on the negative side (the detector
+# measures UP XOR DN, so the windows are symmetric by construction).
+N_ALIGNED = 11
+ACQ_OFF_CYCLE, ACQ_ON_CYCLE = 3, 8
 # 22 offsets: EARLY's sign change (+2..+6 ps at tt, -25..-2 ps at ff on main's detector) in 3 to 5 ps
 # steps over +-14 ps, 4 ps steps over the narrow window's range (10 to 30 ps at the corners), then
 # about 25 % steps over the wide window's, and one check on the negative side.
 LADDER_INT = [-14, -9, -5, -2, 1, 4, 8, 12, 16, 20, 24, 28, 34, 42, 55, 70, 90, 115, 145, 190, 250, -30]
+
+
+def ref_edges(t0, n):
+    """REF's rising edges: N_ALIGNED cycles of T_REF from t0, then cycles of T_LADDER (n + 1 edges)."""
+    out, t = [], t0
+    for k in range(n + 1):
+        out.append(t)
+        t += T_REF if k < N_ALIGNED else T_LADDER
+    return out
 
 
 def pfd_deck(r, name, offs, t0):
@@ -662,18 +675,19 @@ def pfd_deck(r, name, offs, t0):
     'timestep too small': one deck does both jobs.)"""
     nl, vdd = r.netlist, r.vdd
     ncyc = len(offs) + 1
+    tref = ref_edges(t0, ncyc)
     ref, div = [], []
     for k in range(ncyc):
-        tr = t0 + k * T_REF
-        ref += [f"{tr:.6e}", "0", f"{tr + 20e-12:.6e}", str(vdd), f"{tr + T_REF / 2:.6e}", str(vdd),
-                f"{tr + T_REF / 2 + 20e-12:.6e}", "0"]
+        tr, half = tref[k], (tref[k + 1] - tref[k]) / 2
+        ref += [f"{tr:.6e}", "0", f"{tr + 20e-12:.6e}", str(vdd), f"{tr + half:.6e}", str(vdd),
+                f"{tr + half + 20e-12:.6e}", "0"]
         td = tr + (offs[k] if k < len(offs) else 0)
-        div += [f"{td:.6e}", "0", f"{td + 20e-12:.6e}", str(vdd), f"{td + T_REF / 2:.6e}", str(vdd),
-                f"{td + T_REF / 2 + 20e-12:.6e}", "0"]
+        div += [f"{td:.6e}", "0", f"{td + 20e-12:.6e}", str(vdd), f"{td + half:.6e}", str(vdd),
+                f"{td + half + 20e-12:.6e}", "0"]
     # ACQ from the logic: a flip-flop and a kit buffer after REF's edge, through 200 ohm
-    t_acq_off = t0 + ACQ_OFF_CYCLE * T_REF + 30e-12
-    t_acq_on = t0 + ACQ_ON_CYCLE * T_REF + 30e-12
-    t_end = t0 + ncyc * T_REF
+    t_acq_off = tref[ACQ_OFF_CYCLE] + 30e-12
+    t_acq_on = tref[ACQ_ON_CYCLE] + 30e-12
+    t_end = tref[ncyc]
     vm = vdd / 2
     acq = (f"PWL(0 {vdd} {t_acq_off:.6e} {vdd} {t_acq_off + 20e-12:.6e} 0 {t_acq_on:.6e} 0 "
            f"{t_acq_on + 20e-12:.6e} {vdd})")
@@ -727,11 +741,13 @@ def measure_pfd(r):
     up, dn, up3, dn3 = col(4), col(5), col(6), col(7)
     h = vdd / 2
 
+    tref = ref_edges(t0, N_ALIGNED + len(LADDER_INT) + 1)
+
     def cyc(k):
-        return t0 + k * T_REF - 0.5e-9  # a cycle window starts half a ns before its REF edge
+        return tref[k] - 0.5e-9  # a cycle window starts half a ns before its REF edge
 
     ivz = [a + b for a, b in zip(i2, i3)]
-    # net charge a cycle at zero phase error: acquisition (cycles 2, 3), lock (7, 8)
+    # net charge a cycle at zero phase error: acquisition (cycles 1, 2), lock (6, 7)
     a, b = ACQ_OFF_CYCLE, ACQ_ON_CYCLE
     q_acq_vc = integ(t, i1, cyc(a - 2), cyc(a)) / 2
     q_acq_vz = integ(t, ivz, cyc(a - 2), cyc(a)) / 2
@@ -742,7 +758,7 @@ def measure_pfd(r):
     dq_off_vz = integ(t, ivz, cyc(a), cyc(a + 3)) - 3 * q_lock_vz
     dq_on_vc = integ(t, i1, cyc(b), cyc(b + 3)) - 3 * q_acq_vc
     dq_on_vz = integ(t, ivz, cyc(b), cyc(b + 3)) - 3 * q_acq_vz
-    # t_rst and skews in cycle 8 (lock, aligned)
+    # t_rst and skews in cycle 7 (lock, aligned)
     def width(v, k):
         return pulse(t, v, h, cyc(k), cyc(k + 1), f"pfd: cycle {k}")
     ur, uf = width(up, b - 1)
@@ -760,7 +776,7 @@ def measure_pfd(r):
     res = []
     for j, o in enumerate(LADDER_INT):
         k = N_ALIGNED + j
-        tr = t0 + (k + 1) * T_REF - 5e-12
+        tr = tref[k + 1] - 5e-12
         idx = min(range(len(tw)), key=lambda i: abs(tw[i] - tr))
         res.append((o, wn[idx] > h, ww[idx] > h, ea[idx] > h))
     notes = []
