@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <fstream>
 #include <memory>
 #include <stdexcept>
@@ -143,6 +144,23 @@ struct StepResult {
   BringUp b;
 };
 
+// The same-band test's half-span (the logic's SPAN, in 1/256 of f(VMID)), as the register block
+// would be programmed from the oscillator measured at the corner: the least, over every band and
+// coarse code, of the band's reach from f(VMID) up to VC = VDD - 0.2 V and down to VC = 0.2 V (the
+// plan's usable VC, F8). The logic's default (26, 10.2 %) is below a 10 % step from a start that
+// lies up to half a band from f(VMID): at tt the step 16 -> 17.6 left band 21 for a new search
+// (doc/failures/model-same-band-span.md).
+int measured_span(const Params& p) {
+  const double vm = p.filt.vmid, lo = 0.2, hi = p.vdd - 0.2;
+  double s = 1.0;
+  for (int c = 0; c < std::max(1, p.osc.ncoarse()); ++c)
+    for (int b = 0; b < 32; ++b) {
+      const double fm = p.osc.freq(vm, b, c);
+      s = std::min({s, p.osc.freq(hi, b, c) / fm - 1, 1 - p.osc.freq(lo, b, c) / fm});
+    }
+  return std::clamp(int(std::floor(s * 256)), 1, 255);
+}
+
 // The band whose f(VMID) lies nearest f (coarse code 0): the manual codes' band.
 int nearest_band(const Params& p, double f) {
   int best = 0;
@@ -198,6 +216,7 @@ StepResult run_step(const Params& p, const StepCase& c, const BenchOpts& o, bool
   const double T = 1.0 / p.fref;
   const NValue a = n_of(c.n0), b = n_of(c.n1);
   e.in = bench_inputs(p, a.nint, a.nfrac);
+  if (!manual) e.in.span = measured_span(p);
   if (manual) {  // CAL_SKIP with lock_tt's preset codes (benches/lock_codes.inc): the band nearest
     e.in.cal_skip = true;  // the start at VMID, Ip code 16, source trim 0x80, sink trim 0x40
     e.in.band_set = nearest_band(p, c.n0 * p.fref);
@@ -208,6 +227,8 @@ StepResult run_step(const Params& p, const StepCase& c, const BenchOpts& o, bool
     e.in.fine_set = 256;
   }
   r.b = bring_up(e, T);
+  // the calibration as the logic ran it, for the first case (the bench's log shows each count's codes)
+  if (r.b.locked && !manual && c.name == "16_to_17.6") print_cal_trace(c.name, e.rec);
   if (!r.b.locked) {
     r.why = r.b.cal_fail ? "calibration failed (CAL_FAIL) at the start frequency"
                          : "no lock within the bring-up's time";
@@ -318,13 +339,15 @@ int model_bench(const Params& p, const BenchOpts& o) {
               p.corner.c_str(), p.vdd, p.filt.rz, p.filt.cz * 1e12, p.filt.cp * 1e12, p.filt.r_prec, p.filt.r_prez,
               p.t_rst * 1e12, p.win_narrow[0] * 1e12, p.win_wide[0] * 1e12, p.early_offset * 1e12);
   for (const auto& d : p.defaults) std::printf("plan default (not measured): %s: %s\n", d.first.c_str(), d.second.c_str());
+  std::printf("same-band span: %d / 256 (%.1f %%) of f(VMID), from the measured bands over VC 0.2 V .. VDD - 0.2 V\n",
+              measured_span(p), measured_span(p) / 2.56);
   // Steps of 10 % within one band from a searched lock (R2, R7).
   std::vector<std::string> failed;
   if (step_cases(p, o, false, failed)) return 0;
   // The rows have no figure (the bench prints none, so signoff fails them). For the designers, the
   // same steps with lock_tt's preset codes (no search, no trims), under names no row reads.
-  std::printf("rows lock_time, bw_lock, pm_lock, pm_acq, bw_acq: NO FIGURE (the searched lock failed); "
-              "diagnostic run with the manual codes follows\n");
+  std::printf("rows lock_time, bw_lock, pm_lock, pm_acq, bw_acq: a step gave no figure (no searched lock, or no "
+              "lock time: below); diagnostic run with the manual codes follows\n");
   step_cases(p, o, true, failed);
   for (const auto& f : failed) std::printf("failed: %s\n", f.c_str());
   // The linear loop at the plan's preset codes (Ip code 16, TS = TZ = 0x80), in the band nearest
@@ -439,6 +462,8 @@ int lock_codes(const Params& p) {
     last = o;
   }
   const auto o = e.out();
+  // the whole run, one line a REF cycle, where PLLSIM_WAVE names a folder (never committed)
+  if (const char* wd = std::getenv("PLLSIM_WAVE")) write_wave(wd, "lock_codes", e.rec, 0);
   const std::size_t n = std::min<std::size_t>(64, e.rec.size());
   double vc = 0, vz = 0, pe = 0;
   for (std::size_t i = e.rec.size() - n; i < e.rec.size(); ++i) {

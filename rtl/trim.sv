@@ -10,7 +10,7 @@
 // presets hold VC or VZ and nothing is forced, pump 1's two legs are held on against each other
 // (FUP = FDN = 1, EN3 = 0: the HOLD), so the detector's own pulses can't pull the held nodes away
 // from VMID through the switches' resistance (doc/failures/model-band-search-pumps-on.md):
-//   BASE  VC, VZ preset to VMID (PREC = PREZ = 1), HOLD                              -> C0
+//   BASE  VC, VZ preset to VMID (PREC = PREZ = 1), HOLD, PRESET cycles first         -> C0
 //   KICK  VZ held (PREZ = 1), VC free, FUP with EN3 at the null code TZ0 (below):
 //         pump 1 sources Iup1 into VC, pump 3 draws Isink3 = Iup1 out of VZ, so the current in
 //         the VZ switch and VMID's source is Iup1 - Isink3 = 0 and VC = VMID + Iup1 Rz exactly:
@@ -138,8 +138,11 @@ module trim (
   // Start a measurement of kind k (next cycle on).
   task automatic meas(input kind_t k);
     mk <= k;
-    if (k == K_BASE || k == K_KICK) begin mp <= MP_SET; tmr <= SETTLE - 12'd1; end
-    else                            begin mp <= MP_PRE; tmr <= PRESET - 12'd1; end
+    // BASE waits PRESET cycles too: it follows the null code's last ramp, which leaves VC and VZ up
+    // to 50 mV off VMID, and the presets need about 4 us to pull them back (with 8 cycles the count
+    // C0 read low and the gain trim chose Ip about 1.5 times too low: doc/failures/rtl-gain-base-settle.md)
+    if (k == K_KICK) begin mp <= MP_SET; tmr <= SETTLE - 12'd1; end
+    else             begin mp <= MP_PRE; tmr <= PRESET - 12'd1; end
   endtask
 
   always_ff @(posedge clk or negedge rst_n)
@@ -158,7 +161,7 @@ module trim (
       end else if (step != T_IDLE) begin
         case (mp)
           MP_PRE:  if (tmr != 12'd0) tmr <= tmr - 12'd1;
-                   else if (mk == K_H) begin mp <= MP_SET; tmr <= SETTLE - 12'd1; end
+                   else if (mk == K_H || mk == K_BASE) begin mp <= MP_SET; tmr <= SETTLE - 12'd1; end
                    else begin mp <= MP_RAMP; tmr <= ramp_len - 12'd1; end
           MP_RAMP: if (tmr != 12'd0) tmr <= tmr - 12'd1;
                    else begin mp <= MP_SET; tmr <= SETTLE - 12'd1; end

@@ -567,8 +567,8 @@ def measure_osc(r, only=None, name="osc"):
     through 200 ohm with 20 ps edges. A dwell settles (0.7 ns after a coarse change, doc/failures/
     vco-coarse-settling.md; 0.4 ns after a band change; 0.3 ns after a VC step), then holds for
     2.1 periods of the level's lower bound (osc_f_lb); f = (n - 1) periods over the span of OUTN's
-    n rising edges in it (n >= 2). A 4 ps largest step stopped the ring ('timestep too small' at
-    xvco.x, tt): 2 ps.
+    n rising edges in it (n >= 2). Largest step and reltol: at the .tran line below (a 4 ps step
+    with the default reltol stopped an earlier ring at tt; 5 ps with reltol 2e-3 runs at tt).
     only: a list of (coarse, band) to measure instead of every coarse code at OSC_BANDS."""
     nl, vdd = r.netlist, r.vdd
     kbits = sorted(int(p[1:]) for p in nl.ports["vco"] if re.fullmatch(r"K\d+", p.upper()))
@@ -613,7 +613,15 @@ def measure_osc(r, only=None, name="osc"):
     lines.append("Cspine clkout 0 {20f*cscale}  $ the 20 fF clock spine")
     lines.append(nl.inst("Xdiv", "div", {"CKP": "outp", "CKN": "outn", "M": bits("M", 16),
                                           "DIVOUT": "divout", "VDD": "vdd", "VSS": "0"}))
-    lines.append(f".tran 2p {t_end:.5e} 0 2p uic")
+    # tt, ss: the loop deck's settings (trap, reltol 2e-3, 5 ps: benches/loop_tt.inc), which cut this
+    # deck from 160 to 65 s at tt; the frequencies move by -0.01 to -0.7 % (most in the highest
+    # bands), as the loop deck's own oscillator does. ff: 5 ps stopped at a band-code change
+    # ('timestep too small' at c_b0, 3.0 ns): 2 ps and the default reltol, as before.
+    # (doc/failures/model-bench-cost.md)
+    if r.corner == "ff":
+        lines.append(f".tran 2p {t_end:.5e} 0 2p uic")
+    else:
+        lines += [".options reltol=2e-3", f".tran 2p {t_end:.5e} 0 5p uic"]
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}_tran.txt v(outn) v(divout)",
             f"echo {name}_done", ".endc"]
     r.run(name, "\n".join(lines + ctrl))
@@ -643,20 +651,26 @@ def measure_osc(r, only=None, name="osc"):
 # ---------------------------------------------------------------------------------------------
 T_REF = 4e-9
 T_LADDER = 2e-9
-# cycle plan, all aligned (offset 0), REF at 250 MHz: 0 settles (from the operating point), 1 and 2
-# steady with ACQ on; ACQ off at cycle 3; 3..5 the switch, 6, 7 steady in lock mode; ACQ on at cycle
-# 8; 8..10 the switch back. Then the offset ladder (ps, positive = DIV after REF, UP the wider
-# pulse) with ACQ on, one offset a cycle of T_LADDER = 2 ns (the windows and EARLY are latched on
-# REF's fall, 1 ns after pulses of at most 0.3 ns, and read on its rise: the period bears on no
-# figure read there, and the ladder costs half as much): EARLY's sign, the narrow window (integer
-# class: <= 30 ps), the wide one (>= 5 x narrow), and checks on the negative side (the detector
-# measures UP XOR DN, so the windows are symmetric by construction).
-N_ALIGNED = 11
-ACQ_OFF_CYCLE, ACQ_ON_CYCLE = 3, 8
-# 22 offsets: EARLY's sign change (+2..+6 ps at tt, -25..-2 ps at ff on main's detector) in 3 to 5 ps
-# steps over +-14 ps, 4 ps steps over the narrow window's range (10 to 30 ps at the corners), then
-# about 25 % steps over the wide window's, and one check on the negative side.
-LADDER_INT = [-14, -9, -5, -2, 1, 4, 8, 12, 16, 20, 24, 28, 34, 42, 55, 70, 90, 115, 145, 190, 250, -30]
+T_EDGE = 30e-12  # REF's and DIV's edges at their sources (as benches/wdet.sp and the loop deck)
+# cycle plan, all aligned (offset 0), REF at 250 MHz: 0 settles (the PFD and window detector from
+# power-up, the bias and pumps from their operating point), 1 steady with ACQ on; ACQ off at cycle 2;
+# 2..4 the switch, 5 steady in lock mode; ACQ on at cycle 6; 6..8 the switch back. (The net charge
+# of one steady cycle moves by up to about 1e-16 C from cycle to cycle, 25 nA over a period, at tt
+# and ff alike: a second steady cycle refined nothing; the fine trim takes out such a residue.)
+# Then the offset ladder (ps, positive = DIV after REF, UP the wider pulse) with ACQ on, one offset
+# a cycle of T_LADDER = 2 ns (the windows and EARLY are latched on REF's fall, 1 ns after pulses of
+# at most 0.3 ns, and read on its rise: the period bears on no figure read there, and the ladder
+# costs half as much): EARLY's sign, the narrow window (integer class: <= 30 ps), the wide one
+# (>= 5 x narrow), and checks on the negative side (the detector measures UP XOR DN, so the
+# windows are symmetric by construction).
+N_ALIGNED = 9
+ACQ_OFF_CYCLE, ACQ_ON_CYCLE = 2, 6
+# 19 offsets: EARLY's sign change in 3 to 5 ps steps over -14..+12 ps (main's detector at 5f1cb70:
+# +2.5 ps at tt and ff; the first cut's lay anywhere in -25..+6 ps, and -30 still brackets such a
+# one), 4 ps steps over the narrow window's range (14 to 25 ps at the corners), then the wide
+# window's (160 to 190 ps at the corners: benches/wdet.sp) in 25 ps steps near it, and one check
+# on the negative side.
+LADDER_INT = [-14, -9, -5, -2, 1, 4, 8, 12, 16, 20, 24, 28, 40, 90, 150, 175, 200, 250, -30]
 
 
 def ref_edges(t0, n):
@@ -679,11 +693,11 @@ def pfd_deck(r, name, offs, t0):
     ref, div = [], []
     for k in range(ncyc):
         tr, half = tref[k], (tref[k + 1] - tref[k]) / 2
-        ref += [f"{tr:.6e}", "0", f"{tr + 20e-12:.6e}", str(vdd), f"{tr + half:.6e}", str(vdd),
-                f"{tr + half + 20e-12:.6e}", "0"]
+        ref += [f"{tr:.6e}", "0", f"{tr + T_EDGE:.6e}", str(vdd), f"{tr + half:.6e}", str(vdd),
+                f"{tr + half + T_EDGE:.6e}", "0"]
         td = tr + (offs[k] if k < len(offs) else 0)
-        div += [f"{td:.6e}", "0", f"{td + 20e-12:.6e}", str(vdd), f"{td + half:.6e}", str(vdd),
-                f"{td + half + 20e-12:.6e}", "0"]
+        div += [f"{td:.6e}", "0", f"{td + T_EDGE:.6e}", str(vdd), f"{td + half:.6e}", str(vdd),
+                f"{td + half + T_EDGE:.6e}", "0"]
     # ACQ from the logic: a flip-flop and a kit buffer after REF's edge, through 200 ohm
     t_acq_off = tref[ACQ_OFF_CYCLE] + 30e-12
     t_acq_on = tref[ACQ_ON_CYCLE] + 30e-12
@@ -691,38 +705,67 @@ def pfd_deck(r, name, offs, t0):
     vm = vdd / 2
     acq = (f"PWL(0 {vdd} {t_acq_off:.6e} {vdd} {t_acq_off + 20e-12:.6e} 0 {t_acq_on:.6e} 0 "
            f"{t_acq_on + 20e-12:.6e} {vdd})")
+    # The bias, the pumps and the held outputs (every net but the detector's and the window
+    # detector's) are one part, on vdd from t = 0; the PFD and the window detector the other, on
+    # their own supply vddl, ramped from zero in 200 ps as benches/wdet.sp does (uic). The first
+    # part starts at its own operating point (pfd_op: the detector's outputs at rest), the second
+    # from power-up: an operating point of the whole deck does not solve with main's PFD and window
+    # detector (gmin and source stepping fail, then 'timestep too small' at ref; bench model at tt
+    # and ff, 2026-12-20, doc/failures/model-pfd-deck-op.md), and the rebuilt bias settles far too
+    # slowly from power-up (doc/failures/bias-start-settling.md).
+    analog = [
+        nl.inst("Xcp1", "cp1", {**cp1_nets("up", "dn", "acq", "o1"), "UPB": "upb", "DNB": "dnb"}),
+        nl.inst("Xcp2", "cp2", {**cp2_nets("up", "dn", "acq", "o2", dz="dz"), "UPB": "upb", "DNB": "dnb"}),
+        nl.inst("Xcp3", "cp3", {**cp3_nets("up3", "dn3", "vdd", "o3", dz="dz"), "UP3B": "up3b", "DN3B": "dn3b"}),
+        "Cw_dz dz 0 {cwire}",
+        "* VC and VZ held at VMID through 0 V meters (current into the node = i(meter))",
+        f"Vvc vc 0 {vm}", f"Vvz vz 0 {vm}",
+        "Vm1 o1 vc 0", "Vm2 o2 vz 0", "Vm3 o3 vz 0",
+        "Virs irs 0 10.3", "Riref irs iref 1meg", "* the IREF pin: 50 fF", "Cpin iref 0 {50f*cscale}",
+        nl.inst("Xb", "bias", bias_nets(16, 0x80, 0x80, 256, vmid="vmidb", fz="o4"))]
+    if nl.has_port("bias", "VZ"):
+        analog.append("Vm4 o4 vz 0")
+    rest = {"up": "0", "upb": "vdd", "dn": "0", "dnb": "vdd", "up3": "0", "up3b": "vdd", "dn3": "0",
+            "dn3b": "vdd", "acq": "vdd"}
+    op = ["Vdd vdd 0 {vdd}"] + [f"V_{n} {n} 0 {{vdd}}" if v == "vdd" else f"V_{n} {n} 0 0" for n, v in rest.items()]
+    op += analog
+    bv = getattr(r, "bias_v", {})
+    if bv:
+        op.append(".nodeset " + " ".join(f"v({n})={v:.5g}" for n, v in bv.items()))
+    text = r.run(name + "_op", "\n".join(op + [".control", "op", "print all", f"echo {name}_op_done", ".endc"]))
+    skip = set(rest) | {"vdd", "vc", "vz"}
+    ic = []
+    for m in re.finditer(r"(?im)^\s*(?:v\()?([a-z_][^\s()#=]*)\)?\s*=\s*(\S+)\s*$", text):
+        n = m.group(1).lower()
+        if n in skip or n.startswith("v_"):
+            continue
+        try:
+            ic.append(f"v({n})={float(m.group(2)):.6g}")
+        except ValueError:
+            continue
+    if len(ic) < 20:
+        fail(f"{name}_op: only {len(ic)} node voltages read")
+    pfdn = {**pfd_nets(), "EN3": "vddl", "VDD": "vddl"}
+    wdn = {**wdet_nets(0), "VDD": "vddl"}
     lines = [
         "Vdd vdd 0 {vdd}",
+        "Vddl vddl 0 PWL(0 0 200p {vdd})",
         f"Vrefs refs 0 PWL({' '.join(ref)})",
         "Rref refs ref {100*rscale}",
         f"Vdivs divs 0 PWL({' '.join(div)})",
         "Rdiv divs div {100*rscale}",
         f"Vacqs acqs 0 {acq}",
         "Racq acqs acq {200*rscale}",
-        nl.inst("Xpfd", "pfd", pfd_nets()),
-        nl.inst("Xcp1", "cp1", {**cp1_nets("up", "dn", "acq", "o1"), "UPB": "upb", "DNB": "dnb"}),
-        nl.inst("Xcp2", "cp2", {**cp2_nets("up", "dn", "acq", "o2", dz="dz"), "UPB": "upb", "DNB": "dnb"}),
-        nl.inst("Xcp3", "cp3", {**cp3_nets("up3", "dn3", "vdd", "o3", dz="dz"), "UP3B": "up3b", "DN3B": "dn3b"}),
-        "Cw_dz dz 0 {cwire}",
-        nl.inst("Xw", "wdet", wdet_nets(0)),
+        nl.inst("Xpfd", "pfd", pfdn),
+        nl.inst("Xw", "wdet", wdn),
         "* the logic's inputs: kit-cell gates",
         "Cln win_n 0 {0.3f*cscale}", "Clw win_w 0 {0.3f*cscale}", "Cle early 0 {0.3f*cscale}",
-        "* VC and VZ held at VMID through 0 V meters (current into the node = i(meter))",
-        f"Vvc vc 0 {vm}", f"Vvz vz 0 {vm}",
-        "Vm1 o1 vc 0", "Vm2 o2 vz 0", "Vm3 o3 vz 0",
-    ]
-    lines += ["Virs irs 0 10.3", "Riref irs iref 1meg", "* the IREF pin: 50 fF", "Cpin iref 0 {50f*cscale}",
-              nl.inst("Xb", "bias", bias_nets(16, 0x80, 0x80, 256, vmid="vmidb", fz="o4"))]
-    if nl.has_port("bias", "VZ"):
-        lines.append("Vm4 o4 vz 0")
-    # from the operating point (not from power-up: the rebuilt bias's legs still move 24 % between
-    # 100 and 200 ns after power-up, doc/failures/bias-start-settling.md), its bias nets started
-    # where the pumps deck's operating point put them; VC and VZ are held by their sources.
-    # 4 ps largest step: 10 ps stopped at REF's first edge ('timestep too small'); 2 ps took twice as long
-    bv = getattr(r, "bias_v", {})
-    if bv:
-        lines.append(".nodeset " + " ".join(f"v({n})={v:.5g}" for n, v in bv.items()))
-    lines.append(f".tran 1p {t_end:.6e} 0 4p")
+    ] + analog
+    lines += [".ic " + " ".join(ic[i:i + 6]) for i in range(0, len(ic), 6)]
+    # largest step as benches/wdet.sp (2 ps at ff, 3 ps elsewhere: 3 ps stopped that bench at a REF
+    # edge at ff); the first REF edge comes at 2 ns
+    tmax = "2p" if r.corner == "ff" else "3p"
+    lines.append(f".tran 1p {t_end:.6e} 0 {tmax} uic")
     vec = "i(Vm1) i(Vm2) i(Vm3) v(up) v(dn) v(up3) v(dn3) v(win_n) v(win_w) v(early) v(acq)"
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt {vec}",
             f"echo {name}_done", ".endc"]
@@ -747,18 +790,18 @@ def measure_pfd(r):
         return tref[k] - 0.5e-9  # a cycle window starts half a ns before its REF edge
 
     ivz = [a + b for a, b in zip(i2, i3)]
-    # net charge a cycle at zero phase error: acquisition (cycles 1, 2), lock (6, 7)
+    # net charge a cycle at zero phase error: acquisition (cycle 1), lock (cycle 5)
     a, b = ACQ_OFF_CYCLE, ACQ_ON_CYCLE
-    q_acq_vc = integ(t, i1, cyc(a - 2), cyc(a)) / 2
-    q_acq_vz = integ(t, ivz, cyc(a - 2), cyc(a)) / 2
-    q_lock_vc = integ(t, i1, cyc(b - 2), cyc(b)) / 2
-    q_lock_vz = integ(t, ivz, cyc(b - 2), cyc(b)) / 2
+    q_acq_vc = integ(t, i1, cyc(a - 1), cyc(a))
+    q_acq_vz = integ(t, ivz, cyc(a - 1), cyc(a))
+    q_lock_vc = integ(t, i1, cyc(b - 1), cyc(b))
+    q_lock_vz = integ(t, ivz, cyc(b - 1), cyc(b))
     # what each pump leaves at a mode change beyond its steady charge a cycle (three cycles)
     dq_off_vc = integ(t, i1, cyc(a), cyc(a + 3)) - 3 * q_lock_vc
     dq_off_vz = integ(t, ivz, cyc(a), cyc(a + 3)) - 3 * q_lock_vz
     dq_on_vc = integ(t, i1, cyc(b), cyc(b + 3)) - 3 * q_acq_vc
     dq_on_vz = integ(t, ivz, cyc(b), cyc(b + 3)) - 3 * q_acq_vz
-    # t_rst and skews in cycle 7 (lock, aligned)
+    # t_rst and skews in cycle 5 (lock, aligned)
     def width(v, k):
         return pulse(t, v, h, cyc(k), cyc(k + 1), f"pfd: cycle {k}")
     ur, uf = width(up, b - 1)
@@ -880,7 +923,7 @@ def write_params(path, r, lf, pumps, osc, pfd):
 # step_error_pct = the largest difference of the two responses over the edges from K_STEP to the
 # end of the run, in % of the step.
 AGREE_STEP = 100e-12
-AGREE_TREF0 = 3.4e-9        # REF's first edge (as lock_tt)
+AGREE_TREF0 = 4.3e-9        # REF's first edge (as lock_tt since main's 92b0c8a: the leaner divider's power-up)
 AGREE_K0 = 6                # REF edge whose state starts pllsim (27.4 ns; the bias and pumps start at
                             # their operating point, the ring and detector settle in a few ns)
 AGREE_K_STEP = 12           # first delayed REF edge (51.4 ns; it was edge 20 while the deck started its
@@ -1002,7 +1045,10 @@ def agree_deck(r, c):
         if re.fullmatch(r"(B|K|P|TS|TZ|F)\d+", p_.upper()):
             code_nets[p_.upper()] = n_
     ic = agree_op(r, c, code_nets)
-    tmax = "2p" if r.corner == "ff" else "4p"
+    # the loop deck's settings (benches/loop_tt.inc since main's 92b0c8a, doc/failures/loop-deck-speed.md):
+    # trap, reltol 2e-3, 5 ps largest step; at ff 2 ps (4 ps stopped the whole deck at 0.34 ns there,
+    # doc/failures/model-agree-timestep.md)
+    tmax = "2p" if r.corner == "ff" else "5p"
     vvp = os.path.join(ROOT, "build", "rtl", "alpcap_cosim.vvp")
     kit = os.path.join(ROOT, "build", "kitcells.sp")
     for f in (vvp, kit):
@@ -1011,9 +1057,9 @@ def agree_deck(r, c):
     args = [vvp, "+nint=16", "+nfrac=0", f"+coarse={c['coarse']}", f"+band={c['band']}", f"+ip={c['ip']}",
             f"+ts={c['ts']}", f"+tz={c['tz']}", f"+fine={c['fine']}", "+retrim_off=1", "+progress=10"]
     lines = [f".include {kit}", f".include {os.path.join(ROOT, 'spice', 'alpcap.sp')}",
-             "* the supply ramps in 50 ps from 0, and the largest step is 4 ps: with VDD at its value from 0 and",
-             "* 5 ps the deck stopped at 0.11 ns with main's new divider ('timestep too small', as in",
-             "* doc/failures/div-bench-timestep.md); d_cosim's 20 ps delay stays above the step",
+             "* the supply ramps in 50 ps from 0 (with VDD at its value from 0 and 5 ps the deck stopped at",
+             "* 0.11 ns with the TSPC divider, doc/failures/model-agree-timestep.md); d_cosim's 20 ps delay",
+             "* stays above the largest step",
              "Vdd VDD 0 PWL(0 0 50p {vdd})",
              f"Vrefs refs 0 PWL({' '.join(pts)})", "Rref refs REF 100",
              "Virefs irefs 0 10.3", "Riref irefs IREF 1meg", "Cspine CLKOUT 0 {20f*cscale}",
@@ -1027,6 +1073,7 @@ def agree_deck(r, c):
     lines += [
              "* from power-up (uic), as lock_tt; at ff 4 ps stopped at 0.34 ns and 2 ps ran",
              "* (doc/failures/model-agree-timestep.md)",
+             ".options reltol=2e-3",
              f".tran {tmax} {AGREE_TSTOP:.4e} 0 {tmax} uic"]
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
             "wrdata agree_deck.txt v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ)", "echo agree_done", ".endc"]

@@ -1,0 +1,24 @@
+# The gain trim's base count C0 was read before the presets had pulled VC and VZ back
+
+What failed: the bench model's calibration at tt (pllsim on main's blocks at 5f1cb70, replayed
+from the decks of `signoff sim ... model --corner tt`, 2026-12-20) chose Ip code 7 (13.2 uA in
+lock) where Ip Rz KVCO / N = the gain target needs about code 13 on the measured kick; the
+locked crossover came out 1.42 MHz, under the row bw_lock's 1.5 MHz.
+
+Cause (the logic's, rtl/trim.sv): C0 (BASE: presets on, HOLD) is counted 8 REF cycles after the
+null code's last ramp, which leaves VC and VZ up to 50 mV below VMID (0.291 V against 0.344 V in
+the model's trace). Through the preset switches and VMID's source (Cz 30 pF x about 21 kohm,
+0.65 us) the presets need about 4 us to pull them back, half of the 8.2 us count, so C0 read
+about 25 MHz low and every kick's C1 - C0 about 12 % high: code 8 (Df 189 MHz against 220 MHz)
+was rejected, then 7 kept. The Icarus plant (tests/rtl/plant.sv) moves its held nodes at once,
+so it could not show this.
+
+Fix: BASE waits PRESET (1024) cycles with the presets on before its SETTLE and count, as the ramp
+kinds do (4.1 us more a calibration). pllsim at tt then chooses Ip code 13: crossover 1.80 MHz,
+-3 dB 2.14 MHz, margins 78.96 / 59.43 deg (lock / acquisition).
+Left: the kick at code 13 still reads high by VZ's own offset (6.5 mV through PREZ's switch
+and VMID's source: the null code TZ0 leaves about 0.3 uA, 1.5 % of Ip). And tb_alpcap_logic's
+case "bringup: Ip code within a step of the gain target" now fails: its plant picks code 23
+where its ideal formula says 21 (code 22 before this change, already at the tolerance's edge).
+The plant's presets act at once, so the longer wait should change nothing there; why the code
+moves by one is not found yet (open; the case stays in as a listed miss).
