@@ -218,3 +218,9 @@ pfd-gatecap wdet-ramp:
 .PHONY: div-ff-125
 div-ff-125:
 	signoff sim signoff/alpcap.toml div --corner ff --at temp=125 --out $(BUILD)/signoff/div-ff-125
+
+# The model bench's lock transient at one corner (make model-plot-tt after make model-tt): pllsim's
+# step 16 -> 17.6 from the searched lock, captioned with the run's corner, date and commit.
+model-plot-%:
+	/usr/bin/python3 benches/model/plot_step.py $(BUILD)/signoff/alpcap.sim.model/spec/model/$*/step_16_to_17.6.txt plots/model_step_$*.png \
+	  "bench model, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): pllsim (model) on the blocks' measured parameters, searched lock, step N 16 -> 17.6"
