@@ -32,7 +32,7 @@ waveforms (one line a reference cycle), never committed.
 | engine.cpp | events: REF's edges, the divider's counts (where the oscillator's phase reaches the modulus), DIV's arrival at the PFD t_div later, the PFD's reset t_rst after its second input; pump currents held between events (re-read every 25 ps while a pump conducts); the window detector's result latched on REF's fall and read by the logic on REF's rise |
 | logic_verilated.cpp | the logic's ports (the agreed list and its additions) |
 | locktimer.cpp | the lock time: from the step to where LOCK stays high and the frequency stays within 100 ppm to the end; truncated or garbled input fails |
-| bench.cpp | the bench `model`: a searched lock (reset, bias, presets, band search, trims, lock), the linear loop at its operating point with the codes the logic chose, four 10 % steps within the band (16 -> 17.6, 16 -> 14.4, 10 -> 11, 20 -> 18) and the worst lock time; if the searched lock fails the rows get no figure, and the same steps run with lock_tt's preset codes as a diagnostic (figures named *_manual) |
+| bench.cpp | the bench `model`: a searched lock (reset, bias, presets, band search, trims, lock; the logic's same-band SPAN programmed from the measured bands over VC 0.2 .. VDD - 0.2 V, and the calibration's trace printed for the first case), the linear loop at its operating point with the codes the logic chose, four 10 % steps within the band (16 -> 17.6, 16 -> 14.4, 10 -> 11, 20 -> 18) and the worst lock time; if the searched lock fails the rows get no figure, and the same steps run with lock_tt's preset codes as a diagnostic (figures named *_manual) |
 | logicbench.cpp | the bench `logic`: 14 cases (reset, band search, trim, lock, C5 change in band, R7 mode switch, loss of lock, failed calibration, R4 drift, F11 a and b, the presets' holding impedance, C1 warming, C6 fractional to integer), PASS/FAIL per check |
 | bench.cpp (agree) | the bench `agree`, model side: the codes (agree-codes), then the run from the transistor deck's state at one REF edge with the same REF phase step (agree-run); the engine's warm mask shows the logic as rtl/alpcap_cosim.sv shows it to the deck |
 
@@ -52,18 +52,16 @@ the oscillator as frequency error.
 
 ## Cost of the benches `model` and `agree`
 
-Measured on this machine, 2026-12-20 (one ngspice thread, other workers running), second pass
-(21 ladder offsets instead of 27, four VC levels instead of five; the calibration in pllsim is
-longer: null code, 1024-cycle presets):
+Measured on this machine, 2026-12-20 (one ngspice thread, other workers running), third pass on
+main's PFD, window detector, 160-device divider, rebuilt pumps and bias (doc/failures/
+model-bench-cost.md has the attempts):
 
-| run | lf | pumps | osc | pfd | pllsim | total |
+| run | lf | pumps | codes | osc | pfd_op + pfd | whole bench (wall) |
 |---|---|---|---|---|---|---|
-| model tt (commit 1961db1) | 0.9 s | 24.5 s | 70.8 s | 209.3 s | about 16 s | 322 s |
-| model ss (ad6b1d2) | 0.0 s | 33.5 s | 70.4 s | 128.3 s | about 15 s | about 250 s |
-| model ff (ad6b1d2) | 0.7 s | 28.8 s | 88.9 s | 116.2 s | about 15 s | about 250 s |
-| agree tt (26cb484) | 0.7 s | 36.6 s | 76.6 s | 198.6 s | whole deck 838 s (150 ns) | about 1180 s |
+| model tt (cb31546) | 5.9 s | 12.7 s | 33.4 s | 68.6 s | 348 s | 511 s |
+| model ss (cb31546) | 1.3 s | 8.6 s | 18.9 s | 70.3 s | 303 s | 446 s |
 
-The first pass measured 256 s (ff), 279 s (ss), 312 to 326 s (tt). The detector deck (about 33
-reference cycles of pfd, three pumps, bias and wdet at a 4 ps largest step) still takes half to two
-thirds of the bench, and more at tt than at the other corners. The whole deck runs at 5.6 s a
-simulated ns at tt with the TSPC divider and a 4 ps largest step.
+The detector deck (9 aligned cycles and 19 ladder offsets, 76 ns: bias and pumps from their own
+operating point, PFD and window detector from power-up) is two thirds of the bench; it holds no
+step above 3 ps (2 ps at ff). The oscillator deck runs at the loop deck's settings (trap, reltol
+2e-3, 5 ps) at tt and ss, 2 ps at ff. The bench is over the brief's 5 core-minutes a corner.
