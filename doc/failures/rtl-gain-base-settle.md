@@ -20,5 +20,13 @@ Left: the kick at code 13 still reads high by VZ's own offset (6.5 mV through PR
 and VMID's source: the null code TZ0 leaves about 0.3 uA, 1.5 % of Ip). And tb_alpcap_logic's
 case "bringup: Ip code within a step of the gain target" now fails: its plant picks code 23
 where its ideal formula says 21 (code 22 before this change, already at the tolerance's edge).
-The plant's presets act at once, so the longer wait should change nothing there; why the code
-moves by one is not found yet (open; the case stays in as a listed miss).
+The plant's presets act at once, so the longer wait changes
+only the counts' phase: with $display in a scratch copy of trim.sv (build/exp/rtl, not committed)
+C0 reads 689 instead of 688 and code 22's kick 733 instead of 732, and (C1 - C0) x 24 at code 22
+and 23 is 1056 and 1104 against the target 1120 (1056 and 1128 before). One count of a 2048-cycle
+count at M = 24 is about half an Ip code, and the plant's own crossing lies between 22 and 23,
+1.5 codes above the case's ideal formula, which leaves out the plant's HOLD offset in BASE (pump
+1's 2 % UP/DN mismatch through RHC = 38.5 kohm, 12 mV on VC at code 16) and pump 3's null residue
+through RHZ. So the case sat at its tolerance's edge before and one count now moves it over. Open:
+the case's expectation should carry those two terms of its plant (or the gain's count be longer);
+the case stays in as a listed miss.
