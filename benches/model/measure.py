@@ -223,6 +223,21 @@ def crossings(t, v, level, rising=True):
     return out
 
 
+def rising_edges(t, v, vdd):
+    """Rising crossings of VDD/2 that follow a visit below 0.3 VDD (hysteresis): a waveform that
+    dwells near VDD/2 and wanders across it (the ring at ff, -40 C, VC = 0.15 V, band 0, in its
+    first nanoseconds: doc/failures/model-osc-ff-first-dwell.md) gives no extra edges."""
+    out, armed = [], False
+    lo, mid = 0.3 * vdd, 0.5 * vdd
+    for i in range(1, len(t)):
+        if v[i] < lo:
+            armed = True
+        elif armed and v[i - 1] < mid <= v[i]:
+            out.append(t[i - 1] + (t[i] - t[i - 1]) * (mid - v[i - 1]) / (v[i] - v[i - 1]))
+            armed = False
+    return out
+
+
 def integ(t, y, ta, tb):
     """Integral of the piecewise-linear y(t) from ta to tb (trapezoids, cut at ta and tb)."""
     if not t or tb <= ta or ta < t[0] or tb > t[-1]:
@@ -629,8 +644,8 @@ def measure_osc(r, only=None, name="osc"):
     tt_ = [x[0] for x in rows]
     if tt_[-1] < t_end * 0.999:
         fail(f"{name}: the transient stopped at {tt_[-1] * 1e9:.2f} ns, before {t_end * 1e9:.2f} ns")
-    ro = crossings(tt_, [x[1] for x in rows], vdd / 2)
-    rd = crossings(tt_, [x[2] for x in rows], vdd / 2)
+    ro = rising_edges(tt_, [x[1] for x in rows], vdd)
+    rd = rising_edges(tt_, [x[2] for x in rows], vdd)
     table = {}
     for k, b, i, v, t0, ta, tb in dwells:
         table.setdefault((k, b), []).append(freq_from_edges(ro, ta, tb, f"{name}: coarse {k} band {b} VC {v}"))
