@@ -434,8 +434,9 @@ int agree_codes(const Params& p) {
 // lock_codes: the codes that the logic's calibration gives at N = 16 (make lock-codes writes them into
 //   benches/lock_codes.inc, lock_tt's start): a searched lock as the bench `model` runs it (reset,
 //   band search, gain, sink and source trims, LOAD, lock), then the loop left in lock until the fine
-//   trim settles: no change of the fine code for kSettledBlocks blocks of 512 REF cycles in a row,
-//   and no change of TS or TZ (the logic's retrim in lock) meanwhile; at most kMaxSettle of loop time.
+//   trim settles (the fine code's median over kSettledBlocks blocks of 512 REF cycles within a step
+//   of the median over the blocks before, TS and TZ unchanged: below); at most kMaxSettle of loop
+//   time. The fine code given is that median (a read at one block's end can be a retrim probe's).
 //   Prints one line "lock_codes ..." with the codes, VC and VZ (means over the last 64 cycles), the
 //   time it took and whether it settled; exits 1 if the searched lock failed.
 static constexpr int kSettledBlocks = 8;
@@ -453,27 +454,53 @@ int lock_codes(const Params& p) {
     return 1;
   }
   const double t_lock = e.now();
-  int quiet = 0;
-  LogicOut last = e.out();
-  while (e.now() < t_lock + kMaxSettle && quiet < kSettledBlocks) {
+  // The fine code read at each block's end; settled when the median of the last kSettledBlocks
+  // reads lies within a step of the median of the kSettledBlocks before, with TS and TZ unchanged
+  // over both. (The retrim's probes move the fine code by +-K steps for up to 1024 cycles, and the
+  // fine trim dithers by a step: at tt the code reached 174 from 256 in about 170 us, then read
+  // 173..175 with probes to 151 and 197, so "no change at all" never held.)
+  std::vector<int> fines;
+  std::vector<std::pair<int, int>> trims;
+  auto median = [](std::vector<int> v) { std::sort(v.begin(), v.end()); return v[v.size() / 2]; };
+  bool settled = false;
+  int fine_med = e.out().fine;
+  while (e.now() < t_lock + kMaxSettle && !settled) {
     e.run_until(e.now() + 512 * T);
     const auto o = e.out();
-    quiet = (o.fine == last.fine && o.ts == last.ts && o.tz == last.tz && o.lock) ? quiet + 1 : 0;
-    last = o;
+    fines.push_back(o.fine);
+    trims.push_back({o.ts, o.tz});
+    const std::size_t n = fines.size(), k = kSettledBlocks;
+    if (n >= 2 * k && o.lock) {
+      const int a = median(std::vector<int>(fines.end() - k, fines.end()));
+      const int b = median(std::vector<int>(fines.end() - 2 * k, fines.end() - k));
+      bool same = true;
+      for (std::size_t i = n - 2 * k; i < n; ++i) same = same && trims[i] == trims.back();
+      if (same && std::abs(a - b) <= 1) { settled = true; fine_med = a; }
+    }
   }
+  if (!settled && !fines.empty())
+    fine_med = median(std::vector<int>(fines.end() - std::min<std::size_t>(kSettledBlocks, fines.size()), fines.end()));
+  const int quiet = settled ? kSettledBlocks : 0;
   const auto o = e.out();
   // the whole run, one line a REF cycle, where PLLSIM_WAVE names a folder (never committed)
   if (const char* wd = std::getenv("PLLSIM_WAVE")) write_wave(wd, "lock_codes", e.rec, 0);
-  const std::size_t n = std::min<std::size_t>(64, e.rec.size());
+  // VC, VZ and the phase error: means over the last 64 cycles of a block whose fine code was the
+  // median one (a block ending inside a retrim probe holds VC and VZ off their rest)
   double vc = 0, vz = 0, pe = 0;
-  for (std::size_t i = e.rec.size() - n; i < e.rec.size(); ++i) {
+  const std::size_t n = std::min<std::size_t>(64, e.rec.size());
+  std::size_t end = e.rec.size();
+  for (std::size_t j = fines.size(); j-- > 0;) {
+    const std::size_t back = 512 * (fines.size() - 1 - j);  // one record a REF cycle, 512 a block
+    if (fines[j] == fine_med && back + n <= e.rec.size()) { end = e.rec.size() - back; break; }
+  }
+  for (std::size_t i = end - n; i < end; ++i) {
     vc += e.rec[i].vc;
     vz += e.rec[i].vz;
     pe += e.rec[i].phase_err;
   }
   std::printf("lock_codes coarse %d band %d ip %d ts %d tz %d fine %d vc %.5f vz %.5f lock %d settled %d "
               "t_lock_us %.3f t_settle_us %.3f pe_ps %.2f\n",
-              o.coarse, o.band, o.ip, o.ts, o.tz, o.fine, vc / n, vz / n, o.lock, quiet >= kSettledBlocks,
+              o.coarse, o.band, o.ip, o.ts, o.tz, fine_med, vc / n, vz / n, o.lock, quiet >= kSettledBlocks,
               (b.t_lock - b.t_start) * 1e6, (e.now() - t_lock) * 1e6, pe / n * 1e12);
   return 0;
 }

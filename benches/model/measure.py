@@ -1220,7 +1220,8 @@ def lock_codes_main(r, params, pllsim):
          f"* Model figures at tt: the bench model's decks measured the blocks ({os.path.basename(r.dir)} run folder",
          f"* {r.dir}); pllsim ran the logic (rtl/alpcap_logic.sv, Verilated) through its calibration at N = 16:",
          "* band search, gain (Ip code), sink and source trims, LOAD, lock, then in lock until the fine trim",
-         f"* settled (no change in {8} blocks of 512 REF cycles{'' if g[9] == '1' else ': NOT SETTLED within 400 us'}).",
+         f"* settled (the fine code's median over 8 blocks of 512 REF cycles within a step of the 8 before, TS and TZ"
+         f" unchanged{'' if g[9] == '1' else ': NOT SETTLED within 400 us'}).",
          f"* Lock {float(g[10]):.1f} us after START, {float(g[11]):.1f} us more in lock; mean phase error then {float(g[12]):.1f} ps.",
          f"* Oscillator: coarse {c['coarse']} (K1 K0), band {c['band']} (B4..B0)."]
     L += [src(f"b{i}", f"B{i}", (c["band"] >> i) & 1) for i in range(5)]
@@ -1231,7 +1232,7 @@ def lock_codes_main(r, params, pllsim):
     L += [src(f"ts{i}", f"TS{i}", (c["ts"] >> i) & 1) for i in range(8)]
     L += [src(f"tz{i}", f"TZ{i}", (c["tz"] >> i) & 1) for i in range(8)]
     L += [src(f"f{i}", f"F{i}", (c["fine"] >> i) & 1) for i in range(9)]
-    L += ["* VC and VZ at the start: where the model holds lock with these codes (means over its last 64 REF cycles).",
+    L += ["* VC and VZ at the start: where the model holds lock with these codes (means over 64 REF cycles at a block's end at that fine code).",
           f".param vc0={c['vc']:.4f} vz0={c['vz']:.4f}",
           "* The logic with the same N and codes (its run arguments), warm-started near lock (benches/logic_cosim.inc).",
           '.model lg_logic d_cosim(simulation="ivlng" delay=20e-12',
