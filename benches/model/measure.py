@@ -938,11 +938,10 @@ def write_params(path, r, lf, pumps, osc, pfd):
 # step_error_pct = the largest difference of the two responses over the edges from K_STEP to the
 # end of the run, in % of the step.
 AGREE_STEP = 100e-12
-AGREE_TREF0 = 4.3e-9        # REF's first edge (as lock_tt since main's 92b0c8a: the leaner divider's power-up)
-AGREE_K0 = 6                # REF edge whose state starts pllsim (27.4 ns; the bias and pumps start at
-                            # their operating point, the ring and detector settle in a few ns)
-AGREE_K_STEP = 12           # first delayed REF edge (51.4 ns; it was edge 20 while the deck started its
-                            # bias from power-up, which still moves 24 % between 100 and 200 ns at tt)
+AGREE_TREF0 = 4.3e-9        # REF's first edge in the short pre-run (as lock_tt since main's 92b0c8a)
+AGREE_T_PRE = 14e-9         # the pre-run: the loop held (FUP = FDN = 1) while the divider starts
+AGREE_K0 = 7                # REF edge whose state starts pllsim
+AGREE_K_STEP = 14           # first delayed REF edge (about 55 ns)
 AGREE_TSTOP = 130e-9        # the whole deck's run (the brief's limit: 150 ns)
 
 
@@ -1021,14 +1020,20 @@ def agree_op(r, c, fixed_nets):
     return ic
 
 
-def agree_deck(r, c):
+def agree_deck(r, c, name="agree", tref0=AGREE_TREF0, t_hold=0.0, tstop=AGREE_TSTOP, ic=None):
     """The whole transistor deck (spice/alpcap.sp with every block, the logic through d_cosim as
     benches/logic_cosim.inc hooks it up), from power-up (uic), VC and VZ at the codes' operating
-    point, REF stepping AGREE_STEP later from edge AGREE_K_STEP on."""
+    point, REF's edges from tref0, AGREE_STEP later from edge AGREE_K_STEP on. Until t_hold the
+    loop is held: FUP = FDN = 1 through 200 ohm, so pump 1's legs (and pump 2's, with ACQ) are on
+    against each other whatever the detector does while the divider starts (from power-up it
+    rises at 0, 1.0, 2.2, 4.6 ns at tt: with REF from 4.3 ns, DN ran for nearly 3 ns, VC fell from
+    0.354 to 0.20 V and VZ by 40 mV, and the loop was still slewing 600 ps at the step:
+    doc/failures/model-agree-start.md)."""
     vdd = r.vdd
     ports = top_ports(r.netlist.path)
     code = {"B": c["band"], "K": c["coarse"], "P": c["ip"], "TS": c["ts"], "TZ": c["tz"], "F": c["fine"]}
-    fixed = {"REF": "REF", "IREF": "IREF", "EN": "VDD", "PREC": "0", "PREZ": "0", "FUP": "0", "FDN": "0",
+    hold = "FHOLD" if t_hold > 0 else "0"
+    fixed = {"REF": "REF", "IREF": "IREF", "EN": "VDD", "PREC": "0", "PREZ": "0", "FUP": hold, "FDN": hold,
              "EN3": "VDD", "ACQ": "ACQ", "W0": "0", "W1": "0", "CLKOUT": "CLKOUT", "DIVOUT": "DIVOUT",
              "WIN_N": "WIN_N", "WIN_W": "WIN_W", "EARLY": "EARLY", "VC": "VC", "VZ": "VZ", "VDD": "VDD",
              "VSS": "0"}
@@ -1045,12 +1050,12 @@ def agree_deck(r, c):
             nets.append(u)        # from the logic (logic_cosim.inc)
         else:
             nets.append("VDD" if (code[m.group(1)] >> int(m.group(2))) & 1 else "0")
-    # REF: 30 ps edges through 100 ohm, edges from AGREE_TREF0, AGREE_STEP later from AGREE_K_STEP on
+    # REF: 30 ps edges through 100 ohm, edges from tref0, AGREE_STEP later from AGREE_K_STEP on
     pts, t = ["0", "0"], 0.0
     k = 0
     while True:
-        tr = AGREE_TREF0 + k * T_REF + (AGREE_STEP if k >= AGREE_K_STEP else 0)
-        if tr > AGREE_TSTOP:
+        tr = tref0 + k * T_REF + (AGREE_STEP if k >= AGREE_K_STEP else 0)
+        if tr > tstop:
             break
         pts += [f"{tr:.6e}", "0", f"{tr + 30e-12:.6e}", str(vdd), f"{tr + 2e-9:.6e}", str(vdd),
                 f"{tr + 2e-9 + 30e-12:.6e}", "0"]
@@ -1059,7 +1064,8 @@ def agree_deck(r, c):
     for p_, n_ in zip(ports, nets):
         if re.fullmatch(r"(B|K|P|TS|TZ|F)\d+", p_.upper()):
             code_nets[p_.upper()] = n_
-    ic = agree_op(r, c, code_nets)
+    if ic is None:
+        ic = agree_op(r, c, code_nets)
     # the loop deck's settings (benches/loop_tt.inc since main's 92b0c8a, doc/failures/loop-deck-speed.md):
     # trap, reltol 2e-3, 5 ps largest step; at ff 2 ps (4 ps stopped the whole deck at 0.34 ns there,
     # doc/failures/model-agree-timestep.md)
@@ -1077,6 +1083,8 @@ def agree_deck(r, c):
              "* stays above the largest step",
              "Vdd VDD 0 PWL(0 0 50p {vdd})",
              f"Vrefs refs 0 PWL({' '.join(pts)})", "Rref refs REF 100",
+             (f"Vholds holds 0 PWL(0 {vdd} {t_hold:.6e} {vdd} {t_hold + 20e-12:.6e} 0)" if t_hold > 0 else "* no hold"),
+             ("Rhold holds FHOLD 200" if t_hold > 0 else "*"),
              "Virefs irefs 0 10.3", "Riref irefs IREF 1meg", "Cspine CLKOUT 0 {20f*cscale}",
              "xtop " + " ".join(nets) + " alpcap",
              ".model lg_logic d_cosim(simulation=\"ivlng\" delay=20e-12",
@@ -1089,14 +1097,37 @@ def agree_deck(r, c):
              "* from power-up (uic), as lock_tt; at ff 4 ps stopped at 0.34 ns and 2 ps ran",
              "* (doc/failures/model-agree-timestep.md)",
              ".options reltol=2e-3",
-             f".tran {tmax} {AGREE_TSTOP:.4e} 0 {tmax} uic"]
+             f".tran {tmax} {tstop:.4e} 0 {tmax} uic"]
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
-            "wrdata agree_deck.txt v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ)", "echo agree_done", ".endc"]
-    r.run("agree", "\n".join(lines + ctrl))
-    rows = wrdata_read(os.path.join(r.dir, "agree_deck.txt"), 5)
-    if rows[-1][0] < AGREE_TSTOP * 0.999:
-        fail(f"agree: the deck stopped at {rows[-1][0] * 1e9:.2f} ns, before {AGREE_TSTOP * 1e9:.0f} ns")
-    return rows
+            f"wrdata {name}_deck.txt v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ)", f"echo {name}_done", ".endc"]
+    r.run(name, "\n".join(lines + ctrl))
+    rows = wrdata_read(os.path.join(r.dir, f"{name}_deck.txt"), 5)
+    if rows[-1][0] < tstop * 0.999:
+        fail(f"{name}: the deck stopped at {rows[-1][0] * 1e9:.2f} ns, before {tstop * 1e9:.0f} ns")
+    return rows, ic
+
+
+def agree_start(r, c):
+    """REF's phase and the hold's end for the whole deck: a short pre-run of the same deck, held
+    (FUP = FDN = 1) throughout, gives the divider's rising edges once it runs regularly; REF's
+    edges are put on them (zero phase error at the start), and the hold ends 0.3 ns after the
+    first REF edge past 10 ns (both inputs of the detector have then fired and reset it)."""
+    rows, ic = agree_deck(r, c, name="agree_pre", t_hold=AGREE_T_PRE + 1e-9, tstop=AGREE_T_PRE)
+    t = [x[0] for x in rows]
+    de = [x for x in rising_edges(t, [x[2] for x in rows], r.vdd) if x > 6e-9]
+    if len(de) < 2 or not 0.9 * T_REF < de[-1] - de[-2] < 1.1 * T_REF:
+        fail(f"agree_pre: the divider runs no regular 4 ns period by {AGREE_T_PRE * 1e9:.0f} ns (edges {de})")
+    # REF's source edge 15 ps (half its ramp) before the divider's crossing
+    tref0 = de[-1] - 15e-12
+    while tref0 - T_REF > 1e-9:
+        tref0 -= T_REF
+    k_rel = 0
+    while tref0 + k_rel * T_REF < 10e-9:
+        k_rel += 1
+    t_hold = tref0 + k_rel * T_REF + 0.3e-9
+    print(f"agree: divider edges after the held start at {', '.join(f'{x * 1e9:.3f}' for x in de[-3:])} ns; "
+          f"REF from {tref0 * 1e9:.3f} ns, the hold ends at {t_hold * 1e9:.3f} ns")
+    return tref0, t_hold, ic
 
 
 def phase_errors(t, ref, div, vdd):
@@ -1130,7 +1161,8 @@ def agree_main(r, params, pllsim):
                         for (k, b), fs in tab.items())
         with open(params, "w") as fh:
             fh.write(text.rstrip()[:-3] + extra + "end\n")
-    rows = agree_deck(r, c)
+    tref0, t_hold, ic = agree_start(r, c)
+    rows, _ = agree_deck(r, c, tref0=tref0, t_hold=t_hold, ic=ic)
     t = [x[0] for x in rows]
     pe = phase_errors(t, [x[1] for x in rows], [x[2] for x in rows], r.vdd)
     if len(pe) <= AGREE_K_STEP + 5:
