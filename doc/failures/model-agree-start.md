@@ -1,0 +1,20 @@
+# Bench agree: the whole deck was still slewing from its start when the step came
+
+What failed: `signoff sim signoff/alpcap.toml agree --corner tt` (commit 829a997, 2026-12-20;
+the deck at the loop deck's new settings, trap, reltol 2e-3, 5 ps, and REF's first edge at 4.3 ns
+as lock_tt since main's 92b0c8a): step_error_pct = 345.8 (row agreement, max 20); the deck's
+130 ns took 896 s (6.9 s a simulated ns), the whole bench 1400 s wall.
+
+Cause: not the model. From power-up the divider rises at about 0, 1.0, 2.2 and 4.6 ns before it
+runs regularly; with REF's first edge at 4.3 ns the detector's DN stayed on for nearly 3 ns, and
+with ACQ on (about 60 uA into VC and pump 2 into VZ) VC fell from 0.354 V to 0.20 V and VZ by 40 mV
+(0.347 to 0.314 V). The loop pulled the phase in within 16 ns (-1850 ps at edge 3, -85 ps at edge 7)
+but then overshot to +720 ps while Cz recharged, and was still slewing (600 ps falling 40 ps a
+cycle) at the step at 52 ns. The deck's "response" (its phase error less its value before the
+step) was that slew, against a model response of about 100 ps.
+
+Fix (benches/model/measure.py, agree_start): a short pre-run of the same deck (14 ns, the loop held
+with FUP = FDN = 1 throughout, so pump 1's and pump 2's legs run against each other) gives the
+divider's edges once it runs regularly; the whole deck then puts REF's edges on them and holds the
+loop until 0.3 ns after the first REF edge past 10 ns, when both of the detector's inputs have
+fired and reset it. The step moves to edge 14 (about 55 ns), pllsim starts from edge 7.
