@@ -60,6 +60,7 @@ model-bench-cost.md has the attempts):
 |---|---|---|---|---|---|---|
 | model tt (cb31546) | 5.9 s | 12.7 s | 33.4 s | 68.6 s | 348 s | 511 s |
 | model ss (cb31546) | 1.3 s | 8.6 s | 18.9 s | 70.3 s | 303 s | 446 s |
+| model ff (36f1a3b) | 10.2 s | 24.6 s | 61.3 s | 107.2 s (2 ps) | 510 s (2 ps) | 742 s |
 
 The detector deck (9 aligned cycles and 19 ladder offsets, 76 ns: bias and pumps from their own
 operating point, PFD and window detector from power-up) is two thirds of the bench; it holds no

@@ -9,6 +9,7 @@ more than the brief's "about 5 core-minutes a corner" (one ngspice thread; other
 | ff, before (2 ps pfd deck, 92 ns; 2 ps osc deck) | 7 s | 12 s | 40 s | 156 s | 2 s | 629 s | about 14 min |
 | tt, cb31546 | 5.9 s | 12.7 s | 33.4 s | 68.6 s | 1.9 s | 346.3 s | 511 s wall |
 | ss, cb31546 | 1.3 s | 8.6 s | 18.9 s | 70.3 s | 1.0 s | 302.0 s | 446 s wall |
+| ff, 36f1a3b | 10.2 s | 24.6 s | 61.3 s | 107.2 s | 1.3 s | 508.5 s | 742 s wall |
 
 Cause: the detector deck (PFD 131 devices, window detector 149, three pumps and the bias 145 on
 the real loads) needs a small largest step: 5 ps stopped it at REF's edges at tt (46 ns, and 54 ns
@@ -26,6 +27,6 @@ Attempts (scratch copies of the bench in build/probe.toml, at tt unless named):
    -0.7 % (the highest bands most), the loop deck's own settings: kept at tt and ss; at ff it
    stopped at 3.0 ns at a band-code change, so ff keeps 2 ps.
 
-Still open: the bench costs about 8.5 (tt) and 7.5 (ss) core-minutes and about 12 at ff. What
+Still open: the bench costs about 8.5 (tt), 7.5 (ss) and 12.4 (ff) core-minutes. What
 would cut it: a detector deck with fewer devices (the bias alone is 145) or one that holds a 5 ps
 step; or the window ladder read from the wdet bench's own run instead of a second transient.
