@@ -1100,7 +1100,19 @@ def agree_deck(r, c, name="agree", tref0=AGREE_TREF0, t_hold=0.0, tstop=AGREE_TS
              f".tran {tmax} {tstop:.4e} 0 {tmax} uic"]
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
             f"wrdata {name}_deck.txt v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ)", f"echo {name}_done", ".endc"]
-    r.run(name, "\n".join(lines + ctrl))
+    # A stop "Timestep too small ... cause unrecorded" (at 96.5 ns at tt, commit 27c5542: doc/failures/
+    # model-agree-start.md; the settle bench meets it too) is repeated once with a 3 % shorter largest
+    # step, as benches/settle/settle.py does; any other stop, or a second one, fails.
+    try:
+        r.run(name, "\n".join(lines + ctrl))
+    except SystemExit:
+        log = open(os.path.join(r.dir, name + ".log")).read()
+        if "cause unrecorded" not in log:
+            raise
+        t2 = f"{float(tmax[:-1]) * 0.97:.3g}p"
+        print(f"{name}: stopped ('cause unrecorded'); repeated with a {t2} largest step")
+        lines[-1] = f".tran {t2} {tstop:.4e} 0 {t2} uic"
+        r.run(name, "\n".join(lines + ctrl))
     rows = wrdata_read(os.path.join(r.dir, f"{name}_deck.txt"), 5)
     if rows[-1][0] < tstop * 0.999:
         fail(f"{name}: the deck stopped at {rows[-1][0] * 1e9:.2f} ns, before {tstop * 1e9:.0f} ns")

@@ -18,3 +18,10 @@ with FUP = FDN = 1 throughout, so pump 1's and pump 2's legs run against each ot
 divider's edges once it runs regularly; the whole deck then puts REF's edges on them and holds the
 loop until 0.3 ns after the first REF edge past 10 ns, when both of the detector's inputs have
 fired and reset it. The step moves to edge 14 (about 55 ns), pllsim starts from edge 7.
+
+Then: the held start's run (`signoff sim ... agree --corner tt`, commit 27c5542, 2026-12-20)
+stopped the whole deck at 96.5 ns, "Timestep too small ... cause unrecorded" (5 ps, reltol 2e-3);
+the pre-run put REF from 4.323 ns and held the loop to 12.623 ns (the divider's edges at 8.337 and
+12.338 ns: with the hold, REF from 4.3 ns already met them within 23 ps). The unheld run of 829a997
+had run its 130 ns. Fix: such a stop is repeated once with a 3 % shorter largest step, as the
+settle bench does (doc/failures/settle-dosc-rounding-stop.md on main).
