@@ -25,3 +25,45 @@ divider (160 devices, doc/failures/div-lean-register.md) is in all six. The firs
 with that divider's power-up (DIV rises at 0, 1.0, 2.2, 4.6, 9.4 ns at tt): REF's first edge at
 4.3 ns instead of 3.4 ns, phase0 measured against DIV's first rise after 1 ns before REF's edge.
 Still open: fewer devices in the deck (bias 145, wdet 149, pfd 131, divider 160).
+
+Second finding (same day): every run logged "Reducing trtol to 1 for xspice 'A' devices". ngspice lowers
+the truncation-error tolerance from 7 to 1 in any deck with XSPICE devices (here the d_cosim logic and
+its bridges) unless `set xtrtol=N` is given in the control section. Runs of 14 ns from power-up (tt,
+/tmp copies of commit c104ce4, trap, reltol 2e-3):
+
+| run | xtrtol | largest step | wall s | points | iterations | DIV rises at 4.6 / 9.4 ns |
+|---|---|---|---|---|---|---|
+| E2 | (1) | 5 ps | 101.7 | 3303 | 12269 | 4.606136 / 9.421785 ns |
+| G | 7 | 5 ps | 81.9 | 2858 | 10823 | 4.607160 / 9.421860 ns |
+| L | 7 | 6 ps | stopped at 9.50 ns (timestep too small, at a DIV edge) | | | |
+| H, I | 7 | 8, 10 ps | stopped at 79 and 43 ps | | | |
+| J, K | 7 | 8, 10 ps, VDD ramped over 200 ps | stopped at 228 and 183 ps | | | |
+
+Fix: `set xtrtol=7` in benches/loop_tt.inc (20 % less wall time than E2); the largest step stays 5 ps.
+With xtrtol = 7 the points are nearly at the 5 ps floor (200 a ns): a larger step is what would pay
+next, and the divider's TSPC cell and the power-up stop it (open).
+
+Third finding: the whole lock_tt at 5 ps (trap, reltol 2e-3, trtol 1 as ngspice sets it; run lt2,
+commit 92b0c8a, tt, 2026-12-20) stopped at 208.37 ns, still acquiring (REF edge 51), with "timestep too
+small" (cause unrecorded by ngspice), after 1396 s (6.7 wall s per simulated ns, 49798 points).
+Three full runs of commit af06317 follow to pick a setting that holds for the whole 440 ns: trap at
+4 ps, gear at 5 ps, trap at 5 ps, each with reltol 2e-3 and xtrtol 7 (runs lt3a, lt3b, lt3c).
+
+Fourth finding: lt3a (trap, 4 ps) stopped at 32.3 ns with "trouble with node vf8#branch": the source
+that held the fine trim's bit F8 at VDD, straight on the bias's switch gates (a source branch whose
+current is only gate charge and gate tunnelling, pA, fails the Newton test when the gates kick).
+Fix: every code bit reaches its pin through 2 kohm (benches/loop_tt.inc), about a kit x1 cell's output
+resistance, as the logic's registers drive these pins in the product.
+
+Fifth finding: lt3c (trap, 5 ps, reltol 2e-3, xtrtol 7, commit af06317 with the 206 -> 160-device
+divider and the first rebuilt PFD) ran the whole 440 ns in 2631 s (6.0 wall s per simulated ns with
+eight runs on the machine) and locked: ACQ off at 368.4 ns, LOCK at 432.4 ns, phase error of the last
+8 cycles 2.2 ps with 0.27 ps of drift, 14.6 ppm; lock_flag 0 only because LOCK rose 8 ns before the
+end. lt3b (gear, 5 ps) stopped at 172.4 ns and lt2 (trap, 5 ps, xtrtol 1) at 208.4 ns, each about
+0.1 ns after a REF edge, cause unrecorded. The later lock than lt1's (ACQ off 283.5 ns) comes from the
+power-up: the divider's register starts at 00000, its edges at 0, 1.0 and 2.2 ns hold DN on before
+REF's first edge, and VC falls from 0.352 to about 0.20 V in 10 ns (lock_wave.txt of lt3c); VZ takes
+about 200 ns to come back. lock_tt now runs 490 ns (about 49 wall minutes at lt3c's rate, over the
+45-minute budget for the whole run: open). Ways to shorten it: a divider that powers up loading its
+modulus, or a bench that starts as the product does (presets held while the bias settles and the
+divider runs, then released).
