@@ -25,3 +25,14 @@ the pre-run put REF from 4.323 ns and held the loop to 12.623 ns (the divider's 
 12.338 ns: with the hold, REF from 4.3 ns already met them within 23 ps). The unheld run of 829a997
 had run its 130 ns. Fix: such a stop is repeated once with a 3 % shorter largest step, as the
 settle bench does (doc/failures/settle-dosc-rounding-stop.md on main).
+
+At ss (`signoff sim ... agree --corner ss`, commit 27c5542, 2026-12-20; 1303 s wall, whole deck
+794 s for 130 ns): the held start worked (phase error -0.4 ps at the release), but the deck then
+moved to about -150 ps and back: the searched lock's VC (pllsim: 0.3278 V) is about 17 mV above
+where the whole deck runs at 4.0 GHz (0.310 V), 2 % of frequency through KVCO 4.7 GHz/V, so the
+deck's loop slews VC and Cz after the release and is still drifting (+5 ps a cycle) at the step.
+step_error_pct = 108.4 (max 20). Still open: the model's oscillator table against the whole deck
+(the osc deck's loads and its 5 ps, reltol 2e-3 settings at ss; compare doc/failures/
+model-agree-baseline.md's 0.5 % at tt), and a definition of the deck's response that does not
+take its own drift for the step's (for instance a second, unstepped deck from the same start:
+twice the cost).
