@@ -36,3 +36,8 @@ step_error_pct = 108.4 (max 20). Still open: the model's oscillator table agains
 model-agree-baseline.md's 0.5 % at tt), and a definition of the deck's response that does not
 take its own drift for the step's (for instance a second, unstepped deck from the same start:
 twice the cost).
+
+Then at tt with the repeat (commit 69e24bb, 2026-12-20): the 5 ps deck stopped again ("cause
+unrecorded"; the repeat's log replaced the first's, and the unrepeated run of 27c5542 had stopped
+at 96.49 ns), and the 4.85 ps repeat was still running when this helper stopped at 23:35 UTC
+(stopped by its id, no figure). agree at tt has no figure on the held start yet; still open.
