@@ -194,6 +194,14 @@ tuning:
 agree-tt agree-ss agree-ff: agree-%: model
 	signoff sim signoff/alpcap.toml agree --corner $*
 
+# lock_tt's start (benches/lock_codes.inc, generated; its header names the run, commit and date): the
+# model bench's measurements at tt and pllsim's calibration of the logic, then the loop in lock until
+# the fine trim settles (bench lock_codes, benches/model/measure.py lockcodes); about 5 core-minutes.
+.PHONY: lock-codes
+lock-codes: model
+	signoff sim signoff/alpcap.toml lock_codes --corner tt --out $(BUILD)/signoff/lock_codes
+	cp $(BUILD)/signoff/lock_codes/spec/lock_codes/tt/lock_codes.inc benches/lock_codes.inc
+
 # pfd and wdet: the block benches (signoff benches, no row uses them; the loop model reads their
 # figures) at each corner, and their sizing sweeps. Each leaves its deck and log under
 # build/signoff/alpcap.sim.BENCH/.
@@ -222,3 +230,9 @@ pfd-skew-ends:
 .PHONY: pfd-skew-late-tt pfd-skew-late-ss pfd-skew-late-ff
 pfd-skew-late-tt pfd-skew-late-ss pfd-skew-late-ff:
 	signoff sim signoff/alpcap.toml pfd_skew_late --corner $(subst pfd-skew-late-,,$@)
+
+# The model bench's lock transient at one corner (make model-plot-tt after make model-tt): pllsim's
+# step 16 -> 17.6 from the searched lock, captioned with the run's corner, date and commit.
+model-plot-%:
+	/usr/bin/python3 benches/model/plot_step.py $(BUILD)/signoff/alpcap.sim.model/spec/model/$*/step_16_to_17.6.txt plots/model_step_$*.png \
+	  "bench model, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): pllsim (model) on the blocks' measured parameters, searched lock, step N 16 -> 17.6"

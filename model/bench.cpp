@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <fstream>
 #include <memory>
 #include <stdexcept>
@@ -143,12 +144,69 @@ struct StepResult {
   BringUp b;
 };
 
+// The same-band test's half-span (the logic's SPAN, in 1/256 of f(VMID)), as the register block
+// would be programmed from the oscillator measured at the corner: the least, over every band and
+// coarse code, of the band's reach from f(VMID) up to VC = VDD - 0.2 V and down to VC = 0.2 V (the
+// plan's usable VC, F8). The logic's default (26, 10.2 %) is below a 10 % step from a start that
+// lies up to half a band from f(VMID): at tt the step 16 -> 17.6 left band 21 for a new search
+// (doc/failures/model-same-band-span.md).
+int measured_span(const Params& p) {
+  const double vm = p.filt.vmid, lo = 0.2, hi = p.vdd - 0.2;
+  double s = 1.0;
+  for (int c = 0; c < std::max(1, p.osc.ncoarse()); ++c)
+    for (int b = 0; b < 32; ++b) {
+      const double fm = p.osc.freq(vm, b, c);
+      s = std::min({s, p.osc.freq(hi, b, c) / fm - 1, 1 - p.osc.freq(lo, b, c) / fm});
+    }
+  return std::clamp(int(std::floor(s * 256)), 1, 255);
+}
+
 // The band whose f(VMID) lies nearest f (coarse code 0): the manual codes' band.
 int nearest_band(const Params& p, double f) {
   int best = 0;
   for (int k = 1; k < 32; ++k)
     if (std::fabs(p.osc.freq(p.filt.vmid, k, 0) - f) < std::fabs(p.osc.freq(p.filt.vmid, best, 0) - f)) best = k;
   return best;
+}
+
+// The sequencer's states (rtl/README.md) by number, for the calibration trace.
+static const char* state_name(int s) {
+  static const char* names[] = {"OFF", "BIAS", "PRE", "BAND", "GAIN", "SINK", "SOURCE", "LOAD",
+                                "TRACK", "LOCKED", "CHANGE", "FAIL"};
+  return (s >= 0 && s < 12) ? names[s] : "?";
+}
+
+// Why a searched lock failed: the calibration as the logic ran it, one line each time the state or a
+// code on the pins changed (the logic's counts are made over CNT_WIN cycles with these codes on the
+// pins), with the oscillator's mean frequency and VC, VZ over the stretch that ended there, and the
+// state the logic left for FAIL.
+static void print_cal_trace(const std::string& name, const std::vector<Record>& rec) {
+  if (rec.empty()) return;
+  std::size_t from = 0;
+  int last_state = -1;
+  auto same = [](const Record& a, const Record& b) {
+    return a.state == b.state && a.band == b.band && a.coarse == b.coarse && a.ip == b.ip && a.ts == b.ts &&
+           a.tz == b.tz;
+  };
+  int lines = 0;
+  for (std::size_t i = 1; i <= rec.size(); ++i) {
+    if (i < rec.size() && same(rec[i], rec[from])) continue;
+    const auto& a = rec[from];
+    double f = 0, vc = 0, vz = 0;
+    for (std::size_t j = from; j < i; ++j) { f += rec[j].f_cycle; vc += rec[j].vc; vz += rec[j].vz; }
+    const double n = double(i - from);
+    if (a.state >= 1 && lines < 400) {
+      std::printf("cal %s: %8.3f us %-6s %5zu cycles, coarse %d band %2d Ip %2d TS 0x%02X TZ 0x%02X; f %.4f GHz, "
+                  "VC %.4f V, VZ %.4f V\n",
+                  name.c_str(), a.t * 1e6, state_name(a.state), i - from, a.coarse, a.band, a.ip, a.ts, a.tz,
+                  f / n / 1e9, vc / n, vz / n);
+      ++lines;
+    }
+    if (i < rec.size() && rec[i].state == 11 && a.state != 11) last_state = a.state;
+    from = i;
+  }
+  if (last_state >= 0)
+    std::printf("cal %s: CAL_FAIL raised from state %s (%d)\n", name.c_str(), state_name(last_state), last_state);
 }
 
 StepResult run_step(const Params& p, const StepCase& c, const BenchOpts& o, bool manual) {
@@ -158,6 +216,7 @@ StepResult run_step(const Params& p, const StepCase& c, const BenchOpts& o, bool
   const double T = 1.0 / p.fref;
   const NValue a = n_of(c.n0), b = n_of(c.n1);
   e.in = bench_inputs(p, a.nint, a.nfrac);
+  if (!manual) e.in.span = measured_span(p);
   if (manual) {  // CAL_SKIP with lock_tt's preset codes (benches/lock_codes.inc): the band nearest
     e.in.cal_skip = true;  // the start at VMID, Ip code 16, source trim 0x80, sink trim 0x40
     e.in.band_set = nearest_band(p, c.n0 * p.fref);
@@ -168,9 +227,12 @@ StepResult run_step(const Params& p, const StepCase& c, const BenchOpts& o, bool
     e.in.fine_set = 256;
   }
   r.b = bring_up(e, T);
+  // the calibration as the logic ran it, for the first case (the bench's log shows each count's codes)
+  if (r.b.locked && !manual && c.name == "16_to_17.6") print_cal_trace(c.name, e.rec);
   if (!r.b.locked) {
     r.why = r.b.cal_fail ? "calibration failed (CAL_FAIL) at the start frequency"
                          : "no lock within the bring-up's time";
+    print_cal_trace(std::string(manual ? "manual_" : "") + c.name, e.rec);
     write_wave(o.wave_dir, std::string(manual ? "manual_" : "step_") + c.name, e.rec, 0);
     return r;
   }
@@ -277,13 +339,15 @@ int model_bench(const Params& p, const BenchOpts& o) {
               p.corner.c_str(), p.vdd, p.filt.rz, p.filt.cz * 1e12, p.filt.cp * 1e12, p.filt.r_prec, p.filt.r_prez,
               p.t_rst * 1e12, p.win_narrow[0] * 1e12, p.win_wide[0] * 1e12, p.early_offset * 1e12);
   for (const auto& d : p.defaults) std::printf("plan default (not measured): %s: %s\n", d.first.c_str(), d.second.c_str());
+  std::printf("same-band span: %d / 256 (%.1f %%) of f(VMID), from the measured bands over VC 0.2 V .. VDD - 0.2 V\n",
+              measured_span(p), measured_span(p) / 2.56);
   // Steps of 10 % within one band from a searched lock (R2, R7).
   std::vector<std::string> failed;
   if (step_cases(p, o, false, failed)) return 0;
   // The rows have no figure (the bench prints none, so signoff fails them). For the designers, the
   // same steps with lock_tt's preset codes (no search, no trims), under names no row reads.
-  std::printf("rows lock_time, bw_lock, pm_lock, pm_acq, bw_acq: NO FIGURE (the searched lock failed); "
-              "diagnostic run with the manual codes follows\n");
+  std::printf("rows lock_time, bw_lock, pm_lock, pm_acq, bw_acq: a step gave no figure (no searched lock, or no "
+              "lock time: below); diagnostic run with the manual codes follows\n");
   step_cases(p, o, true, failed);
   for (const auto& f : failed) std::printf("failed: %s\n", f.c_str());
   // The linear loop at the plan's preset codes (Ip code 16, TS = TZ = 0x80), in the band nearest
@@ -364,6 +428,80 @@ int agree_codes(const Params& p) {
   }
   std::printf("agree_codes band %d coarse %d ip %d ts %d tz %d fine %d vc %.5f vz %.5f %s\n", c.band, c.coarse, c.ip,
               c.ts, c.tz, c.fine, vc0, vz0, searched ? "searched" : "preset");
+  return 0;
+}
+
+// lock_codes: the codes that the logic's calibration gives at N = 16 (make lock-codes writes them into
+//   benches/lock_codes.inc, lock_tt's start): a searched lock as the bench `model` runs it (reset,
+//   band search, gain, sink and source trims, LOAD, lock), then the loop left in lock until the fine
+//   trim settles (the fine code's median over kSettledBlocks blocks of 512 REF cycles within a step
+//   of the median over the blocks before, TS and TZ unchanged: below); at most kMaxSettle of loop
+//   time. The fine code given is that median (a read at one block's end can be a retrim probe's).
+//   Prints one line "lock_codes ..." with the codes, VC and VZ (means over the last 64 cycles), the
+//   time it took and whether it settled; exits 1 if the searched lock failed.
+static constexpr int kSettledBlocks = 8;
+static constexpr double kMaxSettle = 400e-6;
+
+int lock_codes(const Params& p) {
+  const double T = 1.0 / p.fref;
+  auto logic = make_verilated_logic();
+  Engine e(p, *logic);
+  e.in = bench_inputs(p, 16, 0);
+  const auto b = bring_up(e, T);
+  if (!b.locked) {
+    std::printf("lock_codes: the searched lock failed (%s)\n", b.cal_fail ? "CAL_FAIL" : "no lock");
+    print_cal_trace("lock_codes", e.rec);
+    return 1;
+  }
+  const double t_lock = e.now();
+  // The fine code read at each block's end; settled when the median of the last kSettledBlocks
+  // reads lies within a step of the median of the kSettledBlocks before, with TS and TZ unchanged
+  // over both. (The retrim's probes move the fine code by +-K steps for up to 1024 cycles, and the
+  // fine trim dithers by a step: at tt the code reached 174 from 256 in about 170 us, then read
+  // 173..175 with probes to 151 and 197, so "no change at all" never held.)
+  std::vector<int> fines;
+  std::vector<std::pair<int, int>> trims;
+  auto median = [](std::vector<int> v) { std::sort(v.begin(), v.end()); return v[v.size() / 2]; };
+  bool settled = false;
+  int fine_med = e.out().fine;
+  while (e.now() < t_lock + kMaxSettle && !settled) {
+    e.run_until(e.now() + 512 * T);
+    const auto o = e.out();
+    fines.push_back(o.fine);
+    trims.push_back({o.ts, o.tz});
+    const std::size_t n = fines.size(), k = kSettledBlocks;
+    if (n >= 2 * k && o.lock) {
+      const int a = median(std::vector<int>(fines.end() - k, fines.end()));
+      const int b = median(std::vector<int>(fines.end() - 2 * k, fines.end() - k));
+      bool same = true;
+      for (std::size_t i = n - 2 * k; i < n; ++i) same = same && trims[i] == trims.back();
+      if (same && std::abs(a - b) <= 1) { settled = true; fine_med = a; }
+    }
+  }
+  if (!settled && !fines.empty())
+    fine_med = median(std::vector<int>(fines.end() - std::min<std::size_t>(kSettledBlocks, fines.size()), fines.end()));
+  const int quiet = settled ? kSettledBlocks : 0;
+  const auto o = e.out();
+  // the whole run, one line a REF cycle, where PLLSIM_WAVE names a folder (never committed)
+  if (const char* wd = std::getenv("PLLSIM_WAVE")) write_wave(wd, "lock_codes", e.rec, 0);
+  // VC, VZ and the phase error: means over the last 64 cycles of a block whose fine code was the
+  // median one (a block ending inside a retrim probe holds VC and VZ off their rest)
+  double vc = 0, vz = 0, pe = 0;
+  const std::size_t n = std::min<std::size_t>(64, e.rec.size());
+  std::size_t end = e.rec.size();
+  for (std::size_t j = fines.size(); j-- > 0;) {
+    const std::size_t back = 512 * (fines.size() - 1 - j);  // one record a REF cycle, 512 a block
+    if (fines[j] == fine_med && back + n <= e.rec.size()) { end = e.rec.size() - back; break; }
+  }
+  for (std::size_t i = end - n; i < end; ++i) {
+    vc += e.rec[i].vc;
+    vz += e.rec[i].vz;
+    pe += e.rec[i].phase_err;
+  }
+  std::printf("lock_codes coarse %d band %d ip %d ts %d tz %d fine %d vc %.5f vz %.5f lock %d settled %d "
+              "t_lock_us %.3f t_settle_us %.3f pe_ps %.2f\n",
+              o.coarse, o.band, o.ip, o.ts, o.tz, fine_med, vc / n, vz / n, o.lock, quiet >= kSettledBlocks,
+              (b.t_lock - b.t_start) * 1e6, (e.now() - t_lock) * 1e6, pe / n * 1e12);
   return 0;
 }
 
