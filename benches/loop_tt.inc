@@ -1,8 +1,15 @@
 * Body of the typical-corner loop deck (lock_tt): sources, presets, the logic through d_cosim, the run
 * and its measures. Included after the blocks and the top. The kit cells (HB1xp67, INVx1) come with signoff.
 
-.param tstop=490n
+.param tstop=450n
 .param tref0=4.3n
+* The loop is held (FUP = FDN = 1, as the logic holds it while the presets hold) until thold, so that
+* the divider's power-up edges (0, 1.0, 2.2 ns: its register starts at 00000) meet no open loop; the
+* logic releases it on a REF cycle in the product, here 1 ns after REF's third edge.
+.param thold=13.3n
+* Frequency offset at the release: VC and VZ start 20 mV below the lock codes' VC (about 3 % at tt).
+.param dvc=-20m
+.csparam thold_c={thold}
 .csparam tstop_c={tstop}
 .csparam tref0_c={tref0}
 Vdd VDD 0 {vdd}
@@ -61,7 +68,10 @@ Rc_f5 F5 cF5 2k
 Rc_f6 F6 cF6 2k
 Rc_f7 F7 cF7 2k
 Rc_f8 F8 cF8 2k
-xtop REF IREF VDD 0 0 0 0 VDD ACQ 0 0
+* FUP and FDN from a bench source through 200 ohm (a logic output's resistance), high until thold.
+Vholds holds 0 PWL(0 {vdd} {thold} {vdd} {thold+30p} 0)
+Rhold holds HOLD 200
+xtop REF IREF VDD 0 0 HOLD HOLD VDD ACQ 0 0
 + cB0 cB1 cB2 cB3 cB4 cK0 cK1 cP0 cP1 cP2 cP3 cP4
 + cTS0 cTS1 cTS2 cTS3 cTS4 cTS5 cTS6 cTS7 cTZ0 cTZ1 cTZ2 cTZ3 cTZ4 cTZ5 cTZ6 cTZ7
 + cF0 cF1 cF2 cF3 cF4 cF5 cF6 cF7 cF8
@@ -70,7 +80,7 @@ xtop REF IREF VDD 0 0 0 0 VDD ACQ 0 0
 * Logic: lock detector (REF domain) and MASH 1-1-1 (DIV domain) in Icarus, through d_cosim.
 .include logic_cosim.inc
 
-.ic v(VC)={vc0} v(VZ)={vz0}
+.ic v(VC)={vc0+dvc} v(VZ)={vz0+dvc}
 * The run starts from power-up (uic): every node at 0 V but VC and VZ, which start at their presets.
 * The whole loop's operating point does not solve in ngspice (the filter's off switches and the
 * detector's state nodes; see doc/failures/loop-op.md), and a power-up start is what the SoC gives.
@@ -88,12 +98,10 @@ set xtrtol=7
 save v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ) v(LOCK) v(WIN_N) v(WIN_W)
 run
 rusage all
-* First comparison: REF's first rising edge at the PFD input against DIV's first rising edge after
-* 1 ns before it. From power-up the divider's register starts at 00000 and DIV rises at 0, 1.0 and
-* 2.2 ns before the moduli loaded at C1's first rise take over; its next rises come at 4.6 and 9.4 ns
-* (tt, 2026-12-20, the oscillator still starting), so REF's first edge at 4.3 ns leaves about +300 ps.
-meas tran t_ref1 when v(REF)=0.35 rise=1
-let td_div1 = tref0_c - 1e-9
+* First comparison after the release: REF's first rising edge after thold against DIV's first rising
+* edge after 2 ns before it (positive: DIV late).
+meas tran t_ref1 when v(REF)=0.35 rise=1 td=$&thold_c
+let td_div1 = t_ref1 - 2e-9
 meas tran t_div1 when v(DIVOUT)=0.35 rise=1 td=$&td_div1
 let phase0_ps = (t_div1 - t_ref1)*1e12
 print phase0_ps
