@@ -192,7 +192,7 @@ tuning:
 # The bench agree (model against the whole transistor deck's phase step), one target a corner.
 .PHONY: agree-tt agree-ss agree-ff
 agree-tt agree-ss agree-ff: agree-%: model
-	signoff sim signoff/alpcap.toml agree --corner $*
+	signoff sim signoff/alpcap.toml agree_loop --corner $*
 
 # lock_tt's start (benches/lock_codes.inc, generated; its header names the run, commit and date): the
 # model bench's measurements at tt and pllsim's calibration of the logic, then the loop in lock until
