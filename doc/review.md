@@ -13,21 +13,21 @@ line below names that run, its figure is there. Rows not met stand in signoff/pe
 | | finding | test or run that covers it | latest figure and run | state |
 |---|---|---|---|---|
 | R1 | Pump legs drift with VC; the tenfold lever removes the integral path | bench pump (benches/pump.sp): each leg and both differences over VC 0.2..VDD-0.2 V | tt: legs within 0.17 %, differences within 0.04 uA; ff: 0.21 %, 0.04 uA; ss at -40 C: 0.41 %, 0.07 uA; ss (125 C): Iup1 1.35 % low at VC = 0.465 V, d_up within 0.27 uA (schematic, `signoff sim ... pump`, 2026-12-20, doc/failures/cp-legs-flat-servo.md attempt 3) | met at tt, ff, ss -40 C; missed at the top of VC at ss 125 C after three attempts (pending) |
-| R2 | A 14 % band can't hold a 10 % move | bench osc prints each band's span at every corner and temperature end; the model's lock time of a 10 % step | least overlap of adjacent bands 23 % or more at every corner and end (schematic, bench osc, doc/vco-datasheet.md); lock_time: see the model line in doc/results.md | covered; lock_time per doc/results.md |
+| R2 | A 14 % band can't hold a 10 % move | bench osc prints each band's span at every corner and temperature end; bench model's lock time of 10 % steps within one band from a searched lock | overlap of adjacent bands 23 % or more everywhere (schematic, bench osc, doc/vco-datasheet.md); same-band span from the measured bands 16.4 / 12.1 / 19.5 %, lock_time 1.056 / 0.584 / 0.924 us at tt / ss / ff (model on schematic block decks, h/lm cb31546 and 36f1a3b, 2026-12-20; the whole run's figures in doc/results.md) | met |
 | R3 | Leakage into VC and VZ is amplified tenfold | bench lf (presets off, 125 C); bench pump's off leakage | filter switches 0.068 nA at most (bench lf); pumps' off leakage 2.9 nA at ss, 125 C, VC = 0.55 V on the first cut; the rebuilt pumps' leakage at the lowest Ip is for the spe bench (next stage) | partly covered (spe: next stage) |
 | R4 | Open-loop trims null DC current, not charge | the fine trim into VZ from EARLY in lock (rtl/finetrim.sv); logic bench case "drifting offset (R4)" | logic bench: the fine trim follows 0 -> 15 nA into VZ over 40 us (model, `pllsim logic`, case passes) | covered in the model; spe (next stage) |
 | R5 | Trim DACs can't reach the mismatch | bench dac (both 8-bit trims, Ip DAC); spe per seed (next stage) | TS, TZ monotonic at tt, range 0.5..1.5 x 0.9 Ip, steps 0.11..0.38 % of Ip (schematic, bench dac, tt, doc/failures/bias-dacs-first-run.md attempt 3); ss sweep stopped at code 225 | partly covered: seeds are the spe bench's (next stage) |
-| R6 | Acquisition phase margin at the fast corner | bench model at tt, ss, ff: pm_acq | see doc/results.md (pm_acq at every corner) | per doc/results.md |
-| R7 | The switch to lock mode can leave work for the integral path | bench model: lock time of a 10 % step; logic bench case "mode switch (R7)" | logic bench: one switch, no toggling, LOCK 16 cycles after it (model, case passes); lock_time: doc/results.md | covered |
+| R6 | Acquisition phase margin at the fast corner | bench model at tt, ss, ff: pm_acq | 59.1 / 63.0 / 52.6 deg at tt / ss / ff (model, h/lm runs as R2); doc/results.md | met |
+| R7 | The switch to lock mode can leave work for the integral path | bench model: lock time of a 10 % step; logic bench case "mode switch (R7)"; settle's tail after LOCK | logic bench: one switch, no toggling (model); worst lock time 1.056 us at tt, the switch inside it (model); settle's tail drift -6.4 / -0.16 ps/us at tt / ss (make settle-tt, -ss, h/loop2 81d8cc9) | met |
 | R8 | The whole-transistor runs may not fit CI | doc/ci-time.md (generated from the whole run's folders); doc/failures/loop-deck-speed.md | see doc/ci-time.md | per doc/ci-time.md |
-| R9 | "Bandwidth" has two meanings | pllsim prints crossover and -3 dB bandwidth, both phase margins with the sampling delay; `pllsim loop FILE` for a loop written by hand; tests/model/test_loop.cpp on a known loop | bw_lock is the -3 dB bandwidth of the closed loop, the crossover printed beside it (bench model's log) | covered |
+| R9 | "Bandwidth" has two meanings | pllsim prints crossover and -3 dB bandwidth, both phase margins with the sampling delay; `pllsim loop FILE` for a loop written by hand; tests/model/test_loop.cpp on a known loop | in lock, crossover / -3 dB: 1.80 / 2.13, 2.04 / 2.35, 1.93 / 2.39 MHz at tt / ss / ff (model, h/lm runs as R2); the row is judged on both (1.77..2.48 MHz within 1.5..4) | met |
 
 ## Review of the first cut (F1..F13)
 
 | | finding | test or run that covers it | latest figure and run | state |
 |---|---|---|---|---|
 | F1 | The oscillator can't reach 5.0 GHz at ss; 5.4:1 needed | bench osc at tt, ss, ff and -40/125 C (rows range_low, range_high, band_overlap) | lowest band <= 1.98 GHz, highest >= 6.92 GHz, overlap >= 23 % over all nine corner and temperature runs (schematic, bench osc, commit f03d533, doc/vco-datasheet.md); the whole run's figures in doc/results.md | met |
-| F2 | The loop runs at 1.8 times its planned gain; the gain is curved | bench osc prints KVCO's least and greatest over the usable VC of each band; filter rescaled (Rz 1.9 kohm, Cz 30 pF, Cp 0.79 pF); Ip DAC; model rows after the gain trim | KVCO within +-7.2 % over a band's usable VC at every corner (bench osc); bw_lock, bw_acq after the gain trim: doc/results.md | KVCO met; Ip DAC steps up to 7.1 % (limit 5 %, pending) |
+| F2 | The loop runs at 1.8 times its planned gain; the gain is curved | bench osc prints KVCO's least and greatest over the usable VC of each band; filter rescaled (Rz 1.9 kohm, Cz 30 pF, Cp 0.79 pF); Ip DAC; model rows after the gain trim | KVCO within +-7.2 % over a band's usable VC at every corner (bench osc); after the gain trim (Ip 13 / 15 / 12) bw_lock 1.77..2.48 MHz and bw_acq at most 15.6 MHz at tt / ss / ff (model, h/lm runs as R2) | KVCO and loop rows met; Ip DAC steps up to 7.1 % (limit 5 %, pending) |
 | F3 | The pumps' switching leaves a net current that swings with VC | bench charge (benches/charge.sp): net current at zero phase error, lock and acquisition | -25.0 nA at tt, -22.4 nA at ss (lock, VC = VZ = 0.35 V; schematic, bench charge, doc/failures/cp-net-charge-pump1.md attempt 3); ff not run | missed (+-5 nA) after three attempts; the fine trim into VZ takes it out in lock (pending) |
 | F4 | Pulsed trims can't cancel a DC error; the preset made the integral path lopsided | fine trim F8..F0 into VZ (spice/bias.sp), stepped in lock from EARLY (rtl/finetrim.sv); lock_tt at the design's mid-codes | fine trim at ss: -170 .. +166 nA over 512 codes, largest step 1.85 nA (3.5 ps), one step of -0.36 nA (schematic, bench dac, attempt 3); lock_tt runs at TS = TZ = 0x80, fine 256 | built; fine trim not monotonic at ss (pending) |
 | F5 | The window detector's narrow window shuts at ff | bench wdet at tt, ss, ff: both windows, both classes, EARLY's offset | narrow 19.0 (ff) / 21..25.1 (ss) / 15.0 ps; wide 160..190 ps; fractional 500..575 ps / 1600..1750 ps (schematic, bench wdet, 2026-12-20, doc/failures/wdet-narrow-window-ss.md) | met |
@@ -35,7 +35,7 @@ line below names that run, its figure is there. Rows not met stand in signoff/pe
 | F7 | The trims can't reach the mismatch | matched devices at higher density; trims switching replica and leg segments together (spice/bias.sp); spe with 8 seeds (next stage) | segmented trims built, range +-50 % of 0.9 Ip (bench dac); seeds not run | open: spe is the next stage |
 | F8 | The pumps lose headroom at ss near the top of VC | bench pump at every corner over the usable VC | see R1: at ss 125 C Iup1 is 1.35 % low at VC = 0.465 V | partly met (pending with R1) |
 | F9 | Pump 1's and pump 3's pulses are aligned only on the bench's equal loads | bench pfd (benches/pfd.sp) at tt, ss, ff on the real loads (cp1, cp2, cp3, bias, lf, wdet) with VC = VZ = VDD/2; benches/sizing/pfd_skew.sp at the usable VC ends | largest of the eight skews 0.113 / 0.174 / 0.089 ps, t_rst 15.9 / 20.1 / 12.9 ps at tt / ss / ff (schematic, bench pfd, commit 6267ef3, 2026-12-20); at VC = 0.2 V and VDD - 0.2 V at most 0.40 ps (pfd_skew, ss); doc/failures/pfd-pair-skew-real-loads.md | met |
-| F10 | lock_tt can't fail "holds lock" and stops before settling | lock_tt judges holding by the measured REF-to-DIV phase error of the last cycles (inside 20 ps, drift under 2 ps) with LOCK and ACQ, from a frequency offset and a phase error; bench settle at every corner, one case fractional | lock_tt and settle figures: doc/results.md | per doc/results.md |
+| F10 | lock_tt can't fail "holds lock" and stops before settling | lock_tt judges holding by the measured REF-to-DIV phase error of the last 8 cycles (inside 20 ps, drift under 2 ps) with LOCK and ACQ, from the trims' codes (make lock-codes), a frequency offset and a phase error; settle (make settle-CORNER, out of the whole run for its cost) at every corner, one case fractional; cycles at every corner | settle: tt int lock_flag 1, 6.97 ppm; tt frac 1, 30.0 ppm; ss int 1, 0.38 ppm; ff int 0, 79.5 ppm (-74 ps static error from the preset fine code: doc/failures/settle-ff-fine-code.md) (phase model for oscillator and divider, the rest schematic, h/loop2 81d8cc9 and 5bef02c); cycles count_error 0, correction_sign 1 at tt, ss, ff (schematic, h/loop2 eff9d6d); lock_tt: doc/results.md | settle missed at ff and not in the whole run (pending); cycles met |
 | F11 | LOCK can rise while loss of lock is blind; lock mode can stall | logic bench cases "F11 (a)" and "F11 (b)" | both pass (model, `pllsim logic`) | met |
 | F12 | The ring's 0.22 mW can't meet the jitter row | ring scaled: 1.62 mW at 4 GHz, tt (bench osc); jitter estimate (next stage) | 1.62 mW at 4 GHz, tt (schematic, bench osc) | power moved; jitter row: next stage |
 | F13 | A start-up resistor sits in the ring | no start-up resistor (spice/vco.sp); bench osc prints start-up from a supply ramp at both VC ends | start-up at most 3.89 ns over every corner, temperature end and VC end (schematic, bench osc, doc/vco-datasheet.md) | met |
@@ -44,9 +44,9 @@ line below names that run, its figure is there. Rows not met stand in signoff/pe
 
 | | finding | test or run that covers it | latest figure and run | state |
 |---|---|---|---|---|
-| C1 | Warming after the start-up trim can reverse the integral path | pump 3's codes retrimmed in lock by probes of the fine code (rtl/retrim.sv); logic bench case "warming after the trim (C1)"; spe from -40 to 125 C (next stage) | logic bench: the differences end at 0.015 and 0.020 of pump 1's current (limit 0.05..0.15): the case fails (model, `pllsim logic tests/cases/params_plan.txt`, 2026-12-20) | missed: listed in pending under logic_failures |
+| C1 | Warming after the start-up trim can reverse the integral path | pump 3's codes retrimmed in lock by probes of the fine code (rtl/retrim.sv); logic bench case "warming after the trim (C1)"; spe from -40 to 125 C (next stage) | logic bench: LOCK held through a +10 % drift of pump 3's legs, differences at the end 0.093 and 0.098 of pump 1's current (0.05..0.15) (model, `build/model/pllsim logic tests/cases/params_plan.txt`, commit after cced2ea, 2026-12-20; failures 0 of 14 cases) | met in the model; spe: next stage |
 | C2 | In fractional mode the wide window can reach a whole reference period | fractional class (W0 = 1) in wdet; LOCK also drops on a wrong DIV count (rtl/lockdet.sv) | fractional wide window 1600..1750 ps (schematic, bench wdet); logic bench cases pass | met |
-| C3 | The gain trim can't measure the kick with one preset switch | separate PREC and PREZ (spice/lf.sp); gain measured with VZ held and VC free (rtl/trim.sv) | logic bench case "trim" passes (model); filter leakage 0.068 nA (bench lf) | met |
-| C4 | The fine trim can cancel leakage by removing the integral path for DN errors | rtl/retrim.sv keeps Idn1 - Iup3 within 0.05..0.15 Ip; spe (next stage) | see C1: the same case ends outside 0.05..0.15 | open with C1 |
+| C3 | The gain trim can't measure the kick with one preset switch | separate PREC and PREZ (spice/lf.sp); gain measured with VZ held and VC free (rtl/trim.sv, base count after 1024 cycles: doc/failures/rtl-gain-base-settle.md) | logic bench case "trim" passes (model); bench model's gain trim picks Ip 13 / 15 / 12 at tt / ss / ff; the kick reads high by VZ's 6.5 mV offset (about 3 codes low at tt; open) | met; VZ offset open |
+| C4 | The fine trim can cancel leakage by removing the integral path for DN errors | rtl/retrim.sv keeps Idn1 - Iup3 within 0.05..0.15 Ip; logic bench cases C1 and R4; spe (next stage) | see C1: both differences end within 0.05..0.15 (model) | met in the model; spe: next stage |
 | C5 | A frequency change within the band doesn't clear LOCK | rtl/seq.sv: a new N clears LOCK and the counts, turns ACQ on, cancels the hold-off; logic bench case "frequency change in the band (C5)" | passes (model) | met |
 | C6 | After fractional to integer N the MASH keeps moving the divider | logic bench case "fractional to integer (C6)" | 0 of 728 counts after the change are not 16 (model) | met |
