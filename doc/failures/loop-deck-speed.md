@@ -67,3 +67,25 @@ about 200 ns to come back. lock_tt now runs 490 ns (about 49 wall minutes at lt3
 45-minute budget for the whole run: open). Ways to shorten it: a divider that powers up loading its
 modulus, or a bench that starts as the product does (presets held while the bias settles and the
 divider runs, then released).
+
+Sixth finding (2026-12-20, after h/pfd3's PFD and the generated lock codes): the same deck stops at the
+same time point run after run (lt5, and its copies lt6v1 with rshunt = 1e12 and lt6v3 with 5 ps bridge
+delays, all at 73.0625 ns), so a stop is a property of the deck and its options, not chance on this
+machine. Where the runs stopped ("cause unrecorded" unless named):
+
+| run | deck | options beyond trap, 5 ps, reltol 2e-3, xtrtol 7 | stopped at |
+|---|---|---|---|
+| lt4t1 | first rebuilt PFD, code bits through 2 kohm | none | 432.371 ns (LOCK's rise) |
+| lt4t2 | as lt4t1 | rshunt = 1e12 | ran 440 ns: ACQ off 368.4, LOCK 432.4 ns |
+| lt5, lt6v1, lt6v3 | h/pfd3's PFD | none; rshunt; bridge delays 5 ps | 73.0625 ns |
+| lt6v5 | h/pfd3's PFD | rshunt, chgtol = 1e-16 | passed 104 ns (stopped by hand for lt7) |
+| lt7x2 | held start, generated codes | none | 144.393 ns |
+| lt7x3 | as lt7x2 | chgtol = 1e-16, rshunt = 1e12 | 172.370 ns |
+| lt7x1 | as lt7x2 | chgtol = 1e-16 | see the run list below |
+
+Most stops fall 70 to 100 ps after a REF edge, where the detector's reset ends a pulse and the pumps'
+switches turn off; d_cosim logged no time reversal in any of them. A repeat inside the deck (run, and
+if it ended early, `reset` and `tran` again with tighter options) runs, but signoff judges a deck
+bench by its log, and the first run's "Timestep too small" line fails the bench (checked on a 20 ns
+copy, /tmp, 2026-12-20): only a command bench can repeat a stopped run, as settle and cycles do.
+Open: the cause inside the pumps' switching, and lock_tt as a command bench with one repeat.
