@@ -81,7 +81,7 @@ machine. Where the runs stopped ("cause unrecorded" unless named):
 | lt6v5 | h/pfd3's PFD | rshunt, chgtol = 1e-16 | passed 104 ns (stopped by hand for lt7) |
 | lt7x2 | held start, generated codes | none | 144.393 ns |
 | lt7x3 | as lt7x2 | chgtol = 1e-16, rshunt = 1e12 | 172.370 ns |
-| lt7x1 | as lt7x2 | chgtol = 1e-16 | see the run list below |
+| lt7x1 | as lt7x2 | chgtol = 1e-16 | 404.372 ns, after ACQ off (332.4 ns) and LOCK (396.4 ns); phase0 194 ps; 2512 s |
 
 Most stops fall 70 to 100 ps after a REF edge, where the detector's reset ends a pulse and the pumps'
 switches turn off; d_cosim logged no time reversal in any of them. A repeat inside the deck (run, and
