@@ -478,7 +478,9 @@ alter @vb3[pwl] = pb3A
 alter @vb4[pwl] = pb4A
 save v(OUTP) v(OUTN) v(CLKOUT) vsv#branch vsb#branch vsd#branch
 echo "run A: $&np dwells, $&tstop s"
-tran 1p $&tstop 0 5p
+* Largest step 4 ps: with 5 ps the 160-device divider's TSPC first cell (its load here) stopped three of
+* the nine corner and temperature runs of the clean-clone CI check, 2026-12-21 (doc/failures/osc-step-lean-divider.md).
+tran 1p $&tstop 0 4p
 * ---------------------------------------------------------------- measure A
 let fA = vector(nmax)
 let i = 0
@@ -941,9 +943,9 @@ while pass < 2
   if pass = 0
     * first pass: only the start-up and the five-point table
     let tcut = ts[i4g]
-    tran 1p $&tcut 0 5p
+    tran 1p $&tcut 0 4p
   else
-    tran 1p $&tstop 0 5p
+    tran 1p $&tstop 0 4p
   end
   let fB = vector(nmax)
   let nmeas = np
