@@ -111,11 +111,15 @@ the failure notes and the review table with the runs that made them.
 
 ## CI time (review R8)
 
-The table is doc/ci-time.md, generated from the last whole run. The budget: the whole `signoff run`
-within 200 core-minutes (so that a 2-core machine fits CI's 120 minutes) and 45 minutes on 8 cores;
-this stage's benches within 140 core-minutes. The whole transistor deck runs at about 5 to 7 wall
-seconds per simulated ns (doc/failures/loop-deck-speed.md has the runs); lock_tt (440 ns of it) is
-the longest single run.
+The table is doc/ci-time.md, generated from the last whole run (the clean-clone check of commit
+06c591f, 2026-12-21: .ci/run took 1780 s and ended SIGNOFF FAIL, see doc/results.md). The budget: the
+whole `signoff run` within 200 core-minutes (so that a 2-core machine fits CI's 120 minutes) and 45
+minutes on 8 cores; this stage's benches within 140 core-minutes. In that run the benches took 116
+core-minutes, but lock_tt stopped at 144 ns of its 450 (23 minutes); a whole lock_tt runs about 42
+minutes at 6.2 wall s per simulated ns (run lt7x1, 404 ns in 2512 s, doc/failures/loop-deck-speed.md),
+which puts the sum near 140 core-minutes and the longest bench near the 45-minute wall budget. settle
+and agree are out of the run for their cost (settle 23 to 50 core-minutes a corner and case, agree 21
+to 23 a corner).
 
 ## Layout of the repository
 

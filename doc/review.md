@@ -19,14 +19,14 @@ line below names that run, its figure is there. Rows not met stand in signoff/pe
 | R5 | Trim DACs can't reach the mismatch | bench dac (both 8-bit trims, Ip DAC); spe per seed (next stage) | TS, TZ monotonic at tt, range 0.5..1.5 x 0.9 Ip, steps 0.11..0.38 % of Ip (schematic, bench dac, tt, doc/failures/bias-dacs-first-run.md attempt 3); ss sweep stopped at code 225 | partly covered: seeds are the spe bench's (next stage) |
 | R6 | Acquisition phase margin at the fast corner | bench model at tt, ss, ff: pm_acq | 59.1 / 63.0 / 52.6 deg at tt / ss / ff (model, h/lm runs as R2); doc/results.md | met |
 | R7 | The switch to lock mode can leave work for the integral path | bench model: lock time of a 10 % step; logic bench case "mode switch (R7)"; settle's tail after LOCK | logic bench: one switch, no toggling (model); worst lock time 1.056 us at tt, the switch inside it (model); settle's tail drift -6.4 / -0.16 ps/us at tt / ss (make settle-tt, -ss, h/loop2 81d8cc9) | met |
-| R8 | The whole-transistor runs may not fit CI | doc/ci-time.md (generated from the whole run's folders); doc/failures/loop-deck-speed.md | see doc/ci-time.md | per doc/ci-time.md |
+| R8 | The whole-transistor runs may not fit CI | doc/ci-time.md (generated from the whole run's folders); doc/failures/loop-deck-speed.md | 116 core-minutes in the CI check of 06c591f with lock_tt stopped at 144 ns; about 140 with a whole lock_tt (about 42 minutes, run lt7x1); settle and agree out of the run for their cost | near both budgets; the whole deck's stops open |
 | R9 | "Bandwidth" has two meanings | pllsim prints crossover and -3 dB bandwidth, both phase margins with the sampling delay; `pllsim loop FILE` for a loop written by hand; tests/model/test_loop.cpp on a known loop | in lock, crossover / -3 dB: 1.80 / 2.13, 2.04 / 2.35, 1.93 / 2.39 MHz at tt / ss / ff (model, h/lm runs as R2); the row is judged on both (1.77..2.48 MHz within 1.5..4) | met |
 
 ## Review of the first cut (F1..F13)
 
 | | finding | test or run that covers it | latest figure and run | state |
 |---|---|---|---|---|
-| F1 | The oscillator can't reach 5.0 GHz at ss; 5.4:1 needed | bench osc at tt, ss, ff and -40/125 C (rows range_low, range_high, band_overlap) | lowest band <= 1.98 GHz, highest >= 6.92 GHz, overlap >= 23 % over all nine corner and temperature runs (schematic, bench osc, commit f03d533, doc/vco-datasheet.md); the whole run's figures in doc/results.md | met |
+| F1 | The oscillator can't reach 5.0 GHz at ss; 5.4:1 needed | bench osc at tt, ss, ff and -40/125 C (rows range_low, range_high, band_overlap) | lowest band <= 1.98 GHz, highest >= 6.92 GHz, overlap >= 23 % over all nine corner and temperature runs (schematic, bench osc, commit f03d533, doc/vco-datasheet.md); with the leaner divider three runs stopped at a 5 ps step in the CI check of 06c591f; at 4 ps all nine meet: <= 1.98 GHz, >= 6.94 GHz, >= 22.9 % (schematic, `signoff sim ... osc`, 2026-12-21, doc/failures/osc-step-lean-divider.md) | met (4 ps not yet in a whole run) |
 | F2 | The loop runs at 1.8 times its planned gain; the gain is curved | bench osc prints KVCO's least and greatest over the usable VC of each band; filter rescaled (Rz 1.9 kohm, Cz 30 pF, Cp 0.79 pF); Ip DAC; model rows after the gain trim | KVCO within +-7.2 % over a band's usable VC at every corner (bench osc); after the gain trim (Ip 13 / 15 / 12) bw_lock 1.77..2.48 MHz and bw_acq at most 15.6 MHz at tt / ss / ff (model, h/lm runs as R2) | KVCO and loop rows met; Ip DAC steps up to 7.1 % (limit 5 %, pending) |
 | F3 | The pumps' switching leaves a net current that swings with VC | bench charge (benches/charge.sp): net current at zero phase error, lock and acquisition | -25.0 nA at tt, -22.4 nA at ss (lock, VC = VZ = 0.35 V; schematic, bench charge, doc/failures/cp-net-charge-pump1.md attempt 3); ff not run | missed (+-5 nA) after three attempts; the fine trim into VZ takes it out in lock (pending) |
 | F4 | Pulsed trims can't cancel a DC error; the preset made the integral path lopsided | fine trim F8..F0 into VZ (spice/bias.sp), stepped in lock from EARLY (rtl/finetrim.sv); lock_tt at the design's mid-codes | fine trim at ss: -170 .. +166 nA over 512 codes, largest step 1.85 nA (3.5 ps), one step of -0.36 nA (schematic, bench dac, attempt 3); lock_tt runs at TS = TZ = 0x80, fine 256 | built; fine trim not monotonic at ss (pending) |
@@ -35,7 +35,7 @@ line below names that run, its figure is there. Rows not met stand in signoff/pe
 | F7 | The trims can't reach the mismatch | matched devices at higher density; trims switching replica and leg segments together (spice/bias.sp); spe with 8 seeds (next stage) | segmented trims built, range +-50 % of 0.9 Ip (bench dac); seeds not run | open: spe is the next stage |
 | F8 | The pumps lose headroom at ss near the top of VC | bench pump at every corner over the usable VC | see R1: at ss 125 C Iup1 is 1.35 % low at VC = 0.465 V | partly met (pending with R1) |
 | F9 | Pump 1's and pump 3's pulses are aligned only on the bench's equal loads | bench pfd (benches/pfd.sp) at tt, ss, ff on the real loads (cp1, cp2, cp3, bias, lf, wdet) with VC = VZ = VDD/2; benches/sizing/pfd_skew.sp at the usable VC ends | largest of the eight skews 0.113 / 0.174 / 0.089 ps, t_rst 15.9 / 20.1 / 12.9 ps at tt / ss / ff (schematic, bench pfd, commit 6267ef3, 2026-12-20); at VC = 0.2 V and VDD - 0.2 V at most 0.40 ps (pfd_skew, ss); doc/failures/pfd-pair-skew-real-loads.md | met |
-| F10 | lock_tt can't fail "holds lock" and stops before settling | lock_tt judges holding by the measured REF-to-DIV phase error of the last 8 cycles (inside 20 ps, drift under 2 ps) with LOCK and ACQ, from the trims' codes (make lock-codes), a frequency offset and a phase error; settle (make settle-CORNER, out of the whole run for its cost) at every corner, one case fractional; cycles at every corner | settle: tt int lock_flag 1, 6.97 ppm; tt frac 1, 30.0 ppm; ss int 1, 0.38 ppm; ff int 0, 79.5 ppm (-74 ps static error from the preset fine code: doc/failures/settle-ff-fine-code.md) (phase model for oscillator and divider, the rest schematic, h/loop2 81d8cc9 and 5bef02c); cycles count_error 0, correction_sign 1 at tt, ss, ff (schematic, h/loop2 eff9d6d); lock_tt: doc/results.md | settle missed at ff and not in the whole run (pending); cycles met |
+| F10 | lock_tt can't fail "holds lock" and stops before settling | lock_tt judges holding by the measured REF-to-DIV phase error of the last 8 cycles (inside 20 ps, drift under 2 ps) with LOCK and ACQ, from the trims' codes (make lock-codes), a frequency offset and a phase error; settle (make settle-CORNER, out of the whole run for its cost) at every corner, one case fractional; cycles at every corner | settle: tt int lock_flag 1, 6.97 ppm; tt frac 1, 30.0 ppm; ss int 1, 0.38 ppm; ff int 0, 79.5 ppm (-74 ps static error from the preset fine code: doc/failures/settle-ff-fine-code.md) (phase model for oscillator and divider, the rest schematic, h/loop2 81d8cc9 and 5bef02c); cycles count_error 0, correction_sign 1 at tt, ss, ff (schematic, h/loop2 eff9d6d); lock_tt: doc/results.md | settle missed at ff and not in the whole run (pending); cycles met (0 and 1 at tt, ss, ff in the CI check of 06c591f); lock_tt: the whole deck stops with "timestep too small" in most settings tried (doc/failures/loop-deck-speed.md); lt7x1 reached LOCK at 396.4 ns (ACQ off 332.4 ns) and stopped at 404 ns; the CI check's lock_tt stopped at 144 ns: not met |
 | F11 | LOCK can rise while loss of lock is blind; lock mode can stall | logic bench cases "F11 (a)" and "F11 (b)" | both pass (model, `pllsim logic`) | met |
 | F12 | The ring's 0.22 mW can't meet the jitter row | ring scaled: 1.62 mW at 4 GHz, tt (bench osc); jitter estimate (next stage) | 1.62 mW at 4 GHz, tt (schematic, bench osc) | power moved; jitter row: next stage |
 | F13 | A start-up resistor sits in the ring | no start-up resistor (spice/vco.sp); bench osc prints start-up from a supply ramp at both VC ends | start-up at most 3.89 ns over every corner, temperature end and VC end (schematic, bench osc, doc/vco-datasheet.md) | met |
