@@ -6,13 +6,12 @@
 * ACQ, LOCK and M reach the analog nets through kit buffer cells, and the codes are tied to the rails.
 * REF comes from a 250 MHz source with 30 ps edges through 100 ohm, IREF from a source through
 * 1 Mohm, and CLKOUT drives the 20 fF clock spine.
-* Start: from power-up (uic), VC and VZ at the lock codes' VC (.ic), N = 16 (NINT = 16, NFRAC = 0), and
-* REF's first edge placed (4.3 ns) so that DIV's first regular edge comes over 200 ps after it
-* (phase0_ps). Before that edge the divider's power-up edges (0, 1.0, 2.2 ns: its register starts at
-* 00000) hold DN on, which takes VC to about 0.20 V within 10 ns (run lt3c, tt, 2026-12-20): the loop
-* acquires from about 0.15 V below its lock point, a frequency offset of some 20 %, and VZ recovers
-* over about 200 ns. The window detector reads inside from about 185 ns, ACQ goes off 48 cycles later
-* and LOCK 16 after that (368 and 432 ns in lt3c), so the run lasts 490 ns to judge the last 10 cycles.
+* Start: from power-up (uic), the loop held (FUP = FDN = 1) until 13.3 ns while the divider's register
+* loads (its power-up edges at 0, 1.0 and 2.2 ns would otherwise hold DN on and take VC to about 0.20 V:
+* run lt3c, doc/failures/loop-deck-speed.md), then released with VC and VZ 20 mV below the lock codes'
+* VC (a frequency offset of about 3 %) at N = 16 (NINT = 16, NFRAC = 0); phase0_ps is the first
+* comparison after the release (194 ps in run lt7x1). LOCK rose at 396.4 ns there, so the run lasts
+* 450 ns to judge the last 10 cycles.
 * Prints: lock_flag (LOCK high and ACQ low over the last 10 reference cycles, and the measured REF-to-DIV
 * phase error there inside 20 ps and not drifting: review F10), freq_error_ppm (mean DIV period of the
 * last 24 reference cycles against 4 ns), pe_last_ps and pe_drift_ps (that phase error's mean over the

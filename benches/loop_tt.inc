@@ -25,7 +25,7 @@ Cspine CLKOUT 0 {20f*cscale}
 
 * Presets tied to the rails (no logic drives them in this run).
 * Band: the band whose f(VMID) lies nearest 4 GHz at tt (oscillator bench); Ip code for 20 uA;
-* pump-3 trims at their preset codes; EN on, PREC and PREZ low (released), FUP = FDN = 0, EN3 on, W = 00.
+* pump-3 trims at their preset codes; EN on, PREC and PREZ low (released), FUP = FDN held high until thold (below), EN3 on, W = 00.
 .include lock_codes.inc
 
 * Each code bit reaches its pin through 2 kohm, about a kit x1 cell's output resistance (the logic's
@@ -81,12 +81,14 @@ xtop REF IREF VDD 0 0 HOLD HOLD VDD ACQ 0 0
 .include logic_cosim.inc
 
 .ic v(VC)={vc0+dvc} v(VZ)={vz0+dvc}
-* The run starts from power-up (uic): every node at 0 V but VC and VZ, which start at their presets.
+* The run starts from power-up (uic): every node at 0 V but VC and VZ, which start dvc from the lock
+* codes' VC.
 * The whole loop's operating point does not solve in ngspice (the filter's off switches and the
 * detector's state nodes; see doc/failures/loop-op.md), and a power-up start is what the SoC gives.
-* Largest step 5 ps and reltol 2e-3 (doc/failures/loop-deck-speed.md): with the 160-device divider's wire
-* loads the TSPC cell holds at 5 ps (at 4 ps before them: doc/failures/loop-tspc-timestep.md); 30 ns
-* from power-up took 257 s at 4 ps and default reltol, 199 s so. Gear stopped at 77 ps with 8 and 10 ps.
+* Largest step 5 ps and reltol 2e-3 (doc/failures/loop-deck-speed.md): 30 ns from power-up took 257 s
+* at 4 ps and default reltol, 199 s so; gear stopped at 77 ps with 8 and 10 ps. With these settings the
+* whole deck still stops with "timestep too small" in several runs of its whole length (the note lists
+* them; open), and this deck has not yet run its whole 450 ns.
 .options reltol=2e-3
 .tran 5p {tstop} 0 5p uic
 
