@@ -3,7 +3,8 @@
 * Every analog block is its transistor subcircuit from spice/, wired by the top spice/alpcap.sp.
 * The whole logic (rtl/alpcap_logic.sv) runs in Icarus through d_cosim, warm-started with the codes of
 * benches/lock_codes.inc (its lock detector and MASH act during the run; benches/logic_cosim.inc);
-* ACQ, LOCK and M reach the analog nets through kit buffer cells, and the codes are tied to the rails.
+* ACQ, LOCK and M reach the analog nets through kit buffer cells, and the codes are tied to the rails
+* through 2 kohm each.
 * REF comes from a 250 MHz source with 30 ps edges through 100 ohm, IREF from a source through
 * 1 Mohm, and CLKOUT drives the 20 fF clock spine.
 * Start: from power-up (uic), the loop held (FUP = FDN = 1) until 13.3 ns while the divider's register
