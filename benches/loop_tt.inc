@@ -85,11 +85,11 @@ xtop REF IREF VDD 0 0 HOLD HOLD VDD ACQ 0 0
 * codes' VC.
 * The whole loop's operating point does not solve in ngspice (the filter's off switches and the
 * detector's state nodes; see doc/failures/loop-op.md), and a power-up start is what the SoC gives.
-* Largest step 5 ps and reltol 2e-3 (doc/failures/loop-deck-speed.md): 30 ns from power-up took 257 s
-* at 4 ps and default reltol, 199 s so; gear stopped at 77 ps with 8 and 10 ps. With these settings the
-* whole deck still stops with "timestep too small" in several runs of its whole length (the note lists
-* them; open), and this deck has not yet run its whole 450 ns.
-.options reltol=2e-3
+* Largest step 5 ps, chgtol 1e-16, default reltol (doc/failures/loop-deck-speed.md): of the settings
+* tried on this deck (held start, generated codes, h/pfd3's PFD) this one ran the whole 450 ns (run
+* lt8z2, 2026-12-21: lock_flag 1, 39.6 ppm); reltol 2e-3 with or without chgtol or rshunt, xtrtol 1,
+* gear and a 4.5 ps step stopped with "timestep too small" (the note lists every run; the cause is open).
+.options chgtol=1e-16
 .tran 5p {tstop} 0 5p uic
 
 .control

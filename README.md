@@ -115,9 +115,10 @@ The table is doc/ci-time.md, generated from the last whole run (the clean-clone 
 06c591f, 2026-12-21: .ci/run took 1780 s and ended SIGNOFF FAIL, see doc/results.md). The budget: the
 whole `signoff run` within 200 core-minutes (so that a 2-core machine fits CI's 120 minutes) and 45
 minutes on 8 cores; this stage's benches within 140 core-minutes. In that run the benches took 116
-core-minutes, but lock_tt stopped at 144 ns of its 450 (23 minutes); a whole lock_tt runs about 42
-minutes at 6.2 wall s per simulated ns (run lt7x1, 404 ns in 2512 s, doc/failures/loop-deck-speed.md),
-which puts the sum near 140 core-minutes and the longest bench near the 45-minute wall budget. settle
+core-minutes, but lock_tt stopped at 144 ns of its 450 (23 minutes). The deck's options on main now
+(chgtol 1e-16, default reltol) ran the whole 450 ns in 4198 s with up to eleven runs on the machine
+(run lt8z2, doc/failures/loop-deck-speed.md): with it the sum comes to about 160 core-minutes and
+lock_tt alone exceeds the 45-minute wall budget (open). settle
 and agree are out of the run for their cost (settle 23 to 50 core-minutes a corner and case, agree 21
 to 23 a corner).
 

@@ -35,7 +35,7 @@ line below names that run, its figure is there. Rows not met stand in signoff/pe
 | F7 | The trims can't reach the mismatch | matched devices at higher density; trims switching replica and leg segments together (spice/bias.sp); spe with 8 seeds (next stage) | segmented trims built, range +-50 % of 0.9 Ip (bench dac); seeds not run | open: spe is the next stage |
 | F8 | The pumps lose headroom at ss near the top of VC | bench pump at every corner over the usable VC | see R1: at ss 125 C Iup1 is 1.35 % low at VC = 0.465 V | partly met (pending with R1) |
 | F9 | Pump 1's and pump 3's pulses are aligned only on the bench's equal loads | bench pfd (benches/pfd.sp) at tt, ss, ff on the real loads (cp1, cp2, cp3, bias, lf, wdet) with VC = VZ = VDD/2; benches/sizing/pfd_skew.sp at the usable VC ends | largest of the eight skews 0.113 / 0.174 / 0.089 ps, t_rst 15.9 / 20.1 / 12.9 ps at tt / ss / ff (schematic, bench pfd, commit 6267ef3, 2026-12-20); at VC = 0.2 V and VDD - 0.2 V at most 0.40 ps (pfd_skew, ss); doc/failures/pfd-pair-skew-real-loads.md | met |
-| F10 | lock_tt can't fail "holds lock" and stops before settling | lock_tt judges holding by the measured REF-to-DIV phase error of the last 8 cycles (inside 20 ps, drift under 2 ps) with LOCK and ACQ, from the trims' codes (make lock-codes), a frequency offset and a phase error; settle (make settle-CORNER, out of the whole run for its cost) at every corner, one case fractional; cycles at every corner | settle: tt int lock_flag 1, 6.97 ppm; tt frac 1, 30.0 ppm; ss int 1, 0.38 ppm; ff int 0, 79.5 ppm (-74 ps static error from the preset fine code: doc/failures/settle-ff-fine-code.md) (phase model for oscillator and divider, the rest schematic, h/loop2 81d8cc9 and 5bef02c); cycles count_error 0, correction_sign 1 at tt, ss, ff (schematic, h/loop2 eff9d6d); lock_tt: doc/results.md | settle missed at ff and not in the whole run (pending); cycles met (0 and 1 at tt, ss, ff in the CI check of 06c591f); lock_tt: the whole deck stops with "timestep too small" in most settings tried (doc/failures/loop-deck-speed.md); lt7x1 reached LOCK at 396.4 ns (ACQ off 332.4 ns) and stopped at 404 ns; the CI check's lock_tt stopped at 144 ns: not met |
+| F10 | lock_tt can't fail "holds lock" and stops before settling | lock_tt judges holding by the measured REF-to-DIV phase error of the last 8 cycles (inside 20 ps, drift under 2 ps) with LOCK and ACQ, from the trims' codes (make lock-codes), a frequency offset and a phase error; settle (make settle-CORNER, out of the whole run for its cost) at every corner, one case fractional; cycles at every corner | settle: tt int lock_flag 1, 6.97 ppm; tt frac 1, 30.0 ppm; ss int 1, 0.38 ppm; ff int 0, 79.5 ppm (-74 ps static error from the preset fine code: doc/failures/settle-ff-fine-code.md) (phase model for oscillator and divider, the rest schematic, h/loop2 81d8cc9 and 5bef02c); cycles count_error 0, correction_sign 1 at tt, ss, ff (schematic, h/loop2 eff9d6d); lock_tt: doc/results.md | settle missed at ff and not in the whole run (pending); cycles met (0 and 1 at tt, ss, ff in the CI check of 06c591f); lock_tt: the whole deck stops with "timestep too small" in most settings tried (doc/failures/loop-deck-speed.md) and the CI check's lock_tt (commit 06c591f) stopped at 144 ns; with chgtol 1e-16 and default reltol (run lt8z2, `signoff sim ... lock_tt --corner tt`, 2026-12-21, schematic) lock_flag 1, 39.6 ppm, ACQ off 332.4 ns, LOCK 396.4 ns, last 8 phase errors 6.6 ps with 0.92 ps drift; that setting is on main, not yet in a whole run |
 | F11 | LOCK can rise while loss of lock is blind; lock mode can stall | logic bench cases "F11 (a)" and "F11 (b)" | both pass (model, `pllsim logic`) | met |
 | F12 | The ring's 0.22 mW can't meet the jitter row | ring scaled: 1.62 mW at 4 GHz, tt (bench osc); jitter estimate (next stage) | 1.62 mW at 4 GHz, tt (schematic, bench osc) | power moved; jitter row: next stage |
 | F13 | A start-up resistor sits in the ring | no start-up resistor (spice/vco.sp); bench osc prints start-up from a supply ramp at both VC ends | start-up at most 3.89 ns over every corner, temperature end and VC end (schematic, bench osc, doc/vco-datasheet.md) | met |
