@@ -84,7 +84,7 @@ machine. Where the runs stopped ("cause unrecorded" unless named):
 | lt7x1 | as lt7x2 | chgtol = 1e-16 | 404.372 ns, after ACQ off (332.4 ns) and LOCK (396.4 ns); phase0 194 ps; 2512 s |
 | lt8z1 | as lt7x2 | chgtol = 1e-16, 4.5 ps largest step | 368.370 ns |
 | lt8z2 | as lt7x2 | chgtol = 1e-16, reltol back to 1e-3 | ran 450 ns: lock_flag 1, 39.6 ppm, ACQ off 332.4 ns, LOCK 396.4 ns, last phase errors 6.6 ps, drift 0.92 ps, phase0 190 ps; 4198 s with up to eleven runs on the machine |
-| lt8z3 | as lt7x2 | chgtol = 1e-16, xtrtol 3 | still running when this was written |
+| lt8z3 | as lt7x2 | chgtol = 1e-16, xtrtol 3 | passed 404 ns (LOCK high), ended by hand once lt8z2 had run through |
 
 benches/loop_tt.inc now carries lt8z2's options (chgtol = 1e-16, default reltol, 5 ps, xtrtol 7); its
 non-comment lines are those of lt8z2's deck. One deck that ran through is not a cause found: the
