@@ -34,13 +34,16 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
+# The sub-makes below go through SUBMAKE, not $(MAKE): make runs any recipe line that names $(MAKE)
+# even under -n, and this line holds the whole signoff run (a `make -n test` started one).
+SUBMAKE = make
 test: setup build
 	@set -o pipefail; status=0; \
 	bash tests/rtl/run.sh || status=1; \
-	$(MAKE) -f model/Makefile check || status=1; \
+	$(SUBMAKE) -f model/Makefile check || status=1; \
 	bash tests/cosim/run.sh || status=1; \
 	signoff run signoff/alpcap.toml 2>&1 | tee $(BUILD)/signoff.log || status=1; \
-	$(MAKE) --no-print-directory pending; \
+	$(SUBMAKE) --no-print-directory pending; \
 	tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	exit $$status
 
