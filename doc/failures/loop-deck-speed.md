@@ -96,3 +96,17 @@ if it ended early, `reset` and `tran` again with tighter options) runs, but sign
 bench by its log, and the first run's "Timestep too small" line fails the bench (checked on a 20 ns
 copy, /tmp, 2026-12-20): only a command bench can repeat a stopped run, as settle and cycles do.
 Open: the cause inside the pumps' switching, and lock_tt as a command bench with one repeat.
+
+Seventh finding (2026-12-21, commit ad78778's deck, a smaller start offset): two runs of lock_tt at tt
+with `--at dvc=-8m` (about 1.1 % below the lock codes' frequency) and `--at dvc=-10m` (about 1.4 %),
+tstop 420 ns, side by side with six to eight other ngspice runs on this 8-core machine (run folders
+/work/runs/ka and kb, not kept). Both were still acquiring at the logic's 300 ns report (ACQ high at
+304.3 ns, REF edge 75), against ACQ off at 332.4 ns with the 3 % start of lt8z2; signoff ended both at
+the bench's 90-minute time-out, at about 330 ns, after 86 CPU minutes each (about 15.6 CPU seconds a
+simulated ns, against 9.3 in lt8z2 and 15.7 for the first 20 ns of power-up on the idle machine:
+runs on a fully loaded machine are slower, so a loaded whole run costs more core-minutes than the
+sum of lone runs). Cause: the narrow window is reached on the locked loop's slow tail (the
+acquisition zero's time constant, about 64 ns, R7's dwell), whose start scales with the offset only
+through its logarithm; what remains is fixed by the lock detector's 48 + 16 narrow hits (256 ns).
+Fix: none; the deck keeps its 3 % start (dvc = -20 mV) and its 450 ns, which ran through in CI at
+ad78778. A smaller offset is not a way to a shorter lock_tt.
