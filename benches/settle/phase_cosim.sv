@@ -1,8 +1,13 @@
 // phase_cosim: the d_cosim top of the settling bench (bench settle): the whole logic (rtl/alpcap_cosim.sv,
 // warm-started with the bench's codes) and the divider's half of the behavioural phase model of
 // oscillator and divider. A bench model, not the IP.
-//   din [6:0] = {rst_n, ref, osc, win_n, win_w, early, 1'b0}
-//   dout[2:0] = {lock, acqb, div}
+//   din [6:0]  = {rst_n, ref, osc, win_n, win_w, early, 1'b0}
+//   dout[11:0] = {lock, acqb, div, fx8..fx0}
+// fx = the logic's fine code XOR the preset (+fine=): the deck inverts the bits where the preset has
+// a one (XSPICE inverters), so that d_cosim's ZERO before the Verilog's first output, and every
+// output until the logic first reaches TRACK (alpcap_cosim's warm start), is the preset code on the
+// bias's fine-trim pins; from then on the logic's own fine trim (rtl/finetrim.sv, in LOCKED) drives
+// them, as in the product.
 // osc is the digital clock of an XSPICE d_osc whose frequency follows VC through the oscillator's
 // table measured at the corner, halved (benches/settle/settle.py): each of its edges, rising or
 // falling, stands for one rising edge of the oscillator, so that the deck carries one event an
@@ -18,7 +23,7 @@
 `timescale 1ps/1fs
 module phase_cosim (
   input  logic [6:0] din,
-  output logic [2:0] dout = 3'b0
+  output logic [11:0] dout = 12'b0
 );
   logic rst_n, ref_clk, osc, win_n, win_w, early;
   assign {rst_n, ref_clk, osc, win_n, win_w, early} = din[6:1];
@@ -49,5 +54,12 @@ module phase_cosim (
       end
     end
   end
-  always_comb dout = {lg[15], lg[7], div};
+  // the fine code on the bias's pins: the preset until the logic first reaches TRACK (or on any X),
+  // then the logic's fine trim's code
+  int fine_i = 256;
+  initial void'($value$plusargs("fine=%d", fine_i));
+  logic [8:0] fine_pre, fine_out;
+  assign fine_pre = 9'(fine_i);
+  assign fine_out = (u_logic.warm_done !== 1'b1 || $isunknown(u_logic.fine)) ? fine_pre : u_logic.fine;
+  always @* dout = {lg[15], lg[7], div, fine_out ^ fine_pre};
 endmodule

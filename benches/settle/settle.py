@@ -68,12 +68,32 @@ FREF = 250e6
 TREF = 1 / FREF
 NFRAC_BITS = 18
 CASES = [  # name, NINT, NFRAC, frequency offset at the start, phase error at the first comparison (s; + = DIV late)
-    ("int", 16, 0, +0.015, +300e-12),
-    ("frac", 16, 78643, -0.015, -300e-12),
+    ("int", 16, 0, +0.010, +300e-12),    # the issue's least offset (1 %): a shorter acquisition
+    ("frac", 16, 78643, -0.010, -300e-12),
 ]
+# The cases a corner: the integer case at every corner, the fractional one at tt (the issue's "one
+# case fractional"); SETTLE_CASES=int,frac runs both anywhere (designing). The cost at tt, ss, ff:
+# doc/failures/settle-cost.md.
+CASES_AT = {"tt": ("int", "frac"), "ss": ("int",), "ff": ("int",)}
 ACQ_CNT, LOCK_CNT = 48, 16        # the logic's reset values (rtl/README.md): hits to ACQ off, then to LOCK
 JUDGE_CYCLES = 32                 # the last cycles judged
-TAIL_TAUS = float(os.environ.get("SETTLE_TAIL_TAUS", "1.0"))  # time constants of the locked tail after LOCK
+# The tail after LOCK: none beyond the judged cycles (TAIL_TAUS = 0; SETTLE_TAIL_TAUS sets another
+# while designing). Why that judges the locked loop's integral tail: in lock mode the loop (crossover
+# about 2 MHz, the zero at 1/tau, tau = Rz x 10 Cz as measured: 570 ns at tt) has two closed-loop
+# poles; with the crossover 7 to 8 times the zero (the plan's loop budget) the slow one lies at about
+# 1.17/tau (time constant tau_s of about 0.85 tau: the integral tail) and the fast one at about 0.85
+# of the crossover (about 90 ns). Over the judged window the phase error is e_inf + x exp(-t/tau_s)
+# (+ what is left of the fast pole): the fitted drift is -x/tau_s at the window's middle, so
+# |drift| x tau >= |x| and |e_inf| <= |mean| + |drift| x tau, the figure judged (phase_held). The
+# rest of the tail is thus judged without simulating it; a longer run only shrinks x. What is left of
+# the fast pole (LOCK comes LOCK_CNT = 16 cycles, 64 ns, after the mode switch; the window's middle
+# 128 ns after LOCK) enters the drift multiplied by tau over its own time constant (about 6): it can
+# fail a run, not pass one. The earlier runs judged both ways (doc/failures/settle-cost.md, h/loop2
+# 81d8cc9 and 5bef02c): the 32 cycles right after LOCK gave the same flag as the last 32 of a run a
+# tau longer at tt (int 9.0 ps held against a mean of -6.6 ps), ss (5.0 against -2.0) and ff
+# (-25.3 ps mean, -202 ps/us drift: over 100 ps held, against -74 ps at the end), and the
+# fractional case 42.9 ps against 73.8 (its window is 500 ps).
+TAIL_TAUS = float(os.environ.get("SETTLE_TAIL_TAUS", "0"))
 T_START = 1e-9                    # RST_N's release: the blocks start settled from the rest deck's .ic
 NARROW_INT, NARROW_FRAC = 30e-12, 500e-12
 OSC_DT = 2e-12                    # oscillator decks: 50 steps an oscillator period and more (kit notes)
@@ -163,7 +183,10 @@ class Osc:
     def table(self, coarse, band):
         """f(VC) over a VC staircase (0.1 V to VDD - 0.1 V, 8 levels, 1.6 ns each, the last 1.2 ns
         counted), the divider's delay (OUTP's rise to DIVOUT's rise, M = 16) and the tuning input's
-        capacitance (charge into VC at each 20 ps step over the step)."""
+        capacitance (charge into VC at each 20 ps step over the step). Measured once a band: cases
+        that search the same band share it."""
+        if ("table", coarse, band) in self.cache:
+            return self.cache[("table", coarse, band)]
         r, vdd = self.r, self.r.vdd
         n = 8
         vcs = [round(0.10 + i * (vdd - 0.20) / (n - 1), 4) for i in range(n)]
@@ -205,7 +228,8 @@ class Osc:
             caps.append(abs(q / (vcs[k + 1] - vcs[k])))
         if any(b <= a for a, b in zip(fs, fs[1:])):
             fail(f"osc table: f(VC) is not rising in coarse {coarse} band {band}: {fs}")
-        return vcs, fs, sum(delays) / len(delays), max(caps)
+        self.cache[("table", coarse, band)] = (vcs, fs, sum(delays) / len(delays), max(caps))
+        return self.cache[("table", coarse, band)]
 
 
 def f_of_vc(vcs, fs, v):
@@ -233,12 +257,23 @@ def vc_of_f(vcs, fs, f):
 # ---------------------------------------------------------------------------------------------
 # 4, 5: the transistor blocks at rest (the loop deck's .ic), their net charge, the fine code
 # ---------------------------------------------------------------------------------------------
-def block_lines(r, codes, wclass):
+def fine_pins(r):
+    """The bias's fine-trim ports F0.. (none on a bias without the fine trim)."""
+    return sorted((p for p in r.netlist.ports["bias"] if re.fullmatch(r"F\d+", p.upper())),
+                  key=lambda p: int(p[1:]))
+
+
+def block_lines(r, codes, wclass, fine_nets=False):
     """The transistor part of the loop deck (pfd, cp1, cp2, cp3, lf, bias, wdet, the logic's output
-    buffers), the same in the rest, charge and loop decks so that the node names match."""
+    buffers), the same in the rest, charge and loop decks so that the node names match. fine_nets:
+    the bias's fine-trim pins on nets fpin0.. (the loop deck drives them from the logic), not the rails."""
     nl = r.netlist
     coarse, band, ip, ts, tz, fine = codes
     bn = mb.bias_nets(ip, ts, tz, fine if fine is not None else 256, fz="vz")
+    if fine_nets:
+        bn = {k: v for k, v in bn.items() if not (isinstance(v, tuple) and v[1] == "F")}
+        for p in fine_pins(r):
+            bn[p.upper()] = f"fpin{int(p[1:])}"
     return [
         "* the kit cells that carry the logic's outputs (copied from the kit by make: rtl/Makefile)",
         f".include {os.path.join(ROOT, 'build', 'kitcells.sp')}",
@@ -247,7 +282,8 @@ def block_lines(r, codes, wclass):
         "Rref refs ref 100",
         "* IREF: 10 uA through 1 Mohm from the SoC side; the pin's 50 fF",
         "Virs irs 0 10.3", "Riref irs iref 1meg", "Cpin iref 0 {50f*cscale}",
-        "* transistor blocks; codes tied to the rails: Ip, trims, fine (the logic holds the same codes)",
+        "* transistor blocks; codes tied to the rails: Ip, trims (the logic holds the same codes); the fine",
+        "* code too, except in the loop deck, where the logic's fine trim drives it",
         nl.inst("Xpfd", "pfd", mb.pfd_nets()),
         nl.inst("Xcp1", "cp1", {**mb.cp1_nets("up", "dn", "acq", "vc"), "UPB": "upb", "DNB": "dnb"}),
         "* cp2 dumps into DZ, which pump 3's buffer holds at VZ (as in spice/alpcap.sp)",
@@ -429,10 +465,12 @@ def loop_deck(r, case, codes, model, ics, t_stop, t_ref1, vc0, t_rel, solver, t_
     vvp = os.path.join(ROOT, "build", "settle", "phase_cosim.vvp")
     if not os.path.exists(vvp):
         fail(f"{vvp} is not built (make settle-build)")
+    fp = [int(p[1:]) for p in fine_pins(r)] if fine is not None else []
+    fine_ins = fine if fine is not None else 256
     lines = [
         f"* case {name}: N = {nint} + {nfrac}/2^18, band {band}, coarse {coarse}, Ip {ip}, TS {ts:#04x}, "
-        f"TZ {tz:#04x}, fine {fine}, window class {wclass}",
-    ] + block_lines(r, codes, wclass) + [
+        f"TZ {tz:#04x}, fine {fine} (the preset; the logic's fine trim drives the pins), window class {wclass}",
+    ] + block_lines(r, codes, wclass, fine_nets=bool(fp)) + [
         "* REF: 250 MHz, 30 ps edges",
         f"Vrefs refs 0 PULSE(0 {{vdd}} {t_ref1:.6e} 30p 30p {TREF / 2 - 30e-12:.6e} {TREF:.6e})",
         f"* the oscillator's tuning input: its capacitance measured by the oscillator table deck",
@@ -453,12 +491,30 @@ def loop_deck(r, case, codes, model, ics, t_stop, t_ref1, vc0, t_rel, solver, t_
         f".model ph_logic d_cosim(simulation=\"ivlng\" delay={t_div:.4e}",
         f"+ sim_args=[\"{vvp}\" \"+nint={nint}\" \"+nfrac={nfrac}\" \"+coarse={coarse}\" \"+band={band}\"",
         f"+ \"+ip={ip}\" \"+ts={ts}\" \"+tz={tz}\" \"+fine={fine if fine is not None else 256}\" \"+progress=0\"])",
-        "Alg [lg_rst lg_ref osc lg_wn lg_ww lg_e lg_z] [lg_lock lg_acqb lg_div] ph_logic",
+        "* outputs: LOCK, ACQ (inverted), DIV, and the fine code XOR the preset, F8 first (phase_cosim.sv)",
+        "Alg [lg_rst lg_ref osc lg_wn lg_ww lg_e lg_z] [lg_lock lg_acqb lg_div "
+        + " ".join(f"lg_fx{k}" for k in range(8, -1, -1)) + "] ph_logic",
         ".model lg_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
         "Alg_iacq lg_acqb lg_acq lg_inv",
         ".model lg_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 "
         "t_rise=20e-12 t_fall=20e-12)",
         "Alg_dac [lg_acq lg_lock lg_div] [acq_s lock_s div_s] lg_dac",
+    ]
+    if fp:
+        # the fine code onto the bias's pins: the bits where the preset has a one are turned back by
+        # inverters, so that d_cosim's ZERO (before the logic's first output and through the warm
+        # start) is the preset; the pins start at the preset's levels (.ic)
+        lines.append("* the logic's fine trim onto the bias's fine-trim pins (the preset until it steps)")
+        dig = []
+        for k in fp:
+            if (fine_ins >> k) & 1:
+                lines.append(f"Alg_if{k} lg_fx{k} lg_f{k} lg_inv")
+                dig.append(f"lg_f{k}")
+            else:
+                dig.append(f"lg_fx{k}")
+        lines.append(f"Alg_fdac [{' '.join(dig)}] [{' '.join(f'fpin{k}' for k in fp)}] lg_dac")
+        lines.append(".ic " + " ".join(f"v(fpin{k})={r.vdd if (fine_ins >> k) & 1 else 0}" for k in fp))
+    lines += [
         "* started from the rest deck's last values (the blocks settled, VC and VZ at VC0)",
     ] + ic_lines(ics, vc0) + [
         "* solver settings: doc/failures/settle-timestep.md",
@@ -596,7 +652,8 @@ def judge(r, case, model, tau, wave, t_stop):
         ppm = abs(f_mean / f_tgt - 1) * 1e6
         return flag, ppm, mp, slope, held, wn_at, last, t_win
 
-    flag, ppm, mp, slope, held, wn_at, last, t_win = window(len(ref_e) - JUDGE_CYCLES - 1)
+    k_last = len(ref_e) - JUDGE_CYCLES - 1
+    flag, ppm, mp, slope, held, wn_at, last, t_win = window(k_last)
     out = {"lock_flag": flag, "freq_error_ppm": ppm}
     pre = name + "_"
     if not nfrac:
@@ -607,6 +664,8 @@ def judge(r, case, model, tau, wave, t_stop):
     out[pre + "phase_mean_ps"] = mp * 1e12
     out[pre + "phase_drift_ps_per_us"] = slope * 1e12 * 1e-6
     out[pre + "phase_held_ps"] = held * 1e12
+    out[pre + "tail_left_ps"] = abs(slope) * tau * 1e12   # the drift carried over one more tau
+    out[pre + "t_judged_ns"] = t_win * 1e9                 # the judged window's first REF edge
     out[pre + "win_n_hits_last"] = sum(wn_at)
     out[pre + "phase0_ps"] = pe[0][1] * 1e12 if pe else float("nan")
     acq_off = [t[i] for i in range(1, len(t)) if acq[i - 1] > h >= acq[i]]
@@ -617,7 +676,7 @@ def judge(r, case, model, tau, wave, t_stop):
     # would judge (the drift carried over one tau bounds the tail's remaining excursion)
     if lock_on:
         k0 = next((k for k, x in enumerate(ref_e) if x >= lock_on[0]), None)
-        if k0 is not None and k0 + JUDGE_CYCLES < len(ref_e):
+        if k0 is not None and k0 + JUDGE_CYCLES < len(ref_e) and k0 < k_last - 1:
             ef, eppm, emp, eslope, eheld, ewn, _, _ = window(k0)
             out[pre + "early_lock_flag"] = ef
             out[pre + "early_freq_error_ppm"] = eppm
@@ -651,7 +710,8 @@ def main():
     vm = r.vdd / 2
     print(f"lf: Rz {lf['rz_ohm']:.1f} ohm, Cz {lf['cz_f'] * 1e12:.3f} pF: tau = Rz x 10 Cz = {tau * 1e9:.1f} ns")
     only = os.environ.get("SETTLE_CASES")
-    cases = [c for c in CASES if not only or c[0] in only.split(",")]
+    names = only.split(",") if only else CASES_AT.get(r.corner, ("int",))
+    cases = [c for c in CASES if c[0] in names]
     # the fine code: the blocks at rest at VMID, then the charge deck from there
     fine_bits = [p for p in r.netlist.ports["bias"] if re.fullmatch(r"F\d+", p.upper())]
     mid = 1 << (len(fine_bits) - 1) if fine_bits else None
