@@ -129,8 +129,10 @@ model-logic: model
 
 # The loop at every corner (part D). Bench settle (benches/settle/settle.py): the settling run with
 # the oscillator and divider as one behavioural phase model fitted at the corner (benches/settle/
-# phase_cosim.sv, built here with the whole logic), every other block transistors, an integer and a
-# fractional case. Bench cycles (benches/cycles/cycles.py): ten reference cycles of the whole
+# phase_cosim.sv, built here with the whole logic), every other block transistors; the integer case
+# at every corner, the fractional one at tt. Each corner's run has its own folder
+# (build/signoff/settle_CORNER), so that `make -j3 settle-tt settle-ss settle-ff` runs them side by side.
+# Bench cycles (benches/cycles/cycles.py): ten reference cycles of the whole
 # transistor deck started in lock. One target a bench and corner: make settle-tt, make cycles-ss ...
 .PHONY: settle-build settle-tt settle-ss settle-ff cycles-tt cycles-ss cycles-ff
 SETTLE_VVP := $(BUILD)/settle/phase_cosim.vvp
@@ -140,13 +142,13 @@ $(SETTLE_VVP): benches/settle/phase_cosim.sv $(wildcard rtl/*.sv)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s phase_cosim -o $@ benches/settle/phase_cosim.sv $(wildcard rtl/*.sv)
 settle-tt settle-ss settle-ff: settle-%: settle-build
-	signoff sim signoff/alpcap.toml settle_loop --corner $*
+	signoff sim signoff/alpcap.toml settle --corner $* --out $(BUILD)/signoff/settle_$*
 cycles-tt cycles-ss cycles-ff: cycles-%: build
 	signoff sim signoff/alpcap.toml cycles --corner $*
 # The settling plot of one corner's settle run (make settle-plot-tt after make settle-tt): VC and VZ, the
 # phase error at each REF edge, ACQ and LOCK for both cases, captioned with the run's corner, date and commit.
 settle-plot-%:
-	/usr/bin/python3 benches/settle/plot_settle.py $(BUILD)/signoff/alpcap.sim.settle_loop/spec/settle_loop/$* plots/settle_$*.png \
+	/usr/bin/python3 benches/settle/plot_settle.py $(BUILD)/signoff/settle_$*/spec/settle/$* plots/settle_$*.png \
 	  "bench settle, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): pfd, cp1, cp2, cp3, lf, bias, wdet transistors; oscillator and divider the phase model"
 # Divider (spice/div.sp), block bench benches/div.sp at each corner: every extension transition at
 # the corner's top frequency (6.6 / 8 / 9.5 GHz at ss / tt / ff) and at 2 GHz, power and delay at

@@ -1,16 +1,20 @@
 #!/usr/bin/env python3
 """Bench `settle`: the settling run of the loop at the corner (review F10; specification, "The check").
 
-A command bench of signoff/alpcap.toml (signoff sim signoff/alpcap.toml settle --corner ss). The
-oscillator and the divider are one behavioural phase model fitted to their transistor benches at
-this corner; every other block is transistors (pfd, cp1, cp2, cp3, lf, bias, wdet); the logic is
-the whole of rtl/ in Icarus through d_cosim, warm-started with preset codes. Two cases a corner:
-  int   N = 16, the oscillator started 1.5 % above the target, REF's first edge before DIV's
-  frac  N = 16 + 78643/2^18 (16.3), started 1.5 % below the target, REF's first edge after DIV's
-Each case runs until the locked loop's integral tail has had TAIL_TAUS time constants
-(tau = Rz x 10 Cz as measured at the corner) after LOCK's rise, and JUDGE_CYCLES more: the deck
-pauses where LOCK rises (ngspice's `stop when`) and sets its end from there, so that no margin for
-a late LOCK is simulated when LOCK comes early (the .tran's end only caps a run whose LOCK is late).
+A command bench of signoff/alpcap.toml (signoff sim signoff/alpcap.toml settle --corner ss), in the
+whole run (rows settle_flag, settle_ppm). The oscillator and the divider are one behavioural phase
+model fitted to their transistor benches at this corner; every other block is transistors (pfd,
+cp1, cp2, cp3, lf, bias, wdet); the logic is the whole of rtl/ in Icarus through d_cosim,
+warm-started with preset codes, and its fine trim drives the bias's fine-trim pins, as in the
+product. The cases (CASES_AT): the integer case at every corner, the fractional one at tt (the
+issue's "one case fractional"); the budget (about 12 core-minutes a case, 30 wall minutes a corner:
+doc/failures/settle-cost.md) holds no more.
+  int   N = 16, the oscillator started 1 % above the target, REF's first edge before DIV's
+  frac  N = 16 + 78643/2^18 (16.3), started 1 % below the target, REF's first edge after DIV's
+Each case runs until LOCK rises and JUDGE_CYCLES + 1 cycles more: the deck pauses where LOCK rises
+(ngspice's `stop when`) and sets its end from there, so that no margin for a late LOCK is simulated
+(the .tran's end only caps a run whose LOCK is late). No more of the locked loop's integral tail is
+simulated: the judgement carries the drift over one more tau (TAIL_TAUS's comment gives the reasons).
 
 Steps, each an ngspice deck in $SIGNOFF_DIR that includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, run one
 at a time (benches/model/measure.py's Runner; block ports through its port maps, so that a block whose
@@ -27,16 +31,22 @@ ports change needs a line there and nothing here):
     node's last value is the next deck's .ic (uic), so that no loop deck simulates power-up.
  5. codes: Ip at its nominal code 16, the pump-3 trims at mid-code 0x80 (no trim measurement is run:
     the trims' open-loop measurement needs the oscillator, and the plan's trims start from mid-code),
-    the fine code where the pumps' net charge at zero phase error puts it, when the bias has the fine
-    trim (ports F*): a charge deck from the rest state at VMID, aligned REF and DIV in lock mode,
-    and the fine trim's step from a bias deck; else none (printed).
+    the fine code where the pumps' net charge at zero phase error puts it (where the logic's fine
+    trim settles in lock), when the bias has the fine trim (ports F*): a charge deck from the rest
+    state at VMID, aligned REF and DIV in lock mode, the charge averaged over N_MEAS cycles after
+    N_CHARGE - N_MEAS, at the loop deck's own solver settings, with its standard error; and the fine
+    trim's step from a bias deck; else none (printed). The logic's fine trim starts from this code
+    and steps once a block of 512 locked cycles (rtl/finetrim.sv): the run ends before its first block
+    does, so the code judged is the preset, and the bench has no part in choosing it beyond the
+    measurement (never a code given by hand: SETTLE_FINE is for designing only).
  6. the loop decks, one a case, from their rest decks' state at VC0; the phase model is an XSPICE
     d_osc (cntl_array = step 2's VCs, freq_array = half its frequencies: each edge of the d_osc is one
     oscillator period, which halves the deck's events) into benches/settle/phase_cosim.sv (the logic
     and a counter that stands for the divider; d_cosim's delay = the divider's delay).
 
 Figures (name = number; lock_flag and freq_error_ppm are printed once a case, and signoff judges each):
-  lock_flag       1 when, over the last JUDGE_CYCLES reference cycles: LOCK high and ACQ low all through;
+  lock_flag       1 when, over the last JUDGE_CYCLES reference cycles (those right after LOCK's rise):
+                  LOCK high and ACQ low all through;
                   WIN_N high at every REF edge there (the detector's own narrow window); the mean
                   REF-to-DIV phase error plus its drift carried over one more tau
                   (|mean| + |slope| x tau) inside the class's narrow window (integer: 30 ps, the plan's
@@ -46,10 +56,11 @@ Figures (name = number; lock_flag and freq_error_ppm are printed once a case, an
                   exact for the model; a DIV-period figure over a short window would carry the MASH's
                   excursion (doc/failures/settle-model-frequency.md)
   and, per case (prefixed int_ / frac_): the DIV-period frequency error (integer case), the phase
-  error's mean, last values and drift, t_acq_off, t_lock, the first comparison's phase error, the run's
-  wall time and simulated ns; early_*: the same judgement over the JUDGE_CYCLES cycles right after
-  LOCK's rise (what a run stopped there would give: the drift carried over one tau bounds what is
-  left of a single-pole tail, |e_inf + x'| <= |e_inf + x| + |x| for |x'| <= |x|).
+  error's mean, last values and drift, the drift carried over one tau (tail_left_ps), t_acq_off,
+  t_lock, the first comparison's phase error, the run's wall time and simulated ns; the fine code's
+  figures (fine_code, fine_se_codes: the charge's standard error in codes, fine_se_ps: in static
+  error); early_* only when SETTLE_TAIL_TAUS sets a tail (the same judgement over the cycles right
+  after LOCK's rise).
 """
 import math
 import os
@@ -97,6 +108,7 @@ TAIL_TAUS = float(os.environ.get("SETTLE_TAIL_TAUS", "0"))
 T_START = 1e-9                    # RST_N's release: the blocks start settled from the rest deck's .ic
 NARROW_INT, NARROW_FRAC = 30e-12, 500e-12
 OSC_DT = 2e-12                    # oscillator decks: 50 steps an oscillator period and more (kit notes)
+T_PROBE = 2.4e-9                  # a band probe's length (was 3 ns: 20 % of the probes' cost)
 
 
 def fail(msg):
@@ -131,20 +143,21 @@ class Osc:
         self.cache = {}
 
     def f_mid(self, coarse, band):
-        """f(VMID) of (coarse, band): a 3 ns transient from power-up, the last 1.8 ns counted."""
+        """f(VMID) of (coarse, band): a 2.4 ns transient from power-up, the last 1.2 ns counted (five
+        periods and more; the ring runs steadily 0.4 ns after power-up: measure.py's osc deck)."""
         key = (coarse, band)
         if key in self.cache:
             return self.cache[key]
         r, vm = self.r, self.r.vdd / 2
         name = f"probe_k{coarse}_b{band}"
         lines = osc_deck_lines(r, coarse, band, f"Vvc vc 0 {vm}")
-        lines += [f".tran {OSC_DT} 3n 0 {OSC_DT} uic", ".control", "set wr_singlescale", "run",
+        lines += [f".tran {OSC_DT} {T_PROBE:.3e} 0 {OSC_DT} uic", ".control", "set wr_singlescale", "run",
                   f"wrdata {name}.txt v(outp)", f"echo {name}_done", ".endc"]
         r.run(name, "\n".join(lines))
         rows = mb.wrdata_read(os.path.join(r.dir, f"{name}.txt"), 1)
         t = [x[0] for x in rows]
         ro = mb.crossings(t, [x[1] for x in rows], r.vdd / 2)
-        f = mb.freq_from_edges(ro, 1.2e-9, 3e-9, f"osc probe coarse {coarse} band {band}")
+        f = mb.freq_from_edges(ro, 1.2e-9, T_PROBE, f"osc probe coarse {coarse} band {band}")
         self.cache[key] = f
         print(f"osc probe: coarse {coarse} band {band}: f(VMID) = {f / 1e9:.4f} GHz")
         return f
@@ -375,6 +388,13 @@ def read_raw_last(path):
 N_CHARGE = 24    # aligned cycles in the charge deck; the last N_MEAS are averaged
 N_MEAS = 16      # at ff the per-cycle charge wanders with a period of about 8 cycles (+-0.3 fC): the
                  # last two of 8 cycles put the fine code 150 codes off (settle-ff-fine-code.md)
+# The charge deck's solver: the loop deck's own (its first setting in SOLVER: trtol 2, which the
+# loop deck sets for its analog part through xtrtol, 100 ps largest step), so that the fine code
+# cancels the net charge the loop deck integrates. At tt (h/settle4, 2026-12-21) the last 16 of 24
+# cycles gave -0.044 fC a cycle with it and -0.042 fC with the earlier 4 ps largest step and trtol 7
+# (fine 300 against 298), in a third of the time (210 s against 632 s, the machine loaded).
+CHARGE_OPTS = "chgtol=1e-16 trtol=2"
+CHARGE_STEP = "100p"
 
 
 def fine_code(r, ics, vm):
@@ -399,8 +419,8 @@ def fine_code(r, ics, vm):
         "* VC and VZ held at VMID: i(V) is the current the blocks put into the node",
         f"Vvc vc 0 {vm:.6f}", f"Vvz vz 0 {vm:.6f}",
     ] + ic_lines(ics, vm) + [
-        f".options abstol=1e-10 chgtol=1e-16 {os.environ.get('SETTLE_CHARGE_OPTS', '')}",
-        f".tran 1p {tb + 0.1e-9:.4e} 0 {os.environ.get('SETTLE_CHARGE_STEP', '4p')} uic",
+        f".options abstol=1e-10 {os.environ.get('SETTLE_CHARGE_OPTS', CHARGE_OPTS)}",
+        f".tran 1p {tb + 0.1e-9:.4e} 0 {os.environ.get('SETTLE_CHARGE_STEP', CHARGE_STEP)} uic",
         ".control", "run",
         f"meas tran q_vc integ i(Vvc) from={ta:.5e} to={tb:.5e}",
         f"meas tran q_vz integ i(Vvz) from={ta:.5e} to={tb:.5e}",
@@ -416,13 +436,30 @@ def fine_code(r, ics, vm):
     if not m:
         fail("charge: figures not found")
     q = (float(m.group(1)) + float(m.group(2))) / N_MEAS   # a cycle, into VC and VZ together
+    per = []
     for k, a_, b_ in re.findall(r"charge_cycle (\d+) (\S+) (\S+)", text):
         print(f"charge: cycle {k}: VC {float(a_) * 1e15:+.4f} fC, VZ {float(b_) * 1e15:+.4f} fC")
+        if int(k) >= N_CHARGE - N_MEAS:
+            per.append(float(a_) + float(b_))
+    if len(per) != N_MEAS:
+        fail(f"charge: {len(per)} of the {N_MEAS} measured cycles' charges read")
     step = fine_step(r, mid, nmax)
     code = max(0, min(nmax, int(round(mid - (q / TREF) / step))))
+    # the measurement's own scatter: the standard error of the mean of the measured cycles' charges,
+    # in fine codes and in the static phase error it would leave in lock (pumped difference 0.1 Ip,
+    # 2 uA at Ip code 16: the plan's loop budget)
+    mq = sum(per) / len(per)
+    se = math.sqrt(sum((x - mq) ** 2 for x in per) / (len(per) - 1) / len(per))
+    FINE_INFO.update({"fine_code": code, "fine_q_fc": q * 1e15, "fine_se_codes": se / TREF / step,
+                      "fine_se_ps": se / 2e-6 * 1e12, "fine_step_na": step * 1e9})
     return code, (f"pumps' net charge at zero phase error in lock mode {q * 1e15:.3f} fC a cycle "
                   f"(VC {float(m.group(1)) / N_MEAS * 1e15:.3f}, VZ {float(m.group(2)) / N_MEAS * 1e15:.3f}; "
-                  f"{q / TREF * 1e9:.2f} nA); fine step {step * 1e9:.3f} nA a code")
+                  f"{q / TREF * 1e9:.2f} nA; standard error over the {N_MEAS} cycles {se * 1e15:.3f} fC, "
+                  f"{se / TREF / step:.0f} codes, {se / 2e-6 * 1e12:.1f} ps of static error); "
+                  f"fine step {step * 1e9:.3f} nA a code")
+
+
+FINE_INFO = {}
 
 
 def fine_step(r, mid, top):
@@ -800,6 +837,8 @@ def main():
         out[f"{name}_retries"] = retries
         out[f"{name}_cosim_rewinds"] = REWINDS.get(name, 0)
         results.append(out)
+    for k, v in FINE_INFO.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     for out in results:
         for k, v in out.items():
             print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
