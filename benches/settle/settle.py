@@ -194,7 +194,7 @@ class Osc:
         return coarse, band
 
     def table(self, coarse, band):
-        """f(VC) over a VC staircase (0.1 V to VDD - 0.1 V, 8 levels, 1.6 ns each, the last 1.2 ns
+        """f(VC) over a VC staircase (0.1 V to VDD - 0.1 V, 8 levels, 1.2 ns each, the last 0.8 ns
         counted), the divider's delay (OUTP's rise to DIVOUT's rise, M = 16) and the tuning input's
         capacitance (charge into VC at each 20 ps step over the step). Measured once a band: cases
         that search the same band share it."""
@@ -203,7 +203,9 @@ class Osc:
         r, vdd = self.r, self.r.vdd
         n = 8
         vcs = [round(0.10 + i * (vdd - 0.20) / (n - 1), 4) for i in range(n)]
-        t_first, t_level, t_meas = 1.0e-9, 1.6e-9, 1.2e-9
+        # 1.2 ns a level, the last 0.8 ns counted (the ring settles 0.4 ns after a step: measure.py's
+        # osc deck; 1.6 and 1.2 ns before, 30 % more of the deck)
+        t_first, t_level, t_meas = 1.0e-9, 1.2e-9, 0.8e-9
         pwl, t = ["0", str(vcs[0])], t_first + t_level
         steps = []
         for v in vcs[1:]:
@@ -243,6 +245,30 @@ class Osc:
             fail(f"osc table: f(VC) is not rising in coarse {coarse} band {band}: {fs}")
         self.cache[("table", coarse, band)] = (vcs, fs, sum(delays) / len(delays), max(caps))
         return self.cache[("table", coarse, band)]
+
+
+def lf_tau(r):
+    """Rz and Cz of the filter at the corner, for tau = Rz x 10 Cz: an operating point with VC 50 mV
+    above VZ (Rz) and an a.c. point at 1 MHz into VZ with VC held (Cz), as measure.py's filter deck
+    does, without its presets' and leakage sweeps (which this bench does not use: they cost 15 s)."""
+    vm = r.vdd / 2
+    nl = r.netlist
+    body = "\n".join([
+        "Vmid vmid 0 {:.4f}".format(vm),
+        f"V1c a1 0 DC {vm + 0.05:.4f}", f"V1z b1 0 DC {vm:.4f}",
+        nl.inst("X1", "lf", mb.lf_nets("a1", "b1", "0", "0", "vmid")),
+        f"V2c a2 0 DC {vm:.4f}", f"V2z b2 0 DC {vm + 0.05:.4f} AC 1",
+        nl.inst("X2", "lf", mb.lf_nets("a2", "b2", "0", "0", "vmid")),
+        ".control", "op", "let rz = 0.05/(-i(V1c))", "ac lin 1 1meg 1meg",
+        "let cz = -imag(i(V2z))/(2*pi*1e6)", "echo lftau $&rz $&cz", "echo lf_tau_done", ".endc"])
+    text = r.run("lf_tau", body)
+    m = re.search(r"lftau (\S+) (\S+)", text)
+    if not m:
+        fail("lf_tau: figures not found")
+    rz, cz = float(m.group(1)), float(m.group(2))
+    if not (rz > 0 and cz > 0):
+        fail(f"lf_tau: Rz {rz}, Cz {cz}")
+    return {"rz_ohm": rz, "cz_f": cz}
 
 
 def f_of_vc(vcs, fs, v):
@@ -448,8 +474,12 @@ def fine_code(r, ics, vm):
     # the measurement's own scatter: the standard error of the mean of the measured cycles' charges,
     # in fine codes and in the static phase error it would leave in lock (pumped difference 0.1 Ip,
     # 2 uA at Ip code 16: the plan's loop budget)
-    mq = sum(per) / len(per)
-    se = math.sqrt(sum((x - mq) ** 2 for x in per) / (len(per) - 1) / len(per))
+    # (from pairs of cycles: a charge the solver puts on one side of a cycle's boundary is missing on
+    # the other, so single cycles' charges alternate, at 100 ps largest step, and their scatter
+    # overstates the mean's)
+    pairs = [(per[2 * k] + per[2 * k + 1]) / 2 for k in range(len(per) // 2)]
+    mq = sum(pairs) / len(pairs)
+    se = math.sqrt(sum((x - mq) ** 2 for x in pairs) / (len(pairs) - 1) / len(pairs))
     FINE_INFO.update({"fine_code": code, "fine_q_fc": q * 1e15, "fine_se_codes": se / TREF / step,
                       "fine_se_ps": se / 2e-6 * 1e12, "fine_step_na": step * 1e9})
     return code, (f"pumps' net charge at zero phase error in lock mode {q * 1e15:.3f} fC a cycle "
@@ -728,10 +758,14 @@ def judge(r, case, model, tau, wave, t_stop):
 
 # Solver settings tried in turn (doc/failures/settle-timestep.md); a run that stops with "cause
 # unrecorded" is repeated with the next. SETTLE_SOLVER="opts|maxstep" sets a single one (designing).
+# At ff the first setting stops at the first comparison (4.875 ns) whatever the start (h/loop2
+# 5bef02c, and h/settle4 with the 1 % offset: 97 ps and 50 ps largest steps stop at the same time);
+# gear at xtrtol 2 ran through it (a 12 ns copy, 2026-12-21), at the cost of the first setting,
+# where xtrtol 1 cost 2.5 times as much (settle-cost.md).
 SOLVER = [
     {"opts": "chgtol=1e-16 xtrtol=2", "maxstep": "100p"},
+    {"opts": "chgtol=1e-16 xtrtol=2 method=gear", "maxstep": "100p"},
     {"opts": "chgtol=1e-16 xtrtol=1", "maxstep": "100p"},
-    {"opts": "chgtol=1e-16 xtrtol=1", "maxstep": "97p"},
 ]
 if os.environ.get("SETTLE_SOLVER"):
     SOLVER = [dict(zip(("opts", "maxstep"), x.split("|"))) for x in os.environ["SETTLE_SOLVER"].split(";")]
@@ -742,7 +776,7 @@ def main():
     t_all = time.time()
     osc = Osc(r)
     results = []
-    lf = mb.measure_lf(r)
+    lf = lf_tau(r)
     tau = lf["rz_ohm"] * 10 * lf["cz_f"]
     vm = r.vdd / 2
     print(f"lf: Rz {lf['rz_ohm']:.1f} ohm, Cz {lf['cz_f'] * 1e12:.3f} pF: tau = Rz x 10 Cz = {tau * 1e9:.1f} ns")
