@@ -259,13 +259,13 @@ def lf_tau(r):
         nl.inst("X1", "lf", mb.lf_nets("a1", "b1", "0", "0", "vmid")),
         f"V2c a2 0 DC {vm:.4f}", f"V2z b2 0 DC {vm + 0.05:.4f} AC 1",
         nl.inst("X2", "lf", mb.lf_nets("a2", "b2", "0", "0", "vmid")),
-        ".control", "op", "let rz = 0.05/(-i(V1c))", "ac lin 1 1meg 1meg",
-        "let cz = -imag(i(V2z))/(2*pi*1e6)", "echo lftau $&rz $&cz", "echo lf_tau_done", ".endc"])
+        ".control", "op", "let rz = 0.05/(-i(V1c))", "echo lftau_rz $&rz", "ac lin 1 1meg 1meg",
+        "let cz = -imag(i(V2z))/(2*pi*1e6)", "echo lftau_cz $&cz", "echo lf_tau_done", ".endc"])
     text = r.run("lf_tau", body)
-    m = re.search(r"lftau (\S+) (\S+)", text)
-    if not m:
+    m1, m2 = re.search(r"lftau_rz (\S+)", text), re.search(r"lftau_cz (\S+)", text)
+    if not (m1 and m2):
         fail("lf_tau: figures not found")
-    rz, cz = float(m.group(1)), float(m.group(2))
+    rz, cz = float(m1.group(1)), float(m2.group(1))
     if not (rz > 0 and cz > 0):
         fail(f"lf_tau: Rz {rz}, Cz {cz}")
     return {"rz_ohm": rz, "cz_f": cz}
