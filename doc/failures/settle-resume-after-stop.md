@@ -1,7 +1,7 @@
 # settle: a loop run stopped by an error was carried on by `resume`
 
 What failed: bench settle, case int, ff (`signoff sim signoff/alpcap.toml settle --corner ff`,
-h/settle4 at 2b9f08d, 2026-12-21; fine code given by SETTLE_FINE while
+h/settle4, the working state just before 2b9f08d, 2026-12-21; fine code given by SETTLE_FINE while
 designing). The loop deck stopped at 4.875 ns with "Timestep too small ... cause unrecorded" (the
 first comparison at ff: settle-cost.md), and then ran on for minutes: its control section read the
 stop as LOCK's pause (`stop when v(lock) > VDD/2`, then `resume` for the judged cycles), and
