@@ -18,3 +18,10 @@ Fix: open. The bench keeps the 4 ps figure (the earlier version, on the earlier 
 with the code it gave) and the loop run shows what the code leaves (the phase error's mean over the
 judged cycles). A measurement that integrates the net charge on a capacitor over many cycles, or the
 logic's own fine trim in the loop, would not rest on the solver's charge tolerance.
+
+Later (h/settle4, 2026-12-21): the deck runs 24 cycles and averages the last 16, at the loop deck's
+own solver settings (trtol 2, 100 ps largest step), and prints the standard error of that mean from
+pairs of cycles (fine_se_codes, fine_se_ps). Figures and what they left in the loop: tt 300, ss 303
+(standard error 15 codes, 19 ps), ff 234 (settle-ff-fine-code.md). The resolution is still the
+solver's: at ss single cycles jumped by up to 0.4 fC, four times the charge tolerance, in VC and VZ
+together. Still open.

@@ -46,3 +46,40 @@ Open: even stopped at LOCK plus 32 cycles, settle needs about 12 to 15 core-minu
 budget would need the fractional case at one corner and a shorter tail, or more of the stage's 140
 core-minutes. Not changed in the bench: the tail (TAIL_TAUS = 1, the issue's "long enough for the
 locked loop's integral tail") and the cases at every corner; both are the lead's call.
+
+## Fourth pass (h/settle4, 2026-12-21): back in the whole run, still over the budget
+
+Brief settle4: the bench named `settle` again, in the whole run, at about 12 core-minutes a case and
+at most 30 wall minutes a corner; cases int at every corner and frac at tt. Changed in the bench:
+- no tail after the judged cycles (TAIL_TAUS = 0): the run ends 33 cycles after LOCK; the reasons,
+  from the locked loop's two poles and the drift carried over one tau, are beside TAIL_TAUS in
+  settle.py (the earlier runs judged both ways and agreed);
+- 1 % frequency offset (the issue's least) in place of 1.5 %;
+- the charge deck at the loop deck's own solver settings (trtol 2, 100 ps largest step) in place of
+  a 4 ps step: a third of its cost at tt with the same code (300 against 298, settle-charge-resolution.md);
+- its own filter deck for tau (op and one a.c. point; measure.py's deck also sweeps the presets'
+  leakage: 10 to 17 s), 2.4 ns band probes (3 ns), 1.2 ns table levels (1.6 ns), one table a band;
+- after a stop at the first comparison (trap at xtrtol 2 stops at 4.875 ns at ff and 4.946 ns at ss
+  whatever the start) gear at xtrtol 2 before xtrtol 1 (which cost 2.5 times as much), and no
+  `resume` after an error stop (settle-resume-after-stop.md).
+
+Measured (designing runs, h/settle4 2b9f08d..098abad, one ngspice thread a run; the machine carried
+seven to nine runs of the lead and other helpers, so a time point cost about 40 ms against the 19 ms
+of the second pass; schematic, oscillator and divider the phase model):
+| run | loop deck: simulated ns, time points, s to LOCK, s in all | bench s |
+|---|---|---|
+| tt int, fine 300 (SETTLE_FINE, the charge deck's code) | 517 ns, 28447, 907, 1171 | 1400 (no charge deck) |
+| ss int, fine 303 from the charge deck | 541 ns, 34886, 1014, 1302 (after a stop: 29 s) | 1611 |
+| ff int, fine 234 (SETTLE_FINE, the 100 ps charge deck's code) | 485 ns, 34092, 979, 1283 (after a stop carried on by resume: 263 s) | 1717 (no charge deck) |
+Overheads at ss: charge deck 146 s, six probes 64 s, table 46 s, rest decks 18 s, fine step 3 s; at
+ff the 24-cycle charge deck took 490 s (a copy, with the machine at load 9).
+
+So the loop deck alone, about 28000 to 35000 time points a case (LOCK about 96 reference cycles after
+the start: some 31 cycles of acquisition before the narrow hits, ACQ_CNT = 48 and LOCK_CNT = 16
+cycles, then the 33 judged), takes 20 to 22 minutes on this machine as loaded, and would take about
+9 to 11 at the 19 ms a point of the second pass. The points a cycle are the blocks' own: 42 % of them
+in the 0.2 ns after REF's rise (detector and pumps), 28 % around REF's fall (the window detector's
+latches), about 14 a ns in between. Nothing left in the bench's hands halves that: the counts are the
+logic's reset values (R7), the offset is the issue's least, and the judged window carries the drift
+judgement. Open: the budget (12 core-minutes a case) is met only on an unloaded machine, if at all;
+the final runs' figures are below.

@@ -35,3 +35,28 @@ or the bias ringing at ff would look like this.
 Check of the changed deck at tt (`signoff sim ... settle --corner tt` with no case, h/loop2 2d4af06, 2026-12-20):
 fine code 307 (-0.050 fC a cycle, -12.6 nA), against 297 from the 8-cycle deck that locked at tt;
 the charge deck took 310 s (108 s before).
+
+Outcome (h/settle4, 2026-12-21, the blocks of main ad78778, whose detector changed after 5f1cb70):
+- The 24-cycle charge deck at 4 ps (the run folder's charge.sp, `SETTLE_CASES=none`, ff): fine 287
+  (-0.032 fC a cycle); the per-cycle charges still wander (VC +-0.35 fC with a period of about
+  8 cycles, VZ drifting from +0.29 to -0.25 fC over the 24 cycles). At tt the same deck gave 298.
+- The same deck at the loop deck's own settings (trtol 2, 100 ps largest step; a copy under /tmp):
+  +0.0225 fC a cycle, fine 234 at ff; at tt -0.044 fC, fine 300. The single cycles' charges there
+  alternate in sign (+-0.2 fC at ff: charge put on one side of a cycle's boundary is missing on the
+  other), so pairs of cycles carry the scatter.
+- The loop at ff with fine 234 (SETTLE_FINE set to that deck's figure while designing; run x_ff,
+  h/settle4 2b9f08d's working state, gear at xtrtol 2 after the trap stop): ACQ off 288.8 ns, LOCK
+  352.7 ns, the 32 cycles after LOCK at +1.48 ps mean, +3.6 ps/us drift, 2.8 ps held, WIN_N 33 of 33:
+  lock_flag 1, freq_error_ppm 3.6. The 4 ps deck's 287 would have left about 53 codes x 0.26 nA =
+  14 nA, some -27 ps more. So the charge deck now runs at the loop deck's settings (settle.py,
+  CHARGE_OPTS), and the logic's fine trim drives the bias's fine pins from that code (phase_cosim.sv);
+  within the run it does not step (512-cycle blocks).
+- At ss the same deck gave fine 303 (-0.124 fC a cycle, standard error 0.038 fC from pairs: 15 codes,
+  19 ps of static error): ten cycles sat at -0.063 fC, then six jumped by -0.4 to +0.3 fC in VC and VZ
+  together, which carry the mean. The loop held (lock_flag 1) with 5.3 ps mean and a -27.6 ps/us drift
+  over tau = 821 ns: 27.9 ps held, just inside 30. The median of the pairs (-0.063 fC, fine about 280)
+  would have suited ss better and ff worse (about 263): neither estimator is right at every corner, and
+  the deck's own scatter (15 codes at ss, about 20 ps of static error) is of the size of the margin.
+Open: a fine code measured to a few picoseconds of static error needs a charge figure below the
+solver's charge tolerance (settle-charge-resolution.md) or the loop's own fine trim run for thousands
+of cycles; neither fits the bench's budget. Met at every corner in the runs listed in settle-cost.md.
