@@ -194,7 +194,7 @@ class Osc:
         return coarse, band
 
     def table(self, coarse, band):
-        """f(VC) over a VC staircase (0.1 V to VDD - 0.1 V, 8 levels, 1.2 ns each, the last 0.8 ns
+        """f(VC) over a VC staircase (0.1 V to VDD - 0.1 V, 8 levels, 1.6 ns each, the last 1.2 ns
         counted), the divider's delay (OUTP's rise to DIVOUT's rise, M = 16) and the tuning input's
         capacitance (charge into VC at each 20 ps step over the step). Measured once a band: cases
         that search the same band share it."""
@@ -203,9 +203,9 @@ class Osc:
         r, vdd = self.r, self.r.vdd
         n = 8
         vcs = [round(0.10 + i * (vdd - 0.20) / (n - 1), 4) for i in range(n)]
-        # 1.2 ns a level, the last 0.8 ns counted (the ring settles 0.4 ns after a step: measure.py's
-        # osc deck; 1.6 and 1.2 ns before, 30 % more of the deck)
-        t_first, t_level, t_meas = 1.0e-9, 1.2e-9, 0.8e-9
+        # 1.6 ns a level, the last 1.2 ns counted: two periods and more at the lowest level (1.86 GHz
+        # at ff, VC = 0.1 V); a 0.8 ns count read one edge there (h/settle4 3daabb1, 2026-12-21)
+        t_first, t_level, t_meas = 1.0e-9, 1.6e-9, 1.2e-9
         pwl, t = ["0", str(vcs[0])], t_first + t_level
         steps = []
         for v in vcs[1:]:

@@ -58,7 +58,8 @@ at most 30 wall minutes a corner; cases int at every corner and frac at tt. Chan
 - the charge deck at the loop deck's own solver settings (trtol 2, 100 ps largest step) in place of
   a 4 ps step: a third of its cost at tt with the same code (300 against 298, settle-charge-resolution.md);
 - its own filter deck for tau (op and one a.c. point; measure.py's deck also sweeps the presets'
-  leakage: 10 to 17 s), 2.4 ns band probes (3 ns), 1.2 ns table levels (1.6 ns), one table a band;
+  leakage: 10 to 17 s), 2.4 ns band probes (3 ns), one table a band (1.2 ns table levels read one
+  edge at ff's lowest level and stopped the bench there: back to 1.6 ns);
 - after a stop at the first comparison (trap at xtrtol 2 stops at 4.875 ns at ff and 4.946 ns at ss
   whatever the start) gear at xtrtol 2 before xtrtol 1 (which cost 2.5 times as much), and no
   `resume` after an error stop (settle-resume-after-stop.md).
