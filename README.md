@@ -119,9 +119,12 @@ minutes on 8 cores; this stage's benches within 140 core-minutes. In that run th
 core-minutes, but lock_tt stopped at 144 ns of its 450 (23 minutes). The deck's options on main now
 (chgtol 1e-16, default reltol) ran the whole 450 ns in 4198 s with up to eleven runs on the machine
 (run lt8z2, doc/failures/loop-deck-speed.md): with it the sum comes to about 160 core-minutes and
-lock_tt alone exceeds the 45-minute wall budget (open). settle
-and agree are out of the run for their cost (settle 23 to 50 core-minutes a corner and case, agree 21
-to 23 a corner).
+lock_tt alone exceeds the 45-minute wall budget (open). agree is out of the run for its cost (21 to
+23 core-minutes a corner). settle is back in the run (the integer case at every corner, the fractional
+one at tt) but over its share: in its runs of 2026-12-21 (h/settle4 f3793e5, the three corners side by
+side with five to seven other runs on the machine) ss took 21.3 and ff 29.9 minutes for one case each,
+tt 45.0 for two (int and frac), against about 12 core-minutes a case and 30 wall minutes a corner
+(doc/failures/settle-cost.md).
 
 ## Layout of the repository
 

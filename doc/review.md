@@ -18,8 +18,8 @@ line below names that run, its figure is there. Rows not met stand in signoff/pe
 | R4 | Open-loop trims null DC current, not charge | the fine trim into VZ from EARLY in lock (rtl/finetrim.sv); logic bench case "drifting offset (R4)" | logic bench: the fine trim follows 0 -> 15 nA into VZ over 40 us (model, `pllsim logic`, case passes) | covered in the model; spe (next stage) |
 | R5 | Trim DACs can't reach the mismatch | bench dac (both 8-bit trims, Ip DAC); spe per seed (next stage) | TS, TZ monotonic at tt, range 0.5..1.5 x 0.9 Ip, steps 0.11..0.38 % of Ip (schematic, bench dac, tt, doc/failures/bias-dacs-first-run.md attempt 3); ss sweep stopped at code 225 | partly covered: seeds are the spe bench's (next stage) |
 | R6 | Acquisition phase margin at the fast corner | bench model at tt, ss, ff: pm_acq | 59.1 / 63.0 / 52.6 deg at tt / ss / ff (model, h/lm runs as R2); doc/results.md | met |
-| R7 | The switch to lock mode can leave work for the integral path | bench model: lock time of a 10 % step; logic bench case "mode switch (R7)"; settle's tail after LOCK | logic bench: one switch, no toggling (model); worst lock time 1.056 us at tt, the switch inside it (model); settle's tail drift -6.4 / -0.16 ps/us at tt / ss (make settle-tt, -ss, h/loop2 81d8cc9) | met |
-| R8 | The whole-transistor runs may not fit CI | doc/ci-time.md (generated from the whole run's folders); doc/failures/loop-deck-speed.md | 116 core-minutes in the CI check of 06c591f with lock_tt stopped at 144 ns; about 140 with a whole lock_tt (about 42 minutes, run lt7x1); settle and agree out of the run for their cost | near both budgets; the whole deck's stops open |
+| R7 | The switch to lock mode can leave work for the integral path | bench model: lock time of a 10 % step; logic bench case "mode switch (R7)"; settle's tail after LOCK | logic bench: one switch, no toggling (model); worst lock time 1.056 us at tt, the switch inside it (model); settle judges the tail by the drift over the 32 cycles after LOCK carried over one tau (-27.5 ps/us and 22.6 ps at ss, +3.6 ps/us and 1.3 ps at ff, -12.4 ps/us and 7.1 ps at tt int; bench settle, h/settle4 f3793e5) | met |
+| R8 | The whole-transistor runs may not fit CI | doc/ci-time.md (generated from the whole run's folders); doc/failures/loop-deck-speed.md | 116 core-minutes in the CI check of 06c591f with lock_tt stopped at 144 ns; about 140 with a whole lock_tt (about 42 minutes, run lt7x1); agree out of the run for its cost; settle back in it, over its share (tt 45.0 for two cases, ss 21.3, ff 29.9 minutes a corner on a loaded machine, h/settle4 f3793e5: doc/failures/settle-cost.md) | near both budgets; settle over its share; the whole deck's stops open |
 | R9 | "Bandwidth" has two meanings | pllsim prints crossover and -3 dB bandwidth, both phase margins with the sampling delay; `pllsim loop FILE` for a loop written by hand; tests/model/test_loop.cpp on a known loop | in lock, crossover / -3 dB: 1.80 / 2.13, 2.04 / 2.35, 1.93 / 2.39 MHz at tt / ss / ff (model, h/lm runs as R2); the row is judged on both (1.77..2.48 MHz within 1.5..4) | met |
 
 ## Review of the first cut (F1..F13)
@@ -35,7 +35,7 @@ line below names that run, its figure is there. Rows not met stand in signoff/pe
 | F7 | The trims can't reach the mismatch | matched devices at higher density; trims switching replica and leg segments together (spice/bias.sp); spe with 8 seeds (next stage) | segmented trims built, range +-50 % of 0.9 Ip (bench dac); seeds not run | open: spe is the next stage |
 | F8 | The pumps lose headroom at ss near the top of VC | bench pump at every corner over the usable VC | see R1: at ss 125 C Iup1 is 1.35 % low at VC = 0.465 V | partly met (pending with R1) |
 | F9 | Pump 1's and pump 3's pulses are aligned only on the bench's equal loads | bench pfd (benches/pfd.sp) at tt, ss, ff on the real loads (cp1, cp2, cp3, bias, lf, wdet) with VC = VZ = VDD/2; benches/sizing/pfd_skew.sp at the usable VC ends | largest of the eight skews 0.113 / 0.174 / 0.089 ps, t_rst 15.9 / 20.1 / 12.9 ps at tt / ss / ff (schematic, bench pfd, commit 6267ef3, 2026-12-20); at VC = 0.2 V and VDD - 0.2 V at most 0.40 ps (pfd_skew, ss); doc/failures/pfd-pair-skew-real-loads.md | met |
-| F10 | lock_tt can't fail "holds lock" and stops before settling | lock_tt judges holding by the measured REF-to-DIV phase error of the last 8 cycles (inside 20 ps, drift under 2 ps) with LOCK and ACQ, from the trims' codes (make lock-codes), a frequency offset and a phase error; settle (make settle-CORNER, out of the whole run for its cost) at every corner, one case fractional; cycles at every corner | settle: tt int lock_flag 1, 6.97 ppm; tt frac 1, 30.0 ppm; ss int 1, 0.38 ppm; ff int 0, 79.5 ppm (-74 ps static error from the preset fine code: doc/failures/settle-ff-fine-code.md) (phase model for oscillator and divider, the rest schematic, h/loop2 81d8cc9 and 5bef02c); cycles count_error 0, correction_sign 1 at tt, ss, ff (schematic, h/loop2 eff9d6d); lock_tt: doc/results.md | settle missed at ff and not in the whole run (pending); cycles met (0 and 1 at tt, ss, ff in the CI check of 06c591f); lock_tt: the whole deck stops with "timestep too small" in most settings tried (doc/failures/loop-deck-speed.md) and the CI check's lock_tt (commit 06c591f) stopped at 144 ns; with chgtol 1e-16 and default reltol (run lt8z2, `signoff sim ... lock_tt --corner tt`, 2026-12-21, schematic) lock_flag 1, 39.6 ppm, ACQ off 332.4 ns, LOCK 396.4 ns, last 8 phase errors 6.6 ps with 0.92 ps drift; that setting is on main, not yet in a whole run |
+| F10 | lock_tt can't fail "holds lock" and stops before settling | lock_tt judges holding by the measured REF-to-DIV phase error of the last 8 cycles (inside 20 ps, drift under 2 ps) with LOCK and ACQ, from the trims' codes (make lock-codes), a frequency offset and a phase error; settle (in the whole run; make settle-CORNER) at every corner, the fractional case at tt; cycles at every corner | settle: tt int lock_flag 1, 12.5 ppm (8.1 ps held of 30); tt frac 1, 40.2 ppm (206.7 ps held of 500, most of it the MASH's excursion in the drift fit); ss int 1, 28.2 ppm (28.1 ps held of 30); ff int 1, 3.6 ppm (2.8 ps held; the fine code from the charge deck at the loop deck's solver settings: doc/failures/settle-ff-fine-code.md) (phase model for oscillator and divider, the rest schematic, `signoff sim ... settle`, h/settle4 f3793e5, 2026-12-21); cycles count_error 0, correction_sign 1 at tt, ss, ff (schematic, h/loop2 eff9d6d); lock_tt: doc/results.md | settle met at tt, ss, ff (ss with 1.9 ps to spare), over its cost share (pending: settle-cost); cycles met (0 and 1 at tt, ss, ff in the CI check of 06c591f); lock_tt: the whole deck stops with "timestep too small" in most settings tried (doc/failures/loop-deck-speed.md) and the CI check's lock_tt (commit 06c591f) stopped at 144 ns; with chgtol 1e-16 and default reltol (run lt8z2, `signoff sim ... lock_tt --corner tt`, 2026-12-21, schematic) lock_flag 1, 39.6 ppm, ACQ off 332.4 ns, LOCK 396.4 ns, last 8 phase errors 6.6 ps with 0.92 ps drift; that setting is on main, not yet in a whole run |
 | F11 | LOCK can rise while loss of lock is blind; lock mode can stall | logic bench cases "F11 (a)" and "F11 (b)" | both pass (model, `pllsim logic`) | met |
 | F12 | The ring's 0.22 mW can't meet the jitter row | ring scaled: 1.62 mW at 4 GHz, tt (bench osc); jitter estimate (next stage) | 1.62 mW at 4 GHz, tt (schematic, bench osc) | power moved; jitter row: next stage |
 | F13 | A start-up resistor sits in the ring | no start-up resistor (spice/vco.sp); bench osc prints start-up from a supply ramp at both VC ends | start-up at most 3.89 ns over every corner, temperature end and VC end (schematic, bench osc, doc/vco-datasheet.md) | met |

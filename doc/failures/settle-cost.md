@@ -84,3 +84,23 @@ latches), about 14 a ns in between. Nothing left in the bench's hands halves tha
 logic's reset values (R7), the offset is the issue's least, and the judged window carries the drift
 judgement. Open: the budget (12 core-minutes a case) is met only on an unloaded machine, if at all;
 the final runs' figures are below.
+
+Final runs (`signoff sim signoff/alpcap.toml settle --corner X --out build/signoff/settle_X`, the
+three side by side, h/settle4 f3793e5, 2026-12-21 04:30 to 05:15 UTC, about five other signoff runs
+of the lead and helpers on the machine; schematic, oscillator and divider the phase model):
+| corner, case | lock_flag | freq_error_ppm | held (window) | t_lock | simulated | loop deck (time points) |
+|---|---|---|---|---|---|---|
+| tt int | 1 | 12.54 | 8.1 ps (30) | 384.8 ns | 516.8 ns | 1067 s (28413) |
+| tt frac | 1 | 40.19 | 206.7 ps (500) | 357.4 ns | 489.4 ns | 1164 s (31147) |
+| ss int | 1 | 28.24 | 28.1 ps (30) | 408.8 ns | 540.8 ns | 932 s (25977) |
+| ff int | 1 | 3.62 | 2.8 ps (30) | 352.7 ns | 484.7 ns | 1191 s (34092; after a trap stop at 4.875 ns, then gear) |
+Bench wall (= core) time: tt 2700 s (45.0 min, two cases), ss 1279 s (21.3 min), ff 1793 s
+(29.9 min): 96 core-minutes against about 48 (12 a case); ff inside 30 wall minutes by 7 s, tt
+15 minutes over. Overheads: charge deck 200 s (tt), 150 s (ss), 424 s (ff); probes 64 to 93 s;
+tables 53 to 83 s; rest decks, filter and fine step 20 to 35 s.
+The fractional case's held figure is mostly its drift fit: the MASH moves single phase errors by
+about +-160 ps, which over 32 cycles would put some 700 ps/us of scatter on the fitted slope were
+it white (about 400 ps once carried over tau; the MASH's is shaped, so less): its 206.7 ps is
+inside the 500 ps window with a margin of the order of that scatter, not of the loop's tail.
+Open: the cost (three times the ss share at tt per case on this machine) and the fractional
+judgement's noise; a fractional case at ss or ff does not fit.
