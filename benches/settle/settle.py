@@ -102,7 +102,7 @@ JUDGE_CYCLES = 32                 # the last cycles judged
 # fail a run, not pass one. The earlier runs judged both ways (doc/failures/settle-cost.md, h/loop2
 # 81d8cc9 and 5bef02c): the 32 cycles right after LOCK gave the same flag as the last 32 of a run a
 # tau longer at tt (int 9.0 ps held against a mean of -6.6 ps), ss (5.0 against -2.0) and ff
-# (-25.3 ps mean, -202 ps/us drift: over 100 ps held, against -74 ps at the end), and the
+# (-25.3 ps mean, -202 ps/us drift over tau = 365 ns: about 100 ps held, against -74 ps at the end), and the
 # fractional case 42.9 ps against 73.8 (its window is 500 ps).
 TAIL_TAUS = float(os.environ.get("SETTLE_TAIL_TAUS", "0"))
 T_START = 1e-9                    # RST_N's release: the blocks start settled from the rest deck's .ic
@@ -763,8 +763,9 @@ def judge(r, case, model, tau, wave, t_stop):
 # unrecorded" is repeated with the next. SETTLE_SOLVER="opts|maxstep" sets a single one (designing).
 # At ff the first setting stops at the first comparison (4.875 ns) whatever the start (h/loop2
 # 5bef02c, and h/settle4 with the 1 % offset: 97 ps and 50 ps largest steps stop at the same time);
-# gear at xtrtol 2 ran through it (a 12 ns copy, 2026-12-21), at the cost of the first setting,
-# where xtrtol 1 cost 2.5 times as much (settle-cost.md).
+# gear at xtrtol 2 ran through it (a 12 ns copy, 2026-12-21), with about a third more time points
+# than trap (ss int: 34886 against 25977, h/settle4), where xtrtol 1 cost 2.5 times as much
+# (settle-cost.md).
 SOLVER = [
     {"opts": "chgtol=1e-16 xtrtol=2", "maxstep": "100p"},
     {"opts": "chgtol=1e-16 xtrtol=2 method=gear", "maxstep": "100p"},
