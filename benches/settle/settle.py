@@ -1,16 +1,20 @@
 #!/usr/bin/env python3
 """Bench `settle`: the settling run of the loop at the corner (review F10; specification, "The check").
 
-A command bench of signoff/alpcap.toml (signoff sim signoff/alpcap.toml settle --corner ss). The
-oscillator and the divider are one behavioural phase model fitted to their transistor benches at
-this corner; every other block is transistors (pfd, cp1, cp2, cp3, lf, bias, wdet); the logic is
-the whole of rtl/ in Icarus through d_cosim, warm-started with preset codes. Two cases a corner:
-  int   N = 16, the oscillator started 1.5 % above the target, REF's first edge before DIV's
-  frac  N = 16 + 78643/2^18 (16.3), started 1.5 % below the target, REF's first edge after DIV's
-Each case runs until the locked loop's integral tail has had TAIL_TAUS time constants
-(tau = Rz x 10 Cz as measured at the corner) after LOCK's rise, and JUDGE_CYCLES more: the deck
-pauses where LOCK rises (ngspice's `stop when`) and sets its end from there, so that no margin for
-a late LOCK is simulated when LOCK comes early (the .tran's end only caps a run whose LOCK is late).
+A command bench of signoff/alpcap.toml (signoff sim signoff/alpcap.toml settle --corner ss), in the
+whole run (rows settle_flag, settle_ppm). The oscillator and the divider are one behavioural phase
+model fitted to their transistor benches at this corner; every other block is transistors (pfd,
+cp1, cp2, cp3, lf, bias, wdet); the logic is the whole of rtl/ in Icarus through d_cosim,
+warm-started with preset codes, and its fine trim drives the bias's fine-trim pins, as in the
+product. The cases (CASES_AT): the integer case at every corner, the fractional one at tt (the
+issue's "one case fractional"); the budget (about 12 core-minutes a case, 30 wall minutes a corner:
+doc/failures/settle-cost.md) holds no more.
+  int   N = 16, the oscillator started 1 % above the target, REF's first edge before DIV's
+  frac  N = 16 + 78643/2^18 (16.3), started 1 % below the target, REF's first edge after DIV's
+Each case runs until LOCK rises and JUDGE_CYCLES + 1 cycles more: the deck pauses where LOCK rises
+(ngspice's `stop when`) and sets its end from there, so that no margin for a late LOCK is simulated
+(the .tran's end only caps a run whose LOCK is late). No more of the locked loop's integral tail is
+simulated: the judgement carries the drift over one more tau (TAIL_TAUS's comment gives the reasons).
 
 Steps, each an ngspice deck in $SIGNOFF_DIR that includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, run one
 at a time (benches/model/measure.py's Runner; block ports through its port maps, so that a block whose
@@ -27,16 +31,22 @@ ports change needs a line there and nothing here):
     node's last value is the next deck's .ic (uic), so that no loop deck simulates power-up.
  5. codes: Ip at its nominal code 16, the pump-3 trims at mid-code 0x80 (no trim measurement is run:
     the trims' open-loop measurement needs the oscillator, and the plan's trims start from mid-code),
-    the fine code where the pumps' net charge at zero phase error puts it, when the bias has the fine
-    trim (ports F*): a charge deck from the rest state at VMID, aligned REF and DIV in lock mode,
-    and the fine trim's step from a bias deck; else none (printed).
+    the fine code where the pumps' net charge at zero phase error puts it (where the logic's fine
+    trim settles in lock), when the bias has the fine trim (ports F*): a charge deck from the rest
+    state at VMID, aligned REF and DIV in lock mode, the charge averaged over N_MEAS cycles after
+    N_CHARGE - N_MEAS, at the loop deck's own solver settings, with its standard error; and the fine
+    trim's step from a bias deck; else none (printed). The logic's fine trim starts from this code
+    and steps once a block of 512 locked cycles (rtl/finetrim.sv): the run ends before its first block
+    does, so the code judged is the preset, and the bench has no part in choosing it beyond the
+    measurement (never a code given by hand: SETTLE_FINE is for designing only).
  6. the loop decks, one a case, from their rest decks' state at VC0; the phase model is an XSPICE
     d_osc (cntl_array = step 2's VCs, freq_array = half its frequencies: each edge of the d_osc is one
     oscillator period, which halves the deck's events) into benches/settle/phase_cosim.sv (the logic
     and a counter that stands for the divider; d_cosim's delay = the divider's delay).
 
 Figures (name = number; lock_flag and freq_error_ppm are printed once a case, and signoff judges each):
-  lock_flag       1 when, over the last JUDGE_CYCLES reference cycles: LOCK high and ACQ low all through;
+  lock_flag       1 when, over the last JUDGE_CYCLES reference cycles (those right after LOCK's rise):
+                  LOCK high and ACQ low all through;
                   WIN_N high at every REF edge there (the detector's own narrow window); the mean
                   REF-to-DIV phase error plus its drift carried over one more tau
                   (|mean| + |slope| x tau) inside the class's narrow window (integer: 30 ps, the plan's
@@ -46,10 +56,11 @@ Figures (name = number; lock_flag and freq_error_ppm are printed once a case, an
                   exact for the model; a DIV-period figure over a short window would carry the MASH's
                   excursion (doc/failures/settle-model-frequency.md)
   and, per case (prefixed int_ / frac_): the DIV-period frequency error (integer case), the phase
-  error's mean, last values and drift, t_acq_off, t_lock, the first comparison's phase error, the run's
-  wall time and simulated ns; early_*: the same judgement over the JUDGE_CYCLES cycles right after
-  LOCK's rise (what a run stopped there would give: the drift carried over one tau bounds what is
-  left of a single-pole tail, |e_inf + x'| <= |e_inf + x| + |x| for |x'| <= |x|).
+  error's mean, last values and drift, the drift carried over one tau (tail_left_ps), t_acq_off,
+  t_lock, the first comparison's phase error, the run's wall time and simulated ns; the fine code's
+  figures (fine_code, fine_se_codes: the charge's standard error in codes, fine_se_ps: in static
+  error); early_* only when SETTLE_TAIL_TAUS sets a tail (the same judgement over the cycles right
+  after LOCK's rise).
 """
 import math
 import os
@@ -68,15 +79,36 @@ FREF = 250e6
 TREF = 1 / FREF
 NFRAC_BITS = 18
 CASES = [  # name, NINT, NFRAC, frequency offset at the start, phase error at the first comparison (s; + = DIV late)
-    ("int", 16, 0, +0.015, +300e-12),
-    ("frac", 16, 78643, -0.015, -300e-12),
+    ("int", 16, 0, +0.010, +300e-12),    # the issue's least offset (1 %): a shorter acquisition
+    ("frac", 16, 78643, -0.010, -300e-12),
 ]
+# The cases a corner: the integer case at every corner, the fractional one at tt (the issue's "one
+# case fractional"); SETTLE_CASES=int,frac runs both anywhere (designing). The cost at tt, ss, ff:
+# doc/failures/settle-cost.md.
+CASES_AT = {"tt": ("int", "frac"), "ss": ("int",), "ff": ("int",)}
 ACQ_CNT, LOCK_CNT = 48, 16        # the logic's reset values (rtl/README.md): hits to ACQ off, then to LOCK
 JUDGE_CYCLES = 32                 # the last cycles judged
-TAIL_TAUS = float(os.environ.get("SETTLE_TAIL_TAUS", "1.0"))  # time constants of the locked tail after LOCK
+# The tail after LOCK: none beyond the judged cycles (TAIL_TAUS = 0; SETTLE_TAIL_TAUS sets another
+# while designing). Why that judges the locked loop's integral tail: in lock mode the loop (crossover
+# about 2 MHz, the zero at 1/tau, tau = Rz x 10 Cz as measured: 570 ns at tt) has two closed-loop
+# poles; with the crossover 7 to 8 times the zero (the plan's loop budget) the slow one lies at about
+# 1.17/tau (time constant tau_s of about 0.85 tau: the integral tail) and the fast one at about 0.85
+# of the crossover (about 90 ns). Over the judged window the phase error is e_inf + x exp(-t/tau_s)
+# (+ what is left of the fast pole): the fitted drift is -x/tau_s at the window's middle, so
+# |drift| x tau >= |x| and |e_inf| <= |mean| + |drift| x tau, the figure judged (phase_held). The
+# rest of the tail is thus judged without simulating it; a longer run only shrinks x. What is left of
+# the fast pole (LOCK comes LOCK_CNT = 16 cycles, 64 ns, after the mode switch; the window's middle
+# 128 ns after LOCK) enters the drift multiplied by tau over its own time constant (about 6): it can
+# fail a run, not pass one. The earlier runs judged both ways (doc/failures/settle-cost.md, h/loop2
+# 81d8cc9 and 5bef02c): the 32 cycles right after LOCK gave the same flag as the last 32 of a run a
+# tau longer at tt (int 9.0 ps held against a mean of -6.6 ps), ss (5.0 against -2.0) and ff
+# (-25.3 ps mean, -202 ps/us drift over tau = 365 ns: about 100 ps held, against -74 ps at the end), and the
+# fractional case 42.9 ps against 73.8 (its window is 500 ps).
+TAIL_TAUS = float(os.environ.get("SETTLE_TAIL_TAUS", "0"))
 T_START = 1e-9                    # RST_N's release: the blocks start settled from the rest deck's .ic
 NARROW_INT, NARROW_FRAC = 30e-12, 500e-12
 OSC_DT = 2e-12                    # oscillator decks: 50 steps an oscillator period and more (kit notes)
+T_PROBE = 2.4e-9                  # a band probe's length (was 3 ns: 20 % of the probes' cost)
 
 
 def fail(msg):
@@ -111,20 +143,21 @@ class Osc:
         self.cache = {}
 
     def f_mid(self, coarse, band):
-        """f(VMID) of (coarse, band): a 3 ns transient from power-up, the last 1.8 ns counted."""
+        """f(VMID) of (coarse, band): a 2.4 ns transient from power-up, the last 1.2 ns counted (five
+        periods and more; the ring runs steadily 0.4 ns after power-up: measure.py's osc deck)."""
         key = (coarse, band)
         if key in self.cache:
             return self.cache[key]
         r, vm = self.r, self.r.vdd / 2
         name = f"probe_k{coarse}_b{band}"
         lines = osc_deck_lines(r, coarse, band, f"Vvc vc 0 {vm}")
-        lines += [f".tran {OSC_DT} 3n 0 {OSC_DT} uic", ".control", "set wr_singlescale", "run",
+        lines += [f".tran {OSC_DT} {T_PROBE:.3e} 0 {OSC_DT} uic", ".control", "set wr_singlescale", "run",
                   f"wrdata {name}.txt v(outp)", f"echo {name}_done", ".endc"]
         r.run(name, "\n".join(lines))
         rows = mb.wrdata_read(os.path.join(r.dir, f"{name}.txt"), 1)
         t = [x[0] for x in rows]
         ro = mb.crossings(t, [x[1] for x in rows], r.vdd / 2)
-        f = mb.freq_from_edges(ro, 1.2e-9, 3e-9, f"osc probe coarse {coarse} band {band}")
+        f = mb.freq_from_edges(ro, 1.2e-9, T_PROBE, f"osc probe coarse {coarse} band {band}")
         self.cache[key] = f
         print(f"osc probe: coarse {coarse} band {band}: f(VMID) = {f / 1e9:.4f} GHz")
         return f
@@ -163,10 +196,15 @@ class Osc:
     def table(self, coarse, band):
         """f(VC) over a VC staircase (0.1 V to VDD - 0.1 V, 8 levels, 1.6 ns each, the last 1.2 ns
         counted), the divider's delay (OUTP's rise to DIVOUT's rise, M = 16) and the tuning input's
-        capacitance (charge into VC at each 20 ps step over the step)."""
+        capacitance (charge into VC at each 20 ps step over the step). Measured once a band: cases
+        that search the same band share it."""
+        if ("table", coarse, band) in self.cache:
+            return self.cache[("table", coarse, band)]
         r, vdd = self.r, self.r.vdd
         n = 8
         vcs = [round(0.10 + i * (vdd - 0.20) / (n - 1), 4) for i in range(n)]
+        # 1.6 ns a level, the last 1.2 ns counted: two periods and more at the lowest level (1.86 GHz
+        # at ff, VC = 0.1 V); a 0.8 ns count read one edge there (h/settle4 3daabb1, 2026-12-21)
         t_first, t_level, t_meas = 1.0e-9, 1.6e-9, 1.2e-9
         pwl, t = ["0", str(vcs[0])], t_first + t_level
         steps = []
@@ -205,7 +243,32 @@ class Osc:
             caps.append(abs(q / (vcs[k + 1] - vcs[k])))
         if any(b <= a for a, b in zip(fs, fs[1:])):
             fail(f"osc table: f(VC) is not rising in coarse {coarse} band {band}: {fs}")
-        return vcs, fs, sum(delays) / len(delays), max(caps)
+        self.cache[("table", coarse, band)] = (vcs, fs, sum(delays) / len(delays), max(caps))
+        return self.cache[("table", coarse, band)]
+
+
+def lf_tau(r):
+    """Rz and Cz of the filter at the corner, for tau = Rz x 10 Cz: an operating point with VC 50 mV
+    above VZ (Rz) and an a.c. point at 1 MHz into VZ with VC held (Cz), as measure.py's filter deck
+    does, without its presets' and leakage sweeps (which this bench does not use: they cost 15 s)."""
+    vm = r.vdd / 2
+    nl = r.netlist
+    body = "\n".join([
+        "Vmid vmid 0 {:.4f}".format(vm),
+        f"V1c a1 0 DC {vm + 0.05:.4f}", f"V1z b1 0 DC {vm:.4f}",
+        nl.inst("X1", "lf", mb.lf_nets("a1", "b1", "0", "0", "vmid")),
+        f"V2c a2 0 DC {vm:.4f}", f"V2z b2 0 DC {vm + 0.05:.4f} AC 1",
+        nl.inst("X2", "lf", mb.lf_nets("a2", "b2", "0", "0", "vmid")),
+        ".control", "op", "let rz = 0.05/(-i(V1c))", "echo lftau_rz $&rz", "ac lin 1 1meg 1meg",
+        "let cz = -imag(i(V2z))/(2*pi*1e6)", "echo lftau_cz $&cz", "echo lf_tau_done", ".endc"])
+    text = r.run("lf_tau", body)
+    m1, m2 = re.search(r"lftau_rz (\S+)", text), re.search(r"lftau_cz (\S+)", text)
+    if not (m1 and m2):
+        fail("lf_tau: figures not found")
+    rz, cz = float(m1.group(1)), float(m2.group(1))
+    if not (rz > 0 and cz > 0):
+        fail(f"lf_tau: Rz {rz}, Cz {cz}")
+    return {"rz_ohm": rz, "cz_f": cz}
 
 
 def f_of_vc(vcs, fs, v):
@@ -233,12 +296,23 @@ def vc_of_f(vcs, fs, f):
 # ---------------------------------------------------------------------------------------------
 # 4, 5: the transistor blocks at rest (the loop deck's .ic), their net charge, the fine code
 # ---------------------------------------------------------------------------------------------
-def block_lines(r, codes, wclass):
+def fine_pins(r):
+    """The bias's fine-trim ports F0.. (none on a bias without the fine trim)."""
+    return sorted((p for p in r.netlist.ports["bias"] if re.fullmatch(r"F\d+", p.upper())),
+                  key=lambda p: int(p[1:]))
+
+
+def block_lines(r, codes, wclass, fine_nets=False):
     """The transistor part of the loop deck (pfd, cp1, cp2, cp3, lf, bias, wdet, the logic's output
-    buffers), the same in the rest, charge and loop decks so that the node names match."""
+    buffers), the same in the rest, charge and loop decks so that the node names match. fine_nets:
+    the bias's fine-trim pins on nets fpin0.. (the loop deck drives them from the logic), not the rails."""
     nl = r.netlist
     coarse, band, ip, ts, tz, fine = codes
     bn = mb.bias_nets(ip, ts, tz, fine if fine is not None else 256, fz="vz")
+    if fine_nets:
+        bn = {k: v for k, v in bn.items() if not (isinstance(v, tuple) and v[1] == "F")}
+        for p in fine_pins(r):
+            bn[p.upper()] = f"fpin{int(p[1:])}"
     return [
         "* the kit cells that carry the logic's outputs (copied from the kit by make: rtl/Makefile)",
         f".include {os.path.join(ROOT, 'build', 'kitcells.sp')}",
@@ -247,7 +321,8 @@ def block_lines(r, codes, wclass):
         "Rref refs ref 100",
         "* IREF: 10 uA through 1 Mohm from the SoC side; the pin's 50 fF",
         "Virs irs 0 10.3", "Riref irs iref 1meg", "Cpin iref 0 {50f*cscale}",
-        "* transistor blocks; codes tied to the rails: Ip, trims, fine (the logic holds the same codes)",
+        "* transistor blocks; codes tied to the rails: Ip, trims (the logic holds the same codes); the fine",
+        "* code too, except in the loop deck, where the logic's fine trim drives it",
         nl.inst("Xpfd", "pfd", mb.pfd_nets()),
         nl.inst("Xcp1", "cp1", {**mb.cp1_nets("up", "dn", "acq", "vc"), "UPB": "upb", "DNB": "dnb"}),
         "* cp2 dumps into DZ, which pump 3's buffer holds at VZ (as in spice/alpcap.sp)",
@@ -339,6 +414,13 @@ def read_raw_last(path):
 N_CHARGE = 24    # aligned cycles in the charge deck; the last N_MEAS are averaged
 N_MEAS = 16      # at ff the per-cycle charge wanders with a period of about 8 cycles (+-0.3 fC): the
                  # last two of 8 cycles put the fine code 150 codes off (settle-ff-fine-code.md)
+# The charge deck's solver: the loop deck's own (its first setting in SOLVER: trtol 2, which the
+# loop deck sets for its analog part through xtrtol, 100 ps largest step), so that the fine code
+# cancels the net charge the loop deck integrates. At tt (h/settle4, 2026-12-21) the last 16 of 24
+# cycles gave -0.044 fC a cycle with it and -0.042 fC with the earlier 4 ps largest step and trtol 7
+# (fine 300 against 298), in a third of the time (210 s against 632 s, the machine loaded).
+CHARGE_OPTS = "chgtol=1e-16 trtol=2"
+CHARGE_STEP = "100p"
 
 
 def fine_code(r, ics, vm):
@@ -363,8 +445,8 @@ def fine_code(r, ics, vm):
         "* VC and VZ held at VMID: i(V) is the current the blocks put into the node",
         f"Vvc vc 0 {vm:.6f}", f"Vvz vz 0 {vm:.6f}",
     ] + ic_lines(ics, vm) + [
-        f".options abstol=1e-10 chgtol=1e-16 {os.environ.get('SETTLE_CHARGE_OPTS', '')}",
-        f".tran 1p {tb + 0.1e-9:.4e} 0 {os.environ.get('SETTLE_CHARGE_STEP', '4p')} uic",
+        f".options abstol=1e-10 {os.environ.get('SETTLE_CHARGE_OPTS', CHARGE_OPTS)}",
+        f".tran 1p {tb + 0.1e-9:.4e} 0 {os.environ.get('SETTLE_CHARGE_STEP', CHARGE_STEP)} uic",
         ".control", "run",
         f"meas tran q_vc integ i(Vvc) from={ta:.5e} to={tb:.5e}",
         f"meas tran q_vz integ i(Vvz) from={ta:.5e} to={tb:.5e}",
@@ -380,13 +462,34 @@ def fine_code(r, ics, vm):
     if not m:
         fail("charge: figures not found")
     q = (float(m.group(1)) + float(m.group(2))) / N_MEAS   # a cycle, into VC and VZ together
+    per = []
     for k, a_, b_ in re.findall(r"charge_cycle (\d+) (\S+) (\S+)", text):
         print(f"charge: cycle {k}: VC {float(a_) * 1e15:+.4f} fC, VZ {float(b_) * 1e15:+.4f} fC")
+        if int(k) >= N_CHARGE - N_MEAS:
+            per.append(float(a_) + float(b_))
+    if len(per) != N_MEAS:
+        fail(f"charge: {len(per)} of the {N_MEAS} measured cycles' charges read")
     step = fine_step(r, mid, nmax)
     code = max(0, min(nmax, int(round(mid - (q / TREF) / step))))
+    # the measurement's own scatter: the standard error of the mean of the measured cycles' charges,
+    # in fine codes and in the static phase error it would leave in lock (pumped difference 0.1 Ip,
+    # 2 uA at Ip code 16: the plan's loop budget)
+    # (from pairs of cycles: a charge the solver puts on one side of a cycle's boundary is missing on
+    # the other, so single cycles' charges alternate, at 100 ps largest step, and their scatter
+    # overstates the mean's)
+    pairs = [(per[2 * k] + per[2 * k + 1]) / 2 for k in range(len(per) // 2)]
+    mq = sum(pairs) / len(pairs)
+    se = math.sqrt(sum((x - mq) ** 2 for x in pairs) / (len(pairs) - 1) / len(pairs))
+    FINE_INFO.update({"fine_code": code, "fine_q_fc": q * 1e15, "fine_se_codes": se / TREF / step,
+                      "fine_se_ps": se / 2e-6 * 1e12, "fine_step_na": step * 1e9})
     return code, (f"pumps' net charge at zero phase error in lock mode {q * 1e15:.3f} fC a cycle "
                   f"(VC {float(m.group(1)) / N_MEAS * 1e15:.3f}, VZ {float(m.group(2)) / N_MEAS * 1e15:.3f}; "
-                  f"{q / TREF * 1e9:.2f} nA); fine step {step * 1e9:.3f} nA a code")
+                  f"{q / TREF * 1e9:.2f} nA; standard error over the {N_MEAS} cycles {se * 1e15:.3f} fC, "
+                  f"{se / TREF / step:.0f} codes, {se / 2e-6 * 1e12:.1f} ps of static error); "
+                  f"fine step {step * 1e9:.3f} nA a code")
+
+
+FINE_INFO = {}
 
 
 def fine_step(r, mid, top):
@@ -429,10 +532,12 @@ def loop_deck(r, case, codes, model, ics, t_stop, t_ref1, vc0, t_rel, solver, t_
     vvp = os.path.join(ROOT, "build", "settle", "phase_cosim.vvp")
     if not os.path.exists(vvp):
         fail(f"{vvp} is not built (make settle-build)")
+    fp = [int(p[1:]) for p in fine_pins(r)] if fine is not None else []
+    fine_ins = fine if fine is not None else 256
     lines = [
         f"* case {name}: N = {nint} + {nfrac}/2^18, band {band}, coarse {coarse}, Ip {ip}, TS {ts:#04x}, "
-        f"TZ {tz:#04x}, fine {fine}, window class {wclass}",
-    ] + block_lines(r, codes, wclass) + [
+        f"TZ {tz:#04x}, fine {fine} (the preset; the logic's fine trim drives the pins), window class {wclass}",
+    ] + block_lines(r, codes, wclass, fine_nets=bool(fp)) + [
         "* REF: 250 MHz, 30 ps edges",
         f"Vrefs refs 0 PULSE(0 {{vdd}} {t_ref1:.6e} 30p 30p {TREF / 2 - 30e-12:.6e} {TREF:.6e})",
         f"* the oscillator's tuning input: its capacitance measured by the oscillator table deck",
@@ -453,12 +558,30 @@ def loop_deck(r, case, codes, model, ics, t_stop, t_ref1, vc0, t_rel, solver, t_
         f".model ph_logic d_cosim(simulation=\"ivlng\" delay={t_div:.4e}",
         f"+ sim_args=[\"{vvp}\" \"+nint={nint}\" \"+nfrac={nfrac}\" \"+coarse={coarse}\" \"+band={band}\"",
         f"+ \"+ip={ip}\" \"+ts={ts}\" \"+tz={tz}\" \"+fine={fine if fine is not None else 256}\" \"+progress=0\"])",
-        "Alg [lg_rst lg_ref osc lg_wn lg_ww lg_e lg_z] [lg_lock lg_acqb lg_div] ph_logic",
+        "* outputs: LOCK, ACQ (inverted), DIV, and the fine code XOR the preset, F8 first (phase_cosim.sv)",
+        "Alg [lg_rst lg_ref osc lg_wn lg_ww lg_e lg_z] [lg_lock lg_acqb lg_div "
+        + " ".join(f"lg_fx{k}" for k in range(8, -1, -1)) + "] ph_logic",
         ".model lg_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
         "Alg_iacq lg_acqb lg_acq lg_inv",
         ".model lg_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 "
         "t_rise=20e-12 t_fall=20e-12)",
         "Alg_dac [lg_acq lg_lock lg_div] [acq_s lock_s div_s] lg_dac",
+    ]
+    if fp:
+        # the fine code onto the bias's pins: the bits where the preset has a one are turned back by
+        # inverters, so that d_cosim's ZERO (before the logic's first output and through the warm
+        # start) is the preset; the pins start at the preset's levels (.ic)
+        lines.append("* the logic's fine trim onto the bias's fine-trim pins (the preset until it steps)")
+        dig = []
+        for k in fp:
+            if (fine_ins >> k) & 1:
+                lines.append(f"Alg_if{k} lg_fx{k} lg_f{k} lg_inv")
+                dig.append(f"lg_f{k}")
+            else:
+                dig.append(f"lg_fx{k}")
+        lines.append(f"Alg_fdac [{' '.join(dig)}] [{' '.join(f'fpin{k}' for k in fp)}] lg_dac")
+        lines.append(".ic " + " ".join(f"v(fpin{k})={r.vdd if (fine_ins >> k) & 1 else 0}" for k in fp))
+    lines += [
         "* started from the rest deck's last values (the blocks settled, VC and VZ at VC0)",
     ] + ic_lines(ics, vc0) + [
         "* solver settings: doc/failures/settle-timestep.md",
@@ -470,9 +593,12 @@ def loop_deck(r, case, codes, model, ics, t_stop, t_ref1, vc0, t_rel, solver, t_
         "stop when v(lock) > {:.4f}".format(r.vdd / 2),
         "run",
         "let t_lk = time[length(time) - 1]",
-        "echo lock_pause $&t_lk",
+        "let v_lk = v(lock)[length(time) - 1]",
+        "echo lock_pause $&t_lk $&v_lk",
         "rusage all",
-        f"if t_lk < {t_stop - 1e-12:.6e}",
+        "* resumed only at LOCK's pause: a run that stopped on an error ('timestep too small') ends here",
+        "* (resume would carry it on, and the bench repeats it with the next setting anyway)",
+        f"if v_lk > {r.vdd / 2:.4f}",
         f"  let t_end = t_lk + {t_after:.6e}",
         "  delete all",
         "  stop when time > $&t_end",
@@ -596,7 +722,8 @@ def judge(r, case, model, tau, wave, t_stop):
         ppm = abs(f_mean / f_tgt - 1) * 1e6
         return flag, ppm, mp, slope, held, wn_at, last, t_win
 
-    flag, ppm, mp, slope, held, wn_at, last, t_win = window(len(ref_e) - JUDGE_CYCLES - 1)
+    k_last = len(ref_e) - JUDGE_CYCLES - 1
+    flag, ppm, mp, slope, held, wn_at, last, t_win = window(k_last)
     out = {"lock_flag": flag, "freq_error_ppm": ppm}
     pre = name + "_"
     if not nfrac:
@@ -607,6 +734,8 @@ def judge(r, case, model, tau, wave, t_stop):
     out[pre + "phase_mean_ps"] = mp * 1e12
     out[pre + "phase_drift_ps_per_us"] = slope * 1e12 * 1e-6
     out[pre + "phase_held_ps"] = held * 1e12
+    out[pre + "tail_left_ps"] = abs(slope) * tau * 1e12   # the drift carried over one more tau
+    out[pre + "t_judged_ns"] = t_win * 1e9                 # the judged window's first REF edge
     out[pre + "win_n_hits_last"] = sum(wn_at)
     out[pre + "phase0_ps"] = pe[0][1] * 1e12 if pe else float("nan")
     acq_off = [t[i] for i in range(1, len(t)) if acq[i - 1] > h >= acq[i]]
@@ -617,7 +746,7 @@ def judge(r, case, model, tau, wave, t_stop):
     # would judge (the drift carried over one tau bounds the tail's remaining excursion)
     if lock_on:
         k0 = next((k for k, x in enumerate(ref_e) if x >= lock_on[0]), None)
-        if k0 is not None and k0 + JUDGE_CYCLES < len(ref_e):
+        if k0 is not None and k0 + JUDGE_CYCLES < len(ref_e) and k0 < k_last - 1:
             ef, eppm, emp, eslope, eheld, ewn, _, _ = window(k0)
             out[pre + "early_lock_flag"] = ef
             out[pre + "early_freq_error_ppm"] = eppm
@@ -632,10 +761,15 @@ def judge(r, case, model, tau, wave, t_stop):
 
 # Solver settings tried in turn (doc/failures/settle-timestep.md); a run that stops with "cause
 # unrecorded" is repeated with the next. SETTLE_SOLVER="opts|maxstep" sets a single one (designing).
+# At ff the first setting stops at the first comparison (4.875 ns) whatever the start (h/loop2
+# 5bef02c, and h/settle4 with the 1 % offset: 97 ps and 50 ps largest steps stop at the same time);
+# gear at xtrtol 2 ran through it (a 12 ns copy, 2026-12-21), with about a third more time points
+# than trap (ss int: 34886 against 25977, h/settle4), where xtrtol 1 cost 2.5 times as much
+# (settle-cost.md).
 SOLVER = [
     {"opts": "chgtol=1e-16 xtrtol=2", "maxstep": "100p"},
+    {"opts": "chgtol=1e-16 xtrtol=2 method=gear", "maxstep": "100p"},
     {"opts": "chgtol=1e-16 xtrtol=1", "maxstep": "100p"},
-    {"opts": "chgtol=1e-16 xtrtol=1", "maxstep": "97p"},
 ]
 if os.environ.get("SETTLE_SOLVER"):
     SOLVER = [dict(zip(("opts", "maxstep"), x.split("|"))) for x in os.environ["SETTLE_SOLVER"].split(";")]
@@ -646,12 +780,13 @@ def main():
     t_all = time.time()
     osc = Osc(r)
     results = []
-    lf = mb.measure_lf(r)
+    lf = lf_tau(r)
     tau = lf["rz_ohm"] * 10 * lf["cz_f"]
     vm = r.vdd / 2
     print(f"lf: Rz {lf['rz_ohm']:.1f} ohm, Cz {lf['cz_f'] * 1e12:.3f} pF: tau = Rz x 10 Cz = {tau * 1e9:.1f} ns")
     only = os.environ.get("SETTLE_CASES")
-    cases = [c for c in CASES if not only or c[0] in only.split(",")]
+    names = only.split(",") if only else CASES_AT.get(r.corner, ("int",))
+    cases = [c for c in CASES if c[0] in names]
     # the fine code: the blocks at rest at VMID, then the charge deck from there
     fine_bits = [p for p in r.netlist.ports["bias"] if re.fullmatch(r"F\d+", p.upper())]
     mid = 1 << (len(fine_bits) - 1) if fine_bits else None
@@ -740,6 +875,8 @@ def main():
         out[f"{name}_retries"] = retries
         out[f"{name}_cosim_rewinds"] = REWINDS.get(name, 0)
         results.append(out)
+    for k, v in FINE_INFO.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     for out in results:
         for k, v in out.items():
             print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
