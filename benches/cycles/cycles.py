@@ -10,16 +10,19 @@ and REF's first edge placed a small PHASE0 before DIV's first edge (DIV late: th
 wider pulse, and the correction must raise VC). Steps, each an ngspice deck in $SIGNOFF_DIR through
 benches/model/measure.py's Runner (ports by name through its maps; the top's own ports are read from
 spice/alpcap.sp):
- 1. the band: the logic's search rules on f(VMID) (benches/settle/settle.py, Osc.search);
+ 1. the band: the logic's search rules on f(VMID) (benches/settle/settle.py, Osc.search), each probe
+    a 2.4 ns run from power-up;
  2. VC0: the oscillator with its loads (buf on the spine, div at M = 16) at constant VC from power-up,
-    secant steps until f is within VC0_TOL of 4 GHz; the last of these runs gives DIV's first rise,
-    and a snapshot deck (the same run to one divider period later, LEAD before the next rise) gives
-    every node of the oscillator, buffer and divider running in step;
+    secant steps until f is within VC0_TOL of 4 GHz; the accepted run gives DIV's first rise, and
+    its time point one divider period later, LEAD before the next rise, gives every node of the
+    oscillator, buffer and divider running in step (each run after the first goes on that far and
+    keeps its nodes; a deck of its own to that time only when the first run is accepted);
  3. rest: the top without vco, buf and div (detector, pumps, filter, bias, window detector) from
     power-up with REF and DIV low and VC, VZ held at VC0 for T_REST: every node's last value becomes the
     whole deck's .ic, so that the bias and the pumps start settled;
- 4. the whole deck from there (uic: the rest deck's nodes and the snapshot's), DIV's first rise LEAD
-    after the start, ten reference cycles after REF's first edge.
+ 4. the whole deck from there: the rest deck's nodes (the top's own nets with them) and the
+    snapshot's in .ic, held for the operating point that starts the run (no uic), DIV's first rise
+    LEAD after the start, ten reference cycles after REF's first edge.
 
 Figures:
   count_error      sum over the DIV periods of the run of |OUTP rises in the period - M|, M read from the
@@ -31,6 +34,7 @@ Figures:
   and: the phase error at each comparison (ps), VC's step over the first cycle, the frequency error at the
   start, the wall time and simulated ns of the whole deck.
 """
+import array
 import os
 import re
 import sys
@@ -50,11 +54,14 @@ NCYC = 10
 PHASE0 = float(os.environ.get("CYCLES_PHASE0", "40e-12"))  # DIV late by this at the first comparison
 VC0_TOL = 300e-6     # relative frequency error accepted at VC0 (300 ppm: 1.2 ps of phase a cycle)
 T_REST = 30e-9       # the bias's settling from power-up (model bench: about 20 ns at tt)
-T_POINT = 5.5e-9     # constant-VC runs: long enough for DIV's first rise (about 4.1 ns at 4 GHz)
-STEP = os.environ.get("CYCLES_STEP", "4p")   # the whole deck's largest step (loop_tt.inc's)
+T_POINT = 5.5e-9     # the first constant-VC run: long enough for DIV's first rise (about 4.1 ns at 4 GHz);
+                     # the later ones run on to the snapshot's time (below) and keep every node
+T_PROBE = 2.4e-9     # band probes: f(VMID) counted from 1.2 ns (the ring's start) to 2.4 ns, 3 to 5 periods
+STEP = os.environ.get("CYCLES_STEP", "4p")   # the whole deck's largest step
 OPTS = os.environ.get("CYCLES_OPTS", "")      # further solver options of the whole deck (designing)
-LEAD = 2.0e-9        # the whole deck starts this long before a DIV rise of the running divider (0.5 ns
-                     # left VC relaxing from the start into the first comparison: cycles-divider-start.md)
+LEAD = 0.5e-9        # the whole deck starts this long before a DIV rise of the running divider (2 ns while
+                     # the start kicked VC: cycles-divider-start.md; from the held operating point VC
+                     # stays at VC0 to the first comparison: cycles-start-kick.md)
 TOP = os.path.join(ROOT, "spice", "alpcap.sp")
 MOVING = ("xvco", "xbuf", "xdiv")   # instances left out of the rest deck (they start from power-up)
 
@@ -66,6 +73,72 @@ def fail(msg):
 
 def osc_deck_lines_vc(r, coarse, band, vc):
     return st.osc_deck_lines(r, coarse, band, f"Vvc vc 0 {vc:.6f}")
+
+
+class Osc(st.Osc):
+    """settle's oscillator runs (the band search by the logic's rules, benches/settle/settle.py) with a
+    shorter probe: f(VMID) counted over 1.2 .. 2.4 ns from power-up instead of 1.2 .. 3 ns (the search
+    compares bands about 3 % apart; the probes were 100 s of the bench at ff, 2026-12-21)."""
+
+    def f_mid(self, coarse, band):
+        key = (coarse, band)
+        if key in self.cache:
+            return self.cache[key]
+        r, vm = self.r, self.r.vdd / 2
+        name = f"probe_k{coarse}_b{band}"
+        lines = st.osc_deck_lines(r, coarse, band, f"Vvc vc 0 {vm}")
+        lines += [f".tran {st.OSC_DT} {T_PROBE:.4e} 0 {st.OSC_DT} uic", ".control", "set wr_singlescale", "run",
+                  f"wrdata {name}.txt v(outp)", f"echo {name}_done", ".endc"]
+        r.run(name, "\n".join(lines))
+        rows = mb.wrdata_read(os.path.join(r.dir, f"{name}.txt"), 1)
+        t = [x[0] for x in rows]
+        ro = mb.crossings(t, [x[1] for x in rows], r.vdd / 2)
+        f = mb.freq_from_edges(ro, 1.2e-9, T_PROBE, f"osc probe coarse {coarse} band {band}")
+        self.cache[key] = f
+        print(f"osc probe: coarse {coarse} band {band}: f(VMID) = {f / 1e9:.4f} GHz")
+        return f
+
+    def point_kept(self, coarse, band, vc, t_end):
+        """settle's constant-VC run (f counted from 1.2 ns to t_end, DIVOUT's rises), which also
+        writes every node of the run (binary raw) for the snapshot: (f, rises, raw file)."""
+        r = self.r
+        name = f"point_k{coarse}_b{band}_{vc:.4f}".replace(".", "p")
+        lines = st.osc_deck_lines(r, coarse, band, f"Vvc vc 0 {vc:.6f}")
+        lines += [f".tran {st.OSC_DT} {t_end:.4e} 0 {st.OSC_DT} uic", ".control", "set wr_singlescale", "run",
+                  f"wrdata {name}.txt v(outp) v(divout)", "set filetype=binary", f"write {name}.raw",
+                  f"echo {name}_done", ".endc"]
+        r.run(name, "\n".join(lines))
+        rows = mb.wrdata_read(os.path.join(r.dir, f"{name}.txt"), 2)
+        t = [x[0] for x in rows]
+        ro = mb.crossings(t, [x[1] for x in rows], r.vdd / 2)
+        rd = mb.crossings(t, [x[2] for x in rows], r.vdd / 2)
+        return (mb.freq_from_edges(ro, 1.2e-9, t_end, f"osc point {name}"), rd,
+                os.path.join(r.dir, f"{name}.raw"))
+
+
+def read_binary_raw_at(path, t_want):
+    """Every vector of an ngspice binary raw file (real, doubles) at its time point nearest t_want:
+    (that point's time, {name: value})."""
+    names, nvar = [], 0
+    with open(path, "rb") as fh:
+        while True:
+            ln = fh.readline()
+            if not ln:
+                fail(f"{path}: no binary data")
+            ln = ln.decode(errors="replace")
+            if ln.startswith("No. Variables:"):
+                nvar = int(ln.split(":")[1])
+            elif ln.startswith("Variables:"):
+                names = [fh.readline().decode().split()[1] for _ in range(nvar)]
+            elif ln.startswith("Binary:"):
+                break
+        data = array.array("d")
+        data.frombytes(fh.read())
+    if not names or names[0].lower() != "time" or len(data) < nvar:
+        fail(f"{path}: could not read the raw file ({len(names)} names)")
+    npts = len(data) // nvar
+    k = min(range(npts), key=lambda i: abs(data[i * nvar] - t_want))
+    return data[k * nvar], dict(zip(names, data[k * nvar:(k + 1) * nvar]))
 
 
 def top_nets(codes, rest=False):
@@ -145,13 +218,14 @@ def main():
     t_all = time.time()
     vdd, h = r.vdd, r.vdd / 2
     target = NINT * FREF
-    osc = st.Osc(r)
+    osc = Osc(r)
     coarse, band = osc.search(target)
     # VC0 by secant steps from VMID and the search's f(VMID)
     # (the first step takes a gain of 1.5 f per volt, about the bands' KVCO / f near VMID at tt)
     v0, f0 = vdd / 2, osc.f_mid(coarse, band)
     v1 = v0 + max(-0.08, min(0.08, (target - f0) / (1.5 * f0)))
-    f1, rd, ro = osc.point(coarse, band, v1, T_POINT)
+    f1, rd, raw = osc.point_kept(coarse, band, v1, T_POINT)
+    t_run = T_POINT
     vlo, vhi = 0.10, vdd - 0.10   # the usable VC (plan: 0.2 V from the rails; the osc tables' span)
     for _ in range(4):
         if abs(f1 / target - 1) <= VC0_TOL:
@@ -160,8 +234,12 @@ def main():
         if v2 == v1:
             fail(f"no band reaches {target / 1e9:.3f} GHz at this corner: the search's band {band} "
                  f"(coarse {coarse}) gives {f1 / 1e9:.4f} GHz at VC = {v1:.3f} V, the end of the usable VC")
+        # the next run goes on to this one's snapshot time and 0.2 ns more (DIV's first rise moves
+        # little with VC), so that the accepted run gives the snapshot without a run of its own
+        later = [x for x in rd if x > 1.0e-9]
+        t_run = max(T_POINT, later[0] + NINT / f1 - LEAD + 0.2e-9) if later else T_POINT
         v0, f0, v1 = v1, f1, v2
-        f1, rd, ro = osc.point(coarse, band, v1, T_POINT)
+        f1, rd, raw = osc.point_kept(coarse, band, v1, t_run)
     if abs(f1 / target - 1) > VC0_TOL:
         fail(f"no VC within {VC0_TOL * 1e6:.0f} ppm of 4 GHz in band {band} (last {v1:.4f} V: {f1 / 1e9:.5f} GHz)")
     vc0 = v1
@@ -176,12 +254,22 @@ def main():
     # from power-up the whole deck's divider gave periods of 4 and 8: doc/failures/cycles-divider-start.md)
     rd0 = div_first[0]
     t_cap = rd0 + NINT / f1 - LEAD
-    snap = osc_deck_lines_vc(r, coarse, band, vc0) + [
-        f".tran {st.OSC_DT} {t_cap:.6e} {t_cap - 10 * st.OSC_DT:.6e} {st.OSC_DT} uic",
-        ".control", "run", "set filetype=ascii", "write snap.raw", "echo snap_done", ".endc"]
-    r.run("snap", "\n".join(snap))
+    if t_cap <= t_run - 2 * float(st.OSC_DT):
+        # the accepted run went past the snapshot's time: its time point nearest t_cap
+        t_cap, snap_nodes = read_binary_raw_at(raw, t_cap)
+        print(f"snapshot: the accepted constant-VC run at {t_cap * 1e9:.4f} ns")
+    else:
+        snap = osc_deck_lines_vc(r, coarse, band, vc0) + [
+            f".tran {st.OSC_DT} {t_cap:.6e} {t_cap - 10 * st.OSC_DT:.6e} {st.OSC_DT} uic",
+            ".control", "run", "set filetype=ascii", "write snap.raw", "echo snap_done", ".endc"]
+        r.run("snap", "\n".join(snap))
+        snap_nodes = st.read_raw_last(os.path.join(r.dir, "snap.raw"))
+        print(f"snapshot: a deck of its own to {t_cap * 1e9:.4f} ns")
+    for f_ in os.listdir(r.dir):     # the constant-VC runs' raw files (tens of MB each) are not kept
+        if f_.startswith("point_") and f_.endswith(".raw"):
+            os.remove(os.path.join(r.dir, f_))
     osc_ics = []
-    for name, v in st.read_raw_last(os.path.join(r.dir, "snap.raw")).items():
+    for name, v in snap_nodes.items():
         m = re.fullmatch(r"v\(([^)]+)\)", name.lower())
         node = m.group(1) if m else name.lower()
         if "#" in node or node.startswith("i("):
@@ -227,6 +315,21 @@ def main():
             ics.append(f"v({m.group(1)})={v:.6g}")
     if len(ics) < 20:
         fail(f"rest deck: only {len(ics)} nodes read for the .ic")
+    # the top's own nets at rest too: with uic a net left out of .ic starts at 0 V, and VDD's step from
+    # 0 to its value at the first time point kicked every node coupled to it (the fine trim's diode
+    # node xbias.pfl to 1.21 V above its 0.557, IREF to 0, VC by 1.4 mV: doc/failures/cycles-start-kick.md).
+    # The logic's nets between d_cosim and its kit buffers (benches/logic_cosim.inc) follow their pins.
+    top = {}
+    for name, v in last.items():
+        m = re.fullmatch(r"v\(([a-z0-9_]+)\)", name.lower())
+        if m and m.group(1) not in ("vc", "vz", "clkout", "divout"):
+            top[m.group(1)] = v
+    if not {"vdd", "iref", "acq", "m4"} <= set(top):
+        fail(f"rest deck: the top's nets not all read ({sorted(top)})")
+    for pin in ["acq"] + [f"m{k}" for k in range(5)]:
+        top[f"{pin}_s"] = top[f"{pin}_d"] = top[pin]
+    top.update({"lock_s": 0.0, "lock_d": 0.0, "lock": 0.0, "lock_l": top["vdd"]})
+    ics += [f"v({k})={v:.6g}" for k, v in sorted(top.items())]
 
     # the whole deck
     t_div1 = rd0 + NINT / f1 - t_cap    # LEAD: the running divider's next rise
@@ -249,28 +352,33 @@ def main():
     ics += osc_ics
     for k in range(0, len(ics), 6):
         deck.append(".ic " + " ".join(ics[k:k + 6]))
-    deck += ["* lock_tt's settings (trap, 4 ps largest step: doc/failures/loop-tspc-timestep.md, abstol 1e-10);",
-             "* CHGTOL_LINE",
+    deck += ["* the loop deck's settings (benches/loop_tt.inc): trap, chgtol 1e-16, xtrtol 7 (below), abstol 1e-10",
+             "* (benches/logic_cosim.inc); a 4 ps largest step (5 ps stopped this deck at the TSPC divider's first",
+             "* cell, doc/failures/loop-tspc-timestep.md). Without chgtol the deck stopped at REF edges at ff",
+             "* (doc/failures/cycles-ff-first-edge.md). No uic: the operating point with every .ic node held",
+             "* gives the devices' internal nodes (doc/failures/cycles-start-kick.md).",
+             ".options chgtol=1e-16",
              f".options {OPTS}" if OPTS else "* no further options",
-             f".tran {STEP} {t_stop:.6e} 0 {STEP} uic",
-             ".control", "set wr_singlescale", "run", "rusage time",
+             f".tran STEP_VALUE {t_stop:.6e} 0 STEP_VALUE",
+             ".control", "set wr_singlescale", "set xtrtol=7", "run", "rusage all",
              "wrdata cycles_wave.txt v(ref) v(divout) v(vc) v(vz) v(xtop.outp) v(m4) v(m3) v(m2) v(m1) v(m0)",
              "echo cycles_done", ".endc"]
-    # A stop "Timestep too small ... cause unrecorded" (at ff at REF's first edge:
-    # doc/failures/cycles-ff-first-edge.md) repeats the run with chgtol=1e-16, which passes it but
-    # takes about twice the time points; any other failure, or a second stop, fails the bench.
+    # A stop "Timestep too small ... cause unrecorded" repeats the run once with a 3 % shorter largest
+    # step (as the agree bench does: a stop is a property of the deck and its time points,
+    # doc/failures/loop-deck-speed.md); any other failure, or a second stop, fails the bench.
     t0, retries = time.time(), 0
     text = "\n".join(deck)
     try:
-        r.run("cycles", text.replace("CHGTOL_LINE", "chgtol at its default"))
+        r.run("cycles", text.replace("STEP_VALUE", STEP))
     except SystemExit:
         log = open(os.path.join(r.dir, "cycles.log")).read()
         if "cause unrecorded" not in log:
             raise
         m = re.search(r"Timestep too small; time = (\S+)", log)
-        print(f"cycles: stopped ('cause unrecorded') at {m.group(1) if m else '?'} s; repeated with chgtol=1e-16")
+        step2 = f"{float(STEP.rstrip('p')) * 0.97:.3g}p"
+        print(f"cycles: stopped ('cause unrecorded') at {m.group(1) if m else '?'} s; repeated with a {step2} largest step")
         retries = 1
-        r.run("cycles", text.replace("CHGTOL_LINE", "chgtol 1e-16 (a repeat)\n.options chgtol=1e-16"))
+        r.run("cycles", text.replace("STEP_VALUE", step2))
     wall = time.time() - t0
 
     rows = mb.wrdata_read(os.path.join(r.dir, "cycles_wave.txt"), 10)

@@ -556,6 +556,7 @@ def measure_codes(r, has_fine):
 # ---------------------------------------------------------------------------------------------
 # osc: f(VC, band, coarse), the divider's count and delay
 # ---------------------------------------------------------------------------------------------
+OSC_TMAX_FF = "3p"       # the osc deck's largest step at ff (below)
 OSC_BANDS = [0, 16, 31]  # pllsim takes the period linear in the band code between them
 # A lower bound of f(coarse, band, VC level) at tt, Hz, for the dwells' lengths only (from the vco on
 # main at ec8383a, bench model at tt: coarse 0..3 at band 0 and the lowest level 0.99, 1.50, 2.20,
@@ -634,7 +635,7 @@ def measure_osc(r, only=None, name="osc"):
     # ('timestep too small' at c_b0, 3.0 ns): 2 ps and the default reltol, as before.
     # (doc/failures/model-bench-cost.md)
     if r.corner == "ff":
-        lines.append(f".tran 2p {t_end:.5e} 0 2p uic")
+        lines.append(f".tran 2p {t_end:.5e} 0 {OSC_TMAX_FF} uic")
     else:
         lines += [".options reltol=2e-3", f".tran 2p {t_end:.5e} 0 5p uic"]
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}_tran.txt v(outn) v(divout)",
@@ -665,7 +666,10 @@ def measure_osc(r, only=None, name="osc"):
 # pfd: t_rst, skew, the pumps' charge, the windows and EARLY's offset
 # ---------------------------------------------------------------------------------------------
 T_REF = 4e-9
-T_LADDER = 2e-9
+T_LADDER = 1e-9
+PFD_T0 = 1e-9    # the first REF edge (the PFD and window detector ramp up over 200 ps from 0; cycle 0 settles)
+# the pfd deck's largest step by corner (below)
+PFD_TMAX = {"tt": "4p", "ss": "4p", "ff": "3p"}
 T_EDGE = 30e-12  # REF's and DIV's edges at their sources (as benches/wdet.sp and the loop deck)
 # cycle plan, all aligned (offset 0), REF at 250 MHz: 0 settles (the PFD and window detector from
 # power-up, the bias and pumps from their operating point), 1 steady with ACQ on; ACQ off at cycle 2;
@@ -673,9 +677,9 @@ T_EDGE = 30e-12  # REF's and DIV's edges at their sources (as benches/wdet.sp an
 # of one steady cycle moves by up to about 1e-16 C from cycle to cycle, 25 nA over a period, at tt
 # and ff alike: a second steady cycle refined nothing; the fine trim takes out such a residue.)
 # Then the offset ladder (ps, positive = DIV after REF, UP the wider pulse) with ACQ on, one offset
-# a cycle of T_LADDER = 2 ns (the windows and EARLY are latched on REF's fall, 1 ns after pulses of
-# at most 0.3 ns, and read on its rise: the period bears on no figure read there, and the ladder
-# costs half as much): EARLY's sign, the narrow window (integer class: <= 30 ps), the wide one
+# a cycle of T_LADDER = 1 ns (the windows and EARLY are latched on REF's fall, 0.5 ns after pulses of
+# at most 0.3 ns, and read on its rise: the period bears on no figure read there; from 2 ns to 1 ns
+# the windows and EARLY's offset read the same at ff, bench model, 2026-12-21): EARLY's sign, the narrow window (integer class: <= 30 ps), the wide one
 # (>= 5 x narrow), and checks on the negative side (the detector measures UP XOR DN, so the
 # windows are symmetric by construction).
 N_ALIGNED = 9
@@ -722,7 +726,7 @@ def pfd_deck(r, name, offs, t0):
            f"{t_acq_on + 20e-12:.6e} {vdd})")
     # The bias, the pumps and the held outputs (every net but the detector's and the window
     # detector's) are one part, on vdd from t = 0; the PFD and the window detector the other, on
-    # their own supply vddl, ramped from zero in 200 ps as benches/wdet.sp does (uic). The first
+    # their own supply vddl, ramped from zero in 200 ps as benches/wdet.sp does. The first
     # part starts at its own operating point (pfd_op: the detector's outputs at rest), the second
     # from power-up: an operating point of the whole deck does not solve with main's PFD and window
     # detector (gmin and source stepping fail, then 'timestep too small' at ref; bench model at tt
@@ -760,6 +764,13 @@ def pfd_deck(r, name, offs, t0):
             continue
     if len(ic) < 20:
         fail(f"{name}_op: only {len(ic)} node voltages read")
+    # The transient starts from an operating point with these nodes held at their .ic (no uic): with
+    # uic every node left out of .ic, the devices' internal nodes and the held supply among them,
+    # starts at 0 V, and their step at the first time point kicks the nodes coupled to them (in the
+    # cycles bench's whole deck the fine trim's diode node went 0.65 V above its level and stayed
+    # there: doc/failures/cycles-start-kick.md). vddl is 0 V at that point: the detector and the
+    # window detector still start from power-up.
+    ic += [f"v(vdd)={vdd:.6g}", f"v(vc)={vm:.6g}", f"v(vz)={vm:.6g}", f"v(acq)={vdd:.6g}", f"v(acqs)={vdd:.6g}"]
     pfdn = {**pfd_nets(), "EN3": "vddl", "VDD": "vddl"}
     wdn = {**wdet_nets(0), "VDD": "vddl"}
     lines = [
@@ -777,10 +788,14 @@ def pfd_deck(r, name, offs, t0):
         "Cln win_n 0 {0.3f*cscale}", "Clw win_w 0 {0.3f*cscale}", "Cle early 0 {0.3f*cscale}",
     ] + analog
     lines += [".ic " + " ".join(ic[i:i + 6]) for i in range(0, len(ic), 6)]
-    # largest step as benches/wdet.sp (2 ps at ff, 3 ps elsewhere: 3 ps stopped that bench at a REF
-    # edge at ff); the first REF edge comes at 2 ns
-    tmax = "2p" if r.corner == "ff" else "3p"
-    lines.append(f".tran 1p {t_end:.6e} 0 {tmax} uic")
+    # largest step: PFD_TMAX (3 ps ran at tt and ff; 2 ps at ff and 3 ps at tt before, after
+    # benches/wdet.sp; doc/failures/model-bench-cost.md), with abstol as the loop decks'
+    # (benches/logic_cosim.inc): at 4 ps and the default abstol the deck stopped at tt with "trouble
+    # with node vm3#branch", pump 3's meter, at a REF edge of the ladder (bench model, 2026-12-21).
+    # The first REF edge comes at PFD_T0.
+    tmax = PFD_TMAX.get(r.corner, PFD_TMAX["tt"])
+    lines.append(".options abstol=1e-10")
+    lines.append(f".tran 1p {t_end:.6e} 0 {tmax}")
     vec = "i(Vm1) i(Vm2) i(Vm3) v(up) v(dn) v(up3) v(dn3) v(win_n) v(win_w) v(early) v(acq)"
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt {vec}",
             f"echo {name}_done", ".endc"]
@@ -790,8 +805,8 @@ def pfd_deck(r, name, offs, t0):
 
 def measure_pfd(r):
     vdd = r.vdd
-    # aligned edges, then the offset ladder, from the operating point: the first REF edge at 2 ns
-    t0 = 2e-9
+    # aligned edges, then the offset ladder, from the operating point: the first REF edge at PFD_T0
+    t0 = PFD_T0
     rows = pfd_deck(r, "pfd", [0.0] * N_ALIGNED + [x * 1e-12 for x in LADDER_INT], t0)
     t = [x[0] for x in rows]
     col = lambda j: [x[j] for x in rows]

@@ -27,3 +27,35 @@ running snapshot, 4 ps, 2026-12-20): at ff the whole deck stopped at 22.0 ns ("c
 mid-run, in the sixth reference cycle, not at power-up); the chgtol = 1e-16 repeat ran the 42.15 ns in
 1079.2 s (bench 1164.7 s against 438 and 454 s at tt and ss, which ran without a stop):
 count_error = 0, correction_sign = 1. The stop's node was not traced (no time left in the pass).
+
+Fourth pass (h/cost on main ad78778, 2026-12-21, ff, band 21 at coarse 0, VC0 0.3625 V; eight to
+nine runs on the 8-core machine). The deck of the third pass stopped again; the stop moved with every
+change to the deck or its options, and each run's stop repeated where it was:
+
+| run | start of the whole deck | options beyond trap, 4 ps, abstol 1e-10 | stopped at |
+|---|---|---|---|
+| cyc_ff_a | uic, .ic of the xtop nodes | none (trtol 1 with XSPICE) | 18.007 ns, 62 ps after REF's 5th source edge |
+| cyc_ff_a repeat | as a | xtrtol 7 | 25.985 ns, 40 ps after REF's 7th |
+| cyc_ff_b | uic, the top's nets added to .ic | none | 22.006 ns, 61 ps after REF's 6th |
+| cyc_ff_c | held operating point (no uic), LEAD 1 ns | xtrtol 7 | 5.016 ns, "trouble with node xtop.xpfd.rb1" (REF's first inverter in the PFD) |
+| t1 | as c | xtrtol 7, xmu 0.4 (damped trapezoid) | 28.978 ns, 33 ps after REF's 8th |
+| t2 | as c | xtrtol 7, chgtol 1e-16, 5 ps | 2.470 ns, at the divider's TSPC cell (xdiv.xtc) |
+| t3 | as c | xtrtol 7, chgtol 1e-16 | ran the 41.1 ns: 14043 points (3598 rejected), 771 s; counts 16 in all ten periods, phase error 37.5 ps falling to -2.8 ps |
+
+(t1 to t3 are copies of cyc_ff_c's deck run by hand in /tmp to choose the options; the bench's own
+runs are in the report of the branch.) In every run without chgtol the steps before the stop were
+all at the 4 ps cap, and Newton then failed at every step down to ngspice's smallest (1e-11 of the
+cap; "cause unrecorded": the OSDI devices name no element). In run c the window detector's ramp nodes
+(xwdet.xriw.c1, xrin.c1) alternated by up to 0.15 V from one time point to the next over the last
+twelve steps, the trapezoid's ringing on a node whose time constant is far below the step.
+
+Cause, as far as found: with the default chgtol (1e-14 C) the truncation-error control does not see
+the charges of these nodes (0.1 to 1 fF, about 1e-16 C), so nothing shortens the step ahead of the
+detector's edges: the step is held at the cap, and at some edge the solver meets the PFD's reset with a
+state it cannot converge from (the exact node is not named). chgtol 1e-16 turns the control on for
+them (a third more time points: 341 a ns against 255 at the cap), as in lock_tt's deck since lt8z2.
+
+Fix (benches/cycles/cycles.py): the whole deck runs with the loop deck's options (trap, chgtol
+1e-16, xtrtol 7, abstol 1e-10) and a 4 ps step at every corner, from the held operating point
+(cycles-start-kick.md). The repeat stays as a net (a 3 % shorter step, as agree does; cycles_retries
+prints 1 if taken).
