@@ -352,33 +352,41 @@ def main():
     ics += osc_ics
     for k in range(0, len(ics), 6):
         deck.append(".ic " + " ".join(ics[k:k + 6]))
-    deck += ["* the loop deck's settings (benches/loop_tt.inc): trap, chgtol 1e-16, xtrtol 7 (below), abstol 1e-10",
-             "* (benches/logic_cosim.inc); a 4 ps largest step (5 ps stopped this deck at the TSPC divider's first",
-             "* cell, doc/failures/loop-tspc-timestep.md). Without chgtol the deck stopped at REF edges at ff",
+    deck += ["* trap, xtrtol 7 (below) and abstol 1e-10 (benches/logic_cosim.inc) as the loop decks, a 4 ps",
+             "* largest step (5 ps stopped this deck at the TSPC divider's first cell, doc/failures/",
+             "* loop-tspc-timestep.md); chgtol 1e-16 at ff, where the deck stopped at REF edges without it",
              "* (doc/failures/cycles-ff-first-edge.md). No uic: the operating point with every .ic node held",
              "* gives the devices' internal nodes (doc/failures/cycles-start-kick.md).",
-             ".options chgtol=1e-16",
+             "CHGTOL_LINE",
              f".options {OPTS}" if OPTS else "* no further options",
-             f".tran STEP_VALUE {t_stop:.6e} 0 STEP_VALUE",
+             f".tran {STEP} {t_stop:.6e} 0 {STEP}",
              ".control", "set wr_singlescale", "set xtrtol=7", "run", "rusage all",
              "wrdata cycles_wave.txt v(ref) v(divout) v(vc) v(vz) v(xtop.outp) v(m4) v(m3) v(m2) v(m1) v(m0)",
              "echo cycles_done", ".endc"]
-    # A stop "Timestep too small ... cause unrecorded" repeats the run once with a 3 % shorter largest
-    # step (as the agree bench does: a stop is a property of the deck and its time points,
-    # doc/failures/loop-deck-speed.md); any other failure, or a second stop, fails the bench.
+    # At tt and ss the run starts with the default chgtol (about a quarter fewer time points); a stop
+    # "Timestep too small ... cause unrecorded" there repeats it once with chgtol 1e-16. At ff the run
+    # has chgtol 1e-16 from the start, and a stop repeats it once with a 3 % shorter largest step (a
+    # stop is a property of the deck and its time points: doc/failures/loop-deck-speed.md). Any other
+    # failure, or a second stop, fails the bench.
+    chg = ".options chgtol=1e-16"
+    first = chg if r.corner == "ff" else "* chgtol at its default"
     t0, retries = time.time(), 0
     text = "\n".join(deck)
     try:
-        r.run("cycles", text.replace("STEP_VALUE", STEP))
+        r.run("cycles", text.replace("CHGTOL_LINE", first))
     except SystemExit:
         log = open(os.path.join(r.dir, "cycles.log")).read()
         if "cause unrecorded" not in log:
             raise
         m = re.search(r"Timestep too small; time = (\S+)", log)
-        step2 = f"{float(STEP.rstrip('p')) * 0.97:.3g}p"
-        print(f"cycles: stopped ('cause unrecorded') at {m.group(1) if m else '?'} s; repeated with a {step2} largest step")
         retries = 1
-        r.run("cycles", text.replace("STEP_VALUE", step2))
+        if first != chg:
+            print(f"cycles: stopped ('cause unrecorded') at {m.group(1) if m else '?'} s; repeated with chgtol=1e-16")
+            r.run("cycles", text.replace("CHGTOL_LINE", chg))
+        else:
+            step2 = f"{float(STEP.rstrip('p')) * 0.97:.3g}p"
+            print(f"cycles: stopped ('cause unrecorded') at {m.group(1) if m else '?'} s; repeated with a {step2} largest step")
+            r.run("cycles", text.replace("CHGTOL_LINE", chg).replace(f" {STEP}", f" {step2}"))
     wall = time.time() - t0
 
     rows = mb.wrdata_read(os.path.join(r.dir, "cycles_wave.txt"), 10)

@@ -55,7 +55,9 @@ detector's edges: the step is held at the cap, and at some edge the solver meets
 state it cannot converge from (the exact node is not named). chgtol 1e-16 turns the control on for
 them (a third more time points: 341 a ns against 255 at the cap), as in lock_tt's deck since lt8z2.
 
-Fix (benches/cycles/cycles.py): the whole deck runs with the loop deck's options (trap, chgtol
-1e-16, xtrtol 7, abstol 1e-10) and a 4 ps step at every corner, from the held operating point
-(cycles-start-kick.md). The repeat stays as a net (a 3 % shorter step, as agree does; cycles_retries
-prints 1 if taken).
+Fix (benches/cycles/cycles.py): at ff the whole deck runs with chgtol 1e-16 from the start (trap,
+xtrtol 7, abstol 1e-10, 4 ps, from the held operating point of cycles-start-kick.md), so the stopped
+first run and its repeat are gone; a stop would still repeat it once with a 3 % shorter step
+(cycles_retries prints 1). At tt and ss the run starts with the default chgtol, which costs a quarter
+fewer time points (with chgtol 1e-16 at tt: 12439 accepted and 2727 rejected points for 40.65 ns,
+606 s, run F_cycles_tt at 14d1a6f), and a stop there repeats it with chgtol 1e-16.

@@ -30,3 +30,38 @@ Attempts (scratch copies of the bench in build/probe.toml, at tt unless named):
 Still open: the bench costs about 8.5 (tt), 7.5 (ss) and 12.4 (ff) core-minutes. What
 would cut it: a detector deck with fewer devices (the bias alone is 145) or one that holds a 5 ps
 step; or the window ladder read from the wdet bench's own run instead of a second transient.
+
+Second pass (h/cost, 2026-12-21, main ad78778's blocks; every run with seven to nine ngspice runs on
+the 8-core machine, so seconds are about 1.5 to 2 times those of a quiet machine):
+
+| run | lf | pumps | codes | osc | pfd_op | pfd | whole bench |
+|---|---|---|---|---|---|---|---|
+| ff, ad78778 as it was | 12.6 s | 25.2 s | 82.1 s | 242.5 s (2 ps, 47.5 ns) | 3.0 s | 1009.7 s (2 ps, 78 ns, 39592 points) | 1412 s |
+| ff, trial m1 (uic kept) | 11.3 s | 27.2 s | 152.9 s (trial 2 below) | 148.6 s (3 ps) | 3.1 s | 484.5 s (3 ps, 57 ns, 19620 points) | 872 s |
+| tt, trial m3 (3 ps) | 12.5 s | 22.2 s | 74.3 s | 117.2 s | 3.2 s | 413.4 s (3 ps, 57 ns, 19614 points) | 691 s |
+
+Kept (benches/model/measure.py):
+1. Detector deck: the ladder's cycles 1 ns instead of 2 (the windows are latched on REF's fall, 0.5 ns
+   after pulses of at most 0.3 ns, and read on its rise), the first REF edge at 1 ns instead of 2:
+   57 ns instead of 78. The narrow and wide windows and EARLY's offset read the same at ff
+   (18 ps / 162.5 ps / 2.5 ps at tt in m3).
+2. Detector deck: its bias and pumps start from an operating point with the .ic nodes held (and VDD,
+   VC, VZ and ACQ in the .ic), not uic (cycles-start-kick.md); abstol 1e-10 as the loop decks. The
+   aligned cycles' net charges then come out near zero (q_lock_vc -2e-17 C at tt, against
+   -1.5e-16 C at ff with the kicked start, whose bias was still settling).
+3. Detector deck's largest step 4 ps at tt and ss (at 4 ps with the default abstol it stopped at tt
+   at 50.0 ns, "trouble with node vm3#branch", pump 3's meter at a REF edge of the ladder; trial m2),
+   3 ps at ff (2 ps before; m1 ran at 3 ps).
+4. Oscillator deck at ff: 3 ps instead of 2 ps (default reltol; the frequencies moved by at most
+   -0.43 % against the 2 ps run, the divider's delay from 151 to 140 ps).
+
+Tried and not kept:
+1. Codes deck by continuation (each code bit's pin moved linearly from one listed code to the next
+   over four DC points): every intermediate point still needed dynamic gmin stepping, 153 s against
+   82 s at ff.
+2. Oscillator deck's dwells at ff sized by a speed factor of 1.3 instead of 1.1 (every dwell read 1.35
+   to 1.9 times the tt bound): 18 % shorter dwells, but the divider's delay, averaged over the edges
+   of the dwells, moved with them; not kept, to keep that figure's meaning.
+3. Fewer mode-change cycles in the detector deck (two instead of three): the charge of the third
+   cycle after a switch differed from a steady cycle's by up to 3e-16 C at ff (kicked start), as large
+   as the figure; not tried further.
