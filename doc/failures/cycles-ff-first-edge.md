@@ -61,3 +61,10 @@ first run and its repeat are gone; a stop would still repeat it once with a 3 % 
 (cycles_retries prints 1). At tt and ss the run starts with the default chgtol, which costs a quarter
 fewer time points (with chgtol 1e-16 at tt: 12439 accepted and 2727 rejected points for 40.65 ns,
 606 s, run F_cycles_tt at 14d1a6f), and a stop there repeats it with chgtol 1e-16.
+
+Result (bench cycles at ff, commit f848a3c, 2026-12-21): the whole deck ran its 40.65 ns with chgtol
+1e-16 from the start, no repeat: 17397 time points (3515 rejected), 682 s with eight runs on the
+machine; count_error 0, correction_sign 1, phase error 37.4 ps at the first comparison and -2.8 ps at
+the tenth. Still open: the stops' node (ngspice names none), and whether tt and ss will meet one with
+the default chgtol as the blocks change (they ran through at f848a3c: 10419 points each, none
+rejected; a stop there repeats the run with chgtol 1e-16).

@@ -32,3 +32,9 @@ on their own supply ramp, which is 0 V at that point.
 
 Not changed (other workers' files, on the lead's list): benches/model/measure.py's agree deck and
 benches/settle/settle.py's loop deck also start with uic from an .ic of the xtop nodes.
+
+Result (bench cycles at commit f848a3c, 2026-12-21, schematic): count_error 0 and correction_sign 1 at
+tt, ss and ff, none repeated. The first comparison's phase error is now 35.6 / 30.9 / 37.4 ps at
+tt / ss / ff against PHASE0's 40 ps (94 ps at tt with the kicked start, the open point of
+cycles-divider-start.md: the kick, not the loads on DIVOUT, moved DIV's first rise), falling to
+1.7 / 3.4 / -2.8 ps at the tenth; VC's step over the first cycle +0.447 / +0.760 / +0.317 mV.

@@ -52,16 +52,32 @@ Kept (benches/model/measure.py):
 3. Detector deck's largest step 4 ps at tt and ss (at 4 ps with the default abstol it stopped at tt
    at 50.0 ns, "trouble with node vm3#branch", pump 3's meter at a REF edge of the ladder; trial m2),
    3 ps at ff (2 ps before; m1 ran at 3 ps).
-4. Oscillator deck at ff: 3 ps instead of 2 ps (default reltol; the frequencies moved by at most
-   -0.43 % against the 2 ps run, the divider's delay from 151 to 140 ps).
+4. Oscillator deck at ff: 3 ps instead of 2 ps (default reltol; its 48 frequencies moved by -0.38 to
+   +0.04 % against the 2 ps run of ad78778, the divider's delay from 151.4 to 151.5 ps).
 
 Tried and not kept:
 1. Codes deck by continuation (each code bit's pin moved linearly from one listed code to the next
    over four DC points): every intermediate point still needed dynamic gmin stepping, 153 s against
    82 s at ff.
 2. Oscillator deck's dwells at ff sized by a speed factor of 1.3 instead of 1.1 (every dwell read 1.35
-   to 1.9 times the tt bound): 18 % shorter dwells, but the divider's delay, averaged over the edges
-   of the dwells, moved with them; not kept, to keep that figure's meaning.
+   to 1.9 times the tt bound): 18 % shorter dwells, but the divider's delay, taken from the OUTN rise
+   before each DIV rise and so dependent on the dwells' frequencies, moved from 151 to 140 ps (m1);
+   not kept.
 3. Fewer mode-change cycles in the detector deck (two instead of three): the charge of the third
    cycle after a switch differed from a steady cycle's by up to 3e-16 C at ff (kicked start), as large
    as the figure; not tried further.
+
+The bench after this pass (commit 14d1a6f, `signoff sim signoff/alpcap.toml model --corner C`,
+2026-12-21, seven to nine ngspice runs on the machine; schematic):
+
+| corner | lf | pumps | codes | osc | pfd_op | pfd | whole bench | rows |
+|---|---|---|---|---|---|---|---|---|
+| tt | 14.7 s | 23.4 s | 84.9 s | 108.0 s | 2.4 s | 311.5 s (4 ps) | 587 s | lock_time 0.528 us, bw_lock 1.767..2.163 MHz, pm_lock 78.8 deg, pm_acq 59.1 deg, bw_acq 8.35..13.38 MHz |
+| ss | 2.2 s | 19.0 s | 47.2 s | 153.7 s | 2.0 s | 290.2 s (4 ps) | 557 s | lock_time 0.584 us, bw_lock 2.034..2.481 MHz, pm_lock 81.5 deg, pm_acq 63.0 deg, bw_acq 9.26..15.52 MHz |
+| ff | 10.4 s | 18.4 s | 79.8 s | 148.1 s | 3.0 s | 430.0 s (3 ps) | 728 s | lock_time 0.904 us, bw_lock 1.926..2.450 MHz, pm_lock 74.9 deg, pm_acq 52.6 deg, bw_acq 9.47..15.57 MHz |
+
+Under the same load the bench of ad78778 took 1412 s at ff (23.5 minutes, against 13.8 in the CI
+table of 06c591f), so this load stretches times about 1.7 times: on the CI run's terms the bench is
+about 5.8 / 5.5 / 7.1 minutes at tt / ss / ff (an estimate from that one ratio, not a measurement).
+Still open: ff is over 6 minutes. Its detector deck (430 s) runs at 3 ps (4 ps was not tried at ff);
+the codes deck's gmin stepping (48 to 85 s) and the oscillator deck (108 to 154 s) are the next costs.
