@@ -76,8 +76,10 @@ The bench after this pass (commit 14d1a6f, `signoff sim signoff/alpcap.toml mode
 | ss | 2.2 s | 19.0 s | 47.2 s | 153.7 s | 2.0 s | 290.2 s (4 ps) | 557 s | lock_time 0.584 us, bw_lock 2.034..2.481 MHz, pm_lock 81.5 deg, pm_acq 63.0 deg, bw_acq 9.26..15.52 MHz |
 | ff | 10.4 s | 18.4 s | 79.8 s | 148.1 s | 3.0 s | 430.0 s (3 ps) | 728 s | lock_time 0.904 us, bw_lock 1.926..2.450 MHz, pm_lock 74.9 deg, pm_acq 52.6 deg, bw_acq 9.47..15.57 MHz |
 
-Under the same load the bench of ad78778 took 1412 s at ff (23.5 minutes, against 13.8 in the CI
-table of 06c591f), so this load stretches times about 1.7 times: on the CI run's terms the bench is
-about 5.8 / 5.5 / 7.1 minutes at tt / ss / ff (an estimate from that one ratio, not a measurement).
+The bench of ad78778 the same day took 1412 s at ff (23.5 minutes, against 13.8 in the CI table of
+06c591f; pfd 1009.7 s) and 795 s at tt (pfd 545.7 s at 3 ps for 78 ns; run B_model_tt, with three to
+five runs on the machine, fewer than beside 14d1a6f's): 26 % less at tt and 48 % less at ff. With the
+CI run's load (1412 s against 828 s at ff) the bench would be about 5.8 / 5.5 / 7.1 minutes at tt /
+ss / ff (an estimate from that one ratio, not a measurement).
 Still open: ff is over 6 minutes. Its detector deck (430 s) runs at 3 ps (4 ps was not tried at ff);
 the codes deck's gmin stepping (48 to 85 s) and the oscillator deck (108 to 154 s) are the next costs.
