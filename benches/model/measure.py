@@ -669,7 +669,7 @@ T_REF = 4e-9
 T_LADDER = 1e-9
 PFD_T0 = 1e-9    # the first REF edge (the PFD and window detector ramp up over 200 ps from 0; cycle 0 settles)
 # the pfd deck's largest step by corner (below)
-PFD_TMAX = {"tt": "4p", "ss": "4p", "ff": "4p"}
+PFD_TMAX = {"tt": "4p", "ss": "4p", "ff": "3p"}
 T_EDGE = 30e-12  # REF's and DIV's edges at their sources (as benches/wdet.sp and the loop deck)
 # cycle plan, all aligned (offset 0), REF at 250 MHz: 0 settles (the PFD and window detector from
 # power-up, the bias and pumps from their operating point), 1 steady with ACQ on; ACQ off at cycle 2;
