@@ -81,5 +81,7 @@ The bench of ad78778 the same day took 1412 s at ff (23.5 minutes, against 13.8 
 five runs on the machine, fewer than beside 14d1a6f's): 26 % less at tt and 48 % less at ff. With the
 CI run's load (1412 s against 828 s at ff) the bench would be about 5.8 / 5.5 / 7.1 minutes at tt /
 ss / ff (an estimate from that one ratio, not a measurement).
-Still open: ff is over 6 minutes. Its detector deck (430 s) runs at 3 ps (4 ps was not tried at ff);
+Still open: ff is over 6 minutes. Its detector deck (430 s) runs at 3 ps: at 4 ps (with abstol
+1e-10, from the held start) it stopped at 9.06 ns, "trouble with node ref", 60 ps after REF's third
+edge (run F2_model_ff, commit 3cd2537, reverted);
 the codes deck's gmin stepping (48 to 85 s) and the oscillator deck (108 to 154 s) are the next costs.
