@@ -78,7 +78,9 @@ The bench after this pass (commit 14d1a6f, `signoff sim signoff/alpcap.toml mode
 
 The bench of ad78778 the same day took 1412 s at ff (23.5 minutes, against 13.8 in the CI table of
 06c591f; pfd 1009.7 s) and 795 s at tt (pfd 545.7 s at 3 ps for 78 ns; run B_model_tt, with three to
-five runs on the machine, fewer than beside 14d1a6f's): 26 % less at tt and 48 % less at ff. With the
+five runs on the machine, fewer than beside 14d1a6f's) and 572 s at ss (pfd 376.7 s; B_model_ss,
+three to five runs): 26 % less at tt, 3 % at ss (under a heavier load) and 48 % at ff; the detector
+deck 43 / 23 / 57 % less. With the
 CI run's load (1412 s against 828 s at ff) the bench would be about 5.8 / 5.5 / 7.1 minutes at tt /
 ss / ff (an estimate from that one ratio, not a measurement).
 Still open: ff is over 6 minutes. Its detector deck (430 s) runs at 3 ps: at 4 ps (with abstol
