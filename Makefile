@@ -192,10 +192,16 @@ tuning:
 	    --caption "bench osc_tuning (benches/osc.sp, full = 1), $$c, $$(date +%F), commit $$(git rev-parse --short HEAD)"; \
 	done
 
-# The bench agree (model against the whole transistor deck's phase step), one target a corner.
+# The bench agree (model against the whole transistor deck's phase step, row agreement; the whole
+# run runs it too), one target a corner.
 .PHONY: agree-tt agree-ss agree-ff
 agree-tt agree-ss agree-ff: agree-%: model
-	signoff sim signoff/alpcap.toml agree_loop --corner $*
+	signoff sim signoff/alpcap.toml agree --corner $*
+# Its plot at one corner (make agree-plot-tt after make agree-tt): each REF edge's response to the step
+# in the whole transistor deck and in pllsim, captioned with the run's corner, date and commit.
+agree-plot-%:
+	/usr/bin/python3 benches/model/plot_agree.py $(BUILD)/signoff/alpcap.sim.agree/spec/agree/$*/agree_compare.txt plots/agree_$*.png \
+	  "bench agree, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): whole transistor deck (schematic) against pllsim (model) from the deck's state, 100 ps REF step, acquisition mode; step_error_pct = $$(sed -n 's/^step_error_pct = //p' $(BUILD)/signoff/alpcap.sim.agree/spec/agree/$*/command.log)"
 
 # lock_tt's start (benches/lock_codes.inc, generated; its header names the run, commit and date): the
 # model bench's measurements at tt and pllsim's calibration of the logic, then the loop in lock until

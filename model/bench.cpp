@@ -530,6 +530,24 @@ static std::vector<Record> agree_once(const Params& p, const AgreeStart& a, bool
   return e.rec;
 }
 
+// osc_vc: the VC at which the model's oscillator (OscParams::freq, the table pllsim runs on) gives
+//   `freq` at one coarse code and band, by bisection over 0 .. VDD; the bench `agree` starts both
+//   sides' loops there and maps the whole deck's VC onto the model's. Prints "osc_vc V"; exits 1 if
+//   the band does not reach `freq` within 0 .. VDD.
+int osc_vc(const Params& p, int coarse, int band, double freq) {
+  double lo = 0, hi = p.vdd;
+  if (p.osc.freq(lo, band, coarse) > freq || p.osc.freq(hi, band, coarse) < freq) {
+    std::printf("osc_vc: band %d of coarse %d does not reach %.6g Hz within 0 .. %.3f V\n", band, coarse, freq, p.vdd);
+    return 1;
+  }
+  for (int i = 0; i < 60; ++i) {
+    const double mid = (lo + hi) / 2;
+    (p.osc.freq(mid, band, coarse) < freq ? lo : hi) = mid;
+  }
+  std::printf("osc_vc %.7f\n", (lo + hi) / 2);
+  return 0;
+}
+
 int agree_run(const Params& p, const std::string& dir, const AgreeStart& a) {
   // the same start twice, with and without the step: their difference is the model's response to
   // the step alone (the model's own drift from the deck's state, if any, drops out)

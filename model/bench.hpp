@@ -43,5 +43,6 @@ struct AgreeStart {
 int agree_codes(const Params& p);
 int lock_codes(const Params& p);  // make lock-codes: the codes of a searched lock at N = 16, fine trim settled
 int agree_run(const Params& p, const std::string& dir, const AgreeStart& a);
+int osc_vc(const Params& p, int coarse, int band, double freq);  // the model's VC for freq at a band
 
 }  // namespace pllsim

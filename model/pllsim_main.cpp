@@ -10,6 +10,7 @@
 //   pllsim lock-codes PARAMS      make lock-codes: the codes of a searched lock at N = 16 after the fine
 //                                 trim settles in lock (benches/lock_codes.inc)
 //   pllsim agree-run PARAMS DIR START   the bench `agree`: the model's phase step from the deck's state
+//   pllsim osc-vc PARAMS COARSE BAND FREQ   the bench `agree`: the VC where the model's oscillator gives FREQ
 // PARAMS is the parameter file that benches/model/measure.py writes (model/params.hpp).
 #include <cstdio>
 #include <fstream>
@@ -70,7 +71,7 @@ static Params load(const std::string& file) {
 }
 
 static void usage() {
-  std::fprintf(stderr, "usage: pllsim loop FILE | pllsim ring FILE | pllsim model PARAMS [WAVEDIR] | pllsim logic PARAMS [WAVEDIR] | pllsim agree-codes PARAMS | pllsim lock-codes PARAMS | pllsim agree-run PARAMS DIR START\n");
+  std::fprintf(stderr, "usage: pllsim loop FILE | pllsim ring FILE | pllsim model PARAMS [WAVEDIR] | pllsim logic PARAMS [WAVEDIR] | pllsim agree-codes PARAMS | pllsim lock-codes PARAMS | pllsim agree-run PARAMS DIR START | pllsim osc-vc PARAMS COARSE BAND FREQ\n");
 }
 
 int main(int argc, char** argv) {
@@ -80,6 +81,7 @@ int main(int argc, char** argv) {
     if (argc == 3 && cmd == "ring") return cmd_ring(argv[2]);
     if (argc == 3 && cmd == "agree-codes") return agree_codes(load(argv[2]));
     if (argc == 3 && cmd == "lock-codes") return lock_codes(load(argv[2]));
+    if (argc == 6 && cmd == "osc-vc") return osc_vc(load(argv[2]), std::stoi(argv[3]), std::stoi(argv[4]), std::stod(argv[5]));
     if (argc == 5 && cmd == "agree-run") {
       // START: "key value" lines: band coarse ip ts tz fine vc vz pe0 step k_step t_end
       std::ifstream in(argv[4]);

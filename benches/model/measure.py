@@ -575,7 +575,7 @@ def osc_f_lb(corner, k, b, i):
     return OSC_SPEED.get(corner, 0.6) * g[min(k, len(g) - 1)] * hb * u[min(i, len(u) - 1)]
 
 
-def measure_osc(r, only=None, name="osc"):
+def measure_osc(r, only=None, name="osc", vcs=None, hold=2.1):
     """The oscillator with its loads (buf on the 20 fF spine, div at M = 16), from power-up (uic: the
     ring starts by itself, F13, and the divider's operating point does not solve from nothing at ff),
     in ONE transient of dwells: for each (coarse, band) of the list, each VC level in turn, code bits
@@ -584,20 +584,23 @@ def measure_osc(r, only=None, name="osc"):
     2.1 periods of the level's lower bound (osc_f_lb); f = (n - 1) periods over the span of OUTN's
     n rising edges in it (n >= 2). Largest step and reltol: at the .tran line below (a 4 ps step
     with the default reltol stopped an earlier ring at tt; 5 ps with reltol 2e-3 runs at tt).
-    only: a list of (coarse, band) to measure instead of every coarse code at OSC_BANDS."""
+    only: a list of (coarse, band) to measure instead of every coarse code at OSC_BANDS; vcs: the VC
+    levels instead of the four below; hold: each dwell's length in periods of its lower bound (the
+    bench agree measures its band on a finer grid and over longer dwells)."""
     nl, vdd = r.netlist, r.vdd
     kbits = sorted(int(p[1:]) for p in nl.ports["vco"] if re.fullmatch(r"K\d+", p.upper()))
     ncoarse = 1 << len(kbits) if kbits else 1
     pairs = only if only is not None else [(k, b) for k in range(ncoarse) for b in OSC_BANDS]
     # four VC levels over 0.15 .. VDD - 0.15 V (the usable VC is 0.2 .. VDD - 0.2 V); pllsim's curve
     # is a monotone cubic through them, carried on linearly beyond
-    vcs = [round(0.15 + i * (vdd - 0.30) / 3, 4) for i in range(4)]
+    if vcs is None:
+        vcs = [round(0.15 + i * (vdd - 0.30) / 3, 4) for i in range(4)]
     t_start, t_vstep = 1.0e-9, 20e-12
     dwells, t, prev = [], t_start, None
     for k, b in pairs:
         for i, v in enumerate(vcs):
             settle = 0.3e-9 if i else (0.7e-9 if prev is None or prev[0] != k else 0.4e-9)
-            w = 2.1 / osc_f_lb(r.corner, k, b, i)
+            w = hold / osc_f_lb(r.corner, k, b, i)
             dwells.append((k, b, i, v, t, t + settle, t + settle + w))
             t += settle + w
         prev = (k, b)
@@ -788,11 +791,13 @@ def pfd_deck(r, name, offs, t0):
     return wrdata_read(os.path.join(r.dir, f"{name}.txt"), 11)
 
 
-def measure_pfd(r):
+def measure_pfd(r, ladder=True):
+    """ladder=False (bench agree): the aligned cycles alone, no windows and no EARLY offset (the
+    agree run keeps ACQ on throughout, where neither bears on the loop: agree_main)."""
     vdd = r.vdd
     # aligned edges, then the offset ladder, from the operating point: the first REF edge at 2 ns
     t0 = 2e-9
-    rows = pfd_deck(r, "pfd", [0.0] * N_ALIGNED + [x * 1e-12 for x in LADDER_INT], t0)
+    rows = pfd_deck(r, "pfd", [0.0] * N_ALIGNED + ([x * 1e-12 for x in LADDER_INT] if ladder else []), t0)
     t = [x[0] for x in rows]
     col = lambda j: [x[j] for x in rows]
     i1, i2, i3 = col(1), col(2), col(3)
@@ -828,6 +833,13 @@ def measure_pfd(r):
     skew_dn = ((d3r - dr) + (d3f - df)) / 2
     w_up3 = (u3f - u3r) - (uf - ur)  # pump 3's UP pulse against pump 1's (F9)
     w_dn3 = (d3f - d3r) - (df - dr)
+    fig = {
+        "t_rst_s": t_rst, "skew_up3_s": skew_up, "skew_dn3_s": skew_dn, "w_up3_s": w_up3, "w_dn3_s": w_dn3,
+        "q_acq_vc_c": q_acq_vc, "q_acq_vz_c": q_acq_vz, "q_lock_vc_c": q_lock_vc, "q_lock_vz_c": q_lock_vz,
+        "dq_acq_off_vc_c": dq_off_vc, "dq_acq_off_vz_c": dq_off_vz, "dq_acq_on_vc_c": dq_on_vc,
+        "dq_acq_on_vz_c": dq_on_vz}
+    if not ladder:
+        return fig, [], []
     # the ladder (lock mode): results of cycle k read just before REF's rise of cycle k + 1
     tw = t
     wn, ww, ea = col(8), col(9), col(10)
@@ -847,12 +859,7 @@ def measure_pfd(r):
     for o, n_, w_, e_ in res:
         if o < -2 and ((abs(o) * 1e-12 < narrow) != n_ or (abs(o) * 1e-12 < wide) != w_):
             checks.append(f"offset {o} ps reads WIN_N {int(n_)} WIN_W {int(w_)}, not as the positive side's windows")
-    return {
-        "t_rst_s": t_rst, "skew_up3_s": skew_up, "skew_dn3_s": skew_dn, "w_up3_s": w_up3, "w_dn3_s": w_dn3,
-        "q_acq_vc_c": q_acq_vc, "q_acq_vz_c": q_acq_vz, "q_lock_vc_c": q_lock_vc, "q_lock_vz_c": q_lock_vz,
-        "dq_acq_off_vc_c": dq_off_vc, "dq_acq_off_vz_c": dq_off_vz, "dq_acq_on_vc_c": dq_on_vc,
-        "dq_acq_on_vz_c": dq_on_vz, "win_narrow_s": narrow, "win_wide_s": wide, "early_offset_s": early_off,
-    }, res, checks
+    return {**fig, "win_narrow_s": narrow, "win_wide_s": wide, "early_offset_s": early_off}, res, checks
 
 
 # ---------------------------------------------------------------------------------------------
@@ -909,10 +916,15 @@ def write_params(path, r, lf, pumps, osc, pfd):
     out += ["# pfd deck: pfd, cp1, cp2, cp3, bias, wdet at aligned edges and an offset ladder"]
     for k in ("t_rst_s", "skew_up3_s", "skew_dn3_s", "w_up3_s", "w_dn3_s", "q_acq_vc_c", "q_acq_vz_c",
               "q_lock_vc_c", "q_lock_vz_c", "dq_acq_off_vc_c", "dq_acq_off_vz_c", "dq_acq_on_vc_c",
-              "dq_acq_on_vz_c", "early_offset_s"):
+              "dq_acq_on_vz_c"):
         out.append(f"{k} {fmt(d[k])}")
-    out.append(f"win_int_narrow_s {fmt(d['win_narrow_s'])}")
-    out.append(f"win_int_wide_s {fmt(d['win_wide_s'])}")
+    if "win_narrow_s" in d:
+        out.append(f"early_offset_s {fmt(d['early_offset_s'])}")
+        out.append(f"win_int_narrow_s {fmt(d['win_narrow_s'])}")
+        out.append(f"win_int_wide_s {fmt(d['win_wide_s'])}")
+    else:   # bench agree's detector deck has no ladder: pllsim keeps its plan values (model/params.hpp)
+        out.append("default win_int bench agree: no offset ladder; ACQ stays on for the whole agree run, where the windows bear on nothing")
+        out.append("default early_offset bench agree: no offset ladder; EARLY acts in lock alone (the fine trim)")
     if "win_frac_narrow_s" in d:
         out.append(f"win_frac_narrow_s {fmt(d['win_frac_narrow_s'])}")
         out.append(f"win_frac_wide_s {fmt(d['win_frac_wide_s'])}")
@@ -928,21 +940,27 @@ def write_params(path, r, lf, pumps, osc, pfd):
 # ---------------------------------------------------------------------------------------------
 # agree: the whole transistor deck's phase step from lock against pllsim's
 # ---------------------------------------------------------------------------------------------
-# Definition (row agreement, agree.step_error_pct, max 20): the loop at N = 16 in acquisition mode
-# (the first 48 in-window cycles; the run is shorter) with the same codes in both simulators; REF
-# steps 100 ps later from its edge K_STEP on. The deck's response to the step is its phase error
-# (DIV's arrival at the detector less REF's) at each REF edge from K_STEP on, less its phase error
-# at edge K_STEP - 1 (the deck has settled from power-up by then). pllsim runs twice from the
-# deck's state at edge K0 (VC, VZ, the phase error), with and without the step; its response is
-# the difference, so that the model's own drift from the deck's state drops out.
-# step_error_pct = the largest difference of the two responses over the edges from K_STEP to the
-# end of the run, in % of the step.
+# Definition (row agreement, agree.step_error_pct, max 20): the same loop in both simulators: N = 16,
+# acquisition mode (the logic keeps ACQ on for its first 48 narrow-window cycles; the run is
+# shorter), the codes of pllsim's searched lock, each loop started in its own lock (VC where its own
+# oscillator runs at 4 GHz); REF steps AGREE_STEP later from edge K_STEP on. pllsim starts from the
+# deck's state at edge K0 (VZ - VC, the phase error, and VC mapped onto the model's oscillator: the
+# model's VC for the frequency the deck runs at) and runs with the step. Each side's response to the
+# step is its phase error (DIV's arrival at the detector less REF's) at each REF edge from K_STEP on,
+# less its own at edge K_STEP - 1.
+# step_error_pct = the largest difference of the two responses over the AGREE_N_CMP edges from K_STEP
+# on, in % of the step.
 AGREE_STEP = 100e-12
-AGREE_TREF0 = 4.3e-9        # REF's first edge in the short pre-run (as lock_tt since main's 92b0c8a)
-AGREE_T_PRE = 14e-9         # the pre-run: the loop held (FUP = FDN = 1) while the divider starts
-AGREE_K0 = 7                # REF edge whose state starts pllsim
-AGREE_K_STEP = 14           # first delayed REF edge (about 55 ns)
-AGREE_TSTOP = 130e-9        # the whole deck's run (the brief's limit: 150 ns)
+AGREE_TREF0 = 4.3e-9        # REF's first edge in the pre-run (as lock_tt)
+AGREE_T_PRE = 9.5e-9        # the pre-run: the loop held (FUP = FDN = 1) while the divider starts; from
+                            # power-up it rises at 0.04, 1.5, 2.6, 4.6 ns, then every 16 periods (ss)
+AGREE_T_REL = 7.5e-9        # the hold ends 0.3 ns after the first REF edge from this time on
+AGREE_K0_AFTER = 1          # pllsim starts at the first REF edge after the hold's release
+AGREE_K_STEP_AFTER = 2      # the first delayed REF edge: K_STEP = K0 + 2
+AGREE_N_CMP = 10            # REF edges compared from the step on (40 ns)
+AGREE_TSTOP_MAX = 150e-9    # the brief's limit for the whole deck
+AGREE_GRID = [-45e-3, -30e-3, -15e-3, 0.0, 15e-3, 30e-3, 45e-3]   # osc_agree's VC levels about the lock
+AGREE_FREQ = 16 * 250e6
 
 
 def agree_codes(pllsim, params):
@@ -956,6 +974,15 @@ def agree_codes(pllsim, params):
     g = m.groups()
     return {"band": int(g[0]), "coarse": int(g[1]), "ip": int(g[2]), "ts": int(g[3]), "tz": int(g[4]),
             "fine": int(g[5]), "vc": float(g[6]), "vz": float(g[7]), "how": g[8]}
+
+
+def osc_vc(pllsim, params, coarse, band, freq):
+    """The VC at which pllsim's oscillator (its table's monotone cubic) gives freq."""
+    out = subprocess.run([pllsim, "osc-vc", params, str(coarse), str(band), repr(freq)], capture_output=True, text=True)
+    m = re.search(r"osc_vc (\S+)", out.stdout)
+    if out.returncode != 0 or not m:
+        fail(f"pllsim osc-vc {coarse} {band} {freq:.6g}: {out.stdout.strip()} {out.stderr.strip()}")
+    return float(m.group(1))
 
 
 def top_ports(netlist_path):
@@ -982,12 +1009,11 @@ def top_lines(names):
 
 def agree_op(r, c, fixed_nets):
     """The bias, pumps and filter of the top at rest (the detector's outputs low, ACQ and EN3 on,
-    presets off), VC and VZ held at the codes' operating point: their DC operating point, returned
-    as .ic lines for the whole deck's internal nodes (the rebuilt bias settles for over 100 ns from
-    power-up, doc/failures/bias-start-settling.md, and the whole deck starts from power-up: it now
+    presets off), VC and VZ held at the start's values: their DC operating point, returned as .ic
+    lines for the whole deck's internal nodes (the rebuilt bias settles for over 100 ns from
+    power-up, doc/failures/bias-start-settling.md, and the whole deck starts from power-up: it
     starts its bias and pumps where they settle). The blocks sit in a wrapper instance named as the
     top's (xtop), with the top's instance names, so that node names match."""
-    vdd = r.vdd
     lines_in = top_lines(AGREE_OP_BLOCKS)
     nets = []
     for l in lines_in:
@@ -1003,12 +1029,33 @@ def agree_op(r, c, fixed_nets):
     for n in ports:
         u = n.upper()
         conn.append(rest.get(u) or fixed_nets.get(u) or u)
-    lines = [".subckt agree_an " + " ".join(ports)] + lines_in + [".ends agree_an",
-             "Vdd VDD 0 {vdd}", "Virefs irefs 0 10.3", "Riref irefs IREF 1meg",
-             f"Vvc VC 0 {c['vc']:.5f}", f"Vvz VZ 0 {c['vz']:.5f}",
-             "xtop " + " ".join(conn) + " agree_an", ".nodeset v(IREF)=0.3"]
-    ctrl = [".control", "op", "print all", "echo agree_op_done", ".endc"]
-    text = r.run("agree_op", "\n".join(lines + ctrl))
+    # The operating point of these blocks failed now and then at ngspice's 100 Newton iterations
+    # (then gmin and source stepping, then "timestep too small" at IREF, about 100 s: at tt with VC
+    # 0.3336 V or 0.32568 V, not at 0.3257 V, on the same codes); with 1000 iterations it solved at
+    # each of them in about 5 s (doc/failures/model-agree-op.md). Should it fail still, it is tried
+    # with the bias's outputs set near the pumps deck's values (.nodeset), then with VC and VZ 1 mV
+    # either side (the whole deck's .ic of VC and VZ stays the start's); the first that solves gives
+    # the .ic
+    bv = getattr(r, "bias_v", {})
+    ns = " ".join(f"v({'IREF' if n == 'iref' else 'xtop.' + n})={v:.5g}" for n, v in bv.items())
+    tries = [(0.0, ".nodeset v(IREF)=0.3")] + ([(0.0, ".nodeset " + ns)] if ns else []) + \
+            [(1e-3, ".nodeset v(IREF)=0.3"), (-1e-3, ".nodeset v(IREF)=0.3")]
+    for j, (dv, nodeset) in enumerate(tries):
+        lines = [".subckt agree_an " + " ".join(ports)] + lines_in + [".ends agree_an",
+                 "Vdd VDD 0 {vdd}", "Virefs irefs 0 10.3", "Riref irefs IREF 1meg",
+                 f"Vvc VC 0 {c['vc'] + dv:.5f}", f"Vvz VZ 0 {c['vz'] + dv:.5f}",
+                 "xtop " + " ".join(conn) + " agree_an", nodeset, ".options itl1=1000"]
+        ctrl = [".control", "op", "print all", "echo agree_op_done", ".endc"]
+        try:
+            text = r.run("agree_op", "\n".join(lines + ctrl))
+        except SystemExit:
+            text = ""
+        if text and not re.search(r"(?im)^\s*xtop\.\S+\s*=?\s*-?nan", text):
+            break
+        if j + 1 == len(tries):
+            fail(f"agree_op: no operating point in {len(tries)} tries (see agree_op.log)")
+        os.replace(os.path.join(r.dir, "agree_op.log"), os.path.join(r.dir, f"agree_op_try{j + 1}.log"))
+        print(f"agree: agree_op try {j + 1} found no operating point ({os.path.basename(r.dir)}/agree_op_try{j + 1}.log)")
     ic = []
     for m in re.finditer(r"(?im)^\s*(?:v\()?(xtop\.[^\s)#]+)\)?\s*=\s*(\S+)\s*$", text):
         ic.append(f"v({m.group(1)})={float(m.group(2)):.5g}")
@@ -1020,24 +1067,28 @@ def agree_op(r, c, fixed_nets):
     return ic
 
 
-def agree_deck(r, c, name="agree", tref0=AGREE_TREF0, t_hold=0.0, tstop=AGREE_TSTOP, ic=None):
+def agree_tmax(corner):
+    """The whole deck's largest step (ps): lock_tt's 5 ps (benches/loop_tt.inc)."""
+    return 5.0
+
+
+def agree_deck(r, c, name, tref0, t_hold, tstop, ic, k_step=None):
     """The whole transistor deck (spice/alpcap.sp with every block, the logic through d_cosim as
-    benches/logic_cosim.inc hooks it up), from power-up (uic), VC and VZ at the codes' operating
-    point, REF's edges from tref0, AGREE_STEP later from edge AGREE_K_STEP on. Until t_hold the
-    loop is held: FUP = FDN = 1 through 200 ohm, so pump 1's legs (and pump 2's, with ACQ) are on
-    against each other whatever the detector does while the divider starts (from power-up it
-    rises at 0, 1.0, 2.2, 4.6 ns at tt: with REF from 4.3 ns, DN ran for nearly 3 ns, VC fell from
-    0.354 to 0.20 V and VZ by 40 mV, and the loop was still slewing 600 ps at the step:
-    doc/failures/model-agree-start.md)."""
+    benches/logic_cosim.inc hooks it up), from power-up (uic) with the bias, pumps and filter at
+    their operating point (ic) and VC and VZ at c['vc'], c['vz']; REF's edges from tref0, AGREE_STEP
+    later from edge k_step on (None: no step). Until t_hold the loop is held: FUP = FDN = 1 through
+    200 ohm, so pump 1's legs (and pump 2's, with ACQ) are on against each other whatever the
+    detector does while the divider starts (from power-up it rises at 0, 1.0, 2.2, 4.6 ns at tt:
+    doc/failures/model-agree-start.md), as lock_tt holds its loop. Solver settings and the code
+    bits' 2 kohm are lock_tt's (benches/loop_tt.inc: the settings that ran its whole 450 ns)."""
     vdd = r.vdd
     ports = top_ports(r.netlist.path)
     code = {"B": c["band"], "K": c["coarse"], "P": c["ip"], "TS": c["ts"], "TZ": c["tz"], "F": c["fine"]}
-    hold = "FHOLD" if t_hold > 0 else "0"
-    fixed = {"REF": "REF", "IREF": "IREF", "EN": "VDD", "PREC": "0", "PREZ": "0", "FUP": hold, "FDN": hold,
+    fixed = {"REF": "REF", "IREF": "IREF", "EN": "VDD", "PREC": "0", "PREZ": "0", "FUP": "FHOLD", "FDN": "FHOLD",
              "EN3": "VDD", "ACQ": "ACQ", "W0": "0", "W1": "0", "CLKOUT": "CLKOUT", "DIVOUT": "DIVOUT",
              "WIN_N": "WIN_N", "WIN_W": "WIN_W", "EARLY": "EARLY", "VC": "VC", "VZ": "VZ", "VDD": "VDD",
              "VSS": "0"}
-    nets = []
+    nets, code_r, code_nets = [], [], {}
     for p in ports:
         u = p.upper()
         if u in fixed:
@@ -1049,27 +1100,22 @@ def agree_deck(r, c, name="agree", tref0=AGREE_TREF0, t_hold=0.0, tstop=AGREE_TS
         if m.group(1) == "M":
             nets.append(u)        # from the logic (logic_cosim.inc)
         else:
-            nets.append("VDD" if (code[m.group(1)] >> int(m.group(2))) & 1 else "0")
-    # REF: 30 ps edges through 100 ohm, edges from tref0, AGREE_STEP later from AGREE_K_STEP on
-    pts, t = ["0", "0"], 0.0
-    k = 0
+            rail = "VDD" if (code[m.group(1)] >> int(m.group(2))) & 1 else "0"
+            nets.append("c" + u)
+            code_r.append(f"Rc_{u.lower()} {rail} c{u} 2k")
+            code_nets[u] = rail
+    # REF: 30 ps edges through 100 ohm, edges from tref0, AGREE_STEP later from k_step on
+    pts, k = ["0", "0"], 0
     while True:
-        tr = tref0 + k * T_REF + (AGREE_STEP if k >= AGREE_K_STEP else 0)
+        tr = tref0 + k * T_REF + (AGREE_STEP if k_step is not None and k >= k_step else 0)
         if tr > tstop:
             break
         pts += [f"{tr:.6e}", "0", f"{tr + 30e-12:.6e}", str(vdd), f"{tr + 2e-9:.6e}", str(vdd),
                 f"{tr + 2e-9 + 30e-12:.6e}", "0"]
         k += 1
-    code_nets = {}
-    for p_, n_ in zip(ports, nets):
-        if re.fullmatch(r"(B|K|P|TS|TZ|F)\d+", p_.upper()):
-            code_nets[p_.upper()] = n_
     if ic is None:
         ic = agree_op(r, c, code_nets)
-    # the loop deck's settings (benches/loop_tt.inc since main's 92b0c8a, doc/failures/loop-deck-speed.md):
-    # trap, reltol 2e-3, 5 ps largest step; at ff 2 ps (4 ps stopped the whole deck at 0.34 ns there,
-    # doc/failures/model-agree-timestep.md)
-    tmax = "2p" if r.corner == "ff" else "5p"
+    tmax = agree_tmax(r.corner)
     vvp = os.path.join(ROOT, "build", "rtl", "alpcap_cosim.vvp")
     kit = os.path.join(ROOT, "build", "kitcells.sp")
     for f in (vvp, kit):
@@ -1083,63 +1129,64 @@ def agree_deck(r, c, name="agree", tref0=AGREE_TREF0, t_hold=0.0, tstop=AGREE_TS
              "* stays above the largest step",
              "Vdd VDD 0 PWL(0 0 50p {vdd})",
              f"Vrefs refs 0 PWL({' '.join(pts)})", "Rref refs REF 100",
-             (f"Vholds holds 0 PWL(0 {vdd} {t_hold:.6e} {vdd} {t_hold + 20e-12:.6e} 0)" if t_hold > 0 else "* no hold"),
-             ("Rhold holds FHOLD 200" if t_hold > 0 else "*"),
+             f"Vholds holds 0 PWL(0 {vdd} {t_hold:.6e} {vdd} {t_hold + 20e-12:.6e} 0)",
+             "Rhold holds FHOLD 200",
              "Virefs irefs 0 10.3", "Riref irefs IREF 1meg", "Cspine CLKOUT 0 {20f*cscale}",
-             "xtop " + " ".join(nets) + " alpcap",
-             ".model lg_logic d_cosim(simulation=\"ivlng\" delay=20e-12",
-             "+ sim_args=[" + " ".join(f'"{a}"' for a in args) + "])",
-             f".include {os.path.join(ROOT, 'benches', 'logic_cosim.inc')}",
-             f".ic v(VC)={c['vc']:.5f} v(VZ)={c['vz']:.5f}",
-             "* the bias, pumps and filter start at their operating point (agree_op deck)"]
+             "* each code bit through 2 kohm from its rail, as lock_tt (a kit x1 cell's output resistance)"]
+    lines += code_r
+    lines += ["xtop " + " ".join(nets) + " alpcap",
+              ".model lg_logic d_cosim(simulation=\"ivlng\" delay=20e-12",
+              "+ sim_args=[" + " ".join(f'"{a}"' for a in args) + "])",
+              f".include {os.path.join(ROOT, 'benches', 'logic_cosim.inc')}",
+              f".ic v(VC)={c['vc']:.5f} v(VZ)={c['vz']:.5f}",
+              "* the bias, pumps and filter start at their operating point (agree_op deck)"]
     lines += [".ic " + " ".join(ic[i:i + 6]) for i in range(0, len(ic), 6)]
-    lines += [
-             "* from power-up (uic), as lock_tt; at ff 4 ps stopped at 0.34 ns and 2 ps ran",
-             "* (doc/failures/model-agree-timestep.md)",
-             ".options reltol=2e-3",
-             f".tran {tmax} {tstop:.4e} 0 {tmax} uic"]
-    ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
+    lines += ["* lock_tt's solver settings (benches/loop_tt.inc, doc/failures/loop-deck-speed.md): trap (signoff's",
+              "* header), chgtol 1e-16, 5 ps largest step, xtrtol 7 (in .control); reltol 2e-3 as lock_tt's run lt7x1",
+              "* (404 ns before a stop; this deck runs at most 75 ns), and a stop is repeated at lock_tt's default reltol",
+              ".options chgtol=1e-16 reltol=2e-3",
+              f".tran {tmax:g}p {tstop:.4e} 0 {tmax:g}p uic"]
+    ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "set xtrtol=7",
+            "save v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ)", "run", "rusage all",
             f"wrdata {name}_deck.txt v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ)", f"echo {name}_done", ".endc"]
-    # A stop "Timestep too small ... cause unrecorded" (at 96.5 ns at tt, commit 27c5542: doc/failures/
-    # model-agree-start.md; the settle bench meets it too) is repeated once with a 3 % shorter largest
-    # step, as benches/settle/settle.py does; any other stop, or a second one, fails.
+    # A stop "Timestep too small" is repeated once at lock_tt's own settings (default reltol: the
+    # setting that ran its whole 450 ns, about 1.5 times the cost a simulated ns); any other stop, or
+    # a second one, fails.
     try:
         r.run(name, "\n".join(lines + ctrl))
     except SystemExit:
         log = open(os.path.join(r.dir, name + ".log")).read()
-        if "cause unrecorded" not in log:
+        if "imestep too small" not in log:
             raise
-        t2 = f"{float(tmax[:-1]) * 0.97:.3g}p"
-        print(f"{name}: stopped ('cause unrecorded'); repeated with a {t2} largest step")
-        lines[-1] = f".tran {t2} {tstop:.4e} 0 {t2} uic"
+        os.replace(os.path.join(r.dir, name + ".log"), os.path.join(r.dir, name + "_stopped.log"))
+        print(f"agree: {name} stopped ('timestep too small', {name}_stopped.log); repeated at the default reltol")
+        lines[-2] = ".options chgtol=1e-16"
+        r.times[name + "_stopped"] = r.times[name]
         r.run(name, "\n".join(lines + ctrl))
     rows = wrdata_read(os.path.join(r.dir, f"{name}_deck.txt"), 5)
     if rows[-1][0] < tstop * 0.999:
         fail(f"{name}: the deck stopped at {rows[-1][0] * 1e9:.2f} ns, before {tstop * 1e9:.0f} ns")
+    r.sim_ns = getattr(r, "sim_ns", 0.0) + tstop * 1e9
     return rows, ic
 
 
-def agree_start(r, c):
-    """REF's phase and the hold's end for the whole deck: a short pre-run of the same deck, held
-    (FUP = FDN = 1) throughout, gives the divider's rising edges once it runs regularly; REF's
-    edges are put on them (zero phase error at the start), and the hold ends 0.3 ns after the
-    first REF edge past 10 ns (both inputs of the detector have then fired and reset it)."""
-    rows, ic = agree_deck(r, c, name="agree_pre", t_hold=AGREE_T_PRE + 1e-9, tstop=AGREE_T_PRE)
+def agree_pre(r, c, pllsim, params, name):
+    """A short run of the whole deck, held (FUP = FDN = 1) throughout: the divider's rising edges once
+    it runs regularly, and the deck's own frequency at its VC (the last divider period, VC's mean
+    over it). Returns (edges, f_deck, vc_mean, vc_model) with vc_model the model's VC for f_deck."""
+    rows, ic = agree_deck(r, c, name, AGREE_TREF0, AGREE_T_PRE + 1e-9, AGREE_T_PRE, None)
     t = [x[0] for x in rows]
-    de = [x for x in rising_edges(t, [x[2] for x in rows], r.vdd) if x > 6e-9]
+    de = [x for x in rising_edges(t, [x[2] for x in rows], r.vdd) if x > 3.5e-9]
     if len(de) < 2 or not 0.9 * T_REF < de[-1] - de[-2] < 1.1 * T_REF:
-        fail(f"agree_pre: the divider runs no regular 4 ns period by {AGREE_T_PRE * 1e9:.0f} ns (edges {de})")
-    # REF's source edge 15 ps (half its ramp) before the divider's crossing
-    tref0 = de[-1] - 15e-12
-    while tref0 - T_REF > 1e-9:
-        tref0 -= T_REF
-    k_rel = 0
-    while tref0 + k_rel * T_REF < 10e-9:
-        k_rel += 1
-    t_hold = tref0 + k_rel * T_REF + 0.3e-9
-    print(f"agree: divider edges after the held start at {', '.join(f'{x * 1e9:.3f}' for x in de[-3:])} ns; "
-          f"REF from {tref0 * 1e9:.3f} ns, the hold ends at {t_hold * 1e9:.3f} ns")
-    return tref0, t_hold, ic
+        fail(f"{name}: the divider runs no regular 4 ns period by {AGREE_T_PRE * 1e9:.0f} ns (edges {de})")
+    f_deck = 16 / (de[-1] - de[-2])
+    vc_mean = integ(t, [x[3] for x in rows], de[-2], de[-1]) / (de[-1] - de[-2])
+    vc_model = osc_vc(pllsim, params, c["kq"], c["band"], f_deck)
+    print(f"agree: {name}: VC {c['vc']:.5f} V at the start, {vc_mean:.5f} V over the last divider period; the deck "
+          f"runs at {f_deck / 1e9:.5f} GHz ({(f_deck / AGREE_FREQ - 1) * 100:+.3f} %), where the model's oscillator "
+          f"has VC {vc_model:.5f} V (model - deck {(vc_model - vc_mean) * 1e3:+.2f} mV); divider edges "
+          f"{', '.join(f'{x * 1e9:.3f}' for x in de[-3:])} ns")
+    return de, f_deck, vc_mean, vc_model, ic, rows
 
 
 def phase_errors(t, ref, div, vdd):
@@ -1154,73 +1201,153 @@ def phase_errors(t, ref, div, vdd):
     return out
 
 
+def agree_params(r, params, c):
+    """The chosen band's own tuning curve, on a finer VC grid about the searched lock's VC and over
+    longer dwells (osc_agree deck: the osc deck's loads and settings): the bench model's table has
+    four VC levels over the whole range, and its monotone cubic between them ran 0.5 % fast at tt
+    (doc/failures/model-agree-baseline.md) and put the lock 17 mV off the deck's at ss
+    (doc/failures/model-agree-start.md). Writes params_agree.txt: params.txt with the oscillator
+    table replaced by this band's curve on that grid (the agree run never leaves the band)."""
+    vcs = [round(c["vc"] + d, 4) for d in AGREE_GRID]
+    _, _, tab, _, _ = measure_osc(r, only=[(c["kq"], c["band"])], name="osc_agree", vcs=vcs, hold=6)
+    fs = tab[(c["kq"], c["band"])]
+    with open(params) as fh:
+        text = fh.read()
+    if not text.rstrip().endswith("end"):
+        fail(f"{params} does not end with 'end'")
+    out = []
+    for line in text.rstrip()[:-3].splitlines():
+        if line.startswith("osc_vc ") or line.startswith("osc "):
+            continue
+        out.append(line)
+    out += ["# osc_agree deck: the chosen band alone, on a finer VC grid about the searched lock (bench agree)",
+            "osc_vc " + " ".join(fmt(x) for x in vcs),
+            f"osc {c['kq']} {c['band']} " + " ".join(fmt(x) for x in fs), "end"]
+    path = os.path.join(r.dir, "params_agree.txt")
+    with open(path, "w") as fh:
+        fh.write("\n".join(out) + "\n")
+    print("agree: osc_agree: " + ", ".join(f"{v:.4f} V {f / 1e9:.4f} GHz" for v, f in zip(vcs, fs)))
+    return path, vcs, fs
+
+
 def agree_main(r, params, pllsim):
     c = agree_codes(pllsim, params)
+    nk = len([p for p in r.netlist.ports["vco"] if re.fullmatch(r"K\d+", p.upper())])
+    c["kq"] = min(c["coarse"], (1 << nk) - 1) if nk else 0   # no coarse code on the vco: pllsim reads coarse 0
     print(f"agree: codes band {c['band']} coarse {c['coarse']} Ip {c['ip']} TS {c['ts']} TZ {c['tz']} "
-          f"fine {c['fine']}, VC {c['vc']:.4f} V, VZ {c['vz']:.4f} V ({c['how']})")
-    # the chosen band's own tuning curve (the osc deck measures bands 0, 16 and 31, and pllsim
-    # interpolates between them: at tt, band 25's interpolated curve ran 0.5 % fast at the deck's
-    # VC): measured and added to the parameters the model's run reads
-    if c["band"] not in OSC_BANDS:
-        nk = len([p for p in r.netlist.ports["vco"] if re.fullmatch(r"K\d+", p.upper())])
-        kq = min(c["coarse"], (1 << nk) - 1)   # no coarse code on the vco: pllsim reads coarse 0
-        vcs, _, tab, _, _ = measure_osc(r, only=[(kq, c["band"])], name="osc_agree")
-        with open(params) as fh:
-            text = fh.read()
-        if not text.rstrip().endswith("end"):
-            fail(f"{params} does not end with 'end'")
-        extra = "".join(f"# osc_agree deck: the chosen band\nosc {k} {b} " + " ".join(fmt(x) for x in fs) + "\n"
-                        for (k, b), fs in tab.items())
-        with open(params, "w") as fh:
-            fh.write(text.rstrip()[:-3] + extra + "end\n")
-    tref0, t_hold, ic = agree_start(r, c)
-    rows, _ = agree_deck(r, c, tref0=tref0, t_hold=t_hold, ic=ic)
+          f"fine {c['fine']}, VC {c['vc']:.4f} V, VZ {c['vz']:.4f} V ({c['how']}, the model bench's table)")
+    pa, vg, fg = agree_params(r, params, c)
+    # the model's lock: where its oscillator (the fine table) runs at 4 GHz; VZ keeps the searched
+    # lock's offset from VC
+    dz = c["vz"] - c["vc"]
+    vc_m = osc_vc(pllsim, pa, c["kq"], c["band"], AGREE_FREQ)
+    print(f"agree: the model's lock on the chosen band's own curve: VC {vc_m:.5f} V "
+          f"({(vc_m - c['vc']) * 1e3:+.2f} mV from the model bench's table)")
+    # the deck's own lock: a held pre-run from the model's lock gives the divider's edges, the deck's
+    # frequency against the model's curve (delta: the model's VC less the deck's at the frequency the
+    # deck runs at) and how far the start moves VC and VZ by the hold's end (at ss VC dipped from
+    # 0.314 to 0.253 V in the supply's ramp and came back through Rz to 0.311 V by 14 ns, VZ lost 3 mV);
+    # the whole deck then starts that much higher, so that it leaves the hold at the model's lock,
+    # and REF's edges move with the divider's (the oscillator faster by KVCO x the shift from the
+    # start on)
+    start = dict(c, vc=vc_m, vz=vc_m + dz)
+    de, f_d, vc_d, vc_fm, _, pre = agree_pre(r, start, pllsim, pa, "agree_pre")
+    delta = vc_fm - vc_d
+    # REF's source edge 15 ps (half its ramp) before the divider's crossing; the hold ends 0.3 ns
+    # after the first REF edge from AGREE_T_REL on (the divider runs regularly, the logic is out of
+    # reset, and both detector inputs have fired and reset it)
+    tref_pre = de[-1] - 15e-12
+    while tref_pre - T_REF > 1e-9:
+        tref_pre -= T_REF
+    k_rel = 0
+    while tref_pre + k_rel * T_REF < AGREE_T_REL:
+        k_rel += 1
+    t_rel = tref_pre + k_rel * T_REF + 0.3e-9
+    tp = [x[0] for x in pre]
+    def at(col, tx):
+        """The pre-run's waveform at tx (carried on linearly over its last divider period past its end)."""
+        y = [x[col] for x in pre]
+        if tx <= tp[-1]:
+            i = next(i for i in range(1, len(tp)) if tp[i] >= tx)
+            return y[i - 1] + (y[i] - y[i - 1]) * (tx - tp[i - 1]) / (tp[i] - tp[i - 1])
+        ya, yb = at(col, de[-2]), y[-1]
+        return yb + (yb - ya) * (tx - tp[-1]) / (tp[-1] - de[-2])
+    sh_c, sh_z = vc_m - at(3, t_rel), vc_m + dz - at(4, t_rel)
+    j = max(1, min(len(vg) - 1, next((i for i in range(len(vg)) if vg[i] >= vc_m), len(vg) - 1)))
+    kv = (fg[j] - fg[j - 1]) / (vg[j] - vg[j - 1])     # KVCO: the osc_agree curve's segment at the lock
+    dt_rel = -kv * sh_c / AGREE_FREQ      # relative change of every divider interval from the start on
+    # REF's edge k_rel (the hold's last) on the divider's edge moved so; DIV runs at 4 GHz from there
+    tref0 = (tref_pre + k_rel * T_REF) * (1 + dt_rel) - k_rel * T_REF
+    t_hold = tref0 + k_rel * T_REF + 0.3e-9
+    start = dict(c, vc=vc_m + sh_c, vz=vc_m + dz + sh_z)
+    print(f"agree: the hold moves VC by {-sh_c * 1e3:+.2f} mV and VZ by {-sh_z * 1e3:+.2f} mV by its end at "
+          f"{t_rel * 1e9:.3f} ns: the whole deck starts at VC {start['vc']:.5f} V, VZ {start['vz']:.5f} V; "
+          f"KVCO {kv / 1e9:.3f} GHz/V, REF's edges {dt_rel * 100:+.3f} % of their time")
+    k0 = k_rel + AGREE_K0_AFTER
+    k_step = k0 + AGREE_K_STEP_AFTER
+    k_last = k_step + AGREE_N_CMP - 1
+    tstop = tref0 + k_last * T_REF + AGREE_STEP + 1e-9
+    if tstop > AGREE_TSTOP_MAX:
+        fail(f"agree: the run would last {tstop * 1e9:.1f} ns, over {AGREE_TSTOP_MAX * 1e9:.0f} ns")
+    print(f"agree: REF from {tref0 * 1e9:.3f} ns, the hold ends at {t_hold * 1e9:.3f} ns; pllsim starts at edge {k0}, "
+          f"the step at edge {k_step}, the run ends at {tstop * 1e9:.2f} ns")
+    # (the bias, pumps and filter's operating point again, at the moved start: agree_op, a few seconds)
+    rows, _ = agree_deck(r, start, "agree", tref0, t_hold, tstop, None, k_step=k_step)
     t = [x[0] for x in rows]
     pe = phase_errors(t, [x[1] for x in rows], [x[2] for x in rows], r.vdd)
-    if len(pe) <= AGREE_K_STEP + 5:
-        fail(f"agree: only {len(pe)} REF edges in the deck")
-    tr0, pe0 = pe[AGREE_K0]
-    if pe0 is None:
-        fail(f"agree: no DIV edge near REF's edge {AGREE_K0} in the deck")
+    if len(pe) <= k_last:
+        fail(f"agree: only {len(pe)} REF edges in the deck, not {k_last + 1}")
+    for k in range(k0, k_last + 1):
+        if pe[k][1] is None:
+            fail(f"agree: no DIV edge near REF's edge {k} in the deck")
+    tr0, pe0 = pe[k0]
     i0 = min(range(len(t)), key=lambda i: abs(t[i] - tr0))
-    start = os.path.join(r.dir, "agree_start.txt")
-    with open(start, "w") as f:
+    vc0, vz0 = rows[i0][3], rows[i0][4]
+    start_f = os.path.join(r.dir, "agree_start.txt")
+    with open(start_f, "w") as f:
         for k in ("band", "coarse", "ip", "ts", "tz", "fine"):
             f.write(f"{k} {c[k]}\n")
-        f.write(f"vc {rows[i0][3]:.6g}\nvz {rows[i0][4]:.6g}\npe0 {pe0:.6g}\nstep {AGREE_STEP:.6g}\n"
-                f"k_step {AGREE_K_STEP - AGREE_K0}\nt_end {AGREE_TSTOP - tr0 + 2 * T_REF:.6g}\n")
-    rc = subprocess.call([pllsim, "agree-run", params, r.dir, start])
+        f.write(f"vc {vc0 + delta:.6g}\nvz {vz0 + delta:.6g}\npe0 {pe0:.6g}\nstep {AGREE_STEP:.6g}\n"
+                f"k_step {k_step - k0}\nt_end {tstop - tr0 + 2 * T_REF:.6g}\n")
+    print(f"agree: the deck at edge {k0} ({tr0 * 1e9:.3f} ns): VC {vc0:.5f} V, VZ {vz0:.5f} V, phase error "
+          f"{pe0 * 1e12:.2f} ps; pllsim starts at VC {vc0 + delta:.5f} V, VZ {vz0 + delta:.5f} V")
+    rc = subprocess.call([pllsim, "agree-run", pa, r.dir, start_f])
     if rc != 0:
         fail(f"pllsim agree-run exited with {rc}")
-    model = {}
+    model, nostep = {}, {}
     with open(os.path.join(r.dir, "agree_model.txt")) as fh:
         for line in fh:
             if line.startswith("#"):
                 continue
             k, _, e_step, e_none = line.split()
-            model[int(k) + AGREE_K0] = float(e_step) - float(e_none)
-    base = pe[AGREE_K_STEP - 1][1]
-    if base is None:
-        fail(f"agree: no DIV edge near REF's edge {AGREE_K_STEP - 1} in the deck")
-    worst, n = 0.0, 0
+            model[int(k) + k0] = float(e_step)
+            nostep[int(k) + k0] = float(e_none)
+    for k in range(k0, k_last + 1):
+        if k not in model:
+            fail(f"agree: REF edge {k} has no phase error in the model")
+    print("agree: REF edge, phase error (ps): deck, model with the step, model without it")
+    for k in range(k0, k_step):
+        print(f"agree: {k:3d} {pe[k][1] * 1e12:9.2f} {model[k] * 1e12:9.2f} {nostep[k] * 1e12:9.2f}")
+    base_d, base_m = pe[k_step - 1][1], model[k_step - 1]
+    worst, pure = 0.0, 0.0
     cmp_lines = ["# bench agree: REF edge, its time in the deck (s), the deck's response to the step, the model's (s)"]
     print("agree: REF edge, deck phase error (ps), deck's response, model's response, difference (ps)")
-    for k in range(AGREE_K_STEP, len(pe)):
-        if pe[k][0] > AGREE_TSTOP - 2e-9:
-            break
-        if k not in model or pe[k][1] is None:
-            fail(f"agree: REF edge {k} has no phase error in the {'model' if k not in model else 'deck'}")
-        h = pe[k][1] - base
-        diff = h - model[k]
-        cmp_lines.append(f"{k} {pe[k][0]:.6e} {h:.6e} {model[k]:.6e}")
-        print(f"agree: {k:3d} {pe[k][1] * 1e12:9.2f} {h * 1e12:9.2f} {model[k] * 1e12:9.2f} {diff * 1e12:9.2f}")
-        worst = max(worst, abs(diff))
-        n += 1
+    for k in range(k_step, k_last + 1):
+        h, g = pe[k][1] - base_d, model[k] - base_m
+        cmp_lines.append(f"{k} {pe[k][0]:.6e} {h:.6e} {g:.6e}")
+        print(f"agree: {k:3d} {pe[k][1] * 1e12:9.2f} {h * 1e12:9.2f} {g * 1e12:9.2f} {(h - g) * 1e12:9.2f}")
+        worst = max(worst, abs(h - g))
+        pure = max(pure, abs(h - (model[k] - nostep[k])))
     with open(os.path.join(r.dir, "agree_compare.txt"), "w") as f:
         f.write("\n".join(cmp_lines) + "\n")
-    if n < 10:
-        fail(f"agree: only {n} REF edges after the step to compare")
-    print(f"agree: {n} REF edges compared from the step on; deck {r.times['agree']:.0f} s")
+    decks = ("agree_op", "osc_agree", "agree_pre", "agree_pre_stopped", "agree_stopped", "agree")
+    t_agree = sum(r.times.get(k, 0.0) for k in decks)
+    print(f"agree: {AGREE_N_CMP} REF edges compared from the step on; whole-deck ns "
+          f"{r.sim_ns:.1f}; agree decks {t_agree:.0f} s (whole deck {r.times['agree']:.0f} s), all decks "
+          f"{sum(r.times.values()):.0f} s")
+    # for the record: against the model's step response alone (with the step less without it), which
+    # leaves out the model's own drift from the deck's state but keeps the deck's
+    print(f"agree: against the model's run with the step less its run without it: {pure / AGREE_STEP * 100:.3g} % of the step")
     print(f"step_error_pct = {worst / AGREE_STEP * 100:.6g}")
 
 
@@ -1306,7 +1433,11 @@ def main():
     lf = measure_lf(r)
     pumps = measure_pumps(r)
     osc = measure_osc(r)
-    pfd = measure_pfd(r)
+    # the bench agree's detector deck leaves out the offset ladder (windows, EARLY): its run keeps ACQ
+    # on (the logic needs 48 narrow-window cycles in a row to turn it off; the run has at most 37), where
+    # neither bears on the loop (pllsim agree-run gave the same phase errors to the last digit with
+    # the measured windows and EARLY offset and with the plan's, tt, 2026-12-21)
+    pfd = measure_pfd(r, ladder=not (which and which[0] == "agree"))
     for note in pfd[2]:
         print(f"note: pfd: {note}")
     for note in pumps[0][1]["notes"]:

@@ -89,15 +89,15 @@ analog nets through a kit buffer cell.
 ## Benches
 
 The benches are the [[bench]] entries of signoff/alpcap.toml; `signoff run` runs those that a row of
-the specification uses, at every corner the row names. Two row benches are kept out of the whole run
-for their cost and carry another name so that it does not run them (settle_loop, agree_loop); their
-rows stand in signoff/pending with the figures of their make targets:
+the specification uses, at every corner the row names. One row bench is kept out of the whole run
+for its cost and carries another name so that it does not run it (settle_loop); its rows stand in
+signoff/pending with the figures of its make targets:
 
 | bench | what it runs | rows |
 |---|---|---|
 | osc | oscillator with its real loads, short transients at the points that decide range, overlap, KVCO, power, start-up | range_low, range_high, band_overlap |
 | model | block measurements at the corner (filter, pump tables, oscillator, detector) and pllsim: searched lock, linear loop after the gain trim, lock time | lock_time, bw_lock, pm_lock, pm_acq, bw_acq (jitter and spurs: next stage) |
-| agree_loop | the same measurements, then the whole transistor deck's phase step against pllsim's; out of the whole run for its cost (make agree-CORNER) | agreement (pending) |
+| agree | the same measurements (the detector deck without its window ladder) and the chosen band's own tuning curve, then the whole transistor deck from its own lock with a 100 ps REF step, against pllsim from the deck's state (make agree-CORNER) | agreement |
 | logic | pllsim's logic bench: the Verilated logic around the loop model, self-checking cases | logic_failures, logic_cases |
 | reset | the whole logic's reset in Icarus with every input unknown | reset_unknown |
 | settle_loop | the loop with the logic from preset codes, oscillator and divider as a phase model fitted at the corner, the rest transistors; integer and fractional; out of the whole run for its cost (make settle-CORNER) | settle_flag, settle_ppm (pending) |
