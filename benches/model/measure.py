@@ -1068,8 +1068,11 @@ def agree_op(r, c, fixed_nets):
 
 
 def agree_tmax(corner):
-    """The whole deck's largest step (ps): lock_tt's 5 ps (benches/loop_tt.inc)."""
-    return 5.0
+    """The whole deck's largest step (ps): lock_tt's 5 ps (benches/loop_tt.inc); at ff 2 ps (5 ps
+    stopped the held pre-run at 4.13 ns with reltol 2e-3 and at 0.82 ns at the default reltol, bench
+    agree at ff, 2026-12-21; 4 ps had stopped the deck at 0.34 ns and 2 ps ran:
+    doc/failures/model-agree-timestep.md)."""
+    return 2.0 if corner == "ff" else 5.0
 
 
 def agree_deck(r, c, name, tref0, t_hold, tstop, ic, k_step=None):
