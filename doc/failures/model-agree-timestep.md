@@ -17,3 +17,9 @@ At ff the same deck with the ramp and 4 ps stopped at 0.34 ns ("Timestep too sma
 unrecorded", `signoff sim ... agree --corner ff`, 2026-12-20, commit 150d921); a 2 ns try with a
 2 ps largest step ran through (19 s). The deck now takes 2 ps at ff and 4 ps elsewhere; at ff it
 then costs about 9.5 s a simulated ns.
+
+Then with lock_tt's settings (chgtol 1e-16, xtrtol 7, code bits through 2 kohm, held start; branch
+h/agree2, 2026-12-21, `signoff sim ... agree --corner ff`): the held pre-run at 5 ps stopped at
+4.13 ns with reltol 2e-3 and, repeated at the default reltol, at 0.82 ns ("Timestep too small ...
+cause unrecorded" both). At tt and ss the same deck ran at 5 ps. ff keeps 2 ps (agree_tmax in
+benches/model/measure.py); the cause at 5 ps stays open.
