@@ -1033,15 +1033,21 @@ def agree_op(r, c, fixed_nets):
     # (then gmin and source stepping, then "timestep too small" at IREF, about 100 s: at tt with VC
     # 0.3336 V or 0.32568 V, not at 0.3257 V, on the same codes); with 1000 iterations it solved at
     # each of them in about 5 s (doc/failures/model-agree-op.md). Should it fail still, it is tried
-    # with the bias's outputs set near the pumps deck's values (.nodeset), then with VC and VZ 1 mV
-    # either side (the whole deck's .ic of VC and VZ stays the start's); the first that solves gives
-    # the .ic
+    # without the filter (below), with the bias's outputs set near the pumps deck's values
+    # (.nodeset), then with VC and VZ 1 mV either side (the whole deck's .ic of VC and VZ stays the
+    # start's); the first that solves gives the .ic
+    # At ff it failed with 1000 iterations too, at VC 0.36253 V, 1 mV off it and at VMID, with and
+    # without the .nodeset; without the filter it solved in 4 s (its preset stacks' middle nodes float
+    # between two off devices, as measure_lf's comment says of the pumps deck at ff): the second try
+    # leaves the filter out, and its two middle nodes (0.15 fF each) start the whole deck at 0 V.
     bv = getattr(r, "bias_v", {})
     ns = " ".join(f"v({'IREF' if n == 'iref' else 'xtop.' + n})={v:.5g}" for n, v in bv.items())
-    tries = [(0.0, ".nodeset v(IREF)=0.3")] + ([(0.0, ".nodeset " + ns)] if ns else []) + \
-            [(1e-3, ".nodeset v(IREF)=0.3"), (-1e-3, ".nodeset v(IREF)=0.3")]
-    for j, (dv, nodeset) in enumerate(tries):
-        lines = [".subckt agree_an " + " ".join(ports)] + lines_in + [".ends agree_an",
+    nolf = [l for l in lines_in if l.split()[0].lower() != "xlf"]
+    tries = [(0.0, ".nodeset v(IREF)=0.3", lines_in), (0.0, ".nodeset v(IREF)=0.3", nolf)] + \
+            ([(0.0, ".nodeset " + ns, lines_in)] if ns else []) + \
+            [(1e-3, ".nodeset v(IREF)=0.3", lines_in), (-1e-3, ".nodeset v(IREF)=0.3", lines_in)]
+    for j, (dv, nodeset, blocks) in enumerate(tries):
+        lines = [".subckt agree_an " + " ".join(ports)] + blocks + [".ends agree_an",
                  "Vdd VDD 0 {vdd}", "Virefs irefs 0 10.3", "Riref irefs IREF 1meg",
                  f"Vvc VC 0 {c['vc'] + dv:.5f}", f"Vvz VZ 0 {c['vz'] + dv:.5f}",
                  "xtop " + " ".join(conn) + " agree_an", nodeset, ".options itl1=1000"]

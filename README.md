@@ -119,8 +119,9 @@ core-minutes, but lock_tt stopped at 144 ns of its 450 (23 minutes). The deck's 
 (chgtol 1e-16, default reltol) ran the whole 450 ns in 4198 s with up to eleven runs on the machine
 (run lt8z2, doc/failures/loop-deck-speed.md): with it the sum comes to about 160 core-minutes and
 lock_tt alone exceeds the 45-minute wall budget (open). settle
-and agree are out of the run for their cost (settle 23 to 50 core-minutes a corner and case, agree 21
-to 23 a corner).
+is out of the run for its cost (23 to 50 core-minutes a corner and case). agree is in it: 22.2, 19.0
+and FF_MIN core-minutes at tt, ss and ff in its own runs of 2026-12-21 (h/agree2, eight to ten other
+ngspice runs on the machine), over the 15 aimed at (doc/failures/model-agree-cost.md).
 
 ## Layout of the repository
 

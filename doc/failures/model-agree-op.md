@@ -15,3 +15,12 @@ Fix (benches/model/measure.py, agree_op): `.options itl1=1000`. Copies of the fa
 (/tmp, tt) then solved at VC 0.3336, 0.32940, 0.32568, 0.3100 and 0.3500 V, about 5 s each. If it
 fails again, the deck is tried with the bias's outputs set near the pumps deck's values, then with VC
 and VZ 1 mV either side (the whole deck's own .ic of VC and VZ stays the start's).
+
+Then at ff (`signoff sim ... agree --corner ff`, commit bc836ec, 2026-12-21): with 1000 iterations
+the first try (VC 0.36253 V) and the second (.nodeset) failed, about 2 minutes each, and the third
+(VC and VZ 1 mV higher) solved; for the whole deck's own start (VC 0.36418 V) all four failed and the
+bench stopped ("no operating point in 4 tries"). A copy of the deck at VDD/2 failed as well; copies
+without the filter solved in 4 s at 0.36253 and at 0.36418 V. Cause: the filter's preset stacks'
+middle nodes float between two off devices (as measure_lf's comment says of the pumps deck at ff).
+Fix: the second try leaves the filter out; its two middle nodes (0.15 fF each) then start the whole
+deck at 0 V, VC and VZ at their own .ic. At tt and ss the first try solved in the final runs.
