@@ -120,7 +120,7 @@ core-minutes, but lock_tt stopped at 144 ns of its 450 (23 minutes). The deck's 
 (run lt8z2, doc/failures/loop-deck-speed.md): with it the sum comes to about 160 core-minutes and
 lock_tt alone exceeds the 45-minute wall budget (open). settle
 is out of the run for its cost (23 to 50 core-minutes a corner and case). agree is in it: 22.2, 19.0
-and FF_MIN core-minutes at tt, ss and ff in its own runs of 2026-12-21 (h/agree2, eight to ten other
+and 37.0 core-minutes at tt, ss and ff in its own runs of 2026-12-21 (h/agree2, eight to ten other
 ngspice runs on the machine), over the 15 aimed at (doc/failures/model-agree-cost.md).
 
 ## Layout of the repository

@@ -19,7 +19,7 @@ line below names that run, its figure is there. Rows not met stand in signoff/pe
 | R5 | Trim DACs can't reach the mismatch | bench dac (both 8-bit trims, Ip DAC); spe per seed (next stage) | TS, TZ monotonic at tt, range 0.5..1.5 x 0.9 Ip, steps 0.11..0.38 % of Ip (schematic, bench dac, tt, doc/failures/bias-dacs-first-run.md attempt 3); ss sweep stopped at code 225 | partly covered: seeds are the spe bench's (next stage) |
 | R6 | Acquisition phase margin at the fast corner | bench model at tt, ss, ff: pm_acq | 59.1 / 63.0 / 52.6 deg at tt / ss / ff (model, h/lm runs as R2); doc/results.md | met |
 | R7 | The switch to lock mode can leave work for the integral path | bench model: lock time of a 10 % step; logic bench case "mode switch (R7)"; settle's tail after LOCK | logic bench: one switch, no toggling (model); worst lock time 1.056 us at tt, the switch inside it (model); settle's tail drift -6.4 / -0.16 ps/us at tt / ss (make settle-tt, -ss, h/loop2 81d8cc9) | met |
-| R8 | The whole-transistor runs may not fit CI | doc/ci-time.md (generated from the whole run's folders); doc/failures/loop-deck-speed.md | 116 core-minutes in the CI check of 06c591f with lock_tt stopped at 144 ns; about 140 with a whole lock_tt (about 42 minutes, run lt7x1); settle and agree out of the run for their cost | near both budgets; the whole deck's stops open |
+| R8 | The whole-transistor runs may not fit CI | doc/ci-time.md (generated from the whole run's folders); doc/failures/loop-deck-speed.md | 116 core-minutes in the CI check of 06c591f with lock_tt stopped at 144 ns; about 140 with a whole lock_tt (about 42 minutes, run lt7x1); settle out of the run for its cost; agree in it since h/agree2 at 22.2 (tt), 19.0 (ss) and 37.0 (ff) core-minutes in its own runs of 2026-12-21 (doc/failures/model-agree-cost.md), which takes the sum past 200 | over the 200 core-minute budget with agree; the whole deck's stops open |
 | R9 | "Bandwidth" has two meanings | pllsim prints crossover and -3 dB bandwidth, both phase margins with the sampling delay; `pllsim loop FILE` for a loop written by hand; tests/model/test_loop.cpp on a known loop | in lock, crossover / -3 dB: 1.80 / 2.13, 2.04 / 2.35, 1.93 / 2.39 MHz at tt / ss / ff (model, h/lm runs as R2); the row is judged on both (1.77..2.48 MHz within 1.5..4) | met |
 
 ## Review of the first cut (F1..F13)

@@ -8,6 +8,10 @@ ngspice runs of other workers on the 8-core machine throughout) cost more:
 |---|---|---|---|---|---|
 | tt, 400aa0d | 535 s (pfd 299 s, osc 119 s, codes 79 s) | 58 s | 107 s (9.5 ns) | 612 s (57.4 ns) | 22.2 |
 | ss, d7e0105 | 457 s (pfd 259 s, osc 143 s, codes 36 s) | 41 s | 109 s (9.5 ns) | 513 s (57.7 ns) | 19.0 |
+| ff, e643daf | 780 s (pfd 441 s, osc 212 s, codes 86 s) | 91 s, and two failed operating points of about 110 s each | 164 s (9.5 ns, 2 ps) | 964 s (57.5 ns, 2 ps) | 37.0 |
+
+With them the three corners cost about 78 core-minutes, which takes the whole run past its 200
+(doc/ci-time.md: about 160 without agree, with a whole lock_tt).
 
 Before (h/lm, 27c5542 and 69e24bb): 21 to 23 core-minutes a corner with no figure at tt; the same
 branch's first form here (14 ns pre-run, 94 ns deck at the default reltol, the detector deck with

@@ -39,10 +39,14 @@ response is its phase error less its own at the edge before the step, over 10 ed
 after the first REF edge from 7.5 ns on (the divider runs every 16 periods from its fourth edge,
 about 4.6 ns), so the whole deck runs about 67 ns and the pre-run 9.5 ns.
 
-Results before the final form (uncommitted, same blocks): ss 7.21 % (a 94 ns deck with the old
-14 ns hold and 16 edges, two pre-runs, no start correction); tt 10.85 % (this form with 12 edges
-and the default reltol). At tt the deck's phase error recovers about 10 ps faster than the model's
-by the tenth edge; against the model's step response alone (its run with the step less its run
-without) the difference is 5 %: most of the 10.85 is the model's own drift from the deck's state
-(its phase error in acquisition mode settles toward -22 ps, the deck's less far), not the step.
-The final runs are in the report of h/agree2 and in signoff/pending where a figure stands open.
+Results (schematic against model, `signoff sim signoff/alpcap.toml agree`, 2026-12-21): tt 11.77 %
+(commit 400aa0d; 10 edges), ss 6.89 % (d7e0105), ff 4.46 % (e643daf); row agreement, at most 20. At
+tt the deck's phase error recovers faster than the model's: the difference grows to 11.8 ps at the
+tenth edge; a check run at tt (commit bc836ec with 16 edges compared, set by hand for that
+run) peaked at 12.02 ps on the eleventh edge and fell to 6.2 ps by the sixteenth, so 10 edges catch
+the largest difference. Against the model's step response alone (its run with the step less its run
+without) the difference is 18.5 % at tt (20.4 % over 16 edges) and 4.9 % at ss: that form keeps the
+deck's own drift after the release and drops the model's, so the bench compares the two runs from the
+same state instead. Dev runs before the final form (uncommitted): ss 7.21 % (a 94 ns deck, 14 ns
+hold, 16 edges, no start correction), tt 10.85 % (12 edges, the default reltol). Open: the cause of
+tt's faster recovery in the deck (about 10 % of the step).
