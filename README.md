@@ -90,15 +90,14 @@ analog nets through a kit buffer cell.
 ## Benches
 
 The benches are the [[bench]] entries of signoff/alpcap.toml; `signoff run` runs those that a row of
-the specification uses, at every corner the row names. One row bench is kept out of the whole run
-for its cost and carries another name so that it does not run it (agree_loop); its row stands in
-signoff/pending with the figures of its make targets:
+the specification uses, at every corner the row names. Every row bench of this stage is in the
+whole run (settle and agree came back into it on 2026-12-21, over their cost shares: see CI time):
 
 | bench | what it runs | rows |
 |---|---|---|
 | osc | oscillator with its real loads, short transients at the points that decide range, overlap, KVCO, power, start-up | range_low, range_high, band_overlap |
 | model | block measurements at the corner (filter, pump tables, oscillator, detector) and pllsim: searched lock, linear loop after the gain trim, lock time | lock_time, bw_lock, pm_lock, pm_acq, bw_acq (jitter and spurs: next stage) |
-| agree_loop | the same measurements, then the whole transistor deck's phase step against pllsim's; out of the whole run for its cost (make agree-CORNER) | agreement (pending) |
+| agree | the same measurements (the detector deck without its window ladder) and the chosen band's own tuning curve, then the whole transistor deck from its own lock with a 100 ps REF step, against pllsim from the deck's state (make agree-CORNER) | agreement |
 | logic | pllsim's logic bench: the Verilated logic around the loop model, self-checking cases | logic_failures, logic_cases |
 | reset | the whole logic's reset in Icarus with every input unknown | reset_unknown |
 | settle | the loop with the logic from preset codes (its fine trim on the bias's pins), oscillator and divider as a phase model fitted at the corner, the rest transistors; the integer case at every corner, the fractional one at tt (make settle-CORNER; `make -j3 settle-tt settle-ss settle-ff` side by side) | settle_flag, settle_ppm |
@@ -112,19 +111,16 @@ the failure notes and the review table with the runs that made them.
 
 ## CI time (review R8)
 
-The table is doc/ci-time.md, generated from the last whole run (the clean-clone check of commit
-06c591f, 2026-12-21: .ci/run took 1780 s and ended SIGNOFF FAIL, see doc/results.md). The budget: the
-whole `signoff run` within 200 core-minutes (so that a 2-core machine fits CI's 120 minutes) and 45
-minutes on 8 cores; this stage's benches within 140 core-minutes. In that run the benches took 116
-core-minutes, but lock_tt stopped at 144 ns of its 450 (23 minutes). The deck's options on main now
-(chgtol 1e-16, default reltol) ran the whole 450 ns in 4198 s with up to eleven runs on the machine
-(run lt8z2, doc/failures/loop-deck-speed.md): with it the sum comes to about 160 core-minutes and
-lock_tt alone exceeds the 45-minute wall budget (open). agree is out of the run for its cost (21 to
-23 core-minutes a corner). settle is back in the run (the integer case at every corner, the fractional
-one at tt) but over its share: in its runs of 2026-12-21 (h/settle4 f3793e5, the three corners side by
-side with five to seven other runs on the machine) ss took 21.3 and ff 29.9 minutes for one case each,
-tt 45.0 for two (int and frac), against about 12 core-minutes a case and 30 wall minutes a corner
-(doc/failures/settle-cost.md).
+The table is doc/ci-time.md, generated from the last whole run (named with its commit and date at
+its head; doc/results.md comes from the same run). The budget: the whole `signoff run` within 200
+core-minutes (so that a 2-core machine fits CI's 120 minutes) and 45 minutes on 8 cores; this stage's
+benches within 140 core-minutes. Both are missed (signoff/pending, ci-wall-time): lock_tt alone
+runs longer than 45 minutes (about 6 to 16 wall seconds a simulated ns, the more other runs beside
+it, doc/failures/loop-deck-speed.md), and with settle and agree back in the run the benches' sum is
+well over 140. In their own runs of 2026-12-21 (loaded machine) settle took 45.0 / 21.3 / 29.9
+minutes at tt / ss / ff (doc/failures/settle-cost.md), agree 22.2 / 19.0 / 37.0
+(doc/failures/model-agree-cost.md), cycles 10.6 / 8.4 / 13.6 and model 9.8 / 9.3 / 12.1
+(doc/failures/model-bench-cost.md).
 
 ## Layout of the repository
 
