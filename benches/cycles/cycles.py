@@ -56,7 +56,6 @@ VC0_TOL = 300e-6     # relative frequency error accepted at VC0 (300 ppm: 1.2 ps
 T_REST = 30e-9       # the bias's settling from power-up (model bench: about 20 ns at tt)
 T_POINT = 5.5e-9     # the first constant-VC run: long enough for DIV's first rise (about 4.1 ns at 4 GHz);
                      # the later ones run on to the snapshot's time (below) and keep every node
-T_PROBE = 2.4e-9     # band probes: f(VMID) counted from 1.2 ns (the ring's start) to 2.4 ns, 3 to 5 periods
 STEP = os.environ.get("CYCLES_STEP", "4p")   # the whole deck's largest step
 OPTS = os.environ.get("CYCLES_OPTS", "")      # further solver options of the whole deck (designing)
 LEAD = 0.5e-9        # the whole deck starts this long before a DIV rise of the running divider (2 ns while
@@ -76,27 +75,8 @@ def osc_deck_lines_vc(r, coarse, band, vc):
 
 
 class Osc(st.Osc):
-    """settle's oscillator runs (the band search by the logic's rules, benches/settle/settle.py) with a
-    shorter probe: f(VMID) counted over 1.2 .. 2.4 ns from power-up instead of 1.2 .. 3 ns (the search
-    compares bands about 3 % apart; the probes were 100 s of the bench at ff, 2026-12-21)."""
-
-    def f_mid(self, coarse, band):
-        key = (coarse, band)
-        if key in self.cache:
-            return self.cache[key]
-        r, vm = self.r, self.r.vdd / 2
-        name = f"probe_k{coarse}_b{band}"
-        lines = st.osc_deck_lines(r, coarse, band, f"Vvc vc 0 {vm}")
-        lines += [f".tran {st.OSC_DT} {T_PROBE:.4e} 0 {st.OSC_DT} uic", ".control", "set wr_singlescale", "run",
-                  f"wrdata {name}.txt v(outp)", f"echo {name}_done", ".endc"]
-        r.run(name, "\n".join(lines))
-        rows = mb.wrdata_read(os.path.join(r.dir, f"{name}.txt"), 1)
-        t = [x[0] for x in rows]
-        ro = mb.crossings(t, [x[1] for x in rows], r.vdd / 2)
-        f = mb.freq_from_edges(ro, 1.2e-9, T_PROBE, f"osc probe coarse {coarse} band {band}")
-        self.cache[key] = f
-        print(f"osc probe: coarse {coarse} band {band}: f(VMID) = {f / 1e9:.4f} GHz")
-        return f
+    """settle's oscillator runs (the band search by the logic's rules and its 2.4 ns band probes,
+    benches/settle/settle.py), and a constant-VC run that keeps its nodes for the snapshot."""
 
     def point_kept(self, coarse, band, vc, t_end):
         """settle's constant-VC run (f counted from 1.2 ns to t_end, DIVOUT's rises), which also
