@@ -37,12 +37,17 @@ pending:
 # The sub-makes below go through SUBMAKE, not $(MAKE): make runs any recipe line that names $(MAKE)
 # even under -n, and this line holds the whole signoff run (a `make -n test` started one).
 SUBMAKE = make
+# The project's own tests run beside the sign-off run, not before it: they take one core (the logic's
+# Icarus bench alone about 7 minutes) while the whole run's wall time is its longest bench's (review
+# R8); their log is printed after it and any failure of theirs fails the target.
 test: setup build
-	@set -o pipefail; status=0; \
-	bash tests/rtl/run.sh || status=1; \
-	$(SUBMAKE) -f model/Makefile check || status=1; \
-	bash tests/cosim/run.sh || status=1; \
+	@set -o pipefail; status=0; mkdir -p $(BUILD); \
+	( s=0; bash tests/rtl/run.sh || s=1; $(SUBMAKE) -f model/Makefile check || s=1; \
+	  bash tests/cosim/run.sh || s=1; exit $$s ) > $(BUILD)/own-tests.log 2>&1 & own=$$!; \
 	signoff run signoff/alpcap.toml 2>&1 | tee $(BUILD)/signoff.log || status=1; \
+	wait $$own || status=1; \
+	echo "== the project's own tests, run beside the sign-off run (build/own-tests.log):"; \
+	cat $(BUILD)/own-tests.log; \
 	$(SUBMAKE) --no-print-directory pending; \
 	tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	exit $$status
