@@ -42,6 +42,14 @@ def fail(msg):
     sys.exit(1)
 
 
+def by_corner(table, corner, what):
+    """table[corner] for a per-corner setting; a corner the table does not name stops the bench with
+    the table's name (never a silent fall-back to tt's value)."""
+    if corner not in table:
+        fail(f"{what}: no value for corner {corner!r} (the table names {', '.join(sorted(table))})")
+    return table[corner]
+
+
 def env(name):
     v = os.environ.get(name)
     if not v:
@@ -573,7 +581,7 @@ def osc_f_lb(corner, k, b, i):
     g, h, u = OSC_F_LB
     bands = sorted(h)
     hb = h[max(x for x in bands if x <= b)]  # a band between measured ones: the lower one's factor
-    return OSC_SPEED.get(corner, 0.6) * g[min(k, len(g) - 1)] * hb * u[min(i, len(u) - 1)]
+    return by_corner(OSC_SPEED, corner, "OSC_SPEED") * g[min(k, len(g) - 1)] * hb * u[min(i, len(u) - 1)]
 
 
 def measure_osc(r, only=None, name="osc", vcs=None, hold=2.1):
@@ -637,10 +645,10 @@ def measure_osc(r, only=None, name="osc", vcs=None, hold=2.1):
     # bands), as the loop deck's own oscillator does. ff: 5 ps stopped at a band-code change
     # ('timestep too small' at c_b0, 3.0 ns): 2 ps and the default reltol, as before.
     # (doc/failures/model-bench-cost.md)
-    if r.corner == "ff":
-        lines.append(f".tran 2p {t_end:.5e} 0 {OSC_TMAX_FF} uic")
-    else:
-        lines += [".options reltol=2e-3", f".tran 2p {t_end:.5e} 0 5p uic"]
+    tran = by_corner({"tt": [".options reltol=2e-3", f".tran 2p {t_end:.5e} 0 5p uic"],
+                      "ss": [".options reltol=2e-3", f".tran 2p {t_end:.5e} 0 5p uic"],
+                      "ff": [f".tran 2p {t_end:.5e} 0 {OSC_TMAX_FF} uic"]}, r.corner, "the osc deck's step")
+    lines += tran
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}_tran.txt v(outn) v(divout)",
             f"echo {name}_done", ".endc"]
     r.run(name, "\n".join(lines + ctrl))
@@ -796,7 +804,7 @@ def pfd_deck(r, name, offs, t0):
     # (benches/logic_cosim.inc): at 4 ps and the default abstol the deck stopped at tt with "trouble
     # with node vm3#branch", pump 3's meter, at a REF edge of the ladder (bench model, 2026-12-21).
     # The first REF edge comes at PFD_T0.
-    tmax = PFD_TMAX.get(r.corner, PFD_TMAX["tt"])
+    tmax = by_corner(PFD_TMAX, r.corner, "PFD_TMAX")
     lines.append(".options abstol=1e-10")
     lines.append(f".tran 1p {t_end:.6e} 0 {tmax}")
     vec = "i(Vm1) i(Vm2) i(Vm3) v(up) v(dn) v(up3) v(dn3) v(win_n) v(win_w) v(early) v(acq)"
@@ -1093,7 +1101,7 @@ def agree_tmax(corner):
     stopped the held pre-run at 4.13 ns with reltol 2e-3 and at 0.82 ns at the default reltol, bench
     agree at ff, 2026-12-21; 4 ps had stopped the deck at 0.34 ns and 2 ps ran:
     doc/failures/model-agree-timestep.md)."""
-    return 2.0 if corner == "ff" else 5.0
+    return by_corner({"tt": 5.0, "ss": 5.0, "ff": 2.0}, corner, "agree_tmax")
 
 
 def agree_deck(r, c, name, tref0, t_hold, tstop, ic, k_step=None):

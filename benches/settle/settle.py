@@ -785,7 +785,7 @@ def main():
     vm = r.vdd / 2
     print(f"lf: Rz {lf['rz_ohm']:.1f} ohm, Cz {lf['cz_f'] * 1e12:.3f} pF: tau = Rz x 10 Cz = {tau * 1e9:.1f} ns")
     only = os.environ.get("SETTLE_CASES")
-    names = only.split(",") if only else CASES_AT.get(r.corner, ("int",))
+    names = only.split(",") if only else mb.by_corner(CASES_AT, r.corner, "CASES_AT")
     cases = [c for c in CASES if c[0] in names]
     # the fine code: the blocks at rest at VMID, then the charge deck from there
     fine_bits = [p for p in r.netlist.ports["bias"] if re.fullmatch(r"F\d+", p.upper())]
