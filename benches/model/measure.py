@@ -1096,6 +1096,20 @@ def agree_op(r, c, fixed_nets):
     return ic
 
 
+# The whole deck's chgtol and reltol, tried in turn: a run that stops with "timestep too small" is
+# repeated with the next (agree_deck). The first is the cheapest setting that ran the screening copy;
+# the others are the settings the bench had before it, in their order (the bench's runs with this
+# list at tt, ss, ff: doc/failures/loop-benches-chgtol.md).
+# - chgtol 1e-15, reltol 2e-3: a 20 ns copy of agree's whole deck at tt (run folder of the clean-clone
+#   CI of bf8a9c7, 2026-12-21, h/solver) took 4213 time points (87 rejected), 238 s, against 5274 (716),
+#   299 s with chgtol 1e-16 side by side; the default chgtol (1e-14) stopped that copy at 12.37 ns.
+#   ngspice's truncation test takes reltol x max(|q|, chgtol) for each charge, and a node here holds
+#   about 1e-16 C: at 1e-16 it rejects a seventh of the points (doc/failures/loop-benches-chgtol.md).
+# - chgtol 1e-16, reltol 2e-3: lock_tt's chgtol (benches/loop_tt.inc) with its run lt7x1's reltol.
+# - chgtol 1e-16 at the default reltol: lock_tt's own settings (lt8z2 ran its whole 450 ns).
+AGREE_SOLVER = ["chgtol=1e-15 reltol=2e-3", "chgtol=1e-16 reltol=2e-3", "chgtol=1e-16"]
+
+
 def agree_tmax(corner):
     """The whole deck's largest step (ps): lock_tt's 5 ps (benches/loop_tt.inc); at ff 2 ps (5 ps
     stopped the held pre-run at 4.13 ns with reltol 2e-3 and at 0.82 ns at the default reltol, bench
@@ -1173,28 +1187,29 @@ def agree_deck(r, c, name, tref0, t_hold, tstop, ic, k_step=None):
               f".ic v(VC)={c['vc']:.5f} v(VZ)={c['vz']:.5f}",
               "* the bias, pumps and filter start at their operating point (agree_op deck)"]
     lines += [".ic " + " ".join(ic[i:i + 6]) for i in range(0, len(ic), 6)]
-    lines += ["* lock_tt's solver settings (benches/loop_tt.inc, doc/failures/loop-deck-speed.md): trap (signoff's",
-              "* header), chgtol 1e-16, 5 ps largest step, xtrtol 7 (in .control); reltol 2e-3 as lock_tt's run lt7x1",
-              "* (404 ns before a stop; this deck runs at most 75 ns), and a stop is repeated at lock_tt's default reltol",
-              ".options chgtol=1e-16 reltol=2e-3",
+    lines += ["* solver: trap (signoff's header), xtrtol 7 (in .control), abstol 1e-10 (benches/logic_cosim.inc),",
+              "* the largest step agree_tmax(); chgtol and reltol from AGREE_SOLVER, in turn after a stop",
+              "AGREE_SOLVER_LINE",
               f".tran {tmax:g}p {tstop:.4e} 0 {tmax:g}p uic"]
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "set xtrtol=7",
             "save v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ)", "run", "rusage all",
             f"wrdata {name}_deck.txt v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ)", f"echo {name}_done", ".endc"]
-    # A stop "Timestep too small" is repeated once at lock_tt's own settings (default reltol: the
-    # setting that ran its whole 450 ns, about 1.5 times the cost a simulated ns); any other stop, or
-    # a second one, fails.
-    try:
-        r.run(name, "\n".join(lines + ctrl))
-    except SystemExit:
-        log = open(os.path.join(r.dir, name + ".log")).read()
-        if "imestep too small" not in log:
-            raise
-        os.replace(os.path.join(r.dir, name + ".log"), os.path.join(r.dir, name + "_stopped.log"))
-        print(f"agree: {name} stopped ('timestep too small', {name}_stopped.log); repeated at the default reltol")
-        lines[-2] = ".options chgtol=1e-16"
-        r.times[name + "_stopped"] = r.times[name]
-        r.run(name, "\n".join(lines + ctrl))
+    # A stop "Timestep too small" repeats the deck with AGREE_SOLVER's next setting (the stopped log
+    # kept as NAME_stopped.log, NAME_stopped2.log ...); any other stop, or the last setting's, fails.
+    text = "\n".join(lines + ctrl)
+    for k, opts in enumerate(AGREE_SOLVER):
+        try:
+            r.run(name, text.replace("AGREE_SOLVER_LINE", f".options {opts}"))
+            break
+        except SystemExit:
+            log = open(os.path.join(r.dir, name + ".log")).read()
+            if "imestep too small" not in log or k == len(AGREE_SOLVER) - 1:
+                raise
+            kept = f"{name}_stopped{k + 1 if k else ''}"
+            os.replace(os.path.join(r.dir, name + ".log"), os.path.join(r.dir, kept + ".log"))
+            print(f"agree: {name} stopped ('timestep too small', {kept}.log) with {opts}; repeated with "
+                  f"{AGREE_SOLVER[k + 1]}")
+            r.times[name + "_stopped"] = r.times.get(name + "_stopped", 0.0) + r.times[name]
     rows = wrdata_read(os.path.join(r.dir, f"{name}_deck.txt"), 5)
     if rows[-1][0] < tstop * 0.999:
         fail(f"{name}: the deck stopped at {rows[-1][0] * 1e9:.2f} ns, before {tstop * 1e9:.0f} ns")
