@@ -34,7 +34,6 @@ Figures:
   and: the phase error at each comparison (ps), VC's step over the first cycle, the frequency error at the
   start, the wall time and simulated ns of the whole deck.
 """
-import array
 import os
 import re
 import sys
@@ -74,53 +73,6 @@ def osc_deck_lines_vc(r, coarse, band, vc):
     return st.osc_deck_lines(r, coarse, band, f"Vvc vc 0 {vc:.6f}")
 
 
-class Osc(st.Osc):
-    """settle's oscillator runs (the band search by the logic's rules and its 2.4 ns band probes,
-    benches/settle/settle.py), and a constant-VC run that keeps its nodes for the snapshot."""
-
-    def point_kept(self, coarse, band, vc, t_end):
-        """settle's constant-VC run (f counted from 1.2 ns to t_end, DIVOUT's rises), which also
-        writes every node of the run (binary raw) for the snapshot: (f, rises, raw file)."""
-        r = self.r
-        name = f"point_k{coarse}_b{band}_{vc:.4f}".replace(".", "p")
-        lines = st.osc_deck_lines(r, coarse, band, f"Vvc vc 0 {vc:.6f}")
-        lines += [f".tran {st.OSC_DT} {t_end:.4e} 0 {st.OSC_DT} uic", ".control", "set wr_singlescale", "run",
-                  f"wrdata {name}.txt v(outp) v(divout)", "set filetype=binary", f"write {name}.raw",
-                  f"echo {name}_done", ".endc"]
-        r.run(name, "\n".join(lines))
-        rows = mb.wrdata_read(os.path.join(r.dir, f"{name}.txt"), 2)
-        t = [x[0] for x in rows]
-        ro = mb.crossings(t, [x[1] for x in rows], r.vdd / 2)
-        rd = mb.crossings(t, [x[2] for x in rows], r.vdd / 2)
-        return (mb.freq_from_edges(ro, 1.2e-9, t_end, f"osc point {name}"), rd,
-                os.path.join(r.dir, f"{name}.raw"))
-
-
-def read_binary_raw_at(path, t_want):
-    """Every vector of an ngspice binary raw file (real, doubles) at its time point nearest t_want:
-    (that point's time, {name: value})."""
-    names, nvar = [], 0
-    with open(path, "rb") as fh:
-        while True:
-            ln = fh.readline()
-            if not ln:
-                fail(f"{path}: no binary data")
-            ln = ln.decode(errors="replace")
-            if ln.startswith("No. Variables:"):
-                nvar = int(ln.split(":")[1])
-            elif ln.startswith("Variables:"):
-                names = [fh.readline().decode().split()[1] for _ in range(nvar)]
-            elif ln.startswith("Binary:"):
-                break
-        data = array.array("d")
-        data.frombytes(fh.read())
-    if not names or names[0].lower() != "time" or len(data) < nvar:
-        fail(f"{path}: could not read the raw file ({len(names)} names)")
-    npts = len(data) // nvar
-    k = min(range(npts), key=lambda i: abs(data[i * nvar] - t_want))
-    return data[k * nvar], dict(zip(names, data[k * nvar:(k + 1) * nvar]))
-
-
 def top_nets(codes, rest=False):
     """The top's ports by name: codes tied to the rails, the logic's outputs on their nets."""
     coarse, band, ip, ts, tz, fine = codes
@@ -155,56 +107,18 @@ def rest_top(path_out):
                 " (written by benches/cycles/cycles.py for its rest deck)\n" + "\n".join(out) + "\n")
 
 
-def read_ascii_raw_last(path):
-    """The last point of every vector of an ngspice ascii raw file: {name: value}."""
-    names, vals, nvar = [], [], 0
-    with open(path) as fh:
-        lines = fh.read().splitlines()
-    i = 0
-    while i < len(lines):
-        ln = lines[i]
-        if ln.startswith("No. Variables:"):
-            nvar = int(ln.split(":")[1])
-        elif ln.startswith("Variables:"):
-            for k in range(nvar):
-                names.append(lines[i + 1 + k].split()[1])
-            i += nvar
-        elif ln.startswith("Values:"):
-            block = lines[i + 1:]
-            pts = []
-            cur = []
-            for b in block:
-                w = b.split()
-                if not w:
-                    continue
-                if len(w) == 2:          # "index value": a new point
-                    if cur:
-                        pts.append(cur)
-                    cur = [float(w[1])]
-                else:
-                    cur.append(float(w[0]))
-            if cur:
-                pts.append(cur)
-            vals = pts[-1] if pts else []
-            break
-        i += 1
-    if not names or len(vals) != len(names):
-        fail(f"{path}: could not read the raw file ({len(names)} names, {len(vals)} values)")
-    return dict(zip(names, vals))
-
-
 def main():
     r = mb.Runner()
     t_all = time.time()
     vdd, h = r.vdd, r.vdd / 2
     target = NINT * FREF
-    osc = Osc(r)
+    osc = st.Osc(r)
     coarse, band = osc.search(target)
     # VC0 by secant steps from VMID and the search's f(VMID)
     # (the first step takes a gain of 1.5 f per volt, about the bands' KVCO / f near VMID at tt)
     v0, f0 = vdd / 2, osc.f_mid(coarse, band)
     v1 = v0 + max(-0.08, min(0.08, (target - f0) / (1.5 * f0)))
-    f1, rd, raw = osc.point_kept(coarse, band, v1, T_POINT)
+    f1, rd, raw = osc.point(coarse, band, v1, T_POINT, keep=True)
     t_run = T_POINT
     vlo, vhi = 0.10, vdd - 0.10   # the usable VC (plan: 0.2 V from the rails; the osc tables' span)
     for _ in range(4):
@@ -219,7 +133,7 @@ def main():
         later = [x for x in rd if x > 1.0e-9]
         t_run = max(T_POINT, later[0] + NINT / f1 - LEAD + 0.2e-9) if later else T_POINT
         v0, f0, v1 = v1, f1, v2
-        f1, rd, raw = osc.point_kept(coarse, band, v1, t_run)
+        f1, rd, raw = osc.point(coarse, band, v1, t_run, keep=True)
     if abs(f1 / target - 1) > VC0_TOL:
         fail(f"no VC within {VC0_TOL * 1e6:.0f} ppm of 4 GHz in band {band} (last {v1:.4f} V: {f1 / 1e9:.5f} GHz)")
     vc0 = v1
@@ -236,7 +150,8 @@ def main():
     t_cap = rd0 + NINT / f1 - LEAD
     if t_cap <= t_run - 2 * float(st.OSC_DT):
         # the accepted run went past the snapshot's time: its time point nearest t_cap
-        t_cap, snap_nodes = read_binary_raw_at(raw, t_cap)
+        snap_nodes = st.read_raw_last(raw, t_cap)
+        t_cap = snap_nodes["time"]
         print(f"snapshot: the accepted constant-VC run at {t_cap * 1e9:.4f} ns")
     else:
         snap = osc_deck_lines_vc(r, coarse, band, vc0) + [
@@ -287,7 +202,7 @@ def main():
         f".tran 10p {T_REST:.4e} 0 0.1n uic",
         ".control", "run", "set filetype=ascii", "write rest.raw", "echo rest_done", ".endc"]
     r.run("rest", "\n".join(rest))
-    last = read_ascii_raw_last(os.path.join(r.dir, "rest.raw"))
+    last = st.read_raw_last(os.path.join(r.dir, "rest.raw"))
     ics = []
     for name, v in last.items():
         m = re.fullmatch(r"v\((xtop\.[^)]+)\)", name.lower()) or (re.fullmatch(r"(xtop\.\S+)", name.lower()))

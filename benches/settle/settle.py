@@ -162,19 +162,25 @@ class Osc:
         print(f"osc probe: coarse {coarse} band {band}: f(VMID) = {f / 1e9:.4f} GHz")
         return f
 
-    def point(self, coarse, band, vc, t_end=6e-9, name=None):
-        """f at a constant VC from power-up (the last t_end - 1.2 ns counted) and DIVOUT's rises."""
+    def point(self, coarse, band, vc, t_end=6e-9, name=None, keep=False):
+        """f at a constant VC from power-up (the last t_end - 1.2 ns counted) and DIVOUT's rises:
+        (f, rises, raw). keep: the run also writes every node at every time point (ascii raw,
+        read_raw_last reads it at a chosen time; bench cycles takes its snapshot from it), and raw is
+        that file's path; otherwise raw is None."""
         r = self.r
         name = name or f"point_k{coarse}_b{band}_{vc:.4f}".replace(".", "p")
         lines = osc_deck_lines(r, coarse, band, f"Vvc vc 0 {vc:.6f}")
         lines += [f".tran {OSC_DT} {t_end:.4e} 0 {OSC_DT} uic", ".control", "set wr_singlescale", "run",
-                  f"wrdata {name}.txt v(outp) v(divout)", f"echo {name}_done", ".endc"]
+                  f"wrdata {name}.txt v(outp) v(divout)"]
+        lines += ["set filetype=ascii", f"write {name}.raw"] if keep else []
+        lines += [f"echo {name}_done", ".endc"]
         r.run(name, "\n".join(lines))
         rows = mb.wrdata_read(os.path.join(r.dir, f"{name}.txt"), 2)
         t = [x[0] for x in rows]
         ro = mb.crossings(t, [x[1] for x in rows], r.vdd / 2)
         rd = mb.crossings(t, [x[2] for x in rows], r.vdd / 2)
-        return mb.freq_from_edges(ro, 1.2e-9, t_end, f"osc point {name}"), rd, ro
+        return (mb.freq_from_edges(ro, 1.2e-9, t_end, f"osc point {name}"), rd,
+                os.path.join(r.dir, f"{name}.raw") if keep else None)
 
     def search(self, target):
         """The logic's search rules (rtl/README.md): coarse code binary over K at band 16 (keep a bit
@@ -381,8 +387,9 @@ def ic_lines(ics, vc):
     return out
 
 
-def read_raw_last(path):
-    """The last point of every vector of an ngspice ascii raw file: {name: value}."""
+def read_raw_last(path, t_want=None):
+    """Every vector of an ngspice ascii raw file at its last point, or (t_want) at its time point
+    nearest t_want: {name: value}, the point's time under the scale's name ("time")."""
     if not os.path.exists(path):
         fail(f"{path} is missing")
     names, nvar, pts = [], 0, []
@@ -408,7 +415,8 @@ def read_raw_last(path):
             break
     if not names or not pts or len(pts[-1]) != len(names):
         fail(f"{path}: could not read the raw file ({len(names)} names)")
-    return dict(zip(names, pts[-1]))
+    pt = pts[-1] if t_want is None else min(pts, key=lambda p: abs(p[0] - t_want))
+    return dict(zip(names, pt))
 
 
 N_CHARGE = 24    # aligned cycles in the charge deck; the last N_MEAS are averaged
