@@ -260,7 +260,9 @@ def main():
              "echo cycles_done", ".endc"]
     # At tt and ss the run starts with the default chgtol (about a quarter fewer time points); a stop
     # "Timestep too small ... cause unrecorded" there repeats it once with chgtol 1e-16. At ff the run
-    # has chgtol 1e-16 from the start, and a stop repeats it once with a 3 % shorter largest step (a
+    # has chgtol 1e-16 from the start (chgtol 1e-15 stopped a 15 ns copy of the CI run's ff deck at
+    # 12.52 ns: h/solver, 2026-12-21, doc/failures/loop-benches-chgtol.md), and a stop repeats it once
+    # with a 3 % shorter largest step (a
     # stop is a property of the deck and its time points: doc/failures/loop-deck-speed.md). Any other
     # failure, or a second stop, fails the bench.
     chg = ".options chgtol=1e-16"

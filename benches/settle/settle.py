@@ -773,7 +773,10 @@ def judge(r, case, model, tau, wave, t_stop):
 # 5bef02c, and h/settle4 with the 1 % offset: 97 ps and 50 ps largest steps stop at the same time);
 # gear at xtrtol 2 ran through it (a 12 ns copy, 2026-12-21), with about a third more time points
 # than trap (ss int: 34886 against 25977, h/settle4), where xtrtol 1 cost 2.5 times as much
-# (settle-cost.md).
+# (settle-cost.md). chgtol 1e-16 in each: of the cheaper ones none ran a 60 ns copy of case int at tt
+# (h/solver on 7c5f8bc, 2026-12-21): chgtol 3e-16, 1e-15 (trap or gear) and the default stopped
+# before 0.8 ns, and reltol 2e-3 at 1e-16 at the first comparison, 4.91 ns; 1e-16 ran it with 29 %
+# of its time points rejected (doc/failures/loop-benches-chgtol.md).
 SOLVER = [
     {"opts": "chgtol=1e-16 xtrtol=2", "maxstep": "100p"},
     {"opts": "chgtol=1e-16 xtrtol=2 method=gear", "maxstep": "100p"},
