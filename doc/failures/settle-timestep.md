@@ -46,3 +46,8 @@ REF's rise, where the detector and pumps switch, 100 around its fall, where the 
 latches switch, one every 60 ps between), at about 19 ms a point: 1.9 s a simulated ns (the previous
 blocks: 250 a cycle). The bench keeps xtrtol=2 at 100 ps; what it can still cut is simulated time
 (the pause at LOCK: settle.py's docstring).
+
+Fourth pass (h/solver on main 7c5f8bc, 2026-12-21): a 60 ns copy of case int at tt with chgtol 3e-16,
+1e-15 (trap or gear) or the default stopped before 0.8 ns, with chgtol 1e-16 and reltol 2e-3 at the
+first comparison (4.91 ns), and with 1e-16 for 2 ns and 1e-15 after (changed in the control section)
+also at 4.91 ns; chgtol 1e-16 stays in every setting of SOLVER (doc/failures/loop-benches-chgtol.md).
