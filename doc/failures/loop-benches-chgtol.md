@@ -74,5 +74,19 @@ at tt, ss, ff; the seconds a point rose with the machine's load (tt 44.7 ms agai
 against 32.9), so the bench's core-minutes fell at tt only (1.5 minutes) and rose at ff by 1.1.
 The row's figure moved by -0.37, -0.01 and +0.07 points of the step.
 
+The other benches run on this branch after its changes (their decks' solver settings unchanged;
+cycles' constant-VC run now settle's Osc.point with keep=True, commit 4994173; settle and model at
+c1dc677 and 5c2face; same machine load as agree's runs). Figures as in the CI run of bf8a9c7:
+| bench, corner | figures (before: CI run of bf8a9c7) | costly deck: time points (rejected) | core-minutes (before) |
+|---|---|---|---|
+| cycles tt | count_error 0, correction_sign 1, phase first 35.62 ps, last three 2.59 ps (the same) | 10419 (0), the same | 10.3 (8.9) |
+| cycles ss | 0, 1, 30.93 ps, 3.76 ps (the same); snapshot from the accepted run at 7.6545 ns (the same) | 10419 (0) | 10.0 (8.6) |
+| cycles ff | 0, 1, 37.43 ps, 1.80 ps (the same) | 17397 (3515) | 11.0 (13.4) |
+| settle ss | lock_flag 1, 28.24 ppm, 28.05 ps held (the same) | 33581 (7522) | 15.4 (19.0) |
+| settle ff | lock_flag 1, 3.62 ppm (the same); the trap run stopped at 4.875 ns, gear repeated it | 45824 (11700) | 23.7 (28.1) |
+| model tt, ss | every row's figures as before (params.txt equal to the CI run's) | - | 7.8, 7.2 (9.4, 8.8) |
+Their minutes moved with the machine's load alone (the same time points). settle at tt and model at
+ff were not run on this branch.
+
 Still open: the node of settle's stops (ngspice names none); settle's and cycles' ff decks keep the
 price of chgtol 1e-16 (a fifth to a quarter of their time points rejected).
