@@ -42,6 +42,14 @@ def fail(msg):
     sys.exit(1)
 
 
+def by_corner(table, corner, what):
+    """table[corner] for a per-corner setting; a corner the table does not name stops the bench with
+    the table's name (never a silent fall-back to tt's value)."""
+    if corner not in table:
+        fail(f"{what}: no value for corner {corner!r} (the table names {', '.join(sorted(table))})")
+    return table[corner]
+
+
 def env(name):
     v = os.environ.get(name)
     if not v:
@@ -573,7 +581,7 @@ def osc_f_lb(corner, k, b, i):
     g, h, u = OSC_F_LB
     bands = sorted(h)
     hb = h[max(x for x in bands if x <= b)]  # a band between measured ones: the lower one's factor
-    return OSC_SPEED.get(corner, 0.6) * g[min(k, len(g) - 1)] * hb * u[min(i, len(u) - 1)]
+    return by_corner(OSC_SPEED, corner, "OSC_SPEED") * g[min(k, len(g) - 1)] * hb * u[min(i, len(u) - 1)]
 
 
 def measure_osc(r, only=None, name="osc", vcs=None, hold=2.1):
@@ -637,10 +645,10 @@ def measure_osc(r, only=None, name="osc", vcs=None, hold=2.1):
     # bands), as the loop deck's own oscillator does. ff: 5 ps stopped at a band-code change
     # ('timestep too small' at c_b0, 3.0 ns): 2 ps and the default reltol, as before.
     # (doc/failures/model-bench-cost.md)
-    if r.corner == "ff":
-        lines.append(f".tran 2p {t_end:.5e} 0 {OSC_TMAX_FF} uic")
-    else:
-        lines += [".options reltol=2e-3", f".tran 2p {t_end:.5e} 0 5p uic"]
+    tran = by_corner({"tt": [".options reltol=2e-3", f".tran 2p {t_end:.5e} 0 5p uic"],
+                      "ss": [".options reltol=2e-3", f".tran 2p {t_end:.5e} 0 5p uic"],
+                      "ff": [f".tran 2p {t_end:.5e} 0 {OSC_TMAX_FF} uic"]}, r.corner, "the osc deck's step")
+    lines += tran
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}_tran.txt v(outn) v(divout)",
             f"echo {name}_done", ".endc"]
     r.run(name, "\n".join(lines + ctrl))
@@ -796,7 +804,7 @@ def pfd_deck(r, name, offs, t0):
     # (benches/logic_cosim.inc): at 4 ps and the default abstol the deck stopped at tt with "trouble
     # with node vm3#branch", pump 3's meter, at a REF edge of the ladder (bench model, 2026-12-21).
     # The first REF edge comes at PFD_T0.
-    tmax = PFD_TMAX.get(r.corner, PFD_TMAX["tt"])
+    tmax = by_corner(PFD_TMAX, r.corner, "PFD_TMAX")
     lines.append(".options abstol=1e-10")
     lines.append(f".tran 1p {t_end:.6e} 0 {tmax}")
     vec = "i(Vm1) i(Vm2) i(Vm3) v(up) v(dn) v(up3) v(dn3) v(win_n) v(win_w) v(early) v(acq)"
@@ -1088,12 +1096,26 @@ def agree_op(r, c, fixed_nets):
     return ic
 
 
+# The whole deck's chgtol and reltol, tried in turn: a run that stops with "timestep too small" is
+# repeated with the next (agree_deck). The first is the cheapest setting that ran the screening copy;
+# the others are the settings the bench had before it, in their order (the bench's runs with this
+# list at tt, ss, ff: doc/failures/loop-benches-chgtol.md).
+# - chgtol 1e-15, reltol 2e-3: a 20 ns copy of agree's whole deck at tt (run folder of the clean-clone
+#   CI of bf8a9c7, 2026-12-21, h/solver) took 4213 time points (87 rejected), 238 s, against 5274 (716),
+#   299 s with chgtol 1e-16 side by side; the default chgtol (1e-14) stopped that copy at 12.37 ns.
+#   ngspice's truncation test takes reltol x max(|q|, chgtol) for each charge, and a node here holds
+#   about 1e-16 C: at 1e-16 it rejects a seventh of the points (doc/failures/loop-benches-chgtol.md).
+# - chgtol 1e-16, reltol 2e-3: lock_tt's chgtol (benches/loop_tt.inc) with its run lt7x1's reltol.
+# - chgtol 1e-16 at the default reltol: lock_tt's own settings (lt8z2 ran its whole 450 ns).
+AGREE_SOLVER = ["chgtol=1e-15 reltol=2e-3", "chgtol=1e-16 reltol=2e-3", "chgtol=1e-16"]
+
+
 def agree_tmax(corner):
     """The whole deck's largest step (ps): lock_tt's 5 ps (benches/loop_tt.inc); at ff 2 ps (5 ps
     stopped the held pre-run at 4.13 ns with reltol 2e-3 and at 0.82 ns at the default reltol, bench
     agree at ff, 2026-12-21; 4 ps had stopped the deck at 0.34 ns and 2 ps ran:
     doc/failures/model-agree-timestep.md)."""
-    return 2.0 if corner == "ff" else 5.0
+    return by_corner({"tt": 5.0, "ss": 5.0, "ff": 2.0}, corner, "agree_tmax")
 
 
 def agree_deck(r, c, name, tref0, t_hold, tstop, ic, k_step=None):
@@ -1165,28 +1187,29 @@ def agree_deck(r, c, name, tref0, t_hold, tstop, ic, k_step=None):
               f".ic v(VC)={c['vc']:.5f} v(VZ)={c['vz']:.5f}",
               "* the bias, pumps and filter start at their operating point (agree_op deck)"]
     lines += [".ic " + " ".join(ic[i:i + 6]) for i in range(0, len(ic), 6)]
-    lines += ["* lock_tt's solver settings (benches/loop_tt.inc, doc/failures/loop-deck-speed.md): trap (signoff's",
-              "* header), chgtol 1e-16, 5 ps largest step, xtrtol 7 (in .control); reltol 2e-3 as lock_tt's run lt7x1",
-              "* (404 ns before a stop; this deck runs at most 75 ns), and a stop is repeated at lock_tt's default reltol",
-              ".options chgtol=1e-16 reltol=2e-3",
+    lines += ["* solver: trap (signoff's header), xtrtol 7 (in .control), abstol 1e-10 (benches/logic_cosim.inc),",
+              "* the largest step agree_tmax(); chgtol and reltol from AGREE_SOLVER, in turn after a stop",
+              "AGREE_SOLVER_LINE",
               f".tran {tmax:g}p {tstop:.4e} 0 {tmax:g}p uic"]
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "set xtrtol=7",
             "save v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ)", "run", "rusage all",
             f"wrdata {name}_deck.txt v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ)", f"echo {name}_done", ".endc"]
-    # A stop "Timestep too small" is repeated once at lock_tt's own settings (default reltol: the
-    # setting that ran its whole 450 ns, about 1.5 times the cost a simulated ns); any other stop, or
-    # a second one, fails.
-    try:
-        r.run(name, "\n".join(lines + ctrl))
-    except SystemExit:
-        log = open(os.path.join(r.dir, name + ".log")).read()
-        if "imestep too small" not in log:
-            raise
-        os.replace(os.path.join(r.dir, name + ".log"), os.path.join(r.dir, name + "_stopped.log"))
-        print(f"agree: {name} stopped ('timestep too small', {name}_stopped.log); repeated at the default reltol")
-        lines[-2] = ".options chgtol=1e-16"
-        r.times[name + "_stopped"] = r.times[name]
-        r.run(name, "\n".join(lines + ctrl))
+    # A stop "Timestep too small" repeats the deck with AGREE_SOLVER's next setting (the stopped log
+    # kept as NAME_stopped.log, NAME_stopped2.log ...); any other stop, or the last setting's, fails.
+    text = "\n".join(lines + ctrl)
+    for k, opts in enumerate(AGREE_SOLVER):
+        try:
+            r.run(name, text.replace("AGREE_SOLVER_LINE", f".options {opts}"))
+            break
+        except SystemExit:
+            log = open(os.path.join(r.dir, name + ".log")).read()
+            if "imestep too small" not in log or k == len(AGREE_SOLVER) - 1:
+                raise
+            kept = f"{name}_stopped{k + 1 if k else ''}"
+            os.replace(os.path.join(r.dir, name + ".log"), os.path.join(r.dir, kept + ".log"))
+            print(f"agree: {name} stopped ('timestep too small', {kept}.log) with {opts}; repeated with "
+                  f"{AGREE_SOLVER[k + 1]}")
+            r.times[name + "_stopped"] = r.times.get(name + "_stopped", 0.0) + r.times[name]
     rows = wrdata_read(os.path.join(r.dir, f"{name}_deck.txt"), 5)
     if rows[-1][0] < tstop * 0.999:
         fail(f"{name}: the deck stopped at {rows[-1][0] * 1e9:.2f} ns, before {tstop * 1e9:.0f} ns")
