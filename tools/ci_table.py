@@ -6,7 +6,8 @@ Usage: tools/ci_table.py SPEC_DIR COMMIT DATE > doc/ci-time.md
 
 For every bench and corner folder SPEC_DIR/BENCH/CORNER it reads what the run left there:
   - decks: every *.sp with a .tran line (its stop time, a number or a .param of the same deck);
-  - ngspice seconds: the sum of "Total analysis time (seconds)" over the folder's *.log files (each
+  - ngspice seconds: the sum over the folder's *.log files of each one's last "Total analysis time
+    (seconds)" (a running total, so a log that prints it twice counts once; each
     ngspice run is one thread, so these are core seconds of simulation);
   - wall: from the folder's oldest file to its newest (for a command bench, its whole run: the
     measurements, the model, the script).
@@ -69,10 +70,14 @@ def folder(path):
                 else:
                     sim_ns += stop * 1e9
         if f.endswith(".log"):
+            # ngspice's run statistics are running totals for the circuit: a deck that prints them
+            # twice (settle's loop decks: at LOCK's pause and at the end) holds the whole in its last.
+            last = 0.0
             for line in open(f, errors="replace"):
                 m = re.match(rf"Total analysis time \(seconds\) = ({NUM})", line.strip())
                 if m:
-                    ng_s += float(m.group(1))
+                    last = float(m.group(1))
+            ng_s += last
     return decks, (None if unread else sim_ns), ng_s, (max(times) - min(times)) / 60.0
 
 

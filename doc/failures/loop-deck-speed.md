@@ -110,3 +110,44 @@ acquisition zero's time constant, about 64 ns, R7's dwell), whose start scales w
 through its logarithm; what remains is fixed by the lock detector's 48 + 16 narrow hits (256 ns).
 Fix: none; the deck keeps its 3 % start (dvc = -20 mV) and its 450 ns, which ran through in CI at
 ad78778. A smaller offset is not a way to a shorter lock_tt.
+
+Eighth finding (2026-12-21, commit 7c5f8bc's deck, copies in /tmp/exp, not kept): chgtol = 1e-16, which
+the sixth finding put in to stop the stops, is what makes the deck slow. ngspice's truncation-error test
+takes reltol x max(|q|, chgtol) / step as a charge's tolerance; a node of these devices holds about
+1e-16 C, so chgtol = 1e-16 makes that test about 100 times tighter than ngspice's default (1e-14), and a
+quarter of the time points are rejected (whole run of bf8a9c7: 41503 of 168425; 282 accepted points a
+simulated ns against the 200 that the 5 ps step alone sets). 40 ns of lock_tt from power-up at tt, six
+runs side by side (ngspice's own analysis seconds):
+
+| run | options beyond trap, 5 ps, xtrtol 7, abstol 1e-10 | s | time points | rejected |
+|---|---|---|---|---|
+| v0 | chgtol 1e-16 (the deck) | 483 | 14580 | 3486 |
+| w5 | chgtol 3e-16 | 442 | 10953 | 1613 |
+| w0 | chgtol 1e-15 | 347 | 9029 | 533 |
+| w1 | chgtol 1e-14 (ngspice's default) | 309 | 8141 | 2 |
+| w2 | chgtol 1e-15, reltol 2e-3 | 302 | 8418 | 184 |
+| v4 | chgtol 1e-16, reltol 2e-3 | 340 | 10257 | 1193 |
+| w4 | chgtol 1e-16, reltol 1.5e-3 | 440 | 11395 | 1802 |
+| w3 | chgtol 1e-16, xtrtol 12 | 441 | 10985 | 1633 |
+| v5, v1, v2 | chgtol 1e-16, largest step 7, 8, 10 ps | 518 to 542 | 14988 to 15259 | 4214 to 4500 |
+| v3 | chgtol 1e-16, vntol 1e-5, abstol 1e-10 | 478 | 14738 | 3597 |
+
+A larger step costs more (the rejections grow); phase0 moved by at most 7 ps among them (190 to 196 ps).
+The whole 450 ns with the cheaper settings (runs f1 to f4, four side by side with three of a helper's):
+
+| run | options | stopped at ("timestep too small", cause unrecorded) |
+|---|---|---|
+| f1 | chgtol 1e-15 | 272.371 ns |
+| f2 | chgtol 1e-15, reltol 2e-3 | 168.371 ns |
+| f3 | chgtol 1e-14 | 144.393 ns (the same time point as lt7x2, which had reltol 2e-3) |
+| f4 | chgtol 1e-14, 6 ps | 12.928 ns |
+
+Each stop lies 71 to 93 ps after a REF edge, where the PFD's reset ends the pulses and the pumps'
+switches turn off, and ngspice cut the step by 8 again and again (to 6e-24 s) without converging. A step
+that small should converge from the last accepted point; that it does not points to a bad starting
+point. A likely cause, read in ngspice's source and not shown by a run: its OSDI interface
+(src/osdi/osdiload.c) evaluates each device at the last iterate (CKTrhsOld), with none of the
+prediction from accepted states that ngspice's built-in models make after a failed step (mode
+INITPRED), so once a large step fails, each smaller retry may start from the failed iterate. A tight
+charge tolerance keeps the steps at the switching small enough that the first attempt converges,
+which fits chgtol = 1e-16 running through.
