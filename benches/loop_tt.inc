@@ -85,11 +85,23 @@ xtop REF IREF VDD 0 0 HOLD HOLD VDD ACQ 0 0
 * codes' VC.
 * The whole loop's operating point does not solve in ngspice (the filter's off switches and the
 * detector's state nodes; see doc/failures/loop-op.md), and a power-up start is what the SoC gives.
-* Largest step 5 ps, chgtol 1e-16, default reltol (doc/failures/loop-deck-speed.md): of the settings
-* tried on this deck (held start, generated codes, h/pfd3's PFD) this one ran the whole 450 ns (run
-* lt8z2, 2026-12-21: lock_flag 1, 39.6 ppm); reltol 2e-3 with or without chgtol or rshunt, xtrtol 1,
-* gear and a 4.5 ps step stopped with "timestep too small" (the note lists every run; the cause is open).
-.options chgtol=1e-16
+* Largest step 5 ps, ngspice's default chgtol (1e-14) and reltol, and two breakpoint sources
+* (doc/failures/loop-deck-speed.md, eighth finding). chgtol 1e-16, which ran the whole 450 ns first
+* (run lt8z2), made the charge test about 100 times tighter than the default for these devices' node
+* charges (about 1e-16 C): a quarter of the time points were rejected. Every looser chgtol stopped
+* the deck ("timestep too small", 71 to 93 ps after a REF edge, where the PFD's reset ends the pulses
+* and the pumps' switches turn off: runs f1 to f4, g1, g2); a larger step costs more.
+* Vbk1 and Vbk2 drive only their own resistors (no connection to the loop). ngspice takes a small
+* first-order step after every corner of a source, so their corners, 40 to 105 ps after each REF edge
+* (tref0 + k x 4 ns), hold the step small where those stops were. With them the default chgtol ran
+* the whole 450 ns (run b2, 2026-12-21, commit 7c5f8bc's deck with these lines: lock_flag 1, 53.1 ppm,
+* ACQ off 336.4 ns, LOCK 400.4 ns; 94078 time points and 371588 iterations against 168425 and 597182
+* at chgtol 1e-16 in the whole run of bf8a9c7).
+.options chgtol=1e-14
+Vbk1 bk1 0 PULSE(0 0.1 {tref0+40p} 10p 10p 10p 4n)
+Rbk1 bk1 0 1k
+Vbk2 bk2 0 PULSE(0 0.1 {tref0+75p} 10p 10p 10p 4n)
+Rbk2 bk2 0 1k
 .tran 5p {tstop} 0 5p uic
 
 .control

@@ -640,7 +640,7 @@ def measure_osc(r, only=None, name="osc", vcs=None, hold=2.1):
     lines.append("Cspine clkout 0 {20f*cscale}  $ the 20 fF clock spine")
     lines.append(nl.inst("Xdiv", "div", {"CKP": "outp", "CKN": "outn", "M": bits("M", 16),
                                           "DIVOUT": "divout", "VDD": "vdd", "VSS": "0"}))
-    # tt, ss: the loop deck's settings (trap, reltol 2e-3, 5 ps: benches/loop_tt.inc), which cut this
+    # tt, ss: the loop deck's former settings (trap, reltol 2e-3, 5 ps: run lt7x1), which cut this
     # deck from 160 to 65 s at tt; the frequencies move by -0.01 to -0.7 % (most in the highest
     # bands), as the loop deck's own oscillator does. ff: 5 ps stopped at a band-code change
     # ('timestep too small' at c_b0, 3.0 ns): 2 ps and the default reltol, as before.
@@ -1105,8 +1105,10 @@ def agree_op(r, c, fixed_nets):
 #   299 s with chgtol 1e-16 side by side; the default chgtol (1e-14) stopped that copy at 12.37 ns.
 #   ngspice's truncation test takes reltol x max(|q|, chgtol) for each charge, and a node here holds
 #   about 1e-16 C: at 1e-16 it rejects a seventh of the points (doc/failures/loop-benches-chgtol.md).
-# - chgtol 1e-16, reltol 2e-3: lock_tt's chgtol (benches/loop_tt.inc) with its run lt7x1's reltol.
-# - chgtol 1e-16 at the default reltol: lock_tt's own settings (lt8z2 ran its whole 450 ns).
+# - chgtol 1e-16, reltol 2e-3: lock_tt's former chgtol with its run lt7x1's reltol.
+# - chgtol 1e-16 at the default reltol: lock_tt's former settings (lt8z2 ran its whole 450 ns; lock_tt
+#   now runs the default chgtol with breakpoint sources at the PFD's reset, benches/loop_tt.inc, which
+#   this deck has not been tried with).
 AGREE_SOLVER = ["chgtol=1e-15 reltol=2e-3", "chgtol=1e-16 reltol=2e-3", "chgtol=1e-16"]
 
 

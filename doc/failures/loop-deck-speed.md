@@ -151,3 +151,20 @@ prediction from accepted states that ngspice's built-in models make after a fail
 INITPRED), so once a large step fails, each smaller retry may start from the failed iterate. A tight
 charge tolerance keeps the steps at the switching small enough that the first attempt converges,
 which fits chgtol = 1e-16 running through.
+
+Two more changes of options did not help: itl4 = 40 and 100 at the default chgtol (runs g1, g2) stopped
+at the same 144.393 ns as f3. What did: two sources with nothing on them but a resistor, whose corners
+(40, 50, 60, 70, 75, 85, 95 and 105 ps after each REF edge) are breakpoints, after each of which ngspice
+takes a small backward-Euler step (runs b1, b2, c1, c2 side by side with the other runs, 2026-12-21):
+
+| run | options | result |
+|---|---|---|
+| b2 | default chgtol, 5 ps, breakpoint sources | ran 450 ns: lock_flag 1, 53.1 ppm, ACQ off 336.4 ns, LOCK 400.4 ns, last phase errors 7.8 ps, drift 0.53 ps, phase0 195 ps; 94078 time points (6 rejected), 371588 iterations, 3428 s |
+| b1 | chgtol 1e-15, 5 ps, breakpoint sources | see below |
+| c1 | chgtol 3e-16, 5 ps | ended by hand at about 300 ns for the whole run (no stop by then) |
+| c2 | chgtol 1e-15, 4 ps | ended by hand at about 300 ns for the whole run (no stop by then) |
+
+Against the whole run of bf8a9c7 (chgtol 1e-16: 168425 time points, 41503 rejected, 597182
+iterations), b2 takes 44 % fewer points and 38 % fewer iterations. Fix: b2's lines in
+benches/loop_tt.inc. The cause inside the switching stays open (no node named); the other loop decks
+(settle, cycles, agree) have not been tried with breakpoint sources.
