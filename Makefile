@@ -147,13 +147,13 @@ $(SETTLE_VVP): benches/settle/phase_cosim.sv $(wildcard rtl/*.sv)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s phase_cosim -o $@ benches/settle/phase_cosim.sv $(wildcard rtl/*.sv)
 settle-tt settle-ss settle-ff: settle-%: settle-build
-	signoff sim signoff/alpcap.toml settle_loop --corner $* --out $(BUILD)/signoff/settle_$*
+	signoff sim signoff/alpcap.toml settle --corner $* --out $(BUILD)/signoff/settle_$*
 cycles-tt cycles-ss cycles-ff: cycles-%: build
 	signoff sim signoff/alpcap.toml cycles --corner $*
 # The settling plot of one corner's settle run (make settle-plot-tt after make settle-tt): VC and VZ, the
 # phase error at each REF edge, ACQ and LOCK for both cases, captioned with the run's corner, date and commit.
 settle-plot-%:
-	/usr/bin/python3 benches/settle/plot_settle.py $(BUILD)/signoff/settle_$*/spec/settle_loop/$* plots/settle_$*.png \
+	/usr/bin/python3 benches/settle/plot_settle.py $(BUILD)/signoff/settle_$*/spec/settle/$* plots/settle_$*.png \
 	  "bench settle, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): pfd, cp1, cp2, cp3, lf, bias, wdet transistors; oscillator and divider the phase model"
 # Divider (spice/div.sp), block bench benches/div.sp at each corner: every extension transition at
 # the corner's top frequency (6.6 / 8 / 9.5 GHz at ss / tt / ff) and at 2 GHz, power and delay at
@@ -203,12 +203,12 @@ tuning:
 # run runs it too), one target a corner.
 .PHONY: agree-tt agree-ss agree-ff
 agree-tt agree-ss agree-ff: agree-%: model
-	signoff sim signoff/alpcap.toml agree_loop --corner $*
+	signoff sim signoff/alpcap.toml agree --corner $*
 # Its plot at one corner (make agree-plot-tt after make agree-tt): each REF edge's response to the step
 # in the whole transistor deck and in pllsim, captioned with the run's corner, date and commit.
 agree-plot-%:
-	/usr/bin/python3 benches/model/plot_agree.py $(BUILD)/signoff/alpcap.sim.agree_loop/spec/agree_loop/$*/agree_compare.txt plots/agree_$*.png \
-	  "bench agree, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): whole transistor deck (schematic) against pllsim (model) from the deck's state, 100 ps REF step, acquisition mode; step_error_pct = $$(sed -n 's/^step_error_pct = //p' $(BUILD)/signoff/alpcap.sim.agree_loop/spec/agree_loop/$*/command.log)"
+	/usr/bin/python3 benches/model/plot_agree.py $(BUILD)/signoff/alpcap.sim.agree/spec/agree/$*/agree_compare.txt plots/agree_$*.png \
+	  "bench agree, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): whole transistor deck (schematic) against pllsim (model) from the deck's state, 100 ps REF step, acquisition mode; step_error_pct = $$(sed -n 's/^step_error_pct = //p' $(BUILD)/signoff/alpcap.sim.agree/spec/agree/$*/command.log)"
 
 # lock_tt's start (benches/lock_codes.inc, generated; its header names the run, commit and date): the
 # model bench's measurements at tt and pllsim's calibration of the logic, then the loop in lock until
