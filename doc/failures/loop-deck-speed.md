@@ -160,11 +160,13 @@ takes a small backward-Euler step (runs b1, b2, c1, c2 side by side with the oth
 | run | options | result |
 |---|---|---|
 | b2 | default chgtol, 5 ps, breakpoint sources | ran 450 ns: lock_flag 1, 53.1 ppm, ACQ off 336.4 ns, LOCK 400.4 ns, last phase errors 7.8 ps, drift 0.53 ps, phase0 195 ps; 94078 time points (6 rejected), 371588 iterations, 3428 s |
-| b1 | chgtol 1e-15, 5 ps, breakpoint sources | see below |
+| b1 | chgtol 1e-15, 5 ps, breakpoint sources | ran 450 ns: lock_flag 1, 12.5 ppm, ACQ off 332.4 ns, LOCK 396.4 ns, last phase errors 4.1 ps, drift 0.23 ps, phase0 197 ps; 104286 time points (6308 rejected), 401647 iterations, 3757 s |
 | c1 | chgtol 3e-16, 5 ps | ended by hand at about 300 ns for the whole run (no stop by then) |
 | c2 | chgtol 1e-15, 4 ps | ended by hand at about 300 ns for the whole run (no stop by then) |
 
 Against the whole run of bf8a9c7 (chgtol 1e-16: 168425 time points, 41503 rejected, 597182
-iterations), b2 takes 44 % fewer points and 38 % fewer iterations. Fix: b2's lines in
-benches/loop_tt.inc. The cause inside the switching stays open (no node named); the other loop decks
+iterations), b2 takes 44 % fewer points and 38 % fewer iterations; b1 (chgtol 1e-15) ran through too,
+with 11 % more points than b2 and 10 % more ngspice time, and a smaller frequency error at the end
+(12.5 against 53.1 ppm: both runs end on the locked loop's integral tail, measured over 24 cycles).
+Fix: b2's lines in benches/loop_tt.inc. The cause inside the switching stays open (no node named); the other loop decks
 (settle, cycles, agree) have not been tried with breakpoint sources.
