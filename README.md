@@ -114,8 +114,9 @@ the failure notes and the review table with the runs that made them.
 The table is doc/ci-time.md, generated from the last whole run (named with its commit and date at
 its head; doc/results.md comes from the same run). The budget: the whole `signoff run` within 200
 core-minutes (so that a 2-core machine fits CI's 120 minutes) and 45 minutes on 8 cores; this stage's
-benches within 140 core-minutes. Both are missed (signoff/pending, ci-wall-time): lock_tt alone
-runs longer than 45 minutes. Its deck now runs ngspice's default charge tolerance with two breakpoint
+benches within 140 core-minutes. Both are missed (signoff/pending, ci-wall-time): the clean-clone
+CI of a4792c7 (2026-12-21, every row bench in the whole run) took 3941 s, with 308 core-minutes and
+lock_tt, the longest bench, 66 minutes (doc/ci-time.md). Its deck now runs ngspice's default charge tolerance with two breakpoint
 sources at the PFD's reset, which took 3428 s of ngspice time for its 450 ns beside six other runs
 (run b2), against 6169 s at chgtol 1e-16 in the whole run of bf8a9c7 (doc/failures/loop-deck-speed.md,
 eighth finding); settle and agree are in the whole run again. The settle, cycles and agree decks
