@@ -90,3 +90,26 @@ ff were not run on this branch.
 
 Still open: the node of settle's stops (ngspice names none); settle's and cycles' ff decks keep the
 price of chgtol 1e-16 (a fifth to a quarter of their time points rejected).
+
+Breakpoint sources (lead, 2026-12-21, after lock_tt's eighth finding in loop-deck-speed.md): the
+same two sources with corners 40 to 105 ps after each REF edge, on copies of the decks in the run
+folders of the clean-clone CI of a4792c7 (/tmp, not kept; ngspice run by hand in the copied folders
+with signoff's start-up file, five to seven runs side by side). Nothing in the benches changed:
+
+| deck copy | settings | time points (rejected) | s |
+|---|---|---|---|
+| agree tt, 20 ns | chgtol 1e-15, reltol 2e-3 (the bench's first) | 4214 (87) | 178 |
+| agree tt, 20 ns | default chgtol, breakpoints | 4177 (2) | 180 |
+| agree tt, 20 ns | default chgtol, reltol 2e-3, breakpoints | 4176 (2) | 173 |
+| agree ff, 20 ns (2 ps) | chgtol 1e-15, reltol 2e-3 | 10080 (1) | 347 |
+| agree ff, 20 ns (2 ps) | default chgtol, breakpoints | 10200 (1) | 362 |
+| cycles ff, 15 ns | chgtol 1e-16 (the bench's) | 6460 (1310) | 266 |
+| cycles ff, 15 ns | default chgtol, breakpoints | 3922 (11) | 186 |
+| settle tt int, 30 ns | chgtol 1e-16 (the bench's) | 2740 (763) | 59 |
+| settle tt int, 30 ns | default chgtol, breakpoints | stopped at 0.714 ns | |
+| settle tt int, 30 ns | chgtol 1e-15, breakpoints | stopped at 0.756 ns | |
+
+agree's deck already sits at its largest step (nothing to gain); cycles' ff deck ran its 15 ns at the
+default chgtol with the breakpoints (chgtol 1e-15 alone had stopped it at 12.52 ns) in 30 % less time:
+a candidate, not yet run as the whole bench at every corner. settle's loop deck stops in its start-up
+(before the first REF edge) whatever the breakpoints at REF's edges: its start is what needs them.
