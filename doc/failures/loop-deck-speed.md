@@ -170,3 +170,8 @@ with 11 % more points than b2 and 10 % more ngspice time, and a smaller frequenc
 (12.5 against 53.1 ppm: both runs end on the locked loop's integral tail, measured over 24 cycles).
 Fix: b2's lines in benches/loop_tt.inc. The cause inside the switching stays open (no node named); the other loop decks
 (settle, cycles, agree) have not been tried with breakpoint sources.
+
+What a device costs (2026-12-21, by hand in /tmp beside six other ngspice runs): a chain of 300 kit
+lvt inverters (600 BSIM-CMG devices) for 2 ns at a 5 ps step took 3052 iterations and 19.9 s of matrix
+load, about 11 us a device evaluation; ngspice's own figures for lock_tt put 87 % of its time in the
+matrix load (whole run of bf8a9c7: 5393 of 6169 s). Fewer devices a time point is what remains.
