@@ -26,7 +26,7 @@ matplotlib, util-linux) and builds what it needs (the logic's Icarus images, pll
                   # log, build/own-tests.log, is printed after the sign-off run); the pending list
 
 CI runs `.ci/run`, which calls `make test`. How long each takes is in the CI time table below:
-`make loop` is the lock_tt row of that table, `make test` the whole of it plus about two minutes.
+`make loop` is the lock_tt row of that table, `make test` the whole of it plus set-up and build (about five minutes in the clean-clone CI of a4792c7: 3941 s in all, lock_tt 66 minutes).
 
 Quick commands while designing (each is one signoff bench at one corner; its deck and log land in
 build/signoff/alpcap.sim.BENCH/):
