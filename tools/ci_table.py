@@ -58,7 +58,9 @@ def folder(path):
     files = [os.path.join(d, f) for d, _, fs in os.walk(path) for f in fs]
     if not files:
         return None
-    times = [os.path.getmtime(f) for f in files]
+    # lstat: a run folder holds links to the logic's Icarus image, whose own time is the build's,
+    # not the run's (os.path.getmtime follows them; lock_tt's folder read 4 minutes long that way).
+    times = [os.lstat(f).st_mtime for f in files]
     decks, sim_ns, ng_s, unread = 0, 0.0, 0.0, False
     for f in files:
         if f.endswith(".sp"):

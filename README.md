@@ -26,7 +26,7 @@ matplotlib, util-linux) and builds what it needs (the logic's Icarus images, pll
                   # log, build/own-tests.log, is printed after the sign-off run); the pending list
 
 CI runs `.ci/run`, which calls `make test`. How long each takes is in the CI time table below:
-`make loop` is the lock_tt row of that table, `make test` the whole of it plus set-up and build (about five minutes in the clean-clone CI of a4792c7: 3941 s in all, lock_tt 66 minutes).
+`make loop` is the lock_tt row of that table, `make test` the whole of it plus set-up and build (about five minutes in the clean-clone CI of a4792c7: 3941 s in all, lock_tt 61 minutes).
 
 Quick commands while designing (each is one signoff bench at one corner; its deck and log land in
 build/signoff/alpcap.sim.BENCH/):
@@ -115,8 +115,8 @@ The table is doc/ci-time.md, generated from the last whole run (named with its c
 its head; doc/results.md comes from the same run). The budget: the whole `signoff run` within 200
 core-minutes (so that a 2-core machine fits CI's 120 minutes) and 45 minutes on 8 cores; this stage's
 benches within 140 core-minutes. Both are missed (signoff/pending, ci-wall-time): the clean-clone
-CI of a4792c7 (2026-12-21, every row bench in the whole run) took 3941 s, with 308 core-minutes and
-lock_tt, the longest bench, 66 minutes (doc/ci-time.md). Its deck now runs ngspice's default charge tolerance with two breakpoint
+CI of a4792c7 (2026-12-21, every row bench in the whole run) took 3941 s, with 304 core-minutes and
+lock_tt, the longest bench, 61 minutes (doc/ci-time.md). Its deck now runs ngspice's default charge tolerance with two breakpoint
 sources at the PFD's reset, which took 3428 s of ngspice time for its 450 ns beside six other runs
 (run b2), against 6169 s at chgtol 1e-16 in the whole run of bf8a9c7 (doc/failures/loop-deck-speed.md,
 eighth finding); settle and agree are in the whole run again. The settle, cycles and agree decks

@@ -15,7 +15,7 @@ bench's core-minutes (its decks run one at a time). Nothing here is typed by han
 | cycles | ff | 11 | 100 | 10.8 | 12.8 |
 | cycles | ss | 10 | 98 | 5.6 | 7.5 |
 | cycles | tt | 10 | 98 | 6.6 | 8.8 |
-| lock_tt | tt | 1 | 450 | 61.3 | 65.6 |
+| lock_tt | tt | 1 | 450 | 61.3 | 61.3 |
 | logic | tt | 0 | 0 | not in its logs | 2.3 |
 | model | ff | 2 | 105 | not in its logs | 12.8 |
 | model | ss | 2 | 129 | not in its logs | 9.2 |
@@ -34,4 +34,4 @@ bench's core-minutes (its decks run one at a time). Nothing here is typed by han
 | settle | ss | 12 | 967 | 12.8 | 17.7 |
 | settle | tt | 15 | 1725 | 32.3 | 39.3 |
 
-Sum: 308 core-minutes (budget: 200 for the whole specification, 140 for this stage's benches); longest bench run 66 minutes (the whole run's wall time on 8 cores is at least this; budget 45).
+Sum: 304 core-minutes (budget: 200 for the whole specification, 140 for this stage's benches); longest bench run 61 minutes (the whole run's wall time on 8 cores is at least this; budget 45).

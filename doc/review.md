@@ -19,7 +19,7 @@ line below names that run, its figure is there. Rows not met stand in signoff/pe
 | R5 | Trim DACs can't reach the mismatch | bench dac (both 8-bit trims, Ip DAC); spe per seed (next stage) | TS, TZ monotonic at tt, range 0.5..1.5 x 0.9 Ip, steps 0.11..0.38 % of Ip (schematic, bench dac, tt, doc/failures/bias-dacs-first-run.md attempt 3); ss sweep stopped at code 225 | partly covered: seeds are the spe bench's (next stage) |
 | R6 | Acquisition phase margin at the fast corner | bench model at tt, ss, ff: pm_acq | 59.1 / 63.0 / 52.6 deg at tt / ss / ff (model, h/lm runs as R2); doc/results.md | met |
 | R7 | The switch to lock mode can leave work for the integral path | bench model: lock time of a 10 % step; logic bench case "mode switch (R7)"; settle's tail after LOCK | logic bench: one switch, no toggling (model); worst lock time 1.056 us at tt, the switch inside it (model); settle judges the tail by the drift over the 32 cycles after LOCK carried over one tau (-27.5 ps/us and 22.6 ps at ss, +3.6 ps/us and 1.3 ps at ff, -12.4 ps/us and 7.1 ps at tt int; bench settle, h/settle4 f3793e5) | met |
-| R8 | The whole-transistor runs may not fit CI | doc/ci-time.md (generated from the whole run's folders); doc/failures/loop-deck-speed.md, settle-cost.md, model-agree-cost.md, model-bench-cost.md | the clean-clone CI of bf8a9c7 with settle and agree in the run: 372 core-minutes, 118 wall minutes; lock_tt's deck then ran ngspice's default charge tolerance with breakpoint sources at the PFD's reset (run b2: 3428 s of ngspice time for 450 ns, against 6169 s), and settle and agree are back in the whole run; the own tests run beside it; the clean-clone CI of a4792c7: 3941 s, 308 core-minutes, lock_tt 66 minutes (doc/ci-time.md) | missed: over 200 core-minutes and 45 wall minutes (pending ci-wall-time); the whole deck's stops open |
+| R8 | The whole-transistor runs may not fit CI | doc/ci-time.md (generated from the whole run's folders); doc/failures/loop-deck-speed.md, settle-cost.md, model-agree-cost.md, model-bench-cost.md | the clean-clone CI of bf8a9c7 with settle and agree in the run: 372 core-minutes, 118 wall minutes; lock_tt's deck then ran ngspice's default charge tolerance with breakpoint sources at the PFD's reset (run b2: 3428 s of ngspice time for 450 ns, against 6169 s), and settle and agree are back in the whole run; the own tests run beside it; the clean-clone CI of a4792c7: 3941 s, 304 core-minutes, lock_tt 61 minutes (doc/ci-time.md) | missed: over 200 core-minutes and 45 wall minutes (pending ci-wall-time); the whole deck's stops open |
 | R9 | "Bandwidth" has two meanings | pllsim prints crossover and -3 dB bandwidth, both phase margins with the sampling delay; `pllsim loop FILE` for a loop written by hand; tests/model/test_loop.cpp on a known loop | in lock, crossover / -3 dB: 1.80 / 2.13, 2.04 / 2.35, 1.93 / 2.39 MHz at tt / ss / ff (model, h/lm runs as R2); the row is judged on both (1.77..2.48 MHz within 1.5..4) | met |
 
 ## Review of the first cut (F1..F13)
