@@ -36,6 +36,7 @@ Figures:
 """
 import os
 import re
+import resource
 import sys
 import time
 
@@ -62,6 +63,12 @@ LEAD = 0.5e-9        # the whole deck starts this long before a DIV rise of the 
                      # stays at VC0 to the first comparison: cycles-start-kick.md)
 TOP = os.path.join(ROOT, "spice", "alpcap.sp")
 MOVING = ("xvco", "xbuf", "xdiv")   # instances left out of the rest deck (they start from power-up)
+
+
+def cpu_s():
+    """User + sys seconds of this script and of every child it has waited for (the ngspice runs)."""
+    a, b = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime
 
 
 def fail(msg):
@@ -249,42 +256,58 @@ def main():
         deck.append(".ic " + " ".join(ics[k:k + 6]))
     deck += ["* trap, xtrtol 7 (below) and abstol 1e-10 (benches/logic_cosim.inc) as the loop decks, a 4 ps",
              "* largest step (5 ps stopped this deck at the TSPC divider's first cell, doc/failures/",
-             "* loop-tspc-timestep.md); chgtol 1e-16 at ff, where the deck stopped at REF edges without it",
-             "* (doc/failures/cycles-ff-first-edge.md). No uic: the operating point with every .ic node held",
-             "* gives the devices' internal nodes (doc/failures/cycles-start-kick.md).",
+             "* loop-tspc-timestep.md). KLU: the same matrix factored by ngspice's KLU instead of Sparse 1.3",
+             "* (about 6 % less time on the whole deck; no .noise in this bench, which KLU would break).",
+             "* No uic: the operating point with every .ic node held gives the devices' internal nodes",
+             "* (doc/failures/cycles-start-kick.md).",
+             ".options klu",
              "CHGTOL_LINE",
              f".options {OPTS}" if OPTS else "* no further options",
              f".tran {STEP} {t_stop:.6e} 0 {STEP}",
              ".control", "set wr_singlescale", "set xtrtol=7", "run", "rusage all",
              "wrdata cycles_wave.txt v(ref) v(divout) v(vc) v(vz) v(xtop.outp) v(m4) v(m3) v(m2) v(m1) v(m0)",
              "echo cycles_done", ".endc"]
-    # At tt and ss the run starts with the default chgtol (about a quarter fewer time points); a stop
-    # "Timestep too small ... cause unrecorded" there repeats it once with chgtol 1e-16. At ff the run
-    # has chgtol 1e-16 from the start (chgtol 1e-15 stopped a 15 ns copy of the CI run's ff deck at
-    # 12.52 ns: h/solver, 2026-12-21, doc/failures/loop-benches-chgtol.md), and a stop repeats it once
-    # with a 3 % shorter largest step (a
-    # stop is a property of the deck and its time points: doc/failures/loop-deck-speed.md). Any other
-    # failure, or a second stop, fails the bench.
+    # The settings the whole deck tries in turn; a stop "Timestep too small ... cause unrecorded" moves
+    # to the next (a stop is a property of the deck and its time points: doc/failures/loop-deck-speed.md),
+    # any other failure, or a stop in the last, fails the bench.
+    # tt, ss: the default chgtol (about a quarter fewer time points than 1e-16), then chgtol 1e-16.
+    # ff: the default chgtol with lock_tt's two breakpoint sources at the PFD's reset (benches/
+    # loop_tt.inc: a 15 ns copy of this deck ran 30 % faster with them than at chgtol 1e-16, where
+    # chgtol 1e-15 alone stopped it at 12.52 ns: doc/failures/loop-benches-chgtol.md), then chgtol 1e-16
+    # (the setting ff ran before, doc/failures/cycles-ff-first-edge.md), then that with a 3 % shorter
+    # largest step.
     chg = ".options chgtol=1e-16"
-    first = chg if r.corner == "ff" else "* chgtol at its default"
-    t0, retries = time.time(), 0
+    bk = "\n".join([
+        "* default chgtol; two breakpoint sources, each driving only its own resistor: ngspice takes a",
+        "* small first-order step after every corner of a source, so their corners, 40 to 105 ps after",
+        "* each REF source edge, hold the step small where the PFD's reset ends the pulses (as benches/loop_tt.inc)",
+        f"Vbk1 bk1 0 PULSE(0 0.1 {t_ref1 + 40e-12:.6e} 10p 10p 10p {TREF:.6e})", "Rbk1 bk1 0 1k",
+        f"Vbk2 bk2 0 PULSE(0 0.1 {t_ref1 + 75e-12:.6e} 10p 10p 10p {TREF:.6e})", "Rbk2 bk2 0 1k"])
+    step2 = f"{float(STEP.rstrip('p')) * 0.97:.3g}p"
+    if r.corner == "ff":
+        tries = [("default chgtol, breakpoints", bk, STEP), ("chgtol 1e-16", chg, STEP),
+                 (f"chgtol 1e-16, {step2} largest step", chg, step2)]
+    else:
+        tries = [("default chgtol", "* chgtol at its default", STEP), ("chgtol 1e-16", chg, STEP)]
+    t0, c0, retries = time.time(), cpu_s(), 0
     text = "\n".join(deck)
-    try:
-        r.run("cycles", text.replace("CHGTOL_LINE", first))
-    except SystemExit:
-        log = open(os.path.join(r.dir, "cycles.log")).read()
-        if "cause unrecorded" not in log:
-            raise
-        m = re.search(r"Timestep too small; time = (\S+)", log)
-        retries = 1
-        if first != chg:
-            print(f"cycles: stopped ('cause unrecorded') at {m.group(1) if m else '?'} s; repeated with chgtol=1e-16")
-            r.run("cycles", text.replace("CHGTOL_LINE", chg))
-        else:
-            step2 = f"{float(STEP.rstrip('p')) * 0.97:.3g}p"
-            print(f"cycles: stopped ('cause unrecorded') at {m.group(1) if m else '?'} s; repeated with a {step2} largest step")
-            r.run("cycles", text.replace("CHGTOL_LINE", chg).replace(f" {STEP}", f" {step2}"))
-    wall = time.time() - t0
+    for k, (what, line, step) in enumerate(tries):
+        body = text.replace("CHGTOL_LINE", line)
+        if step != STEP:
+            body = body.replace(f".tran {STEP} {t_stop:.6e} 0 {STEP}", f".tran {step} {t_stop:.6e} 0 {step}")
+        try:
+            r.run("cycles", body)
+            break
+        except SystemExit:
+            log = open(os.path.join(r.dir, "cycles.log")).read()
+            if "cause unrecorded" not in log or k == len(tries) - 1:
+                raise
+            m = re.search(r"Timestep too small; time = (\S+)", log)
+            print(f"cycles: stopped ('cause unrecorded') at {m.group(1) if m else '?'} s with {what}; "
+                  f"repeated with {tries[k + 1][0]}")
+            retries += 1
+    print(f"cycles_setting = {what}")
+    wall, cpu_deck = time.time() - t0, cpu_s() - c0
 
     rows = mb.wrdata_read(os.path.join(r.dir, "cycles_wave.txt"), 10)
     t = [x[0] for x in rows]
@@ -330,10 +353,14 @@ def main():
     print(f"start_freq_error_ppm = {(f1 / target - 1) * 1e6:.1f}")
     print(f"cycles_sim_ns = {t_stop * 1e9:.2f}")
     print(f"cycles_wall_s = {wall:.1f}")
+    print(f"cycles_cpu_s = {cpu_deck:.1f}")
     print(f"cycles_retries = {retries}")
     for k, tt in r.times.items():
         print(f"deck {k}: {tt:.1f} s")
     print(f"bench_wall_s = {time.time() - t_all:.1f}")
+    # user + sys of the bench's own processes (this script, the ngspice runs and Icarus inside them),
+    # read by tools/ci_table.py for the CI table's CPU minutes
+    print(f"bench_cpu_s = {cpu_s():.1f}")
 
 
 if __name__ == "__main__":
