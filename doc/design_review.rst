@@ -2,7 +2,7 @@ ALPCAP: cases from the second review of the plan
 ================================================
 
 Six cases found by reading the plan and the specification (nothing was simulated in that review).
-Each held for the plan as it was written. Below, each case in brief, what this project does about
+Each held for the plan as it was written. Below, each case in short, what this project does about
 it, and where it stands. The project's review table (R1..R9, F1..F13 and these cases) is
 doc/review.md.
 

@@ -1,4 +1,4 @@
-// A loop written as plain text, so that any loop can be checked by hand (`pllsim loop FILE`).
+// A loop written as plain text, so that any loop can be checked against its equations (`pllsim loop FILE`).
 //
 //   # comment
 //   fref_hz        250e6

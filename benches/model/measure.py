@@ -133,7 +133,7 @@ def cp1_nets(up, dn, acq, out):
 
 
 def cp2_nets(up, dn, acq, out, dz="dzh"):
-    # DZ (h/pump's pumps): the dump node that pump 3's buffer holds at VZ; a lone cp2 gets it from
+    # DZ (the rebuilt pumps, merge e15fdd6): the dump node that pump 3's buffer holds at VZ; a lone cp2 gets it from
     # the held net dzh (at the output's voltage, outside the output's meter)
     return {"UP": up, "UPB": inv(up), "DN": dn, "DNB": inv(dn), "ACQ": acq, "VBP2": "vbp2",
             "VBN2": "vbn2", "VZ": out, "DZ": dz, "VDD": "vdd", "VSS": "0"}
@@ -471,7 +471,7 @@ def measure_pumps(r):
         lines.append("Vdzh dzh vsw 0")
     names = meters + (["fz"] if bias_has_vz else [])
     vecs = " ".join(f"i(Vm_{m})" for m in meters) + (" i(Vmfz)" if bias_has_vz else "")
-    bnets = [n for n in BIAS_NETS if nl.has_port("bias", n)]   # h/pump's bias has no VBPL, VBNL
+    bnets = [n for n in BIAS_NETS if nl.has_port("bias", n)]   # the rebuilt bias (merge e15fdd6) has no VBPL, VBNL
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames",
             f"dc Vvmid {vm} {vm + 0.02 + 1e-6} 0.02", "wrdata pumps_vmid.txt i(Vmvmid) v(iref) " + " ".join(f"v({n})" for n in bnets),
             f"dc Vsw {vsws[0]} {vsws[-1] + 1e-6} 0.05", f"wrdata pumps_v.txt {vecs}",
@@ -981,7 +981,7 @@ AGREE_T_REL = 7.5e-9        # the hold ends 0.3 ns after the first REF edge from
 AGREE_K0_AFTER = 1          # pllsim starts at the first REF edge after the hold's release
 AGREE_K_STEP_AFTER = 2      # the first delayed REF edge: K_STEP = K0 + 2
 AGREE_N_CMP = 10            # REF edges compared from the step on (40 ns)
-AGREE_TSTOP_MAX = 150e-9    # the brief's limit for the whole deck
+AGREE_TSTOP_MAX = 150e-9    # the cap set on the whole deck's length (cost)
 AGREE_GRID = [-45e-3, -30e-3, -15e-3, 0.0, 15e-3, 30e-3, 45e-3]   # osc_agree's VC levels about the lock
 AGREE_FREQ = 16 * 250e6
 
@@ -1101,7 +1101,7 @@ def agree_op(r, c, fixed_nets):
 # the others are the settings the bench had before it, in their order (the bench's runs with this
 # list at tt, ss, ff: doc/failures/loop-benches-chgtol.md).
 # - chgtol 1e-15, reltol 2e-3: a 20 ns copy of agree's whole deck at tt (run folder of the clean-clone
-#   CI of bf8a9c7, 2026-12-21, h/solver) took 4213 time points (87 rejected), 238 s, against 5274 (716),
+#   CI of bf8a9c7, 2026-12-21, screened at d85a416) took 4213 time points (87 rejected), 238 s, against 5274 (716),
 #   299 s with chgtol 1e-16 side by side; the default chgtol (1e-14) stopped that copy at 12.37 ns.
 #   ngspice's truncation test takes reltol x max(|q|, chgtol) for each charge, and a node here holds
 #   about 1e-16 C: at 1e-16 it rejects a seventh of the points (doc/failures/loop-benches-chgtol.md).

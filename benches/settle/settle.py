@@ -38,7 +38,7 @@ ports change needs a line there and nothing here):
     trim's step from a bias deck; else none (printed). The logic's fine trim starts from this code
     and steps once a block of 512 locked cycles (rtl/finetrim.sv): the run ends before its first block
     does, so the code judged is the preset, and the bench has no part in choosing it beyond the
-    measurement (never a code given by hand: SETTLE_FINE is for designing only).
+    measurement (never a code typed in: SETTLE_FINE is for designing only).
  6. the loop decks, one a case, from their rest decks' state at VC0; the phase model is an XSPICE
     d_osc (cntl_array = step 2's VCs, freq_array = half its frequencies: each edge of the d_osc is one
     oscillator period, which halves the deck's events) into benches/settle/phase_cosim.sv (the logic
@@ -99,7 +99,7 @@ JUDGE_CYCLES = 32                 # the last cycles judged
 # rest of the tail is thus judged without simulating it; a longer run only shrinks x. What is left of
 # the fast pole (LOCK comes LOCK_CNT = 16 cycles, 64 ns, after the mode switch; the window's middle
 # 128 ns after LOCK) enters the drift multiplied by tau over its own time constant (about 6): it can
-# fail a run, not pass one. The earlier runs judged both ways (doc/failures/settle-cost.md, h/loop2
+# fail a run, not pass one. The earlier runs judged both ways (doc/failures/settle-cost.md, commits
 # 81d8cc9 and 5bef02c): the 32 cycles right after LOCK gave the same flag as the last 32 of a run a
 # tau longer at tt (int 9.0 ps held against a mean of -6.6 ps), ss (5.0 against -2.0) and ff
 # (-25.3 ps mean, -202 ps/us drift over tau = 365 ns: about 100 ps held, against -74 ps at the end), and the
@@ -210,7 +210,7 @@ class Osc:
         n = 8
         vcs = [round(0.10 + i * (vdd - 0.20) / (n - 1), 4) for i in range(n)]
         # 1.6 ns a level, the last 1.2 ns counted: two periods and more at the lowest level (1.86 GHz
-        # at ff, VC = 0.1 V); a 0.8 ns count read one edge there (h/settle4 3daabb1, 2026-12-21)
+        # at ff, VC = 0.1 V); a 0.8 ns count read one edge there (commit 3daabb1, 2026-12-21)
         t_first, t_level, t_meas = 1.0e-9, 1.6e-9, 1.2e-9
         pwl, t = ["0", str(vcs[0])], t_first + t_level
         steps = []
@@ -424,7 +424,7 @@ N_MEAS = 16      # at ff the per-cycle charge wanders with a period of about 8 c
                  # last two of 8 cycles put the fine code 150 codes off (settle-ff-fine-code.md)
 # The charge deck's solver: the loop deck's own (its first setting in SOLVER: trtol 2, which the
 # loop deck sets for its analog part through xtrtol, 100 ps largest step), so that the fine code
-# cancels the net charge the loop deck integrates. At tt (h/settle4, 2026-12-21) the last 16 of 24
+# cancels the net charge the loop deck integrates. At tt (commits before f3793e5, 2026-12-21) the last 16 of 24
 # cycles gave -0.044 fC a cycle with it and -0.042 fC with the earlier 4 ps largest step and trtol 7
 # (fine 300 against 298), in a third of the time (210 s against 632 s, the machine loaded).
 CHARGE_OPTS = "chgtol=1e-16 trtol=2"
@@ -769,12 +769,12 @@ def judge(r, case, model, tau, wave, t_stop):
 
 # Solver settings tried in turn (doc/failures/settle-timestep.md); a run that stops with "cause
 # unrecorded" is repeated with the next. SETTLE_SOLVER="opts|maxstep" sets a single one (designing).
-# At ff the first setting stops at the first comparison (4.875 ns) whatever the start (h/loop2
-# 5bef02c, and h/settle4 with the 1 % offset: 97 ps and 50 ps largest steps stop at the same time);
+# At ff the first setting stops at the first comparison (4.875 ns) whatever the start (commit
+# 5bef02c, and commits before f3793e5 with the 1 % offset: 97 ps and 50 ps largest steps stop at the same time);
 # gear at xtrtol 2 ran through it (a 12 ns copy, 2026-12-21), with about a third more time points
-# than trap (ss int: 34886 against 25977, h/settle4), where xtrtol 1 cost 2.5 times as much
+# than trap (ss int: 34886 against 25977, commits before f3793e5), where xtrtol 1 cost 2.5 times as much
 # (settle-cost.md). chgtol 1e-16 in each: of the cheaper ones none ran a 60 ns copy of case int at tt
-# (h/solver on 7c5f8bc, 2026-12-21): chgtol 3e-16, 1e-15 (trap or gear) and the default stopped
+# (screens on 7c5f8bc, 2026-12-21): chgtol 3e-16, 1e-15 (trap or gear) and the default stopped
 # before 0.8 ns, and reltol 2e-3 at 1e-16 at the first comparison, 4.91 ns; 1e-16 ran it with 29 %
 # of its time points rejected (doc/failures/loop-benches-chgtol.md).
 SOLVER = [

@@ -1,4 +1,4 @@
-div quick check: one modulus, one clock frequency (sizing runs by hand; writes div_quick.txt)
+div quick check: one modulus, one clock frequency (sizing runs with signoff sim; writes div_quick.txt)
 .include ../../spice/div.sp
 .include ../../spice/pfd.sp
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15e-15 fck=4e9 nmod=16 tstop=30n

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Bench `reset` (signoff/alpcap.toml): the whole logic's reset test in Icarus (tests/rtl/tb_reset.sv).
-# Builds the image from rtl/ and tests/rtl/ in $SIGNOFF_DIR (or build/rtl/reset when run by hand),
+# Builds the image from rtl/ and tests/rtl/ in $SIGNOFF_DIR (or build/rtl/reset when run outside signoff),
 # runs it, and passes on its figure "unknown_outputs = N". Exits non-zero when a tool is missing,
 # the build fails, or the run ends without the figure (a check that can't run fails).
 set -u

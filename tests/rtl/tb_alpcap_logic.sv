@@ -101,7 +101,7 @@ module tb_alpcap_logic;
       mash_unheld++; $display("MASH N changed while not held at %0t", $time);
     end
 
-  // ---- helpers --------------------------------------------------------------------------------
+  // ---- tasks -----------------------------------------------------------------------------------
   task automatic cycles(input int n); repeat (n) @(posedge ref_clk); #1; endtask
   task automatic wait_state(input int s, input int max, output int k);
     k = 0; while (state != 4'(s) && k < max) begin @(posedge ref_clk); #1; k++; end

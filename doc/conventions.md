@@ -42,7 +42,7 @@ another and into the top, spice/alpcap.sp.
   models, temperature, the corner's vdd, rscale, cscale and cwire, and the cells (kit cells too).
 - One bench at one corner while designing: `make sim-BENCH-CORNER`, which is
   `signoff sim signoff/alpcap.toml BENCH --corner CORNER` (`--at temp=-40` for a temperature end,
-  `--at cwire=0.3e-15` for doubled wires). There is no other deck runner. One run folder a worker
+  `--at cwire=0.3e-15` for doubled wires). There is no other deck runner. One run folder a run
   (signoff gives each run its own); one thread a run.
 - Clocks and data enter through a real source impedance with real edges; each block is loaded by its
   next stage.

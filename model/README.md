@@ -18,7 +18,7 @@ bench's measurements in benches/model/measure.py by Python's unittest: tests/mod
                                           from the deck's state (START: key-value lines)
 
 PARAMS is the parameter file that benches/model/measure.py writes at a corner (format in
-model/params.hpp; tests/cases/params_plan.txt is the plan's loop written by hand). DIR receives
+model/params.hpp; tests/cases/params_plan.txt is the plan's loop, written from architecture.md). DIR receives
 waveforms (one line a reference cycle), never committed.
 
 ## What it models (files)
@@ -52,7 +52,7 @@ the oscillator as frequency error.
 
 ## Cost of the benches `model` and `agree`
 
-Measured on this machine, 2026-12-20 (one ngspice thread, other workers running), third pass on
+Measured on this machine, 2026-12-20 (one ngspice thread, other runs on the machine), third pass on
 main's PFD, window detector, 160-device divider, rebuilt pumps and bias (doc/failures/
 model-bench-cost.md has the attempts):
 
@@ -65,4 +65,4 @@ model-bench-cost.md has the attempts):
 The detector deck (9 aligned cycles and 19 ladder offsets, 76 ns: bias and pumps from their own
 operating point, PFD and window detector from power-up) is two thirds of the bench; it holds no
 step above 3 ps (2 ps at ff). The oscillator deck runs at the loop deck's settings (trap, reltol
-2e-3, 5 ps) at tt and ss, 2 ps at ff. The bench is over the brief's 5 core-minutes a corner.
+2e-3, 5 ps) at tt and ss, 2 ps at ff. The bench is over its share of 5 core-minutes a corner.

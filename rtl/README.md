@@ -107,7 +107,7 @@ during a forced DN, M = 7. Measurements (SETTLE 8, PRESET 1024 REF cycles):
 
 - Null code of the kick (at Ip code 16): CH, then binary over TZ (8 counts of A): keep a bit while
   CA >= CH (Isink3 = Iup1). TZ0 at 0 or 255 fails (WHY = gain). Every pump leg follows the Ip code
-  from one reference (spice/bias.sp on h/pump), so TZ0 holds over the Ip codes tried.
+  from one reference (spice/bias.sp since merge e15fdd6), so TZ0 holds over the Ip codes tried.
 - Gain: C0, then binary over P4..P0 (5 counts) with TZ = TZ0: keep a bit while (C1 - C0) x 24 <=
   GAIN_TARGET x N (GAIN_TARGET is the count difference at M = N, so Ip Rz KVCO / N is held); then
   the chosen code once more (end-stop check, tolerance 1/32 of the target). The holding impedance

@@ -1,7 +1,7 @@
 # bias and pumps: no operating point at ff (-40 C) and ss (-40 C) (fixed 2026-12-20)
 
 What failed: `signoff sim signoff/alpcap.toml pump --corner ff` stopped at "Transient op failed, timestep
-too small", every bias node NaN; tt and ss solved. The lead's lf_settle at ss, -40 C stopped at 87 ps
+too small", every bias node NaN; tt and ss solved. The lf_settle run at ss, -40 C stopped at 87 ps
 of its power-up start (doc/failures/lf-settle-cold-bias.md) on the same bias block.
 
 Cause (found by cutting the bias block section by section, then device by device, in scratch decks run

@@ -3,7 +3,7 @@
 What failed: the whole-loop run through signoff (benches/lock_tt.sp, tt, the blocks of that day) never
 raised LOCK although ACQ went off at 253 ns; the logic's progress lines showed its REF count running
 ahead of time (25 cycles at 77 ns, 175 at 465 ns, where 4 ns a cycle gives 19 and 116). The same deck
-run by hand had locked, by luck of where the time points fell.
+run outside the bench had locked, by luck of where the time points fell.
 
 Cause: the adc_bridge that feeds the logic had two thresholds (0.45 and 0.55 VDD). A time point that
 falls between them gives the digital input X, and to Verilog both 0 -> X and X -> 1 are rising edges,

@@ -21,7 +21,7 @@ the masters were re-ratioed (doc/failures/cp-midcode-differences.md), which brin
 1.5 % at tt. Result (benches/charge.sp, lock, VC = VZ = 0.35 V, schematic): net -25.0 nA at tt (pump 1
 -16.7, pump 2 -0.003, pump 3 with the fine trim's residue -8.3), -22.4 nA at ss (-14.3, -0.0006, -8.1);
 ff did not run (the PFD's input stopped at REF's first edge, 3.42 ns, "timestep too small"; spice/pfd.sp
-is being resized by another helper). From the legs' DC differences alone the pulses leave -1.8 nA
+is being resized in its own block work). From the legs' DC differences alone the pulses leave -1.8 nA
 (pump 1) and +1.7 nA (pump 3): the rest is switching charge, now of the other sign.
 Still open (+-5 nA not met). Next: dummy switches (half size, gates on the complements) on VC and VZ,
 and a stronger dump buffer (the buffer carries the UP and DN legs' difference while one pulse is on).

@@ -7,7 +7,7 @@ benches/logic_cosim.inc) stopped at 3.804 ns, at REF's first edge (DIV's first r
 
 Cause: not pinned down. "cause unrecorded" means no node was named for the failed steps; the stop comes
 where REF's edge reaches both the detector's transistors and the logic's adc_bridge (an event into
-d_cosim), as the settle deck's stops and the lead's first loop decks' stops near the first edges did.
+d_cosim), as the settle deck's stops and the first loop decks' stops near the first edges did.
 
 Fix: `.options chgtol=1e-16` (as the settle deck): the same deck then ran past the edge to 5 ns (a
 5 ns trial in a copy of the run folder). Whether it holds at every corner is checked by the bench's own
@@ -18,17 +18,17 @@ Price: chgtol=1e-16 doubled the whole deck's time points at tt (22017 against 10
 with chgtol=1e-16 only after a "cause unrecorded" stop (printed as cycles_retries).
 
 Later: on the merged blocks the whole deck stopped at tt at 0.49 ns (5 ps, no chgtol), and the repeat
-with chgtol=1e-16 took 792 s for 44.2 ns (17.9 s a ns). The lead found the stops at the TSPC divider's
+with chgtol=1e-16 took 792 s for 44.2 ns (17.9 s a ns). The stops were found at the TSPC divider's
 first cell and a 4 ps largest step to pass them at 5.5 s a ns (loop-tspc-timestep.md); the bench now
 runs 4 ps first and keeps chgtol=1e-16 as the repeat.
 
-Third pass (h/loop2 eff9d6d, 160-device divider, the whole deck started from the rest deck and the
+Third pass (commit eff9d6d, 160-device divider, the whole deck started from the rest deck and the
 running snapshot, 4 ps, 2026-12-20): at ff the whole deck stopped at 22.0 ns ("cause unrecorded",
 mid-run, in the sixth reference cycle, not at power-up); the chgtol = 1e-16 repeat ran the 42.15 ns in
 1079.2 s (bench 1164.7 s against 438 and 454 s at tt and ss, which ran without a stop):
 count_error = 0, correction_sign = 1. The stop's node was not traced (no time left in the pass).
 
-Fourth pass (h/cost on main ad78778, 2026-12-21, ff, band 21 at coarse 0, VC0 0.3625 V; eight to
+Fourth pass (blocks of main ad78778, 2026-12-21, ff, band 21 at coarse 0, VC0 0.3625 V; eight to
 nine runs on the 8-core machine). The deck of the third pass stopped again; the stop moved with every
 change to the deck or its options, and each run's stop repeated where it was:
 
@@ -42,7 +42,7 @@ change to the deck or its options, and each run's stop repeated where it was:
 | t2 | as c | xtrtol 7, chgtol 1e-16, 5 ps | 2.470 ns, at the divider's TSPC cell (xdiv.xtc) |
 | t3 | as c | xtrtol 7, chgtol 1e-16 | ran the 41.1 ns: 14043 points (3598 rejected), 771 s; counts 16 in all ten periods, phase error 37.5 ps falling to -2.8 ps |
 
-(t1 to t3 are copies of cyc_ff_c's deck run by hand in /tmp to choose the options; the bench's own
+(t1 to t3 are copies of cyc_ff_c's deck run with ngspice -b in a scratch folder (not kept) to choose the options; the bench's own
 runs are in the report of the branch.) In every run without chgtol the steps before the stop were
 all at the 4 ps cap, and Newton then failed at every step down to ngspice's smallest (1e-11 of the
 cap; "cause unrecorded": the OSDI devices name no element). In run c the window detector's ramp nodes

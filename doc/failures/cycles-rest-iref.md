@@ -12,7 +12,7 @@ chgtol make the solver chase that node's picoamperes.
 Fix: `.options abstol=1e-10 chgtol=1e-16` (the loop decks' settings) with the pin's 50 fF: the 30 ns
 rest deck runs in 343 points (about 2 s). A 5 ps largest step with abstol alone also ran (6016 points).
 
-Later (merged blocks, h/loop 30e44ff, ff): the rest deck stopped again at 1.48 ns, "trouble with node
+Later (merged blocks, commit 30e44ff, ff): the rest deck stopped again at 1.48 ns, "trouble with node
 iref", with trap. In a copy of the run folder it ran with method=gear (369 points) and with trap and a
 20 ps largest step (1536 points); the bench now uses gear for this DC settling run, as the model
 bench's pump deck does.

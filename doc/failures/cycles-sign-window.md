@@ -1,6 +1,6 @@
 # cycles: the correction's sign read in the wrong window at ff
 
-What failed: bench cycles at ff (h/loop c1cccf8, merged blocks, 2026-12-20) printed correction_sign = 0
+What failed: bench cycles at ff (commit c1cccf8, merged blocks, 2026-12-20) printed correction_sign = 0
 although the run corrected its error: the phase error went -216.3, -149.4, -93.2, -53.0, -11.8 ps over
 the first five comparisons (DIV early, the detector's DN the wider pulse, VC pulled down by 10 mV at
 DIV's first edge). The bench read VC's step over the first cycle from 0.1 ns before REF's first edge,

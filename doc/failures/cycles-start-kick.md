@@ -1,6 +1,6 @@
 # cycles: the whole deck's start kicked the bias (uic with nodes left out of .ic)
 
-What failed: bench cycles at ff (h/cost on main ad78778, 2026-12-21; schematic). The whole deck is
+What failed: bench cycles at ff (blocks of main ad78778, 2026-12-21; schematic). The whole deck is
 meant to start in lock, every node of the bias and pumps at the rest deck's last value. It did not:
 at its first time point (40 fs) the fine trim's diode node xbias.pfl read 1.206 V against the
 0.557 V of its .ic line (VDD is 0.735 V), IREF 0.002 V against 0.299 V, ACQ 0.40 V, M4 0.11 V and VC
@@ -30,7 +30,7 @@ same way (uic, VDD and the devices' internal nodes out of .ic): it now holds VDD
 .ic and starts from the held operating point too; its detector and window detector still power up
 on their own supply ramp, which is 0 V at that point.
 
-Not changed (other workers' files, on the lead's list): benches/model/measure.py's agree deck and
+Not changed (files of other blocks' benches, listed for them): benches/model/measure.py's agree deck and
 benches/settle/settle.py's loop deck also start with uic from an .ic of the xtop nodes.
 
 Result (bench cycles at commit f848a3c, 2026-12-21, schematic): count_error 0 and correction_sign 1 at

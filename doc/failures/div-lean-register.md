@@ -2,7 +2,7 @@
 
 What failed: the TSPC divider's modulus register (five div_ff, 60 devices, plus 4 in its clock
 inverters) was a third of the divider's 206 devices, and the divider a third of the whole transistor
-deck's device evaluations (brief div2: "a leaner divider pays in CI").
+deck's device evaluations (the aim set for the divider's second pass: "a leaner divider pays in CI").
 
 Cause: every bit was a static master-slave flip-flop, though the cells read the bits at two kinds of
 moment. Cells 0 and 1 read P0 and P1 only while C1 is high (C0 = C1*A0 and the swallow term C1*P1),
@@ -40,4 +40,4 @@ register settles at 00000 within 0.1 ns, so the first DIVOUT intervals are 3 and
 first rise (1.0 ns) loads the pins' 16, then 8, then 16 from 4.4 ns on; the 206-device divider powered
 up at 15 and gave 16 from its first rise after 1 ns (3.76 ns). lock_tt's phase0_ps goes from +342 to
 -2408 (its first DIVOUT rise after 1 ns is now the power-up one at 1.0 ns): REF's first edge in
-benches/loop_tt.inc (tref0 = 3.4 ns) was placed for the old divider and is not this helper's file.
+benches/loop_tt.inc (tref0 = 3.4 ns) was placed for the old divider and is the loop deck's, not the divider's, file.

@@ -2,12 +2,12 @@
 
 What failed: the whole transistor deck (lock_tt) stops with "Timestep too small ... cause
 unrecorded" at a largest step of 5 ps or more, where the divider's TSPC nodes swing 0.3 to 0.4 V in
-one step (doc/failures/loop-tspc-timestep.md); brief div2 asked for a divider that lets the deck run
+one step (doc/failures/loop-tspc-timestep.md); the divider's second pass aimed at a divider that lets the deck run
 at 8 to 10 ps.
 
 What was run (tt, 20 ns of the deck, copies of the run folder of
 `signoff sim signoff/alpcap.toml lock_tt --corner tt --at tstop=20n` with only the divider's netlist
-and the .tran line changed, under /tmp, not kept; the machine shared with other runs):
+and the .tran line changed, in a scratch folder, not kept; the machine shared with other runs):
 
 | divider in the deck | largest step | end | time points | wall |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ machine, 2026-12-20): the 206-device divider (commit f5c80f3) 105.0 s, 6147 time
 iterations, 92.4 s load time; the 160-device divider (commit 628a972) 90.3 s, 6009 points, 21480
 iterations, 78.8 s load time: 14 % less wall time, 7.6 % less load time an iteration.
 
-With the 160-device divider (wire loads on the TSPC nodes; /tmp copies as above): 5 ps ran 20 ns
+With the 160-device divider (wire loads on the TSPC nodes; scratch copies as above): 5 ps ran 20 ns
 (5293 points against 6009 at 4 ps) and 100 ns (27588 points, 658 s with another run beside it);
 8 ps stopped at 3.21 ns, again at the TSPC cell's stack nodes (xtc.w 0.28 V and xtc.v 0.26 V in the
 last step). So the wire loads move the divider's limit from 4 to 5 ps; 8 ps would need the TSPC cell's

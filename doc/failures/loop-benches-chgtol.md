@@ -7,7 +7,7 @@ reltol x max(|q|, chgtol) / step as its tolerance; the blocks' nodes hold about 
 makes the test about 100 times tighter than ngspice's default (1e-14) and many time points are
 rejected: in the clean-clone CI run of bf8a9c7 (2026-12-21) settle's loop decks rejected 22 to 27 %
 of their time points (tt int 10802 of 39248), cycles at ff 20 % (3515 of 17397), agree's whole deck
-at tt 14 % (2044 of 15096). The lead found the same on lock_tt's deck (40 ns at tt: 1e-15 took 347 s
+at tt 14 % (2044 of 15096). The same was found on lock_tt's deck (40 ns at tt: 1e-15 took 347 s
 against 483 s).
 
 Where each bench's time goes (that CI run's logs: ngspice's own seconds, or the bench's deck times):
@@ -21,12 +21,12 @@ Where each bench's time goes (that CI run's logs: ngspice's own seconds, or the 
 The model bench's own decks carry no chgtol 1e-16 (its detector deck runs at the default chgtol with
 reltol 2e-3): nothing to change there.
 
-Screening (branch h/solver on main 7c5f8bc, 2026-12-21, three runs of this worker beside the lead's
+Screening (blocks of main 7c5f8bc, 2026-12-21, three runs beside
 three to four lock_tt decks; schematic). settle: `signoff sim signoff/alpcap.toml settle_loop
 --corner tt` with SETTLE_SOLVER set to one setting, SETTLE_TSTOP=60e-9, SETTLE_FINE=301, case int
 (folders build/signoff/scr_settle_tt_*, not kept). agree and cycles: copies of the CI run's whole
 decks (agree tt and ff, cycles ff) with the stop time cut to 20 ns (agree) and 15 ns (cycles) and the
-option changed, run with ngspice -b and signoff's start-up file (one thread), in /tmp (not kept).
+option changed, run with ngspice -b and signoff's start-up file (one thread), in a scratch folder (not kept).
 | deck (copy) | options beyond the bench's others | result | time points (rejected) | ngspice s |
 |---|---|---|---|---|
 | settle int, tt, 60 ns | chgtol 1e-16 (the bench's) | ran | 5912 (1686) | 262 |
@@ -42,7 +42,7 @@ option changed, run with ngspice -b and signoff's start-up file (one thread), in
 | agree whole deck, ff, 20 ns, 2 ps | chgtol 1e-15, reltol 2e-3 | ran | 10080 (1) | 416 |
 | cycles whole deck, ff, 15 ns | chgtol 1e-15 | stopped at 12.52 ns | 3562 (212) | 216 |
 
-One more trial on settle's deck (a copy of the 60 ns folder's int.sp, run by hand in /tmp): chgtol
+One more trial on settle's deck (a copy of the 60 ns folder's int.sp, run with ngspice -b in a scratch folder, not kept): chgtol
 1e-16 for the first 2 ns (past the stop before RST_N's release), then `option chgtol=1e-15` in the
 control section and `resume`: the run stopped at 4.906 ns, at the first comparison, "cause
 unrecorded", where the copy at 1e-16 throughout ran on.
@@ -61,7 +61,7 @@ Fix:
   setting, so that the fine code cancels what the loop deck integrates).
 - cycles: unchanged (ff keeps chgtol 1e-16 from the start; tt and ss already run the default first).
 
-The bench agree with AGREE_SOLVER (h/solver d85a416, 2026-12-21, `signoff sim signoff/alpcap.toml
+The bench agree with AGREE_SOLVER (commit d85a416, 2026-12-21, `signoff sim signoff/alpcap.toml
 agree_loop --corner C --out build/signoff/agree_C`, up to seven other ngspice runs on the 8-core
 machine; schematic). Before: the clean-clone CI run of bf8a9c7 (doc/ci-time.md; its logs).
 | corner | step_error_pct (row agreement, met) | whole deck: time points (rejected), ngspice s | pre-run | core-minutes |
@@ -91,9 +91,9 @@ ff were not run on this branch.
 Still open: the node of settle's stops (ngspice names none); settle's and cycles' ff decks keep the
 price of chgtol 1e-16 (a fifth to a quarter of their time points rejected).
 
-Breakpoint sources (lead, 2026-12-21, after lock_tt's eighth finding in loop-deck-speed.md): the
+Breakpoint sources (2026-12-21, after lock_tt's eighth finding in loop-deck-speed.md): the
 same two sources with corners 40 to 105 ps after each REF edge, on copies of the decks in the run
-folders of the clean-clone CI of a4792c7 (/tmp, not kept; ngspice run by hand in the copied folders
+folders of the clean-clone CI of a4792c7 (scratch folders, not kept; ngspice -b in the copied folders
 with signoff's start-up file, five to seven runs side by side). Nothing in the benches changed:
 
 | deck copy | settings | time points (rejected) | s |

@@ -8,7 +8,7 @@ Cause: about 300 time points and 3.6 Newton iterations per simulated ns, each it
 every BSIM-CMG device of the deck (about 800); the oscillator's 4 GHz edges and the largest step set
 the points, the device count the cost of each.
 
-Attempts, 30 ns of lock_tt from power-up at tt, six runs side by side (/tmp copies of commit 1827e57
+Attempts, 30 ns of lock_tt from power-up at tt, six runs side by side (scratch copies of commit 1827e57
 with the wdet_sr fix, 2026-12-20):
 
 | run | method | largest step | reltol | wall s | points | iterations |
@@ -29,7 +29,7 @@ Still open: fewer devices in the deck (bias 145, wdet 149, pfd 131, divider 160)
 Second finding (same day): every run logged "Reducing trtol to 1 for xspice 'A' devices". ngspice lowers
 the truncation-error tolerance from 7 to 1 in any deck with XSPICE devices (here the d_cosim logic and
 its bridges) unless `set xtrtol=N` is given in the control section. Runs of 14 ns from power-up (tt,
-/tmp copies of commit c104ce4, trap, reltol 2e-3):
+scratch copies of commit c104ce4, trap, reltol 2e-3):
 
 | run | xtrtol | largest step | wall s | points | iterations | DIV rises at 4.6 / 9.4 ns |
 |---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ about 200 ns to come back. lock_tt now runs 490 ns (about 49 wall minutes at lt3
 modulus, or a bench that starts as the product does (presets held while the bias settles and the
 divider runs, then released).
 
-Sixth finding (2026-12-20, after h/pfd3's PFD and the generated lock codes): the same deck stops at the
+Sixth finding (2026-12-20, after the PFD of merge bc7f5dc and the generated lock codes): the same deck stops at the
 same time point run after run (lt5, and its copies lt6v1 with rshunt = 1e12 and lt6v3 with 5 ps bridge
 delays, all at 73.0625 ns), so a stop is a property of the deck and its options, not chance on this
 machine. Where the runs stopped ("cause unrecorded" unless named):
@@ -77,14 +77,14 @@ machine. Where the runs stopped ("cause unrecorded" unless named):
 |---|---|---|---|
 | lt4t1 | first rebuilt PFD, code bits through 2 kohm | none | 432.371 ns (LOCK's rise) |
 | lt4t2 | as lt4t1 | rshunt = 1e12 | ran 440 ns: ACQ off 368.4, LOCK 432.4 ns |
-| lt5, lt6v1, lt6v3 | h/pfd3's PFD | none; rshunt; bridge delays 5 ps | 73.0625 ns |
-| lt6v5 | h/pfd3's PFD | rshunt, chgtol = 1e-16 | passed 104 ns (stopped by hand for lt7) |
+| lt5, lt6v1, lt6v3 | the PFD of merge bc7f5dc | none; rshunt; bridge delays 5 ps | 73.0625 ns |
+| lt6v5 | the PFD of merge bc7f5dc | rshunt, chgtol = 1e-16 | passed 104 ns (stopped for lt7) |
 | lt7x2 | held start, generated codes | none | 144.393 ns |
 | lt7x3 | as lt7x2 | chgtol = 1e-16, rshunt = 1e12 | 172.370 ns |
 | lt7x1 | as lt7x2 | chgtol = 1e-16 | 404.372 ns, after ACQ off (332.4 ns) and LOCK (396.4 ns); phase0 194 ps; 2512 s |
 | lt8z1 | as lt7x2 | chgtol = 1e-16, 4.5 ps largest step | 368.370 ns |
 | lt8z2 | as lt7x2 | chgtol = 1e-16, reltol back to 1e-3 | ran 450 ns: lock_flag 1, 39.6 ppm, ACQ off 332.4 ns, LOCK 396.4 ns, last phase errors 6.6 ps, drift 0.92 ps, phase0 190 ps; 4198 s with up to eleven runs on the machine |
-| lt8z3 | as lt7x2 | chgtol = 1e-16, xtrtol 3 | passed 404 ns (LOCK high), ended by hand once lt8z2 had run through |
+| lt8z3 | as lt7x2 | chgtol = 1e-16, xtrtol 3 | passed 404 ns (LOCK high), stopped once lt8z2 had run through |
 
 benches/loop_tt.inc now carries lt8z2's options (chgtol = 1e-16, default reltol, 5 ps, xtrtol 7); its
 non-comment lines are those of lt8z2's deck. One deck that ran through is not a cause found: the
@@ -94,13 +94,13 @@ Most stops fall 70 to 100 ps after a REF edge, where the detector's reset ends a
 switches turn off; d_cosim logged no time reversal in any of them. A repeat inside the deck (run, and
 if it ended early, `reset` and `tran` again with tighter options) runs, but signoff judges a deck
 bench by its log, and the first run's "Timestep too small" line fails the bench (checked on a 20 ns
-copy, /tmp, 2026-12-20): only a command bench can repeat a stopped run, as settle and cycles do.
+copy in a scratch folder, 2026-12-20): only a command bench can repeat a stopped run, as settle and cycles do.
 Open: the cause inside the pumps' switching, and lock_tt as a command bench with one repeat.
 
 Seventh finding (2026-12-21, commit ad78778's deck, a smaller start offset): two runs of lock_tt at tt
 with `--at dvc=-8m` (about 1.1 % below the lock codes' frequency) and `--at dvc=-10m` (about 1.4 %),
 tstop 420 ns, side by side with six to eight other ngspice runs on this 8-core machine (run folders
-/work/runs/ka and kb, not kept). Both were still acquiring at the logic's 300 ns report (ACQ high at
+scratch folders ka and kb, not kept). Both were still acquiring at the logic's 300 ns report (ACQ high at
 304.3 ns, REF edge 75), against ACQ off at 332.4 ns with the 3 % start of lt8z2; signoff ended both at
 the bench's 90-minute time-out, at about 330 ns, after 86 CPU minutes each (about 15.6 CPU seconds a
 simulated ns, against 9.3 in lt8z2 and 15.7 for the first 20 ns of power-up on the idle machine:
@@ -111,7 +111,7 @@ through its logarithm; what remains is fixed by the lock detector's 48 + 16 narr
 Fix: none; the deck keeps its 3 % start (dvc = -20 mV) and its 450 ns, which ran through in CI at
 ad78778. A smaller offset is not a way to a shorter lock_tt.
 
-Eighth finding (2026-12-21, commit 7c5f8bc's deck, copies in /tmp/exp, not kept): chgtol = 1e-16, which
+Eighth finding (2026-12-21, commit 7c5f8bc's deck, copies in a scratch folder, not kept): chgtol = 1e-16, which
 the sixth finding put in to stop the stops, is what makes the deck slow. ngspice's truncation-error test
 takes reltol x max(|q|, chgtol) / step as a charge's tolerance; a node of these devices holds about
 1e-16 C, so chgtol = 1e-16 makes that test about 100 times tighter than ngspice's default (1e-14), and a
@@ -133,7 +133,7 @@ runs side by side (ngspice's own analysis seconds):
 | v3 | chgtol 1e-16, vntol 1e-5, abstol 1e-10 | 478 | 14738 | 3597 |
 
 A larger step costs more (the rejections grow); phase0 moved by at most 7 ps among them (190 to 196 ps).
-The whole 450 ns with the cheaper settings (runs f1 to f4, four side by side with three of a helper's):
+The whole 450 ns with the cheaper settings (runs f1 to f4, four side by side with three other runs):
 
 | run | options | stopped at ("timestep too small", cause unrecorded) |
 |---|---|---|
@@ -161,8 +161,8 @@ takes a small backward-Euler step (runs b1, b2, c1, c2 side by side with the oth
 |---|---|---|
 | b2 | default chgtol, 5 ps, breakpoint sources | ran 450 ns: lock_flag 1, 53.1 ppm, ACQ off 336.4 ns, LOCK 400.4 ns, last phase errors 7.8 ps, drift 0.53 ps, phase0 195 ps; 94078 time points (6 rejected), 371588 iterations, 3428 s |
 | b1 | chgtol 1e-15, 5 ps, breakpoint sources | ran 450 ns: lock_flag 1, 12.5 ppm, ACQ off 332.4 ns, LOCK 396.4 ns, last phase errors 4.1 ps, drift 0.23 ps, phase0 197 ps; 104286 time points (6308 rejected), 401647 iterations, 3757 s |
-| c1 | chgtol 3e-16, 5 ps | ended by hand at about 300 ns for the whole run (no stop by then) |
-| c2 | chgtol 1e-15, 4 ps | ended by hand at about 300 ns for the whole run (no stop by then) |
+| c1 | chgtol 3e-16, 5 ps | stopped at about 300 ns for the whole run (no stop by then) |
+| c2 | chgtol 1e-15, 4 ps | stopped at about 300 ns for the whole run (no stop by then) |
 
 Against the whole run of bf8a9c7 (chgtol 1e-16: 168425 time points, 41503 rejected, 597182
 iterations), b2 takes 44 % fewer points and 38 % fewer iterations; b1 (chgtol 1e-15) ran through too,
@@ -171,7 +171,7 @@ with 11 % more points than b2 and 10 % more ngspice time, and a smaller frequenc
 Fix: b2's lines in benches/loop_tt.inc. The cause inside the switching stays open (no node named); the other loop decks
 (settle, cycles, agree) have not been tried with breakpoint sources.
 
-What a device costs (2026-12-21, by hand in /tmp beside six other ngspice runs): a chain of 300 kit
+What a device costs (2026-12-21, ngspice -b in a scratch folder beside six other ngspice runs): a chain of 300 kit
 lvt inverters (600 BSIM-CMG devices) for 2 ns at a 5 ps step took 3052 iterations and 19.9 s of matrix
 load, about 11 us a device evaluation; ngspice's own figures for lock_tt put 87 % of its time in the
 matrix load (whole run of bf8a9c7: 5393 of 6169 s). Fewer devices a time point is what remains.

@@ -7,7 +7,7 @@ abstol 1e-10, start from power-up with uic). With VDD ramped over 1 ns it stoppe
 
 Cause: at both stops the nodes that moved most in the last accepted step were the divider's TSPC
 first-cell nodes (xdiv.xtc.w, xtc.v, xta.w: 0.3 to 0.4 V in one 5 ps step; found by writing every node
-of a copy of the run's deck and comparing the last two time points; runs under /tmp, not kept). The
+of a copy of the run's deck and comparing the last two time points; runs in a scratch folder, not kept). The
 divider's own bench already needed a largest step of 4 ps (doc/failures/div-bench-timestep.md).
 
 Tried (8 ns of the deck at tt, the machine loaded with other runs):

@@ -1,8 +1,8 @@
 # Bench agree: over its budget of about 15 core-minutes a corner
 
 What failed: bench agree, now in the whole run (row agreement), was to cost at most about 15
-core-minutes a corner. Its final runs (branch h/agree2, 2026-12-21, one ngspice thread, eight to ten
-ngspice runs of other workers on the 8-core machine throughout) cost more:
+core-minutes a corner. Its final runs (2026-12-21, the work merged at bf8a9c7, one ngspice thread, eight to ten
+other ngspice runs on the 8-core machine throughout) cost more:
 
 | run | measurement decks | osc_agree, agree_op | pre-run | whole deck | wall (core) min |
 |---|---|---|---|---|---|
@@ -13,7 +13,7 @@ ngspice runs of other workers on the 8-core machine throughout) cost more:
 With them the three corners cost about 78 core-minutes, which takes the whole run past its 200
 (doc/ci-time.md: about 160 without agree, with a whole lock_tt).
 
-Before (h/lm, 27c5542 and 69e24bb): 21 to 23 core-minutes a corner with no figure at tt; the same
+Before (commits 27c5542 and 69e24bb): 21 to 23 core-minutes a corner with no figure at tt; the same
 branch's first form here (14 ns pre-run, 94 ns deck at the default reltol, the detector deck with
 its window ladder) cost 37 minutes of decks at ss (pfd deck 547 s, whole deck 1117 s).
 
@@ -33,5 +33,5 @@ comes two edges after the release and 10 edges are compared (the difference peak
 at tt: 10.85 % at edge 13 of a 12-edge dev run): 67 ns of whole deck instead of 144 ns; reltol 2e-3
 with a repeat at the default reltol on a stop.
 
-Open: the measurement decks are the bench model's and shrink with it (another worker's task); the
+Open: the measurement decks are the bench model's and shrink with it (the model bench's own work); the
 whole deck's cost a ns (its device count, its largest step at ff).

@@ -4,7 +4,7 @@ What failed: bench agree (then agree_loop) gave step_error_pct = 108.4 at ss and
 (doc/failures/model-agree-start.md): the whole transistor deck drifted after its release, about
 17 mV below the VC of pllsim's searched lock, and its "response" to the step was mostly that drift.
 
-Causes found (runs of `signoff sim signoff/alpcap.toml agree`, branch h/agree2, 2026-12-21, blocks
+Causes found (runs of `signoff sim signoff/alpcap.toml agree`, 2026-12-21, the work merged at bf8a9c7, blocks
 of main ad78778; the first two with uncommitted changes of this branch):
 
 1. The model's lock VC was off, not the model's oscillator. pllsim's searched lock runs on the bench
@@ -42,7 +42,7 @@ about 4.6 ns), so the whole deck runs about 67 ns and the pre-run 9.5 ns.
 Results (schematic against model, `signoff sim signoff/alpcap.toml agree`, 2026-12-21): tt 11.77 %
 (commit 400aa0d; 10 edges), ss 6.89 % (d7e0105), ff 4.46 % (e643daf); row agreement, at most 20. At
 tt the deck's phase error recovers faster than the model's: the difference grows to 11.8 ps at the
-tenth edge; a check run at tt (commit bc836ec with 16 edges compared, set by hand for that
+tenth edge; a check run at tt (commit bc836ec with 16 edges compared, set in a copy for that
 run) peaked at 12.02 ps on the eleventh edge and fell to 6.2 ps by the sixteenth, so 10 edges catch
 the largest difference. Against the model's step response alone (its run with the step less its run
 without) the difference is 18.5 % at tt (20.4 % over 16 edges) and 4.9 % at ss: that form keeps the

@@ -1,6 +1,6 @@
 # Bench agree: the operating point of the bias, pumps and filter did not solve at some VC
 
-What failed: `signoff sim signoff/alpcap.toml agree --corner tt` (branch h/agree2, uncommitted,
+What failed: `signoff sim signoff/alpcap.toml agree --corner tt` (uncommitted work, later merged at bf8a9c7; the run's own commit is not recorded;
 2026-12-21): the agree_op deck (bias, three pumps and filter with VC and VZ held, the detector's
 outputs at rest), whose operating point starts the whole deck's bias and pumps, gave no operating
 point: gmin stepping, then source stepping failed, then "Timestep too small; trouble with node
@@ -12,7 +12,7 @@ solved at VC 0.3257 V and failed at 0.32568 V and at 0.3336 V: the edge of a bas
 fault. A `.nodeset` of the bias's outputs at the pumps deck's values did not help in all cases.
 
 Fix (benches/model/measure.py, agree_op): `.options itl1=1000`. Copies of the failing decks
-(/tmp, tt) then solved at VC 0.3336, 0.32940, 0.32568, 0.3100 and 0.3500 V, about 5 s each. If it
+(a scratch copy, tt) then solved at VC 0.3336, 0.32940, 0.32568, 0.3100 and 0.3500 V, about 5 s each. If it
 fails again, the deck is tried with the bias's outputs set near the pumps deck's values, then with VC
 and VZ 1 mV either side (the whole deck's own .ic of VC and VZ stays the start's).
 

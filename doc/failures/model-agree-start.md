@@ -39,8 +39,8 @@ twice the cost).
 
 Then at tt with the repeat (commit 69e24bb, 2026-12-20): the 5 ps deck stopped again ("cause
 unrecorded"; the repeat's log replaced the first's, and the unrepeated run of 27c5542 had stopped
-at 96.49 ns), and the 4.85 ps repeat was still running when this helper stopped at 23:35 UTC
+at 96.49 ns), and the 4.85 ps repeat was still running when the pass ended at 23:35 UTC
 (stopped by its id, no figure). agree at tt has no figure on the held start yet; still open.
 
-Then (h/agree2, 2026-12-21): the 17 mV was the model bench's oscillator table, not the deck; the
+Then (2026-12-21, the work merged at bf8a9c7): the 17 mV was the model bench's oscillator table, not the deck; the
 bench now starts each loop at its own lock (doc/failures/model-agree-lock-vc.md).

@@ -10,7 +10,7 @@ value from t = 0, 5 ps largest step).
 
 Fix: the supply ramps from 0 in 50 ps and the largest step is 4 ps (d_cosim's 20 ps delay stays
 above it, doc/failures/rtl-cosim-smoke.md). A 3 ns try of the same deck so ran through the start
-(16.7 s); lock_tt keeps its settings and is not mine to change: the lead may want to check it with
+(16.7 s); lock_tt keeps its settings and is not mine to change: it may be checked with
 the new divider.
 
 At ff the same deck with the ramp and 4 ps stopped at 0.34 ns ("Timestep too small ... cause
@@ -19,7 +19,7 @@ unrecorded", `signoff sim ... agree --corner ff`, 2026-12-20, commit 150d921); a
 then costs about 9.5 s a simulated ns.
 
 Then with lock_tt's settings (chgtol 1e-16, xtrtol 7, code bits through 2 kohm, held start; branch
-h/agree2, 2026-12-21, `signoff sim ... agree --corner ff`): the held pre-run at 5 ps stopped at
+2026-12-21, the work merged at bf8a9c7, `signoff sim ... agree --corner ff`): the held pre-run at 5 ps stopped at
 4.13 ns with reltol 2e-3 and, repeated at the default reltol, at 0.82 ns ("Timestep too small ...
 cause unrecorded" both). At tt and ss the same deck ran at 5 ps. ff keeps 2 ps (agree_tmax in
 benches/model/measure.py); the cause at 5 ps stays open.

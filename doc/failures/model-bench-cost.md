@@ -1,7 +1,7 @@
 # Model bench: over its budget of about 5 core-minutes a corner
 
 What failed: the bench model on main's blocks (5f1cb70, with this branch's detector-deck fix) costs
-more than the brief's "about 5 core-minutes a corner" (one ngspice thread; other workers running):
+more than its share of "about 5 core-minutes a corner" (one ngspice thread; other runs on the machine):
 
 | run (signoff sim ... model, 2026-12-20) | lf | pumps | codes | osc | pfd_op | pfd | whole bench |
 |---|---|---|---|---|---|---|---|
@@ -31,7 +31,7 @@ Still open: the bench costs about 8.5 (tt), 7.5 (ss) and 12.4 (ff) core-minutes.
 would cut it: a detector deck with fewer devices (the bias alone is 145) or one that holds a 5 ps
 step; or the window ladder read from the wdet bench's own run instead of a second transient.
 
-Second pass (h/cost, 2026-12-21, main ad78778's blocks; every run with seven to nine ngspice runs on
+Second pass (2026-12-21, main ad78778's blocks, the work merged at d68d051; every run with seven to nine ngspice runs on
 the 8-core machine, so seconds are about 1.5 to 2 times those of a quiet machine):
 
 | run | lf | pumps | codes | osc | pfd_op | pfd | whole bench |

@@ -16,10 +16,10 @@ current into the held VZ is Iup1 - Isink3 = 0: VZ stays at VMID and VC = VMID + 
 the switch and VMID's source. TZ0 comes first, from the same charge measurement as the sink trim
 (a ramp of FUP with pump 3 for 10 L cycles, then a HOLD and a count, against a HOLD with no ramp:
 keep a bit while the ramp's count is not below the hold's); pump 3's sink DAC reaches 1.35 Ip
-(spice/bias.sp on h/pump), and every pump leg follows the Ip code from one reference, so TZ0 holds
+(spice/bias.sp since merge e15fdd6), and every pump leg follows the Ip code from one reference, so TZ0 holds
 over the Ip codes the gain trim tries. Residue: half a TZ step (0.17 % of Ip) through Rprez + Rvmid
 (28 kohm) is 1.1 % of Ip Rz. In pllsim (model/rc.hpp now carries VMID's source resistance, which
 benches/model/measure.py measures on the bias) the logic bench case "holding impedance" picks the
 same Ip code (15) through 10.7 + 17.5 kohm as through an ideal VMID. The presets also needed
-longer waits (doc/failures/rtl-preset-wait.md). Still open: the Ip DAC is on h/pump, not yet on
+longer waits (doc/failures/rtl-preset-wait.md). Still open: the Ip DAC came with merge e15fdd6, not yet on
 main; with the first-cut bias every code gives 20.6 uA and the search ends at an end stop.

@@ -1,6 +1,6 @@
 # Model bench: shorter oscillator levels left too few edges at ss
 
-What failed: to cut the bench's cost (brief lm2, c), the oscillator deck's VC levels were shortened
+What failed: to cut the bench's cost (the model bench's second pass), the oscillator deck's VC levels were shortened
 from 2.0 to 1.6 ns with a 1.4 ns measured tail. `signoff sim signoff/alpcap.toml model --corner ss`
 (2026-12-20, commit 276e8d9 onwards) stopped: "osc: coarse 0 band 0 VC 0.1: fewer than two edges in
 1.40 ns".

@@ -1,7 +1,7 @@
 # Model bench: the detector deck's operating point fails on main's new PFD and window detector
 
 What failed: `signoff sim signoff/alpcap.toml model --corner tt` and `--corner ff` after merging
-main at 5f1cb70 (h/pfdw's PFD with identical output pairs and the window detector on the net pulse,
+main at 5f1cb70 (the PFD of merge f5e10ab with identical output pairs and the window detector on the net pulse,
 2026-12-20, schematic): the detector deck (pfd, cp1, cp2, cp3, bias, wdet, started from its
 operating point with the bias nets as .nodeset) stopped at once: dynamic and true gmin stepping
 and source stepping failed (singular matrix at xpfd's stacked nodes nd_dnb_a, nd_up_a and the

@@ -1,6 +1,6 @@
 # Model bench: the pump deck on the rebuilt pumps and bias
 
-What failed: (1) a try of the bench model at tt on h/pump's blocks (835151f, in a copy outside the
+What failed: (1) a try of the bench model at tt on the rebuilt pumps and bias (835151f, merged at e15fdd6; in a copy outside the
 worktree, 2026-12-20): the pump deck stopped at 1.8 ns, "Timestep too small ... trouble with node
 iref" (0.1 ns largest step, gear, 50 fF on the IREF pin); before that, cp2's new DZ port had no net
 in benches/model/measure.py. (2) After main took the rebuilt blocks (merge 117b87a), the pump deck

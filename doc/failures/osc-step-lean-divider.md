@@ -10,7 +10,7 @@ Cause: the osc deck loads the ring with the divider's first cell; the 160-device
 that the top bands reach at ff and at -40 C, where 5 ps is a third of a period (as in the loop deck,
 doc/failures/loop-tspc-timestep.md). The named nodes are where Newton gave up, not the cause.
 
-Fix: largest step 4 ps in benches/osc.inc. Runs with it (/tmp copies of commit 4e9ab15, 2026-12-21,
+Fix: largest step 4 ps in benches/osc.inc. Runs with it (scratch copies of commit 4e9ab15, 2026-12-21,
 `signoff sim ... osc`): tt -40 and ff at -40, 25 and 125 C ran through at 4 ps and at 3 ps (range_low
 at most 1.98 GHz, range_high at least 10.99 GHz, overlap at least 35.4 %); and at 4 ps the other five:
 ss at -40, 25, 125 C, tt at 25 and 125 C ran through. Over all nine at 4 ps: range_low at most

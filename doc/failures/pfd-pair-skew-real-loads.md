@@ -25,7 +25,7 @@ read skews up to 2.4 ps (skew_dnb_dn3b_fall_ps -2.41): the dummies still stood f
 switches (lvt, 4 to 12 fins, no gate inputs).
 
 **Attempts** (all schematic, signoff sim; sizing bench benches/sizing/pfd_skew.sp = pfd.sp's first
-three cycles; 2026-12-20, branch h/pfd3):
+three cycles; 2026-12-20, the work merged at bc7f5dc):
 
 1. Dummies redone for the rebuilt loads (spice/pfd.sp's table): each switch's stand-in the same
    device (8 fins slvt) with its channel on vmd; the NAND and NOR inputs of cp1 and cp2 (12 fins a
@@ -33,7 +33,7 @@ three cycles; 2026-12-20, branch h/pfd3):
    ones sit in lock mode (ACQ low); devices of one type in one bias merged. 25 dummies became 18:
    124 devices in all (131 before). With the old output pair (5-fin final inverters), pfd_skew at
    tt, VC = VZ = VDD/2: skew_max_ps 0.167 (merge 64a93e2 with the pair's sizes set back to the
-   first cut's by hand, not committed).
+   first cut's in a copy, not committed).
 2. Output pair stronger: AOI21 6 fins, x inverter and pass gate 5, final inverters 10 (each
    output carries about 30 fins of gate: fanout 1.5). pfd_skew at VC = VZ = VDD/2: skew_max_ps
    0.113 (tt), 0.174 (ss), 0.089 (ff); t_rst 15.9 / 20.1 / 12.9 ps.

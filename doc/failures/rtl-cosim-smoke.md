@@ -2,7 +2,7 @@
 
 Deck: benches/cosim_smoke.sp (adc_bridge, d_cosim with ivlng, dac_bridge, kit BUFx2 + INVx1 on
 each of the seven outputs), ngspice 45 through tools/spicerun at tt. Three separate faults, found
-one after the other by cutting the deck down (runs under /tmp, not kept).
+one after the other by cutting the deck down (runs in a scratch folder, not kept).
 
 1. **A dac_bridge straight onto a kit cell's input.** A one-buffer deck failed its operating point
    ("Transient op failed, timestep too small"). Cause: the bridge's ideal output directly on the

@@ -7,7 +7,7 @@ raised LOCK (its own progress lines say so), but the deck's ACQ stayed at VDD an
 never passed 0.33 V (an undefined level through the dac_bridge): the bits above 31 never arrived.
 
 Cause: ivlng's d_cosim carries at most 32 output bits. A two-module check (a counter toggling a
-vector on each clock, under /tmp, not kept): 32 bits ran and toggled; 33 bits hung ngspice at 100 %
+vector on each clock, in a scratch folder, not kept): 32 bits ran and toggled; 33 bits hung ngspice at 100 %
 of a core until it was stopped after a minute.
 
 Fix: the wrapper's vector is 16 bits (LOCK, CAL_FAIL, the controls, W and M). The codes (coarse,

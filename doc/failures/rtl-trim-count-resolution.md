@@ -20,4 +20,4 @@ UP/DN mismatch acts the same in every HOLD and cancels in each comparison. Durin
 MASH holds M = 24 (DIV slower than REF, DN pulses of t_rst only), during a forced DN M = 7. In the
 Icarus plant (tests/rtl/plant.sv, behavioural) the trims land within 0.01 Ip of both targets
 (case bringup). Still open: whether the PFD, pumps and filter behave so on transistors (the
-HOLD's drift, the kick's share of Cp); the model helper's logic bench and the spe bench judge it.
+HOLD's drift, the kick's share of Cp); the model's logic bench and the spe bench judge it.

@@ -1,7 +1,7 @@
 # settle and cycles: over the stage's budget (10 and 4 core-minutes a corner)
 
-What failed: the budget of brief loop3 (R8): settle about 10 core-minutes a corner for both cases,
-cycles about 4. Measured on h/loop2 (blocks of main 5f1cb70, 2026-12-20, one ngspice thread a run,
+What failed: the budget set for the loop benches' third pass (R8): settle about 10 core-minutes a corner for both cases,
+cycles about 4. Measured on the blocks of main 5f1cb70 (the work merged at b07f5ac, 2026-12-20, one ngspice thread a run,
 two runs side by side on the shared machine; schematic, settle's oscillator and divider the phase
 model):
 | bench, corner | run (simulated ns, wall s) | bench wall |
@@ -38,18 +38,18 @@ Attempts:
    (time points to that window: 49 % at tt int, 46 % frac, 43 % ss int).
 
 4. cycles with a 5 ps largest step (the divider's note div-loop-step.md ran 100 ns of lock_tt at 5 ps):
-   at tt the whole deck stopped at 38.0 ns ("cause unrecorded"; h/loop2 after 5bef02c, 2026-12-20), so
-   its chgtol repeat would double the run; the repeat was stopped by hand and cycles keeps 4 ps. At
+   at tt the whole deck stopped at 38.0 ns ("cause unrecorded"; after commit 5bef02c, 2026-12-20), so
+   its chgtol repeat would double the run; the repeat was stopped and cycles keeps 4 ps. At
    ff the 4 ps deck itself stopped at 22.0 ns and its repeat took 1079 s (cycles-ff-first-edge.md).
 
 Open: even stopped at LOCK plus 32 cycles, settle needs about 12 to 15 core-minutes a case at tt; the
 budget would need the fractional case at one corner and a shorter tail, or more of the stage's 140
 core-minutes. Not changed in the bench: the tail (TAIL_TAUS = 1, the issue's "long enough for the
-locked loop's integral tail") and the cases at every corner; both are the lead's call.
+locked loop's integral tail") and the cases at every corner; both are decisions for the loop's plan.
 
-## Fourth pass (h/settle4, 2026-12-21): back in the whole run, still over the budget
+## Fourth pass (2026-12-21, the work merged at b19602a): back in the whole run, still over the budget
 
-Brief settle4: the bench named `settle` again, in the whole run, at about 12 core-minutes a case and
+Fourth pass's aim: the bench named `settle` again, in the whole run, at about 12 core-minutes a case and
 at most 30 wall minutes a corner; cases int at every corner and frac at tt. Changed in the bench:
 - no tail after the judged cycles (TAIL_TAUS = 0): the run ends 33 cycles after LOCK; the reasons,
   from the locked loop's two poles and the drift carried over one tau, are beside TAIL_TAUS in
@@ -64,8 +64,8 @@ at most 30 wall minutes a corner; cases int at every corner and frac at tt. Chan
   whatever the start) gear at xtrtol 2 before xtrtol 1 (which cost 2.5 times as much), and no
   `resume` after an error stop (settle-resume-after-stop.md).
 
-Measured (designing runs, h/settle4 2b9f08d..098abad, one ngspice thread a run; the machine carried
-seven to nine runs of the lead and other helpers, so a time point cost about 40 ms against the 19 ms
+Measured (designing runs, commits 2b9f08d..098abad, one ngspice thread a run; the machine carried
+seven to nine other ngspice runs, so a time point cost about 40 ms against the 19 ms
 of the second pass; schematic, oscillator and divider the phase model):
 | run | loop deck: simulated ns, time points, s to LOCK, s in all | bench s |
 |---|---|---|
@@ -86,8 +86,8 @@ judgement. Open: the budget (12 core-minutes a case) is met only on an unloaded 
 the final runs' figures are below.
 
 Final runs (`signoff sim signoff/alpcap.toml settle --corner X --out build/signoff/settle_X`, the
-three side by side, h/settle4 f3793e5, 2026-12-21 04:30 to 05:15 UTC, about five other signoff runs
-of the lead and helpers on the machine; schematic, oscillator and divider the phase model):
+three side by side, commit f3793e5, 2026-12-21 04:30 to 05:15 UTC, about five other signoff runs
+of other work on the machine; schematic, oscillator and divider the phase model):
 | corner, case | lock_flag | freq_error_ppm | held (window) | t_lock | simulated | loop deck (time points) |
 |---|---|---|---|---|---|---|
 | tt int | 1 | 12.54 | 8.1 ps (30) | 384.8 ns | 516.8 ns | 1067 s (28413) |

@@ -1,7 +1,7 @@
 # settle: at ff the loop locks, then walks out of the narrow window (the preset fine code)
 
 What failed: bench settle, case int, ff (`signoff sim signoff/alpcap.toml settle --corner ff`,
-h/loop2 5bef02c, main 5f1cb70's blocks, 2026-12-20; schematic: pfd, cp1, cp2, cp3, lf, bias, wdet
+commit 5bef02c, main 5f1cb70's blocks, 2026-12-20; schematic: pfd, cp1, cp2, cp3, lf, bias, wdet
 transistors, oscillator and divider the phase model). ACQ went off at 288.7 ns and LOCK rose at
 352.7 ns, but over the last 32 cycles of the 849.5 ns run the phase error sat at -74.1 ps (DIV early)
 and still drifted -67 ps/us, WIN_N was low at every REF edge (0 of 33): lock_flag = 0;
@@ -21,31 +21,31 @@ loop held -6.6 and -2.0 ps.
 Fix: open (one attempt recorded: this run). What the bench needs is a fine code that does not rest on
 a few cycles of held-source current: the charge deck run until its per-cycle figure settles (a 24-cycle
 copy at ff: see below), or the fine code from the loop's own lock-mode phase error, as the logic's fine
-trim would find it. Not given SETTLE_FINE by hand: that would stand in for the measurement.
+trim would find it. Not given SETTLE_FINE: that would stand in for the measurement.
 
-The 24-cycle copy of the ff charge deck (the run folder's charge.sp with 24 cycles, /tmp, not kept;
+The 24-cycle copy of the ff charge deck (the run folder's charge.sp with 24 cycles, a scratch folder, not kept;
 379 s): the per-cycle charges keep wandering with a period of about 8 cycles (VC -0.34 ... +0.37 fC,
 VZ -0.26 ... +0.30 fC); their mean over cycles 8 to 23 is -0.032 fC a cycle (-7.9 nA: fine code about
 286, not 440). 154 codes are 40 nA, about 80 ps of static error in lock: the -74 ps the loop showed.
-Bench change (h/loop2 after 5bef02c): the charge deck runs 24 cycles and averages the last 16
+Bench change (after commit 5bef02c): the charge deck runs 24 cycles and averages the last 16
 (N_CHARGE, N_MEAS); not yet rerun in the loop at any corner (the deck costs about three times the
 8-cycle one: 379 s at ff against 89 to 108 s). The wander itself (a period of about 8 reference
 cycles, +-0.3 fC, with VC and VZ held) is for the pump and bias owners to read: a servo in cp1..cp3
 or the bias ringing at ff would look like this.
-Check of the changed deck at tt (`signoff sim ... settle --corner tt` with no case, h/loop2 2d4af06, 2026-12-20):
+Check of the changed deck at tt (`signoff sim ... settle --corner tt` with no case, commit 2d4af06, 2026-12-20):
 fine code 307 (-0.050 fC a cycle, -12.6 nA), against 297 from the 8-cycle deck that locked at tt;
 the charge deck took 310 s (108 s before).
 
-Outcome (h/settle4, 2026-12-21, the blocks of main ad78778, whose detector changed after 5f1cb70):
+Outcome (2026-12-21, the work merged at b19602a, the blocks of main ad78778, whose detector changed after 5f1cb70):
 - The 24-cycle charge deck at 4 ps (the run folder's charge.sp, `SETTLE_CASES=none`, ff): fine 287
   (-0.032 fC a cycle); the per-cycle charges still wander (VC +-0.35 fC with a period of about
   8 cycles, VZ drifting from +0.29 to -0.25 fC over the 24 cycles). At tt the same deck gave 298.
-- The same deck at the loop deck's own settings (trtol 2, 100 ps largest step; a copy under /tmp):
+- The same deck at the loop deck's own settings (trtol 2, 100 ps largest step; a copy in a scratch folder):
   +0.0225 fC a cycle, fine 234 at ff; at tt -0.044 fC, fine 300. The single cycles' charges there
   alternate in sign (+-0.2 fC at ff: charge put on one side of a cycle's boundary is missing on the
   other), so pairs of cycles carry the scatter.
 - The loop at ff with fine 234 (SETTLE_FINE set to that deck's figure while designing; run x_ff,
-  h/settle4 2b9f08d's working state, gear at xtrtol 2 after the trap stop): ACQ off 288.8 ns, LOCK
+  the working state at commit 2b9f08d, gear at xtrtol 2 after the trap stop): ACQ off 288.8 ns, LOCK
   352.7 ns, the 32 cycles after LOCK at +1.48 ps mean, +3.6 ps/us drift, 2.8 ps held, WIN_N 33 of 33:
   lock_flag 1, freq_error_ppm 3.6. The 4 ps deck's 287 would have left about 53 codes x 0.26 nA =
   14 nA, some -27 ps more. So the charge deck now runs at the loop deck's settings (settle.py,

@@ -1,6 +1,6 @@
 # settle: ACQ goes off but LOCK never rises at tt (integer case)
 
-What failed (bench settle, case int, tt, blocks as on main at 665c7c1, commit 5377967 of h/loop,
+What failed (bench settle, case int, tt, blocks as on main at 665c7c1, commit 5377967,
 2026-12-20; schematic: pfd, cp1, cp2, cp3, lf, bias, wdet transistors, oscillator and divider the phase
 model): N = 16, started 1.5 % high with DIV 288 ps late. ACQ went off at 299.6 ns (48 narrow hits); LOCK
 never rose in the 1135 ns run. Over the last 32 cycles the REF-to-DIV phase error sat at 97 ps (DIV
@@ -14,12 +14,12 @@ needs about 110 ps of static phase error: far outside the 20 ps narrow window, s
 16 hits never come after the mode switch (the same as lock_tt's attempt 1,
 loop-lock-mode-vz-drift.md). lock_tt passes only with the sink trim preset at 0x40.
 
-Fix: the fine trim into VZ (bias F0..F8, the pump helper's redesign, F3/F4 of the review) and the
+Fix: the fine trim into VZ (bias F0..F8, the pumps' redesign, F3/F4 of the review) and the
 switching-charge repairs; the bench then presets the fine code where the pumps' measured net charge at
 zero phase error puts it (benches/settle/settle.py, fine_code). Open until those blocks land in main.
 The bench is not given the 0x40 preset: that would stand in for a trim the design doesn't have.
 
-Later (same day, h/loop c420c56 with main 322dad2 merged: pumps and bias with the Ip DAC, segmented
+Later (same day, commit c420c56 with main 322dad2 merged: pumps and bias with the Ip DAC, segmented
 trims and the fine trim into VZ, second-cut oscillator, TSPC divider, filter rescaled): the bench
 measured the pumps' net charge at zero phase error in lock mode, -30.45 nA (-0.122 fC a cycle), and the
 fine trim's step, 0.247 nA a code, and preset the fine code at 379. Case int at tt then locked: ACQ off

@@ -12,7 +12,7 @@ Cause: the detector's and window detector's picosecond edges need the tight erro
 and REF's edges arrive; between the edges the deck is quiet, and there trtol = 1 only costs steps.
 The stop itself is not pinned down further ("cause unrecorded" at a DIV edge from the dac_bridge).
 
-Fix: `.options xtrtol=3` (with the lead's chgtol=1e-16 and abstol=1e-10), 100 ps largest step:
+Fix: `.options xtrtol=3` (with lock_tt's chgtol=1e-16 and abstol=1e-10), 100 ps largest step:
 16.9 s for the same 60 ns (1943 points), DIV's edges within 0.35 ps and VC within 0.05 mV of the
 xtrtol=1 run; xtrtol=2 gave 24.5 s (0.29 ps), xtrtol=5 17.0 s (1.0 ps), reltol=2e-3 alone 21.5 s
 (0.31 ps). Open: whether xtrtol=3 holds at ss and ff (the bench fails, never passes, if it stops).
@@ -29,10 +29,10 @@ that stops with "cause unrecorded" with xtrtol=1, then with xtrtol=1 and 97 ps; 
 On the merged blocks (c420c56) the integer case at tt ran 1137.5 ns in 977 s (48097 points, xtrtol=2,
 no repeat), 0.86 s a simulated ns, with 13 d_cosim time reversals (settle-cosim-time-reversal.md).
 
-Third pass (h/loop2, blocks of main 5f1cb70: rebuilt PFD and window detector, 2026-12-20): the loop deck
+Third pass (blocks of main 5f1cb70, the work merged at b07f5ac: rebuilt PFD and window detector, 2026-12-20): the loop deck
 now starts from the rest deck's .ic (no power-up) with the d_osc at half rate. A 60 ns copy of case
 int's deck at tt (run folder of `signoff sim signoff/alpcap.toml settle --corner tt` with
-SETTLE_TSTOP=60e-9, copied under /tmp, not kept; one other run beside it):
+SETTLE_TSTOP=60e-9, copied in a scratch folder, not kept; one other run beside it):
 | options (abstol 1e-10 chgtol 1e-16 in all) | largest step | result | points (acc./rej.) | wall |
 |---|---|---|---|---|
 | xtrtol=2 (the bench's) | 100 ps | 60 ns | 4245 / 1728 | 114 s |
@@ -47,7 +47,7 @@ latches switch, one every 60 ps between), at about 19 ms a point: 1.9 s a simula
 blocks: 250 a cycle). The bench keeps xtrtol=2 at 100 ps; what it can still cut is simulated time
 (the pause at LOCK: settle.py's docstring).
 
-Fourth pass (h/solver on main 7c5f8bc, 2026-12-21): a 60 ns copy of case int at tt with chgtol 3e-16,
+Fourth pass (blocks of main 7c5f8bc, 2026-12-21): a 60 ns copy of case int at tt with chgtol 3e-16,
 1e-15 (trap or gear) or the default stopped before 0.8 ns, with chgtol 1e-16 and reltol 2e-3 at the
 first comparison (4.91 ns), and with 1e-16 for 2 ns and 1e-15 after (changed in the control section)
 also at 4.91 ns; chgtol 1e-16 stays in every setting of SOLVER (doc/failures/loop-benches-chgtol.md).

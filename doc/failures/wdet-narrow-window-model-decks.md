@@ -12,5 +12,5 @@ as of commit c0253e7, the first cut):
 Cause: the first-cut detector compares UP OR DN (which lasts t_rst even at zero error) with a tap
 delay (F5); t_rst grows with the wire loads and at ss. The asymmetry at ss is not pinned down.
 
-Fix: the window detector's redesign (the net pulse UP XOR DN, F5) is another helper's; open. In the
+Fix: the window detector's redesign (the net pulse UP XOR DN, F5) is the window detector's own work; open. In the
 model a shut window is taken as 0 and named in the bench's log ("note: pfd: ...").
