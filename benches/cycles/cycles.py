@@ -256,11 +256,10 @@ def main():
         deck.append(".ic " + " ".join(ics[k:k + 6]))
     deck += ["* trap, xtrtol 7 (below) and abstol 1e-10 (benches/logic_cosim.inc) as the loop decks, a 4 ps",
              "* largest step (5 ps stopped this deck at the TSPC divider's first cell, doc/failures/",
-             "* loop-tspc-timestep.md). KLU: the same matrix factored by ngspice's KLU instead of Sparse 1.3",
-             "* (about 6 % less time on the whole deck; no .noise in this bench, which KLU would break).",
+             "* loop-tspc-timestep.md). Sparse 1.3, ngspice's default solver: with KLU the deck stopped at",
+             "* 32.44 ns at tt and ss alike, 'trouble with node xb_acq.n_m0_g' (doc/failures/ci-time-cpu.md).",
              "* No uic: the operating point with every .ic node held gives the devices' internal nodes",
              "* (doc/failures/cycles-start-kick.md).",
-             ".options klu",
              "CHGTOL_LINE",
              f".options {OPTS}" if OPTS else "* no further options",
              f".tran {STEP} {t_stop:.6e} 0 {STEP}",
