@@ -6,9 +6,58 @@ SHELL := /bin/bash
 ROOT  := $(CURDIR)
 BUILD := $(ROOT)/build
 
-.PHONY: all build setup loop test own-tests signoff pending plots results clean
+.PHONY: all help build setup loop test own-tests signoff pending plots results clean
 
 all: build
+
+# Every target in a line (tests/records/test_help.sh checks that each target of this Makefile is named
+# here; a pattern target's % is written as an upper-case word).
+help:
+	@echo "make help                 this list"
+	@echo "make all, make build      the logic's Icarus images and pllsim (default target)"
+	@echo "make setup                checks and installs what the project uses (apt packages too)"
+	@echo "make loop                 the main job: the whole transistor loop at tt (signoff sim lock_tt)"
+	@echo "make test                 every test: the whole signoff run, beside it the project's own tests, the pending list"
+	@echo "make own-tests            the project's own tests alone (logic, pllsim, d_cosim, records)"
+	@echo "make signoff              signoff run signoff/alpcap.toml (the whole run)"
+	@echo "make pending              prints signoff/pending"
+	@echo "make results              doc/results.md, doc/ci-time.md, README's results and doc/review.md from the last whole run"
+	@echo "make records              doc/review.md, README's results table and doc/failures/README.md from the committed records"
+	@echo "make plots                plots/lock_tt.png from the last whole run's lock_tt"
+	@echo "make clean                removes build/"
+	@echo "make sim-BENCH-CORNER     one signoff bench at one corner (tt, ss, ff), e.g. make sim-osc-ss"
+	@echo "make sizing               doc/sizing/tables.md from bench sizing at six corner-temperature runs"
+	@echo "make lf                   the filter's preset switches: leakage and settling runs"
+	@echo "make rtl-lint             Verilator lint of the logic"
+	@echo "make rtl-test             the logic's Icarus benches and planted bugs"
+	@echo "make rtl-reset            the reset bench through signoff (tt)"
+	@echo "make model                builds pllsim"
+	@echo "make model-test           pllsim's unit tests"
+	@echo "make model-loop           pllsim on the plan's loop (tests/cases/loop_plan_n16.txt)"
+	@echo "make model-tt, model-ss, model-ff   the model bench at one corner"
+	@echo "make model-logic          pllsim's logic bench through signoff"
+	@echo "make model-plot-CORNER    plots/model_step_CORNER.png from the model bench's run"
+	@echo "make settle-build         the settle bench's Icarus image"
+	@echo "make settle-tt, settle-ss, settle-ff   the settling run at one corner"
+	@echo "make settle-plot-CORNER   plots/settle_CORNER.png from that corner's settle run"
+	@echo "make cycles-tt, cycles-ss, cycles-ff   ten reference cycles of the whole transistor loop at one corner"
+	@echo "make div, div-tt, div-ss, div-ff       the divider's bench (all corners, or one)"
+	@echo "make div-leak-tt, div-leak-ss, div-leak-ff   off current a fin and FO4 delay"
+	@echo "make div-ff-125           the divider's bench at ff, 125 C"
+	@echo "make pump-benches         pump, charge, dac, bias_start at tt, ss, ff"
+	@echo "make pump-BENCH-CORNER    one of them at one corner (PUMP_AT=temp=125 adds --at)"
+	@echo "make osc-tt, osc-ss, osc-ff   the oscillator bench at one corner and three temperatures"
+	@echo "make osc-datasheet        bench osc at every corner and temperature end, then doc/vco-datasheet.md"
+	@echo "make osc-datasheet-doc    doc/vco-datasheet.md again from the kept run folder"
+	@echo "make tuning               bench osc_tuning at tt, ss, ff, then plots/tuning_*.png"
+	@echo "make tuning-plots         plots/tuning_*.png again from the kept run folder"
+	@echo "make agree-tt, agree-ss, agree-ff   bench agree at one corner"
+	@echo "make agree-plot-CORNER    plots/agree_CORNER.png from bench agree's run"
+	@echo "make lock-codes           benches/lock_codes.inc from the model bench at tt"
+	@echo "make pfd-tt, pfd-ss, pfd-ff, wdet-tt, wdet-ss, wdet-ff   the detector's block benches"
+	@echo "make pfd-gatecap, wdet-ramp   their sizing sweeps at every corner"
+	@echo "make pfd-skew-tt, pfd-skew-ss, pfd-skew-ff, pfd-skew-ends   the pfd's dummy-load sizing bench"
+	@echo "make pfd-skew-late-tt, pfd-skew-late-ss, pfd-skew-late-ff   its pair skews late in the run"
 
 setup:
 	bash tools/setup.sh
@@ -26,6 +75,7 @@ own-tests: build
 	bash tests/rtl/run.sh
 	$(MAKE) -f model/Makefile check
 	bash tests/cosim/run.sh
+	bash tests/records/run.sh
 
 signoff: build
 	signoff run signoff/alpcap.toml
@@ -39,12 +89,15 @@ pending:
 SUBMAKE = make
 # The project's own tests run beside the sign-off run, not before it: they take one core (the logic's
 # Icarus bench alone about 7 minutes) while the whole run's wall time is its longest bench's (review
-# R8); their log is printed after it and any failure of theirs fails the target.
+# R8); their log is printed after it and any failure of theirs fails the target. The sign-off run
+# goes in a subshell of its own, whose `times` after it (user and sys of every process the run waited
+# for, the own tests not among them) is build/signoff/alpcap.cpu, the CPU total of tools/ci_table.py.
 test: setup build
 	@set -o pipefail; status=0; mkdir -p $(BUILD); \
 	( s=0; bash tests/rtl/run.sh || s=1; $(SUBMAKE) -f model/Makefile check || s=1; \
-	  bash tests/cosim/run.sh || s=1; exit $$s ) > $(BUILD)/own-tests.log 2>&1 & own=$$!; \
-	signoff run signoff/alpcap.toml 2>&1 | tee $(BUILD)/signoff.log || status=1; \
+	  bash tests/cosim/run.sh || s=1; bash tests/records/run.sh || s=1; exit $$s ) > $(BUILD)/own-tests.log 2>&1 & own=$$!; \
+	( signoff run signoff/alpcap.toml 2>&1 | tee $(BUILD)/signoff.log; s=$$?; \
+	  times > $(BUILD)/signoff/alpcap.cpu; exit $$s ) || status=1; \
 	wait $$own || status=1; \
 	echo "== the project's own tests, run beside the sign-off run (build/own-tests.log):"; \
 	cat $(BUILD)/own-tests.log; \
@@ -61,15 +114,32 @@ sim-%: build
 # doc/results.md from the last whole run (`make signoff` or `make test`): tools/results.py copies
 # signoff's own spec/table.md and spec/values.csv under a header naming the run's commit and date.
 # doc/ci-time.md, the CI time table (review R8), from the same run's folders (tools/ci_table.py).
+# The run's commit is read from the run's folder (tools/records.py run-commit: the commit whose files
+# match the inputs that signoff's report.json lists), never HEAD at the time this target runs; its
+# date is the report's. Then the records that rest on them (make records).
+RUN_DIR := $(BUILD)/signoff/alpcap
 results:
-	python3 tools/results.py $(BUILD)/signoff/alpcap/spec "$$(git rev-parse --short HEAD)" "$$(date -u -r $(BUILD)/signoff/alpcap/spec/values.csv +%Y-%m-%d)" > doc/results.md.new
-	mv doc/results.md.new doc/results.md
-	python3 tools/ci_table.py $(BUILD)/signoff/alpcap/spec "$$(git rev-parse --short HEAD)" "$$(date -u -r $(BUILD)/signoff/alpcap/spec/values.csv +%Y-%m-%d)" > doc/ci-time.md.new
-	mv doc/ci-time.md.new doc/ci-time.md
+	@set -e; c=$$(python3 tools/records.py run-commit $(RUN_DIR)); d=$$(python3 tools/records.py run-date $(RUN_DIR)); \
+	echo "the whole run of $$d at commit $$c"; \
+	python3 tools/results.py $(RUN_DIR)/spec "$$c" "$$d" > doc/results.md.new; \
+	python3 tools/ci_table.py $(RUN_DIR)/spec "$$c" "$$d" > doc/ci-time.md.new; \
+	mv doc/results.md.new doc/results.md; mv doc/ci-time.md.new doc/ci-time.md
+	$(SUBMAKE) --no-print-directory records
+
+# The records generated from committed files: doc/review.md (tools/review.py: doc/review.src.md with
+# its figures from doc/results.md), README's results table (tools/results.py readme: from doc/results.md
+# and doc/ci-time.md) and doc/failures/README.md (tools/failures_index.py: each note's title line).
+# tests/records/run.sh fails when any of them differs from what these commands write.
+.PHONY: records
+records:
+	python3 tools/review.py doc/review.src.md doc/results.md > doc/review.md.new && mv doc/review.md.new doc/review.md
+	python3 tools/results.py readme README.md doc/results.md doc/ci-time.md
+	python3 tools/failures_index.py doc/failures > doc/failures/README.md.new && mv doc/failures/README.md.new doc/failures/README.md
 
 # The lock transient from the lock_tt run that `make loop` (or `make test`) leaves in build/signoff/.
 plots:
 	/usr/bin/python3 tools/plot_lock.py $(BUILD)/signoff/alpcap.sim.lock_tt/spec/lock_tt/tt/lock_wave.txt plots/lock_tt.png
+	python3 tools/records.py stamp-png plots/lock_tt.png "bench lock_tt, corner tt, schematic: run of $$(date -u +%F) at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches rtl || echo ' with uncommitted changes')"
 
 clean:
 	rm -rf build
@@ -155,6 +225,7 @@ cycles-tt cycles-ss cycles-ff: cycles-%: build
 settle-plot-%:
 	/usr/bin/python3 benches/settle/plot_settle.py $(BUILD)/signoff/settle_$*/spec/settle/$* plots/settle_$*.png \
 	  "bench settle, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): pfd, cp1, cp2, cp3, lf, bias, wdet transistors; oscillator and divider the phase model"
+	python3 tools/records.py stamp-png plots/settle_$*.png "bench settle, corner $*: run of $$(date -u +%F) at commit $$(git rev-parse --short HEAD)"
 # Divider (spice/div.sp), block bench benches/div.sp at each corner: every extension transition at
 # the corner's top frequency (6.6 / 8 / 9.5 GHz at ss / tt / ff) and at 2 GHz, power and delay at
 # 4 GHz, N = 16. About 10 core-minutes a corner. div-leak-CORNER: off current a fin and FO4 delay.
@@ -187,16 +258,36 @@ osc-tt osc-ss osc-ff: osc-%:
 	signoff sim signoff/alpcap.toml osc --corner $* --at temp=-40,25,125 -j 2 --out $(BUILD)/signoff/osc-$*
 
 # All nine corner-temperature runs of osc, and doc/vco-datasheet.md generated from them.
+# Each run's folder keeps sources.commit: HEAD when the run started, or "uncommitted" when the
+# oscillator's sources (tools/records.py OSC) differed from it; the generated files carry it as their
+# stamp "sources at commit C" (tests/records/test_generated.py), and an uncommitted one stops them.
+OSC_SRC := spice/vco.sp spice/buf.sp spice/div.sp benches/osc.sp benches/osc.inc benches/osc_tuning.sp
+SRC_COMMIT = { git diff --quiet HEAD -- $(OSC_SRC) && git rev-parse --short HEAD || echo uncommitted; }
+.PHONY: osc-datasheet-doc tuning-plots
 osc-datasheet:
+	mkdir -p $(BUILD)/signoff && $(SRC_COMMIT) > $(BUILD)/signoff/osc-all.commit
+	date -u +%F > $(BUILD)/signoff/osc-all.date
 	signoff sim signoff/alpcap.toml osc --corner tt,ss,ff --at temp=-40,25,125 -j 2 --out $(BUILD)/signoff/osc-all
+	cp $(BUILD)/signoff/osc-all.commit $(BUILD)/signoff/osc-all/sources.commit
+	cp $(BUILD)/signoff/osc-all.date $(BUILD)/signoff/osc-all/run.date
+	$(SUBMAKE) --no-print-directory osc-datasheet-doc
+osc-datasheet-doc:
 	python3 tools/osc_datasheet.py $(BUILD)/signoff/osc-all doc/vco-datasheet.md \
-	  --run "signoff sim signoff/alpcap.toml osc --corner tt,ss,ff --at temp=-40,25,125, $$(date +%F), commit $$(git rev-parse --short HEAD)"
+	  --run "signoff sim signoff/alpcap.toml osc --corner tt,ss,ff --at temp=-40,25,125 -j 2, $$(cat $(BUILD)/signoff/osc-all/run.date)" \
+	  --sources-commit "$$(cat $(BUILD)/signoff/osc-all/sources.commit)"
 
 tuning:
+	mkdir -p $(BUILD)/signoff && $(SRC_COMMIT) > $(BUILD)/signoff/tuning.commit
+	date -u +%F > $(BUILD)/signoff/tuning.date
 	signoff sim signoff/alpcap.toml osc_tuning --corner tt,ss,ff -j 2 --out $(BUILD)/signoff/tuning
-	set -e; for c in tt ss ff; do \
+	cp $(BUILD)/signoff/tuning.commit $(BUILD)/signoff/tuning/sources.commit
+	cp $(BUILD)/signoff/tuning.date $(BUILD)/signoff/tuning/run.date
+	$(SUBMAKE) --no-print-directory tuning-plots
+tuning-plots:
+	set -e; c0=$$(cat $(BUILD)/signoff/tuning/sources.commit); d0=$$(cat $(BUILD)/signoff/tuning/run.date); \
+	for c in tt ss ff; do \
 	  $(PLOT_PY) tools/plot_tuning.py $(BUILD)/signoff/tuning/spec/osc_tuning/$$c/run.log plots/tuning_$$c.png \
-	    --caption "bench osc_tuning (benches/osc.sp, full = 1), $$c, $$(date +%F), commit $$(git rev-parse --short HEAD)"; \
+	    --caption "bench osc_tuning (benches/osc.sp, full = 1), $$c, $$d0, commit $$c0" --sources-commit "$$c0"; \
 	done
 
 # The bench agree (model against the whole transistor deck's phase step, row agreement; the whole
@@ -209,6 +300,7 @@ agree-tt agree-ss agree-ff: agree-%: model
 agree-plot-%:
 	/usr/bin/python3 benches/model/plot_agree.py $(BUILD)/signoff/alpcap.sim.agree/spec/agree/$*/agree_compare.txt plots/agree_$*.png \
 	  "bench agree, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): whole transistor deck (schematic) against pllsim (model) from the deck's state, 100 ps REF step, acquisition mode; step_error_pct = $$(sed -n 's/^step_error_pct = //p' $(BUILD)/signoff/alpcap.sim.agree/spec/agree/$*/command.log)"
+	python3 tools/records.py stamp-png plots/agree_$*.png "bench agree, corner $*: run of $$(date -u +%F) at commit $$(git rev-parse --short HEAD)"
 
 # lock_tt's start (benches/lock_codes.inc, generated; its header names the run, commit and date): the
 # model bench's measurements at tt and pllsim's calibration of the logic, then the loop in lock until
@@ -252,3 +344,4 @@ pfd-skew-late-tt pfd-skew-late-ss pfd-skew-late-ff:
 model-plot-%:
 	/usr/bin/python3 benches/model/plot_step.py $(BUILD)/signoff/alpcap.sim.model/spec/model/$*/step_16_to_17.6.txt plots/model_step_$*.png \
 	  "bench model, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): pllsim (model) on the blocks' measured parameters, searched lock, step N 16 -> 17.6"
+	python3 tools/records.py stamp-png plots/model_step_$*.png "bench model, corner $*: run of $$(date -u +%F) at commit $$(git rev-parse --short HEAD)"

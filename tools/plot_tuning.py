@@ -8,8 +8,12 @@ The caption names the bench, corner, date and commit of the run (the Makefile ta
 A point whose frequency was not measured (f < 0) is left out and counted in the caption; a log with
 no tune lines is an error (exit 1)."""
 import argparse
+import os
 import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import records  # noqa: E402  (the stamp)
 
 import matplotlib
 matplotlib.use("Agg")
@@ -40,7 +44,11 @@ def main():
     ap.add_argument("log")
     ap.add_argument("png")
     ap.add_argument("--caption", default="")
+    ap.add_argument("--sources-commit", required=True,
+                    help="the commit of the run's sources (the Makefile's tuning target records it)")
     args = ap.parse_args()
+    if not re.fullmatch(r"[0-9a-f]{7,40}", args.sources_commit):
+        sys.exit(f"plot_tuning: '{args.sources_commit}' is not a commit (the run's sources had uncommitted changes?)")
     table, missing = read_table(args.log)
     if not table:
         sys.exit(f"plot_tuning: no tune lines in {args.log}")
@@ -65,6 +73,7 @@ def main():
     fig.suptitle(f"vco tuning, transistors (schematic): {args.caption}{note}. "
                  "Shaded 2.5..5.0 GHz, dotted 2.27 and 5.5 GHz", fontsize=8)
     fig.savefig(args.png)
+    records.png_write_stamp(args.png, f"{args.caption}; sources at commit {args.sources_commit}")
 
 
 if __name__ == "__main__":

@@ -38,3 +38,8 @@ tt, ss and ff, none repeated. The first comparison's phase error is now 35.6 / 3
 tt / ss / ff against PHASE0's 40 ps (94 ps at tt with the kicked start, the open point of
 cycles-divider-start.md: the kick, not the loads on DIVOUT, moved DIV's first rise), falling to
 1.7 / 3.4 / -2.8 ps at the tenth; VC's step over the first cycle +0.447 / +0.760 / +0.317 mV.
+
+Open (from the pending list, where it failed nothing): with uic every node left out of .ic starts at
+0 V, VDD and the models' internal nodes included. cycles and the model's detector deck now start from
+a held operating point; settle's loop decks (uic, source-driven nets left out of .ic) and agree's held
+pre-run (uic, VDD ramped) have not been checked for the same kick.

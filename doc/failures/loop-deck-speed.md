@@ -175,3 +175,10 @@ What a device costs (2026-12-21, ngspice -b in a scratch folder beside six other
 lvt inverters (600 BSIM-CMG devices) for 2 ns at a 5 ps step took 3052 iterations and 19.9 s of matrix
 load, about 11 us a device evaluation; ngspice's own figures for lock_tt put 87 % of its time in the
 matrix load (whole run of bf8a9c7: 5393 of 6169 s). Fewer devices a time point is what remains.
+
+Open (from the pending list, where it failed nothing): the whole deck stops with "timestep too small"
+at every chgtol above 1e-16 unless breakpoints hold the step small at the PFD's reset ("cause
+unrecorded", 71 to 93 ps after REF edges: eighth finding); lock_tt runs the default chgtol with two
+breakpoint sources (run b2 ran its 450 ns), and cycles at ff since commit afdd81b
+(doc/failures/ci-time-cpu.md); the cause inside the switching is open; settle and cycles repeat a
+stopped run with tighter error control.

@@ -50,3 +50,8 @@ deck's own drift after the release and drops the model's, so the bench compares 
 same state instead. Dev runs before the final form (uncommitted): ss 7.21 % (a 94 ns deck, 14 ns
 hold, 16 edges, no start correction), tt 10.85 % (12 edges, the default reltol). Open: the cause of
 tt's faster recovery in the deck (about 10 % of the step).
+
+Open (from the pending list, where it failed nothing): the model bench's oscillator table has four VC
+points and interpolates bands 19, 21 and 22 from bands 0, 16 and 31; the chosen band runs 1.2 / 1.6 /
+0.1 % fast at its searched VC at tt / ss / ff. agree measures the band's own curve; the model's rows
+and benches/lock_codes.inc's VC still rest on the coarse table.

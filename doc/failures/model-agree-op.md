@@ -24,3 +24,7 @@ without the filter solved in 4 s at 0.36253 and at 0.36418 V. Cause: the filter'
 middle nodes float between two off devices (as measure_lf's comment says of the pumps deck at ff).
 Fix: the second try leaves the filter out; its two middle nodes (0.15 fF each) then start the whole
 deck at 0 V, VC and VZ at their own .ic. At tt and ss the first try solved in the final runs.
+
+Open (from the pending list, where it failed nothing): the filter's preset-switch stacks leave middle
+nodes floating between two off devices, and at ff an operating point of bias, pumps and filter failed
+in four tries; agree tries without the filter; other operating-point decks at ff may meet it.

@@ -60,3 +60,8 @@ Outcome (2026-12-21, the work merged at b19602a, the blocks of main ad78778, who
 Open: a fine code measured to a few picoseconds of static error needs a charge figure below the
 solver's charge tolerance (settle-charge-resolution.md) or the loop's own fine trim run for thousands
 of cycles; neither fits the bench's budget. Met at every corner in the runs listed in settle-cost.md.
+
+Margins (from the pending list, where they failed nothing; the settle runs of commit f3793e5): settle_flag
+is met at tt, ss and ff, but ss held 28.1 ps of the 30 ps window with a fine code whose charge deck
+resolves 15 codes (19 ps) there, and the fractional case's 206.7 ps held (500 ps window) is mostly the
+MASH's excursion in the drift fit (settle-cost.md).

@@ -1,0 +1,35 @@
+# CI time: the table counted clock time as CPU, and KLU stopped the cycles deck
+
+What failed (review G14): doc/ci-time.md summed each run folder's first-to-last file time and called it
+core-minutes: 304 minutes for the clean-clone CI of a4792c7, whose own CPU time (user + sys of the whole
+`.ci/run`) was 251 minutes. On a machine with more runs than cores a folder's wall time overstates its
+CPU. The table's "ngspice minutes" are clock time too: ngspice's "Total analysis time" ran 10.2 s for
+a deck that had 4.9 s of user time when it shared its core with a busy loop (2026-12-21, a 300-stage
+RC ladder in a scratch folder, `taskset` on one core; alone it read 20.98 s for 19.76 + 1.31 s).
+ngspice 45 prints no processor time (`rusage` has none), and signoff records none for a bench.
+
+Fix (tools/ci_table.py, Makefile): CPU counted from the processes where they can be read after a run:
+- a command bench prints "bench_cpu_s = S" at its end, user + sys of its script and every process it
+  waited for (Python's resource.getrusage, RUSAGE_SELF + RUSAGE_CHILDREN: the ngspice runs and the
+  Icarus logic inside them); benches/cycles/cycles.py prints it, settle.py and measure.py can print
+  the same line;
+- `make test` runs `signoff run` in a subshell and writes bash's `times` after it to
+  build/signoff/alpcap.cpu: user + sys of every process the whole run waited for (the own tests, run
+  beside it, not counted);
+- the table gives wall, ngspice (clock) and CPU minutes per bench and corner, "not recorded" where a
+  bench prints no CPU, and each bench's share of the 200 CPU-minute aim (at its CPU where recorded,
+  else at its wall minutes); tests/records/test_ci_table.py checks it on tests/cases/ci_run.
+Open: the deck benches (osc, lock_tt: ngspice run by signoff itself) have no CPU figure of their own;
+the whole run's total covers them.
+
+The cheap cuts on bench cycles (benches/cycles/cycles.py; the clean-clone CI of a4792c7 had cycles at
+8.8 / 7.5 / 12.8 wall minutes at tt / ss / ff, the ff deck at chgtol 1e-16 with 20 % of its points
+rejected):
+- KLU (`.options klu`; no .noise in these decks): the whole deck stopped at 32.44 ns at tt and at ss
+  alike, "Timestep too small ... trouble with node xb_acq.n_m0_g" (the kit buffer on ACQ), where the
+  same deck with Sparse 1.3 runs its 40.65 ns (commit afdd81b, 2026-12-21, `signoff sim
+  signoff/alpcap.toml cycles --corner tt` and `--corner ss`, two runs side by side; schematic; tt
+  stopped after 265 s of the bench, 237.7 s user + 1.2 s sys; ss after 8199 accepted points, 215 s of
+  ngspice). The stop is a named node, not the "cause unrecorded" that the bench repeats, so the bench
+  failed: KLU is not kept (commit 4bb635f).
+- The breakpoint sources at the PFD's reset at ff, with the default chgtol: see below.

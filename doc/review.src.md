@@ -1,0 +1,79 @@
+# ALPCAP review table
+
+Every finding of the design reviews, with the test or run that covers it in this project, its latest
+figure and the run that made it, and its state. R1..R9: the review of the plan; F1..F13: the review
+of the first cut (transistors at tt, with short runs at ss and ff); C1..C6: the second review of the
+plan (doc/design_review.rst has each case in full); G1..G14: the review of the corners stage.
+"Schematic" means the transistor netlists of spice/ in ngspice through `signoff sim` or `signoff
+run`; "model" means pllsim with parameters measured at the corner.
+
+This file is generated (tools/review.py, `make records`) from doc/review.src.md: every figure that
+{{RUN}} made is filled in from that run's spec/values.csv (through doc/results.md) and named with it;
+the other figures are written with the run that made them (bench, corner, commit, date). Rows not met
+stand in signoff/pending.
+
+## Review of the plan (R1..R9)
+
+| | finding | test or run that covers it | latest figure and run | state |
+|---|---|---|---|---|
+| R1 | Pump legs drift with VC; the tenfold lever removes the integral path | bench pump (benches/pump.sp): each leg and both differences over VC 0.2..VDD-0.2 V | tt: legs within 0.17 %, differences within 0.04 uA; ff: 0.21 %, 0.04 uA; ss at -40 C: 0.41 %, 0.07 uA; ss (125 C): Iup1 1.35 % low at VC = 0.465 V, d_up within 0.27 uA (schematic, `signoff sim ... pump`, 2026-12-20, doc/failures/cp-legs-flat-servo.md attempt 3) | met at tt, ff, ss -40 C; missed at the top of VC at ss 125 C after three attempts (pending) |
+| R2 | A 14 % band can't hold a 10 % move | bench osc prints each band's span at every corner and temperature end; bench model's lock time of 10 % steps within one band from a searched lock | overlap of adjacent bands 23 % or more everywhere (schematic, bench osc, doc/vco-datasheet.md); same-band span from the measured bands 16.4 / 12.1 / 19.5 % (bench model, commits cb31546 and 36f1a3b, 2026-12-20); lock_time {{lock_time@tt}} / {{lock_time@ss}} / {{lock_time@ff}} at tt / ss / ff (model on schematic block decks, {{RUN}}); G7: no fractional step near N = 10 is tried yet | met |
+| R3 | Leakage into VC and VZ is amplified tenfold | bench lf (presets off, 125 C); bench pump's off leakage | filter switches 0.068 nA at most (bench lf); pumps' off leakage 2.9 nA at ss, 125 C, VC = 0.55 V on the first cut; the rebuilt pumps' leakage at the lowest Ip is for the spe bench (next stage) | partly covered (spe: next stage) |
+| R4 | Open-loop trims null DC current, not charge | the fine trim into VZ from EARLY in lock (rtl/finetrim.sv); logic bench case "drifting offset (R4)" | logic bench: the fine trim follows 0 -> 15 nA into VZ over 40 us (model, `pllsim logic`, case passes) | covered in the model; spe (next stage) |
+| R5 | Trim DACs can't reach the mismatch | bench dac (both 8-bit trims, Ip DAC); spe per seed (next stage) | TS, TZ monotonic at tt, range 0.5..1.5 x 0.9 Ip, steps 0.11..0.38 % of Ip (schematic, bench dac, tt, doc/failures/bias-dacs-first-run.md attempt 3); ss sweep stopped at code 225 | partly covered: seeds are the spe bench's (next stage) |
+| R6 | Acquisition phase margin at the fast corner | bench model at tt, ss, ff: pm_acq | least {{pm_acq@tt|min}} / {{pm_acq@ss|min}} / {{pm_acq@ff|min}} at tt / ss / ff (model, {{RUN}}) | met |
+| R7 | The switch to lock mode can leave work for the integral path | bench model: lock time of a 10 % step; logic bench case "mode switch (R7)"; settle's tail after LOCK | logic bench: one switch, no toggling (model); worst lock time {{lock_time|max}} over tt, ss, ff, the switch inside it (model, {{RUN}}); settle judges the tail by the drift over the 32 cycles after LOCK carried over one tau (-27.5 ps/us and 22.6 ps at ss, +3.6 ps/us and 1.3 ps at ff, -12.4 ps/us and 7.1 ps at tt int; bench settle, commit f3793e5, 2026-12-21) | met |
+| R8 | The whole-transistor runs may not fit CI | doc/ci-time.md (generated from the whole run's folders: wall, and CPU where a bench records it; G14); doc/failures/loop-deck-speed.md, settle-cost.md, model-agree-cost.md, model-bench-cost.md, ci-time-cpu.md | the clean-clone CI of a4792c7 (2026-12-21): 3941 s (66 wall minutes) on 8 cores, 251 CPU minutes (user + sys of the whole CI), 304 minutes summed over the folders' wall times, lock_tt the longest bench at 61 minutes (doc/ci-time.md) | missed: over the 200 CPU-minute aim, the 45 wall minutes and the specification's 30-minute CI aim (pending ci-wall-time); the whole deck's stops open |
+| R9 | "Bandwidth" has two meanings | pllsim prints crossover and -3 dB bandwidth, both phase margins with the sampling delay; `pllsim loop FILE` for a loop written as text; tests/model/test_loop.cpp on a known loop | bw_lock over both definitions and every step: {{bw_lock@tt|min}}..{{bw_lock@tt|max}}, {{bw_lock@ss|min}}..{{bw_lock@ss|max}}, {{bw_lock@ff|min}}..{{bw_lock@ff|max}} at tt / ss / ff (model, {{RUN}}); the row is judged on both, within 1.5..4 MHz; G8: read only where the gain trim was made | met at the trim's N and VC; G8 open |
+
+## Review of the first cut (F1..F13)
+
+| | finding | test or run that covers it | latest figure and run | state |
+|---|---|---|---|---|
+| F1 | The oscillator can't reach 5.0 GHz at ss; 5.4:1 needed | bench osc at tt, ss, ff and -40/125 C (rows range_low, range_high, band_overlap) | lowest band at most {{range_low|max}}, highest at least {{range_high|min}}, overlap at least {{band_overlap|min}} over all nine corner and temperature runs (schematic, {{RUN}}); doc/vco-datasheet.md from `make osc-datasheet` (its run and commit in its header) | met |
+| F2 | The loop runs at 1.8 times its planned gain; the gain is curved | bench osc prints KVCO's least and greatest over the usable VC of each band; filter rescaled (Rz 1.9 kohm, Cz 30 pF, Cp 0.79 pF); Ip DAC; model rows after the gain trim | KVCO within +-7.2 % over a band's usable VC at every corner (bench osc, doc/vco-datasheet.md); after the gain trim (Ip 13 / 15 / 12, bench model merged at cced2ea, 2026-12-20) bw_lock {{bw_lock|min}}..{{bw_lock|max}} and bw_acq at most {{bw_acq|max}} at tt / ss / ff (model, {{RUN}}) | KVCO and loop rows met; Ip DAC steps up to 7.1 % (limit 5 %, pending) |
+| F3 | The pumps' switching leaves a net current that swings with VC | bench charge (benches/charge.sp): net current at zero phase error, lock and acquisition | -25.0 nA at tt, -22.4 nA at ss (lock, VC = VZ = 0.35 V; schematic, bench charge, doc/failures/cp-net-charge-pump1.md attempt 3); ff not run | missed (+-5 nA) after three attempts; the fine trim into VZ takes it out in lock (pending) |
+| F4 | Pulsed trims can't cancel a DC error; the preset made the integral path lopsided | fine trim F8..F0 into VZ (spice/bias.sp), stepped in lock from EARLY (rtl/finetrim.sv); lock_tt at the design's mid-codes | fine trim at ss: -170 .. +166 nA over 512 codes, largest step 1.85 nA (3.5 ps), one step of -0.36 nA (schematic, bench dac, attempt 3); lock_tt runs at TS = TZ = 0x80, fine 256 | built; fine trim not monotonic at ss (pending) |
+| F5 | The window detector's narrow window shuts at ff | bench wdet at tt, ss, ff: both windows, both classes, EARLY's offset | narrow 19.0 (ff) / 21..25.1 (ss) / 15.0 ps; wide 160..190 ps; fractional 500..575 ps / 1600..1750 ps (schematic, bench wdet, 2026-12-20, doc/failures/wdet-narrow-window-ss.md) | met |
+| F6 | The divider misdivides at ss when the range extension changes | bench div at tt, ss, ff up to the top band + 10 %, every extension transition | errors = 0 at 8, 6.6, 9.5 GHz and 2 GHz, and at ff 125 C (schematic, bench div, commits fefe683 and 628a972, doc/failures/div-lean-register.md) | met |
+| F7 | The trims can't reach the mismatch | matched devices at higher density; trims switching replica and leg segments together (spice/bias.sp); spe with 8 seeds (next stage) | segmented trims built, range +-50 % of 0.9 Ip (bench dac); seeds not run | open: spe is the next stage |
+| F8 | The pumps lose headroom at ss near the top of VC | bench pump at every corner over the usable VC | see R1: at ss 125 C Iup1 is 1.35 % low at VC = 0.465 V | partly met (pending with R1) |
+| F9 | Pump 1's and pump 3's pulses are aligned only on the bench's equal loads | bench pfd (benches/pfd.sp) at tt, ss, ff on the real loads (cp1, cp2, cp3, bias, lf, wdet) with VC = VZ = VDD/2; benches/sizing/pfd_skew.sp at the usable VC ends | largest of the eight skews 0.113 / 0.174 / 0.089 ps, t_rst 15.9 / 20.1 / 12.9 ps at tt / ss / ff (schematic, bench pfd, commit 6267ef3, 2026-12-20); at VC = 0.2 V and VDD - 0.2 V at most 0.40 ps (pfd_skew, ss); doc/failures/pfd-pair-skew-real-loads.md | met |
+| F10 | lock_tt can't fail "holds lock" and stops before settling | lock_tt judges holding by the measured REF-to-DIV phase error of the last 8 cycles (inside 20 ps, drift under 2 ps) with LOCK and ACQ, from the trims' codes (make lock-codes), a frequency offset and a phase error; settle (in the whole run; make settle-CORNER) at every corner, the fractional case at tt; cycles at every corner | lock_tt: lock_tt_flag {{lock_tt_flag@tt}}, {{lock_tt_ppm@tt}} (schematic, {{RUN}}: the default chgtol with two breakpoint sources at the PFD's reset, doc/failures/loop-deck-speed.md); settle: lock_flag {{settle_flag@tt}} / {{settle_flag@ss}} / {{settle_flag@ff}} at tt / ss / ff, frequency error {{settle_ppm@tt#1}} (tt int), {{settle_ppm@tt#2}} (tt frac), {{settle_ppm@ss}} (ss), {{settle_ppm@ff}} (ff) (phase model for oscillator and divider, the rest schematic, {{RUN}}); held phase 8.1 ps of 30 (tt int), 206.7 of 500 (tt frac), 28.1 of 30 (ss), 2.8 (ff) (bench settle, commit f3793e5, 2026-12-21); cycles: count_error {{cycles_count@tt}} / {{cycles_count@ss}} / {{cycles_count@ff}}, correction_sign {{cycles_sign@tt}} / {{cycles_sign@ss}} / {{cycles_sign@ff}} (schematic, {{RUN}}) | met at every corner; G10 (lock_tt's hold judged against a drift limit that passes a drifting lock, and its codes) and G12 (settle's margins inside their uncertainty) open |
+| F11 | LOCK can rise while loss of lock is blind; lock mode can stall | logic bench cases "F11 (a)" and "F11 (b)" | both pass (model, `pllsim logic`) | met |
+| F12 | The ring's 0.22 mW can't meet the jitter row | ring scaled: 1.62 mW at 4 GHz, tt (bench osc); jitter estimate (next stage) | 1.62 mW at 4 GHz, tt (schematic, bench osc) | power moved; jitter row: next stage |
+| F13 | A start-up resistor sits in the ring | no start-up resistor (spice/vco.sp); bench osc prints start-up from a supply ramp at both VC ends | start-up at most 3.89 ns over every corner, temperature end and VC end (schematic, bench osc, doc/vco-datasheet.md) | met |
+
+## Second review of the plan (C1..C6)
+
+| | finding | test or run that covers it | latest figure and run | state |
+|---|---|---|---|---|
+| C1 | Warming after the start-up trim can reverse the integral path | pump 3's codes retrimmed in lock by probes of the fine code (rtl/retrim.sv); logic bench case "warming after the trim (C1)"; spe from -40 to 125 C (next stage) | logic bench: LOCK held through a +10 % drift of pump 3's legs, differences at the end 0.093 and 0.098 of pump 1's current (0.05..0.15) (model, `build/model/pllsim logic tests/cases/params_plan.txt`, commit after cced2ea, 2026-12-20; failures 0 of 14 cases) | met in the model; spe: next stage |
+| C2 | In fractional mode the wide window can reach a whole reference period | fractional class (W0 = 1) in wdet; LOCK also drops on a wrong DIV count (rtl/lockdet.sv) | fractional wide window 1600..1750 ps (schematic, bench wdet); logic bench cases pass | met |
+| C3 | The gain trim can't measure the kick with one preset switch | separate PREC and PREZ (spice/lf.sp); gain measured with VZ held and VC free (rtl/trim.sv, base count after 1024 cycles: doc/failures/rtl-gain-base-settle.md) | logic bench case "trim" passes (model); bench model's gain trim picks Ip 13 / 15 / 12 at tt / ss / ff; the kick reads high by VZ's 6.5 mV offset (about 3 codes low at tt; open) | met; VZ offset open |
+| C4 | The fine trim can cancel leakage by removing the integral path for DN errors | rtl/retrim.sv keeps Idn1 - Iup3 within 0.05..0.15 Ip; logic bench cases C1 and R4; spe (next stage) | see C1: both differences end within 0.05..0.15 (model) | met in the model; spe: next stage |
+| C5 | A frequency change within the band doesn't clear LOCK | rtl/seq.sv: a new N clears LOCK and the counts, turns ACQ on, cancels the hold-off; logic bench case "frequency change in the band (C5)" | passes (model) | met |
+| C6 | After fractional to integer N the MASH keeps moving the divider | logic bench case "fractional to integer (C6)" | 0 of 728 counts after the change are not 16 (model) | met |
+
+## Review of the corners stage (G1..G14)
+
+The failing cases and fixes are in the review itself (the project's shared design review, "Review of
+the corners stage"); each repair lands with its test or run, and this table is regenerated after
+merging. Where no repair has landed yet, the latest figure is the review's own (its run named there).
+
+| | finding | test or run that covers it | latest figure and run | state |
+|---|---|---|---|---|
+| G1 | The oscillator is current-starved through a mirror, and its tuning path alone is over the jitter budget | a .noise bench of the tuning path at the 4 GHz point (tt, and ss for the worst KVCO): VC-referred density, L(1 MHz), jitter through the locked loop's high-pass; range, overlap and KVCO rows at every corner and temperature end | the review's .noise deck at tt (coarse 1, VC 0.352 V): 15 nV/rtHz white, 28 nV/rtHz at 1 MHz, L(1 MHz) -79 dBc/Hz, 5.7 to 8.7 ps integrated (BSIM-CMG's default flicker parameters: the kit sets none) | open: a ring tuned through triode devices is the repair |
+| G2 | The divider is never run at the top of the range it can be asked to divide | an f_max sweep to the first misdivision at every corner and both temperature ends; f_max >= 1.1 x the highest frequency the loop can reach, or a clamp of the ring's top | bench div at 6.6 / 8 / 9.5 GHz only (ss / tt / ff), against a top band of 6.92 GHz at ss 125 C, 10.3 at tt, 15.2 at ff -40 C (bench osc, doc/vco-datasheet.md) | open |
+| G3 | The pumps' net current at zero phase error is unmeasured at ff and off the one VC point | bench charge at tt, ss, ff over VC 0.2 V, 0.35 V and the usable top, each leg alone and together, settled; the fine trim shown converging in one transistor run | the review's settled copy at tt: -15.3 nA in the recorded window, -15.9 to -19.6 nA later; ff stopped at 3.42 ns ("timestep too small") | open (pending pump-net-charge) |
+| G4 | Pulse alignment is judged at the gates, not on the currents | each leg's charge per pulse on the real loads at every corner (equivalent width within 0.5 ps) | bench pfd: crossings at VDD/2 within 0.11 to 0.17 ps; the currents' widths not measured | open |
+| G5 | The bias DACs run their unit devices in weak inversion | bench dac with 8 mismatch seeds (delvtrand 15 mV, DC) at tt, ss, ff: monotonic at every seed, Ip steps <= 5 %, pump-3 trims over +-3 sigma in steps <= 0.5 % of Ip | Ip DAC steps 3.3 to 7.1 %, ss trims void above code 225, fine trim not monotonic at ss (bench dac, doc/failures/bias-dacs-first-run.md) | open (pending bias-ip-dac-steps, bias-fine-trim, bias-trims-ss-top) |
+| G6 | An out-of-range N reaches the divider's modulus pins | an Icarus bench: M within 7..24 at every DIV edge for NINT 0, 5, 9, 21, 31 and 20 with NFRAC != 0, at START and at a change in lock | the review's Icarus bench: NINT 5, 28, 31 put M = 5, 28, 31 on the pins in FAIL; NINT 3 in lock leaves M = 3 | open |
+| G7 | The lock time is met only because no fractional step near N = 10 is tried | the model bench's steps near N = 10, 16, 20, up and down, integer and fractional, and at the same-band span's edges; the worst is the row | lock_time at most {{lock_time|max}} on the four steps tried (model, {{RUN}}); the review's 11.4 -> 10.26 took 3.84 us at tt and did not settle at ff in 6 us | open: the row's figure does not yet cover the case |
+| G8 | The locked bandwidth is read only where the gain trim was made | bw_lock, pm_lock, pm_acq, bw_acq at every step's end and at both span edges, worst taken | bw_lock {{bw_lock|min}}..{{bw_lock|max}} at the trim's N and VC (model, {{RUN}}); the review's span edge at tt (band 22, N 19.06): 1.42 MHz crossover | open |
+| G9 | The logic bench's band-search and trim checks can't fail | a loop that puts the right codes far from their reset values, exact expected codes in each case, planted bugs for a search that ignores its answer and trims that keep nothing; the listed miss mended | logic_failures {{logic_failures@tt}} of {{logic_cases@tt}} cases (model, {{RUN}}); the review's mutant passed all 14 | open |
+| G10 | lock_tt can't tell a held lock from one drifting out, and its codes are stale | lock_tt's codes from the same run's measurement (or a check that fails on a difference); the hold judged by settle's rule; the trim pins driven by the logic or checked | lock_tt_flag {{lock_tt_flag@tt}}, {{lock_tt_ppm@tt}} (schematic, {{RUN}}); the review: 89 fine codes between the deck's codes and today's trims, phase error rising 6.8 -> 8.5 ps over the last 10 cycles | open |
+| G11 | The agreement figure can't fail a gain error and never looks at lock mode | a figure proportional to the loop's gain within 20 % (the model against itself fails at x1.3 and x1/1.3, passes at x1.1); a comparison in lock mode | agreement {{agreement@tt}} / {{agreement@ss}} / {{agreement@ff}} at tt / ss / ff (schematic against model, {{RUN}}); the review: the model against itself at x1.5 the gain gives 19.3 % and passes | open |
+| G12 | settle's passes at ss and in the fractional case are inside their own uncertainty | the MASH's known phase subtracted, both lock-mode poles fitted, fail when held + 2 sigma of the fine code's error exceeds the window, trimmed codes | ss held 28.05 of 30 ps with a fine code whose standard error is 19.1 ps; frac 206.7 ps held with a tail fit of 1 sigma 195 ps/us (bench settle, commit f3793e5, 2026-12-21) | open |
+| G13 | The records disagree with the runs, and some words break the house rules | tests/records/ (run by make test's own tests): test_words.py with its own pattern list and a planted case; test_generated.py (each generated file's stamp, sources unchanged since); the review table, README's results table and the failure index regenerated and compared (make records); make help against every target | this table's figures filled from {{RUN}}; the words test on 2026-12-21: 0 hits, 1 listed miss (benches/lock_codes.inc's generated header); doc/vco-datasheet.md and plots/tuning_*.png regenerated from main's design (their stamps) | met where the tests run; every merge reruns them (a changed oscillator source needs make osc-datasheet tuning) |
+| G14 | CI's cost is overstated in one way and understated in another | doc/ci-time.md (tools/ci_table.py, tests/records/test_ci_table.py on tests/cases/ci_run): wall, ngspice and CPU minutes (bench_cpu_s, and the whole run's `times` from make test), each bench's share of the 200 CPU-minute aim; bench cycles with KLU and at ff the default chgtol with the breakpoint sources (doc/failures/ci-time-cpu.md) | the clean-clone CI of a4792c7 (2026-12-21): 251 CPU minutes, 66 wall minutes, 304 summed over the folders' wall times; cycles' runs with the cut: doc/failures/ci-time-cpu.md | missed (pending ci-wall-time): over 200 CPU minutes and the 30-minute aim |
