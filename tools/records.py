@@ -21,7 +21,7 @@ Usage:
 
 The commit of a run: signoff's RUN_DIR/report.json lists each input file of the run with its sha256
 ("inputs"). The run's commit is the newest commit, from HEAD back, at which every one of those files
-has that content. A run made on a tree with uncommitted changes to an input matches no commit, and is
+that git tracks has that content (a later commit that changed none of them names the same design). A run made on a tree with uncommitted changes to an input matches no commit, and is
 never stamped with one (HEAD at the time `make results` runs is not the run's commit).
 """
 import datetime
@@ -70,6 +70,11 @@ def fail(msg):
     sys.exit(f"records: {msg}")
 
 
+def read_bytes(path):
+    with open(path, "rb") as f:
+        return f.read()
+
+
 def png_chunks(data):
     if not data.startswith(PNG_SIG):
         raise ValueError("not a PNG")
@@ -92,7 +97,7 @@ def png_chunks(data):
 
 
 def png_write_stamp(path, text):
-    data = open(path, "rb").read()
+    data = read_bytes(path)
     chunks = [c for c in png_chunks(data) if not (c[0] == b"tEXt" and c[1].startswith(b"Stamp\0"))]
     body = b"Stamp\0" + text.encode("latin-1")
     stamp = struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body) & 0xffffffff)
@@ -108,7 +113,7 @@ def png_write_stamp(path, text):
 def stamp(path):
     """The file's stamp text, or None if it has none. Raises ValueError on a garbled PNG."""
     if path.endswith(".png"):
-        for kind, body in png_chunks(open(path, "rb").read()):
+        for kind, body in png_chunks(read_bytes(path)):
             if kind == b"tEXt" and body.startswith(b"Stamp\0"):
                 return body[6:].decode("latin-1")
         return None
@@ -142,7 +147,12 @@ def report(run_dir):
 def run_commit(run_dir, depth=400):
     """The newest commit from HEAD back at which every input of the run has the run's content."""
     path, rep = report(run_dir)
-    inputs = rep["inputs"]
+    # inputs that git doesn't track (build/ products such as the kit cells or the Icarus images) are
+    # made from tracked ones and not compared
+    tracked = set(git("ls-files").split("\n"))
+    inputs = {os.path.normpath(k): v for k, v in rep["inputs"].items() if os.path.normpath(k) in tracked}
+    if not inputs:
+        fail(f"{path}: none of its inputs is a file git tracks")
     for commit in git("rev-list", f"--max-count={depth}", "HEAD").split():
         ok = True
         for name, sha in inputs.items():

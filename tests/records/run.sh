@@ -5,6 +5,7 @@
 #   test_generated.py  each generated file names its run, or the commit of its sources unchanged since
 #   test_help.py       make help names every target of the Makefile
 #   test_ci_table.py   tools/ci_table.py on tests/cases/ci_run
+#   test_tools.py      tools/records.py, review.py and failures_index.py on inputs with known answers
 #   the records that `make records` writes equal the committed ones (review table, README's results
 #   table, failure index)
 # and the planted cases (tests/records/planted/, each a patch on a copy): each must make its test fail.
@@ -18,6 +19,7 @@ step words python3 tests/records/test_words.py
 step generated python3 tests/records/test_generated.py
 step help python3 tests/records/test_help.py
 step ci_table python3 -m unittest discover -s tests/records -p 'test_ci_table.py'
+step tools python3 -m unittest discover -s tests/records -p 'test_tools.py'
 step "review table is make records' output" bash -c 'set -o pipefail; python3 tools/review.py doc/review.src.md doc/results.md | cmp -s - doc/review.md'
 step "README's results table is make records' output" python3 tools/results.py readme README.md doc/results.md doc/ci-time.md --check
 step "failure index is make records' output" bash -c 'set -o pipefail; python3 tools/failures_index.py doc/failures | cmp -s - doc/failures/README.md'
