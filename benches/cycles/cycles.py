@@ -276,12 +276,16 @@ def main():
     # (the setting ff ran before, doc/failures/cycles-ff-first-edge.md), then that with a 3 % shorter
     # largest step.
     chg = ".options chgtol=1e-16"
+    # lock_tt's two sources (corners every 10 ps, 40 to 105 ps after each REF edge) let this deck stop
+    # at ff at 36.50 ns, 56 ps after REF's tenth source edge, between two corners
+    # (doc/failures/ci-time-cpu.md); four sources put a corner every 5 ps from 35 to 110 ps.
     bk = "\n".join([
-        "* default chgtol; two breakpoint sources, each driving only its own resistor: ngspice takes a",
-        "* small first-order step after every corner of a source, so their corners, 40 to 105 ps after",
-        "* each REF source edge, hold the step small where the PFD's reset ends the pulses (as benches/loop_tt.inc)",
-        f"Vbk1 bk1 0 PULSE(0 0.1 {t_ref1 + 40e-12:.6e} 10p 10p 10p {TREF:.6e})", "Rbk1 bk1 0 1k",
-        f"Vbk2 bk2 0 PULSE(0 0.1 {t_ref1 + 75e-12:.6e} 10p 10p 10p {TREF:.6e})", "Rbk2 bk2 0 1k"])
+        "* default chgtol; four breakpoint sources, each driving only its own resistor: ngspice takes a",
+        "* small first-order step after every corner of a source, so their corners, every 5 ps from 35 to",
+        "* 110 ps after each REF source edge, hold the step small where the PFD's reset ends the pulses",
+        "* (as benches/loop_tt.inc's two, there every 10 ps)"] + [
+        f"Vbk{k} bk{k} 0 PULSE(0 0.1 {t_ref1 + (35 + 20 * k) * 1e-12:.6e} 5p 5p 5p {TREF:.6e})\nRbk{k} bk{k} 0 1k"
+        for k in range(4)])
     step2 = f"{float(STEP.rstrip('p')) * 0.97:.3g}p"
     if r.corner == "ff":
         tries = [("default chgtol, breakpoints", bk, STEP), ("chgtol 1e-16", chg, STEP),

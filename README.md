@@ -14,6 +14,8 @@ BSIM-CMG devices (spice/), the logic is synthesisable SystemVerilog (rtl/), the 
 with the Verilated logic (model/), and the benches are plain ngspice decks or short scripts around
 them (benches/).
 
+Block diagram (the blocks as spice/alpcap.sp wires them today; the plan's is in architecture.md):
+
 ```
              +------ pfd ------+  UP, DN (pumps 1, 2)      +-- lf --------------------+
  REF --buf-->| two flip-flops, |--------------------------->| cp1 --> VC --+-- Cp      |
