@@ -270,26 +270,15 @@ def main():
     # to the next (a stop is a property of the deck and its time points: doc/failures/loop-deck-speed.md),
     # any other failure, or a stop in the last, fails the bench.
     # tt, ss: the default chgtol (about a quarter fewer time points than 1e-16), then chgtol 1e-16.
-    # ff: the default chgtol with lock_tt's two breakpoint sources at the PFD's reset (benches/
-    # loop_tt.inc: a 15 ns copy of this deck ran 30 % faster with them than at chgtol 1e-16, where
-    # chgtol 1e-15 alone stopped it at 12.52 ns: doc/failures/loop-benches-chgtol.md), then chgtol 1e-16
-    # (the setting ff ran before, doc/failures/cycles-ff-first-edge.md), then that with a 3 % shorter
-    # largest step.
+    # ff: chgtol 1e-16 from the start (doc/failures/cycles-ff-first-edge.md), then a 3 % shorter largest
+    # step. The default chgtol with breakpoint sources at the PFD's reset (lock_tt's two, and four with a
+    # corner every 5 ps from 35 to 110 ps) stopped the ff deck at 36.50 and 32.50 ns, 56 and 57 ps after
+    # a REF edge, after a 15 ns copy had run through: a stop and its repeat cost more than chgtol 1e-16
+    # alone (doc/failures/ci-time-cpu.md).
     chg = ".options chgtol=1e-16"
-    # lock_tt's two sources (corners every 10 ps, 40 to 105 ps after each REF edge) let this deck stop
-    # at ff at 36.50 ns, 56 ps after REF's tenth source edge, between two corners
-    # (doc/failures/ci-time-cpu.md); four sources put a corner every 5 ps from 35 to 110 ps.
-    bk = "\n".join([
-        "* default chgtol; four breakpoint sources, each driving only its own resistor: ngspice takes a",
-        "* small first-order step after every corner of a source, so their corners, every 5 ps from 35 to",
-        "* 110 ps after each REF source edge, hold the step small where the PFD's reset ends the pulses",
-        "* (as benches/loop_tt.inc's two, there every 10 ps)"] + [
-        f"Vbk{k} bk{k} 0 PULSE(0 0.1 {t_ref1 + (35 + 20 * k) * 1e-12:.6e} 5p 5p 5p {TREF:.6e})\nRbk{k} bk{k} 0 1k"
-        for k in range(4)])
     step2 = f"{float(STEP.rstrip('p')) * 0.97:.3g}p"
     if r.corner == "ff":
-        tries = [("default chgtol, breakpoints", bk, STEP), ("chgtol 1e-16", chg, STEP),
-                 (f"chgtol 1e-16, {step2} largest step", chg, step2)]
+        tries = [("chgtol 1e-16", chg, STEP), (f"chgtol 1e-16, {step2} largest step", chg, step2)]
     else:
         tries = [("default chgtol", "* chgtol at its default", STEP), ("chgtol 1e-16", chg, STEP)]
     t0, c0, retries = time.time(), cpu_s(), 0
