@@ -139,7 +139,7 @@ records:
 # The lock transient from the lock_tt run that `make loop` (or `make test`) leaves in build/signoff/.
 plots:
 	/usr/bin/python3 tools/plot_lock.py $(BUILD)/signoff/alpcap.sim.lock_tt/spec/lock_tt/tt/lock_wave.txt plots/lock_tt.png
-	python3 tools/records.py stamp-png plots/lock_tt.png "bench lock_tt, corner tt, schematic: run of $$(date -u +%F) at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches rtl || echo ' with uncommitted changes')"
+	python3 tools/records.py stamp-png plots/lock_tt.png "bench lock_tt, corner tt, schematic: run of $$(date -u -r $(BUILD)/signoff/alpcap.sim.lock_tt/spec/lock_tt/tt/lock_wave.txt +%F) at commit $$(git diff --quiet HEAD -- spice benches rtl && git rev-parse --short HEAD || echo uncommitted)"
 
 clean:
 	rm -rf build

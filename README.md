@@ -216,7 +216,8 @@ to 304 minutes on that loaded machine: they overstate the CPU by about a fifth, 
 "analysis time" is clock time too (doc/failures/ci-time-cpu.md), so the table counts CPU from the
 processes where a bench records it (bench_cpu_s; cycles does) and the whole run's from `make test`.
 lock_tt's deck runs ngspice's default charge tolerance with two breakpoint sources at the PFD's reset
-(doc/failures/loop-deck-speed.md, eighth finding); cycles' ff deck now does the same
+(doc/failures/loop-deck-speed.md, eighth finding). The same sources, and a denser set, let cycles' ff
+deck stop near its end, and KLU stopped its tt and ss decks, so cycles keeps its settings
 (doc/failures/ci-time-cpu.md); settle and agree keep their tighter settings
 (doc/failures/loop-benches-chgtol.md). The project's own tests run beside the sign-off run (`make
 test`), not before it.

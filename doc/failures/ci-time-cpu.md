@@ -32,4 +32,12 @@ rejected):
   stopped after 265 s of the bench, 237.7 s user + 1.2 s sys; ss after 8199 accepted points, 215 s of
   ngspice). The stop is a named node, not the "cause unrecorded" that the bench repeats, so the bench
   failed: KLU is not kept (commit 4bb635f).
-- The breakpoint sources at the PFD's reset at ff, with the default chgtol: see below.
+- lock_tt's two breakpoint sources at ff (corners every 10 ps, 40 to 105 ps after each REF source
+  edge), with the default chgtol (commit d9f4b25's bench, `signoff sim signoff/alpcap.toml cycles
+  --corner ff`, 2026-12-21, beside the tuning sweep and other designs' runs; schematic): the whole
+  deck stopped at 36.50 ns ("cause unrecorded"), 56 ps after REF's tenth source edge, between two
+  corners, after about 290 s; the bench repeated it at chgtol 1e-16, which ran its 40.65 ns in
+  654.9 s (17397 time points, 3515 rejected, as before): count_error 0, correction_sign 1, phase
+  error 37.4 ps at the first comparison and 1.80 ps over the last three (the same figures as the CI
+  run of a4792c7). The bench took 1012 s of wall and 609.4 s of CPU (bench_cpu_s; `time` gave 609.5
+  s user + 2.1 s sys), against 12.8 wall minutes in the CI run: with the stop, the cut costs more.

@@ -179,6 +179,6 @@ matrix load (whole run of bf8a9c7: 5393 of 6169 s). Fewer devices a time point i
 Open (from the pending list, where it failed nothing): the whole deck stops with "timestep too small"
 at every chgtol above 1e-16 unless breakpoints hold the step small at the PFD's reset ("cause
 unrecorded", 71 to 93 ps after REF edges: eighth finding); lock_tt runs the default chgtol with two
-breakpoint sources (run b2 ran its 450 ns), and cycles at ff since commit afdd81b
-(doc/failures/ci-time-cpu.md); the cause inside the switching is open; settle and cycles repeat a
-stopped run with tighter error control.
+breakpoint sources (run b2 ran its 450 ns); on cycles' ff deck the same sources, and four with a corner
+every 5 ps, did not hold (stops 56 and 57 ps after a REF edge: doc/failures/ci-time-cpu.md); the
+cause inside the switching is open; settle and cycles repeat a stopped run with tighter error control.
