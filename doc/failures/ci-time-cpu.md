@@ -41,3 +41,19 @@ rejected):
   error 37.4 ps at the first comparison and 1.80 ps over the last three (the same figures as the CI
   run of a4792c7). The bench took 1012 s of wall and 609.4 s of CPU (bench_cpu_s; `time` gave 609.5
   s user + 2.1 s sys), against 12.8 wall minutes in the CI run: with the stop, the cut costs more.
+- Four breakpoint sources at ff, a corner every 5 ps from 35 to 110 ps after each REF source edge
+  (commit 227d895, the same command and machine load): the deck stopped at 32.50 ns, 57 ps after
+  REF's eighth source edge, between the corners at 55 and 60 ps; the repeat at chgtol 1e-16 ran in
+  608.6 s with the same figures (count_error 0, correction_sign 1, 37.4 ps, 1.80 ps; 17397 points,
+  3515 rejected). The bench: 1051 s wall, 597.0 s CPU (`time`: 596.9 s user + 2.3 s sys).
+
+Cause, as far as found: the stops move with the deck (36.50 ns with two sources, 32.50 ns with four)
+and come 56 to 57 ps after a REF edge, inside the window the breakpoints cover, after the 15 ns copy
+of the screen had run through; more corners did not hold the step where the solver fails. Which
+node fails is not named ("cause unrecorded"). KLU's stop names the ACQ buffer's gate node at the same
+time at two corners, a solver difference at a logic edge, not traced further.
+
+Fix: neither cut is kept (commit 637961e): the decks are main's (Sparse 1.3; tt and ss at the default
+chgtol with chgtol 1e-16 as the repeat; ff at chgtol 1e-16 from the start), so rows cycles_count and
+cycles_sign keep their figures; the bench prints bench_cpu_s. Open: the ff deck's 20 % rejected time
+points at chgtol 1e-16, and the node behind the stops.
