@@ -39,6 +39,7 @@ Each note gives what failed, its cause, and its fix or what is open.
 - [vco-output-swing.md](vco-output-swing.md): vco: the ring's reduced swing did not drive a rail-to-rail output inverter
 - [vco-range-corners.md](vco-range-corners.md): vco: the first-cut ring could not cover 2.5..5.0 GHz at ss and ff (review F1)
 - [vco-rvt-load-timestep.md](vco-rvt-load-timestep.md): osc_tt: "timestep too small" at a 2 ps maximum step
+- [vco-tuning-ff-stop.md](vco-tuning-ff-stop.md): vco: the whole tuning sweep stopped at ff at node vc
 
 ## oscillator bench (benches/osc.sp)
 
