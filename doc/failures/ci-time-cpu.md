@@ -57,3 +57,16 @@ Fix: neither cut is kept (commit 637961e): the decks are main's (Sparse 1.3; tt 
 chgtol with chgtol 1e-16 as the repeat; ff at chgtol 1e-16 from the start), so rows cycles_count and
 cycles_sign keep their figures; the bench prints bench_cpu_s. Open: the ff deck's 20 % rejected time
 points at chgtol 1e-16, and the node behind the stops.
+
+Result with the decks as on main (benches/cycles/cycles.py of commit 637961e, unchanged since, which prints bench_cpu_s; `signoff sim
+signoff/alpcap.toml cycles --corner C --out build/signoff/cycles_C`, 2026-12-21, one or two runs of this
+bench beside other designs' runs; schematic):
+
+| corner | count_error, correction_sign | phase first, last three (ps) | whole deck: points (rejected), wall s, CPU s | bench wall s | bench_cpu_s | `time` of signoff sim: user + sys s |
+|---|---|---|---|---|---|---|
+| tt | 0, 1 | 35.62, 2.59 | 10419 (0), 305.0, 219.2 | 417.1 | 295.1 | 295.3 + 1.4 |
+| ss | 0, 1 | 30.93, 3.76 | 10419 (0), 237.4, 209.2 | 332.8 | 286.7 | 286.6 + 1.5 |
+
+The figures are those of the CI run of a4792c7 and of commit f848a3c; bench_cpu_s agrees with the
+process tree's own count within signoff's 1 to 2 s. ff's run of the same code: see the report of this
+change (the chgtol 1e-16 deck alone took 608.6 and 654.9 s of wall as the repeats above).
