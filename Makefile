@@ -10,7 +10,7 @@ BUILD := $(ROOT)/build
 
 all: build
 
-# Every target in a line (tests/records/test_help.sh checks that each target of this Makefile is named
+# Every target in a line (tests/records/test_help.py checks that each target of this Makefile is named
 # here; a pattern target's % is written as an upper-case word).
 help:
 	@echo "make help                 this list"
@@ -23,7 +23,7 @@ help:
 	@echo "make pending              prints signoff/pending"
 	@echo "make results              doc/results.md, doc/ci-time.md, README's results and doc/review.md from the last whole run"
 	@echo "make records              doc/review.md, README's results table and doc/failures/README.md from the committed records"
-	@echo "make plots                plots/lock_tt.png from the last whole run's lock_tt"
+	@echo "make plots                plots/lock_tt.png from the lock_tt run of make loop"
 	@echo "make clean                removes build/"
 	@echo "make sim-BENCH-CORNER     one signoff bench at one corner (tt, ss, ff), e.g. make sim-osc-ss"
 	@echo "make sizing               doc/sizing/tables.md from bench sizing at six corner-temperature runs"
