@@ -102,8 +102,9 @@ matplotlib, util-linux) and builds what it needs (the logic's Icarus images, pll
 
     make loop     # the main job: the whole transistor loop at the typical corner (signoff sim lock_tt)
     make test     # every test: `signoff run signoff/alpcap.toml`, and beside it the logic's Icarus
-                  # benches and planted bugs, pllsim's tests and the logic through d_cosim (their
-                  # log, build/own-tests.log, is printed after the sign-off run); the pending list
+                  # benches and planted bugs, pllsim's tests, the logic through d_cosim and the
+                  # records' tests (tests/records/; their log, build/own-tests.log, is printed after
+                  # the sign-off run); the pending list
 
 CI runs `.ci/run`, which calls `make test`. How long each takes is in the CI time table below:
 `make loop` is the lock_tt row of that table, `make test` the whole of it plus set-up and build (about five minutes in the clean-clone CI of a4792c7: 3941 s in all, lock_tt 61 minutes).
