@@ -66,7 +66,11 @@ bench beside other designs' runs; schematic):
 |---|---|---|---|---|---|---|
 | tt | 0, 1 | 35.62, 2.59 | 10419 (0), 305.0, 219.2 | 417.1 | 295.1 | 295.3 + 1.4 |
 | ss | 0, 1 | 30.93, 3.76 | 10419 (0), 237.4, 209.2 | 332.8 | 286.7 | 286.6 + 1.5 |
+| ff | 0, 1 | 37.43, 1.80 | 17397 (3515), 360.7, 357.0 | 453.4 | 444.3 | 444.3 + 2.2 |
 
 The figures are those of the CI run of a4792c7 and of commit f848a3c; bench_cpu_s agrees with the
-process tree's own count within signoff's 1 to 2 s. ff's run of the same code: see the report of this
-change (the chgtol 1e-16 deck alone took 608.6 and 654.9 s of wall as the repeats above).
+process tree's own count within signoff's 1 to 2 s. The three corners: 17.1 CPU minutes, against 29.1
+minutes of the folders' wall time in the CI run of a4792c7. What the breakpoints would save if they
+held: the stopped tries took about 201 s of CPU for 36.5 ns and 170 s for 32.5 ns (the bench's
+cycles_cpu_s less the chgtol 1e-16 deck's 357 s), about 5.4 s a ns against 8.8 at chgtol 1e-16,
+so about 140 s of CPU at ff.
