@@ -77,4 +77,4 @@ merging. Where no repair has landed yet, the latest figure is the review's own (
 | G11 | The agreement figure can't fail a gain error and never looks at lock mode | a figure proportional to the loop's gain within 20 % (the model against itself fails at x1.3 and x1/1.3, passes at x1.1); a comparison in lock mode | agreement 7.81 % / 6.75 % / 5.79 % at tt / ss / ff (schematic against model, the whole run of 2026-12-21 at commit a4792c7); the review: the model against itself at x1.5 the gain gives 19.3 % and passes | open |
 | G12 | settle's passes at ss and in the fractional case are inside their own uncertainty | the MASH's known phase subtracted, both lock-mode poles fitted, fail when held + 2 sigma of the fine code's error exceeds the window, trimmed codes | ss held 28.05 of 30 ps with a fine code whose standard error is 19.1 ps; frac 206.7 ps held with a tail fit of 1 sigma 195 ps/us (bench settle, commit f3793e5, 2026-12-21) | open |
 | G13 | The records disagree with the runs, and some words break the house rules | tests/records/ (run by make test's own tests): test_words.py with its own pattern list and a planted case; test_generated.py (each generated file's stamp, sources unchanged since); the review table, README's results table and the failure index regenerated and compared (make records); make help against every target | this table's figures filled from the whole run of 2026-12-21 at commit a4792c7; the words test on 2026-12-21: 0 hits, 1 listed miss (benches/lock_codes.inc's generated header); doc/vco-datasheet.md (bench osc, nine runs, sources at commit afdd81b) and plots/tuning_*.png (bench osc_tuning, sources at commit 4bb635f; ff stopped at 376.7 ns, its plot partial: doc/failures/vco-tuning-ff-stop.md) regenerated from main's design on 2026-12-21; sizing tables regenerated (make sizing, every figure as before) | met where the tests run; every merge reruns them (a changed oscillator source needs make osc-datasheet tuning) |
-| G14 | CI's cost is overstated in one way and understated in another | doc/ci-time.md (tools/ci_table.py, tests/records/test_ci_table.py on tests/cases/ci_run): wall, ngspice and CPU minutes (bench_cpu_s, and the whole run's `times` from make test), each bench's share of the 200 CPU-minute aim; bench cycles with KLU and at ff the default chgtol with the breakpoint sources (doc/failures/ci-time-cpu.md) | the clean-clone CI of a4792c7 (2026-12-21): 251 CPU minutes, 66 wall minutes, 304 summed over the folders' wall times; bench cycles (`signoff sim ... cycles`, 2026-12-21, schematic): with KLU the whole deck stopped at 32.44 ns at tt and ss (commit afdd81b); at ff the default chgtol with two and with four breakpoint sources stopped at 36.50 and 32.50 ns and the chgtol 1e-16 repeat met both rows (0, 1) in 1012 and 1051 s, 609 and 597 CPU seconds (commits d9f4b25, 227d895); neither cut kept; with main's decks tt / ss / ff took 295 / 287 / 444 CPU seconds (bench_cpu_s), 0 and 1 at each (doc/failures/ci-time-cpu.md) | missed (pending ci-wall-time): over 200 CPU minutes and the 30-minute aim; the cheap cuts on cycles did not hold |
+| G14 | CI's cost is overstated in one way and understated in another | doc/ci-time.md (tools/ci_table.py, tests/records/test_ci_table.py on tests/cases/ci_run): wall, ngspice and CPU minutes (bench_cpu_s, and the whole run's `times` from make test), each bench's share of the 200 CPU-minute aim; bench cycles tried with KLU and, at ff, with the default chgtol and breakpoint sources (doc/failures/ci-time-cpu.md) | the clean-clone CI of a4792c7 (2026-12-21): 251 CPU minutes, 66 wall minutes, 304 summed over the folders' wall times; bench cycles (`signoff sim ... cycles`, 2026-12-21, schematic): with KLU the whole deck stopped at 32.44 ns at tt and ss (commit afdd81b); at ff the default chgtol with two and with four breakpoint sources stopped at 36.50 and 32.50 ns and the chgtol 1e-16 repeat met both rows (0, 1) in 1012 and 1051 s, 609 and 597 CPU seconds (commits d9f4b25, 227d895); neither cut kept; with main's decks tt / ss / ff took 295 / 287 / 444 CPU seconds (bench_cpu_s), 0 and 1 at each (doc/failures/ci-time-cpu.md) | missed (pending ci-wall-time): over 200 CPU minutes and the 30-minute aim; the cheap cuts on cycles did not hold |
