@@ -1,6 +1,6 @@
 # cycles: the whole deck's start kicked the bias (uic with nodes left out of .ic)
 
-What failed: bench cycles at ff (h/cost on main ad78778, 2026-12-21; schematic). The whole deck is
+What failed: bench cycles at ff (blocks of main ad78778, 2026-12-21; schematic). The whole deck is
 meant to start in lock, every node of the bias and pumps at the rest deck's last value. It did not:
 at its first time point (40 fs) the fine trim's diode node xbias.pfl read 1.206 V against the
 0.557 V of its .ic line (VDD is 0.735 V), IREF 0.002 V against 0.299 V, ACQ 0.40 V, M4 0.11 V and VC
@@ -30,7 +30,7 @@ same way (uic, VDD and the devices' internal nodes out of .ic): it now holds VDD
 .ic and starts from the held operating point too; its detector and window detector still power up
 on their own supply ramp, which is 0 V at that point.
 
-Not changed (other workers' files, on the lead's list): benches/model/measure.py's agree deck and
+Not changed (files of other blocks' benches, listed for them): benches/model/measure.py's agree deck and
 benches/settle/settle.py's loop deck also start with uic from an .ic of the xtop nodes.
 
 Result (bench cycles at commit f848a3c, 2026-12-21, schematic): count_error 0 and correction_sign 1 at
@@ -38,3 +38,8 @@ tt, ss and ff, none repeated. The first comparison's phase error is now 35.6 / 3
 tt / ss / ff against PHASE0's 40 ps (94 ps at tt with the kicked start, the open point of
 cycles-divider-start.md: the kick, not the loads on DIVOUT, moved DIV's first rise), falling to
 1.7 / 3.4 / -2.8 ps at the tenth; VC's step over the first cycle +0.447 / +0.760 / +0.317 mV.
+
+Open (from the pending list, where it failed nothing): with uic every node left out of .ic starts at
+0 V, VDD and the models' internal nodes included. cycles and the model's detector deck now start from
+a held operating point; settle's loop decks (uic, source-driven nets left out of .ic) and agree's held
+pre-run (uic, VDD ramped) have not been checked for the same kick.

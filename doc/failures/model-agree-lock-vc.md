@@ -4,7 +4,7 @@ What failed: bench agree (then agree_loop) gave step_error_pct = 108.4 at ss and
 (doc/failures/model-agree-start.md): the whole transistor deck drifted after its release, about
 17 mV below the VC of pllsim's searched lock, and its "response" to the step was mostly that drift.
 
-Causes found (runs of `signoff sim signoff/alpcap.toml agree`, branch h/agree2, 2026-12-21, blocks
+Causes found (runs of `signoff sim signoff/alpcap.toml agree`, 2026-12-21, the work merged at bf8a9c7, blocks
 of main ad78778; the first two with uncommitted changes of this branch):
 
 1. The model's lock VC was off, not the model's oscillator. pllsim's searched lock runs on the bench
@@ -42,7 +42,7 @@ about 4.6 ns), so the whole deck runs about 67 ns and the pre-run 9.5 ns.
 Results (schematic against model, `signoff sim signoff/alpcap.toml agree`, 2026-12-21): tt 11.77 %
 (commit 400aa0d; 10 edges), ss 6.89 % (d7e0105), ff 4.46 % (e643daf); row agreement, at most 20. At
 tt the deck's phase error recovers faster than the model's: the difference grows to 11.8 ps at the
-tenth edge; a check run at tt (commit bc836ec with 16 edges compared, set by hand for that
+tenth edge; a check run at tt (commit bc836ec with 16 edges compared, set in a copy for that
 run) peaked at 12.02 ps on the eleventh edge and fell to 6.2 ps by the sixteenth, so 10 edges catch
 the largest difference. Against the model's step response alone (its run with the step less its run
 without) the difference is 18.5 % at tt (20.4 % over 16 edges) and 4.9 % at ss: that form keeps the
@@ -50,3 +50,8 @@ deck's own drift after the release and drops the model's, so the bench compares 
 same state instead. Dev runs before the final form (uncommitted): ss 7.21 % (a 94 ns deck, 14 ns
 hold, 16 edges, no start correction), tt 10.85 % (12 edges, the default reltol). Open: the cause of
 tt's faster recovery in the deck (about 10 % of the step).
+
+Open (from the pending list, where it failed nothing): the model bench's oscillator table has four VC
+points and interpolates bands 19, 21 and 22 from bands 0, 16 and 31; the chosen band runs 1.2 / 1.6 /
+0.1 % fast at its searched VC at tt / ss / ff. agree measures the band's own curve; the model's rows
+and benches/lock_codes.inc's VC still rest on the coarse table.
