@@ -31,6 +31,7 @@ struct LogicOut {
   bool lock = false, cal_fail = false;
   int state = 0;
   bool fine_lim = false, trim_lim = false;
+  int n_err = 0;  // the last target refused (G6): 0 none, 1 NINT < 10, 2 NINT > 20, 3 NINT 20 with NFRAC
 };
 
 class Logic {

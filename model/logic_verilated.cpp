@@ -13,6 +13,15 @@ class VerilatedLogic : public Logic {
   VerilatedLogic() : ctx_(new VerilatedContext), top_(new Valpcap_logic(ctx_.get())) {
     top_->ref_clk = 0;
     top_->div_clk = 0;
+    // Power-on: a Verilated register starts at 0, not X, and an asynchronous reset acts only on
+    // RST_N's falling edge; the reset synchronisers' outputs start at 0 too, so the DIV domain
+    // never saw a reset edge and M read 0 at the first DIV count. So: RST_N high for three edges
+    // of each clock (the synchronisers' outputs rise), then low: every register sees its reset.
+    top_->rst_n = 1;
+    for (int i = 0; i < 3; ++i) {
+      top_->ref_clk = 1; top_->div_clk = 1; top_->eval();
+      top_->ref_clk = 0; top_->div_clk = 0; top_->eval();
+    }
     top_->rst_n = 0;
     top_->eval();
   }
@@ -59,6 +68,7 @@ class VerilatedLogic : public Logic {
     o.acq = t.acq; o.w = t.w; o.coarse = t.coarse; o.band = t.band; o.ip = t.ip; o.ts = t.ts;
     o.tz = t.tz; o.fine = t.fine; o.m = t.m; o.lock = t.lock; o.cal_fail = t.cal_fail;
     o.state = t.state; o.fine_lim = t.fine_lim; o.trim_lim = t.trim_lim;
+    o.n_err = t.n_err;
     return o;
   }
 

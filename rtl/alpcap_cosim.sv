@@ -11,7 +11,10 @@
 //   most 32 output bits (a 33-bit vector hung ngspice, a 53-bit one gave wrong upper bits:
 //   doc/failures/rtl-cosim-wide-vector.md). A deck ties those block pins to the rails with the same
 //   manual codes it gives the logic (+coarse= ... +fine=), which the logic holds for a run as short
-//   as a deck's (the fine trim steps once in 512 locked cycles).
+//   as a deck's: the fine trim's first step comes 34 REF cycles after LOCK rises (rtl/finetrim.sv),
+//   after the loop decks' end (12 to 33 cycles after LOCK). A deck that runs longer drives the fine
+//   pins from u_logic.fine (benches/settle/phase_cosim.sv does). N_ERR (G6) is not on the vector
+//   either: the run arguments' N is checked here at time 0 (the ERROR line below).
 //   The bits marked b leave inverted; the deck turns them back with XSPICE inverters, which take
 //   ONE at the operating point. d_cosim holds every output at ZERO through the operating point and
 //   until the Verilog's first output arrives (doc/failures/rtl-cosim-initial-zero.md), so ZERO on
@@ -120,7 +123,8 @@ module alpcap_cosim (
   assign nfrac_sel = 18'(nfrac_now);
 
   logic en, prec, prez, fup, fdn, en3, acq, lock, cal_fail, fine_lim, trim_lim;
-  logic [1:0] w, coarse;
+  logic [1:0] w, coarse, n_err;   // n_err (G6): not on the vector (32 bits at most); the decks'
+                                  // N is checked above, and the Icarus benches read it
   logic [4:0] band, ip, m;
   logic [7:0] ts, tz;
   logic [8:0] fine;
@@ -138,7 +142,7 @@ module alpcap_cosim (
     .retrim_klo(8'(retrim_klo)), .retrim_khi(8'(retrim_khi)),
     .en(en), .prec(prec), .prez(prez), .fup(fup), .fdn(fdn), .en3(en3), .acq(acq), .w(w),
     .coarse(coarse), .band(band), .ip(ip), .ts(ts), .tz(tz), .fine(fine), .m(m), .lock(lock),
-    .cal_fail(cal_fail), .state(state), .fine_lim(fine_lim), .trim_lim(trim_lim));
+    .cal_fail(cal_fail), .state(state), .fine_lim(fine_lim), .trim_lim(trim_lim), .n_err(n_err));
 
   // Warm start: the logic's outputs are shown only once it has reached TRACK the first time.
   logic warm_done = 1'b0;

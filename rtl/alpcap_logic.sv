@@ -29,6 +29,9 @@
 //               narrow window, LSB = Ip/65536, T = 4 ns, D = 0.07 and 0.13 Ip; set with the model
 //               from the measured window and fine step).
 //   trim_lim    output: the retrim's last correction reached a code's end stop.
+//   n_err       output (G6): why the last target that START or CHG offered was refused (0: it was
+//               taken; 1 NINT < 10, 2 NINT > 20, 3 NINT = 20 with NFRAC); the N in force stays,
+//               and at START with no valid N since reset the loop parks in FAIL (CAL_FAIL).
 // TMO_CNT of 0 selects 512.
 `timescale 1ps/1ps
 module alpcap_logic (
@@ -76,7 +79,9 @@ module alpcap_logic (
   output logic        lock, cal_fail,
   output logic [3:0]  state,
   output logic        fine_lim,     // added
-  output logic        trim_lim      // added
+  output logic        trim_lim,     // added
+  output logic [1:0]  n_err         // added: the last target refused (G6): 0 none, 1 NINT < 10,
+                                    // 2 NINT > 20, 3 NINT = 20 with NFRAC; the N in force stays
 );
   // ---- resets -------------------------------------------------------------------------------
   logic rst_ref_n, rst_div_n;
@@ -145,8 +150,11 @@ module alpcap_logic (
   logic        ft_run, ft_load, rt_busy, rt_tz_wr, rt_ts_wr;
   logic [8:0]  ft_init, fine_base;
   logic [7:0]  rt_tz, rt_ts;
-  finetrim u_fine (.clk(ref_clk), .rst_n(rst_ref_n), .run(ft_run && !rt_busy), .load(ft_load),
-                   .init(ft_init), .early(early), .fine(fine_base), .lim(fine_lim));
+  logic [2:0]  ft_gear;
+  // the fast walk after a LOAD only in the integer window class (finetrim.sv, G3)
+  finetrim u_fine (.clk(ref_clk), .rst_n(rst_ref_n), .run(ft_run && !rt_busy), .fast(w == 2'b00),
+                   .load(ft_load), .init(ft_init), .early(early), .fine(fine_base), .lim(fine_lim),
+                   .gear(ft_gear));
   // pump 3's codes in lock (C1): probes of the fine code in the integer class
   retrim u_retrim (.clk(ref_clk), .rst_n(rst_ref_n), .run(ft_run && (w == 2'b00) && !retrim_off),
                    .win_n(win_n), .k_lo(klo_r), .k_hi(khi_r), .fine_in(fine_base), .tz_in(tz),
@@ -170,7 +178,7 @@ module alpcap_logic (
     .tnint(tnint), .tnfrac(tnfrac),
     .en(en), .prec(prec), .prez(prez), .fup(fup), .fdn(fdn), .en3(en3), .acq_ok(acq_ok),
     .w(w), .coarse(coarse), .band(band), .ip(ip), .ts(ts), .tz(tz), .cal_fail(cal_fail),
-    .state(state));
+    .n_err(n_err), .state(state));
 
   // ACQ: the lock detector's, allowed by the sequencer (off while calibrating: pump 1's large leg
   // and pump 2 stay off with the loop open). Both are flip-flops; they never change on one edge
@@ -179,5 +187,5 @@ module alpcap_logic (
 
   // Observed by the benches only (hierarchical names), unused here.
   logic unused;
-  assign unused = ^{ld_sw, ld_slip, bs_busy, tr_busy, tr_why};
+  assign unused = ^{ld_sw, ld_slip, bs_busy, tr_busy, tr_why, ft_gear};
 endmodule

@@ -17,14 +17,17 @@
 // Transitions: START low -> OFF from anywhere. OFF -> BIAS on START (the target N is taken);
 // with WARM and CAL_SKIP, OFF -> CHANGE instead (manual codes, loop closed at once, no bias wait
 // and no PRE: the analog side is already up and near lock).
-// BIAS -> PRE. PRE -> BAND (or LOAD with CAL_SKIP: the *_SET codes, no search and no trims;
-// FAIL if the target N is out of range). BAND -> GAIN (FAIL if no band reaches the target).
+// Targets (G6): START and every CHG check the pins' N (NINT 10..20, NFRAC = 0 at 20); an invalid
+// one is never taken: the N in force stays (and so the MASH's sequence), N_ERR says why, and a CHG
+// with it changes nothing else. START with an invalid N and no valid one since reset -> FAIL.
+// BIAS -> PRE. PRE -> BAND (or LOAD with CAL_SKIP: the *_SET codes, no search and no trims).
+// BAND -> GAIN (FAIL if no band reaches the target).
 // SOURCE -> LOAD (FAIL at a trim's end stop). LOAD -> TRACK. TRACK <-> LOCKED with LOCK.
 // TRACK -> PRE after RELOCK x 16 cycles without LOCK (a new search, codes trimmed afresh);
 // the RETRIES-th time in a row -> FAIL instead. CHG in TRACK/LOCKED/CHANGE -> CHANGE, which goes
 // on to PRE when the target lies outside the chosen band's measured range (|f_target - FMID| >
-// SPAN/256 FMID), or to FAIL when the target is out of range. CHG in PRE..LOAD restarts at PRE with
-// the new target; CHG in FAIL retries from PRE; CHG in BIAS takes the target for the coming PRE.
+// SPAN/256 FMID). CHG in PRE..LOAD restarts at PRE with the new target; CHG in FAIL retries from
+// PRE; CHG in BIAS takes the target for the coming PRE.
 // Every output is registered here (one REF cycle after the state), so the analog blocks see
 // flip-flop outputs only.
 `timescale 1ps/1ps
@@ -80,6 +83,8 @@ module seq (
   output logic [4:0]  band, ip,
   output logic [7:0]  ts, tz,
   output logic        cal_fail,
+  output logic [1:0]  n_err,        // why the last target taken was refused (G6): 0 none,
+                                    // 1 NINT < 10, 2 NINT > 20, 3 NINT = 20 with NFRAC
   output logic [3:0]  state
 );
   localparam logic [15:0] BIAS_WAIT   = 16'd128;  // 512 ns: bias and VMID settle
@@ -105,9 +110,16 @@ module seq (
   logic [7:0]  ts_q, tz_q;
   logic [20:0] fmid_q;       // chosen band's FMID; 0 = no measured range (manual codes)
 
-  // ---- the target N -------------------------------------------------------------------------
-  logic valid;
-  assign valid = (tnint >= 5'd10) && (tnint <= 5'd20) && !(tnint == 5'd20 && tnfrac != '0);
+  // ---- the target N (G6) -----------------------------------------------------------------------
+  // A target is checked where START or CHG takes it: only a valid N reaches TNINT/TNFRAC (and so
+  // the MASH): NINT 10..20, and 20 only with NFRAC = 0, so that the MASH's -3..+4 keeps M inside
+  // the divider's 7..24. An invalid target leaves the last valid N in force and sets N_ERR to the
+  // reason (cleared by the next valid target); at START with no valid N taken since reset the loop
+  // parks in FAIL (CAL_FAIL), M staying at its reset value 16.
+  logic [1:0] why_in;        // the pins' target: 0 valid, else the reason
+  assign why_in = (nint < 5'd10) ? 2'd1 : (nint > 5'd20) ? 2'd2 :
+                  (nint == 5'd20 && nfrac != '0) ? 2'd3 : 2'd0;
+  logic have_n;              // a valid target has been taken since reset
 
   // Same-band test of a new target (registered products, valid one cycle after the target).
   logic [34:0] p_tgt;        // CNT_WIN * NFIX
@@ -147,10 +159,18 @@ module seq (
   logic [15:0] relock_cyc;
   assign relock_cyc = {relock, 4'd0};
 
+  // CHG with a valid target acts as it always did; CHG with an invalid one changes nothing but
+  // N_ERR (the state, its timers and the MASH go on with the N in force).
+  logic chg_ok;
+  assign chg_ok = chg && (why_in == 2'd0);
+  task automatic take();     // only where the pins' target is valid
+    tnint <= nint; tnfrac <= nfrac; have_n <= 1'b1;
+  endtask
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       st <= ST_OFF; sub <= '0; tmr <= '0; hto <= '0; retries <= '0;
-      tnint <= 5'd16; tnfrac <= '0; mash_hold <= 1'b1;
+      tnint <= 5'd16; tnfrac <= '0; mash_hold <= 1'b1; have_n <= 1'b0; n_err <= 2'd0;
       coarse_q <= 2'd0; band_q <= 5'd16; ip_q <= 5'd16; ts_q <= 8'h80; tz_q <= 8'h80; fmid_q <= '0;
       bs_go <= 1'b0; tr_go <= 1'b0; ft_load <= 1'b0; ft_init <= 9'd256;
     end else begin
@@ -160,15 +180,19 @@ module seq (
       // load codes never see a write).
       if (rt_tz_wr) tz_q <= rt_tz;
       if (rt_ts_wr) ts_q <= rt_ts;
+      if (start && st != ST_OFF && chg) n_err <= why_in;   // every CHG is checked (START: below)
       if (!start) begin
         st <= ST_OFF; mash_hold <= 1'b1;
       end else case (st)
         ST_OFF: begin
-          tnint <= nint; tnfrac <= nfrac; retries <= '0;
-          if (warm && cal_skip) begin
+          retries <= '0; n_err <= why_in;
+          if (why_in == 2'd0) take();
+          if (why_in != 2'd0 && !have_n) begin
+            // No valid N since reset: parked (bias on, presets on, MASH held at its reset N).
+            st <= ST_FAIL; mash_hold <= 1'b1;
+          end else if (warm && cal_skip) begin
             // Warm start: the analog side is biased and near lock already; manual codes, the
-            // loop closed at once (CHANGE loads the MASH, then TRACK). FAIL on a bad N (CHANGE
-            // checks it below once the target is in).
+            // loop closed at once (CHANGE loads the MASH, then TRACK).
             coarse_q <= coarse_set; band_q <= band_set; ip_q <= ip_set;
             ts_q <= ts_set; tz_q <= tz_set; fmid_q <= '0;
             ft_load <= 1'b1; ft_init <= fine_set;
@@ -178,17 +202,16 @@ module seq (
           end
         end
         ST_BIAS: begin
-          if (chg) begin tnint <= nint; tnfrac <= nfrac; end
+          if (chg_ok) take();
           if (tmr != '0) tmr <= tmr - 16'd1;
           else begin st <= ST_PRE; sub <= '0; tmr <= PRE_WAIT; hto <= '0; mash_hold <= 1'b1; end
         end
         ST_PRE: begin
           if (tmr != '0) tmr <= tmr - 16'd1;
-          if (chg) begin
-            tnint <= nint; tnfrac <= nfrac; tmr <= PRE_WAIT; hto <= '0;
+          if (chg_ok) begin
+            take(); tmr <= PRE_WAIT; hto <= '0;
           end else if (tmr == '0 && (mash_ready || hs_to)) begin
-            if (!valid) st <= ST_FAIL;
-            else if (cal_skip) begin
+            if (cal_skip) begin
               coarse_q <= coarse_set; band_q <= band_set; ip_q <= ip_set;
               ts_q <= ts_set; tz_q <= tz_set; fmid_q <= '0;
               ft_load <= 1'b1; ft_init <= fine_set;
@@ -200,8 +223,8 @@ module seq (
           end
         end
         ST_BAND: begin
-          if (chg) begin
-            tnint <= nint; tnfrac <= nfrac; st <= ST_PRE; tmr <= PRE_WAIT; hto <= '0;
+          if (chg_ok) begin
+            take(); st <= ST_PRE; tmr <= PRE_WAIT; hto <= '0;
           end else if (bs_done) begin
             // The searched codes are kept on a failure too (the bring-up code reports them).
             coarse_q <= bs_coarse; band_q <= bs_band; fmid_q <= bs_fail ? '0 : bs_fmid;
@@ -210,8 +233,8 @@ module seq (
           end
         end
         ST_TRIM: begin
-          if (chg) begin
-            tnint <= nint; tnfrac <= nfrac; st <= ST_PRE; tmr <= PRE_WAIT; hto <= '0;
+          if (chg_ok) begin
+            take(); st <= ST_PRE; tmr <= PRE_WAIT; hto <= '0;
           end else if (tr_done) begin
             ip_q <= tr_ip; ts_q <= tr_ts; tz_q <= tr_tz;
             if (tr_fail) st <= ST_FAIL;
@@ -220,8 +243,8 @@ module seq (
         end
         ST_LOAD: begin
           if (tmr != '0) tmr <= tmr - 16'd1;
-          if (chg) begin
-            tnint <= nint; tnfrac <= nfrac; st <= ST_PRE; tmr <= PRE_WAIT; hto <= '0;
+          if (chg_ok) begin
+            take(); st <= ST_PRE; tmr <= PRE_WAIT; hto <= '0;
           end else if (sub == 2'd0) begin
             // N in place, presets settled: release the MASH.
             if (tmr == '0 && (mash_ready || hs_to)) begin mash_hold <= 1'b0; sub <= 2'd1; hto <= '0; end
@@ -230,8 +253,8 @@ module seq (
           end
         end
         ST_TRACK, ST_LOCKED: begin
-          if (chg) begin
-            tnint <= nint; tnfrac <= nfrac; st <= ST_CHANGE; sub <= '0;
+          if (chg_ok) begin
+            take(); st <= ST_CHANGE; sub <= '0;
           end else if (ld_lock) begin
             st <= ST_LOCKED; tmr <= '0; retries <= '0;
           end else if (tmr + 16'd1 >= relock_cyc) begin
@@ -246,13 +269,12 @@ module seq (
           end
         end
         ST_CHANGE: begin
-          if (chg) begin
-            tnint <= nint; tnfrac <= nfrac; sub <= '0;
+          if (chg_ok) begin
+            take(); sub <= '0;
           end else case (sub)
             2'd0: sub <= 2'd1;                         // products of the new target settle
             2'd1: begin
-              if (!valid) st <= ST_FAIL;
-              else if (!in_band) begin
+              if (!in_band) begin
                 st <= ST_PRE; tmr <= PRE_WAIT; hto <= '0; mash_hold <= 1'b1;
               end else begin sub <= 2'd2; mash_hold <= 1'b1; hto <= '0; end
             end
@@ -262,8 +284,8 @@ module seq (
         end
         default: begin   // ST_FAIL: parked in PRE until START falls or a new target comes
           mash_hold <= 1'b1;
-          if (chg) begin
-            tnint <= nint; tnfrac <= nfrac; retries <= '0;
+          if (chg_ok) begin
+            take(); retries <= '0;
             st <= ST_PRE; tmr <= PRE_WAIT; hto <= '0;
           end
         end
