@@ -22,6 +22,8 @@
 //     FSTEP is the error a fine step makes at D = 0.1 (C1: a weak difference magnifies it).
 //     Windows: integer class 25 / 125 ps, fractional 600 / 1600 ps; EARLY = (E + TST > 0).
 //   KICK_PS: the bench adds a phase error (ps) to the DIV edges from that time on (loss of lock).
+//   Divider: each DIV edge loads the logic's M as it is (no clamp); an M outside the divider's
+//   7..24 is counted in M_BAD (G6), which the benches check.
 `timescale 1ps/1ps
 module plant (
   output logic       ref_clk,
@@ -40,6 +42,7 @@ module plant (
   real KICK_PS = 0.0;
   real RHZ = 28.2e3, RHC = 38.5e3;         // holding impedance of VZ and VC to VMID, ohm
   bit  DIV_DEAD = 0;                       // the bench stops the divider
+  int  m_bad = 0;                          // DIV edges that took an M outside 7..24 (G6)
 
   localparam real DT = 125e-12;            // s
   real vz = 0.35, vc = 0.35, vint = 0.35, phi = 0.0, phi_next = 16.0, f = 4e9;
@@ -79,7 +82,7 @@ module plant (
         bit up_on, dn_on;
         up_on = fup; dn_on = fdn;
         if (!fup && !fdn) begin     // the detector's own pulses, loop open
-          if (f / real'((m < 5'd7) ? 5'd7 : m) < 250e6) up_on = 1'b1; else dn_on = 1'b1;
+          if (f / real'((m == 5'd0) ? 5'd1 : m) < 250e6) up_on = 1'b1; else dn_on = 1'b1;
         end
         if (!en) begin up_on = 1'b0; dn_on = 1'b0; end
         i1 = (up_on ? ipv * (1.0 + MU1) : 0.0) - (dn_on ? ipv * (1.0 + MD1) : 0.0);
@@ -103,7 +106,10 @@ module plant (
         fa = (phi_next - phi) / f;                       // time into this step of the edge
         n_div = n_div + 1;
         t_div[n_div % 16] = tnow - DT + fa + KICK_PS * 1e-12;
-        phi_next = phi_next + real'((m < 5'd7) ? 5'd7 : m);
+        // the modulus as the logic gives it (no clamp): one outside the divider's 7..24 is
+        // counted (M_BAD, every bench checks it is 0); 0 divides by 1 so that time goes on
+        if (m < 5'd7 || m > 5'd24) m_bad = m_bad + 1;
+        phi_next = phi_next + real'((m == 5'd0) ? 5'd1 : m);
         div_clk = 1'b1; div_hi = 3;
       end
       phi = phi + dphi;

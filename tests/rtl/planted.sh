@@ -7,6 +7,9 @@
 #                 on such a copy, which is why the check was added).
 #   fine_noreset: rtl/finetrim.sv with the fine code's reset removed; tb_reset (bench `reset`)
 #                 must print unknown_outputs above 0.
+#   seq_take_any: rtl/seq.sv takes any target N (G6's check removed); tb_nrange must fail on
+#                 "M within 7..24 at every DIV edge".
+# The planted bugs of pllsim's logic bench (band search, trims: G9) are tests/rtl/planted_pllsim.sh.
 # Exits non-zero when a planted bug is not caught, or when anything can't run.
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -49,6 +52,20 @@ n=$(echo "$log" | sed -n 's/^unknown_outputs = \([0-9]*\)$/\1/p')
 echo "fine_noreset: unknown_outputs = ${n:-none}"
 if [ -n "$n" ] && [ "$n" -gt 0 ]; then echo "fine_noreset: caught by the reset test"
 else echo "fine_noreset: NOT caught: FAIL"; bad=$((bad + 1)); fi
-caught=$((2 - bad))
-echo "planted: $caught of 2 caught"
+
+copy="$out/seq_take_any.sv"
+patch --quiet -o "$copy" rtl/seq.sv tests/rtl/planted/seq_take_any.patch \
+  || { echo "seq_take_any: patch does not apply: FAIL"; exit 1; }
+cmp -s "$copy" rtl/seq.sv && { echo "seq_take_any: the copy equals the product: FAIL"; exit 1; }
+rtl="rtl/alpcap_logic.sv $copy rtl/bandsearch.sv rtl/trim.sv rtl/finetrim.sv rtl/lockdet.sv
+     rtl/retrim.sv rtl/fcount.sv rtl/divcnt.sv rtl/mash111.sv rtl/sync2.sv rtl/rstsync.sv"
+iverilog -g2012 -s tb_nrange -o "$out/tb_nrange_take_any.vvp" tests/rtl/tb_nrange.sv tests/rtl/plant.sv $rtl \
+  || { echo "seq_take_any: build failed: FAIL"; exit 1; }
+log=$(vvp -N "$out/tb_nrange_take_any.vvp" 2>&1); rc=$?
+echo "$log" | grep -E '^[0-9]+ passed'
+mline=$(echo "$log" | grep -c '^FAIL: M within 7..24 at every DIV edge')
+if [ "$rc" -ne 0 ] && [ "$mline" -eq 1 ]; then echo "seq_take_any: caught by the M range check (exit $rc)"
+else echo "seq_take_any: NOT caught (exit $rc, M range check $mline): FAIL"; bad=$((bad + 1)); fi
+caught=$((3 - bad))
+echo "planted: $caught of 3 caught"
 exit $bad

@@ -19,9 +19,10 @@
 //   cal_gain     the plant's pump current at 0.3: the Ip code's end stop: CAL_FAIL
 //   skip         CAL_SKIP: the manual codes on the pins, no search, lock
 //   warm         WARM with CAL_SKIP: the loop closed within a few cycles of START, no preset
-//   bad_n        NINT = 21: CAL_FAIL
+//   bad_n        NINT = 21 at START with no valid N since reset: CAL_FAIL, N_ERR 2 (tb_nrange has
+//                the target check's cases, G6)
 //   off          START low: bias off, presets on, LOCK low
-// Throughout: no X on an output after reset; FUP/FDN never high with the loop closed; the MASH's
+// Throughout: no X on an output after reset; no M outside 7..24 reaches the plant's divider; FUP/FDN never high with the loop closed; the MASH's
 // N registers change only while the DIV domain holds the MASH.
 // Closes with 'N passed, N failed'; exits non-zero on a failure.
 `timescale 1ps/1ps
@@ -46,7 +47,7 @@ module tb_alpcap_logic;
   logic        retrim_off = 1'b0;
   logic [7:0]  retrim_klo = 8'd22, retrim_khi = 8'd41;
   logic en, prec, prez, fup, fdn, en3, acq, lock, cal_fail, fine_lim, trim_lim;
-  logic [1:0] w, coarse;
+  logic [1:0] w, coarse, n_err;
   logic [4:0] band, ip, m;
   logic [7:0] ts, tz;
   logic [8:0] fine;
@@ -66,7 +67,7 @@ module tb_alpcap_logic;
     .retrim_off(retrim_off), .retrim_klo(retrim_klo), .retrim_khi(retrim_khi),
     .en(en), .prec(prec), .prez(prez), .fup(fup), .fdn(fdn), .en3(en3), .acq(acq), .w(w),
     .coarse(coarse), .band(band), .ip(ip), .ts(ts), .tz(tz), .fine(fine), .m(m), .lock(lock),
-    .cal_fail(cal_fail), .state(state), .fine_lim(fine_lim), .trim_lim(trim_lim));
+    .cal_fail(cal_fail), .state(state), .fine_lim(fine_lim), .trim_lim(trim_lim), .n_err(n_err));
 
   int passed = 0, failed = 0, xs = 0, force_closed = 0, mash_unheld = 0, hold_missing = 0;
   int lock_drops = 0;
@@ -169,8 +170,21 @@ module tb_alpcap_logic;
     b0 = band; c0 = coarse;
     wait_state(8, 80000, k);
     check(state == 8 && !cal_fail, "bringup: trims done, TRACK");
-    // Gain: Ip code within one step of the plant's need at this band's gain.
-    ip_exp = int'($ln(real'(gain_target) / (fmid(coarse, band) * pl.KV * pl.RZ * 20e-6 * pl.GIP / 16.0 * real'(cnt_win) * 4e-9)) / $ln(1.045)) + 16;
+    // Gain: Ip code within one step of the plant's need at this band's gain, by the trim's rule
+    // (keep a bit while (C1 - C0) x 24 <= GAIN_TARGET x N) on the plant's own voltages:
+    //   BASE (both presets, the HOLD at code 16): VC0 = 0.35 + RHC Ip16 (MU1 - MD1), pump 1's
+    //     legs' mismatch through PREC's holding impedance (the offset the first formula left out);
+    //   KICK (PREZ, FUP, pump 3 at the null code TZ0): VC1 = 0.35 + RHZ (Iup1 - Isink3) + RZ Iup1.
+    // (C1 - C0) x 24 = f(VMID) KV (VC1 - VC0) CNT_WIN T; the code is the largest that keeps it.
+    ip_exp = 0;
+    for (int p = 0; p < 32; p++) begin
+      real ipp, vc0, vc1;
+      ipp = 20e-6 * (1.045 ** (real'(p) - 16.0)) * pl.GIP;
+      vc0 = 0.35 + pl.RHC * 20e-6 * pl.GIP * (pl.MU1 - pl.MD1);
+      vc1 = 0.35 + pl.RHZ * ipp * ((1.0 + pl.MU1) - (0.9 + pl.MS3 + 0.0047 * (real'(dut.u_trim.tz0) - 128.0)))
+                 + pl.RZ * ipp * (1.0 + pl.MU1);
+      if (fmid(coarse, band) * pl.KV * (vc1 - vc0) * real'(cnt_win) * 4e-9 <= real'(gain_target) * 16.0) ip_exp = p;
+    end
     $display("bringup: ip %0d (expected %0d), tz 0x%0h, ts 0x%0h", ip, ip_exp, tz, ts);
     check(ip >= ip_exp - 1 && ip <= ip_exp + 1, "bringup: Ip code within a step of the gain target");
     ipv = 20e-6 * (1.045 ** (real'(ip) - 16.0)) * pl.GIP;
@@ -355,7 +369,7 @@ module tb_alpcap_logic;
     reset_all;
     nint = 5'd21; start = 1'b1;
     wait_state(11, 2000, k);
-    check(state == 11 && cal_fail, "bad_n: NINT = 21: CAL_FAIL");
+    check(state == 11 && cal_fail && n_err == 2'd2 && m == 5'd16, "bad_n: NINT = 21: CAL_FAIL, N_ERR 2 (above 20), M 16");
     nint = 5'd16;
 
     // ---------------------------------------------------------------- START low
@@ -366,6 +380,7 @@ module tb_alpcap_logic;
     check(xs == 0, $sformatf("no X on any output after reset (%0d)", xs));
     check(force_closed == 0, $sformatf("FUP/FDN never high with the loop closed (%0d)", force_closed));
     check(mash_unheld == 0, $sformatf("MASH N changed only while held (%0d)", mash_unheld));
+    check(pl.m_bad == 0, $sformatf("the plant's divider took no M outside 7..24 (%0d)", pl.m_bad));
     check(hold_missing == 0, $sformatf("presets never on without FUP = FDN = 1 while the bias is on (%0d)", hold_missing));
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "tb_alpcap_logic failed");

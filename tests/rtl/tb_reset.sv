@@ -27,7 +27,7 @@ module tb_reset;
   wire early = xin ? 1'bx : pl_early;
 
   logic en, prec, prez, fup, fdn, en3, acq, lock, cal_fail, fine_lim, trim_lim;
-  logic [1:0] w, coarse;
+  logic [1:0] w, coarse, n_err;
   logic [4:0] band, ip, m;
   logic [7:0] ts, tz;
   logic [8:0] fine;
@@ -51,16 +51,16 @@ module tb_reset;
     .retrim_off(xin ? 1'bx : 1'b0), .retrim_klo(xin ? 8'bx : 8'd0), .retrim_khi(xin ? 8'bx : 8'd0),
     .en(en), .prec(prec), .prez(prez), .fup(fup), .fdn(fdn), .en3(en3), .acq(acq), .w(w),
     .coarse(coarse), .band(band), .ip(ip), .ts(ts), .tz(tz), .fine(fine), .m(m), .lock(lock),
-    .cal_fail(cal_fail), .state(state), .fine_lim(fine_lim), .trim_lim(trim_lim));
+    .cal_fail(cal_fail), .state(state), .fine_lim(fine_lim), .trim_lim(trim_lim), .n_err(n_err));
 
-  wire [53:0] outs = {en, prec, prez, fup, fdn, en3, acq, w, coarse, band, ip, ts, tz, fine, m,
-                      lock, cal_fail, state, fine_lim, trim_lim};
-  logic [53:0] ever_unknown = '0;     // bits seen X or Z at a sample
+  wire [55:0] outs = {en, prec, prez, fup, fdn, en3, acq, w, coarse, band, ip, ts, tz, fine, m,
+                      lock, cal_fail, state, fine_lim, trim_lim, n_err};
+  logic [55:0] ever_unknown = '0;     // bits seen X or Z at a sample
   int samples = 0, passed = 0, failed = 0;
 
   task automatic sample(input string phase);
     samples++;
-    for (int i = 0; i < 54; i++)
+    for (int i = 0; i < 56; i++)
       if (outs[i] !== 1'b0 && outs[i] !== 1'b1) begin
         if (!ever_unknown[i]) $display("unknown output bit %0d in phase %s at %0t ps: %b", i, phase, $time, outs);
         ever_unknown[i] = 1'b1;
@@ -76,7 +76,8 @@ module tb_reset;
   task automatic check_reset_values(input string phase);
     check(!en && prec && prez && !fup && !fdn && !en3 && !acq && !lock && !cal_fail &&
           coarse == 2'd0 && band == 5'd16 && ip == 5'd16 && ts == 8'h80 && tz == 8'h80 &&
-          fine == 9'd256 && m == 5'd16 && state == 4'd0 && w == 2'b00 && !fine_lim && !trim_lim,
+          fine == 9'd256 && m == 5'd16 && state == 4'd0 && w == 2'b00 && !fine_lim && !trim_lim &&
+          n_err == 2'd0,
           $sformatf("%s: reset values", phase));
   endtask
 

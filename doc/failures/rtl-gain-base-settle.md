@@ -30,3 +30,11 @@ count at M = 24 is about half an Ip code, and the plant's own crossing lies betw
 through RHZ. So the case sat at its tolerance's edge before and one count now moves it over. Open:
 the case's expectation should carry those two terms of its plant (or the gain's count be longer);
 the case stays in as a listed miss.
+
+Mended (G9): the case's expectation now follows the trim's rule on its plant's own voltages
+(tests/rtl/tb_alpcap_logic.sv): BASE at VC0 = 0.35 V + RHC Ip16 (MU1 - MD1) (pump 1's 2 % mismatch
+through PREC's 38.5 kohm, the offset the first formula left out), the kick at VC1 = 0.35 V + RHZ
+(Iup1 - Isink3 at the null code TZ0) + RZ Iup1, and the code the largest whose (C1 - C0) x 24 stays
+within GAIN_TARGET x N. With that the case passes within its one-step tolerance and has left the
+listed misses (tests/rtl/misses.txt): `bash tests/rtl/run.sh`, 2026-12-21, tb_alpcap_logic 54 passed,
+0 failed (the commit that carries this paragraph).
