@@ -252,3 +252,28 @@ pfd-skew-late-tt pfd-skew-late-ss pfd-skew-late-ff:
 model-plot-%:
 	/usr/bin/python3 benches/model/plot_step.py $(BUILD)/signoff/alpcap.sim.model/spec/model/$*/step_16_to_17.6.txt plots/model_step_$*.png \
 	  "bench model, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): pllsim (model) on the blocks' measured parameters, searched lock, step N 16 -> 17.6"
+
+# ---- the logic's target check, the logic bench's teeth, the fine trim's two rates (G6, G9, G3) ----
+# fine-rates: the fine trim's walk rates against the lock-mode tail in pllsim (tools/fine_rates.sh:
+# the logic bench's case "fine trim" on copies of rtl/finetrim.sv with other rate constants, on the
+# typed loop and on one whose null lies 44 codes up; about a minute a copy, one process).
+# logic-planted: the planted bugs of pllsim's logic bench (band search, trims; tests/rtl/run.sh runs
+# them too). logic-typed: the bench logic's own command outside signoff, into build/logic_typed.
+.PHONY: fine-rates logic-planted logic-typed settle-fine-tt
+fine-rates:
+	bash tools/fine_rates.sh
+logic-planted:
+	bash tests/rtl/planted_pllsim.sh
+logic-typed: model
+	mkdir -p $(BUILD)/logic_typed
+	build/model/pllsim logic tests/cases/loop_typed.txt $(BUILD)/logic_typed
+# settle-fine-tt: the fine trim's walk in transistors (G3): settle's deck at tt, integer case, with
+# the fine code preset to its mid code 256 (not the charge deck's code) and the run carried on 20
+# lock-mode taus (11.4 us at tt) after LOCK, so that the logic's fast walk and its gears (about 10 us
+# for the 44 codes between 256 and the transistors' null at tt, fine 300 by settle's charge deck)
+# end inside it; the judged window is then the run's last 32 cycles, whose mean phase error is the
+# static error the walk leaves (int_phase_mean; a code is about 0.5 ps there). Own run folder. Cost:
+# about 3 to 6 core-hours (doc/failures/settle-cost.md, "The fine trim's walk in transistors").
+settle-fine-tt: settle-build
+	SETTLE_FINE=256 SETTLE_CASES=int SETTLE_TAIL_TAUS=20 \
+	  signoff sim signoff/alpcap.toml settle --corner tt --out $(BUILD)/signoff/settle_fine_tt

@@ -2,7 +2,9 @@
 
 Synthesisable SystemVerilog, one block a file; `rtl/alpcap_logic.sv` is the top. What was run on
 it: `bash tests/rtl/run.sh` (Verilator `--lint-only -Wall`, the Icarus benches in tests/rtl/, the
-planted bugs), and bench `reset` through `signoff sim signoff/alpcap.toml reset --corner tt`. No
+planted bugs of the Icarus benches and of pllsim's logic bench), bench `reset` through
+`signoff sim signoff/alpcap.toml reset --corner tt`, and bench `logic` (pllsim's logic bench on the
+typed loop tests/cases/loop_typed.txt). No
 synthesis or flow has been run yet (stage 4).
 
 | file | block | clock |
@@ -40,6 +42,7 @@ The agreed list, plus these (a control input of 0 selects the default in bracket
 | retrim_off | 1 stops the retrim of pump 3's codes in lock [0: runs] |
 | retrim_klo, retrim_khi [7:0] | probe sizes in fine steps for D = 0.07 and 0.13 Ip [23, 43: the plan's 20 ps narrow window, LSB = Ip/65536, T = 4 ns]; set with the model from the measured window and fine step |
 | trim_lim (out) | the retrim's last correction reached a code's end stop |
+| n_err [1:0] (out) | why the last target START or CHG offered was refused (G6): 0 taken, 1 NINT < 10, 2 NINT > 20, 3 NINT = 20 with NFRAC; cleared by the next valid target |
 
 TMO_CNT = 0 selects 512. ACQ_CNT, LOCK_CNT, LOSS_CNT = 0 behave as 1.
 
@@ -47,9 +50,9 @@ TMO_CNT = 0 selects 512. ACQ_CNT, LOCK_CNT, LOSS_CNT = 0 behave as 1.
 
 | # | state | what happens | leaves when |
 |---|---|---|---|
-| 0 | OFF | START low (from any state). Codes kept. | START high: target N taken from NINT/NFRAC; to BIAS (to CHANGE with WARM and CAL_SKIP) |
+| 0 | OFF | START low (from any state). Codes kept. | START high: target N checked and taken from NINT/NFRAC (below); to BIAS (to CHANGE with WARM and CAL_SKIP); to FAIL if it is invalid and no valid N was taken since reset |
 | 1 | BIAS | bias on; 128 REF cycles (512 ns) | to PRE |
-| 2 | PRE | VC = VZ = VMID; MASH held, loaded with M = NINT; 1024 cycles (4.1 us: Cz through the switches and VMID's source, doc/failures/rtl-preset-wait.md) and the MASH hand-shake | FAIL if N is out of range (NINT outside 10..20, or 20 with NFRAC); LOAD with CAL_SKIP; else BAND (fine code back to 256) |
+| 2 | PRE | VC = VZ = VMID; MASH held, loaded with M = NINT; 1024 cycles (4.1 us: Cz through the switches and VMID's source, doc/failures/rtl-preset-wait.md) and the MASH hand-shake | LOAD with CAL_SKIP; else BAND (fine code back to 256) |
 | 3 | BAND | band search (below) | FAIL if no band reaches the target, else GAIN |
 | 4 | GAIN | Ip code (below) | SINK, or FAIL at an end stop |
 | 5 | SINK | TZ code (below) | SOURCE, or FAIL |
@@ -57,10 +60,21 @@ TMO_CNT = 0 selects 512. ACQ_CNT, LOCK_CNT, LOSS_CNT = 0 behave as 1.
 | 7 | LOAD | presets on 1024 cycles (VC, VZ back to VMID), pump 3 on, ACQ on; MASH loaded with the target N and released | TRACK when the MASH is released |
 | 8 | TRACK | loop closed, lockdet runs | LOCKED with LOCK; after RELOCK_TMO x 16 cycles without LOCK: PRE (a new search, codes trimmed afresh), or FAIL on the 3rd time-out in a row |
 | 9 | LOCKED | LOCK high; fine trim runs; pump 3's codes retrimmed (integer class) | TRACK when LOCK falls |
-| 10 | CHANGE | a new N (CHG in TRACK/LOCKED): lockdet cleared (LOCK off, ACQ on, counts and hold-off cleared, C5); same-band test; MASH held, loaded, released | TRACK; PRE if the new target is outside the band's span (a new search); FAIL if N is out of range |
-| 11 | FAIL | CAL_FAIL: parked in PRE (bias on, presets on, MASH held); the searched band stays on the pins | CHG (a new target): PRE; START low: OFF |
+| 10 | CHANGE | a new N (CHG in TRACK/LOCKED): lockdet cleared (LOCK off, ACQ on, counts and hold-off cleared, C5); same-band test; MASH held, loaded, released | TRACK; PRE if the new target is outside the band's span (a new search) |
+| 11 | FAIL | CAL_FAIL: parked in PRE (bias on, presets on, MASH held); the searched band stays on the pins | CHG with a valid target: PRE; START low: OFF |
 
 CHG in BIAS takes the new target for the coming PRE; in PRE..LOAD it restarts at PRE with it.
+
+**Targets (G6).** START and every CHG check the target on the pins: NINT 10..20, and 20 only with
+NFRAC = 0, so that the MASH's -3..+4 keeps M inside the divider's 7..24. Only a valid target is
+ever taken (and so only a valid N ever reaches the MASH's registers); an invalid one sets N_ERR to
+its reason and changes nothing else: the N in force stays, and so does the MASH's sequence (a CHG in
+TRACK or LOCKED leaves LOCK, the state and the modulator alone). At START with no valid N taken
+since reset the loop parks in FAIL (CAL_FAIL, M at its reset 16) until START falls or a valid CHG
+comes; at START after a valid N the loop comes up at that N. The Icarus bench tb_nrange tries NINT
+0, 5, 9, 21, 31 and 20 with NFRAC at START and in lock (M within 7..24 at every DIV edge, N_ERR, and
+M against a reference MASH that goes on with the last valid N); pllsim's logic bench has the same
+case, and both divider stand-ins count any M outside 7..24 that reaches them as a failure.
 The MASH hand-shake (PRE, LOAD, CHANGE): HOLD high; wait until HELD (2 DIV + 2 REF edges); write
 N; wait 4 REF cycles and 3 DIV edges; HOLD low; wait until HELD falls. Each wait gives up after 255
 REF cycles (no DIV: the oscillator is dead; the band search then fails on its counts).
@@ -138,9 +152,17 @@ HOLD_CNT it drops LOCK alone (F11), and a loss still standing at the hold-off's 
 TMO_CNT cycles after the switch without LOCK, ACQ turns on again (F11). EN low (outside TRACK and
 LOCKED, and for all of CHANGE) clears everything: ACQ on, LOCK off (C5).
 
-**Fine trim** (LOCKED only): blocks of 512 REF cycles; E = cycles with EARLY high; E > 288: FINE + 1,
-E < 224: FINE - 1; saturates at 0 and 511 (FINE_LIM) without CAL_FAIL (C4). FINE above 256 is
-taken to source current into VZ (raise the frequency): EARLY high (REF before DIV) asks for more.
+**Fine trim** (LOCKED only; G3): blocks of B REF cycles; E = cycles with EARLY high; E > B/2 + B/16:
+FINE + 1, E < B/2 - B/16: FINE - 1; saturates at 0 and 511 (FINE_LIM) without CAL_FAIL (C4). FINE
+above 256 is taken to source current into VZ (raise the frequency): EARLY high (REF before DIV) asks
+for more. Two rates: after each LOAD of the fine code (the calibration, or the manual codes) a fast
+walk with B = 32, doubled at every block that reverses the last step or holds, up to B = 512, the
+background walk, which stays until the next LOAD. In the fractional window class only B = 512 (a
+short block reads the MASH's phase pattern). The first step comes 34 REF cycles after LOCK rises
+(32 locked cycles, the state's and the pins' registers), so the loop benches that stop 12 to 33
+cycles after LOCK see none. Why these numbers (the lock-mode tail tau = Rz 10 Cz = 143 REF cycles at
+tt; a block shorter than tau walks about tau / B codes past the null before it reverses):
+doc/failures/rtl-fine-trim-rate.md, with pllsim's runs of each choice (tools/fine_rates.sh).
 
 ## Assumptions about the analog blocks (to be confirmed by their owners)
 
