@@ -277,3 +277,12 @@ logic-typed: model
 settle-fine-tt: settle-build
 	SETTLE_FINE=256 SETTLE_CASES=int SETTLE_TAIL_TAUS=20 \
 	  signoff sim signoff/alpcap.toml settle --corner tt --out $(BUILD)/signoff/settle_fine_tt
+# logic-plot: the fine trim's walk of the bench logic's case "fine trim" (make logic-plot after
+# signoff sim ... logic), captioned with the run's date and commit; the null is the bench's own figure.
+.PHONY: logic-plot
+logic-plot:
+	d=$(BUILD)/signoff/alpcap.sim.logic/spec/logic/tt; \
+	null=$$(sed -n 's/.*(null \([0-9.]*\)).*/\1/p' $$d/command.log | head -1); \
+	[ -n "$$null" ] || { echo "logic-plot: no null in $$d/command.log"; exit 1; }; \
+	/usr/bin/python3 tools/plot_fine.py $$d/logic_fine.txt plots/fine_walk.png $$null \
+	  "bench logic, case fine trim, typed loop (tests/cases/loop_typed.txt), $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): pllsim (model) with the Verilated logic"

@@ -9,6 +9,7 @@ Usage: tools/plot_fine.py logic_fine.txt OUT.png NULL "caption"   (NULL: the fin
 A missing, truncated or unparsed file, or one without LOCK, fails.
 """
 import sys
+import textwrap
 
 import matplotlib
 matplotlib.use("Agg")
@@ -51,14 +52,15 @@ def main():
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True, gridspec_kw={"height_ratios": [2, 1]})
     top.step(t, fine, where="post", lw=1.0, label="fine code")
     top.axhline(null, color="k", lw=0.6, ls="--", label=f"null {null:.2f}")
-    top.axhspan(null - 1, null + 1, color="0.85", lw=0, label="within one code")
+    right = round(null)
+    top.axhspan(right - 1, right + 1, color="0.85", lw=0, label=f"within one code of {right}")
     top.set_ylabel("code")
     top.legend(loc="lower right", fontsize=7)
     bottom.plot(t, pm, lw=0.8)
     bottom.axhline(0, color="k", lw=0.5)
     bottom.set_ylabel("phase error, ps\n(128-cycle mean)", fontsize=8)
     bottom.set_xlabel("time from LOCK's rise, us")
-    fig.suptitle(sys.argv[4], fontsize=7)
+    fig.suptitle("\n".join(textwrap.wrap(sys.argv[4], 110)), fontsize=7)
     fig.tight_layout()
     fig.savefig(sys.argv[2], dpi=90)
 

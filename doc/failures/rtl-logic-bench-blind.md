@@ -46,5 +46,8 @@ Met on the way (each found by the first runs of the typed loop, pllsim logic ben
    Fix (model/logicbench.cpp, its Rig): the probes are set for the Ip code that the loop's rules
    give. Items 2 and 3 were changed in one step, and with both every case passed.
 
-Result: bench `logic` on the typed loop, 16 cases, failures = 0 (the run in the report of this
-stage); both planted bugs caught.
+Result: bench `logic` (`signoff sim signoff/alpcap.toml logic --corner tt`, commit b66cad8,
+2026-12-21; model): 16 cases, failures = 0, codes at N = 16 coarse 2, band 26, Ip 24, TZ 80, TS 59
+as the rules give. tests/rtl/planted_pllsim.sh on the same commit: band_ignores caught (10 failing
+checks: coarse 0 band 16 against the rules' 2 and 26, and what follows from a band at 2.4 GHz),
+trim_keeps_nothing caught (5: Ip 16, TZ = TS = 128 against 24, 80, 59; Iup1 - Isink3 = -0.20 Iup1).

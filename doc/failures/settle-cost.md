@@ -104,3 +104,21 @@ it white (about 400 ps once carried over tau; the MASH's is shaped, so less): it
 inside the 500 ps window with a margin of the order of that scatter, not of the loop's tail.
 Open: the cost (three times the ss share at tt per case on this machine) and the fractional
 judgement's noise; a fractional case at ss or ff does not fit.
+
+## The fine trim's walk in transistors (G3): what a run would cost
+
+`make settle-fine-tt` (Makefile): settle's deck at tt, integer case, the fine code preset to its mid
+code 256 (SETTLE_FINE) in place of the charge deck's code, and SETTLE_TAIL_TAUS = 20 (11.4 us at
+tt's tau of 570 ns) after LOCK. Why that long: the logic's fast walk (rtl/finetrim.sv, 32-cycle
+blocks doubled at each reversal up to 512) took 8.46 us after LOCK in pllsim to come within one code
+of a null 42 codes above 256 (tools/fine_rates.sh, loop "wide", commit b66cad8, 2026-12-21; model),
+and settle's charge deck puts the transistors' null at tt 44 codes up (fine 300,
+settle-ff-fine-code.md); the run's last 32 cycles, judged as usual, then read the static error the
+walk leaves (int_phase_mean; a code is about 0.5 ps there). The run: LOCK about 385 ns after the
+start, then about 11.4 us in lock mode. From the figures above, about 160 time points a reference
+cycle in lock at 19 ms a point unloaded (0.9 s a simulated ns) to about 40 ms loaded (1.9 s a ns):
+2850 cycles in lock, about 10,000 to 22,000 s, plus the acquisition's 700 to 1000 s and the bench's
+overheads (about 5 minutes without the charge deck): 3 to 6.5 core-hours, one process. Not run (it
+does not fit the stage's time); signoff/pending's fine-trim-transistor-run carries it. The static
+error at the preset 256 (about 44 codes, some 22 ps at D = 0.1 Ip) must stay inside the detector's
+narrow window for LOCK to rise and the walk to start at all; the loop at ss holds less margin.
