@@ -1,5 +1,5 @@
-// The logic as pllsim sees it: rtl/alpcap_logic.sv's ports (agreed between the logic and the model
-// helpers; the ports may grow, never shrink). pllsim drives the clocks from its events and reads
+// The logic as pllsim sees it: rtl/alpcap_logic.sv's ports
+// (the ports may grow, never shrink). pllsim drives the clocks from its events and reads
 // the outputs after each edge. The Verilated top is the only implementation used by the benches.
 #pragma once
 #include <cstdint>
@@ -16,7 +16,7 @@ struct LogicIn {
   bool chg = false;
   int acq_cnt = 48, lock_cnt = 16, loss_cnt = 4, hold_cnt = 256, tmo_cnt = 0;
   int cnt_win = 256, gain_target = 0;
-  // added by the logic helper (0 selects the default written in rtl/alpcap_logic.sv)
+  // added to the agreed list (0 selects the default written in rtl/alpcap_logic.sv)
   bool cal_skip = false;
   int coarse_set = 0, band_set = 16, ip_set = 16, ts_set = 0x80, tz_set = 0x80, fine_set = 256;
   int span = 0, ramp_cnt = 0, relock_tmo = 0;

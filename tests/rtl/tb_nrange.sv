@@ -86,7 +86,7 @@ module tb_nrange;
     return int'(r_ni) + y;
   endfunction
 
-  // ---- helpers ----------------------------------------------------------------------------------
+  // ---- tasks ------------------------------------------------------------------------------------
   task automatic cycles(input int n); repeat (n) @(posedge ref_clk); #1; endtask
   task automatic wait_lock(input int max, output int k);
     k = 0; while (!lock && k < max) begin @(posedge ref_clk); #1; k++; end

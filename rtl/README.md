@@ -27,6 +27,17 @@ through sync2); NINT/NFRAC reach the DIV domain only while the MASH is held: the
 its N registers only while HELD (seen in REF) is high, and releases HOLD only after 3 DIV edges
 have passed with the new N in place.
 
+## Benches of the logic
+
+| bench | what it checks | run by |
+|---|---|---|
+| tests/rtl/tb_mash111, tb_lockdet, tb_alpcap_cosim | the MASH, the lock detector, the d_cosim top | `make rtl-test` (tests/rtl/run.sh) |
+| tests/rtl/tb_alpcap_logic | the whole logic around the behavioural plant: bring-up, changes, loss, failures, C1 | same |
+| tests/rtl/tb_nrange | the target check (G6): bad N at START and in lock, M within 7..24, the last valid N's sequence against a reference MASH | same |
+| tests/rtl/tb_reset | every output known through reset (bench `reset`) | same, and `make rtl-reset` |
+| planted bugs | tests/rtl/planted.sh (Icarus: MASH edge, fine code's reset, target check) and tests/rtl/planted_pllsim.sh (pllsim: band search, trims), each a patch on a copy | same; `make logic-planted` |
+| pllsim's logic bench | bench `logic` on the typed loop tests/cases/loop_typed.txt: 16 cases, each bring-up's codes exactly as the logic's rules give on that loop, M within 7..24 in every case, the fine trim's walk, bad N | `make model-logic`; `make logic-typed` outside signoff; LOGIC_CASES=KEYS selects case groups while designing |
+
 ## Ports
 
 The agreed list, plus these (a control input of 0 selects the default in brackets):
@@ -97,7 +108,7 @@ FUP = FDN = 1 with the presets on is the hold: pump 1's two legs on against each
 detector's own pulses can't pull the held nodes off VMID through the switches
 (doc/failures/model-band-search-pumps-on.md). LOCK is lockdet's (low outside TRACK and LOCKED). W = 01 when the MASH's NFRAC is non-zero, else
 00. CAL_FAIL only in FAIL. Reset: every output at its OFF value, coarse 0, band 16, Ip 16,
-TS = TZ = 0x80, fine 256, M = 16, W = 00.
+TS = TZ = 0x80, fine 256, M = 16, W = 00, N_ERR 0.
 
 ## Counts and measurements
 
