@@ -35,6 +35,6 @@ Mended (G9): the case's expectation now follows the trim's rule on its plant's o
 (tests/rtl/tb_alpcap_logic.sv): BASE at VC0 = 0.35 V + RHC Ip16 (MU1 - MD1) (pump 1's 2 % mismatch
 through PREC's 38.5 kohm, the offset the first formula left out), the kick at VC1 = 0.35 V + RHZ
 (Iup1 - Isink3 at the null code TZ0) + RZ Iup1, and the code the largest whose (C1 - C0) x 24 stays
-within GAIN_TARGET x N. With that the case passes within its one-step tolerance and has left the
-listed misses (tests/rtl/misses.txt): `bash tests/rtl/run.sh`, 2026-12-21, tb_alpcap_logic 54 passed,
-0 failed (the commit that carries this paragraph).
+within GAIN_TARGET x N. With that the case picks the code the trim picks (ip 23, expected 23; tz
+0x77, ts 0x84) and has left the listed misses (tests/rtl/misses.txt): tb_alpcap_logic 54 passed,
+0 failed (`bash tests/rtl/run.sh` and the image alone, commits b66cad8 and 7a1836a, 2026-12-21).
