@@ -41,6 +41,16 @@ LOCK, within one code of the right code from 6.66 us after LOCK on and held ther
 run, -0.02 ps static phase error over its last 2048 cycles (bench logic, `signoff sim ... logic
 --corner tt`, commit b66cad8, 2026-12-21; plots/fine_walk.png from that run).
 
+What the loop benches see: lock_tt and settle none (above). The bench model's steps start 2 us after
+the searched lock's LOCK, so its fine code has walked some 14 codes of its fast walk there (the
+first cut's had not stepped): bench model (`signoff sim ... model --corner X`, schematic blocks,
+pllsim; tt at commit 7a1836a, ss and ff at 42a0312, the logic of b66cad8, 2026-12-21) lock_time
+0.536 / 0.584 / 0.88 us at tt / ss / ff (doc/results.md's run: 0.528 / 0.584 / 0.904), bw_lock
+1.767 / 2.034 / 1.926 MHz at least, pm_lock 78.8 / 81.5 / 74.9 deg, pm_acq 59.1 / 63.0 / 52.6 deg,
+bw_acq 13.4 / 15.2 / 15.6 MHz at most: every row met as before. agree (whose start codes come from
+the same searched lock, fine code included) and lock_codes (the code after the walk settles) were
+not run.
+
 Open: the same walk in transistors. `make settle-fine-tt` runs settle's deck at tt (integer case)
 with the fine code preset to 256 and 20 taus (11.4 us) after LOCK; it was not run here (3 to 6
 core-hours, doc/failures/settle-cost.md). Until then the transistor figure is pending
