@@ -42,7 +42,7 @@ run, -0.02 ps static phase error over its last 2048 cycles (bench logic, `signof
 --corner tt`, commit b66cad8, 2026-12-21; plots/fine_walk.png from that run).
 
 What the loop benches see: lock_tt and settle none (above). The bench model's steps start 2 us after
-the searched lock's LOCK, so its fine code has walked some 14 codes of its fast walk there (the
+the searched lock's LOCK, so its fine code has taken up to about 14 steps of its fast walk there (the
 first cut's had not stepped): bench model (`signoff sim ... model --corner X`, schematic blocks,
 pllsim; tt at commit 7a1836a, ss and ff at 42a0312, the logic of b66cad8, 2026-12-21) lock_time
 0.536 / 0.584 / 0.88 us at tt / ss / ff (doc/results.md's run: 0.528 / 0.584 / 0.904), bw_lock
