@@ -252,3 +252,13 @@ pfd-skew-late-tt pfd-skew-late-ss pfd-skew-late-ff:
 model-plot-%:
 	/usr/bin/python3 benches/model/plot_step.py $(BUILD)/signoff/alpcap.sim.model/spec/model/$*/step_16_to_17.6.txt plots/model_step_$*.png \
 	  "bench model, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): pllsim (model) on the blocks' measured parameters, searched lock, step N 16 -> 17.6"
+
+# lock_tt's d_cosim top (benches/lock_cosim.sv: the whole logic and the check that its codes stay the
+# codes tied to the pins), built with the logic's images by make build (make loop, make test).
+LOCK_VVP := $(BUILD)/lock/lock_cosim.vvp
+.PHONY: lock-build
+build: $(LOCK_VVP)
+lock-build: $(LOCK_VVP)
+$(LOCK_VVP): benches/lock_cosim.sv rtl/alpcap_cosim.sv $(wildcard rtl/*.sv)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s lock_cosim -o $@ benches/lock_cosim.sv $(sort rtl/alpcap_cosim.sv $(wildcard rtl/*.sv))

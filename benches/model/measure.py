@@ -1403,10 +1403,25 @@ def agree_main(r, params, pllsim):
 # ---------------------------------------------------------------------------------------------
 # lock codes: what the logic's calibration gives at tt, for lock_tt's start (make lock-codes)
 # ---------------------------------------------------------------------------------------------
-def lock_codes_main(r, params, pllsim):
-    """Runs pllsim lock-codes on the measured blocks and writes $SIGNOFF_DIR/lock_codes.inc in the form
-    of benches/lock_codes.inc (a V source for each code bit, .param vc0 vz0, the lg_logic model line);
-    make lock-codes copies it into benches/."""
+# The model bench at tt compares benches/lock_codes.inc with the codes its own measurement gives
+# (lock_codes_compare, review G10): band, coarse, Ip, TS and TZ must be equal; the fine code may lie
+# within LOCK_FINE_TOL codes: the fine trim dithers by a step about its equilibrium, and pllsim's
+# "settled" takes a median over 8 blocks of 512 cycles that lies within a step of the 8 blocks before,
+# so two runs on equal blocks may stop a step either side (a code is about 0.6 ps of static error at
+# tt: 89 codes gave 54 ps, review G10); VC and VZ within LOCK_V_TOL: the start's frequency offset is
+# set 20 mV below VC (benches/loop_tt.inc, dvc), so 2 mV moves it by a tenth; tau_lock within 2 %.
+LOCK_FINE_TOL = 2
+LOCK_V_TOL = 2e-3
+LOCK_TAU_TOL = 0.02
+LOCK_CODE_KEYS = ("coarse", "band", "ip", "ts", "tz", "fine")
+LOCK_CODE_BITS = {"coarse": ("K", 2), "band": ("B", 5), "ip": ("P", 5), "ts": ("TS", 8), "tz": ("TZ", 8),
+                  "fine": ("F", 9)}
+
+
+def lock_codes_of(pllsim, params):
+    """Runs pllsim lock-codes on a params file; returns (codes, groups of its line): codes holds
+    coarse, band, ip, ts, tz, fine (int), vc, vz (V) and tau_lock (s: Rz x 10 Cz from the params, the
+    lock-mode integral tail's time constant as settle takes it)."""
     out = subprocess.run([pllsim, "lock-codes", params], capture_output=True, text=True)
     print(out.stdout, end="")
     if out.returncode != 0:
@@ -1420,6 +1435,85 @@ def lock_codes_main(r, params, pllsim):
          "vc": float(g[6]), "vz": float(g[7])}
     if g[8] != "1":
         fail("pllsim lock-codes: LOCK is low at the end")
+    kv = {}
+    with open(params) as f:
+        for line in f:
+            w = line.split()
+            if len(w) == 2 and w[0] in ("rz_ohm", "cz_f"):
+                kv[w[0]] = float(w[1])
+    if len(kv) != 2 or not (kv["rz_ohm"] > 0 and kv["cz_f"] > 0):
+        fail(f"lock codes: no Rz and Cz in {params}")
+    c["tau_lock"] = kv["rz_ohm"] * 10 * kv["cz_f"]
+    return c, g
+
+
+def lock_codes_read(path):
+    """The codes of a lock_codes.inc, read three ways: the V sources on the pins (bits), the .param
+    code_* lines, and the logic's run arguments (+coarse= ... +fine=); fails unless all three agree and
+    every bit, parameter and argument is there. Returns the codes with vc, vz and tau_lock."""
+    try:
+        text = open(path).read()
+    except OSError as e:
+        fail(f"lock codes: can't read {path}: {e}")
+    src = {}
+    for m in re.finditer(r"^V(\w+)\s+(\w+)\s+0\s+(\S+)\s*$", text, re.M):
+        v = m.group(3)
+        if v not in ("0", "{vdd}"):
+            fail(f"lock codes: {path}: pin source V{m.group(1)} at {v}, neither 0 nor {{vdd}}")
+        src[m.group(2).upper()] = 1 if v == "{vdd}" else 0
+    par = dict(re.findall(r"\b(code_\w+|vc0|vz0|tau_lock)=(\S+)", text))
+    args = dict(re.findall(r'"\+(coarse|band|ip|ts|tz|fine)=(\d+)"', text))
+    c = {}
+    for k in LOCK_CODE_KEYS:
+        pre, n = LOCK_CODE_BITS[k]
+        missing = [f"{pre}{i}" for i in range(n) if f"{pre}{i}" not in src]
+        if missing:
+            fail(f"lock codes: {path}: no source on {', '.join(missing)}")
+        pins = sum(src[f"{pre}{i}"] << i for i in range(n))
+        if f"code_{k}" not in par or k not in args:
+            fail(f"lock codes: {path}: no code_{k} parameter or +{k}= argument")
+        try:
+            pv, av = int(par[f"code_{k}"]), int(args[k])
+        except ValueError:
+            fail(f"lock codes: {path}: code_{k}={par[f'code_{k}']} is not a code")
+        if not pins == pv == av:
+            fail(f"lock codes: {path}: {k} is {pins} on the pins, {pv} in code_{k}, {av} in the logic's arguments")
+        c[k] = pins
+    m = re.search(r"^\* Measured at corner (\S+), temp (\S+), vdd (\S+) ", text, re.M)
+    if not m:
+        fail(f"lock codes: {path}: no 'Measured at corner ..., temp ..., vdd ...' line")
+    c["at"] = (m.group(1), m.group(2), m.group(3))
+    for k, name in (("vc", "vc0"), ("vz", "vz0"), ("tau_lock", "tau_lock")):
+        try:
+            c[k] = float(par[name])
+        except (KeyError, ValueError):
+            fail(f"lock codes: {path}: no number in .param {name}")
+    return c
+
+
+def lock_codes_compare(want, have_path):
+    """Differences between the codes a measurement gives (want) and those of a lock_codes.inc: a list of
+    lines, empty when they agree within the tolerances above."""
+    have = lock_codes_read(have_path)
+    diff = []
+    for k in ("coarse", "band", "ip", "ts", "tz"):
+        if have[k] != want[k]:
+            diff.append(f"{k}: {have[k]} in the deck, {want[k]} from the measurement")
+    if abs(have["fine"] - want["fine"]) > LOCK_FINE_TOL:
+        diff.append(f"fine: {have['fine']} in the deck, {want['fine']} from the measurement (tolerance {LOCK_FINE_TOL} codes)")
+    for k in ("vc", "vz"):
+        if abs(have[k] - want[k]) > LOCK_V_TOL:
+            diff.append(f"{k}0: {have[k]:.4f} V in the deck, {want[k]:.4f} V from the measurement (tolerance {LOCK_V_TOL * 1e3:g} mV)")
+    if abs(have["tau_lock"] / want["tau_lock"] - 1) > LOCK_TAU_TOL:
+        diff.append(f"tau_lock: {have['tau_lock'] * 1e9:.1f} ns in the deck, {want['tau_lock'] * 1e9:.1f} ns from the measurement")
+    return diff
+
+
+def lock_codes_main(r, params, pllsim):
+    """Runs pllsim lock-codes on the measured blocks and writes $SIGNOFF_DIR/lock_codes.inc in the form
+    of benches/lock_codes.inc (a V source for each code bit, .param lines with the codes, VC, VZ and
+    tau_lock, the lg_logic model line); make lock-codes copies it into benches/."""
+    c, g = lock_codes_of(pllsim, params)
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True).stdout.strip() or "unknown"
@@ -1436,9 +1530,11 @@ def lock_codes_main(r, params, pllsim):
     L = ["* GENERATED by `make lock-codes` (benches/model/measure.py lockcodes through `signoff sim signoff/alpcap.toml",
          f"* lock_codes --corner tt`, pllsim lock-codes), {when}, commit {commit}"
          + (" (with uncommitted changes in spice/, rtl/, model/ or benches/model/)" if dirty else "") + ". Do not edit:",
-         "* rerun `make lock-codes`. Codes for the typical-corner loop run (lock_tt), tied to the rails.",
-         f"* Model figures at tt: the bench model's decks measured the blocks ({os.path.basename(r.dir)} run folder",
-         f"* {r.dir}); pllsim ran the logic (rtl/alpcap_logic.sv, Verilated) through its calibration at N = 16:",
+         "* rerun `make lock-codes`. Codes for the typical-corner loop run (lock_tt), tied to the rails; the",
+         "* model bench at tt fails when its own measurement gives other codes (measure.py, lock_codes_compare).",
+         f"* Measured at corner {r.corner}, temp {os.environ.get('SIGNOFF_TEMP', '?')}, vdd {r.vdd:g} (the model bench compares at these alone).",
+         "* Model figures at tt: the bench model's decks measured the blocks at the corner; pllsim ran the",
+         "* logic (rtl/alpcap_logic.sv, Verilated) through its calibration at N = 16:",
          "* band search, gain (Ip code), sink and source trims, LOAD, lock, then in lock until the fine trim",
          f"* settled (the fine code's median over 8 blocks of 512 REF cycles within a step of the 8 before, TS and TZ"
          f" unchanged{'' if g[9] == '1' else ': NOT SETTLED within 400 us'}).",
@@ -1452,21 +1548,30 @@ def lock_codes_main(r, params, pllsim):
     L += [src(f"ts{i}", f"TS{i}", (c["ts"] >> i) & 1) for i in range(8)]
     L += [src(f"tz{i}", f"TZ{i}", (c["tz"] >> i) & 1) for i in range(8)]
     L += [src(f"f{i}", f"F{i}", (c["fine"] >> i) & 1) for i in range(9)]
-    L += ["* VC and VZ at the start: where the model holds lock with these codes (means over 64 REF cycles at a block's end at that fine code).",
+    L += ["* The same codes as numbers, for the deck's check of its pins at the end (benches/loop_tt.inc).",
+          ".param " + " ".join(f"code_{k}={c[k]}" for k in LOCK_CODE_KEYS),
+          "* VC and VZ at the start: where the model holds lock with these codes (means over 64 REF cycles at a block's end at that fine code).",
           f".param vc0={c['vc']:.4f} vz0={c['vz']:.4f}",
-          "* The logic with the same N and codes (its run arguments), warm-started near lock (benches/logic_cosim.inc).",
+          "* The lock-mode integral tail's time constant, Rz x 10 Cz as the filter deck measured them (lock_tt's hold rule).",
+          f".param tau_lock={c['tau_lock']:.4e}",
+          "* The logic with the same N and codes (its run arguments), warm-started near lock (benches/logic_cosim.inc),",
+          "* inside benches/lock_cosim.sv (its bit 14: the logic's codes moved from these, or CAL_FAIL).",
           '.model lg_logic d_cosim(simulation="ivlng" delay=20e-12',
-          '+ sim_args=["$ROOT/build/rtl/alpcap_cosim.vvp" "+nint=16" "+nfrac=0" '
+          '+ sim_args=["$ROOT/build/lock/lock_cosim.vvp" "+nint=16" "+nfrac=0" '
           f'"+coarse={c["coarse"]}" "+band={c["band"]}" "+ip={c["ip"]}"',
           f'+ "+ts={c["ts"]}" "+tz={c["tz"]}" "+fine={c["fine"]}" "+progress=25"])']
     path = os.path.join(r.dir, "lock_codes.inc")
     with open(path, "w") as f:
         f.write("\n".join(L) + "\n")
+    back = lock_codes_read(path)
+    if any(back[k] != c[k] for k in LOCK_CODE_KEYS):
+        fail(f"lock codes: {path} reads back {back}, written from {c}")
     print(f"lock_codes: wrote {path}")
-    for k in ("coarse", "band", "ip", "ts", "tz", "fine"):
+    for k in LOCK_CODE_KEYS:
         print(f"lock_codes_{k} = {c[k]}")
     print(f"lock_codes_vc_v = {c['vc']:.5g}")
     print(f"lock_codes_vz_v = {c['vz']:.5g}")
+    print(f"lock_codes_tau_ns = {c['tau_lock'] * 1e9:.5g}")
     print(f"lock_codes_settled = {g[9]}")
 
 
@@ -1509,6 +1614,19 @@ def main():
     rc = subprocess.call([pllsim, "model", params, r.dir])
     if rc != 0:
         fail(f"pllsim exited with {rc}")
+    # lock_tt's codes (review G10): at the corner, temperature and supply that benches/lock_codes.inc was
+    # measured at (tt, 25 C, 0.7 V), the codes this measurement gives against that file's
+    inc = os.path.join(ROOT, "benches", "lock_codes.inc")
+    at = lock_codes_read(inc)["at"]
+    if (r.corner, os.environ.get("SIGNOFF_TEMP", ""), f"{r.vdd:g}") == at:
+        sys.stdout.flush()
+        want, _ = lock_codes_of(pllsim, params)
+        diff = lock_codes_compare(want, inc)
+        for d in diff:
+            print(f"note: lock codes: {d}")
+        print(f"lock_codes_differ = {len(diff)}")
+        if diff:
+            fail("benches/lock_codes.inc differs from the codes this measurement gives: run `make lock-codes`")
 
 
 if __name__ == "__main__":
