@@ -262,3 +262,13 @@ lock-build: $(LOCK_VVP)
 $(LOCK_VVP): benches/lock_cosim.sv rtl/alpcap_cosim.sv $(wildcard rtl/*.sv)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s lock_cosim -o $@ benches/lock_cosim.sv $(sort rtl/alpcap_cosim.sv $(wildcard rtl/*.sv))
+
+# The lock transient (plots/lock_tt.png) from a lock_tt run folder, captioned with the run's bench,
+# corner, date (its waveform file's) and commit, which must be given: the commit the run was made at,
+# not HEAD's. make lock-plot LOCK_RUN=build/signoff/alpcap.sim.lock_tt LOCK_COMMIT=abc1234
+LOCK_RUN ?= $(BUILD)/signoff/alpcap.sim.lock_tt
+.PHONY: lock-plot
+lock-plot:
+	@test -n "$(LOCK_COMMIT)" || { echo "lock-plot: give LOCK_COMMIT, the commit of the run in $(LOCK_RUN)"; exit 1; }
+	/usr/bin/python3 tools/plot_lock.py $(LOCK_RUN)/spec/lock_tt/tt/lock_wave.txt plots/lock_tt.png \
+	  "bench lock_tt, corner tt, $$(date -u -r $(LOCK_RUN)/spec/lock_tt/tt/lock_wave.txt +%Y-%m-%d), commit $(LOCK_COMMIT): schematic (transistor loop with its logic)"
