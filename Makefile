@@ -271,4 +271,4 @@ LOCK_RUN ?= $(BUILD)/signoff/alpcap.sim.lock_tt
 lock-plot:
 	@test -n "$(LOCK_COMMIT)" || { echo "lock-plot: give LOCK_COMMIT, the commit of the run in $(LOCK_RUN)"; exit 1; }
 	/usr/bin/python3 tools/plot_lock.py $(LOCK_RUN)/spec/lock_tt/tt/lock_wave.txt plots/lock_tt.png \
-	  "bench lock_tt, corner tt, $$(date -u -r $(LOCK_RUN)/spec/lock_tt/tt/lock_wave.txt +%Y-%m-%d), commit $(LOCK_COMMIT): schematic (transistor loop with its logic)"
+	  "bench lock_tt, corner tt, $$(date -u -r $(LOCK_RUN)/spec/lock_tt/tt/lock_wave.txt +%Y-%m-%d), commit $(LOCK_COMMIT), schematic"

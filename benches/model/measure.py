@@ -1452,7 +1452,8 @@ def lock_codes_read(path):
     code_* lines, and the logic's run arguments (+coarse= ... +fine=); fails unless all three agree and
     every bit, parameter and argument is there. Returns the codes with vc, vz and tau_lock."""
     try:
-        text = open(path).read()
+        with open(path) as f:
+            text = f.read()
     except OSError as e:
         fail(f"lock codes: can't read {path}: {e}")
     src = {}

@@ -175,3 +175,21 @@ What a device costs (2026-12-21, by hand in /tmp beside six other ngspice runs):
 lvt inverters (600 BSIM-CMG devices) for 2 ns at a 5 ps step took 3052 iterations and 19.9 s of matrix
 load, about 11 us a device evaluation; ngspice's own figures for lock_tt put 87 % of its time in the
 matrix load (whole run of bf8a9c7: 5393 of 6169 s). Fewer devices a time point is what remains.
+
+Ninth finding (2026-12-21, KLU, review G14): two whole runs of lock_tt at tt side by side, beside four
+to six other designers' ngspice runs (load 9 to 15 on 8 cores): run A, commit 979b481's deck (the
+regenerated codes, the hold by settle's rule, the trim-pin check), ngspice's default solver (Sparse
+1.3); run B, the same deck with `.options klu` (the deck of commit 89199ba). Figures from signoff's
+log and ngspice's rusage, `/usr/bin/time` for the CPU:
+
+| run | solver | ngspice s | CPU s (user) | wall | time points | iterations | matrix load s | factor + solve s |
+|---|---|---|---|---|---|---|---|---|
+| A | Sparse 1.3 | 3338.8 | 2076.9 | 55:41 | 94071 (1 rejected) | 373082 | 2788.6 | 271.8 |
+| B | KLU | 3187.6 | 1931.2 | 53:13 | 94071 (1 rejected) | 373066 | 2680.2 | 205.7 |
+
+Both: lock_flag 1, freq_error_ppm 2.0833, ACQ off 324.38 ns, LOCK 388.37 ns, phase0 192.95 ps, 14
+cycles judged after LOCK, phase error mean 3.293 ps, drift 6.98 ps/us, held 7.27 ps (against 20), the
+same to the last printed digit. KLU saves 66 s of factor and solve (24 %) and the CPU time falls by 7 %
+(ngspice's own time, wall on a loaded machine, by 5 %), as kit-and-tools.md's 6 % on 40 ns said.
+Fix: `.options klu` in benches/loop_tt.inc. Matrix load (the devices' evaluation, 84 % of the run)
+is untouched: fewer devices a time point is still what remains.

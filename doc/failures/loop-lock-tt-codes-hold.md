@@ -32,4 +32,17 @@ Fix:
   at the end against the same codes; pins_differ = 1 fails lock_flag (tests/model/test_lock_cosim.py
   plants a stepped, an X and a one-cycle code).
 
-Result: RESULT_PENDING
+Result (lock_tt at tt, 2026-12-21, schematic; runs A and B side by side, commit 979b481's deck and
+the same with KLU, which is commit 89199ba's deck: doc/failures/loop-deck-speed.md, ninth finding):
+lock_flag 1 in both; ACQ off at 324.38 ns, LOCK at 388.37 ns (12 ns earlier than with the old codes,
+400.4 ns), 14 cycles judged after LOCK: phase error mean 3.29 ps, drift 6.98 ps/us, held 7.27 ps by
+settle's rule (against 20; the old codes' run gave 32 by the same rule, review G10); freq_error_ppm
+2.08 (53.1 with the old codes, run b2); pins_differ 0 (pins read 1, 22, 12, 130, 129, 263; the logic's
+codes never moved). The static error the model expects at these codes is 3.4 ps (pllsim lock-codes,
+mean phase error over the last 64 cycles), the deck's mean 3.3 ps.
+
+Seen and left open: the transistor loop locks with VC at 0.3257 V where the model holds lock at
+0.3341 V (vc0), 8.4 mV lower, so the start's offset against the transistor lock is about 11.6 mV, not
+20 (the deck starts at vc0 - 20 mV = 0.3141 V). The model's band table and the deck disagree in VC by
+that much at band 22 (with the old codes, band 21, 0.352 V against 0.3549 V); the start still carries
+a frequency offset, about 1.7 % rather than 3 % (the acquisition takes 311 ns from the release).
