@@ -379,3 +379,24 @@ logic-plot:
 	[ -n "$$null" ] || { echo "logic-plot: no null in $$d/command.log"; exit 1; }; \
 	/usr/bin/python3 tools/plot_fine.py $$d/logic_fine.txt plots/fine_walk.png $$null \
 	  "bench logic, case fine trim, typed loop (tests/cases/loop_typed.txt), $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): pllsim (model) with the Verilated logic"
+
+
+# lock_tt's d_cosim top (benches/lock_cosim.sv: the whole logic and the check that its codes stay the
+# codes tied to the pins), built with the logic's images by make build (make loop, make test).
+LOCK_VVP := $(BUILD)/lock/lock_cosim.vvp
+.PHONY: lock-build
+build: $(LOCK_VVP)
+lock-build: $(LOCK_VVP)
+$(LOCK_VVP): benches/lock_cosim.sv rtl/alpcap_cosim.sv $(wildcard rtl/*.sv)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s lock_cosim -o $@ benches/lock_cosim.sv $(sort rtl/alpcap_cosim.sv $(wildcard rtl/*.sv))
+
+# The lock transient (plots/lock_tt.png) from a lock_tt run folder, captioned with the run's bench,
+# corner, date (its waveform file's) and commit, which must be given: the commit the run was made at,
+# not HEAD's. make lock-plot LOCK_RUN=build/signoff/alpcap.sim.lock_tt LOCK_COMMIT=abc1234
+LOCK_RUN ?= $(BUILD)/signoff/alpcap.sim.lock_tt
+.PHONY: lock-plot
+lock-plot:
+	@test -n "$(LOCK_COMMIT)" || { echo "lock-plot: give LOCK_COMMIT, the commit of the run in $(LOCK_RUN)"; exit 1; }
+	/usr/bin/python3 tools/plot_lock.py $(LOCK_RUN)/spec/lock_tt/tt/lock_wave.txt plots/lock_tt.png \
+	  "bench lock_tt, corner tt, $$(date -u -r $(LOCK_RUN)/spec/lock_tt/tt/lock_wave.txt +%Y-%m-%d), commit $(LOCK_COMMIT), schematic"
