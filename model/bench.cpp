@@ -132,9 +132,17 @@ NValue n_of(double n) {
   return {i, uint32_t(std::lround((n - i) * 262144.0))};
 }
 
+// The steps of the lock-time row (review G7): chains of steps within one band, each from the lock
+// the step before left (the first from a searched lock at n0), each to n1 or (edge = +1 / -1) to the
+// chosen band's same-band span's upper or lower edge (n1 then follows from the calibration).
 struct StepCase {
   std::string name;
-  double n0, n1;
+  double n1;
+  int edge = 0;
+};
+struct Chain {
+  double n0;
+  std::vector<StepCase> steps;
 };
 
 struct StepResult {
@@ -142,6 +150,12 @@ struct StepResult {
   double lock_time = 0;
   std::string why;
   BringUp b;
+  double n1 = 0;                 // the target (an edge case's from its band)
+  LogicOut end;                  // the codes at the run's end
+  double vc_end = 0, vz_end = 0; // V: means over the last 64 cycles
+  double t_acq_off = -1;         // s after the step: ACQ's first fall (-1: none)
+  double residue_ppm = NAN;      // f(VZ) against the target over the 16 cycles before that fall
+  double t_lock = -1;            // s after the step: LOCK's first rise
 };
 
 // The same-band test's half-span (the logic's SPAN, in 1/256 of f(VMID)), as the register block
@@ -209,12 +223,46 @@ static void print_cal_trace(const std::string& name, const std::vector<Record>& 
     std::printf("cal %s: CAL_FAIL raised from state %s (%d)\n", name.c_str(), state_name(last_state), last_state);
 }
 
-StepResult run_step(const Params& p, const StepCase& c, const BenchOpts& o, bool manual) {
-  StepResult r;
+// Lock time's frequency error: the Hann-weighted mean over kFreqWin REF cycles centred on each
+// cycle (model/locktimer.hpp, freq_error_ppm: why the window is long against the MASH's modulation).
+static constexpr int kFreqWin = 129;  // 516 ns
+static constexpr double kStepRun = 6e-6;
+
+// The same-band span's edge (edge = +1 upper, -1 lower) of the band a lock chose, as N within
+// 10 .. 20 (NAN where it lies outside): fm (1 +- 0.97 SPAN / 256), fm the oscillator's mean
+// frequency over the band search's counts of the chosen band (the logic's FMID; f(VMID) of the
+// model's table reads 0.7 % above it at tt: VMID's source and the held pumps leave VC 5 mV low),
+// so the target lies inside the logic's test.
+static double span_edge_n(const Params& p, double fm, int edge) {
+  const double n = fm * (1 + edge * 0.97 * measured_span(p) / 256.0) / p.fref;
+  const NValue v = n_of(n);
+  if (!(fm > 0) || v.nint < 10 || v.nint > 20 || (v.nint == 20 && v.nfrac != 0)) return NAN;
+  return v.n();
+}
+
+// The chosen band's f(VMID) as the band search counted it: the mean over the search's counts with
+// the chosen codes on the pins (state BAND, presets on).
+static double band_frequency(const std::vector<Record>& rec, const LogicOut& c) {
+  double f = 0;
+  int n = 0;
+  for (const auto& r : rec)
+    if (r.state == 3 && r.band == c.band && r.coarse == c.coarse) { f += r.f_cycle; ++n; }
+  return n >= 512 ? f / n : NAN;
+}
+
+struct ChainResult {
+  BringUp b;
+  std::string why;             // why the searched lock failed ("" if it held)
+  std::vector<StepResult> steps;
+};
+
+ChainResult run_chain(const Params& p, const Chain& c, const BenchOpts& o, bool manual) {
+  ChainResult cr;
   auto logic = make_verilated_logic();
   Engine e(p, *logic);
   const double T = 1.0 / p.fref;
-  const NValue a = n_of(c.n0), b = n_of(c.n1);
+  const NValue a = n_of(c.n0);
+  const std::string tag = std::string(manual ? "manual_" : "step_") + c.steps.front().name;
   e.in = bench_inputs(p, a.nint, a.nfrac);
   if (!manual) e.in.span = measured_span(p);
   if (manual) {  // CAL_SKIP with lock_tt's preset codes (benches/lock_codes.inc): the band nearest
@@ -226,46 +274,85 @@ StepResult run_step(const Params& p, const StepCase& c, const BenchOpts& o, bool
     e.in.tz_set = 0x40;
     e.in.fine_set = 256;
   }
-  r.b = bring_up(e, T);
-  // the calibration as the logic ran it, for the first case (the bench's log shows each count's codes)
-  if (r.b.locked && !manual && c.name == "16_to_17.6") print_cal_trace(c.name, e.rec);
-  if (!r.b.locked) {
-    r.why = r.b.cal_fail ? "calibration failed (CAL_FAIL) at the start frequency"
-                         : "no lock within the bring-up's time";
-    print_cal_trace(std::string(manual ? "manual_" : "") + c.name, e.rec);
-    write_wave(o.wave_dir, std::string(manual ? "manual_" : "step_") + c.name, e.rec, 0);
-    return r;
+  cr.b = bring_up(e, T);
+  // the calibration as the logic ran it, for the first chain (the bench's log shows each count's codes)
+  if (cr.b.locked && !manual && c.steps.front().name == "16_to_17.6") print_cal_trace(c.steps.front().name, e.rec);
+  if (!cr.b.locked) {
+    cr.why = cr.b.cal_fail ? "calibration failed (CAL_FAIL) at the start frequency"
+                           : "no lock within the bring-up's time";
+    print_cal_trace(std::string(manual ? "manual_" : "") + c.steps.front().name, e.rec);
+    write_wave(o.wave_dir, tag, e.rec, 0);
+    return cr;
   }
-  const double t_step = e.now();
-  e.in.nint = b.nint;
-  e.in.nfrac = b.nfrac;
-  e.in.chg = true;
-  e.run_until(t_step + T);
-  e.in.chg = false;
-  e.run_until(t_step + 6e-6);
-  write_wave(o.wave_dir, std::string(manual ? "manual_" : "step_") + c.name, e.rec, t_step - 2e-6);
-  // The frequency error: the oscillator's mean over 64 REF cycles (256 ns) centred on each cycle,
-  // against the new target. A shorter mean reads the MASH's cycle-to-cycle modulation of the
-  // oscillator (about 0.2 % a cycle through the proportional path) as frequency error.
-  const int half = 32;
-  const double target = b.n() * p.fref;
-  LockWave w;
-  w.t_step = t_step;
-  for (std::size_t i = half; i + half < e.rec.size(); ++i) {
-    if (e.rec[i].t < t_step - 100e-9) continue;
-    double m = 0;
-    for (std::size_t j = i - half + 1; j <= i + half; ++j) m += e.rec[j].f_cycle;
-    m /= 2 * half;
-    w.s.push_back({e.rec[i].t, e.rec[i].lock, (m / target - 1) * 1e6});
+  const double t_first = e.now();
+  const double fm = band_frequency(e.rec, cr.b.codes);
+  for (const auto& sc : c.steps) {
+    StepResult r;
+    r.b = cr.b;
+    r.n1 = sc.edge ? span_edge_n(p, fm, sc.edge) : sc.n1;
+    if (std::isnan(r.n1)) {
+      r.why = "the span's edge lies outside N = 10 .. 20";
+      cr.steps.push_back(r);
+      continue;
+    }
+    const NValue b = n_of(r.n1);
+    const double t_step = e.now();
+    const std::size_t k_step = e.rec.size();
+    e.in.nint = b.nint;
+    e.in.nfrac = b.nfrac;
+    e.in.chg = true;
+    e.run_until(t_step + T);
+    e.in.chg = false;
+    e.run_until(t_step + kStepRun);
+    const double target = b.n() * p.fref;
+    // the codes and operating point at the step's end; ACQ's first fall and LOCK's first rise after
+    // the step, and the residue the integral path still holds at that fall (review R7)
+    r.end = e.out();
+    const std::size_t n64 = std::min<std::size_t>(64, e.rec.size() - k_step);
+    for (std::size_t i = e.rec.size() - n64; i < e.rec.size(); ++i) { r.vc_end += e.rec[i].vc; r.vz_end += e.rec[i].vz; }
+    r.vc_end /= n64;
+    r.vz_end /= n64;
+    // the residue at ACQ's fall (review R7): the frequency error the locked loop starts from, read
+    // as the lock time reads it (freq_error_ppm, kFreqWin cycles) over the kFreqWin cycles from the
+    // fall. (Not f(VZ): in fractional mode pump 2's and pump 3's unequal currents over the MASH's
+    // pulses set a mean current through Rz, so VZ settles a few tenths of a mV apart in the two
+    // modes while the oscillator runs at the target: pllsim at tt, 11.4 -> 10.26: VZ 0.27664 V at
+    // the switch, 0.27669 V settled, frequency within 19 ppm from 70 ns after the switch on.)
+    for (std::size_t i = k_step + 1; i < e.rec.size(); ++i) {
+      if (r.t_acq_off < 0 && e.rec[i - 1].acq && !e.rec[i].acq && e.rec[i].state >= 8) {
+        r.t_acq_off = e.rec[i].t - t_step;
+        if (i + kFreqWin < e.rec.size()) {
+          std::vector<double> fa;
+          for (std::size_t j = i + 1; j <= i + kFreqWin; ++j) fa.push_back(e.rec[j].f_cycle);
+          r.residue_ppm = freq_error_ppm(fa, target, kFreqWin).ppm.at(0);
+        }
+      }
+      if (r.t_lock < 0 && e.rec[i].lock) r.t_lock = e.rec[i].t - t_step;
+    }
+    // The frequency error against the new target (freq_error_ppm), from 100 ns before the step.
+    std::vector<double> fc;
+    std::size_t i0 = 0;
+    while (i0 < e.rec.size() && e.rec[i0].t < t_step - 100e-9 - kFreqWin * T) ++i0;
+    for (std::size_t i = i0; i < e.rec.size(); ++i) fc.push_back(e.rec[i].f_cycle);
+    LockWave w;
+    w.t_step = t_step;
+    try {
+      const auto fe = freq_error_ppm(fc, target, kFreqWin);
+      for (std::size_t k = 0; k < fe.ppm.size(); ++k) {
+        const auto& rr = e.rec[i0 + fe.first + k];
+        if (rr.t < t_step - 100e-9) continue;
+        w.s.push_back({rr.t, rr.lock, fe.ppm[k]});
+      }
+      const auto lt = lock_time(w, 100.0, 1e-6, 1.5 * T);
+      r.ok = true;
+      r.lock_time = lt.lock_time;
+    } catch (const std::exception& ex) {
+      r.why = ex.what();
+    }
+    cr.steps.push_back(r);
   }
-  try {
-    const auto lt = lock_time(w, 100.0, 1e-6, 1.5 * T);
-    r.ok = true;
-    r.lock_time = lt.lock_time;
-  } catch (const std::exception& ex) {
-    r.why = ex.what();
-  }
-  return r;
+  write_wave(o.wave_dir, tag, e.rec, t_first - 2e-6);
+  return cr;
 }
 
 void print_loop(const std::string& row, const std::string& mode, const char* side, const Loop& lp,
@@ -285,52 +372,152 @@ void print_loop(const std::string& row, const std::string& mode, const char* sid
 
 // One pass over the step cases: with the logic's calibration (the rows' figures, sfx "") or with
 // the manual codes (diagnostic figures, sfx "_manual"). Returns false when a case gave no figure.
+// Steps of 10 % within one band (R2, R7, G7): up and down near N = 10, 16 and 20, integer and
+// fractional, and to the same-band span's edges (the chosen band's f(VMID) +- 0.97 SPAN / 256) from
+// the searched locks at 10, 16 and 20; each chain starts from a searched lock, and each step from the
+// lock the one before left. The loop's linear figures at the calibration's point and at every
+// step's end (the codes then on the pins, VC and VZ over its last 64 cycles, the new N), both sides,
+// under the rows' names: signoff takes the worst (G8).
 static bool step_cases(const Params& p, const BenchOpts& o, bool manual, std::vector<std::string>& failed) {
-  // 10 % steps within one band from a searched lock: up and down from 4.0 GHz (fractional targets),
-  // and at the range's ends with integer N (2.5 -> 2.75 GHz, 5.0 -> 4.5 GHz)
-  const std::vector<StepCase> cases = {
-      {"16_to_17.6", 16.0, 17.6}, {"16_to_14.4", 16.0, 14.4}, {"10_to_11", 10.0, 11.0}, {"20_to_18", 20.0, 18.0}};
+  const std::vector<Chain> chains = {
+      {16.0, {{"16_to_17.6", 17.6}, {"17.6_to_16", 16.0}, {"16_to_14.4", 14.4}, {"14.4_to_16", 16.0},
+              {"16_to_upper_edge", 0, +1}, {"upper_edge_to_16", 16.0}, {"16_to_lower_edge", 0, -1},
+              {"lower_edge_to_16", 16.0}}},
+      {10.0, {{"10_to_11", 11.0}, {"11_to_10", 10.0}, {"10_to_upper_edge", 0, +1}, {"upper_edge_to_10", 10.0}}},
+      {11.4, {{"11.4_to_10.26", 10.26}, {"10.26_to_11.286", 11.286}}},
+      {12.0, {{"12_to_10.8", 10.8}, {"10.8_to_12", 12.0}}},
+      {11.2, {{"11.2_to_10.08", 10.08}, {"10.08_to_11.2", 11.2}}},
+      {16.3, {{"16.3_to_17.93", 17.93}, {"17.93_to_16.3", 16.3}}},
+      {16.7, {{"16.7_to_15.03", 15.03}, {"15.03_to_16.7", 16.7}}},
+      {20.0, {{"20_to_18", 18.0}, {"18_to_20", 20.0}, {"20_to_lower_edge", 0, -1}, {"lower_edge_to_20", 20.0}}},
+      {18.2, {{"18.2_to_20", 20.0}, {"20_to_18.2", 18.2}}},
+      {19.7, {{"19.7_to_17.73", 17.73}, {"17.73_to_19.7", 19.7}}},
+      {18.1, {{"18.1_to_19.91", 19.91}, {"19.91_to_18.1", 18.1}}},
+  };
   const std::string sfx = manual ? "_manual" : "";
   std::vector<double> times;
+  std::vector<std::string> names;
+  double worst_res = 0;
+  std::string worst_res_name;
   bool ok = true;
-  for (const auto& c : cases) {
-    const auto r = run_step(p, c, o, manual);
-    const double f0 = c.n0 * p.fref, f1 = c.n1 * p.fref;
-    const std::string name = c.name + sfx;
-    std::printf("step %s: start %.4f GHz (N %.4f), band %d, coarse %d, Ip code %d, TS 0x%02X, TZ 0x%02X, fine %d, "
-                "%s; VC %.4f V, VZ %.4f V; to %.4f GHz (N %.4f)\n",
-                name.c_str(), f0 / 1e9, c.n0, r.b.codes.band, r.b.codes.coarse, r.b.codes.ip, r.b.codes.ts,
-                r.b.codes.tz, r.b.codes.fine, manual ? "lock_tt's preset codes (CAL_SKIP)" : "searched lock",
-                r.b.vc, r.b.vz, f1 / 1e9, c.n1);
-    if (!r.b.locked) {
-      std::printf("step %s: NO LOCK: %s\n", name.c_str(), r.why.c_str());
-      failed.push_back(name + ": " + r.why);
+  for (const auto& c : chains) {
+    const auto cr = run_chain(p, c, o, manual);
+    const std::string first = c.steps.front().name + sfx;
+    std::printf("chain from N %.4f (%s): band %d, coarse %d, Ip code %d, TS 0x%02X, TZ 0x%02X, fine %d, %s; "
+                "VC %.4f V, VZ %.4f V\n",
+                c.n0, first.c_str(), cr.b.codes.band, cr.b.codes.coarse, cr.b.codes.ip, cr.b.codes.ts, cr.b.codes.tz,
+                cr.b.codes.fine, manual ? "lock_tt's preset codes (CAL_SKIP)" : "searched lock", cr.b.vc, cr.b.vz);
+    if (!cr.b.locked) {
+      std::printf("chain %s: NO LOCK: %s\n", first.c_str(), cr.why.c_str());
+      failed.push_back(first + ": " + cr.why);
       ok = false;
       continue;
     }
-    std::printf("step %s: LOCK %.2f us after START\n", name.c_str(), (r.b.t_lock - r.b.t_start) * 1e6);
+    std::printf("chain %s: LOCK %.2f us after START\n", first.c_str(), (cr.b.t_lock - cr.b.t_start) * 1e6);
     // the loop at the lock's operating point, with the codes the logic holds (after the gain trim)
     for (int side : {+1, -1}) {
       const char* sd = side > 0 ? "UP" : "DN";
-      print_loop("bw_lock", "lock", sd, linear_loop(p, r.b.codes, r.b.vc, r.b.vz, c.n0, false, side), sfx);
-      print_loop("bw_acq", "acq", sd, linear_loop(p, r.b.codes, r.b.vc, r.b.vz, c.n0, true, side), sfx);
+      print_loop("bw_lock", "lock", sd, linear_loop(p, cr.b.codes, cr.b.vc, cr.b.vz, c.n0, false, side), sfx);
+      print_loop("bw_acq", "acq", sd, linear_loop(p, cr.b.codes, cr.b.vc, cr.b.vz, c.n0, true, side), sfx);
     }
-    if (!r.ok) {
-      std::printf("step %s: lock time not found: %s\n", name.c_str(), r.why.c_str());
-      failed.push_back(name + ": " + r.why);
-      ok = false;
-      continue;
+    for (std::size_t k = 0; k < c.steps.size(); ++k) {
+      const auto& r = cr.steps[k];
+      const std::string name = c.steps[k].name + sfx;
+      if (r.n1 == 0 || std::isnan(r.n1)) {
+        std::printf("step %s: no figure: %s\n", name.c_str(), r.why.c_str());
+        failed.push_back(name + ": " + r.why);
+        ok = false;
+        continue;
+      }
+      std::printf("step %s: to %.4f GHz (N %.6f); end: band %d, coarse %d, Ip code %d, TS 0x%02X, TZ 0x%02X, "
+                  "fine %d, LOCK %d; VC %.4f V, VZ %.4f V\n",
+                  name.c_str(), r.n1 * p.fref / 1e9, r.n1, r.end.band, r.end.coarse, r.end.ip, r.end.ts, r.end.tz,
+                  r.end.fine, r.end.lock, r.vc_end, r.vz_end);
+      if (r.t_acq_off >= 0)
+        std::printf("step %s: ACQ off %.4f us after the step, residue %+.2f ppm (the frequency over the %d cycles "
+                    "from it), LOCK %.4f us after the step\n",
+                    name.c_str(), r.t_acq_off * 1e6, r.residue_ppm, kFreqWin, r.t_lock * 1e6);
+      else
+        std::printf("step %s: ACQ never turned off after the step\n", name.c_str());
+      if (r.t_acq_off >= 0 && std::fabs(r.residue_ppm) >= std::fabs(worst_res)) {
+        worst_res = r.residue_ppm;
+        worst_res_name = name;
+      }
+      // the loop at the step's end (a step that ends unlocked has no figure: its lock time fails below)
+      for (int side : {+1, -1}) {
+        if (!r.end.lock) break;
+        const char* sd = side > 0 ? "UP" : "DN";
+        print_loop("bw_lock", "lock", sd, linear_loop(p, r.end, r.vc_end, r.vz_end, r.n1, false, side), sfx);
+        print_loop("bw_acq", "acq", sd, linear_loop(p, r.end, r.vc_end, r.vz_end, r.n1, true, side), sfx);
+      }
+      if (!r.ok) {
+        std::printf("step %s: lock time not found: %s\n", name.c_str(), r.why.c_str());
+        failed.push_back(name + ": " + r.why);
+        ok = false;
+        continue;
+      }
+      std::printf("step %s: lock time %.4f us (to LOCK held and within 100 ppm, %d-cycle centred Hann mean)\n",
+                  name.c_str(), r.lock_time * 1e6, kFreqWin);
+      times.push_back(r.lock_time);
+      names.push_back(name);
     }
-    std::printf("step %s: lock time %.4f us (to LOCK held and within 100 ppm, 64-cycle centred mean)\n",
-                name.c_str(), r.lock_time * 1e6);
-    times.push_back(r.lock_time);
   }
+  if (!worst_res_name.empty())
+    std::printf("residue at the ACQ switch%s: worst %+.2f ppm (step %s; R7 asks under 30)\n", sfx.c_str(), worst_res,
+                worst_res_name.c_str());
   if (ok) {
     const auto w = worst_of(times);
-    std::printf("lock_time%s: worst case %s\n", sfx.c_str(), cases[w.index].name.c_str());
+    std::printf("lock_time%s: worst case %s of %zu steps\n", sfx.c_str(), names[w.index].c_str(), times.size());
     std::printf("lock_time%s_us = %.6g\n", sfx.c_str(), w.value * 1e6);
   }
   return ok;
+}
+
+// A loop held at a static phase error of about 300 ps in fractional mode (review G7): LOCK must
+// never rise (nor ACQ fall). From a searched lock at n0, the step to n1 with a constant current into
+// VC that the acquisition loop can only hold with a mean error e = I T / (i1 + i2 - i3): I for
+// +-300 ps from the currents at the start's codes, scaled by n1 / n0 (the Ip code follows N, G8).
+// Prints the mean phase error it held (the last 2 us) and whether LOCK rose or ACQ fell; returns
+// false when either did.
+static bool offset_case(const Params& p, double n0, double n1, double e_target, const BenchOpts& o) {
+  auto logic = make_verilated_logic();
+  Engine e(p, *logic);
+  const double T = 1.0 / p.fref;
+  const NValue a = n_of(n0), b = n_of(n1);
+  e.in = bench_inputs(p, a.nint, a.nfrac);
+  e.in.span = measured_span(p);
+  const auto bu = bring_up(e, T);
+  char name[64];
+  std::snprintf(name, sizeof name, "offset_%g_to_%g_%+.0fps", n0, n1, e_target * 1e12);
+  if (!bu.locked) {
+    std::printf("%s: NO LOCK at the start (%s)\n", name, bu.cal_fail ? "CAL_FAIL" : "no lock");
+    return false;
+  }
+  const Loop acq = linear_loop(p, bu.codes, bu.vc, bu.vz, n0, true, +1);
+  const double i = e_target * (acq.i1 + acq.i2 - acq.i3) / T * (n1 / n0);
+  const double t_step = e.now();
+  const std::size_t k0 = e.rec.size();
+  e.dist.ivc = -i;  // a current out of VC slows the oscillator: DIV late, REF first (error > 0)
+  e.in.nint = b.nint;
+  e.in.nfrac = b.nfrac;
+  e.in.chg = true;
+  e.run_until(t_step + T);
+  e.in.chg = false;
+  e.run_until(t_step + 10e-6);
+  write_wave(o.wave_dir, name, e.rec, t_step - 1e-6);
+  bool lock = false, acq_off = false;
+  double pe = 0;
+  int n = 0;
+  for (std::size_t k = k0 + 2; k < e.rec.size(); ++k) {
+    lock = lock || e.rec[k].lock;
+    acq_off = acq_off || (!e.rec[k].acq && e.rec[k].state >= 8);
+    if (e.rec[k].t > e.now() - 2e-6) { pe += e.rec[k].phase_err; ++n; }
+  }
+  std::printf("%s: %.3g uA out of VC from the step on; mean phase error %+.1f ps over the last 2 us "
+              "(aimed at %+.0f); over 10 us LOCK %s, ACQ %s\n",
+              name, i * 1e6, pe / n * 1e12, e_target * 1e12, lock ? "ROSE" : "never rose",
+              acq_off ? "FELL" : "never fell");
+  return !lock && !acq_off;
 }
 
 int model_bench(const Params& p, const BenchOpts& o) {
@@ -339,11 +526,29 @@ int model_bench(const Params& p, const BenchOpts& o) {
               p.corner.c_str(), p.vdd, p.filt.rz, p.filt.cz * 1e12, p.filt.cp * 1e12, p.filt.r_prec, p.filt.r_prez,
               p.t_rst * 1e12, p.win_narrow[0] * 1e12, p.win_wide[0] * 1e12, p.early_offset * 1e12);
   for (const auto& d : p.defaults) std::printf("plan default (not measured): %s: %s\n", d.first.c_str(), d.second.c_str());
+  // the fractional windows must come from the bench's own detector deck at the corner (review G7)
+  if (!p.win_frac_measured) {
+    std::printf("model bench: the parameter file has no measured fractional windows (win_frac_narrow_s and "
+                "win_frac_wide_s from the detector deck's W0 ladder): no figures\n");
+    return 1;
+  }
+  std::printf("fractional windows (detector deck, W0 high): narrow %.1f ps, wide %.1f ps\n", p.win_narrow[1] * 1e12,
+              p.win_wide[1] * 1e12);
   std::printf("same-band span: %d / 256 (%.1f %%) of f(VMID), from the measured bands over VC 0.2 V .. VDD - 0.2 V\n",
               measured_span(p), measured_span(p) / 2.56);
   // Steps of 10 % within one band from a searched lock (R2, R7).
   std::vector<std::string> failed;
-  if (step_cases(p, o, false, failed)) return 0;
+  if (step_cases(p, o, false, failed)) {
+    // G7: the fractional class never raises LOCK on a static error of about 300 ps
+    bool held_off = true;
+    for (const auto& c : std::vector<std::pair<double, double>>{{11.4, 10.26}, {18.1, 19.91}})
+      for (double e : {300e-12, -300e-12}) held_off = offset_case(p, c.first, c.second, e, o) && held_off;
+    if (!held_off) {
+      std::printf("offset cases: LOCK rose or ACQ fell on a static error of 300 ps: the rows get no lock time\n");
+      return 1;
+    }
+    return 0;
+  }
   // The rows have no figure (the bench prints none, so signoff fails them). For the designers, the
   // same steps with lock_tt's preset codes (no search, no trims), under names no row reads.
   std::printf("rows lock_time, bw_lock, pm_lock, pm_acq, bw_acq: a step gave no figure (no searched lock, or no "

@@ -58,6 +58,27 @@ Worst worst_of(const std::vector<double>& v) {
   return w;
 }
 
+FreqError freq_error_ppm(const std::vector<double>& f, double target, int len) {
+  if (len < 2) throw std::runtime_error("freq_error_ppm: the window needs at least two cycles");
+  if (!(target > 0) || !std::isfinite(target)) throw std::runtime_error("freq_error_ppm: the target is not a positive frequency");
+  if (f.size() < std::size_t(len)) throw std::runtime_error("freq_error_ppm: truncated: fewer cycles than the window");
+  for (double x : f)
+    if (!std::isfinite(x) || !(x > 0)) throw std::runtime_error("freq_error_ppm: a cycle's frequency is not a finite positive number");
+  const double pi = std::acos(-1.0);
+  std::vector<double> w(len);
+  double sw = 0;
+  for (int j = 0; j < len; ++j) sw += (w[j] = std::pow(std::sin(pi * (j + 1) / (len + 1)), 2));
+  for (auto& x : w) x /= sw;
+  FreqError r;
+  r.first = std::size_t(len / 2);
+  for (std::size_t i = 0; i + len <= f.size(); ++i) {
+    double m = 0;
+    for (int j = 0; j < len; ++j) m += w[j] * f[i + j];
+    r.ppm.push_back((m / target - 1) * 1e6);
+  }
+  return r;
+}
+
 LockWave read_lock_wave(std::istream& in, const std::string& name) {
   LockWave w;
   std::string line;

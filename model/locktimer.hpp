@@ -38,6 +38,26 @@ struct Worst {
 };
 Worst worst_of(const std::vector<double>& v);
 
+// The frequency error of a run in fractional mode (rows lock_time; review G7): each REF cycle's mean
+// oscillator frequency f_cycle[i] (Hz), read as a weighted mean over `len` cycles centred on cycle i,
+// with Hann weights w_j = sin^2(pi (j + 1) / (len + 1)), j = 0 .. len - 1, against `target`, in ppm.
+// Why: in fractional mode each cycle's pulse (the MASH's -3..+4 moduli, +-2 oscillator periods of
+// phase) kicks the oscillator's phase through the proportional path, so f_cycle swings by about
+// 0.2 % from cycle to cycle with a mean of zero. A rectangular mean of L cycles keeps the kicks at
+// its two ends whole: up to 2 kick / (L N) (pllsim at tt, 11.4 -> 10.26: 35 ppm rms, peaks of
+// 115 ppm over 64 cycles, 9 ppm rms over 256). Weights that fall smoothly to zero at both ends pass
+// almost nothing of a modulation much faster than the window (the MASH's lies above the loop's
+// few MHz; the window's response there falls as 1/f^3): 1.9 ppm rms, 5 ppm peaks over 128 cycles
+// (512 ns) on the same run, while a settling frequency is still read within about a quarter of the
+// window. Result: ppm[k] for cycle first + k; cycles nearer than len / 2 to either end get no value.
+// Throws on len < 2, a target that is not positive, fewer cycles than len (truncated), or a value
+// that is not a finite positive frequency (garbled).
+struct FreqError {
+  std::size_t first = 0;
+  std::vector<double> ppm;
+};
+FreqError freq_error_ppm(const std::vector<double>& f_cycle, double target, int len);
+
 // Text form, written by pllsim and readable from any simulator's output:
 //   # any comment lines
 //   locktimer 1

@@ -102,7 +102,7 @@ Params read_params(std::istream& in, const std::string& name) {
   std::map<std::string, std::vector<double>> pumps;
   std::set<std::string> seen;
   std::string line;
-  int ln = 0;
+  int ln = 0, frac_lines = 0;
   bool ended = false;
   while (std::getline(in, line)) {
     ++ln;
@@ -162,8 +162,8 @@ Params read_params(std::istream& in, const std::string& name) {
     else if (k == "t_div_s") p.t_div = one();
     else if (k == "win_int_narrow_s") p.win_narrow[0] = one();
     else if (k == "win_int_wide_s") p.win_wide[0] = one();
-    else if (k == "win_frac_narrow_s") p.win_narrow[1] = one();
-    else if (k == "win_frac_wide_s") p.win_wide[1] = one();
+    else if (k == "win_frac_narrow_s") { p.win_narrow[1] = one(); ++frac_lines; }
+    else if (k == "win_frac_wide_s") { p.win_wide[1] = one(); ++frac_lines; }
     else if (k == "early_offset_s") p.early_offset = one();
     else if (k == "q_acq_vc_c") p.q_acq_vc = one();
     else if (k == "q_acq_vz_c") p.q_acq_vz = one();
@@ -177,6 +177,9 @@ Params read_params(std::istream& in, const std::string& name) {
     else throw std::runtime_error(where + ": unknown key '" + k + "'");
   }
   if (!ended) throw std::runtime_error(name + ": truncated (no closing 'end')");
+  p.win_frac_measured = frac_lines == 2 && std::none_of(p.defaults.begin(), p.defaults.end(), [](const auto& d) {
+    return d.first == "win_frac";
+  });
   if (p.osc.vc.size() < 2 || p.osc.f.empty()) throw std::runtime_error(name + ": no oscillator table");
   for (const auto& kv : p.osc.f)
     if (kv.second.size() != p.osc.vc.size())

@@ -57,6 +57,9 @@ struct Params {
   double t_rst = 25e-12, skew_up3 = 0, skew_dn3 = 0, w_up3 = 0, w_dn3 = 0, t_div = 40e-12;
   double win_narrow[2] = {20e-12, 500e-12}, win_wide[2] = {100e-12, 1.6e-9};  // integer, fractional
   double early_offset = 0;
+  // both fractional windows read from the file and not under a `default win_frac` line: the bench
+  // `model` measured them at the corner (review G7); pllsim model refuses a file without them
+  bool win_frac_measured = false;
   double q_acq_vc = 0, q_acq_vz = 0, q_lock_vc = 0, q_lock_vz = 0;  // net charge a cycle at zero error
   double dq_off_vc = 0, dq_off_vz = 0, dq_on_vc = 0, dq_on_vz = 0;  // at ACQ falling / rising
   std::vector<std::pair<std::string, std::string>> defaults;         // key, reason

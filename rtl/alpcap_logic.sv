@@ -112,8 +112,12 @@ module alpcap_logic (
 
   // ---- REF domain ---------------------------------------------------------------------------
   logic        ld_en, ld_acq, ld_sw, ld_slip;
+  logic        pk_win, pk_sgn, pk_pos;     // the predicted DIV offset's flags (DIV domain)
+  lockdet_phase u_ldphase (.clk(div_clk), .rst_n(rst_div_n), .held(held_div), .nint(mash_nint),
+                           .nfrac(mash_nfrac), .m(m), .pk_win(pk_win), .pk_sgn(pk_sgn), .pk_pos(pk_pos));
   lockdet u_lockdet (
-    .clk(ref_clk), .rst_n(rst_ref_n), .en(ld_en), .win_n(win_n), .win_w(win_w), .ndiv(ndiv),
+    .clk(ref_clk), .rst_n(rst_ref_n), .en(ld_en), .win_n(win_n), .win_w(win_w), .early(early),
+    .frac(w == 2'b01), .pk_win(pk_win), .pk_sgn(pk_sgn), .pk_pos(pk_pos), .ndiv(ndiv),
     .acq_cnt(acq_cnt), .lock_cnt(lock_cnt), .loss_cnt(loss_cnt), .hold_cnt(hold_cnt),
     .tmo_cnt(tmo_cnt), .acq(ld_acq), .lock(lock), .sw(ld_sw), .slip(ld_slip));
 
@@ -154,6 +158,7 @@ module alpcap_logic (
                    .tz_new(rt_tz), .ts_new(rt_ts), .lim(trim_lim));
 
   logic acq_ok;
+  logic [4:0] ip_seq;       // the sequencer's Ip code; gainhold steps it with N after a change (G8)
   seq u_seq (
     .clk(ref_clk), .rst_n(rst_ref_n), .start(start), .nint(nint), .nfrac(nfrac), .chg(chg),
     .cal_skip(cal_skip), .warm(warm), .coarse_set(coarse_set), .band_set(band_set), .ip_set(ip_set),
@@ -169,8 +174,11 @@ module alpcap_logic (
     .mash_hold(mash_hold), .mash_nint(mash_nint), .mash_nfrac(mash_nfrac),
     .tnint(tnint), .tnfrac(tnfrac),
     .en(en), .prec(prec), .prez(prez), .fup(fup), .fdn(fdn), .en3(en3), .acq_ok(acq_ok),
-    .w(w), .coarse(coarse), .band(band), .ip(ip), .ts(ts), .tz(tz), .cal_fail(cal_fail),
+    .w(w), .coarse(coarse), .band(band), .ip(ip_seq), .ts(ts), .tz(tz), .cal_fail(cal_fail),
     .state(state));
+
+  gainhold u_gain (.clk(ref_clk), .rst_n(rst_ref_n), .state(state), .tnint(tnint), .tnfrac(tnfrac),
+                   .ip_in(ip_seq), .ip(ip));
 
   // ACQ: the lock detector's, allowed by the sequencer (off while calibrating: pump 1's large leg
   // and pump 2 stay off with the loop open). Both are flip-flops; they never change on one edge

@@ -227,3 +227,72 @@ module trim (
       end
     end
 endmodule
+
+// gainhold: the gain held over a change of N within the band (review G8). Clock domain: REF.
+//
+// The gain trim sets the Ip code so that Ip Rz KVCO / N meets its target at the N it was made at
+// (N_CAL). A change of N within the band (CHANGE, C5) keeps the band, and within one band the
+// oscillator's KVCO moves little with its frequency (bench model at tt: 5.3 to 4.9 GHz/V over the
+// band's VC 0.15 .. 0.55 V, against a frequency that moves 1.8 times), so the loop's gain would
+// follow 1 / N: after the 10 % steps the locked crossover fell from 1.79 to 1.59 MHz, and to
+// 1.42 MHz at the same-band span's edge (review G8). The code is therefore stepped with N:
+//   IP = IP_CAL + round(G(N) - G(N_CAL)),  G(N) = ln N / ln r,
+// r = 1.0410, the Ip DAC's mean ratio a code (bench model at tt: code 0 to 31 span 0.518 to 1.802
+// of code 16: 3.48 = r^31). G is a table of 16 G(n) at n = 10..21, interpolated linearly in the
+// fraction (ln's curvature between two integers leaves at most 0.03 of a code). N_CAL follows the
+// target in every state but TRACK, LOCKED and CHANGE (the calibration, the manual codes' LOAD and
+// any new search take it), so the codes of a calibration, and the pins during it, are those of
+// the trim alone; the stepped code reaches the pins only after a change of N, from a flip-flop
+// (the select is a flip-flop too, and both change on one edge while IP_IN stands still).
+`timescale 1ps/1ps
+/* verilator lint_off DECLFILENAME */  // a second module of this block's file
+module gainhold (
+  input  logic        clk,       // REF
+  input  logic        rst_n,
+  input  logic [3:0]  state,     // the sequencer's STATE (registered)
+  input  logic [4:0]  tnint,     // the target N (sequencer)
+  input  logic [17:0] tnfrac,
+  input  logic [4:0]  ip_in,     // the sequencer's Ip code
+  output logic [4:0]  ip         // to the pins
+);
+  // 16 G(n) - 16 G(10), n = 10..21 (16 / ln 1.0410 = 398.6 a unit of ln)
+  function automatic logic [8:0] g_tab(input logic [4:0] n);
+    case (n)
+      5'd10: g_tab = 9'd0;   5'd11: g_tab = 9'd38;  5'd12: g_tab = 9'd72;  5'd13: g_tab = 9'd104;
+      5'd14: g_tab = 9'd134; 5'd15: g_tab = 9'd161; 5'd16: g_tab = 9'd187; 5'd17: g_tab = 9'd211;
+      5'd18: g_tab = 9'd234; 5'd19: g_tab = 9'd255; 5'd20: g_tab = 9'd276; 5'd21: g_tab = 9'd295;
+      default: g_tab = (n < 5'd10) ? 9'd0 : 9'd295;   // outside 10..21: the ends (the sequencer refuses such N)
+    endcase
+  endfunction
+  function automatic logic [9:0] g16(input logic [4:0] n, input logic [17:0] f);
+    logic [8:0]  a, b;
+    logic [23:0] p;
+    a = g_tab(n);
+    b = g_tab(n + 5'd1);
+    p = 24'(b - a) * 24'(f);
+    g16 = {1'b0, a} + 10'(p >> 18);
+  endfunction
+
+  logic [4:0]  ncal_i;
+  logic [17:0] ncal_f;
+  logic        track;
+  assign track = (state == 4'd8) || (state == 4'd9) || (state == 4'd10);
+  logic signed [10:0] d16;
+  logic signed [6:0]  dcode;
+  logic signed [7:0]  sum;
+  assign d16   = $signed({1'b0, g16(tnint, tnfrac)}) - $signed({1'b0, g16(ncal_i, ncal_f)});
+  assign dcode = 7'((d16 + 11'sd8) >>> 4);
+  assign sum   = $signed({3'b000, ip_in}) + 8'(dcode);
+
+  logic       step_q;
+  logic [4:0] ip_q;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin ncal_i <= 5'd16; ncal_f <= '0; step_q <= 1'b0; ip_q <= 5'd16; end
+    else begin
+      if (!track) begin ncal_i <= tnint; ncal_f <= tnfrac; end
+      step_q <= track && (dcode != 7'sd0);
+      ip_q   <= (sum < 8'sd0) ? 5'd0 : (sum > 8'sd31) ? 5'd31 : sum[4:0];
+    end
+  assign ip = step_q ? ip_q : ip_in;
+endmodule
+/* verilator lint_on DECLFILENAME */

@@ -703,16 +703,37 @@ ACQ_OFF_CYCLE, ACQ_ON_CYCLE = 2, 6
 LADDER_INT = [-14, -9, -5, -2, 1, 4, 8, 12, 16, 20, 24, 28, 40, 90, 150, 175, 200, 250, -30]
 
 
+# The fractional class (W0 high, review G7): after the integer ladder W0 rises, and a second ladder
+# reads the fractional windows (spice/wdet.sp: narrow 500 to 575 ps, wide 1600 to 1750 ps at the
+# corners): (offset in ps, the cycle's period in s). The pulse must end, and the window latches
+# settle, before REF's fall half a period later, where the results are latched: 3 ns cycles for the
+# narrow window's offsets, 4 ns (the loop's own period) for the wide one's. 10 cycles, 35 ns.
+LADDER_FRAC = [(440, 3e-9), (500, 3e-9), (540, 3e-9), (580, 3e-9), (640, 3e-9),
+               (1500, 4e-9), (1600, 4e-9), (1680, 4e-9), (1760, 4e-9), (1850, 4e-9)]
+W0_LEAD = 0.2e-9   # W0 rises this long before the first fractional cycle's REF edge (X is low then)
+
+
+def cycle_period(k):
+    """The period of cycle k: N_ALIGNED cycles of T_REF, the integer ladder's T_LADDER, then the
+    fractional ladder's own."""
+    if k < N_ALIGNED:
+        return T_REF
+    if k < N_ALIGNED + len(LADDER_INT):
+        return T_LADDER
+    j = k - N_ALIGNED - len(LADDER_INT)
+    return LADDER_FRAC[min(j, len(LADDER_FRAC) - 1)][1]
+
+
 def ref_edges(t0, n):
-    """REF's rising edges: N_ALIGNED cycles of T_REF from t0, then cycles of T_LADDER (n + 1 edges)."""
+    """REF's rising edges from t0, cycle k lasting cycle_period(k) (n + 1 edges)."""
     out, t = [], t0
     for k in range(n + 1):
         out.append(t)
-        t += T_REF if k < N_ALIGNED else T_LADDER
+        t += cycle_period(k)
     return out
 
 
-def pfd_deck(r, name, offs, t0):
+def pfd_deck(r, name, offs, t0, k_frac=None):
     """Detector, the three pumps with their bias, and the window detector, REF against DIV at the
     given offsets (one a cycle), ACQ switching off and on again among the first cycles. (Decks that
     leave pumps unbiased, or pump 3 off by EN3, as the window ladder's load stopped ff with
@@ -733,6 +754,10 @@ def pfd_deck(r, name, offs, t0):
     t_acq_on = tref[ACQ_ON_CYCLE] + 30e-12
     t_end = tref[ncyc]
     vm = vdd / 2
+    # W0 (the window class) from the logic like ACQ: low, then high from the fractional ladder's
+    # first cycle k_frac on (none: low throughout)
+    w0 = "0" if k_frac is None else (f"PWL(0 0 {tref[k_frac] - W0_LEAD:.6e} 0 "
+                                     f"{tref[k_frac] - W0_LEAD + 20e-12:.6e} {vdd})")
     acq = (f"PWL(0 {vdd} {t_acq_off:.6e} {vdd} {t_acq_off + 20e-12:.6e} 0 {t_acq_on:.6e} 0 "
            f"{t_acq_on + 20e-12:.6e} {vdd})")
     # The bias, the pumps and the held outputs (every net but the detector's and the window
@@ -783,7 +808,7 @@ def pfd_deck(r, name, offs, t0):
     # window detector still start from power-up.
     ic += [f"v(vdd)={vdd:.6g}", f"v(vc)={vm:.6g}", f"v(vz)={vm:.6g}", f"v(acq)={vdd:.6g}", f"v(acqs)={vdd:.6g}"]
     pfdn = {**pfd_nets(), "EN3": "vddl", "VDD": "vddl"}
-    wdn = {**wdet_nets(0), "VDD": "vddl"}
+    wdn = {**wdet_nets(0), "VDD": "vddl", "W0": "w0", "W1": "0"}
     lines = [
         "Vdd vdd 0 {vdd}",
         "Vddl vddl 0 PWL(0 0 200p {vdd})",
@@ -793,6 +818,8 @@ def pfd_deck(r, name, offs, t0):
         "Rdiv divs div {100*rscale}",
         f"Vacqs acqs 0 {acq}",
         "Racq acqs acq {200*rscale}",
+        f"Vw0s w0s 0 {w0}",
+        "Rw0 w0s w0 {200*rscale}",
         nl.inst("Xpfd", "pfd", pfdn),
         nl.inst("Xw", "wdet", wdn),
         "* the logic's inputs: kit-cell gates",
@@ -820,14 +847,18 @@ def measure_pfd(r, ladder=True):
     vdd = r.vdd
     # aligned edges, then the offset ladder, from the operating point: the first REF edge at PFD_T0
     t0 = PFD_T0
-    rows = pfd_deck(r, "pfd", [0.0] * N_ALIGNED + ([x * 1e-12 for x in LADDER_INT] if ladder else []), t0)
+    offs = [0.0] * N_ALIGNED
+    if ladder:
+        offs += [x * 1e-12 for x in LADDER_INT] + [x * 1e-12 for x, _ in LADDER_FRAC]
+    k_frac = N_ALIGNED + len(LADDER_INT) if ladder else None
+    rows = pfd_deck(r, "pfd", offs, t0, k_frac)
     t = [x[0] for x in rows]
     col = lambda j: [x[j] for x in rows]
     i1, i2, i3 = col(1), col(2), col(3)
     up, dn, up3, dn3 = col(4), col(5), col(6), col(7)
     h = vdd / 2
 
-    tref = ref_edges(t0, N_ALIGNED + len(LADDER_INT) + 1)
+    tref = ref_edges(t0, len(offs) + 1)
 
     def cyc(k):
         return tref[k] - 0.5e-9  # a cycle window starts half a ns before its REF edge
@@ -882,7 +913,23 @@ def measure_pfd(r, ladder=True):
     for o, n_, w_, e_ in res:
         if o < -2 and ((abs(o) * 1e-12 < narrow) != n_ or (abs(o) * 1e-12 < wide) != w_):
             checks.append(f"offset {o} ps reads WIN_N {int(n_)} WIN_W {int(w_)}, not as the positive side's windows")
-    return {**fig, "win_narrow_s": narrow, "win_wide_s": wide, "early_offset_s": early_off}, res, checks
+    # the fractional class's ladder (W0 high): its windows as the integer class's
+    res_f = []
+    for j, (o, _) in enumerate(LADDER_FRAC):
+        k = N_ALIGNED + len(LADDER_INT) + j
+        tr = tref[k + 1] - 5e-12
+        idx = min(range(len(tw)), key=lambda i: abs(tw[i] - tr))
+        res_f.append((o, wn[idx] > h, ww[idx] > h, ea[idx] > h))
+    narrow_f = window_edge(res_f, 0, "fractional narrow", checks)
+    wide_f = window_edge(res_f, 1, "fractional wide", checks)
+    if not narrow_f or not wide_f or narrow_f >= wide_f:
+        fail(f"wdet: the fractional class's windows read narrow {narrow_f * 1e12:.0f} ps, wide "
+             f"{wide_f * 1e12:.0f} ps ({res_f})")
+    for o, n_, w_, e_ in res_f:
+        if not e_:
+            checks.append(f"fractional offset {o} ps reads EARLY low (REF came first)")
+    return ({**fig, "win_narrow_s": narrow, "win_wide_s": wide, "early_offset_s": early_off,
+             "win_frac_narrow_s": narrow_f, "win_frac_wide_s": wide_f}, res + res_f, checks)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -951,8 +998,8 @@ def write_params(path, r, lf, pumps, osc, pfd):
     if "win_frac_narrow_s" in d:
         out.append(f"win_frac_narrow_s {fmt(d['win_frac_narrow_s'])}")
         out.append(f"win_frac_wide_s {fmt(d['win_frac_wide_s'])}")
-    else:
-        out.append("default win_frac the fractional class was not measured: the plan's 500 ps and 1.6 ns")
+    else:   # bench agree's detector deck has no ladder (pllsim model refuses a file without them)
+        out.append("default win_frac bench agree: no offset ladder; its run is integer (N = 16), where the fractional class bears on nothing")
         out.append("win_frac_narrow_s 500e-12")
         out.append("win_frac_wide_s 1.6e-9")
     out.append("end")

@@ -2,6 +2,9 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdint>
+#include <vector>
+#include <algorithm>
 #include <sstream>
 
 #include "locktimer.hpp"
@@ -113,4 +116,84 @@ TEST(LockTimer, TextRoundTripAndBrokenFiles) {
   EXPECT_THROW(read_lock_wave(garbled, "garbled"), std::runtime_error);
   std::istringstream nohead("1.0 0 5\nend\n");
   EXPECT_THROW(read_lock_wave(nohead, "nohead"), std::runtime_error);
+}
+
+// The fractional-mode frequency error (freq_error_ppm) on a known waveform: an oscillator at
+// target (1 + a) whose phase carries, each REF cycle, a proportional kick kappa times the offset a
+// MASH 1-1-1 gives its divider (N = 10.26, phase in oscillator periods; the kicks have mean zero),
+// as pllsim's f_cycle is made: the oscillator's cycles in each REF period times fref.
+namespace {
+constexpr double kFref = 250e6, kN = 10.26;
+std::vector<double> mash_wave(double a_ppm, double kappa, int n) {
+  const uint32_t F = uint32_t(std::lround((kN - 10) * 262144.0)), M = 1u << 18;
+  uint32_t e1 = 0, e2 = 0, e3 = 0;
+  int c2d = 0, c3d = 0, c3dd = 0;
+  double d = 0, ph_prev = 0;
+  std::vector<double> f;
+  for (int k = 0; k < n + 1; ++k) {
+    const uint32_t s1 = e1 + F, s2 = e2 + (s1 % M), s3 = e3 + (s2 % M);
+    const int c1 = s1 >= M, c2 = s2 >= M, c3 = s3 >= M;
+    e1 = s1 % M; e2 = s2 % M; e3 = s3 % M;
+    const int y = c1 + c2 - c2d + c3 - 2 * c3d + c3dd;
+    c2d = c2; c3dd = c3d; c3d = c3;
+    d += y - double(F) / M;                                  // the divider's offset, periods
+    const double ph = k * kN * (1 + a_ppm * 1e-6) + kappa * d;  // the oscillator's phase at REF edge k
+    if (k > 0) f.push_back((ph - ph_prev) * kFref);
+    ph_prev = ph;
+  }
+  return f;
+}
+}  // namespace
+
+TEST(FreqError, KnownOffsetThroughTheModulation) {
+  const double target = kN * kFref;
+  const auto f = mash_wave(40, 0.05, 2000);
+  const auto r = freq_error_ppm(f, target, 129);
+  EXPECT_EQ(r.first, 64u);
+  EXPECT_EQ(r.ppm.size(), f.size() - 128);
+  double worst = 0;
+  for (double x : r.ppm) worst = std::max(worst, std::fabs(x - 40));
+  EXPECT_LT(worst, 5.0);  // the kicks (about 0.2 % a cycle) read as at most a few ppm
+  // a rectangular mean of 64 cycles reads the same kicks as tens of ppm (why the Hann window)
+  double rect_worst = 0;
+  for (std::size_t i = 0; i + 64 <= f.size(); ++i) {
+    double m = 0;
+    for (std::size_t j = i; j < i + 64; ++j) m += f[j];
+    rect_worst = std::max(rect_worst, std::fabs((m / 64 / target - 1) * 1e6 - 40));
+  }
+  EXPECT_GT(rect_worst, 20.0);
+}
+
+TEST(FreqError, FactorTwoAndSignCaught) {
+  const double target = kN * kFref;
+  const auto a = freq_error_ppm(mash_wave(40, 0.05, 1000), target, 129);
+  const auto b = freq_error_ppm(mash_wave(80, 0.05, 1000), target, 129);
+  const auto c = freq_error_ppm(mash_wave(-40, 0.05, 1000), target, 129);
+  EXPECT_NEAR(b.ppm[400] / a.ppm[400], 2.0, 0.2);
+  EXPECT_NEAR(c.ppm[400], -40, 5);
+  EXPECT_NEAR(a.ppm[400], 40, 5);
+}
+
+TEST(FreqError, CentredOnTheCycle) {
+  // a frequency step at cycle 500: the centred window reads half of it at the step
+  std::vector<double> f(1000, 1e9);
+  for (std::size_t i = 500; i < f.size(); ++i) f[i] = 1e9 * (1 + 1e-3);
+  const auto r = freq_error_ppm(f, 1e9, 129);
+  EXPECT_NEAR(r.ppm[500 - r.first], 500, 10);
+  EXPECT_NEAR(r.ppm[400 - r.first], 0, 1e-6);
+  EXPECT_NEAR(r.ppm[600 - r.first], 1000, 1e-6);
+}
+
+TEST(FreqError, TruncatedOrGarbledInputFails) {
+  const double target = kN * kFref;
+  auto f = mash_wave(40, 0.05, 500);
+  EXPECT_THROW(freq_error_ppm(std::vector<double>(f.begin(), f.begin() + 100), target, 129), std::runtime_error);
+  EXPECT_THROW(freq_error_ppm(f, target, 1), std::runtime_error);
+  EXPECT_THROW(freq_error_ppm(f, 0, 129), std::runtime_error);
+  auto g = f;
+  g[200] = NAN;
+  EXPECT_THROW(freq_error_ppm(g, target, 129), std::runtime_error);
+  g = f;
+  g[300] = -1;
+  EXPECT_THROW(freq_error_ppm(g, target, 129), std::runtime_error);
 }

@@ -11,10 +11,19 @@
 // two extra or two missing DIV edges lose it (past the hold-off) or drop LOCK alone (within it).
 // C5: EN low for one cycle in lock clears LOCK and the counts and turns ACQ on; the next switch
 // needs ACQ_CNT hits again and starts a new hold-off.
+// G7, the fractional class (FRAC high): the predicted offset's flags (lockdet_phase) pick the test of
+// each cycle, one cycle later than the integer class: WIN_N where the edge is predicted inside
+// (PK_WIN), EARLY's sign where it is predicted beyond 3/8 period (PK_SGN, sign PK_POS); ACQ off on
+// the 49th read of 48 hits; a wrong sign or a narrow miss where one is predicted inside restarts the
+// count; WIN_N low where the edge is predicted outside is a hit; with FRAC low the flags and EARLY
+// change nothing. lockdet_phase with mash111 (N = 10.26, 16.5, 19.91, 12 + 1/2^18 and back to
+// integer): the flags at every DIV edge against the offset this bench sums from the moduli the MASH
+// gave (D[k] = sum of m - N over the modulated counts up to k - 2).
 // Closes with 'N passed, N failed'; exits non-zero on a failure.
 `timescale 1ps/1ps
 module tb_lockdet;
   logic clk = 1'b0, rst_n = 1'b1, en = 1'b1, win_n = 1'b0, win_w = 1'b0;
+  logic early = 1'b0, frac = 1'b0, pk_win = 1'b1, pk_sgn = 1'b0, pk_pos = 1'b0;
   logic [7:0] acq_cnt = 8'd48, lock_cnt = 8'd16;
   logic [3:0] loss_cnt = 4'd4;
   logic [9:0] hold_cnt = 10'd256, tmo_cnt = 10'd600;
@@ -22,7 +31,8 @@ module tb_lockdet;
   logic acq, lock, sw, slip;
   int passed = 0, failed = 0, switches = 0;
 
-  lockdet dut (.clk(clk), .rst_n(rst_n), .en(en), .win_n(win_n), .win_w(win_w),
+  lockdet dut (.clk(clk), .rst_n(rst_n), .en(en), .win_n(win_n), .win_w(win_w), .early(early),
+               .frac(frac), .pk_win(pk_win), .pk_sgn(pk_sgn), .pk_pos(pk_pos),
                .acq_cnt(acq_cnt), .lock_cnt(lock_cnt), .loss_cnt(loss_cnt), .hold_cnt(hold_cnt),
                .tmo_cnt(tmo_cnt), .ndiv(ndiv), .acq(acq), .lock(lock), .sw(sw), .slip(slip));
 
@@ -50,6 +60,32 @@ module tb_lockdet;
     end
   endtask
 
+  // Fractional class: the flags of this cycle's DIV edge (set just after REF's rise, as lockdet_phase
+  // registers them on the DIV edge), then the window detector's outputs at the falling edge.
+  task automatic cycf(input bit n, input bit w, input bit e, input bit pw, input bit ps, input bit pp);
+    pk_win = pw; pk_sgn = ps; pk_pos = pp;
+    @(negedge clk); win_n = n; win_w = w; early = e;
+    @(posedge clk); #1;
+  endtask
+  // A fractional-class hit of each kind in turn: inside the window (no sign test), both tests, the
+  // sign test alone with WIN_N low (the edge predicted outside the window), both signs.
+  task automatic cycf_hit(input int i);
+    case (i % 4)
+      0: cycf(1, 1, i[2], 1, 0, 0);
+      1: cycf(1, 1, 1, 1, 1, 1);
+      2: cycf(0, 1, 0, 0, 1, 0);
+      default: cycf(0, 1, 1, 0, 1, 1);
+    endcase
+  endtask
+  task automatic untilf(input int max, output int k);
+    logic a0, l0;
+    a0 = acq; l0 = lock; k = 0;
+    while (k < max) begin
+      cycf_hit(k); k++;
+      if (acq != a0 || lock != l0) return;
+    end
+  endtask
+
   task automatic reset_dut;
     @(negedge clk); rst_n = 1'b0; win_n = 1'b0; win_w = 1'b0;
     #100 rst_n = 1'b1;
@@ -62,6 +98,58 @@ module tb_lockdet;
     check(k == 48 && !acq && !lock, $sformatf("%s: ACQ off on the 48th hit (got %0d)", tag, k));
     until_change(1, 1, 200, k);
     check(k == 16 && !acq && lock, $sformatf("%s: LOCK on 16 hits later (got %0d)", tag, k));
+  endtask
+
+  // lockdet_phase with mash111 on a DIV clock of its own (period 4 ns, phase unrelated to REF).
+  logic dclk = 1'b0, mhold = 1'b1;
+  logic [4:0]  mnint = 5'd16, mm;
+  logic [17:0] mnfrac = '0;
+  logic        mheld, q_win, q_sgn, q_pos;
+  mash111 u_mash (.clk(dclk), .rst_n(rst_n), .hold(mhold), .nint(mnint), .nfrac(mnfrac), .m(mm), .held(mheld));
+  lockdet_phase u_ph (.clk(dclk), .rst_n(rst_n), .held(mheld), .nint(mnint), .nfrac(mnfrac), .m(mm),
+                      .pk_win(q_win), .pk_sgn(q_sgn), .pk_pos(q_pos));
+  task automatic dtick; #1300 dclk = 1'b1; #2000 dclk = 1'b0; #700; endtask
+  // Holds, loads N, releases, and checks the flags after each DIV edge against D summed here from
+  // the moduli: the modulus registered at edge i is counted at edge i + 2 (the divider's latency),
+  // when that edge's modulation was on (the MASH held or NFRAC = 0 give NINT).
+  longint ph_d, ph_m1, ph_m2;            // the offset so far; the last two edges' moduli
+  bit     ph_v1, ph_v2, ph_v;             // and whether they were modulated
+  int     ph_bad, ph_pos, ph_sgn, ph_win, ph_cnt;
+  longint ph_a, ph_max, ph_nfix;
+  task automatic phase_case(input logic [4:0] ni, input logic [17:0] nf, input int n);
+    mhold = 1'b1; mnint = ni; mnfrac = nf;
+    repeat (6) dtick;
+    mhold = 1'b0;
+    ph_d = 0; ph_nfix = (longint'(ni) <<< 18) + longint'(nf);
+    ph_bad = 0; ph_pos = 0; ph_sgn = 0; ph_win = 0; ph_cnt = 0; ph_max = 0;
+    ph_v1 = 1'b0; ph_v2 = 1'b0; ph_m1 = 0; ph_m2 = 0;
+    for (int k = 0; k < n; k++) begin
+      ph_v = !mheld && (nf != 0);       // the modulus this edge registers is modulated
+      dtick;
+      // the modulus registered two edges ago times this edge
+      if (ph_v2) ph_d = ph_d + (ph_m2 <<< 18) - ph_nfix;
+      ph_m2 = ph_m1; ph_v2 = ph_v1;
+      ph_m1 = longint'(mm); ph_v1 = ph_v;
+      if (k >= 2) begin
+        ph_a = (ph_d < 0) ? -ph_d : ph_d;
+        if ((q_win !== (ph_a < 196608)) || (q_sgn !== (ph_a >= 98304)) || (q_pos !== (ph_d > 0))) begin
+          ph_bad++;
+          if (ph_bad < 4) $display("phase N=%0d+%0d/2^18 edge %0d: D=%0d, flags win %b sgn %b pos %b", ni, nf, k, ph_d, q_win, q_sgn, q_pos);
+        end
+        if (ph_d > 0) ph_pos++;
+        if (ph_a >= 98304) ph_sgn++;
+        if (ph_a < 196608) ph_win++;
+        ph_cnt++;
+        if (ph_a > ph_max) ph_max = ph_a;
+      end
+    end
+    check(ph_bad == 0, $sformatf("lockdet_phase, N = %0d + %0d / 2^18: flags agree with D at %0d of %0d edges", ni, nf, ph_cnt - ph_bad, ph_cnt));
+    if (nf != 0)
+      check(ph_max < 2 * 262144 && ph_pos > ph_cnt / 10 && ph_pos < 9 * ph_cnt / 10 && ph_sgn > ph_cnt / 10,
+            $sformatf("lockdet_phase, N = %0d + %0d / 2^18: D within +-2 periods (max %0d / 2^18), both signs (%0d of %0d late), %0d sign tests, %0d window tests",
+                      ni, nf, ph_max, ph_pos, ph_cnt, ph_sgn, ph_win));
+    else
+      check(ph_max == 0 && ph_win == ph_cnt && ph_sgn == 0, "lockdet_phase, integer N: D = 0, the window test alone");
   endtask
 
   int k, k2, sw0;
@@ -210,6 +298,58 @@ module tb_lockdet;
     check(!acq && !lock && k == 4, "c5: misses within the new hold-off drop LOCK alone");
     until_change(0, 0, 400, k2);
     check(acq && k + k2 == 256 - 16 - 100, $sformatf("c5: the hold-off runs from the new switch (ACQ on %0d cycles after the misses began)", k + k2));
+
+
+    // G7: the fractional class.
+    acq_cnt = 8'd48; lock_cnt = 8'd16; loss_cnt = 4'd4; hold_cnt = 10'd256; tmo_cnt = 10'd600;
+    frac = 1'b1;
+    reset_dut;
+    untilf(200, k);
+    check(k == 49 && !acq && !lock, $sformatf("frac: ACQ off on the 49th read of 48 hits of every kind (got %0d)", k));
+    untilf(200, k);
+    check(k == 16 && lock, $sformatf("frac: LOCK 16 hits later (got %0d)", k));
+    reset_dut;
+    for (int i = 0; i < 30; i++) cycf_hit(i);
+    cycf(1, 1, 0, 1, 1, 1);          // predicted late (REF first), EARLY low: a real error
+    cycf_hit(0);
+    check(acq, "frac: a wrong sign restarts the acquisition count");
+    untilf(200, k);
+    check(k == 48 && !acq, $sformatf("frac: ACQ off 48 hits after the wrong sign (got %0d)", k));
+    reset_dut;
+    for (int i = 0; i < 30; i++) cycf_hit(i);
+    cycf(0, 1, 1, 1, 1, 1);          // predicted inside the window, read outside
+    untilf(200, k);
+    check(k == 49 && !acq, $sformatf("frac: a narrow miss where the edge is predicted inside restarts it (got %0d)", k));
+    reset_dut;
+    for (int i = 0; i < 30; i++) cycf_hit(i);
+    cycf(1, 1, 1, 1, 1, 0);          // predicted early (DIV first), EARLY high
+    untilf(200, k);
+    check(k == 49 && !acq, $sformatf("frac: a wrong sign the other way restarts it too (got %0d)", k));
+    // a loop held at a real error of 3/8 period or more: the edges predicted on the other
+    // side of the error read the wrong sign in some cycles, so 48 in a row never come
+    reset_dut;
+    for (int i = 0; i < 2000; i++)
+      if (i % 5 == 4) cycf(1, 1, 1, 1, 1, 0); else cycf_hit(i);
+    check(acq && !lock, "frac: a wrong sign every fifth cycle: ACQ never off in 2000 cycles");
+    // the integer class ignores the flags and EARLY
+    frac = 1'b0;
+    reset_dut;
+    k = 0;
+    while (k < 200) begin
+      pk_win = k[0]; pk_sgn = k[1]; pk_pos = k[2];
+      @(negedge clk); win_n = 1'b1; win_w = 1'b1; early = k[3];
+      @(posedge clk); #1; k++;
+      if (!acq) break;
+    end
+    check(k == 48, $sformatf("integer class: ACQ off on the 48th hit whatever the flags and EARLY (got %0d)", k));
+    pk_win = 1'b1; pk_sgn = 1'b0; pk_pos = 1'b0; early = 1'b0;
+
+    // lockdet_phase with mash111
+    phase_case(5'd10, 18'd68157, 3000);   // N = 10.26
+    phase_case(5'd16, 18'd131072, 3000);  // N = 16.5
+    phase_case(5'd19, 18'd238551, 3000);  // N = 19.91
+    phase_case(5'd12, 18'd1, 600);        // N = 12 + 2^-18
+    phase_case(5'd12, 18'd0, 200);        // integer: D = 0, the window test alone
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "tb_lockdet failed");
