@@ -21,7 +21,12 @@
 //     (Iup1 - Isink3) / Ip for TST > 0, D_DN = (Idn1 - Isrc3) / Ip below; at least 0.005), so
 //     FSTEP is the error a fine step makes at D = 0.1 (C1: a weak difference magnifies it).
 //     Windows: integer class 25 / 125 ps, fractional 600 / 1600 ps; EARLY = (E + TST > 0).
-//   KICK_PS: the bench adds a phase error (ps) to the DIV edges from that time on (loss of lock).
+//   KICK_PS: the bench adds a phase error (ps) to the DIV edges from that time on (loss of lock): a
+//     change of KICK_PS delays the oscillator's phase by that much once, so every later DIV edge,
+//     the one the detector sees and the one that clocks the MASH, comes that much later. (Adding it
+//     to the detector's copy alone left the MASH clocked 3 ns before the edge the detector pairs
+//     with REF, a cycle early: the lock detector's fractional class, which predicts each edge's
+//     offset from the MASH, then never relocked at N = 19.3.)
 `timescale 1ps/1ps
 module plant (
   output logic       ref_clk,
@@ -37,7 +42,7 @@ module plant (
   real C = 13.5e-12, RZ = 4.3e3, GIP = 1.0, MU1 = 0.0, MD1 = 0.0, MS3 = 0.0, MR3 = 0.0;
   real TST0 = 20.0, FSTEP = 0.8;          // ps, ps per fine step
   real KP = 6.25e7, KI = 1.2e6;            // V per s of E (proportional), V per s of E per cycle
-  real KICK_PS = 0.0;
+  real KICK_PS = 0.0, kick_done = 0.0;
   real RHZ = 28.2e3, RHC = 38.5e3;         // holding impedance of VZ and VC to VMID, ohm
   bit  DIV_DEAD = 0;                       // the bench stops the divider
 
@@ -97,12 +102,13 @@ module plant (
       vclip = (vc < 0.1) ? 0.1 : (vc > 0.6) ? 0.6 : vc;
       f = F0 * (RB ** real'(band)) * (RK ** real'(coarse)) * (1.0 + KV * (vclip - 0.35));
 
-      // Oscillator phase and DIV edges.
+      // Oscillator phase and DIV edges (a kick delays the phase once).
+      if (KICK_PS != kick_done) begin phi = phi - (KICK_PS - kick_done) * 1e-12 * f; kick_done = KICK_PS; end
       dphi = f * DT;
       if (!DIV_DEAD && phi + dphi >= phi_next) begin
         fa = (phi_next - phi) / f;                       // time into this step of the edge
         n_div = n_div + 1;
-        t_div[n_div % 16] = tnow - DT + fa + KICK_PS * 1e-12;
+        t_div[n_div % 16] = tnow - DT + fa;
         phi_next = phi_next + real'((m < 5'd7) ? 5'd7 : m);
         div_clk = 1'b1; div_hi = 3;
       end
