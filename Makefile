@@ -252,3 +252,17 @@ pfd-skew-late-tt pfd-skew-late-ss pfd-skew-late-ff:
 model-plot-%:
 	/usr/bin/python3 benches/model/plot_step.py $(BUILD)/signoff/alpcap.sim.model/spec/model/$*/step_16_to_17.6.txt plots/model_step_$*.png \
 	  "bench model, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): pllsim (model) on the blocks' measured parameters, searched lock, step N 16 -> 17.6"
+
+# The model bench's fractional step near N = 10 (review G7) at one corner (make model-plot-frac-tt
+# after make model-tt): pllsim's step 11.4 -> 10.26 from the searched lock, with its corner, date and
+# commit.
+model-plot-frac-%:
+	/usr/bin/python3 benches/model/plot_step.py $(BUILD)/signoff/alpcap.sim.model/spec/model/$*/step_11.4_to_10.26.txt plots/model_step_frac_$*.png \
+	  "bench model, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): pllsim (model) on the blocks' measured parameters, searched lock at N 11.4, step to 10.26 (fractional class)"
+# pllsim's model bench again on the parameters that the last make model-CORNER measured (no decks;
+# about a minute): the steps, the linear figures at their ends, the offset cases. Its waveforms go
+# to build/model-replay-CORNER/.
+model-replay-%: model
+	@test -f $(BUILD)/signoff/alpcap.sim.model/spec/model/$*/params.txt || { echo "no parameters at corner $*: make model-$* first"; exit 1; }
+	mkdir -p $(BUILD)/model-replay-$*
+	build/model/pllsim model $(BUILD)/signoff/alpcap.sim.model/spec/model/$*/params.txt $(BUILD)/model-replay-$*

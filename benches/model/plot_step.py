@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Plot of a pllsim step run: the oscillator's frequency (each cycle and the 64-cycle centred mean),
-VC and VZ, ACQ and LOCK against the time from the step.
+"""Plot of a pllsim step run: the oscillator's frequency (each cycle and the 129-cycle centred Hann
+mean that the lock timer reads, model/locktimer.hpp), VC and VZ, ACQ and LOCK against the time from
+the step, from 0.5 us before it to 3 us after (a chain of steps writes one file: the first step's).
 
 Reads a waveform that pllsim writes into the bench's run folder (model/bench.cpp, write_wave: one
 line a reference cycle) and writes a small PNG captioned with what made it.
 Usage: benches/model/plot_step.py WAVE.txt OUT.png "caption (bench, corner, date, commit; model)"
 """
+import math
 import sys
 import textwrap
 
@@ -32,11 +34,19 @@ def main():
     t0 = rows[step][0]
     t = [(r[0] - t0) / 1e3 for r in rows]
     f = [r[3] / 1e3 for r in rows]
-    fm = [sum(x[3] for x in rows[i - 32:i + 32]) / 64 / 1e3 if 32 <= i < len(rows) - 32 else None
-          for i in range(len(rows))]
+    L = 129
+    w = [math.sin(math.pi * (j + 1) / (L + 1)) ** 2 for j in range(L)]
+    sw = sum(w)
+    fm = [sum(w[j] * rows[i - L // 2 + j][3] for j in range(L)) / sw / 1e3 if L // 2 <= i < len(rows) - L // 2
+          else None for i in range(len(rows))]
+    keep = [i for i in range(len(rows)) if -0.5 <= t[i] <= 3.0]
+    rows = [rows[i] for i in keep]
+    f = [f[i] for i in keep]
+    fm = [fm[i] for i in keep]
+    t = [t[i] for i in keep]
     fig, ax = plt.subplots(3, 1, figsize=(6.4, 5.2), sharex=True, gridspec_kw={"height_ratios": [3, 2, 1]})
     ax[0].plot(t, f, lw=0.4, color="0.7", label="each reference cycle")
-    ax[0].plot([x for x, y in zip(t, fm) if y], [y for y in fm if y], lw=1.2, label="64-cycle mean")
+    ax[0].plot([x for x, y in zip(t, fm) if y], [y for y in fm if y], lw=1.2, label="129-cycle Hann mean")
     ax[0].set_ylabel("f (GHz)")
     ax[0].legend(fontsize=7)
     ax[1].plot(t, [r[1] for r in rows], lw=1, label="VC")

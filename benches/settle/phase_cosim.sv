@@ -12,11 +12,14 @@
 // table measured at the corner, halved (benches/settle/settle.py): each of its edges, rising or
 // falling, stands for one rising edge of the oscillator, so that the deck carries one event an
 // oscillator period, not two (every event is an analog time point). This counter stands for the
-// transistor divider: DIV rises on the M-th oscillator edge after the last DIV rise and falls half way; M is
-// taken from the MASH at the half-way edge (one fixed point of the output cycle, as the transistor
-// divider's modulus register), so a new M from the MASH, which changes it just after DIV rises,
-// governs the next division. d_cosim's delay stands for the transistor divider's delay from its
-// clock to DIVOUT at the corner (measured by the bench's oscillator deck).
+// transistor divider: DIV rises on the M-th oscillator edge after the last DIV rise and falls half
+// way; M is taken at DIV's rise, before the MASH changes it there (spice/div.sp's modulus register: the value the
+// MASH sets after DIVOUT rise k is loaded at rise k+1 and sets the interval from rise k+1 to k+2, a
+// latency of one output cycle; taken at the half-way edge, as before, it set the interval it was taken
+// in, a cycle sooner than the transistor divider, which the lock detector's fractional class, which
+// predicts each DIV edge's offset from the MASH's moduli, would read as a wrong offset every cycle).
+// d_cosim's delay stands for the transistor divider's delay from its clock to DIVOUT at the corner
+// (measured by the bench's oscillator deck).
 // While rst_n is low the counter is held at zero and DIV low: the bench lets the bias settle from
 // power-up with the detector idle, and the first division starts at rst_n's release, so that the
 // bench can place REF's first edge against DIV's first edge (the phase error at the start).
@@ -46,11 +49,13 @@ module phase_cosim (
     end else begin
       cnt = cnt + 1;
       if (cnt >= m_cur) begin
+        // the modulus register loads at DIV's rise the M the MASH set after the last rise (read
+        // before this rise reaches the MASH), and it divides the interval that starts here
         cnt = 0;
+        m_cur = (m_now >= 5'd7 && m_now <= 5'd24) ? int'(m_now) : nint0;
         div = 1'b1;
       end else if (cnt == m_cur / 2) begin
         div = 1'b0;
-        m_cur = (m_now >= 5'd7 && m_now <= 5'd24) ? int'(m_now) : nint0;
       end
     end
   end

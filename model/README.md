@@ -31,24 +31,27 @@ waveforms (one line a reference cycle), never committed.
 | params.cpp | the measured blocks: f(VC, band, coarse) (monotone cubic in VC, period linear in the band code between measured bands), each pump leg against its output voltage, the codes' effect at VMID, t_rst, pump 3's pulse-width difference, windows, EARLY's offset, the pumps' net charge a cycle at zero phase error in each mode, the charge each pump leaves at a mode change |
 | engine.cpp | events: REF's edges, the divider's counts (where the oscillator's phase reaches the modulus), DIV's arrival at the PFD t_div later, the PFD's reset t_rst after its second input; pump currents held between events (re-read every 25 ps while a pump conducts); the window detector's result latched on REF's fall and read by the logic on REF's rise |
 | logic_verilated.cpp | the logic's ports (the agreed list and its additions) |
-| locktimer.cpp | the lock time: from the step to where LOCK stays high and the frequency stays within 100 ppm to the end; truncated or garbled input fails |
-| bench.cpp | the bench `model`: a searched lock (reset, bias, presets, band search, trims, lock; the logic's same-band SPAN programmed from the measured bands over VC 0.2 .. VDD - 0.2 V, and the calibration's trace printed for the first case), the linear loop at its operating point with the codes the logic chose, four 10 % steps within the band (16 -> 17.6, 16 -> 14.4, 10 -> 11, 20 -> 18) and the worst lock time; if the searched lock fails the rows get no figure, and the same steps run with lock_tt's preset codes as a diagnostic (figures named *_manual) |
+| locktimer.cpp | the lock time: from the step to where LOCK stays high and the frequency stays within 100 ppm to the end; the frequency error in fractional mode (a Hann-weighted mean over 129 REF cycles, below); truncated or garbled input fails |
+| bench.cpp | the bench `model`: chains of 10 % steps within one band from searched locks (reset, bias, presets, band search, trims, lock; the logic's same-band SPAN programmed from the measured bands over VC 0.2 .. VDD - 0.2 V, and the calibration's trace printed for the first chain), each step from the lock the one before left: up and down near N = 10, 16 and 20, integer and fractional, and to the chosen band's same-band span's edges (review G7); at every step the time ACQ fell, the residue then (the frequency over the 129 cycles from the fall), LOCK's rise and the lock time, and the linear loop at the step's end with the codes then on the pins (G8; signoff takes the worst); two loops held at a static error of +-300 ps in fractional mode (N 10.26 and 19.91), where LOCK must never rise (G7); if a searched lock fails the rows get no figure, and the same steps run with lock_tt's preset codes as a diagnostic (figures named *_manual) |
 | logicbench.cpp | the bench `logic`: 14 cases (reset, band search, trim, lock, C5 change in band, R7 mode switch, loss of lock, failed calibration, R4 drift, F11 a and b, the presets' holding impedance, C1 warming, C6 fractional to integer), PASS/FAIL per check |
 | bench.cpp (agree) | the bench `agree`, model side: the codes (agree-codes), then the run from the transistor deck's state at one REF edge with the same REF phase step (agree-run); the engine's warm mask shows the logic as rtl/alpcap_cosim.sv shows it to the deck |
 
 ## What it leaves out (so far)
 
 Noise (every jitter figure is an estimate, and only `pllsim ring` gives one); the divider's own
-timing beyond a fixed delay; pump 3's skew as a time (only its width difference is charge); the
-fractional window class is the plan's (500 ps, 1.6 ns) until the window detector has one; the fine
-trim's step is the plan's 0.5 nA until the bias has it. The parameter file lists each such default
+timing beyond a fixed delay; pump 3's skew as a time (only its width difference is charge); the fine
+trim's step is the plan's 0.5 nA until the bias has it. The fractional windows are measured by the
+bench's detector deck (W0 high): `pllsim model` refuses a parameter file without them. The parameter file lists each such default
 and pllsim prints it.
 
 ## The frequency error
 
-The lock timer's frequency error is the oscillator's mean over 64 reference cycles centred on each
-cycle (doc/failures/model-ppm-window.md): shorter means read the MASH's cycle-to-cycle modulation of
-the oscillator as frequency error.
+The lock timer's frequency error is the oscillator's mean frequency over 129 reference cycles (516 ns)
+centred on each cycle, Hann-weighted (model/locktimer.hpp, freq_error_ppm; doc/failures/
+model-ppm-window.md): in fractional mode each cycle's pulse kicks the oscillator's phase through the
+proportional path, and a rectangular mean keeps the kicks at its two ends whole (64 cycles read the
+MASH's modulation as 35 ppm rms with 115 ppm peaks after 11.4 -> 10.26 at tt); weights that fall
+smoothly to zero at both ends read it as about 2 ppm rms, 5 ppm at most.
 
 ## Cost of the benches `model` and `agree`
 
