@@ -20,7 +20,8 @@ source impedance with real edges; VC and VZ are held by meters where a current i
           band, at a few bands (and each coarse code): f(VC, band, coarse), div's count and delay
   pfd     detector, three pumps, bias and window detector at aligned edges and then at a ladder of
           phase offsets: t_rst, UP3-UP skew, the pumps' net charge at zero phase error in each mode,
-          the charge each pump leaves at a mode change, the windows and EARLY's offset
+          the charge each pump leaves at a mode change, the windows and EARLY's offset; then W0 high
+          and a second ladder: the fractional class's windows (review G7)
 
 A simulation that fails, or a figure that can't be read, stops the bench with a non-zero exit.
 Block ports: PORTS below maps each port name of the plan (and of the files as they are) to a net; the
@@ -707,9 +708,11 @@ LADDER_INT = [-14, -9, -5, -2, 1, 4, 8, 12, 16, 20, 24, 28, 40, 90, 150, 175, 20
 # reads the fractional windows (spice/wdet.sp: narrow 500 to 575 ps, wide 1600 to 1750 ps at the
 # corners): (offset in ps, the cycle's period in s). The pulse must end, and the window latches
 # settle, before REF's fall half a period later, where the results are latched: 3 ns cycles for the
-# narrow window's offsets, 4 ns (the loop's own period) for the wide one's. 10 cycles, 35 ns.
+# narrow window's offsets, 5 ns for the wide one's (in 4 ns cycles its offsets near 1.7 ns end 0.1 to
+# 0.3 ns before REF's fall, and ss read 1550 ps where benches/wdet.sp gives 1600 to 1750). 10 cycles,
+# 40 ns.
 LADDER_FRAC = [(440, 3e-9), (500, 3e-9), (540, 3e-9), (580, 3e-9), (640, 3e-9),
-               (1500, 4e-9), (1600, 4e-9), (1680, 4e-9), (1760, 4e-9), (1850, 4e-9)]
+               (1500, 5e-9), (1600, 5e-9), (1680, 5e-9), (1760, 5e-9), (1850, 5e-9)]
 W0_LEAD = 0.2e-9   # W0 rises this long before the first fractional cycle's REF edge (X is low then)
 
 
