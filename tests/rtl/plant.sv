@@ -1,5 +1,5 @@
 // plant: a behavioural stand-in for the analog loop around alpcap_logic, for the Icarus benches
-// only (not the model: the model helper's pllsim is the loop's model). Time steps of 125 ps.
+// only (not the model: pllsim is the loop's model). Time steps of 125 ps.
 // It makes REF (250 MHz) and DIV, and reads back the window results; knobs are variables that the
 // bench sets by hierarchical name.
 //   Oscillator: f = F0 * RB^band * RK^coarse * (1 + KV (VC - 0.35)), VC clipped to 0.1..0.6 V.

@@ -55,7 +55,7 @@ smoothly to zero at both ends read it as about 2 ppm rms, 5 ppm at most.
 
 ## Cost of the benches `model` and `agree`
 
-Measured on this machine, 2026-12-20 (one ngspice thread, other workers running), third pass on
+Measured on this machine, 2026-12-20 (one ngspice thread, other runs beside it), third pass on
 main's PFD, window detector, 160-device divider, rebuilt pumps and bias (doc/failures/
 model-bench-cost.md has the attempts):
 
@@ -68,4 +68,4 @@ model-bench-cost.md has the attempts):
 The detector deck (9 aligned cycles and 19 ladder offsets, 76 ns: bias and pumps from their own
 operating point, PFD and window detector from power-up) is two thirds of the bench; it holds no
 step above 3 ps (2 ps at ff). The oscillator deck runs at the loop deck's settings (trap, reltol
-2e-3, 5 ps) at tt and ss, 2 ps at ff. The bench is over the brief's 5 core-minutes a corner.
+2e-3, 5 ps) at tt and ss, 2 ps at ff. The bench is over the 5 core-minutes a corner it aims at.

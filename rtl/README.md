@@ -10,10 +10,10 @@ synthesis or flow has been run yet (stage 4).
 | alpcap_logic.sv | top: resets, crossings, the blocks below, ACQ = lockdet's ACQ and the sequencer's ACQ_OK | both |
 | seq.sv | sequencer: states, targets, the MASH's N, output registers | REF |
 | bandsearch.sv | coarse code and band by DIV counts at VMID | REF |
-| trim.sv | open-loop trims: Ip code (gain), pump-3 sink (TZ) and source (TS) codes | REF |
+| trim.sv | open-loop trims: Ip code (gain), pump-3 sink (TZ) and source (TS) codes; gainhold: the Ip code stepped with N after a change in the band (G8) | REF |
 | finetrim.sv | fine trim into VZ from EARLY, in lock | REF |
 | retrim.sv | pump 3's codes retrimmed in lock by probes of the fine code (C1, C4) | REF |
-| lockdet.sv | ACQ and LOCK from the windows; F11, C2, C5 | REF |
+| lockdet.sv | ACQ and LOCK from the windows; F11, C2, C5; the fractional class from the MASH's predicted offset (lockdet_phase, DIV domain), G7 | REF, DIV |
 | fcount.sv | REF side of the DIV counter: Gray sample on REF's fall, NDIV a cycle, count windows | REF (fall + rise) |
 | divcnt.sv | Gray-coded count of DIV edges | DIV |
 | mash111.sv | MASH 1-1-1, 18 bits, -3..+4, hold protocol | DIV |
@@ -137,6 +137,16 @@ classes). A loss HOLD_CNT or more cycles after the switch drops LOCK and turns A
 HOLD_CNT it drops LOCK alone (F11), and a loss still standing at the hold-off's end acts then.
 TMO_CNT cycles after the switch without LOCK, ACQ turns on again (F11). EN low (outside TRACK and
 LOCKED, and for all of CHANGE) clears everything: ACQ on, LOCK off (C5).
+In the fractional class (W = 01, G7) a "hit" is not WIN_N alone: lockdet_phase (in lockdet.sv, DIV
+domain) predicts each DIV edge's offset D from the MASH's moduli (the transistor divider's latency:
+the modulus set after DIVOUT rise k divides rise k+1 to k+2), and a cycle is a hit when WIN_N is
+high where |D| < 3/4 period and EARLY has D's sign where |D| >= 3/8 period; these flags are sampled on
+REF's fall and the fractional class decides a cycle later than the integer one, whose rules are
+unchanged.
+
+**Gain over a change of N** (gainhold in trim.sv, G8): in TRACK, LOCKED and CHANGE the Ip code on
+the pins is the trimmed one stepped by round(G(N) - G(N_cal)), G = ln N / ln 1.041 (the Ip DAC's mean
+ratio a code), N_cal the target at the last calibration; in every other state the trim's code.
 
 **Fine trim** (LOCKED only): blocks of 512 REF cycles; E = cycles with EARLY high; E > 288: FINE + 1,
 E < 224: FINE - 1; saturates at 0 and 511 (FINE_LIM) without CAL_FAIL (C4). FINE above 256 is

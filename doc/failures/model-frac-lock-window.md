@@ -57,4 +57,8 @@ the acquisition pumps' balance.
 
 The settle bench's divider stand-in (benches/settle/phase_cosim.sv) took the modulus a cycle sooner
 than the transistor divider; it now takes it at DIV's rise (the fractional class predicts from the
-transistor divider's latency, and so would read the old stand-in's edges as a wrong offset).
+transistor divider's latency, and so would read the old stand-in's edges as a wrong offset). Its
+fractional case at tt with this logic (`SETTLE_CASES=frac signoff sim signoff/alpcap.toml settle
+--corner tt`, 694e552, 2026-12-21; transistors but for the oscillator and divider's phase model):
+ACQ off at 337 ns, LOCK at 401 ns (357 ns on main), lock_flag 1, 53.9 ppm (40.2 on main), 63.5 ps
+held against the 500 ps window, 730 s.
