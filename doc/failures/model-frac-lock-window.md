@@ -29,7 +29,8 @@ them. tests/rtl/tb_lockdet.sv checks the class's rules and the flags against D s
 mash111's moduli at N = 10.26, 16.5, 19.91, 12 + 2^-18 and integer.
 
 Result (bench model: pllsim on the blocks measured at the corner; `signoff sim signoff/alpcap.toml model`,
-tt at 31418f2, ss and ff at 694e552 (the same bench and logic), 2026-12-21). 32 steps of 10 % within
+tt at 8576904, ss and ff at 8173f77 (the same bench and logic), 2026-12-21; the runs of 31418f2
+and 694e552 gave the same figures). 32 steps of 10 % within
 one band near N = 10, 16 and 20, integer and fractional, up and down, and to the same-band span's
 edges, each printed:
 
@@ -54,6 +55,11 @@ error grew to 98 ps and the frequency swung to -341 ppm, back within 100 ppm by 
 test accepts such a mean error; a tighter one meets the loop's own response to the MASH (75 ps in
 acquisition at N = 10.26). Not tried yet: a longer ACQ_CNT in the fractional class, and a fine trim of
 the acquisition pumps' balance.
+
+The detector deck reads the fractional wide window at ss as 1550 ps, in 4 ns and in 5 ns cycles alike,
+below the 1600 to 1750 ps of spice/wdet.sp's header (benches/wdet.sp); the same deck reads the
+integer narrow window low at ss too (signoff/pending, model-wdet-ss-window). The fractional class
+uses the wide window only for loss of lock, where 1550 ps still holds the MASH's +-0.8 ns.
 
 The settle bench's divider stand-in (benches/settle/phase_cosim.sv) took the modulus a cycle sooner
 than the transistor divider; it now takes it at DIV's rise (the fractional class predicts from the

@@ -21,7 +21,7 @@ of N in TRACK, LOCKED or CHANGE only; the calibration's codes and pins are those
 codes of lock_tt's N = 16 run are unchanged).
 
 Result (bench model, the linear loop at the end of each of 32 steps and at each chain's calibration,
-both sides; tt at 31418f2, ss and ff at 694e552, 2026-12-21):
+both sides; `signoff sim signoff/alpcap.toml model`, tt at 8576904, ss and ff at 8173f77, 2026-12-21):
 
 | corner | locked crossover .. -3 dB | phase margin, lock | acquisition crossover .. -3 dB | phase margin, acquisition |
 |---|---|---|---|---|
