@@ -32,6 +32,14 @@ both sides; `signoff sim signoff/alpcap.toml model`, tt at 8576904, ss and ff at
 At tt the crossover at the span's upper edge from N = 16 (N 18.82) is 1.727 MHz, against 1.42 MHz
 before; the Ip code goes 12 at N = 16, 14 at 17.6, 9 at 14.4, 16 at the upper edge.
 
+Without the stepping (the same bench on the same parameters at tt, pllsim built on a scratch copy of
+the logic whose gainhold passes the trim's code through, not kept): crossover 1.446 MHz at the span's
+upper edge from N = 16 and 1.475 MHz from N = 10, below the row's 1.5. The stepping has a price there:
+the step 10 -> 11.705 (the span's upper edge, VC 0.445 V) takes 0.988 us with Ip code 14 against
+0.544 us with code 10, since the larger pump currents at the top of VC hold a larger mean phase error
+in acquisition under the MASH's pulses, which the switch to lock mode leaves to the integral path
+(residue +62.6 against +6.3 ppm; doc/failures/model-frac-lock-window.md).
+
 Open: the rule takes KVCO as flat over a band and the DAC's ratio from tt; a band whose KVCO follows
 its frequency (the resistor-tuned oscillator of review G1), or a DAC whose steps differ at a corner,
 leaves a few per cent; the figures above are the check.
