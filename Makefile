@@ -400,3 +400,18 @@ lock-plot:
 	@test -n "$(LOCK_COMMIT)" || { echo "lock-plot: give LOCK_COMMIT, the commit of the run in $(LOCK_RUN)"; exit 1; }
 	/usr/bin/python3 tools/plot_lock.py $(LOCK_RUN)/spec/lock_tt/tt/lock_wave.txt plots/lock_tt.png \
 	  "bench lock_tt, corner tt, $$(date -u -r $(LOCK_RUN)/spec/lock_tt/tt/lock_wave.txt +%Y-%m-%d), commit $(LOCK_COMMIT), schematic"
+
+
+# The model bench's fractional step near N = 10 (review G7) at one corner (make model-plot-frac-tt
+# after make model-tt): pllsim's step 11.4 -> 10.26 from the searched lock, with its corner, date and
+# commit.
+model-plot-frac-%:
+	/usr/bin/python3 benches/model/plot_step.py $(BUILD)/signoff/alpcap.sim.model/spec/model/$*/step_11.4_to_10.26.txt plots/model_step_frac_$*.png \
+	  "bench model, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): pllsim (model) on the blocks' measured parameters, searched lock at N 11.4, step to 10.26 (fractional class)"
+# pllsim's model bench again on the parameters that the last make model-CORNER measured (no decks;
+# about a minute): the steps, the linear figures at their ends, the offset cases. Its waveforms go
+# to build/model-replay-CORNER/.
+model-replay-%: model
+	@test -f $(BUILD)/signoff/alpcap.sim.model/spec/model/$*/params.txt || { echo "no parameters at corner $*: make model-$* first"; exit 1; }
+	mkdir -p $(BUILD)/model-replay-$*
+	build/model/pllsim model $(BUILD)/signoff/alpcap.sim.model/spec/model/$*/params.txt $(BUILD)/model-replay-$*
