@@ -252,3 +252,32 @@ pfd-skew-late-tt pfd-skew-late-ss pfd-skew-late-ff:
 model-plot-%:
 	/usr/bin/python3 benches/model/plot_step.py $(BUILD)/signoff/alpcap.sim.model/spec/model/$*/step_16_to_17.6.txt plots/model_step_$*.png \
 	  "bench model, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): pllsim (model) on the blocks' measured parameters, searched lock, step N 16 -> 17.6"
+
+# Divider f_max (review G2): bench div_fmax (benches/div_fmax.sp) sweeps the input upward to the
+# first misdivision; bench div_ring_top (benches/sizing/div_ring_top.sp) reads the highest frequency
+# the loop can reach (coarse 3, band 31, VC = vdd). One target a corner and temperature, each with
+# its own run folder: make div-fmax-ff-m40, div-ring-top-ss-125 (m40 = -40 C); div-fmax-tt is tt at
+# 25 C. make div-fmax-all runs every point one after the other (about 7 core-minutes a point for
+# the rings and 10 to 25 for the sweeps) and writes doc/div-fmax.md (make div-fmax-table: the
+# table alone, from the run folders there are).
+DIV_FMAX_POINTS := tt-m40 tt-25 tt-125 ss-m40 ss-125 ff-m40 ff-125
+div_corner = $(word 1,$(subst -, ,$(1)))
+div_temp = $(subst m,-,$(word 2,$(subst -, ,$(1))))
+.PHONY: div-fmax-tt div-fmax-all div-fmax-table $(DIV_FMAX_POINTS:%=div-fmax-%) $(DIV_FMAX_POINTS:%=div-ring-top-%)
+div-fmax-tt: div-fmax-tt-25
+# Each run folder gets stamp.txt: the commit and date at the run's start, "-dirty" after the commit
+# if benches/, spice/ or signoff/ differed from it (tools/div_fmax_table.py refuses such a run).
+div_stamp = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches spice signoff || echo -dirty) date $$(date -u +%F)
+$(DIV_FMAX_POINTS:%=div-fmax-%):
+	s="$(div_stamp)"; d=$(BUILD)/signoff/div_fmax_$(subst -,_,$(@:div-fmax-%=%)); \
+	signoff sim signoff/alpcap.toml div_fmax -j 1 --corner $(call div_corner,$(@:div-fmax-%=%)) \
+	  --at temp=$(call div_temp,$(@:div-fmax-%=%)) --out $$d && echo "$$s" > $$d/stamp.txt
+$(DIV_FMAX_POINTS:%=div-ring-top-%):
+	s="$(div_stamp)"; d=$(BUILD)/signoff/div_ring_top_$(subst -,_,$(@:div-ring-top-%=%)); \
+	signoff sim signoff/alpcap.toml div_ring_top -j 1 --corner $(call div_corner,$(@:div-ring-top-%=%)) \
+	  --at temp=$(call div_temp,$(@:div-ring-top-%=%)) --out $$d && echo "$$s" > $$d/stamp.txt
+div-fmax-all:
+	for p in $(DIV_FMAX_POINTS); do $(MAKE) div-ring-top-$$p div-fmax-$$p || exit 1; done
+	$(MAKE) div-fmax-table
+div-fmax-table:
+	python3 tools/div_fmax_table.py $(BUILD)/signoff doc/div-fmax.md
