@@ -257,9 +257,9 @@ model-plot-%:
 # first misdivision; bench div_ring_top (benches/sizing/div_ring_top.sp) reads the highest frequency
 # the loop can reach (coarse 3, band 31, VC = vdd). One target a corner and temperature, each with
 # its own run folder: make div-fmax-ff-m40, div-ring-top-ss-125 (m40 = -40 C); div-fmax-tt is tt at
-# 25 C. make div-fmax-all runs every point one after the other (about 7 core-minutes a point for
-# the rings and 10 to 25 for the sweeps) and writes doc/div-fmax.md (make div-fmax-table: the
-# table alone, from the run folders there are).
+# 25 C. make div-fmax-all runs every point one after the other (about half a core-minute a point
+# for the ring, 10 for a sweep of 8 steps) and writes doc/div-fmax.md and plots/div_fmax.png
+# (make div-fmax-table: both from the run folders there are).
 DIV_FMAX_POINTS := tt-m40 tt-25 tt-125 ss-m40 ss-125 ff-m40 ff-125
 div_corner = $(word 1,$(subst -, ,$(1)))
 div_temp = $(subst m,-,$(word 2,$(subst -, ,$(1))))
@@ -281,3 +281,11 @@ div-fmax-all:
 	$(MAKE) div-fmax-table
 div-fmax-table:
 	python3 tools/div_fmax_table.py $(BUILD)/signoff doc/div-fmax.md
+	$(PLOT_PY) tools/plot_div_fmax.py $(BUILD)/signoff plots/div_fmax.png
+# Above the grid's top at the slowest point (ss, 125 C): the sweep from 23.5 GHz on in 5 % steps,
+# one by one, to the first miss (at most 12 steps, to 40 GHz); doc/div-fmax.md quotes it.
+.PHONY: div-fmax-above-ss-125
+div-fmax-above-ss-125:
+	s="$(div_stamp)"; d=$(BUILD)/signoff/div_fmax_above_ss_125; \
+	signoff sim signoff/alpcap.toml div_fmax -j 1 --corner ss --at temp=125 --at f0=23.521e9 \
+	  --at stride=1 --at nstep=12 --out $$d && echo "$$s" > $$d/stamp.txt
