@@ -43,7 +43,8 @@ def main(argv):
     ax.set_xticks(list(x))
     ax.set_xticklabels(["%s %s C" % (pt["corner"], pt["temp"]) for pt in points], fontsize=8)
     ax.set_ylabel("GHz")
-    ax.legend(fontsize=7, loc="upper left")
+    ax.set_ylim(0, 1.3 * max(fmax + [t.RATIO * r for r in reach]))
+    ax.legend(fontsize=7, loc="upper left", ncol=3)
     commits = sorted({pt["fstamp"][0] for pt in points} | {pt["rstamp"][0] for pt in points})
     dates = sorted({pt["fstamp"][1] for pt in points} | {pt["rstamp"][1] for pt in points})
     ax.set_title("benches div_fmax and div_ring_top, schematic, commits %s, %s"
