@@ -289,3 +289,13 @@ div-fmax-above-ss-125:
 	s="$(div_stamp)"; d=$(BUILD)/signoff/div_fmax_above_ss_125; \
 	signoff sim signoff/alpcap.toml div_fmax -j 1 --corner ss --at temp=125 --at f0=23.521e9 \
 	  --at stride=1 --at nstep=12 --out $$d && echo "$$s" > $$d/stamp.txt
+# Margins at the least ratio's point (ff, -40 C), one step at 1.1 x the ring's top (18.75 GHz):
+# the ring's swing cut to 0.3 V, and the wire loads doubled; doc/div-fmax.md quotes them.
+.PHONY: div-fmax-margin-ff-m40
+div-fmax-margin-ff-m40:
+	s="$(div_stamp)"; d=$(BUILD)/signoff/div_fmax_pp03_ff_m40; \
+	signoff sim signoff/alpcap.toml div_fmax -j 1 --corner ff --at temp=-40 --at f0=18.75e9 \
+	  --at nstep=1 --at ring_pp=0.3 --out $$d && echo "$$s" > $$d/stamp.txt
+	s="$(div_stamp)"; d=$(BUILD)/signoff/div_fmax_cw2_ff_m40; \
+	signoff sim signoff/alpcap.toml div_fmax -j 1 --corner ff --at temp=-40 --at f0=18.75e9 \
+	  --at nstep=1 --at cwire=0.3e-15 --out $$d && echo "$$s" > $$d/stamp.txt

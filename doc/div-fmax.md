@@ -96,9 +96,25 @@ fix in the divider or the oscillator; the figures hold for this commit's spice/v
 oscillator (a faster top code) needs bench div_ring_top run again (`make div-fmax-all`, or only the
 rings and `make div-fmax-table`).
 
+Margins at the least ratio's point, one step at 18.75 GHz (1.1 x the ring's top at ff -40 C), each
+25 intervals of the sequence, schematic (`make div-fmax-margin-ff-m40`, bench div_fmax, ff, -40 C,
+commit af625c9, 2026-12-21): with the ring's swing cut from 0.44 to 0.30 V, 0 misses (CKP swing
+93.6 % of vdd); with the wire loads doubled (cwire = 0.3 fF), 0 misses (95.5 %).
+
 Above the grid, at the slowest point: see "Above the grid" below.
 
-Not run: the divider with wire loads doubled (cwire), the supply's droop and ripple of the loop
+Not run: the wire loads doubled at other points than ff -40 C, the supply's droop and ripple of the loop
 deck, and the ring's own waveform (a sine stands in for the ring's node; its swing is the ring's
 least). The first cell's dynamic nodes at the low end (2 GHz, leakage) are bench div's, not this
 one's. Each step is one sequence of 25 intervals from a cold start, not a long run.
+
+## Above the grid
+
+The sweep continued from the grid's top at the slowest point, in 5 % steps one by one
+(`make div-fmax-above-ss-125`: bench div_fmax, ss, 125 C, f0 = 23.521 GHz, stride 1, commit af625c9,
+2026-12-21, schematic): 23.52 and 24.70 GHz and 25.93 GHz divide every interval right; at 27.23 GHz
+the first interval after the first change (16 -> 15, changed at the window's earliest point) counts
+14.0 periods, and 20 of the 25 intervals are wrong (CKP swing 84 % of vdd). So the divider's f_max at
+ss 125 C is 25.9 GHz, 3.3 times the ring's top there; at the faster points it lies higher still.
+This run also shows that the bench does catch a misdivision: a swallow lost comes out as one period
+short.
