@@ -111,8 +111,8 @@ one's. Each step is one sequence of 25 intervals from a cold start, not a long r
 ## Above the grid
 
 The sweep continued from the grid's top at the slowest point, in 5 % steps one by one
-(`make div-fmax-above-ss-125`: bench div_fmax, ss, 125 C, f0 = 23.521 GHz, stride 1, commit af625c9,
-2026-12-21, schematic): 23.52 and 24.70 GHz and 25.93 GHz divide every interval right; at 27.23 GHz
+(`make div-fmax-above-ss-125`: bench div_fmax, ss, 125 C, f0 = 23.521 GHz, stride 1, commit 20cc013,
+2026-12-21, schematic): 23.52, 24.70 and 25.93 GHz divide every interval right; at 27.23 GHz
 the first interval after the first change (16 -> 15, changed at the window's earliest point) counts
 14.0 periods, and 20 of the 25 intervals are wrong (CKP swing 84 % of vdd). So the divider's f_max at
 ss 125 C is 25.9 GHz, 3.3 times the ring's top there; at the faster points it lies higher still.
