@@ -115,6 +115,6 @@ The sweep continued from the grid's top at the slowest point, in 5 % steps one b
 2026-12-21, schematic): 23.52, 24.70 and 25.93 GHz divide every interval right; at 27.23 GHz
 the first interval after the first change (16 -> 15, changed at the window's earliest point) counts
 14.0 periods, and 20 of the 25 intervals are wrong (CKP swing 84 % of vdd). So the divider's f_max at
-ss 125 C is 25.9 GHz, 3.3 times the ring's top there; at the faster points it lies higher still.
+ss 125 C is 25.9 GHz, 3.3 times the ring's top there (the other points were not run above the grid).
 This run also shows that the bench does catch a misdivision: a swallow lost comes out as one period
 short.
