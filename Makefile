@@ -415,3 +415,51 @@ model-replay-%: model
 	@test -f $(BUILD)/signoff/alpcap.sim.model/spec/model/$*/params.txt || { echo "no parameters at corner $*: make model-$* first"; exit 1; }
 	mkdir -p $(BUILD)/model-replay-$*
 	build/model/pllsim model $(BUILD)/signoff/alpcap.sim.model/spec/model/$*/params.txt $(BUILD)/model-replay-$*
+
+
+# Divider f_max (review G2): bench div_fmax (benches/div_fmax.sp) sweeps the input upward to the
+# first misdivision; bench div_ring_top (benches/sizing/div_ring_top.sp) reads the highest frequency
+# the loop can reach (coarse 3, band 31, VC = vdd). One target a corner and temperature, each with
+# its own run folder: make div-fmax-ff-m40, div-ring-top-ss-125 (m40 = -40 C); div-fmax-tt is tt at
+# 25 C. make div-fmax-all runs every point one after the other (about half a core-minute a point
+# for the ring, 10 for a sweep of 8 steps) and writes doc/div-fmax.md and plots/div_fmax.png
+# (make div-fmax-table: both from the run folders there are).
+DIV_FMAX_POINTS := tt-m40 tt-25 tt-125 ss-m40 ss-125 ff-m40 ff-125
+div_corner = $(word 1,$(subst -, ,$(1)))
+div_temp = $(subst m,-,$(word 2,$(subst -, ,$(1))))
+.PHONY: div-fmax-tt div-fmax-all div-fmax-table $(DIV_FMAX_POINTS:%=div-fmax-%) $(DIV_FMAX_POINTS:%=div-ring-top-%)
+div-fmax-tt: div-fmax-tt-25
+# Each run folder gets stamp.txt: the commit and date at the run's start, "-dirty" after the commit
+# if benches/, spice/ or signoff/ differed from it (tools/div_fmax_table.py refuses such a run).
+div_stamp = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches spice signoff || echo -dirty) date $$(date -u +%F)
+$(DIV_FMAX_POINTS:%=div-fmax-%):
+	s="$(div_stamp)"; d=$(BUILD)/signoff/div_fmax_$(subst -,_,$(@:div-fmax-%=%)); \
+	signoff sim signoff/alpcap.toml div_fmax -j 1 --corner $(call div_corner,$(@:div-fmax-%=%)) \
+	  --at temp=$(call div_temp,$(@:div-fmax-%=%)) --out $$d && echo "$$s" > $$d/stamp.txt
+$(DIV_FMAX_POINTS:%=div-ring-top-%):
+	s="$(div_stamp)"; d=$(BUILD)/signoff/div_ring_top_$(subst -,_,$(@:div-ring-top-%=%)); \
+	signoff sim signoff/alpcap.toml div_ring_top -j 1 --corner $(call div_corner,$(@:div-ring-top-%=%)) \
+	  --at temp=$(call div_temp,$(@:div-ring-top-%=%)) --out $$d && echo "$$s" > $$d/stamp.txt
+div-fmax-all:
+	for p in $(DIV_FMAX_POINTS); do $(MAKE) div-ring-top-$$p div-fmax-$$p || exit 1; done
+	$(MAKE) div-fmax-table
+div-fmax-table:
+	python3 tools/div_fmax_table.py $(BUILD)/signoff doc/div-fmax.md
+	$(PLOT_PY) tools/plot_div_fmax.py $(BUILD)/signoff plots/div_fmax.png
+# Above the grid's top at the slowest point (ss, 125 C): the sweep from 23.5 GHz on in 5 % steps,
+# one by one, to the first miss (at most 12 steps, to 40 GHz); doc/div-fmax.md quotes it.
+.PHONY: div-fmax-above-ss-125
+div-fmax-above-ss-125:
+	s="$(div_stamp)"; d=$(BUILD)/signoff/div_fmax_above_ss_125; \
+	signoff sim signoff/alpcap.toml div_fmax -j 1 --corner ss --at temp=125 --at f0=23.521e9 \
+	  --at stride=1 --at nstep=12 --out $$d && echo "$$s" > $$d/stamp.txt
+# Margins at the least ratio's point (ff, -40 C), one step at 1.1 x the ring's top (18.75 GHz):
+# the ring's swing cut to 0.3 V, and the wire loads doubled; doc/div-fmax.md quotes them.
+.PHONY: div-fmax-margin-ff-m40
+div-fmax-margin-ff-m40:
+	s="$(div_stamp)"; d=$(BUILD)/signoff/div_fmax_pp03_ff_m40; \
+	signoff sim signoff/alpcap.toml div_fmax -j 1 --corner ff --at temp=-40 --at f0=18.75e9 \
+	  --at nstep=1 --at ring_pp=0.3 --out $$d && echo "$$s" > $$d/stamp.txt
+	s="$(div_stamp)"; d=$(BUILD)/signoff/div_fmax_cw2_ff_m40; \
+	signoff sim signoff/alpcap.toml div_fmax -j 1 --corner ff --at temp=-40 --at f0=18.75e9 \
+	  --at nstep=1 --at cwire=0.3e-15 --out $$d && echo "$$s" > $$d/stamp.txt
