@@ -252,3 +252,27 @@ pfd-skew-late-tt pfd-skew-late-ss pfd-skew-late-ff:
 model-plot-%:
 	/usr/bin/python3 benches/model/plot_step.py $(BUILD)/signoff/alpcap.sim.model/spec/model/$*/step_16_to_17.6.txt plots/model_step_$*.png \
 	  "bench model, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): pllsim (model) on the blocks' measured parameters, searched lock, step N 16 -> 17.6"
+
+# vco_noise (review G1): the tuning path's noise at the osc bench's 4 GHz point. make vco-noise-tt
+# (25 C), vco-noise-ss (125 C), vco-noise-ff (-40 C): osc at that corner and temperature, then
+# vco_noise at its k4g, b4g, vc_4g (read from the osc run's log). About 3 core-minutes, two runs one
+# after the other. make vco-noise-vcr-CORNER does the same on the candidate of
+# benches/sizing/vco_vcr.sp (benches osc_vcr and vco_noise_vcr), leaving spice/vco.sp alone.
+VCO_NOISE_TEMP_tt := 25
+VCO_NOISE_TEMP_ss := 125
+VCO_NOISE_TEMP_ff := -40
+.PHONY: vco-noise-tt vco-noise-ss vco-noise-ff vco-noise-vcr-tt vco-noise-vcr-ss vco-noise-vcr-ff
+vco-noise-tt vco-noise-ss vco-noise-ff: vco-noise-%:
+	$(MAKE) --no-print-directory vco-noise-run C=$* OSC=osc NOISE=vco_noise
+vco-noise-vcr-tt vco-noise-vcr-ss vco-noise-vcr-ff: vco-noise-vcr-%:
+	$(MAKE) --no-print-directory vco-noise-run C=$* OSC=osc_vcr NOISE=vco_noise_vcr
+.PHONY: vco-noise-run
+vco-noise-run:
+	@test -n "$(C)" -a -n "$(OSC)" -a -n "$(NOISE)" || { echo "vco-noise-run needs C, OSC, NOISE"; exit 1; }
+	signoff sim signoff/alpcap.toml $(OSC) --corner $(C) --at temp=$(VCO_NOISE_TEMP_$(C)) --out $(BUILD)/signoff/$(NOISE)-osc-$(C)
+	@log=$$(ls $(BUILD)/signoff/$(NOISE)-osc-$(C)/spec/$(OSC)/*/run.log); \
+	k=$$(sed -n 's/^k4g = //p' $$log); b=$$(sed -n 's/^b4g = //p' $$log); v=$$(sed -n 's/^vc_4g = //p' $$log); \
+	test -n "$$k" -a -n "$$b" -a -n "$$v" || { echo "no k4g, b4g, vc_4g in $$log"; exit 1; }; \
+	echo "signoff sim signoff/alpcap.toml $(NOISE) --corner $(C) --at temp=$(VCO_NOISE_TEMP_$(C)) --at k=$$k --at b=$$b --at vc=$$v"; \
+	signoff sim signoff/alpcap.toml $(NOISE) --corner $(C) --at temp=$(VCO_NOISE_TEMP_$(C)) --at k=$$k --at b=$$b --at vc=$$v --out $(BUILD)/signoff/$(NOISE)-$(C)
+
