@@ -276,3 +276,21 @@ vco-noise-run:
 	echo "signoff sim signoff/alpcap.toml $(NOISE) --corner $(C) --at temp=$(VCO_NOISE_TEMP_$(C)) --at k=$$k --at b=$$b --at vc=$$v"; \
 	signoff sim signoff/alpcap.toml $(NOISE) --corner $(C) --at temp=$(VCO_NOISE_TEMP_$(C)) --at k=$$k --at b=$$b --at vc=$$v --out $(BUILD)/signoff/$(NOISE)-$(C)
 
+# osc_vcr: the osc bench on the candidate oscillator tuned through a resistor (benches/sizing/
+# vco_vcr.sp, subcircuit vco_vcr, not yet in the loop; doc/vco-vcr.md). benches/osc_vcr.inc is
+# benches/osc.inc with its two vco lines pointed at the candidate, made by this rule (signoff puts
+# spice/vco.sp in place of a deck's own subcircuit named vco, so the candidate has its own name).
+# make osc-vcr-tt, osc-vcr-ss, osc-vcr-ff: the three temperatures of a corner, two runs at a time;
+# make osc-vcr-all: all nine and doc/vco-vcr.md's table (tools/vco_vcr_table.py).
+benches/osc_vcr.inc: benches/osc.inc
+	@{ echo "* Generated from benches/osc.inc by the Makefile's rule benches/osc_vcr.inc (the vco lines"; \
+	   echo "* pointed at the candidate benches/sizing/vco_vcr.sp); do not edit."; \
+	   sed -e 's|^\.include \.\./spice/vco\.sp$$|.include sizing/vco_vcr.sp|' \
+	       -e 's|^\(Xvco .*\) vco$$|\1 vco_vcr|' benches/osc.inc; } > $@.new
+	@test $$(grep -c '^\.include sizing/vco_vcr\.sp$$\|^Xvco .* vco_vcr$$' $@.new) = 2 || { echo "benches/osc.inc's vco lines changed: fix the rule"; rm -f $@.new; exit 1; }
+	@mv $@.new $@
+.PHONY: osc-vcr-tt osc-vcr-ss osc-vcr-ff osc-vcr-all
+osc-vcr-tt osc-vcr-ss osc-vcr-ff: osc-vcr-%: benches/osc_vcr.inc
+	signoff sim signoff/alpcap.toml osc_vcr --corner $* --at temp=-40,25,125 -j 2 --out $(BUILD)/signoff/osc-vcr-$*
+osc-vcr-all: benches/osc_vcr.inc
+	signoff sim signoff/alpcap.toml osc_vcr --corner tt,ss,ff --at temp=-40,25,125 -j 2 --out $(BUILD)/signoff/osc-vcr-all

@@ -121,6 +121,12 @@ end
 foreach d $tflk
   let sf = sf + (onoise_n.xvco.$d)^2
 end
+* each tuning-path device's VC-referred density at 1 MHz (point 60 of the sweep), in nV/sqrt(Hz)
+foreach d $tdevs
+  let dv = onoise_n.xvco.$d
+  let dn = 1e9*dv[60]/gain[60]
+  echo "device $d vn_1mhz_nv $&dn"
+end
 let vntot = sqrt(s)/gain
 let vnfl = sqrt(sf)/gain
 let share = sqrt(s)/onoise_spectrum
