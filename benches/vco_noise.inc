@@ -2,8 +2,9 @@
 * vco_noise_vcr (benches/vco_noise_vcr.sp, the candidate of benches/sizing/vco_vcr.sp). The deck that
 * includes this sets the parameters k, b, vc (the operating point), instantiates the ring as Xvco on
 * these nets with its loads' nets, connects the node that carries the ring's current to Rhold, and
-* sets the control variables hnode (that node, as xvco.NODE), tdevs (the tuning path's devices,
-* names inside Xvco) and tflk (the same with _1overf, their flicker parts).
+* sets the control variables hnode (that node, as xvco.NODE), tdevs (the tuning path's devices as
+* ngspice names their noise, TYPE.xvco.NAME: n for a device, r for a resistor) and tflk (the same
+* with _1overf, their flicker parts).
 *
 * 1. Three transients from a supply ramp at (k, b) with VC = vc - dv, vc, vc + dv: f from OUTN's
 *    crossings over four periods after tmeas (the slow corner's start-up is about 3.5 ns), the ring's
@@ -15,8 +16,8 @@
 *    devices' contributions over the gain, total and flicker (the devices' 1/f parts) apart. The kit's
 *    cards set no flicker parameters: BSIM-CMG's defaults stand in for every flicker figure.
 * Writes vco_noise.txt and vco_noise_op.txt for benches/vco_noise_jitter.py (the post script), and
-* prints f0_ghz, kvco_ghz_per_v, v_hold, i_hold_ma (the current the held node takes from the tuning
-* path, less what the ring draws at its DC point), p_vco_mw (the ring's supply at vc, oscillating),
+* prints f0_ghz, kvco_ghz_per_v, v_hold, i_hold_ma (the hold source's current at the noise point,
+* positive into its + node; information only), p_vco_mw (the ring's supply at vc, oscillating),
 * tuning_share_1mhz (the tuning path's part of the held current's noise at 1 MHz).
 * The default sparse solver (KLU breaks .noise).
 
@@ -116,14 +117,14 @@ let gain = onoise_spectrum/inoise_spectrum
 let s = 0*frequency
 let sf = 0*frequency
 foreach d $tdevs
-  let s = s + (onoise_n.xvco.$d)^2
+  let s = s + (onoise_$d)^2
 end
 foreach d $tflk
-  let sf = sf + (onoise_n.xvco.$d)^2
+  let sf = sf + (onoise_$d)^2
 end
 * each tuning-path device's VC-referred density at 1 MHz (point 60 of the sweep), in nV/sqrt(Hz)
 foreach d $tdevs
-  let dv = onoise_n.xvco.$d
+  let dv = onoise_$d
   let dn = 1e9*dv[60]/gain[60]
   echo "device $d vn_1mhz_nv $&dn"
 end

@@ -13,8 +13,8 @@ Xvco VC B0 B1 B2 B3 B4 K0 K1 OUTP OUTN vddv 0 vco
 Rhold xvco.vt nh 1e12
 .control
 set hnode = xvco.vt
-set tdevs = ( nmn nmn3 nmp nmp3 nfix nd nh0 nh1 nh2 npg1 npu1 npg2 npu2 )
-set tflk = ( nmn_1overf nmn3_1overf nmp_1overf nmp3_1overf nfix_1overf nd_1overf nh0_1overf nh1_1overf nh2_1overf npg1_1overf npu1_1overf npg2_1overf npu2_1overf )
+set tdevs = ( n.xvco.nmn n.xvco.nmn3 n.xvco.nmp n.xvco.nmp3 n.xvco.nfix n.xvco.nd n.xvco.nh0 n.xvco.nh1 n.xvco.nh2 n.xvco.npg1 n.xvco.npu1 n.xvco.npg2 n.xvco.npu2 )
+set tflk = ( n.xvco.nmn_1overf n.xvco.nmn3_1overf n.xvco.nmp_1overf n.xvco.nmp3_1overf n.xvco.nfix_1overf n.xvco.nd_1overf n.xvco.nh0_1overf n.xvco.nh1_1overf n.xvco.nh2_1overf n.xvco.npg1_1overf n.xvco.npu1_1overf n.xvco.npg2_1overf n.xvco.npu2_1overf )
 .endc
 .include vco_noise.inc
 .end

@@ -3,9 +3,11 @@
 signoff runs of the benches osc_vcr and vco_noise_vcr (never typed).
 
 Reads OSC/spec/osc_vcr/<corner>_temp_<T>/run.log (nine runs: tt, ss, ff at -40, 25, 125 C) and, for
-each NOISE folder given, NOISE/spec/vco_noise_vcr/<run>/run.log, every figure printed as
+each NOISE folder given, NOISE/spec/vco_noise_vcr/<run>/run.log and post.log (the post script's
+figures), every figure printed as
 "name = number". Writes Markdown on stdout: the osc figures by corner and temperature against the
-brief's targets, then the noise figures by run. Exits 1 if a log or a figure is missing.
+brief's targets, then the noise figures by run. Exits 1 if a log or a figure is missing; a run that ngspice stopped is shown as "stopped" in every
+cell of its column and its rows as not met.
 
 Usage: benches/vco_vcr_table.py --osc OSC --osc-run "TEXT" [--noise NOISE --noise-run "TEXT"]...
 """
@@ -15,6 +17,7 @@ import os
 import re
 import sys
 
+STOPPED = "__stopped__"
 FIG = re.compile(r"^(\w+) = ([-\d.eE+]+)\s*$")
 ORDER = [(c, t) for c in ("tt", "ss", "ff") for t in ("-40.0", "25.0", "125.0")]
 # figure, label, unit, format, target, check (None: reported only)
@@ -58,12 +61,16 @@ NOISE = [
 
 
 def read_log(path):
+    """Figures of a run log; a run that ngspice stopped ("Timestep too small") gets STOPPED: its
+    figures are void (signoff voids a run with an ngspice error) and the table says so."""
     figs = {}
-    with open(path) as log:
+    with open(path, errors="replace") as log:
         for line in log:
             m = FIG.match(line.strip())
             if m:
                 figs[m.group(1).lower()] = float(m.group(2))
+            if "Timestep too small" in line:
+                figs[STOPPED] = 1.0
     return figs
 
 
@@ -74,7 +81,7 @@ def osc_table(folder):
         if len(hits) != 1:
             sys.exit(f"vco_vcr_table: no single osc_vcr run log for {c} at {t} C under {folder}")
         figs = read_log(hits[0])
-        if "kvco_4g_min" in figs and "kvco_4g_max" in figs:
+        if STOPPED not in figs and "kvco_4g_min" in figs and "kvco_4g_max" in figs:
             lo, hi = figs["kvco_4g_min"], figs["kvco_4g_max"]
             figs["kvco_4g_dev_pct"] = 100 * (hi - lo) / (hi + lo)
         cols[(c, t)] = figs
@@ -84,6 +91,10 @@ def osc_table(folder):
         vals = []
         ok = True
         for key in ORDER:
+            if STOPPED in cols[key]:
+                vals.append("stopped")
+                ok = False
+                continue
             if name not in cols[key]:
                 sys.exit(f"vco_vcr_table: {name} missing at {key}")
             v = cols[key][name]
@@ -102,7 +113,12 @@ def noise_table(folders):
         if not hits:
             sys.exit(f"vco_vcr_table: no vco_noise_vcr run log under {folder}")
         for h in hits:
-            runs.append((os.path.basename(os.path.dirname(h)), read_log(h)))
+            figs = read_log(h)
+            post = os.path.join(os.path.dirname(h), "post.log")
+            if not os.path.exists(post):
+                sys.exit(f"vco_vcr_table: no post.log (the jitter figures) beside {h}")
+            figs.update(read_log(post))
+            runs.append((os.path.basename(os.path.dirname(h)), figs))
     out = ["| figure | unit | " + " | ".join(r for r, _ in runs) + " |", "|" + "---|" * (len(runs) + 2)]
     for name, label, unit, fmt in NOISE:
         vals = []
