@@ -258,6 +258,9 @@ model-plot-%:
 # vco_noise at its k4g, b4g, vc_4g (read from the osc run's log). About 3 core-minutes, two runs one
 # after the other. make vco-noise-vcr-CORNER does the same on the candidate of
 # benches/sizing/vco_vcr.sp (benches osc_vcr and vco_noise_vcr), leaving spice/vco.sp alone.
+# Each run folder F gets a file F.run beside it naming the commit and date of the run (signoff empties
+# F itself), which make vco-vcr-doc and the noise plot quote.
+VCO_STAMP = mkdir -p $(BUILD)/signoff && echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff || echo ' with uncommitted changes'), $$(date -u +%F)" > $(1).run
 VCO_NOISE_TEMP_tt := 25
 VCO_NOISE_TEMP_ss := 125
 VCO_NOISE_TEMP_ff := -40
@@ -269,6 +272,7 @@ vco-noise-vcr-tt vco-noise-vcr-ss vco-noise-vcr-ff: vco-noise-vcr-%:
 .PHONY: vco-noise-run
 vco-noise-run:
 	@test -n "$(C)" -a -n "$(OSC)" -a -n "$(NOISE)" || { echo "vco-noise-run needs C, OSC, NOISE"; exit 1; }
+	@$(call VCO_STAMP,$(BUILD)/signoff/$(NOISE)-$(C))
 	signoff sim signoff/alpcap.toml $(OSC) --corner $(C) --at temp=$(VCO_NOISE_TEMP_$(C)) --out $(BUILD)/signoff/$(NOISE)-osc-$(C)
 	@log=$$(ls $(BUILD)/signoff/$(NOISE)-osc-$(C)/spec/$(OSC)/*/run.log); \
 	k=$$(sed -n 's/^k4g = //p' $$log); b=$$(sed -n 's/^b4g = //p' $$log); v=$$(sed -n 's/^vc_4g = //p' $$log); \
@@ -291,6 +295,29 @@ benches/osc_vcr.inc: benches/osc.inc
 	@mv $@.new $@
 .PHONY: osc-vcr-tt osc-vcr-ss osc-vcr-ff osc-vcr-all
 osc-vcr-tt osc-vcr-ss osc-vcr-ff: osc-vcr-%: benches/osc_vcr.inc
+	@$(call VCO_STAMP,$(BUILD)/signoff/osc-vcr-$*)
 	signoff sim signoff/alpcap.toml osc_vcr --corner $* --at temp=-40,25,125 -j 2 --out $(BUILD)/signoff/osc-vcr-$*
 osc-vcr-all: benches/osc_vcr.inc
+	@$(call VCO_STAMP,$(BUILD)/signoff/osc-vcr-all)
 	signoff sim signoff/alpcap.toml osc_vcr --corner tt,ss,ff --at temp=-40,25,125 -j 2 --out $(BUILD)/signoff/osc-vcr-all
+
+# doc/vco-vcr.md's tables from the runs of make osc-vcr-all (then osc-vcr-tt/ss/ff, whose runs stand
+# for the same corner's in it) and make vco-noise-vcr-tt, vco-noise-vcr-ss; and plots/
+# vco_tuning_noise.png from those and make vco-noise-tt, vco-noise-ss. Each run is named by its .run
+# file (commit and date); a missing run is an error.
+.PHONY: vco-vcr-doc
+vco-vcr-doc:
+	@S=$(BUILD)/signoff; osc=""; run=""; for f in osc-vcr-all osc-vcr-tt osc-vcr-ss osc-vcr-ff; do \
+	  if [ -d $$S/$$f ]; then osc="$$osc --osc $$S/$$f"; run="$$run$${run:+; }signoff sim ... osc_vcr ($$f, $$(cat $$S/$$f.run))"; fi; done; \
+	test -n "$$osc" || { echo "no osc_vcr run: make osc-vcr-all"; exit 1; }; \
+	noise=""; for c in tt ss; do f=$$S/vco_noise_vcr-$$c; test -d $$f || { echo "no $$f: make vco-noise-vcr-$$c"; exit 1; }; \
+	  noise="$$noise --noise $$f --noise-run 'vco_noise_vcr $$c ($$(cat $$f.run))'"; done; \
+	eval python3 benches/vco_vcr_table.py $$osc --osc-run "'$$run'" $$noise > $(BUILD)/vco-vcr-tables.md && \
+	python3 benches/vco_vcr_doc.py doc/vco-vcr.md $(BUILD)/vco-vcr-tables.md && \
+	for c in tt ss; do test -d $$S/vco_noise-$$c || { echo "no $$S/vco_noise-$$c: make vco-noise-$$c"; exit 1; }; done && \
+	$(PLOT_PY) benches/plot_vco_noise.py plots/vco_tuning_noise.png \
+	  --run "mirror ring (spice/vco.sp) tt 25 C" $$(ls -d $$S/vco_noise-tt/spec/vco_noise/*/) \
+	  --run "mirror ring ss 125 C" $$(ls -d $$S/vco_noise-ss/spec/vco_noise/*/) \
+	  --run "resistor-tuned candidate tt 25 C" $$(ls -d $$S/vco_noise_vcr-tt/spec/vco_noise_vcr/*/) \
+	  --run "resistor-tuned candidate ss 125 C" $$(ls -d $$S/vco_noise_vcr-ss/spec/vco_noise_vcr/*/) \
+	  --caption "benches vco_noise ($$(cat $$S/vco_noise-tt.run)) and vco_noise_vcr ($$(cat $$S/vco_noise_vcr-tt.run)), tt 25 C and ss 125 C at osc's 4 GHz points; schematic"

@@ -12,6 +12,7 @@ import argparse
 import math
 import os
 import sys
+import textwrap
 
 import matplotlib
 matplotlib.use("Agg")
@@ -27,7 +28,7 @@ def main():
     ap.add_argument("--run", nargs=2, action="append", required=True, metavar=("LABEL", "FOLDER"))
     ap.add_argument("--caption", required=True)
     a = ap.parse_args()
-    fig, ax = plt.subplots(figsize=(7.0, 4.4), dpi=100)
+    fig, ax = plt.subplots(figsize=(7.0, 4.6), dpi=90)
     for label, folder in a.run:
         f, vn, vfl = nj.read_wrdata(os.path.join(folder, "vco_noise.txt"))
         op = nj.read_figures(os.path.join(folder, "vco_noise_op.txt"), ("f0_ghz", "kvco_ghz_per_v"))
@@ -44,8 +45,8 @@ def main():
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7)
     ax.set_title("tuning path's phase noise, referred through KVCO (flicker: BSIM-CMG defaults)", fontsize=9)
-    fig.text(0.01, 0.01, a.caption, fontsize=7)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.text(0.01, 0.01, textwrap.fill(a.caption, 120), fontsize=7)
+    fig.tight_layout(rect=(0, 0.07, 1, 1))
     fig.savefig(a.out)
 
 
