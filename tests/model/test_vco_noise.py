@@ -3,6 +3,8 @@ VC-referred density to L(f) and to jitter through the locked loop's high-pass): 
 answers, tight enough to catch a factor of 2 in density, gain, band or crossover; a picked floor in
 both orders; missing, truncated or garbled input fails.
 Run: python3 -m unittest discover -s tests/model -p 'test_*.py'"""
+import contextlib
+import io
 import math
 import os
 import sys
@@ -97,7 +99,12 @@ class BadInput(unittest.TestCase):
     def test_good(self):
         with tempfile.TemporaryDirectory() as d:
             self.write(d, self.rows(grid()))
-            nj.main(d)
+            out = io.StringIO()
+            with contextlib.redirect_stdout(out):
+                nj.main(d)
+            # 1 nV/sqrt(Hz) flat: the floor and the 1 MHz figure both read 1
+            self.assertIn("vn_vc_white_nv = 1\n", out.getvalue())
+            self.assertIn("vn_vc_1mhz_nv = 1\n", out.getvalue())
 
     def test_missing(self):
         with tempfile.TemporaryDirectory() as d:

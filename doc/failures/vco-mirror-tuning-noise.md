@@ -1,14 +1,17 @@
 # vco: the mirror-fed ring's tuning path alone is over the jitter budget (open; review G1)
 
-What failed: bench vco_noise (benches/vco_noise.sp on spice/vco.sp as it is at 9e9b087) at the osc
-bench's 4 GHz point, run 2026-12-21 with `signoff sim signoff/alpcap.toml vco_noise --corner C --at
-k=K --at b=B --at vc=V` (the point from `signoff sim ... osc --corner C --at temp=T` of the same
-commit: tt 25 C k = 1, b = 21, vc = 0.3518 V; ss 125 C k = 3, b = 19, vc = 0.3098 V), schematic:
+What failed: bench vco_noise (benches/vco_noise.sp on spice/vco.sp as main has it) at the osc
+bench's 4 GHz point, commit 2e101b9, 2026-12-21, `signoff sim signoff/alpcap.toml vco_noise --corner
+C --at temp=T --at k=K --at b=B --at vc=V` with the point of `signoff sim ... osc --corner C --at
+temp=T` (commit e5247bd, the same spice/, buf and div): tt 25 C k = 1, b = 21, vc = 0.351797 V;
+ss 125 C k = 3, b = 19, vc = 0.30979 V. Schematic:
 
 | corner | f0 (GHz) | KVCO (GHz/V) | white floor (nV/sqrt(Hz)) | at 1 MHz (nV/sqrt(Hz)) | its flicker part | L(1 MHz) (dBc/Hz) | jitter, crossover 1.5 / 2.5 MHz (ps) | white floor alone (ps) |
 |---|---|---|---|---|---|---|---|---|
 | tt 25 C | 4.002 | 5.78 | 17.1 | 28.8 | 23.2 | -78.6 | 8.91 / 5.89 | 4.00 / 3.09 |
-| ss 125 C | 3.981 | 4.60 | 26.9 | 39.8 | 29.5 | -77.8 | 9.50 / 6.39 | 5.02 / 3.88 |
+| ss 125 C | 3.980 | 4.60 | 26.9 | 39.8 | 29.5 | -77.8 | 9.50 / 6.39 | 5.02 / 3.88 |
+
+(figures from the runs' logs and post.log; plots/vco_tuning_noise.png draws them.)
 
 Flicker figures use BSIM-CMG's defaults (the kit's cards set no flicker parameters). The jitter is
 the path's phase noise, (KVCO vn / f)^2, through |1 - H|^2 ~ f^2 / (f^2 + fc^2) over 10 kHz..125 MHz
@@ -19,7 +22,8 @@ all.
 Cause: VC drives a transconductor (the linearizer) whose current is mirrored 5.75, 4.3 and 11.5 to 1
 into the ring's headers: every device of the linearizer and the diode is seen at the ring with the
 mirror's gain, and the headers are long-channel saturated current sources whose 1/f noise is the
-ring's current noise directly. 99.7 % of the held node's noise at 1 MHz comes from these devices.
+ring's current noise directly. 99.7 % of the held node's noise at 1 MHz comes from these devices
+(tuning_share_1mhz 0.9975 at tt, 0.9971 at ss).
 
 Fix (candidate, not yet in the loop): a ring tuned through a resistor, VC on the gates of triode
 devices in the ring's ground return with no current gain between VC and the ring

@@ -1,10 +1,13 @@
 # vco (candidate tuned through a resistor): osc stops at ff -40 C in the top coarse codes (open)
 
-What failed: bench osc on every cut of the candidate (spice/vco.sp of the development, 2026-12-21,
-`signoff sim signoff/alpcap.toml osc --corner ff --at temp=-40`), schematic: each run stopped with
-"Timestep too small ... trouble with node vc" at 24.5 to 36.5 ns, in coarse code 1 or 2 with band 31
-or in schedule B, so range_high and band_overlap had no figure at ff -40 C; the same cuts ran through
-at ss 125 C and tt 25 C. Neither a 2 kohm nor a 500 ohm resistor between VC and the tuning devices'
+What failed: bench osc on every cut of the candidate (developed in spice/vco.sp, 2026-12-21,
+`signoff sim signoff/alpcap.toml osc --corner ff --at temp=-40`) and bench osc_vcr on the kept one
+(benches/sizing/vco_vcr.sp, commit 37d281e, `signoff sim ... osc_vcr --corner tt,ss,ff --at
+temp=-40,25,125`), schematic: each ff -40 C run stopped with "Timestep too small ... trouble with node
+vc" at 24.5 to 36.5 ns, in coarse code 1 or 2 with band 31 (the kept cut: code 2, after band 30 at
+VDD - 0.2 V ran at 15.1 GHz), so the run is void and range_high and band_overlap have no figure at
+ff -40 C; the same cuts ran through at the other eight corner-temperature runs (ff 25 C tops at
+15.3 GHz, ff 125 C at 13.5 GHz). Neither a 2 kohm nor a 500 ohm resistor between VC and the tuning devices'
 gates (copies of the run's deck) nor pull-ups on the off segments' inner nodes removed it; 20 and 30 ns
 runs of single points (code 1, bands 15 and 31, 6.3 to 10.6 GHz, the same loads) ran through.
 
