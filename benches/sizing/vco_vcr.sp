@@ -32,20 +32,20 @@
 *   segment's inner node at VDD (Ntv then off both ways: no floating node).
 * - Bands, fixed loads, start-up kick and outputs: as spice/vco.sp (no start-up resistor, F13).
 .subckt vco_vcr VC B0 B1 B2 B3 B4 K0 K1 OUTP OUTN VDD VSS
-+ nv=100 nd=120 nf=36 w0=1 wa=1 wb=2.5 nrp=400 nrn=400 lat=0.4 cfix=70f cu=22f nsw=58 cvs=800f
++ nv=200 nd=80 nf=36 w0=1 wa=1 wb=2.5 nrp=400 nrn=400 lat=0.4 cfix=70f cu=22f nsw=58 cvs=800f
 * (parameters: fins a unit segment nv, nd, nf; segment weights w0, wa, wb; ring and band sizes as spice/vco.sp)
 * --- the voltage-controlled resistor from VS (the ring's low rail) to VSS: three segments
 * base segment (always on)
-Ntv0 VS VC  d0  VSS nmos_slvt l=20n nfin={nv*w0}  $ VC's conductance; slvt at 1L, the lowest threshold (vgs_nslvt_l20_i1ua 0.17..0.20 V against 0.20..0.22 at 40n): its onset sits below VC = 0.2 V, which took the 4 GHz band's KVCO spread at tt -40 C from 25 to 18 % (osc_vcr; 80 nm and 200 fins before)
-Ntd0 d0 VDD VSS VSS nmos_lvt  l=80n nfin={nd*w0}  $ degeneration (gate at VDD, triode: ron_nlvt_l40 7.25 kohm a fin at tt, more at 80 nm): lifts Ntv's source as VC rises, flattening KVCO at the top; 120 fins a unit (80 compressed the top at ss 125 C to a 21 % spread)
-Ntf0 VS VDD VSS VSS nmos_lvt  l=80n nfin={nf*w0}  $ fixed part: sets f at VC = 0.2 V and the span; 80 nm (4L): the fixed part's 1/f noise led the path's (vco_noise_vcr, device lines)
+Ntv0 VS VC  d0  VSS nmos_slvt l=80n nfin={nv*w0}  $ VC's conductance; slvt conducts from VC = 0.2 V (vgs_nslvt_l40_i1ua 0.20..0.22 V); 2L and 200 fins: its flicker under the fixed part's
+Ntd0 d0 VDD VSS VSS nmos_lvt  l=80n nfin={nd*w0}  $ degeneration (gate at VDD, triode: ron_nlvt_l40 7.25 kohm a fin at tt, more at 2L): lifts Ntv's source as VC rises, flattening KVCO at the top
+Ntf0 VS VDD VSS VSS nmos_lvt  l=80n nfin={nf*w0}  $ fixed part: sets f at VC = 0.2 V and the span; 2L: the fixed part's 1/f noise led the path's (vco_noise_vcr, device lines)
 * K0 segment
-Ntv1 VS VC  d1  VSS nmos_slvt l=20n nfin={nv*wa}  $ segment K0: one more unit (code step about 1.45 at the bottom of VC)
+Ntv1 VS VC  d1  VSS nmos_slvt l=80n nfin={nv*wa}  $ segment K0: one more unit (code step about 1.45 at the bottom of VC)
 Ntd1 d1 K0 VSS VSS nmos_lvt  l=80n nfin={nd*wa}  $ degeneration and switch of segment K0 (triode when K0 is high)
 Ntf1 VS K0  VSS VSS nmos_lvt  l=80n nfin={nf*wa}  $ fixed part of segment K0, switched by its own gate
 Ntp1 d1 K0  VDD VDD pmos_lvt  l=20n nfin=2  $ holds d1 at VDD while K0 is low: Ntv1 off both ways, no floating node
 * K1 segment
-Ntv2 VS VC  d2  VSS nmos_slvt l=20n nfin={nv*wb}  $ segment K1: 2.5 units (codes 2, 3: 3.5, 4.5 units; f steps 1.25, 1.15 as the ring's own resistance takes over)
+Ntv2 VS VC  d2  VSS nmos_slvt l=80n nfin={nv*wb}  $ segment K1: 2.5 units (codes 2, 3: 3.5, 4.5 units; f steps 1.25, 1.15 as the ring's own resistance takes over)
 Ntd2 d2 K1 VSS VSS nmos_lvt  l=80n nfin={nd*wb}  $ degeneration and switch of segment K1
 Ntf2 VS K1  VSS VSS nmos_lvt  l=80n nfin={nf*wb}  $ fixed part of segment K1
 Ntp2 d2 K1  VDD VDD pmos_lvt  l=20n nfin=2  $ holds d2 at VDD while K1 is low
