@@ -1,12 +1,13 @@
 * vco_vcr: CANDIDATE oscillator tuned through a voltage-controlled resistor (review G1), not yet in the
 * loop. Same ports and pin order as spice/vco.sp; its subcircuit is named vco_vcr here because signoff
 * puts spice/vco.sp in place of a deck's own subcircuit named vco (rename it vco to drop it in).
-* Measured by the benches osc_vcr (benches/osc.sp's method on this file) and vco_noise_vcr, schematic:
-*   signoff sim signoff/alpcap.toml osc_vcr --corner tt,ss,ff --at temp=-40,25,125 (commit 37d281e,
-*   2026-12-21; ss rerun at 2e101b9, the same circuit, with the osc bench's may_fail), and
+* Measured by the benches osc_vcr (benches/osc.sp's method on this file) and vco_noise_vcr, schematic,
+* commit f534401 (this circuit; the same as 37d281e), 2026-12-21:
+*   signoff sim signoff/alpcap.toml osc_vcr --corner tt,ss,ff --at temp=-40,25,125 -j 2, and
 *   vco_noise_vcr --corner tt --at temp=25 --at k=1 --at b=16 --at vc=0.352388, --corner ss --at
-*   temp=125 --at k=3 --at b=15 --at vc=0.328322 (osc_vcr's 4 GHz points; commit 2e101b9, 2026-12-21).
-* Figures: doc/vco-vcr.md (generated from those runs). Open: doc/failures/vco-vcr-ff-top-bands.md.
+*   temp=125 --at k=3 --at b=15 --at vc=0.328322 (osc_vcr's 4 GHz points).
+* Figures: doc/vco-vcr.md (generated from those runs). Open: doc/failures/vco-vcr-ff-top-bands.md,
+* doc/failures/vco-vcr-kvco-cold.md.
 *
 * Ports: VC    tuning, drives gates only (no DC path into the filter); KVCO is POSITIVE (VC up raises
 *              f, as spice/vco.sp: the pumps' UP and DN keep their sense)

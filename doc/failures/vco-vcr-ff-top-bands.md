@@ -2,7 +2,7 @@
 
 What failed: bench osc on every cut of the candidate (developed in spice/vco.sp, 2026-12-21,
 `signoff sim signoff/alpcap.toml osc --corner ff --at temp=-40`) and bench osc_vcr on the kept one
-(benches/sizing/vco_vcr.sp, commit 37d281e, `signoff sim ... osc_vcr --corner tt,ss,ff --at
+(benches/sizing/vco_vcr.sp, commits 37d281e and f534401, `signoff sim ... osc_vcr --corner tt,ss,ff --at
 temp=-40,25,125`), schematic: each ff -40 C run stopped with "Timestep too small ... trouble with node
 vc" at 24.5 to 36.5 ns, in coarse code 1 or 2 with band 31 (the kept cut: code 2, after band 30 at
 VDD - 0.2 V ran at 15.1 GHz), so the run is void and range_high and band_overlap have no figure at
