@@ -6,7 +6,7 @@ Reads OSC/spec/osc_vcr/<corner>_temp_<T>/run.log (nine runs: tt, ss, ff at -40, 
 each NOISE folder given, NOISE/spec/vco_noise_vcr/<run>/run.log and post.log (the post script's
 figures), every figure printed as
 "name = number". Writes Markdown on stdout: the osc figures by corner and temperature against the
-brief's targets, then the noise figures by run. Exits 1 if a log or a figure is missing; a run that ngspice stopped is shown as "stopped" in every
+targets (architecture.md's vco row), then the noise figures by run. Exits 1 if a log or a figure is missing; a run that ngspice stopped is shown as "stopped" in every
 cell of its column and its rows as not met.
 
 Usage: benches/vco_vcr_table.py --osc OSC [--osc OSC2] --osc-run "TEXT" [--noise NOISE --noise-run "TEXT"]...

@@ -1,6 +1,6 @@
 # vco: the mirror-fed ring's tuning path alone is over the jitter budget (open; review G1)
 
-What failed: bench vco_noise (benches/vco_noise.sp on spice/vco.sp as main has it) at the osc
+What failed: bench vco_noise (benches/vco_noise.sp on spice/vco.sp as at e5247bd) at the osc
 bench's 4 GHz point, commit 2e101b9, 2026-12-21, `signoff sim signoff/alpcap.toml vco_noise --corner
 C --at temp=T --at k=K --at b=B --at vc=V` with the point of `signoff sim ... osc --corner C --at
 temp=T` (commit e5247bd, the same spice/, buf and div): tt 25 C k = 1, b = 21, vc = 0.351797 V;
