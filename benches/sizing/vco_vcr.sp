@@ -37,9 +37,9 @@
 * (parameters: fins a unit segment nv, nd, nf; segment weights w0, wa, wb; ring and band sizes as spice/vco.sp)
 * --- the voltage-controlled resistor from VS (the ring's low rail) to VSS: three segments
 * base segment (always on)
-Ntv0 VS VC  d0  VSS nmos_slvt l=80n nfin={nv*w0}  $ VC's conductance; slvt conducts from VC = 0.2 V (vgs_nslvt_l40_i1ua 0.20..0.22 V); 2L and 200 fins: its flicker under the fixed part's
-Ntd0 d0 VDD VSS VSS nmos_lvt  l=80n nfin={nd*w0}  $ degeneration (gate at VDD, triode: ron_nlvt_l40 7.25 kohm a fin at tt, more at 2L): lifts Ntv's source as VC rises, flattening KVCO at the top
-Ntf0 VS VDD VSS VSS nmos_lvt  l=80n nfin={nf*w0}  $ fixed part: sets f at VC = 0.2 V and the span; 2L: the fixed part's 1/f noise led the path's (vco_noise_vcr, device lines)
+Ntv0 VS VC  d0  VSS nmos_slvt l=80n nfin={nv*w0}  $ VC's conductance; slvt conducts from VC = 0.2 V (vgs_nslvt_l40_i1ua 0.20..0.22 V); 80 nm (4L) and 200 fins: its flicker under the fixed part's
+Ntd0 d0 VDD VSS VSS nmos_lvt  l=80n nfin={nd*w0}  $ degeneration (gate at VDD, triode: ron_nlvt_l40 7.25 kohm a fin at tt, more at 80 nm): lifts Ntv's source as VC rises, flattening KVCO at the top
+Ntf0 VS VDD VSS VSS nmos_lvt  l=80n nfin={nf*w0}  $ fixed part: sets f at VC = 0.2 V and the span; 80 nm (4L): the fixed part's 1/f noise led the path's (vco_noise_vcr, device lines)
 * K0 segment
 Ntv1 VS VC  d1  VSS nmos_slvt l=80n nfin={nv*wa}  $ segment K0: one more unit (code step about 1.45 at the bottom of VC)
 Ntd1 d1 K0 VSS VSS nmos_lvt  l=80n nfin={nd*wa}  $ degeneration and switch of segment K0 (triode when K0 is high)

@@ -12,11 +12,11 @@ spice/vco.sp in place of a deck's own subcircuit named `vco`, hence the name: re
 - The ring of spice/vco.sp (three inverters a side, cross-coupled latches, 400 slvt fins, 2L), its
   bands (5 bits of switched capacitors), fixed loads, start-up kick (no start-up resistor) and
   AC-coupled output inverters, with its PMOS sources at VDD and its NMOS sources at VS, its low rail.
-- Between VS and VSS, the resistor: three parallel segments (weights 1, 1, 2.5: the coarse code K1 K0
-  adds segments 1 and 2 for 1, 2, 3.5, 4.5 units). A segment is a VC-gated device Ntv (slvt, 2L) over
-  its source degeneration Ntd (lvt, 2L, gate at VDD or at the segment's K), in parallel with a fixed
-  device Ntf (lvt, 2L, gate at VDD or K). All the ring's current flows through these devices: there is
-  no mirror and no current gain between VC and the ring. VC drives gates only.
+- Between VS and VSS, the resistor: three parallel segments (weights 1, 1, 2.5: the coarse code K1
+  K0 adds segments 1 and 2 for 1, 2, 3.5, 4.5 units). A segment is a VC-gated device Ntv (slvt, 80
+  nm) over its source degeneration Ntd (lvt, 80 nm, gate at VDD or at the segment's K), in parallel
+  with a fixed device Ntf (lvt, 80 nm, gate at VDD or K). All the ring's current flows through these
+  devices: there is no mirror and no current gain between VC and the ring. VC drives gates only.
 - KVCO is positive (VC up raises f), as in spice/vco.sp: the pumps' UP and DN keep their sense.
 - The device reasons stand beside the devices in the file.
 
@@ -129,4 +129,4 @@ Missed:
   starts higher.
 - Integration: the gain at 4 GHz is 5.3 to 9.2 GHz/V over the corners (the product's 4.6 to 7.6), so
   the filter (Rz for Rz KVCO = 11 kohm GHz/V), the Ip DAC's centre and the lock codes must be redone;
-  VC's gate load is 900 fins of 2L slvt (Ntv0..Ntv2), which adds to Cp; and every loop bench reruns.
+  VC's gate load is 900 fins of slvt at 80 nm (Ntv0..Ntv2), which adds to Cp; and every loop bench reruns.
