@@ -302,7 +302,8 @@ osc-vcr-all: benches/osc_vcr.inc
 	signoff sim signoff/alpcap.toml osc_vcr --corner tt,ss,ff --at temp=-40,25,125 -j 2 --out $(BUILD)/signoff/osc-vcr-all
 
 # doc/vco-vcr.md's tables from the runs of make osc-vcr-all (then osc-vcr-tt/ss/ff, whose runs stand
-# for the same corner's in it) and make vco-noise-vcr-tt, vco-noise-vcr-ss; and plots/
+# for the same corner's in it) and make vco-noise-vcr-tt, vco-noise-vcr-ss (and the -40 C points in
+# build/signoff/vco_noise_vcr-ttm40, -ssm40 where they were run with signoff sim); and plots/
 # vco_tuning_noise.png from those and make vco-noise-tt, vco-noise-ss. Each run is named by its .run
 # file (commit and date); a missing run is an error.
 .PHONY: vco-vcr-doc
@@ -311,6 +312,8 @@ vco-vcr-doc:
 	  if [ -d $$S/$$f ]; then osc="$$osc --osc $$S/$$f"; run="$$run$${run:+; }signoff sim ... osc_vcr ($$f, $$(cat $$S/$$f.run))"; fi; done; \
 	test -n "$$osc" || { echo "no osc_vcr run: make osc-vcr-all"; exit 1; }; \
 	noise=""; for c in tt ss; do f=$$S/vco_noise_vcr-$$c; test -d $$f || { echo "no $$f: make vco-noise-vcr-$$c"; exit 1; }; \
+	  noise="$$noise --noise $$f --noise-run 'vco_noise_vcr $$c ($$(cat $$f.run))'"; done; \
+	for c in ttm40 ssm40; do f=$$S/vco_noise_vcr-$$c; test -d $$f -a -f $$f.run || continue; \
 	  noise="$$noise --noise $$f --noise-run 'vco_noise_vcr $$c ($$(cat $$f.run))'"; done; \
 	eval python3 benches/vco_vcr_table.py $$osc --osc-run "'$$run'" $$noise > $(BUILD)/vco-vcr-tables.md && \
 	python3 benches/vco_vcr_doc.py doc/vco-vcr.md $(BUILD)/vco-vcr-tables.md && \

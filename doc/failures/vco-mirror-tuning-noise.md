@@ -11,7 +11,12 @@ ss 125 C k = 3, b = 19, vc = 0.30979 V. Schematic:
 | tt 25 C | 4.002 | 5.78 | 17.1 | 28.8 | 23.2 | -78.6 | 8.91 / 5.89 | 4.00 / 3.09 |
 | ss 125 C | 3.980 | 4.60 | 26.9 | 39.8 | 29.5 | -77.8 | 9.50 / 6.39 | 5.02 / 3.88 |
 
-(figures from the runs' logs and post.log; plots/vco_tuning_noise.png draws them.)
+| ss -40 C | 3.999 | 5.07 | 22.7 | 39.3 | 32.3 | -77.0 | 10.76 / 7.08 | 4.65 / 3.60 |
+| ff -40 C | 4.003 | 7.48 | 10.4 | 20.3 | 17.5 | -79.4 | 8.36 / 5.45 | 3.15 / 2.44 |
+
+(figures from the runs' logs and post.log; plots/vco_tuning_noise.png draws tt and ss 125 C. The
+-40 C rows: commit 73deeb6, 2026-12-21, the same bench and spice/vco.sp, at osc's points there: ss
+k = 3, b = 15, vc = 0.33696 V; ff k = 0, b = 21, vc = 0.363079 V.)
 
 Flicker figures use BSIM-CMG's defaults (the kit's cards set no flicker parameters). The jitter is
 the path's phase noise, (KVCO vn / f)^2, through |1 - H|^2 ~ f^2 / (f^2 + fc^2) over 10 kHz..125 MHz
