@@ -58,6 +58,26 @@ help:
 	@echo "make pfd-gatecap, wdet-ramp   their sizing sweeps at every corner"
 	@echo "make pfd-skew-tt, pfd-skew-ss, pfd-skew-ff, pfd-skew-ends   the pfd's dummy-load sizing bench"
 	@echo "make pfd-skew-late-tt, pfd-skew-late-ss, pfd-skew-late-ff   its pair skews late in the run"
+	@echo "make lock-build           lock_tt's d_cosim top with the code check (benches/lock_cosim.sv); make build runs it"
+	@echo "make lock-plot LOCK_RUN=DIR LOCK_COMMIT=C   plots/lock_tt.png from a lock_tt run folder, naming the run's commit"
+	@echo "make fine-rates           the fine trim's walk rates against the lock-mode tail in pllsim (tools/fine_rates.sh)"
+	@echo "make logic-planted        the planted bugs of pllsim's logic bench (tests/rtl/planted_pllsim.sh)"
+	@echo "make logic-typed          pllsim's logic bench on the typed loop, outside signoff (build/logic_typed)"
+	@echo "make logic-plot           plots/fine_walk.png from the logic bench's case fine trim"
+	@echo "make settle-fine-tt       settle's deck at tt from fine code 256, 20 taus after LOCK (3 to 6.5 core-hours)"
+	@echo "make model-plot-frac-CORNER   plots/model_step_frac_CORNER.png: the model bench's step 11.4 -> 10.26"
+	@echo "make model-replay-CORNER  pllsim's model bench again on the last measured parameters of a corner"
+	@echo "make div-fmax-tt          the divider's f_max sweep at tt, 25 C (bench div_fmax)"
+	@echo "make div-fmax-POINT, div-ring-top-POINT   f_max sweep, ring's top at VC = vdd (POINT tt-m40 .. ff-125)"
+	@echo "make div-fmax-all         every point, then doc/div-fmax.md; make div-fmax-table: the table from the runs there are"
+	@echo "make div-fmax-above-ss-125   the sweep above the grid at ss, 125 C"
+	@echo "make div-fmax-margin-ff-m40  one step at 18.75 GHz at ff, -40 C: swing cut to 0.3 V, wire loads doubled"
+	@echo "make vco-noise-tt, vco-noise-ss, vco-noise-ff   the tuning path's noise at the 4 GHz point (bench vco_noise)"
+	@echo "make vco-noise-vcr-tt, vco-noise-vcr-ss, vco-noise-vcr-ff   the same on the candidate ring (vco_noise_vcr)"
+	@echo "make vco-noise-run C=CORNER OSC=BENCH NOISE=BENCH   the step both run (osc, then the noise deck)"
+	@echo "make osc-vcr-tt, osc-vcr-ss, osc-vcr-ff, osc-vcr-all   bench osc on the candidate ring"
+	@echo "make benches/osc_vcr.inc  benches/osc.inc with its vco lines pointed at the candidate (generated)"
+	@echo "make vco-vcr-doc          doc/vco-vcr.md and plots/vco_tuning_noise.png from those runs"
 
 setup:
 	bash tools/setup.sh
@@ -400,6 +420,7 @@ lock-plot:
 	@test -n "$(LOCK_COMMIT)" || { echo "lock-plot: give LOCK_COMMIT, the commit of the run in $(LOCK_RUN)"; exit 1; }
 	/usr/bin/python3 tools/plot_lock.py $(LOCK_RUN)/spec/lock_tt/tt/lock_wave.txt plots/lock_tt.png \
 	  "bench lock_tt, corner tt, $$(date -u -r $(LOCK_RUN)/spec/lock_tt/tt/lock_wave.txt +%Y-%m-%d), commit $(LOCK_COMMIT), schematic"
+	python3 tools/records.py stamp-png plots/lock_tt.png "bench lock_tt, corner tt, schematic: run of $$(date -u -r $(LOCK_RUN)/spec/lock_tt/tt/lock_wave.txt +%F) at commit $(LOCK_COMMIT)"
 
 
 # The model bench's fractional step near N = 10 (review G7) at one corner (make model-plot-frac-tt
@@ -408,6 +429,7 @@ lock-plot:
 model-plot-frac-%:
 	/usr/bin/python3 benches/model/plot_step.py $(BUILD)/signoff/alpcap.sim.model/spec/model/$*/step_11.4_to_10.26.txt plots/model_step_frac_$*.png \
 	  "bench model, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): pllsim (model) on the blocks' measured parameters, searched lock at N 11.4, step to 10.26 (fractional class)"
+	python3 tools/records.py stamp-png plots/model_step_frac_$*.png "bench model, corner $*: run of $$(date -u +%F) at commit $$(git rev-parse --short HEAD)"
 # pllsim's model bench again on the parameters that the last make model-CORNER measured (no decks;
 # about a minute): the steps, the linear figures at their ends, the offset cases. Its waveforms go
 # to build/model-replay-CORNER/.

@@ -33,6 +33,7 @@ Each note gives what failed, its cause, and its fix or what is open.
 - [vco-coarse-headroom.md](vco-coarse-headroom.md): vco: coarse code by switched mirror diodes pushed the header out of saturation
 - [vco-coarse-settling.md](vco-coarse-settling.md): osc: a frequency taken too soon after a coarse-code change
 - [vco-kvco-curvature.md](vco-kvco-curvature.md): vco: KVCO bent by the tuning device's threshold (review F2)
+- [vco-mirror-tuning-noise.md](vco-mirror-tuning-noise.md): vco: the mirror-fed ring's tuning path alone is over the jitter budget (open; review G1)
 - [vco-name-clash-b1.md](vco-name-clash-b1.md): vco: ring nodes shorted to the band bits by a name clash
 - [vco-osc-bench-vectors.md](vco-osc-bench-vectors.md): osc: the bench lost its tables between transients
 - [vco-osc-outp-period.md](vco-osc-outp-period.md): osc: KVCO seemed to jump between adjacent VC steps at ss
@@ -40,6 +41,8 @@ Each note gives what failed, its cause, and its fix or what is open.
 - [vco-range-corners.md](vco-range-corners.md): vco: the first-cut ring could not cover 2.5..5.0 GHz at ss and ff (review F1)
 - [vco-rvt-load-timestep.md](vco-rvt-load-timestep.md): osc_tt: "timestep too small" at a 2 ps maximum step
 - [vco-tuning-ff-stop.md](vco-tuning-ff-stop.md): vco: the whole tuning sweep stopped at ff at node vc
+- [vco-vcr-ff-top-bands.md](vco-vcr-ff-top-bands.md): vco (candidate tuned through a resistor): osc stops at ff -40 C in the top coarse codes (open)
+- [vco-vcr-kvco-cold.md](vco-vcr-kvco-cold.md): vco (candidate tuned through a resistor): KVCO over the 4 GHz band's quarters at -40 C (open)
 
 ## oscillator bench (benches/osc.sp)
 
@@ -50,6 +53,7 @@ Each note gives what failed, its cause, and its fix or what is open.
 
 - [div-bench-timestep.md](div-bench-timestep.md): div bench: "timestep too small" at a clock edge with a large maximum step
 - [div-extension-phase.md](div-extension-phase.md): div: range extension through an OR into mod-in loses phase at a range change
+- [div-fmax-ring-dwell.md](div-fmax-ring-dwell.md): div_ring_top: the VC = vdd/2 dwell too short for ten periods at ss 125 C
 - [div-frozen-top-cell.md](div-frozen-top-cell.md): div: a top cell frozen since power-up re-enters wrongly once
 - [div-lean-register.md](div-lean-register.md): div: a register of five static flip-flops where two latches and three dynamic flip-flops serve
 - [div-loop-step.md](div-loop-step.md): div and the loop deck's largest step: a larger step does not pay, and 10 ps stops without any divider
@@ -91,13 +95,16 @@ Each note gives what failed, its cause, and its fix or what is open.
 
 ## logic (rtl/)
 
+- [rtl-bad-n-reaches-mash.md](rtl-bad-n-reaches-mash.md): rtl: an out-of-range N reached the divider's modulus pins (design review G6)
 - [rtl-c1-no-retrim.md](rtl-c1-no-retrim.md): rtl: pump 3's codes were never retrimmed in lock (second review C1)
 - [rtl-cosim-initial-zero.md](rtl-cosim-initial-zero.md): rtl: ACQ low and M = 0 at time 0 through d_cosim
 - [rtl-cosim-smoke.md](rtl-cosim-smoke.md): rtl: the cosim smoke deck crawled, then stopped with "timestep too small"
 - [rtl-cosim-time0-x.md](rtl-cosim-time0-x.md): rtl: the d_cosim wrapper showed an X on M4B at time 0
 - [rtl-cosim-wide-vector.md](rtl-cosim-wide-vector.md): rtl: a 53-bit d_cosim output vector gave wrong upper bits
 - [rtl-failed-search-codes.md](rtl-failed-search-codes.md): rtl: a failed band search left the old band on the pins
+- [rtl-fine-trim-rate.md](rtl-fine-trim-rate.md): rtl: the fine trim walked too slowly to converge in any run, and a fast one limit-cycles (design review G3)
 - [rtl-gain-base-settle.md](rtl-gain-base-settle.md): The gain trim's base count C0 was read before the presets had pulled VC and VZ back
+- [rtl-logic-bench-blind.md](rtl-logic-bench-blind.md): rtl: the logic bench's band-search and trim checks could not fail (design review G9)
 - [rtl-por-masked.md](rtl-por-masked.md): The logic's power-on reset was masked when RST_N was already low at time 0
 - [rtl-preset-wait.md](rtl-preset-wait.md): rtl: the presets' waits were shorter than the filter's preset time constant
 - [rtl-reset-edge.md](rtl-reset-edge.md): rtl: registers stayed X after a reset given by an initialiser
@@ -119,6 +126,7 @@ Each note gives what failed, its cause, and its fix or what is open.
 - [model-band-search-pumps-on.md](model-band-search-pumps-on.md): The band search counts with pump 1 pulling VC away from VMID
 - [model-bench-cost.md](model-bench-cost.md): Model bench: over its budget of about 5 core-minutes a corner
 - [model-early-offset.md](model-early-offset.md): Model bench: EARLY's sign change lies outside +-2 ps
+- [model-frac-lock-window.md](model-frac-lock-window.md): The fractional lock detector counted on a window that the MASH crosses (review G7)
 - [model-gain-kick-through-prez.md](model-gain-kick-through-prez.md): The gain trim's kick runs through the VZ preset switch
 - [model-osc-ff-first-dwell.md](model-osc-ff-first-dwell.md): Model bench at ff: the oscillator's first dwell read twice its frequency; CAL_FAIL in BAND
 - [model-osc-short-level.md](model-osc-short-level.md): Model bench: shorter oscillator levels left too few edges at ss
@@ -127,6 +135,7 @@ Each note gives what failed, its cause, and its fix or what is open.
 - [model-pumps-deck-op.md](model-pumps-deck-op.md): The model's decks: operating points that don't solve, and decks that stop
 - [model-pumps-deck-rebuilt-bias.md](model-pumps-deck-rebuilt-bias.md): Model bench: the pump deck on the rebuilt pumps and bias
 - [model-same-band-span.md](model-same-band-span.md): Model bench: the 10 % step left its band for a new search
+- [model-span-edge-gain.md](model-span-edge-gain.md): The locked bandwidth fell with N within a band (review G8)
 
 ## whole transistor loop decks (lock_tt and the loop benches)
 
@@ -134,6 +143,7 @@ Each note gives what failed, its cause, and its fix or what is open.
 - [loop-deck-speed.md](loop-deck-speed.md): The whole transistor deck is too slow for CI's budget
 - [loop-fine-trim-rate.md](loop-fine-trim-rate.md): Loop benches: the logic's fine trim is too slow for any transistor loop run to see it settle
 - [loop-lock-mode-vz-drift.md](loop-lock-mode-vz-drift.md): The whole transistor loop did not raise LOCK: the pumps' charge at zero phase error (lock_tt attempts 1 and 2)
+- [loop-lock-tt-codes-hold.md](loop-lock-tt-codes-hold.md): lock_tt ran stale codes, and its hold test passed a drifting lock (review G10)
 - [loop-op.md](loop-op.md): The whole loop's operating point does not solve
 - [loop-tspc-timestep.md](loop-tspc-timestep.md): loop: the whole transistor deck stopped at the divider's TSPC cell with a 5 ps largest step
 
