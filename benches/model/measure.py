@@ -963,16 +963,23 @@ def write_params(path, r, lf, pumps, osc, pfd):
 # ---------------------------------------------------------------------------------------------
 # agree: the whole transistor deck's phase step from lock against pllsim's
 # ---------------------------------------------------------------------------------------------
-# Definition (row agreement, agree.step_error_pct, max 20): the same loop in both simulators: N = 16,
-# acquisition mode (the logic keeps ACQ on for its first 48 narrow-window cycles; the run is
-# shorter), the codes of pllsim's searched lock, each loop started in its own lock (VC where its own
-# oscillator runs at 4 GHz); REF steps AGREE_STEP later from edge K_STEP on. pllsim starts from the
-# deck's state at edge K0 (VZ - VC, the phase error, and VC mapped onto the model's oscillator: the
-# model's VC for the frequency the deck runs at) and runs with the step. Each side's response to the
-# step is its phase error (DIV's arrival at the detector less REF's) at each REF edge from K_STEP on,
-# less its own at edge K_STEP - 1.
-# step_error_pct = the largest difference of the two responses over the AGREE_N_CMP edges from K_STEP
-# on, in % of the step.
+# Definition (row agreement, agree.step_error_pct, max 20; review G11): the same loop in both
+# simulators: N = 16, acquisition mode (the logic keeps ACQ on for its first 48 narrow-window cycles;
+# the run is shorter), the codes of pllsim's searched lock, each loop started in its own lock (VC
+# where its own oscillator runs at 4 GHz); REF steps AGREE_STEP later from edge K_STEP on. pllsim
+# starts from the deck's state at edge K0 (VZ - VC, the phase error, and VC mapped onto the model's
+# oscillator: the model's VC for the frequency the deck runs at) and runs with the step. Each side's
+# response to the step is its phase error (DIV's arrival at the detector less REF's) at each REF edge
+# from K_STEP on, less its own at edge K_STEP - 1.
+# The figure judged is the loop's gain as each response shows it: 2 zeta omega_n of the second-order
+# phase-step response fitted to it (agree_fit; for a type-2 loop e(t) = -step exp(-zeta wn t)
+# (cos wd t - zeta wn / wd sin wd t), whose slope at the step is 2 zeta wn x step: the proportional
+# path's gain, Ip Rz KVCO / N, so it moves with the loop's gain itself where wn and zeta alone move
+# with its square root). step_error_pct = (max(r, 1/r) - 1) x 100 with r the deck's 2 zeta wn over
+# the model's (agree_gain_error_pct): 30 % for a loop at 1.3 or 1/1.3 times the gain, 10 % at 1.1.
+# The largest difference of the two responses in % of the step (the figure before G11, which a loop
+# at 1.5 times the gain passed: it only shifts the decay in time) and each side's time to half the
+# step are printed for the record.
 AGREE_STEP = 100e-12
 AGREE_TREF0 = 4.3e-9        # REF's first edge in the pre-run (as lock_tt)
 AGREE_T_PRE = 9.5e-9        # the pre-run: the loop held (FUP = FDN = 1) while the divider starts; from
@@ -1279,6 +1286,131 @@ def agree_params(r, params, c):
     return path, vcs, fs
 
 
+AGREE_FIT_MIN = 6           # the fewest REF edges a fit takes (three parameters' worth twice over)
+
+
+def agree_shape(t, g, wn2):
+    """The second-order type-2 loop's phase error after a unit phase step at t = 0, in units of the
+    step: exp(-a t) (cos w t - a/w sin w t), a = g/2 = zeta wn, w = sqrt(wn2 - a^2); cosh and sinh
+    where the loop is overdamped, 1 - a t where it is critically damped. Its slope at t = 0 is -g."""
+    a = g / 2
+    d = wn2 - a * a
+    out = []
+    for x in t:
+        if abs(d) * x * x < 1e-10:
+            out.append(math.exp(-a * x) * (1.0 - d * x * x / 2 - a * x * (1.0 - d * x * x / 6)))
+        elif d > 0:
+            w = math.sqrt(d)
+            out.append(math.exp(-a * x) * (math.cos(w * x) - a * math.sin(w * x) / w))
+        else:
+            w = math.sqrt(-d)   # the decay folded into each exponential: no overflow when overdamped
+            ep, em = math.exp((w - a) * x), math.exp((-w - a) * x)
+            out.append((ep + em) / 2 - a * (ep - em) / (2 * w))
+    return out
+
+
+def _nelder_mead(f, x0, step, iters=400):
+    """Nelder-Mead on a few parameters (no scipy here); returns (x, f(x))."""
+    n = len(x0)
+    pts = [list(x0)] + [[x0[j] + (step[j] if j == i else 0.0) for j in range(n)] for i in range(n)]
+    val = [f(p) for p in pts]
+    for _ in range(iters):
+        order = sorted(range(n + 1), key=lambda i: val[i])
+        pts, val = [pts[i] for i in order], [val[i] for i in order]
+        if abs(val[-1] - val[0]) <= 1e-14 * (abs(val[0]) + 1e-30):
+            break
+        c = [sum(p[j] for p in pts[:-1]) / n for j in range(n)]
+        xr = [c[j] + (c[j] - pts[-1][j]) for j in range(n)]
+        fr = f(xr)
+        if fr < val[0]:
+            xe = [c[j] + 2 * (c[j] - pts[-1][j]) for j in range(n)]
+            fe = f(xe)
+            pts[-1], val[-1] = (xe, fe) if fe < fr else (xr, fr)
+        elif fr < val[-2]:
+            pts[-1], val[-1] = xr, fr
+        else:
+            xc = [c[j] + 0.5 * (pts[-1][j] - c[j]) for j in range(n)]
+            fc = f(xc)
+            if fc < val[-1]:
+                pts[-1], val[-1] = xc, fc
+            else:
+                pts = [pts[0]] + [[pts[0][j] + 0.5 * (p[j] - pts[0][j]) for j in range(n)] for p in pts[1:]]
+                val = [val[0]] + [f(p) for p in pts[1:]]
+    i = min(range(n + 1), key=lambda i: val[i])
+    return pts[i], val[i]
+
+
+def agree_fit(t, h, step, what):
+    """2 zeta omega_n (1/s) and omega_n^2 (1/s^2) of the second-order phase-step response that fits
+    h (s: one side's response to a REF step of `step` s, at times t from the step's edge) in least
+    squares, with the rms residue in % of the step. The response starts at -step (REF later: DIV
+    early) and decays towards 0. Too few points, a point that is not a number, or a response that
+    does not start near -step or does not decay fails."""
+    if len(t) != len(h) or len(t) < AGREE_FIT_MIN:
+        fail(f"agree: {what}: {len(h)} points to fit ({len(t)} times), at least {AGREE_FIT_MIN} needed")
+    if any(not (isinstance(x, (int, float)) and math.isfinite(x)) for x in list(t) + list(h)):
+        fail(f"agree: {what}: a time or phase error that is not a number")
+    if any(b <= a for a, b in zip(t, t[1:])) or t[0] != 0:
+        fail(f"agree: {what}: times do not rise from 0 at the step")
+    y = [x / -step for x in h]   # in units of the step, 1 at the step's edge
+    if not 0.7 < y[0] < 1.3:
+        fail(f"agree: {what}: the response at the step's edge is {h[0] * 1e12:.1f} ps, not near {-step * 1e12:.0f} ps")
+    if not abs(y[-1]) < 0.9 * y[0]:
+        fail(f"agree: {what}: the response does not decay ({h[0] * 1e12:.1f} ps to {h[-1] * 1e12:.1f} ps)")
+    t1 = t[1]
+    g0 = max(-math.log(max(min(y[1] / y[0], 0.999), 1e-3)) / t1, 1e3)
+
+    def cost(p):
+        g, wn2 = math.exp(p[0]), math.exp(p[1])
+        return sum((a - b) ** 2 for a, b in zip(y, agree_shape(t, g, wn2)))
+    # a coarse grid about the one-cycle decay (g x 1/4 .. 4, wn^2 over g^2 x 1/100 .. 10), then Nelder-Mead
+    best = None
+    for i in range(17):
+        for j in range(17):
+            p = [math.log(g0) + math.log(16) * (i / 16 - 0.5), math.log(g0 * g0) + math.log(1000) * j / 16 - math.log(100)]
+            c = cost(p)
+            if best is None or c < best[1]:
+                best = (p, c)
+    p, c = _nelder_mead(cost, best[0], [0.05, 0.2])
+    return math.exp(p[0]), math.exp(p[1]), 100 * math.sqrt(c / len(y))
+
+
+def agree_t_half(t, h, step):
+    """The time from the step's edge at which the response first comes within half the step of 0
+    (linear between REF edges); None if it does not within the points."""
+    for k in range(1, len(t)):
+        a, b = -h[k - 1] / step, -h[k] / step
+        if a > 0.5 >= b:
+            return t[k - 1] + (t[k] - t[k - 1]) * (a - 0.5) / (a - b)
+    return None
+
+
+def agree_gain_error_pct(g_deck, g_model):
+    """(max(r, 1/r) - 1) x 100, r = g_deck / g_model: the same for a deck at 1.3 times the model's
+    gain and at 1/1.3 times it. Non-positive or non-finite gains fail."""
+    for g, who in ((g_deck, "deck"), (g_model, "model")):
+        if not (math.isfinite(g) and g > 0):
+            fail(f"agree: the {who}'s fitted 2 zeta wn is {g}")
+    r = g_deck / g_model
+    return (max(r, 1 / r) - 1) * 100
+
+
+def agree_judge(t, deck, model, step, mode):
+    """Both sides' responses at the same REF edges (times t from the step's edge): each one's fitted
+    2 zeta wn, omega_n, rms residue and time to half the step, and the gain error of the deck
+    against the model (%). Prints them; returns a dict."""
+    gd, wd, rd = agree_fit(t, deck, step, f"{mode}: the deck's response")
+    gm, wm, rm = agree_fit(t, model, step, f"{mode}: the model's response")
+    err = agree_gain_error_pct(gd, gm)
+    th_d, th_m = agree_t_half(t, deck, step), agree_t_half(t, model, step)
+    f = lambda x: f"{x * 1e9:.2f} ns" if x is not None else "not within the edges"
+    print(f"agree: {mode}: 2 zeta wn (1/us): deck {gd * 1e-6:.2f}, model {gm * 1e-6:.2f}; wn (Mrad/s): deck "
+          f"{math.sqrt(wd) * 1e-6:.2f}, model {math.sqrt(wm) * 1e-6:.2f}; fits' rms residue {rd:.2f} and {rm:.2f} % of "
+          f"the step; time to half the step: deck {f(th_d)}, model {f(th_m)}; gain error {err:.2f} %")
+    return {"g_deck": gd, "g_model": gm, "wn2_deck": wd, "wn2_model": wm, "gain_error_pct": err,
+            "t_half_deck": th_d, "t_half_model": th_m}
+
+
 def agree_main(r, params, pllsim):
     c = agree_codes(pllsim, params)
     nk = len([p for p in r.netlist.ports["vco"] if re.fullmatch(r"K\d+", p.upper())])
@@ -1397,7 +1529,17 @@ def agree_main(r, params, pllsim):
     # for the record: against the model's step response alone (with the step less without it), which
     # leaves out the model's own drift from the deck's state but keeps the deck's
     print(f"agree: against the model's run with the step less its run without it: {pure / AGREE_STEP * 100:.3g} % of the step")
-    print(f"step_error_pct = {worst / AGREE_STEP * 100:.6g}")
+    # the figure judged (G11): the loop's gain as each response shows it, 2 zeta wn of the fitted
+    # phase-step response (the definition above agree's constants); the largest difference of the two
+    # responses is kept for the record only
+    tk = [(k - k_step) * T_REF for k in range(k_step, k_last + 1)]
+    hd = [pe[k][1] - base_d for k in range(k_step, k_last + 1)]
+    hm = [model[k] - base_m for k in range(k_step, k_last + 1)]
+    acq = agree_judge(tk, hd, hm, AGREE_STEP, "acquisition mode")
+    print(f"step_shape_pct = {worst / AGREE_STEP * 100:.6g}")
+    print(f"acq_gain_deck_per_us = {acq['g_deck'] * 1e-6:.6g}")
+    print(f"acq_gain_model_per_us = {acq['g_model'] * 1e-6:.6g}")
+    print(f"step_error_pct = {acq['gain_error_pct']:.6g}")
 
 
 # ---------------------------------------------------------------------------------------------

@@ -183,3 +183,145 @@ class TestAgreePhaseErrors(unittest.TestCase):
         tr, vr = square(250e6, 20e-9, delay=1e-9)
         pe = m.phase_errors(tr, vr, [0.0] * len(tr), 0.7)
         self.assertTrue(pe and all(e is None for _, e in pe))
+
+
+# The bench agree's figure (review G11): the loop's gain as a phase-step response shows it.
+T_CMP = [k * 4e-9 for k in range(10)]   # the bench's 10 REF edges from the step on
+PLLSIM = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "build", "model", "pllsim")
+PLAN = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cases", "params_plan.txt")
+
+
+def response(g, wn2, step=100e-12, t=T_CMP):
+    return [-step * y for y in m.agree_shape(t, g, wn2)]
+
+
+class TestAgreeGain(unittest.TestCase):
+    def test_shape_known_values(self):
+        # underdamped, critically damped and overdamped: e(0) = 1, slope -g at 0, and a hand value
+        for g, wn2 in ((6e7, (4e7) ** 2), (6e7, (3e7) ** 2), (6e7, (2e7) ** 2)):
+            y = m.agree_shape([0.0, 1e-12], g, wn2)
+            self.assertAlmostEqual(y[0], 1.0, places=12)
+            self.assertAlmostEqual((y[1] - y[0]) / 1e-12, -g, delta=g * 1e-3)
+        # zeta wn = 3e7, wd = 4e7 at t = 25 ns: exp(-0.75) (cos 1 - 0.75 sin 1)
+        want = math.exp(-0.75) * (math.cos(1.0) - 0.75 * math.sin(1.0))
+        self.assertAlmostEqual(m.agree_shape([25e-9], 6e7, (3e7) ** 2 + (4e7) ** 2)[0], want, places=9)
+        # overdamped: poles at 1e7 and 4e7 (g = 5e7, wn2 = 4e14): s / ((s + 1e7)(s + 4e7)) gives
+        # (4 e^-4e7t - e^-1e7t) / 3
+        want = (4 * math.exp(-1.0) - math.exp(-0.25)) / 3
+        self.assertAlmostEqual(m.agree_shape([25e-9], 5e7, 4e14)[0], want, places=9)
+
+    def test_fit_recovers_a_known_gain_and_a_factor_of_two(self):
+        for g, wn2 in ((6.85e7, (4.16e7) ** 2), (2.0e7, (1.2e7) ** 2), (9e7, (3e7) ** 2)):
+            gf, wf, rms = m.agree_fit(T_CMP, response(g, wn2), 100e-12, "test")
+            self.assertAlmostEqual(gf / g, 1.0, delta=2e-3)
+            self.assertLess(rms, 0.05)
+            g2, _, _ = m.agree_fit(T_CMP, response(2 * g, wn2), 100e-12, "test")
+            self.assertAlmostEqual(g2 / gf, 2.0, delta=0.01)
+
+    def test_gain_error_both_orders(self):
+        self.assertAlmostEqual(m.agree_gain_error_pct(1.3, 1.0), 30.0, places=9)
+        self.assertAlmostEqual(m.agree_gain_error_pct(1.0, 1.3), 30.0, places=9)
+        self.assertAlmostEqual(m.agree_gain_error_pct(2.0, 2.0), 0.0, places=9)
+        for bad in ((0.0, 1.0), (1.0, -1.0), (float("nan"), 1.0)):
+            with self.assertRaises(SystemExit):
+                m.agree_gain_error_pct(*bad)
+
+    def test_half_time(self):
+        h = [-100e-12, -80e-12, -40e-12, -10e-12]
+        self.assertAlmostEqual(m.agree_t_half([0, 4e-9, 8e-9, 12e-9], h, 100e-12), 4e-9 + 4e-9 * 0.75, delta=1e-15)
+        self.assertIsNone(m.agree_t_half([0, 4e-9], [-100e-12, -90e-12], 100e-12))
+
+    def test_truncated_garbled_or_wrong_sign_fails(self):
+        h = response(6e7, (4e7) ** 2)
+        with self.assertRaises(SystemExit):       # truncated
+            m.agree_fit(T_CMP[:5], h[:5], 100e-12, "test")
+        with self.assertRaises(SystemExit):       # times and values of different lengths
+            m.agree_fit(T_CMP, h[:9], 100e-12, "test")
+        with self.assertRaises(SystemExit):       # a point that is not a number
+            m.agree_fit(T_CMP, h[:4] + [float("nan")] + h[5:], 100e-12, "test")
+        with self.assertRaises(SystemExit):       # the step's sign swapped
+            m.agree_fit(T_CMP, [-x for x in h], 100e-12, "test")
+        with self.assertRaises(SystemExit):       # a response that does not decay
+            m.agree_fit(T_CMP, [-100e-12] * 10, 100e-12, "test")
+        with self.assertRaises(SystemExit):       # times out of order
+            m.agree_fit(list(reversed(T_CMP)), h, 100e-12, "test")
+
+
+def scaled_params(src, k, dst):
+    """params_plan.txt with every pump leg's current (not the leakages) times k: the loop's gain x k."""
+    out = []
+    with open(src) as fh:
+        for line in fh:
+            w = line.split()
+            if w and w[0] == "pump" and not w[1].startswith("leak"):
+                line = " ".join(w[:2] + [repr(float(x) * k) for x in w[2:]]) + "\n"
+            out.append(line)
+    with open(dst, "w") as fh:
+        fh.write("".join(out))
+
+
+def pllsim_step(params, d):
+    """pllsim agree-run's response to a 100 ps REF step from lock (plan's loop, band 16, VC = VZ at
+    4 GHz), at the bench's 10 edges from the step on: the phase error less the one before the step."""
+    start = os.path.join(d, "start.txt")
+    with open(start, "w") as fh:
+        fh.write("band 16\ncoarse 0\nip 16\nts 128\ntz 128\nfine 256\nvc 0.35\nvz 0.35\npe0 0\n"
+                 "step 1e-10\nk_step 2\nt_end 56e-9\n")
+    import subprocess
+    rc = subprocess.call([PLLSIM, "agree-run", params, d, start], stdout=subprocess.DEVNULL)
+    if rc != 0:
+        raise AssertionError(f"pllsim agree-run exited with {rc}")
+    e = {}
+    with open(os.path.join(d, "agree_model.txt")) as fh:
+        for line in fh:
+            if not line.startswith("#"):
+                k, _, a, _ = line.split()
+                e[int(k)] = float(a)
+    return [e[k] - e[1] for k in range(2, 12)]
+
+
+class TestAgreeModelAgainstItself(unittest.TestCase):
+    """The model against itself with its pump currents scaled (G11): x1.3 and x1/1.3 fail the row's
+    20 %, x1.1 and x1/1.1 pass, in both orders (the scaled loop as the deck and as the model).
+    Needs build/model/pllsim (make -f model/Makefile pllsim): missing, the test fails."""
+
+    @classmethod
+    def setUpClass(cls):
+        if not os.access(PLLSIM, os.X_OK):
+            raise AssertionError(f"{PLLSIM} is not built (make -f model/Makefile pllsim)")
+        cls.tmp = tempfile.TemporaryDirectory()
+        cls.resp = {}
+        for k in (1.0, 1.1, 1 / 1.1, 1.3, 1 / 1.3):
+            d = os.path.join(cls.tmp.name, f"x{k:.4f}")
+            os.makedirs(d)
+            p = os.path.join(d, "params.txt")
+            scaled_params(PLAN, k, p)
+            cls.resp[k] = pllsim_step(p, d)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.tmp.cleanup()
+
+    def judge(self, deck, model):
+        import contextlib
+        import io
+        with contextlib.redirect_stdout(io.StringIO()):
+            return m.agree_judge(T_CMP, deck, model, 100e-12, "test")["gain_error_pct"]
+
+    def test_itself_agrees(self):
+        self.assertLess(self.judge(self.resp[1.0], self.resp[1.0]), 0.01)
+
+    def test_gain_errors_of_1_3_fail_and_1_1_pass_both_orders(self):
+        base = self.resp[1.0]
+        for k in (1.3, 1 / 1.3):
+            self.assertGreater(self.judge(self.resp[k], base), 20.0, f"x{k:.3f} as the deck")
+            self.assertGreater(self.judge(base, self.resp[k]), 20.0, f"x{k:.3f} as the model")
+        for k in (1.1, 1 / 1.1):
+            self.assertLess(self.judge(self.resp[k], base), 20.0, f"x{k:.3f} as the deck")
+            self.assertLess(self.judge(base, self.resp[k]), 20.0, f"x{k:.3f} as the model")
+
+    def test_the_old_figure_passed_a_gain_error(self):
+        # the figure before G11 (the largest difference of the responses in % of the step) on the
+        # same runs: x1.3 passed it (under 20 %), which is why the row judges the gain now
+        base, hi = self.resp[1.0], self.resp[1.3]
+        self.assertLess(max(abs(a - b) for a, b in zip(hi, base)) / 100e-12 * 100, 20.0)
