@@ -61,6 +61,14 @@ Figures (name = number; lock_flag and freq_error_ppm are printed once a case, an
   figures (fine_code, fine_se_codes: the charge's standard error in codes, fine_se_ps: in static
   error); early_* only when SETTLE_TAIL_TAUS sets a tail (the same judgement over the cycles right
   after LOCK's rise).
+  Review G12's judgement, per case (judge_g12; printed, not yet lock_flag's): the residue (the phase
+  error less each cycle's known MASH offset in the fractional case, mash_offsets; the phase error in
+  the integer case), both lock-mode poles fitted to it from two cycles after ACQ's fall (the
+  crossover wc = KVCO Rz I1 / N and the zero wz = (1 - B) / (Rz Cz) measured at the case's codes:
+  lock_gain, lock_poles, fit_lock_poles): fit_e_inf_ps (with its standard error, and with wc x0.8
+  and x1.25), held_fit_ps = |e_inf|, held_plus_2sigma_ps = held + 2 fine_se_ps, honest_flag (LOCK,
+  ACQ and WIN_N as for lock_flag, and held + 2 sigma inside 30 ps); residue_* the old rule on the
+  residue; wc_per_us, wz_per_us, pump3_ratio.
 """
 import math
 import os
@@ -98,8 +106,11 @@ JUDGE_CYCLES = 32                 # the last cycles judged
 # |drift| x tau >= |x| and |e_inf| <= |mean| + |drift| x tau, the figure judged (phase_held). The
 # rest of the tail is thus judged without simulating it; a longer run only shrinks x. What is left of
 # the fast pole (LOCK comes LOCK_CNT = 16 cycles, 64 ns, after the mode switch; the window's middle
-# 128 ns after LOCK) enters the drift multiplied by tau over its own time constant (about 6): it can
-# fail a run, not pass one. The earlier runs judged both ways (doc/failures/settle-cost.md, h/loop2
+# 128 ns after LOCK) enters the drift multiplied by tau over its own time constant (about 6), and
+# with either sign: a fast-pole remainder of the other sign than the slow tail's cancels the fitted
+# slope, so it can pass a run as well as fail one (review G12; an earlier comment here said it could
+# only fail one). This rule is therefore only lock_flag's, as before; judge_g12 fits both lock-mode
+# poles, measured at the bench's codes, and prints the held error that fit gives. The earlier runs judged both ways (doc/failures/settle-cost.md, h/loop2
 # 81d8cc9 and 5bef02c): the 32 cycles right after LOCK gave the same flag as the last 32 of a run a
 # tau longer at tt (int 9.0 ps held against a mean of -6.6 ps), ss (5.0 against -2.0) and ff
 # (-25.3 ps mean, -202 ps/us drift over tau = 365 ns: about 100 ps held, against -74 ps at the end), and the
@@ -670,9 +681,9 @@ def vcd_edges(path, signal):
     return out
 
 
-def judge(r, case, model, tau, wave, t_stop):
+def judge(r, case, model, tau, wave, t_stop, poles=None):
     name, nint, nfrac = case[0], case[1], case[2]
-    vcs, fs, _, _ = model
+    vcs, fs, t_div, _ = model
     vdd = r.vdd
     h = vdd / 2
     rows = mb.wrdata_read(wave, 8)
@@ -764,7 +775,250 @@ def judge(r, case, model, tau, wave, t_stop):
             out[pre + "early_window_end_ns"] = ref_e[k0 + JUDGE_CYCLES] * 1e9
     last8 = ", ".join("%.1f" % (p * 1e12) for p in last[-8:])
     print(f"{name}: phase error over the last 8 cycles (ps): {last8}")
+    if poles is not None:
+        out.update(judge_g12(name, nint, nfrac, pe, div_e, osc_e, t_div, acq_off, poles, tau,
+                             flag_levels=(lock_low_last(t, lock, h, t_win), acq_high_last(t, acq, h, t_win),
+                                          all(wn_at))))
     return out, pe
+
+
+def lock_low_last(t, lock, h, t_win):
+    return min(v for x, v in zip(t, lock) if x >= t_win) > h
+
+
+def acq_high_last(t, acq, h, t_win):
+    return max(v for x, v in zip(t, acq) if x >= t_win) < h
+
+
+def judge_g12(name, nint, nfrac, pe, div_e, osc_e, t_div, acq_off, poles, tau, flag_levels):
+    """Review G12's judgement of one case: the phase error less each cycle's known MASH offset
+    (fractional case; mash_offsets) is the residue; both lock-mode poles (poles: wc and wz measured at
+    the bench's codes, lock_poles) are fitted to it from two cycles after ACQ's fall to the run's end
+    (fit_lock_poles), and the held error is |e_inf|; the case passes when LOCK, ACQ and WIN_N hold as
+    for lock_flag over the last JUDGE_CYCLES and held + 2 sigma of the fine code's error (the charge
+    deck's standard error in static phase error, FINE_INFO fine_se_ps) is inside the integer case's
+    30 ps, for the residue of either case. Returns the figures (prefixed with the case's name)."""
+    pre = name + "_"
+    wc, wz = poles
+    out = {}
+    if nfrac:
+        off, s0 = mash_offsets(div_e, osc_e, nint, nfrac, t_div)
+        idx = {round(d * 1e15): j for j, d in enumerate(div_e)}
+        res = []
+        for tr, p in pe:
+            j = idx.get(round((tr + p) * 1e15))
+            if j is None:
+                fail(f"{name}: a phase error whose DIV rise is not among the run's")
+            res.append((tr, p - off[j]))
+        out[pre + "mash_start_division"] = s0
+        mx = max(abs(off[j]) for j in off) * 1e12
+        print(f"{name}: the MASH's known offsets subtracted (rtl/mash111.sv from its cleared state, aligned "
+              f"with the run's divisions from division {s0}; largest offset {mx:.1f} ps)")
+    else:
+        res = list(pe)
+    if not acq_off:
+        fail(f"{name}: ACQ never falls: no lock-mode stretch to fit")
+    t_fit0 = acq_off[0] + 2 * TREF
+    pts = [(tr, e) for tr, e in res if tr >= t_fit0]
+    tt = [tr - pts[0][0] for tr, _ in pts] if pts else []
+    ee = [e for _, e in pts]
+    figs = {}
+    for k, scale in (("", 1.0), ("_wc_x0.8", 0.8), ("_wc_x1.25", 1.25)):
+        pl = lock_poles(wc * scale, wz)
+        figs[k] = fit_lock_poles(tt, ee, pl, f"{name}: lock-mode fit")
+    e_inf, se, rms = figs[""]
+    kind, p1, p2 = lock_poles(wc, wz)
+    held = abs(e_inf)
+    sig = FINE_INFO.get("fine_se_ps")
+    held2 = held + 2 * (sig if sig is not None else 0.0) * 1e-12
+    ok = all(flag_levels) and held2 <= NARROW_INT * 1e12
+    # the old rule on the residue's last JUDGE_CYCLES (for the record)
+    last = res[-JUDGE_CYCLES:]
+    n = len(last)
+    mt, mp = sum(x for x, _ in last) / n, sum(y for _, y in last) / n
+    slope = sum((x - mt) * (y - mp) for x, y in last) / sum((x - mt) ** 2 for x, _ in last)
+    out.update({
+        pre + "residue_mean_ps": mp * 1e12,
+        pre + "residue_drift_ps_per_us": slope * 1e6 * 1e12,
+        pre + "residue_mean_plus_tail_ps": (abs(mp) + abs(slope) * tau) * 1e12,
+        pre + "fit_points": len(ee),
+        pre + "fit_e_inf_ps": e_inf * 1e12,
+        pre + "fit_e_inf_se_ps": se * 1e12,
+        pre + "fit_rms_ps": rms * 1e12,
+        pre + "fit_e_inf_wc_x0p8_ps": figs["_wc_x0.8"][0] * 1e12,
+        pre + "fit_e_inf_wc_x1p25_ps": figs["_wc_x1.25"][0] * 1e12,
+        pre + "held_fit_ps": held * 1e12,
+        pre + "held_plus_2sigma_ps": held2 * 1e12,
+        pre + "honest_flag": int(ok),
+    })
+    modes = (f"poles at {p1 / 1e6:.3f} and {p2 / 1e6:.3f} /us" if kind == "real"
+             else f"a pole pair at -{p1 / 1e6:.3f} +- j{p2 / 1e6:.3f} /us")
+    print(f"{name}: lock mode from {t_fit0 * 1e9:.1f} ns ({len(ee)} REF edges), {modes} (wc {wc / 1e6:.3f} /us, "
+          f"wz {wz / 1e6:.4f} /us): e_inf {e_inf * 1e12:+.2f} ps (fit's standard error {se * 1e12:.2f} ps, rms "
+          f"residue {rms * 1e12:.2f} ps; with wc x0.8 {figs['_wc_x0.8'][0] * 1e12:+.2f}, x1.25 "
+          f"{figs['_wc_x1.25'][0] * 1e12:+.2f} ps); held {held * 1e12:.2f} ps + 2 x {sig if sig is not None else 0:.2f} ps "
+          f"of the fine code's error = {held2 * 1e12:.2f} ps against {NARROW_INT * 1e12:.0f} ps: "
+          f"{'inside' if ok else 'NOT inside'}" + ("" if all(flag_levels) else " (LOCK, ACQ or WIN_N did not hold)"))
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# The judgement of review G12: the MASH's known phase offset, both lock-mode poles, the fine code's
+# error
+# ---------------------------------------------------------------------------------------------
+def mash111_y(nfrac, n, bits=NFRAC_BITS):
+    """The first n outputs y of rtl/mash111.sv from its cleared state (three accumulators in cascade,
+    y = c1 + (c2 - c2') + (c3 - 2 c3' + c3''), -3 .. +4), for NFRAC = nfrac."""
+    mask = (1 << bits) - 1
+    a1 = a2 = a3 = 0
+    c2d = c3d1 = c3d2 = 0
+    out = []
+    for _ in range(n):
+        s1 = a1 + nfrac
+        c1, s1 = s1 >> bits, s1 & mask
+        s2 = a2 + s1
+        c2, s2 = s2 >> bits, s2 & mask
+        s3 = a3 + s2
+        c3, s3 = s3 >> bits, s3 & mask
+        out.append(c1 + c2 - c2d + c3 - 2 * c3d1 + c3d2)
+        a1, a2, a3 = s1, s2, s3
+        c2d, c3d2, c3d1 = c2, c3d1, c3
+    return out
+
+
+def div_counts(div_e, osc_e, t_div, f_osc):
+    """The oscillator periods between each pair of DIV rises: the d_osc's edges (each one oscillator
+    period) counted between the rises less the divider's delay, less half a period (so that the edge
+    that made a rise is counted in the division it ends)."""
+    if len(div_e) < 3 or len(osc_e) < 3:
+        fail(f"div_counts: {len(div_e)} DIV rises and {len(osc_e)} oscillator edges")
+    half = 0.5 / f_osc
+    marks = [d - t_div - half for d in div_e]
+    out, j = [], 0
+    for a, b in zip(marks, marks[1:]):
+        while j < len(osc_e) and osc_e[j] <= a:
+            j += 1
+        k = j
+        while k < len(osc_e) and osc_e[k] <= b:
+            k += 1
+        out.append(k - j)
+    return out
+
+
+def mash_offsets(div_e, osc_e, nint, nfrac, t_div):
+    """Each DIV rise's known phase offset (s, + = late) from the MASH: the sum of (y - NFRAC/2^18)
+    oscillator periods over the divisions since the modulator left its cleared state. The run's own
+    divisions (div_counts) are aligned with rtl/mash111.sv's sequence from its cleared state: the
+    divisions before it all NINT, every one from it on equal to NINT + y; exactly one such start must
+    exist, else the bench fails (an offset it cannot place is not subtracted). Returns {index of the
+    DIV rise: offset}."""
+    n_tot = nint + nfrac / 2 ** NFRAC_BITS
+    t_osc = 1 / (n_tot * FREF)
+    counts = div_counts(div_e, osc_e, t_div, n_tot * FREF)
+    y_meas = [c - nint for c in counts]
+    y_sim = mash111_y(nfrac, len(counts))
+    starts = [s for s in range(len(counts) - 8)
+              if all(y == 0 for y in y_meas[:s]) and y_meas[s:] == y_sim[:len(counts) - s]]
+    if len(starts) != 1:
+        first = " ".join(str(c) for c in counts[:40])
+        fail(f"mash_offsets: the run's divisions match rtl/mash111.sv's sequence from {len(starts)} starts, "
+             f"not one (counts: {first} ...)")
+    s = starts[0]
+    frac = nfrac / 2 ** NFRAC_BITS
+    off, acc = {}, 0.0
+    for j in range(len(div_e)):
+        off[j] = acc * t_osc
+        if j >= s and j < len(counts):
+            acc += y_meas[j] - frac
+    return off, s
+
+
+def solve3(a, b):
+    """Gaussian elimination with partial pivoting (3 x 3 and the like); None if singular."""
+    n = len(b)
+    m = [list(a[i]) + [b[i]] for i in range(n)]
+    for c in range(n):
+        p = max(range(c, n), key=lambda i: abs(m[i][c]))
+        if abs(m[p][c]) < 1e-300:
+            return None
+        m[c], m[p] = m[p], m[c]
+        for i in range(n):
+            if i != c:
+                f = m[i][c] / m[c][c]
+                m[i] = [x - f * y for x, y in zip(m[i], m[c])]
+    return [m[i][n] / m[i][i] for i in range(n)]
+
+
+def lock_gain(r, codes, vc, vcs, fs):
+    """What sets the locked loop's two poles, measured at the bench's codes: pump 1's lock-mode
+    current I1 and pump 3's against it (B = I3 / I1), from an operating point of the bias with two
+    pump-1 and two pump-3 instances, ACQ low (lock mode), one of each with UP (UP3) on and one with DN
+    (DN3) on, every output held at vc; KVCO, the slope of the band's table at vc (the phase model's
+    own oscillator). Returns {i1, b, kvco, and the four currents}."""
+    coarse, band, ip, ts, tz, fine = codes
+    nl = r.netlist
+    bn = mb.bias_nets(ip, ts, tz, fine if fine is not None else 256, fz="vzb")
+    body = "\n".join([
+        "Vdd vdd 0 {vdd}", "Virs irs 0 10.3", "Riref irs iref 1meg", "Cpin iref 0 {50f*cscale}",
+        f"Vzb vzb 0 {vc:.6f}",
+        nl.inst("Xb", "bias", bn),
+        nl.inst("Xu", "cp1", mb.cp1_nets("vdd", "0", "0", "vcu")),
+        nl.inst("Xd", "cp1", mb.cp1_nets("0", "vdd", "0", "vcd")),
+        nl.inst("X3u", "cp3", mb.cp3_nets("vdd", "0", "vdd", "vzu")),
+        nl.inst("X3d", "cp3", mb.cp3_nets("0", "vdd", "vdd", "vzd")),
+        f"Vvcu vcu 0 {vc:.6f}", f"Vvcd vcd 0 {vc:.6f}", f"Vvzu vzu 0 {vc:.6f}", f"Vvzd vzd 0 {vc:.6f}",
+        ".options itl1=1000",
+        ".control", "op", "echo lockgain $&i(Vvcu) $&i(Vvcd) $&i(Vvzu) $&i(Vvzd)", "echo lock_gain_done",
+        ".endc"])
+    text = r.run("lock_gain", body)
+    m = re.search(r"lockgain (\S+) (\S+) (\S+) (\S+)", text)
+    if not m:
+        fail("lock_gain: figures not found")
+    # i(V) is the current into the holding source's + node: UP pushes current into VC, UP3 draws it
+    # from VZ (pump 3 against pump 1)
+    i_up, i_dn, i3_up, i3_dn = (float(x) for x in m.groups())
+    if not (i_up > 0 > i_dn and i3_up < 0 < i3_dn):
+        fail(f"lock_gain: pump currents with the wrong signs (pump 1 UP {i_up:.4g} A, DN {i_dn:.4g} A; "
+             f"pump 3 UP3 {i3_up:.4g} A, DN3 {i3_dn:.4g} A)")
+    i1, i3 = (i_up - i_dn) / 2, (i3_dn - i3_up) / 2
+    j = max(1, min(len(vcs) - 1, next((k for k in range(len(vcs)) if vcs[k] >= vc), len(vcs) - 1)))
+    kv = (fs[j] - fs[j - 1]) / (vcs[j] - vcs[j - 1])
+    return {"i1": i1, "b": i3 / i1, "kvco": kv, "i_up": i_up, "i_dn": i_dn, "i3_up": i3_up, "i3_dn": i3_dn}
+
+
+def lock_poles(wc, wz):
+    """The locked loop's closed-loop poles from its crossover wc and its zero wz = 1/tau (type 2,
+    s^2 + wc s + wc wz = 0): ('real', slow, fast) or ('pair', sigma, wd)."""
+    d = wc * wc - 4 * wc * wz
+    if d >= 0:
+        return ("real", (wc - math.sqrt(d)) / 2, (wc + math.sqrt(d)) / 2)
+    return ("pair", wc / 2, math.sqrt(-d) / 2)
+
+
+def fit_lock_poles(t, e, poles, what):
+    """e(t) = e_inf + a u(t) + b v(t) with u, v the locked loop's two modes (exp(-slow t) and
+    exp(-fast t), or exp(-sigma t) cos and sin wd t): linear least squares. Returns e_inf, its
+    standard error from the residue, and the rms residue (s). Fewer than 12 points or a value that is
+    not a number fail."""
+    n = len(t)
+    if n != len(e) or n < 12:
+        fail(f"{what}: {len(e)} points to fit the lock-mode poles, at least 12 needed")
+    if any(not math.isfinite(x) for x in list(t) + list(e)):
+        fail(f"{what}: a phase error that is not a number")
+    kind, p, q = poles
+    if kind == "real":
+        u, v = [math.exp(-p * x) for x in t], [math.exp(-q * x) for x in t]
+    else:
+        u = [math.exp(-p * x) * math.cos(q * x) for x in t]
+        v = [math.exp(-p * x) * math.sin(q * x) for x in t]
+    cols = [[1.0] * n, u, v]
+    ata = [[sum(a * b for a, b in zip(cols[i], cols[k])) for k in range(3)] for i in range(3)]
+    c = solve3(ata, [sum(a * b for a, b in zip(cols[i], e)) for i in range(3)])
+    inv0 = solve3(ata, [1.0, 0.0, 0.0])
+    if c is None or inv0 is None:
+        fail(f"{what}: the lock-mode fit is singular")
+    ss = sum((y - (c[0] + c[1] * a + c[2] * b)) ** 2 for y, a, b in zip(e, u, v))
+    return c[0], math.sqrt(max(ss / (n - 3) * inv0[0], 0.0)), math.sqrt(ss / n)
 
 
 # Solver settings tried in turn (doc/failures/settle-timestep.md); a run that stops with "cause
@@ -826,6 +1080,15 @@ def main():
         if not (vcs[0] <= vc0 <= vcs[-1]):
             fail(f"{name}: the start frequency {f0 / 1e9:.4f} GHz is outside band {band}'s table")
         codes = (coarse, band, 16, 0x80, 0x80, fine)
+        # the locked loop's two poles at these codes (review G12): crossover wc = KVCO Rz I1 / N and
+        # zero wz = (1 - B) / (Rz Cz), from pump 1's and pump 3's lock-mode currents at the lock's VC
+        vc_lk = vc_of_f(vcs, fs, f_tgt)
+        lg = lock_gain(r, codes, vc_lk, vcs, fs)
+        wc = lg["kvco"] * lf["rz_ohm"] * lg["i1"] / n_tot
+        wz = (1 - lg["b"]) / (lf["rz_ohm"] * lf["cz_f"])
+        print(f"{name}: lock mode at VC {vc_lk:.4f} V: pump 1 {lg['i1'] * 1e6:.3f} uA (UP {lg['i_up'] * 1e6:.3f}, "
+              f"DN {-lg['i_dn'] * 1e6:.3f}), pump 3 against it B = {lg['b']:.4f}, KVCO {lg['kvco'] / 1e9:.4f} GHz/V: "
+              f"wc {wc / 1e6:.3f} /us ({wc / 2 / math.pi / 1e6:.3f} MHz), wz {wz / 1e6:.4f} /us (1/wz {1e9 / wz:.0f} ns)")
         ics = rest_deck(r, f"rest_{name}", codes, 1 if nfrac else 0, vc0)
         # RST_N's release half an osc period before an oscillator edge (the half-rate d_osc with
         # init_phase 0 has an edge at each k / f0 while VC stays at VC0); DIV's first rise M edges
@@ -875,7 +1138,10 @@ def main():
         if not m_end:
             fail(f"{name}: the run's end time is not in its log")
         t_end = float(m_end.group(1))
-        out, pe = judge(r, case, model, tau, os.path.join(r.dir, f"{name}_wave.txt"), t_end)
+        out, pe = judge(r, case, model, tau, os.path.join(r.dir, f"{name}_wave.txt"), t_end, poles=(wc, wz))
+        out[f"{name}_wc_per_us"] = wc / 1e6
+        out[f"{name}_wz_per_us"] = wz / 1e6
+        out[f"{name}_pump3_ratio"] = lg["b"]
         print(f"{name}: start {f0 / 1e9:.6f} GHz ({dfrac * 100:+.1f} %), VC0 = VZ0 = {vc0:.4f} V, REF's first "
               f"edge {t_ref1 * 1e9:.3f} ns; ran {t_end * 1e9:.0f} ns (cap {t_stop * 1e9:.0f}) in {wall:.0f} s "
               f"({npts.group(1) if npts else '?'} time points)")
