@@ -208,7 +208,7 @@ agree-tt agree-ss agree-ff: agree-%: model
 # in the whole transistor deck and in pllsim, captioned with the run's corner, date and commit.
 agree-plot-%:
 	/usr/bin/python3 benches/model/plot_agree.py $(BUILD)/signoff/alpcap.sim.agree/spec/agree/$*/agree_compare.txt plots/agree_$*.png \
-	  "bench agree, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): whole transistor deck (schematic) against pllsim (model) from the deck's state, 100 ps REF step, acquisition mode; step_error_pct = $$(sed -n 's/^step_error_pct = //p' $(BUILD)/signoff/alpcap.sim.agree/spec/agree/$*/command.log)"
+	  "bench agree, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): whole transistor deck (schematic) against pllsim (model) from the deck's state, 100 ps REF step, acquisition mode; gain error (2 zeta wn of the fitted responses), step_error_pct = $$(sed -n 's/^step_error_pct = //p' $(BUILD)/signoff/alpcap.sim.agree/spec/agree/$*/command.log)"
 
 # lock_tt's start (benches/lock_codes.inc, generated; its header names the run, commit and date): the
 # model bench's measurements at tt and pllsim's calibration of the logic, then the loop in lock until
@@ -252,3 +252,10 @@ pfd-skew-late-tt pfd-skew-late-ss pfd-skew-late-ff:
 model-plot-%:
 	/usr/bin/python3 benches/model/plot_step.py $(BUILD)/signoff/alpcap.sim.model/spec/model/$*/step_16_to_17.6.txt plots/model_step_$*.png \
 	  "bench model, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): pllsim (model) on the blocks' measured parameters, searched lock, step N 16 -> 17.6"
+
+# The judgements of the benches agree and settle alone (review G11, G12): their Python tests, in
+# seconds (the model against itself with its pumps scaled needs pllsim: built first). make model-test
+# runs them too, with the rest of the model's tests.
+.PHONY: judge-test
+judge-test: model
+	python3 -m unittest tests/model/test_measure.py tests/model/test_settle.py

@@ -392,7 +392,8 @@ namespace pllsim {
 // agree_run: the model's run from the deck's state at one REF edge (time 0 here): the codes, VC,
 //   VZ and the phase error there; the logic warm-started as rtl/alpcap_cosim.sv shows it to the
 //   deck (bias on, presets off, ACQ on; the retrim off); REF steps by `step` s from its edge
-//   `k_step` on; `t_end` in all; and the same run without the step. The phase error of each REF
+//   `k_step` on; `t_end` in all; and the same run without the step; with lock_mode 1, ACQ low
+//   throughout (the deck's lock-mode run drives its ACQ pin low). The phase error of each REF
 //   edge (DIV's arrival at the detector less REF's) goes to DIR/agree_model.txt, one line an edge:
 //   index, time, phase error with the step, without it (s).
 int agree_codes(const Params& p) {
@@ -521,6 +522,7 @@ static std::vector<Record> agree_once(const Params& p, const AgreeStart& a, bool
   e.in.rst_n = true;
   e.in.start = true;
   e.warm_mask = true;
+  e.force_lock_mode = a.lock_mode != 0;
   if (with_step) {
     e.ref_step_from = a.k_step;
     e.ref_step = a.step;

@@ -39,6 +39,7 @@ struct AgreeStart {
   double vc = 0.35, vz = 0.35, pe0 = 0;  // the deck's state at its REF edge taken as t = 0
   double step = 100e-12, t_end = 100e-9;
   long k_step = 5;
+  int lock_mode = 0;  // 1: ACQ low throughout (Engine::force_lock_mode), as the deck's ACQ pin
 };
 int agree_codes(const Params& p);
 int lock_codes(const Params& p);  // make lock-codes: the codes of a searched lock at N = 16, fine trim settled

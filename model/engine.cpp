@@ -43,6 +43,7 @@ LogicOut Engine::read_logic() {
       o.fine = in.fine_set;
     }
   }
+  if (force_lock_mode) o.acq = false;
   return o;
 }
 

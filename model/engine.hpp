@@ -61,6 +61,9 @@ class Engine {
   // reaches TRACK, its outputs read as the running state it then enters (bias on, presets off,
   // pump 3 on, ACQ on, the manual codes, M = NINT). Set before the first edge.
   bool warm_mask = false;
+  // ACQ read as low whatever the logic gives (the bench agree's lock-mode run, whose deck drives the
+  // ACQ pin low from the release of its hold): the pumps in lock mode throughout, no mode change.
+  bool force_lock_mode = false;
   // Starts the run (at t = 0, before the first edge) from another simulator's state: VC, VZ and
   // the phase error pe0 of REF's edge at t = 0 (DIV's arrival at the detector less REF's).
   void start_state(double vc, double vz, double pe0);

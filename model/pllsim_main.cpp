@@ -83,7 +83,7 @@ int main(int argc, char** argv) {
     if (argc == 3 && cmd == "lock-codes") return lock_codes(load(argv[2]));
     if (argc == 6 && cmd == "osc-vc") return osc_vc(load(argv[2]), std::stoi(argv[3]), std::stoi(argv[4]), std::stod(argv[5]));
     if (argc == 5 && cmd == "agree-run") {
-      // START: "key value" lines: band coarse ip ts tz fine vc vz pe0 step k_step t_end
+      // START: "key value" lines: band coarse ip ts tz fine vc vz pe0 step k_step t_end [lock_mode]
       std::ifstream in(argv[4]);
       if (!in) throw std::runtime_error(std::string("cannot read ") + argv[4]);
       AgreeStart a;
@@ -98,9 +98,11 @@ int main(int argc, char** argv) {
         else if (k == "vc") a.vc = v; else if (k == "vz") a.vz = v; else if (k == "pe0") a.pe0 = v;
         else if (k == "step") a.step = v; else if (k == "k_step") a.k_step = long(v);
         else if (k == "t_end") a.t_end = v;
+        else if (k == "lock_mode") a.lock_mode = int(v);
         else throw std::runtime_error("agree-run: unknown key " + k);
       }
-      if (n != 12) throw std::runtime_error("agree-run: START needs 12 keys, read " + std::to_string(n));
+      // the 12 keys, and lock_mode (optional: 0, acquisition as the logic gives it)
+      if (n != 12 && n != 13) throw std::runtime_error("agree-run: START needs 12 keys (13 with lock_mode), read " + std::to_string(n));
       return agree_run(load(argv[2]), argv[3], a);
     }
     if ((argc == 3 || argc == 4) && (cmd == "model" || cmd == "logic")) {

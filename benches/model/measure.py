@@ -988,6 +988,7 @@ AGREE_T_REL = 7.5e-9        # the hold ends 0.3 ns after the first REF edge from
 AGREE_K0_AFTER = 1          # pllsim starts at the first REF edge after the hold's release
 AGREE_K_STEP_AFTER = 2      # the first delayed REF edge: K_STEP = K0 + 2
 AGREE_N_CMP = 10            # REF edges compared from the step on (40 ns)
+AGREE_N_CMP_LOCK = 8        # in lock mode (32 ns: the gain shows in the first edges' slope; the deck's cost)
 AGREE_TSTOP_MAX = 150e-9    # the brief's limit for the whole deck
 AGREE_GRID = [-45e-3, -30e-3, -15e-3, 0.0, 15e-3, 30e-3, 45e-3]   # osc_agree's VC levels about the lock
 AGREE_FREQ = 16 * 250e6
@@ -1127,7 +1128,7 @@ def agree_tmax(corner):
     return by_corner({"tt": 5.0, "ss": 5.0, "ff": 2.0}, corner, "agree_tmax")
 
 
-def agree_deck(r, c, name, tref0, t_hold, tstop, ic, k_step=None):
+def agree_deck(r, c, name, tref0, t_hold, tstop, ic, k_step=None, acq_low_from=None):
     """The whole transistor deck (spice/alpcap.sp with every block, the logic through d_cosim as
     benches/logic_cosim.inc hooks it up), from power-up (uic) with the bias, pumps and filter at
     their operating point (ic) and VC and VZ at c['vc'], c['vz']; REF's edges from tref0, AGREE_STEP
@@ -1135,7 +1136,10 @@ def agree_deck(r, c, name, tref0, t_hold, tstop, ic, k_step=None):
     200 ohm, so pump 1's legs (and pump 2's, with ACQ) are on against each other whatever the
     detector does while the divider starts (from power-up it rises at 0, 1.0, 2.2, 4.6 ns at tt:
     doc/failures/model-agree-start.md), as lock_tt holds its loop. Solver settings and the code
-    bits' 2 kohm are lock_tt's (benches/loop_tt.inc: the settings that ran its whole 450 ns)."""
+    bits' 2 kohm are lock_tt's (benches/loop_tt.inc: the settings that ran its whole 450 ns).
+    acq_low_from (s): the top's ACQ pin from the bench instead of the logic (a source through 100 ohm
+    and a kit buffer cell, as the logic's outputs reach it), high until then and low after (lock
+    mode); the logic's own ACQ then drives its buffer alone."""
     vdd = r.vdd
     ports = top_ports(r.netlist.path)
     code = {"B": c["band"], "K": c["coarse"], "P": c["ip"], "TS": c["ts"], "TZ": c["tz"], "F": c["fine"]}
@@ -1143,6 +1147,9 @@ def agree_deck(r, c, name, tref0, t_hold, tstop, ic, k_step=None):
              "EN3": "VDD", "ACQ": "ACQ", "W0": "0", "W1": "0", "CLKOUT": "CLKOUT", "DIVOUT": "DIVOUT",
              "WIN_N": "WIN_N", "WIN_W": "WIN_W", "EARLY": "EARLY", "VC": "VC", "VZ": "VZ", "VDD": "VDD",
              "VSS": "0"}
+    acq_net = "ACQ"
+    if acq_low_from is not None:
+        fixed["ACQ"] = acq_net = "ACQP"
     nets, code_r, code_nets = [], [], {}
     for p in ports:
         u = p.upper()
@@ -1188,6 +1195,11 @@ def agree_deck(r, c, name, tref0, t_hold, tstop, ic, k_step=None):
              "Rhold holds FHOLD 200",
              "Virefs irefs 0 10.3", "Riref irefs IREF 1meg", "Cspine CLKOUT 0 {20f*cscale}",
              "* each code bit through 2 kohm from its rail, as lock_tt (a kit x1 cell's output resistance)"]
+    if acq_low_from is not None:
+        lines += ["* the ACQ pin from the bench: high, then low from the time given (lock mode), through 100 ohm",
+                  "* and a kit buffer cell as the logic's outputs (benches/logic_cosim.inc)",
+                  f"Vacqp acqp_s 0 PWL(0 {vdd} {acq_low_from:.6e} {vdd} {acq_low_from + 20e-12:.6e} 0)",
+                  "Racqp acqp_s acqp_d 100", "xb_acqp 0 VDD acqp_d ACQP HB1xp67_ASAP7_75t_R"]
     lines += code_r
     lines += ["xtop " + " ".join(nets) + " alpcap",
               ".model lg_logic d_cosim(simulation=\"ivlng\" delay=20e-12",
@@ -1201,8 +1213,8 @@ def agree_deck(r, c, name, tref0, t_hold, tstop, ic, k_step=None):
               "AGREE_SOLVER_LINE",
               f".tran {tmax:g}p {tstop:.4e} 0 {tmax:g}p uic"]
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "set xtrtol=7",
-            "save v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ)", "run", "rusage all",
-            f"wrdata {name}_deck.txt v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ)", f"echo {name}_done", ".endc"]
+            f"save v(REF) v(DIVOUT) v(VC) v(VZ) v({acq_net})", "run", "rusage all",
+            f"wrdata {name}_deck.txt v(REF) v(DIVOUT) v(VC) v(VZ) v({acq_net})", f"echo {name}_done", ".endc"]
     # A stop "Timestep too small" repeats the deck with AGREE_SOLVER's next setting (the stopped log
     # kept as NAME_stopped.log, NAME_stopped2.log ...); any other stop, or the last setting's, fails.
     text = "\n".join(lines + ctrl)
@@ -1473,30 +1485,72 @@ def agree_main(r, params, pllsim):
     print(f"agree: REF from {tref0 * 1e9:.3f} ns, the hold ends at {t_hold * 1e9:.3f} ns; pllsim starts at edge {k0}, "
           f"the step at edge {k_step}, the run ends at {tstop * 1e9:.2f} ns")
     # (the bias, pumps and filter's operating point again, at the moved start: agree_op, a few seconds)
-    rows, _ = agree_deck(r, start, "agree", tref0, t_hold, tstop, None, k_step=k_step)
+    rows, ic = agree_deck(r, start, "agree", tref0, t_hold, tstop, None, k_step=k_step)
+    acq, worst, pure = agree_compare(r, c, pllsim, pa, rows, k0, k_step, k_last, tstop, delta, "acquisition mode", "agree")
+    # lock mode (G11): the same deck from the same start, its ACQ pin driven low from 1 ns after the
+    # hold's release (between two REF edges, the pumps idle) instead of by the logic, and pllsim with
+    # ACQ low throughout from the deck's state at edge K0 (pllsim agree-run's lock_mode): a clean step
+    # in lock mode (a second step after the first one's comparison would carry the acquisition step's
+    # remainder into lock mode: with the model as the deck at 1.3 times the gain its figure read 18 %
+    # instead of 31 %). AGREE_N_CMP_LOCK edges compared (the cost: agree-cost in doc/failures/).
+    k_last_l = k_step + AGREE_N_CMP_LOCK - 1
+    tstop_l = tref0 + k_last_l * T_REF + AGREE_STEP + 1e-9
+    print(f"agree: lock mode: the same start, ACQ low from {(t_hold + 1e-9) * 1e9:.3f} ns; the step at edge {k_step}, "
+          f"the run ends at {tstop_l * 1e9:.2f} ns")
+    rows_l, _ = agree_deck(r, start, "agree_lock", tref0, t_hold, tstop_l, ic, k_step=k_step, acq_low_from=t_hold + 1e-9)
+    lock, worst_l, pure_l = agree_compare(r, c, pllsim, pa, rows_l, k0, k_step, k_last_l, tstop_l, delta, "lock mode",
+                                          "agree_lock")
+    decks = ("agree_op", "osc_agree", "agree_pre", "agree_pre_stopped", "agree_stopped", "agree", "agree_lock_stopped",
+             "agree_lock")
+    t_agree = sum(r.times.get(k, 0.0) for k in decks)
+    print(f"agree: whole-deck ns {r.sim_ns:.1f}; agree decks {t_agree:.0f} s (whole deck: acquisition {r.times['agree']:.0f} s, "
+          f"lock mode {r.times['agree_lock']:.0f} s), all decks {sum(r.times.values()):.0f} s")
+    print(f"step_shape_pct = {worst / AGREE_STEP * 100:.6g}")
+    print(f"lock_shape_pct = {worst_l / AGREE_STEP * 100:.6g}")
+    print(f"acq_gain_deck_per_us = {acq['g_deck'] * 1e-6:.6g}")
+    print(f"acq_gain_model_per_us = {acq['g_model'] * 1e-6:.6g}")
+    print(f"acq_gain_error_pct = {acq['gain_error_pct']:.6g}")
+    print(f"lock_gain_deck_per_us = {lock['g_deck'] * 1e-6:.6g}")
+    print(f"lock_gain_model_per_us = {lock['g_model'] * 1e-6:.6g}")
+    print(f"lock_gain_error_pct = {lock['gain_error_pct']:.6g}")
+    print(f"agree_lock_deck_s = {r.times['agree_lock']:.1f}")
+    print(f"step_error_pct = {max(acq['gain_error_pct'], lock['gain_error_pct']):.6g}")
+
+
+def agree_compare(r, c, pllsim, pa, rows, k0, k_step, k_last, tstop, delta, mode, tag):
+    """One deck's step against pllsim's from the deck's state at edge k0 (lock mode when tag names the
+    lock-mode deck: pllsim's lock_mode, and the deck's ACQ pin checked low from k0 on). Writes
+    TAG_start.txt, pllsim's output in TAG_model/ and TAG_compare.txt (plot_agree's input); prints each
+    edge; returns agree_judge's dict, the largest difference of the responses and the largest against
+    the model's with-less-without response (s)."""
+    lock = tag == "agree_lock"
     t = [x[0] for x in rows]
     pe = phase_errors(t, [x[1] for x in rows], [x[2] for x in rows], r.vdd)
     if len(pe) <= k_last:
-        fail(f"agree: only {len(pe)} REF edges in the deck, not {k_last + 1}")
+        fail(f"agree: {mode}: only {len(pe)} REF edges in the deck, not {k_last + 1}")
     for k in range(k0, k_last + 1):
         if pe[k][1] is None:
-            fail(f"agree: no DIV edge near REF's edge {k} in the deck")
+            fail(f"agree: {mode}: no DIV edge near REF's edge {k} in the deck")
     tr0, pe0 = pe[k0]
     i0 = min(range(len(t)), key=lambda i: abs(t[i] - tr0))
     vc0, vz0 = rows[i0][3], rows[i0][4]
-    start_f = os.path.join(r.dir, "agree_start.txt")
+    if lock and max(x[5] for x in rows if x[0] >= tr0) > r.vdd / 2:
+        fail(f"agree: {mode}: the deck's ACQ pin is not low from edge {k0} on")
+    start_f = os.path.join(r.dir, f"{tag}_start.txt")
     with open(start_f, "w") as f:
         for k in ("band", "coarse", "ip", "ts", "tz", "fine"):
             f.write(f"{k} {c[k]}\n")
         f.write(f"vc {vc0 + delta:.6g}\nvz {vz0 + delta:.6g}\npe0 {pe0:.6g}\nstep {AGREE_STEP:.6g}\n"
-                f"k_step {k_step - k0}\nt_end {tstop - tr0 + 2 * T_REF:.6g}\n")
-    print(f"agree: the deck at edge {k0} ({tr0 * 1e9:.3f} ns): VC {vc0:.5f} V, VZ {vz0:.5f} V, phase error "
+                f"k_step {k_step - k0}\nt_end {tstop - tr0 + 2 * T_REF:.6g}\n" + ("lock_mode 1\n" if lock else ""))
+    print(f"agree: {mode}: the deck at edge {k0} ({tr0 * 1e9:.3f} ns): VC {vc0:.5f} V, VZ {vz0:.5f} V, phase error "
           f"{pe0 * 1e12:.2f} ps; pllsim starts at VC {vc0 + delta:.5f} V, VZ {vz0 + delta:.5f} V")
-    rc = subprocess.call([pllsim, "agree-run", pa, r.dir, start_f])
+    mdir = os.path.join(r.dir, f"{tag}_model")
+    os.makedirs(mdir, exist_ok=True)
+    rc = subprocess.call([pllsim, "agree-run", pa, mdir, start_f])
     if rc != 0:
-        fail(f"pllsim agree-run exited with {rc}")
+        fail(f"pllsim agree-run exited with {rc} ({mode})")
     model, nostep = {}, {}
-    with open(os.path.join(r.dir, "agree_model.txt")) as fh:
+    with open(os.path.join(mdir, "agree_model.txt")) as fh:
         for line in fh:
             if line.startswith("#"):
                 continue
@@ -1505,42 +1559,39 @@ def agree_main(r, params, pllsim):
             nostep[int(k) + k0] = float(e_none)
     for k in range(k0, k_last + 1):
         if k not in model:
-            fail(f"agree: REF edge {k} has no phase error in the model")
-    print("agree: REF edge, phase error (ps): deck, model with the step, model without it")
+            fail(f"agree: {mode}: REF edge {k} has no phase error in the model")
+    if lock:
+        # pllsim's own record: ACQ low at every edge (column acq of agree_model_wave.txt)
+        with open(os.path.join(mdir, "agree_model_wave.txt")) as fh:
+            acqs = [int(l.split()[6]) for l in fh if l.strip() and not l.startswith("#")]
+        if not acqs or any(acqs):
+            fail(f"agree: {mode}: pllsim's ACQ is not low throughout ({len(acqs)} records)")
+    print(f"agree: {mode}: REF edge, phase error (ps): deck, model with the step, model without it")
     for k in range(k0, k_step):
         print(f"agree: {k:3d} {pe[k][1] * 1e12:9.2f} {model[k] * 1e12:9.2f} {nostep[k] * 1e12:9.2f}")
     base_d, base_m = pe[k_step - 1][1], model[k_step - 1]
     worst, pure = 0.0, 0.0
-    cmp_lines = ["# bench agree: REF edge, its time in the deck (s), the deck's response to the step, the model's (s)"]
-    print("agree: REF edge, deck phase error (ps), deck's response, model's response, difference (ps)")
+    cmp_lines = [f"# bench agree, {mode}: REF edge, its time in the deck (s), the deck's response to the step, the model's (s)"]
+    print(f"agree: {mode}: REF edge, deck phase error (ps), deck's response, model's response, difference (ps)")
     for k in range(k_step, k_last + 1):
         h, g = pe[k][1] - base_d, model[k] - base_m
         cmp_lines.append(f"{k} {pe[k][0]:.6e} {h:.6e} {g:.6e}")
         print(f"agree: {k:3d} {pe[k][1] * 1e12:9.2f} {h * 1e12:9.2f} {g * 1e12:9.2f} {(h - g) * 1e12:9.2f}")
         worst = max(worst, abs(h - g))
         pure = max(pure, abs(h - (model[k] - nostep[k])))
-    with open(os.path.join(r.dir, "agree_compare.txt"), "w") as f:
+    with open(os.path.join(r.dir, f"{tag}_compare.txt"), "w") as f:
         f.write("\n".join(cmp_lines) + "\n")
-    decks = ("agree_op", "osc_agree", "agree_pre", "agree_pre_stopped", "agree_stopped", "agree")
-    t_agree = sum(r.times.get(k, 0.0) for k in decks)
-    print(f"agree: {AGREE_N_CMP} REF edges compared from the step on; whole-deck ns "
-          f"{r.sim_ns:.1f}; agree decks {t_agree:.0f} s (whole deck {r.times['agree']:.0f} s), all decks "
-          f"{sum(r.times.values()):.0f} s")
     # for the record: against the model's step response alone (with the step less without it), which
     # leaves out the model's own drift from the deck's state but keeps the deck's
-    print(f"agree: against the model's run with the step less its run without it: {pure / AGREE_STEP * 100:.3g} % of the step")
+    print(f"agree: {mode}: {k_last - k_step + 1} REF edges compared from the step on; largest difference "
+          f"{worst / AGREE_STEP * 100:.3g} % of the step, against the model's run with the step less its run without "
+          f"it {pure / AGREE_STEP * 100:.3g} %")
     # the figure judged (G11): the loop's gain as each response shows it, 2 zeta wn of the fitted
-    # phase-step response (the definition above agree's constants); the largest difference of the two
-    # responses is kept for the record only
+    # phase-step response (the definition above agree's constants)
     tk = [(k - k_step) * T_REF for k in range(k_step, k_last + 1)]
     hd = [pe[k][1] - base_d for k in range(k_step, k_last + 1)]
     hm = [model[k] - base_m for k in range(k_step, k_last + 1)]
-    acq = agree_judge(tk, hd, hm, AGREE_STEP, "acquisition mode")
-    print(f"step_shape_pct = {worst / AGREE_STEP * 100:.6g}")
-    print(f"acq_gain_deck_per_us = {acq['g_deck'] * 1e-6:.6g}")
-    print(f"acq_gain_model_per_us = {acq['g_model'] * 1e-6:.6g}")
-    print(f"step_error_pct = {acq['gain_error_pct']:.6g}")
-
+    return agree_judge(tk, hd, hm, AGREE_STEP, mode), worst, pure
 
 # ---------------------------------------------------------------------------------------------
 # lock codes: what the logic's calibration gives at tt, for lock_tt's start (make lock-codes)

@@ -831,7 +831,7 @@ def judge_g12(name, nint, nfrac, pe, div_e, osc_e, t_div, acq_off, poles, tau, f
     held = abs(e_inf)
     sig = FINE_INFO.get("fine_se_ps")
     held2 = held + 2 * (sig if sig is not None else 0.0) * 1e-12
-    ok = all(flag_levels) and held2 <= NARROW_INT * 1e12
+    ok = all(flag_levels) and held2 <= NARROW_INT
     # the old rule on the residue's last JUDGE_CYCLES (for the record)
     last = res[-JUDGE_CYCLES:]
     n = len(last)
@@ -839,7 +839,7 @@ def judge_g12(name, nint, nfrac, pe, div_e, osc_e, t_div, acq_off, poles, tau, f
     slope = sum((x - mt) * (y - mp) for x, y in last) / sum((x - mt) ** 2 for x, _ in last)
     out.update({
         pre + "residue_mean_ps": mp * 1e12,
-        pre + "residue_drift_ps_per_us": slope * 1e6 * 1e12,
+        pre + "residue_drift_ps_per_us": slope * 1e12 * 1e-6,
         pre + "residue_mean_plus_tail_ps": (abs(mp) + abs(slope) * tau) * 1e12,
         pre + "fit_points": len(ee),
         pre + "fit_e_inf_ps": e_inf * 1e12,
