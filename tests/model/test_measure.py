@@ -260,13 +260,14 @@ def scaled_params(src, k, dst):
         fh.write("".join(out))
 
 
-def pllsim_step(params, d):
+def pllsim_step(params, d, lock=False):
     """pllsim agree-run's response to a 100 ps REF step from lock (plan's loop, band 16, VC = VZ at
-    4 GHz), at the bench's 10 edges from the step on: the phase error less the one before the step."""
+    4 GHz), at the bench's 10 edges from the step on: the phase error less the one before the step.
+    lock: ACQ low throughout (lock_mode 1), and pllsim's record must show it low at every edge."""
     start = os.path.join(d, "start.txt")
     with open(start, "w") as fh:
         fh.write("band 16\ncoarse 0\nip 16\nts 128\ntz 128\nfine 256\nvc 0.35\nvz 0.35\npe0 0\n"
-                 "step 1e-10\nk_step 2\nt_end 56e-9\n")
+                 "step 1e-10\nk_step 2\nt_end 56e-9\n" + ("lock_mode 1\n" if lock else ""))
     import subprocess
     rc = subprocess.call([PLLSIM, "agree-run", params, d, start], stdout=subprocess.DEVNULL)
     if rc != 0:
@@ -277,6 +278,10 @@ def pllsim_step(params, d):
             if not line.startswith("#"):
                 k, _, a, _ = line.split()
                 e[int(k)] = float(a)
+    with open(os.path.join(d, "agree_model_wave.txt")) as fh:
+        acq = [int(l.split()[6]) for l in fh if l.strip() and not l.startswith("#")]
+    if len(acq) < 12 or any(x != (0 if lock else 1) for x in acq):
+        raise AssertionError(f"pllsim's ACQ is not {'low' if lock else 'high'} throughout: {acq}")
     return [e[k] - e[1] for k in range(2, 12)]
 
 
@@ -290,23 +295,46 @@ class TestAgreeModelAgainstItself(unittest.TestCase):
         if not os.access(PLLSIM, os.X_OK):
             raise AssertionError(f"{PLLSIM} is not built (make -f model/Makefile pllsim)")
         cls.tmp = tempfile.TemporaryDirectory()
-        cls.resp = {}
+        cls.resp, cls.lock = {}, {}
         for k in (1.0, 1.1, 1 / 1.1, 1.3, 1 / 1.3):
             d = os.path.join(cls.tmp.name, f"x{k:.4f}")
             os.makedirs(d)
             p = os.path.join(d, "params.txt")
             scaled_params(PLAN, k, p)
             cls.resp[k] = pllsim_step(p, d)
+            os.makedirs(d + "_lock")
+            cls.lock[k] = pllsim_step(p, d + "_lock", lock=True)
 
     @classmethod
     def tearDownClass(cls):
         cls.tmp.cleanup()
 
-    def judge(self, deck, model):
+    def judge(self, deck, model, n=10):
         import contextlib
         import io
         with contextlib.redirect_stdout(io.StringIO()):
-            return m.agree_judge(T_CMP, deck, model, 100e-12, "test")["gain_error_pct"]
+            return m.agree_judge(T_CMP[:n], deck[:n], model[:n], 100e-12, "test")["gain_error_pct"]
+
+    def test_lock_mode_gain_errors_both_orders(self):
+        # lock mode over the bench's AGREE_N_CMP_LOCK edges: the same verdicts
+        n, base = m.AGREE_N_CMP_LOCK, self.lock[1.0]
+        self.assertLess(self.judge(base, base, n), 0.01)
+        for k in (1.3, 1 / 1.3):
+            self.assertGreater(self.judge(self.lock[k], base, n), 20.0, f"x{k:.3f} as the deck, lock mode")
+            self.assertGreater(self.judge(base, self.lock[k], n), 20.0, f"x{k:.3f} as the model, lock mode")
+        for k in (1.1, 1 / 1.1):
+            self.assertLess(self.judge(self.lock[k], base, n), 20.0, f"x{k:.3f} as the deck, lock mode")
+            self.assertLess(self.judge(base, self.lock[k], n), 20.0, f"x{k:.3f} as the model, lock mode")
+
+    def test_lock_mode_is_slower_than_acquisition(self):
+        # the locked loop's gain is several times below the acquisition loop's (pump 1's large leg
+        # and pump 2 off): a run left in acquisition would show here
+        import contextlib
+        import io
+        with contextlib.redirect_stdout(io.StringIO()):
+            ga = m.agree_judge(T_CMP, self.resp[1.0], self.resp[1.0], 100e-12, "t")["g_deck"]
+            gl = m.agree_judge(T_CMP, self.lock[1.0], self.lock[1.0], 100e-12, "t")["g_deck"]
+        self.assertGreater(ga / gl, 2.5)
 
     def test_itself_agrees(self):
         self.assertLess(self.judge(self.resp[1.0], self.resp[1.0]), 0.01)
