@@ -989,6 +989,12 @@ AGREE_K0_AFTER = 1          # pllsim starts at the first REF edge after the hold
 AGREE_K_STEP_AFTER = 2      # the first delayed REF edge: K_STEP = K0 + 2
 AGREE_N_CMP = 10            # REF edges compared from the step on (40 ns)
 AGREE_N_CMP_LOCK = 8        # in lock mode (32 ns: the gain shows in the first edges' slope; the deck's cost)
+# The lock-mode deck's ACQ pin falls this long before the hold's release (inside the hold, 5.1 ns at
+# tt): the mode change's own transient (the pumps' dumps and the bias after the large leg and pump 2
+# switch off) settles before pllsim takes the deck's state. Falling 1 ns after the release instead
+# (tt, 2300f7a, 2026-12-21), the deck drifted -0.5 ps a cycle from that state where pllsim drifted
+# +0.3, and the lock-mode figure read 26.1 %; from 5.0 ns (a copy of that deck) 7.65 %.
+AGREE_ACQ_LEAD = 3.5e-9
 AGREE_TSTOP_MAX = 150e-9    # the brief's limit for the whole deck
 AGREE_GRID = [-45e-3, -30e-3, -15e-3, 0.0, 15e-3, 30e-3, 45e-3]   # osc_agree's VC levels about the lock
 AGREE_FREQ = 16 * 250e6
@@ -1487,17 +1493,18 @@ def agree_main(r, params, pllsim):
     # (the bias, pumps and filter's operating point again, at the moved start: agree_op, a few seconds)
     rows, ic = agree_deck(r, start, "agree", tref0, t_hold, tstop, None, k_step=k_step)
     acq, worst, pure = agree_compare(r, c, pllsim, pa, rows, k0, k_step, k_last, tstop, delta, "acquisition mode", "agree")
-    # lock mode (G11): the same deck from the same start, its ACQ pin driven low from 1 ns after the
-    # hold's release (between two REF edges, the pumps idle) instead of by the logic, and pllsim with
-    # ACQ low throughout from the deck's state at edge K0 (pllsim agree-run's lock_mode): a clean step
-    # in lock mode (a second step after the first one's comparison would carry the acquisition step's
-    # remainder into lock mode: with the model as the deck at 1.3 times the gain its figure read 18 %
-    # instead of 31 %). AGREE_N_CMP_LOCK edges compared (the cost: agree-cost in doc/failures/).
+    # lock mode (G11): the same deck from the same start, its ACQ pin driven low AGREE_ACQ_LEAD before
+    # the hold's release (inside the hold) instead of by the logic, and pllsim with ACQ low throughout
+    # from the deck's state at edge K0 (pllsim agree-run's lock_mode): a clean step in lock mode (a
+    # second step after the first one's comparison would carry the acquisition step's remainder into
+    # lock mode: with the model as the deck at 1.3 times the gain its figure read 18 % instead of 31 %).
+    # AGREE_N_CMP_LOCK edges compared (the cost: doc/failures/model-agree-gain-blind.md).
     k_last_l = k_step + AGREE_N_CMP_LOCK - 1
     tstop_l = tref0 + k_last_l * T_REF + AGREE_STEP + 1e-9
-    print(f"agree: lock mode: the same start, ACQ low from {(t_hold + 1e-9) * 1e9:.3f} ns; the step at edge {k_step}, "
+    t_acq = t_hold - AGREE_ACQ_LEAD
+    print(f"agree: lock mode: the same start, ACQ low from {t_acq * 1e9:.3f} ns; the step at edge {k_step}, "
           f"the run ends at {tstop_l * 1e9:.2f} ns")
-    rows_l, _ = agree_deck(r, start, "agree_lock", tref0, t_hold, tstop_l, ic, k_step=k_step, acq_low_from=t_hold + 1e-9)
+    rows_l, _ = agree_deck(r, start, "agree_lock", tref0, t_hold, tstop_l, ic, k_step=k_step, acq_low_from=t_acq)
     lock, worst_l, pure_l = agree_compare(r, c, pllsim, pa, rows_l, k0, k_step, k_last_l, tstop_l, delta, "lock mode",
                                           "agree_lock")
     decks = ("agree_op", "osc_agree", "agree_pre", "agree_pre_stopped", "agree_stopped", "agree", "agree_lock_stopped",

@@ -776,9 +776,13 @@ def judge(r, case, model, tau, wave, t_stop, poles=None):
     last8 = ", ".join("%.1f" % (p * 1e12) for p in last[-8:])
     print(f"{name}: phase error over the last 8 cycles (ps): {last8}")
     if poles is not None:
-        out.update(judge_g12(name, nint, nfrac, pe, div_e, osc_e, t_div, acq_off, poles, tau,
-                             flag_levels=(lock_low_last(t, lock, h, t_win), acq_high_last(t, acq, h, t_win),
-                                          all(wn_at))))
+        try:
+            out.update(judge_g12(name, nint, nfrac, pe, div_e, osc_e, t_div, acq_off, poles, tau,
+                                 flag_levels=(lock_low_last(t, lock, h, t_win), acq_high_last(t, acq, h, t_win),
+                                              all(wn_at))))
+        except SystemExit:
+            out[pre + "honest_flag"] = 0
+            print(f"{name}: G12's judgement could not run (the line before says why): {pre}honest_flag = 0")
     return out, pe
 
 
@@ -1082,13 +1086,21 @@ def main():
         codes = (coarse, band, 16, 0x80, 0x80, fine)
         # the locked loop's two poles at these codes (review G12): crossover wc = KVCO Rz I1 / N and
         # zero wz = (1 - B) / (Rz Cz), from pump 1's and pump 3's lock-mode currents at the lock's VC
+        # (G12's judgement is printed beside lock_flag: should it not run, honest_flag is 0 and the
+        # rows' figures stand as before)
         vc_lk = vc_of_f(vcs, fs, f_tgt)
-        lg = lock_gain(r, codes, vc_lk, vcs, fs)
-        wc = lg["kvco"] * lf["rz_ohm"] * lg["i1"] / n_tot
-        wz = (1 - lg["b"]) / (lf["rz_ohm"] * lf["cz_f"])
-        print(f"{name}: lock mode at VC {vc_lk:.4f} V: pump 1 {lg['i1'] * 1e6:.3f} uA (UP {lg['i_up'] * 1e6:.3f}, "
-              f"DN {-lg['i_dn'] * 1e6:.3f}), pump 3 against it B = {lg['b']:.4f}, KVCO {lg['kvco'] / 1e9:.4f} GHz/V: "
-              f"wc {wc / 1e6:.3f} /us ({wc / 2 / math.pi / 1e6:.3f} MHz), wz {wz / 1e6:.4f} /us (1/wz {1e9 / wz:.0f} ns)")
+        try:
+            lg = lock_gain(r, codes, vc_lk, vcs, fs)
+            wc = lg["kvco"] * lf["rz_ohm"] * lg["i1"] / n_tot
+            wz = (1 - lg["b"]) / (lf["rz_ohm"] * lf["cz_f"])
+            poles = (wc, wz)
+            print(f"{name}: lock mode at VC {vc_lk:.4f} V: pump 1 {lg['i1'] * 1e6:.3f} uA (UP {lg['i_up'] * 1e6:.3f}, "
+                  f"DN {-lg['i_dn'] * 1e6:.3f}), pump 3 against it B = {lg['b']:.4f}, KVCO {lg['kvco'] / 1e9:.4f} GHz/V: "
+                  f"wc {wc / 1e6:.3f} /us ({wc / 2 / math.pi / 1e6:.3f} MHz), wz {wz / 1e6:.4f} /us (1/wz {1e9 / wz:.0f} ns)")
+        except SystemExit:
+            poles, lg = None, None
+            print(f"{name}: the lock-mode poles could not be measured (lock_gain): G12's judgement does not run, "
+                  f"{name}_honest_flag = 0")
         ics = rest_deck(r, f"rest_{name}", codes, 1 if nfrac else 0, vc0)
         # RST_N's release half an osc period before an oscillator edge (the half-rate d_osc with
         # init_phase 0 has an edge at each k / f0 while VC stays at VC0); DIV's first rise M edges
@@ -1138,10 +1150,13 @@ def main():
         if not m_end:
             fail(f"{name}: the run's end time is not in its log")
         t_end = float(m_end.group(1))
-        out, pe = judge(r, case, model, tau, os.path.join(r.dir, f"{name}_wave.txt"), t_end, poles=(wc, wz))
-        out[f"{name}_wc_per_us"] = wc / 1e6
-        out[f"{name}_wz_per_us"] = wz / 1e6
-        out[f"{name}_pump3_ratio"] = lg["b"]
+        out, pe = judge(r, case, model, tau, os.path.join(r.dir, f"{name}_wave.txt"), t_end, poles=poles)
+        if poles is not None:
+            out[f"{name}_wc_per_us"] = poles[0] / 1e6
+            out[f"{name}_wz_per_us"] = poles[1] / 1e6
+            out[f"{name}_pump3_ratio"] = lg["b"]
+        else:
+            out[f"{name}_honest_flag"] = 0
         print(f"{name}: start {f0 / 1e9:.6f} GHz ({dfrac * 100:+.1f} %), VC0 = VZ0 = {vc0:.4f} V, REF's first "
               f"edge {t_ref1 * 1e9:.3f} ns; ran {t_end * 1e9:.0f} ns (cap {t_stop * 1e9:.0f}) in {wall:.0f} s "
               f"({npts.group(1) if npts else '?'} time points)")

@@ -1,0 +1,43 @@
+# agree: the figure could not fail a gain error, and lock mode was never compared (review G11)
+
+What failed: the row agreement judged the largest difference of the two phase-step responses (whole
+transistor deck against pllsim) in % of the 100 ps step. A gain error only moves the decay in time,
+so that figure barely sees it: the model against itself with its pump currents scaled, on the plan's
+loop (tests/cases/params_plan.txt, pllsim agree-run, the bench's 10 edges), read under 20 % at x1.3
+(test_the_old_figure_passed_a_gain_error); the review measured x1.5 at 19.3 %. And every agree run
+kept ACQ on, so the lock-mode model that the bandwidth, margin and lock-time rows use was never
+compared with the transistors.
+
+Cause: the difference of two decaying responses whose rates differ by 30 % peaks at a fraction of
+the step (the slower one is behind by at most about a tenth of it); a figure that moves with the
+gain itself is needed. omega_n and zeta alone move only with the square root of the gain.
+
+Fix (benches/model/measure.py, agree_fit, agree_judge, agree_compare):
+- The figure is each side's 2 zeta omega_n, from the second-order type-2 phase-step response
+  exp(-zeta wn t)(cos wd t - zeta wn / wd sin wd t) fitted to its 10 (lock mode: 8) edges in least
+  squares; its slope at the step is 2 zeta wn, the proportional path's Ip Rz KVCO / N. step_error_pct
+  = (max(r, 1/r) - 1) x 100 for r the deck's over the model's, the worse of the two modes.
+- Lock mode: a second whole deck from the same start with its ACQ pin driven low from 1 ns after
+  the hold's release (a source, 100 ohm and a kit buffer cell, as the logic's outputs reach the pin),
+  and pllsim with ACQ read low throughout (agree-run's lock_mode, Engine::force_lock_mode); the
+  bench checks the deck's ACQ pin and pllsim's record.
+- The model against itself (tests/model/test_measure.py, pllsim on the plan's loop, both orders):
+
+| pumps scaled | acquisition, 10 edges | lock mode, 8 edges |
+|---|---|---|
+| x1.1, x1/1.1 | 11.6, 11.4 % | 10.3, 10.3 % |
+| x1.3, x1/1.3 | 35.7, 34.2 % | 31.1, 30.9 % |
+
+Attempt that failed: a second step in lock mode in the same deck, after the acquisition step's 10
+edges (ACQ off at edge 16 from pllsim's start: its warm-started logic reaches TRACK at edge 15, so
+that is the earliest; edge 18 the step). The acquisition step's remainder goes on in lock mode and
+dominates the second response: the model as the deck at x1.3 read 10 % on the raw responses, and
+17.9 % with the remainder taken out by the model's own run without the second step (the deck's
+remainder is not the model's). A clean step in its own deck is the fix above.
+
+Runs (bench agree, schematic, the deck against pllsim; figures in the report of this change and in
+doc/results.md after the next whole run):
+- tt, e5247bd (the figure before, 2026-12-21): old figure 7.81 %; the new fit on its responses
+  (acquisition only): deck 53.1 /us, model 48.3 /us, 9.9 %.
+- ss, d96936d (acquisition only, 2026-12-21): deck 62.2 /us, model 58.6 /us, 6.18 %; old figure
+  6.75 %.
