@@ -971,6 +971,8 @@ def write_params(path, r, lf, pumps, osc, pfd):
 # oscillator: the model's VC for the frequency the deck runs at) and runs with the step. Each side's
 # response to the step is its phase error (DIV's arrival at the detector less REF's) at each REF edge
 # from K_STEP on, less its own at edge K_STEP - 1.
+# Both responses are to the step alone: pllsim's with-step run less its run without the step, and the
+# deck's phase error less its own drift as pllsim follows it without the step (agree_compare).
 # The figure judged is the loop's gain as each response shows it: 2 zeta omega_n of the second-order
 # phase-step response fitted to it (agree_fit; for a type-2 loop e(t) = -step exp(-zeta wn t)
 # (cos wd t - zeta wn / wd sin wd t), whose slope at the step is 2 zeta wn x step: the proportional
@@ -1578,11 +1580,13 @@ def agree_compare(r, c, pllsim, pa, rows, k0, k_step, k_last, tstop, delta, mode
         print(f"agree: {k:3d} {pe[k][1] * 1e12:9.2f} {model[k] * 1e12:9.2f} {nostep[k] * 1e12:9.2f}")
     base_d, base_m = pe[k_step - 1][1], model[k_step - 1]
     worst, pure = 0.0, 0.0
-    cmp_lines = [f"# bench agree, {mode}: REF edge, its time in the deck (s), the deck's response to the step, the model's (s)"]
+    n0 = nostep[k_step - 1]
+    cmp_lines = [f"# bench agree, {mode}: REF edge, its time in the deck (s), the deck's response to the step, the model's (s),",
+                 "# each less the model's own drift without the step (the responses the figure is fitted to)"]
     print(f"agree: {mode}: REF edge, deck phase error (ps), deck's response, model's response, difference (ps)")
     for k in range(k_step, k_last + 1):
         h, g = pe[k][1] - base_d, model[k] - base_m
-        cmp_lines.append(f"{k} {pe[k][0]:.6e} {h:.6e} {g:.6e}")
+        cmp_lines.append(f"{k} {pe[k][0]:.6e} {h - (nostep[k] - n0):.6e} {g - (nostep[k] - n0):.6e}")
         print(f"agree: {k:3d} {pe[k][1] * 1e12:9.2f} {h * 1e12:9.2f} {g * 1e12:9.2f} {(h - g) * 1e12:9.2f}")
         worst = max(worst, abs(h - g))
         pure = max(pure, abs(h - (model[k] - nostep[k])))
@@ -1594,10 +1598,16 @@ def agree_compare(r, c, pllsim, pa, rows, k0, k_step, k_last, tstop, delta, mode
           f"{worst / AGREE_STEP * 100:.3g} % of the step, against the model's run with the step less its run without "
           f"it {pure / AGREE_STEP * 100:.3g} %")
     # the figure judged (G11): the loop's gain as each response shows it, 2 zeta wn of the fitted
-    # phase-step response (the definition above agree's constants)
+    # phase-step response (the definition above agree's constants), on the responses to the step
+    # alone: pllsim's run with the step less its run without it, and the deck's phase error less its
+    # own drift as pllsim (started from the deck's state) follows it without the step (in lock mode
+    # the drift from the start was as large as a quarter of the step's recovery over the 8 edges and
+    # moved pllsim's 2 zeta wn from 11.1 to 6.8 /us: tt, a copy of the lock-mode deck, 2026-12-21)
     tk = [(k - k_step) * T_REF for k in range(k_step, k_last + 1)]
-    hd = [pe[k][1] - base_d for k in range(k_step, k_last + 1)]
-    hm = [model[k] - base_m for k in range(k_step, k_last + 1)]
+    hd = [pe[k][1] - base_d - (nostep[k] - n0) for k in range(k_step, k_last + 1)]
+    hm = [model[k] - nostep[k] - (base_m - n0) for k in range(k_step, k_last + 1)]
+    print(f"agree: {mode}: the model's drift without the step over the compared edges "
+          f"{(nostep[k_last] - n0) * 1e12:+.2f} ps (taken out of both responses)")
     return agree_judge(tk, hd, hm, AGREE_STEP, mode), worst, pure
 
 # ---------------------------------------------------------------------------------------------
