@@ -259,3 +259,9 @@ model-plot-%:
 .PHONY: judge-test
 judge-test: model
 	python3 -m unittest tests/model/test_measure.py tests/model/test_settle.py
+
+# The lock-mode plot of one corner's agree run (make agree-lock-plot-tt after make agree-tt): the
+# responses to the step in lock mode (review G11), captioned as agree-plot's.
+agree-lock-plot-%:
+	/usr/bin/python3 benches/model/plot_agree.py $(BUILD)/signoff/alpcap.sim.agree/spec/agree/$*/agree_lock_compare.txt plots/agree_lock_$*.png \
+	  "bench agree, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): whole transistor deck (schematic) against pllsim (model) from the deck's state, 100 ps REF step, lock mode (ACQ pin low); lock_gain_error_pct = $$(sed -n 's/^lock_gain_error_pct = //p' $(BUILD)/signoff/alpcap.sim.agree/spec/agree/$*/command.log)"

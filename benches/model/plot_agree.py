@@ -4,9 +4,10 @@ deck and in pllsim (the change of the phase error that the step makes), each wit
 second-order response and 2 zeta wn (the row's figure: measure.py agree_fit, review G11), and their
 difference.
 
-Reads agree_compare.txt, which benches/model/measure.py writes into the bench's run folder (one
-line a REF edge: index, time, the deck's response, the model's, in s), and writes a small PNG
-captioned with what made it.
+Reads agree_compare.txt (acquisition) or agree_lock_compare.txt (lock mode), which
+benches/model/measure.py writes into the bench's run folder (one line a REF edge: index, time, the
+deck's response, the model's, in s, each to the step alone), and writes a small PNG captioned with
+what made it.
 Usage: benches/model/plot_agree.py RUN_DIR/agree_compare.txt OUT.png "caption (bench, corner, date, commit)"
 """
 import os
@@ -32,7 +33,7 @@ def main():
         if len(w) != 4:
             sys.exit(f"plot_agree: a line with {len(w)} fields in {sys.argv[1]}")
         k.append(int(w[0])); t.append(float(w[1]) * 1e9); d.append(float(w[2]) * 1e12); m.append(float(w[3]) * 1e12)
-    if len(k) < 10:
+    if len(k) < measure.AGREE_FIT_MIN:
         sys.exit(f"plot_agree: {sys.argv[1]} has {len(k)} edges")
     # the bench's fit (times from the step's edge, s; responses in s)
     tk = [(x - t[0]) * 1e-9 for x in t]

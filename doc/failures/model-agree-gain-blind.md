@@ -28,7 +28,24 @@ Fix (benches/model/measure.py, agree_fit, agree_judge, agree_compare):
 | x1.1, x1/1.1 | 11.6, 11.4 % | 10.3, 10.3 % |
 | x1.3, x1/1.3 | 35.7, 34.2 % | 31.1, 30.9 % |
 
-Attempt that failed: a second step in lock mode in the same deck, after the acquisition step's 10
+Attempts that failed:
+- The lock-mode deck's ACQ pin falling 1 ns after the hold's release (tt, 2300f7a, 2026-12-21): the
+  deck drifted -0.5 ps a cycle from the state pllsim took at edge K0 (2.7 ns after the switch), where
+  pllsim drifted +0.3 ps: the mode change's own transient (the pumps' dumps and the bias after pump 1's
+  large leg and pump 2 switch off) was still running in the deck and is not in the state pllsim
+  starts from. The responses include each side's own drift, so the figure read 26.1 % (deck 8.73 /us,
+  model 11.01 /us; the largest difference of the responses only 3.1 % of the step). A copy of that
+  deck with the pin falling at 5.0 ns, inside the hold (the rest unchanged; pllsim from its state):
+  deck 7.31 /us, model 6.79 /us, 7.65 %. The bench now lets the pin fall 3.5 ns before the release
+  (AGREE_ACQ_LEAD).
+- Responses that carry each side's drift from the start: in that copy pllsim's own run without the
+  step moved -7.7 ps over the 8 edges, which took its 2 zeta wn from 11.1 /us (the step alone) to
+  6.8 /us; a gain error would then show diluted. The figure is now fitted to the responses to the
+  step alone: pllsim's with-step run less its run without, and the deck's phase error less its own
+  drift as pllsim (from the deck's state) follows it. On that copy: deck 11.37 /us, model 11.12 /us,
+  2.3 %; on the deck with the pin falling after the release, 25.8 % (the drift pllsim does not follow).
+  In acquisition the same form fitted better (tt: rms residue 0.44 % of the step against 1.35 %).
+- A second step in lock mode in the same deck, after the acquisition step's 10
 edges (ACQ off at edge 16 from pllsim's start: its warm-started logic reaches TRACK at edge 15, so
 that is the earliest; edge 18 the step). The acquisition step's remainder goes on in lock mode and
 dominates the second response: the model as the deck at x1.3 read 10 % on the raw responses, and
