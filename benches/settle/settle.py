@@ -66,9 +66,9 @@ Figures (name = number; lock_flag and freq_error_ppm are printed once a case, an
   the integer case), both lock-mode poles fitted to it from two cycles after ACQ's fall (the
   crossover wc = KVCO Rz I1 / N and the zero wz = (1 - B) / (Rz Cz) measured at the case's codes:
   lock_gain, lock_poles, fit_lock_poles): fit_e_inf_ps (with its standard error, and with wc x0.8
-  and x1.25), held_fit_ps = |e_inf|, held_plus_2sigma_ps = held + 2 fine_se_ps, honest_flag (LOCK,
-  ACQ and WIN_N as for lock_flag, and held + 2 sigma inside 30 ps); residue_* the old rule on the
-  residue; wc_per_us, wz_per_us, pump3_ratio.
+  and x1.25), held_fit_ps = |e_inf|, held_plus_2sigma_ps = held + 2 sigma (fine_se_ps and the fit's
+  standard error of e_inf together), honest_flag (LOCK, ACQ and WIN_N as for lock_flag, and held +
+  2 sigma inside 30 ps); residue_* the old rule on the residue; wc_per_us, wz_per_us, pump3_ratio.
 """
 import math
 import os
@@ -799,25 +799,28 @@ def judge_g12(name, nint, nfrac, pe, div_e, osc_e, t_div, acq_off, poles, tau, f
     (fractional case; mash_offsets) is the residue; both lock-mode poles (poles: wc and wz measured at
     the bench's codes, lock_poles) are fitted to it from two cycles after ACQ's fall to the run's end
     (fit_lock_poles), and the held error is |e_inf|; the case passes when LOCK, ACQ and WIN_N hold as
-    for lock_flag over the last JUDGE_CYCLES and held + 2 sigma of the fine code's error (the charge
-    deck's standard error in static phase error, FINE_INFO fine_se_ps) is inside the integer case's
-    30 ps, for the residue of either case. Returns the figures (prefixed with the case's name)."""
+    for lock_flag over the last JUDGE_CYCLES and held + 2 sigma is inside the integer case's 30 ps,
+    for the residue of either case; sigma: the fine code's error (the charge deck's standard error in
+    static phase error, FINE_INFO fine_se_ps) and the fit's standard error of e_inf, together. Returns the figures (prefixed with the case's name)."""
     pre = name + "_"
     wc, wz = poles
     out = {}
     if nfrac:
-        off, s0 = mash_offsets(div_e, osc_e, nint, nfrac, t_div)
+        off, s0, dskip = mash_offsets(div_e, osc_e, nint, nfrac, t_div)
         idx = {round(d * 1e15): j for j, d in enumerate(div_e)}
         res = []
         for tr, p in pe:
             j = idx.get(round((tr + p) * 1e15))
             if j is None:
                 fail(f"{name}: a phase error whose DIV rise is not among the run's")
-            res.append((tr, p - off[j]))
+            if j in off:
+                res.append((tr, p - off[j]))
         out[pre + "mash_start_division"] = s0
+        out[pre + "mash_outputs_unused"] = dskip
         mx = max(abs(off[j]) for j in off) * 1e12
-        print(f"{name}: the MASH's known offsets subtracted (rtl/mash111.sv from its cleared state, aligned "
-              f"with the run's divisions from division {s0}; largest offset {mx:.1f} ps)")
+        print(f"{name}: the MASH's known offsets subtracted (rtl/mash111.sv from its cleared state, the run's "
+              f"divisions aligned with it from division {s0}, {dskip} of its outputs unused before; largest "
+              f"offset {mx:.1f} ps)")
     else:
         res = list(pe)
     if not acq_off:
@@ -834,7 +837,12 @@ def judge_g12(name, nint, nfrac, pe, div_e, osc_e, t_div, acq_off, poles, tau, f
     kind, p1, p2 = lock_poles(wc, wz)
     held = abs(e_inf)
     sig = FINE_INFO.get("fine_se_ps")
-    held2 = held + 2 * (sig if sig is not None else 0.0) * 1e-12
+    # 2 sigma of the fine code's error (the charge deck's standard error in static error) and of the
+    # fit's own e_inf, together: the fractional case's residue (about 5 ps rms after the MASH's offsets,
+    # the loop's own ripple from them) leaves e_inf a standard error of tens of ps over the run's
+    # lock-mode stretch (tt, 2026-12-21: -20.0 +- 28.2 ps), which a pass must not hide
+    sig_all = math.hypot((sig if sig is not None else 0.0) * 1e-12, se)
+    held2 = held + 2 * sig_all
     ok = all(flag_levels) and held2 <= NARROW_INT
     # the old rule on the residue's last JUDGE_CYCLES (for the record)
     last = res[-JUDGE_CYCLES:]
@@ -860,8 +868,8 @@ def judge_g12(name, nint, nfrac, pe, div_e, osc_e, t_div, acq_off, poles, tau, f
     print(f"{name}: lock mode from {t_fit0 * 1e9:.1f} ns ({len(ee)} REF edges), {modes} (wc {wc / 1e6:.3f} /us, "
           f"wz {wz / 1e6:.4f} /us): e_inf {e_inf * 1e12:+.2f} ps (fit's standard error {se * 1e12:.2f} ps, rms "
           f"residue {rms * 1e12:.2f} ps; with wc x0.8 {figs['_wc_x0.8'][0] * 1e12:+.2f}, x1.25 "
-          f"{figs['_wc_x1.25'][0] * 1e12:+.2f} ps); held {held * 1e12:.2f} ps + 2 x {sig if sig is not None else 0:.2f} ps "
-          f"of the fine code's error = {held2 * 1e12:.2f} ps against {NARROW_INT * 1e12:.0f} ps: "
+          f"{figs['_wc_x1.25'][0] * 1e12:+.2f} ps); held {held * 1e12:.2f} ps + 2 x {sig_all * 1e12:.2f} ps "
+          f"(the fine code's error {sig if sig is not None else 0:.2f} ps and the fit's {se * 1e12:.2f} ps) = {held2 * 1e12:.2f} ps against {NARROW_INT * 1e12:.0f} ps: "
           f"{'inside' if ok else 'NOT inside'}" + ("" if all(flag_levels) else " (LOCK, ACQ or WIN_N did not hold)"))
     return out
 
@@ -909,32 +917,55 @@ def div_counts(div_e, osc_e, t_div, f_osc):
     return out
 
 
+MASH_MEAN_N = 1 << 16    # divisions over which the MASH's offset sequence is averaged (its zero)
+MASH_SKIP_MAX = 64       # the most MASH outputs a run's divider may not have used at its start
+
+
 def mash_offsets(div_e, osc_e, nint, nfrac, t_div):
-    """Each DIV rise's known phase offset (s, + = late) from the MASH: the sum of (y - NFRAC/2^18)
-    oscillator periods over the divisions since the modulator left its cleared state. The run's own
-    divisions (div_counts) are aligned with rtl/mash111.sv's sequence from its cleared state: the
-    divisions before it all NINT, every one from it on equal to NINT + y; exactly one such start must
-    exist, else the bench fails (an offset it cannot place is not subtracted). Returns {index of the
-    DIV rise: offset}."""
+    """Each DIV rise's known phase offset from the MASH (s, + = late): the sum of (y - NFRAC/2^18)
+    oscillator periods of rtl/mash111.sv's sequence from its cleared state up to that division, less
+    that sum's long-run mean (so that the offset has no constant part: the loop's static error stays
+    in the residue). The run's own divisions (div_counts) are aligned with the sequence: all NINT,
+    then from some division s every one NINT + y[s + d], where d >= 0 is the number of the MASH's
+    outputs the divider did not use (the warm start shows M = NINT until the logic first reaches
+    TRACK while the MASH already runs: rtl/alpcap_cosim.sv). Every alignment found must give the same
+    d - s (leading zeros of y make s ambiguous, not the offsets), else the bench fails. Returns
+    ({index of the DIV rise: offset} for the rises from s on, s, d), s the first such division."""
     n_tot = nint + nfrac / 2 ** NFRAC_BITS
     t_osc = 1 / (n_tot * FREF)
+    frac = nfrac / 2 ** NFRAC_BITS
     counts = div_counts(div_e, osc_e, t_div, n_tot * FREF)
     y_meas = [c - nint for c in counts]
-    y_sim = mash111_y(nfrac, len(counts))
-    starts = [s for s in range(len(counts) - 8)
-              if all(y == 0 for y in y_meas[:s]) and y_meas[s:] == y_sim[:len(counts) - s]]
-    if len(starts) != 1:
-        first = " ".join(str(c) for c in counts[:40])
-        fail(f"mash_offsets: the run's divisions match rtl/mash111.sv's sequence from {len(starts)} starts, "
-             f"not one (counts: {first} ...)")
-    s = starts[0]
-    frac = nfrac / 2 ** NFRAC_BITS
-    off, acc = {}, 0.0
-    for j in range(len(div_e)):
-        off[j] = acc * t_osc
-        if j >= s and j < len(counts):
-            acc += y_meas[j] - frac
-    return off, s
+    n = len(counts)
+    y_sim = mash111_y(nfrac, max(MASH_MEAN_N, n + MASH_SKIP_MAX))
+    found = {}            # j0 - s0 (the sequence's index less the division's): the first s0 for it
+    for s0 in range(n - 8):
+        if any(y != 0 for y in y_meas[:s0]):
+            break
+        for j0 in range(MASH_SKIP_MAX + 1):
+            if y_meas[s0:] == y_sim[j0:j0 + n - s0]:
+                found.setdefault(j0 - s0, (s0, j0))
+    head = " ".join(str(c) for c in counts[:40])
+    if not found:
+        fail(f"mash_offsets: the run's divisions do not follow rtl/mash111.sv's sequence (counts: {head} ...)")
+    cum, acc = [], 0.0
+    for y in y_sim:
+        cum.append(acc)
+        acc += y - frac
+    mean = sum(cum[:MASH_MEAN_N]) / MASH_MEAN_N
+    # a sequence that repeats within the run (NFRAC near a simple ratio: 78643 / 2^18 is 0.3 less
+    # 7.6e-7, 20 divisions a near period) matches at several shifts; they must give the same offsets
+    cands = []
+    for shift in sorted(found, key=lambda x: found[x][1]):
+        first, j0 = found[shift]
+        cands.append((first, j0, {j: (cum[j + shift] - mean) * t_osc for j in range(first, min(len(div_e), n + 1))}))
+    first = max(c[0] for c in cands)
+    for c in cands[1:]:
+        dmax = max(abs(c[2][j] - cands[0][2][j]) for j in range(first, min(len(div_e), n + 1)))
+        if dmax > 0.01e-12:
+            fail(f"mash_offsets: the run's divisions match rtl/mash111.sv's sequence at shifts "
+                 f"{sorted(found)[:5]} whose offsets differ by {dmax * 1e12:.3f} ps (counts: {head} ...)")
+    return cands[0][2], cands[0][0], cands[0][1]
 
 
 def solve3(a, b):

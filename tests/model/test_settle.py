@@ -30,13 +30,13 @@ def mash_reference(nfrac, n):
     return out
 
 
-def divider_run(nint, nfrac, n_div, lead=5, t0=1e-9, t_div=44e-12):
+def divider_run(nint, nfrac, n_div, lead=5, t0=1e-9, t_div=44e-12, skip=0):
     """A run's DIV rises and oscillator edges: `lead` divisions at NINT, then NINT + y of the MASH from
-    its cleared state; the oscillator at exactly N fref, DIV t_div + 12 ps after the edge that ends a
-    division (the bridge's half rise)."""
+    its cleared state, its first `skip` outputs unused; the oscillator at exactly N fref, DIV
+    t_div + 12 ps after the edge that ends a division (the bridge's half rise)."""
     n_tot = nint + nfrac / 2 ** 18
     T = 1 / (n_tot * 250e6)
-    ms = [nint] * lead + [nint + y for y in mash_reference(nfrac, n_div - lead)]
+    ms = [nint] * lead + [nint + y for y in mash_reference(nfrac, n_div - lead + skip)[skip:]]
     osc, div, k = [], [t0 + t_div + 12e-12], 0
     for m in ms:
         for _ in range(m):
@@ -62,17 +62,28 @@ class Mash(unittest.TestCase):
         self.assertEqual(s.div_counts(div, osc, 44e-12, 1 / T), ms)
 
     def test_offsets_of_a_known_run_and_their_sign(self):
-        div, osc, ms, T = divider_run(16, FRAC, 80)
-        off, s0 = s.mash_offsets(div, osc, 16, FRAC, 44e-12)
-        self.assertEqual(s0, 5)
         frac = FRAC / 2 ** 18
-        acc = 0.0
-        for j in range(len(div)):
-            self.assertAlmostEqual(off[j], acc * T, delta=1e-16, msg=f"DIV rise {j}")
-            if 5 <= j < len(ms):
-                acc += ms[j] - 16 - frac
-        # a division one period longer makes the rises after it one period later: + = late
-        self.assertGreater(off[7] - off[6], 0) if ms[6] - 16 - frac > 0 else self.assertLess(off[7] - off[6], 0)
+        y = mash_reference(FRAC, 1 << 16)
+        cum, acc = [], 0.0
+        for v in y:
+            cum.append(acc)
+            acc += v - frac
+        mean = sum(cum) / len(cum)
+        for skip in (0, 3):   # the MASH's first outputs unused (the warm start's M = NINT)
+            div, osc, ms, T = divider_run(16, FRAC, 80, skip=skip)
+            off, s0, d = s.mash_offsets(div, osc, 16, FRAC, 44e-12)
+            self.assertEqual(d - s0, skip - 5)   # the sequence's index less the division's
+            for j in range(8, 60):
+                want = (cum[j - 5 + skip] - mean) * T
+                self.assertAlmostEqual(off[j], want, delta=1e-16, msg=f"DIV rise {j}, skip {skip}")
+            # a division one period longer makes the rises after it one period later: + = late
+            for j in range(8, 60):
+                self.assertAlmostEqual(off[j + 1] - off[j], (ms[j] - 16 - frac) * T, delta=1e-16)
+        # zero mean over a long stretch: the static error stays in the residue
+        div, osc, ms, T = divider_run(16, FRAC, 3000)
+        off, s0, d = s.mash_offsets(div, osc, 16, FRAC, 44e-12)
+        vals = [off[j] for j in range(s0 + 1, 3000)]
+        self.assertLess(abs(sum(vals) / len(vals)), 0.05 * T)
 
     def test_a_run_that_does_not_follow_the_mash_fails(self):
         div, osc, ms, T = divider_run(16, FRAC, 60)
