@@ -52,6 +52,19 @@ dominates the second response: the model as the deck at x1.3 read 10 % on the ra
 17.9 % with the remainder taken out by the model's own run without the second step (the deck's
 remainder is not the model's). A clean step in its own deck is the fix above.
 
+Open: lock mode is compared and printed (lock_gain_error_pct), not judged. At ff (76d1252,
+2026-12-21) it read 40.7 %: the lock-mode deck's start is off its own lock (the ACQ switch inside the
+hold moves VC and VZ; the deck drifted -6.5 ps a cycle before the step, pllsim -7.8 ps from the
+deck's state, and pllsim's run without the step moved -39 ps over the 8 edges), and the deck's
+drift and pllsim's part by more than the step's recovery differs between them (the deck's raw
+response moved 7 ps over the 8 edges). A lock-mode start at the deck's own lock in lock mode (a held
+pre-run with ACQ low, as agree_pre does in acquisition) is the next attempt; it costs another
+9.5 ns pre-run a corner.
+
+Cost of the lock-mode deck (ngspice time, the machine loaded by other runs): tt 363 s (2300f7a),
+ff 424.5 s (76d1252): about 6 to 7 core-minutes a corner, about 20 for the three corners (the
+issue's allowance for its benches).
+
 Runs (bench agree, schematic, the deck against pllsim; figures in the report of this change and in
 doc/results.md after the next whole run):
 - tt, e5247bd (the figure before, 2026-12-21): old figure 7.81 %; the new fit on its responses
