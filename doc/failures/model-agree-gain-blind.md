@@ -67,7 +67,12 @@ issue's allowance for its benches).
 
 Runs (bench agree, schematic, the deck against pllsim; figures in the report of this change and in
 doc/results.md after the next whole run):
-- tt, e5247bd (the figure before, 2026-12-21): old figure 7.81 %; the new fit on its responses
-  (acquisition only): deck 53.1 /us, model 48.3 /us, 9.9 %.
-- ss, d96936d (acquisition only, 2026-12-21): deck 62.2 /us, model 58.6 /us, 6.18 %; old figure
-  6.75 %.
+- tt, e5247bd (the figure before, 2026-12-21): old figure 7.81 %.
+- ss, d96936d (acquisition only, responses with their drift, 2026-12-21): deck 62.2 /us, model
+  58.6 /us, 6.18 %; old figure 6.75 %. ff, d96936d: deck 57.2, model 56.9 /us, 0.62 %.
+- tt, d76cfa9 (the form committed: responses to the step alone; 2026-12-21): acquisition deck
+  59.05 /us, model 55.29 /us, 6.81 % (rms residues 0.44 and 0.36 % of the step); lock mode deck
+  9.95 /us, model 11.12 /us, 11.76 % (pin low from 5.4 ns). plots/agree_tt.png, agree_lock_tt.png.
+- ff, 76d1252: acquisition deck 61.55 /us, model 60.26 /us, 2.14 %; lock mode 16.96 against
+  12.05 /us, 40.7 % (above).
+- ss: the run of the final commit is in the report of this change.
