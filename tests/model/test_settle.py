@@ -30,13 +30,13 @@ def mash_reference(nfrac, n):
     return out
 
 
-def divider_run(nint, nfrac, n_div, lead=5, t0=1e-9, t_div=44e-12, skip=0):
-    """A run's DIV rises and oscillator edges: `lead` divisions at NINT, then NINT + y of the MASH from
+def divider_run(nint, nfrac, n_div, n_first=5, t0=1e-9, t_div=44e-12, skip=0):
+    """A run's DIV rises and oscillator edges: `n_first` divisions at NINT, then NINT + y of the MASH from
     its cleared state, its first `skip` outputs unused; the oscillator at exactly N fref, DIV
     t_div + 12 ps after the edge that ends a division (the bridge's half rise)."""
     n_tot = nint + nfrac / 2 ** 18
     T = 1 / (n_tot * 250e6)
-    ms = [nint] * lead + [nint + y for y in mash_reference(nfrac, n_div - lead + skip)[skip:]]
+    ms = [nint] * n_first + [nint + y for y in mash_reference(nfrac, n_div - n_first + skip)[skip:]]
     osc, div, k = [], [t0 + t_div + 12e-12], 0
     for m in ms:
         for _ in range(m):
