@@ -53,7 +53,7 @@ dominates the second response: the model as the deck at x1.3 read 10 % on the ra
 remainder is not the model's). A clean step in its own deck is the fix above.
 
 Open: lock mode is compared and printed (lock_gain_error_pct), not judged. At ff (76d1252,
-2026-12-21) it read 40.7 %: the lock-mode deck's start is off its own lock (the ACQ switch inside the
+2026-12-21) it read 40.7 %, at ss (60ba3f9) 154.7 %, at tt (d76cfa9) 11.8 %. At ff: the lock-mode deck's start is off its own lock (the ACQ switch inside the
 hold moves VC and VZ; the deck drifted -6.5 ps a cycle before the step, pllsim -7.8 ps from the
 deck's state, and pllsim's run without the step moved -39 ps over the 8 edges), and the deck's
 drift and pllsim's part by more than the step's recovery differs between them (the deck's raw
@@ -75,4 +75,7 @@ doc/results.md after the next whole run):
   9.95 /us, model 11.12 /us, 11.76 % (pin low from 5.4 ns). plots/agree_tt.png, agree_lock_tt.png.
 - ff, 76d1252: acquisition deck 61.55 /us, model 60.26 /us, 2.14 %; lock mode 16.96 against
   12.05 /us, 40.7 % (above).
-- ss: the run of the final commit is in the report of this change.
+- ss, 60ba3f9 (the row's figure the acquisition mode's): acquisition deck 61.09 /us, model
+  57.68 /us, 5.91 % (rms residues 2.17 and 1.01 %); lock mode deck 4.49 /us, model 11.43 /us,
+  154.7 % (pllsim's drift without the step +6.3 ps over the 8 edges; the deck's response to the step
+  alone, so taken, barely moves): the lock-mode start's drift again, worse than at ff.
