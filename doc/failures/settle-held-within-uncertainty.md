@@ -55,7 +55,16 @@ What would make the fine code's error small:
   -0.27 fC. The mean of the last 16 (-0.124 fC) gives code 303; the steady cycles alone give about
   280. The loop itself, at 303, holds -20.9 ps: 0.044 fC a cycle too much at 0.1 I1 (2.1 uA) of
   pumped difference, 17 codes, so the code that nulls it is about 286: the steady cycles' figure,
-  not the jumps'. See the experiments below.
+  not the jumps'.
+- A copy of that charge deck run for 48 cycles (its settings unchanged, ngspice on the copy, 102 s;
+  not a bench): every cycle from 7 on reads -0.0640 .. -0.0622 fC, drifting by 0.0001 fC a cycle,
+  except cycles 18 to 23 (-0.454, +0.284, -0.063, -0.456, -0.329, -0.332 fC) and 28 (-0.046): one burst,
+  not a scatter that more cycles average down. The mean of cycles 24 to 47 is -0.0623 fC with a
+  standard error under 0.001 fC (fine code 280, its error well under 1 ps): a charge deck of 48
+  cycles averaging the last 24, or any stretch the burst misses, resolves the code to about a code,
+  and the loop at 303 holding -20.9 ps (a null near 286) agrees with 280 to about 6 codes (4 ps).
+  Whether the burst is the solver's or the blocks' (the bias, the window detector's latches) is open:
+  a copy with a 20 ps largest step was started and had not ended when this was written.
 - The fine code from the loop's own static error (the fit's e_inf has a standard error of 0.25 ps:
   a fraction of a code), or the logic's own fine trim converging in the run (its fast walk after the
   first lock, made in rtl/finetrim.sv and rtl/seq.sv by another change), would take the charge
