@@ -41,7 +41,11 @@ Figures (schematic; oscillator and divider the phase model; 2026-12-21):
   ripple from the MASH's pulses), -32.7 and -9.8 ps with wc x0.8, x1.25: held + 2 sigma 77.3 ps, not
   inside 30. The fractional run's lock-mode stretch (46 edges) is too short for the fit to place the
   held error.
-- ss int: re-judged below.
+- tt, the final code (bench run of ce0414e, 2026-12-21, 1211 s): int as above (e_inf -7.33 ps,
+  held + 2 sigma 16.89 ps, honest_flag 1; lock_flag 1, 12.54 ppm); frac: the MASH's offsets aligned
+  from division 17 with 3 outputs unused, residue drift -23.7 ps/us, e_inf -19.55 +- 28.03 ps, held +
+  2 sigma 76.42 ps, honest_flag 0; lock_flag 1, 40.19 ppm.
+- ss int: re-judged below. ff: not run with this code.
 
 Re-judged from the ss run of e5247bd (its waveform, the fit code of this change, the operating point
 at its codes: I1 21.07 uA, B 0.9023, KVCO 4.54 GHz/V, Rz 2280 ohm, Cz 36.0 pF): poles 1.317 and
@@ -63,8 +67,10 @@ What would make the fine code's error small:
   standard error under 0.001 fC (fine code 280, its error well under 1 ps): a charge deck of 48
   cycles averaging the last 24, or any stretch the burst misses, resolves the code to about a code,
   and the loop at 303 holding -20.9 ps (a null near 286) agrees with 280 to about 6 codes (4 ps).
-  Whether the burst is the solver's or the blocks' (the bias, the window detector's latches) is open:
-  a copy with a 20 ps largest step was started and had not ended when this was written.
+  The same copy at a 20 ps largest step (197 s): no burst; cycles 6 to 47 read -0.049 .. -0.056 fC
+  with three single outliers (+0.048, -0.086, -0.131 fC), mean about -0.050 fC (code about 275). The
+  burst is the solver's at the bench's 100 ps step, and the charge itself moves by 0.012 fC (5 codes,
+  about 3 ps) with the step: what the charge deck resolves is now the solver's step, not its scatter.
 - The fine code from the loop's own static error (the fit's e_inf has a standard error of 0.25 ps:
   a fraction of a code), or the logic's own fine trim converging in the run (its fast walk after the
   first lock, made in rtl/finetrim.sv and rtl/seq.sv by another change), would take the charge
