@@ -319,7 +319,7 @@ agree-tt agree-ss agree-ff: agree-%: model
 # in the whole transistor deck and in pllsim, captioned with the run's corner, date and commit.
 agree-plot-%:
 	/usr/bin/python3 benches/model/plot_agree.py $(BUILD)/signoff/alpcap.sim.agree/spec/agree/$*/agree_compare.txt plots/agree_$*.png \
-	  "bench agree, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): whole transistor deck (schematic) against pllsim (model) from the deck's state, 100 ps REF step, acquisition mode; step_error_pct = $$(sed -n 's/^step_error_pct = //p' $(BUILD)/signoff/alpcap.sim.agree/spec/agree/$*/command.log)"
+	  "bench agree, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): whole transistor deck (schematic) against pllsim (model) from the deck's state, 100 ps REF step, acquisition mode; gain error (2 zeta wn of the fitted responses), step_error_pct = $$(sed -n 's/^step_error_pct = //p' $(BUILD)/signoff/alpcap.sim.agree/spec/agree/$*/command.log)"
 	python3 tools/records.py stamp-png plots/agree_$*.png "bench agree, corner $*: run of $$(date -u +%F) at commit $$(git rev-parse --short HEAD)"
 
 # lock_tt's start (benches/lock_codes.inc, generated; its header names the run, commit and date): the
@@ -558,3 +558,17 @@ vco-vcr-doc:
 	  --run "resistor-tuned candidate tt 25 C" $$(ls -d $$S/vco_noise_vcr-tt/spec/vco_noise_vcr/*/) \
 	  --run "resistor-tuned candidate ss 125 C" $$(ls -d $$S/vco_noise_vcr-ss/spec/vco_noise_vcr/*/) \
 	  --caption "benches vco_noise ($$(cat $$S/vco_noise-tt.run)) and vco_noise_vcr ($$(cat $$S/vco_noise_vcr-tt.run)), tt 25 C and ss 125 C at osc's 4 GHz points; schematic"
+
+
+# The judgements of the benches agree and settle alone (review G11, G12): their Python tests, in
+# seconds (the model against itself with its pumps scaled needs pllsim: built first). make model-test
+# runs them too, with the rest of the model's tests.
+.PHONY: judge-test
+judge-test: model
+	python3 -m unittest tests/model/test_measure.py tests/model/test_settle.py
+
+# The lock-mode plot of one corner's agree run (make agree-lock-plot-tt after make agree-tt): the
+# responses to the step in lock mode (review G11), captioned as agree-plot's.
+agree-lock-plot-%:
+	/usr/bin/python3 benches/model/plot_agree.py $(BUILD)/signoff/alpcap.sim.agree/spec/agree/$*/agree_lock_compare.txt plots/agree_lock_$*.png \
+	  "bench agree, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): whole transistor deck (schematic) against pllsim (model) from the deck's state, 100 ps REF step, lock mode (ACQ pin low); lock_gain_error_pct = $$(sed -n 's/^lock_gain_error_pct = //p' $(BUILD)/signoff/alpcap.sim.agree/spec/agree/$*/command.log)"

@@ -1013,16 +1013,26 @@ def write_params(path, r, lf, pumps, osc, pfd):
 # ---------------------------------------------------------------------------------------------
 # agree: the whole transistor deck's phase step from lock against pllsim's
 # ---------------------------------------------------------------------------------------------
-# Definition (row agreement, agree.step_error_pct, max 20): the same loop in both simulators: N = 16,
-# acquisition mode (the logic keeps ACQ on for its first 48 narrow-window cycles; the run is
-# shorter), the codes of pllsim's searched lock, each loop started in its own lock (VC where its own
-# oscillator runs at 4 GHz); REF steps AGREE_STEP later from edge K_STEP on. pllsim starts from the
-# deck's state at edge K0 (VZ - VC, the phase error, and VC mapped onto the model's oscillator: the
-# model's VC for the frequency the deck runs at) and runs with the step. Each side's response to the
-# step is its phase error (DIV's arrival at the detector less REF's) at each REF edge from K_STEP on,
-# less its own at edge K_STEP - 1.
-# step_error_pct = the largest difference of the two responses over the AGREE_N_CMP edges from K_STEP
-# on, in % of the step.
+# Definition (row agreement, agree.step_error_pct, max 20; review G11): the same loop in both
+# simulators: N = 16, acquisition mode (the logic keeps ACQ on for its first 48 narrow-window cycles;
+# the run is shorter), the codes of pllsim's searched lock, each loop started in its own lock (VC
+# where its own oscillator runs at 4 GHz); REF steps AGREE_STEP later from edge K_STEP on. pllsim
+# starts from the deck's state at edge K0 (VZ - VC, the phase error, and VC mapped onto the model's
+# oscillator: the model's VC for the frequency the deck runs at) and runs with the step. Each side's
+# response to the step is its phase error (DIV's arrival at the detector less REF's) at each REF edge
+# from K_STEP on, less its own at edge K_STEP - 1.
+# Both responses are to the step alone: pllsim's with-step run less its run without the step, and the
+# deck's phase error less its own drift as pllsim follows it without the step (agree_compare).
+# The figure judged is the loop's gain as each response shows it: 2 zeta omega_n of the second-order
+# phase-step response fitted to it (agree_fit; for a type-2 loop e(t) = -step exp(-zeta wn t)
+# (cos wd t - zeta wn / wd sin wd t), whose slope at the step is 2 zeta wn x step: the proportional
+# path's gain, Ip Rz KVCO / N, so it moves with the loop's gain itself where wn and zeta alone move
+# with its square root). step_error_pct = (max(r, 1/r) - 1) x 100 with r the deck's 2 zeta wn over
+# the model's (agree_gain_error_pct): 30 % for a loop at 1.3 or 1/1.3 times the gain, 10 % at 1.1.
+# The largest difference of the two responses in % of the step (the figure before G11, which a loop
+# at 1.5 times the gain passed: it only shifts the decay in time) and each side's time to half the
+# step are printed for the record. The row's figure is the acquisition mode's; the lock-mode run
+# (below agree's whole deck, in agree_main) prints lock_gain_error_pct, not judged yet.
 AGREE_STEP = 100e-12
 AGREE_TREF0 = 4.3e-9        # REF's first edge in the pre-run (as lock_tt)
 AGREE_T_PRE = 9.5e-9        # the pre-run: the loop held (FUP = FDN = 1) while the divider starts; from
@@ -1031,6 +1041,13 @@ AGREE_T_REL = 7.5e-9        # the hold ends 0.3 ns after the first REF edge from
 AGREE_K0_AFTER = 1          # pllsim starts at the first REF edge after the hold's release
 AGREE_K_STEP_AFTER = 2      # the first delayed REF edge: K_STEP = K0 + 2
 AGREE_N_CMP = 10            # REF edges compared from the step on (40 ns)
+AGREE_N_CMP_LOCK = 8        # in lock mode (32 ns: the gain shows in the first edges' slope; the deck's cost)
+# The lock-mode deck's ACQ pin falls this long before the hold's release (inside the hold, 5.1 ns at
+# tt): the mode change's own transient (the pumps' dumps and the bias after the large leg and pump 2
+# switch off) settles before pllsim takes the deck's state. Falling 1 ns after the release instead
+# (tt, 2300f7a, 2026-12-21), the deck drifted -0.5 ps a cycle from that state where pllsim drifted
+# +0.3, and the lock-mode figure read 26.1 %; from 5.0 ns (a copy of that deck) 7.65 %.
+AGREE_ACQ_LEAD = 3.5e-9
 AGREE_TSTOP_MAX = 150e-9    # the cap set on the whole deck's length (cost)
 AGREE_GRID = [-45e-3, -30e-3, -15e-3, 0.0, 15e-3, 30e-3, 45e-3]   # osc_agree's VC levels about the lock
 AGREE_FREQ = 16 * 250e6
@@ -1170,7 +1187,7 @@ def agree_tmax(corner):
     return by_corner({"tt": 5.0, "ss": 5.0, "ff": 2.0}, corner, "agree_tmax")
 
 
-def agree_deck(r, c, name, tref0, t_hold, tstop, ic, k_step=None):
+def agree_deck(r, c, name, tref0, t_hold, tstop, ic, k_step=None, acq_low_from=None):
     """The whole transistor deck (spice/alpcap.sp with every block, the logic through d_cosim as
     benches/logic_cosim.inc hooks it up), from power-up (uic) with the bias, pumps and filter at
     their operating point (ic) and VC and VZ at c['vc'], c['vz']; REF's edges from tref0, AGREE_STEP
@@ -1178,7 +1195,10 @@ def agree_deck(r, c, name, tref0, t_hold, tstop, ic, k_step=None):
     200 ohm, so pump 1's legs (and pump 2's, with ACQ) are on against each other whatever the
     detector does while the divider starts (from power-up it rises at 0, 1.0, 2.2, 4.6 ns at tt:
     doc/failures/model-agree-start.md), as lock_tt holds its loop. Solver settings and the code
-    bits' 2 kohm are lock_tt's (benches/loop_tt.inc: the settings that ran its whole 450 ns)."""
+    bits' 2 kohm are lock_tt's (benches/loop_tt.inc: the settings that ran its whole 450 ns).
+    acq_low_from (s): the top's ACQ pin from the bench instead of the logic (a source through 100 ohm
+    and a kit buffer cell, as the logic's outputs reach it), high until then and low after (lock
+    mode); the logic's own ACQ then drives its buffer alone."""
     vdd = r.vdd
     ports = top_ports(r.netlist.path)
     code = {"B": c["band"], "K": c["coarse"], "P": c["ip"], "TS": c["ts"], "TZ": c["tz"], "F": c["fine"]}
@@ -1186,6 +1206,9 @@ def agree_deck(r, c, name, tref0, t_hold, tstop, ic, k_step=None):
              "EN3": "VDD", "ACQ": "ACQ", "W0": "0", "W1": "0", "CLKOUT": "CLKOUT", "DIVOUT": "DIVOUT",
              "WIN_N": "WIN_N", "WIN_W": "WIN_W", "EARLY": "EARLY", "VC": "VC", "VZ": "VZ", "VDD": "VDD",
              "VSS": "0"}
+    acq_net = "ACQ"
+    if acq_low_from is not None:
+        fixed["ACQ"] = acq_net = "ACQP"
     nets, code_r, code_nets = [], [], {}
     for p in ports:
         u = p.upper()
@@ -1231,6 +1254,11 @@ def agree_deck(r, c, name, tref0, t_hold, tstop, ic, k_step=None):
              "Rhold holds FHOLD 200",
              "Virefs irefs 0 10.3", "Riref irefs IREF 1meg", "Cspine CLKOUT 0 {20f*cscale}",
              "* each code bit through 2 kohm from its rail, as lock_tt (a kit x1 cell's output resistance)"]
+    if acq_low_from is not None:
+        lines += ["* the ACQ pin from the bench: high, then low from the time given (lock mode), through 100 ohm",
+                  "* and a kit buffer cell as the logic's outputs (benches/logic_cosim.inc)",
+                  f"Vacqp acqp_s 0 PWL(0 {vdd} {acq_low_from:.6e} {vdd} {acq_low_from + 20e-12:.6e} 0)",
+                  "Racqp acqp_s acqp_d 100", "xb_acqp 0 VDD acqp_d ACQP HB1xp67_ASAP7_75t_R"]
     lines += code_r
     lines += ["xtop " + " ".join(nets) + " alpcap",
               ".model lg_logic d_cosim(simulation=\"ivlng\" delay=20e-12",
@@ -1244,8 +1272,8 @@ def agree_deck(r, c, name, tref0, t_hold, tstop, ic, k_step=None):
               "AGREE_SOLVER_LINE",
               f".tran {tmax:g}p {tstop:.4e} 0 {tmax:g}p uic"]
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "set xtrtol=7",
-            "save v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ)", "run", "rusage all",
-            f"wrdata {name}_deck.txt v(REF) v(DIVOUT) v(VC) v(VZ) v(ACQ)", f"echo {name}_done", ".endc"]
+            f"save v(REF) v(DIVOUT) v(VC) v(VZ) v({acq_net})", "run", "rusage all",
+            f"wrdata {name}_deck.txt v(REF) v(DIVOUT) v(VC) v(VZ) v({acq_net})", f"echo {name}_done", ".endc"]
     # A stop "Timestep too small" repeats the deck with AGREE_SOLVER's next setting (the stopped log
     # kept as NAME_stopped.log, NAME_stopped2.log ...); any other stop, or the last setting's, fails.
     text = "\n".join(lines + ctrl)
@@ -1329,6 +1357,131 @@ def agree_params(r, params, c):
     return path, vcs, fs
 
 
+AGREE_FIT_MIN = 6           # the fewest REF edges a fit takes (three parameters' worth twice over)
+
+
+def agree_shape(t, g, wn2):
+    """The second-order type-2 loop's phase error after a unit phase step at t = 0, in units of the
+    step: exp(-a t) (cos w t - a/w sin w t), a = g/2 = zeta wn, w = sqrt(wn2 - a^2); cosh and sinh
+    where the loop is overdamped, 1 - a t where it is critically damped. Its slope at t = 0 is -g."""
+    a = g / 2
+    d = wn2 - a * a
+    out = []
+    for x in t:
+        if abs(d) * x * x < 1e-10:
+            out.append(math.exp(-a * x) * (1.0 - d * x * x / 2 - a * x * (1.0 - d * x * x / 6)))
+        elif d > 0:
+            w = math.sqrt(d)
+            out.append(math.exp(-a * x) * (math.cos(w * x) - a * math.sin(w * x) / w))
+        else:
+            w = math.sqrt(-d)   # the decay folded into each exponential: no overflow when overdamped
+            ep, em = math.exp((w - a) * x), math.exp((-w - a) * x)
+            out.append((ep + em) / 2 - a * (ep - em) / (2 * w))
+    return out
+
+
+def _nelder_mead(f, x0, step, iters=400):
+    """Nelder-Mead on a few parameters (no scipy here); returns (x, f(x))."""
+    n = len(x0)
+    pts = [list(x0)] + [[x0[j] + (step[j] if j == i else 0.0) for j in range(n)] for i in range(n)]
+    val = [f(p) for p in pts]
+    for _ in range(iters):
+        order = sorted(range(n + 1), key=lambda i: val[i])
+        pts, val = [pts[i] for i in order], [val[i] for i in order]
+        if abs(val[-1] - val[0]) <= 1e-14 * (abs(val[0]) + 1e-30):
+            break
+        c = [sum(p[j] for p in pts[:-1]) / n for j in range(n)]
+        xr = [c[j] + (c[j] - pts[-1][j]) for j in range(n)]
+        fr = f(xr)
+        if fr < val[0]:
+            xe = [c[j] + 2 * (c[j] - pts[-1][j]) for j in range(n)]
+            fe = f(xe)
+            pts[-1], val[-1] = (xe, fe) if fe < fr else (xr, fr)
+        elif fr < val[-2]:
+            pts[-1], val[-1] = xr, fr
+        else:
+            xc = [c[j] + 0.5 * (pts[-1][j] - c[j]) for j in range(n)]
+            fc = f(xc)
+            if fc < val[-1]:
+                pts[-1], val[-1] = xc, fc
+            else:
+                pts = [pts[0]] + [[pts[0][j] + 0.5 * (p[j] - pts[0][j]) for j in range(n)] for p in pts[1:]]
+                val = [val[0]] + [f(p) for p in pts[1:]]
+    i = min(range(n + 1), key=lambda i: val[i])
+    return pts[i], val[i]
+
+
+def agree_fit(t, h, step, what):
+    """2 zeta omega_n (1/s) and omega_n^2 (1/s^2) of the second-order phase-step response that fits
+    h (s: one side's response to a REF step of `step` s, at times t from the step's edge) in least
+    squares, with the rms residue in % of the step. The response starts at -step (REF later: DIV
+    early) and decays towards 0. Too few points, a point that is not a number, or a response that
+    does not start near -step or does not decay fails."""
+    if len(t) != len(h) or len(t) < AGREE_FIT_MIN:
+        fail(f"agree: {what}: {len(h)} points to fit ({len(t)} times), at least {AGREE_FIT_MIN} needed")
+    if any(not (isinstance(x, (int, float)) and math.isfinite(x)) for x in list(t) + list(h)):
+        fail(f"agree: {what}: a time or phase error that is not a number")
+    if any(b <= a for a, b in zip(t, t[1:])) or t[0] != 0:
+        fail(f"agree: {what}: times do not rise from 0 at the step")
+    y = [x / -step for x in h]   # in units of the step, 1 at the step's edge
+    if not 0.7 < y[0] < 1.3:
+        fail(f"agree: {what}: the response at the step's edge is {h[0] * 1e12:.1f} ps, not near {-step * 1e12:.0f} ps")
+    if not abs(y[-1]) < 0.9 * y[0]:
+        fail(f"agree: {what}: the response does not decay ({h[0] * 1e12:.1f} ps to {h[-1] * 1e12:.1f} ps)")
+    t1 = t[1]
+    g0 = max(-math.log(max(min(y[1] / y[0], 0.999), 1e-3)) / t1, 1e3)
+
+    def cost(p):
+        g, wn2 = math.exp(p[0]), math.exp(p[1])
+        return sum((a - b) ** 2 for a, b in zip(y, agree_shape(t, g, wn2)))
+    # a coarse grid about the one-cycle decay (g x 1/4 .. 4, wn^2 over g^2 x 1/100 .. 10), then Nelder-Mead
+    best = None
+    for i in range(17):
+        for j in range(17):
+            p = [math.log(g0) + math.log(16) * (i / 16 - 0.5), math.log(g0 * g0) + math.log(1000) * j / 16 - math.log(100)]
+            c = cost(p)
+            if best is None or c < best[1]:
+                best = (p, c)
+    p, c = _nelder_mead(cost, best[0], [0.05, 0.2])
+    return math.exp(p[0]), math.exp(p[1]), 100 * math.sqrt(c / len(y))
+
+
+def agree_t_half(t, h, step):
+    """The time from the step's edge at which the response first comes within half the step of 0
+    (linear between REF edges); None if it does not within the points."""
+    for k in range(1, len(t)):
+        a, b = -h[k - 1] / step, -h[k] / step
+        if a > 0.5 >= b:
+            return t[k - 1] + (t[k] - t[k - 1]) * (a - 0.5) / (a - b)
+    return None
+
+
+def agree_gain_error_pct(g_deck, g_model):
+    """(max(r, 1/r) - 1) x 100, r = g_deck / g_model: the same for a deck at 1.3 times the model's
+    gain and at 1/1.3 times it. Non-positive or non-finite gains fail."""
+    for g, who in ((g_deck, "deck"), (g_model, "model")):
+        if not (math.isfinite(g) and g > 0):
+            fail(f"agree: the {who}'s fitted 2 zeta wn is {g}")
+    r = g_deck / g_model
+    return (max(r, 1 / r) - 1) * 100
+
+
+def agree_judge(t, deck, model, step, mode):
+    """Both sides' responses at the same REF edges (times t from the step's edge): each one's fitted
+    2 zeta wn, omega_n, rms residue and time to half the step, and the gain error of the deck
+    against the model (%). Prints them; returns a dict."""
+    gd, wd, rd = agree_fit(t, deck, step, f"{mode}: the deck's response")
+    gm, wm, rm = agree_fit(t, model, step, f"{mode}: the model's response")
+    err = agree_gain_error_pct(gd, gm)
+    th_d, th_m = agree_t_half(t, deck, step), agree_t_half(t, model, step)
+    f = lambda x: f"{x * 1e9:.2f} ns" if x is not None else "not within the edges"
+    print(f"agree: {mode}: 2 zeta wn (1/us): deck {gd * 1e-6:.2f}, model {gm * 1e-6:.2f}; wn (Mrad/s): deck "
+          f"{math.sqrt(wd) * 1e-6:.2f}, model {math.sqrt(wm) * 1e-6:.2f}; fits' rms residue {rd:.2f} and {rm:.2f} % of "
+          f"the step; time to half the step: deck {f(th_d)}, model {f(th_m)}; gain error {err:.2f} %")
+    return {"g_deck": gd, "g_model": gm, "wn2_deck": wd, "wn2_model": wm, "gain_error_pct": err,
+            "t_half_deck": th_d, "t_half_model": th_m}
+
+
 def agree_main(r, params, pllsim):
     c = agree_codes(pllsim, params)
     nk = len([p for p in r.netlist.ports["vco"] if re.fullmatch(r"K\d+", p.upper())])
@@ -1391,30 +1544,78 @@ def agree_main(r, params, pllsim):
     print(f"agree: REF from {tref0 * 1e9:.3f} ns, the hold ends at {t_hold * 1e9:.3f} ns; pllsim starts at edge {k0}, "
           f"the step at edge {k_step}, the run ends at {tstop * 1e9:.2f} ns")
     # (the bias, pumps and filter's operating point again, at the moved start: agree_op, a few seconds)
-    rows, _ = agree_deck(r, start, "agree", tref0, t_hold, tstop, None, k_step=k_step)
+    rows, ic = agree_deck(r, start, "agree", tref0, t_hold, tstop, None, k_step=k_step)
+    acq, worst, pure = agree_compare(r, c, pllsim, pa, rows, k0, k_step, k_last, tstop, delta, "acquisition mode", "agree")
+    # lock mode (G11): the same deck from the same start, its ACQ pin driven low AGREE_ACQ_LEAD before
+    # the hold's release (inside the hold) instead of by the logic, and pllsim with ACQ low throughout
+    # from the deck's state at edge K0 (pllsim agree-run's lock_mode): a clean step in lock mode (a
+    # second step after the first one's comparison would carry the acquisition step's remainder into
+    # lock mode: with the model as the deck at 1.3 times the gain its figure read 18 % instead of 31 %).
+    # AGREE_N_CMP_LOCK edges compared (the cost: doc/failures/model-agree-gain-blind.md).
+    k_last_l = k_step + AGREE_N_CMP_LOCK - 1
+    tstop_l = tref0 + k_last_l * T_REF + AGREE_STEP + 1e-9
+    t_acq = t_hold - AGREE_ACQ_LEAD
+    print(f"agree: lock mode: the same start, ACQ low from {t_acq * 1e9:.3f} ns; the step at edge {k_step}, "
+          f"the run ends at {tstop_l * 1e9:.2f} ns")
+    rows_l, _ = agree_deck(r, start, "agree_lock", tref0, t_hold, tstop_l, ic, k_step=k_step, acq_low_from=t_acq)
+    lock, worst_l, pure_l = agree_compare(r, c, pllsim, pa, rows_l, k0, k_step, k_last_l, tstop_l, delta, "lock mode",
+                                          "agree_lock")
+    decks = ("agree_op", "osc_agree", "agree_pre", "agree_pre_stopped", "agree_stopped", "agree", "agree_lock_stopped",
+             "agree_lock")
+    t_agree = sum(r.times.get(k, 0.0) for k in decks)
+    print(f"agree: whole-deck ns {r.sim_ns:.1f}; agree decks {t_agree:.0f} s (whole deck: acquisition {r.times['agree']:.0f} s, "
+          f"lock mode {r.times['agree_lock']:.0f} s), all decks {sum(r.times.values()):.0f} s")
+    print(f"step_shape_pct = {worst / AGREE_STEP * 100:.6g}")
+    print(f"lock_shape_pct = {worst_l / AGREE_STEP * 100:.6g}")
+    print(f"acq_gain_deck_per_us = {acq['g_deck'] * 1e-6:.6g}")
+    print(f"acq_gain_model_per_us = {acq['g_model'] * 1e-6:.6g}")
+    print(f"acq_gain_error_pct = {acq['gain_error_pct']:.6g}")
+    print(f"lock_gain_deck_per_us = {lock['g_deck'] * 1e-6:.6g}")
+    print(f"lock_gain_model_per_us = {lock['g_model'] * 1e-6:.6g}")
+    print(f"lock_gain_error_pct = {lock['gain_error_pct']:.6g}")
+    print(f"agree_lock_deck_s = {r.times['agree_lock']:.1f}")
+    # the row's figure: the acquisition mode's gain error. Lock mode's is printed beside it and not
+    # judged yet: its deck starts off its own lock (the ACQ switch inside the hold moves VC and VZ,
+    # and the loop then drifts by tens of ps over the 8 edges: -39 ps in pllsim at ff), and where
+    # pllsim's drift and the deck's part the figure reads that, not the gain (ff, 76d1252,
+    # 2026-12-21: 40.7 %; tt on a copy of the deck: 2.3 %): doc/failures/model-agree-gain-blind.md
+    print(f"step_error_pct = {acq['gain_error_pct']:.6g}")
+
+
+def agree_compare(r, c, pllsim, pa, rows, k0, k_step, k_last, tstop, delta, mode, tag):
+    """One deck's step against pllsim's from the deck's state at edge k0 (lock mode when tag names the
+    lock-mode deck: pllsim's lock_mode, and the deck's ACQ pin checked low from k0 on). Writes
+    TAG_start.txt, pllsim's output in TAG_model/ and TAG_compare.txt (plot_agree's input); prints each
+    edge; returns agree_judge's dict, the largest difference of the responses and the largest against
+    the model's with-less-without response (s)."""
+    lock = tag == "agree_lock"
     t = [x[0] for x in rows]
     pe = phase_errors(t, [x[1] for x in rows], [x[2] for x in rows], r.vdd)
     if len(pe) <= k_last:
-        fail(f"agree: only {len(pe)} REF edges in the deck, not {k_last + 1}")
+        fail(f"agree: {mode}: only {len(pe)} REF edges in the deck, not {k_last + 1}")
     for k in range(k0, k_last + 1):
         if pe[k][1] is None:
-            fail(f"agree: no DIV edge near REF's edge {k} in the deck")
+            fail(f"agree: {mode}: no DIV edge near REF's edge {k} in the deck")
     tr0, pe0 = pe[k0]
     i0 = min(range(len(t)), key=lambda i: abs(t[i] - tr0))
     vc0, vz0 = rows[i0][3], rows[i0][4]
-    start_f = os.path.join(r.dir, "agree_start.txt")
+    if lock and max(x[5] for x in rows if x[0] >= tr0) > r.vdd / 2:
+        fail(f"agree: {mode}: the deck's ACQ pin is not low from edge {k0} on")
+    start_f = os.path.join(r.dir, f"{tag}_start.txt")
     with open(start_f, "w") as f:
         for k in ("band", "coarse", "ip", "ts", "tz", "fine"):
             f.write(f"{k} {c[k]}\n")
         f.write(f"vc {vc0 + delta:.6g}\nvz {vz0 + delta:.6g}\npe0 {pe0:.6g}\nstep {AGREE_STEP:.6g}\n"
-                f"k_step {k_step - k0}\nt_end {tstop - tr0 + 2 * T_REF:.6g}\n")
-    print(f"agree: the deck at edge {k0} ({tr0 * 1e9:.3f} ns): VC {vc0:.5f} V, VZ {vz0:.5f} V, phase error "
+                f"k_step {k_step - k0}\nt_end {tstop - tr0 + 2 * T_REF:.6g}\n" + ("lock_mode 1\n" if lock else ""))
+    print(f"agree: {mode}: the deck at edge {k0} ({tr0 * 1e9:.3f} ns): VC {vc0:.5f} V, VZ {vz0:.5f} V, phase error "
           f"{pe0 * 1e12:.2f} ps; pllsim starts at VC {vc0 + delta:.5f} V, VZ {vz0 + delta:.5f} V")
-    rc = subprocess.call([pllsim, "agree-run", pa, r.dir, start_f])
+    mdir = os.path.join(r.dir, f"{tag}_model")
+    os.makedirs(mdir, exist_ok=True)
+    rc = subprocess.call([pllsim, "agree-run", pa, mdir, start_f])
     if rc != 0:
-        fail(f"pllsim agree-run exited with {rc}")
+        fail(f"pllsim agree-run exited with {rc} ({mode})")
     model, nostep = {}, {}
-    with open(os.path.join(r.dir, "agree_model.txt")) as fh:
+    with open(os.path.join(mdir, "agree_model.txt")) as fh:
         for line in fh:
             if line.startswith("#"):
                 continue
@@ -1423,32 +1624,47 @@ def agree_main(r, params, pllsim):
             nostep[int(k) + k0] = float(e_none)
     for k in range(k0, k_last + 1):
         if k not in model:
-            fail(f"agree: REF edge {k} has no phase error in the model")
-    print("agree: REF edge, phase error (ps): deck, model with the step, model without it")
+            fail(f"agree: {mode}: REF edge {k} has no phase error in the model")
+    if lock:
+        # pllsim's own record: ACQ low at every edge (column acq of agree_model_wave.txt)
+        with open(os.path.join(mdir, "agree_model_wave.txt")) as fh:
+            acqs = [int(l.split()[6]) for l in fh if l.strip() and not l.startswith("#")]
+        if not acqs or any(acqs):
+            fail(f"agree: {mode}: pllsim's ACQ is not low throughout ({len(acqs)} records)")
+    print(f"agree: {mode}: REF edge, phase error (ps): deck, model with the step, model without it")
     for k in range(k0, k_step):
         print(f"agree: {k:3d} {pe[k][1] * 1e12:9.2f} {model[k] * 1e12:9.2f} {nostep[k] * 1e12:9.2f}")
     base_d, base_m = pe[k_step - 1][1], model[k_step - 1]
     worst, pure = 0.0, 0.0
-    cmp_lines = ["# bench agree: REF edge, its time in the deck (s), the deck's response to the step, the model's (s)"]
-    print("agree: REF edge, deck phase error (ps), deck's response, model's response, difference (ps)")
+    n0 = nostep[k_step - 1]
+    cmp_lines = [f"# bench agree, {mode}: REF edge, its time in the deck (s), the deck's response to the step, the model's (s),",
+                 "# each less the model's own drift without the step (the responses the figure is fitted to)"]
+    print(f"agree: {mode}: REF edge, deck phase error (ps), deck's response, model's response, difference (ps)")
     for k in range(k_step, k_last + 1):
         h, g = pe[k][1] - base_d, model[k] - base_m
-        cmp_lines.append(f"{k} {pe[k][0]:.6e} {h:.6e} {g:.6e}")
+        cmp_lines.append(f"{k} {pe[k][0]:.6e} {h - (nostep[k] - n0):.6e} {g - (nostep[k] - n0):.6e}")
         print(f"agree: {k:3d} {pe[k][1] * 1e12:9.2f} {h * 1e12:9.2f} {g * 1e12:9.2f} {(h - g) * 1e12:9.2f}")
         worst = max(worst, abs(h - g))
         pure = max(pure, abs(h - (model[k] - nostep[k])))
-    with open(os.path.join(r.dir, "agree_compare.txt"), "w") as f:
+    with open(os.path.join(r.dir, f"{tag}_compare.txt"), "w") as f:
         f.write("\n".join(cmp_lines) + "\n")
-    decks = ("agree_op", "osc_agree", "agree_pre", "agree_pre_stopped", "agree_stopped", "agree")
-    t_agree = sum(r.times.get(k, 0.0) for k in decks)
-    print(f"agree: {AGREE_N_CMP} REF edges compared from the step on; whole-deck ns "
-          f"{r.sim_ns:.1f}; agree decks {t_agree:.0f} s (whole deck {r.times['agree']:.0f} s), all decks "
-          f"{sum(r.times.values()):.0f} s")
     # for the record: against the model's step response alone (with the step less without it), which
     # leaves out the model's own drift from the deck's state but keeps the deck's
-    print(f"agree: against the model's run with the step less its run without it: {pure / AGREE_STEP * 100:.3g} % of the step")
-    print(f"step_error_pct = {worst / AGREE_STEP * 100:.6g}")
-
+    print(f"agree: {mode}: {k_last - k_step + 1} REF edges compared from the step on; largest difference "
+          f"{worst / AGREE_STEP * 100:.3g} % of the step, against the model's run with the step less its run without "
+          f"it {pure / AGREE_STEP * 100:.3g} %")
+    # the figure judged (G11): the loop's gain as each response shows it, 2 zeta wn of the fitted
+    # phase-step response (the definition above agree's constants), on the responses to the step
+    # alone: pllsim's run with the step less its run without it, and the deck's phase error less its
+    # own drift as pllsim (started from the deck's state) follows it without the step (in lock mode
+    # the drift from the start was as large as a quarter of the step's recovery over the 8 edges and
+    # moved pllsim's 2 zeta wn from 11.1 to 6.8 /us: tt, a copy of the lock-mode deck, 2026-12-21)
+    tk = [(k - k_step) * T_REF for k in range(k_step, k_last + 1)]
+    hd = [pe[k][1] - base_d - (nostep[k] - n0) for k in range(k_step, k_last + 1)]
+    hm = [model[k] - nostep[k] - (base_m - n0) for k in range(k_step, k_last + 1)]
+    print(f"agree: {mode}: the model's drift without the step over the compared edges "
+          f"{(nostep[k_last] - n0) * 1e12:+.2f} ps (taken out of both responses)")
+    return agree_judge(tk, hd, hm, AGREE_STEP, mode), worst, pure
 
 # ---------------------------------------------------------------------------------------------
 # lock codes: what the logic's calibration gives at tt, for lock_tt's start (make lock-codes)
