@@ -15,7 +15,7 @@
 * warm-start values for the whole of a run this short (bias on, presets off, no force, pump 3 on) and
 * are left unloaded; the deck ties those block pins to the rails. The coarse code, band, Ip, trims and
 * fine code are not on the vector (ivlng carries at most 32 output bits); the logic holds the manual
-* codes of its run arguments (the fine trim steps once in 512 locked cycles), and the deck ties the
+* codes of its run arguments (the fine trim's first step comes 34 REF cycles after LOCK: rtl/finetrim.sv), and the deck ties the
 * same codes to the blocks.
 * Solver settings that go with this hookup (doc/failures/rtl-cosim-smoke.md): d_cosim delay and
 * bridge edges of 20 ps, no less than the run's largest step (4 or 5 ps); abstol 1e-10.

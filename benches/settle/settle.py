@@ -36,8 +36,9 @@ ports change needs a line there and nothing here):
     state at VMID, aligned REF and DIV in lock mode, the charge averaged over N_MEAS cycles after
     N_CHARGE - N_MEAS, at the loop deck's own solver settings, with its standard error; and the fine
     trim's step from a bias deck; else none (printed). The logic's fine trim starts from this code
-    and steps once a block of 512 locked cycles (rtl/finetrim.sv): the run ends before its first block
-    does, so the code judged is the preset, and the bench has no part in choosing it beyond the
+    and steps at the end of blocks that start at 32 locked cycles and double at each reversal up to
+    512 (rtl/finetrim.sv): its first step comes 34 cycles after LOCK, and the run ends 33 cycles after
+    LOCK, before it, so the code judged is the preset, and the bench has no part in choosing it beyond the
     measurement (never a code typed in: SETTLE_FINE is for designing only).
  6. the loop decks, one a case, from their rest decks' state at VC0; the phase model is an XSPICE
     d_osc (cntl_array = step 2's VCs, freq_array = half its frequencies: each edge of the d_osc is one
