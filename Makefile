@@ -252,3 +252,32 @@ pfd-skew-late-tt pfd-skew-late-ss pfd-skew-late-ff:
 model-plot-%:
 	/usr/bin/python3 benches/model/plot_step.py $(BUILD)/signoff/alpcap.sim.model/spec/model/$*/step_16_to_17.6.txt plots/model_step_$*.png \
 	  "bench model, corner $*, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): pllsim (model) on the blocks' measured parameters, searched lock, step N 16 -> 17.6"
+
+# Pumps' net charge, pulse alignment and the DACs under mismatch (review G3, G4, G5). Each target is one
+# bench at one corner in its own run folder (build/signoff/BENCH_CORNER[_VC]), so two can run at once.
+#   make charge-CORNER-VC   bench charge (benches/charge.sp) at CORNER = tt, ss, ff and VC = VZ = lo
+#                           (0.2 V), mid (0.35 V), top (VDD - 0.2 V); about 10 core-minutes each
+#   make charge-all         the nine of them, two at a time (make -j2 charge-all)
+#   make dac-CORNER         bench dac (benches/dac.sp), the DACs as drawn
+#   make dac-mm-CORNER      bench dac_mm (benches/dac_mm.py): the same deck at mismatch seeds 0..8
+#   make pumps-doc          doc/pumps-charge.md from the runs' spec/values.csv (tools/pumps_table.py)
+CHARGE_VC_lo := --at vcx=0.2
+CHARGE_VC_mid := --at vcx=0.35
+CHARGE_VC_top := --at top=1
+CHARGE_TARGETS := $(foreach c,tt ss ff,$(foreach v,lo mid top,charge-$(c)-$(v)))
+# run.stamp: the commit (with -dirty when spice/, benches/ or the configuration differ from it) and the
+# date of a run, written after it; tools/pumps_table.py names each run by it.
+PUMPS_STAMP = echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff/alpcap.toml || echo -dirty) date $$(date -u +%Y-%m-%d)" >
+.PHONY: charge-all $(CHARGE_TARGETS) dac-tt dac-ss dac-ff dac-mm-tt dac-mm-ss dac-mm-ff pumps-doc
+charge-all: $(CHARGE_TARGETS)
+$(CHARGE_TARGETS): charge-%:
+	@c=$$(echo $* | cut -d- -f1); v=$$(echo $* | cut -d- -f2); \
+	signoff sim signoff/alpcap.toml charge --corner $$c $(CHARGE_VC_$(lastword $(subst -, ,$*))) --out $(BUILD)/signoff/charge_$${c}_$$v && \
+	$(PUMPS_STAMP) $(BUILD)/signoff/charge_$${c}_$$v/run.stamp
+dac-tt dac-ss dac-ff: dac-%:
+	signoff sim signoff/alpcap.toml dac --corner $* --out $(BUILD)/signoff/dac_$* && $(PUMPS_STAMP) $(BUILD)/signoff/dac_$*/run.stamp
+dac-mm-tt dac-mm-ss dac-mm-ff: dac-mm-%:
+	signoff sim signoff/alpcap.toml dac_mm --corner $* --out $(BUILD)/signoff/dac_mm_$* && $(PUMPS_STAMP) $(BUILD)/signoff/dac_mm_$*/run.stamp
+pumps-doc:
+	python3 tools/pumps_table.py $(BUILD)/signoff > doc/pumps-charge.md.new
+	mv doc/pumps-charge.md.new doc/pumps-charge.md
