@@ -61,6 +61,9 @@ charge: the pumps' net current into the filter at zero phase error, settled, bef
 *     iup1_ua, idn1_ua, iup3_ua, idn3_ua   the four legs' currents (lock windows)
 *     p1_ids_lock_na       pump 1's net from its switches' channel charge: agrees with p1_lock_na when
 *                          the meter and the ids reading agree (a check of the method)
+*   rest_pp_gu_mv, _gd_mv, _gn_mv, _gp_mv   peak-to-peak swing of the four servo gates (pump 1's GU, GD,
+*                         pump 3's GN, GP) over the last 50 ns before REF starts: a servo that oscillates
+*                         at rest shows here (doc/failures/cp3-servo-oscillation.md)
 *   vc_v                  VC (= VZ) held in the run (V)
 *   t_end_ns              the run's last time point (must be tq + 240 ns = 540 ns)
 
@@ -144,6 +147,7 @@ save i(Vo1) i(Vo2) i(Vo3) i(Vo4)
 + @n.xcp1.nps[ids] @n.xcp1.npu[ids] @n.xcp1.nns[ids] @n.xcp1.nnu[ids]
 + @n.xcp1.npls[ids] @n.xcp1.nplu[ids] @n.xcp1.nnls[ids] @n.xcp1.nnlu[ids]
 + @n.xcp3.nps[ids] @n.xcp3.npu[ids] @n.xcp3.nns[ids] @n.xcp3.nnu[ids]
++ v(xcp1.gu) v(xcp1.gd) v(xcp3.gn) v(xcp3.gp)
 run
 let tend = time[length(time)-1]
 let vc_v = v(o1)[length(time)-1]
@@ -169,6 +173,23 @@ let apu3  = abs(@n.xcp3.npu[ids])
 let ans3  = abs(@n.xcp3.nns[ids])
 let anu3  = abs(@n.xcp3.nnu[ids])
 let tq = 300e-9
+* ---- the four servo gates at rest (REF still, the last 50 ns before tq): peak to peak, mV ----
+meas tran gmx max v(xcp1.gu) from=250n to=300n
+meas tran gmn min v(xcp1.gu) from=250n to=300n
+let rest_pp_gu_mv = (gmx - gmn)*1e3
+echo "rest_pp_gu_mv = $&rest_pp_gu_mv"
+meas tran gmx max v(xcp1.gd) from=250n to=300n
+meas tran gmn min v(xcp1.gd) from=250n to=300n
+let rest_pp_gd_mv = (gmx - gmn)*1e3
+echo "rest_pp_gd_mv = $&rest_pp_gd_mv"
+meas tran gmx max v(xcp3.gn) from=250n to=300n
+meas tran gmn min v(xcp3.gn) from=250n to=300n
+let rest_pp_gn_mv = (gmx - gmn)*1e3
+echo "rest_pp_gn_mv = $&rest_pp_gn_mv"
+meas tran gmx max v(xcp3.gp) from=250n to=300n
+meas tran gmn min v(xcp3.gp) from=250n to=300n
+let rest_pp_gp_mv = (gmx - gmn)*1e3
+echo "rest_pp_gp_mv = $&rest_pp_gp_mv"
 * ---- lock windows L1..L4 ----
 let netw = vector(4)
 let dwu = vector(4)

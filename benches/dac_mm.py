@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """dac_mm: the bias block's DACs under mismatch (review G5, R5, F7), bench dac_mm of signoff/alpcap.toml.
 
-Runs benches/dac.sp (the DACs over every code, with the pump legs they set) once for each seed 0..8 at
-the corner signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR). Seed s > 0 draws one
+Runs the circuit of benches/dac.sp (the bias block with the pump legs its DACs set) once for each seed
+0..8 at the corner signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR). Seed s > 0 draws one
 threshold offset (BSIM-CMG's instance parameter delvtrand) for every transistor instance of the deck's
 bias block and pump copies, Gaussian with sigma 15 mV (architecture, "Mismatch": one draw an instance
 whatever its fins), from Python's random.Random(s) in the netlist's device order, and sets them with
@@ -10,19 +10,33 @@ ngspice's alter before the first analysis; seed 0 sets every offset to 0 (the dr
 reads two of the offsets back after the alters, and this script checks them against its draws, so an
 alter that did not take fails the bench.
 
-Prints, for each seed s (suffix _sS), every figure that benches/dac.sp prints; then over seeds 1..8:
+Codes visited at each seed (a DC point costs about a second at tt, so not every code of every DAC):
+  Ip DAC: all 32 codes.
+  trims (TZ = TS = code): 0..8, 247..255, and both sides of every carry into bit 3 or above (c, c + 1
+    for c = 7, 15, .., 247): every step that moves a unit of the upper density or a thermometer segment
+    is read where it happens, and the steps inside a group of 8 (the low-density units b2..b0) at the
+    bottom and the top group; the need (below) is interpolated between the visited codes.
+  fine trim: 0..8, 248..264, 503..511 and both sides of every carry into bit 4 or above (c, c + 1 for
+    c = 15, 31, .., 495): the zero crossing, both ends and every carry of the four upper bits.
+The codes are reached through a selector source swept over their list (the code sources read it
+through a pwl table), so one DC sweep serves each DAC.
+
+Prints, for each seed s (suffix _sS): ip_code16_ua, ip_step_max_pct, ip_step_min_pct, ip_monotonic,
+  tz_/ts_ code0_ua, code128_ua, code255_ua, step_max_pct_ip, step_min_pct_ip, monotonic (over the
+  visited steps), need (the code, interpolated, at which the sink leg is 0.9 x pump 1's UP leg, the
+  source leg 0.9 x pump 1's DN leg; -1 or 256: no code reaches it), fine_code0_na, fine_code256_na,
+  fine_code511_na, fine_step_max_na, fine_step_min_na, fine_monotonic;
+then over seeds 1..8:
   mm_devices               how many instances got an offset
-  all_monotonic            1 when every DAC (Ip, TZ, TS, fine) is monotonic at every seed
+  all_monotonic            1 when every DAC is monotonic at every seed (visited steps)
   ip_step_max_pct_worst, ip_step_min_pct_worst   the Ip DAC's largest and least step over the seeds
-  tz_step_max_pct_ip_worst, ts_step_max_pct_ip_worst   the trims' largest step (% of Ip)
-  tz_need_sigma, ts_need_sigma   the spread (sample standard deviation over seeds 1..8) of the code the
-                           calibration needs (sink leg at 0.9 Iup1, source leg at 0.9 Idn1), in codes
-  tz_need_sigma_pct_ip, ts_need_sigma_pct_ip   the same in % of Ip (codes x the seed-0 step)
-  tz_room_3sigma, ts_room_3sigma   the codes left from the seed-0 need to the nearer end stop, over
-                           3 sigma: at least 1 when the trim reaches +-3 sigma of the legs' mismatch
-  tz_need_min, tz_need_max, ts_need_min, ts_need_max   the needs' extremes over the seeds (-1 or 256:
-                           no code reaches the target)
-  fine_step_max_na_worst, fine_step_max_ps_worst, fine_code256_na_worst (largest magnitude)
+  tz_/ts_step_max_pct_ip_worst, _step_min_pct_ip_worst   the trims' largest and least step (% of Ip)
+  tz_need_sigma, ts_need_sigma   the sample standard deviation over seeds 1..8 of the needed code
+  tz_/ts_need_sigma_pct_ip       the same in % of Ip (codes x the seed-0 step)
+  tz_room_3sigma, ts_room_3sigma   codes from the seed-0 need to the nearer end stop over 3 sigma: at
+                           least 1 when the trim reaches +-3 sigma of the legs' mismatch
+  tz_/ts_need_min, _need_max     the needs' extremes over the seeds
+  fine_step_max_na_worst, fine_step_max_ps_worst (x 4 ns / (0.1 Ip)), fine_code256_na_worst
 Exits non-zero when a run fails or a figure is missing (a check that can't run fails).
 """
 import math
@@ -38,12 +52,15 @@ SIGMA = 0.015          # V, one delvtrand draw an instance
 SEEDS = range(0, 9)    # 0 = drawn design; 1..8 fixed mismatch seeds
 # the deck's instances that carry devices: the bias block and the pump copies it measures through
 INSTANCES = {"xb": "bias", "x1u": "cp1", "x1d": "cp1", "x3u": "cp3", "x3d": "cp3"}
-FIGS = ["ip_code0_ua", "ip_code16_ua", "ip_code31_ua", "idn1_code16_ua", "ip_step_max_pct",
-        "ip_step_min_pct", "ip_monotonic", "tz_code0_ua", "tz_code128_ua", "tz_code255_ua",
-        "tz_step_max_pct_ip", "tz_step_min_pct_ip", "tz_monotonic", "tz_need", "ts_code0_ua",
-        "ts_code128_ua", "ts_code255_ua", "ts_step_max_pct_ip", "ts_step_min_pct_ip", "ts_monotonic",
-        "ts_need", "fine_code0_na", "fine_code256_na", "fine_code511_na", "fine_step_max_na",
-        "fine_step_min_na", "fine_monotonic", "fine_step_max_ps"]
+TRIM_CODES = sorted(set(range(0, 9)) | set(range(247, 256))
+                    | {x for c in range(7, 255, 8) for x in (c, c + 1)})
+FINE_CODES = sorted(set(range(0, 9)) | set(range(248, 265)) | set(range(503, 512))
+                    | {x for c in range(15, 511, 16) for x in (c, c + 1)})
+FIGS = ["ip_code16_ua", "idn1_code16_ua", "ip_step_max_pct", "ip_step_min_pct", "ip_monotonic",
+        "tz_code0_ua", "tz_code128_ua", "tz_code255_ua", "tz_step_max_pct_ip", "tz_step_min_pct_ip",
+        "tz_monotonic", "tz_need", "ts_code0_ua", "ts_code128_ua", "ts_code255_ua",
+        "ts_step_max_pct_ip", "ts_step_min_pct_ip", "ts_monotonic", "ts_need", "fine_code0_na",
+        "fine_code256_na", "fine_code511_na", "fine_step_max_na", "fine_step_min_na", "fine_monotonic"]
 
 
 def fail(msg):
@@ -100,14 +117,98 @@ def devices(cells, cell, path):
     return out
 
 
-def deck_body():
-    """benches/dac.sp without its title, its own includes and .end; the seed's lines go after .control."""
+def circuit():
+    """benches/dac.sp's circuit (title, includes, control and .end left out), its trim and fine-trim code
+    sources replaced by pwl tables of a selector (sel, self) that the sweeps step through the lists."""
     with open(DECK) as fh:
         text = fh.read().splitlines()
-    body = [l for l in text[1:] if not re.match(r"(?i)^\s*\.include\s", l) and l.strip().lower() != ".end"]
-    if sum(1 for l in body if l.strip().lower() == ".control") != 1:
+    if sum(1 for l in text if l.strip().lower() == ".control") != 1:
         fail("benches/dac.sp must have one .control section")
+    body = text[1:text.index(next(l for l in text if l.strip().lower() == ".control"))]
+    body = [l for l in body if not re.match(r"(?i)^\s*\.include\s", l)]
+    for src, sel, codes in (("Vct", "sel", TRIM_CODES), ("Vcf", "self", FINE_CODES)):
+        idx = [i for i, l in enumerate(body) if l.split()[:1] == [src]]
+        if len(idx) != 1:
+            fail(f"benches/dac.sp has no single {src} line")
+        node = body[idx[0]].split()[1]
+        table = ", ".join(f"{i}, {c + 0.5}" for i, c in enumerate(codes))
+        body[idx[0]] = (f"V{sel} {sel} 0 0\nB{src[1:]} {node} 0 V = pwl(v({sel}), {table})")
     return body
+
+
+def control(ncodes_t, ncodes_f):
+    """The control section: the Ip sweep over every code, the trims and the fine trim over their lists;
+    prints the raw currents as vectors for this script to read."""
+    return f"""dc Vcp 0.5 31.5 1
+let ipv = i(Vm1u)*1e6
+let idv = -i(Vm1d)*1e6
+print ipv idv > ipdac.txt
+dc Vsel 0 {ncodes_t - 1} 1
+let izv = -i(Vm3u)*1e6
+let isv = i(Vm3d)*1e6
+print izv isv > trims.txt
+dc Vself 0 {ncodes_f - 1} 1
+let fiv = i(Vmf)*1e9
+print fiv > fine.txt
+echo "dac_mm_done = 1"
+"""
+
+
+def read_cols(path, names, n):
+    """ngspice's print output: rows 'index sweep v1 v2 ..'; n rows expected."""
+    if not os.path.exists(path):
+        fail(f"{path} is missing")
+    rows = []
+    with open(path) as fh:
+        for line in fh:
+            w = line.split()
+            if w and re.fullmatch(r"\d+", w[0]):
+                if len(w) != 2 + len(names):
+                    fail(f"{path}: a row with {len(w)} columns, expected {2 + len(names)}")
+                rows.append([float(x) for x in w[2:]])
+    if len(rows) != n:
+        fail(f"{path}: {len(rows)} rows, expected {n}")
+    return [[r[i] for r in rows] for i in range(len(names))]
+
+
+def steps(codes, vals):
+    """(code, step) for every visited pair c, c + 1."""
+    at = dict(zip(codes, vals))
+    return [(c, at[c + 1] - at[c]) for c in codes if c + 1 in at]
+
+
+def need(codes, vals, target):
+    """The code, interpolated between visited codes, where vals first reaches target from below;
+    -1 when even the first code is above it, 256 when no code reaches it."""
+    if vals[0] > target:
+        return -1.0
+    for (c0, v0), (c1, v1) in zip(zip(codes, vals), zip(codes[1:], vals[1:])):
+        if v0 <= target < v1:
+            return c0 + (c1 - c0) * (target - v0) / (v1 - v0)
+    return 256.0
+
+
+def figures(ip, idn, iz, isr, fi):
+    f = {}
+    st = [100 * (b / a - 1) for a, b in zip(ip, ip[1:])]
+    f["ip_code16_ua"], f["idn1_code16_ua"] = ip[16], idn[16]
+    f["ip_step_max_pct"], f["ip_step_min_pct"] = max(st), min(st)
+    f["ip_monotonic"] = float(min(st) > 0)
+    ipn = ip[16]
+    for t, vals, ref in (("tz", iz, ip[16]), ("ts", isr, idn[16])):
+        at = dict(zip(TRIM_CODES, vals))
+        ss = [d for _, d in steps(TRIM_CODES, vals)]
+        f[t + "_code0_ua"], f[t + "_code128_ua"], f[t + "_code255_ua"] = at[0], at[128], at[255]
+        f[t + "_step_max_pct_ip"] = 100 * max(ss) / ipn
+        f[t + "_step_min_pct_ip"] = 100 * min(ss) / ipn
+        f[t + "_monotonic"] = float(min(ss) > 0)
+        f[t + "_need"] = need(TRIM_CODES, vals, 0.9 * ref)
+    at = dict(zip(FINE_CODES, fi))
+    fs = [d for _, d in steps(FINE_CODES, fi)]
+    f["fine_code0_na"], f["fine_code256_na"], f["fine_code511_na"] = at[0], at[256], at[511]
+    f["fine_step_max_na"], f["fine_step_min_na"] = max(fs), min(fs)
+    f["fine_monotonic"] = float(min(fs) > 0)
+    return f
 
 
 def run_seed(seed, devs, body, rundir, header, netlist):
@@ -117,20 +218,18 @@ def run_seed(seed, devs, body, rundir, header, netlist):
     # read back the first and the last offset after the alters
     probe = [f"let mm_first = @{devs[0]}[delvtrand]", f"let mm_last = @{devs[-1]}[delvtrand]",
              'echo "mm_first = $&mm_first"', 'echo "mm_last = $&mm_last"']
-    out = []
-    for l in body:
-        out.append(l)
-        if l.strip().lower() == ".control":
-            out += alters + probe
     name = f"dac_s{seed}"
-    deck = os.path.join(rundir, name + ".sp")
+    sd = os.path.join(rundir, name)
+    os.makedirs(sd, exist_ok=True)
+    deck = os.path.join(sd, name + ".sp")
     with open(deck, "w") as f:
-        f.write(f"{name}: benches/dac.sp with mismatch seed {seed} (generated by benches/dac_mm.py)\n")
+        f.write(f"{name}: the circuit of benches/dac.sp at mismatch seed {seed} (generated by benches/dac_mm.py)\n")
         f.write(f".include {header}\n.include {netlist}\n")
-        f.write("\n".join(out) + "\n.end\n")
-    log = os.path.join(rundir, name + ".log")
+        f.write("\n".join(body) + "\n.control\n" + "\n".join(alters + probe) + "\n")
+        f.write(control(len(TRIM_CODES), len(FINE_CODES)) + ".endc\n.end\n")
+    log = os.path.join(sd, name + ".log")
     with open(log, "w") as lf:
-        rc = subprocess.call(["ngspice", "-b", deck], cwd=rundir, stdout=lf, stderr=subprocess.STDOUT)
+        rc = subprocess.call(["ngspice", "-b", deck], cwd=sd, stdout=lf, stderr=subprocess.STDOUT)
     with open(log) as fh:
         text = fh.read()
     if rc != 0:
@@ -138,18 +237,16 @@ def run_seed(seed, devs, body, rundir, header, netlist):
     bad = [l for l in text.splitlines() if re.search(r"(?i)^\s*error|timestep too small|singular matrix|no convergence", l)]
     if bad:
         fail(f"seed {seed}: {bad[0].strip()} (see {log})")
-    vals = {}
-    for m in re.finditer(r"^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", text, re.M | re.I):
-        vals[m.group(1).lower()] = float(m.group(2))
-    if vals.get("dac_done") != 1:
-        fail(f"seed {seed} did not reach its end (no dac_done in {log})")
-    for k in FIGS + ["mm_first", "mm_last"]:
-        if k not in vals or not math.isfinite(vals[k]):
-            fail(f"seed {seed}: figure {k} missing or not a number (see {log})")
+    if "dac_mm_done = 1" not in text:
+        fail(f"seed {seed} did not reach its end (see {log})")
+    rb = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(mm_first|mm_last) = (\S+)$", text, re.M)}
     for k, want in (("mm_first", dv[0]), ("mm_last", dv[-1])):
-        if abs(vals[k] - want) > 1e-8:
-            fail(f"seed {seed}: {k} read back {vals[k]} against {want}: the alter did not take")
-    return vals
+        if k not in rb or abs(rb[k] - want) > 1e-8:
+            fail(f"seed {seed}: {k} read back {rb.get(k)} against {want}: the alter did not take")
+    ip, idn = read_cols(os.path.join(sd, "ipdac.txt"), ["ipv", "idv"], 32)
+    iz, isr = read_cols(os.path.join(sd, "trims.txt"), ["izv", "isv"], len(TRIM_CODES))
+    (fi,) = read_cols(os.path.join(sd, "fine.txt"), ["fiv"], len(FINE_CODES))
+    return figures(ip, idn, iz, isr, fi)
 
 
 def stdev(xs):
@@ -166,7 +263,7 @@ def main():
         devs += devices(cells, cell, inst)
     if len(set(devs)) != len(devs):
         fail("a device name repeats")
-    body = deck_body()
+    body = circuit()
     res = {}
     for s in SEEDS:
         res[s] = run_seed(s, devs, body, rundir, header, netlist)
@@ -194,8 +291,9 @@ def main():
         n0 = nom[t + "_need"]
         room = min(n0, 255 - n0)
         print(f"{t}_room_3sigma = {room / (3 * sig) if sig > 0 else float('inf'):.6g}")
-    print(f"fine_step_max_na_worst = {max(r['fine_step_max_na'] for r in mm):.6g}")
-    print(f"fine_step_max_ps_worst = {max(r['fine_step_max_ps'] for r in mm):.6g}")
+    fmax = max(r['fine_step_max_na'] for r in mm)
+    print(f"fine_step_max_na_worst = {fmax:.6g}")
+    print(f"fine_step_max_ps_worst = {fmax * 40 / nom['ip_code16_ua']:.6g}")
     print(f"fine_code256_na_worst = {max((abs(r['fine_code256_na']) for r in mm)):.6g}")
 
 

@@ -86,7 +86,8 @@ CHARGE_NEED = ["net_lock_na", "p1_lock_na", "p2_lock_na", "p3_lock_na", "fine_lo
                "net_lock_spread_na", "spe_lock_ps", "net_acq_na", "p1_acq_na", "p1s_acq_na",
                "p1l_acq_na", "p2_acq_na", "p3_acq_na", "net_acq_spread_na", "w_up1_ps", "w_up3_ps",
                "w_dn1_ps", "w_dn3_ps", "dw_up_ps", "dw_dn_ps", "iup1_ua", "idn3_ua", "vc_v",
-               "p1_ids_lock_na", "t_end_ns"] + [f"net_lock_na_w{k}" for k in range(1, 5)]
+               "p1_ids_lock_na", "t_end_ns", "rest_pp_gu_mv", "rest_pp_gd_mv", "rest_pp_gn_mv",
+               "rest_pp_gp_mv"] + [f"net_lock_na_w{k}" for k in range(1, 5)]
 DAC_NEED = ["ip_code16_ua", "ip_step_max_pct", "ip_step_min_pct", "ip_monotonic", "tz_monotonic",
             "ts_monotonic", "fine_monotonic", "tz_step_max_pct_ip", "ts_step_max_pct_ip", "tz_need",
             "ts_need", "fine_step_max_na", "fine_step_min_na", "fine_code256_na"]
@@ -125,6 +126,16 @@ def charge_section(root):
         out.append(f"| {c} | {label} | {fmt(f['vc_v'], 3)} | {fmt(f['net_lock_na'])} | {fmt(f['p1_lock_na'])} | "
                    f"{fmt(f['p2_lock_na'], 3)} | {fmt(f['p3_lock_na'])} | {fmt(f['fine_lock_na'])} | "
                    f"{fmt(f['net_lock_spread_na'])} | {w} | {fmt(f['spe_lock_ps'], 1)} | {ok} |")
+    out += ["", "The four servo gates at rest (REF still, the last 50 ns before it starts), peak to peak (mV):",
+            "pump 1's GU and GD, pump 3's GN and GP. A servo that oscillates shows here, and its",
+            "oscillation, sampled by the pulses, moves the windows' figures.", "",
+            "| corner | VC = VZ | GU | GD | GN | GP |", "|---|---|---|---|---|---|"]
+    for c, label, f in rows:
+        if f is None:
+            out.append(f"| {c} | {label} | not run | | | |")
+            continue
+        out.append(f"| {c} | {label} | {fmt(f['rest_pp_gu_mv'])} | {fmt(f['rest_pp_gd_mv'])} | "
+                   f"{fmt(f['rest_pp_gn_mv'])} | {fmt(f['rest_pp_gp_mv'])} |")
     out += ["", "Acquisition (ACQ high), the same way; pump 1's legs each alone from their switches' channel",
             "charge (small, large).", "",
             "| corner | VC = VZ | net nA | pump 1 | its small leg | its large leg | pump 2 | pump 3 | spread |",

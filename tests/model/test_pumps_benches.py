@@ -51,6 +51,36 @@ class DeviceList(unittest.TestCase):
         n_top = sum(1 for l in cells["bias"] if l.split() and l.split()[0].lower().startswith("n"))
         self.assertGreater(len(devs), n_top)
 
+    def test_steps_only_between_neighbours(self):
+        self.assertEqual(dac_mm.steps([0, 1, 2, 7, 8], [0.0, 1.0, 3.0, 10.0, 9.5]),
+                         [(0, 1.0), (1, 2.0), (7, -0.5)])
+
+    def test_need(self):
+        codes = [0, 1, 8, 9]
+        # rising DAC: target 5 sits between codes 1 (1.0) and 8 (8.0): code 5
+        self.assertAlmostEqual(dac_mm.need(codes, [0.0, 1.0, 8.0, 9.0], 5.0), 5.0)
+        self.assertEqual(dac_mm.need(codes, [6.0, 7.0, 8.0, 9.0], 5.0), -1.0)
+        self.assertEqual(dac_mm.need(codes, [0.0, 1.0, 2.0, 3.0], 5.0), 256.0)
+
+    def test_figures_known_dac(self):
+        ip = [10.0 * 1.05 ** c for c in range(32)]
+        idn = [x * 1.02 for x in ip]
+        lsb = ip[16] * 0.0035
+        iz = [0.45 * ip[16] + lsb * c for c in dac_mm.TRIM_CODES]
+        isr = list(iz)
+        isr[isr.index(isr[-1])] = isr[-2] - 1e-6      # the last step negative: not monotonic
+        fi = [0.3 * (c - 256) for c in dac_mm.FINE_CODES]
+        f = dac_mm.figures(ip, idn, iz, isr, fi)
+        self.assertAlmostEqual(f["ip_step_max_pct"], 5.0)
+        self.assertEqual(f["ip_monotonic"], 1.0)
+        self.assertEqual(f["tz_monotonic"], 1.0)
+        self.assertEqual(f["ts_monotonic"], 0.0)
+        self.assertAlmostEqual(f["tz_step_max_pct_ip"], 0.35)
+        # 0.9 Iup1 = 0.45 Ip + code x 0.35 % Ip: code 128.57
+        self.assertAlmostEqual(f["tz_need"], 0.45 / 0.0035, places=3)
+        self.assertAlmostEqual(f["fine_code256_na"], 0.0)
+        self.assertAlmostEqual(f["fine_step_max_na"], 0.3)
+
     def test_stdev(self):
         self.assertAlmostEqual(dac_mm.stdev([1.0, 3.0]), 2 ** 0.5)
         self.assertAlmostEqual(dac_mm.stdev([3.0, 1.0, 2.0]), 1.0)

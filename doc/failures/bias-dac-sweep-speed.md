@@ -1,0 +1,30 @@
+# bias: every code of the DAC sweeps falls back to gmin stepping (open; worked round in the benches)
+
+What failed: benches/dac.sp's DC sweeps (Ip DAC, trims, fine trim; review G3, G5) take about a second
+a code at tt: the fine trim's 512 codes had never finished at tt (over 20 minutes), and 8 mismatch
+seeds at three corners (bench dac_mm) would take hours.
+
+What was measured (scratch decks through `signoff sim`, tt, 2026-12-21, schematic): the bias block
+alone, with no pump, sweeping the Ip code from 14 to 18 in quarter codes took 9041 Newton iterations
+for 17 points, about 530 a point, and ngspice's log shows "dynamic gmin stepping" at almost every
+point; the fine trim from 0 to 8 in quarter codes 33384 iterations for 33 points (about 1000 a point,
+0.6 to 0.9 s a point). None of these changed the count:
+
+| change | effect |
+|---|---|
+| code bits moved in quarter steps of their swing between codes (a smooth code) | gmin stepping at every point still |
+| itl2 = 400 (Newton iterations a DC point before gmin stepping) | the same 9041 iterations |
+| abstol = 1e-11 | the same 9041 iterations, the same currents to the digit |
+| rshunt = 1e12, then 1e10 | no fewer gmin steppings |
+
+Cause: not isolated. The Newton iteration from the previous code's solution does not converge even
+when the code changes by a quarter of one bit's swing; it is not a floating node (rshunt did not help)
+nor the current tolerance. The suspects are the block's many regulated-cascode loops and the weak
+inversion units on nA (BSIM-CMG through OSDI has no voltage limiting in ngspice's Newton loop).
+
+Fix (benches, not the design): bench dac (the drawn design, seed 0) sweeps every code once (one point
+a code, about 15 minutes at tt); bench dac_mm visits, at each seed, every Ip code, and for the trims
+and the fine trim only the codes around every carry of their upper bits and the groups at both ends
+and around the fine trim's zero (76 and 95 codes: benches/dac_mm.py says which), through a selector
+swept over a pwl table. Open: a bias block whose DC sweep converges point to point (find the loop that
+makes Newton fail), which would let every code be visited at every seed.
