@@ -76,7 +76,8 @@ charge: the pumps' net current into the filter at zero phase error, settled, bef
 
 .param vcx=0.35 top=0 tq=300n
 * top = 1 holds VC and VZ at the usable top, VDD - 0.2 V, whatever vcx
-.param vcv={top > 0 ? vdd-0.2 : vcx}
+.param vcxv={vcx} topv={top}
+.param vcv={topv > 0 ? vdd-0.2 : vcxv}
 .param tacq={tq+122n}
 
 * --- supplies and held outputs, ramped from 0 over 200 ps

@@ -10,14 +10,17 @@ ngspice's alter before the first analysis; seed 0 sets every offset to 0 (the dr
 reads two of the offsets back after the alters, and this script checks them against its draws, so an
 alter that did not take fails the bench.
 
-Codes visited at each seed (a DC point costs about a second at tt, so not every code of every DAC):
+Codes visited at each seed (a DC point costs 1 to 3 s at tt with the pumps, every point falling back
+to gmin stepping: doc/failures/bias-dac-sweep-speed.md; so not every code of every DAC):
   Ip DAC: all 32 codes.
-  trims (TZ = TS = code): 0..8, 247..255, and both sides of every carry into bit 3 or above (c, c + 1
-    for c = 7, 15, .., 247): every step that moves a unit of the upper density or a thermometer segment
-    is read where it happens, and the steps inside a group of 8 (the low-density units b2..b0) at the
-    bottom and the top group; the need (below) is interpolated between the visited codes.
-  fine trim: 0..8, 248..264, 503..511 and both sides of every carry into bit 4 or above (c, c + 1 for
-    c = 15, 31, .., 495): the zero crossing, both ends and every carry of the four upper bits.
+  trims (TZ = TS = code): 0..8, 247..255, and both sides of every carry into bit 5 or above (c, c + 1
+    for c = 31, 63, .., 223): the carries of the 32-LSB unit and of the three thermometer segments are
+    read where they happen, the steps of the lower units inside the bottom and the top group of 8;
+    the need (below) is interpolated between the visited codes (at most 23 codes apart).
+  fine trim: 0, 511, 252..260 (the zero crossing) and both sides of every carry into bit 6 or above
+    (c, c + 1 for c = 63, 127, .., 447).
+Monotonic and the steps' extremes are over the visited steps only; bench dac visits every code of the
+drawn design (seed 0).
 The codes are reached through a selector source swept over their list (the code sources read it
 through a pwl table), so one DC sweep serves each DAC.
 
@@ -53,9 +56,9 @@ SEEDS = range(0, 9)    # 0 = drawn design; 1..8 fixed mismatch seeds
 # the deck's instances that carry devices: the bias block and the pump copies it measures through
 INSTANCES = {"xb": "bias", "x1u": "cp1", "x1d": "cp1", "x3u": "cp3", "x3d": "cp3"}
 TRIM_CODES = sorted(set(range(0, 9)) | set(range(247, 256))
-                    | {x for c in range(7, 255, 8) for x in (c, c + 1)})
-FINE_CODES = sorted(set(range(0, 9)) | set(range(248, 265)) | set(range(503, 512))
-                    | {x for c in range(15, 511, 16) for x in (c, c + 1)})
+                    | {x for c in range(31, 255, 32) for x in (c, c + 1)})
+FINE_CODES = sorted({0, 511} | set(range(252, 261))
+                    | {x for c in range(63, 511, 64) for x in (c, c + 1)})
 FIGS = ["ip_code16_ua", "idn1_code16_ua", "ip_step_max_pct", "ip_step_min_pct", "ip_monotonic",
         "tz_code0_ua", "tz_code128_ua", "tz_code255_ua", "tz_step_max_pct_ip", "tz_step_min_pct_ip",
         "tz_monotonic", "tz_need", "ts_code0_ua", "ts_code128_ua", "ts_code255_ua",
