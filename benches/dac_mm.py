@@ -30,7 +30,7 @@ Prints, for each seed s (suffix _sS): ip_code16_ua, ip_step_max_pct, ip_step_min
   source leg 0.9 x pump 1's DN leg; -1 or 256: no code reaches it), fine_code0_na, fine_code256_na,
   fine_code511_na, fine_step_max_na, fine_step_min_na, fine_monotonic;
 then over seeds 1..8:
-  mm_devices               how many instances got an offset
+  mm_devices               how many instances got an offset (mm_devices_bias: of the bias block)
   all_monotonic            1 when every DAC is monotonic at every seed (visited steps)
   ip_step_max_pct_worst, ip_step_min_pct_worst   the Ip DAC's largest and least step over the seeds
   tz_/ts_step_max_pct_ip_worst, _step_min_pct_ip_worst   the trims' largest and least step (% of Ip)
@@ -276,6 +276,7 @@ def main():
     mm = [res[s] for s in SEEDS if s > 0]
     nom = res[0]
     print(f"mm_devices = {len(devs)}")
+    print(f"mm_devices_bias = {sum(1 for d in devs if d.startswith('n.xb.'))}")
     mono = all(r[k] == 1 for r in res.values() for k in ("ip_monotonic", "tz_monotonic", "ts_monotonic", "fine_monotonic"))
     print(f"all_monotonic = {int(mono)}")
     print(f"ip_step_max_pct_worst = {max(r['ip_step_max_pct'] for r in mm):.6g}")

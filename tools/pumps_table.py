@@ -87,7 +87,7 @@ CHARGE_NEED = ["net_lock_na", "p1_lock_na", "p2_lock_na", "p3_lock_na", "fine_lo
                "p1l_acq_na", "p2_acq_na", "p3_acq_na", "net_acq_spread_na", "w_up1_ps", "w_up3_ps",
                "w_dn1_ps", "w_dn3_ps", "dw_up_ps", "dw_dn_ps", "iup1_ua", "idn3_ua", "vc_v",
                "p1_ids_lock_na", "t_end_ns", "rest_pp_gu_mv", "rest_pp_gd_mv", "rest_pp_gn_mv",
-               "rest_pp_gp_mv"] + [f"net_lock_na_w{k}" for k in range(1, 5)]
+               "rest_pp_gp_mv"] + [f"dw_{s}_ps_w{k}" for s in ("up", "dn") for k in range(1, 5)] + [f"net_lock_na_w{k}" for k in range(1, 5)]
 DAC_NEED = ["ip_code16_ua", "ip_step_max_pct", "ip_step_min_pct", "ip_monotonic", "tz_monotonic",
             "ts_monotonic", "fine_monotonic", "tz_step_max_pct_ip", "ts_step_max_pct_ip", "tz_need",
             "ts_need", "fine_step_max_na", "fine_step_min_na", "fine_code256_na"]
@@ -148,18 +148,21 @@ def charge_section(root):
                    f"{fmt(f['p1l_acq_na'])} | {fmt(f['p2_acq_na'])} | {fmt(f['p3_acq_na'])} | "
                    f"{fmt(f['net_acq_spread_na'])} |")
     out += ["", "## Pulse alignment on the real loads (bench charge, G4)", "",
-            "Each leg's charge per pulse over its current, as an equivalent width (ps), lock windows.",
+            "Each leg's charge per pulse over its current, as an equivalent width (ps), mean of the lock",
+            "windows, and the least .. greatest of dw over the four windows.",
             "dw = pump 3's leg minus pump 1's; limit +-0.5 ps (architecture, \"Pulse alignment\").",
             "Check of the method: pump 1's net from its switches' channel charge against its meter (nA).", "",
-            "| corner | VC = VZ | UP: pump 1 | UP3: pump 3 | dw UP | DN: pump 1 | DN3: pump 3 | dw DN | within 0.5 ps | Iup1 uA | Idn3 uA | p1 ids / meter |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+            "| corner | VC = VZ | UP: pump 1 | UP3: pump 3 | dw UP | its windows | DN: pump 1 | DN3: pump 3 | dw DN | its windows | mean within 0.5 ps | Iup1 uA | Idn3 uA | p1 ids / meter |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c, label, f in rows:
         if f is None:
-            out.append(f"| {c} | {label} | not run | | | | | | | | | |")
+            out.append(f"| {c} | {label} | not run | | | | | | | | | | | |")
             continue
+        wr = {d: " .. ".join(fmt(g(f[f"dw_{d}_ps_w{k}"] for k in range(1, 5))) for g in (min, max))
+              for d in ("up", "dn")}
         ok = "yes" if max(abs(f["dw_up_ps"]), abs(f["dw_dn_ps"])) <= 0.5 else "no"
-        out.append(f"| {c} | {label} | {fmt(f['w_up1_ps'])} | {fmt(f['w_up3_ps'])} | {fmt(f['dw_up_ps'])} | "
-                   f"{fmt(f['w_dn1_ps'])} | {fmt(f['w_dn3_ps'])} | {fmt(f['dw_dn_ps'])} | {ok} | "
+        out.append(f"| {c} | {label} | {fmt(f['w_up1_ps'])} | {fmt(f['w_up3_ps'])} | {fmt(f['dw_up_ps'])} | {wr['up']} | "
+                   f"{fmt(f['w_dn1_ps'])} | {fmt(f['w_dn3_ps'])} | {fmt(f['dw_dn_ps'])} | {wr['dn']} | {ok} | "
                    f"{fmt(f['iup1_ua'])} | {fmt(f['idn3_ua'])} | {fmt(f['p1_ids_lock_na'])} / {fmt(f['p1_lock_na'])} |")
     return out, runs
 
