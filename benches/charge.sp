@@ -148,7 +148,7 @@ save i(Vo1) i(Vo2) i(Vo3) i(Vo4)
 + @n.xcp1.nps[ids] @n.xcp1.npu[ids] @n.xcp1.nns[ids] @n.xcp1.nnu[ids]
 + @n.xcp1.npls[ids] @n.xcp1.nplu[ids] @n.xcp1.nnls[ids] @n.xcp1.nnlu[ids]
 + @n.xcp3.nps[ids] @n.xcp3.npu[ids] @n.xcp3.nns[ids] @n.xcp3.nnu[ids]
-+ v(xcp1.gu) v(xcp1.gd) v(xcp3.gn) v(xcp3.gp)
++ v(xcp1.gu) v(xcp1.gd) v(xcp3.gn) v(xcp3.gp) v(o1)
 run
 let tend = time[length(time)-1]
 let vc_v = v(o1)[length(time)-1]
