@@ -4,8 +4,8 @@
 Usage: python3 tools/pumps_table.py BUILD_SIGNOFF_DIR > doc/pumps-charge.md
 
 Reads each run folder that the Makefile's targets make (charge_CORNER_VC, dac_CORNER, dac_mm_CORNER under
-BUILD_SIGNOFF_DIR): the figures the bench printed ("name = number" lines of its run.log, or of the
-command bench's output for dac_mm) and the folder's run.stamp (commit and date, written by the make
+BUILD_SIGNOFF_DIR): the figures the bench printed ("name = number" lines of its run.log, or of command.log, the
+command bench's output, for dac_mm) and the folder's run.stamp (commit and date, written by the make
 target after the run). No bench row uses these benches, so signoff's spec/values.csv holds none of
 their figures: the run logs are the record. A folder that is missing is listed as not run; a run log
 without the figures its table needs, or a stamp that is missing or garbled, stops the tool (exit 1).
@@ -49,12 +49,18 @@ def stamp(folder):
 
 
 def run_logs(folder, bench):
-    """The run.log files of one bench's run folder (one for each corner and --at point)."""
+    """The run log of each run in one bench's run folder (one for each corner and --at point): run.log
+    for a deck bench, command.log (the command's output) for a command bench."""
     base = os.path.join(folder, "spec", bench)
     if not os.path.isdir(base):
         return []
-    return [os.path.join(base, d, "run.log") for d in sorted(os.listdir(base))
-            if os.path.exists(os.path.join(base, d, "run.log"))]
+    out = []
+    for d in sorted(os.listdir(base)):
+        for n in ("run.log", "command.log"):
+            if os.path.exists(os.path.join(base, d, n)):
+                out.append(os.path.join(base, d, n))
+                break
+    return out
 
 
 def read_run(root, name, bench, need):

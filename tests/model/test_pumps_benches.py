@@ -100,10 +100,10 @@ class Table(unittest.TestCase):
         self.assertEqual(f["ip_code16_ua"], 20.0)
         self.assertNotIn("warning", f)
 
-    def _folder(self, root, name, bench, log, stamp="commit abc1234 date 2026-12-21\n"):
+    def _folder(self, root, name, bench, log, stamp="commit abc1234 date 2026-12-21\n", logname="run.log"):
         d = os.path.join(root, name, "spec", bench, "tt")
         os.makedirs(d)
-        with open(os.path.join(d, "run.log"), "w") as f:
+        with open(os.path.join(d, logname), "w") as f:
             f.write(log)
         if stamp is not None:
             with open(os.path.join(root, name, "run.stamp"), "w") as f:
@@ -116,6 +116,12 @@ class Table(unittest.TestCase):
             self.assertEqual((f["vc_v"], commit, date), (0.2, "abc1234", "2026-12-21"))
             with self.assertRaises(pt.Missing):
                 pt.read_run(root, "charge_ss_lo", "charge", ["net_lock_na"])
+
+    def test_command_bench_log(self):
+        with tempfile.TemporaryDirectory() as root:
+            self._folder(root, "dac_mm_tt", "dac_mm", "mm_devices = 399\n", logname="command.log")
+            f, _, _ = pt.read_run(root, "dac_mm_tt", "dac_mm", ["mm_devices"])
+            self.assertEqual(f["mm_devices"], 399)
 
     def test_truncated_log_fails(self):
         with tempfile.TemporaryDirectory() as root:
