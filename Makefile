@@ -265,19 +265,21 @@ CHARGE_VC_lo := --at vcx=0.2
 CHARGE_VC_mid := --at vcx=0.35
 CHARGE_VC_top := --at top=1
 CHARGE_TARGETS := $(foreach c,tt ss ff,$(foreach v,lo mid top,charge-$(c)-$(v)))
-# run.stamp: the commit (with -dirty when spice/, benches/ or the configuration differ from it) and the
-# date of a run, written after it; tools/pumps_table.py names each run by it.
-PUMPS_STAMP = echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff/alpcap.toml || echo -dirty) date $$(date -u +%Y-%m-%d)" >
+# run.stamp: the commit at the run's start (with -dirty when spice/, benches/ or the configuration
+# differed from it) and the date, written once the run has passed; tools/pumps_table.py names each run
+# by it.
+PUMPS_ID = id="commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff/alpcap.toml || echo -dirty) date $$(date -u +%Y-%m-%d)"
+PUMPS_STAMP = echo "$$id" >
 .PHONY: charge-all $(CHARGE_TARGETS) dac-tt dac-ss dac-ff dac-mm-tt dac-mm-ss dac-mm-ff pumps-doc
 charge-all: $(CHARGE_TARGETS)
 $(CHARGE_TARGETS): charge-%:
-	@c=$$(echo $* | cut -d- -f1); v=$$(echo $* | cut -d- -f2); \
+	@c=$$(echo $* | cut -d- -f1); v=$$(echo $* | cut -d- -f2); $(PUMPS_ID); \
 	signoff sim signoff/alpcap.toml charge --corner $$c $(CHARGE_VC_$(lastword $(subst -, ,$*))) --out $(BUILD)/signoff/charge_$${c}_$$v && \
 	$(PUMPS_STAMP) $(BUILD)/signoff/charge_$${c}_$$v/run.stamp
 dac-tt dac-ss dac-ff: dac-%:
-	signoff sim signoff/alpcap.toml dac --corner $* --out $(BUILD)/signoff/dac_$* && $(PUMPS_STAMP) $(BUILD)/signoff/dac_$*/run.stamp
+	$(PUMPS_ID); signoff sim signoff/alpcap.toml dac --corner $* --out $(BUILD)/signoff/dac_$* && $(PUMPS_STAMP) $(BUILD)/signoff/dac_$*/run.stamp
 dac-mm-tt dac-mm-ss dac-mm-ff: dac-mm-%:
-	signoff sim signoff/alpcap.toml dac_mm --corner $* --out $(BUILD)/signoff/dac_mm_$* && $(PUMPS_STAMP) $(BUILD)/signoff/dac_mm_$*/run.stamp
+	$(PUMPS_ID); signoff sim signoff/alpcap.toml dac_mm --corner $* --out $(BUILD)/signoff/dac_mm_$* && $(PUMPS_STAMP) $(BUILD)/signoff/dac_mm_$*/run.stamp
 pumps-doc:
 	python3 tools/pumps_table.py $(BUILD)/signoff > doc/pumps-charge.md.new
 	mv doc/pumps-charge.md.new doc/pumps-charge.md
