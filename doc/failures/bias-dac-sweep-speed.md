@@ -22,9 +22,14 @@ when the code changes by a quarter of one bit's swing; it is not a floating node
 nor the current tolerance. The suspects are the block's many regulated-cascode loops and the weak
 inversion units on nA (BSIM-CMG through OSDI has no voltage limiting in ngspice's Newton loop).
 
-Fix (benches, not the design): bench dac (the drawn design, seed 0) sweeps every code once (one point
-a code, about 15 minutes at tt); bench dac_mm visits, at each seed, every Ip code, and for the trims
+With the pumps the deck measures through (bench dac, one point a code, commit 2ee60d8, tt, 2026-12-21):
+the Ip DAC's 32 codes and the trims' 256 took about 19 minutes (about 4 s a code), and the fine trim
+134 codes in the next 26 minutes (about 12 s a code), when the run was stopped: its 512 codes would
+take about 100 minutes. The Ip and trim figures of that run were printed before the stop.
+
+Fix (benches, not the design): bench dac (the drawn design, seed 0) still sweeps every code once (the
+Ip DAC and trims in about 20 minutes at tt, the fine trim too slow for this pass); bench dac_mm visits, at each seed, every Ip code, and for the trims
 and the fine trim only the codes around every carry of their upper bits and the groups at both ends
-and around the fine trim's zero (76 and 95 codes: benches/dac_mm.py says which), through a selector
-swept over a pwl table. Open: a bias block whose DC sweep converges point to point (find the loop that
+and around the fine trim's zero (32 trim codes at every seed, 23 fine-trim codes at seed 0 only:
+benches/dac_mm.py says which), through a selector swept over a pwl table: about 5 minutes a seed at tt. Open: a bias block whose DC sweep converges point to point (find the loop that
 makes Newton fail), which would let every code be visited at every seed.
