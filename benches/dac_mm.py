@@ -248,7 +248,7 @@ def run_seed(seed, devs, body, rundir, header, netlist):
         fail(f"seed {seed} did not reach its end (see {log})")
     rb = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(mm_first|mm_last) = (\S+)$", text, re.M)}
     for k, want in (("mm_first", dv[0]), ("mm_last", dv[-1])):
-        if k not in rb or abs(rb[k] - want) > 1e-8:
+        if k not in rb or abs(rb[k] - want) > 1e-6:   # echo prints six digits
             fail(f"seed {seed}: {k} read back {rb.get(k)} against {want}: the alter did not take")
     ip, idn = read_cols(os.path.join(sd, "ipdac.txt"), ["ipv", "idv"], 32)
     iz, isr = read_cols(os.path.join(sd, "trims.txt"), ["izv", "isv"], len(TRIM_CODES))
