@@ -6,9 +6,10 @@ Usage: python3 tools/pumps_table.py BUILD_SIGNOFF_DIR > doc/pumps-charge.md
 Reads each run folder that the Makefile's targets make (charge_CORNER_VC, dac_CORNER, dac_mm_CORNER under
 BUILD_SIGNOFF_DIR): the figures the bench printed ("name = number" lines of its run.log, or of command.log, the
 command bench's output, for dac_mm) and the folder's run.stamp (commit and date, written by the make
-target after the run). No bench row uses these benches, so signoff's spec/values.csv holds none of
-their figures: the run logs are the record. A folder that is missing is listed as not run; a run log
-without the figures its table needs, or a stamp that is missing or garbled, stops the tool (exit 1).
+target once the run has passed). No bench row uses these benches, so signoff's spec/values.csv holds
+none of their figures: the run logs are the record. A folder that is missing, or has no stamp (its run
+failed or is still going), is listed as "no passed run"; a stamped run whose log lacks a figure its
+table needs, or a garbled stamp, stops the tool (exit 1).
 """
 import math
 import os
@@ -66,7 +67,8 @@ def run_logs(folder, bench):
 def read_run(root, name, bench, need):
     """(figures, commit, date) of one run folder, or raise Missing when it was not run."""
     folder = os.path.join(root, name)
-    if not os.path.isdir(folder):
+    if not os.path.isdir(folder) or not os.path.exists(os.path.join(folder, "run.stamp")):
+        # no folder, or one whose run has not passed (the make target writes the stamp after it)
         raise Missing(name)
     logs = run_logs(folder, bench)
     if len(logs) != 1:
@@ -101,7 +103,7 @@ MM_NEED = ["mm_devices", "all_monotonic", "ip_step_max_pct_worst", "ip_step_min_
            "tz_step_max_pct_ip_worst", "ts_step_max_pct_ip_worst", "tz_need_sigma", "ts_need_sigma",
            "tz_need_sigma_pct_ip", "ts_need_sigma_pct_ip", "tz_room_3sigma", "ts_room_3sigma",
            "tz_need_min", "tz_need_max", "ts_need_min", "ts_need_max", "fine_step_max_na_worst",
-           "fine_step_max_ps_worst"]
+           "fine_step_max_ps_worst", "mm_devices_bias", "fine_seeds"]
 
 
 def charge_section(root):
@@ -117,18 +119,20 @@ def charge_section(root):
             rows.append((c, label, f))
             runs.append(f"charge {c} {label}: commit {commit}, {date}")
     out = ["## Net current at zero phase error (bench charge, G3)", "",
-           "Lock mode (ACQ low), the mean of four settled 20 ns windows; + = into the node the pump",
-           "drives. net = pump 1 + pump 2 + pump 3 + the fine trim's pin at its zero code: the pumps' net",
-           "before the fine trim. Limit (architecture, F3): within +-5 nA. spe: the static phase error",
-           "it asks for in lock (net x 4 ns / (Iup1 - Idn3)). spread: largest minus least window.", "",
-           "| corner | VC = VZ | V | net nA | pump 1 | pump 2 | pump 3 | fine | spread | windows 1..4 | spe ps | within 5 nA |",
+           "Lock mode (ACQ low): the mean of four 20 ns windows (after 300 ns at rest from the supply ramp",
+           "and 40 ns of REF) and each window; + = into the node the pump drives. net = pump 1 + pump 2 +",
+           "pump 3 + the fine trim's pin at its zero code: the pumps' net before the fine trim. Limit",
+           "(architecture, F3): within +-5 nA, judged here on every window (a figure that moves from window",
+           "to window by more than the limit is not settled). spe: the static phase error the mean asks for",
+           "in lock (net x 4 ns / (Iup1 - Idn3)). spread: largest minus least window.", "",
+           "| corner | VC = VZ | V | net nA | pump 1 | pump 2 | pump 3 | fine | spread | windows 1..4 | spe ps | every window within 5 nA |",
            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c, label, f in rows:
         if f is None:
-            out.append(f"| {c} | {label} | | not run | | | | | | | | |")
+            out.append(f"| {c} | {label} | | no passed run | | | | | | | | |")
             continue
         w = " / ".join(fmt(f[f"net_lock_na_w{k}"], 1) for k in range(1, 5))
-        ok = "yes" if abs(f["net_lock_na"]) <= 5 else "no"
+        ok = "yes" if max(abs(f[f"net_lock_na_w{k}"]) for k in range(1, 5)) <= 5 else "no"
         out.append(f"| {c} | {label} | {fmt(f['vc_v'], 3)} | {fmt(f['net_lock_na'])} | {fmt(f['p1_lock_na'])} | "
                    f"{fmt(f['p2_lock_na'], 3)} | {fmt(f['p3_lock_na'])} | {fmt(f['fine_lock_na'])} | "
                    f"{fmt(f['net_lock_spread_na'])} | {w} | {fmt(f['spe_lock_ps'], 1)} | {ok} |")
@@ -138,7 +142,7 @@ def charge_section(root):
             "| corner | VC = VZ | GU | GD | GN | GP |", "|---|---|---|---|---|---|"]
     for c, label, f in rows:
         if f is None:
-            out.append(f"| {c} | {label} | not run | | | |")
+            out.append(f"| {c} | {label} | no passed run | | | |")
             continue
         out.append(f"| {c} | {label} | {fmt(f['rest_pp_gu_mv'])} | {fmt(f['rest_pp_gd_mv'])} | "
                    f"{fmt(f['rest_pp_gn_mv'])} | {fmt(f['rest_pp_gp_mv'])} |")
@@ -148,7 +152,7 @@ def charge_section(root):
             "|---|---|---|---|---|---|---|---|---|"]
     for c, label, f in rows:
         if f is None:
-            out.append(f"| {c} | {label} | not run | | | | | | |")
+            out.append(f"| {c} | {label} | no passed run | | | | | | |")
             continue
         out.append(f"| {c} | {label} | {fmt(f['net_acq_na'])} | {fmt(f['p1_acq_na'])} | {fmt(f['p1s_acq_na'])} | "
                    f"{fmt(f['p1l_acq_na'])} | {fmt(f['p2_acq_na'])} | {fmt(f['p3_acq_na'])} | "
@@ -156,17 +160,18 @@ def charge_section(root):
     out += ["", "## Pulse alignment on the real loads (bench charge, G4)", "",
             "Each leg's charge per pulse over its current, as an equivalent width (ps), mean of the lock",
             "windows, and the least .. greatest of dw over the four windows.",
-            "dw = pump 3's leg minus pump 1's; limit +-0.5 ps (architecture, \"Pulse alignment\").",
+            "dw = pump 3's leg minus pump 1's; limit +-0.5 ps (architecture, \"Pulse alignment\"), judged",
+            "on every window.",
             "Check of the method: pump 1's net from its switches' channel charge against its meter (nA).", "",
-            "| corner | VC = VZ | UP: pump 1 | UP3: pump 3 | dw UP | its windows | DN: pump 1 | DN3: pump 3 | dw DN | its windows | mean within 0.5 ps | Iup1 uA | Idn3 uA | p1 ids / meter |",
+            "| corner | VC = VZ | UP: pump 1 | UP3: pump 3 | dw UP | its windows | DN: pump 1 | DN3: pump 3 | dw DN | its windows | every window within 0.5 ps | Iup1 uA | Idn3 uA | p1 ids / meter |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c, label, f in rows:
         if f is None:
-            out.append(f"| {c} | {label} | not run | | | | | | | | | | | |")
+            out.append(f"| {c} | {label} | no passed run | | | | | | | | | | | |")
             continue
         wr = {d: " .. ".join(fmt(g(f[f"dw_{d}_ps_w{k}"] for k in range(1, 5))) for g in (min, max))
               for d in ("up", "dn")}
-        ok = "yes" if max(abs(f["dw_up_ps"]), abs(f["dw_dn_ps"])) <= 0.5 else "no"
+        ok = "yes" if max(abs(f[f"dw_{d}_ps_w{k}"]) for d in ("up", "dn") for k in range(1, 5)) <= 0.5 else "no"
         out.append(f"| {c} | {label} | {fmt(f['w_up1_ps'])} | {fmt(f['w_up3_ps'])} | {fmt(f['dw_up_ps'])} | {wr['up']} | "
                    f"{fmt(f['w_dn1_ps'])} | {fmt(f['w_dn3_ps'])} | {fmt(f['dw_dn_ps'])} | {wr['dn']} | {ok} | "
                    f"{fmt(f['iup1_ua'])} | {fmt(f['idn3_ua'])} | {fmt(f['p1_ids_lock_na'])} / {fmt(f['p1_lock_na'])} |")
@@ -174,40 +179,45 @@ def charge_section(root):
 
 
 def dac_section(root):
-    out = ["", "## DACs as drawn (bench dac, seed 0)", "",
-           "| corner | Ip code 16 uA | Ip steps % (least .. largest) | monotonic Ip / TZ / TS / fine | TZ, TS largest step % Ip | TZ, TS need (code) | fine step nA (least .. largest) | fine at 256 nA |",
-           "|---|---|---|---|---|---|---|---|"]
+    out = ["", "## DACs as drawn (seed 0)", "",
+           "Bench dac visits every code; bench dac_mm's seed 0 every Ip code and the trims' and the fine",
+           "trim's codes that benches/dac_mm.py lists (monotonic and steps over the visited steps).", "",
+           "| corner | run | Ip code 16 uA | Ip steps % (least .. largest) | monotonic Ip / TZ / TS / fine | TZ, TS largest step % Ip | TZ, TS need (code) | fine step nA (least .. largest) | fine at 256 nA |",
+           "|---|---|---|---|---|---|---|---|---|"]
     runs = []
     for c in CORNERS:
-        try:
-            f, commit, date = read_run(root, f"dac_{c}", "dac", DAC_NEED)
-        except Missing:
-            out.append(f"| {c} | not run | | | | | | |")
-            continue
-        runs.append(f"dac {c}: commit {commit}, {date}")
-        mono = " / ".join(str(int(f[k])) for k in ("ip_monotonic", "tz_monotonic", "ts_monotonic", "fine_monotonic"))
-        out.append(f"| {c} | {fmt(f['ip_code16_ua'])} | {fmt(f['ip_step_min_pct'])} .. {fmt(f['ip_step_max_pct'])} | {mono} | "
-                   f"{fmt(f['tz_step_max_pct_ip'], 3)}, {fmt(f['ts_step_max_pct_ip'], 3)} | {fmt(f['tz_need'], 1)}, {fmt(f['ts_need'], 1)} | "
-                   f"{fmt(f['fine_step_min_na'])} .. {fmt(f['fine_step_max_na'])} | {fmt(f['fine_code256_na'])} |")
+        for bench, sfx in (("dac", ""), ("dac_mm", "_s0")):
+            try:
+                g, commit, date = read_run(root, f"{bench}_{c}", bench, [k + sfx for k in DAC_NEED])
+            except Missing:
+                out.append(f"| {c} | {bench} | no passed run | | | | | | |")
+                continue
+            f = {k: g[k + sfx] for k in DAC_NEED}
+            if bench == "dac":
+                runs.append(f"dac {c}: commit {commit}, {date}")
+            mono = " / ".join(str(int(f[k])) for k in ("ip_monotonic", "tz_monotonic", "ts_monotonic", "fine_monotonic"))
+            out.append(f"| {c} | {bench}{' seed 0' if sfx else ''} | {fmt(f['ip_code16_ua'])} | {fmt(f['ip_step_min_pct'])} .. {fmt(f['ip_step_max_pct'])} | {mono} | "
+                       f"{fmt(f['tz_step_max_pct_ip'], 3)}, {fmt(f['ts_step_max_pct_ip'], 3)} | {fmt(f['tz_need'], 1)}, {fmt(f['ts_need'], 1)} | "
+                       f"{fmt(f['fine_step_min_na'])} .. {fmt(f['fine_step_max_na'])} | {fmt(f['fine_code256_na'])} |")
     out += ["", "## DACs under mismatch (bench dac_mm, seeds 1..8, G5)", "",
             "delvtrand with sigma 15 mV on every transistor instance of the bias block and of the pump copies",
             "the deck measures through. Limits: every DAC monotonic at every seed; Ip steps within 5 %; trim",
             "steps within 0.5 % of Ip; trim room from the drawn design's need to the nearer end stop at least",
             "3 sigma of the needs' spread (room / 3 sigma >= 1).", "",
-            "| corner | instances | all monotonic | Ip steps % (worst least .. largest) | TZ, TS largest step % Ip | TZ need: sigma codes (% Ip), range over seeds | TS need: sigma codes (% Ip), range | room / 3 sigma TZ, TS | fine largest step nA (ps) |",
+            "| corner | instances (bias) | all monotonic | Ip steps % (worst least .. largest) | TZ, TS largest step % Ip | TZ need: sigma codes (% Ip), range over seeds | TS need: sigma codes (% Ip), range | room / 3 sigma TZ, TS | fine largest step nA (ps), seeds |",
             "|---|---|---|---|---|---|---|---|---|"]
     for c in CORNERS:
         try:
             f, commit, date = read_run(root, f"dac_mm_{c}", "dac_mm", MM_NEED)
         except Missing:
-            out.append(f"| {c} | not run | | | | | | | |")
+            out.append(f"| {c} | no passed run | | | | | | | |")
             continue
         runs.append(f"dac_mm {c}: commit {commit}, {date}")
-        out.append(f"| {c} | {int(f['mm_devices'])} | {int(f['all_monotonic'])} | {fmt(f['ip_step_min_pct_worst'])} .. {fmt(f['ip_step_max_pct_worst'])} | "
+        out.append(f"| {c} | {int(f['mm_devices'])} ({int(f['mm_devices_bias'])}) | {int(f['all_monotonic'])} | {fmt(f['ip_step_min_pct_worst'])} .. {fmt(f['ip_step_max_pct_worst'])} | "
                    f"{fmt(f['tz_step_max_pct_ip_worst'], 3)}, {fmt(f['ts_step_max_pct_ip_worst'], 3)} | "
                    f"{fmt(f['tz_need_sigma'], 1)} ({fmt(f['tz_need_sigma_pct_ip'])}), {fmt(f['tz_need_min'], 1)} .. {fmt(f['tz_need_max'], 1)} | "
                    f"{fmt(f['ts_need_sigma'], 1)} ({fmt(f['ts_need_sigma_pct_ip'])}), {fmt(f['ts_need_min'], 1)} .. {fmt(f['ts_need_max'], 1)} | "
-                   f"{fmt(f['tz_room_3sigma'])}, {fmt(f['ts_room_3sigma'])} | {fmt(f['fine_step_max_na_worst'])} ({fmt(f['fine_step_max_ps_worst'], 1)}) |")
+                   f"{fmt(f['tz_room_3sigma'])}, {fmt(f['ts_room_3sigma'])} | {fmt(f['fine_step_max_na_worst'])} ({fmt(f['fine_step_max_ps_worst'], 1)}), {int(f['fine_seeds'])} |")
     return out, runs
 
 

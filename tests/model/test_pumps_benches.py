@@ -129,13 +129,14 @@ class Table(unittest.TestCase):
             with self.assertRaises(ValueError):
                 pt.read_run(root, "charge_tt_lo", "charge", ["net_lock_na"])
 
-    def test_garbled_or_missing_stamp_fails(self):
+    def test_garbled_stamp_fails_and_missing_stamp_is_no_passed_run(self):
         with tempfile.TemporaryDirectory() as root:
             self._folder(root, "a", "charge", LOG_OK, stamp="abc\n")
             self._folder(root, "b", "charge", LOG_OK, stamp=None)
-            for n in ("a", "b"):
-                with self.assertRaises(ValueError):
-                    pt.read_run(root, n, "charge", ["net_lock_na"])
+            with self.assertRaises(ValueError):
+                pt.read_run(root, "a", "charge", ["net_lock_na"])
+            with self.assertRaises(pt.Missing):
+                pt.read_run(root, "b", "charge", ["net_lock_na"])
 
     def test_tool_fails_on_a_truncated_run(self):
         with tempfile.TemporaryDirectory() as root:
@@ -150,7 +151,7 @@ class Table(unittest.TestCase):
             r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "pumps_table.py"), root],
                                capture_output=True, text=True)
             self.assertEqual(r.returncode, 0, r.stderr)
-            self.assertIn("| tt | 0.2 V | | not run |", r.stdout)
+            self.assertIn("| tt | 0.2 V | | no passed run |", r.stdout)
 
 
 if __name__ == "__main__":
