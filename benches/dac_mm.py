@@ -31,6 +31,7 @@ Prints, for each seed s (suffix _sS): ip_code16_ua, ip_step_max_pct, ip_step_min
   source leg 0.9 x pump 1's DN leg; -1 or 256: no code reaches it), fine_code0_na, fine_code256_na,
   fine_code511_na, fine_step_max_na, fine_step_min_na, fine_monotonic;
 then over seeds 1..8:
+  mm_singular_warnings     singular-matrix warnings in the seeds' logs (each run still has every point)
   mm_devices               how many instances got an offset (mm_devices_bias: of the bias block)
   all_monotonic            1 when every DAC is monotonic at every seed (visited steps)
   ip_step_max_pct_worst, ip_step_min_pct_worst   the Ip DAC's largest and least step over the seeds
@@ -56,6 +57,7 @@ DECK = os.path.join(ROOT, "benches", "dac.sp")
 SIGMA = 0.015          # V, one delvtrand draw an instance
 SEEDS = range(0, 9)    # 0 = drawn design; 1..8 fixed mismatch seeds
 FINE_SEEDS = {0}       # the seeds whose fine trim is swept (see the docstring)
+SINGULAR = {}          # seed: singular-matrix warnings in its log
 # the deck's instances that carry devices: the bias block and the pump copies it measures through
 INSTANCES = {"xb": "bias", "x1u": "cp1", "x1d": "cp1", "x3u": "cp3", "x3d": "cp3"}
 TRIM_CODES = sorted(set(range(0, 9)) | set(range(247, 256))
@@ -241,9 +243,12 @@ def run_seed(seed, devs, body, rundir, header, netlist):
         text = fh.read()
     if rc != 0:
         fail(f"ngspice failed on seed {seed} (exit {rc}); see {log}")
-    bad = [l for l in text.splitlines() if re.search(r"(?i)^\s*error|timestep too small|singular matrix|no convergence", l)]
+    bad = [l for l in text.splitlines() if re.search(r"(?i)^\s*error|timestep too small|no convergence", l)]
     if bad:
         fail(f"seed {seed}: {bad[0].strip()} (see {log})")
+    # a singular matrix met on the way to a point (ngspice then steps gmin and goes on) is counted, not
+    # fatal: every point must still be there (read_cols checks the rows)
+    SINGULAR[seed] = len(re.findall(r"(?i)singular matrix", text))
     if "dac_mm_done = 1" not in text:
         fail(f"seed {seed} did not reach its end (see {log})")
     rb = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(mm_first|mm_last) = (\S+)$", text, re.M)}
@@ -282,6 +287,7 @@ def main():
         sys.stdout.flush()
     mm = [res[s] for s in SEEDS if s > 0]
     nom = res[0]
+    print(f"mm_singular_warnings = {sum(SINGULAR.values())}")
     print(f"mm_devices = {len(devs)}")
     print(f"mm_devices_bias = {sum(1 for d in devs if d.startswith('n.xb.'))}")
     mono = all(r[k] == 1 for r in res.values() for k in ("ip_monotonic", "tz_monotonic", "ts_monotonic",
