@@ -32,3 +32,18 @@ Attempt 3 (2026-12-20, this pass, benches/dac.sp, schematic):
   inversion (0.3 nA a fin), where DIBL makes the units' scale follow their drains' voltage: PB (at VZ)
   and NB (at the mirror diode or a rail) give different unit scales, so the two signs disagree.
   Next: the units at a higher density with a current divider, and both buses at VZ's level.
+
+Attempt 4 (2026-12-21, measurement only, review G5: no circuit change). Bench dac_mm (benches/dac_mm.py)
+runs the DAC deck at mismatch seeds 0..8, delvtrand sigma 15 mV on each of the 163 instances of the
+bias block and the 236 of the pump copies it measures through (the offsets read back from ngspice
+after the alters; seed 0 reproduces bench dac: Ip code 16 19.4372 uA at tt in both). The table and
+its runs: doc/pumps-charge.md (make pumps-doc). At ss (commit d4d89ac, schematic): the Ip DAC is not
+monotonic at 5 of 8 seeds (steps -9.8 to +30.6 % against at most 5 %), both trims are not monotonic at
+7 and 6 of 8 seeds (TZ steps -40 to +90 % of Ip among the visited codes), and the code the calibration
+needs is off the end stop (-1 or 256) at 4 seeds for TZ and 6 for TS; the needs' spread (98.7 and 127.3
+codes, 33 and 45 % of Ip, with those end-stop seeds counted at -1 or 256, so an underestimate) leaves
+0.42 and 0.32 of 3 sigma of room. At seed 0 the fine trim at ss is again not monotonic (-0.36 nA) with
+a 1.85 nA step (3.5 ps). This is G5's failing case measured: the unit sources in weak inversion. The
+steps near 90 % of Ip are larger than one unit's mismatch explains; at such seeds the legs may leave
+their servos' range (not yet read from the runs). Fix: open (unit sources in strong inversion or
+degenerated, as G5 asks; a later step, since it reruns every loop bench).
