@@ -203,7 +203,9 @@ def dac_section(root):
             "delvtrand with sigma 15 mV on every transistor instance of the bias block and of the pump copies",
             "the deck measures through. Limits: every DAC monotonic at every seed; Ip steps within 5 %; trim",
             "steps within 0.5 % of Ip; trim room from the drawn design's need to the nearer end stop at least",
-            "3 sigma of the needs' spread (room / 3 sigma >= 1).", "",
+            "3 sigma of the needs' spread (room / 3 sigma >= 1). A seed whose need is off an end stop counts",
+            "at -1 or 256, so sigma is then an underestimate. The fine trim is swept at the seeds counted in",
+            "its column only (seed 0: a fine-trim DC point takes about 12 s at tt).", "",
             "| corner | instances (bias) | all monotonic | Ip steps % (worst least .. largest) | TZ, TS largest step % Ip | TZ need: sigma codes (% Ip), range over seeds | TS need: sigma codes (% Ip), range | room / 3 sigma TZ, TS | fine largest step nA (ps), seeds |",
             "|---|---|---|---|---|---|---|---|---|"]
     for c in CORNERS:
