@@ -78,6 +78,12 @@ help:
 	@echo "make osc-vcr-tt, osc-vcr-ss, osc-vcr-ff, osc-vcr-all   bench osc on the candidate ring"
 	@echo "make benches/osc_vcr.inc  benches/osc.inc with its vco lines pointed at the candidate (generated)"
 	@echo "make vco-vcr-doc          doc/vco-vcr.md and plots/vco_tuning_noise.png from those runs"
+	@echo "make charge-CORNER-POINT  bench charge at one corner and VC point (POINT lo, mid, top); make charge-all: all nine"
+	@echo "make dac-tt, dac-ss, dac-ff   bench dac (every code of the Ip DAC, both trims, the fine trim) at one corner"
+	@echo "make dac-mm-tt, dac-mm-ss, dac-mm-ff   bench dac_mm: the DACs at mismatch seeds 0..8"
+	@echo "make pumps-doc            doc/pumps-charge.md from the charge and dac_mm runs (tools/pumps_table.py)"
+	@echo "make judge-test           the judgements of agree and settle alone (their Python tests)"
+	@echo "make agree-lock-plot-CORNER   plots/agree_lock_CORNER.png: bench agree's lock-mode step"
 
 setup:
 	bash tools/setup.sh

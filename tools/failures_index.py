@@ -14,6 +14,8 @@ import sys
 BLOCKS = [
     ("pfd", "phase-frequency detector (spice/pfd.sp)"),
     ("cp", "charge pumps 1, 2, 3 (spice/cp1.sp, cp2.sp, cp3.sp)"),
+    ("cp3", "pump 3 and the pump legs' servos (spice/cp3.sp)"),
+    ("charge", "bench charge: the pumps' net charge and pulse widths (benches/charge.sp)"),
     ("lf", "loop filter and its presets (spice/lf.sp)"),
     ("vco", "oscillator (spice/vco.sp)"),
     ("osc", "oscillator bench (benches/osc.sp)"),

@@ -23,6 +23,14 @@ Each note gives what failed, its cause, and its fix or what is open.
 - [cp-replica-density.md](cp-replica-density.md): cp3: replica leg at a different current density than pump 1's leg
 - [cp-ss-high-vc.md](cp-ss-high-vc.md): cp3/cp1 at ss, VC near VDD - 0.15 V: pump 3's source leg starves (open)
 
+## pump 3 and the pump legs' servos (spice/cp3.sp)
+
+- [cp3-servo-oscillation.md](cp3-servo-oscillation.md): cp1, cp3: the legs' servos oscillate at rest (pump 3's sink servo near 3.5 GHz at tt; all four at ff) (open)
+
+## bench charge: the pumps' net charge and pulse widths (benches/charge.sp)
+
+- [charge-ff-timestep.md](charge-ff-timestep.md): charge: the bench stopped at ff at REF's first edge, "timestep too small" at node ref (fixed in the bench)
+
 ## loop filter and its presets (spice/lf.sp)
 
 - [lf-op.md](lf-op.md): lf: no operating point with VC and VZ floating behind off switches
@@ -64,6 +72,7 @@ Each note gives what failed, its cause, and its fix or what is open.
 
 ## bias, Ip DAC, trims (spice/bias.sp)
 
+- [bias-dac-sweep-speed.md](bias-dac-sweep-speed.md): bias: every code of the DAC sweeps falls back to gmin stepping (open; worked round in the benches)
 - [bias-dacs-first-run.md](bias-dacs-first-run.md): bias: the DACs' first run at tt (benches/dac.sp, transistors, 2026-12-21, commit 69976fa) (open)
 - [bias-ff-op.md](bias-ff-op.md): bias and pumps: no operating point at ff (-40 C) and ss (-40 C) (fixed 2026-12-20)
 - [bias-start-settling.md](bias-start-settling.md): bias and pumps: slow settling from power-up (open)
@@ -119,6 +128,7 @@ Each note gives what failed, its cause, and its fix or what is open.
 
 - [model-agree-baseline.md](model-agree-baseline.md): Bench agree: the model drifted away from the deck's state before the step
 - [model-agree-cost.md](model-agree-cost.md): Bench agree: over its budget of about 15 core-minutes a corner
+- [model-agree-gain-blind.md](model-agree-gain-blind.md): agree: the figure could not fail a gain error, and lock mode was never compared (review G11)
 - [model-agree-lock-vc.md](model-agree-lock-vc.md): Bench agree: the model's lock VC came from a coarse oscillator table, and the deck left its start
 - [model-agree-op.md](model-agree-op.md): Bench agree: the operating point of the bias, pumps and filter did not solve at some VC
 - [model-agree-start.md](model-agree-start.md): Bench agree: the whole deck was still slewing from its start when the step came
@@ -154,6 +164,7 @@ Each note gives what failed, its cause, and its fix or what is open.
 - [settle-cost.md](settle-cost.md): settle and cycles: over the stage's budget (10 and 4 core-minutes a corner)
 - [settle-dosc-rounding-stop.md](settle-dosc-rounding-stop.md): settle: a long run stops at random ('cause unrecorded')
 - [settle-ff-fine-code.md](settle-ff-fine-code.md): settle: at ff the loop locks, then walks out of the narrow window (the preset fine code)
+- [settle-held-within-uncertainty.md](settle-held-within-uncertainty.md): settle: the passes at ss and in the fractional case lie inside their own uncertainty (review G12)
 - [settle-lock-mode-static-error.md](settle-lock-mode-static-error.md): settle: ACQ goes off but LOCK never rises at tt (integer case)
 - [settle-model-frequency.md](settle-model-frequency.md): settle: the phase model's frequency read from its table disagreed with its own edges
 - [settle-resume-after-stop.md](settle-resume-after-stop.md): settle: a loop run stopped by an error was carried on by `resume`
