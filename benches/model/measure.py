@@ -811,7 +811,12 @@ def pfd_deck(r, name, offs, t0, k_frac=None):
     # window detector still start from power-up.
     ic += [f"v(vdd)={vdd:.6g}", f"v(vc)={vm:.6g}", f"v(vz)={vm:.6g}", f"v(acq)={vdd:.6g}", f"v(acqs)={vdd:.6g}"]
     pfdn = {**pfd_nets(), "EN3": "vddl", "VDD": "vddl"}
-    wdn = {**wdet_nets(0), "VDD": "vddl", "W0": "w0", "W1": "0"}
+    # W0 through its source impedance only where the fractional ladder drives it; without the ladder
+    # (bench agree) W0 stays tied low as before the fractional ladder came in: with the extra W0 node
+    # held by its 200 ohm the agree deck stopped at ss ("timestep too small" at pump 3's meter
+    # vm3#branch, 37 ns; the clean-clone CI of 15d82af, 2026-12-21), where the deck with W0 tied had
+    # run at every corner (doc/failures/model-agree-pfd-w0.md)
+    wdn = {**wdet_nets(0), "VDD": "vddl", "W0": "w0" if k_frac is not None else "0", "W1": "0"}
     lines = [
         "Vdd vdd 0 {vdd}",
         "Vddl vddl 0 PWL(0 0 200p {vdd})",
@@ -821,8 +826,7 @@ def pfd_deck(r, name, offs, t0, k_frac=None):
         "Rdiv divs div {100*rscale}",
         f"Vacqs acqs 0 {acq}",
         "Racq acqs acq {200*rscale}",
-        f"Vw0s w0s 0 {w0}",
-        "Rw0 w0s w0 {200*rscale}",
+    ] + ([f"Vw0s w0s 0 {w0}", "Rw0 w0s w0 {200*rscale}"] if k_frac is not None else []) + [
         nl.inst("Xpfd", "pfd", pfdn),
         nl.inst("Xw", "wdet", wdn),
         "* the logic's inputs: kit-cell gates",

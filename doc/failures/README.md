@@ -131,6 +131,7 @@ Each note gives what failed, its cause, and its fix or what is open.
 - [model-agree-gain-blind.md](model-agree-gain-blind.md): agree: the figure could not fail a gain error, and lock mode was never compared (review G11)
 - [model-agree-lock-vc.md](model-agree-lock-vc.md): Bench agree: the model's lock VC came from a coarse oscillator table, and the deck left its start
 - [model-agree-op.md](model-agree-op.md): Bench agree: the operating point of the bias, pumps and filter did not solve at some VC
+- [model-agree-pfd-w0.md](model-agree-pfd-w0.md): Bench agree's detector deck stopped at ss once W0 had its own source
 - [model-agree-start.md](model-agree-start.md): Bench agree: the whole deck was still slewing from its start when the step came
 - [model-agree-timestep.md](model-agree-timestep.md): Bench agree: the whole deck stopped at 0.11 ns with main's new divider
 - [model-band-search-pumps-on.md](model-band-search-pumps-on.md): The band search counts with pump 1 pulling VC away from VMID
