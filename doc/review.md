@@ -9,7 +9,7 @@ plan (doc/design_review.rst has each case in full); G1..G14: the review of the c
 run`; "model" means pllsim with parameters measured at the corner.
 
 This file is generated (tools/review.py, `make records`) from doc/review.src.md: every figure that
-the whole run of 2026-12-21 at commit a4792c7 made is filled in from that run's spec/values.csv (through doc/results.md) and named with it;
+the whole run of 2026-12-21 at commit 338c03d made is filled in from that run's spec/values.csv (through doc/results.md) and named with it;
 the other figures are written with the run that made them (bench, corner, commit, date). Rows not met
 stand in signoff/pending.
 
@@ -18,21 +18,21 @@ stand in signoff/pending.
 | | finding | test or run that covers it | latest figure and run | state |
 |---|---|---|---|---|
 | R1 | Pump legs drift with VC; the tenfold lever removes the integral path | bench pump (benches/pump.sp): each leg and both differences over VC 0.2..VDD-0.2 V | tt: legs within 0.17 %, differences within 0.04 uA; ff: 0.21 %, 0.04 uA; ss at -40 C: 0.41 %, 0.07 uA; ss (125 C): Iup1 1.35 % low at VC = 0.465 V, d_up within 0.27 uA (schematic, `signoff sim ... pump`, 2026-12-20, doc/failures/cp-legs-flat-servo.md attempt 3) | met at tt, ff, ss -40 C; missed at the top of VC at ss 125 C after three attempts (pending) |
-| R2 | A 14 % band can't hold a 10 % move | bench osc prints each band's span at every corner and temperature end; bench model's lock time of 10 % steps within one band from a searched lock | overlap of adjacent bands 23 % or more everywhere (schematic, bench osc, doc/vco-datasheet.md); same-band span from the measured bands 16.4 / 12.1 / 19.5 % (bench model, commits cb31546 and 36f1a3b, 2026-12-20); lock_time 0.528 us / 0.584 us / 0.904 us at tt / ss / ff (model on schematic block decks, the whole run of 2026-12-21 at commit a4792c7); G7: no fractional step near N = 10 is tried yet | met |
+| R2 | A 14 % band can't hold a 10 % move | bench osc prints each band's span at every corner and temperature end; bench model's lock time of 10 % steps within one band from a searched lock | overlap of adjacent bands 23 % or more everywhere (schematic, bench osc, doc/vco-datasheet.md); same-band span from the measured bands 16.4 / 12.1 / 19.5 % (bench model, commits cb31546 and 36f1a3b, 2026-12-20); lock_time 0.996 us / 0.604 us / 0.972 us at tt / ss / ff (model on schematic block decks, the whole run of 2026-12-21 at commit 338c03d); G7: no fractional step near N = 10 is tried yet | met |
 | R3 | Leakage into VC and VZ is amplified tenfold | bench lf (presets off, 125 C); bench pump's off leakage | filter switches 0.068 nA at most (bench lf); pumps' off leakage 2.9 nA at ss, 125 C, VC = 0.55 V on the first cut; the rebuilt pumps' leakage at the lowest Ip is for the spe bench (next stage) | partly covered (spe: next stage) |
 | R4 | Open-loop trims null DC current, not charge | the fine trim into VZ from EARLY in lock (rtl/finetrim.sv); logic bench case "drifting offset (R4)" | logic bench: the fine trim follows 0 -> 15 nA into VZ over 40 us (model, `pllsim logic`, case passes) | covered in the model; spe (next stage) |
 | R5 | Trim DACs can't reach the mismatch | bench dac (both 8-bit trims, Ip DAC); spe per seed (next stage) | TS, TZ monotonic at tt, range 0.5..1.5 x 0.9 Ip, steps 0.11..0.38 % of Ip (schematic, bench dac, tt, doc/failures/bias-dacs-first-run.md attempt 3); ss sweep stopped at code 225 | partly covered: seeds are the spe bench's (next stage) |
-| R6 | Acquisition phase margin at the fast corner | bench model at tt, ss, ff: pm_acq | least 59.1 deg / 63 deg / 52.6 deg at tt / ss / ff (model, the whole run of 2026-12-21 at commit a4792c7) | met |
-| R7 | The switch to lock mode can leave work for the integral path | bench model: lock time of a 10 % step; logic bench case "mode switch (R7)"; settle's tail after LOCK | logic bench: one switch, no toggling (model); worst lock time 0.904 us over tt, ss, ff, the switch inside it (model, the whole run of 2026-12-21 at commit a4792c7); settle judges the tail by the drift over the 32 cycles after LOCK carried over one tau (-27.5 ps/us and 22.6 ps at ss, +3.6 ps/us and 1.3 ps at ff, -12.4 ps/us and 7.1 ps at tt int; bench settle, commit f3793e5, 2026-12-21) | met |
+| R6 | Acquisition phase margin at the fast corner | bench model at tt, ss, ff: pm_acq | least 58.5 deg / 62.8 deg / 51 deg at tt / ss / ff (model, the whole run of 2026-12-21 at commit 338c03d) | met |
+| R7 | The switch to lock mode can leave work for the integral path | bench model: lock time of a 10 % step; logic bench case "mode switch (R7)"; settle's tail after LOCK | logic bench: one switch, no toggling (model); worst lock time 0.996 us over tt, ss, ff, the switch inside it (model, the whole run of 2026-12-21 at commit 338c03d); settle judges the tail by the drift over the 32 cycles after LOCK carried over one tau (-27.5 ps/us and 22.6 ps at ss, +3.6 ps/us and 1.3 ps at ff, -12.4 ps/us and 7.1 ps at tt int; bench settle, commit f3793e5, 2026-12-21) | met |
 | R8 | The whole-transistor runs may not fit CI | doc/ci-time.md (generated from the whole run's folders: wall, and CPU where a bench records it; G14); doc/failures/loop-deck-speed.md, settle-cost.md, model-agree-cost.md, model-bench-cost.md, ci-time-cpu.md | the clean-clone CI of a4792c7 (2026-12-21): 3941 s (66 wall minutes) on 8 cores, 251 CPU minutes (user + sys of the whole CI), 304 minutes summed over the folders' wall times, lock_tt the longest bench at 61 minutes (doc/ci-time.md) | missed: over the 200 CPU-minute aim, the 45 wall minutes and the specification's 30-minute CI aim (pending ci-wall-time); the whole deck's stops open |
-| R9 | "Bandwidth" has two meanings | pllsim prints crossover and -3 dB bandwidth, both phase margins with the sampling delay; `pllsim loop FILE` for a loop written as text; tests/model/test_loop.cpp on a known loop | bw_lock over both definitions and every step: 1.77 MHz..2.16 MHz, 2.03 MHz..2.48 MHz, 1.93 MHz..2.45 MHz at tt / ss / ff (model, the whole run of 2026-12-21 at commit a4792c7); the row is judged on both, within 1.5..4 MHz; G8: read only where the gain trim was made | met at the trim's N and VC; G8 open |
+| R9 | "Bandwidth" has two meanings | pllsim prints crossover and -3 dB bandwidth, both phase margins with the sampling delay; `pllsim loop FILE` for a loop written as text; tests/model/test_loop.cpp on a known loop | bw_lock over both definitions and every step: 1.67 MHz..2.3 MHz, 1.67 MHz..2.55 MHz, 1.72 MHz..2.7 MHz at tt / ss / ff (model, the whole run of 2026-12-21 at commit 338c03d); the row is judged on both, within 1.5..4 MHz; G8: read only where the gain trim was made | met at the trim's N and VC; G8 open |
 
 ## Review of the first cut (F1..F13)
 
 | | finding | test or run that covers it | latest figure and run | state |
 |---|---|---|---|---|
-| F1 | The oscillator can't reach 5.0 GHz at ss; 5.4:1 needed | bench osc at tt, ss, ff and -40/125 C (rows range_low, range_high, band_overlap) | lowest band at most 1.98 GHz, highest at least 6.94 GHz, overlap at least 22.9 % over all nine corner and temperature runs (schematic, the whole run of 2026-12-21 at commit a4792c7); doc/vco-datasheet.md from `make osc-datasheet` (its run and commit in its header) | met |
-| F2 | The loop runs at 1.8 times its planned gain; the gain is curved | bench osc prints KVCO's least and greatest over the usable VC of each band; filter rescaled (Rz 1.9 kohm, Cz 30 pF, Cp 0.79 pF); Ip DAC; model rows after the gain trim | KVCO within +-7.2 % over a band's usable VC at every corner (bench osc, doc/vco-datasheet.md); after the gain trim (Ip 13 / 15 / 12, bench model merged at cced2ea, 2026-12-20) bw_lock 1.77 MHz..2.48 MHz and bw_acq at most 15.6 MHz at tt / ss / ff (model, the whole run of 2026-12-21 at commit a4792c7) | KVCO and loop rows met; Ip DAC steps up to 7.1 % (limit 5 %, pending) |
+| F1 | The oscillator can't reach 5.0 GHz at ss; 5.4:1 needed | bench osc at tt, ss, ff and -40/125 C (rows range_low, range_high, band_overlap) | lowest band at most 1.98 GHz, highest at least 6.94 GHz, overlap at least 22.9 % over all nine corner and temperature runs (schematic, the whole run of 2026-12-21 at commit 338c03d); doc/vco-datasheet.md from `make osc-datasheet` (its run and commit in its header) | met |
+| F2 | The loop runs at 1.8 times its planned gain; the gain is curved | bench osc prints KVCO's least and greatest over the usable VC of each band; filter rescaled (Rz 1.9 kohm, Cz 30 pF, Cp 0.79 pF); Ip DAC; model rows after the gain trim | KVCO within +-7.2 % over a band's usable VC at every corner (bench osc, doc/vco-datasheet.md); after the gain trim (Ip 13 / 15 / 12, bench model merged at cced2ea, 2026-12-20) bw_lock 1.67 MHz..2.7 MHz and bw_acq at most 17.3 MHz at tt / ss / ff (model, the whole run of 2026-12-21 at commit 338c03d) | KVCO and loop rows met; Ip DAC steps up to 7.1 % (limit 5 %, pending) |
 | F3 | The pumps' switching leaves a net current that swings with VC | bench charge (benches/charge.sp): net current at zero phase error, lock and acquisition | -25.0 nA at tt, -22.4 nA at ss (lock, VC = VZ = 0.35 V; schematic, bench charge, doc/failures/cp-net-charge-pump1.md attempt 3); ff not run | missed (+-5 nA) after three attempts; the fine trim into VZ takes it out in lock (pending) |
 | F4 | Pulsed trims can't cancel a DC error; the preset made the integral path lopsided | fine trim F8..F0 into VZ (spice/bias.sp), stepped in lock from EARLY (rtl/finetrim.sv); lock_tt at the design's mid-codes | fine trim at ss: -170 .. +166 nA over 512 codes, largest step 1.85 nA (3.5 ps), one step of -0.36 nA (schematic, bench dac, attempt 3); lock_tt runs at TS = TZ = 0x80, fine 256 | built; fine trim not monotonic at ss (pending) |
 | F5 | The window detector's narrow window shuts at ff | bench wdet at tt, ss, ff: both windows, both classes, EARLY's offset | narrow 19.0 (ff) / 21..25.1 (ss) / 15.0 ps; wide 160..190 ps; fractional 500..575 ps / 1600..1750 ps (schematic, bench wdet, 2026-12-20, doc/failures/wdet-narrow-window-ss.md) | met |
@@ -40,7 +40,7 @@ stand in signoff/pending.
 | F7 | The trims can't reach the mismatch | matched devices at higher density; trims switching replica and leg segments together (spice/bias.sp); spe with 8 seeds (next stage) | segmented trims built, range +-50 % of 0.9 Ip (bench dac); seeds not run | open: spe is the next stage |
 | F8 | The pumps lose headroom at ss near the top of VC | bench pump at every corner over the usable VC | see R1: at ss 125 C Iup1 is 1.35 % low at VC = 0.465 V | partly met (pending with R1) |
 | F9 | Pump 1's and pump 3's pulses are aligned only on the bench's equal loads | bench pfd (benches/pfd.sp) at tt, ss, ff on the real loads (cp1, cp2, cp3, bias, lf, wdet) with VC = VZ = VDD/2; benches/sizing/pfd_skew.sp at the usable VC ends | largest of the eight skews 0.113 / 0.174 / 0.089 ps, t_rst 15.9 / 20.1 / 12.9 ps at tt / ss / ff (schematic, bench pfd, commit 6267ef3, 2026-12-20); at VC = 0.2 V and VDD - 0.2 V at most 0.40 ps (pfd_skew, ss); doc/failures/pfd-pair-skew-real-loads.md | met |
-| F10 | lock_tt can't fail "holds lock" and stops before settling | lock_tt judges holding by the measured REF-to-DIV phase error of the last 8 cycles (inside 20 ps, drift under 2 ps) with LOCK and ACQ, from the trims' codes (make lock-codes), a frequency offset and a phase error; settle (in the whole run; make settle-CORNER) at every corner, the fractional case at tt; cycles at every corner | lock_tt: lock_tt_flag 1, 53.1 ppm (schematic, the whole run of 2026-12-21 at commit a4792c7: the default chgtol with two breakpoint sources at the PFD's reset, doc/failures/loop-deck-speed.md); settle: lock_flag 1 / 1 / 1 at tt / ss / ff, frequency error 12.5 ppm (tt int), 40.2 ppm (tt frac), 28.2 ppm (ss), 3.62 ppm (ff) (phase model for oscillator and divider, the rest schematic, the whole run of 2026-12-21 at commit a4792c7); held phase 8.1 ps of 30 (tt int), 206.7 of 500 (tt frac), 28.1 of 30 (ss), 2.8 (ff) (bench settle, commit f3793e5, 2026-12-21); cycles: count_error 0 / 0 / 0, correction_sign 1 / 1 / 1 (schematic, the whole run of 2026-12-21 at commit a4792c7) | met at every corner; G10 (lock_tt's hold judged against a drift limit that passes a drifting lock, and its codes) and G12 (settle's margins inside their uncertainty) open |
+| F10 | lock_tt can't fail "holds lock" and stops before settling | lock_tt judges holding by the measured REF-to-DIV phase error of the last 8 cycles (inside 20 ps, drift under 2 ps) with LOCK and ACQ, from the trims' codes (make lock-codes), a frequency offset and a phase error; settle (in the whole run; make settle-CORNER) at every corner, the fractional case at tt; cycles at every corner | lock_tt: lock_tt_flag 1, 2.08 ppm (schematic, the whole run of 2026-12-21 at commit 338c03d: the default chgtol with two breakpoint sources at the PFD's reset, doc/failures/loop-deck-speed.md); settle: lock_flag 1 / 1 / 1 at tt / ss / ff, frequency error 12.5 ppm (tt int), 53.9 ppm (tt frac), 28.2 ppm (ss), 3.62 ppm (ff) (phase model for oscillator and divider, the rest schematic, the whole run of 2026-12-21 at commit 338c03d); held phase 8.1 ps of 30 (tt int), 206.7 of 500 (tt frac), 28.1 of 30 (ss), 2.8 (ff) (bench settle, commit f3793e5, 2026-12-21); cycles: count_error 0 / 0 / 0, correction_sign 1 / 1 / 1 (schematic, the whole run of 2026-12-21 at commit 338c03d) | met at every corner; G10 (lock_tt's hold judged against a drift limit that passes a drifting lock, and its codes) and G12 (settle's margins inside their uncertainty) open |
 | F11 | LOCK can rise while loss of lock is blind; lock mode can stall | logic bench cases "F11 (a)" and "F11 (b)" | both pass (model, `pllsim logic`) | met |
 | F12 | The ring's 0.22 mW can't meet the jitter row | ring scaled: 1.62 mW at 4 GHz, tt (bench osc); jitter estimate (next stage) | 1.62 mW at 4 GHz, tt (schematic, bench osc) | power moved; jitter row: next stage |
 | F13 | A start-up resistor sits in the ring | no start-up resistor (spice/vco.sp); bench osc prints start-up from a supply ramp at both VC ends | start-up at most 3.89 ns over every corner, temperature end and VC end (schematic, bench osc, doc/vco-datasheet.md) | met |
@@ -69,12 +69,12 @@ merging. Where no repair has landed yet, the latest figure is the review's own (
 | G3 | The pumps' net current at zero phase error is unmeasured at ff and off the one VC point | bench charge at tt, ss, ff over VC 0.2 V, 0.35 V and the usable top, each leg alone and together, settled; the fine trim's two rates (rtl/finetrim.sv: 32-cycle blocks after each load, doubled at each reversal up to 512) with the logic bench's case "fine trim" and make settle-fine-tt | bench charge (benches/charge.sp, settled from a supply ramp, four 20 ns windows in lock and four in acquisition, each leg's net; doc/pumps-charge.md, generated): lock net before the fine trim tt +10.3 nA at 0.2 V, +1.3 nA mean at 0.35 V with windows from -15.7 to +15.4 nA, -3.05 nA at the top; ss -15.1 nA at 0.35 V, -16.1 nA at the top; ff +0.42 nA mean at 0.35 V with windows from -8.2 to +6.6 nA (schematic, commits 13458c2, c8102b8, 430d43f, 5e94024, d4d89ac, 2026-12-21); ss 0.2 V and ff 0.2 V and top not run; the pump legs' servos swing 63 to 74 mV at rest at ff and 22 mV (3.51 GHz) at tt, 0.35 V (doc/failures/cp3-servo-oscillation.md); fine trim in the model: from 256 to within one code of 272 in 6.66 us after LOCK, first step 34 cycles after LOCK (bench logic, tt, commit b66cad8, 2026-12-21, model); the transistor run (make settle-fine-tt, 3 to 6.5 core-hours) not made | open: not within +-5 nA (pending pump-net-charge, pump-servo-oscillation); the fine trim's transistor run pending (fine-trim-transistor-run) |
 | G4 | Pulse alignment is judged at the gates, not on the currents | each leg's charge per pulse on the real loads at every corner (equivalent width within 0.5 ps) | bench charge: each leg's channel charge per cycle over its current, pump 1 against pump 3 (the method checked: pump 1's net from channel charge 3.96 nA against its meter's 3.97 nA at tt, 0.2 V): UP / DN +2.09 / -1.29 ps at ss 0.35 V, +2.62 / -1.25 ps at ss top, -1.48 / +0.94 ps at tt 0.2 V, +0.95 / -0.18 ps at tt top (schematic, same runs, 2026-12-21) | open: over 0.5 ps (pending pump-pulse-alignment) |
 | G5 | The bias DACs run their unit devices in weak inversion | bench dac with 8 mismatch seeds (delvtrand 15 mV, DC) at tt, ss, ff: monotonic at every seed, Ip steps <= 5 %, pump-3 trims over +-3 sigma in steps <= 0.5 % of Ip | bench dac_mm (benches/dac_mm.py: delvtrand sigma 15 mV on the bias block's 163 instances and the pump copies measured through, seeds 1..8, seed 0 the drawn design and equal to bench dac): at tt the Ip DAC not monotonic at 6 of 8 seeds (steps -16.9 to +36.8 %), both trims not monotonic at all 8 seeds, their range 0.37 (TZ) and 0.33 (TS) of 3 sigma; at ss 5 of 8 seeds (-9.8 to +30.6 %), 0.42 and 0.32; the drawn design's Ip steps 3.77 to 6.80 % at tt (schematic, commits 13458c2 and d4d89ac, 2026-12-21); ff not run | open (pending bias-dac-mismatch, bias-ip-dac-steps, bias-fine-trim) |
-| G6 | An out-of-range N reaches the divider's modulus pins | rtl/seq.sv checks a target where START or CHG takes it (NINT 10..20, 20 only with NFRAC = 0), keeps the last valid N and says why (N_ERR); tests/rtl/tb_nrange.sv (NINT 0, 5, 9, 21, 31 and 20 with NFRAC at START, through the warm start and in lock, M within 7..24 at every DIV edge against a reference MASH); the logic bench's case "out-of-range N" and M counted at every DIV edge of every case (no clamp in either plant); planted bug seq_take_any | tb_nrange 37 of 37 checks, no M outside 7..24 (make rtl-test, commit 5c856c5, 2026-12-21); logic_failures 0 of 14 cases (model, the whole run of 2026-12-21 at commit a4792c7) | met |
-| G7 | The lock time is met only because no fractional step near N = 10 is tried | bench model: 32 steps, 10 % within a band near N = 10, 16, 20, integer and fractional, up and down, to the same-band span's edges, the worst is the row; the fractional class counts a cycle by the MASH's predicted offset (rtl/lockdet.sv, lockdet_phase); the fractional windows from the bench's own detector deck; the frequency error a Hann-weighted mean over 129 cycles; +-300 ps static offset cases; tests/rtl/tb_lockdet.sv, tests/model/test_locktimer.cpp | lock_time at most 0.904 us (model, the whole run of 2026-12-21 at commit a4792c7); 11.4 -> 10.26: 0.396 / 0.424 / 0.904 us at tt / ss / ff (the review: 3.84 us at tt, no settling at ff); LOCK never rose on +-300 ps at any corner (model, bench model, tt commit 8576904, ss and ff 8173f77, 2026-12-21); the residue at the ACQ switch 30 to 230 ppm on fractional steps (R7 asks under 30) | met; the fractional residue open (pending model-frac-residue) |
-| G8 | The locked bandwidth is read only where the gain trim was made | rtl/trim.sv's gainhold steps the Ip code by round(ln(N/N_cal)/ln 1.041) on a change of N within the band; bench model reads bw_lock, pm_lock, pm_acq, bw_acq at every step's end and at both span edges, worst taken | bw_lock 1.77 MHz..2.48 MHz, pm_lock at least 74.9 deg, pm_acq at least 52.6 deg, bw_acq at most 15.6 MHz (model, the whole run of 2026-12-21 at commit a4792c7); without the stepping the tt crossover at the span's edge is 1.446 MHz (model, a copy of the logic, 2026-12-21) | met |
-| G9 | The logic bench's band-search and trim checks can't fail | the logic bench on a typed loop (tests/cases/loop_typed.txt: right codes coarse 2, band 26, Ip 24, TZ 80, TS 59, far from reset), each bring-up checked against the exact codes of the logic's rules (model/logicbench.cpp expected_codes); planted bugs band_ignores and trim_keeps_nothing (tests/rtl/planted_pllsim.sh); the Ip case's formula mended (HOLD offset and pump 3's residue) | logic_failures 0 of 14 cases (model, the whole run of 2026-12-21 at commit a4792c7); planted 2 of 2 caught, tb_alpcap_logic's Ip case 23 against 23 (make rtl-test, commit 5c856c5, 2026-12-21) | met |
-| G10 | lock_tt can't tell a held lock from one drifting out, and its codes are stale | benches/lock_codes.inc from make lock-codes, compared by the model bench at tt (lock_codes_differ: band, coarse, Ip, TS, TZ exactly, fine within 2 codes, VC and VZ within 2 mV); the hold by settle's rule (mean plus slope times tau over the cycles after LOCK) inside lock_flag; benches/lock_cosim.sv flags any code the logic moves, and the deck compares the pins at the end | lock_tt_flag 1, 53.1 ppm ppm (schematic, the whole run of 2026-12-21 at commit a4792c7); runs A and B (commits 979b481 and 89199ba, 2026-12-21): band 22, Ip 12, TS 130, TZ 129, fine 263, held 7.27 ps against 20 (the old codes: 32 ps), pins_differ 0, 2.08 ppm, LOCK 388.4 ns | met |
-| G11 | The agreement figure can't fail a gain error and never looks at lock mode | bench agree judges 2 zeta wn of second-order fits to both phase-step responses, (max(r, 1/r) - 1) x 100 within 20 %; a second whole deck with the ACQ pin low compares lock mode (printed); tests/model/test_measure.py: the model against itself with its pumps x1.1, x1/1.1 pass (11.6, 11.4 %), x1.3, x1/1.3 fail (35.7, 34.2 %), truncated or garbled input fails | agreement 7.81 % / 6.75 % / 5.79 % % at tt / ss / ff (schematic against model, the whole run of 2026-12-21 at commit a4792c7); lock mode 11.8 / 154.7 / 40.7 % (bench agree, commits d76cfa9, 60ba3f9, 76d1252, 2026-12-21) | met in acquisition; lock mode open (pending agree-lock-mode) |
+| G6 | An out-of-range N reaches the divider's modulus pins | rtl/seq.sv checks a target where START or CHG takes it (NINT 10..20, 20 only with NFRAC = 0), keeps the last valid N and says why (N_ERR); tests/rtl/tb_nrange.sv (NINT 0, 5, 9, 21, 31 and 20 with NFRAC at START, through the warm start and in lock, M within 7..24 at every DIV edge against a reference MASH); the logic bench's case "out-of-range N" and M counted at every DIV edge of every case (no clamp in either plant); planted bug seq_take_any | tb_nrange 37 of 37 checks, no M outside 7..24 (make rtl-test, commit 5c856c5, 2026-12-21); logic_failures 0 of 16 cases (model, the whole run of 2026-12-21 at commit 338c03d) | met |
+| G7 | The lock time is met only because no fractional step near N = 10 is tried | bench model: 32 steps, 10 % within a band near N = 10, 16, 20, integer and fractional, up and down, to the same-band span's edges, the worst is the row; the fractional class counts a cycle by the MASH's predicted offset (rtl/lockdet.sv, lockdet_phase); the fractional windows from the bench's own detector deck; the frequency error a Hann-weighted mean over 129 cycles; +-300 ps static offset cases; tests/rtl/tb_lockdet.sv, tests/model/test_locktimer.cpp | lock_time at most 0.996 us (model, the whole run of 2026-12-21 at commit 338c03d); 11.4 -> 10.26: 0.396 / 0.424 / 0.904 us at tt / ss / ff (the review: 3.84 us at tt, no settling at ff); LOCK never rose on +-300 ps at any corner (model, bench model, tt commit 8576904, ss and ff 8173f77, 2026-12-21); the residue at the ACQ switch 30 to 230 ppm on fractional steps (R7 asks under 30) | met; the fractional residue open (pending model-frac-residue) |
+| G8 | The locked bandwidth is read only where the gain trim was made | rtl/trim.sv's gainhold steps the Ip code by round(ln(N/N_cal)/ln 1.041) on a change of N within the band; bench model reads bw_lock, pm_lock, pm_acq, bw_acq at every step's end and at both span edges, worst taken | bw_lock 1.67 MHz..2.7 MHz, pm_lock at least 73.6 deg, pm_acq at least 51 deg, bw_acq at most 17.3 MHz (model, the whole run of 2026-12-21 at commit 338c03d); without the stepping the tt crossover at the span's edge is 1.446 MHz (model, a copy of the logic, 2026-12-21) | met |
+| G9 | The logic bench's band-search and trim checks can't fail | the logic bench on a typed loop (tests/cases/loop_typed.txt: right codes coarse 2, band 26, Ip 24, TZ 80, TS 59, far from reset), each bring-up checked against the exact codes of the logic's rules (model/logicbench.cpp expected_codes); planted bugs band_ignores and trim_keeps_nothing (tests/rtl/planted_pllsim.sh); the Ip case's formula mended (HOLD offset and pump 3's residue) | logic_failures 0 of 16 cases (model, the whole run of 2026-12-21 at commit 338c03d); planted 2 of 2 caught, tb_alpcap_logic's Ip case 23 against 23 (make rtl-test, commit 5c856c5, 2026-12-21) | met |
+| G10 | lock_tt can't tell a held lock from one drifting out, and its codes are stale | benches/lock_codes.inc from make lock-codes, compared by the model bench at tt (lock_codes_differ: band, coarse, Ip, TS, TZ exactly, fine within 2 codes, VC and VZ within 2 mV); the hold by settle's rule (mean plus slope times tau over the cycles after LOCK) inside lock_flag; benches/lock_cosim.sv flags any code the logic moves, and the deck compares the pins at the end | lock_tt_flag 1, 2.08 ppm ppm (schematic, the whole run of 2026-12-21 at commit 338c03d); runs A and B (commits 979b481 and 89199ba, 2026-12-21): band 22, Ip 12, TS 130, TZ 129, fine 263, held 7.27 ps against 20 (the old codes: 32 ps), pins_differ 0, 2.08 ppm, LOCK 388.4 ns | met |
+| G11 | The agreement figure can't fail a gain error and never looks at lock mode | bench agree judges 2 zeta wn of second-order fits to both phase-step responses, (max(r, 1/r) - 1) x 100 within 20 %; a second whole deck with the ACQ pin low compares lock mode (printed); tests/model/test_measure.py: the model against itself with its pumps x1.1, x1/1.1 pass (11.6, 11.4 %), x1.3, x1/1.3 fail (35.7, 34.2 %), truncated or garbled input fails | agreement 6 % / 5.96 % / 3.33 % % at tt / ss / ff (schematic against model, the whole run of 2026-12-21 at commit 338c03d); lock mode 11.8 / 154.7 / 40.7 % (bench agree, commits d76cfa9, 60ba3f9, 76d1252, 2026-12-21) | met in acquisition; lock mode open (pending agree-lock-mode) |
 | G12 | settle's passes at ss and in the fractional case are inside their own uncertainty | settle.py judge_g12, printed beside lock_flag: the MASH's known offsets subtracted (fractional case), both lock-mode poles measured at the case's codes and fitted, held + 2 sigma (the fine code's and the fit's error) against 30 ps (honest_flag); tests/model/test_settle.py | tt int 16.9 ps (inside), tt frac 76.4 ps (fit error 28 ps), ss int 59.1 ps (fine code's error 19.1 ps) (bench settle, commits ce0414e and e5247bd re-judged, 2026-12-21); ff not run with it; settle's codes still mid-codes | open: lock_flag keeps the old rule (pending settle-honest, settle-codes-untrimmed) |
-| G13 | The records disagree with the runs, and some words break the house rules | tests/records/ (run by make test's own tests): test_words.py with its own pattern list and a planted case; test_generated.py (each generated file's stamp, sources unchanged since); the review table, README's results table and the failure index regenerated and compared (make records); make help against every target | this table's figures filled from the whole run of 2026-12-21 at commit a4792c7; the words test on 2026-12-21: 0 hits, 1 listed miss (benches/lock_codes.inc's generated header); doc/vco-datasheet.md (bench osc, nine runs, sources at commit afdd81b) and plots/tuning_*.png (bench osc_tuning, sources at commit 4bb635f; ff stopped at 376.7 ns, its plot partial: doc/failures/vco-tuning-ff-stop.md) regenerated from main's design on 2026-12-21; sizing tables regenerated (make sizing, every figure as before) | met where the tests run; every merge reruns them (a changed oscillator source needs make osc-datasheet tuning) |
+| G13 | The records disagree with the runs, and some words break the house rules | tests/records/ (run by make test's own tests): test_words.py with its own pattern list and a planted case; test_generated.py (each generated file's stamp, sources unchanged since); the review table, README's results table and the failure index regenerated and compared (make records); make help against every target | this table's figures filled from the whole run of 2026-12-21 at commit 338c03d; the words test on 2026-12-21: 0 hits, 1 listed miss (benches/lock_codes.inc's generated header); doc/vco-datasheet.md (bench osc, nine runs, sources at commit afdd81b) and plots/tuning_*.png (bench osc_tuning, sources at commit 4bb635f; ff stopped at 376.7 ns, its plot partial: doc/failures/vco-tuning-ff-stop.md) regenerated from main's design on 2026-12-21; sizing tables regenerated (make sizing, every figure as before) | met where the tests run; every merge reruns them (a changed oscillator source needs make osc-datasheet tuning) |
 | G14 | CI's cost is overstated in one way and understated in another | doc/ci-time.md (tools/ci_table.py, tests/records/test_ci_table.py on tests/cases/ci_run): wall, ngspice and CPU minutes (bench_cpu_s, and the whole run's `times` from make test), each bench's share of the 200 CPU-minute aim; bench cycles tried with KLU and, at ff, with the default chgtol and breakpoint sources (doc/failures/ci-time-cpu.md) | the clean-clone CI of a4792c7 (2026-12-21): 251 CPU minutes, 66 wall minutes, 304 summed over the folders' wall times; bench cycles (`signoff sim ... cycles`, 2026-12-21, schematic): with KLU the whole deck stopped at 32.44 ns at tt and ss (commit afdd81b); at ff the default chgtol with two and with four breakpoint sources stopped at 36.50 and 32.50 ns and the chgtol 1e-16 repeat met both rows (0, 1) in 1012 and 1051 s, 609 and 597 CPU seconds (commits d9f4b25, 227d895); neither cut kept; with main's decks tt / ss / ff took 295 / 287 / 444 CPU seconds (bench_cpu_s), 0 and 1 at each (doc/failures/ci-time-cpu.md) | missed (pending ci-wall-time): over 200 CPU minutes and the 30-minute aim; the cheap cuts on cycles did not hold |
