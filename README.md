@@ -87,10 +87,14 @@ its corners (wall; CPU where the bench records it).
 <!-- end of the results table -->
 
 CI time: the specification aims at 30 minutes for CI, and the project at 200 CPU minutes for the whole
-`signoff run` (a 2-core machine within CI's 120 minutes) and 45 wall minutes on 8 cores. Today's gap:
-the clean-clone CI of a4792c7 (2026-12-21) took 66 wall minutes (3941 s) and 251 CPU minutes (user +
-sys), its folders' wall times summing to 304 minutes, with lock_tt the longest bench at 61 minutes:
-36 wall minutes over the 30-minute aim and 51 CPU minutes over 200 (pending ci-wall-time). The CI time
+`signoff run` (a 2-core machine within CI's 120 minutes) and 45 wall minutes on 8 cores. Today:
+the clean-clone CI of 338c03d (2026-12-21) took 29.6 wall minutes (1774 s) and 151 CPU minutes (user +
+sys of the whole sign-off run), its folders' wall times summing to 159 minutes, with lock_tt the
+longest bench at 27 minutes: inside the 30-minute aim by 0.4 minutes and inside 200 CPU minutes, but
+over the 140 CPU minutes set for this stage's benches, and the next stages' benches (spur, spe, power,
+the faults, the flow) are not in it yet (pending ci-wall-time). The clean-clone CI of a4792c7 had taken
+66 wall minutes and 251 CPU minutes; KLU on lock_tt explains 7 % of lock_tt's CPU (runs A and B,
+doc/failures/loop-deck-speed.md), the rest of the drop is not explained by a recorded run. The CI time
 table is doc/ci-time.md (per bench and corner: decks, simulated ns, ngspice, wall and CPU minutes,
 and each bench's share of the 200-minute aim).
 
@@ -107,7 +111,7 @@ matplotlib, util-linux) and builds what it needs (the logic's Icarus images, pll
                   # the sign-off run); the pending list
 
 CI runs `.ci/run`, which calls `make test`. How long each takes is in the CI time table below:
-`make loop` is the lock_tt row of that table, `make test` the whole of it plus set-up and build (about five minutes in the clean-clone CI of a4792c7: 3941 s in all, lock_tt 61 minutes).
+`make loop` is the lock_tt row of that table, `make test` the whole of it plus set-up and build (about three minutes in the clean-clone CI of 338c03d: 1774 s in all, lock_tt 27 minutes).
 
 Quick commands while designing (each is one signoff bench at one corner; its deck and log land in
 build/signoff/alpcap.sim.BENCH/):
@@ -212,10 +216,12 @@ the failure notes and the review table with the runs that made them.
 The table is doc/ci-time.md, generated from the last whole run (named with its commit and date at
 its head; doc/results.md comes from the same run). The aims: CI within the specification's 30
 minutes; the whole `signoff run` within 200 CPU minutes (so that a 2-core machine fits CI's 120
-minutes) and 45 minutes on 8 cores; this stage's benches within 140. All are missed (signoff/pending,
-ci-wall-time): the clean-clone CI of a4792c7 (2026-12-21, every row bench in the whole run) took
-3941 s with 251 CPU minutes and a longest bench of 61 minutes (lock_tt). The folders' wall times sum
-to 304 minutes on that loaded machine: they overstate the CPU by about a fifth, and ngspice's own
+minutes) and 45 minutes on 8 cores; this stage's benches within 140. The clean-clone CI of 338c03d (2026-12-21, every row bench in
+the whole run) took 1774 s with 151 CPU minutes and a longest bench of 27 minutes (lock_tt): the
+30-minute aim, the 45 wall minutes and the 200 CPU minutes held in that run, the 140 for this stage's
+benches did not, and the next stages' benches are still to come (signoff/pending, ci-wall-time).
+The folders' wall times (159 minutes summed there; 304 in the CI of a4792c7, a loaded machine)
+overstate the CPU, and ngspice's own
 "analysis time" is clock time too (doc/failures/ci-time-cpu.md), so the table counts CPU from the
 processes where a bench records it (bench_cpu_s; cycles does) and the whole run's from `make test`.
 lock_tt's deck runs ngspice's default charge tolerance with two breakpoint sources at the PFD's reset

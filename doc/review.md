@@ -24,7 +24,7 @@ stand in signoff/pending.
 | R5 | Trim DACs can't reach the mismatch | bench dac (both 8-bit trims, Ip DAC); spe per seed (next stage) | TS, TZ monotonic at tt, range 0.5..1.5 x 0.9 Ip, steps 0.11..0.38 % of Ip (schematic, bench dac, tt, doc/failures/bias-dacs-first-run.md attempt 3); ss sweep stopped at code 225 | partly covered: seeds are the spe bench's (next stage) |
 | R6 | Acquisition phase margin at the fast corner | bench model at tt, ss, ff: pm_acq | least 58.5 deg / 62.8 deg / 51 deg at tt / ss / ff (model, the whole run of 2026-12-21 at commit 338c03d) | met |
 | R7 | The switch to lock mode can leave work for the integral path | bench model: lock time of a 10 % step; logic bench case "mode switch (R7)"; settle's tail after LOCK | logic bench: one switch, no toggling (model); worst lock time 0.996 us over tt, ss, ff, the switch inside it (model, the whole run of 2026-12-21 at commit 338c03d); settle judges the tail by the drift over the 32 cycles after LOCK carried over one tau (-27.5 ps/us and 22.6 ps at ss, +3.6 ps/us and 1.3 ps at ff, -12.4 ps/us and 7.1 ps at tt int; bench settle, commit f3793e5, 2026-12-21) | met |
-| R8 | The whole-transistor runs may not fit CI | doc/ci-time.md (generated from the whole run's folders: wall, and CPU where a bench records it; G14); doc/failures/loop-deck-speed.md, settle-cost.md, model-agree-cost.md, model-bench-cost.md, ci-time-cpu.md | the clean-clone CI of a4792c7 (2026-12-21): 3941 s (66 wall minutes) on 8 cores, 251 CPU minutes (user + sys of the whole CI), 304 minutes summed over the folders' wall times, lock_tt the longest bench at 61 minutes (doc/ci-time.md) | missed: over the 200 CPU-minute aim, the 45 wall minutes and the specification's 30-minute CI aim (pending ci-wall-time); the whole deck's stops open |
+| R8 | The whole-transistor runs may not fit CI | doc/ci-time.md (generated from the whole run's folders: wall, and CPU where a bench records it; G14); doc/failures/loop-deck-speed.md, settle-cost.md, model-agree-cost.md, model-bench-cost.md, ci-time-cpu.md | the clean-clone CI of 338c03d (2026-12-21): 1774 s (29.6 wall minutes) on 8 cores, 151 CPU minutes (user + sys of the whole sign-off run), 159 minutes summed over the folders' wall times, lock_tt the longest bench at 27 minutes (doc/ci-time.md); the CI of a4792c7 had taken 3941 s and 251 CPU minutes | held in that run for the 30-minute aim, 45 wall minutes and 200 CPU minutes; missed for the 140 CPU minutes of this stage's benches, and the next stages' benches are not in the run yet (pending ci-wall-time) |
 | R9 | "Bandwidth" has two meanings | pllsim prints crossover and -3 dB bandwidth, both phase margins with the sampling delay; `pllsim loop FILE` for a loop written as text; tests/model/test_loop.cpp on a known loop | bw_lock over both definitions and every step: 1.67 MHz..2.3 MHz, 1.67 MHz..2.55 MHz, 1.72 MHz..2.7 MHz at tt / ss / ff (model, the whole run of 2026-12-21 at commit 338c03d); the row is judged on both, within 1.5..4 MHz; G8: read only where the gain trim was made | met at the trim's N and VC; G8 open |
 
 ## Review of the first cut (F1..F13)
@@ -77,4 +77,4 @@ merging. Where no repair has landed yet, the latest figure is the review's own (
 | G11 | The agreement figure can't fail a gain error and never looks at lock mode | bench agree judges 2 zeta wn of second-order fits to both phase-step responses, (max(r, 1/r) - 1) x 100 within 20 %; a second whole deck with the ACQ pin low compares lock mode (printed); tests/model/test_measure.py: the model against itself with its pumps x1.1, x1/1.1 pass (11.6, 11.4 %), x1.3, x1/1.3 fail (35.7, 34.2 %), truncated or garbled input fails | agreement 6 % / 5.96 % / 3.33 % % at tt / ss / ff (schematic against model, the whole run of 2026-12-21 at commit 338c03d); lock mode 11.8 / 154.7 / 40.7 % (bench agree, commits d76cfa9, 60ba3f9, 76d1252, 2026-12-21) | met in acquisition; lock mode open (pending agree-lock-mode) |
 | G12 | settle's passes at ss and in the fractional case are inside their own uncertainty | settle.py judge_g12, printed beside lock_flag: the MASH's known offsets subtracted (fractional case), both lock-mode poles measured at the case's codes and fitted, held + 2 sigma (the fine code's and the fit's error) against 30 ps (honest_flag); tests/model/test_settle.py | tt int 16.9 ps (inside), tt frac 76.4 ps (fit error 28 ps), ss int 59.1 ps (fine code's error 19.1 ps) (bench settle, commits ce0414e and e5247bd re-judged, 2026-12-21); ff not run with it; settle's codes still mid-codes | open: lock_flag keeps the old rule (pending settle-honest, settle-codes-untrimmed) |
 | G13 | The records disagree with the runs, and some words break the house rules | tests/records/ (run by make test's own tests): test_words.py with its own pattern list and a planted case; test_generated.py (each generated file's stamp, sources unchanged since); the review table, README's results table and the failure index regenerated and compared (make records); make help against every target | this table's figures filled from the whole run of 2026-12-21 at commit 338c03d; the words test on 2026-12-21: 0 hits, 1 listed miss (benches/lock_codes.inc's generated header); doc/vco-datasheet.md (bench osc, nine runs, sources at commit afdd81b) and plots/tuning_*.png (bench osc_tuning, sources at commit 4bb635f; ff stopped at 376.7 ns, its plot partial: doc/failures/vco-tuning-ff-stop.md) regenerated from main's design on 2026-12-21; sizing tables regenerated (make sizing, every figure as before) | met where the tests run; every merge reruns them (a changed oscillator source needs make osc-datasheet tuning) |
-| G14 | CI's cost is overstated in one way and understated in another | doc/ci-time.md (tools/ci_table.py, tests/records/test_ci_table.py on tests/cases/ci_run): wall, ngspice and CPU minutes (bench_cpu_s, and the whole run's `times` from make test), each bench's share of the 200 CPU-minute aim; bench cycles tried with KLU and, at ff, with the default chgtol and breakpoint sources (doc/failures/ci-time-cpu.md) | the clean-clone CI of a4792c7 (2026-12-21): 251 CPU minutes, 66 wall minutes, 304 summed over the folders' wall times; bench cycles (`signoff sim ... cycles`, 2026-12-21, schematic): with KLU the whole deck stopped at 32.44 ns at tt and ss (commit afdd81b); at ff the default chgtol with two and with four breakpoint sources stopped at 36.50 and 32.50 ns and the chgtol 1e-16 repeat met both rows (0, 1) in 1012 and 1051 s, 609 and 597 CPU seconds (commits d9f4b25, 227d895); neither cut kept; with main's decks tt / ss / ff took 295 / 287 / 444 CPU seconds (bench_cpu_s), 0 and 1 at each (doc/failures/ci-time-cpu.md) | missed (pending ci-wall-time): over 200 CPU minutes and the 30-minute aim; the cheap cuts on cycles did not hold |
+| G14 | CI's cost is overstated in one way and understated in another | doc/ci-time.md (tools/ci_table.py, tests/records/test_ci_table.py on tests/cases/ci_run): wall, ngspice and CPU minutes (bench_cpu_s, and the whole run's `times` from make test), each bench's share of the 200 CPU-minute aim; bench cycles tried with KLU and, at ff, with the default chgtol and breakpoint sources (doc/failures/ci-time-cpu.md) | the clean-clone CI of 338c03d (2026-12-21): 151 CPU minutes, 29.6 wall minutes, 159 summed over the folders' wall times, lock_tt 27 minutes with KLU (KLU took lock_tt's CPU from 2077 to 1931 s with the same 94071 time points: runs A and B, commits 979b481 and 89199ba); bench cycles with KLU stopped at 32.44 ns at tt and ss (commit afdd81b), and at ff the default chgtol with two and four breakpoint sources stopped at 36.50 and 32.50 ns (commits d9f4b25, 227d895): neither kept (doc/failures/ci-time-cpu.md) | the cheap cut on lock_tt taken, those on cycles did not hold; CPU counted for the whole run and for cycles, not yet per bench for the others (pending ci-wall-time) |
