@@ -74,7 +74,7 @@ merging. Where no repair has landed yet, the latest figure is the review's own (
 | G8 | The locked bandwidth is read only where the gain trim was made | rtl/trim.sv's gainhold steps the Ip code by round(ln(N/N_cal)/ln 1.041) on a change of N within the band; bench model reads bw_lock, pm_lock, pm_acq, bw_acq at every step's end and at both span edges, worst taken | bw_lock 1.67 MHz..2.7 MHz, pm_lock at least 73.6 deg, pm_acq at least 51 deg, bw_acq at most 17.3 MHz (model, the whole run of 2026-12-21 at commit 338c03d); without the stepping the tt crossover at the span's edge is 1.446 MHz (model, a copy of the logic, 2026-12-21) | met |
 | G9 | The logic bench's band-search and trim checks can't fail | the logic bench on a typed loop (tests/cases/loop_typed.txt: right codes coarse 2, band 26, Ip 24, TZ 80, TS 59, far from reset), each bring-up checked against the exact codes of the logic's rules (model/logicbench.cpp expected_codes); planted bugs band_ignores and trim_keeps_nothing (tests/rtl/planted_pllsim.sh); the Ip case's formula mended (HOLD offset and pump 3's residue) | logic_failures 0 of 16 cases (model, the whole run of 2026-12-21 at commit 338c03d); planted 2 of 2 caught, tb_alpcap_logic's Ip case 23 against 23 (make rtl-test, commit 5c856c5, 2026-12-21) | met |
 | G10 | lock_tt can't tell a held lock from one drifting out, and its codes are stale | benches/lock_codes.inc from make lock-codes, compared by the model bench at tt (lock_codes_differ: band, coarse, Ip, TS, TZ exactly, fine within 2 codes, VC and VZ within 2 mV); the hold by settle's rule (mean plus slope times tau over the cycles after LOCK) inside lock_flag; benches/lock_cosim.sv flags any code the logic moves, and the deck compares the pins at the end | lock_tt_flag 1, 2.08 ppm ppm (schematic, the whole run of 2026-12-21 at commit 338c03d); runs A and B (commits 979b481 and 89199ba, 2026-12-21): band 22, Ip 12, TS 130, TZ 129, fine 263, held 7.27 ps against 20 (the old codes: 32 ps), pins_differ 0, 2.08 ppm, LOCK 388.4 ns | met |
-| G11 | The agreement figure can't fail a gain error and never looks at lock mode | bench agree judges 2 zeta wn of second-order fits to both phase-step responses, (max(r, 1/r) - 1) x 100 within 20 %; a second whole deck with the ACQ pin low compares lock mode (printed); tests/model/test_measure.py: the model against itself with its pumps x1.1, x1/1.1 pass (11.6, 11.4 %), x1.3, x1/1.3 fail (35.7, 34.2 %), truncated or garbled input fails | agreement 6 % / 5.96 % / 3.33 % % at tt / ss / ff (schematic against model, the whole run of 2026-12-21 at commit 338c03d); lock mode 11.8 / 154.7 / 40.7 % (bench agree, commits d76cfa9, 60ba3f9, 76d1252, 2026-12-21) | met in acquisition; lock mode open (pending agree-lock-mode) |
-| G12 | settle's passes at ss and in the fractional case are inside their own uncertainty | settle.py judge_g12, printed beside lock_flag: the MASH's known offsets subtracted (fractional case), both lock-mode poles measured at the case's codes and fitted, held + 2 sigma (the fine code's and the fit's error) against 30 ps (honest_flag); tests/model/test_settle.py | tt int 16.9 ps (inside), tt frac 76.4 ps (fit error 28 ps), ss int 59.1 ps (fine code's error 19.1 ps) (bench settle, commits ce0414e and e5247bd re-judged, 2026-12-21); ff not run with it; settle's codes still mid-codes | open: lock_flag keeps the old rule (pending settle-honest, settle-codes-untrimmed) |
+| G11 | The agreement figure can't fail a gain error and never looks at lock mode | bench agree judges 2 zeta wn of second-order fits to both phase-step responses, (max(r, 1/r) - 1) x 100 within 20 %; a second whole deck with the ACQ pin low compares lock mode (printed); tests/model/test_measure.py: the model against itself with its pumps x1.1, x1/1.1 pass (11.6, 11.4 %), x1.3, x1/1.3 fail (35.7, 34.2 %), truncated or garbled input fails | agreement 6 % / 5.96 % / 3.33 % % at tt / ss / ff (schematic against model, the whole run of 2026-12-21 at commit 338c03d); lock mode 16.4 / 150.9 / 42.1 % (printed, the same run) | met in acquisition; lock mode open (pending agree-lock-mode) |
+| G12 | settle's passes at ss and in the fractional case are inside their own uncertainty | settle.py judge_g12, printed beside lock_flag: the MASH's known offsets subtracted (fractional case), both lock-mode poles measured at the case's codes and fitted, held + 2 sigma (the fine code's and the fit's error) against 30 ps (honest_flag); tests/model/test_settle.py | held + 2 sigma: tt int 16.9 ps and ff int 27.3 ps inside, tt frac 62.9 ps (the fit's error about 28 ps) and ss int 59.1 ps (the fine code's error 19.1 ps) outside (schematic, the clean-clone CI of 338c03d, 2026-12-21); settle's codes still mid-codes | open: lock_flag keeps the old rule (pending settle-honest, settle-codes-untrimmed) |
 | G13 | The records disagree with the runs, and some words break the house rules | tests/records/ (run by make test's own tests): test_words.py with its own pattern list and a planted case; test_generated.py (each generated file's stamp, sources unchanged since); the review table, README's results table and the failure index regenerated and compared (make records); make help against every target | this table's figures filled from the whole run of 2026-12-21 at commit 338c03d; the words test on 2026-12-21: 0 hits, 1 listed miss (benches/lock_codes.inc's generated header); doc/vco-datasheet.md (bench osc, nine runs, sources at commit afdd81b) and plots/tuning_*.png (bench osc_tuning, sources at commit 4bb635f; ff stopped at 376.7 ns, its plot partial: doc/failures/vco-tuning-ff-stop.md) regenerated from main's design on 2026-12-21; sizing tables regenerated (make sizing, every figure as before) | met where the tests run; every merge reruns them (a changed oscillator source needs make osc-datasheet tuning) |
 | G14 | CI's cost is overstated in one way and understated in another | doc/ci-time.md (tools/ci_table.py, tests/records/test_ci_table.py on tests/cases/ci_run): wall, ngspice and CPU minutes (bench_cpu_s, and the whole run's `times` from make test), each bench's share of the 200 CPU-minute aim; bench cycles tried with KLU and, at ff, with the default chgtol and breakpoint sources (doc/failures/ci-time-cpu.md) | the clean-clone CI of 338c03d (2026-12-21): 151 CPU minutes, 29.6 wall minutes, 159 summed over the folders' wall times, lock_tt 27 minutes with KLU (KLU took lock_tt's CPU from 2077 to 1931 s with the same 94071 time points: runs A and B, commits 979b481 and 89199ba); bench cycles with KLU stopped at 32.44 ns at tt and ss (commit afdd81b), and at ff the default chgtol with two and four breakpoint sources stopped at 36.50 and 32.50 ns (commits d9f4b25, 227d895): neither kept (doc/failures/ci-time-cpu.md) | the cheap cut on lock_tt taken, those on cycles did not hold; CPU counted for the whole run and for cycles, not yet per bench for the others (pending ci-wall-time) |
