@@ -23,7 +23,7 @@ help:
 	@echo "make pending              prints signoff/pending"
 	@echo "make results              doc/results.md, doc/ci-time.md, README's results and doc/review.md from the last whole run"
 	@echo "make records              doc/review.md, README's results table and doc/failures/README.md from the committed records"
-	@echo "make plots                plots/lock_tt.png from the lock_tt run of make loop"
+	@echo "make plots LOCK_COMMIT=C   plots/lock_tt.png from the lock_tt run of make loop (lock-plot's recipe)"
 	@echo "make clean                removes build/"
 	@echo "make sim-BENCH-CORNER     one signoff bench at one corner (tt, ss, ff), e.g. make sim-osc-ss"
 	@echo "make sizing               doc/sizing/tables.md from bench sizing at six corner-temperature runs"
@@ -162,10 +162,10 @@ records:
 	python3 tools/results.py readme README.md doc/results.md doc/ci-time.md
 	python3 tools/failures_index.py doc/failures > doc/failures/README.md.new && mv doc/failures/README.md.new doc/failures/README.md
 
-# The lock transient from the lock_tt run that `make loop` (or `make test`) leaves in build/signoff/.
+# The lock transient from the lock_tt run that `make loop` (or `make test`) leaves in build/signoff/:
+# one recipe, lock-plot's, which needs the commit the run was made at (LOCK_COMMIT), not HEAD's.
 plots:
-	/usr/bin/python3 tools/plot_lock.py $(BUILD)/signoff/alpcap.sim.lock_tt/spec/lock_tt/tt/lock_wave.txt plots/lock_tt.png
-	python3 tools/records.py stamp-png plots/lock_tt.png "bench lock_tt, corner tt, schematic: run of $$(date -u -r $(BUILD)/signoff/alpcap.sim.lock_tt/spec/lock_tt/tt/lock_wave.txt +%F) at commit $$(git diff --quiet HEAD -- spice benches rtl && git rev-parse --short HEAD || echo uncommitted)"
+	$(MAKE) lock-plot LOCK_RUN=$(BUILD)/signoff/alpcap.sim.lock_tt LOCK_COMMIT=$(LOCK_COMMIT)
 
 clean:
 	rm -rf build
