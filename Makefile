@@ -610,3 +610,22 @@ dac-mm-tt dac-mm-ss dac-mm-ff: dac-mm-%:
 pumps-doc:
 	python3 tools/pumps_table.py $(BUILD)/signoff > doc/pumps-charge.md.new
 	mv doc/pumps-charge.md.new doc/pumps-charge.md
+
+# The candidate Ip DAC of review G5, studied alone (spice/bias.sp is not changed by it):
+#   make bias-ipdac-CORNER      bench bias_ipdac (benches/sizing/bias_ipdac.sp): every code, as drawn
+#   make bias-ipdac-mm-CORNER   bench bias_ipdac_mm (benches/sizing/bias_ipdac_mm.py): the candidate and
+#                               the drawn block's Ip DAC at mismatch seeds 0..8 (about 3 minutes a corner)
+.PHONY: bias-ipdac-tt bias-ipdac-ss bias-ipdac-ff bias-ipdac-mm-tt bias-ipdac-mm-ss bias-ipdac-mm-ff
+bias-ipdac-tt bias-ipdac-ss bias-ipdac-ff: bias-ipdac-%:
+	$(PUMPS_ID); signoff sim signoff/alpcap.toml bias_ipdac --corner $* --out $(BUILD)/signoff/bias_ipdac_$* && $(PUMPS_STAMP) $(BUILD)/signoff/bias_ipdac_$*/run.stamp
+bias-ipdac-mm-tt bias-ipdac-mm-ss bias-ipdac-mm-ff: bias-ipdac-mm-%:
+	$(PUMPS_ID); signoff sim signoff/alpcap.toml bias_ipdac_mm --corner $* --out $(BUILD)/signoff/bias_ipdac_mm_$* && $(PUMPS_STAMP) $(BUILD)/signoff/bias_ipdac_mm_$*/run.stamp
+# The candidate pump-3 trims of review G5, studied alone (spice/bias.sp is not changed by them):
+#   make bias-trim-CORNER       bench bias_trim (benches/sizing/bias_trim.sp): TZ and TS at every code
+#   make bias-trim-mm-CORNER    bench bias_trim_mm (benches/sizing/bias_trim_mm.py): both at mismatch
+#                               seeds 0..8 beside the drawn block's trims
+.PHONY: bias-trim-tt bias-trim-ss bias-trim-ff bias-trim-mm-tt bias-trim-mm-ss bias-trim-mm-ff
+bias-trim-tt bias-trim-ss bias-trim-ff: bias-trim-%:
+	$(PUMPS_ID); signoff sim signoff/alpcap.toml bias_trim --corner $* --out $(BUILD)/signoff/bias_trim_$* && $(PUMPS_STAMP) $(BUILD)/signoff/bias_trim_$*/run.stamp
+bias-trim-mm-tt bias-trim-mm-ss bias-trim-mm-ff: bias-trim-mm-%:
+	$(PUMPS_ID); signoff sim signoff/alpcap.toml bias_trim_mm --corner $* --out $(BUILD)/signoff/bias_trim_mm_$* && $(PUMPS_STAMP) $(BUILD)/signoff/bias_trim_mm_$*/run.stamp
