@@ -55,8 +55,7 @@ Bp3 p3 0 V = {vdd}*(floor(v(cp)/8) - 2*floor(v(cp)/16))
 Bp4 p4 0 V = {vdd}*(floor(v(cp)/16) - 2*floor(v(cp)/32))
 XB iref vdd p0 p1 p2 p3 p4 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd
 + 0 0 0 0 0 0 0 0 vdd vbp vbn vbpc vbnc vbp2 vbn2 vbp3 vbn3 vmid vmidp vmidn vz vdd 0 bias
-Vz vz 0 {vdd/2}
-.option reltol=1e-5 vntol=1e-9"""
+Vz vz 0 {vdd/2}"""
 
 
 def run(name, s, lines, devs, dv, meas, rundir, header, may_stop=False,

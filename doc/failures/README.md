@@ -75,6 +75,7 @@ Each note gives what failed, its cause, and its fix or what is open.
 - [bias-dac-sweep-speed.md](bias-dac-sweep-speed.md): bias: every code of the DAC sweeps falls back to gmin stepping (open; worked round in the benches)
 - [bias-dacs-first-run.md](bias-dacs-first-run.md): bias: the DACs' first run at tt (benches/dac.sp, transistors, 2026-12-21, commit 69976fa) (open)
 - [bias-ff-op.md](bias-ff-op.md): bias and pumps: no operating point at ff (-40 C) and ss (-40 C) (fixed 2026-12-20)
+- [bias-ipdac-study.md](bias-ipdac-study.md): bias: the DACs under mismatch, a resistor-defined redesign studied outside the block (G5; open)
 - [bias-start-settling.md](bias-start-settling.md): bias and pumps: slow settling from power-up (open)
 
 ## output buffer (spice/buf.sp)

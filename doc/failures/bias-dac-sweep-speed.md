@@ -33,3 +33,30 @@ and the fine trim only the codes around every carry of their upper bits and the 
 and around the fine trim's zero (32 trim codes at every seed, 23 fine-trim codes at seed 0 only:
 benches/dac_mm.py says which), through a selector swept over a pwl table: about 5 minutes a seed at tt. Open: a bias block whose DC sweep converges point to point (find the loop that
 makes Newton fail), which would let every code be visited at every seed.
+
+Findings of the G5 study (scratch decks and benches bias_ipdac, bias_trim through `signoff sim`, tt, ss,
+ff, 2026-12-21, schematic; doc/failures/bias-ipdac-study.md):
+- False points. With ngspice's default tolerances (reltol 1e-3, vntol 1 uV) a DC sweep of a code source
+  can return, at some codes, a point at or near the previous code's solution: the candidate trims' TS
+  sweep at tt gave zero steps at codes 50 -> 51, 82 -> 83, 146 -> 147, 174 -> 175, each followed by a
+  double step, and at ss (reltol 1e-5) 5.81630 uA at code 34 where an operating point at that code alone
+  gives 5.87354 uA (the sweep's step -0.76 LSB, the true one +0.75). reltol 1e-5 with vntol 1e-9 gave
+  the single points' values at every code at ss (monotonic; the same circuit read non-monotonic
+  before). The drawn block's benches run at the default tolerances: their non-monotonic readings (TZ's
+  -0.17 % of Ip in the first run, the fine trim's -0.36 nA at ss) may be such false points; not checked
+  in this pass. The tighter tolerances cost the drawn block: at tt its Ip sweep took about 45 s a seed
+  and some seeds found no operating point (bench bias_ipdac_mm, drawn_no_op_seeds).
+- Node iref. The runs that stop name node iref (the drawn block's trim sweep at ss, bias_start with a
+  50 ps step, the candidate Ip DAC at ff, seed 5 of the first mismatch script): the pin fed through
+  1 Mohm from 10.3 V, with no capacitance. 50 fF at the pin let the candidate's ff sweep and its seeds
+  run through; an ideal 10 uA source in place of the 1 Mohm changed neither the drawn block's time nor
+  its gmin stepping. The same stop at the candidate trims' input (an ideal or 1 Mohm source into a
+  diode, node ipz) was not cured by 50 fF.
+- A transient in place of the DC sweep (the code's bits from PULSE sources, one code every 20 ns): the
+  bias block alone over the 32 Ip codes took 40 s at a 20 ps largest step (1.2 s a code, code 16 at
+  10.038 uA as the DC point); at 200 ps it stopped at the first bit edge (node iref). No faster than the
+  DC sweep (0.3 s a code for the block alone).
+- Operating points one code at a time (alter the code source, op, from the previous solution) cost
+  about what the sweep does (bias_trim: 256 codes, two trims, 13 s at ss) and give the single-point
+  values; bench bias_trim reads its codes that way.
+Still open: the drawn block with the pumps at 4 s a code (every point through gmin stepping).

@@ -47,3 +47,7 @@ a 1.85 nA step (3.5 ps). This is G5's failing case measured: the unit sources in
 steps near 90 % of Ip are larger than one unit's mismatch explains; at such seeds the legs may leave
 their servos' range (not yet read from the runs). Fix: open (unit sources in strong inversion or
 degenerated, as G5 asks; a later step, since it reruns every loop bench).
+
+Attempt 5 (2026-12-21, study, spice/bias.sp unchanged): resistor-defined candidates for the Ip DAC and
+the pump-3 trims, studied alone at tt, ss and ff and under mismatch beside the drawn block
+(doc/failures/bias-ipdac-study.md).
