@@ -59,11 +59,13 @@ Vz vz 0 {vdd/2}"""
 
 
 def run(name, s, lines, devs, dv, meas, rundir, header, may_stop=False,
-        sweep="dc Vcp 31.5 0.5 -1", rows=32):
+        sweep="dc Vcp 31.5 0.5 -1", rows=32, oploop=None):
     """One seed of one circuit: alters, read-back, the sweep (by default the 32 codes from 31 down), and
     the measures (one expression, or a list) in uA, in sweep order, one list a measure.
     may_stop: a sweep that stops on a code with no operating point returns None (the drawn block's own
-    failure, counted and printed); any other failure fails the bench."""
+    failure, counted and printed); any other failure fails the bench.
+    oploop = (source, codes): one operating point a code instead of the sweep (alter the source to the
+    code + 0.5, op from the last), in the order given; the measures come back in that order."""
     sd = os.path.join(rundir, f"{name}_s{s}")
     os.makedirs(sd, exist_ok=True)
     deck = os.path.join(sd, f"{name}_s{s}.sp")
@@ -75,8 +77,14 @@ def run(name, s, lines, devs, dv, meas, rundir, header, may_stop=False,
         f.write('echo "mm_first = $&mm_first"\necho "mm_last = $&mm_last"\n')
         ms = [meas] if isinstance(meas, str) else list(meas)
         f.write("save " + " ".join(m for m in ms if m.startswith("@")) + "\n" if any(m.startswith("@") for m in ms) else "")
-        f.write(f"{sweep}\n" + "".join(f"let m{i} = {m}*1e6\n" for i, m in enumerate(ms)))
-        f.write("print " + " ".join(f"m{i}" for i in range(len(ms))) + " > ipdac.txt\n")
+        if oploop is None:
+            f.write(f"{sweep}\n" + "".join(f"let m{i} = {m}*1e6\n" for i, m in enumerate(ms)))
+            f.write("print " + " ".join(f"m{i}" for i in range(len(ms))) + " > ipdac.txt\n")
+        else:
+            src, codes = oploop
+            for c in codes:
+                f.write(f"alter {src} dc = {c + 0.5}\nop\n" + "".join(f"let m{i} = {m}*1e6\n" for i, m in enumerate(ms)))
+                f.write(f'echo "pt {c} ' + " ".join(f"$&m{i}" for i in range(len(ms))) + '"\ndestroy\n')
         f.write('echo "ipdac_mm_done = 1"\n.endc\n.end\n')
     log = os.path.join(sd, f"{name}_s{s}.log")
     with open(log, "w") as lf:
@@ -93,7 +101,13 @@ def run(name, s, lines, devs, dv, meas, rundir, header, may_stop=False,
     for k, want in (("mm_first", dv[0]), ("mm_last", dv[-1])):
         if k not in rb or abs(rb[k] - want) > 1e-6:
             fail(f"{name} seed {s}: {k} read back {rb.get(k)} against {want}: the alter did not take")
-    cols = dac_mm.read_cols(os.path.join(sd, "ipdac.txt"), [f"m{i}" for i in range(len(ms))], rows)
+    if oploop is None:
+        cols = dac_mm.read_cols(os.path.join(sd, "ipdac.txt"), [f"m{i}" for i in range(len(ms))], rows)
+    else:
+        pts = [l.split()[1:] for l in text.splitlines() if l.startswith("pt ")]
+        if [int(p[0]) for p in pts] != list(oploop[1]) or any(len(p) != 1 + len(ms) for p in pts):
+            fail(f"{name} seed {s}: the operating points printed do not match the codes (see {log})")
+        cols = [[float(p[1 + i]) for p in pts] for i in range(len(ms))]
     if isinstance(meas, str):
         ia = cols[0][::-1]   # swept from code 31 down
         if min(ia) <= 0:

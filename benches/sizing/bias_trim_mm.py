@@ -4,8 +4,8 @@ bench bias_trim_mm of signoff/alpcap.toml (make bias-trim-mm-CORNER). A study: s
 
 As benches/sizing/bias_ipdac_mm.py (whose run() it uses): seed s > 0 draws one delvtrand offset for every
 transistor instance of the deck (both trims, their decode, the masters), Gaussian with sigma 15 mV, from
-random.Random(s); seed 0 sets every offset to 0; the candidate sweeps all 256 codes (TZ = TS = code) from
-255 down. The drawn block (spice/bias.sp from $SIGNOFF_NETLIST, alone: Ip code 16, fine trim at 256) runs at
+random.Random(s); seed 0 sets every offset to 0; the candidate visits all 256 codes (TZ = TS = code) from
+255 down, one operating point a code as bench bias_trim does. The drawn block (spice/bias.sp from $SIGNOFF_NETLIST, alone: Ip code 16, fine trim at 256) runs at
 the same seeds with its own draws (random.Random(2000 + s)), at the codes bench dac_mm visits
 (benches/dac_mm.py's TRIM_CODES: both ends and both sides of every carry into bit 5 or above), its trims
 read as their masters' currents (@n.xb.ntps[ids] for TZ, @n.xb.ntns[ids] for TS).
@@ -83,7 +83,7 @@ def main():
         rng = random.Random(s)
         dv = [0.0 if s == 0 else rng.gauss(0.0, ipm.SIGMA) for _ in devs]
         iz, isr = ipm.run("trim", s, body, devs, dv, ["i(Vmz)", "i(Vms)"], rundir, header,
-                          sweep="dc Vct 255.5 0.5 -1", rows=256)
+                          oploop=("Vct", list(range(255, -1, -1))))
         res[s] = {"tz": stats(allc, iz[::-1]), "ts": stats(allc, isr[::-1])}
         rng = random.Random(2000 + s)
         ddv = [0.0 if s == 0 else rng.gauss(0.0, ipm.SIGMA) for _ in ddevs]

@@ -23,8 +23,8 @@ PMOS switch on P4 picks the string, and a tree of PMOS switches that carries no 
 degenerated copy of IREF. Code 16 is set to the drawn block's nip current at tt, 10.04 uA (Ip =
 19.44 uA through pump 1).
 
-As drawn (bench bias_ipdac, commit efc1ba3, 2026-12-21, schematic; every code, one sweep from code 31
-down):
+As drawn (bench bias_ipdac, make bias-ipdac-CORNER, commit b208b6c, 2026-12-21, schematic; every code, one
+sweep from code 31 down):
 
 | corner | code 0 uA | code 16 uA | code 31 uA | steps % | range (31/0) | monotonic |
 |---|---|---|---|---|---|---|
@@ -33,8 +33,23 @@ down):
 | ff | 5.033 | 10.134 | 19.518 | 4.46 .. 4.49 | 3.88 | 1 |
 
 Under mismatch and beside the drawn block (bench bias_ipdac_mm, benches/sizing/bias_ipdac_mm.py,
-delvtrand sigma 15 mV on each of the candidate's 116 instances and, with other draws, each of the
-drawn bias block's instances; seeds 0..8; both read at nip): MM_TABLE
+delvtrand sigma 15 mV on each of the candidate's 105 instances and, with other draws, on each of the
+drawn bias block's 163; seeds 1..8, seed 0 as drawn; both read at nip, the block alone without the
+pumps; commit b208b6c, 2026-12-21, schematic). Steps and code 16 over seeds 1..8; monotonic over 0..8;
+the spread is the sample standard deviation of code 16's current in % of its mean; range is the least
+code 31 / code 0 ratio:
+
+| corner | candidate steps % | monotonic | code 16 uA (spread) | range | drawn: seeds with an operating point | drawn steps % | monotonic | code 16 uA (spread) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.11 .. 4.48 | 1 | 8.51 .. 12.86 (15.6 %) | 3.77 | 8 of 8 | -68.2 .. 55.8 | 0 | 0.91 .. 50.28 (136 %) |
+| ss | 3.13 .. 4.61 | 1 | 8.88 .. 12.35 (12.3 %) | 3.45 | 6 of 8 | -51.1 .. 39.2 | 0 | 1.89 .. 35.84 (87 %) |
+| ff | 4.30 .. 4.50 | 1 | 8.08 .. 13.71 (19.5 %) | 3.79 | 6 of 8 | -81.5 .. 95.2 | 0 | 0.47 .. 77.03 (167 %) |
+
+The candidate meets G5's Ip rows at every seed and corner (monotonic, steps at most 5 %); its common
+scale spreads by 12 to 20 % (the gain trim's work), against 87 to 167 % for the drawn chain. The drawn
+block's sweep found no operating point at seeds 1 and 4 at ss and 0, 4 and 8 at ff (ff's seed 0 too, in
+this deck: trims at mid-code, fine trim at 256, swept from code 31 down); those seeds are counted, not
+judged. The ss worst step (3.13 %) is at code 30 -> 31 of a seed 20 % high: the pass device's headroom.
 
 Attempts on the way (bench bias_ipdac and the mismatch script, tt, ss, ff, 2026-12-21, not committed
 one by one):
@@ -64,13 +79,24 @@ weight, behind a source follower whose gate comes from a replica follower carryi
 resistor (vt = 0.22 V at Ip = 19.44 uA). Monotonic at any offset: more conductance can only raise the
 current, and the bits' ratios are the resistors'.
 
-As drawn (bench bias_trim, commit efc1ba3, 2026-12-21, one operating point a code from 255 down):
-TRIM_TABLE
+As drawn (bench bias_trim, make bias-trim-CORNER, commit b208b6c, 2026-12-21, schematic, reltol 1e-5 and
+vntol 1e-9, one operating point a code from 255 down; LSB = Ip/512 of the master current, 37.97 nA, so
+1.42 LSB is 0.5 % of Ip at the leg):
 
-Open in the trims: tt and ff stop at one code each ("trouble with node ipz", the input that stands for
+| corner | TZ code 0 / 128 / 255 uA | TZ steps LSB | TS code 0 / 128 / 255 uA | TS steps LSB | monotonic TZ, TS |
+|---|---|---|---|---|---|
+| ss | 4.499 / 7.900 / 10.818 | 0.567 .. 0.765 | 4.864 / 8.317 / 11.184 | 0.545 .. 0.796 | 1, 1 |
+| tt | no operating point at code 192 (node ipz; the other codes ran) | | | | |
+| ff | no operating point at code 65 (node ipz) | | | | |
+
+At tt, before the ipz input became a 1 Mohm source and the tolerances were tightened, the same circuit
+ran through: TZ 5.210 / 9.376 / 13.034 uA, steps 0.72 .. 0.93 LSB, TS 5.310 / 9.403 / 12.909 uA, 0.68 ..
+0.92 LSB, both monotonic (a DC sweep at reltol 1e-5, not committed).
+
+Open in the trims: tt and ff find no operating point at one code each ("trouble with node ipz", the input that stands for
 the Ip DAC's Ip/2), so only ss ran through and the mismatch run (bench bias_trim_mm) was not run at
 tt or ff; the follower's compression (steps 0.55 .. 0.80 LSB at ss, code 128 at 0.81 .. 0.86 of Ip/2
-at ss) shrinks the range to about -43 / +37 % of code 128 against the plan's +-50 % (R5); an amplifier
+at ss) shrinks the range to -43 / +37 % (TZ) and -42 / +34 % (TS) of code 128 at ss against the plan's +-50 % (R5); an amplifier
 in place of the follower would remove the compression. The fine trim was not redesigned in this pass.
 
 ## What the study does not change
