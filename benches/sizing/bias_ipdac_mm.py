@@ -31,7 +31,7 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(HERE))
-import dac_mm  # noqa: E402  (its netlist helpers: subckts, devices)
+import dac_mm  # noqa: E402  (its netlist functions: subckts, devices, read_cols)
 
 DECK = os.path.join(HERE, "bias_ipdac.sp")
 SIGMA = 0.015
