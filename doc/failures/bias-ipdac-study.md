@@ -93,6 +93,14 @@ At tt, before the ipz input became a 1 Mohm source and the tolerances were tight
 ran through: TZ 5.210 / 9.376 / 13.034 uA, steps 0.72 .. 0.93 LSB, TS 5.310 / 9.403 / 12.909 uA, 0.68 ..
 0.92 LSB, both monotonic (a DC sweep at reltol 1e-5, not committed).
 
+Under mismatch (bench bias_trim_mm at ss, commit 97d3188, 2026-12-21; stopped at seed 2): seed 0 as in
+the table; seed 1 TZ monotonic, 0.53 .. 0.73 LSB, and TS smooth except one point, code 219, at 12.19 uA
+between 10.86 and 10.91 uA (a single bit's change cannot do that: an operating point that stopped
+elsewhere, the false points of doc/failures/bias-dac-sweep-speed.md at one code); seed 2 found no
+operating point at one code (node ipz). The drawn trims at the same seeds, read at their masters over
+the codes bench dac_mm visits: seed 0 TZ 0.29 .. 1.37 LSB, TS 0.19 .. 1.39 LSB; seed 1 TZ -63.9 ..
++23.1 LSB, TS -8.0 .. +73.1 LSB.
+
 Open in the trims: tt and ff find no operating point at one code each ("trouble with node ipz", the input that stands for
 the Ip DAC's Ip/2), so only ss ran through and the mismatch run (bench bias_trim_mm) was not run at
 tt or ff; the follower's compression (steps 0.55 .. 0.80 LSB at ss, code 128 at 0.81 .. 0.86 of Ip/2
