@@ -618,7 +618,7 @@ pumps-doc:
 # The candidate Ip DAC of review G5, studied alone (spice/bias.sp is not changed by it):
 #   make bias-ipdac-CORNER      bench bias_ipdac (benches/sizing/bias_ipdac.sp): every code, as drawn
 #   make bias-ipdac-mm-CORNER   bench bias_ipdac_mm (benches/sizing/bias_ipdac_mm.py): the candidate and
-#                               the drawn block's Ip DAC at mismatch seeds 0..8 (about 3 minutes a corner)
+#                               the drawn block's Ip DAC at mismatch seeds 0..8 (3 to 6 minutes a corner)
 .PHONY: bias-ipdac-tt bias-ipdac-ss bias-ipdac-ff bias-ipdac-mm-tt bias-ipdac-mm-ss bias-ipdac-mm-ff
 bias-ipdac-tt bias-ipdac-ss bias-ipdac-ff: bias-ipdac-%:
 	$(PUMPS_ID); signoff sim signoff/alpcap.toml bias_ipdac --corner $* --out $(BUILD)/signoff/bias_ipdac_$* && $(PUMPS_STAMP) $(BUILD)/signoff/bias_ipdac_$*/run.stamp
