@@ -81,6 +81,10 @@ help:
 	@echo "make charge-CORNER-POINT  bench charge at one corner and VC point (POINT lo, mid, top); make charge-all: all nine"
 	@echo "make dac-tt, dac-ss, dac-ff   bench dac (every code of the Ip DAC, both trims, the fine trim) at one corner"
 	@echo "make dac-mm-tt, dac-mm-ss, dac-mm-ff   bench dac_mm: the DACs at mismatch seeds 0..8"
+	@echo "make bias-ipdac-tt, bias-ipdac-ss, bias-ipdac-ff   bench bias_ipdac: the G5 study's Ip DAC candidate, every code"
+	@echo "make bias-ipdac-mm-tt, bias-ipdac-mm-ss, bias-ipdac-mm-ff   bench bias_ipdac_mm: that candidate and the drawn Ip DAC at mismatch seeds 0..8"
+	@echo "make bias-trim-tt, bias-trim-ss, bias-trim-ff   bench bias_trim: the G5 study's pump-3 trim candidates, every code"
+	@echo "make bias-trim-mm-tt, bias-trim-mm-ss, bias-trim-mm-ff   bench bias_trim_mm: those and the drawn trims at mismatch seeds 0..8"
 	@echo "make pumps-doc            doc/pumps-charge.md from the charge and dac_mm runs (tools/pumps_table.py)"
 	@echo "make judge-test           the judgements of agree and settle alone (their Python tests)"
 	@echo "make agree-lock-plot-CORNER   plots/agree_lock_CORNER.png: bench agree's lock-mode step"
@@ -610,3 +614,22 @@ dac-mm-tt dac-mm-ss dac-mm-ff: dac-mm-%:
 pumps-doc:
 	python3 tools/pumps_table.py $(BUILD)/signoff > doc/pumps-charge.md.new
 	mv doc/pumps-charge.md.new doc/pumps-charge.md
+
+# The candidate Ip DAC of review G5, studied alone (spice/bias.sp is not changed by it):
+#   make bias-ipdac-CORNER      bench bias_ipdac (benches/sizing/bias_ipdac.sp): every code, as drawn
+#   make bias-ipdac-mm-CORNER   bench bias_ipdac_mm (benches/sizing/bias_ipdac_mm.py): the candidate and
+#                               the drawn block's Ip DAC at mismatch seeds 0..8 (3 to 6 minutes a corner)
+.PHONY: bias-ipdac-tt bias-ipdac-ss bias-ipdac-ff bias-ipdac-mm-tt bias-ipdac-mm-ss bias-ipdac-mm-ff
+bias-ipdac-tt bias-ipdac-ss bias-ipdac-ff: bias-ipdac-%:
+	$(PUMPS_ID); signoff sim signoff/alpcap.toml bias_ipdac --corner $* --out $(BUILD)/signoff/bias_ipdac_$* && $(PUMPS_STAMP) $(BUILD)/signoff/bias_ipdac_$*/run.stamp
+bias-ipdac-mm-tt bias-ipdac-mm-ss bias-ipdac-mm-ff: bias-ipdac-mm-%:
+	$(PUMPS_ID); signoff sim signoff/alpcap.toml bias_ipdac_mm --corner $* --out $(BUILD)/signoff/bias_ipdac_mm_$* && $(PUMPS_STAMP) $(BUILD)/signoff/bias_ipdac_mm_$*/run.stamp
+# The candidate pump-3 trims of review G5, studied alone (spice/bias.sp is not changed by them):
+#   make bias-trim-CORNER       bench bias_trim (benches/sizing/bias_trim.sp): TZ and TS at every code
+#   make bias-trim-mm-CORNER    bench bias_trim_mm (benches/sizing/bias_trim_mm.py): both at mismatch
+#                               seeds 0..8 beside the drawn block's trims
+.PHONY: bias-trim-tt bias-trim-ss bias-trim-ff bias-trim-mm-tt bias-trim-mm-ss bias-trim-mm-ff
+bias-trim-tt bias-trim-ss bias-trim-ff: bias-trim-%:
+	$(PUMPS_ID); signoff sim signoff/alpcap.toml bias_trim --corner $* --out $(BUILD)/signoff/bias_trim_$* && $(PUMPS_STAMP) $(BUILD)/signoff/bias_trim_$*/run.stamp
+bias-trim-mm-tt bias-trim-mm-ss bias-trim-mm-ff: bias-trim-mm-%:
+	$(PUMPS_ID); signoff sim signoff/alpcap.toml bias_trim_mm --corner $* --out $(BUILD)/signoff/bias_trim_mm_$* && $(PUMPS_STAMP) $(BUILD)/signoff/bias_trim_mm_$*/run.stamp
