@@ -21,8 +21,10 @@
 .subckt cp1 UP UPB DN DNB ACQ VBP VBN VBPC VBNC VC VDD VSS
 * --- UP legs ---
 NPS  pn   GU   VDD  VDD pmos_lvt  l=40n nfin=8  $ small source: 20 uA at 2.5 uA a fin, saturated down to Vsd = 0.19 V (ss)
-NPU  VC   UPB  pn   VDD pmos_slvt l=20n nfin=8  $ output switch, 2.5 uA a fin: about 35 mV of drop at ss, VC = 0.465 V (4 fins gave 67 mV and a 3 % droop); copied by NRW
+NPU  VC   UPB  pn   VDD pmos_slvt l=20n nfin=8  $ output switch, p half: 2.5 uA a fin, about 35 mV of drop at ss, VC = 0.465 V (4 fins gave 67 mV and a 3 % droop); copied by NRW
+NPUN VC   UP   pn   VSS nmos_slvt l=20n nfin=8  $ output switch, n half (G4): every leg's switch is this same n+p pair, so pump 3's legs cut the pulse as this one does
 NPD  DMP  UP   pn   VDD pmos_slvt l=20n nfin=8  $ dump switch, equal to NPU: pn doesn't move when steered
+NPDN DMP  UPB  pn   VSS nmos_slvt l=20n nfin=8  $ dump switch, n half
 NPLS pln  GUL  VDD  VDD pmos_lvt  l=40n nfin=28 $ large source: 3.5 x the small one at the same density and gate
 NPLU VC   LPU  pln  VDD pmos_slvt l=20n nfin=28  $ its own output switch, 3.5 x; gate NAND(UP, ACQ): open while ACQ is low
 NPLD DMP  LPD  pln  VDD pmos_slvt l=20n nfin=28  $ its own dump switch; gate NOR(UPB, ACQB): closed while ACQ is low, so pln sits at DMP
@@ -31,16 +33,21 @@ NPLO GUL  ACQ  VDD  VDD pmos_lvt  l=20n nfin=1  $ off while ACQ is low: gate to 
 * UP servo: replica at XU = VC against the reference sink
 NRU  ru   GU   VDD  VDD pmos_lvt  l=40n nfin=4  $ replica of NPS at half its fins: 10 uA
 NRW  XU   VSS  ru   VDD pmos_slvt l=20n nfin=4  $ copy of the on switch NPU at half its fins (held on)
+NRWN XU   VDD  ru   VSS nmos_slvt l=20n nfin=4  $ and of its n half
 NFS  fu   VBN  VSS  VSS nmos_lvt  l=40n nfin=4  $ reference sink, 10 uA: a copy of bias's master (same fins, same Vds)
 NFC  XU   GFU  fu   VSS nmos_slvt l=20n nfin=4  $ its cascode; slvt: still passes 10 uA with 20 mV across at XU = 0.2 V
 NFA  GFU  fu   VSS  VSS nmos_slvt l=40n nfin=2  $ regulation amplifier: fu = Vgs(NFA at 0.25 uA), as in the master
 NFB  GFU  VBPC VDD  VDD pmos_lvt  l=40n nfin=1  $ its 0.25 uA load
 XAU  XU   VC   GU   VDD VSS cp1_amp              $ GU rises while XU sits above VC (replica too strong)
-CGU  GU   VDD  {50f*cscale}                      $ holds GU against the switches' kicks; dominant pole of the servo
+CGU  GU   VDD  {200f*cscale}                     $ holds GU against the switches' kicks
+CMU  GU   mu   {600f*cscale}                     $ servo compensation (G3), Miller across the replica (GU to XU): the loop has two high-impedance nodes, GU and XU (the replica's drain against the regulated cascode), and with 50 fF at GU alone their poles sat together (all four servos oscillated at ff, 63 to 74 mV). 600 fF splits them: crossover 15 to 170 MHz, phase margin 71 deg or more at tt, ss, ff, VC 0.2 V to the top (benches/sizing/cp_servo.sp)
+RMU  mu   XU   {10k*rscale}                      $ nulling resistor, twice 1/gm of the replica (about 5 k): the Miller path's zero moves into the left half plane and adds phase near crossover
 * --- DN legs ---
 NNS  nn   GD   VSS  VSS nmos_lvt  l=40n nfin=8  $ small source: 20 uA at 2.5 uA a fin
-NNU  VC   DN   nn   VSS nmos_slvt l=20n nfin=8  $ output switch
+NNU  VC   DN   nn   VSS nmos_slvt l=20n nfin=8  $ output switch, n half
+NNUP VC   DNB  nn   VDD pmos_slvt l=20n nfin=8  $ output switch, p half (G4, as NPUN)
 NND  DMP  DNB  nn   VSS nmos_slvt l=20n nfin=8  $ dump switch, equal to NNU
+NNDP DMP  DN   nn   VDD pmos_slvt l=20n nfin=8  $ dump switch, p half
 NNLS nln  GDL  VSS  VSS nmos_lvt  l=40n nfin=28 $ large source, 3.5 x
 NNLU VC   LNU  nln  VSS nmos_slvt l=20n nfin=28  $ its own output switch; gate NOR(DNB, ACQB)
 NNLD DMP  LND  nln  VSS nmos_slvt l=20n nfin=28  $ its own dump switch; gate NAND(DN, ACQ)
@@ -49,12 +56,15 @@ NNLO GDL  ACQB VSS  VSS nmos_lvt  l=20n nfin=1  $ off while ACQ is low: gate to 
 * DN servo: replica at XD = VC against the reference source
 NRD  rd   GD   VSS  VSS nmos_lvt  l=40n nfin=4  $ replica of NNS at half its fins
 NRX  XD   VDD  rd   VSS nmos_slvt l=20n nfin=4  $ copy of the on switch NNU (held on)
+NRXP XD   VSS  rd   VDD pmos_slvt l=20n nfin=4  $ and of its p half
 NGS  sd   VBP  VDD  VDD pmos_lvt  l=40n nfin=8  $ reference source, 10 uA, a copy of bias's 8-fin master
 NGC  XD   GGD  sd   VDD pmos_slvt l=20n nfin=8  $ its cascode
 NGA  GGD  sd   VDD  VDD pmos_slvt l=40n nfin=2  $ regulation amplifier
 NGB  GGD  VBNC VSS  VSS nmos_lvt  l=40n nfin=1  $ its 0.25 uA load
 XAD  XD   VC   GD   VDD VSS cp1_amp              $ GD rises while XD sits above VC (replica too weak)
-CGD  GD   VSS  {50f*cscale}                      $ as CGU
+CGD  GD   VSS  {200f*cscale}                     $ as CGU
+CMD  GD   md   {600f*cscale}                     $ as CMU (GD to XD)
+RMD  md   XD   {10k*rscale}                      $ as RMU
 * --- large-leg switch gates: the large leg's pair steers only while ACQ; while ACQ is low it stays
 * still, output switch open and dump switch closed (review F3: a 28-fin pair toggling in lock kicks VC
 * every cycle; a node between off devices alone has no operating point at ff, -40 C). One gate's delay
@@ -72,6 +82,7 @@ CDMP DMP  VSS  {100f*cscale}                     $ holds DMP while a lone pulse 
 Cw_pn   pn   VSS {cwire}
 Cw_pln  pln  VSS {cwire}
 Cw_GU   GU   VSS {cwire}
+Cw_mu   mu   VSS {cwire}
 Cw_GUL  GUL  VSS {cwire}
 Cw_ru   ru   VSS {cwire}
 Cw_XU   XU   VSS {cwire}
@@ -80,6 +91,7 @@ Cw_GFU  GFU  VSS {cwire}
 Cw_nn   nn   VSS {cwire}
 Cw_nln  nln  VSS {cwire}
 Cw_GD   GD   VSS {cwire}
+Cw_md   md   VSS {cwire}
 Cw_GDL  GDL  VSS {cwire}
 Cw_rd   rd   VSS {cwire}
 Cw_XD   XD   VSS {cwire}
