@@ -49,14 +49,13 @@ charge: the pumps' net current into the filter at zero phase error, settled, bef
 *     p1l_acq_na           pump 1's large leg alone, from its own switches' channel charge (below)
 *     p1s_acq_na           pump 1's small leg alone, the same way
 *   each leg's charge per pulse, as an equivalent width (review G4; lock windows, mean over L1..L4):
-*     the channel current (BSIM-CMG's ids) of each output switch (both halves of its n+p pair, each as
-*     a magnitude: they conduct the same way), integrated over whole REF cycles, is
+*     the channel current (BSIM-CMG's ids) of each output switch, integrated over whole REF cycles, is
 *     the charge that leg gives its output each pulse (the switch's gate-coupled charge nets to zero
 *     over a cycle); divided by the leg's current (its source device's ids, averaged over the same
 *     cycles: the source always conducts, into the output or the dump), it is the width of an ideal
 *     pulse of the leg's current that gives the same charge:
-*     w_up1_ps   pump 1's UP leg (switch NPU on UPB, NPUN on UP)    w_up3_ps  pump 3's UP3 leg (NNU on UP3, NNUP on UP3B)
-*     w_dn1_ps   pump 1's DN leg (NNU on DN, NNUP on DNB)           w_dn3_ps  pump 3's DN3 leg (NPU on DN3B, NPUN on DN3)
+*     w_up1_ps   pump 1's UP leg (PMOS switch NPU on UPB)    w_up3_ps  pump 3's UP3 leg (NMOS NNU on UP3)
+*     w_dn1_ps   pump 1's DN leg (NMOS switch NNU on DN)     w_dn3_ps  pump 3's DN3 leg (PMOS NPU on DN3B)
 *     dw_up_ps = w_up3 - w_up1, dw_dn_ps = w_dn3 - w_dn1 (limit +-0.5 ps, architecture "Pulse
 *     alignment"), dw_max_ps the larger magnitude; per window dw_up_ps_wK, dw_dn_ps_wK
 *     iup1_ua, idn1_ua, iup3_ua, idn3_ua   the four legs' currents (lock windows)
@@ -147,7 +146,6 @@ xbias IREF VDD 0 0 0 0 VDD  0 0 0 0 0 0 0 VDD  0 0 0 0 0 0 0 VDD  0 0 0 0 0 0 0 
 .control
 save i(Vo1) i(Vo2) i(Vo3) i(Vo4)
 + @n.xcp1.nps[ids] @n.xcp1.npu[ids] @n.xcp1.nns[ids] @n.xcp1.nnu[ids]
-+ @n.xcp1.npun[ids] @n.xcp1.nnup[ids] @n.xcp3.npun[ids] @n.xcp3.nnup[ids]
 + @n.xcp1.npls[ids] @n.xcp1.nplu[ids] @n.xcp1.nnls[ids] @n.xcp1.nnlu[ids]
 + @n.xcp3.nps[ids] @n.xcp3.npu[ids] @n.xcp3.nns[ids] @n.xcp3.nnu[ids]
 + v(xcp1.gu) v(xcp1.gd) v(xcp3.gn) v(xcp3.gp) v(o1)
@@ -164,17 +162,17 @@ let i3 = i(Vo3)
 let i4 = i(Vo4)
 * channel currents, each as a magnitude (every switch conducts one way; an off switch sits at Vds near 0)
 let aps1  = abs(@n.xcp1.nps[ids])
-let apu1  = abs(@n.xcp1.npu[ids]) + abs(@n.xcp1.npun[ids])
+let apu1  = abs(@n.xcp1.npu[ids])
 let ans1  = abs(@n.xcp1.nns[ids])
-let anu1  = abs(@n.xcp1.nnu[ids]) + abs(@n.xcp1.nnup[ids])
+let anu1  = abs(@n.xcp1.nnu[ids])
 let apls1 = abs(@n.xcp1.npls[ids])
 let aplu1 = abs(@n.xcp1.nplu[ids])
 let anls1 = abs(@n.xcp1.nnls[ids])
 let anlu1 = abs(@n.xcp1.nnlu[ids])
 let aps3  = abs(@n.xcp3.nps[ids])
-let apu3  = abs(@n.xcp3.npu[ids]) + abs(@n.xcp3.npun[ids])
+let apu3  = abs(@n.xcp3.npu[ids])
 let ans3  = abs(@n.xcp3.nns[ids])
-let anu3  = abs(@n.xcp3.nnu[ids]) + abs(@n.xcp3.nnup[ids])
+let anu3  = abs(@n.xcp3.nnu[ids])
 let tq = 300e-9
 * ---- the four servo gates at rest (REF still, the last 50 ns before tq): peak to peak, mV ----
 meas tran gmx max v(xcp1.gu) from=250n to=300n

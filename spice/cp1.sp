@@ -21,10 +21,8 @@
 .subckt cp1 UP UPB DN DNB ACQ VBP VBN VBPC VBNC VC VDD VSS
 * --- UP legs ---
 NPS  pn   GU   VDD  VDD pmos_lvt  l=40n nfin=8  $ small source: 20 uA at 2.5 uA a fin, saturated down to Vsd = 0.19 V (ss)
-NPU  VC   UPB  pn   VDD pmos_slvt l=20n nfin=8  $ output switch, p half: 2.5 uA a fin, about 35 mV of drop at ss, VC = 0.465 V (4 fins gave 67 mV and a 3 % droop); copied by NRW
-NPUN VC   UP   pn   VSS nmos_slvt l=20n nfin=8  $ output switch, n half (G4): every leg's switch is this same n+p pair, so pump 3's legs cut the pulse as this one does
+NPU  VC   UPB  pn   VDD pmos_slvt l=20n nfin=8  $ output switch, 2.5 uA a fin: about 35 mV of drop at ss, VC = 0.465 V (4 fins gave 67 mV and a 3 % droop); copied by NRW
 NPD  DMP  UP   pn   VDD pmos_slvt l=20n nfin=8  $ dump switch, equal to NPU: pn doesn't move when steered
-NPDN DMP  UPB  pn   VSS nmos_slvt l=20n nfin=8  $ dump switch, n half
 NPLS pln  GUL  VDD  VDD pmos_lvt  l=40n nfin=28 $ large source: 3.5 x the small one at the same density and gate
 NPLU VC   LPU  pln  VDD pmos_slvt l=20n nfin=28  $ its own output switch, 3.5 x; gate NAND(UP, ACQ): open while ACQ is low
 NPLD DMP  LPD  pln  VDD pmos_slvt l=20n nfin=28  $ its own dump switch; gate NOR(UPB, ACQB): closed while ACQ is low, so pln sits at DMP
@@ -33,7 +31,6 @@ NPLO GUL  ACQ  VDD  VDD pmos_lvt  l=20n nfin=1  $ off while ACQ is low: gate to 
 * UP servo: replica at XU = VC against the reference sink
 NRU  ru   GU   VDD  VDD pmos_lvt  l=40n nfin=4  $ replica of NPS at half its fins: 10 uA
 NRW  XU   VSS  ru   VDD pmos_slvt l=20n nfin=4  $ copy of the on switch NPU at half its fins (held on)
-NRWN XU   VDD  ru   VSS nmos_slvt l=20n nfin=4  $ and of its n half
 NFS  fu   VBN  VSS  VSS nmos_lvt  l=40n nfin=4  $ reference sink, 10 uA: a copy of bias's master (same fins, same Vds)
 NFC  XU   GFU  fu   VSS nmos_slvt l=20n nfin=4  $ its cascode; slvt: still passes 10 uA with 20 mV across at XU = 0.2 V
 NFA  GFU  fu   VSS  VSS nmos_slvt l=40n nfin=2  $ regulation amplifier: fu = Vgs(NFA at 0.25 uA), as in the master
@@ -44,10 +41,8 @@ CMU  GU   mu   {600f*cscale}                     $ servo compensation (G3), Mill
 RMU  mu   XU   {10k*rscale}                      $ nulling resistor, twice 1/gm of the replica (about 5 k): the Miller path's zero moves into the left half plane and adds phase near crossover
 * --- DN legs ---
 NNS  nn   GD   VSS  VSS nmos_lvt  l=40n nfin=8  $ small source: 20 uA at 2.5 uA a fin
-NNU  VC   DN   nn   VSS nmos_slvt l=20n nfin=8  $ output switch, n half
-NNUP VC   DNB  nn   VDD pmos_slvt l=20n nfin=8  $ output switch, p half (G4, as NPUN)
+NNU  VC   DN   nn   VSS nmos_slvt l=20n nfin=8  $ output switch
 NND  DMP  DNB  nn   VSS nmos_slvt l=20n nfin=8  $ dump switch, equal to NNU
-NNDP DMP  DN   nn   VDD pmos_slvt l=20n nfin=8  $ dump switch, p half
 NNLS nln  GDL  VSS  VSS nmos_lvt  l=40n nfin=28 $ large source, 3.5 x
 NNLU VC   LNU  nln  VSS nmos_slvt l=20n nfin=28  $ its own output switch; gate NOR(DNB, ACQB)
 NNLD DMP  LND  nln  VSS nmos_slvt l=20n nfin=28  $ its own dump switch; gate NAND(DN, ACQ)
@@ -56,7 +51,6 @@ NNLO GDL  ACQB VSS  VSS nmos_lvt  l=20n nfin=1  $ off while ACQ is low: gate to 
 * DN servo: replica at XD = VC against the reference source
 NRD  rd   GD   VSS  VSS nmos_lvt  l=40n nfin=4  $ replica of NNS at half its fins
 NRX  XD   VDD  rd   VSS nmos_slvt l=20n nfin=4  $ copy of the on switch NNU (held on)
-NRXP XD   VSS  rd   VDD pmos_slvt l=20n nfin=4  $ and of its p half
 NGS  sd   VBP  VDD  VDD pmos_lvt  l=40n nfin=8  $ reference source, 10 uA, a copy of bias's 8-fin master
 NGC  XD   GGD  sd   VDD pmos_slvt l=20n nfin=8  $ its cascode
 NGA  GGD  sd   VDD  VDD pmos_slvt l=40n nfin=2  $ regulation amplifier

@@ -12,15 +12,12 @@
 .subckt cp3 UP3 UP3B DN3 DN3B EN3 VBP3 VBN3 VBPC VBNC VZ DZ VDD VSS
 * --- sink leg (out of VZ on UP3) ---
 NNS  nn   GNL  VSS  VSS nmos_lvt  l=40n nfin=8  $ source: 18 uA at 2.25 uA a fin (pump 1's density at the trim's mid-code)
-NNU  VZ   UP3  nn   VSS nmos_slvt l=20n nfin=8  $ output switch, n half, as pump 1's
-NNUP VZ   UP3B nn   VDD pmos_slvt l=20n nfin=8  $ output switch, p half: the same n+p pair as pump 1's UP switch (G4), so both cut the pulse alike
+NNU  VZ   UP3  nn   VSS nmos_slvt l=20n nfin=8  $ output switch, as pump 1's
 NND  DZ   UP3B nn   VSS nmos_slvt l=20n nfin=8  $ dump switch, equal to NNU
-NNDP DZ   UP3  nn   VDD pmos_slvt l=20n nfin=8  $ dump switch, p half
 NNP  GNL  EN3  GN   VSS nmos_lvt  l=20n nfin=1  $ gate pass while EN3
 NNO  GNL  EN3B VSS  VSS nmos_lvt  l=20n nfin=1  $ off while EN3 is low: gate to VSS
 NRN  rn   GN   VSS  VSS nmos_lvt  l=40n nfin=4  $ replica of NNS at half its fins
 NRX  XA   VDD  rn   VSS nmos_slvt l=20n nfin=4  $ copy of the on switch NNU (held on)
-NRXP XA   VSS  rn   VDD pmos_slvt l=20n nfin=4  $ and of its p half
 NGS  sa   VBP3 VDD  VDD pmos_lvt  l=40n nfin=14 $ reference source: 14 fins against the 17-fin TZ master in bias (0.9 x the pump-1 path's step gain)
 NGC  XA   GGA  sa   VDD pmos_slvt l=20n nfin=14 $ its cascode
 NGA  GGA  sa   VDD  VDD pmos_slvt l=40n nfin=2  $ regulation amplifier (as in the master)
@@ -31,15 +28,12 @@ CMN  GN   mn   {600f*cscale}                     $ servo compensation (G3), Mill
 RMN  mn   XA   {10k*rscale}                      $ nulling resistor, as cp1's RMU
 * --- source leg (into VZ on DN3) ---
 NPS  pn   GPL  VDD  VDD pmos_lvt  l=40n nfin=8  $ source: 18 uA at 2.25 uA a fin
-NPU  VZ   DN3B pn   VDD pmos_slvt l=20n nfin=8  $ output switch, p half
-NPUN VZ   DN3  pn   VSS nmos_slvt l=20n nfin=8  $ output switch, n half (G4)
+NPU  VZ   DN3B pn   VDD pmos_slvt l=20n nfin=8  $ output switch
 NPD  DZ   DN3  pn   VDD pmos_slvt l=20n nfin=8  $ dump switch
-NPDN DZ   DN3B pn   VSS nmos_slvt l=20n nfin=8  $ dump switch, n half
 NPP  GPL  EN3B GP   VDD pmos_lvt  l=20n nfin=1  $ gate pass while EN3
 NPO  GPL  EN3  VDD  VDD pmos_lvt  l=20n nfin=1  $ off while EN3 is low: gate to VDD
 NRP  rp   GP   VDD  VDD pmos_lvt  l=40n nfin=4  $ replica of NPS at half its fins
 NRW  XB   VSS  rp   VDD pmos_slvt l=20n nfin=4  $ copy of the on switch NPU (held on)
-NRWN XB   VDD  rp   VSS nmos_slvt l=20n nfin=4  $ and of its n half
 NFS  fb   VBN3 VSS  VSS nmos_lvt  l=40n nfin=18 $ reference sink: 18 fins against the 23-fin TS master
 NFC  XB   GFB  fb   VSS nmos_slvt l=20n nfin=18 $ its cascode
 NFA  GFB  fb   VSS  VSS nmos_slvt l=40n nfin=2  $ regulation amplifier

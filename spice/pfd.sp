@@ -9,19 +9,21 @@
 * (EB = not EN3). A pair is one AOI21 stage, h = (Q or F) and E with F = FUP (FDN) forcing, then
 * OUT = h and OUTB = not h through one identical final inverter each (pfd_pair's own comments).
 * Pump 1's and pump 3's pulses agree because both pairs are the same circuit on the same QB and see
-* the same load (F9): every output drives its own pump's leg switches, one n+p pair of the same sizes
-* on every output with its channel at VC or VZ (G4), plus the large leg's and pump 2's NAND and NOR
-* inputs on UP, UPB, DN, DNB and the window detector's input on UP and DN, for which pump 3's outputs
-* carry stand-ins (below). Keep the stand-ins in step with spice/cp1.sp, cp2.sp, cp3.sp and wdet.sp,
-* and rerun benches/pfd.sp at tt, ss and ff (skew_max_ps).
+* the same load (F9): every output carries its pump's real switches plus dummy devices standing for
+* the other pump's (and the window detector's input on UP3, DN3), below. The dummies follow the
+* switch sizes of spice/cp1.sp, cp2.sp, cp3.sp and the input of spice/wdet.sp: keep them in step
+* with any change there, and rerun benches/pfd.sp at tt, ss and ff (skew_max_ps). Their sources and
+* drains sit on vmd, about VDD/2, where the pumps' switch nodes sit (VC, VZ, the steered nodes), so
+* that their gate charge per fin is near that of the real switches (benches/sizing/pfd_gatecap.sp:
+* 21 to 24 aF a fin at mid-swing with the channel near VDD/2, against 39 to 61 aF with it at a rail).
 * The first cut's pass gate from one inverter's input to UPB (12 fin-gates through one fin, against
 * UP3's 4) is gone (F9).
 * A plain .op may land in a half state with both QB low (doc/failures/pfd-op-half-state.md), and
 * the keepers add more solutions: benches start from a supply ramp (uic) and find pulses by time.
 * Senses (doc/conventions.md): UP high = pump 1 sources into VC; DN high = sinks; UP3, DN3 are
 * UP, DN gated by EN3; FUP (FDN) high forces UP (DN) on (and UP3 (DN3) when EN3 is high).
-* Devices: 114 BSIM-CMG (buffers 8, flip-flops 2 x 13, reset NOR 4, Q inverters 4, force and enable
-* inverters 6, output pairs 4 x 14, dummy loads 10).
+* Devices: 124 BSIM-CMG (buffers 8, flip-flops 2 x 13, reset NOR 4, Q inverters 4, force and enable
+* inverters 6, output pairs 4 x 14, dummy loads 18, vmd 2).
 .subckt pfd REF DIV FUP FDN EN3 UP UPB DN DNB UP3 UP3B DN3 DN3B VDD VSS
 * --- input buffers: REF comes from off-block with slow edges (30 ps); the first inverter is small
 * (light load on the source impedance), the second drives one flip-flop's clock gates (8 fins).
@@ -61,29 +63,48 @@ xou  qbu fub VSS  UP  UPB  VDD VSS pfd_pair
 xou3 qbu fub en3b UP3 UP3B VDD VSS pfd_pair
 xod  qbd fdb VSS  DN  DNB  VDD VSS pfd_pair
 xod3 qbd fdb en3b DN3 DN3B VDD VSS pfd_pair
-* --- dummy loads (F9, G4). Real loads in lock (ACQ low, EN3 high), from spice/cp1.sp, cp2.sp, cp3.sp
-* (ports as in spice/alpcap.sp) and spice/wdet.sp. Every pump-1 and pump-3 leg switch is an n+p pair
-* of 8-fin slvt devices on a signal and its complement (G4), so each of the eight outputs drives one
-* n8s and one p8s gate of its own pump, with source and drain at VC or VZ: the switches need no
-* stand-ins (the first cut's stand-ins sat on a mid-supply node, vmd, and are gone with it). Left:
-*   UP   cp1, cp2 NAND inputs (p4 + p2, n4 + n2); wdet input (n1 p1)     UP3  stand-ins for these
-*   UPB  cp1, cp2 NOR inputs (p4 + p2, n4 + n2)                          UP3B stand-ins
-*   DN   cp1, cp2 NAND inputs (p4 + p2, n4 + n2); wdet input (n1 p1)     DN3  stand-ins
-*   DNB  cp1, cp2 NOR inputs (p4 + p2, n4 + n2)                          DN3B stand-ins
-* A NAND or NOR input's stand-in is its device type with source and drain where the real one's sit
-* while ACQ is low: NAND p and NOR p at VDD (output held high, stack top at VDD), NOR n at VSS (output
-* held low), NAND n at VDD (drain on the high output, source on the top of an off stack); wdet's input
-* inverter as n on VSS and p on VDD. Devices of one type in one bias are merged into one instance
-* (nfin adds): every instance is paid in every whole-deck run. Checked on benches/pfd.sp at tt, ss
-* and ff (skew_max_ps) and by each leg's charge per pulse on bench charge (dw_*_ps).
+* --- vmd: a self-biased inverter (input on output) sits at its threshold, about VDD/2, for the
+* dummies' sources and drains; 1 fin 2L rvt: under 1 uA through it; the capacitor takes the
+* dummies' gate kicks (complementary edges mostly cancel)
+Nvmn vmd vmd VSS VSS nmos_rvt l=40n nfin=1
+Nvmp vmd vmd VDD VDD pmos_rvt l=40n nfin=1
+Cvmd vmd VSS {20f*cscale}
+* --- dummy loads (F9). Real loads in lock (ACQ low, EN3 high), from spice/cp1.sp, cp2.sp, cp3.sp
+* (ports as in spice/alpcap.sp) and spice/wdet.sp:
+*   UP   cp1 NPD p8s; cp1, cp2 NAND inputs (p4 + p2, n4 + n2); wdet input (n1 p1)   UP3  cp3 NNU n8s
+*   UPB  cp1 NPU p8s; cp1, cp2 NOR inputs (p4 + p2, n4 + n2)                        UP3B cp3 NND n8s
+*   DN   cp1 NNU n8s; cp1, cp2 NAND inputs (p4 + p2, n4 + n2); wdet input (n1 p1)   DN3  cp3 NPD p8s
+*   DNB  cp1 NND n8s; cp1, cp2 NOR inputs (p4 + p2, n4 + n2)                        DN3B cp3 NPU p8s
+* (p8s: 8 fins of pmos_slvt, l = 20n; gate inputs lvt.) Each output carries its partner's load as
+* stand-ins, so both see the same fins of the same types in the same bias:
+*  - a switch's stand-in is the same device with source and drain on vmd (about VDD/2, where VC,
+*    VZ and the steered nodes sit): 21 to 24 aF a fin there, against 39 to 61 aF with the channel
+*    at a rail (benches/sizing/pfd_gatecap.sp);
+*  - a NAND or NOR input's stand-in is its device type with source and drain where the real one's
+*    sit while ACQ is low: NAND p and NOR p at VDD (output held high, stack top at VDD), NOR n at
+*    VSS (output held low), NAND n at VDD (drain on the high output, source on the top of an off
+*    stack); wdet's input inverter as n on VSS and p on VDD;
+*  - devices of one type in one bias are merged into one instance (nfin adds): every instance is
+*    paid in every whole-deck run.
+* The stand-ins are not exact copies (a real switch's source and drain move as it switches, a
+* real gate's output moves a little): the last fins are trimmed on benches/sizing/pfd_skew.sp and
+* checked on benches/pfd.sp at tt, ss and ff (doc/failures/pfd-pair-skew-real-loads.md).
+Nd_up_s   vmd UP   vmd VSS nmos_slvt l=20n nfin=8  $ UP: stands for cp3 NNU
+Nd_up3_s  vmd UP3  vmd VDD pmos_slvt l=20n nfin=8  $ UP3: stands for cp1 NPD
 Nd_up3_p  VDD UP3  VDD VDD pmos_lvt  l=20n nfin=7  $ UP3: NAND inputs' p (4 + 2) and wdet's p (1)
 Nd_up3_n  VDD UP3  VDD VSS nmos_lvt  l=20n nfin=6  $ UP3: NAND inputs' n (4 + 2)
 Nd_up3_w  VSS UP3  VSS VSS nmos_lvt  l=20n nfin=1  $ UP3: wdet's n
+Nd_upb_s  vmd UPB  vmd VSS nmos_slvt l=20n nfin=8  $ UPB: stands for cp3 NND
+Nd_up3b_s vmd UP3B vmd VDD pmos_slvt l=20n nfin=8  $ UP3B: stands for cp1 NPU
 Nd_up3b_p VDD UP3B VDD VDD pmos_lvt  l=20n nfin=6  $ UP3B: NOR inputs' p
 Nd_up3b_n VSS UP3B VSS VSS nmos_lvt  l=20n nfin=6  $ UP3B: NOR inputs' n
+Nd_dn_s   vmd DN   vmd VDD pmos_slvt l=20n nfin=8  $ DN: stands for cp3 NPD
+Nd_dn3_s  vmd DN3  vmd VSS nmos_slvt l=20n nfin=8  $ DN3: stands for cp1 NNU
 Nd_dn3_p  VDD DN3  VDD VDD pmos_lvt  l=20n nfin=7  $ DN3: NAND inputs' p and wdet's p
 Nd_dn3_n  VDD DN3  VDD VSS nmos_lvt  l=20n nfin=6  $ DN3: NAND inputs' n
 Nd_dn3_w  VSS DN3  VSS VSS nmos_lvt  l=20n nfin=1  $ DN3: wdet's n
+Nd_dnb_s  vmd DNB  vmd VDD pmos_slvt l=20n nfin=8  $ DNB: stands for cp3 NPU
+Nd_dn3b_s vmd DN3B vmd VSS nmos_slvt l=20n nfin=8  $ DN3B: stands for cp1 NND
 Nd_dn3b_p VDD DN3B VDD VDD pmos_lvt  l=20n nfin=6  $ DN3B: NOR inputs' p
 Nd_dn3b_n VSS DN3B VSS VSS nmos_lvt  l=20n nfin=6  $ DN3B: NOR inputs' n
 * --- wire load on every local net and output
@@ -100,6 +121,7 @@ Cw_qd qd VSS {cwire}
 Cw_fub fub VSS {cwire}
 Cw_fdb fdb VSS {cwire}
 Cw_en3b en3b VSS {cwire}
+Cw_vmd vmd VSS {cwire}
 Cw_UP UP VSS {cwire}
 Cw_UPB UPB VSS {cwire}
 Cw_DN DN VSS {cwire}
@@ -146,8 +168,8 @@ Cw_ab ab VSS {cwire}
 * OUT = h through two inverters (x = not h, then the final one); OUTB = not h through an always-on
 * pass gate (y = h) and the final one. The pass gate stands for x's inverter, so OUT and OUTB each
 * leave h through one stage and one final inverter and cross together (skew_up_upb_ps of
-* benches/pfd.sp). Every output carries about 30 fins of gate (its pump's switch pair, 8 n and 8 p
-* slvt fins, and the large leg's and pump 2's NAND or NOR inputs, 12 fins, or their stand-ins) plus
+* benches/pfd.sp). Every output carries about 30 fins of gate (its pump's 8-fin slvt switch, the
+* large leg's NAND or NOR inputs of cp1 and cp2, 12 fins, and the stand-ins for its partner's) plus
 * wire; the final inverters are 10 fins (fanout about 1.5), so that edges stay at a few ps and what
 * is left of the stand-ins' mismatch is a small part of a small delay (at 5 fins the same dummies
 * left 0.17 ps against 0.11 at tt: doc/failures/pfd-pair-skew-real-loads.md). 14 devices.
