@@ -82,6 +82,7 @@ help:
 	@echo "make dac-tt, dac-ss, dac-ff   bench dac (every code of the Ip DAC, both trims, the fine trim) at one corner"
 	@echo "make dac-mm-tt, dac-mm-ss, dac-mm-ff   bench dac_mm: the DACs at mismatch seeds 0..8"
 	@echo "make pumps-doc            doc/pumps-charge.md from the charge and dac_mm runs (tools/pumps_table.py)"
+	@echo "make cp-servo-CORNER-POINT   the pump legs' servos at rest and kicked (benches/sizing/cp_servo.sp; POINT lo, mid, top)"
 	@echo "make judge-test           the judgements of agree and settle alone (their Python tests)"
 	@echo "make agree-lock-plot-CORNER   plots/agree_lock_CORNER.png: bench agree's lock-mode step"
 
@@ -610,3 +611,11 @@ dac-mm-tt dac-mm-ss dac-mm-ff: dac-mm-%:
 pumps-doc:
 	python3 tools/pumps_table.py $(BUILD)/signoff > doc/pumps-charge.md.new
 	mv doc/pumps-charge.md.new doc/pumps-charge.md
+
+# The pumps' leg servos at rest and after a kick on each gate (review G3; sizing deck
+# benches/sizing/cp_servo.sp, no row): make cp-servo-CORNER-POINT, POINT lo, mid, top as for charge.
+CP_SERVO_TARGETS := $(foreach c,tt ss ff,$(foreach v,lo mid top,cp-servo-$(c)-$(v)))
+.PHONY: $(CP_SERVO_TARGETS)
+$(CP_SERVO_TARGETS): cp-servo-%:
+	@c=$$(echo $* | cut -d- -f1); v=$$(echo $* | cut -d- -f2); \
+	signoff sim signoff/alpcap.toml cp_servo --corner $$c $(CHARGE_VC_$(lastword $(subst -, ,$*))) --out $(BUILD)/signoff/cp_servo_$${c}_$$v

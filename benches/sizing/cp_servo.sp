@@ -3,7 +3,8 @@ cp_servo: the four leg servos of pumps 1 and 3 at rest and after a kick on each 
 * GP; doc/failures/cp3-servo-oscillation.md). The bias block (Ip code 16, trims at mid-code, fine trim
 * at its zero code) feeds one cp1 and one cp3 in lock mode with the switches still (UP, DN, UP3, DN3
 * low, ACQ low, EN3 high): as in bench charge's rest window, without the PFD. VC = VZ held at vcx
-* (--at vcx=0.2 or 0.35; --at top=1 for VDD - 0.2 V), supplies ramped over 200 ps.
+* (--at vcx=0.2 or 0.35; --at top=1 for VDD - 0.2 V; make cp-servo-CORNER-lo|mid|top), supplies
+* ramped over 200 ps.
 * At tk = 150 ns each gate gets a kick of 2 fC (a 20 ps pulse of 100 uA out of the gate's node, about
 * what the 8-fin switches' gate-drain capacitance couples at an edge), one gate every 40 ns (GU at
 * tk, GD at tk + 40 ns, GN at tk + 80 ns, GP at tk + 120 ns), each in its own direction (toward the rail
@@ -12,7 +13,8 @@ cp_servo: the four leg servos of pumps 1 and 3 at rest and after a kick on each 
 *   rest_pp_G_mv   peak to peak over 100 .. 150 ns, before any kick (an oscillating servo shows here)
 *   kick_pk_G_mv   the largest departure from the rest value within 40 ns of its kick, in the kick's direction
 *   kick_os_G_pct  the largest departure the other way in the same 40 ns, in % of kick_pk: the servo's
-*                  overshoot (a second-order loop overshoots 23 % at 45 deg of phase margin, 9 % at 60)
+*                  swing back (a loop of one integrator and one further pole, kicked at its integrating
+*                  node, swings back 23 % at 45 deg of phase margin, 9 % at 60 deg, none above 75 deg)
 *   ring_pp_G_mv   peak to peak from 15 to 35 ns after its kick: a servo that rings or oscillates after a
 *                  kick shows here; a damped one has settled to well under a tenth of kick_pk
 *   rest_G_v       the gate's rest value (V)
