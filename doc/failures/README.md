@@ -25,7 +25,7 @@ Each note gives what failed, its cause, and its fix or what is open.
 
 ## pump 3 and the pump legs' servos (spice/cp3.sp)
 
-- [cp3-servo-oscillation.md](cp3-servo-oscillation.md): cp1, cp3: the legs' servos oscillate at rest (pump 3's sink servo near 3.5 GHz at tt; all four at ff) (open)
+- [cp3-servo-oscillation.md](cp3-servo-oscillation.md): cp1, cp3: the legs' servos oscillated at rest (pump 3's sink servo near 3.5 GHz at tt; all four at ff) (fixed: Miller compensation)
 
 ## bench charge: the pumps' net charge and pulse widths (benches/charge.sp)
 

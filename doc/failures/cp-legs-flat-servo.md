@@ -32,3 +32,12 @@ within 0.41 %, differences within 0.07 uA; ss (125 C): Iup1 1.35 %, Iup3 0.81 %,
 d_up within 0.27 uA, d_dn 0.08 uA (the PMOS legs at 125 C near the top). R1 is met at tt, ff, ss at -40 C;
 at ss it is missed by the top of the range (Iup1 at VC = 0.465 V): the usable top at ss is lower than
 VDD - 0.2 V (to be read from the bench's table at finer VC; open).
+
+Attempt 4 (2026-12-21, no change to the legs' DC design: the servos got Miller compensation,
+doc/failures/cp3-servo-oscillation.md). benches/pump.sp at ss (125 C) on the compensated pumps
+(schematic, circuits of commit e24c337): Iup1 1.35 %, Iup3 0.81 %, Idn1 0.35 %, Idn3 0.16 %, d_up within
+0.27 uA, d_dn 0.08 uA, leakage 1.39 nA in all: the same as attempt 3 to the last digit shown (a DC
+sweep does not see the compensation). R1 at ss, VC = 0.465 V, stays missed (pending pump-r1-ss-top);
+at tt every leg within 0.15 % and both differences within 0.04 uA, at ff 0.20 % and 0.04 uA
+(met, as before). Next step as before: the PMOS sources at a lower density (more fins at the same current)
+or a usable top at ss read from a finer sweep.

@@ -37,3 +37,28 @@ are not: the servos of the legs oscillate at rest (doc/failures/cp3-servo-oscill
 sink servo at 3.51 GHz at tt, all four at ff), and the pulses sample that swing. The -25.0 nA of
 attempt 3 (one 40 ns window) lies inside the same swing (inferred: that run kept no gate waveform). Open: the servos' stability first (the net current can't
 be judged before its windows agree), then the +-5 nA at every VC point and corner.
+
+Attempt 5 (2026-12-21, circuit: the servos compensated, doc/failures/cp3-servo-oscillation.md; bench
+charge, schematic, commit e24c337, the table in doc/pumps-charge.md). The windows now agree (spread
+0.29 nA or less at every corner and VC point run), so the figures are settled. In lock, before
+the fine trim: tt +10.29 / -0.59 / -3.30 nA at 0.2 V / 0.35 V / the top (0.500 V); ss +0.64 / -15.23 / -16.30 nA (top
+0.465 V); ff +20.12 / +2.89 / +9.38 nA (top 0.535 V): within +-5 nA at tt 0.35 V and the top, ss 0.2 V and
+ff 0.35 V; missed at tt 0.2 V, ss 0.35 V and the top, ff 0.2 V and the top. What is left is the pulses, not the DC legs: pump 1's net is its two legs'
+equivalent widths apart (ss, 0.35 V: UP 19.1 ps on its PMOS pair, DN 20.6 ps on its NMOS pair, 1.5 ps x
+21 uA / 4 ns = -7.9 nA, as metered), and pump 3's the same way round (its NMOS pair on UP3 21.2 ps, its
+PMOS pair on DN3 19.3 ps: -6.3 nA). At most points an NMOS steering pair and a PMOS one cut the same
+pulse to different widths, by an amount that moves with VC and the corner (G4, the same figure seen
+from pump 1 against pump 3: doc/failures/pfd-pair-skew-real-loads.md, third pass).
+Cause (inferred from those widths, not isolated by a run): at the crossing of a switch's gate and its
+complement (about VDD/2) a pair whose common node sits near VDD/2 has both devices weakly on or off,
+so the leg's current charges that node until one conducts; the charge it holds goes mostly to one
+side. The NMOS pairs are the wider at high VC and at ss, the PMOS pairs at low VC, as the
+devices' overdrive at the crossing says.
+Tried: every leg switch an n+p pair (attempt 1 of G4 in the pfd note): the PMOS-source legs' widths
+rose by 5 ps and the NMOS-source legs' fell by 5 ps at ss, net +99.3 nA at ss and +145.1 nA at ff,
+0.35 V (commit b1891cc's circuit with 4f9f873's bench, 2026-12-21): withdrawn.
+Open: +-5 nA at ss (both VC points run) and where the pair widths part at tt (0.2 V and the top).
+Next: the crossing level of each pair moved toward its devices' conduction (an earlier falling edge
+on the outputs that drive PMOS switches, an earlier rising edge on those that drive NMOS ones), sized
+on this bench at ss and both VC ends first; or a steering pair whose common node is held at the
+output's voltage through the transition (a small buffer on pn and nn).

@@ -61,3 +61,37 @@ for F9 now. At k = 2 the bias is still starting from the supply ramp
 measured (benches/pfd.sp's VC ends its 64 ns within 0.1 mV of its start). benches/sizing/
 pfd_skew_late.sp reads the skews at k = 25 instead (VMID at 0.350 V at tt, 0.332 V at ss):
 skew_max_ps 0.113 at tt, 0.174 at ss (commit 95efd80), as at k = 2 to 0.001 ps. Not run at ff.
+
+## Third pass: each leg's charge per pulse on the real loads (review G4)
+
+**What failed.** Gate crossings (skew_max_ps above) do not say how much charge each leg gives: bench
+charge reads each leg's equivalent width (its output switch's channel charge per cycle over its
+current). Pump 1's UP leg (PMOS pair on UPB, UP) against pump 3's UP3 leg (NMOS pair on UP3, UP3B),
+and the DN pair the same way mirrored, before this pass: up to +2.62 / -1.25 ps at ss, VDD - 0.2 V
+(doc/pumps-charge.md of the first pass), against 0.5 ps.
+
+**Attempt 1 (2026-12-21, withdrawn).** Every leg switch of pumps 1 and 3 made an n+p pair (8 fins of
+each, the n half on the signal, the p half on its complement, the replicas' switch copies likewise),
+so that pump 1's and pump 3's legs cut the pulse with the same devices; the PFD's switch stand-ins
+and vmd removed (every output then drove one real n+p pair). Bench charge, 0.35 V, schematic
+(circuit of commit b1891cc, bench of 4f9f873, 2026-12-21): ss dw UP -9.77, DN +9.79 ps, net +99.3 nA;
+ff -13.88 / +14.25 ps, +145.1 nA. The widths now followed the legs' source type (PMOS-source legs
+24 to 25 ps at ss, NMOS-source legs 15 ps) instead of the switch type, and the partners of the
+integral path are of opposite source type, so they parted by more. Cause not isolated: a
+transmission gate whose channel sits near VDD/2 has both halves off at the crossing as well, so it
+does not close the gap the single pairs have; its halves then conduct the leg's stored charge
+unequally. Withdrawn: spice/cp1.sp, cp3.sp and pfd.sp keep single-type pairs (commit e24c337).
+
+**Now (the servos compensated, commit e24c337, bench charge, schematic, 2026-12-21):** dw UP / DN (ps) tt -1.48 / +0.94 at 0.2 V, +0.30 / +0.14 at
+0.35 V, +0.97 / -0.21 at the top; ss -0.20 / -0.02, +2.10 / -1.30, +2.64 / -1.26; ff -1.58 / +1.38,
+-0.11 / +0.24, -0.41 / +0.97 (doc/pumps-charge.md): within 0.5 ps at tt 0.35 V, ss 0.2 V and ff 0.35 V,
+every window alike (the servos no longer move them). Bench pfd on the same circuits
+(spice/pfd.sp as before; commit 188a2d9, schematic, 2026-12-21): skew_max_ps 0.116 / 0.178 / 0.128
+ps and t_rst 15.98 / 20.12 / 12.93 ps at tt / ss / ff (0.113 / 0.174 / 0.089 and 15.9 / 20.1 / 12.9
+before), within F9's 0.5 ps; every output's complement crosses 2.5 to 3.6 ps before it
+(skew_up_upb_ps -2.52 at tt, -3.39 at ss), which sets where each steering pair's gates cross.
+
+**Open.** The pair type's effect moves with VC (the NMOS pair narrower at low VC, wider at high VC and
+at ss), so a fixed delay on one pair can't hold 0.5 ps over the range. Next: the crossing level of each
+output pair moved toward its switches' conduction (PFD outputs that drive PMOS pairs: UP, UPB, DN3,
+DN3B; NMOS pairs: DN, DNB, UP3, UP3B), sized on bench charge at ss and both VC ends.
