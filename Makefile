@@ -86,6 +86,7 @@ help:
 	@echo "make bias-trim-tt, bias-trim-ss, bias-trim-ff   bench bias_trim: the G5 study's pump-3 trim candidates, every code"
 	@echo "make bias-trim-mm-tt, bias-trim-mm-ss, bias-trim-mm-ff   bench bias_trim_mm: those and the drawn trims at mismatch seeds 0..8"
 	@echo "make pumps-doc            doc/pumps-charge.md from the charge and dac_mm runs (tools/pumps_table.py)"
+	@echo "make cp-servo-CORNER-POINT   the pump legs' servos at rest and kicked (benches/sizing/cp_servo.sp; POINT lo, mid, top)"
 	@echo "make judge-test           the judgements of agree and settle alone (their Python tests)"
 	@echo "make agree-lock-plot-CORNER   plots/agree_lock_CORNER.png: bench agree's lock-mode step"
 
@@ -633,3 +634,10 @@ bias-trim-tt bias-trim-ss bias-trim-ff: bias-trim-%:
 	$(PUMPS_ID); signoff sim signoff/alpcap.toml bias_trim --corner $* --out $(BUILD)/signoff/bias_trim_$* && $(PUMPS_STAMP) $(BUILD)/signoff/bias_trim_$*/run.stamp
 bias-trim-mm-tt bias-trim-mm-ss bias-trim-mm-ff: bias-trim-mm-%:
 	$(PUMPS_ID); signoff sim signoff/alpcap.toml bias_trim_mm --corner $* --out $(BUILD)/signoff/bias_trim_mm_$* && $(PUMPS_STAMP) $(BUILD)/signoff/bias_trim_mm_$*/run.stamp
+# The pumps' leg servos at rest and after a kick on each gate (review G3; sizing deck
+# benches/sizing/cp_servo.sp, no row): make cp-servo-CORNER-POINT, POINT lo, mid, top as for charge.
+CP_SERVO_TARGETS := $(foreach c,tt ss ff,$(foreach v,lo mid top,cp-servo-$(c)-$(v)))
+.PHONY: $(CP_SERVO_TARGETS)
+$(CP_SERVO_TARGETS): cp-servo-%:
+	@c=$$(echo $* | cut -d- -f1); v=$$(echo $* | cut -d- -f2); \
+	signoff sim signoff/alpcap.toml cp_servo --corner $$c $(CHARGE_VC_$(lastword $(subst -, ,$*))) --out $(BUILD)/signoff/cp_servo_$${c}_$$v
