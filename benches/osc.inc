@@ -209,23 +209,28 @@ let tr = 20e-12
 let tsettle = 0.4e-9
 * a coarse-code change settles the header segment's gate through its pass device: more time
 let tcoarse = 0.7e-9
-* windows for 1.6 periods at the slowest corner (ss), by coarse code: bands 0, 16, 31
+* windows for 2 periods at the slowest corner (ss, its slowest temperature end) at VC = 0.2 V, by
+* coarse code: bands 0, 16, 31 (the ring tuned through a resistor, 2026-12-21: its codes at ss are
+* slower than the mirror-fed ring's, for which these were 1.6 periods)
 let wb0 = vector(4)
 let wb16 = vector(4)
 let wb31 = vector(4)
-let wb0[0] = 1.9e-9
-let wb0[1] = 1.3e-9
-let wb0[2] = 0.9e-9
-let wb0[3] = 0.75e-9
-let wb16[0] = 1.25e-9
-let wb16[1] = 0.85e-9
-let wb16[2] = 0.6e-9
-let wb16[3] = 0.52e-9
-let wb31[0] = 0.7e-9
-let wb31[1] = 0.5e-9
-let wb31[2] = 0.36e-9
-let wb31[3] = 0.32e-9
-let tup = 3.5e-9
+let wb0[0] = 2.35e-9
+let wb0[1] = 2.2e-9
+let wb0[2] = 1.65e-9
+let wb0[3] = 1.45e-9
+let wb16[0] = 1.9e-9
+let wb16[1] = 1.45e-9
+let wb16[2] = 1.07e-9
+let wb16[3] = 0.93e-9
+let wb31[0] = 1.0e-9
+let wb31[1] = 0.74e-9
+let wb31[2] = 0.57e-9
+let wb31[3] = 0.5e-9
+* start-up dwell; its last tsu seconds measure f_low (1.5 periods of the lowest band at ss -40 C,
+* 0.55 GHz for the ring tuned through a resistor)
+let tup = 5.5e-9
+let tsu = 3.2e-9
 * ---------------------------------------------------------------- schedule A
 let pk = vector(nmax)
 let pb = vector(nmax)
@@ -487,7 +492,7 @@ let i = 0
 while i < np
   let ta = ts[i] + tsettle + pxs[i]
   if i = 0
-    let ta = ts[0] + pw[0] - 1.9e-9
+    let ta = ts[0] + pw[0] - tsu
   end
   let tb = ts[i] + tsettle + pxs[i] + pw[i]
   let fA[i] = -1
@@ -541,7 +546,7 @@ end
 * start-up 1: fourth rising crossing after the ramp began; swing in the first window
 let su1 = -1
 meas tran su1 WHEN v(OUTP)=$&vh RISE=4
-let ta = pw[0] - 1.9e-9
+let ta = pw[0] - tsu
 let tb = pw[0]
 meas tran sw1x MAX v(OUTP) FROM=$&ta TO=$&tb
 meas tran sw1n MIN v(OUTP) FROM=$&ta TO=$&tb
@@ -956,7 +961,7 @@ while pass < 2
   while i < nmeas
     let ta = ts[i] + tsettle + pxs[i]
     if i = 0
-      let ta = ts[0] + pw[0] - 1.9e-9
+      let ta = ts[0] + pw[0] - tsu
     end
     let tb = ts[i] + tsettle + pxs[i] + pw[i]
     let fB[i] = -1
@@ -1016,7 +1021,7 @@ end
 * start-up 2
 let su2 = -1
 meas tran su2 WHEN v(OUTP)=$&vh RISE=4
-let ta = pw[0] - 1.9e-9
+let ta = pw[0] - tsu
 let tb = pw[0]
 meas tran sw2x MAX v(OUTP) FROM=$&ta TO=$&tb
 meas tran sw2n MIN v(OUTP) FROM=$&ta TO=$&tb

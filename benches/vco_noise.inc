@@ -18,7 +18,8 @@
 * Writes vco_noise.txt and vco_noise_op.txt for benches/vco_noise_jitter.py (the post script), and
 * prints f0_ghz, kvco_ghz_per_v, v_hold, i_hold_ma (the hold source's current at the noise point,
 * positive into its + node; information only), p_vco_mw (the ring's supply at vc, oscillating),
-* tuning_share_1mhz (the tuning path's part of the held current's noise at 1 MHz).
+* tuning_share_1mhz (the tuning path's part of the held current's noise at 1 MHz), vc_load_ff (VC's
+* small-signal load at the point, the ring held: the tuning devices' gates, from an ac at 1 MHz).
 * The default sparse solver (KLU breaks .noise).
 
 .include ../spice/buf.sp
@@ -110,6 +111,10 @@ alter @vsd[pwl] = zero
 alter vsd dc = 0
 op
 let res[2] = i(vhold)*1e3
+* VC's load at the point: the tuning devices' gates (and all that couples into them) with VS held,
+* from the source's current at 1 MHz: C = |Im I| / (2 pi f)
+ac lin 1 1meg 1meg
+let res[3] = 1e15*abs(imag(i(vvc)))/(2*pi*1e6)
 noise v(nout) vvc dec 20 1k 1g 1
 * the spectra are the plot before the integrated noise, which is the current one
 setplot previous
@@ -143,4 +148,6 @@ let i_hold_ma = res[2]
 echo "i_hold_ma = $&i_hold_ma"
 echo "p_vco_mw = $&pv"
 echo "tuning_share_1mhz = $&sh1"
+let vc_load_ff = res[3]
+echo "vc_load_ff = $&vc_load_ff"
 .endc
