@@ -73,11 +73,8 @@ help:
 	@echo "make div-fmax-above-ss-125   the sweep above the grid at ss, 125 C"
 	@echo "make div-fmax-margin-ff-m40  one step at 18.75 GHz at ff, -40 C: swing cut to 0.3 V, wire loads doubled"
 	@echo "make vco-noise-tt, vco-noise-ss, vco-noise-ff   the tuning path's noise at the 4 GHz point (bench vco_noise)"
-	@echo "make vco-noise-vcr-tt, vco-noise-vcr-ss, vco-noise-vcr-ff   the same on the candidate ring (vco_noise_vcr)"
 	@echo "make vco-noise-run C=CORNER OSC=BENCH NOISE=BENCH   the step both run (osc, then the noise deck)"
-	@echo "make osc-vcr-tt, osc-vcr-ss, osc-vcr-ff, osc-vcr-all   bench osc on the candidate ring"
-	@echo "make benches/osc_vcr.inc  benches/osc.inc with its vco lines pointed at the candidate (generated)"
-	@echo "make vco-vcr-doc          doc/vco-vcr.md and plots/vco_tuning_noise.png from those runs"
+	@echo "make vco-vcr-doc          doc/vco-vcr.md and plots/vco_tuning_noise.png from the osc-datasheet and vco-noise runs"
 	@echo "make charge-CORNER-POINT  bench charge at one corner and VC point (POINT lo, mid, top); make charge-all: all nine"
 	@echo "make dac-tt, dac-ss, dac-ff   bench dac (every code of the Ip DAC, both trims, the fine trim) at one corner"
 	@echo "make dac-mm-tt, dac-mm-ss, dac-mm-ff   bench dac_mm: the DACs at mismatch seeds 0..8"
@@ -496,19 +493,16 @@ div-fmax-margin-ff-m40:
 # vco_noise (review G1): the tuning path's noise at the osc bench's 4 GHz point. make vco-noise-tt
 # (25 C), vco-noise-ss (125 C), vco-noise-ff (-40 C): osc at that corner and temperature, then
 # vco_noise at its k4g, b4g, vc_4g (read from the osc run's log). About 3 core-minutes, two runs one
-# after the other. make vco-noise-vcr-CORNER does the same on the candidate of
-# benches/sizing/vco_vcr.sp (benches osc_vcr and vco_noise_vcr), leaving spice/vco.sp alone.
+# after the other.
 # Each run folder F gets a file F.run beside it naming the commit and date of the run (signoff empties
 # F itself), which make vco-vcr-doc and the noise plot quote.
 VCO_STAMP = mkdir -p $(BUILD)/signoff && echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches signoff || echo ' with uncommitted changes'), $$(date -u +%F)" > $(1).run
 VCO_NOISE_TEMP_tt := 25
 VCO_NOISE_TEMP_ss := 125
 VCO_NOISE_TEMP_ff := -40
-.PHONY: vco-noise-tt vco-noise-ss vco-noise-ff vco-noise-vcr-tt vco-noise-vcr-ss vco-noise-vcr-ff
+.PHONY: vco-noise-tt vco-noise-ss vco-noise-ff
 vco-noise-tt vco-noise-ss vco-noise-ff: vco-noise-%:
 	$(MAKE) --no-print-directory vco-noise-run C=$* OSC=osc NOISE=vco_noise
-vco-noise-vcr-tt vco-noise-vcr-ss vco-noise-vcr-ff: vco-noise-vcr-%:
-	$(MAKE) --no-print-directory vco-noise-run C=$* OSC=osc_vcr NOISE=vco_noise_vcr
 .PHONY: vco-noise-run
 vco-noise-run:
 	@test -n "$(C)" -a -n "$(OSC)" -a -n "$(NOISE)" || { echo "vco-noise-run needs C, OSC, NOISE"; exit 1; }
@@ -520,50 +514,22 @@ vco-noise-run:
 	echo "signoff sim signoff/alpcap.toml $(NOISE) --corner $(C) --at temp=$(VCO_NOISE_TEMP_$(C)) --at k=$$k --at b=$$b --at vc=$$v"; \
 	signoff sim signoff/alpcap.toml $(NOISE) --corner $(C) --at temp=$(VCO_NOISE_TEMP_$(C)) --at k=$$k --at b=$$b --at vc=$$v --out $(BUILD)/signoff/$(NOISE)-$(C)
 
-# osc_vcr: the osc bench on the candidate oscillator tuned through a resistor (benches/sizing/
-# vco_vcr.sp, subcircuit vco_vcr, not yet in the loop; doc/vco-vcr.md). benches/osc_vcr.inc is
-# benches/osc.inc with its two vco lines pointed at the candidate, made by this rule (signoff puts
-# spice/vco.sp in place of a deck's own subcircuit named vco, so the candidate has its own name).
-# make osc-vcr-tt, osc-vcr-ss, osc-vcr-ff: the three temperatures of a corner, two runs at a time;
-# make osc-vcr-all: all nine and doc/vco-vcr.md's table (tools/vco_vcr_table.py).
-benches/osc_vcr.inc: benches/osc.inc
-	@{ echo "* Generated from benches/osc.inc by the Makefile's rule benches/osc_vcr.inc (the vco lines"; \
-	   echo "* pointed at the candidate benches/sizing/vco_vcr.sp); do not edit."; \
-	   sed -e 's|^\.include \.\./spice/vco\.sp$$|.include sizing/vco_vcr.sp|' \
-	       -e 's|^\(Xvco .*\) vco$$|\1 vco_vcr|' benches/osc.inc; } > $@.new
-	@test $$(grep -c '^\.include sizing/vco_vcr\.sp$$\|^Xvco .* vco_vcr$$' $@.new) = 2 || { echo "benches/osc.inc's vco lines changed: fix the rule"; rm -f $@.new; exit 1; }
-	@mv $@.new $@
-.PHONY: osc-vcr-tt osc-vcr-ss osc-vcr-ff osc-vcr-all
-osc-vcr-tt osc-vcr-ss osc-vcr-ff: osc-vcr-%: benches/osc_vcr.inc
-	@$(call VCO_STAMP,$(BUILD)/signoff/osc-vcr-$*)
-	signoff sim signoff/alpcap.toml osc_vcr --corner $* --at temp=-40,25,125 -j 2 --out $(BUILD)/signoff/osc-vcr-$*
-osc-vcr-all: benches/osc_vcr.inc
-	@$(call VCO_STAMP,$(BUILD)/signoff/osc-vcr-all)
-	signoff sim signoff/alpcap.toml osc_vcr --corner tt,ss,ff --at temp=-40,25,125 -j 2 --out $(BUILD)/signoff/osc-vcr-all
-
-# doc/vco-vcr.md's tables from the runs of make osc-vcr-all (then osc-vcr-tt/ss/ff, whose runs stand
-# for the same corner's in it) and make vco-noise-vcr-tt, vco-noise-vcr-ss (and the -40 C points in
-# build/signoff/vco_noise_vcr-ttm40, -ssm40 where they were run with signoff sim); and plots/
-# vco_tuning_noise.png from those and make vco-noise-tt, vco-noise-ss. Each run is named by its .run
-# file (commit and date); a missing run is an error.
+# doc/vco-vcr.md's tables from the runs of make osc-datasheet (the nine osc runs, build/signoff/osc-all)
+# and make vco-noise-tt, vco-noise-ss (and vco-noise-ff where it was run); and plots/vco_tuning_noise.png
+# from the noise runs. Each run is named by its commit and date; a missing run is an error.
 .PHONY: vco-vcr-doc
 vco-vcr-doc:
-	@S=$(BUILD)/signoff; osc=""; run=""; for f in osc-vcr-all osc-vcr-tt osc-vcr-ss osc-vcr-ff; do \
-	  if [ -d $$S/$$f ]; then osc="$$osc --osc $$S/$$f"; run="$$run$${run:+; }signoff sim ... osc_vcr ($$f, $$(cat $$S/$$f.run))"; fi; done; \
-	test -n "$$osc" || { echo "no osc_vcr run: make osc-vcr-all"; exit 1; }; \
-	noise=""; for c in tt ss; do f=$$S/vco_noise_vcr-$$c; test -d $$f || { echo "no $$f: make vco-noise-vcr-$$c"; exit 1; }; \
-	  noise="$$noise --noise $$f --noise-run 'vco_noise_vcr $$c ($$(cat $$f.run))'"; done; \
-	for c in ttm40 ssm40; do f=$$S/vco_noise_vcr-$$c; test -d $$f -a -f $$f.run || continue; \
-	  noise="$$noise --noise $$f --noise-run 'vco_noise_vcr $$c ($$(cat $$f.run))'"; done; \
-	eval python3 benches/vco_vcr_table.py $$osc --osc-run "'$$run'" $$noise > $(BUILD)/vco-vcr-tables.md && \
+	@S=$(BUILD)/signoff; test -d $$S/osc-all -a -f $$S/osc-all/sources.commit || { echo "no osc run: make osc-datasheet"; exit 1; }; \
+	run="signoff sim signoff/alpcap.toml osc --corner tt,ss,ff --at temp=-40,25,125 -j 2 (make osc-datasheet, commit $$(cat $$S/osc-all/sources.commit), $$(cat $$S/osc-all/run.date))"; \
+	noise=""; for c in tt ss; do f=$$S/vco_noise-$$c; test -d $$f -a -f $$f.run || { echo "no $$f: make vco-noise-$$c"; exit 1; }; \
+	  noise="$$noise --noise $$f --noise-run 'vco_noise $$c ($$(cat $$f.run))'"; done; \
+	f=$$S/vco_noise-ff; if [ -d $$f -a -f $$f.run ]; then noise="$$noise --noise $$f --noise-run 'vco_noise ff ($$(cat $$f.run))'"; fi; \
+	eval python3 benches/vco_vcr_table.py --osc $$S/osc-all --osc-run "'$$run'" $$noise > $(BUILD)/vco-vcr-tables.md && \
 	python3 benches/vco_vcr_doc.py doc/vco-vcr.md $(BUILD)/vco-vcr-tables.md && \
-	for c in tt ss; do test -d $$S/vco_noise-$$c || { echo "no $$S/vco_noise-$$c: make vco-noise-$$c"; exit 1; }; done && \
 	$(PLOT_PY) benches/plot_vco_noise.py plots/vco_tuning_noise.png \
-	  --run "mirror ring (spice/vco.sp) tt 25 C" $$(ls -d $$S/vco_noise-tt/spec/vco_noise/*/) \
-	  --run "mirror ring ss 125 C" $$(ls -d $$S/vco_noise-ss/spec/vco_noise/*/) \
-	  --run "resistor-tuned candidate tt 25 C" $$(ls -d $$S/vco_noise_vcr-tt/spec/vco_noise_vcr/*/) \
-	  --run "resistor-tuned candidate ss 125 C" $$(ls -d $$S/vco_noise_vcr-ss/spec/vco_noise_vcr/*/) \
-	  --caption "benches vco_noise ($$(cat $$S/vco_noise-tt.run)) and vco_noise_vcr ($$(cat $$S/vco_noise_vcr-tt.run)), tt 25 C and ss 125 C at osc's 4 GHz points; schematic"
+	  --run "tt 25 C" $$(ls -d $$S/vco_noise-tt/spec/vco_noise/*/) \
+	  --run "ss 125 C" $$(ls -d $$S/vco_noise-ss/spec/vco_noise/*/) \
+	  --caption "bench vco_noise on spice/vco.sp ($$(cat $$S/vco_noise-tt.run)), tt 25 C and ss 125 C at osc's 4 GHz points; schematic"
 
 
 # The judgements of the benches agree and settle alone (review G11, G12): their Python tests, in

@@ -483,9 +483,11 @@ alter @vb3[pwl] = pb3A
 alter @vb4[pwl] = pb4A
 save v(OUTP) v(OUTN) v(CLKOUT) vsv#branch vsb#branch vsd#branch
 echo "run A: $&np dwells, $&tstop s"
-* Largest step 4 ps: with 5 ps the 160-device divider's TSPC first cell (its load here) stopped three of
-* the nine corner and temperature runs of the clean-clone CI check, 2026-12-21 (doc/failures/osc-step-lean-divider.md).
-tran 1p $&tstop 0 4p
+* Largest step 3 ps: with 5 ps the 160-device divider's TSPC first cell (its load here) stopped three of
+* the nine corner and temperature runs of the clean-clone CI check, 2026-12-21 (doc/failures/osc-step-lean-divider.md);
+* with 4 ps the ring tuned through a resistor stopped at ff -40 C in coarse 3, band 31 at 12.4 GHz
+* (doc/failures/vco-ff-cold-stops.md; 3 and 2 ps ran through, f within 0.2 % of each other)
+tran 1p $&tstop 0 3p
 * ---------------------------------------------------------------- measure A
 let fA = vector(nmax)
 let i = 0
@@ -948,9 +950,9 @@ while pass < 2
   if pass = 0
     * first pass: only the start-up and the five-point table
     let tcut = ts[i4g]
-    tran 1p $&tcut 0 4p
+    tran 1p $&tcut 0 3p
   else
-    tran 1p $&tstop 0 4p
+    tran 1p $&tstop 0 3p
   end
   let fB = vector(nmax)
   let nmeas = np

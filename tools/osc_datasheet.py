@@ -33,6 +33,8 @@ TABLE = [
     ("kvco_4g_ghz_per_v", "KVCO at 4 GHz", "GHz/V", "%.2f", ""),
     ("kvco_4g_min", "KVCO least over that band's usable VC", "GHz/V", "%.2f", ""),
     ("kvco_4g_max", "KVCO greatest over that band's usable VC", "GHz/V", "%.2f", ""),
+    ("kvco_4g_dev_pct", "KVCO spread over the 4 GHz band's four quarters (+-)", "%", "%.1f", "<= 15 (F2)"),
+    ("kvco_bands_dev_pct", "KVCO spread, worst of the measured bands in use and the 4 GHz bands (+-)", "%", "%.1f", "<= 15 (F2)"),
     ("rz_kohm", "Rz for Rz*KVCO = 11 kohm*GHz/V", "kohm", "%.2f", ""),
     ("p_vco_mw", "vco power at 4 GHz", "mW", "%.2f", "<= 3.5 at tt (F12)"),
     ("p_buf_mw", "buf power at 4 GHz", "mW", "%.3f", "<= 0.8"),
@@ -63,6 +65,44 @@ def read_log(path):
     return figs, bands, model
 
 
+BAND = re.compile(r"^band k= (\S+) b= (\S+) .*kvco_min= (\S+) kvco_max= (\S+) in_use= (\S+)$")
+MODEL = re.compile(r"^model k= (\S+) b= (\S+) vc= (\S+) f_ghz= (\S+)$")
+
+
+def spread(lo, hi):
+    """+- spread of a gain between its least and greatest, in % of their mean."""
+    if lo <= 0 or hi <= 0 or hi < lo:
+        raise ValueError(f"gains {lo}, {hi}")
+    return 100 * (hi - lo) / (hi + lo)
+
+
+def band_gains(bands, model):
+    """KVCO by band: (k, b, how, least, greatest, in use) from the "band" lines (bands 0 and 31 of each
+    coarse code, the slopes of their three VC points) and the "model" table (the 4 GHz band at five
+    VC points, four slopes; its neighbours at three). Every band of the model table counts as in use."""
+    out = []
+    for line in bands:
+        m = BAND.match(line)
+        if m:
+            k, b, lo, hi, use = m.groups()
+            out.append((int(float(k)), int(float(b)), "halves", float(lo), float(hi), float(use) > 0.5))
+    pts = {}
+    for line in model:
+        m = MODEL.match(line)
+        if not m:
+            raise ValueError(f"garbled model line: {line}")
+        k, b, vc, f = (float(x) for x in m.groups())
+        pts.setdefault((int(k), int(b)), {})[vc] = f
+    for (k, b), d in sorted(pts.items()):
+        vcs = sorted(d)
+        if len(vcs) < 3 or any(d[v] <= 0 for v in vcs):
+            raise ValueError(f"model table of band {k}/{b}: {d}")
+        slopes = [(d[v2] - d[v1]) / (v2 - v1) for v1, v2 in zip(vcs, vcs[1:])]
+        how = "quarters" if len(vcs) == 5 else "halves"
+        out.append((k, b, how, min(slopes), max(slopes), True))
+    return out
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("out")
@@ -78,7 +118,17 @@ def main():
         hits = glob.glob(os.path.join(args.out, "spec", "osc", f"{corner}_temp_{temp}", "run.log"))
         if not hits:
             sys.exit(f"osc_datasheet: no run log for {corner} at {temp} C under {args.out}")
-        runs[(corner, temp)] = read_log(hits[0])
+        figs, bands, model = read_log(hits[0])
+        try:
+            gains = band_gains(bands, model)
+            if "kvco_4g_min" in figs and "kvco_4g_max" in figs:
+                figs["kvco_4g_dev_pct"] = spread(figs["kvco_4g_min"], figs["kvco_4g_max"])
+            used = [spread(lo, hi) for _, _, _, lo, hi, use in gains if use]
+            if used:
+                figs["kvco_bands_dev_pct"] = max(used)
+        except ValueError as e:
+            sys.exit(f"osc_datasheet: {corner} at {temp} C: {e}")
+        runs[(corner, temp)] = (figs, bands, model, gains)
     rows = {}
     with open(os.path.join(args.out, "spec", "values.csv")) as f:
         for r in csv.DictReader(f):
@@ -102,9 +152,14 @@ def main():
     for (row, where), r in sorted(rows.items()):
         out.append(f"| {row} | {where} | {r['value']} {r['unit']} | {r['netlist']} |")
     for key in ORDER:
-        figs, bands, model = runs[key]
-        out += ["", f"## {key[0]}, {key[1].split('.')[0]} C: measured bands and the 4 GHz table", "", "```"]
-        out += bands + model + ["```"]
+        figs, bands, model, gains = runs[key]
+        out += ["", f"## {key[0]}, {key[1].split('.')[0]} C: measured bands and the 4 GHz table", "",
+                "KVCO by band (GHz/V, slopes between the measured VC points: halves of the usable VC, or",
+                "quarters for the 4 GHz band; in use: f(vdd/2) within 2.27..5.5 GHz, or a 4 GHz band):", "",
+                "| coarse | band | over | least | greatest | spread (+-) | in use |", "|---|---|---|---|---|---|---|"]
+        for k, b, how, lo, hi, use in gains:
+            out.append(f"| {k} | {b} | {how} | {lo:.2f} | {hi:.2f} | {spread(lo, hi):.1f} % | {'yes' if use else 'no'} |")
+        out += ["", "```"] + bands + model + ["```"]
     with open(args.doc, "w") as f:
         f.write("\n".join(out) + "\n")
 
