@@ -40,8 +40,10 @@ Each note gives what failed, its cause, and its fix or what is open.
 
 - [vco-coarse-headroom.md](vco-coarse-headroom.md): vco: coarse code by switched mirror diodes pushed the header out of saturation
 - [vco-coarse-settling.md](vco-coarse-settling.md): osc: a frequency taken too soon after a coarse-code change
+- [vco-ff-cold-stops.md](vco-ff-cold-stops.md): vco (tuned through a resistor): bench osc stops at ff -40 C at node vc (fixed: 3 ps largest step)
+- [vco-ff-hot-band0.md](vco-ff-hot-band0.md): vco (tuned through a resistor): band 0 above 2.5 GHz at ff 125 C with a 420 ohm base resistor
 - [vco-kvco-curvature.md](vco-kvco-curvature.md): vco: KVCO bent by the tuning device's threshold (review F2)
-- [vco-mirror-tuning-noise.md](vco-mirror-tuning-noise.md): vco: the mirror-fed ring's tuning path alone is over the jitter budget (open; review G1)
+- [vco-mirror-tuning-noise.md](vco-mirror-tuning-noise.md): vco: the mirror-fed ring's tuning path alone is over the jitter budget (fixed: replaced by the ring tuned through a resistor; review G1)
 - [vco-name-clash-b1.md](vco-name-clash-b1.md): vco: ring nodes shorted to the band bits by a name clash
 - [vco-osc-bench-vectors.md](vco-osc-bench-vectors.md): osc: the bench lost its tables between transients
 - [vco-osc-outp-period.md](vco-osc-outp-period.md): osc: KVCO seemed to jump between adjacent VC steps at ss
@@ -49,8 +51,8 @@ Each note gives what failed, its cause, and its fix or what is open.
 - [vco-range-corners.md](vco-range-corners.md): vco: the first-cut ring could not cover 2.5..5.0 GHz at ss and ff (review F1)
 - [vco-rvt-load-timestep.md](vco-rvt-load-timestep.md): osc_tt: "timestep too small" at a 2 ps maximum step
 - [vco-tuning-ff-stop.md](vco-tuning-ff-stop.md): vco: the whole tuning sweep stopped at ff at node vc
-- [vco-vcr-ff-top-bands.md](vco-vcr-ff-top-bands.md): vco (candidate tuned through a resistor): osc stops at ff -40 C in the top coarse codes (open)
-- [vco-vcr-kvco-cold.md](vco-vcr-kvco-cold.md): vco (candidate tuned through a resistor): KVCO over the 4 GHz band's quarters at -40 C (open)
+- [vco-vcr-ff-top-bands.md](vco-vcr-ff-top-bands.md): vco (candidate tuned through a resistor): osc stops at ff -40 C in the top coarse codes (fixed: resistor segments, 3 ps step)
+- [vco-vcr-kvco-cold.md](vco-vcr-kvco-cold.md): vco (tuned through a resistor): KVCO over the 4 GHz band's quarters at -40 C (open)
 
 ## oscillator bench (benches/osc.sp)
 

@@ -1,4 +1,4 @@
-# vco: the mirror-fed ring's tuning path alone is over the jitter budget (open; review G1)
+# vco: the mirror-fed ring's tuning path alone is over the jitter budget (fixed: replaced by the ring tuned through a resistor; review G1)
 
 What failed: bench vco_noise (benches/vco_noise.sp on spice/vco.sp as at e5247bd) at the osc
 bench's 4 GHz point, commit 2e101b9, 2026-12-21, `signoff sim signoff/alpcap.toml vco_noise --corner
@@ -33,3 +33,6 @@ ring's current noise directly. 99.7 % of the held node's noise at 1 MHz comes fr
 Fix (candidate, not yet in the loop): a ring tuned through a resistor, VC on the gates of triode
 devices in the ring's ground return with no current gain between VC and the ring
 (benches/sizing/vco_vcr.sp, doc/vco-vcr.md, bench vco_noise_vcr).
+
+Later: the ring tuned through a resistor is the product oscillator (spice/vco.sp; the candidate file
+and bench vco_noise_vcr are removed), and bench vco_noise runs on it: figures in doc/vco-vcr.md.

@@ -1,4 +1,4 @@
-# vco (candidate tuned through a resistor): osc stops at ff -40 C in the top coarse codes (open)
+# vco (candidate tuned through a resistor): osc stops at ff -40 C in the top coarse codes (fixed: resistor segments, 3 ps step)
 
 What failed: bench osc on every cut of the candidate (developed in spice/vco.sp, 2026-12-21,
 `signoff sim signoff/alpcap.toml osc --corner ff --at temp=-40`) and bench osc_vcr on the kept one
@@ -20,8 +20,11 @@ osc bench's dwell windows are sized for the product's frequencies at ss (a dwell
 code 2, band 31 at VC = 0.2 V at least 4.2 GHz at ss), so the ss figures can't be lowered to make room.
 A lower top (coarse weights 1 : 0.4 : 0.7) ran ff further but failed the ss dwells (f = -1).
 
-Fix (open): coarse segments that track the corner, so that code 3 at ff runs near the product's
-15 GHz: kit resistors for the fixed segments (their spread is the corner's rscale, 0.8 to 1.2, against
-a FinFET's 2.1 in switch resistance, doc/sizing/tables.md ron_nlvt_l40_kohm), or a code weight set
-from a replica of the ring's speed. Until then the candidate's ff -40 C figures are missing
-(doc/vco-vcr.md).
+Fix (open at the time): coarse segments that track the corner: kit resistors for the fixed segments
+(their spread is the corner's rscale, 0.8 to 1.2, against a FinFET's 2.1 in switch resistance,
+doc/sizing/tables.md ron_nlvt_l40_kohm), or a code weight set from a replica of the ring's speed.
+
+Fixed in the product ring (spice/vco.sp, doc/vco-vcr.md): the fixed segments are kit resistors and
+the coarse weights are 1, 0.5, 1.2 (from 1, 1, 2.5): code 3, band 31 at vdd - 0.2 V runs at about 12.4
+GHz at ff -40 C and 5.9 GHz at ss 125 C (bench osc, doc/vco-datasheet.md). The stops that remained at
+ff -40 C were numerical and are fixed by bench osc's 3 ps largest step (vco-ff-cold-stops.md).

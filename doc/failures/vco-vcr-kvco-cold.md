@@ -1,29 +1,42 @@
-# vco (candidate tuned through a resistor): KVCO over the 4 GHz band's quarters at -40 C (open)
+# vco (tuned through a resistor): KVCO over the 4 GHz band's quarters at -40 C (open)
 
-What failed: bench osc_vcr on benches/sizing/vco_vcr.sp (commit f534401, the circuit of 37d281e,
-2026-12-21, `signoff sim signoff/alpcap.toml osc_vcr --corner tt,ss,ff --at temp=-40,25,125`),
-schematic: over the 4 GHz band's usable VC (five points, four slopes: kvco_4g_min, kvco_4g_max) the
-gain spreads +-25 to 29 % at -40 C and +-18 % at 25 C (target +-15 %), while by the osc bench's
-halves of each band (kvco_dev_pct) it stays within 14.8 %. Figures: doc/vco-vcr.md.
+What failed: bench osc_vcr on the candidate benches/sizing/vco_vcr.sp (commit f534401, 2026-12-21,
+`signoff sim signoff/alpcap.toml osc_vcr --corner tt,ss,ff --at temp=-40,25,125`), schematic: over the
+4 GHz band's usable VC (five points, four slopes: kvco_4g_min, kvco_4g_max) the gain spread +-25 to
+29 % at -40 C and +-18 % at 25 C (target +-15 %), while by the osc bench's halves of each band
+(kvco_dev_pct) it stayed within 14.8 %. The product ring made from it (spice/vco.sp, the nine osc
+runs of doc/vco-datasheet.md) misses the same way, and more at ss -40 C, where its 4 GHz band sits in
+coarse code 3 (the table of doc/vco-vcr.md has the figures of each corner).
 
 Cause: the VC device Ntv (slvt) starts to conduct at its threshold, about 0.2 V, at the bottom of the
 usable VC; below mid VC it is in weak or moderate inversion, so the lowest quarter of VC is the
-flattest (tt -40 C: 5.1 GHz/V there against 8.5 in the middle). Cold raises the threshold and
-steepens the device above it, so the spread grows at -40 C; the degeneration Ntd flattens only the
-top of VC.
+flattest (ss -40 C, coarse 3, band 26 of the product ring at 4 ps, commit 135814d: 4.7 GHz/V there
+against 8.3 to 9.3 above). Cold raises the threshold and steepens the device above it, so the spread
+grows at -40 C; the degeneration Ntd flattens only the top of VC.
 
 Tried:
-- The degeneration as a resistor (its value does not follow temperature), a trial cut not committed,
-  `signoff sim ... osc_vcr --corner tt --at temp=-40` and `--corner ss --at temp=125`, 2026-12-21:
-  tt -40 C still +-25 %, ss 125 C +-12 %.
-- Ntv at 20 nm (its threshold 20 to 30 mV lower, vgs_nslvt_l20_i1ua against _l40_), 100 fins a unit,
-  degeneration 120 fins (commit 3d7b220, the nine osc_vcr runs of 2026-12-21): the worst spread fell to
-  +-22 % (ss -40 C; tt -40 C +-18 %) but ss 125 C rose to +-16 %, and the tuning path's jitter at tt
-  rose to 2.1 ps at a 1.5 MHz crossover (the 1L device's flicker; aim 1.5), so it was reverted
-  (f534401). In that cut's noise run the off-looking lines of segment K0's devices (near zero while
-  its nodes matched the base segment's in a fresh operating point) want a check of the operating
-  point that .noise takes after the transients.
+- The degeneration as a resistor (its value does not follow temperature), a trial cut of the
+  candidate, `signoff sim ... osc_vcr --corner tt --at temp=-40` and `--corner ss --at temp=125`,
+  2026-12-21: tt -40 C still +-25 %, ss 125 C +-12 %.
+- Ntv at 20 nm (its threshold 20 to 30 mV lower), 100 fins a unit, degeneration 120 fins (the
+  candidate at commit 3d7b220): the worst spread fell to +-22 % (ss -40 C) but ss 125 C rose to +-16 %,
+  and the tuning path's jitter at tt rose to 2.1 ps at a 1.5 MHz crossover (aim 1.5); reverted.
+- On the product ring (commit 135814d's circuit), a PMOS from VDD to VS gated by VC (lvt, 40 nm): it
+  pushes current into VS at the bottom of VC and turns off near vdd - |Vtp|, adding slope where Ntv
+  has none, and cold (|Vtp| higher) it turns off sooner, as Ntv turns on later. Trial copies, bench
+  osc_vcr, 2026-12-21, schematic:
 
-Fix (open): a gate offset for Ntv that tracks its threshold (so that its onset sits below VC = 0.2 V
-at every temperature) without noise gain, or a usable VC that starts higher; either is to be rerun at
-every corner with the noise bench.
+| PMOS fins | ss -40 C, 4 GHz band (coarse 3, band 26): quarters (GHz/V) | +- | halves, bands in use | ff -40 C |
+|---|---|---|---|---|
+| none | 4.71, 8.25, 9.30, 8.37 | 33 % | 17.2 % | 5.37, 8.20, 8.40, 7.44 (coarse 1): +-22 % |
+| 16 | 5.65, 8.88, 9.49, 8.55 | 25 % | 9.2 % | stopped (vco-ff-cold-stops.md) |
+| 32 | 6.77, 9.45, 9.75, 8.60 | 18 % | 5.1 % | coarse 0, band 25: 12.2, 13.4, 10.9, 8.3: +-24 %, and the run stopped |
+
+  One PMOS serves every coarse code, so its share of the gain is largest in code 0 (ff's 4 GHz
+  band), where 32 fins over-steepen the bottom, and smallest in code 3 (ss's); both ff -40 C runs
+  with it stopped at node vc. Not kept.
+
+Fix (open): a bottom-of-VC slope that scales with the coarse code (a PMOS a segment into the segment's
+inner node, switched with it), or a gate offset for Ntv that tracks its threshold without noise gain,
+or a usable VC that starts higher (then the pumps must hold their legs from there and the filter's
+preset VMID sits inside it); each is to be rerun at every corner with the noise bench.
