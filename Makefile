@@ -520,7 +520,7 @@ vco-noise-run:
 .PHONY: vco-vcr-doc
 vco-vcr-doc:
 	@S=$(BUILD)/signoff; test -d $$S/osc-all -a -f $$S/osc-all/sources.commit || { echo "no osc run: make osc-datasheet"; exit 1; }; \
-	run="signoff sim signoff/alpcap.toml osc --corner tt,ss,ff --at temp=-40,25,125 -j 2 (make osc-datasheet, commit $$(cat $$S/osc-all/sources.commit), $$(cat $$S/osc-all/run.date))"; \
+	run="signoff sim signoff/alpcap.toml osc --corner tt,ss,ff --at temp=-40,25,125 (commit $$(cat $$S/osc-all/sources.commit), $$(cat $$S/osc-all/run.date))"; \
 	noise=""; for c in tt ss; do f=$$S/vco_noise-$$c; test -d $$f -a -f $$f.run || { echo "no $$f: make vco-noise-$$c"; exit 1; }; \
 	  noise="$$noise --noise $$f --noise-run 'vco_noise $$c ($$(cat $$f.run))'"; done; \
 	f=$$S/vco_noise-ff; if [ -d $$f -a -f $$f.run ]; then noise="$$noise --noise $$f --noise-run 'vco_noise ff ($$(cat $$f.run))'"; fi; \

@@ -1,96 +1,101 @@
-# vco: the candidate tuned through a resistor (review G1)
+# vco: the ring tuned through a voltage-controlled resistor (review G1)
 
-A candidate for the oscillator that the specification's block list names: a three-stage
-differential ring tuned through a voltage-controlled resistor. It is **not in the loop**: KVCO feeds
-the filter, the Ip DAC, the lock codes and every loop bench, which a later step reruns. The product's
-oscillator stays spice/vco.sp (a mirror-fed, current-starved ring); the candidate is
-benches/sizing/vco_vcr.sp, subcircuit `vco_vcr` with the same ports and pin order (signoff puts
-spice/vco.sp in place of a deck's own subcircuit named `vco`, hence the name: rename it to drop it in).
+The product oscillator, spice/vco.sp (subcircuit `vco`): the three-stage differential ring that the
+specification's block list names, tuned through a voltage-controlled resistor. It replaces the
+mirror-fed, current-starved ring of the second cut (review G1), whose notes stay in doc/failures
+(vco-mirror-tuning-noise.md and the earlier ones). Ports and pin order are those of the second cut;
+KVCO is positive (VC up raises f), so the pumps' UP and DN keep their sense. VC drives gates only.
 
 ## What it is
 
-- The ring of spice/vco.sp (three inverters a side, cross-coupled latches, 400 slvt fins, 2L), its
-  bands (5 bits of switched capacitors), fixed loads, start-up kick (no start-up resistor) and
-  AC-coupled output inverters, with its PMOS sources at VDD and its NMOS sources at VS, its low rail.
-- Between VS and VSS, the resistor: three parallel segments (weights 1, 1, 2.5: the coarse code K1
-  K0 adds segments 1 and 2 for 1, 2, 3.5, 4.5 units). A segment is a VC-gated device Ntv (slvt, 80
-  nm) over its source degeneration Ntd (lvt, 80 nm, gate at VDD or at the segment's K), in parallel
-  with a fixed device Ntf (lvt, 80 nm, gate at VDD or K). All the ring's current flows through these
-  devices: there is no mirror and no current gain between VC and the ring. VC drives gates only.
-- KVCO is positive (VC up raises f), as in spice/vco.sp: the pumps' UP and DN keep their sense.
-- The device reasons stand beside the devices in the file.
-
-Where the devices sit: Ntd and Ntf are in triode (gate at VDD, drain-source below VS's 0.36 V). Ntv is
-near the edge of saturation at mid VC (VS at 0.28..0.36 V at the 4 GHz points, vco_noise_vcr's
-v_hold) and in triode above it: a voltage-controlled conductance without current gain, not an ideal
-triode resistor over the whole usable VC.
+- The ring: three inverters a side, cross-coupled latches (400 slvt fins a device, 2L, latches at
+  0.4), its PMOS sources at VDD and its NMOS sources at VS, its low rail. The ring swings VS..VDD; the
+  AC-coupled, self-biased output inverters restore the swing to the rails. No start-up resistor
+  (F13): a supply ramp kicks one side through Ckp.
+- The resistor, from VS to VSS, carries all of the ring's current: there is no mirror and no current
+  gain between VC and the ring. Three segments in parallel: the base (always on) and two coarse
+  segments switched by K0 and K1. Each is a VC-gated device Ntv (slvt, 40 nm) over its source
+  degeneration Ntd (lvt, 80 nm, gate at VDD or at the segment's K: triode when on), beside a fixed
+  kit resistor Rf (with its switch Nsf for the coarse segments).
+- The fixed parts are kit resistors: their spread is the corner's rscale (0.8 at ff, 1.2 at ss) and
+  they have no temperature coefficient and no flicker, where the candidate's fixed FinFETs spread
+  2.1:1 in switch resistance. So the coarse codes track the corner less, the top at ff -40 C is lower
+  (12.4 GHz at code 3, band 31, VC = vdd - 0.2 V, against the candidate's stop above 15 GHz in code
+  2), and ss keeps its range (5.86 GHz at ss 125 C against the plan's 5.5).
+- Weights: base 1 (Rf0 600 ohm, Ntv 100 fins), K0 0.5 (840 ohm, 50 fins), K1 1.2 (350 ohm, 120
+  fins). Rf0 at 600 ohm puts band 0 at VC = 0.2 V under the plan's 2.27 GHz at ff 125 C, where the
+  resistor does not slow with temperature and the VC device conducts most (420 ohm gave 2.55 GHz).
+- Bands: 5 bits of binary capacitors (unit 25 fF) to plates switched to VDD, fixed load 70 fF a node.
+- VS has 2.4 pF to VSS: the resistor sees the ring's mean current.
+- VC's load at the 4 GHz point at tt: 10.6 fF (code 3, every tuning gate on; bench vco_noise's
+  vc_load_ff, VS held, ac at 1 MHz).
 
 ## How it was measured
 
-- Bench osc_vcr (benches/osc_vcr.sp): the osc bench's deck, schedule and figures (benches/osc.inc,
-  with its two vco lines pointed at the candidate by the Makefile's rule benches/osc_vcr.inc) with the
-  same loads (buffer and spine, the divider at modulus 16). `make osc-vcr-tt`, `osc-vcr-ss`,
-  `osc-vcr-ff` (three temperatures, two runs at a time), `make osc-vcr-all`.
-- Bench vco_noise_vcr (benches/vco_noise_vcr.sp, the method in benches/vco_noise.inc): at osc_vcr's
-  4 GHz point, f and KVCO from three short transients, then .noise of the tuning path's devices (Ntv,
-  Ntd, Ntf, Ntp) with VS held at its mean, referred to VC, and the post script
-  benches/vco_noise_jitter.py (tested in tests/model/test_vco_noise.py): L(1 MHz) and the jitter
-  10 kHz..125 MHz through the locked loop's high-pass, |1 - H|^2 ~ f^2 / (f^2 + fc^2), at crossovers
-  of 1.5 and 2.5 MHz (doc/results.md's bw_lock figures span 1.77..2.48 MHz). `make vco-noise-vcr-tt`,
-  `vco-noise-vcr-ss` (osc_vcr, then the noise bench at its point). Flicker figures use BSIM-CMG's
-  defaults: the kit's cards set no flicker parameters.
-- The same noise bench on the product ring is bench vco_noise (`make vco-noise-tt`, `vco-noise-ss`);
-  its figures are in doc/failures/vco-mirror-tuning-noise.md.
-- `make vco-vcr-doc` regenerates the tables below from those runs' logs
-  (benches/vco_vcr_table.py).
+- Bench osc (benches/osc.sp, benches/osc.inc): the vco with its real loads (buffer and 20 fF spine,
+  the divider at modulus 16), every run from a supply ramp; rows range_low, range_high, band_overlap at
+  tt, ss, ff, each at -40, 25 and 125 C. `make osc-datasheet` runs the nine and writes
+  doc/vco-datasheet.md (every measured band's KVCO, the 4 GHz bands included). The bench's dwell
+  windows are two periods of this ring's slowest ss dwell of each code, and the start-up dwell is 5.5
+  ns with f_low taken over its last 3.2 ns: this ring's lowest band at ss -40 C runs at 0.66 GHz,
+  where the second cut's ran at 0.82 GHz and the old 1.9 ns window saw no whole period.
+- Bench vco_noise (benches/vco_noise.sp, the method in benches/vco_noise.inc): at osc's 4 GHz point, f
+  and KVCO from three short transients, then .noise of the tuning path's devices and resistors with
+  VS held at its mean, referred to VC; the post script benches/vco_noise_jitter.py (tested in
+  tests/model/test_vco_noise.py) gives L(1 MHz) and the jitter 10 kHz..125 MHz through the locked
+  loop's high-pass at crossovers of 1.5 and 2.5 MHz. `make vco-noise-tt`, `vco-noise-ss`. Flicker
+  figures use BSIM-CMG's defaults: the kit's cards set no flicker parameters (the resistors have none).
+- `make vco-vcr-doc` regenerates the tables below from those runs (benches/vco_vcr_table.py) and
+  plots/vco_tuning_noise.png.
 
 ## Figures
 
 <!-- generated by benches/vco_vcr_table.py (make vco-vcr-doc): begin -->
-Generated by benches/vco_vcr_table.py from signoff sim ... osc_vcr (osc-vcr-all, commit f534401, 2026-12-21); schematic (transistor netlists in
+Generated by benches/vco_vcr_table.py from signoff sim signoff/alpcap.toml osc --corner tt,ss,ff --at temp=-40,25,125 (commit 99ac52c, 2026-12-21); schematic (transistor netlists in
 ngspice), not typed.
 
 | figure | unit | target | tt -40 C | tt 25 C | tt 125 C | ss -40 C | ss 25 C | ss 125 C | ff -40 C | ff 25 C | ff 125 C | met |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lowest band at VC = 0.2 V (range_low) | GHz | <= 2.27 (2.5 less 10 %) | 1.295 | 1.307 | 1.371 | 0.812 | 0.819 | 0.869 | stopped | 2.079 | 2.144 | where measured |
-| highest band at VC = vdd - 0.2 V (range_high) | GHz | >= 5.5 (5.0 and 10 %) | 13.029 | 11.673 | 10.367 | 9.410 | 8.470 | 7.631 | stopped | 15.323 | 13.477 | where measured |
-| least overlap of adjacent bands (band_overlap) | % | >= 3 | 45.4 | 39.8 | 31.5 | 47.0 | 40.7 | 31.6 | stopped | 37.8 | 29.9 | where measured |
-| least overlap of adjacent coarse codes | % |  | 159 | 148 | 130 | 179 | 169 | 150 | stopped | 121 | 105 |  |
-| least band span, bands in use | % | >= 24 | 46.9 | 41.8 | 34.7 | 47.5 | 43.2 | 35.9 | stopped | 47.5 | 39.4 | where measured |
-| least side from f(vdd/2), bands in use | % | >= 10 (R2) | 22.9 | 20.1 | 15.6 | 21.8 | 20.5 | 17.6 | stopped | 23.5 | 18.9 | where measured |
-| KVCO spread over a band's halves, bands in use (+-) | % | <= 15 | 9.7 | 5.2 | 9.8 | 14.8 | 9.4 | 4.1 | stopped | 3.3 | 4.2 | where measured |
-| KVCO spread over the 4 GHz band's four quarters (+-) | % | <= 15 | 25.3 | 18.0 | 11.5 | 29.2 | 18.2 | 13.9 | stopped | 15.1 | 13.3 | **no** |
-| coarse code at 4 GHz |  |  | 1 | 1 | 1 | 2 | 3 | 3 | stopped | 0 | 0 |  |
-| band at 4 GHz |  |  | 14 | 16 | 17 | 17 | 14 | 15 | stopped | 17 | 18 |  |
-| VC at 4 GHz | V |  | 0.354 | 0.352 | 0.357 | 0.333 | 0.325 | 0.328 | stopped | 0.375 | 0.370 |  |
-| KVCO at 4 GHz | GHz/V |  | 8.51 | 7.32 | 5.62 | 9.22 | 7.32 | 5.99 | stopped | 6.70 | 5.30 |  |
-| KVCO least over that band's usable VC | GHz/V |  | 5.07 | 5.09 | 4.48 | 5.06 | 5.34 | 4.53 | stopped | 4.94 | 4.17 |  |
-| KVCO greatest over that band's usable VC | GHz/V |  | 8.51 | 7.32 | 5.64 | 9.22 | 7.72 | 5.99 | stopped | 6.70 | 5.45 |  |
-| vco power at 4 GHz | mW | <= 3.5 at tt | 1.93 | 1.81 | 1.76 | 2.05 | 2.37 | 2.33 | stopped | 1.44 | 1.37 |  |
-| start-up from a supply ramp, later of VC = 0.2 V and vdd - 0.2 V | ns | starts | 2.15 | 2.13 | 2.78 | 3.37 | 3.31 | 4.27 | stopped | 1.38 | 1.82 | where measured |
-| OUTP swing after start-up | % vdd |  | 95 | 93 | 84 | 95 | 92 | 84 | stopped | 92 | 83 |  |
-| OUTP swing at 4 GHz | % vdd |  | 96 | 94 | 91 | 95 | 95 | 93 | stopped | 94 | 86 |  |
-| OUTP duty cycle at 4 GHz | % |  | 49.9 | 49.8 | 49.4 | 50.8 | 50.5 | 50.5 | stopped | 48.7 | 48.8 |  |
-| OUTN fall after OUTP rise (antiphase) | ps |  | -0.4 | -0.6 | -1.6 | 1.6 | 1.3 | 1.1 | stopped | -3.1 | -3.1 |  |
-| CLKOUT swing at the fastest dwell up to 6 GHz | % vdd |  | 104 | 103 | 102 | 103 | 103 | 102 | stopped | 102 | 103 |  |
-| highest f(k, band 16, vdd/2): the divider counts there in the search | GHz |  | 6.99 | 6.50 | 6.06 | 4.58 | 4.28 | 4.11 | stopped | 9.45 | 8.64 |  |
+| lowest band at VC = 0.2 V (range_low) | GHz | <= 2.27 (2.5 less 10 %) | 0.993 | 1.109 | 1.282 | 0.661 | 0.736 | 0.856 | 1.550 | 1.724 | 1.965 | yes |
+| highest band at VC = vdd - 0.2 V (range_high) | GHz | >= 5.5 (5.0 and 10 %) | 9.162 | 8.558 | 7.996 | 6.512 | 6.151 | 5.867 | 12.456 | 11.514 | 10.561 | yes |
+| least overlap of adjacent bands (band_overlap) | % | >= 3 | 60.5 | 46.2 | 31.7 | 53.5 | 41.3 | 28.4 | 61.8 | 47.5 | 33.0 | yes |
+| least overlap of adjacent coarse codes | % |  | 253 | 220 | 184 | 273 | 242 | 208 | 217 | 186 | 152 |  |
+| least band span, bands in use | % | >= 24 | 56.2 | 45.2 | 33.4 | 48.5 | 39.5 | 29.3 | 57.6 | 47.5 | 36.1 | yes |
+| least side from f(vdd/2), bands in use | % | >= 10 (R2) | 25.1 | 21.3 | 16.5 | 21.0 | 17.9 | 14.4 | 27.3 | 23.2 | 17.9 | yes |
+| KVCO spread over a band's halves, bands in use (+-) | % | <= 15 | 11.4 | 7.4 | 3.0 | 17.2 | 10.5 | 3.4 | 8.4 | 6.7 | 3.5 | **no** |
+| KVCO spread over the 4 GHz band's four quarters (+-) | % | <= 15 | 26.0 | 18.0 | 10.2 | 33.1 | 21.1 | 10.5 | 22.0 | 15.8 | 9.7 | **no** |
+| coarse code at 4 GHz |  |  | 3 | 3 | 3 | 3 | 3 | 3 | 1 | 1 | 1 |  |
+| band at 4 GHz |  |  | 14 | 15 | 14 | 26 | 26 | 26 | 13 | 13 | 12 |  |
+| VC at 4 GHz | V |  | 0.357 | 0.344 | 0.354 | 0.335 | 0.333 | 0.315 | 0.370 | 0.364 | 0.363 |  |
+| KVCO at 4 GHz | GHz/V |  | 8.72 | 6.75 | 5.03 | 9.27 | 7.17 | 5.14 | 8.42 | 6.61 | 4.90 |  |
+| KVCO least over that band's usable VC | GHz/V |  | 5.12 | 4.91 | 4.12 | 4.66 | 4.67 | 4.24 | 5.38 | 4.89 | 4.04 |  |
+| KVCO greatest over that band's usable VC | GHz/V |  | 8.72 | 7.07 | 5.06 | 9.27 | 7.17 | 5.24 | 8.42 | 6.72 | 4.90 |  |
+| vco power at 4 GHz | mW | <= 3.5 at tt | 2.09 | 2.02 | 2.15 | 1.37 | 1.39 | 1.41 | 1.79 | 1.77 | 1.83 |  |
+| start-up from a supply ramp, later of VC = 0.2 V and vdd - 0.2 V | ns | starts | 2.17 | 1.96 | 2.51 | 2.04 | 2.03 | 3.70 | 1.44 | 1.32 | 1.69 | yes |
+| OUTP swing after start-up | % vdd |  | 94 | 91 | 83 | 94 | 92 | 85 | 93 | 90 | 81 |  |
+| OUTP swing at 4 GHz | % vdd |  | 96 | 95 | 93 | 95 | 94 | 92 | 96 | 95 | 91 |  |
+| OUTP duty cycle at 4 GHz | % |  | 50.1 | 50.0 | 49.9 | 50.8 | 50.5 | 49.9 | 49.4 | 49.5 | 49.4 |  |
+| OUTN fall after OUTP rise (antiphase) | ps |  | 0.1 | -0.1 | 0.6 | 2.0 | 1.3 | -0.3 | -1.2 | -1.2 | -1.4 |  |
+| CLKOUT swing at the fastest dwell up to 6 GHz | % vdd |  | 104 | 104 | 103 | 104 | 103 | 103 | 105 | 104 | 103 |  |
+| highest f(k, band 16, vdd/2): the divider counts there in the search | GHz |  | 4.18 | 4.16 | 4.19 | 2.73 | 2.76 | 2.86 | 6.32 | 6.17 | 6.07 |  |
 
-Tuning-path noise (bench vco_noise_vcr at osc_vcr's 4 GHz point), generated by
-benches/vco_vcr_table.py from vco_noise_vcr tt (commit f534401, 2026-12-21); vco_noise_vcr ss (commit f534401, 2026-12-21); vco_noise_vcr ttm40 (commit 73deeb6, 2026-12-21); vco_noise_vcr ssm40 (commit 73deeb6, 2026-12-21); schematic:
+Tuning-path noise (bench vco_noise at osc's 4 GHz point), generated by
+benches/vco_vcr_table.py from vco_noise tt (commit 99ac52c, 2026-12-21); vco_noise ss (commit 99ac52c, 2026-12-21); schematic:
 
-| figure | unit | tt_b_16.0_k_1.0_temp_25.0_vc_0.352388 | ss_b_15.0_k_3.0_temp_125.0_vc_0.328322 | tt_b_14.0_k_1.0_temp_-40.0_vc_0.35443 | ss_b_17.0_k_2.0_temp_-40.0_vc_0.332675 |
-|---|---|---|---|---|---|
-| f at the point | GHz | 4.005 | 4.003 | 4.000 | 4.005 |
-| KVCO at the point (+-10 mV) | GHz/V | 7.39 | 6.23 | 8.61 | 9.14 |
-| vco power there | mW | 1.81 | 2.33 | 1.93 | 2.05 |
-| VC-referred density, white floor (10..125 MHz) | nV/sqrt(Hz) | 2.03 | 2.06 | 1.65 | 1.47 |
-| VC-referred density at 1 MHz (flicker: BSIM-CMG defaults) | nV/sqrt(Hz) | 3.04 | 2.65 | 2.72 | 2.27 |
-| its flicker part (BSIM-CMG defaults) | nV/sqrt(Hz) | 2.28 | 1.68 | 2.18 | 1.73 |
-| L(1 MHz) of the tuning path | dBc/Hz | -96.0 | -98.6 | -95.6 | -96.7 |
-| jitter 10 kHz..125 MHz, loop crossover 1.5 MHz (aim <= 1.5) | ps | 1.165 | 0.807 | 1.251 | 1.084 |
-| jitter 10 kHz..125 MHz, loop crossover 2.5 MHz (aim <= 1.5) | ps | 0.782 | 0.559 | 0.828 | 0.724 |
-| the white floor alone, 1.5 MHz | ps | 0.606 | 0.519 | 0.573 | 0.542 |
-| the white floor alone, 2.5 MHz | ps | 0.468 | 0.402 | 0.443 | 0.419 |
+| figure | unit | tt_b_15.0_k_3.0_temp_25.0_vc_0.34369 | ss_b_26.0_k_3.0_temp_125.0_vc_0.315355 |
+|---|---|---|---|
+| f at the point | GHz | 3.998 | 3.988 |
+| KVCO at the point (+-10 mV) | GHz/V | 7.07 | 5.31 |
+| vco power there | mW | 2.02 | 1.41 |
+| VC-referred density, white floor (10..125 MHz) | nV/sqrt(Hz) | 1.65 | 2.56 |
+| VC-referred density at 1 MHz (flicker: BSIM-CMG defaults) | nV/sqrt(Hz) | 1.82 | 2.76 |
+| its flicker part (BSIM-CMG defaults) | nV/sqrt(Hz) | 0.79 | 1.05 |
+| L(1 MHz) of the tuning path | dBc/Hz | -100.8 | -99.7 |
+| jitter 10 kHz..125 MHz, loop crossover 1.5 MHz (aim <= 1.5) | ps | 0.576 | 0.643 |
+| jitter 10 kHz..125 MHz, loop crossover 2.5 MHz (aim <= 1.5) | ps | 0.420 | 0.474 |
+| the white floor alone, 1.5 MHz | ps | 0.471 | 0.551 |
+| the white floor alone, 2.5 MHz | ps | 0.364 | 0.426 |
+| VC's load there (tuning gates, ac at 1 MHz) | fF | 10.6 | 8.7 |
 <!-- generated by benches/vco_vcr_table.py (make vco-vcr-doc): end -->
 
 The targets are architecture.md's vco row and frequency plan: the rows range_low (<= 2.5 GHz) and range_high
@@ -100,33 +105,35 @@ both VC ends, and the tuning path's jitter through the locked loop <= 1.5 ps. Th
 KVCO by the two halves of each band's usable VC (kvco_dev_pct); the 4 GHz band's four quarters
 (kvco_4g_min and kvco_4g_max) are the stricter reading and are given too.
 
-plots/vco_tuning_noise.png: L(f) of the tuning path, the product ring against the candidate at tt
-and ss (benches/plot_vco_noise.py from the vco_noise and vco_noise_vcr runs named in its caption).
+plots/vco_tuning_noise.png: L(f) of the tuning path at tt and ss at osc's 4 GHz points
+(benches/plot_vco_noise.py from the vco_noise runs named in its caption).
 
 ## What is met and what is missed
 
-Met where measured (eight of the nine corner-temperature runs): range_low and range_high with their
-10 % spare, band_overlap, every band's span and sides, KVCO by halves of the band (osc's figure),
-power (1.8 mW at tt 25 C, 2.4 mW at most, ss 25 C), start-up from the ramp at both VC ends, the antiphase
-outputs and the buffer's swing. The tuning path's VC-referred density at 1 MHz is 3.0 and 2.7
-nV/sqrt(Hz) at tt and ss against the product ring's 28.8 and 39.8 (bench vco_noise, same points of
-its own osc run, commit 2e101b9), L(1 MHz) of the path 17 to 21 dB lower, and its jitter through the
-locked loop is within the 1.5 ps aim at tt and ss, at 25 or 125 C and at -40 C, at both crossovers
-(1.25 ps at tt -40 C with a 1.5 MHz crossover is the largest).
+Met at all nine corner-temperature runs (bench osc, commit 99ac52c): range_low and range_high with
+their 10 % spare (worst 1.965 GHz at ff 125 C, 5.867 GHz at ss 125 C), band_overlap (worst 28.4 %),
+every band's span (>= 29.3 %) and sides (>= 14.4 %), power at 4 GHz (2.02 mW at tt 25 C, at most
+2.15 mW), start-up from the ramp at both VC ends (1.3 to 3.7 ns), the antiphase outputs and the
+buffer's swing. The tuning path's jitter through the locked loop is 0.58 ps at tt 25 C and 0.64 ps
+at ss 125 C at a 1.5 MHz crossover (aim 1.5 ps), with VC-referred 1.8 and 2.8 nV/sqrt(Hz) at 1 MHz,
+against the mirror-fed ring's 28.8 and 39.8 (doc/failures/vco-mirror-tuning-noise.md); the kit
+resistors carry no flicker, where the candidate's fixed FinFETs led its flicker. The top at ff -40 C
+is 12.46 GHz (code 3, band 31, VC = vdd - 0.2 V); the highest f the band search meets (band 16 at
+vdd/2) is 6.32 GHz at ff -40 C.
 
 Missed:
-- ff -40 C: the osc run stops ("Timestep too small") in coarse code 2, band 31, where the ring runs
-  above 15 GHz and the osc deck's divider cell stops (doc/failures/vco-vcr-ff-top-bands.md). Its
-  figures are void; range_high and band_overlap are not shown there. The cause is that the codes do
-  not track the corner (ss to ff -40 C: 2.3 to 2.4 times at one code, against the product's 1.4 at
-  code 2): the fix is corner-tracking segments.
-- KVCO over the 4 GHz band's quarters: +-15 % is held at 125 C only; at 25 C it is +-15 to 18 % and at
-  -40 C +-25 to 29 %: the VC device's onset at its threshold (about 0.2 V, higher when cold) makes the
-  lowest quarter of VC the flattest, while by halves the spread is at most 14.8 % (ss -40 C). Two
-  trial cuts (a resistor as the degeneration; the VC device at 20 nm) are in
-  doc/failures/vco-vcr-kvco-cold.md: the second took the worst to +-22 % but the tuning path's jitter
-  to 2.1 ps, and was reverted. Open: a gate offset that tracks the threshold, or a usable VC that
-  starts higher.
-- Integration: the gain at 4 GHz is 5.3 to 9.2 GHz/V over the corners (the product's 4.6 to 7.6), so
-  the filter (Rz for Rz KVCO = 11 kohm GHz/V), the Ip DAC's centre and the lock codes must be redone;
-  VC's gate load is 900 fins of slvt at 80 nm (Ntv0..Ntv2), which adds to Cp; and every loop bench reruns.
+- KVCO within +-15 % over the usable VC of every band in use: by halves of the bands in use it is
+  17.2 % at ss -40 C (11.4 % at tt -40 C, within 15 % elsewhere); over the 4 GHz band's quarters it
+  is +-22 to 33 % at -40 C and +-16 to 21 % at 25 C, +-10 % at 125 C. The lowest quarter of VC is the
+  flattest: the VC device's onset at its threshold (doc/failures/vco-vcr-kvco-cold.md, with the trials:
+  a PMOS from VDD to VS gated by VC took ss -40 C to +-18 % but over-steepened code 0 at ff and its ff
+  -40 C runs stopped). Open.
+- The codes at 4 GHz: code 3 at tt and ss (bands 14 to 26), code 1 at ff; the ss 4 GHz band sits at
+  band 26 of the top code, with 5.87 GHz at the top of the range (plan 5.5).
+
+For the loop (the filter and the Ip DAC are rescaled elsewhere): KVCO at 4 GHz is 6.75 GHz/V at tt 25 C
+by osc's table (7.07 GHz/V in vco_noise at +-10 mV), 4.90 to 9.27 GHz/V over the nine; the candidate's
+was 7.32 (osc_vcr) and 7.39 (vco_noise_vcr), so Rz KVCO = 11 kohm GHz/V asks 1.63 kohm at tt (osc's
+rz_kohm, 1.19 to 2.25 kohm over the nine). VC's load is 10.6 fF at tt (8.7 fF at ss 125 C), beside Cp.
+The loop's benches run the ring at 4 GHz at every corner: bench osc needed a 3 ps largest step at ff
+-40 C (doc/failures/vco-ff-cold-stops.md).
