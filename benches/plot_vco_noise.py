@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Phase noise of the oscillator's tuning path by source (benches vco_noise and vco_noise_vcr):
+"""Phase noise of the oscillator's tuning path by source (bench vco_noise):
 L(f) = 10 log10((KVCO vn(f) / f)^2 / 2) of the VC-referred density that each run wrote
 (vco_noise.txt, vco_noise_op.txt in its run folder), total and flicker part, one curve a run, over
 10 kHz..125 MHz, with the locked loop's high-pass at 1.5 and 2.5 MHz drawn on the total.

@@ -1,5 +1,5 @@
-* Body of the tuning-path noise benches vco_noise (benches/vco_noise.sp, the ring of spice/vco.sp) and
-* vco_noise_vcr (benches/vco_noise_vcr.sp, the candidate of benches/sizing/vco_vcr.sp). The deck that
+* Body of the tuning-path noise bench vco_noise (benches/vco_noise.sp, the ring of spice/vco.sp; the
+* candidate's bench vco_noise_vcr used it too until the candidate became spice/vco.sp). The deck that
 * includes this sets the parameters k, b, vc (the operating point), instantiates the ring as Xvco on
 * these nets with its loads' nets, connects the node that carries the ring's current to Rhold, and
 * sets the control variables hnode (that node, as xvco.NODE), tdevs (the tuning path's devices as

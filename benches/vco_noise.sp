@@ -3,7 +3,7 @@
 * voltage-controlled resistor). Its tuning path is the resistor from the ring's low rail VS to VSS: the
 * VC-gated devices Ntv0..Ntv2, their degeneration Ntd0..Ntd2 (Ntd1, Ntd2 also the segments'
 * switches), the fixed segments' kit resistors Rf0..Rf2 and their switches Nsf1, Nsf2 (all in the
-* ring's current path) and the off segments' pull-ups Ntp1, Ntp2; the held node is VS. k, b, vc: the
+* ring's current path); the held node is VS. k, b, vc: the
 * osc bench's k4g, b4g, vc_4g at the corner (make vco-noise-tt, vco-noise-ss set them with --at). The
 * post script benches/vco_noise_jitter.py prints the density's white floor and its value at 1 MHz
 * (nV/sqrt(Hz)), L(1 MHz) with the KVCO measured here, and the rms jitter 10 kHz..125 MHz through the

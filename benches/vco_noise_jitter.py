@@ -1,4 +1,4 @@
-"""Post script of the benches vco_noise and vco_noise_vcr: the oscillator's tuning-path noise, referred
+"""Post script of the bench vco_noise: the oscillator's tuning-path noise, referred
 to VC, to phase noise and to jitter through the locked loop's high-pass.
 
 The deck (benches/vco_noise.inc) writes two files in its run folder ($SIGNOFF_DIR):

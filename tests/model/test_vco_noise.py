@@ -1,4 +1,4 @@
-"""Tests of benches/vco_noise_jitter.py (the benches vco_noise and vco_noise_vcr: the tuning path's
+"""Tests of benches/vco_noise_jitter.py (the bench vco_noise: the tuning path's
 VC-referred density to L(f) and to jitter through the locked loop's high-pass): densities with known
 answers, tight enough to catch a factor of 2 in density, gain, band or crossover; a picked floor in
 both orders; missing, truncated or garbled input fails.

@@ -20,8 +20,8 @@ KVCO is positive (VC up raises f), so the pumps' UP and DN keep their sense. VC 
 - The fixed parts are kit resistors: their spread is the corner's rscale (0.8 at ff, 1.2 at ss) and
   they have no temperature coefficient and no flicker, where the candidate's fixed FinFETs spread
   2.1:1 in switch resistance. So the coarse codes track the corner less, the top at ff -40 C is lower
-  (12.4 GHz at code 3, band 31, VC = vdd - 0.2 V, against the candidate's stop above 15 GHz in code
-  2), and ss keeps its range (5.86 GHz at ss 125 C against the plan's 5.5).
+  (12.46 GHz at code 3, band 31, VC = vdd - 0.2 V, against the candidate's stop above 15 GHz in code
+  2), and ss keeps its range (5.87 GHz at ss 125 C against the plan's 5.5).
 - Weights: base 1 (Rf0 600 ohm, Ntv 100 fins), K0 0.5 (840 ohm, 50 fins), K1 1.2 (350 ohm, 120
   fins). Rf0 at 600 ohm puts band 0 at VC = 0.2 V under the plan's 2.27 GHz at ff 125 C, where the
   resistor does not slow with temperature and the VC device conducts most (420 ohm gave 2.55 GHz).
