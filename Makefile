@@ -515,7 +515,8 @@ vco-noise-run:
 	signoff sim signoff/alpcap.toml $(NOISE) --corner $(C) --at temp=$(VCO_NOISE_TEMP_$(C)) --at k=$$k --at b=$$b --at vc=$$v --out $(BUILD)/signoff/$(NOISE)-$(C)
 
 # doc/vco-vcr.md's tables from the runs of make osc-datasheet (the nine osc runs, build/signoff/osc-all)
-# and make vco-noise-tt, vco-noise-ss (and vco-noise-ff where it was run); and plots/vco_tuning_noise.png
+# and make vco-noise-tt, vco-noise-ss (and vco-noise-ff, and the -40 C points in build/signoff/
+# vco_noise-ttm40, -ssm40, -ffm40 where they were run with signoff sim); and plots/vco_tuning_noise.png
 # from the noise runs. Each run is named by its commit and date; a missing run is an error.
 .PHONY: vco-vcr-doc
 vco-vcr-doc:
@@ -523,7 +524,8 @@ vco-vcr-doc:
 	run="signoff sim signoff/alpcap.toml osc --corner tt,ss,ff --at temp=-40,25,125 (commit $$(cat $$S/osc-all/sources.commit), $$(cat $$S/osc-all/run.date))"; \
 	noise=""; for c in tt ss; do f=$$S/vco_noise-$$c; test -d $$f -a -f $$f.run || { echo "no $$f: make vco-noise-$$c"; exit 1; }; \
 	  noise="$$noise --noise $$f --noise-run 'vco_noise $$c ($$(cat $$f.run))'"; done; \
-	f=$$S/vco_noise-ff; if [ -d $$f -a -f $$f.run ]; then noise="$$noise --noise $$f --noise-run 'vco_noise ff ($$(cat $$f.run))'"; fi; \
+	for c in ff ttm40 ssm40 ffm40; do f=$$S/vco_noise-$$c; test -d $$f -a -f $$f.run || continue; \
+	  noise="$$noise --noise $$f --noise-run 'vco_noise $$c ($$(cat $$f.run))'"; done; \
 	eval python3 benches/vco_vcr_table.py --osc $$S/osc-all --osc-run "'$$run'" $$noise > $(BUILD)/vco-vcr-tables.md && \
 	python3 benches/vco_vcr_doc.py doc/vco-vcr.md $(BUILD)/vco-vcr-tables.md && \
 	$(PLOT_PY) benches/plot_vco_noise.py plots/vco_tuning_noise.png \
