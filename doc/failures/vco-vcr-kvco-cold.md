@@ -35,8 +35,24 @@ Tried:
   One PMOS serves every coarse code, so its share of the gain is largest in code 0 (ff's 4 GHz
   band), where 32 fins over-steepen the bottom, and smallest in code 3 (ss's); both ff -40 C runs
   with it stopped at node vc. Not kept.
+- The same PMOS into the segment's inner node (d0..d2) instead of VS, one a segment (12, 6, 14
+  fins, source at VDD, K0, K1): ss -40 C 4.48, 8.54, 9.48, 8.58 GHz/V, the bottom flatter still (it
+  lifts Ntv's source where Ntv is turning on). Not kept.
+- One PMOS a segment into VS, sized with the segment (12, 6, 14 fins; the coarse segments' PMOS
+  sourced from K0 and K1, so an off segment's is off), trial copies, bench osc at the 3 ps step,
+  2026-12-21, schematic: tt 25 C (coarse 3, band 15: 32 fins on) 6.46, 7.90, 7.69, 6.46 GHz/V, +-10.0 %
+  (from +-18 %), halves 0.5 %; ff -40 C (coarse 1, band 14: 18 fins on) 7.68, 9.93, 9.25, 7.63 GHz/V,
+  +-13.1 % (from +-22 %), the run through; f_high unchanged (8.55 and 12.45 GHz), f_low 1.01 and 1.34
+  GHz (from 1.11 and 1.55), vco power 2.04 and 1.76 mW; KVCO at 4 GHz 7.69 GHz/V at tt (from 6.75),
+  9.93 at ff -40 C (from 8.42). At ss -40 C its code 3 carries the same 32 fins as the 32-fin single
+  PMOS above (+-18 %). Not put in the product in this pass: ss -40 C still misses, the coarse
+  segments' PMOS draw their current (not measured; largest at VC = 0.2 V) from the code lines K0 and
+  K1, which want a switch a segment (a PMOS from VDD with its gate at the inverted K) instead, the
+  other corners, the noise bench and the loop's rescale to the higher KVCO are not run.
 
-Fix (open): a bottom-of-VC slope that scales with the coarse code (a PMOS a segment into the segment's
-inner node, switched with it), or a gate offset for Ntv that tracks its threshold without noise gain,
+Fix (open): a bottom-of-VC slope that scales with the coarse code: a PMOS a segment into VS, switched
+with its segment from VDD, about 1.25 times the trial's fins for ss -40 C, rerun at every corner with
+bench vco_noise (its flicker and the PMOS's noise join the tuning path); or a gate offset for Ntv that
+tracks its threshold without noise gain,
 or a usable VC that starts higher (then the pumps must hold their legs from there and the filter's
 preset VMID sits inside it); each is to be rerun at every corner with the noise bench.
