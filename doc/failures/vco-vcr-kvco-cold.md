@@ -49,6 +49,12 @@ Tried:
   segments' PMOS draw their current (not measured; largest at VC = 0.2 V) from the code lines K0 and
   K1, which want a switch a segment (a PMOS from VDD with its gate at the inverted K) instead, the
   other corners, the noise bench and the loop's rescale to the higher KVCO are not run.
+- The same with each coarse segment's PMOS switched from VDD (a PMOS switch gated by the inverted K,
+  6 and 12 fins, an inverter a bit) and 1.25 times the fins (15, 8, 18), trial copies, bench osc,
+  2026-12-21, schematic: ss -40 C (coarse 3, band 26) 6.60, 9.47, 9.81, 8.62 GHz/V, +-19.6 %; ss 125 C
+  5.24, 6.01, 5.84, 5.24 GHz/V, +-6.8 % (from +-10.5 %); f_high 6.51 and 5.85 GHz (unchanged), f_low
+  0.585 and 0.793 GHz. The switches drop part of the PMOS's drive: cold ss wants more bottom slope
+  than a PMOS of this reach gives without over-steepening ff (above).
 
 Fix (open): a bottom-of-VC slope that scales with the coarse code: a PMOS a segment into VS, switched
 with its segment from VDD, about 1.25 times the trial's fins for ss -40 C, rerun at every corner with
