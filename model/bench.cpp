@@ -18,6 +18,28 @@ namespace pllsim {
 static constexpr int kCntWin = 2048;          // REF cycles a count: 8.2 us; 0.05 % of a count at M = 16
 static constexpr double kGainHz = 13.75e6;    // Ip Rz KVCO / N of the plan: 20 uA x 11 kohm GHz/V / 16
 
+// Pump 3's retrim in lock (rtl/retrim.sv): a probe of K fine steps reaches the narrow window's edge
+// W_N when the pulsed difference is D = K LSB T / W_N; K for D = 0.07 and 0.13 of Ip at the Ip code
+// in use. The bias's fine LSB follows the Ip code (Ip / 65536), so on silicon one pair of K holds at
+// every code; pllsim's fine step is a fixed current, so the benches size K for the code on the pins
+// (follow_ip), as the register block would be written after the gain trim. A shut narrow window
+// gives no probe: the retrim is switched off.
+void retrim_probe(const Params& p, int ip_code, LogicIn& in) {
+  const double lsb = std::fabs(p.pump.fine_current(257) - p.pump.fine_current(256));
+  const double ipc = p.pump.up1s.at(p.filt.vmid) * p.pump.ip(ip_code);
+  const double wn = p.win_narrow[0], T = 1.0 / p.fref;
+  if (wn > 0 && lsb > 0 && ipc > 0) {
+    in.retrim_klo = std::clamp(int(std::lround(wn * 0.07 * ipc / (T * lsb))), 1, 255);
+    in.retrim_khi = std::clamp(int(std::lround(wn * 0.13 * ipc / (T * lsb))), 1, 255);
+  } else {
+    in.retrim_off = true;
+  }
+}
+
+void follow_ip(Engine& e, const Params& p) {
+  if (!e.in.retrim_off) retrim_probe(p, e.out().ip, e.in);
+}
+
 LogicIn bench_inputs(const Params& p, int nint, uint32_t nfrac) {
   LogicIn in;
   in.nint = nint;
@@ -30,18 +52,7 @@ LogicIn bench_inputs(const Params& p, int nint, uint32_t nfrac) {
   in.cnt_win = kCntWin;
   // the count difference at M = N over CNT_WIN cycles that the gain trim aims for (R6)
   in.gain_target = int(std::lround(kGainHz * kCntWin / p.fref));
-  // pump 3's retrim in lock (rtl/retrim.sv): a probe of K fine steps reaches the narrow window's
-  // edge W_N when the pulsed difference is D = K LSB T / W_N; K for D = 0.07 and 0.13 of Ip (code
-  // 16). A shut narrow window gives no probe: the retrim is switched off.
-  const double lsb = std::fabs(p.pump.fine_current(257) - p.pump.fine_current(256));
-  const double ip16 = p.pump.up1s.at(p.filt.vmid) * p.pump.ip(16);
-  const double wn = p.win_narrow[0], T = 1.0 / p.fref;
-  if (wn > 0 && lsb > 0 && ip16 > 0) {
-    in.retrim_klo = std::clamp(int(std::lround(wn * 0.07 * ip16 / (T * lsb))), 1, 255);
-    in.retrim_khi = std::clamp(int(std::lround(wn * 0.13 * ip16 / (T * lsb))), 1, 255);
-  } else {
-    in.retrim_off = true;
-  }
+  retrim_probe(p, 16, in);  // the reset code; the benches re-size it for the code in use (follow_ip)
   return in;
 }
 
@@ -72,7 +83,7 @@ Loop linear_loop(const Params& p, const LogicOut& o, double vc, double vz, doubl
 static constexpr double kMaxBringUp = 1.2e-3;  // s: calibration with 2048-cycle counts takes ~0.5 ms
 static constexpr double kHeld = 2e-6;          // s: LOCK held this long ends a bring-up
 
-BringUp bring_up(Engine& e, double period) {
+BringUp bring_up(Engine& e, double period, const Params* follow) {
   BringUp b;
   e.in.rst_n = false;
   e.in.start = false;
@@ -83,6 +94,7 @@ BringUp bring_up(Engine& e, double period) {
   double t_lock_rise = -1;
   while (e.now() < b.t_start + kMaxBringUp) {
     e.run_until(e.now() + 250 * period);
+    if (follow) follow_ip(e, *follow);
     const auto& o = e.out();
     if (o.cal_fail) { b.cal_fail = true; break; }
     if (o.lock) {
@@ -117,6 +129,25 @@ void write_wave(const std::string& dir, const std::string& name, const std::vect
                   r.phase_err * 1e12);
     f << line;
   }
+}
+
+// Review G6: every divider count of a run loads an M within 7 .. 24 (Engine::m_outside). Prints each
+// run that loaded one outside, with the count, the first M and its time, and adds the count to
+// m_outside_total; the benches fail on a total above zero (no figures for the rows).
+static long m_outside_total = 0;
+static bool m_outside_report(const Engine& e, const std::string& run) {
+  if (e.m_outside() == 0) return true;
+  std::printf("%s: %ld divider counts loaded M outside %d..%d (the first M %d at %.3f us): the divider "
+              "can't divide by it\n",
+              run.c_str(), e.m_outside(), Engine::kMMin, Engine::kMMax, e.m_outside_first(), e.m_outside_first_t() * 1e6);
+  m_outside_total += e.m_outside();
+  return false;
+}
+// The closing line of a bench's G6 check: the total over its runs; false (the bench exits 1) above 0.
+static bool m_outside_ok(const std::string& bench) {
+  std::printf("%s: divider counts with M outside %d..%d over every run: %ld%s\n", bench.c_str(), Engine::kMMin,
+              Engine::kMMax, m_outside_total, m_outside_total ? " (the bench fails)" : "");
+  return m_outside_total == 0;
 }
 
 namespace {
@@ -274,7 +305,7 @@ ChainResult run_chain(const Params& p, const Chain& c, const BenchOpts& o, bool 
     e.in.tz_set = 0x40;
     e.in.fine_set = 256;
   }
-  cr.b = bring_up(e, T);
+  cr.b = bring_up(e, T, &p);
   // the calibration as the logic ran it, for the first chain (the bench's log shows each count's codes)
   if (cr.b.locked && !manual && c.steps.front().name == "16_to_17.6") print_cal_trace(c.steps.front().name, e.rec);
   if (!cr.b.locked) {
@@ -282,6 +313,7 @@ ChainResult run_chain(const Params& p, const Chain& c, const BenchOpts& o, bool 
                            : "no lock within the bring-up's time";
     print_cal_trace(std::string(manual ? "manual_" : "") + c.steps.front().name, e.rec);
     write_wave(o.wave_dir, tag, e.rec, 0);
+    m_outside_report(e, tag);
     return cr;
   }
   const double t_first = e.now();
@@ -303,7 +335,11 @@ ChainResult run_chain(const Params& p, const Chain& c, const BenchOpts& o, bool 
     e.in.chg = true;
     e.run_until(t_step + T);
     e.in.chg = false;
-    e.run_until(t_step + kStepRun);
+    // in 1 us pieces, the retrim's probes sized for the Ip code on the pins after each (follow_ip)
+    while (e.now() < t_step + kStepRun - 1e-12) {
+      e.run_until(std::min(e.now() + 1e-6, t_step + kStepRun));
+      follow_ip(e, p);
+    }
     const double target = b.n() * p.fref;
     // the codes and operating point at the step's end; ACQ's first fall and LOCK's first rise after
     // the step, and the residue the integral path still holds at that fall (review R7)
@@ -352,6 +388,7 @@ ChainResult run_chain(const Params& p, const Chain& c, const BenchOpts& o, bool 
     cr.steps.push_back(r);
   }
   write_wave(o.wave_dir, tag, e.rec, t_first - 2e-6);
+  m_outside_report(e, tag);
   return cr;
 }
 
@@ -486,11 +523,12 @@ static bool offset_case(const Params& p, double n0, double n1, double e_target, 
   const NValue a = n_of(n0), b = n_of(n1);
   e.in = bench_inputs(p, a.nint, a.nfrac);
   e.in.span = measured_span(p);
-  const auto bu = bring_up(e, T);
+  const auto bu = bring_up(e, T, &p);
   char name[64];
   std::snprintf(name, sizeof name, "offset_%g_to_%g_%+.0fps", n0, n1, e_target * 1e12);
   if (!bu.locked) {
     std::printf("%s: NO LOCK at the start (%s)\n", name, bu.cal_fail ? "CAL_FAIL" : "no lock");
+    m_outside_report(e, name);
     return false;
   }
   const Loop acq = linear_loop(p, bu.codes, bu.vc, bu.vz, n0, true, +1);
@@ -505,6 +543,7 @@ static bool offset_case(const Params& p, double n0, double n1, double e_target, 
   e.in.chg = false;
   e.run_until(t_step + 10e-6);
   write_wave(o.wave_dir, name, e.rec, t_step - 1e-6);
+  m_outside_report(e, name);
   bool lock = false, acq_off = false;
   double pe = 0;
   int n = 0;
@@ -543,6 +582,7 @@ int model_bench(const Params& p, const BenchOpts& o) {
     bool held_off = true;
     for (const auto& c : std::vector<std::pair<double, double>>{{11.4, 10.26}, {18.1, 19.91}})
       for (double e : {300e-12, -300e-12}) held_off = offset_case(p, c.first, c.second, e, o) && held_off;
+    if (!m_outside_ok("model bench")) return 1;
     if (!held_off) {
       std::printf("offset cases: LOCK rose or ACQ fell on a static error of 300 ps: the rows get no lock time\n");
       return 1;
@@ -583,7 +623,7 @@ int model_bench(const Params& p, const BenchOpts& o) {
       print_loop("bw_acq", "acq", sd, linear_loop(p, c, vc, vc, n, true, side), "_preset");
     }
   }
-  return 0;
+  return m_outside_ok("model bench") ? 0 : 1;
 }
 
 }  // namespace pllsim
@@ -610,7 +650,8 @@ int agree_codes(const Params& p) {
     auto logic = make_verilated_logic();
     Engine e(p, *logic);
     e.in = bench_inputs(p, 16, 0);
-    const auto b = bring_up(e, T);
+    const auto b = bring_up(e, T, &p);
+    if (!m_outside_report(e, "agree_codes")) return 1;
     if (b.locked) {
       c = b.codes;
       vc0 = b.vc;
@@ -653,7 +694,7 @@ int lock_codes(const Params& p) {
   auto logic = make_verilated_logic();
   Engine e(p, *logic);
   e.in = bench_inputs(p, 16, 0);
-  const auto b = bring_up(e, T);
+  const auto b = bring_up(e, T, &p);
   if (!b.locked) {
     std::printf("lock_codes: the searched lock failed (%s)\n", b.cal_fail ? "CAL_FAIL" : "no lock");
     print_cal_trace("lock_codes", e.rec);
@@ -672,6 +713,7 @@ int lock_codes(const Params& p) {
   int fine_med = e.out().fine;
   while (e.now() < t_lock + kMaxSettle && !settled) {
     e.run_until(e.now() + 512 * T);
+    follow_ip(e, p);
     const auto o = e.out();
     fines.push_back(o.fine);
     trims.push_back({o.ts, o.tz});
@@ -686,6 +728,7 @@ int lock_codes(const Params& p) {
   }
   if (!settled && !fines.empty())
     fine_med = median(std::vector<int>(fines.end() - std::min<std::size_t>(kSettledBlocks, fines.size()), fines.end()));
+  if (!m_outside_report(e, "lock_codes")) return 1;
   const int quiet = settled ? kSettledBlocks : 0;
   const auto o = e.out();
   // the whole run, one line a REF cycle, where PLLSIM_WAVE names a folder (never committed)
@@ -734,6 +777,8 @@ static std::vector<Record> agree_once(const Params& p, const AgreeStart& a, bool
   }
   e.start_state(a.vc, a.vz, a.pe0);
   e.run_until(a.t_end);
+  if (!m_outside_report(e, with_step ? "agree_run" : "agree_run without the step"))
+    throw std::runtime_error("agree-run: a divider count loaded M outside 7..24");
   return e.rec;
 }
 

@@ -27,8 +27,12 @@ struct BringUp {
   LogicOut codes;
   double vc = 0, vz = 0;           // V: the operating point at the end (64-cycle mean)
 };
-// Reset (8 cycles), START, then run until LOCK has held 2 us, CAL_FAIL, or 600 us.
-BringUp bring_up(Engine& e, double period);
+// Reset (8 cycles), START, then run until LOCK has held 2 us, CAL_FAIL, or 600 us. With follow,
+// the retrim's probe sizes follow the Ip code on the pins every 250 cycles (follow_ip).
+BringUp bring_up(Engine& e, double period, const Params* follow = nullptr);
+// The retrim's probe sizes (LogicIn retrim_klo, retrim_khi) for an Ip code, and for the code on the pins.
+void retrim_probe(const Params& p, int ip_code, LogicIn& in);
+void follow_ip(Engine& e, const Params& p);
 void write_wave(const std::string& dir, const std::string& name, const std::vector<Record>& rec, double t_from);
 
 int model_bench(const Params& p, const BenchOpts& o);

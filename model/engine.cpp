@@ -53,7 +53,7 @@ void Engine::start_state(double vc, double vz, double pe0) {
   lo_ = read_logic();
   build_curve();
   const double f = fosc(vc);
-  const int m = std::max(1, lo_.m);
+  const int m = load_m(lo_.m);
   const double tc = pe0 - p_.t_div;  // when the divider's count for REF's edge 0 ends
   osc_total_ = 0;
   if (tc >= 0) {
@@ -151,12 +151,20 @@ bool Engine::advance(double t_target) {
     osc_total_ = next_div_at_;
     t_ += tau;
     // the modulus register takes the logic's M for the next count; DIV reaches the PFD t_div later
-    next_div_at_ += std::max(1, lo_.m);
+    next_div_at_ += load_m(lo_.m);
     if (log_div) div_log.push_back({t_, lo_.m});
     div_pending_.push_back(t_ + p_.t_div);
     return true;
   }
   return false;
+}
+
+int Engine::load_m(int m) {
+  if (m < kMMin || m > kMMax) {
+    if (m_bad_ == 0) { m_bad_first_ = m; m_bad_t_ = t_; }
+    ++m_bad_;
+  }
+  return std::max(1, m);
 }
 
 void Engine::pulse_residual() {

@@ -69,6 +69,14 @@ class Engine {
   void start_state(double vc, double vz, double pe0);
   bool log_div = false;                      // keep each divider count's time and modulus
   std::vector<std::pair<double, int>> div_log;
+  // The transistor divider divides by 7 .. 24 only (spice/div.sp's 2/3 chain with its range
+  // extension). A modulus outside that range loaded at a divider count is counted here (review G6:
+  // no plant hides an invalid M); this model then divides by max(1, M) so that the run can go on,
+  // and every bench that runs an Engine fails on a count above zero (m_outside_report).
+  static constexpr int kMMin = 7, kMMax = 24;
+  long m_outside() const { return m_bad_; }
+  int m_outside_first() const { return m_bad_first_; }     // the first such M
+  double m_outside_first_t() const { return m_bad_t_; }    // s: when it was loaded
 
  private:
   struct Currents { double ivc, ivz; bool active; };
@@ -107,6 +115,10 @@ class Engine {
   double osc_total_ = 0, next_div_at_ = 16, osc_at_ref_ = 0;
   std::deque<double> div_pending_;
   long ndiv_ = 0;
+  long m_bad_ = 0;         // divider counts loaded with M outside kMMin .. kMMax
+  int m_bad_first_ = 0;
+  double m_bad_t_ = 0;
+  int load_m(int m);       // counts an M outside the range, returns max(1, M)
   // residual charge a cycle at zero phase error, by mode (0 lock, 1 acquisition)
   double q_res_vc_[2] = {0, 0}, q_res_vz_[2] = {0, 0};
   // the current band's f(VC) on a 1 mV grid

@@ -69,12 +69,7 @@ struct Rig {
     // follows the Ip code (Ip / 65536) and they hold at every code. pllsim's fine step is a fixed
     // current, so on a loop whose gain trim picks another Ip code the same probes are set here for
     // the code that loop's rules give (expected_codes), as the register block would on silicon.
-    const double lsb = std::fabs(p.pump.fine_current(257) - p.pump.fine_current(256));
-    const double ipx = p.pump.up1s.at(p.filt.vmid) * p.pump.ip(expected_codes(p, ni + nf / 262144.0).ip);
-    if (!e->in.retrim_off && lsb > 0) {
-      e->in.retrim_klo = std::clamp(int(std::lround(p.win_narrow[0] * 0.07 * ipx / (T * lsb))), 1, 255);
-      e->in.retrim_khi = std::clamp(int(std::lround(p.win_narrow[0] * 0.13 * ipx / (T * lsb))), 1, 255);
-    }
+    if (!e->in.retrim_off) retrim_probe(p, expected_codes(p, ni + nf / 262144.0).ip, e->in);
     e->log_div = true;
   }
   void set_n(double n) {
@@ -270,9 +265,11 @@ void check_m(Tally& t, const Engine& e) {
     lo = std::min(lo, d.second);
     hi = std::max(hi, d.second);
   }
-  t.check(bad == 0 && !e.div_log.empty(),
+  // the engine's own count (Engine::m_outside) must say the same as the log
+  t.check(bad == 0 && e.m_outside() == 0 && !e.div_log.empty(),
           fmt("M within 7..24 at every divider count: %.0f of %.0f outside (range %.0f..", bad, double(e.div_log.size()), lo) +
-              fmt("%.0f", hi) + (bad ? fmt("; the first at %.3f us)", t_bad * 1e6) : std::string(")")));
+              fmt("%.0f", hi) + (bad ? fmt("; the first at %.3f us", t_bad * 1e6) : std::string("")) +
+              fmt("; the engine counted %.0f)", double(e.m_outside())));
 }
 
 }  // namespace

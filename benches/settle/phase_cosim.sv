@@ -20,6 +20,11 @@
 // predicts each DIV edge's offset from the MASH's moduli, would read as a wrong offset every cycle).
 // d_cosim's delay stands for the transistor divider's delay from its clock to DIVOUT at the corner
 // (measured by the bench's oscillator deck).
+// Review G6: the transistor divider divides by 7 .. 24 only. An M outside that range at a DIV rise
+// is counted (m_bad) and each such load prints a line that begins "Error:", which fails the deck
+// (benches/model/measure.py's Runner.run and settle.py's run_cosim fail on such a line); the counter
+// then divides by NINT so that the run reaches its end and the log shows every such load.
+// tests/rtl/phase_cosim_m.sh runs this file with a planted MASH that gives an M outside the range.
 // While rst_n is low the counter is held at zero and DIV low: the bench lets the bias settle from
 // power-up with the detector idle, and the first division starts at rst_n's release, so that the
 // bench can place REF's first edge against DIV's first edge (the phase error at the start).
@@ -37,7 +42,7 @@ module phase_cosim (
 
   int nint0 = 16;
   initial void'($value$plusargs("nint=%d", nint0));
-  int cnt = 0, m_cur;
+  int cnt = 0, m_cur, m_bad = 0;
   initial m_cur = nint0;
   logic [4:0] m_now;
   assign m_now = lg[4:0] ^ 5'b10000;
@@ -52,7 +57,13 @@ module phase_cosim (
         // the modulus register loads at DIV's rise the M the MASH set after the last rise (read
         // before this rise reaches the MASH), and it divides the interval that starts here
         cnt = 0;
-        m_cur = (m_now >= 5'd7 && m_now <= 5'd24) ? int'(m_now) : nint0;
+        if (m_now >= 5'd7 && m_now <= 5'd24) m_cur = int'(m_now);
+        else begin
+          m_bad = m_bad + 1;
+          m_cur = nint0;
+          $display("Error: phase_cosim: M = %0d outside 7..24 at DIV's rise, t = %0.1f ps (load %0d outside the range)",
+                   m_now, $realtime, m_bad);
+        end
         div = 1'b1;
       end else if (cnt == m_cur / 2) begin
         div = 1'b0;

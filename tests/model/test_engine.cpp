@@ -79,3 +79,45 @@ TEST(Engine, AcquisitionStaticErrorFromAKnownCurrent) {
   EXPECT_NEAR(pe, -100e-9 * 4e-9 / 99e-6, 0.2e-12);
   EXPECT_NEAR(f / 4e9 - 1, 0, 1e-6);
 }
+
+// Review G6: a modulus outside the transistor divider's 7 .. 24 is counted at every divider count
+// that loads it (the engine divides by max(1, M) to go on), and one inside is never counted. A
+// logic stuck at M = 6 (or 25) for 1 us at 4 GHz loads it about 4000 / M times; 7, 24 and 16 load
+// nothing outside. Both ends and both sides of each.
+TEST(Engine, CountsEveryModulusOutsideTheDividersRange) {
+  const Params p = plan();
+  for (int m : {6, 25, 0, 7, 24, 16}) {
+    FixedLogic lg;
+    lg.o.en = true; lg.o.en3 = true; lg.o.acq = true; lg.o.band = 16; lg.o.ip = 16; lg.o.m = m;
+    Engine e(p, lg);
+    e.set_filter(0.35, 0.35);
+    e.run_until(1e-6);
+    const bool bad = m < 7 || m > 24;
+    if (bad) {
+      // every count loads the same M: the engine's count equals the number of divider counts
+      EXPECT_GT(e.m_outside(), 100) << "M = " << m;
+      EXPECT_NEAR(double(e.m_outside()), double(e.div_edges()), 2.0) << "M = " << m;
+      EXPECT_EQ(e.m_outside_first(), m);
+    } else {
+      EXPECT_EQ(e.m_outside(), 0) << "M = " << m;
+      EXPECT_GT(e.div_edges(), 100) << "M = " << m;
+    }
+  }
+}
+
+// The count starts at the first bad load, not before: M = 16 for 0.5 us, then 5.
+TEST(Engine, CountsFromTheFirstBadModulusOn) {
+  const Params p = plan();
+  FixedLogic lg;
+  lg.o.en = true; lg.o.en3 = true; lg.o.acq = true; lg.o.band = 16; lg.o.ip = 16; lg.o.m = 16;
+  Engine e(p, lg);
+  e.set_filter(0.35, 0.35);
+  e.run_until(0.5e-6);
+  EXPECT_EQ(e.m_outside(), 0);
+  lg.o.m = 5;
+  e.run_until(1.0e-6);
+  EXPECT_GT(e.m_outside(), 100);
+  EXPECT_EQ(e.m_outside_first(), 5);
+  EXPECT_GE(e.m_outside_first_t(), 0.5e-6);
+  EXPECT_LT(e.m_outside_first_t(), 0.52e-6);
+}
