@@ -37,6 +37,17 @@
 //     one cycle later with WIN_N, WIN_W and EARLY delayed to match; WIN_W (wide) and the running
 //     count act as in the integer class. With FRAC low every input reaches the counts as before
 //     (the integer class is unchanged: lock_tt and settle's integer case run it in transistors).
+//   Fractional class, the switch point (review R7, G7; doc/failures/model-frac-residue.md): in
+//     acquisition pump 2 and pump 3 put each cycle's pulse into Cz, so VZ carries the MASH's
+//     pattern: a ripple that follows S, the running sum of D (S = -(e3[k-2] - e3[k-3]), within
+//     +-1 period, mean zero), some tenths of a mV at tt. When ACQ falls pump 2 stops and VZ keeps
+//     the ripple's value of that cycle, off its mean, which the locked loop then removes with
+//     tau = Rz 10 Cz: 30 to 65 ppm of frequency error over the 129 cycles after the switch (pllsim
+//     at tt). So in the fractional class ACQ falls, once ACQ_CNT hits are in, at the first hit
+//     where S lies within 1/16 period of zero and D within 3/8 period (PK_SGN low and PK_POS high:
+//     below), or MID_WAIT hits after ACQ_CNT if no such cycle comes (an N whose S never nears zero).
+//     The flags are this cycle's (sampled on REF's fall, the DIV edge that ends the last pulse
+//     before the switch), not the delayed ones the hit test pairs with WIN_N.
 // Counts of 0 behave as 1, except TMO_CNT: 0 selects 512. TMO_CNT should exceed LOCK_CNT plus
 // the locked loop's settling, else LOCK can never rise before the time-out.
 // Counts are inputs (registers in the chip).
@@ -51,7 +62,7 @@ module lockdet (
   input  logic       frac,      // window class: 1 = fractional (W0), 0 = integer
   input  logic       pk_win,    // lockdet_phase (DIV domain): |D| < 3/4 period
   input  logic       pk_sgn,    // |D| >= 3/8 period
-  input  logic       pk_pos,    // D > 0
+  input  logic       pk_pos,    // |D| >= 3/8: D > 0; |D| < 3/8: |S| < 1/16 period (the switch point)
   input  logic [2:0] ndiv,      // DIV edges in the last REF cycle (fcount)
   input  logic [7:0] acq_cnt,   // default 48 (>= 3 time constants of the acquisition zero)
   input  logic [7:0] lock_cnt,  // default 16
@@ -78,6 +89,10 @@ module lockdet (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin pk_r <= 3'b100; wn_d <= 1'b0; ww_d <= 1'b0; ea_d <= 1'b0; end
     else        begin pk_r <= pk_f; wn_d <= win_n; ww_d <= win_w; ea_d <= early; end
+  // the fractional class's switch point: this cycle's flags say |D| < 3/8 and |S| < 1/16 period
+  localparam logic [8:0] MID_WAIT = 9'd64;   // hits after ACQ_CNT without one: switch anyway
+  logic mid;
+  assign mid = !pk_f[1] && pk_f[0];
   logic hit_frac, hit, in_w;
   assign hit_frac = (!pk_r[2] || wn_d) && (!pk_r[1] || (ea_d == pk_r[0]));
   assign hit  = frac ? hit_frac : win_n;
@@ -121,7 +136,8 @@ module lockdet (
       run_out <= '0;
       drun    <= '0;
       since   <= (since == 10'h3ff) ? since : since + 10'd1;
-      if (run_n_nx >= acq_need) begin
+      if (run_n_nx >= acq_need && (!frac || mid || {1'b0, run_n_nx} >= {1'b0, acq_need} + MID_WAIT
+                                   || run_n_nx == 8'hff)) begin
         acq <= 1'b0; sw <= 1'b1; since <= '0; run_n <= '0;
       end else begin
         sw <= 1'b0; run_n <= run_n_nx;
@@ -162,7 +178,11 @@ endmodule
 // zero, so a settled loop centres its phase error on it. PH holds D in 2^-18 periods. N is
 // sampled while the MASH is held, as mash111 samples it (the same inputs and condition), and so is
 // whether it modulates. The flags for the edge of clock k are registered at that clock:
-//   PK_WIN: |D| < 3/4, PK_SGN: |D| >= 3/8, PK_POS: D > 0 (lockdet's fractional class).
+//   PK_WIN: |D| < 3/4, PK_SGN: |D| >= 3/8, PK_POS: D > 0 where PK_SGN is high (lockdet's
+//   fractional class tests the sign only there); where PK_SGN is low, PK_POS says |S| < 1/16
+//   period, S the running sum of D since the MASH's release (S = -(e3[k-2] - e3[k-3]): the
+//   pattern that pump 2 and pump 3 leave on VZ in acquisition; lockdet's switch point). SA holds S
+//   in 2^-18 periods (|S| < 1 period: 22 bits signed hold it with room).
 `timescale 1ps/1ps
 /* verilator lint_off DECLFILENAME */  // a second module of this block's file
 module lockdet_phase (
@@ -176,29 +196,35 @@ module lockdet_phase (
 );
   localparam logic [21:0] LIM_WIN = 22'd196608;  // 3/4 period in 2^-18
   localparam logic [21:0] LIM_SGN = 22'd98304;   // 3/8 period
+  localparam logic [21:0] LIM_MID = 22'd16384;   // 1/16 period (|S| for the switch point)
   logic [4:0]  nint_p, m_d;
   logic [17:0] nfrac_p;
   logic        v, v_d;                 // the modulus of this clock (and the last) was modulated
   logic signed [21:0] ph, ph_nx, y_d;
   logic [21:0] mag;
+  logic signed [21:0] sa, sa_nx;
+  logic [21:0] smag;
   assign y_d   = $signed({17'd0, m_d}) - $signed({17'd0, nint_p});
   assign ph_nx = v_d ? ph + (y_d <<< 18) - $signed({4'd0, nfrac_p}) : ph;
   assign mag   = ph_nx[21] ? 22'(-ph_nx) : ph_nx;
+  assign sa_nx = sa + ph_nx;
+  assign smag  = sa_nx[21] ? 22'(-sa_nx) : sa_nx;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      nint_p <= 5'd16; nfrac_p <= '0; m_d <= 5'd16; v <= 1'b0; v_d <= 1'b0; ph <= '0;
+      nint_p <= 5'd16; nfrac_p <= '0; m_d <= 5'd16; v <= 1'b0; v_d <= 1'b0; ph <= '0; sa <= '0;
       pk_win <= 1'b1; pk_sgn <= 1'b0; pk_pos <= 1'b0;
     end else if (held) begin
-      nint_p <= nint; nfrac_p <= nfrac; m_d <= m; v <= 1'b0; v_d <= 1'b0; ph <= '0;
+      nint_p <= nint; nfrac_p <= nfrac; m_d <= m; v <= 1'b0; v_d <= 1'b0; ph <= '0; sa <= '0;
       pk_win <= 1'b1; pk_sgn <= 1'b0; pk_pos <= 1'b0;
     end else begin
       v   <= (nfrac_p != '0);          // mash111's FRAC_ON for the modulus it registers now
       v_d <= v;
       m_d <= m;
       ph  <= ph_nx;
+      sa  <= sa_nx;
       pk_win <= mag < LIM_WIN;
       pk_sgn <= mag >= LIM_SGN;
-      pk_pos <= !ph_nx[21] && (ph_nx != '0);
+      pk_pos <= (mag >= LIM_SGN) ? (!ph_nx[21] && (ph_nx != '0)) : (smag < LIM_MID);
     end
 endmodule
 /* verilator lint_on DECLFILENAME */

@@ -19,6 +19,10 @@
 // change nothing. lockdet_phase with mash111 (N = 10.26, 16.5, 19.91, 12 + 1/2^18 and back to
 // integer): the flags at every DIV edge against the offset this bench sums from the moduli the MASH
 // gave (D[k] = sum of m - N over the modulated counts up to k - 2).
+// G7, the fractional class's switch point (R7): once 48 hits are in, ACQ falls at the first read
+// whose own cycle's flags say |D| < 3/8 and |S| < 1/16 period (PK_SGN low, PK_POS high), or 64 hits
+// later if none comes; lockdet_phase's PK_POS where PK_SGN is low against |S| < 1/16, S the running
+// sum of D this bench keeps, within +-1 period, with switch points at every fractional N tried.
 // Closes with 'N passed, N failed'; exits non-zero on a failure.
 `timescale 1ps/1ps
 module tb_lockdet;
@@ -67,15 +71,20 @@ module tb_lockdet;
     @(negedge clk); win_n = n; win_w = w; early = e;
     @(posedge clk); #1;
   endtask
-  // A fractional-class hit of each kind in turn: inside the window (no sign test), both tests, the
-  // sign test alone with WIN_N low (the edge predicted outside the window), both signs.
+  // A fractional-class hit of each kind in turn: inside the window (no sign test; a switch point,
+  // |S| < 1/16, PK_POS high), both tests, the sign test alone with WIN_N low (the edge predicted
+  // outside the window), both signs. cycf_nomid: the same with no switch point (PK_POS low where
+  // PK_SGN is low).
   task automatic cycf_hit(input int i);
     case (i % 4)
-      0: cycf(1, 1, i[2], 1, 0, 0);
+      0: cycf(1, 1, i[2], 1, 0, 1);
       1: cycf(1, 1, 1, 1, 1, 1);
       2: cycf(0, 1, 0, 0, 1, 0);
       default: cycf(0, 1, 1, 0, 1, 1);
     endcase
+  endtask
+  task automatic cycf_nomid(input int i);
+    if (i % 4 == 0) cycf(1, 1, i[2], 1, 0, 0); else cycf_hit(i);
   endtask
   task automatic untilf(input int max, output int k);
     logic a0, l0;
@@ -114,14 +123,15 @@ module tb_lockdet;
   // when that edge's modulation was on (the MASH held or NFRAC = 0 give NINT).
   longint ph_d, ph_m1, ph_m2;            // the offset so far; the last two edges' moduli
   bit     ph_v1, ph_v2, ph_v;             // and whether they were modulated
-  int     ph_bad, ph_pos, ph_sgn, ph_win, ph_cnt;
-  longint ph_a, ph_max, ph_nfix;
+  int     ph_bad, ph_pos, ph_sgn, ph_win, ph_cnt, ph_mid;
+  longint ph_a, ph_max, ph_nfix, ph_s, ph_smax;
+  bit     ph_want;
   task automatic phase_case(input logic [4:0] ni, input logic [17:0] nf, input int n);
     mhold = 1'b1; mnint = ni; mnfrac = nf;
     repeat (6) dtick;
     mhold = 1'b0;
     ph_d = 0; ph_nfix = (longint'(ni) <<< 18) + longint'(nf);
-    ph_bad = 0; ph_pos = 0; ph_sgn = 0; ph_win = 0; ph_cnt = 0; ph_max = 0;
+    ph_bad = 0; ph_pos = 0; ph_sgn = 0; ph_win = 0; ph_cnt = 0; ph_max = 0; ph_mid = 0; ph_s = 0; ph_smax = 0;
     ph_v1 = 1'b0; ph_v2 = 1'b0; ph_m1 = 0; ph_m2 = 0;
     for (int k = 0; k < n; k++) begin
       ph_v = !mheld && (nf != 0);       // the modulus this edge registers is modulated
@@ -130,12 +140,17 @@ module tb_lockdet;
       if (ph_v2) ph_d = ph_d + (ph_m2 <<< 18) - ph_nfix;
       ph_m2 = ph_m1; ph_v2 = ph_v1;
       ph_m1 = longint'(mm); ph_v1 = ph_v;
+      ph_s = ph_s + ph_d;               // S: the running sum of D since the release
       if (k >= 2) begin
         ph_a = (ph_d < 0) ? -ph_d : ph_d;
-        if ((q_win !== (ph_a < 196608)) || (q_sgn !== (ph_a >= 98304)) || (q_pos !== (ph_d > 0))) begin
+        // PK_POS: D's sign where the sign is tested (|D| >= 3/8), else the switch point |S| < 1/16
+        ph_want = (ph_a >= 98304) ? (ph_d > 0) : ((ph_s < 0 ? -ph_s : ph_s) < 16384);
+        if ((q_win !== (ph_a < 196608)) || (q_sgn !== (ph_a >= 98304)) || (q_pos !== ph_want)) begin
           ph_bad++;
-          if (ph_bad < 4) $display("phase N=%0d+%0d/2^18 edge %0d: D=%0d, flags win %b sgn %b pos %b", ni, nf, k, ph_d, q_win, q_sgn, q_pos);
+          if (ph_bad < 4) $display("phase N=%0d+%0d/2^18 edge %0d: D=%0d S=%0d, flags win %b sgn %b pos %b", ni, nf, k, ph_d, ph_s, q_win, q_sgn, q_pos);
         end
+        if (ph_a < 98304 && ph_want) ph_mid++;
+        if ((ph_s < 0 ? -ph_s : ph_s) > ph_smax) ph_smax = (ph_s < 0 ? -ph_s : ph_s);
         if (ph_d > 0) ph_pos++;
         if (ph_a >= 98304) ph_sgn++;
         if (ph_a < 196608) ph_win++;
@@ -144,10 +159,15 @@ module tb_lockdet;
       end
     end
     check(ph_bad == 0, $sformatf("lockdet_phase, N = %0d + %0d / 2^18: flags agree with D at %0d of %0d edges", ni, nf, ph_cnt - ph_bad, ph_cnt));
-    if (nf != 0)
-      check(ph_max < 2 * 262144 && ph_pos > ph_cnt / 10 && ph_pos < 9 * ph_cnt / 10 && ph_sgn > ph_cnt / 10,
-            $sformatf("lockdet_phase, N = %0d + %0d / 2^18: D within +-2 periods (max %0d / 2^18), both signs (%0d of %0d late), %0d sign tests, %0d window tests",
-                      ni, nf, ph_max, ph_pos, ph_cnt, ph_sgn, ph_win));
+    if (nf != 0) begin
+      check(ph_max < 2 * 262144 && ph_sgn > ph_cnt / 10,
+            $sformatf("lockdet_phase, N = %0d + %0d / 2^18: D within +-2 periods (max %0d / 2^18), %0d sign tests, %0d window tests of %0d",
+                      ni, nf, ph_max, ph_sgn, ph_win, ph_cnt));
+      // S = -(e3[k-2] - e3[k-3]): within +-1 period; switch points come (at least one edge in 200)
+      check(ph_smax < 262144 && ph_mid > ph_cnt / 200,
+            $sformatf("lockdet_phase, N = %0d + %0d / 2^18: S within +-1 period (max %0d / 2^18), %0d switch points in %0d edges",
+                      ni, nf, ph_smax, ph_mid, ph_cnt));
+    end
     else
       check(ph_max == 0 && ph_win == ph_cnt && ph_sgn == 0, "lockdet_phase, integer N: D = 0, the window test alone");
   endtask
@@ -314,7 +334,8 @@ module tb_lockdet;
     cycf_hit(0);
     check(acq, "frac: a wrong sign restarts the acquisition count");
     untilf(200, k);
-    check(k == 48 && !acq, $sformatf("frac: ACQ off 48 hits after the wrong sign (got %0d)", k));
+    // 48 hits are in on read 48; its own cycle is no switch point, the next one is (read 49)
+    check(k == 49 && !acq, $sformatf("frac: ACQ off 48 hits after the wrong sign, at the next switch point (got %0d)", k));
     reset_dut;
     for (int i = 0; i < 30; i++) cycf_hit(i);
     cycf(0, 1, 1, 1, 1, 1);          // predicted inside the window, read outside
@@ -331,6 +352,22 @@ module tb_lockdet;
     for (int i = 0; i < 2000; i++)
       if (i % 5 == 4) cycf(1, 1, 1, 1, 1, 0); else cycf_hit(i);
     check(acq && !lock, "frac: a wrong sign every fifth cycle: ACQ never off in 2000 cycles");
+    // the switch point (R7): 48 hits with none, then more hits with none: ACQ stays on; the first
+    // read whose own cycle's flags give one turns it off
+    reset_dut;
+    for (int i = 0; i < 60; i++) cycf_nomid(i + 1);
+    check(acq && !lock, "frac: 48 hits and 12 more without a switch point: ACQ still on");
+    cycf(1, 1, 0, 1, 0, 1);          // a hit at a switch point (|D| < 3/8, |S| < 1/16)
+    check(!acq && !lock, "frac: ACQ off on the read of the first switch point after 48 hits");
+    // a switch point before the 48th hit does not end the count early
+    reset_dut;
+    for (int i = 0; i < 47; i++) cycf(1, 1, 0, 1, 0, 1);
+    check(acq, "frac: 47 hits at switch points: ACQ still on");
+    // none ever: ACQ off 64 hits after the 48th (MID_WAIT)
+    reset_dut;
+    k = 0;
+    while (k < 300 && acq) begin cycf_nomid(k + 1); k++; end
+    check(!acq && k == 49 + 64, $sformatf("frac: no switch point: ACQ off on read %0d (expected 113: 48 hits, then 64)", k));
     // the integer class ignores the flags and EARLY
     frac = 1'b0;
     reset_dut;

@@ -29,7 +29,7 @@ waveforms (one line a reference cycle), never committed.
 | looptext.cpp | the loop's text form |
 | rc.cpp | the filter (Rz, Cz, Cp, the preset switches' resistance to the VMID node and VMID's own source resistance, a star) solved exactly for constant currents: x(t) = x0 + t phi1(At)(A x0 + b) |
 | params.cpp | the measured blocks: f(VC, band, coarse) (monotone cubic in VC, period linear in the band code between measured bands), each pump leg against its output voltage, the codes' effect at VMID, t_rst, pump 3's pulse-width difference, windows, EARLY's offset, the pumps' net charge a cycle at zero phase error in each mode, the charge each pump leaves at a mode change |
-| engine.cpp | events: REF's edges, the divider's counts (where the oscillator's phase reaches the modulus), DIV's arrival at the PFD t_div later, the PFD's reset t_rst after its second input; pump currents held between events (re-read every 25 ps while a pump conducts); the window detector's result latched on REF's fall and read by the logic on REF's rise |
+| engine.cpp | events: REF's edges, the divider's counts (where the oscillator's phase reaches the modulus), DIV's arrival at the PFD t_div later, the PFD's reset t_rst after its second input; pump currents held between events (re-read every 25 ps while a pump conducts); the window detector's result latched on REF's fall and read by the logic on REF's rise; every divider count that loads an M outside the transistor divider's 7..24 is counted (review G6: the engine divides by max(1, M) to go on, and the benches model, agree, lock-codes fail on a count above zero; the logic bench checks it at every count) |
 | logic_verilated.cpp | the logic's ports (the agreed list and its additions) |
 | locktimer.cpp | the lock time: from the step to where LOCK stays high and the frequency stays within 100 ppm to the end; the frequency error in fractional mode (a Hann-weighted mean over 129 REF cycles, below); truncated or garbled input fails |
 | bench.cpp | the bench `model`: chains of 10 % steps within one band from searched locks (reset, bias, presets, band search, trims, lock; the logic's same-band SPAN programmed from the measured bands over VC 0.2 .. VDD - 0.2 V, and the calibration's trace printed for the first chain), each step from the lock the one before left: up and down near N = 10, 16 and 20, integer and fractional, and to the chosen band's same-band span's edges (review G7); at every step the time ACQ fell, the residue then (the frequency over the 129 cycles from the fall), LOCK's rise and the lock time, and the linear loop at the step's end with the codes then on the pins (G8; signoff takes the worst); two loops held at a static error of +-300 ps in fractional mode (N 10.26 and 19.91), where LOCK must never rise (G7); if a searched lock fails the rows get no figure, and the same steps run with lock_tt's preset codes as a diagnostic (figures named *_manual) |

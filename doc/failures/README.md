@@ -138,6 +138,7 @@ Each note gives what failed, its cause, and its fix or what is open.
 - [model-bench-cost.md](model-bench-cost.md): Model bench: over its budget of about 5 core-minutes a corner
 - [model-early-offset.md](model-early-offset.md): Model bench: EARLY's sign change lies outside +-2 ps
 - [model-frac-lock-window.md](model-frac-lock-window.md): The fractional lock detector counted on a window that the MASH crosses (review G7)
+- [model-frac-residue.md](model-frac-residue.md): The fractional switch to lock mode left VZ off its mean (review R7, G7)
 - [model-gain-kick-through-prez.md](model-gain-kick-through-prez.md): The gain trim's kick runs through the VZ preset switch
 - [model-osc-ff-first-dwell.md](model-osc-ff-first-dwell.md): Model bench at ff: the oscillator's first dwell read twice its frequency; CAL_FAIL in BAND
 - [model-osc-short-level.md](model-osc-short-level.md): Model bench: shorter oscillator levels left too few edges at ss
@@ -145,6 +146,7 @@ Each note gives what failed, its cause, and its fix or what is open.
 - [model-ppm-window.md](model-ppm-window.md): The lock timer read the MASH's modulation as frequency error
 - [model-pumps-deck-op.md](model-pumps-deck-op.md): The model's decks: operating points that don't solve, and decks that stop
 - [model-pumps-deck-rebuilt-bias.md](model-pumps-deck-rebuilt-bias.md): Model bench: the pump deck on the rebuilt pumps and bias
+- [model-retrim-c1-start.md](model-retrim-c1-start.md): The logic bench's warming case passes or fails on where the earlier cases left the trims (C1)
 - [model-same-band-span.md](model-same-band-span.md): Model bench: the 10 % step left its band for a new search
 - [model-span-edge-gain.md](model-span-edge-gain.md): The locked bandwidth fell with N within a band (review G8)
 
