@@ -1046,12 +1046,16 @@ AGREE_K0_AFTER = 1          # pllsim starts at the first REF edge after the hold
 AGREE_K_STEP_AFTER = 2      # the first delayed REF edge: K_STEP = K0 + 2
 AGREE_N_CMP = 10            # REF edges compared from the step on (40 ns)
 AGREE_N_CMP_LOCK = 8        # in lock mode (32 ns: the gain shows in the first edges' slope; the deck's cost)
-# The lock-mode deck's ACQ pin falls this long before the hold's release (inside the hold, 5.1 ns at
-# tt): the mode change's own transient (the pumps' dumps and the bias after the large leg and pump 2
-# switch off) settles before pllsim takes the deck's state. Falling 1 ns after the release instead
-# (tt, 2300f7a, 2026-12-21), the deck drifted -0.5 ps a cycle from that state where pllsim drifted
-# +0.3, and the lock-mode figure read 26.1 %; from 5.0 ns (a copy of that deck) 7.65 %.
-AGREE_ACQ_LEAD = 3.5e-9
+# Lock mode (G11): its own held pre-run and deck, the ACQ pin low from AGREE_ACQ_LOW_AT (the supply is
+# up at 50 ps; the hold runs to about 8 ns), so that the mode change's transient (the pumps' dumps
+# and the bias after the large leg and pump 2 switch off) is over inside the hold and the pre-run
+# reads the held lock-mode state: the deck's frequency at its VC in lock mode and VC's and VZ's moves
+# by the hold's end, from which the lock-mode deck starts so that it leaves its hold at the model's
+# lock, as the acquisition deck does (both sides from the same held lock-mode state). Before, the
+# lock-mode deck started from the acquisition pre-run's start with the pin falling 3.5 ns before
+# the release (1 ns after it: 26.1 % at tt, 2300f7a), and its drift and pllsim's parted by more than
+# the step's recovery: 16.4 / 150.9 / 42.1 % at tt / ss / ff (clean-clone CI of 338c03d).
+AGREE_ACQ_LOW_AT = 1.0e-9
 AGREE_TSTOP_MAX = 150e-9    # the cap set on the whole deck's length (cost)
 AGREE_GRID = [-45e-3, -30e-3, -15e-3, 0.0, 15e-3, 30e-3, 45e-3]   # osc_agree's VC levels about the lock
 AGREE_FREQ = 16 * 250e6
@@ -1301,11 +1305,12 @@ def agree_deck(r, c, name, tref0, t_hold, tstop, ic, k_step=None, acq_low_from=N
     return rows, ic
 
 
-def agree_pre(r, c, pllsim, params, name):
+def agree_pre(r, c, pllsim, params, name, acq_low_from=None):
     """A short run of the whole deck, held (FUP = FDN = 1) throughout: the divider's rising edges once
     it runs regularly, and the deck's own frequency at its VC (the last divider period, VC's mean
-    over it). Returns (edges, f_deck, vc_mean, vc_model) with vc_model the model's VC for f_deck."""
-    rows, ic = agree_deck(r, c, name, AGREE_TREF0, AGREE_T_PRE + 1e-9, AGREE_T_PRE, None)
+    over it). Returns (edges, f_deck, vc_mean, vc_model) with vc_model the model's VC for f_deck.
+    acq_low_from: the ACQ pin low from then on (the lock-mode pre-run), as agree_deck."""
+    rows, ic = agree_deck(r, c, name, AGREE_TREF0, AGREE_T_PRE + 1e-9, AGREE_T_PRE, None, acq_low_from=acq_low_from)
     t = [x[0] for x in rows]
     de = [x for x in rising_edges(t, [x[2] for x in rows], r.vdd) if x > 3.5e-9]
     if len(de) < 2 or not 0.9 * T_REF < de[-1] - de[-2] < 1.1 * T_REF:
@@ -1486,28 +1491,16 @@ def agree_judge(t, deck, model, step, mode):
             "t_half_deck": th_d, "t_half_model": th_m}
 
 
-def agree_main(r, params, pllsim):
-    c = agree_codes(pllsim, params)
-    nk = len([p for p in r.netlist.ports["vco"] if re.fullmatch(r"K\d+", p.upper())])
-    c["kq"] = min(c["coarse"], (1 << nk) - 1) if nk else 0   # no coarse code on the vco: pllsim reads coarse 0
-    print(f"agree: codes band {c['band']} coarse {c['coarse']} Ip {c['ip']} TS {c['ts']} TZ {c['tz']} "
-          f"fine {c['fine']}, VC {c['vc']:.4f} V, VZ {c['vz']:.4f} V ({c['how']}, the model bench's table)")
-    pa, vg, fg = agree_params(r, params, c)
-    # the model's lock: where its oscillator (the fine table) runs at 4 GHz; VZ keeps the searched
-    # lock's offset from VC
-    dz = c["vz"] - c["vc"]
-    vc_m = osc_vc(pllsim, pa, c["kq"], c["band"], AGREE_FREQ)
-    print(f"agree: the model's lock on the chosen band's own curve: VC {vc_m:.5f} V "
-          f"({(vc_m - c['vc']) * 1e3:+.2f} mV from the model bench's table)")
-    # the deck's own lock: a held pre-run from the model's lock gives the divider's edges, the deck's
-    # frequency against the model's curve (delta: the model's VC less the deck's at the frequency the
-    # deck runs at) and how far the start moves VC and VZ by the hold's end (at ss VC dipped from
-    # 0.314 to 0.253 V in the supply's ramp and came back through Rz to 0.311 V by 14 ns, VZ lost 3 mV);
-    # the whole deck then starts that much higher, so that it leaves the hold at the model's lock,
-    # and REF's edges move with the divider's (the oscillator faster by KVCO x the shift from the
-    # start on)
+def agree_align(r, c, pllsim, pa, vc_m, dz, vg, fg, name, n_cmp, acq_low_from=None):
+    """The held pre-run (agree_pre, NAME) from the model's lock (VC vc_m, VZ vc_m + dz) and what the
+    whole deck of that mode takes from it: delta (the model's VC less the deck's at the frequency the
+    deck runs at), the start moved by VC's and VZ's moves by the hold's end, REF's first edge, the
+    hold's end, and the edges k0 (pllsim's start), k_step, k_last (n_cmp edges from the step on) and
+    the run's end. acq_low_from: lock mode (the ACQ pin low from then on in the pre-run and the
+    deck). Returns a dict."""
+    mode = "lock mode" if acq_low_from is not None else "acquisition mode"
     start = dict(c, vc=vc_m, vz=vc_m + dz)
-    de, f_d, vc_d, vc_fm, _, pre = agree_pre(r, start, pllsim, pa, "agree_pre")
+    de, f_d, vc_d, vc_fm, _, pre = agree_pre(r, start, pllsim, pa, name, acq_low_from)
     delta = vc_fm - vc_d
     # REF's source edge 15 ps (half its ramp) before the divider's crossing; the hold ends 0.3 ns
     # after the first REF edge from AGREE_T_REL on (the divider runs regularly, the logic is out of
@@ -1536,36 +1529,66 @@ def agree_main(r, params, pllsim):
     tref0 = (tref_pre + k_rel * T_REF) * (1 + dt_rel) - k_rel * T_REF
     t_hold = tref0 + k_rel * T_REF + 0.3e-9
     start = dict(c, vc=vc_m + sh_c, vz=vc_m + dz + sh_z)
-    print(f"agree: the hold moves VC by {-sh_c * 1e3:+.2f} mV and VZ by {-sh_z * 1e3:+.2f} mV by its end at "
+    print(f"agree: {mode}: the hold moves VC by {-sh_c * 1e3:+.2f} mV and VZ by {-sh_z * 1e3:+.2f} mV by its end at "
           f"{t_rel * 1e9:.3f} ns: the whole deck starts at VC {start['vc']:.5f} V, VZ {start['vz']:.5f} V; "
           f"KVCO {kv / 1e9:.3f} GHz/V, REF's edges {dt_rel * 100:+.3f} % of their time")
     k0 = k_rel + AGREE_K0_AFTER
     k_step = k0 + AGREE_K_STEP_AFTER
-    k_last = k_step + AGREE_N_CMP - 1
+    k_last = k_step + n_cmp - 1
     tstop = tref0 + k_last * T_REF + AGREE_STEP + 1e-9
     if tstop > AGREE_TSTOP_MAX:
-        fail(f"agree: the run would last {tstop * 1e9:.1f} ns, over {AGREE_TSTOP_MAX * 1e9:.0f} ns")
-    print(f"agree: REF from {tref0 * 1e9:.3f} ns, the hold ends at {t_hold * 1e9:.3f} ns; pllsim starts at edge {k0}, "
+        fail(f"agree: {mode}: the run would last {tstop * 1e9:.1f} ns, over {AGREE_TSTOP_MAX * 1e9:.0f} ns")
+    print(f"agree: {mode}: REF from {tref0 * 1e9:.3f} ns, the hold ends at {t_hold * 1e9:.3f} ns; pllsim starts at edge {k0}, "
           f"the step at edge {k_step}, the run ends at {tstop * 1e9:.2f} ns")
+    return {"start": start, "delta": delta, "tref0": tref0, "t_hold": t_hold, "k0": k0, "k_step": k_step,
+            "k_last": k_last, "tstop": tstop}
+
+
+def agree_main(r, params, pllsim):
+    c = agree_codes(pllsim, params)
+    nk = len([p for p in r.netlist.ports["vco"] if re.fullmatch(r"K\d+", p.upper())])
+    c["kq"] = min(c["coarse"], (1 << nk) - 1) if nk else 0   # no coarse code on the vco: pllsim reads coarse 0
+    print(f"agree: codes band {c['band']} coarse {c['coarse']} Ip {c['ip']} TS {c['ts']} TZ {c['tz']} "
+          f"fine {c['fine']}, VC {c['vc']:.4f} V, VZ {c['vz']:.4f} V ({c['how']}, the model bench's table)")
+    pa, vg, fg = agree_params(r, params, c)
+    # the model's lock: where its oscillator (the fine table) runs at 4 GHz; VZ keeps the searched
+    # lock's offset from VC
+    dz = c["vz"] - c["vc"]
+    vc_m = osc_vc(pllsim, pa, c["kq"], c["band"], AGREE_FREQ)
+    print(f"agree: the model's lock on the chosen band's own curve: VC {vc_m:.5f} V "
+          f"({(vc_m - c['vc']) * 1e3:+.2f} mV from the model bench's table)")
+    # the deck's own lock: a held pre-run from the model's lock gives the divider's edges, the deck's
+    # frequency against the model's curve (delta: the model's VC less the deck's at the frequency the
+    # deck runs at) and how far the start moves VC and VZ by the hold's end (at ss VC dipped from
+    # 0.314 to 0.253 V in the supply's ramp and came back through Rz to 0.311 V by 14 ns, VZ lost 3 mV);
+    # the whole deck then starts that much higher, so that it leaves the hold at the model's lock,
+    # and REF's edges move with the divider's (the oscillator faster by KVCO x the shift from the
+    # start on)
+    a = agree_align(r, c, pllsim, pa, vc_m, dz, vg, fg, "agree_pre", AGREE_N_CMP)
+    start, delta, tref0, t_hold = a["start"], a["delta"], a["tref0"], a["t_hold"]
+    k0, k_step, k_last, tstop = a["k0"], a["k_step"], a["k_last"], a["tstop"]
     # (the bias, pumps and filter's operating point again, at the moved start: agree_op, a few seconds)
     rows, ic = agree_deck(r, start, "agree", tref0, t_hold, tstop, None, k_step=k_step)
     acq, worst, pure = agree_compare(r, c, pllsim, pa, rows, k0, k_step, k_last, tstop, delta, "acquisition mode", "agree")
-    # lock mode (G11): the same deck from the same start, its ACQ pin driven low AGREE_ACQ_LEAD before
-    # the hold's release (inside the hold) instead of by the logic, and pllsim with ACQ low throughout
-    # from the deck's state at edge K0 (pllsim agree-run's lock_mode): a clean step in lock mode (a
-    # second step after the first one's comparison would carry the acquisition step's remainder into
-    # lock mode: with the model as the deck at 1.3 times the gain its figure read 18 % instead of 31 %).
+    # lock mode (G11): its own held pre-run from the model's lock with the ACQ pin low from
+    # AGREE_ACQ_LOW_AT (agree_align: the deck's frequency in lock mode against the model's curve, and
+    # VC's and VZ's moves through the hold in lock mode), then its own whole deck from the start so
+    # moved, pin low from the same time, released at its lock in lock mode with the step two edges
+    # later; pllsim with ACQ low throughout from the deck's state at edge K0 (agree-run's lock_mode):
+    # both sides from the same held lock-mode state, and a clean step in lock mode (a second step
+    # after the first one's comparison would carry the acquisition step's remainder into lock mode:
+    # with the model as the deck at 1.3 times the gain its figure read 18 % instead of 31 %).
     # AGREE_N_CMP_LOCK edges compared (the cost: doc/failures/model-agree-gain-blind.md).
-    k_last_l = k_step + AGREE_N_CMP_LOCK - 1
-    tstop_l = tref0 + k_last_l * T_REF + AGREE_STEP + 1e-9
-    t_acq = t_hold - AGREE_ACQ_LEAD
-    print(f"agree: lock mode: the same start, ACQ low from {t_acq * 1e9:.3f} ns; the step at edge {k_step}, "
-          f"the run ends at {tstop_l * 1e9:.2f} ns")
-    rows_l, _ = agree_deck(r, start, "agree_lock", tref0, t_hold, tstop_l, ic, k_step=k_step, acq_low_from=t_acq)
-    lock, worst_l, pure_l = agree_compare(r, c, pllsim, pa, rows_l, k0, k_step, k_last_l, tstop_l, delta, "lock mode",
-                                          "agree_lock")
-    decks = ("agree_op", "osc_agree", "agree_pre", "agree_pre_stopped", "agree_stopped", "agree", "agree_lock_stopped",
-             "agree_lock")
+    b = agree_align(r, c, pllsim, pa, vc_m, dz, vg, fg, "agree_lock_pre", AGREE_N_CMP_LOCK,
+                    acq_low_from=AGREE_ACQ_LOW_AT)
+    print(f"agree: lock mode: ACQ low from {AGREE_ACQ_LOW_AT * 1e9:.3f} ns in its pre-run and deck; the model's VC "
+          f"less the deck's {b['delta'] * 1e3:+.2f} mV in lock mode ({delta * 1e3:+.2f} mV in acquisition)")
+    rows_l, _ = agree_deck(r, b["start"], "agree_lock", b["tref0"], b["t_hold"], b["tstop"], None, k_step=b["k_step"],
+                           acq_low_from=AGREE_ACQ_LOW_AT)
+    lock, worst_l, pure_l = agree_compare(r, c, pllsim, pa, rows_l, b["k0"], b["k_step"], b["k_last"], b["tstop"],
+                                          b["delta"], "lock mode", "agree_lock")
+    decks = ("agree_op", "osc_agree", "agree_pre", "agree_pre_stopped", "agree_stopped", "agree", "agree_lock_pre",
+             "agree_lock_pre_stopped", "agree_lock_stopped", "agree_lock")
     t_agree = sum(r.times.get(k, 0.0) for k in decks)
     print(f"agree: whole-deck ns {r.sim_ns:.1f}; agree decks {t_agree:.0f} s (whole deck: acquisition {r.times['agree']:.0f} s, "
           f"lock mode {r.times['agree_lock']:.0f} s), all decks {sum(r.times.values()):.0f} s")
@@ -1578,11 +1601,10 @@ def agree_main(r, params, pllsim):
     print(f"lock_gain_model_per_us = {lock['g_model'] * 1e-6:.6g}")
     print(f"lock_gain_error_pct = {lock['gain_error_pct']:.6g}")
     print(f"agree_lock_deck_s = {r.times['agree_lock']:.1f}")
+    print(f"agree_lock_pre_s = {r.times['agree_lock_pre']:.1f}")
     # the row's figure: the acquisition mode's gain error. Lock mode's is printed beside it and not
-    # judged yet: its deck starts off its own lock (the ACQ switch inside the hold moves VC and VZ,
-    # and the loop then drifts by tens of ps over the 8 edges: -39 ps in pllsim at ff), and where
-    # pllsim's drift and the deck's part the figure reads that, not the gain (ff, 76d1252,
-    # 2026-12-21: 40.7 %; tt on a copy of the deck: 2.3 %): doc/failures/model-agree-gain-blind.md
+    # judged: a judged figure must first pass at tt, ss and ff (its deck started off its own lock
+    # until its held pre-run in lock mode; the figures of each form: doc/failures/model-agree-gain-blind.md)
     print(f"step_error_pct = {acq['gain_error_pct']:.6g}")
 
 
