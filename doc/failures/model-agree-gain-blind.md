@@ -79,3 +79,27 @@ doc/results.md after the next whole run):
   57.68 /us, 5.91 % (rms residues 2.17 and 1.01 %); lock mode deck 4.49 /us, model 11.43 /us,
   154.7 % (pllsim's drift without the step +6.3 ps over the 8 edges; the deck's response to the step
   alone, so taken, barely moves): the lock-mode start's drift again, worse than at ff.
+
+Held pre-run in lock mode (the next attempt above; benches/model/measure.py agree_align): the
+lock-mode deck now has its own held pre-run from the model's lock with the ACQ pin low from 1 ns
+(AGREE_ACQ_LOW_AT) in the pre-run and the deck, which gives the deck's frequency in lock mode against
+the model's curve and VC's and VZ's moves through the hold in lock mode; the lock-mode deck starts
+so moved and leaves its hold at the model's lock, pllsim from the deck's state at edge K0. Bench
+agree (schematic against model, `signoff sim signoff/alpcap.toml agree`, blocks of main 3bf2948,
+measure.py of 6ba258e, 2026-12-21):
+- tt: acquisition 5.996 % (the row's figure, unchanged); lock mode deck 8.95 /us, model 11.08 /us,
+  23.79 % (the deck at edge 2: phase error 8.58 ps; pllsim's drift without the step -1.36 ps over
+  the 8 edges; the model's VC less the deck's -0.04 mV in lock mode, -0.09 mV in acquisition).
+- ss: acquisition 5.958 %; lock mode deck 4.53 /us, model 11.43 /us, 152.66 % (the deck at edge 2:
+  13.25 ps; pllsim's drift without the step +10.75 ps; delta -0.52 mV in both modes).
+- ff: not run (its agree run is about 35 minutes).
+So the start was not the cause: from its own held lock-mode state the deck's lock-mode gain still
+reads 2.5 times below pllsim's at ss and 1.24 times at tt. The lock-mode gain is Ip Rz KVCO / N
+times the pulsed differences' share (1 + A - B, about 0.1 of Ip): a difference of 0.04 of Ip
+between the deck's pumps and pllsim's tables (bench model's pump deck at VMID, codes at the
+corner) moves it by 40 %, so the next step is to compare D_UP and D_DN of the deck at its lock
+(the pump deck at the deck's own VC and VZ with the agree codes) with pllsim's. Lock mode stays
+printed (lock_gain_error_pct), not judged.
+Cost: the lock-mode pre-run took 46.0 s at tt and 39.5 s at ss (agree_lock_pre_s), the lock-mode
+deck 261.6 and 244.4 s; agree's decks 666 s at tt and 701 s at ss in all (machine shared with
+other runs).
