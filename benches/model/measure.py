@@ -567,14 +567,16 @@ def measure_codes(r, has_fine):
 # ---------------------------------------------------------------------------------------------
 OSC_TMAX_FF = "3p"       # the osc deck's largest step at ff (below)
 OSC_BANDS = [0, 16, 31]  # pllsim takes the period linear in the band code between them
-# A lower bound of f(coarse, band, VC level) at tt, Hz, for the dwells' lengths only (from the vco on
-# main at ec8383a, bench model at tt: coarse 0..3 at band 0 and the lowest level 0.99, 1.50, 2.20,
-# 2.57 GHz; band 16 and 31 at least 1.43 and 2.35 times band 0; levels 2..4 at least 1.33, 1.62, 1.86
-# times level 1; the levels here start 50 mV higher, so the bound holds), times the corner's speed
-# (doc/vco-datasheet.md, commit f03d533: the lowest band at ss runs at 0.68 to 0.72 of tt, at ff 1.4
-# to 1.5 times: 0.6 and 1.1 here, tt 0.85). A dwell too short for two rising edges stops the bench
-# with its name.
-OSC_F_LB = ([0.99e9, 1.50e9, 2.20e9, 2.57e9], {0: 1.0, 16: 1.43, 31: 2.35}, [1.0, 1.33, 1.62, 1.86])
+# A lower bound of f(coarse, band, VC level) at tt, Hz, for the dwells' lengths only. The ring tuned
+# through a resistor (spice/vco.sp, G1) at the lowest level (VC 0.15 V, below its VC devices'
+# threshold, where the fixed segments set f): coarse 0..3 at band 0 run at about 1.25, 1.8, 2.25, 2.6
+# GHz at tt (bench osc_vcr, commit f534401: 1.307 GHz at VC = 0.2 V, code steps 1.45, 1.25, 1.15 at the
+# bottom of VC); band 16 and 31 at least 1.3 and 2.0 times band 0 (the same capacitors as the ring
+# before it, whose ratios were 1.43 and 2.35); levels 2..4 at least 1.05, 1.2, 1.3 times level 1 (its
+# bands span 35 to 47 % over VC 0.2 .. VDD - 0.2 V, flattest at the bottom). Times the corner's speed
+# (doc/vco-vcr.md: the lowest band at ss 125 C runs at 0.66 of tt 25 C, at ff 1.6 times: 0.6 and 1.1
+# here, tt 0.85). A dwell too short for two rising edges stops the bench with its name.
+OSC_F_LB = ([0.99e9, 1.50e9, 1.90e9, 2.20e9], {0: 1.0, 16: 1.3, 31: 2.0}, [1.0, 1.05, 1.2, 1.3])
 OSC_SPEED = {"ss": 0.6, "tt": 0.85, "ff": 1.1}
 
 
@@ -650,13 +652,14 @@ def measure_osc(r, only=None, name="osc", vcs=None, hold=2.1):
                       "ss": [".options reltol=2e-3", f".tran 2p {t_end:.5e} 0 5p uic"],
                       "ff": [f".tran 2p {t_end:.5e} 0 {OSC_TMAX_FF} uic"]}, r.corner, "the osc deck's step")
     lines += tran
-    ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}_tran.txt v(outn) v(divout)",
+    ctrl = [".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}_tran.txt v(outn) v(divout) i(Vvc)",
             f"echo {name}_done", ".endc"]
     r.run(name, "\n".join(lines + ctrl))
-    rows = wrdata_read(os.path.join(r.dir, f"{name}_tran.txt"), 2)
+    rows = wrdata_read(os.path.join(r.dir, f"{name}_tran.txt"), 3)
     tt_ = [x[0] for x in rows]
     if tt_[-1] < t_end * 0.999:
         fail(f"{name}: the transient stopped at {tt_[-1] * 1e9:.2f} ns, before {t_end * 1e9:.2f} ns")
+    r.osc_cvc = osc_vc_load(tt_, [x[3] for x in rows], dwells, t_vstep)
     ro = rising_edges(tt_, [x[1] for x in rows], vdd)
     rd = rising_edges(tt_, [x[2] for x in rows], vdd)
     table = {}
@@ -672,6 +675,66 @@ def measure_osc(r, only=None, name="osc", vcs=None, hold=2.1):
         fail(f"{name}: no divider edges")
     r.osc_sim_ns = t_end * 1e9
     return vcs, ncoarse, table, sum(div_delay) / len(div_delay), True
+
+
+def osc_vc_load(t, ivc, dwells, t_vstep):
+    """The oscillator's load on VC (its tuning devices' gates: the ring tuned through a resistor has up
+    to 900 fins of them, counted in the loop's Cp): at each VC step inside a (coarse, band) dwell group
+    (not the first level, whose step comes with a code change), the charge VC's source gives over the
+    step and 100 ps after it, less the current's mean over the 0.3 ns before the step, over the step
+    in volts (settle.py's osc table reads its band's the same way). Returns {(coarse, band, level):
+    farads}; a missing window or a non-positive charge fails."""
+    out = {}
+    for j, (k, b, i, v, t0, _, _) in enumerate(dwells):
+        if i == 0:
+            continue
+        dv = v - dwells[j - 1][3]
+        base = [iv for tt, iv in zip(t, ivc) if t0 - 0.3e-9 <= tt < t0]
+        if not base or abs(dv) < 1e-3:
+            fail(f"osc: no VC load window at coarse {k} band {b} level {i}")
+        i0 = sum(base) / len(base)
+        # ngspice's i(Vvc) flows into the source's + node: the charge into VC is -integral(i)
+        q = -integ(t, [iv - i0 for iv in ivc], t0, t0 + t_vstep + 100e-12)
+        c = q / dv
+        if not c > 0:
+            fail(f"osc: VC load at coarse {k} band {b} level {i} is {c:.3e} F (charge {q:.3e} C for {dv:.3f} V)")
+        out[(k, b, i)] = c
+    return out
+
+
+def osc_vc_cp(r, osc):
+    """The oscillator's VC load at each coarse code (band 16, the step from the level below VMID to the
+    one above: r.osc_cvc_mid) and the coarse code the band search takes with its load."""
+    vcs = osc[0]
+    vm = getattr(r, "vmid_oc", r.vdd / 2)
+    lv = next((i for i in range(1, len(vcs)) if vcs[i - 1] <= vm <= vcs[i]), None)
+    if lv is None:
+        fail(f"osc: VMID {vm} outside the osc deck's levels {vcs}")
+    r.osc_cvc_mid = {k: r.osc_cvc[(k, 16, lv)] for k in range(osc[1])}
+    k_s = osc_search_coarse(osc, vm)
+    return k_s, r.osc_cvc_mid[k_s]
+
+
+def osc_search_coarse(osc, vmid, target=16 * 250e6):
+    """The coarse code the logic's band search takes (rtl/README.md, "Band search"; settle.py's
+    OscFit.search): binary over K at band 16, a bit kept while f(VMID) <= target, then the nearer of K
+    and K + 1; f(VMID) interpolated linearly between the osc deck's levels. Chooses which coarse code's
+    VC load joins Cp in pllsim's parameters (one Cp for the corner's run)."""
+    vcs, ncoarse, table = osc[0], osc[1], osc[2]
+    def f_mid(k):
+        fs = table[(k, 16)]
+        for a in range(len(vcs) - 1):
+            if vcs[a] <= vmid <= vcs[a + 1]:
+                return fs[a] + (fs[a + 1] - fs[a]) * (vmid - vcs[a]) / (vcs[a + 1] - vcs[a])
+        fail(f"osc: VMID {vmid} outside the osc deck's levels {vcs}")
+    nbits = max(ncoarse.bit_length() - 1, 0)
+    code = 0
+    for b in reversed(range(nbits)):
+        if f_mid(code | (1 << b)) <= target:
+            code |= 1 << b
+    if code + 1 < ncoarse and abs(f_mid(code + 1) - target) < abs(f_mid(code) - target):
+        code += 1
+    return code
 
 
 # ---------------------------------------------------------------------------------------------
@@ -954,7 +1017,17 @@ def write_params(path, r, lf, pumps, osc, pfd):
            f"# written {time.strftime('%Y-%m-%d %H:%M:%S')}; each value from the deck named beside it",
            f"corner {r.corner}", f"vdd_v {fmt(r.vdd)}", "fref_hz 250e6"]
     out += ["# lf deck: .op and .ac at the filter's ports"]
-    for k in ("rz_ohm", "cz_f", "cp_f", "r_prec_ohm", "r_prez_ohm"):
+    for k in ("rz_ohm", "cz_f"):
+        out.append(f"{k} {fmt(lf[k])}")
+    # Cp as the loop sees it: the filter's Cp and the oscillator's load on VC (its tuning devices'
+    # gates: the ring tuned through a resistor, G1), at the coarse code the band search takes
+    k_s, c_vc = osc_vc_cp(r, osc)
+    out.append(f"# cp_f: the filter's Cp {fmt(lf['cp_f'])} F and the oscillator's VC load {fmt(c_vc)} F at coarse {k_s}, "
+               "band 16, VC step across VMID (osc deck; every coarse code: "
+               + ", ".join(f"{k} {fmt(v)}" for k, v in sorted(r.osc_cvc_mid.items())) + ")")
+    out.append(f"cp_f {fmt(lf['cp_f'] + c_vc)}")
+    r.cp_lf = lf["cp_f"]
+    for k in ("r_prec_ohm", "r_prez_ohm"):
         out.append(f"{k} {fmt(lf[k])}")
     out += ["# pumps deck: the bias's VMID pin, its source resistance and open-circuit voltage",
             f"r_vmid_ohm {fmt(r.r_vmid)}", f"vmid_v {fmt(r.vmid_oc)}"]
@@ -1351,7 +1424,12 @@ def agree_params(r, params, c):
         if line.startswith("osc_vc ") or line.startswith("osc "):
             continue
         out.append(line)
-    out += ["# osc_agree deck: the chosen band alone, on a finer VC grid about the searched lock (bench agree)",
+    # Cp with the oscillator's VC load at the searched lock's coarse code (write_params took the one
+    # its search rule predicted from the osc deck)
+    cp = r.cp_lf + r.osc_cvc_mid[c["kq"]]
+    out = [f"cp_f {fmt(cp)}" if line.startswith("cp_f ") else line for line in out]
+    out += [f"# cp_f: the filter's Cp and the oscillator's VC load at the searched coarse code {c['kq']}",
+            "# osc_agree deck: the chosen band alone, on a finer VC grid about the searched lock (bench agree)",
             "osc_vc " + " ".join(fmt(x) for x in vcs),
             f"osc {c['kq']} {c['band']} " + " ".join(fmt(x) for x in fs), "end"]
     path = os.path.join(r.dir, "params_agree.txt")
