@@ -1,57 +1,54 @@
-* vco: three-stage differential ring tuned through a voltage-controlled resistor (review G1), the
-* loop's oscillator (ALPCAP, third cut). It is the candidate benches/sizing/vco_vcr.sp as it stood at
-* commit 73deeb6 (subcircuit vco_vcr there, renamed vco here; same ports, pin order, devices and
-* sizes). The mirror-fed, current-starved ring it replaces is in git history (spice/vco.sp at
-* 3bf2948). The ring's own figures are those of its benches, schematic, commit f534401 (the same
-* circuit), 2026-12-21: osc_vcr (signoff sim signoff/alpcap.toml osc_vcr --corner tt,ss,ff --at
-* temp=-40,25,125) and vco_noise_vcr at its 4 GHz points; tables in doc/vco-vcr.md. Open there:
-* ff -40 C stops in the top coarse codes (doc/failures/vco-vcr-ff-top-bands.md) and KVCO over the
-* 4 GHz band's quarters (doc/failures/vco-vcr-kvco-cold.md). VC's gate load (Ntv0..Ntv2, up to 900
-* slvt fins at 80 nm) is counted in the loop filter's Cp (spice/lf.sp).
+* vco: three-stage differential ring tuned through a voltage-controlled resistor (review G1), with
+* 5-bit switched loads (bands) and a 2-bit coarse code of parallel resistor segments (ALPCAP, third cut).
 *
 * Ports: VC    tuning, drives gates only (no DC path into the filter); KVCO is POSITIVE (VC up raises
-*              f: the pumps' UP and DN keep their sense)
+*              f): the pumps' UP and DN keep their sense
 *        B0..B4 band code: 0 = lowest band (all loads in), 31 = highest
 *        K0 K1 coarse code: 0 = base segment alone, 3 = all three segments of the resistor
 *        OUTP OUTN rail-to-rail outputs in antiphase (divider and buffer), VDD VSS
 *
-* How it works:
-* - The ring (three inverters a side, cross-coupled latches, as the previous ring) runs from VDD down to
-*   VS, its low rail; everything that returns its current to VSS is the resistor below. f rises with
-*   the conductance VS..VSS: the ring's current is the one that flows through the resistor, with no
-*   mirror or current gain between VC and the ring (G1). The ring's swing is VS..VDD (VS 0.25..0.4 V
-*   in operation); the outputs' AC coupling restores it to the rails.
-* - Each segment of the resistor is a VC-gated device Ntv (slvt, the lowest threshold, so that it
-*   conducts across VC = 0.2..VDD - 0.2 V) over its source degeneration Ntd, in parallel with a fixed
-*   device Ntf. Ntd (gate at VDD or K) compresses Ntv's conductance as VC rises (Ntv's source lifts),
-*   against the onset at its threshold at the bottom of VC; with Ntd above Ntv instead (no
-*   degeneration) KVCO spread 42 % over a band at ss 125 C, with it below 2..6 % (osc, halves).
-*   Ntf sets f at the bottom of VC, hence each band's span (>= 24 %) and the code's lower end.
-* - Coarse code: segments 1 (always), 1 (K0), 2.5 (K1), so 1, 2, 3.5, 4.5 units for codes 0..3: f
-*   steps of about 1.45, 1.25, 1.15 at the bottom of VC, which keeps the osc bench's ss dwells in
-*   reach; Ntd and Ntf of a segment are its switches (gate at K: triode when on), and Ntp holds an off
-*   segment's inner node at VDD (Ntv then off both ways: no floating node).
-* - Bands, fixed loads, start-up kick and outputs: as the previous ring (no start-up resistor, F13).
+* VC's load: 10.6 fF at tt 25 C at the 4 GHz point (coarse 3, all tuning gates on; bench vco_noise's
+* vc_load_ff, VS held, ac at 1 MHz); the filter's Cp is beside it.
+* KVCO at 4 GHz: 7.13 GHz/V at tt 25 C (vco_noise; osc's table in doc/vco-datasheet.md).
+*
+* How it works (figures: benches osc and vco_noise, schematic; doc/vco-vcr.md, doc/vco-datasheet.md):
+* - The ring (three inverters a side, cross-coupled latches) runs from VDD down to VS, its low rail;
+*   all of its current returns to VSS through the resistor below, so f rises with the resistor's
+*   conductance. There is no mirror and no current gain between VC and the ring (G1): VC drives
+*   gates only. The ring swings VS..VDD (VS 0.25..0.4 V); AC-coupled output inverters restore it.
+* - The resistor: a base segment and two coarse segments (K0, K1), each a VC-gated device Ntv over its
+*   source degeneration Ntd, beside a fixed kit resistor Rf. Rf sets f at the bottom of VC (each
+*   band's span, the code's lower end) and, being a resistor, spreads only by the corner's rscale
+*   (0.8..1.2) and not with temperature, where the first cut's fixed FinFET spread 2.1:1: the codes
+*   track the corner less, so the top at ff -40 C is lower (12.4 GHz, against above 15 GHz, where the
+*   osc deck stopped) without losing ss's range. Ntd (gate at VDD or K) compresses Ntv's conductance
+*   as VC rises, against the onset at its threshold at the bottom of VC.
+* - Coarse code: base 1 (Rf0 600 ohm, Ntv 100 fins), K0 0.5 (840 ohm, 50 fins), K1 1.2 (350 ohm,
+*   120 fins). The switches of an off segment: Ntd (gate at K) and Nsf below its resistor; its Ntv
+*   then carries no current (its source floats to VS through it).
+* - Bands, fixed loads, start-up kick and outputs as the first cut; band unit 25 fF (band 0 low
+*   enough at ff 125 C with the resistor's fixed part). No start-up resistor (F13).
 .subckt vco VC B0 B1 B2 B3 B4 K0 K1 OUTP OUTN VDD VSS
-+ nv=200 nd=80 nf=36 w0=1 wa=1 wb=2.5 nrp=400 nrn=400 lat=0.4 cfix=70f cu=22f nsw=58 cvs=800f
-* (parameters: fins a unit segment nv, nd, nf; segment weights w0, wa, wb; ring and band sizes as the previous ring)
++ nv=100 nd=80 rf0=600 rf=420 nsf=60 w0=1 wa=0.5 wb=1.2 nrp=400 nrn=400 lat=0.4 cfix=70f cu=25f nsw=66 cvs=2400f
+* (parameters: fins of a unit segment nv (VC device), nd (degeneration); rf0 the base resistor, rf a
+* unit coarse resistor, nsf fins of a unit switch; segment weights w0, wa, wb; ring and band sizes)
 * --- the voltage-controlled resistor from VS (the ring's low rail) to VSS: three segments
 * base segment (always on)
-Ntv0 VS VC  d0  VSS nmos_slvt l=80n nfin={nv*w0}  $ VC's conductance; slvt conducts from VC = 0.2 V (vgs_nslvt_l40_i1ua 0.20..0.22 V); 80 nm (4L) and 200 fins: its flicker under the fixed part's
-Ntd0 d0 VDD VSS VSS nmos_lvt  l=80n nfin={nd*w0}  $ degeneration (gate at VDD, triode: ron_nlvt_l40 7.25 kohm a fin at tt, more at 80 nm): lifts Ntv's source as VC rises, flattening KVCO at the top
-Ntf0 VS VDD VSS VSS nmos_lvt  l=80n nfin={nf*w0}  $ fixed part: sets f at VC = 0.2 V and the span; 80 nm (4L): the fixed part's 1/f noise led the path's (vco_noise_vcr, device lines)
+Ntv0 VS VC  d0  VSS nmos_slvt l=40n nfin={nv*w0}  $ VC's conductance; slvt, the lowest threshold, conducts from VC = 0.2 V; 40 nm (2L): the 80 nm cuts stopped osc at ff -40 C (doc/failures/vco-ff-cold-stops.md), and with the resistors' fixed part the path's flicker is well inside its budget
+Ntd0 d0 VDD VSS VSS nmos_lvt  l=80n nfin={nd*w0}  $ degeneration (gate at VDD, triode): lifts Ntv's source as VC rises, flattening KVCO at the top (without it 42 % spread over a band)
+Rf0  VS VSS {rf0*rscale}  $ fixed part: a kit resistor (spread rscale, none with temperature, no flicker); 600 ohm puts band 0 at VC = 0.2 V at 1.96 GHz at ff 125 C (plan <= 2.27)
 * K0 segment
-Ntv1 VS VC  d1  VSS nmos_slvt l=80n nfin={nv*wa}  $ segment K0: one more unit (code step about 1.45 at the bottom of VC)
+Ntv1 VS VC  d1  VSS nmos_slvt l=40n nfin={nv*wa}  $ segment K0: half a unit (code step about 1.3 at the bottom of VC)
 Ntd1 d1 K0 VSS VSS nmos_lvt  l=80n nfin={nd*wa}  $ degeneration and switch of segment K0 (triode when K0 is high)
-Ntf1 VS K0  VSS VSS nmos_lvt  l=80n nfin={nf*wa}  $ fixed part of segment K0, switched by its own gate
-Ntp1 d1 K0  VDD VDD pmos_lvt  l=20n nfin=2  $ holds d1 at VDD while K0 is low: Ntv1 off both ways, no floating node
+Rf1  VS f1 {rf/wa*rscale}  $ fixed part of segment K0
+Nsf1 f1 K0 VSS VSS nmos_lvt  l=20n nfin={nsf*wa}  $ its switch, at VSS for full gate drive: on-resistance about a tenth of Rf1's
 * K1 segment
-Ntv2 VS VC  d2  VSS nmos_slvt l=80n nfin={nv*wb}  $ segment K1: 2.5 units (codes 2, 3: 3.5, 4.5 units; f steps 1.25, 1.15 as the ring's own resistance takes over)
+Ntv2 VS VC  d2  VSS nmos_slvt l=40n nfin={nv*wb}  $ segment K1: 1.2 units; code 3 band 31 at vdd - 0.2 V gives 5.86 GHz at ss 125 C (plan >= 5.5) and 12.4 GHz at ff -40 C
 Ntd2 d2 K1 VSS VSS nmos_lvt  l=80n nfin={nd*wb}  $ degeneration and switch of segment K1
-Ntf2 VS K1  VSS VSS nmos_lvt  l=80n nfin={nf*wb}  $ fixed part of segment K1
-Ntp2 d2 K1  VDD VDD pmos_lvt  l=20n nfin=2  $ holds d2 at VDD while K1 is low
-Cvs VS VSS {cvs*cscale}  $ smooths the ring's low rail: the resistor sees the ring's mean current
-* --- ring: as the previous ring (400 slvt fins, 2L against flicker, latches at 0.4); sources at VDD and VS
+Rf2  VS f2 {rf/wb*rscale}  $ fixed part of segment K1
+Nsf2 f2 K1 VSS VSS nmos_lvt  l=20n nfin={nsf*wb}  $ its switch
+Cvs VS VSS {cvs*cscale}  $ smooths the ring's low rail: the resistor sees the ring's mean current; 2.4 pF (800 fF cuts stopped osc at ff -40 C)
+* --- ring: 400 slvt fins a device (2L against flicker), latches at 0.4; sources at VDD and VS
 Np1  ra1 ra3 VDD VDD pmos_slvt l=40n nfin={nrp}
 Nn1  ra1 ra3 VS  VSS nmos_slvt l=40n nfin={nrn}
 Np1b rb1 rb3 VDD VDD pmos_slvt l=40n nfin={nrp}
@@ -79,14 +76,15 @@ Nln3b rb3 ra3 VS  VSS nmos_slvt l=40n nfin={nrn*lat}
 * start-up kick from the supply ramp (equal load on both sides in operation; no start-up resistor)
 Ckp ra1 VDD {4f*cscale}
 Ckn rb1 VSS {4f*cscale}
-* fixed load: 70 fF a node sets most of band 31's load (as the previous ring)
+* fixed load: 70 fF a node sets most of band 31's load
 C0a1 ra1 VSS {cfix*cscale}
 C0b1 rb1 VSS {cfix*cscale}
 C0a2 ra2 VSS {cfix*cscale}
 C0b2 rb2 VSS {cfix*cscale}
 C0a3 ra3 VSS {cfix*cscale}
 C0b3 rb3 VSS {cfix*cscale}
-* bands: cu = 22 fF binary caps to plates switched to VDD (bit low = load in), 58 fins a cu (as the previous ring)
+* bands: cu = 25 fF binary caps to plates switched to VDD (bit low = load in), 66 fins a cu (the switch's
+* R C as the first cut's 58 fins at 22 fF); B4 split over stages 1 and 2
 Nsw4a1 x4a1 B4 VDD VDD pmos_lvt l=20n nfin={4*nsw}
 Nsw4b1 x4b1 B4 VDD VDD pmos_lvt l=20n nfin={4*nsw}
 C4a1 ra1 x4a1 {8*cu*cscale}
@@ -111,7 +109,7 @@ Nsw0a x0a B0 VDD VDD pmos_lvt l=20n nfin={nsw/2}
 Nsw0b x0b B0 VDD VDD pmos_lvt l=20n nfin={nsw/2}
 C0a ra3 x0a {cu*cscale}
 C0b rb3 x0b {cu*cscale}
-* outputs: AC coupling into self-biased inverters restores the VS..VDD swing to the rails (as the previous ring)
+* outputs: AC coupling into self-biased inverters restores the VS..VDD swing to the rails
 Cca ra3 ia {10f*cscale}
 Ccb rb3 ib {10f*cscale}
 Rfa ia OUTP {40k*rscale}
@@ -125,6 +123,8 @@ Cw_VS VS VSS {cwire}
 Cw_d0 d0 VSS {cwire}
 Cw_d1 d1 VSS {cwire}
 Cw_d2 d2 VSS {cwire}
+Cw_f1 f1 VSS {cwire}
+Cw_f2 f2 VSS {cwire}
 Cw_ra1 ra1 VSS {cwire}
 Cw_rb1 rb1 VSS {cwire}
 Cw_ra2 ra2 VSS {cwire}
