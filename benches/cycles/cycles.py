@@ -177,11 +177,11 @@ def main():
         node = m.group(1) if m else name.lower()
         if "#" in node or node.startswith("i("):
             continue
-        # the ring's low rail VS and its resistor's inner nodes (d0..d2) are left to the held operating
-        # point: with them held too the whole deck stopped at its first time point ("timestep too
-        # small; initial timepoint") at tt, and the point gives VS within 0.4 mV of the snapshot's
-        # (doc/failures/loop-vcr-cycles-start.md)
-        if re.fullmatch(r"xvco\.(vs|d\d+)", node):
+        # the ring's low rail VS and its resistor's inner nodes (d0..d2 under the VC devices, f1, f2
+        # under the fixed resistors) are left to the held operating point: with VS and d0..d2 held too
+        # the whole deck stopped at its first time point ("timestep too small; initial timepoint") at
+        # tt, and the point gives VS within 0.4 mV of the snapshot's (doc/failures/loop-vcr-cycles-start.md)
+        if re.fullmatch(r"xvco\.(vs|[df]\d+)", node):
             continue
         if re.match(r"(xvco|xbuf|xdiv)\.", node) or node in ("outp", "outn"):
             osc_ics.append(f"v(xtop.{node})={v:.6g}")
