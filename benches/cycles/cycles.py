@@ -122,7 +122,7 @@ def main():
     osc = st.Osc(r)
     coarse, band = osc.search(target)
     # VC0 by secant steps from VMID and the search's f(VMID)
-    # (the first step takes a gain of 2 f per volt, about the bands' KVCO / f near VMID at tt: 7.9
+    # (the first step takes a gain of 2 f per volt, about the bands' KVCO / f near VMID at tt: 7.5
     # GHz/V at 4 GHz, the model bench at tt on the ring tuned through a resistor)
     v0, f0 = vdd / 2, osc.f_mid(coarse, band)
     v1 = v0 + max(-0.08, min(0.08, (target - f0) / (2.0 * f0)))
