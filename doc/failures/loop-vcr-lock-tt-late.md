@@ -17,5 +17,6 @@ start; the flag's two windows (8 judged cycles for the hold, 10 for LOCK and ACQ
 LOCK rises in the last 10 cycles fail whatever it holds.
 
 Fix (benches/loop_tt.inc): tstop 480 ns, so that LOCK's rise at about 412 ns leaves 7 cycles before
-the 10-cycle window; the judge is unchanged. The run costs about 7 % more (30 ns of 450). Result: see
-the lock_tt run of this fix in this part's report (tt, commit of the change).
+the 10-cycle window; the judge is unchanged. The run costs about 7 % more (30 ns of 450). The run of
+the fix on the candidate ring was stopped at 304 ns to make room for the ring of 3678423; that ring's
+run is below.

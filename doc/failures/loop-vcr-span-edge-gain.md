@@ -2,39 +2,45 @@
 
 What failed: bench model (`signoff sim signoff/alpcap.toml model --corner tt`, `ss`, `ff`,
 schematic, 2026-12-21) with spice/vco.sp the ring tuned through a resistor (review G1) and the filter
-rescaled to its gain at tt (spice/lf.sp: Rz 1.39 kohm, Cz 40.9 pF, Cp 1.04 pF; commits 6e7acea and
-fe29610, the same blocks): the row bw_lock (locked crossover and -3 dB bandwidth, at least 1.5 MHz, at
-every step's end and at both span edges, review G8) is missed at tt, 0.908 MHz (40 of 155 values
-outside), at ss, 1.282 MHz (11 of 147 outside; Cp 1.00 pF in that run, before its last 4 %), and at
-ff, 1.161 MHz (10 of 156 outside). The lowest values are the lock-mode crossovers at the same band's
-span edges and after 10 % steps, which end far from the calibration's VC:
+rescaled to its gain at tt (spice/lf.sp): the row bw_lock (locked crossover and -3 dB bandwidth, at
+least 1.5 MHz, at every step's end and at both same-band span edges, review G8), met on main (1.67 MHz
+at tt in the clean-clone CI of 338c03d), is missed at every corner, on both cuts of the ring:
 
-| corner | step | end VC (V) | KVCO there (GHz/V) | KVCO at the calibration (GHz/V) | crossover (MHz) |
+| ring, filter (commit) | tt | ss | ff |
+|---|---|---|---|
+| candidate of 73deeb6; Rz 1.39 kohm, Cz 40.9 pF, Cp 1.04 pF (fe29610; ss at Cp 1.00 pF) | 0.908 MHz, 40 of 155 values outside | 1.282 MHz, 11 of 147 | 1.161 MHz, 10 of 156 |
+| ring of 3678423; Rz 1.47 kohm, Cz 38.8 pF, Cp 1.01 pF (c2c6434) | 0.774 MHz, 34 of 158 | 1.136 MHz | see below |
+
+The lowest values are the lock-mode crossovers at the lower span edge and after 10 % steps down,
+which end far from the calibration's VC; ring of 3678423:
+
+| corner | step | end VC (V) | KVCO there (GHz/V) | at the calibration (N 16) | crossover (MHz) |
 |---|---|---|---|---|---|
-| tt | 16 -> lower edge (N 13.68) | 0.246 | 4.34 | 7.89 (VC 0.340) | 0.908 |
-| tt | 20 -> lower edge (N 17.01) | 0.239 | 5.01 | | 0.919 |
-| tt | 16 -> 14.4 | 0.283 | 5.73 | 7.89 | 1.162 |
-| ss | 16 -> upper edge (N 18.03) | 0.430 | 3.93 | 6.36 (VC 0.334) | 1.282 |
-| ss | 20 -> lower edge (N 17.45) | 0.233 | 5.11 | | 1.384 |
-| ff | 16 -> lower edge (N 13.65) | 0.280 | 5.32 | 7.1..7.9 (VC 0.360) | 1.161 |
-| ff | 20 -> lower edge (N 16.97) | 0.278 | 6.26 | | 1.187 |
+| tt | 16 -> lower edge (N 13.17) | 0.216 | 3.32 | 7.48 GHz/V, 1.679 MHz | 0.774 |
+| tt | 20 -> lower edge (N 16.75) | 0.209 | 4.07 | | 0.810 |
+| tt | 16.7 -> 15.03 | 0.279 | 5.40 | | 1.112 |
+| ss | 16 -> lower edge (N 14.13) | 0.218 | 2.98 | 5.39 GHz/V, 2.099 MHz | 1.136 |
+| ss | 20 -> lower edge (N 17.76) | 0.209 | 3.48 | | 1.223 |
 
-The same runs' lock time is 1.428 us at tt (limit 1.5; 0.996 in the clean-clone CI of 338c03d), its
-worst the step to the lower span edge at tt, where the loop runs at half its gain. pm_acq holds by
-little at ff: 45.1 deg (limit 45) at the same lower edges, where the
-acquisition crossover (6.2 MHz) comes down to the acquisition zero ((1 + A - B) / (2 pi Rz Cz), about
-4.9 MHz at ff's Rz Cz).
+The lock time held in these runs (ring of 3678423 with its filter: 0.868 us at tt, 0.620 at ss), but
+on the same ring with the candidate's filter (Rz 1.39 kohm, commit 9e232be) it was 1.544 us at tt
+(limit 1.5), its worst the step to the lower span edge, where the loop runs at under half its gain
+and the residue at the ACQ switch is -168 ppm; pm_acq came to 45.1 deg at ff on the candidate (limit
+45), 47.7 deg at tt on the ring of 3678423, where the acquisition crossover comes down to the
+acquisition zero.
 
-Cause: the ring's gain is curved along a band (doc/vco-vcr.md: KVCO over the 4 GHz band's quarters
-+-18 % at 25 C, +-25 to 29 % at -40 C; KVCO falls towards both ends of VC), while the gain trim holds
-Ip Rz KVCO / N only at the calibration's VC and the logic then steps the Ip code with N alone (G8).
-The filter can't take it up: the trim sets Ip Rz KVCO at its kick, so the locked crossover at the
-calibration is the logic's target whatever Rz is (the rescale only moved the Ip code, from 2 to 10 at
-tt), and at another VC it scales with KVCO there. The ring before it kept KVCO flatter along the band
-(crossovers 1.70 to 1.83 MHz at the same steps at tt, doc/results.md).
+Cause: the ring's gain is curved along a band and falls steeply towards the bottom of VC (the VC
+devices' onset at their threshold: KVCO 3.3 GHz/V at 0.216 V against 7.5 at 0.348 V at tt), while
+the gain trim holds Ip Rz KVCO / N only at the calibration's VC and the logic then steps the Ip code
+with N alone (G8). The filter can't take it up: the trim sets Ip Rz KVCO at its kick, so the locked
+crossover at the calibration is the logic's target whatever Rz is (the rescale only moved the Ip code,
+from 2 to 10 on the candidate at tt), and at another VC it scales with KVCO there. The ring before it
+kept KVCO flatter along the band (crossovers 1.70 to 1.83 MHz at the same steps at tt,
+doc/results.md).
 
-Fix (open, not in this part's files): a ring whose KVCO holds within +-15 % over the usable VC of the
-band (part vco2: doc/failures/vco-vcr-kvco-cold.md), or the Ip code stepped with N / KVCO on a change
-(G8's other fix: a new gain measurement after a change, or KVCO from the band's table in the logic),
-or a narrower same-band span. Until then this branch's ring can't land on main: bw_lock is met there
-today (1.67 MHz at tt in the clean-clone CI of 338c03d).
+Fix (open, outside the filter and the loop benches): a ring whose KVCO holds within +-15 % over the
+usable VC of the band in use (doc/vco-vcr.md's quarters; doc/failures/vco-vcr-kvco-cold.md), or a
+same-band span that stops where KVCO has fallen (a higher lower end of the usable VC), or the Ip code
+stepped with N / KVCO on a change (G8's other fix: a new gain measurement after a change, or KVCO from
+the band's table in the logic). Until one of them holds, the ring tuned through a resistor can't land
+on main: bw_lock is met there today.
