@@ -16,7 +16,16 @@ namespace pllsim {
 
 // Counts and targets the bench gives the logic (the register block's values in a later stage).
 static constexpr int kCntWin = 2048;          // REF cycles a count: 8.2 us; 0.05 % of a count at M = 16
-static constexpr double kGainHz = 13.75e6;    // Ip Rz KVCO / N of the plan: 20 uA x 11 kohm GHz/V / 16
+// The gain trim's target, Ip Rz KVCO / N as the kick reads it. The plan's 13.75 MHz (20 uA x 11 kohm
+// GHz/V / 16) puts the locked crossover at 2.2 MHz in the plan's table; with the ring tuned through a
+// resistor (G1) the model bench read 1.62 MHz at the calibration at tt with it (bench model, tt,
+// schematic, 2026-12-21): the kick reads high (C3: VZ's offset left by pump 3's null code, pending
+// model-kick-vz-offset) and reads the ring's gain on the chord above VMID, where it is steepest. At
+// 18.7 MHz (2.2 MHz at tt) the same bench gave locked crossovers of 2.17 to 3.11 MHz over every
+// step's end at tt, ss and ff, and acquisition -3 dB bandwidths up to 24.56 MHz at ss (limit 25);
+// the register is set with the model between the two rows' limits: 18.7 x 0.84 = 15.7 MHz puts the
+// least locked crossover and the greatest acquisition bandwidth 21 % and 18 % inside their limits.
+static constexpr double kGainHz = 15.7e6;
 
 LogicIn bench_inputs(const Params& p, int nint, uint32_t nfrac) {
   LogicIn in;
@@ -476,7 +485,10 @@ static bool step_cases(const Params& p, const BenchOpts& o, bool manual, std::ve
 // A loop held at a static phase error of about 300 ps in fractional mode (review G7): LOCK must
 // never rise (nor ACQ fall). From a searched lock at n0, the step to n1 with a constant current into
 // VC that the acquisition loop can only hold with a mean error e = I T / (i1 + i2 - i3): I for
-// +-300 ps from the currents at the start's codes, scaled by n1 / n0 (the Ip code follows N, G8).
+// +-300 ps from the currents at the start's codes, scaled by n1 / n0, from the step on, then, four
+// cycles after the change, from the currents at the Ip code the logic's gain hold put on the pins
+// (it follows N and the oscillator's gain along the band, G8: scaled by n1 / n0 alone, the current
+// held only 226 ps at tt once the code followed the gain too).
 // Prints the mean phase error it held (the last 2 us) and whether LOCK rose or ACQ fell; returns
 // false when either did.
 static bool offset_case(const Params& p, double n0, double n1, double e_target, const BenchOpts& o) {
@@ -503,6 +515,12 @@ static bool offset_case(const Params& p, double n0, double n1, double e_target, 
   e.in.chg = true;
   e.run_until(t_step + T);
   e.in.chg = false;
+  e.run_until(t_step + 4 * T);
+  LogicOut now = bu.codes;
+  now.ip = e.rec.back().ip;
+  const Loop acq1 = linear_loop(p, now, bu.vc, bu.vz, n1, true, +1);
+  const double i1 = e_target * (acq1.i1 + acq1.i2 - acq1.i3) / T;
+  e.dist.ivc = -i1;
   e.run_until(t_step + 10e-6);
   write_wave(o.wave_dir, name, e.rec, t_step - 1e-6);
   bool lock = false, acq_off = false;
@@ -513,9 +531,9 @@ static bool offset_case(const Params& p, double n0, double n1, double e_target, 
     acq_off = acq_off || (!e.rec[k].acq && e.rec[k].state >= 8);
     if (e.rec[k].t > e.now() - 2e-6) { pe += e.rec[k].phase_err; ++n; }
   }
-  std::printf("%s: %.3g uA out of VC from the step on; mean phase error %+.1f ps over the last 2 us "
-              "(aimed at %+.0f); over 10 us LOCK %s, ACQ %s\n",
-              name, i * 1e6, pe / n * 1e12, e_target * 1e12, lock ? "ROSE" : "never rose",
+  std::printf("%s: %.3g uA out of VC from the step on, %.3g uA from 4 cycles after it (Ip code %d); mean phase "
+              "error %+.1f ps over the last 2 us (aimed at %+.0f); over 10 us LOCK %s, ACQ %s\n",
+              name, i * 1e6, i1 * 1e6, now.ip, pe / n * 1e12, e_target * 1e12, lock ? "ROSE" : "never rose",
               acq_off ? "FELL" : "never fell");
   return !lock && !acq_off;
 }

@@ -231,19 +231,25 @@ endmodule
 // gainhold: the gain held over a change of N within the band (review G8). Clock domain: REF.
 //
 // The gain trim sets the Ip code so that Ip Rz KVCO / N meets its target at the N it was made at
-// (N_CAL). A change of N within the band (CHANGE, C5) keeps the band, and within one band the
-// oscillator's KVCO moves little with its frequency (bench model at tt: 5.3 to 4.9 GHz/V over the
-// band's VC 0.15 .. 0.55 V, against a frequency that moves 1.8 times), so the loop's gain would
-// follow 1 / N: after the 10 % steps the locked crossover fell from 1.79 to 1.59 MHz, and to
-// 1.42 MHz at the same-band span's edge (review G8). The code is therefore stepped with N:
-//   IP = IP_CAL + round(G(N) - G(N_CAL)),  G(N) = ln N / ln r,
+// (N_CAL), with the kick at VMID. A change of N within the band (CHANGE, C5) keeps the band and moves
+// VC along it, and the loop's gain follows Ip KVCO(VC) / N. Two factors therefore step the code:
+//   IP = IP_CAL + round(G(N) - G(N_CAL) + H(G(N) - G(N_CAL))),  G(N) = ln N / ln r,
 // r = 1.0410, the Ip DAC's mean ratio a code (bench model at tt: code 0 to 31 span 0.518 to 1.802
-// of code 16: 3.48 = r^31). G is a table of 16 G(n) at n = 10..21, interpolated linearly in the
-// fraction (ln's curvature between two integers leaves at most 0.03 of a code). N_CAL follows the
-// target in every state but TRACK, LOCKED and CHANGE (the calibration, the manual codes' LOAD and
-// any new search take it), so the codes of a calibration, and the pins during it, are those of
-// the trim alone; the stepped code reaches the pins only after a change of N, from a flip-flop
-// (the select is a flip-flop too, and both change on one edge while IP_IN stands still).
+// of code 16: 3.48 = r^31), so G(N) - G(N_CAL) is the move in codes of ln N, and
+//   H(d) = ln(KVCO(f_VMID) / KVCO(f_VMID r^d)) / ln r
+// is the oscillator's gain along its band: the ring tuned through a resistor (spice/vco.sp, G1) is
+// steepest near VMID and flatter towards both ends of the usable VC, so a 10 % step's end needs
+// more Ip than 1 / N alone gives (the locked crossover fell to 0.91 MHz at tt at the same-band
+// span's lower edge without H, doc/failures/loop-vcr-span-edge-gain.md). G is a table of 16 G(n)
+// at n = 10..21, interpolated linearly in the fraction (ln's curvature between two integers leaves
+// at most 0.03 of a code); H is a table of 13 points at d = -6..+6 codes, interpolated linearly,
+// ends held. H's values are fixed, one set for every corner: the mean over every band and coarse
+// code of the ring's curve as the model bench measured it at tt (tools/kvco_shape.py on its
+// params.txt; the run is named at h_tab). N_CAL follows the target in every state but TRACK,
+// LOCKED and CHANGE (the calibration, the manual codes' LOAD and any new search take it), so the
+// codes of a calibration, and the pins during it, are those of the trim alone; the stepped code
+// reaches the pins only after a change of N, from a flip-flop (the select is a flip-flop too, and
+// both change on one edge while IP_IN stands still).
 `timescale 1ps/1ps
 /* verilator lint_off DECLFILENAME */  // a second module of this block's file
 module gainhold (
@@ -273,15 +279,43 @@ module gainhold (
     g16 = {1'b0, a} + 10'(p >> 18);
   endfunction
 
+  // H at d16 = -96, -80, .., +96 (sixteenths of a code), from
+  // tools/kvco_shape.py on the model bench's params.txt at tt (bench model, tt, schematic, the ring
+  // of spice/vco.sp with the osc deck's VC levels over the usable VC, 2026-12-21; the mean of 12 bands)
+  function automatic logic signed [10:0] h_pt(input logic [3:0] i);
+    case (i)
+      4'd0: h_pt = 11'sd152; 4'd1: h_pt = 11'sd169; 4'd2: h_pt = 11'sd164; 4'd3: h_pt = 11'sd130;
+      4'd4: h_pt = 11'sd73; 4'd5: h_pt = 11'sd22; 4'd6: h_pt = 11'sd0; 4'd7: h_pt = 11'sd1;
+      4'd8: h_pt = 11'sd27; 4'd9: h_pt = 11'sd45; 4'd10: h_pt = 11'sd52; 4'd11: h_pt = 11'sd49;
+      4'd12: h_pt = 11'sd26;
+      default: h_pt = 11'sd0;
+    endcase
+  endfunction
+  function automatic logic signed [10:0] h16(input logic signed [10:0] d);
+    logic signed [11:0] u;
+    logic [3:0]         i;
+    logic signed [15:0] p;
+    u = 12'(d) + 12'sd96;
+    if (u <= 12'sd0) h16 = h_pt(4'd0);
+    else if (u >= 12'sd192) h16 = h_pt(4'd12);
+    else begin
+      i = u[7:4];
+      p = 16'(h_pt(i + 4'd1) - h_pt(i)) * $signed({12'd0, u[3:0]});
+      h16 = h_pt(i) + 11'(p >>> 4);
+    end
+  endfunction
+
   logic [4:0]  ncal_i;
   logic [17:0] ncal_f;
   logic        track;
   assign track = (state == 4'd8) || (state == 4'd9) || (state == 4'd10);
   logic signed [10:0] d16;
+  logic signed [11:0] t16;
   logic signed [6:0]  dcode;
   logic signed [7:0]  sum;
   assign d16   = $signed({1'b0, g16(tnint, tnfrac)}) - $signed({1'b0, g16(ncal_i, ncal_f)});
-  assign dcode = 7'((d16 + 11'sd8) >>> 4);
+  assign t16   = 12'(d16) + 12'(h16(d16));
+  assign dcode = 7'((t16 + 12'sd8) >>> 4);
   assign sum   = $signed({3'b000, ip_in}) + 8'(dcode);
 
   logic       step_q;

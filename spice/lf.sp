@@ -12,8 +12,11 @@
 * 3 (6.8, 8.1, 10.0, 11.2 fF at codes 0..3: the same run's osc deck, the charge of a VC step across
 * VMID in band 16), so the drawn Cp is 1.021 - 0.011 = 1.01 pF. (The candidate ring of 73deeb6, at
 * commit fe29610, gave 7.89 GHz/V and 36 fF: 1.39 kohm, 40.9 pF, 1.04 pF.) KVCO moves over the
-* corners and along a band: the gain trim takes the first up with the Ip code, the second is open
-* (doc/failures/loop-vcr-span-edge-gain.md).
+* corners and along a band: the gain trim takes the first up with the Ip code, the logic's gain hold
+* the second (rtl/trim.sv, gainhold; doc/failures/loop-vcr-span-edge-gain.md). With the trim's target
+* set between the rows' limits (model/bench.cpp, kGainHz 15.7 MHz) the Ip code at tt sits at the DAC's
+* centre with this Rz (code 16 at 1.75 kohm with an 18.7 MHz target, bench model, tt, 2026-12-21:
+* 1.75 x 15.7 / 18.7 = 1.47 kohm).
 * Switches: PREC, PREZ drive the NMOS gates directly from the logic, so with the source at VMID
 * there is VDD/2 of drive. Each switch is two lvt devices in series; the stack's floating middle node
 * takes the off devices' Vgs below zero, so the channel leaks next to nothing and what reaches VC and

@@ -603,10 +603,13 @@ def measure_osc(r, only=None, name="osc", vcs=None, hold=2.1):
     kbits = sorted(int(p[1:]) for p in nl.ports["vco"] if re.fullmatch(r"K\d+", p.upper()))
     ncoarse = 1 << len(kbits) if kbits else 1
     pairs = only if only is not None else [(k, b) for k in range(ncoarse) for b in OSC_BANDS]
-    # four VC levels over 0.15 .. VDD - 0.15 V (the usable VC is 0.2 .. VDD - 0.2 V); pllsim's curve
-    # is a monotone cubic through them, carried on linearly beyond
+    # four VC levels over the usable VC, 0.2 .. VDD - 0.2 V; pllsim's curve is a monotone cubic
+    # through them, carried on linearly beyond. The ring tuned through a resistor (G1) is curved
+    # most below 0.2 V, where its VC devices turn off: levels at 0.15 and VDD - 0.15 V made the cubic
+    # read the gain inside the usable VC from secants that reach outside it (at tt, band 16, 0.58 of
+    # the gain at VMID at 0.25 V; doc/failures/loop-vcr-span-edge-gain.md)
     if vcs is None:
-        vcs = [round(0.15 + i * (vdd - 0.30) / 3, 4) for i in range(4)]
+        vcs = [round(0.2 + i * (vdd - 0.40) / 3, 4) for i in range(4)]
     t_start, t_vstep = 1.0e-9, 20e-12
     dwells, t, prev = [], t_start, None
     for k, b in pairs:

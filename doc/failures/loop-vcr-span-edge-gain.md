@@ -1,4 +1,4 @@
-# loop: with the ring tuned through a resistor, the locked bandwidth falls below 1.5 MHz at the span's edges (bw_lock)
+# loop: with the ring tuned through a resistor, the locked bandwidth falls below 1.5 MHz at the span's edges (bw_lock) (fixed)
 
 What failed: bench model (`signoff sim signoff/alpcap.toml model --corner tt`, `ss`, `ff`,
 schematic, 2026-12-21) with spice/vco.sp the ring tuned through a resistor (review G1) and the filter
@@ -44,3 +44,36 @@ same-band span that stops where KVCO has fallen (a higher lower end of the usabl
 stepped with N / KVCO on a change (G8's other fix: a new gain measurement after a change, or KVCO from
 the band's table in the logic). Until one of them holds, the ring tuned through a resistor can't land
 on main: bw_lock is met there today.
+
+## Fix (2026-12-21): the model's VC levels, the gain hold's table of the ring's curve, the trim's target
+
+Three changes, each run with bench model (`signoff sim signoff/alpcap.toml model --corner tt`, ss, ff,
+schematic, 2026-12-21, the ring of 3678423 and the filter of 0a0dc9b unless said):
+1. The model bench's osc deck read f at VC 0.15, 0.28, 0.42 and 0.55 V; pllsim's monotone cubic
+   then took the gain inside the usable VC from secants that reach below 0.2 V, where the ring's VC
+   devices turn off (band 16 at tt: 0.58 of VMID's gain at 0.25 V). The four levels are now over the
+   usable VC, 0.2 .. VDD - 0.2 V (benches/model/measure.py, measure_osc). Alone: bw_lock 1.08 MHz at
+   tt (run g1, filter of 890b43f), the span edges still the worst.
+2. The logic's gain hold steps the Ip code with the ring's gain along the band as well as with N
+   (rtl/trim.sv, gainhold: H, a table of 13 points in the move's codes, from tools/kvco_shape.py on
+   the tt run's params.txt, the mean of 12 bands; one table for every corner). With it and the
+   plan's trim target (13.75 MHz) the calibration's crossover at tt is only 1.62 MHz, so:
+3. The trim's target (model/bench.cpp, kGainHz) is set with the model between the rows' limits:
+   18.7 MHz gave 2.17 to 3.11 MHz locked and up to 24.56 MHz acquisition (-3 dB, ss; limit 25), so
+   15.7 MHz (x 0.84). The filter keeps the rule Rz KVCO ~ 11 kohm GHz/V (1.47 kohm), which with this
+   target puts the Ip code at the DAC's centre at tt (code 16).
+
+Result (runs g4 at tt, ss, ff; the lock codes not yet regenerated, which only the tt comparison
+reads):
+
+| corner | bw_lock least (MHz) | locked -3 dB greatest | pm_lock least | pm_acq least | bw_acq greatest | lock_time | Ip codes at the steps' ends |
+|---|---|---|---|---|---|---|---|
+| tt | 1.811 | 2.508 | 77.8 | 59.3 | 15.37 | 0.532 us | 13 .. 23 |
+| ss | 2.081 | 3.017 | 81.5 | 62.2 | 19.69 | 0.624 us | 21 .. 28 |
+| ff | 1.952 | 3.027 | 73.3 | 52.8 | 18.89 | 0.928 us | 15 .. 24 |
+
+Every row met at every step's end and both span edges. The table's single set misses the curve at
+ss and ff by up to 5 codes (the runs' own shapes, tools/kvco_shape.py on each params.txt), which the
+margins above take. The offset cases (a static 300 ps in fractional mode) now size their current
+from the Ip code the gain hold puts on the pins (model/bench.cpp, offset_case): sized from the start's
+code scaled by N alone they held 226 ps and ACQ fell.
