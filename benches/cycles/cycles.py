@@ -122,9 +122,10 @@ def main():
     osc = st.Osc(r)
     coarse, band = osc.search(target)
     # VC0 by secant steps from VMID and the search's f(VMID)
-    # (the first step takes a gain of 1.5 f per volt, about the bands' KVCO / f near VMID at tt)
+    # (the first step takes a gain of 2 f per volt, about the bands' KVCO / f near VMID at tt: 7.5
+    # GHz/V at 4 GHz, the model bench at tt on the ring tuned through a resistor)
     v0, f0 = vdd / 2, osc.f_mid(coarse, band)
-    v1 = v0 + max(-0.08, min(0.08, (target - f0) / (1.5 * f0)))
+    v1 = v0 + max(-0.08, min(0.08, (target - f0) / (2.0 * f0)))
     f1, rd, raw = osc.point(coarse, band, v1, T_POINT, keep=True)
     t_run = T_POINT
     vlo, vhi = 0.10, vdd - 0.10   # the usable VC (plan: 0.2 V from the rails; the osc tables' span)
@@ -175,6 +176,12 @@ def main():
         m = re.fullmatch(r"v\(([^)]+)\)", name.lower())
         node = m.group(1) if m else name.lower()
         if "#" in node or node.startswith("i("):
+            continue
+        # the ring's low rail VS and its resistor's inner nodes (d0..d2 under the VC devices, f1, f2
+        # under the fixed resistors) are left to the held operating point: with VS and d0..d2 held too
+        # the whole deck stopped at its first time point ("timestep too small; initial timepoint") at
+        # tt, and the point gives VS within 0.4 mV of the snapshot's (doc/failures/loop-vcr-cycles-start.md)
+        if re.fullmatch(r"xvco\.(vs|[df]\d+)", node):
             continue
         if re.match(r"(xvco|xbuf|xdiv)\.", node) or node in ("outp", "outn"):
             osc_ics.append(f"v(xtop.{node})={v:.6g}")
