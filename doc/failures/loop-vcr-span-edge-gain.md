@@ -9,7 +9,7 @@ at tt in the clean-clone CI of 338c03d), is missed at every corner, on both cuts
 | ring, filter (commit) | tt | ss | ff |
 |---|---|---|---|
 | candidate of 73deeb6; Rz 1.39 kohm, Cz 40.9 pF, Cp 1.04 pF (fe29610; ss at Cp 1.00 pF) | 0.908 MHz, 40 of 155 values outside | 1.282 MHz, 11 of 147 | 1.161 MHz, 10 of 156 |
-| ring of 3678423; Rz 1.47 kohm, Cz 38.8 pF, Cp 1.01 pF (c2c6434) | 0.774 MHz, 34 of 158 | 1.136 MHz | see below |
+| ring of 3678423; Rz 1.47 kohm, Cz 38.8 pF, Cp 1.01 pF (c2c6434) | 0.774 MHz, 34 of 158 | 1.136 MHz | 0.891 MHz, 9 of 160 |
 
 The lowest values are the lock-mode crossovers at the lower span edge and after 10 % steps down,
 which end far from the calibration's VC; ring of 3678423:
@@ -21,8 +21,14 @@ which end far from the calibration's VC; ring of 3678423:
 | tt | 16.7 -> 15.03 | 0.279 | 5.40 | | 1.112 |
 | ss | 16 -> lower edge (N 14.13) | 0.218 | 2.98 | 5.39 GHz/V, 2.099 MHz | 1.136 |
 | ss | 20 -> lower edge (N 17.76) | 0.209 | 3.48 | | 1.223 |
+| ff | 16 -> lower edge (N 12.75) | | 4.04 | | 0.891 |
+| ff | 20 -> lower edge (N 15.77) | | 4.60 | | 0.895 |
 
-The lock time held in these runs (ring of 3678423 with its filter: 0.868 us at tt, 0.620 at ss), but
+At ff the same edges miss pm_acq too (ring of 3678423 with its filter): 40.4 deg (limit 45, 4 of 79
+values outside; 51.0 on main), the acquisition crossover 5.0 MHz there coming down to the
+acquisition zero ((1 + A - B) / (2 pi Rz Cz), about 5 MHz at ff's Rz Cz).
+The lock time held in these runs (ring of 3678423 with its filter: 0.868 us at tt, 0.620 at ss,
+1.304 at ff), but
 on the same ring with the candidate's filter (Rz 1.39 kohm, commit 9e232be) it was 1.544 us at tt
 (limit 1.5), its worst the step to the lower span edge, where the loop runs at under half its gain
 and the residue at the ACQ switch is -168 ppm; pm_acq came to 45.1 deg at ff on the candidate (limit
