@@ -16,7 +16,11 @@ snapshot's 0.359315 V: its 800 fF and the resistor settle it from the ring's cur
 node of the ring out stopped it as well (the ring then starts from its balanced point). Why the held
 resistor nodes leave no first step was not found.
 
-Fix (benches/cycles/cycles.py): VS and d0..d2 of the oscillator are left out of the whole deck's .ic;
-every other node of the snapshot stays in it. Result (cycles tt, the deck of this fix on fe29610's
+Fix (benches/cycles/cycles.py): VS and d0..d2 of the oscillator are left out of the whole deck's .ic
+(and f1, f2, the inner nodes under the fixed resistors of the ring of 3678423); every other node of
+the snapshot stays in it. Result (cycles tt, the deck of this fix on fe29610's
 blocks, 2026-12-21): count_error 0, correction_sign 1, first phase error 35.25 ps, the last three's
-4.61 ps, VC's step over the first cycle +0.316 mV, no retry (234 CPU seconds).
+4.61 ps, VC's step over the first cycle +0.316 mV, no retry (234 CPU seconds); at ss and ff the same
+(0, 1; first phase error 30.79 and 36.58 ps, no retry). On the ring of 3678423 and its filter (cycles
+tt, commit b1e0735, 2026-12-21): count_error 0, correction_sign 1, first phase error 35.24 ps, the
+last three's 3.05 ps, no retry.
