@@ -157,6 +157,7 @@ Each note gives what failed, its cause, and its fix or what is open.
 - [loop-lock-tt-codes-hold.md](loop-lock-tt-codes-hold.md): lock_tt ran stale codes, and its hold test passed a drifting lock (review G10)
 - [loop-op.md](loop-op.md): The whole loop's operating point does not solve
 - [loop-tspc-timestep.md](loop-tspc-timestep.md): loop: the whole transistor deck stopped at the divider's TSPC cell with a 5 ps largest step
+- [loop-vcr-agree-ss-lock-mode.md](loop-vcr-agree-ss-lock-mode.md): agree: on the ring of 3678423 the ss run stops in its lock-mode comparison (no agreement figure)
 - [loop-vcr-cycles-start.md](loop-vcr-cycles-start.md): cycles: with the ring tuned through a resistor, the whole deck stopped at its first time point
 - [loop-vcr-lock-tt-late.md](loop-vcr-lock-tt-late.md): lock_tt: with the ring tuned through a resistor, LOCK rose inside the last 10 cycles and the flag failed a held lock
 - [loop-vcr-span-edge-gain.md](loop-vcr-span-edge-gain.md): loop: with the ring tuned through a resistor, the locked bandwidth falls below 1.5 MHz at the span's edges (bw_lock)

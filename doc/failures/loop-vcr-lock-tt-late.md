@@ -18,5 +18,7 @@ LOCK rises in the last 10 cycles fail whatever it holds.
 
 Fix (benches/loop_tt.inc): tstop 480 ns, so that LOCK's rise at about 412 ns leaves 7 cycles before
 the 10-cycle window; the judge is unchanged. The run costs about 7 % more (30 ns of 450). The run of
-the fix on the candidate ring was stopped at 304 ns to make room for the ring of 3678423; that ring's
-run is below.
+the fix on the candidate ring was stopped at 304 ns to make room for the ring of 3678423. On that
+ring and its filter (lock_tt tt, commit c2c6434's deck, 2026-12-21; codes coarse 3, band 15, Ip 11, TS
+125, TZ 121, fine 260): ACQ off 340.4 ns, LOCK 404.4 ns, 17 cycles judged, mean 3.2 ps, drift
+-21.4 ps/us, phase_held_ps 15.43 (against 20), pins_differ 0, lock_flag 1, 11.46 ppm.
