@@ -1,6 +1,6 @@
 # agree: on the ring of 3678423 the ss run stops in its lock-mode comparison (no agreement figure)
 
-What failed: bench agree at ss (`signoff sim signoff/alpcap.toml agree --corner ss`, commit 8afd6dd,
+What failed: bench agree at ss (`signoff sim signoff/alpcap.toml agree --corner ss`, commit b1e0735,
 2026-12-21, schematic; the ring of 3678423 and its filter, Rz 1.47 kohm, Cz 38.8 pF, Cp 1.01 pF). The
 acquisition-mode comparison, the row's figure, ran: 2 zeta wn 55.65 /us in the deck against 60.72 in
 pllsim, gain error 9.11 % (limit 20). The lock-mode comparison that follows (printed, not judged:
