@@ -22,8 +22,8 @@
 // STEP (8 LSB = 2.8 % of Ip, spice/bias.sp): D_UP low -> TZ - STEP (less sink); D_UP high -> TZ +
 // STEP; D_DN low -> TS - STEP (less source); D_DN high -> TS + STEP. Codes saturate at 0 and 255
 // (LIM high; no CAL_FAIL, as the fine trim's end stops, C4). A round probes UP then DN. A round
-// starts only after REST cycles in which the fine trim's code has stayed within one step of where
-// it was (a probe measures from the fine trim's null, about which the code may dither by a step; a
+// starts only after REST cycles in which the fine trim's codes have stayed within three adjacent
+// codes (a probe measures from the fine trim's null, about which the code may dither by a step; a
 // correction moves that null a little, so the fine trim settles again before the next round). The fine trim pauses while a probe or recovery runs (BUSY).
 // RUN low (not LOCKED, or the fractional class, whose 500 ps narrow window is beyond the fine
 // trim's reach) abandons any probe at once and restores the fine code.
@@ -53,7 +53,8 @@ module retrim (
   logic       side;            // 0: UP (TZ), 1: DN (TS)
   logic       hi;              // probe size: 0 K_LO, 1 K_HI
   logic       miss;
-  logic [8:0] fine_ref;        // the fine trim's code when REST began (REST restarts on a move)
+  logic [8:0] fine_lo, fine_hi; // the fine trim's least and greatest code since REST began
+                                // (REST restarts when they span more than three codes)
   logic [11:0] tmr;
   logic [8:0] k;
 
@@ -81,18 +82,28 @@ module retrim (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      ph <= P_REST; side <= 1'b0; hi <= 1'b0; miss <= 1'b0; tmr <= '0; fine_ref <= 9'd256;
+      ph <= P_REST; side <= 1'b0; hi <= 1'b0; miss <= 1'b0; tmr <= '0; fine_lo <= 9'd256; fine_hi <= 9'd256;
       tz_wr <= 1'b0; ts_wr <= 1'b0; tz_new <= 8'h80; ts_new <= 8'h80; lim <= 1'b0;
     end else begin
       tz_wr <= 1'b0; ts_wr <= 1'b0;
       if (!run) begin
-        ph <= P_REST; side <= 1'b0; hi <= 1'b0; tmr <= '0; fine_ref <= fine_in;
+        ph <= P_REST; side <= 1'b0; hi <= 1'b0; tmr <= '0; fine_lo <= fine_in; fine_hi <= fine_in;
       end else case (ph)
         P_REST: begin
-          if (fine_in > fine_ref + 9'd1 || fine_in + 9'd1 < fine_ref) begin tmr <= '0; fine_ref <= fine_in; end
-          else if (tmr + 12'd1 >= REST) begin
+          // the code dithers by a step either way about the null: REST holds while every code
+          // since it began lies within three adjacent codes (a dither of +-1 about one code). A
+          // test against the code REST began at restarted it on every swing from one end of that
+          // dither to the other when it began at an end, and the round never came (the logic
+          // bench's case C1 at some Ip codes, doc/failures/model-retrim-c1-start.md)
+          if ((fine_in > fine_lo + 9'd2) || (fine_hi > fine_in + 9'd2)) begin
+            tmr <= '0; fine_lo <= fine_in; fine_hi <= fine_in;
+          end else if (tmr + 12'd1 >= REST) begin
             ph <= P_PROBE; side <= 1'b0; hi <= 1'b0; tmr <= '0; miss <= 1'b0;
-          end else tmr <= tmr + 12'd1;
+          end else begin
+            tmr <= tmr + 12'd1;
+            if (fine_in < fine_lo) fine_lo <= fine_in;
+            if (fine_in > fine_hi) fine_hi <= fine_in;
+          end
         end
         P_PROBE: begin
           // the first WIN_N read in PROBE is of the cycle before the probe's code reached the pins
@@ -114,7 +125,7 @@ module retrim (
             tmr <= '0; miss <= 1'b0;
             if (!hi && !miss) begin hi <= 1'b1; ph <= P_PROBE; end        // then the top
             else if (side == 1'b0) begin side <= 1'b1; hi <= 1'b0; ph <= P_PROBE; end
-            else begin side <= 1'b0; hi <= 1'b0; ph <= P_REST; fine_ref <= fine_in; end   // round over
+            else begin side <= 1'b0; hi <= 1'b0; ph <= P_REST; fine_lo <= fine_in; fine_hi <= fine_in; end   // round over
           end else tmr <= tmr + 12'd1;
         end
       endcase

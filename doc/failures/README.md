@@ -149,7 +149,7 @@ Each note gives what failed, its cause, and its fix or what is open.
 - [model-ppm-window.md](model-ppm-window.md): The lock timer read the MASH's modulation as frequency error
 - [model-pumps-deck-op.md](model-pumps-deck-op.md): The model's decks: operating points that don't solve, and decks that stop
 - [model-pumps-deck-rebuilt-bias.md](model-pumps-deck-rebuilt-bias.md): Model bench: the pump deck on the rebuilt pumps and bias
-- [model-retrim-c1-start.md](model-retrim-c1-start.md): The logic bench's warming case passes or fails on where the earlier cases left the trims (C1)
+- [model-retrim-c1-start.md](model-retrim-c1-start.md): The logic bench's warming case passes or fails on where the earlier cases left the trims (C1) (fixed)
 - [model-same-band-span.md](model-same-band-span.md): Model bench: the 10 % step left its band for a new search
 - [model-span-edge-gain.md](model-span-edge-gain.md): The locked bandwidth fell with N within a band (review G8)
 

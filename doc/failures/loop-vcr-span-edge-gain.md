@@ -59,7 +59,7 @@ schematic, 2026-12-21, the ring of 3678423 and the filter of 0a0dc9b unless said
    then took the gain inside the usable VC from secants that reach below 0.2 V, where the ring's VC
    devices turn off (band 16 at tt: 0.58 of VMID's gain at 0.25 V). The four levels are now over the
    usable VC, 0.2 .. VDD - 0.2 V (benches/model/measure.py, measure_osc). Alone: bw_lock 1.08 MHz at
-   tt (run g1, filter of 890b43f), the span edges still the worst.
+   tt (the filter of 890b43f), the span edges still the worst.
 2. The logic's gain hold steps the Ip code with the ring's gain along the band as well as with N
    (rtl/trim.sv, gainhold: H, a table of 13 points in the move's codes, from tools/kvco_shape.py on
    the tt run's params.txt, the mean of 12 bands; one table for every corner). With it and the
@@ -69,7 +69,7 @@ schematic, 2026-12-21, the ring of 3678423 and the filter of 0a0dc9b unless said
    15.7 MHz (x 0.84). The filter keeps the rule Rz KVCO ~ 11 kohm GHz/V (1.47 kohm), which with this
    target puts the Ip code at the DAC's centre at tt (code 16).
 
-Result (runs g4 at tt, ss, ff; the lock codes not yet regenerated, which only the tt comparison
+Result (bench model at tt, ss, ff on commit 3f4f87d's sources; the lock codes not yet regenerated, which only the tt comparison
 reads):
 
 | corner | bw_lock least (MHz) | locked -3 dB greatest | pm_lock least | pm_acq least | bw_acq greatest | lock_time | Ip codes at the steps' ends |
