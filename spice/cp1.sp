@@ -36,9 +36,7 @@ NFC  XU   GFU  fu   VSS nmos_slvt l=20n nfin=4  $ its cascode; slvt: still passe
 NFA  GFU  fu   VSS  VSS nmos_slvt l=40n nfin=2  $ regulation amplifier: fu = Vgs(NFA at 0.25 uA), as in the master
 NFB  GFU  VBPC VDD  VDD pmos_lvt  l=40n nfin=1  $ its 0.25 uA load
 XAU  XU   VC   GU   VDD VSS cp1_amp              $ GU rises while XU sits above VC (replica too strong)
-CGU  GU   VDD  {200f*cscale}                     $ holds GU against the switches' kicks
-CMU  GU   mu   {600f*cscale}                     $ servo compensation (G3), Miller across the replica (GU to XU): the loop has two high-impedance nodes, GU and XU (the replica's drain against the regulated cascode), and with 50 fF at GU alone their poles sat together (all four servos oscillated at ff, 63 to 74 mV). 600 fF splits them: crossover 15 to 170 MHz, phase margin 71 deg or more at tt, ss, ff, VC 0.2 V to the top (benches/sizing/cp_servo.sp)
-RMU  mu   XU   {10k*rscale}                      $ nulling resistor, twice 1/gm of the replica (about 5 k): the Miller path's zero moves into the left half plane and adds phase near crossover
+CGU  GU   VDD  {50f*cscale}                      $ holds GU against the switches' kicks; dominant pole of the servo
 * --- DN legs ---
 NNS  nn   GD   VSS  VSS nmos_lvt  l=40n nfin=8  $ small source: 20 uA at 2.5 uA a fin
 NNU  VC   DN   nn   VSS nmos_slvt l=20n nfin=8  $ output switch
@@ -56,9 +54,7 @@ NGC  XD   GGD  sd   VDD pmos_slvt l=20n nfin=8  $ its cascode
 NGA  GGD  sd   VDD  VDD pmos_slvt l=40n nfin=2  $ regulation amplifier
 NGB  GGD  VBNC VSS  VSS nmos_lvt  l=40n nfin=1  $ its 0.25 uA load
 XAD  XD   VC   GD   VDD VSS cp1_amp              $ GD rises while XD sits above VC (replica too weak)
-CGD  GD   VSS  {200f*cscale}                     $ as CGU
-CMD  GD   md   {600f*cscale}                     $ as CMU (GD to XD)
-RMD  md   XD   {10k*rscale}                      $ as RMU
+CGD  GD   VSS  {50f*cscale}                      $ as CGU
 * --- large-leg switch gates: the large leg's pair steers only while ACQ; while ACQ is low it stays
 * still, output switch open and dump switch closed (review F3: a 28-fin pair toggling in lock kicks VC
 * every cycle; a node between off devices alone has no operating point at ff, -40 C). One gate's delay
@@ -76,7 +72,6 @@ CDMP DMP  VSS  {100f*cscale}                     $ holds DMP while a lone pulse 
 Cw_pn   pn   VSS {cwire}
 Cw_pln  pln  VSS {cwire}
 Cw_GU   GU   VSS {cwire}
-Cw_mu   mu   VSS {cwire}
 Cw_GUL  GUL  VSS {cwire}
 Cw_ru   ru   VSS {cwire}
 Cw_XU   XU   VSS {cwire}
@@ -85,7 +80,6 @@ Cw_GFU  GFU  VSS {cwire}
 Cw_nn   nn   VSS {cwire}
 Cw_nln  nln  VSS {cwire}
 Cw_GD   GD   VSS {cwire}
-Cw_md   md   VSS {cwire}
 Cw_GDL  GDL  VSS {cwire}
 Cw_rd   rd   VSS {cwire}
 Cw_XD   XD   VSS {cwire}

@@ -23,9 +23,7 @@ NGC  XA   GGA  sa   VDD pmos_slvt l=20n nfin=14 $ its cascode
 NGA  GGA  sa   VDD  VDD pmos_slvt l=40n nfin=2  $ regulation amplifier (as in the master)
 NGB  GGA  VBNC VSS  VSS nmos_lvt  l=40n nfin=1  $ its 0.25 uA load
 XAA  XA   VZ   GN   VDD VSS cp3_amp              $ GN rises while XA sits above VZ (replica too weak)
-CGN  GN   VSS  {200f*cscale}                     $ holds GN against the switches' kicks
-CMN  GN   mn   {600f*cscale}                     $ servo compensation (G3), Miller across the replica (GN to XA), as cp1's CMU: with 50 fF at GN alone the servo rang at 3.5 GHz at tt (22 mV at rest); phase margin now 71 deg or more at tt, ss, ff over VZ (benches/sizing/cp_servo.sp)
-RMN  mn   XA   {10k*rscale}                      $ nulling resistor, as cp1's RMU
+CGN  GN   VSS  {50f*cscale}                      $ servo's dominant pole; holds GN against switching kicks
 * --- source leg (into VZ on DN3) ---
 NPS  pn   GPL  VDD  VDD pmos_lvt  l=40n nfin=8  $ source: 18 uA at 2.25 uA a fin
 NPU  VZ   DN3B pn   VDD pmos_slvt l=20n nfin=8  $ output switch
@@ -39,9 +37,7 @@ NFC  XB   GFB  fb   VSS nmos_slvt l=20n nfin=18 $ its cascode
 NFA  GFB  fb   VSS  VSS nmos_slvt l=40n nfin=2  $ regulation amplifier
 NFB  GFB  VBPC VDD  VDD pmos_lvt  l=40n nfin=1  $ its 0.25 uA load
 XAB  XB   VZ   GP   VDD VSS cp3_amp              $ GP rises while XB sits above VZ (replica too strong)
-CGP  GP   VDD  {200f*cscale}                     $ as CGN
-CMP  GP   mp   {600f*cscale}                     $ as CMN (GP to XB)
-RMP  mp   XB   {10k*rscale}                      $ as RMN
+CGP  GP   VDD  {50f*cscale}                      $ as CGN
 * --- local EN3 inverter ---
 NEIP EN3B EN3  VDD  VDD pmos_lvt  l=20n nfin=1
 NEIN EN3B EN3  VSS  VSS nmos_lvt  l=20n nfin=1
@@ -51,7 +47,6 @@ CDZ  DZ   VSS  {100f*cscale}                     $ holds DZ while a lone pulse s
 Cw_nn   nn   VSS {cwire}
 Cw_GNL  GNL  VSS {cwire}
 Cw_GN   GN   VSS {cwire}
-Cw_mn   mn   VSS {cwire}
 Cw_rn   rn   VSS {cwire}
 Cw_XA   XA   VSS {cwire}
 Cw_sa   sa   VSS {cwire}
@@ -59,7 +54,6 @@ Cw_GGA  GGA  VSS {cwire}
 Cw_pn   pn   VSS {cwire}
 Cw_GPL  GPL  VSS {cwire}
 Cw_GP   GP   VSS {cwire}
-Cw_mp   mp   VSS {cwire}
 Cw_rp   rp   VSS {cwire}
 Cw_XB   XB   VSS {cwire}
 Cw_fb   fb   VSS {cwire}

@@ -64,17 +64,17 @@ merging. Where no repair has landed yet, the latest figure is the review's own (
 
 | | finding | test or run that covers it | latest figure and run | state |
 |---|---|---|---|---|
-| G1 | The oscillator is current-starved through a mirror, and its tuning path alone is over the jitter budget | bench vco_noise (benches/vco_noise.sp, make vco-noise-tt, vco-noise-ss): .noise of the tuning path at bench osc's 4 GHz point, VC-referred density, L(1 MHz), jitter 10 kHz..125 MHz through the locked loop's high-pass at 1.5 and 2.5 MHz (benches/vco_noise_jitter.py, tests/model/test_vco_noise.py); the candidate ring tuned through a resistor, benches/sizing/vco_vcr.sp, with benches osc_vcr and vco_noise_vcr (doc/vco-vcr.md) | product ring (spice/vco.sp): tt 25 C 28.8 nV/rtHz at 1 MHz, L(1 MHz) -78.6 dBc/Hz, 5.89 / 8.91 ps at 2.5 / 1.5 MHz; ss 125 C 39.8 nV/rtHz, -77.8 dBc/Hz, 6.39 / 9.50 ps (schematic, bench vco_noise, commit 2e101b9, 2026-12-21); ss -40 C 7.08 / 10.76 ps, ff -40 C 5.45 / 8.36 ps (commit 73deeb6); candidate: 0.56 to 1.25 ps at tt and ss, both temperature ends (bench vco_noise_vcr, commits f534401, 73deeb6); its osc runs meet range, overlap, span and power at eight of nine corner-temperature points, ff -40 C stops, KVCO over the 4 GHz band's quarters +-25 to 29 % at -40 C (doc/vco-vcr.md); every flicker figure from BSIM-CMG's defaults (the kit's cards set none) | open: the candidate is not in the loop (pending vco-tuning-noise) |
+| G1 | The oscillator is current-starved through a mirror, and its tuning path alone is over the jitter budget | spice/vco.sp is the ring tuned through a voltage-controlled resistor (VC-gated triode devices beside kit resistors in its low rail, coarse segments, switched-load bands; doc/vco-vcr.md, doc/vco-datasheet.md); bench osc at the nine corner-temperature points (rows range_low, range_high, band_overlap); bench vco_noise (benches/vco_noise.sp, make vco-noise-tt, vco-noise-ss): .noise of the tuning path at osc's 4 GHz point, L(1 MHz), jitter 10 kHz..125 MHz through the locked loop's high-pass (benches/vco_noise_jitter.py, tests/model/test_vco_noise.py); the loop's benches rerun on it (filter spice/lf.sp, lock codes, gain hold: G8) | range_low at most 1.98 GHz, range_high at least 6.94 GHz, band_overlap at least 22.9 % (schematic, the whole run of 2026-12-21 at commit 338c03d); the tuning path through the locked loop 0.58 / 0.64 / 0.70 / 0.68 ps at a 1.5 MHz crossover (0.42 / 0.47 / 0.51 / 0.49 ps at 2.5 MHz) at tt 25 C, ss 125 C, ss -40 C, ff -40 C, L(1 MHz) -100.8 dBc/Hz at tt (bench vco_noise, commits 99ac52c and 08cc065, 2026-12-21; flicker from BSIM-CMG's defaults, the kit's cards set none), against the mirror-fed ring's 5.89 to 10.76 ps; 2.02 mW at 4 GHz at tt; KVCO over the 4 GHz band's quarters +-26 / 33 / 22 % at tt / ss / ff -40 C, +-18 / 21 / 16 % at 25 C (bench osc, commit 99ac52c) | met: the ring the specification names, its tuning-path jitter, range and power; open: KVCO's spread along a band (pending vco-kvco-spread), which the gain hold takes (G8) |
 | G2 | The divider is never run at the top of the range it can be asked to divide | bench div_fmax (benches/div_fmax.sp): the input swept on a 5 % grid from 6 GHz to the first misdivision through every extension transition, the ring's output stage as drive, tt / ss / ff at -40 and 125 C and tt 25 C; bench div_ring_top: f(coarse 3, band 31, VC = vdd), the highest the loop can reach (make div-fmax-all, doc/div-fmax.md) | no misdivision up to 23.5 GHz at any point; the loop's highest 17.04 GHz (ff -40 C): ratio at least 1.38 against 1.1; at ss 125 C f_max 25.9 GHz, first miss at 27.2 GHz (schematic, commits 7239119, 2aaeaa3, 20cc013, 2026-12-21) | met |
-| G3 | The pumps' net current at zero phase error is unmeasured at ff and off the one VC point | bench charge at tt, ss, ff over VC 0.2 V, 0.35 V and the usable top, each leg alone and together, settled; the fine trim's two rates (rtl/finetrim.sv: 32-cycle blocks after each load, doubled at each reversal up to 512) with the logic bench's case "fine trim" and make settle-fine-tt | bench charge (benches/charge.sp, settled from a supply ramp, four 20 ns windows in lock and four in acquisition, each leg's net; doc/pumps-charge.md, generated): lock net before the fine trim tt +10.3 nA at 0.2 V, +1.3 nA mean at 0.35 V with windows from -15.7 to +15.4 nA, -3.05 nA at the top; ss -15.1 nA at 0.35 V, -16.1 nA at the top; ff +0.42 nA mean at 0.35 V with windows from -8.2 to +6.6 nA (schematic, commits 13458c2, c8102b8, 430d43f, 5e94024, d4d89ac, 2026-12-21); ss 0.2 V and ff 0.2 V and top not run; the pump legs' servos swing 63 to 74 mV at rest at ff and 22 mV (3.51 GHz) at tt, 0.35 V (doc/failures/cp3-servo-oscillation.md); fine trim in the model: from 256 to within one code of 272 in 6.66 us after LOCK, first step 34 cycles after LOCK (bench logic, tt, commit b66cad8, 2026-12-21, model); the transistor run (make settle-fine-tt, 3 to 6.5 core-hours) not made | open: not within +-5 nA (pending pump-net-charge, pump-servo-oscillation); the fine trim's transistor run pending (fine-trim-transistor-run) |
-| G4 | Pulse alignment is judged at the gates, not on the currents | each leg's charge per pulse on the real loads at every corner (equivalent width within 0.5 ps) | bench charge: each leg's channel charge per cycle over its current, pump 1 against pump 3 (the method checked: pump 1's net from channel charge 3.96 nA against its meter's 3.97 nA at tt, 0.2 V): UP / DN +2.09 / -1.29 ps at ss 0.35 V, +2.62 / -1.25 ps at ss top, -1.48 / +0.94 ps at tt 0.2 V, +0.95 / -0.18 ps at tt top (schematic, same runs, 2026-12-21) | open: over 0.5 ps (pending pump-pulse-alignment) |
-| G5 | The bias DACs run their unit devices in weak inversion | bench dac with 8 mismatch seeds (delvtrand 15 mV, DC) at tt, ss, ff: monotonic at every seed, Ip steps <= 5 %, pump-3 trims over +-3 sigma in steps <= 0.5 % of Ip | bench dac_mm (benches/dac_mm.py: delvtrand sigma 15 mV on the bias block's 163 instances and the pump copies measured through, seeds 1..8, seed 0 the drawn design and equal to bench dac): at tt the Ip DAC not monotonic at 6 of 8 seeds (steps -16.9 to +36.8 %), both trims not monotonic at all 8 seeds, their range 0.37 (TZ) and 0.33 (TS) of 3 sigma; at ss 5 of 8 seeds (-9.8 to +30.6 %), 0.42 and 0.32; the drawn design's Ip steps 3.77 to 6.80 % at tt (schematic, commits 13458c2 and d4d89ac, 2026-12-21); ff not run | open (pending bias-dac-mismatch, bias-ip-dac-steps, bias-fine-trim) |
-| G6 | An out-of-range N reaches the divider's modulus pins | rtl/seq.sv checks a target where START or CHG takes it (NINT 10..20, 20 only with NFRAC = 0), keeps the last valid N and says why (N_ERR); tests/rtl/tb_nrange.sv (NINT 0, 5, 9, 21, 31 and 20 with NFRAC at START, through the warm start and in lock, M within 7..24 at every DIV edge against a reference MASH); the logic bench's case "out-of-range N" and M counted at every DIV edge of every case (no clamp in either plant); planted bug seq_take_any | tb_nrange 37 of 37 checks, no M outside 7..24 (make rtl-test, commit 5c856c5, 2026-12-21); logic_failures 0 of 16 cases (model, the whole run of 2026-12-21 at commit 338c03d) | met |
-| G7 | The lock time is met only because no fractional step near N = 10 is tried | bench model: 32 steps, 10 % within a band near N = 10, 16, 20, integer and fractional, up and down, to the same-band span's edges, the worst is the row; the fractional class counts a cycle by the MASH's predicted offset (rtl/lockdet.sv, lockdet_phase); the fractional windows from the bench's own detector deck; the frequency error a Hann-weighted mean over 129 cycles; +-300 ps static offset cases; tests/rtl/tb_lockdet.sv, tests/model/test_locktimer.cpp | lock_time at most 0.996 us (model, the whole run of 2026-12-21 at commit 338c03d); 11.4 -> 10.26: 0.396 / 0.424 / 0.904 us at tt / ss / ff (the review: 3.84 us at tt, no settling at ff); LOCK never rose on +-300 ps at any corner (model, bench model, tt commit 8576904, ss and ff 8173f77, 2026-12-21); the residue at the ACQ switch 30 to 230 ppm on fractional steps (R7 asks under 30) | met; the fractional residue open (pending model-frac-residue) |
-| G8 | The locked bandwidth is read only where the gain trim was made | rtl/trim.sv's gainhold steps the Ip code by round(ln(N/N_cal)/ln 1.041) on a change of N within the band; bench model reads bw_lock, pm_lock, pm_acq, bw_acq at every step's end and at both span edges, worst taken | bw_lock 1.67 MHz..2.7 MHz, pm_lock at least 73.6 deg, pm_acq at least 51 deg, bw_acq at most 17.3 MHz (model, the whole run of 2026-12-21 at commit 338c03d); without the stepping the tt crossover at the span's edge is 1.446 MHz (model, a copy of the logic, 2026-12-21) | met |
+| G3 | The pumps' net current at zero phase error is unmeasured at ff and off the one VC point | bench charge at tt, ss, ff over VC 0.2 V, 0.35 V and the usable top, each leg alone and together, settled; the fine trim's two rates (rtl/finetrim.sv: 32-cycle blocks after each load, doubled at each reversal up to 512) with the logic bench's case "fine trim" and make settle-fine-tt | the product's pumps: lock net before the fine trim tt +10.3 nA at 0.2 V, -3.05 nA at the top, ss -15.1 / -16.1 nA at 0.35 V / top, the servos swinging 63 to 74 mV at rest at ff (bench charge, commits 13458c2 .. d4d89ac, 2026-12-21); with a Miller compensation of the servos (commit e24c337): all four stable at tt, ss, ff and three VC points (bench cp_servo: at rest within 0.01 mV, a kick's swing back at most 17.2 %), the windows within 0.29 nA, the net +10.29 / -0.59 / -3.30 nA at tt, +0.64 / -15.23 / -16.30 at ss, +20.12 / +2.89 / +9.38 at ff (0.2 V / 0.35 V / top; bench charge, commit e24c337); with it the model bench's detector deck stops (doc/failures/cp-servo-comp-loop-decks.md), so it is not in the product; fine trim in the model: from 256 to within one code in 6.66 us after LOCK (bench logic, commit b66cad8); the transistor run (make settle-fine-tt, 3 to 6.5 core-hours) not made | open: the compensation not in the product (pending pump-servo-oscillation); +-5 nA met at 4 of 9 points with it (pending pump-net-charge); the fine trim's transistor run pending (fine-trim-transistor-run) |
+| G4 | Pulse alignment is judged at the gates, not on the currents | each leg's charge per pulse on the real loads at every corner (equivalent width within 0.5 ps) | each leg's equivalent width, pump 3 minus pump 1, UP / DN, with the compensation of e24c337: tt -1.48 / +0.94, +0.30 / +0.14, +0.97 / -0.21 ps; ss -0.20 / -0.02, +2.10 / -1.30, +2.64 / -1.26; ff -1.58 / +1.38, -0.11 / +0.24, -0.41 / +0.97 (0.2 V / 0.35 V / top; bench charge, commit e24c337, 2026-12-21); n+p switch pairs tried and withdrawn (-9.8 / +9.8 ps at ss, -13.9 / +14.3 at ff) | open: met at 3 of 9 points (pending pump-pulse-alignment) |
+| G5 | The bias DACs run their unit devices in weak inversion | bench dac with 8 mismatch seeds (delvtrand 15 mV, DC) at tt, ss, ff: monotonic at every seed, Ip steps <= 5 %, pump-3 trims over +-3 sigma in steps <= 0.5 % of Ip | bench dac_mm (benches/dac_mm.py: delvtrand sigma 15 mV on the bias block's 163 instances and the pump copies measured through, seeds 1..8, seed 0 the drawn design and equal to bench dac): at tt the Ip DAC not monotonic at 6 of 8 seeds (steps -16.9 to +36.8 %), both trims not monotonic at all 8 seeds, their range 0.37 (TZ) and 0.33 (TS) of 3 sigma; at ss 5 of 8 seeds (-9.8 to +30.6 %), 0.42 and 0.32; the drawn design's Ip steps 3.77 to 6.80 % at tt (schematic, commits 13458c2 and d4d89ac, 2026-12-21); ff not run; a resistor-string Ip DAC candidate (benches/sizing/bias_ipdac.sp) monotonic at every seed with steps 4.11 to 4.48 % at tt, 3.13 to 4.61 % at ss, 4.30 to 4.50 % at ff (bench bias_ipdac_mm, commit b208b6c, 2026-12-21), and candidate trims monotonic at ss (bench bias_trim), neither in the block yet | open (pending bias-dac-mismatch, bias-ip-dac-steps, bias-fine-trim) |
+| G6 | An out-of-range N reaches the divider's modulus pins | rtl/seq.sv checks a target where START or CHG takes it (NINT 10..20, 20 only with NFRAC = 0), keeps the last valid N and says why (N_ERR); tests/rtl/tb_nrange.sv (NINT 0, 5, 9, 21, 31 and 20 with NFRAC at START, through the warm start and in lock, M within 7..24 at every DIV edge against a reference MASH); the logic bench's case "out-of-range N" and M counted at every DIV edge of every case (no clamp in either plant); planted bug seq_take_any | tb_nrange 37 of 37 checks, no M outside 7..24 (make rtl-test, commit 5c856c5, 2026-12-21); logic_failures 0 of 16 cases (model, the whole run of 2026-12-21 at commit 338c03d); the plants: pllsim counts every divider count that loads an M outside 7..24 and the model, agree and lock-codes runs fail on one (tests/model/test_engine.cpp), the settle bench's divider stand-in prints an Error line for each (tests/model/test_phase_cosim.py, with a planted MASH that loses y's sign: 162 counted) | met |
+| G7 | The lock time is met only because no fractional step near N = 10 is tried | bench model: 32 steps, 10 % within a band near N = 10, 16, 20, integer and fractional, up and down, to the same-band span's edges, the worst is the row; the fractional class counts a cycle by the MASH's predicted offset and switches ACQ off where VZ's MASH pattern sits at its mean (rtl/lockdet.sv: the first hit with |S| < 1/16 period once ACQ_CNT hits are in); the fractional windows from the bench's own detector deck; the frequency error a Hann-weighted mean over 129 cycles; +-300 ps static offset cases, their current sized from the Ip code the gain hold puts on the pins; tests/rtl/tb_lockdet.sv, tests/model/test_locktimer.cpp | lock_time at most 0.996 us (model, the whole run of 2026-12-21 at commit 338c03d); LOCK never rose and ACQ never fell on +-300 ps at any corner (the same run); the residue at the ACQ switch on the mirror-fed ring's parameters +24.3 ppm at tt (pllsim on bench model tt's parameters), +26.1 at ss, +95.9 at ff (bench model, commit 9c7292a, 2026-12-21; was 64.8 / 37.8 / 229.7); on the ring tuned through a resistor see pending model-frac-residue | met; the fractional residue open at ff (pending model-frac-residue) |
+| G8 | The locked bandwidth is read only where the gain trim was made | rtl/trim.sv's gainhold steps the Ip code on a change of N within the band by the move in codes of ln N and by the ring's gain along the band (H: a table of 13 points from tools/kvco_shape.py on the model bench's tt parameters, tests/model/test_kvco_shape.py); the model bench's osc levels over the usable VC; the trim's target set with the model between the rows' limits (model/bench.cpp, kGainHz 15.7 MHz); bench model reads bw_lock, pm_lock, pm_acq, bw_acq at every step's end and at both span edges, worst taken | bw_lock 1.67 MHz..2.7 MHz, pm_lock at least 73.6 deg, pm_acq at least 51 deg, bw_acq at most 17.3 MHz (model, the whole run of 2026-12-21 at commit 338c03d); on the ring tuned through a resistor without H the tt crossover at the span's lower edge was 0.774 MHz (bench model, 2026-12-21, doc/failures/loop-vcr-span-edge-gain.md) | met |
 | G9 | The logic bench's band-search and trim checks can't fail | the logic bench on a typed loop (tests/cases/loop_typed.txt: right codes coarse 2, band 26, Ip 24, TZ 80, TS 59, far from reset), each bring-up checked against the exact codes of the logic's rules (model/logicbench.cpp expected_codes); planted bugs band_ignores and trim_keeps_nothing (tests/rtl/planted_pllsim.sh); the Ip case's formula mended (HOLD offset and pump 3's residue) | logic_failures 0 of 16 cases (model, the whole run of 2026-12-21 at commit 338c03d); planted 2 of 2 caught, tb_alpcap_logic's Ip case 23 against 23 (make rtl-test, commit 5c856c5, 2026-12-21) | met |
-| G10 | lock_tt can't tell a held lock from one drifting out, and its codes are stale | benches/lock_codes.inc from make lock-codes, compared by the model bench at tt (lock_codes_differ: band, coarse, Ip, TS, TZ exactly, fine within 2 codes, VC and VZ within 2 mV); the hold by settle's rule (mean plus slope times tau over the cycles after LOCK) inside lock_flag; benches/lock_cosim.sv flags any code the logic moves, and the deck compares the pins at the end | lock_tt_flag 1, 2.08 ppm ppm (schematic, the whole run of 2026-12-21 at commit 338c03d); runs A and B (commits 979b481 and 89199ba, 2026-12-21): band 22, Ip 12, TS 130, TZ 129, fine 263, held 7.27 ps against 20 (the old codes: 32 ps), pins_differ 0, 2.08 ppm, LOCK 388.4 ns | met |
-| G11 | The agreement figure can't fail a gain error and never looks at lock mode | bench agree judges 2 zeta wn of second-order fits to both phase-step responses, (max(r, 1/r) - 1) x 100 within 20 %; a second whole deck with the ACQ pin low compares lock mode (printed); tests/model/test_measure.py: the model against itself with its pumps x1.1, x1/1.1 pass (11.6, 11.4 %), x1.3, x1/1.3 fail (35.7, 34.2 %), truncated or garbled input fails | agreement 6 % / 5.96 % / 3.33 % % at tt / ss / ff (schematic against model, the whole run of 2026-12-21 at commit 338c03d); lock mode 16.4 / 150.9 / 42.1 % (printed, the same run) | met in acquisition; lock mode open (pending agree-lock-mode) |
+| G10 | lock_tt can't tell a held lock from one drifting out, and its codes are stale | benches/lock_codes.inc from make lock-codes, compared by the model bench at tt (lock_codes_differ: band, coarse, Ip, TS, TZ exactly, fine within 2 codes, VC and VZ within 2 mV); the hold by settle's rule (mean plus slope times tau over the cycles after LOCK) inside lock_flag; benches/lock_cosim.sv flags any code the logic moves, and the deck compares the pins at the end | lock_tt_flag 1, 2.08 ppm ppm (schematic, the whole run of 2026-12-21 at commit 338c03d); the codes of benches/lock_codes.inc on the ring tuned through a resistor (make lock-codes), lock_codes_differ 0 in the same run; the run 480 ns (LOCK rose at 404 to 412 ns on this ring, inside a 450 ns run's judged last 10 cycles: doc/failures/loop-vcr-lock-tt-late.md) | met |
+| G11 | The agreement figure can't fail a gain error and never looks at lock mode | bench agree judges 2 zeta wn of second-order fits to both phase-step responses, (max(r, 1/r) - 1) x 100 within 20 %; a second whole deck in lock mode from its own held pre-run (the ACQ pin low from 1 ns), compared and printed; tests/model/test_measure.py: the model against itself with its pumps x1.1, x1/1.1 pass (11.6, 11.4 %), x1.3, x1/1.3 fail (35.7, 34.2 %), truncated or garbled input fails | agreement 6 % / 5.96 % / 3.33 % % at tt / ss / ff (schematic against model, the whole run of 2026-12-21 at commit 338c03d); lock mode from the held pre-run printed in bench agree's log of the same run | met in acquisition; lock mode open (pending agree-lock-mode) |
 | G12 | settle's passes at ss and in the fractional case are inside their own uncertainty | settle.py judge_g12, printed beside lock_flag: the MASH's known offsets subtracted (fractional case), both lock-mode poles measured at the case's codes and fitted, held + 2 sigma (the fine code's and the fit's error) against 30 ps (honest_flag); tests/model/test_settle.py | held + 2 sigma: tt int 16.9 ps and ff int 27.3 ps inside, tt frac 62.9 ps (the fit's error about 28 ps) and ss int 59.1 ps (the fine code's error 19.1 ps) outside (schematic, the clean-clone CI of 338c03d, 2026-12-21); settle's codes still mid-codes | open: lock_flag keeps the old rule (pending settle-honest, settle-codes-untrimmed) |
 | G13 | The records disagree with the runs, and some words break the house rules | tests/records/ (run by make test's own tests): test_words.py with its own pattern list and a planted case; test_generated.py (each generated file's stamp, sources unchanged since); the review table, README's results table and the failure index regenerated and compared (make records); make help against every target | this table's figures filled from the whole run of 2026-12-21 at commit 338c03d; the words test on 2026-12-21: 0 hits, 1 listed miss (benches/lock_codes.inc's generated header); doc/vco-datasheet.md (bench osc, nine runs, sources at commit afdd81b) and plots/tuning_*.png (bench osc_tuning, sources at commit 4bb635f; ff stopped at 376.7 ns, its plot partial: doc/failures/vco-tuning-ff-stop.md) regenerated from main's design on 2026-12-21; sizing tables regenerated (make sizing, every figure as before) | met where the tests run; every merge reruns them (a changed oscillator source needs make osc-datasheet tuning) |
 | G14 | CI's cost is overstated in one way and understated in another | doc/ci-time.md (tools/ci_table.py, tests/records/test_ci_table.py on tests/cases/ci_run): wall, ngspice and CPU minutes (bench_cpu_s, and the whole run's `times` from make test), each bench's share of the 200 CPU-minute aim; bench cycles tried with KLU and, at ff, with the default chgtol and breakpoint sources (doc/failures/ci-time-cpu.md) | the clean-clone CI of 338c03d (2026-12-21): 151 CPU minutes, 29.6 wall minutes, 159 summed over the folders' wall times, lock_tt 27 minutes with KLU (KLU took lock_tt's CPU from 2077 to 1931 s with the same 94071 time points: runs A and B, commits 979b481 and 89199ba); bench cycles with KLU stopped at 32.44 ns at tt and ss (commit afdd81b), and at ff the default chgtol with two and four breakpoint sources stopped at 36.50 and 32.50 ns (commits d9f4b25, 227d895): neither kept (doc/failures/ci-time-cpu.md) | the cheap cut on lock_tt taken, those on cycles did not hold; CPU counted for the whole run and for cycles, not yet per bench for the others (pending ci-wall-time) |
