@@ -133,14 +133,15 @@ Missed:
   -40 C runs stopped). Open.
 - The codes at 4 GHz: code 3 at tt and ss (bands 14 to 26), code 1 at ff; the ss 4 GHz band sits at
   band 26 of the top code, with 5.87 GHz at the top of the range (plan 5.5).
-- plots/tuning_tt.png, tuning_ss.png and tuning_ff.png are still the second cut's (bench osc_tuning,
-  `make tuning`, not rerun on this ring: at the 3 ps step and this ring's windows a corner's sweep is
-  1101 ns of simulated time, 40 to 100 minutes a corner on the loaded machine of 2026-12-21), so
-  tests/records/test_generated.py names them stale until `make tuning` is run.
+- plots/tuning_tt.png, tuning_ss.png and tuning_ff.png are this ring's (bench osc_tuning, `make
+  tuning`, sources at bc16678, 2026-12-21).
 
-For the loop (the filter and the Ip DAC are rescaled elsewhere): KVCO at 4 GHz is 6.75 GHz/V at tt 25 C
+For the loop: KVCO at 4 GHz is 6.75 GHz/V at tt 25 C
 by osc's table (7.07 GHz/V in vco_noise at +-10 mV), 4.90 to 9.27 GHz/V over the nine; the candidate's
 was 7.32 (osc_vcr) and 7.39 (vco_noise_vcr), so Rz KVCO = 11 kohm GHz/V asks 1.63 kohm at tt (osc's
 rz_kohm, 1.19 to 2.25 kohm over the nine). VC's load is 10.6 fF at tt (8.7 fF at ss 125 C), beside Cp.
+The loop's filter is rescaled from the model bench's own measurement of this ring (spice/lf.sp: 1.47 kohm,
+38.8 pF, 1.01 pF), and the logic's gain hold carries the ring's gain along a band (rtl/trim.sv;
+doc/failures/loop-vcr-span-edge-gain.md).
 The loop's benches run the ring at 4 GHz at every corner: bench osc needed a 3 ps largest step at ff
 -40 C (doc/failures/vco-ff-cold-stops.md).
