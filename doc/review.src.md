@@ -63,14 +63,14 @@ merging. Where no repair has landed yet, the latest figure is the review's own (
 
 | | finding | test or run that covers it | latest figure and run | state |
 |---|---|---|---|---|
-| G1 | The oscillator is current-starved through a mirror, and its tuning path alone is over the jitter budget | bench vco_noise (benches/vco_noise.sp, make vco-noise-tt, vco-noise-ss): .noise of the tuning path at bench osc's 4 GHz point, VC-referred density, L(1 MHz), jitter 10 kHz..125 MHz through the locked loop's high-pass at 1.5 and 2.5 MHz (benches/vco_noise_jitter.py, tests/model/test_vco_noise.py); the candidate ring tuned through a resistor, benches/sizing/vco_vcr.sp, with benches osc_vcr and vco_noise_vcr (doc/vco-vcr.md) | product ring (spice/vco.sp): tt 25 C 28.8 nV/rtHz at 1 MHz, L(1 MHz) -78.6 dBc/Hz, 5.89 / 8.91 ps at 2.5 / 1.5 MHz; ss 125 C 39.8 nV/rtHz, -77.8 dBc/Hz, 6.39 / 9.50 ps (schematic, bench vco_noise, commit 2e101b9, 2026-12-21); ss -40 C 7.08 / 10.76 ps, ff -40 C 5.45 / 8.36 ps (commit 73deeb6); candidate: 0.56 to 1.25 ps at tt and ss, both temperature ends (bench vco_noise_vcr, commits f534401, 73deeb6); its osc runs meet range, overlap, span and power at eight of nine corner-temperature points, ff -40 C stops, KVCO over the 4 GHz band's quarters +-25 to 29 % at -40 C (doc/vco-vcr.md); every flicker figure from BSIM-CMG's defaults (the kit's cards set none) | open: the candidate is not in the loop (pending vco-tuning-noise) |
+| G1 | The oscillator is current-starved through a mirror, and its tuning path alone is over the jitter budget | bench vco_noise (benches/vco_noise.sp, make vco-noise-tt, vco-noise-ss): .noise of the tuning path at bench osc's 4 GHz point, VC-referred density, L(1 MHz), jitter 10 kHz..125 MHz through the locked loop's high-pass at 1.5 and 2.5 MHz (benches/vco_noise_jitter.py, tests/model/test_vco_noise.py); the candidate ring tuned through a resistor, benches/sizing/vco_vcr.sp, with benches osc_vcr and vco_noise_vcr (doc/vco-vcr.md) | product ring (spice/vco.sp): tt 25 C 28.8 nV/rtHz at 1 MHz, L(1 MHz) -78.6 dBc/Hz, 5.89 / 8.91 ps at 2.5 / 1.5 MHz; ss 125 C 39.8 nV/rtHz, -77.8 dBc/Hz, 6.39 / 9.50 ps (schematic, bench vco_noise, commit 2e101b9, 2026-12-21); ss -40 C 7.08 / 10.76 ps, ff -40 C 5.45 / 8.36 ps (commit 73deeb6); candidate: 0.56 to 1.25 ps at tt and ss, both temperature ends (bench vco_noise_vcr, commits f534401, 73deeb6); its osc runs meet range, overlap, span and power at eight of nine corner-temperature points, ff -40 C stops, KVCO over the 4 GHz band's quarters +-25 to 29 % at -40 C (doc/vco-vcr.md); every flicker figure from BSIM-CMG's defaults (the kit's cards set none); second pass: the ring built as spice/vco.sp with kit resistors as its fixed segments (commits 135814d .. bc16678): bench osc met at all nine points (range_low at most 1.965 GHz, range_high at least 5.867 GHz, overlap at least 28.4 %, 2.02 mW at tt; commit 99ac52c), its tuning path 0.58 / 0.64 / 0.70 / 0.68 ps at a 1.5 MHz crossover at tt 25 C, ss 125 C, ss -40 C, ff -40 C (bench vco_noise, commits 99ac52c, 08cc065), KVCO over the 4 GHz band's quarters +-22 to 33 % at -40 C; in the loop (commits 9e232be .. 0d11948) the clean-clone CI of 0d11948 met every row but settle at tt and agree at ff (doc/failures/loop-vcr-integration.md) | open: the ring tuned through a resistor is built and meets the jitter aim, but is not the product until settle tt and agree ff run with it (pending vco-tuning-noise, vco-kvco-spread) |
 | G2 | The divider is never run at the top of the range it can be asked to divide | bench div_fmax (benches/div_fmax.sp): the input swept on a 5 % grid from 6 GHz to the first misdivision through every extension transition, the ring's output stage as drive, tt / ss / ff at -40 and 125 C and tt 25 C; bench div_ring_top: f(coarse 3, band 31, VC = vdd), the highest the loop can reach (make div-fmax-all, doc/div-fmax.md) | no misdivision up to 23.5 GHz at any point; the loop's highest 17.04 GHz (ff -40 C): ratio at least 1.38 against 1.1; at ss 125 C f_max 25.9 GHz, first miss at 27.2 GHz (schematic, commits 7239119, 2aaeaa3, 20cc013, 2026-12-21) | met |
-| G3 | The pumps' net current at zero phase error is unmeasured at ff and off the one VC point | bench charge at tt, ss, ff over VC 0.2 V, 0.35 V and the usable top, each leg alone and together, settled; the fine trim's two rates (rtl/finetrim.sv: 32-cycle blocks after each load, doubled at each reversal up to 512) with the logic bench's case "fine trim" and make settle-fine-tt | bench charge (benches/charge.sp, settled from a supply ramp, four 20 ns windows in lock and four in acquisition, each leg's net; doc/pumps-charge.md, generated): lock net before the fine trim tt +10.3 nA at 0.2 V, +1.3 nA mean at 0.35 V with windows from -15.7 to +15.4 nA, -3.05 nA at the top; ss -15.1 nA at 0.35 V, -16.1 nA at the top; ff +0.42 nA mean at 0.35 V with windows from -8.2 to +6.6 nA (schematic, commits 13458c2, c8102b8, 430d43f, 5e94024, d4d89ac, 2026-12-21); ss 0.2 V and ff 0.2 V and top not run; the pump legs' servos swing 63 to 74 mV at rest at ff and 22 mV (3.51 GHz) at tt, 0.35 V (doc/failures/cp3-servo-oscillation.md); fine trim in the model: from 256 to within one code of 272 in 6.66 us after LOCK, first step 34 cycles after LOCK (bench logic, tt, commit b66cad8, 2026-12-21, model); the transistor run (make settle-fine-tt, 3 to 6.5 core-hours) not made | open: not within +-5 nA (pending pump-net-charge, pump-servo-oscillation); the fine trim's transistor run pending (fine-trim-transistor-run) |
-| G4 | Pulse alignment is judged at the gates, not on the currents | each leg's charge per pulse on the real loads at every corner (equivalent width within 0.5 ps) | bench charge: each leg's channel charge per cycle over its current, pump 1 against pump 3 (the method checked: pump 1's net from channel charge 3.96 nA against its meter's 3.97 nA at tt, 0.2 V): UP / DN +2.09 / -1.29 ps at ss 0.35 V, +2.62 / -1.25 ps at ss top, -1.48 / +0.94 ps at tt 0.2 V, +0.95 / -0.18 ps at tt top (schematic, same runs, 2026-12-21) | open: over 0.5 ps (pending pump-pulse-alignment) |
-| G5 | The bias DACs run their unit devices in weak inversion | bench dac with 8 mismatch seeds (delvtrand 15 mV, DC) at tt, ss, ff: monotonic at every seed, Ip steps <= 5 %, pump-3 trims over +-3 sigma in steps <= 0.5 % of Ip | bench dac_mm (benches/dac_mm.py: delvtrand sigma 15 mV on the bias block's 163 instances and the pump copies measured through, seeds 1..8, seed 0 the drawn design and equal to bench dac): at tt the Ip DAC not monotonic at 6 of 8 seeds (steps -16.9 to +36.8 %), both trims not monotonic at all 8 seeds, their range 0.37 (TZ) and 0.33 (TS) of 3 sigma; at ss 5 of 8 seeds (-9.8 to +30.6 %), 0.42 and 0.32; the drawn design's Ip steps 3.77 to 6.80 % at tt (schematic, commits 13458c2 and d4d89ac, 2026-12-21); ff not run | open (pending bias-dac-mismatch, bias-ip-dac-steps, bias-fine-trim) |
+| G3 | The pumps' net current at zero phase error is unmeasured at ff and off the one VC point | bench charge at tt, ss, ff over VC 0.2 V, 0.35 V and the usable top, each leg alone and together, settled; the fine trim's two rates (rtl/finetrim.sv: 32-cycle blocks after each load, doubled at each reversal up to 512) with the logic bench's case "fine trim" and make settle-fine-tt | bench charge (benches/charge.sp, settled from a supply ramp, four 20 ns windows in lock and four in acquisition, each leg's net; doc/pumps-charge.md, generated): lock net before the fine trim tt +10.3 nA at 0.2 V, +1.3 nA mean at 0.35 V with windows from -15.7 to +15.4 nA, -3.05 nA at the top; ss -15.1 nA at 0.35 V, -16.1 nA at the top; ff +0.42 nA mean at 0.35 V with windows from -8.2 to +6.6 nA (schematic, commits 13458c2, c8102b8, 430d43f, 5e94024, d4d89ac, 2026-12-21); ss 0.2 V and ff 0.2 V and top not run; the pump legs' servos swing 63 to 74 mV at rest at ff and 22 mV (3.51 GHz) at tt, 0.35 V (doc/failures/cp3-servo-oscillation.md); fine trim in the model: from 256 to within one code of 272 in 6.66 us after LOCK, first step 34 cycles after LOCK (bench logic, tt, commit b66cad8, 2026-12-21, model); the transistor run (make settle-fine-tt, 3 to 6.5 core-hours) not made; second pass: a Miller compensation of the servos (commit e24c337) makes all four stable at tt, ss, ff and three VC points (bench cp_servo: at rest within 0.01 mV, a kick's swing back at most 17.2 %) and the charge windows agree within 0.29 nA (net +10.29 / -0.59 / -3.30 nA at tt, +0.64 / -15.23 / -16.30 at ss, +20.12 / +2.89 / +9.38 at ff, 0.2 V / 0.35 V / top; bench charge, commit e24c337), but stops the model bench's detector deck, so it is not in the product (doc/failures/cp-servo-comp-loop-decks.md) | open: not within +-5 nA (pending pump-net-charge, pump-servo-oscillation); the fine trim's transistor run pending (fine-trim-transistor-run) |
+| G4 | Pulse alignment is judged at the gates, not on the currents | each leg's charge per pulse on the real loads at every corner (equivalent width within 0.5 ps) | bench charge: each leg's channel charge per cycle over its current, pump 1 against pump 3 (the method checked: pump 1's net from channel charge 3.96 nA against its meter's 3.97 nA at tt, 0.2 V): UP / DN +2.09 / -1.29 ps at ss 0.35 V, +2.62 / -1.25 ps at ss top, -1.48 / +0.94 ps at tt 0.2 V, +0.95 / -0.18 ps at tt top (schematic, same runs, 2026-12-21); with the compensation of e24c337: met at 3 of 9 points (tt 0.35 V, ss 0.2 V, ff 0.35 V), worst +2.64 / -1.26 ps at ss top (bench charge); n+p switch pairs tried and withdrawn (-9.8 / +9.8 ps at ss) | open: over 0.5 ps (pending pump-pulse-alignment) |
+| G5 | The bias DACs run their unit devices in weak inversion | bench dac with 8 mismatch seeds (delvtrand 15 mV, DC) at tt, ss, ff: monotonic at every seed, Ip steps <= 5 %, pump-3 trims over +-3 sigma in steps <= 0.5 % of Ip | bench dac_mm (benches/dac_mm.py: delvtrand sigma 15 mV on the bias block's 163 instances and the pump copies measured through, seeds 1..8, seed 0 the drawn design and equal to bench dac): at tt the Ip DAC not monotonic at 6 of 8 seeds (steps -16.9 to +36.8 %), both trims not monotonic at all 8 seeds, their range 0.37 (TZ) and 0.33 (TS) of 3 sigma; at ss 5 of 8 seeds (-9.8 to +30.6 %), 0.42 and 0.32; the drawn design's Ip steps 3.77 to 6.80 % at tt (schematic, commits 13458c2 and d4d89ac, 2026-12-21); ff not run; a resistor-string Ip DAC candidate (benches/sizing/bias_ipdac.sp) monotonic at every seed with steps 4.11 to 4.48 % at tt, 3.13 to 4.61 % at ss, 4.30 to 4.50 % at ff (bench bias_ipdac_mm, commit b208b6c, 2026-12-21) and candidate trims monotonic at ss (bench bias_trim), neither in the block yet | open (pending bias-dac-mismatch, bias-ip-dac-steps, bias-fine-trim) |
 | G6 | An out-of-range N reaches the divider's modulus pins | rtl/seq.sv checks a target where START or CHG takes it (NINT 10..20, 20 only with NFRAC = 0), keeps the last valid N and says why (N_ERR); tests/rtl/tb_nrange.sv (NINT 0, 5, 9, 21, 31 and 20 with NFRAC at START, through the warm start and in lock, M within 7..24 at every DIV edge against a reference MASH); the logic bench's case "out-of-range N" and M counted at every DIV edge of every case (no clamp in either plant); planted bug seq_take_any | tb_nrange 37 of 37 checks, no M outside 7..24 (make rtl-test, commit 5c856c5, 2026-12-21); logic_failures {{logic_failures@tt}} of {{logic_cases@tt}} cases (model, {{RUN}}) | met |
 | G7 | The lock time is met only because no fractional step near N = 10 is tried | bench model: 32 steps, 10 % within a band near N = 10, 16, 20, integer and fractional, up and down, to the same-band span's edges, the worst is the row; the fractional class counts a cycle by the MASH's predicted offset (rtl/lockdet.sv, lockdet_phase); the fractional windows from the bench's own detector deck; the frequency error a Hann-weighted mean over 129 cycles; +-300 ps static offset cases; tests/rtl/tb_lockdet.sv, tests/model/test_locktimer.cpp | lock_time at most {{lock_time|max}} (model, {{RUN}}); 11.4 -> 10.26: 0.396 / 0.424 / 0.904 us at tt / ss / ff (the review: 3.84 us at tt, no settling at ff); LOCK never rose on +-300 ps at any corner (model, bench model, tt commit 8576904, ss and ff 8173f77, 2026-12-21); the residue at the ACQ switch 30 to 230 ppm on fractional steps (R7 asks under 30) | met; the fractional residue open (pending model-frac-residue) |
-| G8 | The locked bandwidth is read only where the gain trim was made | rtl/trim.sv's gainhold steps the Ip code by round(ln(N/N_cal)/ln 1.041) on a change of N within the band; bench model reads bw_lock, pm_lock, pm_acq, bw_acq at every step's end and at both span edges, worst taken | bw_lock {{bw_lock|min}}..{{bw_lock|max}}, pm_lock at least {{pm_lock|min}}, pm_acq at least {{pm_acq|min}}, bw_acq at most {{bw_acq|max}} (model, {{RUN}}); without the stepping the tt crossover at the span's edge is 1.446 MHz (model, a copy of the logic, 2026-12-21) | met |
+| G8 | The locked bandwidth is read only where the gain trim was made | rtl/trim.sv's gainhold steps the Ip code by round(ln(N/N_cal)/ln 1.041) on a change of N within the band; bench model reads bw_lock, pm_lock, pm_acq, bw_acq at every step's end and at both span edges, worst taken | bw_lock {{bw_lock|min}}..{{bw_lock|max}}, pm_lock at least {{pm_lock|min}}, pm_acq at least {{pm_acq|min}}, bw_acq at most {{bw_acq|max}} (model, {{RUN}}); without the stepping the tt crossover at the span's edge is 1.446 MHz (model, a copy of the logic, 2026-12-21); on the ring tuned through a resistor the span edges fell to 0.774 MHz at tt; a gain hold that also follows the ring's gain along the band (a table from tools/kvco_shape.py, commit 3f4f87d) with the trim's target at 15.7 MHz gave bw_lock at least 1.811 / 2.081 / 1.952 MHz at tt / ss / ff (bench model, 2026-12-21), not in the product yet | met |
 | G9 | The logic bench's band-search and trim checks can't fail | the logic bench on a typed loop (tests/cases/loop_typed.txt: right codes coarse 2, band 26, Ip 24, TZ 80, TS 59, far from reset), each bring-up checked against the exact codes of the logic's rules (model/logicbench.cpp expected_codes); planted bugs band_ignores and trim_keeps_nothing (tests/rtl/planted_pllsim.sh); the Ip case's formula mended (HOLD offset and pump 3's residue) | logic_failures {{logic_failures@tt}} of {{logic_cases@tt}} cases (model, {{RUN}}); planted 2 of 2 caught, tb_alpcap_logic's Ip case 23 against 23 (make rtl-test, commit 5c856c5, 2026-12-21) | met |
 | G10 | lock_tt can't tell a held lock from one drifting out, and its codes are stale | benches/lock_codes.inc from make lock-codes, compared by the model bench at tt (lock_codes_differ: band, coarse, Ip, TS, TZ exactly, fine within 2 codes, VC and VZ within 2 mV); the hold by settle's rule (mean plus slope times tau over the cycles after LOCK) inside lock_flag; benches/lock_cosim.sv flags any code the logic moves, and the deck compares the pins at the end | lock_tt_flag {{lock_tt_flag@tt}}, {{lock_tt_ppm@tt}} ppm (schematic, {{RUN}}); runs A and B (commits 979b481 and 89199ba, 2026-12-21): band 22, Ip 12, TS 130, TZ 129, fine 263, held 7.27 ps against 20 (the old codes: 32 ps), pins_differ 0, 2.08 ppm, LOCK 388.4 ns | met |
 | G11 | The agreement figure can't fail a gain error and never looks at lock mode | bench agree judges 2 zeta wn of second-order fits to both phase-step responses, (max(r, 1/r) - 1) x 100 within 20 %; a second whole deck with the ACQ pin low compares lock mode (printed); tests/model/test_measure.py: the model against itself with its pumps x1.1, x1/1.1 pass (11.6, 11.4 %), x1.3, x1/1.3 fail (35.7, 34.2 %), truncated or garbled input fails | agreement {{agreement@tt}} / {{agreement@ss}} / {{agreement@ff}} % at tt / ss / ff (schematic against model, {{RUN}}); lock mode 16.4 / 150.9 / 42.1 % (printed, the same run) | met in acquisition; lock mode open (pending agree-lock-mode) |

@@ -21,11 +21,12 @@ Each note gives what failed, its cause, and its fix or what is open.
 - [cp-net-charge-pump1.md](cp-net-charge-pump1.md): cp1: the net current at zero phase error is +62 nA in lock at tt (F3 target +-5 nA) (open)
 - [cp-replica-amp-range.md](cp-replica-amp-range.md): cp3: replica amplifiers could not reach the gate voltage the ends of VC need
 - [cp-replica-density.md](cp-replica-density.md): cp3: replica leg at a different current density than pump 1's leg
+- [cp-servo-comp-loop-decks.md](cp-servo-comp-loop-decks.md): pumps: the servo compensation stops the model bench's detector deck (open; compensation not in the product)
 - [cp-ss-high-vc.md](cp-ss-high-vc.md): cp3/cp1 at ss, VC near VDD - 0.15 V: pump 3's source leg starves (open)
 
 ## pump 3 and the pump legs' servos (spice/cp3.sp)
 
-- [cp3-servo-oscillation.md](cp3-servo-oscillation.md): cp1, cp3: the legs' servos oscillated at rest (pump 3's sink servo near 3.5 GHz at tt; all four at ff) (fixed: Miller compensation)
+- [cp3-servo-oscillation.md](cp3-servo-oscillation.md): cp1, cp3: the legs' servos oscillated at rest (pump 3's sink servo near 3.5 GHz at tt; all four at ff) (compensation designed, not in the product yet)
 
 ## bench charge: the pumps' net charge and pulse widths (benches/charge.sp)
 
@@ -158,6 +159,7 @@ Each note gives what failed, its cause, and its fix or what is open.
 - [loop-lock-tt-codes-hold.md](loop-lock-tt-codes-hold.md): lock_tt ran stale codes, and its hold test passed a drifting lock (review G10)
 - [loop-op.md](loop-op.md): The whole loop's operating point does not solve
 - [loop-tspc-timestep.md](loop-tspc-timestep.md): loop: the whole transistor deck stopped at the divider's TSPC cell with a 5 ps largest step
+- [loop-vcr-integration.md](loop-vcr-integration.md): loop: the ring tuned through a resistor in the loop: the clean-clone CI missed settle at tt and agree at ff (open)
 
 ## bench settle
 

@@ -1,4 +1,4 @@
-# cp1, cp3: the legs' servos oscillated at rest (pump 3's sink servo near 3.5 GHz at tt; all four at ff) (fixed: Miller compensation)
+# cp1, cp3: the legs' servos oscillated at rest (pump 3's sink servo near 3.5 GHz at tt; all four at ff) (compensation designed, not in the product yet)
 
 What failed: bench charge's windows (review G3) did not agree: at tt, VC = VZ = 0.35 V, lock, pump 3's
 net current over four 20 ns windows read +15.4, +11.3, -3.0 and -13.8 nA (trial run of the new bench,
@@ -72,3 +72,10 @@ The servos' start from power-up (bench bias_start, tt, circuits of e24c337, sche
 between 100 and 200 ns every leg now moves by at most 0.39 % (Idn1 -0.36 %, Idn3 -0.39 %, Iup3
 +0.39 %, Iup1 -0.09 %, pump 2 -0.17 %), where before they moved by up to 24 % (Idn1; Idn3 12 %, Iup3 8 %:
 doc/failures/bias-start-settling.md): the slow start was mostly these servos. Not run at ss and ff.
+
+## Not in the product yet (2026-12-21)
+
+The compensation above (commit e24c337) stopped the model bench's detector deck on the way to the lock
+codes (doc/failures/cp-servo-comp-loop-decks.md), so spice/cp1.sp and cp3.sp are as before it
+and the servos still oscillate at rest in the product; doc/pumps-charge.md's figures are those of
+e24c337 (compensated).
