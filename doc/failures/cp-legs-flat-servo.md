@@ -34,7 +34,8 @@ at ss it is missed by the top of the range (Iup1 at VC = 0.465 V): the usable to
 VDD - 0.2 V (to be read from the bench's table at finer VC; open).
 
 Attempt 4 (2026-12-21, no change to the legs' DC design: the servos got Miller compensation,
-doc/failures/cp3-servo-oscillation.md). benches/pump.sp at ss (125 C) on the compensated pumps
+doc/failures/cp3-servo-oscillation.md). (That compensation is not in the product's
+pumps: doc/failures/cp-servo-comp-loop-decks.md.) benches/pump.sp at ss (125 C) on the compensated pumps
 (schematic, circuits of commit e24c337): Iup1 1.35 %, Iup3 0.81 %, Idn1 0.35 %, Idn3 0.16 %, d_up within
 0.27 uA, d_dn 0.08 uA, leakage 1.39 nA in all: the same as attempt 3 to the last digit shown (a DC
 sweep does not see the compensation). R1 at ss, VC = 0.465 V, stays missed (pending pump-r1-ss-top);

@@ -39,7 +39,8 @@ attempt 3 (one 40 ns window) lies inside the same swing (inferred: that run kept
 be judged before its windows agree), then the +-5 nA at every VC point and corner.
 
 Attempt 5 (2026-12-21, circuit: the servos compensated, doc/failures/cp3-servo-oscillation.md; bench
-charge, schematic, commit e24c337, the table in doc/pumps-charge.md). The windows now agree (spread
+charge, schematic, commit e24c337, the table in doc/pumps-charge.md). (That compensation is not in the product's
+pumps: doc/failures/cp-servo-comp-loop-decks.md.) The windows now agree (spread
 0.29 nA or less at every corner and VC point run), so the figures are settled. In lock, before
 the fine trim: tt +10.29 / -0.59 / -3.30 nA at 0.2 V / 0.35 V / the top (0.500 V); ss +0.64 / -15.23 / -16.30 nA (top
 0.465 V); ff +20.12 / +2.89 / +9.38 nA (top 0.535 V): within +-5 nA at tt 0.35 V and the top, ss 0.2 V and

@@ -16,7 +16,9 @@ nine points, lock_time, bw_lock, pm_lock, pm_acq, bw_acq at tt, ss, ff (bench mo
 at ss and ff, logic, reset. Missed:
 1. settle at tt: its fractional case's deck stopped at 101.8 ns ("cause unrecorded") with each of
    the bench's three solver settings (chgtol 1e-16 with xtrtol 2, gear, xtrtol 1; 100 ps largest
-   step); the integer case ran (lock_flag from its own figures).
+   step); the integer case ran through. A fourth setting, a 50 ps largest step (chgtol 1e-16, xtrtol
+   2), stopped at 101.87 ns too (bench settle, tt, the fractional case alone, the sources of
+   0d11948, 2026-12-22).
 2. agree at ff: "no DIV edge near REF's edge 4 in the deck": at the hold's end (8.16 ns) VC fell
    from 0.360 to 0.233 V within about 10 ns and came back by 50 ns (the deck's agree_deck.txt),
    which is a pulse of about 130 fC on VC's 1.02 pF: pump 1's acquisition legs on for about 1.4 ns,
