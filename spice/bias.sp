@@ -17,7 +17,9 @@
 *  Fine trim (F8..F0 -> VZ, offset binary, code 256 = no current): (code - 256) x LSB, LSB = Ip/65536
 *   (0.3 nA at 20 uA: about 0.6 ps of static error through the 2 uA lever), by sign and magnitude on
 *   shared, always-on units (section "fine trim" below). It never touches the pulsed pump legs (F4).
-*  EN low opens IREF's path and grounds the NMOS master, so every mirror and every leg turns off.
+*  EN low opens IREF's path and grounds the NMOS master, which turns the mirrors off. The pumps'
+*  amplifiers (resistor tails) and VMID's divider stay on, and the legs leak when hot, so EN low
+*  still draws supply current.
 .subckt bias IREF EN P0 P1 P2 P3 P4 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TZ0 TZ1 TZ2 TZ3 TZ4 TZ5 TZ6 TZ7
 + F0 F1 F2 F3 F4 F5 F6 F7 F8 VBP VBN VBPC VBNC VBP2 VBN2 VBP3 VBN3 VMID VMIDP VMIDN VZ VDD VSS
 * --- enable and the IREF master ---

@@ -48,6 +48,7 @@ The agreed list, plus these (a control input of 0 selects the default in bracket
 | warm | with CAL_SKIP: START goes from OFF straight to CHANGE (MASH loaded) and TRACK, no bias wait, no PRE (analog already up and near lock; the transistor decks start so) |
 | span [7:0] | half-span of a band around f(VMID), in 1/256 [26 = 10.2 %] |
 | ramp_cnt [7:0] | L, the short ramp of the sink trim, REF cycles [16]; long ramps are 10 L |
+| gain_target [15:0] | the gain trim's target in DIV counts at M = N over CNT_WIN: 113 at CNT_WIN = 2048 (Ip Rz KVCO / N = 13.75 MHz), scaled with CNT_WIN; the bandwidth rows are met at this value; 0 selects no default (the gain step fails) |
 | relock_tmo [11:0] | TRACK without LOCK before a new search, in 16 REF cycles [256 = 4096 cycles, 16.4 us] |
 | fine_lim (out) | the fine code is at 0 or 511 |
 | retrim_off | 1 stops the retrim of pump 3's codes in lock [0: runs] |
